@@ -1,0 +1,55 @@
+# baztailpll: the targets that work today. Each bench script runs one ngspice a run folder, one thread each;
+# BENCH_WORKERS sets how many run side by side (default: the machine's cores).
+PYTHON ?= python3
+CORNER ?= tt
+TAIL ?= filter
+FULL ?= 0
+N_filter = 31
+N_fallback = 30
+N ?= $(N_$(TAIL))
+RUNS = build/bench
+
+.PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff
+
+# the main job: the closed loop on transistors at one corner (tt, filter mode by default).
+# FULL=1: the whole-transistor settling run instead (hours at tt: doc/runs/loop_full_tt.md)
+loop:
+ifeq ($(FULL),1)
+	CORNER=$(CORNER) $(PYTHON) benches/loop.py --tail $(TAIL) --n $(N) --full
+else
+	CORNER=$(CORNER) $(PYTHON) benches/loop.py --tail $(TAIL) --n $(N) --plot doc/plots/lock_$(CORNER)_$(TAIL).png
+endif
+
+# pytest on every measurement that the benches make, with the cases in tests/cases/
+test:
+	$(PYTHON) -m pytest -q tests
+
+vco:
+	CORNER=$(CORNER) $(PYTHON) benches/vco.py
+
+pump:
+	CORNER=$(CORNER) $(PYTHON) benches/pump.py
+
+vforce:
+	CORNER=$(CORNER) $(PYTHON) benches/vforce.py
+
+divider:
+	CORNER=$(CORNER) $(PYTHON) benches/divider.py
+
+quad:
+	CORNER=$(CORNER) $(PYTHON) benches/quad.py
+
+pfd:
+	CORNER=$(CORNER) $(PYTHON) benches/pfd.py
+
+tspc:
+	CORNER=$(CORNER) $(PYTHON) benches/tspc.py
+
+# the behavioural loop (a design aid; it never stands in the IP)
+behav:
+	$(PYTHON) behav/loop.py --n 31
+	$(PYTHON) behav/loop.py --n 30
+
+# the project's sign-off, whole (only SIGNOFF PASS is signed off)
+signoff:
+	signoff run signoff/baztailpll.toml

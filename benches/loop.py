@@ -1,0 +1,419 @@
+#!/usr/bin/env python3
+"""Benches loop_filter (N = 31, tail filter in) and loop_fallback (N = 30, tail capacitor out).
+
+The specification's closed-loop check at one corner, in the two runs that stand in for a whole-transistor
+settling run (which takes far longer than 30 minutes a corner: doc/runs/loop_full_tt.md):
+
+1. Short transistor measurements at the corner of what the settling run needs: f(VMID) of every band (the
+   preset band is the one nearest N * fref, as the band search would choose it), the landing band's f(VTUNE)
+   at seven tuning voltages (vco + coil + two cmlbuf loads, benches/vco.py), and the divider chain's ratio
+   (cmlbuf + div23_cml + 3 x div23_tspc driven at the channel's frequency).
+2. The settling run: transistor bias, pfd, cp and lf; the oscillator and dividers as a phase accumulator
+   fitted to step 1 (a cubic f(VTUNE) over the band, divided by the measured ratio) that feeds FB through
+   real (transistor) edges. It starts from the preset band with VTUNE precharged to VMID by VFORCE (as the
+   sequencer leaves it), and with FB 1 ns late. Prints lock_err_ps: the largest REF-to-FB edge error over the
+   last microsecond.
+3. Ten reference cycles on transistors alone (spice/pll_top.sp, every block), started in lock (VTUNE at the
+   fitted lock voltage) with FB 100 ps late, 50 steps a VCO cycle: prints count_err (VCO cycles between FB
+   edges less N, worst of ten), correction_mv (VTUNE move in the direction that cancels the error; a wrong
+   sign comes out negative) and power_mw (every analog block, from the one supply).
+
+Every figure is a schematic figure; the lines starting with 'run:' say which run made each. The script
+exits non-zero when a simulation fails or a figure can't be measured.
+
+    python3 benches/loop.py --tail filter --n 31          (CORNER=tt|ss|ff stand-alone; signoff sets it)
+    python3 benches/loop.py --tail filter --n 31 --full   whole-transistor settling run (hours; make loop FULL=1)
+"""
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as ms  # noqa: E402
+import spicerun as sr  # noqa: E402
+
+FREF = 125e6
+TREF = 1.0 / FREF
+ICP_CODE = 1            # 150 uA: the loop plan's pump current (doc/loop_plan.md)
+PHASE_ERR_SETTLE = 1e-9  # FB late by 1 ns at the start of the settling run
+PHASE_ERR_TEN = 100e-12  # FB late by 100 ps at the start of the ten-cycle run
+T_SETTLE = 7e-6          # settling run length after release (fc about 1.4 MHz settles in about 4 us)
+T_PRE = 50e-9            # settling run: VFORCE holds VTUNE at VMID before release, as in SEARCH
+ALL_CELLS = sr.CELLS
+
+# Bench-only parts: an inverter pair that gives the ideal REF and the accumulator's FB real edges, and the
+# NMOS diode standing in for the VCO's tail-mirror input on the bias block's IREF_VCO output.
+SHAPER = """
+.subckt bench_shaper IN OUT VDD VSS
+* bench part: two inverters give an ideal edge the slope and delay of a real gate
+XMP1 mid IN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN1 mid IN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP2 OUT mid VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN2 OUT mid VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Cw1 mid VSS 2f
+.ends bench_shaper
+"""
+
+
+def say(*a):
+    print(*a, flush=True)
+
+
+def logic(name, value, vdd):
+    return f"V{name} {name} 0 {vdd if value else 0}\n"
+
+
+def controls(vdd, n, tail_en, band, icp_code, cpen, vforce):
+    p = n - 16
+    if not 0 <= p <= 15:
+        raise sr.SimError(f"N = {n} is outside 16..31")
+    s = ""
+    for i in range(4):
+        s += logic(f"p{i}", (p >> i) & 1, vdd)
+    for i in range(3):
+        s += logic(f"b{i}", (band >> i) & 1, vdd)
+    s += logic("tailen", tail_en, vdd)
+    s += logic("icp0", icp_code & 1, vdd) + logic("icp1", (icp_code >> 1) & 1, vdd)
+    if isinstance(cpen, str):
+        s += f"Vcpen cpen 0 {cpen}\n"
+    else:
+        s += logic("cpen", cpen, vdd)
+    if isinstance(vforce, str):
+        s += f"Vvforce vforce 0 {vforce}\n"
+    else:
+        s += logic("vforce", vforce, vdd)
+    return s
+
+
+# ---------------------------------------------------------------- step 1: transistor measurements
+def measure_landing(tail_en, n, folder):
+    """Pick the preset band (f(VMID) nearest N*fref) and fit f(VTUNE) over it, on transistors."""
+    import vco
+    c = sr.corner()
+    vdd = c["vdd"]
+    vmid = vdd / 2
+    target = n * FREF
+    jobs = [(b, tail_en, [vmid], folder / f"band{b}") for b in range(8)]
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=sr.workers()) as ex:
+        fmid = list(ex.map(lambda j: vco.measure_fv(*j)[0], jobs))
+    band = int(np.argmin([abs(f - target) for f in fmid]))
+    vts = list(np.linspace(0.15, vdd - 0.15, 7))
+    f = vco.measure_fv(band, tail_en, vts, folder / f"fit{band}")
+    coef, kv = ms.kvco_fit(vts, f, deg=3)
+    return dict(band=band, fmid=fmid, vts=vts, f=f, coef=coef, kvco=kv)
+
+
+def measure_ratio(n, f_in, folder):
+    """Divider chain on transistors (cmlbuf + div23_cml + 3 x div23_tspc) driven at f_in: counted ratio."""
+    c = sr.corner()
+    vdd = c["vdd"]
+    ncyc = 6
+    t_end = (ncyc + 2) * n / f_in
+    step = 1 / (50 * f_in)
+    body = f"""
+* divider ratio at the channel frequency: a tank-like differential drive (bench source) into the cmlbuf
+VDD vdd 0 {vdd}
+xbias vdd 0 iref_cp iref_vco vbn vmid bias
+XMd iref_vco iref_vco 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMc iref_cp iref_cp 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vinp inp 0 sin({vdd} 0.25 {f_in} 0 0 0)
+Vinn inn 0 sin({vdd} 0.25 {f_in} 0 0 180)
+xbuf inp inn ckp ckn vbn vdd 0 cmlbuf
+{controls(vdd, n, 1, 0, ICP_CODE, 0, 1)}
+xd1 ckp ckn mod2 p0 fo1 fb vbn vdd 0 div23_cml
+xd2 fo1 fo2 mod3 mod2 p1 vdd 0 div23_tspc
+xd3 fo2 fo3 mod4 mod3 p2 vdd 0 div23_tspc
+xd4 fo3 fo4 vdd mod4 p3 vdd 0 div23_tspc
+Cfb fb 0 10f
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step:.4g} {t_end:.4g} 0 {step:.4g}
+wrdata ratio.dat v(fb)
+.endc
+"""
+    sr.run(sr.deck(body, "divider ratio", ALL_CELLS), folder, "ratio")
+    w = sr.read_wrdata(folder / "ratio.dat", ["v(fb)"])
+    tfb = ms.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
+    tfb = tfb[tfb > 2 * n / f_in]
+    if len(tfb) < 3:
+        raise ms.MeasureError(f"the divider gave {len(tfb)} feedback edges at {f_in / 1e9:.4f} GHz")
+    ratios = np.diff(tfb) * f_in
+    counts = np.round(ratios).astype(int)
+    if np.max(np.abs(ratios - counts)) > 0.05:
+        raise ms.MeasureError(f"feedback period is no whole number of input cycles: {ratios}")
+    return int(ms.worst(counts - n) + n), counts
+
+
+# ---------------------------------------------------------------- step 2: settling run
+def settling_deck(fit, n_meas, tail_en, n, t_settle):
+    c = sr.corner()
+    vdd = c["vdd"]
+    a3, a2, a1, a0 = fit["coef"]
+    vlo, vhi = 0.02, vdd - 0.02
+    vt = f"min(max(v(vtune),{vlo}),{vhi})"
+    fexpr = f"({a0:.10e}+({a1:.10e})*{vt}+({a2:.10e})*{vt}^2+({a3:.10e})*{vt}^3)"
+    t_rel = T_PRE
+    x0 = -PHASE_ERR_SETTLE * FREF
+    body = f"""
+* settling run: transistor bias, pfd, cp, lf; VCO + dividers as a phase accumulator (bench part)
+VDD vdd 0 {vdd}
+xbias vdd 0 iref_cp iref_vco vbn vmid bias
+* bench stand-in for the VCO tail mirror's input on IREF_VCO
+XMd iref_vco iref_vco 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpfd ref_p fb_p up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb vcp iref_cp icp0 icp1 cpen vforce vmid vwin vdd 0 cp
+xlf vcp vtune 0 lf
+{controls(vdd, n, tail_en, fit['band'], ICP_CODE, f"pwl(0 0 {t_rel:.4g} 0 {t_rel + 20e-12:.4g} {vdd})",
+          f"pwl(0 {vdd} {t_rel:.4g} {vdd} {t_rel + 20e-12:.4g} 0)")}
+* REF: ideal 125 MHz edges at k*8 ns, then real edges through the shaper
+Vref refi 0 pulse(0 {vdd} {TREF - 15e-12:.6g} 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})
+xsr refi ref_p vdd 0 bench_shaper
+Cwr ref_p 0 20f
+* phase accumulator: x = integral of (f(VTUNE)/N - fref) dt in cycles, held until release (bench part,
+* fitted at this corner: band {fit['band']}, f(VTUNE) cubic through {len(fit['vts'])} transistor points, ratio {n_meas})
+Cx x 0 1n
+Bx 0 x I = 1n*(v(run)*({fexpr}/{n_meas} - {FREF}))
+Vrun run 0 pwl(0 0 {t_rel:.4g} 0 {t_rel + 20e-12:.4g} 1)
+Bfb fbi 0 V = {vdd}*0.5*(1+tanh(12*sin(2*pi*({FREF}*time + v(x)))))
+xsf fbi fb_p vdd 0 bench_shaper
+Cwf fb_p 0 30f
+.ic v(x)={x0:.6g}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p {t_rel + t_settle:.6g} 0 40p
+wrdata settle.dat v(ref_p) v(fb_p) v(vtune) v(x) v(vcp)
+.endc
+"""
+    return SHAPER + body
+
+
+def settling_run(fit, n_meas, tail_en, n, folder, t_settle=T_SETTLE):
+    c = sr.corner()
+    vdd = c["vdd"]
+    sr.run(sr.deck(settling_deck(fit, n_meas, tail_en, n, t_settle), "settling run",
+                   ["bias", "pfd", "cp", "lf"]), folder, "settle")
+    w = sr.read_wrdata(folder / "settle.dat", ["v(ref_p)", "v(fb_p)", "v(vtune)", "v(x)"])
+    return analyse_settling(w, vdd, T_PRE, T_PRE + t_settle)
+
+
+def analyse_settling(w, vdd, t_rel, t_end):
+    tr = ms.crossings(w["time"], w["v(ref_p)"], vdd / 2, "rise")
+    tf = ms.crossings(w["time"], w["v(fb_p)"], vdd / 2, "rise")
+    tr = tr[tr > t_rel + TREF]
+    err = ms.edge_errors(tr, tf)
+    lock_err = ms.lock_error(tr, tf, t_end, 1e-6)
+    big = np.nonzero(np.abs(err) > 25e-12)[0]
+    # time after release from which every edge error stays within 25 ps (nan: never within 25 ps)
+    t_settled = (tr[big[-1] + 1] - t_rel) if len(big) and big[-1] + 1 < len(tr) else (
+        float("nan") if len(big) else 0.0)
+    return dict(lock_err=lock_err, t_ref=tr, err=err, t_settled=t_settled,
+                vtune_end=float(ms.sample_at(w["time"], w["v(vtune)"], tr[-1] - 0.5e-9)[0]), w=w)
+
+
+# ---------------------------------------------------------------- step 3: ten cycles on transistors
+def ten_cycle_deck(fit, tail_en, n, v_lock, ref_delay, t_en, t_end, en_on=True,
+                   vectors="v(outp) v(outn) v(fb) v(ref_p) v(vtune) i(VDD)"):
+    c = sr.corner()
+    vdd = c["vdd"]
+    f_vco = n * FREF
+    step = 1.0 / (50 * f_vco)
+    cpen = f"pwl(0 0 {t_en:.6g} 0 {t_en + 20e-12:.6g} {vdd})" if en_on else 0
+    body = f"""
+* ten reference cycles on transistors alone: every block (spice/pll_top.sp)
+VDD vdd 0 {vdd}
+xtop ref_p vdd 0 b0 b1 b2 tailen icp0 icp1 cpen vforce p0 p1 p2 p3 fb vcp vtune vwin outp outn ip in qp qn pll_top
+{controls(vdd, n, tail_en, fit['band'], ICP_CODE, cpen, 0)}
+* the PHY's 20 fF loads on the quadrature outputs
+Cip ip 0 20f
+Cin in 0 20f
+Cqp qp 0 20f
+Cqn qn 0 20f
+Vref refi 0 pulse(0 {vdd} {ref_delay - 15e-12:.6g} 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})
+xsr refi ref_p vdd 0 bench_shaper
+* started in lock: VTUNE at the fitted lock voltage, the tank given a small differential kick to start
+.ic v(vtune)={v_lock:.6f} v(vcp)={v_lock:.6f} v(outp)={vdd + 0.05:.4f} v(outn)={vdd - 0.05:.4f}
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step / 5:.4g} {t_end:.6g} 0 {step:.4g}
+wrdata ten.dat {vectors}
+.endc
+"""
+    return SHAPER + body
+
+
+def aligned_run(fit, tail_en, n, v_lock, folder, phase_err, t_run, vectors=None, title="ten cycles"):
+    """Whole-transistor run with REF set phase_err ahead of FB's first edge after a pre-roll.
+
+    Pass 1 runs the loop open (pump disabled) to find where FB's edges fall once the VCO and the dividers run;
+    pass 2 starts REF phase_err ahead of the first FB edge after the pre-roll and enables the pump half a
+    reference period before that edge. Returns pass 2's waveforms, the enable time and pass 2's wall time."""
+    c = sr.corner()
+    vdd = c["vdd"]
+    t_pre = 40e-9
+    d1 = folder / "pass1"
+    sr.run(sr.deck(ten_cycle_deck(fit, tail_en, n, v_lock, TREF / 2, 1.0, t_pre + 2 * TREF, en_on=False,
+                                  vectors="v(fb)"), title + ", pass 1", ALL_CELLS, pll_top=True), d1, "ten")
+    w1 = sr.read_wrdata(d1 / "ten.dat", ["v(fb)"])
+    tfb = ms.crossings(w1["time"], w1["v(fb)"], vdd / 2, "rise")
+    tfb = tfb[tfb > t_pre]
+    if len(tfb) < 1:
+        raise ms.MeasureError("pass 1: no feedback edge after the pre-roll")
+    t_first = tfb[0] - phase_err
+    ref_delay = t_first - np.floor(t_first / TREF) * TREF
+    if ref_delay < 1e-9:
+        ref_delay += TREF
+    t_en = t_first - TREF / 2
+    t_end = t_first + t_run
+    d2 = folder / "pass2"
+    kw = {} if vectors is None else {"vectors": vectors}
+    t1 = time.time()
+    sr.run(sr.deck(ten_cycle_deck(fit, tail_en, n, v_lock, ref_delay, t_en, t_end, **kw), title,
+                   ALL_CELLS, pll_top=True), d2, "ten")
+    wall = time.time() - t1
+    return d2 / "ten.dat", t_en, wall
+
+
+def ten_cycles(fit, tail_en, n, v_lock, folder):
+    vdd = sr.corner()["vdd"]
+    path, t_en, _ = aligned_run(fit, tail_en, n, v_lock, folder, PHASE_ERR_TEN, 10 * TREF + 0.5e-9)
+    w = sr.read_wrdata(path, ["v(outp)", "v(outn)", "v(fb)", "v(ref_p)", "v(vtune)", "i(vdd)"])
+    return analyse_ten(w, vdd, n, t_en, fit)
+
+
+def analyse_ten(w, vdd, n, t_en, fit):
+    t = w["time"]
+    vdiff = w["v(outp)"] - w["v(outn)"]
+    tv = ms.crossings(t, vdiff, 0.0, "rise")
+    tf = ms.crossings(t, w["v(fb)"], vdd / 2, "rise")
+    tr = ms.crossings(t, w["v(ref_p)"], vdd / 2, "rise")
+    tr = tr[tr > t_en]
+    tf = tf[tf > t_en]
+    if len(tr) < 11 or len(tf) < 11:
+        raise ms.MeasureError(f"{len(tr)} reference and {len(tf)} feedback edges after the pump is enabled")
+    tr, tf = tr[:11], tf[:11]
+    errs = ms.edge_errors(tr, tf)
+    counts = ms.cycle_counts(tv, tf)
+    cnt_err = ms.count_error(counts, n)
+    kv = float(np.polyval(np.polyder(fit["coef"]), w["v(vtune)"][0]))
+    sign = ms.cancel_sign(errs[0] > 0, kv)
+    v_at = ms.sample_at(t, w["v(vtune)"], tr - 0.5e-9)
+    corr = ms.correction(v_at[0], v_at[-1], sign)
+    p = ms.average_power(t, w["i(vdd)"], vdd, tr[0], tr[-1])
+    return dict(count_err=cnt_err, counts=counts, correction=corr, power=p, errs=errs, v_at=v_at)
+
+
+# ---------------------------------------------------------------- the whole-transistor run (FULL=1)
+def full_run(fit, tail_en, n, folder, t_settle):
+    """The whole-transistor settling run: every block, VTUNE preset at VMID, FB 1 ns late, 50 steps a cycle."""
+    vdd = sr.corner()["vdd"]
+    path, t_en, wall = aligned_run(fit, tail_en, n, vdd / 2, folder, PHASE_ERR_SETTLE, t_settle,
+                                   vectors="v(fb) v(ref_p) v(vtune)", title="whole-transistor settling run")
+    w = sr.read_wrdata(path, ["v(fb)", "v(ref_p)", "v(vtune)"])
+    tr = ms.crossings(w["time"], w["v(ref_p)"], vdd / 2, "rise")
+    tf = ms.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
+    tr = tr[tr > t_en]
+    return dict(lock_err=ms.lock_error(tr, tf, tr[-1], 1e-6), wall=wall, t_end=float(w["time"][-1]))
+
+
+def plot_settling(res, fit, tail, n, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    w = res["w"]
+    c = sr.corner()
+    fig, ax = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    k = max(1, len(w["time"]) // 20000)
+    ax[0].plot(w["time"][::k] * 1e6, w["v(vtune)"][::k], lw=0.7)
+    ax[0].set_ylabel("VTUNE (V)")
+    ax[1].plot(res["t_ref"] * 1e6, res["err"] * 1e12, ".", ms=2)
+    ax[1].axhline(25, color="r", lw=0.6)
+    ax[1].axhline(-25, color="r", lw=0.6)
+    ax[1].set_ylabel("FB - REF edge (ps)")
+    ax[1].set_xlabel("time (us)")
+    ax[1].set_ylim(-1100, 300)
+    fig.suptitle(f"settling run, {c['name']}, tail {tail}, N = {n}, band {fit['band']} (benches/loop.py, "
+                 f"schematic): lock_err {res['lock_err'] * 1e12:.1f} ps", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--tail", choices=["filter", "fallback"], required=True)
+    ap.add_argument("--n", type=int, required=True)
+    ap.add_argument("--full", action="store_true", help="whole-transistor settling run instead")
+    ap.add_argument("--plot", help="write the settling run's PNG here")
+    ap.add_argument("--settle-us", type=float, default=T_SETTLE * 1e6)
+    a = ap.parse_args()
+    tail_en = 1 if a.tail == "filter" else 0
+    c = sr.corner()
+    root = sr.run_dir()
+    t_start = time.time()
+    say(f"run: loop bench, corner {c['name']}, tail {a.tail}, N = {a.n}; every figure is a schematic figure")
+
+    fit = measure_landing(tail_en, a.n, root / "landing")
+    say("run: step 1, transistor vco + coil + cmlbuf loads at this corner: f(VMID) by band (GHz) "
+        + " ".join(f"{f / 1e9:.4f}" for f in fit["fmid"]))
+    say(f"run: step 1, landing band {fit['band']}, f(VTUNE) at " +
+        ", ".join(f"{v:.3f} V: {f / 1e9:.4f} GHz" for v, f in zip(fit["vts"], fit["f"])))
+    vdd = c["vdd"]
+    try:
+        v_lock = ms.invert(fit["coef"], a.n * FREF, 0.05, vdd - 0.05)
+    except ms.MeasureError as e:
+        raise ms.MeasureError(f"the landing band can't reach {a.n * FREF / 1e9:.4f} GHz: {e}")
+    kv_lock = float(np.polyval(np.polyder(fit["coef"]), v_lock))
+    say(f"landing_band = {fit['band']}")
+    say(f"vtune_lock_v = {v_lock:.4f}")
+    say(f"kvco_lock_mhz_per_v = {kv_lock / 1e6:.2f}")
+
+    if a.full:
+        res = full_run(fit, tail_en, a.n, root / "full", a.settle_us * 1e-6)
+        say(f"run: whole-transistor settling run (every block, {a.settle_us:.1f} us, 50 steps a VCO cycle)")
+        say(f"lock_err_ps = {res['lock_err'] * 1e12:.2f}")
+        say(f"full_run_minutes = {res['wall'] / 60:.1f}")
+        return 0
+
+    n_meas, counts = measure_ratio(a.n, a.n * FREF, root / "ratio")
+    say(f"run: step 1, divider chain on transistors at {a.n * FREF / 1e9:.4f} GHz: ratios {list(counts)}")
+    say(f"divider_ratio = {n_meas}")
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        f_settle = ex.submit(settling_run, fit, n_meas, tail_en, a.n, root / "settle", a.settle_us * 1e-6)
+        f_ten = ex.submit(ten_cycles, fit, tail_en, a.n, v_lock, root / "ten")
+        res = f_settle.result()
+        ten = f_ten.result()
+
+    say("run: settling run (transistor bias, pfd, cp, lf; phase accumulator fitted in step 1; FB 1 ns late)")
+    say(f"lock_err_ps = {res['lock_err'] * 1e12:.2f}")
+    if np.isfinite(res["t_settled"]):
+        say(f"settle_us = {res['t_settled'] * 1e6:.3f}")
+    else:
+        say("run: settling run, the edge error never stayed within 25 ps to the end of the run")
+    say(f"vtune_settled_v = {res['vtune_end']:.4f}")
+    say("run: ten reference cycles on transistors alone (spice/pll_top.sp), started in lock, FB 100 ps late")
+    say(f"run: ten cycles, counts {list(ten['counts'])}, FB-REF errors (ps) "
+        + " ".join(f"{e * 1e12:.1f}" for e in ten["errs"]))
+    say(f"count_err = {ten['count_err']:.0f}")
+    say(f"correction_mv = {ten['correction'] * 1e3:.3f}")
+    say(f"power_mw = {ten['power'] * 1e3:.3f}")
+    say(f"run: loop bench took {(time.time() - t_start) / 60:.1f} minutes")
+    if a.plot:
+        plot_settling(res, fit, a.tail, a.n, a.plot)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sr.SimError, ms.MeasureError) as e:
+        print(f"loop bench failed: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,299 @@
+"""Pump bench: bias + cp + lf on transistors, ideal UP/DN levels from the bench.
+
+Run from the project root:  CORNER=tt|ss|ff BENCH_WORKERS=2 python3 benches/pump.py
+Prints, at the corner:
+  * Icp up and down versus VCP over the window 0.25 V .. vdd-0.25 V at each code ICP1:ICP0 = 0..3
+    (VCP held by a bench source; up from a copy with UP = 1, down from a copy with DN = 1), and the largest
+    up/down mismatch in % over the window;
+  * Icp*R1 at VCP = vdd/2, with R1 the filter's R1 device (the XR1 line of subcircuit lf) simulated at the corner;
+  * VFORCE's Thevenin at VCP (VFORCE = 1, EN = 0, filter attached): offset from VMID, output resistance at zero
+    load, and the source and sink current at which VCP has moved 10 mV;
+  * the VWIN thresholds (VCP swept 0 .. vdd, EN = 0);
+  * supply power of the bias and of the cp (code 1 and 3, EN = 1 with UP = DN = 0, and VFORCE = 1);
+  * a transient of 1.5 us in lock-like drive (UP and DN both high for 1 ns each 8 ns reference cycle, code 1,
+    filter attached): drift of VCP as an equivalent net pump current, and the peak-to-peak of the replica
+    amplifier's output vbp and of dmp - VCP over the last 200 ns (a loop that rings or oscillates shows here).
+Any failed simulation, missing measure or unreadable waveform raises SimError: the script exits non-zero.
+"""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun as sr  # noqa: E402
+
+CELLS = ["bias", "cp", "lf"]
+WINDOW_EDGE = 0.25  # V from each rail
+STEP = 0.025        # V, sweep step over the window
+
+
+def levels(vdd, **bits):
+    """Bench sources for the cp's digital inputs (0 or vdd)."""
+    return "\n".join(f"V{k} {k} 0 {vdd if v else 0}" for k, v in bits.items())
+
+
+def r1_line():
+    """The lf subcircuit's R1 device line (to simulate the same device at the corner)."""
+    text = sr.netlist_text(CELLS)
+    m = re.search(r"^\.subckt\s+lf\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise sr.SimError("subcircuit lf not found in the netlist")
+    r = re.search(r"^XR1\s+\S+\s+\S+\s+\S+\s+(rppd\s+[^$;\n]*)", m.group(0), re.M | re.I)
+    if not r:
+        raise sr.SimError("no XR1 rppd line in subcircuit lf")
+    return r.group(1).strip()
+
+
+def sweep_deck(code, vdd, folder):
+    """Two copies (UP on / DN on) with VCP held at the same swept voltage."""
+    c0, c1 = code & 1, code >> 1
+    lo, hi = WINDOW_EDGE, vdd - WINDOW_EDGE
+    body = f"""
+Vdd vdd 0 {vdd}
+{levels(vdd, icp0=c0, icp1=c1, en=1, vfo=0, hi=1)}
+Xbu vdd 0 irefu ivcou vbnu vmidu bias
+Xcu hi 0 0 hi vcpu irefu icp0 icp1 en vfo vmidu vwu vdd 0 cp
+Xlu vcpu vtu 0 lf
+Xbd vdd 0 irefd ivcod vbnd vmidd bias
+Xcd 0 hi hi 0 vcpd irefd icp0 icp1 en vfo vmidd vwd vdd 0 cp
+Xld vcpd vtd 0 lf
+Rvu ivcou 0 6k
+Rvd ivcod 0 6k
+Vsu vcpu 0 0.6
+Esd vcpdx 0 vcpu 0 1
+Vsd vcpdx vcpd 0
+.control
+dc vsu {lo:.4f} {hi + 1e-6:.4f} {STEP}
+let iup = i(vsu)
+let idn = i(vsd)
+set wr_singlescale
+set wr_vecnames
+wrdata {folder}/sweep.dat iup idn
+let swept = length(iup)
+print swept
+.endc
+"""
+    return sr.deck(body, title=f"pump sweep code {code}", cells=CELLS)
+
+
+def r1_deck():
+    body = f"""
+Va a 0 1
+XR1m a 0 0 {r1_line()}
+.control
+op
+let r1 = 1/i(va)
+print r1
+.endc
+"""
+    return sr.deck(body, title="R1 at the corner", cells=CELLS)
+
+
+def force_deck(vdd, folder):
+    body = f"""
+Vddb vddb 0 {vdd}
+Vddc vddc 0 {vdd}
+{levels(vdd, icp0=1, icp1=0, en=0, vfo=1, up=0, upb=1, dn=0, dnb=1)}
+Xb vddb 0 iref ivco vbn vmid bias
+Xc up upb dn dnb vcp iref icp0 icp1 en vfo vmid vw vddc 0 cp
+Xl vcp vt 0 lf
+Rv ivco 0 6k
+Il vcp 0 0
+.control
+op
+let pbias = -i(vddb)*{vdd}
+let pcp_force = -i(vddc)*{vdd}
+let voff = v(vcp)-v(vmid)
+print pbias pcp_force voff
+dc il -300u 300.1u 2u
+let vout = v(vcp)
+let vm = v(vmid)
+set wr_singlescale
+set wr_vecnames
+wrdata {folder}/force.dat vout vm
+.endc
+"""
+    return sr.deck(body, title="VFORCE Thevenin", cells=CELLS)
+
+
+def vwin_deck(vdd, folder):
+    body = f"""
+Vdd vdd 0 {vdd}
+{levels(vdd, icp0=1, icp1=0, en=0, vfo=0, up=0, upb=1, dn=0, dnb=1)}
+Xb vdd 0 iref ivco vbn vmid bias
+Xc up upb dn dnb vcp iref icp0 icp1 en vfo vmid vw vdd 0 cp
+Rv ivco 0 6k
+Vs vcp 0 0
+.control
+dc vs 0 {vdd:.4f} 0.002
+let vwin = v(vw)
+set wr_singlescale
+set wr_vecnames
+wrdata {folder}/vwin.dat vwin
+.endc
+"""
+    return sr.deck(body, title="VWIN thresholds", cells=CELLS)
+
+
+def power_deck(vdd, code):
+    c0, c1 = code & 1, code >> 1
+    body = f"""
+Vddb vddb 0 {vdd}
+Vddc vddc 0 {vdd}
+{levels(vdd, icp0=c0, icp1=c1, en=1, vfo=0, up=0, upb=1, dn=0, dnb=1)}
+Xb vddb 0 iref ivco vbn vmid bias
+Xc up upb dn dnb vcp iref icp0 icp1 en vfo vmid vw vddc 0 cp
+Rv ivco 0 6k
+Vs vcp 0 {vdd / 2}
+.control
+op
+let pbias = -i(vddb)*{vdd}
+let pcp = -i(vddc)*{vdd}
+print pbias pcp
+.endc
+"""
+    return sr.deck(body, title=f"power code {code}", cells=CELLS)
+
+
+def tran_deck(vdd, folder):
+    """Lock-like drive: UP and DN high together for 1 ns of each 8 ns."""
+    pulse = f"pulse(0 {vdd} 2n 20p 20p 1n 8n)"
+    pulseb = f"pulse({vdd} 0 2n 20p 20p 1n 8n)"
+    body = f"""
+Vdd vdd 0 {vdd}
+{levels(vdd, icp0=1, icp1=0, en=1, vfo=0)}
+Vup up 0 {pulse}
+Vupb upb 0 {pulseb}
+Vdn dn 0 {pulse}
+Vdnb dnb 0 {pulseb}
+Xb vdd 0 iref ivco vbn vmid bias
+Xc up upb dn dnb vcp iref icp0 icp1 en vfo vmid vw vdd 0 cp
+Xl vcp vt 0 lf
+Rv ivco 0 6k
+.ic v(vcp)={vdd / 2} v(xl.nz)={vdd / 2} v(vt)={vdd / 2}
+.tran 10p 1.5u uic
+.control
+option method=trap
+run
+meas tran vcp_a avg v(vcp) from=0.49u to=0.51u
+meas tran vcp_b avg v(vcp) from=1.49u to=1.5u
+meas tran vbp_pp pp v(xc.vbp) from=1.3u to=1.5u
+let dd = v(xc.dmp)-v(vcp)
+meas tran dmp_pp pp dd from=1.3u to=1.5u
+.endc
+"""
+    return sr.deck(body, title="pump lock-like transient", cells=CELLS)
+
+
+def crossings(x, y, level):
+    """x where y crosses level (linear interpolation), with the crossing's sign."""
+    out = []
+    for i in range(len(y) - 1):
+        a, b = y[i] - level, y[i + 1] - level
+        if a == 0 or a * b < 0:
+            out.append((x[i] + (x[i + 1] - x[i]) * a / (a - b), 1 if b > a else -1))
+    return out
+
+
+def main():
+    cor = sr.corner()
+    vdd = cor["vdd"]
+    base = sr.run_dir("pump")
+    jobs = []
+    for code in range(4):
+        f = base / f"sweep{code}"
+        jobs.append((sweep_deck(code, vdd, f), f, "sweep", ["swept"]))
+    jobs.append((r1_deck(), base / "r1", "r1", ["r1"]))
+    jobs.append((force_deck(vdd, base / "force"), base / "force", "force", ["pbias", "pcp_force", "voff"]))
+    jobs.append((vwin_deck(vdd, base / "vwin"), base / "vwin", "vwin", []))
+    for code in (1, 3):
+        jobs.append((power_deck(vdd, code), base / f"power{code}", "power", ["pbias", "pcp"]))
+    jobs.append((tran_deck(vdd, base / "tran"), base / "tran", "tran",
+                 ["vcp_a", "vcp_b", "vbp_pp", "dmp_pp"]))
+    res = sr.run_many(jobs)
+
+    print(f"# pump bench, corner {cor['name']} (vdd {vdd} V, {cor['temp']} C)")
+    r1 = res[4]["r1"]
+    worst = 0.0
+    icp_mid = {}
+    print("\n## Icp versus VCP (uA), up / down, mismatch (up-down)/mean in %")
+    for code in range(4):
+        w = sr.read_wrdata(base / f"sweep{code}" / "sweep.dat", ["iup", "idn"])
+        v, iu, idn = w["time"], w["iup"], -w["idn"]
+        if len(v) < 10 or v[0] > WINDOW_EDGE + 1e-6 or v[-1] < vdd - WINDOW_EDGE - 1e-6:
+            raise sr.SimError(f"code {code}: sweep does not cover the window ({v[0]}..{v[-1]})")
+        mm = 200 * (iu - idn) / (iu + idn)
+        worst = max(worst, float(np.max(np.abs(mm))))
+        k = int(np.argmin(np.abs(v - vdd / 2)))
+        icp_mid[code] = (iu[k] + idn[k]) / 2
+        print(f"\ncode {code} (nominal {75 * (code + 1)} uA): largest |mismatch| {np.max(np.abs(mm)):.2f} %"
+              f" at VCP = {v[int(np.argmax(np.abs(mm)))]:.3f} V")
+        print("| VCP (V) | Iup (uA) | Idn (uA) | mismatch (%) |")
+        print("|---|---|---|---|")
+        for j in range(0, len(v), 4 if len(v) > 20 else 1):
+            print(f"| {v[j]:.3f} | {iu[j] * 1e6:.1f} | {idn[j] * 1e6:.1f} | {mm[j]:+.2f} |")
+        if (len(v) - 1) % 4:
+            j = len(v) - 1
+            print(f"| {v[j]:.3f} | {iu[j] * 1e6:.1f} | {idn[j] * 1e6:.1f} | {mm[j]:+.2f} |")
+        print(f"span of (Iup+Idn)/2 over the window: {np.min((iu + idn) / 2) * 1e6:.1f} .. "
+              f"{np.max((iu + idn) / 2) * 1e6:.1f} uA")
+    print(f"\nmismatch_max_pct = {worst:.3f}")
+    print(f"\n## Icp*R1 at VCP = vdd/2\nR1 (lf's XR1 at this corner) = {r1:.1f} ohm")
+    for code in range(4):
+        print(f"code {code}: Icp = {icp_mid[code] * 1e6:.2f} uA, Icp*R1 = {icp_mid[code] * r1:.4f} V")
+    print(f"icp1_r1_v = {icp_mid[1] * r1:.4f}")
+
+    fr = res[5]
+    w = sr.read_wrdata(base / "force" / "force.dat", ["vout", "vm"])
+    il, vo = w["time"], w["vout"]
+    k0 = int(np.argmin(np.abs(il)))
+    v0 = vo[k0]
+    sel = np.abs(il) <= 20e-6
+    rth = -np.polyfit(il[sel], vo[sel], 1)[0]
+    dev = np.abs(vo - v0)
+    sink = il[(il > 0) & (dev > 0.010)]
+    src = il[(il < 0) & (dev > 0.010)]
+    i_sink = float(np.min(sink)) if len(sink) else float(np.max(il))
+    i_src = float(-np.max(src)) if len(src) else float(-np.min(il))
+    print("\n## VFORCE = 1 (EN = 0), Thevenin at VCP")
+    print(f"VCP - VMID at no load = {fr['voff'] * 1e3:.2f} mV")
+    print(f"vforce_rout_ohm = {rth:.2f}")
+    print(f"current for 10 mV: sink {i_sink * 1e6:.0f} uA, source {i_src * 1e6:.0f} uA "
+          f"(sweep limit 300 uA)")
+    print(f"vforce_i_min_ua = {min(i_sink, i_src) * 1e6:.0f}")
+
+    w = sr.read_wrdata(base / "vwin" / "vwin.dat", ["vwin"])
+    cr = crossings(w["time"], w["vwin"], vdd / 2)
+    falls = [x for x, s in cr if s < 0]
+    rises = [x for x, s in cr if s > 0]
+    if len(falls) != 1 or len(rises) != 1:
+        raise sr.SimError(f"VWIN crossings not one fall and one rise: {cr}")
+    print("\n## VWIN thresholds (VCP swept up)")
+    print(f"vwin_low_v = {falls[0]:.4f}   (target 0.25)")
+    print(f"vwin_high_v = {rises[0]:.4f}   (target vdd-0.25 = {vdd - 0.25:.3f})")
+
+    print("\n## Power (mW); the bias's IREF_VCO output into a 6 kohm stand-in for the vco diode")
+    for i, code in ((8, 1), (9, 3)):
+        print(f"code {code}, EN = 1, VCP = vdd/2: bias {res[i]['pbias'] * 1e3:.3f}, cp {res[i]['pcp'] * 1e3:.3f}")
+    print(f"VFORCE = 1, code 1: bias {fr['pbias'] * 1e3:.3f}, cp {fr['pcp_force'] * 1e3:.3f}")
+    print(f"p_bias_mw = {res[8]['pbias'] * 1e3:.4f}")
+    print(f"p_cp_mw = {res[8]['pcp'] * 1e3:.4f}")
+
+    t = res[10]
+    c_tot = 70e-12 + 2.3e-12
+    drift = (t["vcp_b"] - t["vcp_a"]) / 1e-6
+    print("\n## Lock-like transient (UP = DN = 1 ns each 8 ns, code 1)")
+    print(f"VCP drift {drift * 1e-3:.3f} mV/us -> net current about {drift * c_tot * 1e9:.2f} nA "
+          f"(with C1 + C2 of the first cut, 72.3 pF)")
+    print(f"vbp peak-to-peak over 1.3-1.5 us = {t['vbp_pp'] * 1e3:.2f} mV; dmp - VCP peak-to-peak "
+          f"= {t['dmp_pp'] * 1e3:.2f} mV")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except sr.SimError as e:
+        print(f"pump bench FAILED: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,185 @@
+"""Run ngspice decks for the project's benches.
+
+Every bench script writes plain ngspice decks and hands them to `run`. Under `signoff`, the corner's model
+header and the cells' netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; run stand-alone (make targets,
+designing), the same header is written here from the corner's name in $CORNER (tt, ss, ff: the three corners of
+signoff/baztailpll.limits.toml) and the netlist is spice/NAME.sp of the named cells.
+
+One ngspice a run folder, one thread a run (`set num_threads=1`); parallel runs go through `run_many`, whose
+worker count comes from $BENCH_WORKERS (default: the machine's cores). Nothing is cached between runs.
+A run whose ngspice exits non-zero, prints an error, or leaves a requested measure unset raises SimError.
+"""
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
+MODELS = PDK + "/libs.tech/ngspice/models"
+OSDI = PDK + "/libs.tech/ngspice/osdi"
+STDCELL = PDK + "/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# The corners of signoff/baztailpll.limits.toml, for stand-alone runs only.
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.2, temp=25, res="typ", cap="typ", hbt="typ"),
+    "ss": dict(process="ss", vdd=1.14, temp=105, res="wcs", cap="wcs", hbt="wcs"),
+    "ff": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
+}
+
+CELLS = ["bias", "pfd", "cp", "lf", "vco", "coil", "cmlbuf", "div23_cml", "div23_tspc", "quadgen"]
+
+
+class SimError(RuntimeError):
+    """A simulation that failed: the bench must exit non-zero."""
+
+
+def corner():
+    """Name, vdd and temperature of the corner this run is at."""
+    name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "tt")
+    if "SIGNOFF_VDD" in os.environ:
+        return dict(name=name, vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]),
+                    process=os.environ.get("SIGNOFF_PROCESS", name))
+    if name not in CORNERS:
+        raise SimError(f"unknown corner {name!r}: the project's corners are {sorted(CORNERS)}")
+    c = CORNERS[name]
+    return dict(name=name, vdd=c["vdd"], temp=c["temp"], process=c["process"])
+
+
+def under_signoff():
+    return "SIGNOFF_HEADER" in os.environ and "SIGNOFF_NETLIST" in os.environ
+
+
+def header_text():
+    """Model libraries, temperature and vdd of the corner."""
+    if under_signoff():
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    name = corner()["name"]
+    c = CORNERS[name]
+    p = c["process"]
+    return "\n".join([
+        f"* {name} (stand-alone header, as signoff writes it)",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{p}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{p}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib dio_{p}",
+        ".option seed=1",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        "",
+    ])
+
+
+def netlist_text(cells=CELLS):
+    """The cells' subcircuits: signoff's netlist, or spice/NAME.sp stand-alone (with the kit's stdcells)."""
+    if under_signoff():
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    parts = [f".include {STDCELL}"]
+    for c in cells:
+        f = ROOT / "spice" / f"{c}.sp"
+        if f.exists():
+            parts.append(f.read_text())
+    return "\n".join(parts) + "\n"
+
+
+def run_dir(sub=""):
+    """A folder for this bench's runs: $SIGNOFF_DIR under signoff, else build/bench/CORNER."""
+    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench" / corner()["name"])
+    d = base / sub if sub else base
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {osdi}/psp103.osdi
+osdi {osdi}/psp103_nqs.osdi
+osdi {osdi}/r3_cmc.osdi
+osdi {osdi}/mosvar.osdi
+"""
+
+_ERR = re.compile(r"^(Error|ERROR|.*\berror\b:|.*Timestep too small|.*singular matrix|.*doAnalyses:)", re.M)
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def deck(body, title="baztailpll bench", cells=CELLS, pll_top=False):
+    """A whole deck: title, corner header, cells, optionally spice/pll_top.sp, then the body."""
+    parts = [f"* {title}", header_text(), netlist_text(cells)]
+    if pll_top:
+        parts.append((ROOT / "spice" / "pll_top.sp").read_text())
+    parts.append(body)
+    if not body.rstrip().endswith(".end"):
+        parts.append(".end")
+    return "\n".join(parts) + "\n"
+
+
+def run(text, folder, name="run", expect=()):
+    """Run one deck in its own folder. Returns the log's 'name = value' pairs as floats.
+
+    expect: names of measures that must be present (a failed .meas keeps no value: it is an error here).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True)
+    log.write_text(p.stdout)
+    if p.returncode != 0:
+        raise SimError(f"ngspice exited {p.returncode} in {folder}/{name}.sp; see {log}")
+    bad = [m.group(0) for m in _ERR.finditer(p.stdout)
+           if "measure" not in m.group(0).lower() or "failed" in m.group(0).lower()]
+    if bad:
+        raise SimError(f"ngspice reported an error in {folder}/{name}.sp: {bad[0].strip()}; see {log}")
+    vals = {}
+    for k, v in _MEAS.findall(p.stdout):
+        try:
+            vals[k.lower()] = float(v)
+        except ValueError:
+            pass
+    missing = [e for e in expect if e.lower() not in vals]
+    if missing:
+        raise SimError(f"measure(s) {missing} gave no value in {folder}/{name}.sp; see {log}")
+    return vals
+
+
+def workers():
+    return max(1, int(os.environ.get("BENCH_WORKERS", os.cpu_count() or 1)))
+
+
+def run_many(jobs):
+    """jobs: list of (text, folder, name, expect). Runs them in parallel, one ngspice a folder."""
+    with ThreadPoolExecutor(max_workers=workers()) as ex:
+        futs = [ex.submit(run, *j) for j in jobs]
+        return [f.result() for f in futs]
+
+
+def read_wrdata(path, names):
+    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames: {'time': array, name: array}."""
+    import numpy as np
+    path = Path(path)
+    if not path.exists():
+        raise SimError(f"waveform file {path} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimError(f"waveform file {path} is empty or cut short")
+    cols = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()])
+    except ValueError as e:
+        raise SimError(f"waveform file {path} has an unparsed line: {e}")
+    if data.ndim != 2 or data.shape[1] != len(cols):
+        raise SimError(f"waveform file {path}: {data.shape} does not match its {len(cols)} columns")
+    out = {"time": data[:, 0]}
+    for i, c in enumerate(cols[1:], start=1):
+        out[c.lower()] = data[:, i]
+    for n in names:
+        if n.lower() not in out:
+            raise SimError(f"waveform file {path} has no column {n}")
+    return out

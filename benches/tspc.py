@@ -1,0 +1,187 @@
+"""Bench: the three TSPC 2/3 cells (div23_tspc) as cells 2-4 of the divider chain.
+
+A bench pulse source with 40 ps edges (0 .. vdd) stands in for the CMOS output of cell 1 (div23_cml) at cell 2's
+FIN. Cell 2's FO feeds cell 3's FIN, cell 3's FO feeds cell 4's FIN; MODOUT of cell i+1 feeds MODIN of cell i;
+cell 4's MODIN is tied high. The chain's output here is cell 2's MODOUT (it would feed cell 1's MODIN), so the
+three cells alone divide by 8 + P[3:1] (cells 2, 3, 4 get P1, P2, P3): 8..15. With cell 1 in front, N = 16 + P[3:0];
+N = 30 and 31 both use P[3:1] = 111, where the three cells divide by 15.
+
+Checks, at the corner of $CORNER:
+  1. ratio: for P[3:1] = 111, a sweep of the input frequency; each run counts FIN rising edges between successive
+     rising edges of MODOUT2 (after 3 output periods of settling) and needs exactly 15 every time, MODOUT2 with
+     exactly one rising edge a period and full levels (below 0.1 vdd, above 0.9 vdd). fmax = the highest frequency
+     such that it and every lower sweep point pass.
+  2. all eight P[3:1] codes at 2.3 GHz (000 and 111 also at 0.5 GHz): 8 + P[3:1] each.
+  3. power from VDD at 2.0 GHz input (the highest in use is about 1.94 GHz), P[3:1] = 111, over whole output
+     periods; the charge the bench source pushes into cell 2's FIN on each rising edge is printed apart as an
+     input capacitance (its C*vdd^2*f is cell 1's output stage's power, not this block's).
+  4. delays at 2.0 GHz: FIN rising (50 %) to FO2 rising, and FIN rising to MODOUT2 rising and falling
+     (cell 1 must sample MODOUT2 within its own timing).
+Prints `name = value` lines; exits non-zero when a simulation fails or a check does not pass.
+
+  CORNER=ss BENCH_WORKERS=2 python3 benches/tspc.py
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun as sr  # noqa: E402
+
+EDGE = 40e-12        # input edge time (10-90 % about 32 ps with a linear ramp of 40 ps 0-100 %)
+SETTLE_OUT = 3       # output periods ignored at the start
+COUNT_OUT = 8        # output periods checked
+
+
+def body(freq, code, vdd, save, tag):
+    """Deck body: three cells in a chain, ideal clock stand-in at FIN2."""
+    T = 1.0 / freq
+    n_exp = 8 + code
+    ncyc = (SETTLE_OUT + COUNT_OUT + 1) * n_exp + 4
+    tstop = ncyc * T
+    p = [(code >> k) & 1 for k in range(3)]
+    lines = [
+        f"* div23_tspc x3, fin = {freq/1e9:.3f} GHz, P[3:1] = {code:03b}",
+        f"Vdd vdd 0 {vdd}",
+        f"Vfin fin 0 pulse(0 {vdd} {T/2} {EDGE} {EDGE} {T/2-EDGE} {T})",
+        f"Vp1 p1 0 {vdd*p[0]}",
+        f"Vp2 p2 0 {vdd*p[1]}",
+        f"Vp3 p3 0 {vdd*p[2]}",
+        "X2 fin fo2 mod3 mod2 p1 vdd 0 div23_tspc",
+        "X3 fo2 fo3 mod4 mod3 p2 vdd 0 div23_tspc",
+        "X4 fo3 fo4 vdd mod4 p3 vdd 0 div23_tspc",
+        "Cl4 fo4 0 2f",
+        ".options method=trap",
+        f".tran {T/50} {tstop} 0 {T/50} uic",  # dynamic nodes float at DC: start from 0 V with vdd on
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {tag}.dat v(fin) v(mod2) v(mod3) v(mod4) v(fo2) v(fo3) v(fo4) i(vdd) i(vfin)",
+        "quit",
+        ".endc",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def crossings(t, v, level, rising=True):
+    s = v > level
+    idx = np.nonzero((~s[:-1] & s[1:]) if rising else (s[:-1] & ~s[1:]))[0]
+    # linear interpolation
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def analyse(d, freq, code, vdd):
+    t = d["time"]
+    n_exp = 8 + code
+    fin_r = crossings(t, d["v(fin)"], vdd / 2)
+    mod_r = crossings(t, d["v(mod2)"], vdd / 2)
+    res = dict(ok=False, why="")
+    if len(mod_r) < SETTLE_OUT + COUNT_OUT:
+        res["why"] = f"only {len(mod_r)} MODOUT2 rising edges"
+        return res
+    use = mod_r[SETTLE_OUT:SETTLE_OUT + COUNT_OUT]
+    counts = [int(np.sum((fin_r > a) & (fin_r <= b))) for a, b in zip(use, use[1:])]
+    res["counts"] = counts
+    # levels of MODOUT2 within the checked window
+    w = (t >= use[0]) & (t <= use[-1])
+    vmax, vmin = d["v(mod2)"][w].max(), d["v(mod2)"][w].min()
+    res["levels"] = (vmin, vmax)
+    if any(c != n_exp for c in counts):
+        res["why"] = f"counts {counts}, expected {n_exp}"
+        return res
+    if vmin > 0.1 * vdd or vmax < 0.9 * vdd:
+        res["why"] = f"MODOUT2 levels {vmin:.3f}..{vmax:.3f} V not full"
+        return res
+    res["ok"] = True
+    # power over the checked whole output periods
+    idd = -d["i(vdd)"][w]
+    res["p_vdd"] = vdd * np.trapezoid(idd, t[w]) / (t[w][-1] - t[w][0])
+    # charge the clock source pushes into FIN while it rises, per cycle: an input capacitance (Miller included)
+    ifin = -d["i(vfin)"][w]
+    ncyc = (t[w][-1] - t[w][0]) * freq
+    res["c_fin"] = np.trapezoid(np.clip(ifin, 0, None), t[w]) / ncyc / vdd
+    # delays from the FIN rising edge before each MODOUT2 / FO2 edge
+    def delay(edges):
+        ds = []
+        for e in edges:
+            if e < use[0] or e > use[-1]:
+                continue
+            prev = fin_r[fin_r < e]
+            if len(prev):
+                ds.append(e - prev[-1])
+        return (min(ds), max(ds)) if ds else (np.nan, np.nan)
+    res["d_mod_r"] = delay(mod_r)
+    res["d_mod_f"] = delay(crossings(t, d["v(mod2)"], vdd / 2, rising=False))
+    res["d_fo2_r"] = delay(crossings(t, d["v(fo2)"], vdd / 2))
+    res["mod_width"] = np.mean(crossings(t, d["v(mod2)"], vdd / 2, rising=False)[SETTLE_OUT:SETTLE_OUT + 4]
+                               - mod_r[SETTLE_OUT:SETTLE_OUT + 4]) if len(mod_r) > SETTLE_OUT + 4 else np.nan
+    return res
+
+
+def main():
+    c = sr.corner()
+    vdd = c["vdd"]
+    base = sr.run_dir("tspc")
+    sweep = [f * 1e9 for f in np.arange(1.5, 4.01, 0.1)]
+    jobs, keys = [], []
+    for f in sweep:
+        keys.append(("sweep", f, 7))
+    for code in range(8):
+        keys.append(("codes", 2.3e9, code))
+    for code in (0, 7):
+        keys.append(("codes", 0.5e9, code))
+    keys.append(("power", 2.0e9, 7))
+    for kind, f, code in keys:
+        tag = f"{kind}_{f/1e9:.2f}_{code}"
+        text = sr.deck(body(f, code, vdd, True, tag), title=f"tspc {tag}", cells=["div23_tspc"])
+        jobs.append((text, base / tag, "run", ()))
+    sr.run_many(jobs)
+    out = {}
+    for (kind, f, code) in keys:
+        tag = f"{kind}_{f/1e9:.2f}_{code}"
+        d = sr.read_wrdata(base / tag / f"{tag}.dat", ["v(fin)", "v(mod2)"])
+        out[(kind, f, code)] = analyse(d, f, code, vdd)
+
+    failed = False
+    print(f"corner = {c['name']}  vdd = {vdd}  temp = {c['temp']}")
+    fmax = 0.0
+    contiguous = True
+    for f in sweep:
+        r = out[("sweep", f, 7)]
+        print(f"  fin {f/1e9:5.2f} GHz P[3:1]=111: {'pass' if r['ok'] else 'FAIL ' + r['why']}")
+        if r["ok"] and contiguous:
+            fmax = f
+        elif not r["ok"]:
+            contiguous = False
+    print(f"fmax_ghz = {fmax/1e9:.2f}")
+    for f, codes in ((0.5e9, (0, 7)), (2.3e9, range(8))):
+        for code in codes:
+            r = out[("codes", f, code)]
+            got = sorted(set(r.get("counts", [])))
+            print(f"  fin {f/1e9:4.2f} GHz P[3:1]={code:03b}: expected {8+code}, counts {got} "
+                  f"{'pass' if r['ok'] else 'FAIL ' + r['why']}")
+            failed |= not r["ok"]
+    r = out[("power", 2.0e9, 7)]
+    if not r["ok"]:
+        print("power run FAIL", r["why"])
+        failed = True
+    else:
+        print(f"power_uw = {r['p_vdd']*1e6:.1f}")
+        print(f"fin_cap_ff = {r['c_fin']*1e15:.2f}")
+        print(f"fin_driver_power_uw = {r['c_fin']*vdd**2*2.0e9*1e6:.1f}")
+        print(f"d_fin_fo2_ps = {r['d_fo2_r'][1]*1e12:.1f}")
+        print(f"d_fin_modout2_rise_ps = {r['d_mod_r'][1]*1e12:.1f}")
+        print(f"d_fin_modout2_fall_ps = {r['d_mod_f'][1]*1e12:.1f}")
+        print(f"modout2_width_ps = {r['mod_width']*1e12:.1f}")
+        print(f"modout2_levels_v = {r['levels'][0]:.3f} {r['levels'][1]:.3f}")
+    if fmax < 2.3e9:
+        print("FAIL: fmax below 2.3 GHz")
+        failed = True
+    if failed:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
