@@ -4,9 +4,9 @@ Deck: a differential sine at the VCO frequency drives the divider's cmlbuf (spic
 (common mode vdd, TANK_AMP peak each side, through TANK_R each side); the cmlbuf drives div23_cml's clock pair.
 While spice/cmlbuf.sp does not exist, a bench-only differential sine stands in for the cmlbuf's output (common
 mode 0.75 V, 0.3 V peak each side, through 100 ohm each side) and the bench says so in its output
-(`clock_source = 0` stand-in, `= 1` real cmlbuf). VBN: 100 uA into a diode-connected unit tail (W = 2 um,
-L = 0.5 um), the convention the bias block's replica holds; bench-only, so that this bench does not depend on
-the bias block's operating point.
+(`clock_source = 0` stand-in, `= 1` real cmlbuf). VBN: a bench loop holds a unit tail (W = 2 um, L = 0.5 um)
+at 100 uA with its drain at 0.3 V, the convention the bias block's replica holds; bench-only, so that this bench
+does not depend on the bias block's operating point.
 Cells 2-4 are spice/div23_tspc.sp, wired as in spice/pll_top.sp; FB (cell 1's MODOUT) carries 30 fF of route.
 Cells 2-4 get their supply through a 200 ps ramp from 0 V: their TSPC loops have no unique DC solution (their own
 bench starts them from 0 V), so the operating point is taken with them unpowered; the checked window starts
@@ -39,14 +39,21 @@ ROOT = sr.ROOT
 SETTLE = 2          # FB periods ignored at the start
 COUNT = 3           # FB periods checked
 FREQS = [3.75e9, 3.875e9, 4.4e9]
-FSTEP = 0.4e9
+FSTEP = 0.2e9
 FSWEEP_MAX = 8.0e9
 TANK_AMP = 0.4      # V peak each side at the tank (a stand-in: the vco bench has the real amplitude)
 TANK_R = 100.0      # ohm each side, source resistance of the stand-in tank
 CODES = {30: 0b1110, 31: 0b1111}
-# VBN: 100 uA into a diode-connected copy of the unit CML tail, the convention the bias block's replica holds
-# (bench-only: it keeps this bench independent of the bias block's start-up and operating point)
-VBN_REPLICA = ("XMbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u")
+# VBN: a unit CML tail (W = 2 um, L = 0.5 um) held at 100 uA with its drain at 0.3 V, the convention the bias
+# block's replica holds (bench-only loop: it keeps this bench independent of the bias block's operating point)
+VBN_REPLICA = "\n".join([
+    "Ibn vdd nrep dc 100u",
+    "XMbn nrep vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+    "Vrep3 rep3 0 0.3",
+    "Cnrep nrep 0 1n",
+    "Ebn ebn 0 nrep rep3 100",
+    "Rbn ebn vbn 1k",
+    "Cbn vbn 0 1p"])
 
 
 def have(cell):
@@ -57,14 +64,14 @@ def body(freq, n, vdd, with_quad):
     T = 1.0 / freq
     code = CODES[n]
     p = [(code >> k) & 1 for k in range(4)]
-    tstop = (SETTLE + COUNT + 1.3) * n * T
+    tstop = (SETTLE + COUNT + 2.5) * n * T
     real_buf = have("cmlbuf")
     lines = [f"* divider chain, f = {freq/1e9:.3f} GHz, N = {n}", f"Vdd vdd 0 {vdd}",
              f"Vddd vddd 0 {vdd}",
-             "Ibn vdd vbn dc 100u", VBN_REPLICA, "Cbn vbn 0 1p"]
+             VBN_REPLICA]
     if real_buf:
-        lines += [f"Vtp tp 0 sin({vdd} {TANK_AMP} {freq} 0 0 90)",
-                  f"Vtn tn 0 sin({vdd} {TANK_AMP} {freq} 0 0 270)",
+        lines += [f"Vtp tp 0 sin({vdd} {TANK_AMP} {freq} 0 0 0)",
+                  f"Vtn tn 0 sin({vdd} {TANK_AMP} {freq} 0 0 180)",
                   f"Rtp tp outp {TANK_R}", f"Rtn tn outn {TANK_R}",
                   "xbufd outp outn ckd_p ckd_n vbn vdd 0 cmlbuf"]
         if with_quad:
@@ -85,10 +92,12 @@ def body(freq, n, vdd, with_quad):
               "Cm2 mod2 0 4f", "Cm3 mod3 0 4f", "Cm4 mod4 0 4f"]
     for k in range(4):
         lines.append(f"Vp{k} p{k} 0 {vdd * p[k]}" if k == 0 else f"Vp{k} p{k} 0 pwl(0 0 200p {vdd * p[k]})")
-    vecs = "v(ckd_p) v(ckd_n) v(fb) i(vddd)" + (" v(ckq_p) v(ckq_n)" if with_quad and real_buf else "")
-    # the sources start at their peaks (phase 90 / 270 deg): at the operating point the masters hold, so the
-    # divider's loop is open and the operating point is unique
-    lines += [".options method=trap", f".tran {T/50} {tstop} 0 {T/50}",
+    vecs = "v(ckd_p) v(ckd_n) v(fb) v(fo1) i(vddd)" + (" v(ckq_p) v(ckq_n)" if with_quad and real_buf else "")
+    # the stand-in (DC-coupled) starts at its peaks (phase 90 / 270 deg), so at the operating point the masters
+    # hold and the divider's loop is open; the real cmlbuf is AC-coupled, so its tank source starts at phase 0
+    # gminsteps=0: the operating point goes from Newton straight to source stepping, which converges; gmin
+    # stepping failed on this deck and printed singular-matrix warnings on the way (doc/notes/cml-04)
+    lines += [".options method=trap gminsteps=0", f".tran {T/50} {tstop} 0 {T/50}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata wave.txt {vecs}", "echo done_flag = 1", ".endc"]
     return "\n".join(lines)
@@ -115,6 +124,7 @@ def check(folder, freq, n, vdd, with_quad):
     w = (t >= edges[0]) & (t <= edges[-1])
     vmin, vmax = float(d["v(fb)"][w].min()), float(d["v(fb)"][w].max())
     res["levels"] = (vmin, vmax)
+    res["fo_levels"] = (float(d["v(fo1)"][w].min()), float(d["v(fo1)"][w].max()))
     tw = t[w]
     res["cm_div"] = float(np.trapezoid(((d["v(ckd_p)"] + d["v(ckd_n)"]) / 2)[w], tw) / (tw[-1] - tw[0]))
     swing = (d["v(ckd_p)"] - d["v(ckd_n)"])[w] / 2
@@ -186,9 +196,9 @@ def main():
             for x in batch:
                 if all(r2[(x, n, False)]["ok"] for n in (30, 31)) and not stop:
                     fmax = x
-                else:
+                elif not stop:
                     bad = [r2[(x, n, False)]["why"] for n in (30, 31) if not r2[(x, n, False)]["ok"]]
-                    print(f"# first failing sweep point {x/1e9:.2f} GHz: {bad[0] if bad else 'after a failure'}")
+                    print(f"# first failing sweep point {x/1e9:.2f} GHz: {bad[0]}")
                     stop = True
             if stop:
                 break
@@ -199,6 +209,7 @@ def main():
         print(f"cm_div_v = {r['cm_div']:.4f}")
         print(f"swing_div_v = {r['swing_div']:.4f}")
         print(f"p_div_cml_mw = {r['p_div_mw']:.3f}")
+        print(f"# FO levels {r['fo_levels'][0]:.3f}..{r['fo_levels'][1]:.3f} V, FB levels {r['levels'][0]:.3f}..{r['levels'][1]:.3f} V")
     if with_quad and "cm_quad" in res[(3.875e9, 31, True)]:
         print(f"cm_quad_v = {res[(3.875e9, 31, True)]['cm_quad']:.4f}")
     if fail or fmax < 4.4e9:

@@ -4,10 +4,10 @@
 The specification's closed-loop check at one corner, in the two runs that stand in for a whole-transistor
 settling run (which takes far longer than 30 minutes a corner: doc/runs/loop_full_tt.md):
 
-1. Short transistor measurements at the corner of what the settling run needs: f(VMID) of every band (the
-   preset band is the one nearest N * fref, as the band search would choose it), the landing band's f(VTUNE)
-   at seven tuning voltages (vco + coil + two cmlbuf loads, benches/vco.py), and the divider chain's ratio
-   (cmlbuf + div23_cml + 3 x div23_tspc driven at the channel's frequency).
+1. Short transistor measurements at the corner of what the settling run needs, on spice/pll_top.sp itself with
+   the pump off, REF low and VCP held by a bench source: f(VMID) of every band (the preset band is the one
+   nearest N * fref, as the band search would choose it), the landing band's f(VTUNE) at seven tuning voltages,
+   and the divider chain's ratio (VCO cycles counted between FB edges in the same runs).
 2. The settling run: transistor bias, pfd, cp and lf; the oscillator and dividers as a phase accumulator
    fitted to step 1 (a cubic f(VTUNE) over the band, divided by the measured ratio) that feeds FB through
    real (transistor) edges. It starts from the preset band with VTUNE precharged to VMID by VFORCE (as the
@@ -90,64 +90,73 @@ def controls(vdd, n, tail_en, band, icp_code, cpen, vforce):
 
 
 # ---------------------------------------------------------------- step 1: transistor measurements
-def measure_landing(tail_en, n, folder):
-    """Pick the preset band (f(VMID) nearest N*fref) and fit f(VTUNE) over it, on transistors."""
-    import vco
-    c = sr.corner()
-    vdd = c["vdd"]
-    vmid = vdd / 2
-    target = n * FREF
-    jobs = [(b, tail_en, [vmid], folder / f"band{b}") for b in range(8)]
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=sr.workers()) as ex:
-        fmid = list(ex.map(lambda j: vco.measure_fv(*j)[0], jobs))
-    band = int(np.argmin([abs(f - target) for f in fmid]))
-    vts = list(np.linspace(0.15, vdd - 0.15, 7))
-    f = vco.measure_fv(band, tail_en, vts, folder / f"fit{band}")
-    coef, kv = ms.kvco_fit(vts, f, deg=3)
-    return dict(band=band, fmid=fmid, vts=vts, f=f, coef=coef, kvco=kv)
+T_OPEN = 56e-9   # open-loop run: the VCO and the dividers start, then the last 24 ns are measured
 
 
-def measure_ratio(n, f_in, folder):
-    """Divider chain on transistors (cmlbuf + div23_cml + 3 x div23_tspc) driven at f_in: counted ratio."""
-    c = sr.corner()
-    vdd = c["vdd"]
-    ncyc = 6
-    t_end = (ncyc + 2) * n / f_in
-    step = 1 / (50 * f_in)
-    body = f"""
-* divider ratio at the channel frequency: a tank-like differential drive (bench source) into the cmlbuf
+def open_loop_deck(band, tail_en, n, vtune):
+    """pll_top with the pump off, REF held low and VCP held by a bench source, so that VTUNE sits at that
+    voltage behind R3-C3 exactly as in lock (a source on VTUNE itself would short the varactors' common-mode
+    ripple and read another frequency): f and the divider's ratio."""
+    vdd = sr.corner()["vdd"]
+    f_guess = n * FREF
+    step = 1.0 / (50 * f_guess)
+    return f"""
+* open loop: every block on transistors, VCP (so VTUNE) held at {vtune:.4f} V by the bench, pump off, REF low
 VDD vdd 0 {vdd}
-xbias vdd 0 iref_cp iref_vco vbn vmid bias
-XMd iref_vco iref_vco 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMc iref_cp iref_cp 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Vinp inp 0 sin({vdd} 0.25 {f_in} 0 0 0)
-Vinn inn 0 sin({vdd} 0.25 {f_in} 0 0 180)
-xbuf inp inn ckp ckn vbn vdd 0 cmlbuf
-{controls(vdd, n, 1, 0, ICP_CODE, 0, 1)}
-xd1 ckp ckn mod2 p0 fo1 fb vbn vdd 0 div23_cml
-xd2 fo1 fo2 mod3 mod2 p1 vdd 0 div23_tspc
-xd3 fo2 fo3 mod4 mod3 p2 vdd 0 div23_tspc
-xd4 fo3 fo4 vdd mod4 p3 vdd 0 div23_tspc
-Cfb fb 0 10f
+xtop ref vdd 0 b0 b1 b2 tailen icp0 icp1 cpen vforce p0 p1 p2 p3 fb vcp vtune vwin outp outn ip in qp qn pll_top
+{controls(vdd, n, tail_en, band, ICP_CODE, 0, 0)}
+Vref ref 0 0
+Vvt vcp 0 {vtune:.5f}
+Cip ip 0 20f
+Cin in 0 20f
+Cqp qp 0 20f
+Cqn qn 0 20f
+.ic v(outp)={vdd + 0.05:.4f} v(outn)={vdd - 0.05:.4f}
 .control
 set wr_singlescale
 set wr_vecnames
-tran {step:.4g} {t_end:.4g} 0 {step:.4g}
-wrdata ratio.dat v(fb)
+tran {step / 5:.4g} {T_OPEN:.4g} 0 {step:.4g}
+wrdata open.dat v(outp) v(outn) v(fb)
 .endc
 """
-    sr.run(sr.deck(body, "divider ratio", ALL_CELLS), folder, "ratio")
-    w = sr.read_wrdata(folder / "ratio.dat", ["v(fb)"])
-    tfb = ms.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
-    tfb = tfb[tfb > 2 * n / f_in]
-    if len(tfb) < 3:
-        raise ms.MeasureError(f"the divider gave {len(tfb)} feedback edges at {f_in / 1e9:.4f} GHz")
-    ratios = np.diff(tfb) * f_in
-    counts = np.round(ratios).astype(int)
-    if np.max(np.abs(ratios - counts)) > 0.05:
-        raise ms.MeasureError(f"feedback period is no whole number of input cycles: {ratios}")
-    return int(ms.worst(counts - n) + n), counts
+
+
+def open_loop_point(band, tail_en, n, vtune, folder):
+    """Frequency (Hz) and counted divider ratio of pll_top at one band and tuning voltage."""
+    vdd = sr.corner()["vdd"]
+    sr.run(sr.deck(open_loop_deck(band, tail_en, n, vtune), "open loop point", ALL_CELLS, pll_top=True),
+           folder, "open")
+    w = sr.read_wrdata(folder / "open.dat", ["v(outp)", "v(outn)", "v(fb)"])
+    t = w["time"]
+    vd = w["v(outp)"] - w["v(outn)"]
+    t_from = T_OPEN - 24e-9
+    f = ms.frequency(t, vd, 0.0, t_from=t_from, min_cycles=40)
+    tv = ms.crossings(t, vd, 0.0, "rise")
+    tf = ms.crossings(t, w["v(fb)"], vdd / 2, "rise")
+    tf = tf[(tf > t_from - 4e-9) & (tf < tv[-1])] if len(tv) else tf
+    if len(tf) < 3:
+        raise ms.MeasureError(f"band {band}, VTUNE {vtune:.3f} V: {len(tf)} feedback edges in the last 28 ns")
+    return f, ms.cycle_counts(tv, tf)
+
+
+def measure_landing(tail_en, n, folder):
+    """Pick the preset band (f(VMID) nearest N*fref) and fit f(VTUNE) over it, on pll_top's transistors."""
+    vdd = sr.corner()["vdd"]
+    vmid = vdd / 2
+    target = n * FREF
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=sr.workers()) as ex:
+        mid = list(ex.map(lambda b: open_loop_point(b, tail_en, n, vmid, folder / f"band{b}"), range(8)))
+    fmid = [m[0] for m in mid]
+    band = int(np.argmin([abs(f - target) for f in fmid]))
+    vts = [0.15, 0.3, 0.45, vmid, vdd - 0.45, vdd - 0.3, vdd - 0.15]
+    with ThreadPoolExecutor(max_workers=sr.workers()) as ex:
+        pts = list(ex.map(lambda iv: mid[band] if iv[1] == vmid else
+                          open_loop_point(band, tail_en, n, iv[1], folder / f"fit{band}_{iv[0]}"), enumerate(vts)))
+    f = [p[0] for p in pts]
+    counts = np.concatenate([p[1] for p in pts])
+    coef, kv = ms.kvco_fit(vts, f, deg=3)
+    return dict(band=band, fmid=fmid, vts=vts, f=f, coef=coef, kvco=kv, counts=counts)
 
 
 # ---------------------------------------------------------------- step 2: settling run
@@ -160,6 +169,7 @@ def settling_deck(fit, n_meas, tail_en, n, t_settle):
     fexpr = f"({a0:.10e}+({a1:.10e})*{vt}+({a2:.10e})*{vt}^2+({a3:.10e})*{vt}^3)"
     t_rel = T_PRE
     x0 = -PHASE_ERR_SETTLE * FREF
+    t_fbon = ((0.75 - x0) % 1.0) / FREF
     body = f"""
 * settling run: transistor bias, pfd, cp, lf; VCO + dividers as a phase accumulator (bench part)
 VDD vdd 0 {vdd}
@@ -180,7 +190,10 @@ Cwr ref_p 0 20f
 Cx x 0 1n
 Bx 0 x I = 1n*(v(run)*({fexpr}/{n_meas} - {FREF}))
 Vrun run 0 pwl(0 0 {t_rel:.4g} 0 {t_rel + 20e-12:.4g} 1)
-Bfb fbi 0 V = {vdd}*0.5*(1+tanh(12*sin(2*pi*({FREF}*time + v(x)))))
+* FB is held low until a moment of its low half (phase 3/4), so that REF's first edge (at 8 ns) comes first
+* and the PFD pairs each REF edge with the FB edge 1 ns after it
+Vfbon fbon 0 pwl(0 0 {t_fbon:.4g} 0 {t_fbon + 20e-12:.4g} 1)
+Bfb fbi 0 V = {vdd}*0.5*(1+tanh(12*sin(2*pi*({FREF}*time + v(x)))))*v(fbon)
 xsf fbi fb_p vdd 0 bench_shaper
 Cwf fb_p 0 30f
 .ic v(x)={x0:.6g}
@@ -207,7 +220,7 @@ def analyse_settling(w, vdd, t_rel, t_end):
     tr = ms.crossings(w["time"], w["v(ref_p)"], vdd / 2, "rise")
     tf = ms.crossings(w["time"], w["v(fb_p)"], vdd / 2, "rise")
     tr = tr[tr > t_rel + TREF]
-    err = ms.edge_errors(tr, tf)
+    err = ms.edge_errors(tr, tf, slips=True)
     lock_err = ms.lock_error(tr, tf, t_end, 1e-6)
     big = np.nonzero(np.abs(err) > 25e-12)[0]
     # time after release from which every edge error stays within 25 ps (nan: never within 25 ps)
@@ -258,32 +271,50 @@ def aligned_run(fit, tail_en, n, v_lock, folder, phase_err, t_run, vectors=None,
     c = sr.corner()
     vdd = c["vdd"]
     t_pre = 40e-9
-    d1 = folder / "pass1"
-    sr.run(sr.deck(ten_cycle_deck(fit, tail_en, n, v_lock, TREF / 2, 1.0, t_pre + 2 * TREF, en_on=False,
-                                  vectors="v(fb)"), title + ", pass 1", ALL_CELLS, pll_top=True), d1, "ten")
-    w1 = sr.read_wrdata(d1 / "ten.dat", ["v(fb)"])
-    tfb = ms.crossings(w1["time"], w1["v(fb)"], vdd / 2, "rise")
+    kv = float(np.polyval(np.polyder(fit["coef"]), v_lock))
+
+    def pass1(v, d1):
+        sr.run(sr.deck(ten_cycle_deck(fit, tail_en, n, v, TREF / 2, 1.0, t_pre + 2 * TREF, en_on=False,
+                                      vectors="v(fb) v(ref_p)"), title + ", pass 1", ALL_CELLS, pll_top=True),
+               d1, "ten")
+        w1 = sr.read_wrdata(d1 / "ten.dat", ["v(fb)", "v(ref_p)"])
+        tfb = ms.crossings(w1["time"], w1["v(fb)"], vdd / 2, "rise")
+        late = tfb[tfb > t_pre - 3 * TREF]
+        if len(late) < 4:
+            raise ms.MeasureError(f"pass 1: {len(late)} feedback edges in the last 40 ns")
+        f_fb = 1.0 / np.mean(np.diff(late[-4:]))
+        return w1, tfb, f_fb
+
+    # pass 1a: the loop open (pump off) from the fitted lock voltage: FB's frequency there, with REF and the
+    # PFD running as in lock; the tuning voltage is then moved by the fitted gain to hit fref exactly
+    w1, tfb, f_fb = pass1(v_lock, folder / "pass1a")
+    v_lock = v_lock + (FREF - f_fb) * n / kv
+    # pass 1b: from the corrected voltage, where FB's edges fall once the VCO and dividers run
+    w1, tfb, f_fb = pass1(v_lock, folder / "pass1")
+    say(f"run: {title}, loop open from VTUNE {v_lock:.4f} V: FB at {f_fb / 1e6:.4f} MHz")
     tfb = tfb[tfb > t_pre]
     if len(tfb) < 1:
         raise ms.MeasureError("pass 1: no feedback edge after the pre-roll")
-    t_first = tfb[0] - phase_err
-    ref_delay = t_first - np.floor(t_first / TREF) * TREF
-    if ref_delay < 1e-9:
-        ref_delay += TREF
-    t_en = t_first - TREF / 2
-    t_end = t_first + t_run
+    # the bench shaper's delay from the ideal REF edge (at TREF/2 in pass 1) to the PFD's input
+    t_shaper = ms.crossings(w1["time"], w1["v(ref_p)"], vdd / 2, "rise")[0] - TREF / 2
+    # REF starts (no edge before) phase_err ahead of that FB edge; FB edges before it leave the PFD's DN flop
+    # set, which REF's first edge clears, so the pump is enabled half a period after REF's first edge and the
+    # compared cycles start at REF's second edge
+    ref_delay = tfb[0] - phase_err - t_shaper
+    t_en = ref_delay + TREF / 2
+    t_end = ref_delay + TREF + t_run
     d2 = folder / "pass2"
     kw = {} if vectors is None else {"vectors": vectors}
     t1 = time.time()
     sr.run(sr.deck(ten_cycle_deck(fit, tail_en, n, v_lock, ref_delay, t_en, t_end, **kw), title,
                    ALL_CELLS, pll_top=True), d2, "ten")
     wall = time.time() - t1
-    return d2 / "ten.dat", t_en, wall
+    return d2 / "ten.dat", t_en, wall, v_lock
 
 
 def ten_cycles(fit, tail_en, n, v_lock, folder):
     vdd = sr.corner()["vdd"]
-    path, t_en, _ = aligned_run(fit, tail_en, n, v_lock, folder, PHASE_ERR_TEN, 10 * TREF + 0.5e-9)
+    path, t_en, _, _ = aligned_run(fit, tail_en, n, v_lock, folder, PHASE_ERR_TEN, 10 * TREF + 0.5e-9)
     w = sr.read_wrdata(path, ["v(outp)", "v(outn)", "v(fb)", "v(ref_p)", "v(vtune)", "i(vdd)"])
     return analyse_ten(w, vdd, n, t_en, fit)
 
@@ -314,7 +345,7 @@ def analyse_ten(w, vdd, n, t_en, fit):
 def full_run(fit, tail_en, n, folder, t_settle):
     """The whole-transistor settling run: every block, VTUNE preset at VMID, FB 1 ns late, 50 steps a cycle."""
     vdd = sr.corner()["vdd"]
-    path, t_en, wall = aligned_run(fit, tail_en, n, vdd / 2, folder, PHASE_ERR_SETTLE, t_settle,
+    path, t_en, wall, _ = aligned_run(fit, tail_en, n, vdd / 2, folder, PHASE_ERR_SETTLE, t_settle,
                                    vectors="v(fb) v(ref_p) v(vtune)", title="whole-transistor settling run")
     w = sr.read_wrdata(path, ["v(fb)", "v(ref_p)", "v(vtune)"])
     tr = ms.crossings(w["time"], w["v(ref_p)"], vdd / 2, "rise")
@@ -360,7 +391,7 @@ def main():
     say(f"run: loop bench, corner {c['name']}, tail {a.tail}, N = {a.n}; every figure is a schematic figure")
 
     fit = measure_landing(tail_en, a.n, root / "landing")
-    say("run: step 1, transistor vco + coil + cmlbuf loads at this corner: f(VMID) by band (GHz) "
+    say("run: step 1, pll_top on transistors, loop open, VCP held by the bench: f(VMID) by band (GHz) "
         + " ".join(f"{f / 1e9:.4f}" for f in fit["fmid"]))
     say(f"run: step 1, landing band {fit['band']}, f(VTUNE) at " +
         ", ".join(f"{v:.3f} V: {f / 1e9:.4f} GHz" for v, f in zip(fit["vts"], fit["f"])))
@@ -381,8 +412,12 @@ def main():
         say(f"full_run_minutes = {res['wall'] / 60:.1f}")
         return 0
 
-    n_meas, counts = measure_ratio(a.n, a.n * FREF, root / "ratio")
-    say(f"run: step 1, divider chain on transistors at {a.n * FREF / 1e9:.4f} GHz: ratios {list(counts)}")
+    counts = fit["counts"]
+    if np.any(counts != counts[0]):
+        raise ms.MeasureError(f"the divider's ratio is not steady in the open-loop runs: {sorted(set(counts))}")
+    n_meas = int(counts[0])
+    say(f"run: step 1, divider chain on transistors (the same runs): {len(counts)} feedback periods of "
+        f"{n_meas} VCO cycles")
     say(f"divider_ratio = {n_meas}")
 
     from concurrent.futures import ThreadPoolExecutor

@@ -89,11 +89,12 @@ def _finite_edges(*edges):
     return out
 
 
-def edge_errors(ref_edges, fb_edges):
+def edge_errors(ref_edges, fb_edges, slips=False):
     """For each reference edge, the time of the nearest feedback edge less the reference edge's.
 
     Positive: the feedback edge is late. Reference edges with no feedback edge within half a reference period
-    are an error (the loop has slipped or the feedback has stopped)."""
+    are an error (the loop has slipped or the feedback has stopped), unless slips=True (acquisition, where a
+    slip is allowed and the nearest edge is taken however far)."""
     ref, fb = _finite_edges(ref_edges, fb_edges)
     if len(ref) < 2 or len(fb) < 1:
         raise MeasureError("too few edges to pair")
@@ -103,7 +104,7 @@ def edge_errors(ref_edges, fb_edges):
     for r, k in zip(ref, j):
         cands = [fb[i] for i in (k - 1, k) if 0 <= i < len(fb)]
         best = min(cands, key=lambda x: abs(x - r))
-        if abs(best - r) > half:
+        if abs(best - r) > half and not slips:
             raise MeasureError(f"no feedback edge within half a period of the reference edge at {r:.4e} s")
         errs.append(best - r)
     return np.array(errs)

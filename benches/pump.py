@@ -10,6 +10,11 @@ Prints, at the corner:
     load, and the source and sink current at which VCP has moved 10 mV;
   * the VWIN thresholds (VCP swept 0 .. vdd, EN = 0);
   * supply power of the bias and of the cp (code 1 and 3, EN = 1 with UP = DN = 0, and VFORCE = 1);
+  * EN = 0 with VFORCE = 0 and the pfd running (UP 3 ns, DN 0.5 ns each 8 ns, code 1, filter attached, 1 us):
+    drift of VCP as an equivalent current (no charge may reach VCP);
+  * the bias's outputs at the corner (IREF_CP into the cp, IREF_VCO into an NMOS diode stand-in, VBN_CML with
+    the current of a unit CML tail W=2/L=0.5 um at Vds = 0.3 and 0.5 V, VMID), and its start-up from supply ramps
+    of 1 us and 50 us (bias + cp; started = IREF_CP within 2 % of its operating point 20 us after the ramp);
   * a transient of 1.5 us in lock-like drive (UP and DN both high for 1 ns each 8 ns reference cycle, code 1,
     filter attached): drift of VCP as an equivalent net pump current, and the peak-to-peak of the replica
     amplifier's output vbp and of dmp - VCP over the last 200 ns (a loop that rings or oscillates shows here).
@@ -26,7 +31,7 @@ import spicerun as sr  # noqa: E402
 
 CELLS = ["bias", "cp", "lf"]
 WINDOW_EDGE = 0.25  # V from each rail
-STEP = 0.025        # V, sweep step over the window
+STEP = 0.025        # V, about the sweep step over the window
 
 
 def levels(vdd, **bits):
@@ -50,6 +55,8 @@ def sweep_deck(code, vdd, folder):
     """Two copies (UP on / DN on) with VCP held at the same swept voltage."""
     c0, c1 = code & 1, code >> 1
     lo, hi = WINDOW_EDGE, vdd - WINDOW_EDGE
+    n = max(1, round((hi - lo) / STEP))
+    step = (hi - lo) / n  # about STEP, with both window edges on the grid
     body = f"""
 Vdd vdd 0 {vdd}
 {levels(vdd, icp0=c0, icp1=c1, en=1, vfo=0, hi=1)}
@@ -65,7 +72,7 @@ Vsu vcpu 0 0.6
 Esd vcpdx 0 vcpu 0 1
 Vsd vcpdx vcpd 0
 .control
-dc vsu {lo:.4f} {hi + 1e-6:.4f} {STEP}
+dc vsu {lo:.9f} {hi + step / 100:.9f} {step:.9f}
 let iup = i(vsu)
 let idn = i(vsd)
 set wr_singlescale
@@ -84,7 +91,7 @@ Va a 0 1
 XR1m a 0 0 {r1_line()}
 .control
 op
-let r1 = 1/i(va)
+let r1 = -1/i(va)
 print r1
 .endc
 """
@@ -101,6 +108,7 @@ Xc up upb dn dnb vcp iref icp0 icp1 en vfo vmid vw vddc 0 cp
 Xl vcp vt 0 lf
 Rv ivco 0 6k
 Il vcp 0 0
+.nodeset v(vcp)={vdd / 2} v(vmid)={vdd / 2}
 .control
 op
 let pbias = -i(vddb)*{vdd}
@@ -157,23 +165,23 @@ print pbias pcp
     return sr.deck(body, title=f"power code {code}", cells=CELLS)
 
 
-def tran_deck(vdd, folder):
-    """Lock-like drive: UP and DN high together for 1 ns of each 8 ns."""
-    pulse = f"pulse(0 {vdd} 2n 20p 20p 1n 8n)"
-    pulseb = f"pulse({vdd} 0 2n 20p 20p 1n 8n)"
+def tran_deck(vdd, folder, en=1):
+    """en = 1: lock-like drive, UP and DN high together for 1 ns of each 8 ns.
+    en = 0: UP 3 ns and DN 0.5 ns each 8 ns, which must not reach VCP."""
+    wu, wd = ("1n", "1n") if en else ("3n", "0.5n")
     body = f"""
 Vdd vdd 0 {vdd}
-{levels(vdd, icp0=1, icp1=0, en=1, vfo=0)}
-Vup up 0 {pulse}
-Vupb upb 0 {pulseb}
-Vdn dn 0 {pulse}
-Vdnb dnb 0 {pulseb}
+{levels(vdd, icp0=1, icp1=0, en=en, vfo=0)}
+Vup up 0 pulse(0 {vdd} 2n 20p 20p {wu} 8n)
+Vupb upb 0 pulse({vdd} 0 2n 20p 20p {wu} 8n)
+Vdn dn 0 pulse(0 {vdd} 2n 20p 20p {wd} 8n)
+Vdnb dnb 0 pulse({vdd} 0 2n 20p 20p {wd} 8n)
 Xb vdd 0 iref ivco vbn vmid bias
 Xc up upb dn dnb vcp iref icp0 icp1 en vfo vmid vw vdd 0 cp
 Xl vcp vt 0 lf
 Rv ivco 0 6k
 .ic v(vcp)={vdd / 2} v(xl.nz)={vdd / 2} v(vt)={vdd / 2}
-.tran 10p 1.5u uic
+.tran 10p 1.5u
 .control
 option method=trap
 run
@@ -185,6 +193,58 @@ meas tran dmp_pp pp dd from=1.3u to=1.5u
 .endc
 """
     return sr.deck(body, title="pump lock-like transient", cells=CELLS)
+
+
+BIAS_LOADS = """
+Xc 0 vdd 0 vdd vcp irefc vdd 0 0 0 vmid vw vdd 0 cp
+Vs vcp 0 {vmid}
+Vmc iref irefc 0
+Vmv ivco ivcod 0
+XDv ivcod ivcod 0 0 sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Vt3 t3 0 0.3
+XT3 t3 vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Vt5 t5 0 0.5
+XT5 t5 vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+"""
+
+
+def bias_deck(vdd):
+    body = f"""
+Vdd vdd 0 {vdd}
+Xb vdd 0 iref ivco vbn vmid bias
+{BIAS_LOADS.format(vmid=vdd / 2)}
+.control
+op
+let iref_cp = i(vmc)
+let iref_vco = i(vmv)
+let vbn_cml = v(vbn)
+let itail_03 = -i(vt3)
+let itail_05 = -i(vt5)
+let vmid_v = v(vmid)
+let v_iref_pin = v(iref)
+let v_ivco_pin = v(ivco)
+print iref_cp iref_vco vbn_cml itail_03 itail_05 vmid_v v_iref_pin v_ivco_pin
+.endc
+"""
+    return sr.deck(body, title="bias outputs", cells=CELLS)
+
+
+def ramp_deck(vdd, tr):
+    t_end = tr + 20e-6
+    body = f"""
+Vdd vdd 0 pwl(0 0 {tr:.3e} {vdd})
+Xb vdd 0 iref ivco vbn vmid bias
+{BIAS_LOADS.format(vmid=vdd / 2)}
+.tran {tr / 200:.3e} {t_end:.3e}
+.control
+option method=trap
+run
+meas tran iref_end find i(vmc) at={t_end - 1e-7:.4e}
+meas tran ivco_end find i(vmv) at={t_end - 1e-7:.4e}
+meas tran vbn_end find v(vbn) at={t_end - 1e-7:.4e}
+.endc
+"""
+    return sr.deck(body, title=f"bias start-up, ramp {tr}", cells=CELLS)
 
 
 def crossings(x, y, level):
@@ -212,6 +272,12 @@ def main():
         jobs.append((power_deck(vdd, code), base / f"power{code}", "power", ["pbias", "pcp"]))
     jobs.append((tran_deck(vdd, base / "tran"), base / "tran", "tran",
                  ["vcp_a", "vcp_b", "vbp_pp", "dmp_pp"]))
+    jobs.append((bias_deck(vdd), base / "bias", "bias",
+                 ["iref_cp", "iref_vco", "vbn_cml", "itail_03", "itail_05", "vmid_v"]))
+    for j, tr in enumerate((1e-6, 50e-6)):
+        jobs.append((ramp_deck(vdd, tr), base / f"ramp{j}", "ramp", ["iref_end", "ivco_end", "vbn_end"]))
+    jobs.append((tran_deck(vdd, base / "tran_en0", en=0), base / "tran_en0", "tran",
+                 ["vcp_a", "vcp_b", "vbp_pp", "dmp_pp"]))
     res = sr.run_many(jobs)
 
     print(f"# pump bench, corner {cor['name']} (vdd {vdd} V, {cor['temp']} C)")
@@ -221,8 +287,8 @@ def main():
     print("\n## Icp versus VCP (uA), up / down, mismatch (up-down)/mean in %")
     for code in range(4):
         w = sr.read_wrdata(base / f"sweep{code}" / "sweep.dat", ["iup", "idn"])
-        v, iu, idn = w["time"], w["iup"], -w["idn"]
-        if len(v) < 10 or v[0] > WINDOW_EDGE + 1e-6 or v[-1] < vdd - WINDOW_EDGE - 1e-6:
+        v, iu, idn = w["time"], w["iup"], w["idn"]
+        if len(v) < 10 or v[0] > WINDOW_EDGE + 1e-4 or v[-1] < vdd - WINDOW_EDGE - 1e-4:
             raise sr.SimError(f"code {code}: sweep does not cover the window ({v[0]}..{v[-1]})")
         mm = 200 * (iu - idn) / (iu + idn)
         worst = max(worst, float(np.max(np.abs(mm))))
@@ -232,7 +298,7 @@ def main():
               f" at VCP = {v[int(np.argmax(np.abs(mm)))]:.3f} V")
         print("| VCP (V) | Iup (uA) | Idn (uA) | mismatch (%) |")
         print("|---|---|---|---|")
-        for j in range(0, len(v), 4 if len(v) > 20 else 1):
+        for j in range(0, len(v), 4):
             print(f"| {v[j]:.3f} | {iu[j] * 1e6:.1f} | {idn[j] * 1e6:.1f} | {mm[j]:+.2f} |")
         if (len(v) - 1) % 4:
             j = len(v) - 1
@@ -255,8 +321,9 @@ def main():
     dev = np.abs(vo - v0)
     sink = il[(il > 0) & (dev > 0.010)]
     src = il[(il < 0) & (dev > 0.010)]
-    i_sink = float(np.min(sink)) if len(sink) else float(np.max(il))
-    i_src = float(-np.max(src)) if len(src) else float(-np.min(il))
+    # il > 0: the load draws current out of VCP (the amplifier sources); il < 0: the amplifier sinks
+    i_src = float(np.min(sink)) if len(sink) else float(np.max(il))
+    i_sink = float(-np.max(src)) if len(src) else float(-np.min(il))
     print("\n## VFORCE = 1 (EN = 0), Thevenin at VCP")
     print(f"VCP - VMID at no load = {fr['voff'] * 1e3:.2f} mV")
     print(f"vforce_rout_ohm = {rth:.2f}")
@@ -275,13 +342,26 @@ def main():
     print(f"vwin_high_v = {rises[0]:.4f}   (target vdd-0.25 = {vdd - 0.25:.3f})")
 
     print("\n## Power (mW); the bias's IREF_VCO output into a 6 kohm stand-in for the vco diode")
-    for i, code in ((8, 1), (9, 3)):
+    for i, code in ((7, 1), (8, 3)):
         print(f"code {code}, EN = 1, VCP = vdd/2: bias {res[i]['pbias'] * 1e3:.3f}, cp {res[i]['pcp'] * 1e3:.3f}")
     print(f"VFORCE = 1, code 1: bias {fr['pbias'] * 1e3:.3f}, cp {fr['pcp_force'] * 1e3:.3f}")
-    print(f"p_bias_mw = {res[8]['pbias'] * 1e3:.4f}")
-    print(f"p_cp_mw = {res[8]['pcp'] * 1e3:.4f}")
+    print(f"p_bias_mw = {res[7]['pbias'] * 1e3:.4f}")
+    print(f"p_cp_mw = {res[7]['pcp'] * 1e3:.4f}")
 
-    t = res[10]
+    b = res[10]
+    print("\n## Bias outputs (op; IREF_CP into the cp, IREF_VCO into an NMOS 8/1 um diode stand-in)")
+    print(f"IREF_CP = {b['iref_cp'] * 1e6:.2f} uA (pin at {b['v_iref_pin']:.3f} V); "
+          f"IREF_VCO = {b['iref_vco'] * 1e6:.2f} uA (pin at {b['v_ivco_pin']:.3f} V)")
+    print(f"VBN_CML = {b['vbn_cml']:.4f} V: unit tail 2/0.5 um carries {b['itail_03'] * 1e6:.1f} uA at Vds 0.3 V, "
+          f"{b['itail_05'] * 1e6:.1f} uA at Vds 0.5 V; VMID = {b['vmid_v']:.4f} V")
+    for j, tr in enumerate((1e-6, 50e-6)):
+        r = res[11 + j]
+        ok = abs(r["iref_end"] / b["iref_cp"] - 1) < 0.02 and abs(r["ivco_end"] / b["iref_vco"] - 1) < 0.02
+        print(f"start-up from a {tr * 1e6:g} us supply ramp: IREF_CP {r['iref_end'] * 1e6:.2f} uA, IREF_VCO "
+              f"{r['ivco_end'] * 1e6:.2f} uA, VBN_CML {r['vbn_end']:.4f} V 20 us after: "
+              f"{'started' if ok else 'NOT STARTED'}")
+
+    t = res[9]
     c_tot = 70e-12 + 2.3e-12
     drift = (t["vcp_b"] - t["vcp_a"]) / 1e-6
     print("\n## Lock-like transient (UP = DN = 1 ns each 8 ns, code 1)")
@@ -289,6 +369,12 @@ def main():
           f"(with C1 + C2 of the first cut, 72.3 pF)")
     print(f"vbp peak-to-peak over 1.3-1.5 us = {t['vbp_pp'] * 1e3:.2f} mV; dmp - VCP peak-to-peak "
           f"= {t['dmp_pp'] * 1e3:.2f} mV")
+    t0 = res[13]
+    d0 = (t0["vcp_b"] - t0["vcp_a"]) / 1e-6
+    print("\n## EN = 0, VFORCE = 0, UP 3 ns / DN 0.5 ns each 8 ns (code 1)")
+    print(f"VCP drift {d0 * 1e-3:.4f} mV/us -> {d0 * c_tot * 1e9:.2f} nA into VCP (a 3 ns UP would give "
+          f"{0.375 * 150:.0f} uA average if it reached VCP)")
+    print(f"en0_leak_na = {d0 * c_tot * 1e9:.3f}")
 
 
 if __name__ == "__main__":

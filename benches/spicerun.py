@@ -103,7 +103,10 @@ osdi {osdi}/r3_cmc.osdi
 osdi {osdi}/mosvar.osdi
 """
 
-_ERR = re.compile(r"^(Error|ERROR|.*\berror\b:|.*Timestep too small|.*singular matrix|.*doAnalyses:)", re.M)
+# errors that void a run; a "Warning: singular matrix" met while gmin or source stepping goes on is no error
+# by itself (an op that then fails prints one of these)
+_ERR = re.compile(r"^(Error|ERROR|(?!Warning).*\berror\b:|.*Timestep too small|.*doAnalyses:|.*simulation\(s\) aborted)",
+                  re.M)
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 

@@ -7,16 +7,18 @@ three cells alone divide by 8 + P[3:1] (cells 2, 3, 4 get P1, P2, P3): 8..15. Wi
 N = 30 and 31 both use P[3:1] = 111, where the three cells divide by 15.
 
 Checks, at the corner of $CORNER:
-  1. ratio: for P[3:1] = 111, a sweep of the input frequency; each run counts FIN rising edges between successive
+  1. ratio: for P[3:1] = 111, a sweep of the input frequency (1.5 to 5.0 GHz in 0.1 GHz steps); each run counts FIN rising edges between successive
      rising edges of MODOUT2 (after 3 output periods of settling) and needs exactly 15 every time, MODOUT2 with
      exactly one rising edge a period and full levels (below 0.1 vdd, above 0.9 vdd). fmax = the highest frequency
      such that it and every lower sweep point pass.
-  2. all eight P[3:1] codes at 2.3 GHz (000 and 111 also at 0.5 GHz): 8 + P[3:1] each.
+  2. all eight P[3:1] codes at 2.3 GHz (000 and 111 also at 0.5 GHz): 8 + P[3:1] each; and P[3:1] = 111 at
+     2.3 GHz with slow (150 ps ramp) input edges.
   3. power from VDD at 2.0 GHz input (the highest in use is about 1.94 GHz), P[3:1] = 111, over whole output
      periods; the charge the bench source pushes into cell 2's FIN on each rising edge is printed apart as an
      input capacitance (its C*vdd^2*f is cell 1's output stage's power, not this block's).
-  4. delays at 2.0 GHz: FIN rising (50 %) to FO2 rising, and FIN rising to MODOUT2 rising and falling
-     (cell 1 must sample MODOUT2 within its own timing).
+  4. delays and edges at 2.0 GHz (MODOUT2 loaded with 5 fF for cell 1's MODIN, FO4 with 2 fF): FIN rising
+     (50 %) to FO2 rising, FIN rising to MODOUT2 rising and falling (cell 1 must sample MODOUT2 within its own
+     timing), 10-90 % edges of FO2 and MODOUT2.
 Prints `name = value` lines; exits non-zero when a simulation fails or a check does not pass.
 
   CORNER=ss BENCH_WORKERS=2 python3 benches/tspc.py
@@ -30,12 +32,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun as sr  # noqa: E402
 
 EDGE = 40e-12        # input edge time (10-90 % about 32 ps with a linear ramp of 40 ps 0-100 %)
+SLOW_EDGE = 150e-12  # a slow clock stand-in (cell 1's CMOS output at ss may be slower than 40 ps)
 SETTLE_OUT = 3       # output periods ignored at the start
 COUNT_OUT = 8        # output periods checked
 
 
-def body(freq, code, vdd, save, tag):
-    """Deck body: three cells in a chain, ideal clock stand-in at FIN2."""
+def body(freq, code, vdd, save, tag, edge=None):
+    """Deck body: three cells in a chain, ideal clock stand-in at FIN2 (edge: 0-100 % ramp time)."""
+    edge = EDGE if edge is None else edge
     T = 1.0 / freq
     n_exp = 8 + code
     ncyc = (SETTLE_OUT + COUNT_OUT + 1) * n_exp + 4
@@ -44,7 +48,7 @@ def body(freq, code, vdd, save, tag):
     lines = [
         f"* div23_tspc x3, fin = {freq/1e9:.3f} GHz, P[3:1] = {code:03b}",
         f"Vdd vdd 0 {vdd}",
-        f"Vfin fin 0 pulse(0 {vdd} {T/2} {EDGE} {EDGE} {T/2-EDGE} {T})",
+        f"Vfin fin 0 pulse(0 {vdd} {T/2} {edge} {edge} {T/2-edge} {T})",
         f"Vp1 p1 0 {vdd*p[0]}",
         f"Vp2 p2 0 {vdd*p[1]}",
         f"Vp3 p3 0 {vdd*p[2]}",
@@ -52,6 +56,7 @@ def body(freq, code, vdd, save, tag):
         "X3 fo2 fo3 mod4 mod3 p2 vdd 0 div23_tspc",
         "X4 fo3 fo4 vdd mod4 p3 vdd 0 div23_tspc",
         "Cl4 fo4 0 2f",
+        "Cm2 mod2 0 5f",  # stand-in for cell 1's MODIN input
         ".options method=trap",
         f".tran {T/50} {tstop} 0 {T/50} uic",  # dynamic nodes float at DC: start from 0 V with vdd on
         ".control",
@@ -115,6 +120,13 @@ def analyse(d, freq, code, vdd):
     res["d_mod_r"] = delay(mod_r)
     res["d_mod_f"] = delay(crossings(t, d["v(mod2)"], vdd / 2, rising=False))
     res["d_fo2_r"] = delay(crossings(t, d["v(fo2)"], vdd / 2))
+    def edge(v, rising):
+        lo = crossings(t, v, 0.1 * vdd, rising)
+        hi = crossings(t, v, 0.9 * vdd, rising)
+        a, b = (lo, hi) if rising else (hi, lo)
+        ts = [b[b > x][0] - x for x in a[(a > use[0]) & (a < use[-1])] if np.any(b > x)]
+        return max(ts) if ts else np.nan
+    res["edges"] = {n: (edge(d[n], True), edge(d[n], False)) for n in ("v(fo2)", "v(mod2)")}
     res["mod_width"] = np.mean(crossings(t, d["v(mod2)"], vdd / 2, rising=False)[SETTLE_OUT:SETTLE_OUT + 4]
                                - mod_r[SETTLE_OUT:SETTLE_OUT + 4]) if len(mod_r) > SETTLE_OUT + 4 else np.nan
     return res
@@ -124,7 +136,7 @@ def main():
     c = sr.corner()
     vdd = c["vdd"]
     base = sr.run_dir("tspc")
-    sweep = [f * 1e9 for f in np.arange(1.5, 4.01, 0.1)]
+    sweep = [f * 1e9 for f in np.arange(1.5, 5.01, 0.1)]
     jobs, keys = [], []
     for f in sweep:
         keys.append(("sweep", f, 7))
@@ -133,9 +145,11 @@ def main():
     for code in (0, 7):
         keys.append(("codes", 0.5e9, code))
     keys.append(("power", 2.0e9, 7))
+    keys.append(("slow", 2.3e9, 7))
     for kind, f, code in keys:
         tag = f"{kind}_{f/1e9:.2f}_{code}"
-        text = sr.deck(body(f, code, vdd, True, tag), title=f"tspc {tag}", cells=["div23_tspc"])
+        edge = SLOW_EDGE if kind == "slow" else EDGE
+        text = sr.deck(body(f, code, vdd, True, tag, edge), title=f"tspc {tag}", cells=["div23_tspc"])
         jobs.append((text, base / tag, "run", ()))
     sr.run_many(jobs)
     out = {}
@@ -156,6 +170,8 @@ def main():
         elif not r["ok"]:
             contiguous = False
     print(f"fmax_ghz = {fmax/1e9:.2f}")
+    if fmax == sweep[-1]:
+        print(f"  (fmax is the top of the sweep: the divider works at least to {fmax/1e9:.2f} GHz)")
     for f, codes in ((0.5e9, (0, 7)), (2.3e9, range(8))):
         for code in codes:
             r = out[("codes", f, code)]
@@ -163,6 +179,9 @@ def main():
             print(f"  fin {f/1e9:4.2f} GHz P[3:1]={code:03b}: expected {8+code}, counts {got} "
                   f"{'pass' if r['ok'] else 'FAIL ' + r['why']}")
             failed |= not r["ok"]
+    r = out[("slow", 2.3e9, 7)]
+    print(f"  fin 2.30 GHz P[3:1]=111 with {SLOW_EDGE*1e12:.0f} ps edges: {'pass' if r['ok'] else 'FAIL ' + r['why']}")
+    failed |= not r["ok"]
     r = out[("power", 2.0e9, 7)]
     if not r["ok"]:
         print("power run FAIL", r["why"])
@@ -175,6 +194,8 @@ def main():
         print(f"d_fin_modout2_rise_ps = {r['d_mod_r'][1]*1e12:.1f}")
         print(f"d_fin_modout2_fall_ps = {r['d_mod_f'][1]*1e12:.1f}")
         print(f"modout2_width_ps = {r['mod_width']*1e12:.1f}")
+        for n, (tr, tf) in r["edges"].items():
+            print(f"{n[2:-1]}_rise_fall_10_90_ps = {tr*1e12:.1f} {tf*1e12:.1f}")
         print(f"modout2_levels_v = {r['levels'][0]:.3f} {r['levels'][1]:.3f}")
     if fmax < 2.3e9:
         print("FAIL: fmax below 2.3 GHz")

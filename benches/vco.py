@@ -15,7 +15,7 @@ mode is a balanced, non-oscillating state (the circuit is symmetric), and a 20 u
 OUTP at 0.1 ns is the tiny deliberate asymmetry that lets the oscillation grow from noise level, exactly as the
 supply-up start does but without the 60 ns of the mirror's gate filter. The kick is 1 fC, about 1e-4 of the
 tank's charge swing. Trap integration, max step 4 ps (>= 58 steps a cycle at 4.3 GHz).
-Runs: points off VMID last 24 ns, the VMID point of every band 60 ns (squegging check with room for a slow
+Runs: points off VMID last 50 ns, the VMID point of every band 80 ns (squegging check with room for a slow
 envelope mode of the 66 pF tail capacitor); frequency from the linear-interpolated rising zero crossings of
 v(OUTP) - v(OUTN) over the last 8 ns, after the envelope has settled (checked below). One start-up per point
 rather than a VTUNE staircase, because the varactor slices' AC-coupled gates recover from a VTUNE step through
@@ -37,15 +37,24 @@ Figures (name = value):
                     (architecture, R3): >= 0 means each band reaches far enough either side of f(VMID).
   alpha_<mode>      1 - exp(-T0/tau), tau = C_tail/(gm1 + gm2 + gmb1 + gmb2): conductances averaged over one
                     simulated cycle (band 3, VMID) by evaluating the pair devices at 32 bias points of that cycle
-                    at this corner; C_tail = the tail node's capacitance from an .ac at the rest point; T0 = the
-                    cycle's period.
+                    at this corner; C_tail = the tail node's capacitance from an .ac at the rest point (at 10 MHz
+                    in filter mode: CT itself; at 1 GHz in fallback, above the corner of the 100 kOhm that holds
+                    CT's floating plate); T0 = the cycle's period.
   amp_<mode>_v      largest differential tank amplitude (peak of v(OUTP) - v(OUTN)) over all bands and points;
                     2A of the review (R9) is this figure, to hold against vth_pair_v
   vth_pair_v        threshold voltage of a pair device at its rest point (tail at the source), this corner
   amp_min_<mode>_v  smallest differential amplitude over all runs
-  gmrp_ss_ratio     gm x Rp,diff/2 at the rest point, Rp,diff from the coil's Q at 3.8 GHz (242 ohm) and the
-                    tank's other losses measured by .ac (the oscillation-free rest point of band 3, VMID)
-  itail_ma          current of the tail mirror Mt at the rest point (band 3, VMID, filter)
+  gmrp_coil_ratio   gm x Rp,diff/2 at the rest point (band 3, VMID, filter), gm of one pair device, Rp,diff of
+                    the coil alone at 3.8 GHz by .ac (the architecture's definition, coil Rp,diff about 240 ohm)
+  gmrp_tank_ratio   the same with Rp,diff = the whole tank's loss at 3.8 GHz by .ac at the rest point (coil,
+                    varactor, bank, buffers and the pair's own gds; the pair's -gm/2 added back)
+  rp_coil_ohm, rp_diff_ohm  those two resistances
+  tail_ripple_ratio peak-to-peak ripple of the tail node, filter / fallback (band 3, VMID): a direct look at
+                    how stiff CT (with its damping resistor) holds the tail at 2 f0
+  itail_ma          tail current (Mt and its band legs, 2.4 mA + 75 uA x BAND by design) at the rest point of
+                    band 3, VMID, filter mode
+  viref_v, vtail_rest_v  IREF pin and tail node voltages at that rest point
+  tank_cm_v         mean of (v(OUTP) + v(OUTN))/2 while oscillating (band 3, VMID, filter)
   power_vco_mw      vdd x (mean current of the vco's VDD pin + IREF), band 3, VMID, filter mode
   power_cmlbuf_mw   vdd x mean current of the two buffers / 2 (one buffer)
   squeg_<mode>_pct  largest envelope modulation over the last 10 ns of any run, %: > 5 fails (exit 1)
@@ -70,8 +79,8 @@ import spicerun as sr  # noqa: E402
 CELLS = ["vco", "coil", "cmlbuf"]
 Q_COUNT_HZ = 30e6            # one count of the band search (q = N fref / W, W = 128)
 TSTEP = 4e-12                # max time step (>= 58 steps a cycle at 4.3 GHz)
-T_SHORT = 24e-9              # run length of points off VMID
-T_LONG = 60e-9               # run length of the VMID point (squegging check)
+T_SHORT = 50e-9              # run length of points off VMID
+T_LONG = 80e-9               # run length of the VMID point (squegging check)
 T_MEAS = 8e-9                # frequency window at the end of a run
 T_ENV = 10e-9                # envelope window at the end of a run
 SQUEG_PCT = 5.0
@@ -175,7 +184,9 @@ def analyse(path, tstop):
                ivddb=float(-w["i(vddb)"][m].mean()),
                cml_cm=float(((w["v(oap)"] + w["v(oan)"]) / 2)[m].mean()),
                cml_swing=float((w["v(oap)"][m].max() - w["v(oap)"][m].min()) / 2),
-               tail_mean=float(w["v(xvco.tailn)"][m].mean()))
+               tail_mean=float(w["v(xvco.tailn)"][m].mean()),
+               tail_pp=float(np.ptp(w["v(xvco.tailn)"][m])),
+               tank_cm=float(((w["v(outp)"] + w["v(outn)"]) / 2)[m].mean()))
     return out, w
 
 
@@ -199,15 +210,23 @@ def _rest_deck(vdd, tail_en):
 Iact 0 xvco.tailn dc 0 ac 0
 Iacp 0 outp dc 0 ac 0
 Iacn outn 0 dc 0 ac 0
+* a lone coil instance, for its own Rp,diff at 3.8 GHz
+Vcc2 cc2 0 dc {vdd}
+Xcoil2 cp2 cn2 cc2 coil
+Iac2p 0 cp2 dc 0 ac 1
+Iac2n cn2 0 dc 0 ac 1
 .control
 op
-let itail = @n.xvco.xmt.nsg13_lv_nmos[ids]
+let itail = @n.xvco.xmt.nsg13_lv_nmos[ids] + @n.xvco.xmt0.nsg13_lv_nmos[ids] + @n.xvco.xmt1.nsg13_lv_nmos[ids] + @n.xvco.xmt2.nsg13_lv_nmos[ids]
+let viref = v(iref)
+let vtailrest = v(xvco.tailn)
+print viref vtailrest
 let vthp = @n.xvco.xm1.nsg13_lv_nmos[vth]
 let gmp = @n.xvco.xm1.nsg13_lv_nmos[gm]
 print itail vthp gmp
 alter iact acmag = 1
-ac lin 1 100e6 100e6
-let ctail = imag(1/v(xvco.tailn))/(2*pi*100e6)
+ac lin 1 {{fct}} {{fct}}
+let ctail = imag(1/v(xvco.tailn))/(2*pi*{{fct}})
 print ctail
 alter iact acmag = 0
 alter iacp acmag = 1
@@ -215,10 +234,12 @@ alter iacn acmag = 1
 ac lin 1 3.8e9 3.8e9
 let ydiff = 1/(v(outp) - v(outn))
 let gtank = real(ydiff)
-print gtank
+let rpcoil = 1/real(1/(v(cp2) - v(cn2)))
+print gtank rpcoil
 .endc
 """
-    return sr.deck(body, title=f"vco bench rest point tail_en {tail_en}", cells=CELLS)
+    return sr.deck(body.replace("{fct}", "10e6" if tail_en else "1e9"),
+                   title=f"vco bench rest point tail_en {tail_en}", cells=CELLS)
 
 
 def _pair_params():
@@ -283,7 +304,8 @@ def main():
                 j, _ = _job(band, te, v, vdd, base, ts)
                 jobs.append(j)
                 keys.append((te, band, i, ts))
-    rest_jobs = [(_rest_deck(vdd, te), base / f"rest_t{te}", "run", ["itail", "vthp", "gmp", "ctail", "gtank"])
+    rest_jobs = [(_rest_deck(vdd, te), base / f"rest_t{te}", "run", ["itail", "vthp", "gmp", "ctail", "gtank", "rpcoil",
+                                                                  "viref", "vtailrest"])
                  for te in (1, 0)]
     results = sr.run_many(jobs + rest_jobs)
     rest = {1: results[-2], 0: results[-1]}
@@ -360,16 +382,22 @@ def main():
         table[mode + "_spread"] = spread
         table[mode + "_reach"] = reach
     r3 = waves[1][1]
-    rp_other = 1 / rest[1]["gtank"]
+    rp_other = 1 / (rest[1]["gtank"] + rest[1]["gmp"] / 2)   # pair's -gm/2 added back
     figs["vth_pair_v"] = rest[1]["vthp"]
     figs["rp_diff_ohm"] = rp_other
-    figs["gmrp_ratio"] = rest[1]["gmp"] * rp_other / 2
+    figs["rp_coil_ohm"] = rest[1]["rpcoil"]
+    figs["gmrp_coil_ratio"] = rest[1]["gmp"] * rest[1]["rpcoil"] / 2
+    figs["gmrp_tank_ratio"] = rest[1]["gmp"] * rp_other / 2
+    figs["tail_ripple_ratio"] = waves[1][1]["tail_pp"] / waves[0][1]["tail_pp"]
     figs["itail_ma"] = rest[1]["itail"] * 1e3
     figs["itail_fallback_ma"] = rest[0]["itail"] * 1e3
     figs["ctail_filter_pf"] = rest[1]["ctail"] * 1e12
     figs["ctail_fallback_pf"] = rest[0]["ctail"] * 1e12
     figs["power_vco_mw"] = vdd * (r3["ivddv"] + 100e-6) * 1e3
     figs["power_cmlbuf_mw"] = vdd * r3["ivddb"] / 2 * 1e3
+    figs["viref_v"] = rest[1]["viref"]
+    figs["vtail_rest_v"] = rest[1]["vtailrest"]
+    figs["tank_cm_v"] = r3["tank_cm"]
     figs["cml_cm_v"] = r3["cml_cm"]
     figs["cml_swing_v"] = r3["cml_swing"]
     figs["steps_per_cycle_min"] = min(r["steps_per_cycle"] for r in res.values())
@@ -379,7 +407,7 @@ def main():
             fails.append(f"figure {k} is not a number")
         print(f"{k} = {v:.6g}")
 
-    if args.table or True:
+    if True:   # the per-band table always goes to the run folder; --table copies it
         md = [f"corner {c['name']} (vdd {vdd} V, {c['temp']} C), VMID = {vmid:.3f} V; "
               f"VTUNE points (V): " + ", ".join(f"{p:.3f}" for p in pts), ""]
         for te, mode in ((1, "filter"), (0, "fallback")):

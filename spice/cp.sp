@@ -1,37 +1,47 @@
 * cp: current-steering charge pump of baztailpll (IHP SG13G2, lv devices, 1.2 V +-5 %)
 *
 * Icp = 75 uA x (1 + ICP0 + 2 ICP1) = 75/150/225/300 uA, mirrored from IREF (50 uA = vdd/RB from the bias).
-* Unit: one NMOS finger 10/1 um or one PMOS pair of fingers 2 x 10/1 um carries 25 uA; the IREF reference device is 2 units.
+* Unit: one NMOS finger 8/2 um (L = 2 um: the sink's drain-voltage dependence sets Icp's flatness over the window)
+* or one PMOS pair of fingers 2 x 10/1 um carries 25 uA; the IREF reference device is 2 units.
 * Steering: transmission gates (the window 0.25 V .. vdd-0.25 V is too wide for single-polarity switches) move
 * the PMOS source current (node ps) to VCP while UP.EN, else to the dump node dmp; the NMOS sink (node ns) from
 * VCP while DN.EN, else from dmp. No charge reaches VCP while EN = 0.
 * Replica: a 1/3-scale copy of the pump (same code switching, switches always on) whose middle node vrep is held
 * at VCP by amplifier A, which sets the PMOS gate line vbp: Iup = Idn at the present VCP.
-* Amplifier B (two-stage, rail-to-rail input, Miller): VFORCE = 0: unity-gain follower that holds dmp at VCP.
-* VFORCE = 1: its input moves to VMID, its feedback to VCP, and a transmission gate ties dmp to VCP: VCP is driven
-* to VMID (about 150 uA sink capability, more source; closed-loop output resistance well under 100 ohm) (R6).
-* VWIN: two comparators against an rhigh divider (0.208 vdd and 0.792 vdd = 0.25 V and vdd-0.25 V at 1.2 V).
+* Amplifier B (two-stage, Miller): VFORCE = 0: a rail-to-rail input stage makes it a unity-gain follower that
+* holds dmp at VCP. VFORCE = 1: that stage is off, a second input stage (NMOS pair, VCP against VMID) drives the
+* same output stage, and a transmission gate ties dmp to VCP: VCP is driven to VMID (about 200 uA sink
+* capability, more source; closed-loop output resistance well under 100 ohm) (R6).
+* VWIN: two comparators against an rhigh divider at 0.22 vdd and 0.78 vdd (11:28:11). With no absolute reference
+* the thresholds follow vdd; these ratios put them inside 0.25 V .. vdd-0.25 V at every vdd from 1.14 to 1.26 V,
+* so VWIN is 1 whenever VCP is outside the window (and already 12-26 mV inside it).
 *
-* Ports (levels from benches/pump.py; see doc/runs/pump_<corner>.md for measured figures):
-*  UP UPB DN DNB   CMOS 0/vdd from the pfd; UP = 1 pumps charge into VCP (VCP rises).
-*  VCP             pump output into the loop filter; window 0.25 V .. vdd-0.25 V; VMID while VFORCE = 1.
-*  IREF            50 uA into this pin: NMOS reference whose drain is held a follower Vgs above its gate (a diode
-*                  with its Vds raised to about VMID, so the sinks match it at mid-window).
-*  ICP0 ICP1       CMOS code: Icp = 75 uA x (1 + ICP0 + 2 ICP1).
-*  EN              CMOS: 0 = both currents to the dump node.
+* Ports (figures from benches/pump.py and benches/vforce.py, doc/runs/pump_<corner>.md, vforce_<corner>.md):
+*  UP UPB DN DNB   CMOS 0/vdd (1.14 V ss, 1.26 V ff) from the pfd; UP = 1 pumps charge into VCP (VCP rises).
+*  VCP             pump output into the loop filter. Window 0.25 .. 0.89 V ss, 0.25 .. 1.01 V ff. Icp at VCP = vdd/2,
+*                  code 1: 151.4 uA tt, 127.7 uA ss, 181.1 uA ff (Icp follows IREF = vdd/RB: Icp*R1 is what holds);
+*                  over the window Icp moves by -11 % .. +10 % of its mid value (ff; -8 .. +8 % ss);
+*                  up/down mismatch <= 1.25 % tt, 1.52 % ss, 1.09 % ff (all codes).
+*                  VFORCE = 1: VMID within 1.6 mV, 29 / 49 / 18 ohm (tt/ss/ff), >= 138 uA sink and >= 256 uA
+*                  source for 10 mV.
+*  IREF            50 uA into this pin (42.5 ss, 59.0 ff): NMOS reference whose drain is held a follower Vgs above
+*                  its gate (a diode with its Vds raised, so the sinks match it at mid-window); pin 0.70 V.
+*  ICP0 ICP1       CMOS code: Icp = 75 uA x (1 + ICP0 + 2 ICP1) at tt.
+*  EN              CMOS: 0 = both currents to the dump node (leak into VCP with the pfd running: 0.08 / 0.9 / 5 nA).
 *  VFORCE          CMOS: 1 = drive VCP to VMID.
-*  VMID            vdd/2 reference from the bias (drives two gates only).
-*  VWIN            CMOS output: 1 while VCP < 0.208 vdd or VCP > 0.792 vdd.
-*  VDD VSS         supply.
+*  VMID            vdd/2 reference from the bias (drives gates only).
+*  VWIN            CMOS output: 1 while VCP < 0.22 vdd or VCP > 0.78 vdd: thresholds 0.265 / 0.935 V tt,
+*                  0.251 / 0.887 V ss, 0.277 / 0.981 V ff (inside the window at every corner).
+*  VDD VSS         supply. Power at tt (bias excluded): 0.59 mW at code 1, 0.82 mW at code 3, 0.55 mW with VFORCE.
 *
 .subckt cp UP UPB DN DNB VCP IREF ICP0 ICP1 EN VFORCE VMID VWIN VDD VSS
 
 * ---------------- reference and bias lines ----------------
-XMNREF IREF vbn VSS VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ IREF reference: 2 units of 25 uA (10/1 um fingers, like the sinks)
+XMNREF IREF vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ IREF reference: 2 units of 25 uA (8/2 um fingers, like the sinks)
 XMNSF VDD IREF vbn VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ follower: the reference's drain sits a Vgs above its gate, near VMID
-XMNSB vbn vbn VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ follower load, about 2.5 uA (1/20 of MNREF)
+XMNSB vbn vbn VSS VSS sg13_lv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ follower load, about 2.5 uA (1/20 of MNREF)
 Cwvbn vbn VSS 10f $ wire load estimate (gate line across the pump)
-XMNB1 vbpt vbn VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA into the PMOS tail diode
+XMNB1 vbpt vbn VSS VSS sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ 10 uA into the PMOS tail diode
 XMPB1 vbpt vbpt VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ PMOS tail bias diode (10 uA per 4 um)
 
 * ---------------- control logic (transistor gates) ----------------
@@ -80,9 +90,9 @@ XMG4U gp2 ICP1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMPS0 ps vbp VDD VDD sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u  $ 75 uA base unit (3 x 20/1 um), Vdsat about 0.1 V for the top of the window
 XMPS1 ps gp1 VDD VDD sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u  $ +75 uA with ICP0
 XMPS2 ps gp2 VDD VDD sg13_lv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u  $ +150 uA with ICP1
-XMNS0 ns vbn VSS VSS sg13_lv_nmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u  $ 75 uA base unit = 1.5 x IREF (3 x 10/1 um)
-XMNS1 ns gn1 VSS VSS sg13_lv_nmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u  $ +75 uA with ICP0
-XMNS2 ns gn2 VSS VSS sg13_lv_nmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u  $ +150 uA with ICP1
+XMNS0 ns vbn VSS VSS sg13_lv_nmos w=24.9u l=2u ng=3 as=5.976p ad=5.976p ps=34.64u pd=34.64u  $ 75 uA base unit = 1.5 x IREF (3 x 8.3/2 um: 8.3 not 8 because the sink sits at VMID minus the gate drop, the reference at about 0.69 V)
+XMNS1 ns gn1 VSS VSS sg13_lv_nmos w=24.9u l=2u ng=3 as=5.976p ad=5.976p ps=34.64u pd=34.64u  $ +75 uA with ICP0
+XMNS2 ns gn2 VSS VSS sg13_lv_nmos w=49.8u l=2u ng=6 as=11.95p ad=9.462p ps=69.28u pd=52.08u  $ +150 uA with ICP1
 XMTU1N ps a_up VCP VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ up to VCP while UP.EN
 XMTU1P ps ab_up VCP VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  $ (PMOS half: conducts near the top of the window)
 XMTU2N ps ab_up dmp VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ up to the dump node otherwise
@@ -96,9 +106,9 @@ XMTD2P ns d_dn dmp VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.8
 XMRP0 rps vbp VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ 1/3 of MPS0
 XMRP1 rps gp1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ 1/3 of MPS1
 XMRP2 rps gp2 VDD VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ 1/3 of MPS2
-XMRN0 rns vbn VSS VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 1/3 of MNS0
-XMRN1 rns gn1 VSS VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 1/3 of MNS1
-XMRN2 rns gn2 VSS VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ 1/3 of MNS2
+XMRN0 rns vbn VSS VSS sg13_lv_nmos w=8.3u l=2u ng=1 as=2.822p ad=2.822p ps=17.28u pd=17.28u  $ 1/3 of MNS0
+XMRN1 rns gn1 VSS VSS sg13_lv_nmos w=8.3u l=2u ng=1 as=2.822p ad=2.822p ps=17.28u pd=17.28u  $ 1/3 of MNS1
+XMRN2 rns gn2 VSS VSS sg13_lv_nmos w=16.6u l=2u ng=2 as=5.644p ad=3.154p ps=34.56u pd=17.36u  $ 1/3 of MNS2
 XMRTPN rps VDD vrep VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1/3 of a steering TG, always on (same drop per current)
 XMRTPP rps VSS vrep VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMRTNN vrep VDD rns VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1/3 of a steering TG, always on
@@ -107,7 +117,7 @@ XMRTNP vrep VSS rns VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.3
 * ---------------- amplifier A: vbp = A (vrep - VCP); rail-to-rail input, single stage ----------------
 * NMOS and PMOS input pairs in weak inversion (Vgs about 0.26 V / 0.37 V) so both work together at mid-rail
 * at 1.14 V; their drain currents are summed at vbp through diode/mirror pairs (4-quadrant).
-XMAT1 atn vbn VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NMOS tail 2.5 uA (1/10 unit)
+XMAT1 atn vbn VSS VSS sg13_lv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ NMOS tail 2.5 uA (1/10 unit)
 XMAT2 atp vbpt VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ PMOS tail 2.5 uA
 XMAN1 apd1 vrep atn VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ NMOS pair, + input
 XMAN2 apd2 VCP atn VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ NMOS pair, - input
@@ -125,27 +135,34 @@ XMAO1 vbp apd1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u
 XMAO2 vbp apd3 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ out: + I(MAP2)
 XMAO3 vbp and1 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ out: - I(MAP1)
 XMAO4 vbp and3 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ out: - I(MAN2)
+* while VFORCE = 1, vbp is tied to a PMOS reference diode (one pump unit at 25 uA): amplifier A may have railed
+* while VCP sat outside the replica's range (filter precharged at a rail), and its slew (2.5 uA into vbp) would
+* take microseconds; the tie makes the pump sources nominal at once and the force amplifier holds VCP (R6)
+XMPD0 vbpd vbpd VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ reference diode, same unit as the pump sources
+XMND0 vbpd vbn VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 25 uA into it (one sink unit)
+XMXVN vbp VFORCE vbpd VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ tie vbp to vbpd while VFORCE
+XMXVP vbp vfb vbpd VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Cwvbpd vbpd VSS 1f $ wire load estimate
 XCVBP vbp VDD cap_cmim w=57.7u l=57.7u $ dominant pole of the replica loop (vrep is the second pole)
 
 * ---------------- amplifier B: follower (dmp = VCP) or force (VCP = VMID) ----------------
-* input mux: bref = VCP (VFORCE = 0) or VMID (1); bfb = dmp (0) or VCP (1)
-XMXR1N VCP vfb bref VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bref = VCP while not VFORCE
-XMXR1P VCP VFORCE bref VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMXR2N VMID VFORCE bref VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bref = VMID while VFORCE
-XMXR2P VMID vfb bref VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMXF1N dmp vfb bfb VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bfb = dmp while not VFORCE
-XMXF1P dmp VFORCE bfb VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMXF2N VCP VFORCE bfb VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bfb = VCP while VFORCE (feedback taken at VCP: the TG is inside the loop)
-XMXF2P VCP vfb bfb VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCDMP dmp VSS cap_cmim w=36.5u l=36.5u $ 2 pF: holds dmp through switching edges (the follower is slower)
 XMXON dmp VFORCE VCP VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ dmp tied to VCP while VFORCE (150 uA: about 20 mV, inside the loop)
 XMXOP dmp vfb VCP VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-* first stage, same topology as A at 10 uA a tail; + input bfb, - input bref, output o1
-XMBT1 btn vbn VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ NMOS tail 10 uA
-XMBT2 btp vbpt VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ PMOS tail 10 uA
-XMBN1 bpd1 bfb btn VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ NMOS pair, + input
-XMBN2 bpd2 bref btn VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ NMOS pair, - input
-XMBP1 bnd1 bfb btp VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ PMOS pair, + input
-XMBP2 bnd2 bref btp VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ PMOS pair, - input
+* follower first stage (VFORCE = 0), same topology as A at 10 uA a tail; + input dmp, - input VCP, output o1;
+* its tails are switched off while VFORCE = 1
+XMBE1N vbn vfb btg VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ btg = vbn while not VFORCE
+XMBE1P vbn VFORCE btg VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBE1D btg VFORCE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ btg = VSS while VFORCE
+XMBE2N vbpt vfb bptg VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bptg = vbpt while not VFORCE
+XMBE2P vbpt VFORCE bptg VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBE2U bptg vfb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bptg = VDD while VFORCE
+XMBT1 btn btg VSS VSS sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ NMOS tail 10 uA
+XMBT2 btp bptg VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ PMOS tail 10 uA
+XMBN1 bpd1 dmp btn VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ NMOS pair, + input
+XMBN2 bpd2 VCP btn VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ NMOS pair, - input
+XMBP1 bnd1 dmp btp VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ PMOS pair, + input
+XMBP2 bnd2 VCP btp VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ PMOS pair, - input
 XMBD1 bpd1 bpd1 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ PMOS diode
 XMBD2 bpd2 bpd2 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ PMOS diode
 XMBD3 bnd1 bnd1 VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ NMOS diode
@@ -158,35 +175,49 @@ XMBO1 o1 bpd1 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u p
 XMBO2 o1 bpd3 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ out: + I(MBP2)
 XMBO3 o1 bnd1 VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ out: - I(MBP1)
 XMBO4 o1 bnd3 VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ out: - I(MBN2)
-* second stage: PMOS common source, NMOS sink 150 uA (sink capability of the force mode)
+* force first stage (VFORCE = 1): NMOS pair at VMID, PMOS mirror load at the output stage's current density, so
+* that o1 balances with no systematic offset (VCP on the diode side: VCP up -> o1 up -> dmp, VCP down)
+XMFE1N vbn VFORCE ftg VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ ftg = vbn while VFORCE
+XMFE1P vbn vfb ftg VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMFE1D ftg vfb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ ftg = VSS while not VFORCE
+XMFT ftn ftg VSS VSS sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ tail 10 uA
+XMFN1 fpd VCP ftn VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ pair, sense at VCP (the tie gate below is inside the loop)
+XMFN2 o1 VMID ftn VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ pair, reference VMID
+XMFP1 fpd fpd VDD VDD sg13_lv_pmos w=0.9u l=0.5u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ load diode, 5 uA: W set so that fpd = o1 at balance (MBOP's density and Vds), no systematic offset
+XMFP2 o1 fpd VDD VDD sg13_lv_pmos w=0.9u l=0.5u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ load out
+* second stage: PMOS common source, NMOS sink 200 uA (sink capability of the force mode)
 XMBOP dmp o1 VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u  $ 150 uA quiescent, Vdsat about 0.1 V: reaches vdd-0.25 V
-XMBON dmp vbn VSS VSS sg13_lv_nmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u  $ 150 uA = 3 x IREF: sinks >= 100 uA in force mode
+XMBON dmp vbn VSS VSS sg13_lv_nmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u  $ 200 uA = 4 x IREF: sinks >= 100 uA in force mode at every corner
 XRZ o1 bcz VSS rppd w=1u l=2.55u b=0 $ Miller zero nulling, about 1/gm of MBOP
 XCC bcz dmp cap_cmim w=36.5u l=36.5u $ Miller capacitor
 
 * ---------------- VWIN: window comparators ----------------
-XRW1 VDD vwh VSS rhigh w=0.5u l=18.4u b=0 $ divider top: vwh = 0.792 vdd (vdd - 0.25 V at 1.2 V)
-XRW2 vwh vwl VSS rhigh w=0.5u l=51.5u b=0 $ divider middle
-XRW3 vwl VSS VSS rhigh w=0.5u l=18.4u b=0 $ divider bottom: vwl = 0.208 vdd (0.25 V at 1.2 V)
-* low comparator, PMOS pair (inputs near 0.25 V): clo low while VCP < vwl
+XRW1 VDD vwh VSS rhigh w=0.5u l=19.43u b=0 $ divider top: vwh = 0.78 vdd <= vdd - 0.25 V down to vdd = 1.14 V
+XRW2 vwh vwl VSS rhigh w=0.5u l=49.44u b=0 $ divider middle
+XRW3 vwl VSS VSS rhigh w=0.5u l=19.43u b=0 $ divider bottom: vwl = 0.22 vdd >= 0.25 V down to vdd = 1.14 V
+* low comparator, PMOS pair (inputs near 0.25 V): clo low while VCP < vwl; second stage cl2 high while VCP < vwl
 XMCLT cltp vbpt VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ tail 2.5 uA
-XMCL1 cld VCP cltp VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pair
-XMCL2 clo vwl cltp VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pair
-XMCL3 cld cld VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror load diode
-XMCL4 clo cld VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror load out
-* high comparator, NMOS pair (inputs near vdd-0.25 V): cho high while VCP > vwh
-XMCHT chtn vbn VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ tail 2.5 uA
-XMCH1 chd VCP chtn VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pair
-XMCH2 cho vwh chtn VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pair
-XMCH3 chd chd VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mirror load diode
-XMCH4 cho chd VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mirror load out
+XMCL1 cld VCP cltp VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pair
+XMCL2 clo vwl cltp VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pair
+XMCL3 cld cld VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror load diode, L = 2 um for gain
+XMCL4 clo cld VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror load out
+XMCL5 cl2 clo VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ second stage, 2 x MCL3 at 2 x its current: trips where the pair balances
+XMCL6 cl2 vbpt VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2.5 uA load of the second stage
+* high comparator, NMOS pair (inputs near vdd-0.25 V): cho high while VCP > vwh; ch2 low while VCP > vwh
+XMCHT chtn vbn VSS VSS sg13_lv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ tail 2.5 uA
+XMCH1 chd VCP chtn VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pair
+XMCH2 cho vwh chtn VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pair
+XMCH3 chd chd VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mirror load diode, L = 2 um for gain
+XMCH4 cho chd VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mirror load out
+XMCH5 ch2 cho VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ second stage, 2 x MCH3 at 2 x its current
+XMCH6 ch2 vbn VSS VSS sg13_lv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 2.5 uA load of the second stage
 * logic: x1 = low while VCP < vwl; x2 = low while VCP > vwh; VWIN = NAND(x1, x2), buffered
-XMW1N cl1 clo VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ inverter
-XMW1P cl1 clo VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMW2N x1 cl1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ inverter
-XMW2P x1 cl1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMW3N x2 cho VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ inverter
-XMW3P x2 cho VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMW1N x1 cl2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ inverter
+XMW1P x1 cl2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMW2N ch3 ch2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ inverter
+XMW2P ch3 ch2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMW3N x2 ch3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ inverter
+XMW3P x2 ch3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMW4P vw0 x1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND
 XMW5P vw0 x2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMW4N vw0 x1 lw1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -231,8 +262,11 @@ Cwapd3 apd3 VSS 1f $ wire load estimate
 Cwand1 and1 VSS 1f $ wire load estimate
 Cwand2 and2 VSS 1f $ wire load estimate
 Cwand3 and3 VSS 1f $ wire load estimate
-Cwbref bref VSS 2f $ wire load estimate
-Cwbfb bfb VSS 2f $ wire load estimate
+Cwbtg btg VSS 1f $ wire load estimate
+Cwbptg bptg VSS 1f $ wire load estimate
+Cwftg ftg VSS 1f $ wire load estimate
+Cwftn ftn VSS 1f $ wire load estimate
+Cwfpd fpd VSS 1f $ wire load estimate
 Cwbtn btn VSS 1f $ wire load estimate
 Cwbtp btp VSS 1f $ wire load estimate
 Cwbpd1 bpd1 VSS 1f $ wire load estimate
@@ -251,7 +285,9 @@ Cwclo clo VSS 1f $ wire load estimate
 Cwchtn chtn VSS 1f $ wire load estimate
 Cwchd chd VSS 1f $ wire load estimate
 Cwcho cho VSS 1f $ wire load estimate
-Cwcl1 cl1 VSS 1f $ wire load estimate
+Cwcl2 cl2 VSS 1f $ wire load estimate
+Cwch2 ch2 VSS 1f $ wire load estimate
+Cwch3 ch3 VSS 1f $ wire load estimate
 Cwx1 x1 VSS 1f $ wire load estimate
 Cwx2 x2 VSS 1f $ wire load estimate
 Cwvw0 vw0 VSS 1f $ wire load estimate

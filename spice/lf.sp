@@ -4,34 +4,42 @@
 *         +-- C2 -- VSS                    pole  fp2 = (C1+C2)/(2 pi R1 C1 C2) ~ fz*C1/C2
 *         +-- R3 -- VTUNE -- C3 -- VSS     pole  fp3 = 1/(2 pi R3 C3)
 *
-* First cut for Icp = 150 uA (code 1), Kvco = 200 MHz/V, N = 31 (architecture: loop plan R1, R2):
-*   fc = Icp*R1*Kvco/(2 pi N) = 150u*9k*200M/(2 pi 31) = 1.39 MHz (target 1.41 MHz)
-*   R1 = 2 pi N fc/(Icp Kvco)                 -> 9.0 kohm
-*   C1 = 5.6/(2 pi fc R1)       (fz = fc/5.6) -> 70 pF
-*   C2 = C1/30                  (C1/C2 >= 30) -> 2.3 pF
+* Sized by model/loop_plan.py from the measured VCO gain (doc/runs/vco_tt.md: Kvco 215-330 MHz/V over the bands
+* and landing points at tt; design value 260 MHz/V, the geometric centre) for Icp = 150 uA (code 1), N = 30/31,
+* fc = 1.41 MHz (record: doc/runs/loop_plan.md):
+*   R1 = 2 pi N fc/(Icp Kvco), aimed 5 % high (1.48 MHz) since C2 and C3 pull the crossover down -> 7.39 kohm
+*   C1 = 5.6/(2 pi fc R1)       (fz = fc/5.6) -> 81.5 pF
+*   C2 = C1/31                  (C1/C2 >= 30) -> 2.63 pF
 *   R3, C3: fp3 = 1/(2 pi R3 C3) >= 10 fc      -> 15 MHz with C3 = 0.6 pF (C3 << C2 so C1/(C2+C3) stays
-*           about 24..30; C3 here includes no vco load: subtract the vco's VTUNE pin capacitance from C3 once
-*           it is measured), R3 = 17.7 kohm (thermal noise of R3 above fc, integrated: about 0.1 ps rms).
+*           about 25..31; C3 here includes no vco load: the vco's VTUNE pin capacitance adds to it),
+*           R3 = 17.6 kohm (thermal noise of R3 above fc, integrated: about 0.1 ps rms, hand estimate).
 * Resizing from the measured Kvco: R1 scales as 1/Kvco (keep Icp), C1 as 1/R1 (fz fixed at fc/5.6),
-* C2 = C1/30; rppd length l = (R - 38 ohm)*w/260 ohm at tt (rsh 260 ohm/sq, heads about 38 ohm at w = 1 um);
-* cap_cmim 1.5 fF/um^2.
+* C2 = C1/30; rppd: R = 260 ohm * l/(w + 0.006 um) + about 15 ohm at tt for w = 1 um (rsh 260/234/286 ohm/sq
+* at typ/bcs/wcs; R1 = 8931 ohm measured at tt by benches/pump.py with l = 34.5 um); cap_cmim 1.5 fF/um^2
+* (+-10 % at bcs/wcs).
 * R1 is rppd w = 1 um, the same width and kind as the bias's V/R resistor RB (spice/bias.sp), so that Icp*R1
 * does not follow the resistor corner (R2). R1 carries no DC current.
 *
-* Ports (from benches/pump.py and benches/vforce.py, doc/runs/):
-*   VCP    pump output, 0.25 V .. vdd-0.25 V in lock (window; VWIN flags leaving it), VMID while VFORCE = 1.
-*   VTUNE  to the vco varactors: VCP low-passed (15 MHz), no DC current.
+* Measured with the bias and cp (benches/pump.py, doc/runs/pump_<corner>.md): R1 = 8931 / 9968 / 7975 ohm and
+* Icp*R1 = 1.352 / 1.273 / 1.444 V at code 1 (tt/ss/ff), i.e. fc = 1.39 / 1.31 / 1.49 MHz at Kvco = 200 MHz/V,
+* N = 31. VFORCE holds VTUNE within 1.9 mV of VMID at every count start of band search from C1 = 0 and from
+* C1 = vdd (benches/vforce.py, doc/runs/vforce_<corner>.md); R1*C1 = 0.63 us.
+*
+* Ports:
+*   VCP    pump output; window 0.25 .. 0.89 V ss, 0.25 .. 1.01 V ff (VWIN flags leaving it); VMID (0.57 V ss,
+*          0.63 V ff) while VFORCE = 1.
+*   VTUNE  to the vco varactors: VCP low-passed (15 MHz), no DC current; same DC range as VCP.
 *   VSS    ground, bottom plates.
 * Power: none (passive).
 *
 .subckt lf VCP VTUNE VSS
-XR1 VCP nz VSS rppd w=1u l=34.5u b=0 $ R1 = 9.0 kohm tt (+-10 % bcs/wcs): sets fc with Icp*Kvco/N; width = RB's
-XC1A nz VSS cap_cmim w=108u l=108u $ C1 = 4 x 17.5 pF = 70 pF: fz = 1/(2 pi R1 C1) = 253 kHz = fc/5.5
-XC1B nz VSS cap_cmim w=108u l=108u $ C1 part 2 of 4
-XC1C nz VSS cap_cmim w=108u l=108u $ C1 part 3 of 4
-XC1D nz VSS cap_cmim w=108u l=108u $ C1 part 4 of 4
-XC2 VCP VSS cap_cmim w=39.2u l=39.2u $ C2 = 2.3 pF = C1/30: ripple pole (R1)
-XR3 VCP VTUNE VSS rppd w=1u l=67.9u b=0 $ R3 = 17.7 kohm: with C3, pole at 15 MHz = 10.6 fc
+XR1 VCP nz VSS rppd w=1u l=28.5u b=0 $ R1 = 7.39 kohm tt (+-10 % bcs/wcs): fc = Icp*R1*Kvco/(2 pi N), Kvco 260 MHz/V measured; width = RB's
+XC1A nz VSS cap_cmim w=116.5u l=116.5u $ C1 = 4 x 20.4 pF = 81.5 pF: fz = 1/(2 pi R1 C1) = 264 kHz = fc/5.6
+XC1B nz VSS cap_cmim w=116.5u l=116.5u $ C1 part 2 of 4
+XC1C nz VSS cap_cmim w=116.5u l=116.5u $ C1 part 3 of 4
+XC1D nz VSS cap_cmim w=116.5u l=116.5u $ C1 part 4 of 4
+XC2 VCP VSS cap_cmim w=41.8u l=41.8u $ C2 = 2.63 pF = C1/31: ripple pole (R1)
+XR3 VCP VTUNE VSS rppd w=1u l=67.9u b=0 $ R3 = 17.6 kohm tt: with C3, pole at 15 MHz = 10.7 fc
 XC3 VTUNE VSS cap_cmim w=20u l=20u $ C3 = 0.6 pF (vco VTUNE load adds to it)
 Cwnz nz VSS 40f $ wire load estimate (about 200 um across the C1 array)
 Cwvcp VCP VSS 20f $ wire load estimate (about 100 um, cp to filter)

@@ -384,3 +384,17 @@ def test_invert(coef):
     assert v == pytest.approx(0.7, abs=1e-6)
     with pytest.raises(MeasureError):
         ms.invert(coef, 10e9, 0.05, 1.15)
+
+
+def test_edge_errors_slips_allowed_in_acquisition():
+    # feedback period 8.6 ns against 8 ns: some reference edges have no feedback edge within 4 ns
+    ref = np.arange(1, 12) * 8 * NS
+    fb = np.arange(1, 12) * 8.6 * NS
+    with pytest.raises(MeasureError):
+        ms.edge_errors(ref, fb)
+    e = ms.edge_errors(ref, fb, slips=True)
+    # the nearest edge, however far: at the 8th reference edge (64 ns) the nearest feedback edge is 60.2 ns
+    assert e[7] == pytest.approx(-3.8 * NS, abs=1e-15)
+    # at the 6th (48 ns): 51.6 ns, more than half a period late
+    assert e[5] == pytest.approx(3.6 * NS, abs=1e-15)
+    assert e[0] == pytest.approx(0.6 * NS, abs=1e-15)

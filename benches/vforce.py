@@ -1,0 +1,88 @@
+"""VFORCE bench (design review R6): bias + cp + lf on transistors hold VTUNE at VMID through band search.
+
+Run from the project root:  CORNER=tt|ss|ff BENCH_WORKERS=2 python3 benches/vforce.py
+VFORCE = 1 and EN = 0 from t = 0 (the sequencer holds vforce from BIAS on), supply on, the bias at its operating
+point; the filter's nodes (C1's node nz, VCP on C2, VTUNE on C3) start once at 0 V and once at vdd (.ic).
+The pfd keeps running during SEARCH, so UP and DN are driven at 125 MHz (UP 3 ns, DN 0.5 ns a cycle): with
+EN = 0 none of it may reach VCP.
+BIAS lasts 125 reference cycles of 8 ns (1.0 us); SEARCH does 4 counts of (32 settle + 128 count) cycles, and a
+count starts after each 32 settle cycles: t_k = 1.0 us + (160 k + 32) x 8 ns, k = 0..3.
+Prints |VTUNE - VMID| at each count start for both starts, and the worst; limit 10 mV.
+Exits non-zero on any failed simulation or missing measure (SimError).
+"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun as sr  # noqa: E402
+
+T_REF = 8e-9
+T_BIAS = 125 * T_REF
+COUNT_STARTS = [T_BIAS + (160 * k + 32) * T_REF for k in range(4)]
+LIMIT = 10e-3
+CELLS = ["bias", "cp", "lf"]
+
+
+def deck(vdd, v0):
+    up = f"pulse(0 {vdd} 1n 20p 20p 3n {T_REF})"
+    upb = f"pulse({vdd} 0 1n 20p 20p 3n {T_REF})"
+    dn = f"pulse(0 {vdd} 1n 20p 20p 0.5n {T_REF})"
+    dnb = f"pulse({vdd} 0 1n 20p 20p 0.5n {T_REF})"
+    tstop = COUNT_STARTS[-1] + 50e-9
+    meas = "\n".join(
+        f"meas tran vt{k} find v(vt) at={t:.6e}\nmeas tran vm{k} find v(vmid) at={t:.6e}\n"
+        f"meas tran vc{k} find v(vcp) at={t:.6e}"
+        for k, t in enumerate(COUNT_STARTS))
+    body = f"""
+Vdd vdd 0 {vdd}
+Vvfo vfo 0 {vdd}
+Ven en 0 0
+Vi0 icp0 0 {vdd}
+Vi1 icp1 0 0
+Vup up 0 {up}
+Vupb upb 0 {upb}
+Vdn dn 0 {dn}
+Vdnb dnb 0 {dnb}
+Xb vdd 0 iref ivco vbn vmid bias
+Xc up upb dn dnb vcp iref icp0 icp1 en vfo vmid vw vdd 0 cp
+Xl vcp vt 0 lf
+Rv ivco 0 6k
+.ic v(vcp)={v0} v(xl.nz)={v0} v(vt)={v0}
+.tran {T_REF / 50:.4e} {tstop:.6e}
+.control
+option method=trap
+run
+{meas}
+.endc
+"""
+    return sr.deck(body, title=f"vforce from filter at {v0} V", cells=CELLS)
+
+
+def main():
+    cor = sr.corner()
+    vdd = cor["vdd"]
+    base = sr.run_dir("vforce")
+    starts = [("0 V", 0.0), ("vdd", vdd)]
+    names = [f"{p}{k}" for k in range(4) for p in ("vt", "vm", "vc")]
+    jobs = [(deck(vdd, v0), base / f"start{i}", "vforce", names) for i, (_, v0) in enumerate(starts)]
+    res = sr.run_many(jobs)
+    print(f"# vforce bench, corner {cor['name']} (vdd {vdd} V, {cor['temp']} C)")
+    print("| start (C1, C2, C3) | count | t (us) | VMID (V) | VCP - VMID (mV) | \\|VTUNE - VMID\\| (mV) |")
+    print("|---|---|---|---|---|---|")
+    worst = 0.0
+    for (label, _), r in zip(starts, res):
+        for k, t in enumerate(COUNT_STARTS):
+            d = abs(r[f"vt{k}"] - r[f"vm{k}"])
+            worst = max(worst, d)
+            print(f"| {label} | {k} | {t * 1e6:.3f} | {r[f'vm{k}']:.4f} | {(r[f'vc{k}'] - r[f'vm{k}']) * 1e3:+.3f} "
+                  f"| {d * 1e3:.3f} |")
+    print(f"vforce_worst_mv = {worst * 1e3:.3f}")
+    print(f"limit 10 mV: {'met' if worst <= LIMIT else 'NOT MET'}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except sr.SimError as e:
+        print(f"vforce bench FAILED: {e}", file=sys.stderr)
+        sys.exit(1)
