@@ -41,7 +41,7 @@ TREF = 1.0 / FREF
 ICP_CODE = 1            # 150 uA: the loop plan's pump current (doc/loop_plan.md)
 PHASE_ERR_SETTLE = 1e-9  # FB late by 1 ns at the start of the settling run
 PHASE_ERR_TEN = 100e-12  # FB late by 100 ps at the start of the ten-cycle run
-T_SETTLE = 7e-6          # settling run length after release (fc about 1.4 MHz settles in about 4 us)
+T_SETTLE = 4e-6          # settling run length after release: the behavioural loop settles in 0.8 us (doc/runs/behav_lock.md); 1 us is judged
 T_PRE = 50e-9            # settling run: VFORCE holds VTUNE at VMID before release, as in SEARCH
 ALL_CELLS = sr.CELLS
 
@@ -262,7 +262,8 @@ wrdata ten.dat {vectors}
     return SHAPER + body
 
 
-def aligned_run(fit, tail_en, n, v_lock, folder, phase_err, t_run, vectors=None, title="ten cycles"):
+def aligned_run(fit, tail_en, n, v_lock, folder, phase_err, t_run, vectors=None, title="ten cycles",
+                calibrate=True):
     """Whole-transistor run with REF set phase_err ahead of FB's first edge after a pre-roll.
 
     Pass 1 runs the loop open (pump disabled) to find where FB's edges fall once the VCO and the dividers run;
@@ -287,8 +288,9 @@ def aligned_run(fit, tail_en, n, v_lock, folder, phase_err, t_run, vectors=None,
 
     # pass 1a: the loop open (pump off) from the fitted lock voltage: FB's frequency there, with REF and the
     # PFD running as in lock; the tuning voltage is then moved by the fitted gain to hit fref exactly
-    w1, tfb, f_fb = pass1(v_lock, folder / "pass1a")
-    v_lock = v_lock + (FREF - f_fb) * n / kv
+    if calibrate:
+        w1, tfb, f_fb = pass1(v_lock, folder / "pass1a")
+        v_lock = v_lock + (FREF - f_fb) * n / kv
     # pass 1b: from the corrected voltage, where FB's edges fall once the VCO and dividers run
     w1, tfb, f_fb = pass1(v_lock, folder / "pass1")
     say(f"run: {title}, loop open from VTUNE {v_lock:.4f} V: FB at {f_fb / 1e6:.4f} MHz")
@@ -346,7 +348,8 @@ def full_run(fit, tail_en, n, folder, t_settle):
     """The whole-transistor settling run: every block, VTUNE preset at VMID, FB 1 ns late, 50 steps a cycle."""
     vdd = sr.corner()["vdd"]
     path, t_en, wall, _ = aligned_run(fit, tail_en, n, vdd / 2, folder, PHASE_ERR_SETTLE, t_settle,
-                                   vectors="v(fb) v(ref_p) v(vtune)", title="whole-transistor settling run")
+                                      vectors="v(fb) v(ref_p) v(vtune)", title="whole-transistor settling run",
+                                      calibrate=False)
     w = sr.read_wrdata(path, ["v(fb)", "v(ref_p)", "v(vtune)"])
     tr = ms.crossings(w["time"], w["v(ref_p)"], vdd / 2, "rise")
     tf = ms.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")

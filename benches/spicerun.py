@@ -6,7 +6,7 @@ designing), the same header is written here from the corner's name in $CORNER (t
 signoff/baztailpll.limits.toml) and the netlist is spice/NAME.sp of the named cells.
 
 One ngspice a run folder, one thread a run (`set num_threads=1`); parallel runs go through `run_many`, whose
-worker count comes from $BENCH_WORKERS (default: the machine's cores). Nothing is cached between runs.
+worker count comes from $BENCH_WORKERS (default: the machine's cores, 3 under signoff). Nothing is cached between runs.
 A run whose ngspice exits non-zero, prints an error, or leaves a requested measure unset raises SimError.
 """
 import os
@@ -153,7 +153,10 @@ def run(text, folder, name="run", expect=()):
 
 
 def workers():
-    return max(1, int(os.environ.get("BENCH_WORKERS", os.cpu_count() or 1)))
+    """Parallel ngspice runs of one bench: $BENCH_WORKERS, else all cores stand-alone, and 3 under signoff,
+    which runs every bench at every corner side by side already."""
+    default = 3 if under_signoff() else (os.cpu_count() or 1)
+    return max(1, int(os.environ.get("BENCH_WORKERS", default)))
 
 
 def run_many(jobs):

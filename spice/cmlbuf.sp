@@ -1,20 +1,16 @@
 * cmlbuf: CML buffer between the VCO tank and a CML clock input (two instances: one drives div23_cml, one
 * drives quadgen). AC-coupled from the tank (R8), its own gate bias, NMOS pair, rppd loads, 1 mA tail from VBN.
 *
-* Ports (figures from benches/vco.py with two instances on the tank, each output loaded by a 15 fF stand-in of
-* the next stage's input; see doc/runs/vco_<corner>.md):
-*   INP, INN    from the tank (OUTP/OUTN of vco): DC blocked here; tank common mode = VDD, single-ended swing
-*               = half the tank's differential amplitude (see spice/vco.sp header).
-*   OUTP, OUTN  differential CML clock out: common mode (DC, no input) 0.75 V at ss (design point), see the
-*               header table below for the measured values with the VCO running.
-*   VBN         gate voltage of CML tails (bias block's replica: W = 2 um, L = 0.5 um carries 100 uA)
+* Ports (benches/vco.py: two instances on the vco tank, each output loaded by a 15 fF stand-in of the next stage's
+* clock pair a side; band 3, VMID, filter mode; doc/runs/vco_<corner>.md):
+*   INP, INN    from the tank (OUTP/OUTN of vco): DC blocked here; common mode VDD, single-ended swing half the
+*               tank's differential amplitude: ss 0.17-0.20 V, ff 0.20-0.24 V peak.
+*   OUTP, OUTN  differential CML clock out: common mode 0.765 V (ss) / 0.911 V (ff) (0.830 V tt);
+*               single-ended swing 0.24 V (ss) / 0.28 V (ff) peak (0.27 V tt).
+*   VBN         gate voltage of CML tails (bias block's replica: W = 2 um, L = 0.5 um carries 100 uA); in the
+*               bench a unit-tail diode fed 100 uA.
 *   VDD, VSS    supply
-*
-* Measured (benches/vco.py, band 3, VTUNE = VMID, filter mode; fill-in table, see doc/runs):
-*   corner  out CM (V)  out swing single-ended (V peak)
-*   ss      see doc/runs/vco_ss.md
-*   ff      see doc/runs/vco_ff.md
-* Current at tt: 1.0 mA tail + 10 uA gate-bias divider = 1.21 mW at 1.2 V.
+* Power at tt: 1.22 mW a buffer (1.0 mA tail + 9 uA gate-bias divider at 1.2 V).
 .subckt cmlbuf INP INN OUTP OUTN VBN VDD VSS
 * --- AC coupling from the tank: 100 fF against about 20 fF of gate load keeps 83 % of the tank swing
 XCcp INP GP cap_cmim w=8.2u l=8.2u

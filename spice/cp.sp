@@ -163,18 +163,18 @@ XMBN1 bpd1 dmp btn VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u 
 XMBN2 bpd2 VCP btn VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ NMOS pair, - input
 XMBP1 bnd1 dmp btp VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ PMOS pair, + input
 XMBP2 bnd2 VCP btp VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ PMOS pair, - input
-XMBD1 bpd1 bpd1 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ PMOS diode
-XMBD2 bpd2 bpd2 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ PMOS diode
-XMBD3 bnd1 bnd1 VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ NMOS diode
-XMBD4 bnd2 bnd2 VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ NMOS diode
-XMBF1 bnd3 bpd2 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ flip: I(MBN2) -> bnd3
-XMBF2 bnd3 bnd3 VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMBF3 bpd3 bnd2 VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ flip: I(MBP2) -> bpd3
-XMBF4 bpd3 bpd3 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XMBO1 o1 bpd1 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ out: + I(MBN1)
-XMBO2 o1 bpd3 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ out: + I(MBP2)
-XMBO3 o1 bnd1 VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ out: - I(MBP1)
-XMBO4 o1 bnd3 VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ out: - I(MBN2)
+XMBD1 bpd1 bpd1 VDD VDD sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  $ PMOS diode
+XMBD2 bpd2 bpd2 VDD VDD sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  $ PMOS diode
+XMBD3 bnd1 bnd1 VSS VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ NMOS diode
+XMBD4 bnd2 bnd2 VSS VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ NMOS diode
+XMBF1 bnd3 bpd2 VDD VDD sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  $ flip: I(MBN2) -> bnd3
+XMBF2 bnd3 bnd3 VSS VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMBF3 bc5 bnd2 VSS VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ flip: I(MBP2) -> bpd3
+XMBF4 bpd3 bpd3 VDD VDD sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+XMBO1 o1 bpd1 VDD VDD sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  $ out: + I(MBN1)
+XMBO2 o1 bpd3 VDD VDD sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  $ out: + I(MBP2)
+XMBO3 bc3 bnd1 VSS VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ out: - I(MBP1)
+XMBO4 bc4 bnd3 VSS VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ out: - I(MBN2)
 * force first stage (VFORCE = 1): NMOS pair at VMID, PMOS mirror load at the output stage's current density, so
 * that o1 balances with no systematic offset (VCP on the diode side: VCP up -> o1 up -> dmp, VCP down)
 XMFE1N vbn VFORCE ftg VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ ftg = vbn while VFORCE
@@ -188,6 +188,16 @@ XMFP2 o1 fpd VDD VDD sg13_lv_pmos w=0.9u l=0.5u ng=1 as=0.306p ad=0.306p ps=2.48
 * second stage: PMOS common source, NMOS sink 200 uA (sink capability of the force mode)
 XMBOP dmp o1 VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u  $ 150 uA quiescent, Vdsat about 0.1 V: reaches vdd-0.25 V
 XMBON dmp vbn VSS VSS sg13_lv_nmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u  $ 200 uA = 4 x IREF: sinks >= 100 uA in force mode at every corner
+* NMOS cascodes on the three NMOS mirror outputs whose drains sit high (o1 about 0.64 V, bpd3 about 0.83 V)
+* while their diodes sit at about 0.2 V: the lv NMOS's drain-voltage dependence (still about 10 % over 0.45 V at
+* L = 2 um in weak inversion) left a systematic follower offset dmp - VCP of 4-13 mV, which the switching edges
+* turned into charge on VCP (note cpfix-01)
+XMBC3 o1 vcn bc3 VSS sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ cascode of MBO3: holds its drain near the diode voltage
+XMBC4 o1 vcn bc4 VSS sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ cascode of MBO4
+XMBC5 bpd3 vcn bc5 VSS sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ cascode of the flip MBF3
+XMBCB vcn vbpt VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 5 uA into the cascode bias stack (the pair's half current)
+XMBCU vcn vcn vcl VSS sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ stack top: a copy of the cascodes, so their sources sit at vcl
+XMBCL vcl vcl VSS VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ stack bottom: a copy of the mirror diodes at their current, vcl = bnd1
 XRZ o1 bcz VSS rppd w=1u l=2.55u b=0 $ Miller zero nulling, about 1/gm of MBOP
 XCC bcz dmp cap_cmim w=36.5u l=36.5u $ Miller capacitor
 
@@ -276,6 +286,11 @@ Cwbnd1 bnd1 VSS 1f $ wire load estimate
 Cwbnd2 bnd2 VSS 1f $ wire load estimate
 Cwbnd3 bnd3 VSS 1f $ wire load estimate
 Cwo1 o1 VSS 2f $ wire load estimate
+Cwbc3 bc3 VSS 1f $ wire load estimate
+Cwbc4 bc4 VSS 1f $ wire load estimate
+Cwbc5 bc5 VSS 1f $ wire load estimate
+Cwvcn vcn VSS 2f $ wire load estimate
+Cwvcl vcl VSS 1f $ wire load estimate
 Cwbcz bcz VSS 1f $ wire load estimate
 Cwvwh vwh VSS 1f $ wire load estimate
 Cwvwl vwl VSS 1f $ wire load estimate

@@ -4,12 +4,12 @@
 *         +-- C2 -- VSS                    pole  fp2 = (C1+C2)/(2 pi R1 C1 C2) ~ fz*C1/C2
 *         +-- R3 -- VTUNE -- C3 -- VSS     pole  fp3 = 1/(2 pi R3 C3)
 *
-* Sized by model/loop_plan.py from the measured VCO gain (doc/runs/vco_tt.md: Kvco 215-330 MHz/V over the bands
-* and landing points at tt; design value 260 MHz/V, the geometric centre) for Icp = 150 uA (code 1), N = 30/31,
-* fc = 1.41 MHz (record: doc/runs/loop_plan.md):
-*   R1 = 2 pi N fc/(Icp Kvco), aimed 5 % high (1.48 MHz) since C2 and C3 pull the crossover down -> 7.39 kohm
-*   C1 = 5.6/(2 pi fc R1)       (fz = fc/5.6) -> 81.5 pF
-*   C2 = C1/31                  (C1/C2 >= 30) -> 2.63 pF
+* Sized by model/loop_plan.py from the measured VCO gain (the vco bench's final runs, doc/runs/vco_*.md: Kvco
+* 317-431 MHz/V where the two channels land, over tt, ss, ff and both modes; design value 370 MHz/V, the
+* geometric centre) for Icp = 150 uA (code 1), N = 30/31, fc = 1.41 MHz (record: doc/runs/loop_plan.md):
+*   R1 = 2 pi N fc/(Icp Kvco), aimed 5 % high (1.48 MHz) since C2 and C3 pull the crossover down -> 5.19 kohm
+*   C1 = 5.6/(2 pi fc R1)       (fz = fc/5.6) -> 115.9 pF
+*   C2 = C1/31                  (C1/C2 >= 30) -> 3.74 pF
 *   R3, C3: fp3 = 1/(2 pi R3 C3) >= 10 fc      -> 15 MHz with C3 = 0.6 pF (C3 << C2 so C1/(C2+C3) stays
 *           about 25..31; C3 here includes no vco load: the vco's VTUNE pin capacitance adds to it),
 *           R3 = 17.6 kohm (thermal noise of R3 above fc, integrated: about 0.1 ps rms, hand estimate).
@@ -33,12 +33,12 @@
 * Power: none (passive).
 *
 .subckt lf VCP VTUNE VSS
-XR1 VCP nz VSS rppd w=1u l=28.5u b=0 $ R1 = 7.39 kohm tt (+-10 % bcs/wcs): fc = Icp*R1*Kvco/(2 pi N), Kvco 260 MHz/V measured; width = RB's
-XC1A nz VSS cap_cmim w=116.5u l=116.5u $ C1 = 4 x 20.4 pF = 81.5 pF: fz = 1/(2 pi R1 C1) = 264 kHz = fc/5.6
-XC1B nz VSS cap_cmim w=116.5u l=116.5u $ C1 part 2 of 4
-XC1C nz VSS cap_cmim w=116.5u l=116.5u $ C1 part 3 of 4
-XC1D nz VSS cap_cmim w=116.5u l=116.5u $ C1 part 4 of 4
-XC2 VCP VSS cap_cmim w=41.8u l=41.8u $ C2 = 2.63 pF = C1/31: ripple pole (R1)
+XR1 VCP nz VSS rppd w=1u l=20.04u b=0 $ R1 = 5.19 kohm tt (+-10 % bcs/wcs): fc = Icp*R1*Kvco/(2 pi N), Kvco 370 MHz/V measured; width = RB's
+XC1A nz VSS cap_cmim w=138.9u l=138.9u $ C1 = 4 x 29.0 pF = 115.9 pF: fz = 1/(2 pi R1 C1) = 264 kHz = fc/5.6
+XC1B nz VSS cap_cmim w=138.9u l=138.9u $ C1 part 2 of 4
+XC1C nz VSS cap_cmim w=138.9u l=138.9u $ C1 part 3 of 4
+XC1D nz VSS cap_cmim w=138.9u l=138.9u $ C1 part 4 of 4
+XC2 VCP VSS cap_cmim w=49.9u l=49.9u $ C2 = 3.74 pF = C1/31: ripple pole (R1)
 XR3 VCP VTUNE VSS rppd w=1u l=67.9u b=0 $ R3 = 17.6 kohm tt: with C3, pole at 15 MHz = 10.7 fc
 XC3 VTUNE VSS cap_cmim w=20u l=20u $ C3 = 0.6 pF (vco VTUNE load adds to it)
 Cwnz nz VSS 40f $ wire load estimate (about 200 um across the C1 array)

@@ -2,17 +2,23 @@
 * a sliced lv-NMOS varactor at staggered DC levels (R2). The coil is the separate cell `coil`, instantiated
 * beside this one in the decks (OUTP, OUTN, CTAP wired to the coil's ports of the same names).
 *
-* Ports (figures from benches/vco.py, see doc/runs/vco_<corner>.md):
-*   OUTP, OUTN  tank: common mode VDD (CTAP), differential amplitude see the header table below
-*   CTAP        coil centre tap; tied to VDD inside by a metal strap (kit Rparasitic) and decoupled
-*   VTUNE       varactor control, 0.25 V .. VDD-0.25 V window; DC input (gate leakage only); f rises with VTUNE
-*   IREF        100 uA flowing in (bias block's PMOS mirror) into the NMOS diode Md; sits at about 0.6 V
-*   B0 B1 B2    CMOS band code, BAND = B2B1B0 = number of unit bank caps on; higher code = lower frequency
-*   TAIL_EN     CMOS: 1 = tail capacitor CT in (filter mode), 0 = fallback (CT floats behind Msw)
-*   VDD, VSS    supply
-*
-* Measured (benches/vco.py; each run's table is in doc/runs/vco_<corner>.md):
-*   see the figures block at the end of this header, filled from the runs.
+* Ports: common mode and swing at ss / ff, from benches/vco.py (doc/runs/vco_ss.md, vco_ff.md; vco + coil +
+* two cmlbuf loads; all 8 bands x 7 VTUNE points, both modes):
+*   OUTP, OUTN  tank. Common mode 1.139 V (ss) / 1.258 V (ff) (= VDD at the centre tap). Differential amplitude
+*               (peak of v(OUTP)-v(OUTN), = 2A of R9): ss 0.33-0.39 V, ff 0.40-0.47 V; pair Vth at its rest
+*               point 0.508 V (ss) / 0.474 V (ff), so 2A <= Vth (ff fallback band 0 sits at Vth: 0.474 V).
+*   CTAP        coil centre tap; tied to VDD inside by a metal strap (kit Rparasitic, 50 mOhm) and decoupled.
+*   VTUNE       DC control input (MOS gate leakage only), window 0.25 V .. VDD-0.25 V; f rises with VTUNE;
+*               Kvco 230-540 MHz/V over bands and corners, see the run tables (the 2 f0 ripple the varactors put
+*               on VTUNE is for the loop filter's C2 to absorb).
+*   IREF        100 uA flowing in (bias block's PMOS mirror) into the NMOS diode Md: 0.608 V (ss) / 0.504 V (ff).
+*   B0 B1 B2    CMOS band code, BAND = B2B1B0 = number of unit bank caps on; higher code = lower frequency;
+*               the code also trims the tail current (2.2 mA + 75 uA x BAND).
+*   TAIL_EN     CMOS: 1 = tail capacitor CT in (filter mode), 0 = fallback (CT floats behind Msw).
+*   VDD, VSS    supply.
+* At tt (doc/runs/vco_tt.md): Itail 2.50 mA in band 3 (2.2 mA band 0 .. 2.7 mA band 7), vco power 3.17 mW in
+* band 3 with IREF (budget 3.6 mW); f(VMID) 4.01 GHz (band 0) .. 3.66 GHz (band 7), step about 50 MHz;
+* alpha (CT only) 0.14 tt, 0.16 ff; tail ripple at 2 f0, filter/fallback, 0.11.
 *
 .subckt vco OUTP OUTN CTAP VTUNE IREF B0 B1 B2 TAIL_EN VDD VSS
 *
@@ -22,9 +28,10 @@ XRw CTAP VDD Rparasitic R=0.05
 XCdc CTAP VSS cap_cmim w=58u l=58u
 *
 * ---------------- cross-coupled pair ----------------
-* W = 480 um at L = Lmin: about 25 mS a device at the rest point at ss, so gm x Rp,diff/2 >= 3 with the coil's
-* Rp,diff of 243 ohm (about 2.2 with every tank loss, see the bench); Lmin because a longer L lowers gm more
-* than it saves in gds; 96 fingers of 5 um; drains (tank side) on the shared inner diffusions (the smaller area)
+* W = 480 um at L = Lmin: 21.7 mS a device at the rest point at ss (band 3, 2.4 mA), so gm x Rp,diff/2 = 2.6
+* with the coil's Rp,diff of 243 ohm, 1.9 with every tank loss (target 3 not met: doc/notes/vco-03); Lmin
+* because a longer L lowers gm more than it saves in gds; 96 fingers of 5 um; drains (tank side) on the shared
+* inner diffusions (the smaller area)
 XM1 OUTP OUTN TAILN VSS sg13_lv_nmos w=480u l=0.13u ng=96 as=92.7p ad=91.2p ps=527.1u pd=516.5u
 XM2 OUTN OUTP TAILN VSS sg13_lv_nmos w=480u l=0.13u ng=96 as=92.7p ad=91.2p ps=527.1u pd=516.5u
 *

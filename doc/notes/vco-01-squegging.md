@@ -22,11 +22,15 @@ loop has two poles of the same size, the tank envelope (omega0/2Q, about 190 MHz
 (G/CT, about 120 MHz for alpha = 0.2), so it rings or, at large excess gain, runs into a limit cycle
 (squegging). A larger CT makes it worse (the damping goes as 1/sqrt(CT)), a smaller one breaks alpha <= 0.2.
 
-**Fix.** A damping resistor Rd = 10 ohm (rppd) in series with CT, between CT's bottom plate and Msw
-(Msw stays at Ron <= 2 ohm). It puts a zero at 1/(Rd CT), about 210 MHz, into the tail-node loop, which
-damps the envelope mode. CT was raised to 75 pF (typ) so that alpha, from the cycle-averaged conductances,
-stays <= 0.2 at ff. Price: Rd x (gm1 + gm2 + gmb1 + gmb2) is about 0.5, so at 2 f0 the tail node is less stiff
-than CT alone would make it; `benches/vco.py` prints `tail_ripple_ratio` (tail ripple, filter over fallback) so
-the ISF work sees the real effect, and alpha as printed is the CT-only figure of the architecture's definition.
-The bench starts every point from rest in both modes and fails on > 5 % envelope modulation or an envelope that
-is still drifting, so a return of the effect is caught.
+**Fix.** A damping resistor in series with most of CT, and a small undamped part kept for 2 f0:
+CT1a = 9.4 pF straight onto Msw (Msw stays at Ron <= 2 ohm), and the other 66 pF through Rd = 30 ohm (rppd).
+Rd puts a zero at 1/(Rd x 66 pF), about 80 MHz, into the tail-node loop, which damps the envelope mode;
+CT1a keeps the tail stiff at 2 f0 (2.2 ohm against 1/G of about 20 ohm). Tried on the way (ff, band 0, the
+least damped case): Rd = 10 ohm on all of CT rang for > 50 ns and left the tail ripple at 0.5 of fallback;
+Rd = 20 ohm with the 9.4 pF bypass still showed 4.8 % envelope modulation at 40-50 ns; Rd = 30 ohm settles
+within about 30 ns (0.3 %). CT in all = 75 pF (typ), so alpha from the cycle-averaged conductances (the
+architecture's CT-only definition) is 0.14 tt, 0.12 ss, 0.16 ff, and the tail's 2 f0 ripple is 0.10-0.12 of the
+fallback mode's (`tail_ripple_ratio`). The tail current was also made band dependent (2.2 mA + 75 uA x BAND)
+so that band 0 keeps 2A <= Vth at ff. The bench starts every point from rest in both modes and fails on > 5 %
+envelope modulation or an envelope still drifting, so a return of the effect is caught; final runs show at most
+1.3 % (ff, filter). Runs: doc/runs/vco_tt.md, vco_ss.md, vco_ff.md.

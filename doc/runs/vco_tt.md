@@ -1,8 +1,8 @@
 # vco bench at tt
 
 - Command: `CORNER=tt BENCH_WORKERS=2 python3 benches/vco.py --plot doc/plots/vco_tuning.png`
-  (build/vco-helper/allc.sh), exit status 0, 1250 s wall with 2 workers on a shared machine.
-- Date: 2026-12-21 19:53 UTC; corner tt (stand-alone header of benches/spicerun.py:
+  (build/vco-helper/allc.sh), exit status 0, 1093 s wall with 2 workers on a shared machine.
+- Date: 2026-12-21 20:13 UTC; corner tt (stand-alone header of benches/spicerun.py:
   tt models, 1.2 V, 25 C, res/cap typ).
 - Circuit: spice/vco.sp + spice/coil.sp + 2 x spice/cmlbuf.sp, each buffer output loaded by 15 fF a side (stand-in
   of the next stage's clock pair); IREF = 100 uA and VBN (unit-tail diode at 100 uA) from bench sources; VTUNE,
@@ -14,46 +14,46 @@
 ## Figures (as printed)
 
 ```
-fmin_filter_ghz = 3.57164
-fmax_filter_ghz = 4.13388
-overlap_filter_pct = 294.772
-kvco_spread_filter_pct = 8.1635
-reach_margin_filter_mhz = 12.9081
-alpha_filter = 0.140827
-amp_filter_v = 0.412692
-amp_min_filter_v = 0.375479
-squeg_filter_pct = 0.160926
-env_drift_filter_pct = 0.146466
-fmin_fallback_ghz = 3.57728
-fmax_fallback_ghz = 4.13169
-overlap_fallback_pct = 268.17
-kvco_spread_fallback_pct = 6.39093
-reach_margin_fallback_mhz = 3.6675
+fmin_filter_ghz = 3.56108
+fmax_filter_ghz = 4.16282
+overlap_filter_pct = 381.072
+kvco_spread_filter_pct = 16.4357
+reach_margin_filter_mhz = 23.0016
+alpha_filter = 0.140294
+amp_filter_v = 0.427494
+amp_min_filter_v = 0.379288
+squeg_filter_pct = 0.213743
+env_drift_filter_pct = 0.181884
+fmin_fallback_ghz = 3.56614
+fmax_fallback_ghz = 4.16499
+overlap_fallback_pct = 363.509
+kvco_spread_fallback_pct = 16.2831
+reach_margin_fallback_mhz = 25.937
 alpha_fallback = 1
-amp_fallback_v = 0.426541
-amp_min_fallback_v = 0.368682
-squeg_fallback_pct = 0.16011
-env_drift_fallback_pct = 0.0674042
+amp_fallback_v = 0.432613
+amp_min_fallback_v = 0.366731
+squeg_fallback_pct = 0.166162
+env_drift_fallback_pct = 0.0835741
 vth_pair_v = 0.498491
-rp_diff_ohm = 176.555
+rp_diff_ohm = 175.165
 rp_coil_ohm = 242.866
 gmrp_coil_ratio = 2.89934
-gmrp_tank_ratio = 2.10772
-tail_ripple_ratio = 0.0913878
+gmrp_tank_ratio = 2.09113
+tail_ripple_ratio = 0.112332
 itail_ma = 2.49752
 itail_fallback_ma = 2.49752
-ctail_filter_pf = 75.0129
-ctail_fallback_pf = 0.448324
-power_vco_mw = 3.17054
-power_cmlbuf_mw = 1.2244
+ctail_filter_pf = 75.0131
+ctail_fallback_pf = 0.447383
+power_vco_mw = 3.17283
+power_cmlbuf_mw = 1.22467
 viref_v = 0.552208
 vtail_rest_v = 0.697314
-tank_cm_v = 1.1986
-cml_cm_v = 0.82968
-cml_swing_v = 0.265393
-steps_per_cycle_min = 60.4872
+tank_cm_v = 1.19819
+cml_cm_v = 0.829599
+cml_swing_v = 0.268335
+steps_per_cycle_min = 60.0827
 rc=0
-seconds=1250
+seconds=1093
 ```
 stderr:
 ```
@@ -64,10 +64,10 @@ per-band table written to /work/main/build/bench/tt/vco/table.md
 
 | mode | channel GHz | band | f(VMID) GHz | channel - f(VMID) MHz | VTUNE at channel V | Kvco there MHz/V |
 |---|---|---|---|---|---|---|
-| filter | 3.750 | 5 | 3.7484 | +2 | 0.605 | 298 |
-| filter | 3.875 | 2 | 3.8983 | -23 | 0.529 | 327 |
-| fallback | 3.750 | 5 | 3.7552 | -5 | 0.581 | 273 |
-| fallback | 3.875 | 3 | 3.8545 | +21 | 0.664 | 318 |
+| filter | 3.750 | 5 | 3.7462 | +4 | 0.610 | 376 |
+| filter | 3.875 | 2 | 3.8934 | -18 | 0.552 | 380 |
+| fallback | 3.750 | 5 | 3.7542 | -4 | 0.587 | 333 |
+| fallback | 3.875 | 3 | 3.8514 | +24 | 0.655 | 431 |
 
 ## Per-band table (f in GHz at the 7 VTUNE points, Kvco in MHz/V)
 
@@ -77,25 +77,44 @@ corner tt (vdd 1.2 V, 25 C), VMID = 0.600 V; VTUNE points (V): 0.250, 0.367, 0.4
 
 | band | f@0.250 | f@0.367 | f@0.483 | f@0.600 | f@0.717 | f@0.833 | f@0.950 | Kvco@VMID MHz/V | Kvco segs MHz/V | spread % | reach margin MHz | amp max V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 3.8840 | 3.9237 | 3.9644 | 4.0075 | 4.0547 | 4.1009 | 4.1339 | 387 | 340 349 369 405 396 283 | 7.5 | 46 | 0.413 |
-| 1 | 3.8357 | 3.8736 | 3.9122 | 3.9527 | 3.9970 | 4.0409 | 4.0722 | 364 | 325 331 347 380 376 269 | 6.9 | 40 | 0.410 |
-| 2 | 3.7876 | 3.8237 | 3.8602 | 3.8983 | 3.9399 | 3.9817 | 4.0114 | 342 | 309 313 327 357 358 255 | 6.7 | 34 | 0.405 |
-| 3 | 3.7424 | 3.7768 | 3.8114 | 3.8473 | 3.8865 | 3.9262 | 3.9545 | 322 | 295 297 308 336 340 243 | 6.8 | 29 | 0.403 |
-| 4 | 3.6965 | 3.7292 | 3.7621 | 3.7959 | 3.8328 | 3.8708 | 3.8977 | 303 | 281 282 290 316 325 231 | 7.2 | 24 | 0.398 |
-| 5 | 3.6541 | 3.6853 | 3.7165 | 3.7484 | 3.7832 | 3.8195 | 3.8452 | 286 | 268 267 274 299 310 221 | 7.5 | 21 | 0.397 |
-| 6 | 3.6116 | 3.6414 | 3.6710 | 3.7011 | 3.7341 | 3.7688 | 3.7934 | 271 | 255 254 259 283 297 211 | 7.8 | 16 | 0.395 |
-| 7 | 3.5716 | 3.6000 | 3.6282 | 3.6567 | 3.6880 | 3.7212 | 3.7448 | 256 | 243 241 245 268 284 203 | 8.2 | 13 | 0.395 |
+| 0 | 3.8658 | 3.9071 | 3.9507 | 4.0003 | 4.0595 | 4.1195 | 4.1628 | 467 | 353 374 425 508 514 371 | 15.2 | 58 | 0.427 |
+| 1 | 3.8187 | 3.8582 | 3.8998 | 3.9467 | 4.0024 | 4.0595 | 4.1008 | 440 | 338 357 402 478 489 354 | 15.7 | 51 | 0.424 |
+| 2 | 3.7717 | 3.8095 | 3.8491 | 3.8934 | 3.9458 | 4.0003 | 4.0396 | 414 | 324 339 380 449 467 337 | 15.8 | 45 | 0.418 |
+| 3 | 3.7276 | 3.7638 | 3.8016 | 3.8434 | 3.8928 | 3.9447 | 3.9821 | 391 | 310 324 359 423 445 321 | 15.8 | 40 | 0.415 |
+| 4 | 3.6829 | 3.7175 | 3.7534 | 3.7929 | 3.8394 | 3.8890 | 3.9246 | 369 | 297 308 338 399 426 305 | 16.1 | 35 | 0.408 |
+| 5 | 3.6415 | 3.6746 | 3.7089 | 3.7462 | 3.7901 | 3.8374 | 3.8715 | 348 | 284 293 320 376 406 292 | 16.1 | 31 | 0.407 |
+| 6 | 3.6001 | 3.6318 | 3.6644 | 3.6997 | 3.7411 | 3.7864 | 3.8189 | 329 | 272 279 303 355 388 278 | 16.3 | 26 | 0.403 |
+| 7 | 3.5611 | 3.5914 | 3.6225 | 3.6559 | 3.6951 | 3.7384 | 3.7695 | 311 | 260 266 287 336 371 267 | 16.4 | 23 | 0.402 |
 
 ### fallback mode (TAIL_EN = 0)
 
 | band | f@0.250 | f@0.367 | f@0.483 | f@0.600 | f@0.717 | f@0.833 | f@0.950 | Kvco@VMID MHz/V | Kvco segs MHz/V | spread % | reach margin MHz | amp max V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 3.8909 | 3.9306 | 3.9714 | 4.0148 | 4.0612 | 4.1029 | 4.1317 | 385 | 340 350 372 397 358 246 | 6.4 | 39 | 0.421 |
-| 1 | 3.8423 | 3.8803 | 3.9191 | 3.9600 | 4.0032 | 4.0420 | 4.0689 | 360 | 325 333 351 370 333 230 | 5.2 | 31 | 0.420 |
-| 2 | 3.7938 | 3.8301 | 3.8670 | 3.9055 | 3.9456 | 3.9819 | 4.0069 | 337 | 311 316 330 343 311 215 | 4.9 | 24 | 0.417 |
-| 3 | 3.7484 | 3.7831 | 3.8183 | 3.8545 | 3.8916 | 3.9254 | 3.9491 | 314 | 298 301 310 319 289 203 | 4.8 | 19 | 0.419 |
-| 4 | 3.7023 | 3.7355 | 3.7689 | 3.8028 | 3.8373 | 3.8690 | 3.8916 | 294 | 285 286 291 296 271 194 | 4.4 | 13 | 0.416 |
-| 5 | 3.6598 | 3.6915 | 3.7233 | 3.7552 | 3.7872 | 3.8167 | 3.8388 | 274 | 272 272 274 274 253 189 | 4.0 | 10 | 0.420 |
-| 6 | 3.6172 | 3.6476 | 3.6777 | 3.7077 | 3.7374 | 3.7653 | 3.7871 | 256 | 260 258 257 255 239 187 | 3.9 | 6 | 0.422 |
-| 7 | 3.5773 | 3.6063 | 3.6350 | 3.6631 | 3.6908 | 3.7172 | 3.7391 | 239 | 249 245 241 237 227 187 | 4.0 | 4 | 0.427 |
+| 0 | 3.8737 | 3.9147 | 3.9582 | 4.0084 | 4.0688 | 4.1257 | 4.1650 | 474 | 352 373 430 518 488 337 | 16.3 | 58 | 0.433 |
+| 1 | 3.8261 | 3.8654 | 3.9070 | 3.9548 | 4.0116 | 4.0654 | 4.1024 | 448 | 338 357 409 487 461 318 | 15.5 | 52 | 0.430 |
+| 2 | 3.7785 | 3.8163 | 3.8561 | 3.9013 | 3.9549 | 4.0057 | 4.0404 | 423 | 324 341 388 459 435 298 | 14.7 | 46 | 0.425 |
+| 3 | 3.7340 | 3.7703 | 3.8084 | 3.8514 | 3.9017 | 3.9496 | 3.9821 | 400 | 311 326 369 431 410 279 | 13.8 | 42 | 0.423 |
+| 4 | 3.6888 | 3.7236 | 3.7600 | 3.8008 | 3.8481 | 3.8933 | 3.9238 | 377 | 299 312 349 406 387 261 | 13.0 | 37 | 0.418 |
+| 5 | 3.6471 | 3.6806 | 3.7154 | 3.7542 | 3.7986 | 3.8410 | 3.8697 | 356 | 287 299 332 381 364 246 | 12.1 | 34 | 0.418 |
+| 6 | 3.6053 | 3.6375 | 3.6709 | 3.7076 | 3.7493 | 3.7892 | 3.8163 | 336 | 276 286 315 357 342 232 | 11.1 | 29 | 0.417 |
+| 7 | 3.5661 | 3.5971 | 3.6290 | 3.6639 | 3.7030 | 3.7405 | 3.7663 | 317 | 265 274 299 335 321 221 | 10.1 | 26 | 0.419 |
 
+
+## Once-off check: VTUNE staircase in one run against separate runs from rest
+
+build/vco-helper/pwl.py, tt, band 3, filter mode, on the design of the previous tt run (Rd = 20 ohm,
+Itail base 2.4 mA; same varactor, bank and tank): one transient from rest with VTUNE stepped through the
+7 points by PWL, 200 ns a plateau, f over the last 8 ns of each plateau, against that run's separate runs.
+
+| VTUNE V | staircase, 50 ns into the plateau GHz | staircase, end of plateau GHz | separate runs GHz |
+|---|---|---|---|
+| 0.250 | 3.74504 | 3.74477 | 3.7450 |
+| 0.367 | 3.77667 | 3.77766 | 3.7788 |
+| 0.483 | 3.81062 | 3.81197 | 3.8131 |
+| 0.600 | 3.84718 | 3.84812 | 3.8487 |
+| 0.717 | 3.88632 | 3.88670 | 3.8869 |
+| 0.833 | 3.92511 | 3.92514 | 3.9251 |
+| 0.950 | 3.95423 | 3.95425 | 3.9542 |
+
+They agree within 1.1 MHz once the plateau has settled; 50 ns after a step the staircase is still up to
+1.4 MHz off (the AC-coupled varactor gates recovering through 30 kOhm). The bench keeps separate runs.
