@@ -3,17 +3,20 @@
 Run from the project root:  CORNER=tt|ss|ff BENCH_WORKERS=2 python3 benches/cp_offset.py
 Transistor bias, pfd and cp (code 1, EN = 1, VFORCE = 0); REF and FB are 125 MHz edges (30 ps ideal ramps
 through the loop bench's two-inverter shaper), FB delayed by d from REF; VCP is held by a bench source at
-0.35 V, VMID (vdd/2) and 0.85 V. The average current into that source over cycles 8..20 (after the replica and
+0.35 V, VMID (vdd/2) and 0.85 V: by default (CPOFF_HOLD=filter) the source stands in for C1 of the real filter,
+so VCP sees R1, C2 and R3-C3 as in lock and the source holds its mean; CPOFF_HOLD=direct puts the source on VCP
+itself. In periodic steady state the capacitors carry no mean current, so the average current into that source over cycles 8..20 (after the replica and
 dump amplifiers have settled) is measured at d = -30, 0, +30 ps; a straight line through the three gives the
 pump's net current at d = 0 (as a charge per cycle) and the offset d0 at which it is zero (the loop settles
 with FB at d0 from REF: d0 < 0 means FB early).
 Prints per VCP point the charge per cycle at d = 0 (fC), the slope times T (the effective Icp, uA), the fit's
 largest residual, and `offset_<point>_ps = d0`; then `offset_max_abs_ps`.
-Env CPOFF_POINTS=mid limits the run to VMID and CPOFF_FAST=1 to d = -20, +20 ps (design iterations only);
+Env CPOFF_POINTS=mid (or 0v35, 0v85, comma-separated) limits the VCP points and CPOFF_FAST=1 to d = -20, +20 ps (design iterations only);
 CPOFF_WAVES=1 writes waveforms.
 Any failed simulation or missing measure raises SimError: the script exits non-zero.
 """
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -23,19 +26,36 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun as sr  # noqa: E402
 from loop import SHAPER  # noqa: E402
 
-CELLS = ["bias", "pfd", "cp"]
+CELLS = ["bias", "pfd", "cp", "lf"]
+
+
+def lf_held():
+    """A bench copy of subcircuit lf with its C1 devices left out and their node nz brought out as a port, so that
+    a bench source there holds VCP's mean voltage while VCP sees the filter's R1, C2 and R3-C3 (as in lock)."""
+    text = sr.netlist_text(["lf"])
+    m = re.search(r"^\.subckt\s+lf\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m or m.group(1).split()[:3] != ["VCP", "VTUNE", "VSS"]:
+        raise sr.SimError("subcircuit lf (ports VCP VTUNE VSS) not found in the netlist")
+    lines = [ln for ln in m.group(2).splitlines() if not re.match(r"^XC1\w*\s", ln, re.I)]
+    if not any(re.match(r"^XR1\s+VCP\s+nz\s", ln) for ln in lines):
+        raise sr.SimError("subcircuit lf has no XR1 from VCP to nz")
+    return ".subckt lf_held VCP VTUNE nz VSS\n" + "\n".join(lines) + "\n.ends lf_held\n"
 TREF = 8e-9
 DELAYS = (-30e-12, 0.0, 30e-12)
 T0 = 2e-9          # first REF edge
 N_START, N_END = 8, 20  # cycles averaged
 
 
-def offset_deck(vcp, d, vdd, waves):
+def offset_deck(vcp, d, vdd, waves, hold):
     t_end = T0 + N_END * TREF
     t_a = T0 + N_START * TREF - 1e-9
     t_b = t_end - 1e-9
     wr = ("wrdata waves.dat v(up) v(dn) v(upb) v(dnb) i(vs) v(xc.dmp) v(xc.ps) v(xc.ns) v(xc.a_up) v(xc.ab_up)"
           " v(xc.d_dn) v(xc.db_dn)") if waves else ""
+    if hold == "filter":
+        hold_lines = f"Xlf vcp vt nzh 0 lf_held\nVs nzh 0 {vcp:.4f}"
+    else:
+        hold_lines = f"Vs vcp 0 {vcp:.4f}"
     body = f"""
 * static offset bench: bias + pfd + cp, VCP held by Vs, FB delayed {d * 1e12:.1f} ps from REF
 Vdd vdd 0 {vdd}
@@ -53,7 +73,7 @@ Cwr ref 0 20f
 Cwf fb 0 20f
 Xp ref fb up upb dn dnb vdd 0 pfd
 Xc up upb dn dnb vcp iref icp0 icp1 en vfo vmid vw vdd 0 cp
-Vs vcp 0 {vcp:.4f}
+{hold_lines}
 .tran 2p {t_end:.6g} 0 5p
 .control
 option method=trap
@@ -64,26 +84,30 @@ set wr_vecnames
 {wr}
 .endc
 """
-    return SHAPER + body
+    return SHAPER + (lf_held() if hold == "filter" else "") + body
 
 
 def main():
     cor = sr.corner()
     vdd = cor["vdd"]
     pts = {"0v35": 0.35, "mid": vdd / 2, "0v85": 0.85}
-    if os.environ.get("CPOFF_POINTS") == "mid":
-        pts = {"mid": vdd / 2}
+    if os.environ.get("CPOFF_POINTS"):
+        pts = {k: v for k, v in pts.items() if k in os.environ["CPOFF_POINTS"].split(",")}
     waves = os.environ.get("CPOFF_WAVES") == "1"
+    hold = os.environ.get("CPOFF_HOLD", "filter")
+    if hold not in ("filter", "direct"):
+        raise sr.SimError(f"CPOFF_HOLD must be filter or direct, not {hold!r}")
     delays = (-20e-12, 20e-12) if os.environ.get("CPOFF_FAST") == "1" else DELAYS
-    base = sr.run_dir("cp_offset")
+    base = sr.run_dir(f"cp_offset_{hold}")
     jobs, keys = [], []
     for name, v in pts.items():
         for d in delays:
             f = base / f"{name}_{round(d * 1e12):+d}ps"
-            jobs.append((sr.deck(offset_deck(v, d, vdd, waves), "cp static offset", CELLS), f, "off", ["iavg"]))
+            jobs.append((sr.deck(offset_deck(v, d, vdd, waves, hold), "cp static offset", CELLS), f, "off", ["iavg"]))
             keys.append((name, d))
     res = sr.run_many(jobs)
-    print(f"# cp static offset, corner {cor['name']} (vdd {vdd} V, {cor['temp']} C), code 1, pfd driving cp")
+    print(f"# cp static offset, corner {cor['name']} (vdd {vdd} V, {cor['temp']} C), code 1, pfd driving cp, "
+          f"VCP held {'behind the filter (C1 replaced by the source)' if hold == 'filter' else 'directly'}")
     print("| VCP (V) | I at each d (nA) | charge per cycle at d=0 (fC) | slope x T = Icp (uA) | offset (ps) |")
     print("|---|---|---|---|---|")
     worst = 0.0

@@ -33,6 +33,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as ms  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 ROOT = sr.ROOT
@@ -103,23 +104,24 @@ def body(freq, n, vdd, with_quad):
     return "\n".join(lines)
 
 
-def crossings(t, v, level, rising=True):
-    s = v - level
-    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
-
-
 def check(folder, freq, n, vdd, with_quad):
-    d = sr.read_wrdata(Path(folder) / "wave.txt", ["v(ckd_p)", "v(ckd_n)", "v(fb)", "i(vddd)"])
+    d = sr.read_wrdata(Path(folder) / "wave.txt", ["v(ckd_p)", "v(ckd_n)", "v(fb)", "v(fo1)", "i(vddd)"])
+    return check_wave(d, n, vdd, with_quad)
+
+
+def check_wave(d, n, vdd, with_quad):
+    """The ratio, level, common-mode and power figures of one run from its waveforms d (read_wrdata's dict).
+    counts: input (clock) rising edges in each interval between successive FB rising edges
+    (measure.cycle_counts), after SETTLE FB periods, COUNT of them."""
     t = d["time"]
     res = {"ok": False, "why": ""}
-    ck = crossings(t, d["v(ckd_p)"] - d["v(ckd_n)"], 0.0)
-    fb = crossings(t, d["v(fb)"], vdd / 2)
+    ck = ms.crossings(t, d["v(ckd_p)"] - d["v(ckd_n)"], 0.0, "rise")
+    fb = ms.crossings(t, d["v(fb)"], vdd / 2, "rise")
     if len(fb) < SETTLE + COUNT + 1:
         res["why"] = f"only {len(fb)} FB rising edges"
         return res
     edges = fb[SETTLE:SETTLE + COUNT + 1]
-    counts = [int(np.count_nonzero((ck > a) & (ck <= b))) for a, b in zip(edges[:-1], edges[1:])]
+    counts = [int(c) for c in ms.cycle_counts(ck, edges)]
     res["counts"] = counts
     w = (t >= edges[0]) & (t <= edges[-1])
     vmin, vmax = float(d["v(fb)"][w].min()), float(d["v(fb)"][w].max())
@@ -129,7 +131,7 @@ def check(folder, freq, n, vdd, with_quad):
     res["cm_div"] = float(np.trapezoid(((d["v(ckd_p)"] + d["v(ckd_n)"]) / 2)[w], tw) / (tw[-1] - tw[0]))
     swing = (d["v(ckd_p)"] - d["v(ckd_n)"])[w] / 2
     res["swing_div"] = float((swing.max() - swing.min()) / 2)
-    res["p_div_mw"] = float(-np.trapezoid(d["i(vddd)"][w], tw) / (tw[-1] - tw[0]) * vdd * 1e3)
+    res["p_div_mw"] = ms.average_power(t, d["i(vddd)"], vdd, tw[0], tw[-1]) * 1e3
     if with_quad and "v(ckq_p)" in d:
         res["cm_quad"] = float(np.trapezoid(((d["v(ckq_p)"] + d["v(ckq_n)"]) / 2)[w], tw) / (tw[-1] - tw[0]))
     if any(c != n for c in counts):

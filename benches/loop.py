@@ -5,8 +5,9 @@ The specification's closed-loop check at one corner, in the two runs that stand 
 settling run (which takes far longer than 30 minutes a corner: doc/runs/loop_full_tt.md):
 
 1. Short transistor measurements at the corner of what the settling run needs, on spice/pll_top.sp itself with
-   the pump off, REF low and VCP held by a bench source: f(VMID) of every band (the preset band is the one
-   nearest N * fref, as the band search would choose it), the landing band's f(VTUNE) at seven tuning voltages,
+   the pump off, REF low and VCP held by a bench source: f(VMID) of bands 0 and 7 and of those around the
+   target (the preset band is the one nearest N * fref, as the band search would choose it), the landing
+   band's f(VTUNE) at five tuning voltages,
    and the divider chain's ratio (VCO cycles counted between FB edges in the same runs).
 2. The settling run: transistor bias, pfd, cp and lf; the oscillator and dividers as a phase accumulator
    fitted to step 1 (a cubic f(VTUNE) over the band, divided by the measured ratio) that feeds FB through
@@ -90,7 +91,7 @@ def controls(vdd, n, tail_en, band, icp_code, cpen, vforce):
 
 
 # ---------------------------------------------------------------- step 1: transistor measurements
-T_OPEN = 56e-9   # open-loop run: the VCO and the dividers start, then the last 24 ns are measured
+T_OPEN = 44e-9   # open-loop run: the VCO and the dividers start, then the last 20 ns are measured
 
 
 def open_loop_deck(band, tail_en, n, vtune):
@@ -129,34 +130,52 @@ def open_loop_point(band, tail_en, n, vtune, folder):
     w = sr.read_wrdata(folder / "open.dat", ["v(outp)", "v(outn)", "v(fb)"])
     t = w["time"]
     vd = w["v(outp)"] - w["v(outn)"]
-    t_from = T_OPEN - 24e-9
+    t_from = T_OPEN - 20e-9
     f = ms.frequency(t, vd, 0.0, t_from=t_from, min_cycles=40)
     tv = ms.crossings(t, vd, 0.0, "rise")
     tf = ms.crossings(t, w["v(fb)"], vdd / 2, "rise")
-    tf = tf[(tf > t_from - 4e-9) & (tf < tv[-1])] if len(tv) else tf
+    tf = tf[(tf > t_from - 6e-9) & (tf < tv[-1])] if len(tv) else tf
     if len(tf) < 3:
-        raise ms.MeasureError(f"band {band}, VTUNE {vtune:.3f} V: {len(tf)} feedback edges in the last 28 ns")
+        raise ms.MeasureError(f"band {band}, VTUNE {vtune:.3f} V: {len(tf)} feedback edges in the last 26 ns")
     return f, ms.cycle_counts(tv, tf)
 
 
 def measure_landing(tail_en, n, folder):
-    """Pick the preset band (f(VMID) nearest N*fref) and fit f(VTUNE) over it, on pll_top's transistors."""
+    """Pick the preset band (f(VMID) nearest N*fref) and fit f(VTUNE) over it, on pll_top's transistors.
+
+    The band search of the logic (a later issue) counts every band; here f(VMID) of bands 0 and 7 places the
+    target between them (f falls monotonically with the code), and the predicted band and its neighbours are
+    measured, so the nearest of those is the band the search would choose."""
     vdd = sr.corner()["vdd"]
     vmid = vdd / 2
     target = n * FREF
     from concurrent.futures import ThreadPoolExecutor
+    fmid = {}
+
+    def measure_bands(bands):
+        todo = [b for b in bands if b not in fmid]
+        with ThreadPoolExecutor(max_workers=sr.workers()) as ex:
+            got = list(ex.map(lambda b: open_loop_point(b, tail_en, n, vmid, folder / f"band{b}"), todo))
+        for b, g in zip(todo, got):
+            fmid[b] = g
+
+    measure_bands([0, 7])
+    f0, f7 = fmid[0][0], fmid[7][0]
+    guess = int(np.clip(round(7 * (f0 - target) / (f0 - f7)), 0, 7))
+    measure_bands([b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 7])
+    band = min(fmid, key=lambda b: abs(fmid[b][0] - target))
+    if band not in (0, 7) and not (band - 1 in fmid and band + 1 in fmid):
+        measure_bands([band - 1, band + 1])
+        band = min(fmid, key=lambda b: abs(fmid[b][0] - target))
+    vts = [0.2, 0.4, vmid, vdd - 0.4, vdd - 0.2]
     with ThreadPoolExecutor(max_workers=sr.workers()) as ex:
-        mid = list(ex.map(lambda b: open_loop_point(b, tail_en, n, vmid, folder / f"band{b}"), range(8)))
-    fmid = [m[0] for m in mid]
-    band = int(np.argmin([abs(f - target) for f in fmid]))
-    vts = [0.15, 0.3, 0.45, vmid, vdd - 0.45, vdd - 0.3, vdd - 0.15]
-    with ThreadPoolExecutor(max_workers=sr.workers()) as ex:
-        pts = list(ex.map(lambda iv: mid[band] if iv[1] == vmid else
+        pts = list(ex.map(lambda iv: fmid[band] if iv[1] == vmid else
                           open_loop_point(band, tail_en, n, iv[1], folder / f"fit{band}_{iv[0]}"), enumerate(vts)))
     f = [p[0] for p in pts]
     counts = np.concatenate([p[1] for p in pts])
     coef, kv = ms.kvco_fit(vts, f, deg=3)
-    return dict(band=band, fmid=fmid, vts=vts, f=f, coef=coef, kvco=kv, counts=counts)
+    return dict(band=band, fmid={b: fmid[b][0] for b in sorted(fmid)}, vts=vts, f=f, coef=coef, kvco=kv,
+                counts=counts)
 
 
 # ---------------------------------------------------------------- step 2: settling run
@@ -394,8 +413,8 @@ def main():
     say(f"run: loop bench, corner {c['name']}, tail {a.tail}, N = {a.n}; every figure is a schematic figure")
 
     fit = measure_landing(tail_en, a.n, root / "landing")
-    say("run: step 1, pll_top on transistors, loop open, VCP held by the bench: f(VMID) by band (GHz) "
-        + " ".join(f"{f / 1e9:.4f}" for f in fit["fmid"]))
+    say("run: step 1, pll_top on transistors, loop open, VCP held by the bench: f(VMID) of the bands measured "
+        + ", ".join(f"band {b}: {f / 1e9:.4f} GHz" for b, f in fit["fmid"].items()))
     say(f"run: step 1, landing band {fit['band']}, f(VTUNE) at " +
         ", ".join(f"{v:.3f} V: {f / 1e9:.4f} GHz" for v, f in zip(fit["vts"], fit["f"])))
     vdd = c["vdd"]
@@ -438,7 +457,7 @@ def main():
         say("run: settling run, the edge error never stayed within 25 ps to the end of the run")
     say(f"vtune_settled_v = {res['vtune_end']:.4f}")
     say("run: ten reference cycles on transistors alone (spice/pll_top.sp), started in lock, FB 100 ps late")
-    say(f"run: ten cycles, counts {list(ten['counts'])}, FB-REF errors (ps) "
+    say(f"run: ten cycles, counts {[int(c) for c in ten['counts']]}, FB-REF errors (ps) "
         + " ".join(f"{e * 1e12:.1f}" for e in ten["errs"]))
     say(f"count_err = {ten['count_err']:.0f}")
     say(f"correction_mv = {ten['correction'] * 1e3:.3f}")

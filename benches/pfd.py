@@ -27,6 +27,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as ms  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 T = 8e-9        # 125 MHz
@@ -60,9 +61,8 @@ def body(pe, vdd, tag):
 
 
 def cross(t, v, level, rising):
-    s = v > level
-    idx = np.nonzero((~s[:-1] & s[1:]) if rising else (s[:-1] & ~s[1:]))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+    """Crossings of level by linear interpolation (measure.crossings), rising or falling."""
+    return ms.crossings(t, v, level, "rise" if rising else "fall")
 
 
 def pulses(t, v, vdd, tmin):
@@ -127,7 +127,7 @@ def analyse(d, vdd):
     t0 = 1e-9 + SKIP * T
     t1 = t0 + (NCYC - SKIP - 1) * T
     w = (t >= t0) & (t <= t1)
-    res["power"] = vdd * np.trapezoid(-d["i(vdd)"][w], t[w]) / (t[w][-1] - t[w][0])
+    res["power"] = ms.average_power(t, d["i(vdd)"], vdd, t[w][0], t[w][-1])
     # levels and 10-90 % edges of the outputs (20 fF each)
     res["up_levels"] = (d["v(up)"][w].min(), d["v(up)"][w].max())
 
@@ -139,6 +139,16 @@ def analyse(d, vdd):
         return max(ts) if ts else np.nan
     res["edges"] = {n: (edge(d[f"v({n})"], True), edge(d[f"v({n})"], False)) for n in ("up", "upb", "dn", "dnb")}
     return res
+
+
+def transfer(dt_ps):
+    """dt_ps: {phase error (ps): dt (ps)}. Returns the gain (slope of a straight-line fit of dt against pe over
+    -20..+20 ps, measure.kvco_fit of degree 1) and the dead-zone error max(|dt(+5) - 5|, |dt(-5) + 5|) in ps."""
+    x = np.array([-20, -5, 0, 5, 20])
+    y = np.array([dt_ps[p] for p in x])
+    gain = ms.kvco_fit(x, y, deg=1)[0][0]
+    dz = max(abs(dt_ps[5] - 5), abs(dt_ps[-5] + 5))
+    return float(gain), float(dz)
 
 
 def main():
@@ -166,11 +176,8 @@ def main():
     for pe in sorted(PES):
         name = f"dt_{'m' if pe < 0 else 'p'}{abs(pe)}_ps"
         print(f"{name} = {res[pe]['dt']*1e12:.2f}")
-    x = np.array([-20, -5, 0, 5, 20])
-    y = np.array([res[p]["dt"] * 1e12 for p in x])
-    gain = np.polyfit(x, y, 1)[0]
+    gain, dz = transfer({pe: r["dt"] * 1e12 for pe, r in res.items()})
     print(f"gain = {gain:.3f}")
-    dz = max(abs(res[5]["dt"] * 1e12 - 5), abs(res[-5]["dt"] * 1e12 + 5))
     print(f"deadzone_err_ps = {dz:.2f}")
     print(f"power_uw = {r0['power']*1e6:.1f}")
     print(f"up_levels_v = {r0['up_levels'][0]:.3f} {r0['up_levels'][1]:.3f}")

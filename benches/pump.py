@@ -27,6 +27,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as ms  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 CELLS = ["bias", "cp", "lf"]
@@ -247,14 +248,51 @@ meas tran vbn_end find v(vbn) at={t_end - 1e-7:.4e}
     return sr.deck(body, title=f"bias start-up, ramp {tr}", cells=CELLS)
 
 
-def crossings(x, y, level):
-    """x where y crosses level (linear interpolation), with the crossing's sign."""
-    out = []
-    for i in range(len(y) - 1):
-        a, b = y[i] - level, y[i + 1] - level
-        if a == 0 or a * b < 0:
-            out.append((x[i] + (x[i + 1] - x[i]) * a / (a - b), 1 if b > a else -1))
-    return out
+def sweep_figures(w, vdd):
+    """Icp sweep of one code (read_wrdata dict: 'time' = VCP, 'iup', 'idn'): mismatch 200 (Iup - Idn) /
+    (Iup + Idn) in % at each point, its largest magnitude and where, and Icp = (Iup + Idn) / 2 at the point
+    nearest vdd/2. The sweep must cover the window WINDOW_EDGE .. vdd - WINDOW_EDGE."""
+    v, iu, idn = w["time"], w["iup"], w["idn"]
+    if len(v) < 10 or v[0] > WINDOW_EDGE + 1e-4 or v[-1] < vdd - WINDOW_EDGE - 1e-4:
+        raise sr.SimError(f"sweep does not cover the window ({v[0]}..{v[-1]})")
+    if not (np.all(np.isfinite(iu)) and np.all(np.isfinite(idn))):
+        raise sr.SimError("a pump current is not finite")
+    mm = 200 * (iu - idn) / (iu + idn)
+    k = int(np.argmin(np.abs(v - vdd / 2)))
+    j = int(np.argmax(np.abs(mm)))
+    return dict(mm=mm, worst=float(np.max(np.abs(mm))), v_worst=float(v[j]), icp_mid=float((iu[k] + idn[k]) / 2))
+
+
+def thevenin(w, dv=0.010):
+    """VFORCE's Thevenin at VCP from a load sweep (read_wrdata dict: 'time' = load current il drawn out of VCP,
+    'vout' = VCP): output resistance = -slope of VCP against il over |il| <= 20 uA (straight-line fit), and
+    the source and sink currents at which VCP has moved dv from its no-load value (the sweep's limit when it
+    never moves that far). Returns (rout_ohm, i_source, i_sink), currents positive."""
+    il, vo = w["time"], w["vout"]
+    if not np.all(np.isfinite(vo)):
+        raise sr.SimError("VCP is not finite")
+    k0 = int(np.argmin(np.abs(il)))
+    v0 = vo[k0]
+    sel = np.abs(il) <= 20e-6
+    rth = -float(ms.kvco_fit(il[sel], vo[sel], deg=1)[0][0])
+    dev = np.abs(vo - v0)
+    sink = il[(il > 0) & (dev > dv)]
+    src = il[(il < 0) & (dev > dv)]
+    # il > 0: the load draws current out of VCP (the amplifier sources); il < 0: the amplifier sinks
+    i_src = float(np.min(sink)) if len(sink) else float(np.max(il))
+    i_sink = float(-np.max(src)) if len(src) else float(-np.min(il))
+    return rth, i_src, i_sink
+
+
+def vwin_thresholds(w, vdd):
+    """VWIN's thresholds from a VCP sweep (read_wrdata dict: 'time' = VCP swept up, 'vwin'): the VCP at which
+    VWIN falls through vdd/2 (low threshold) and rises through it (high), linear interpolation
+    (measure.crossings). Anything but one fall and one rise is an error."""
+    falls = ms.crossings(w["time"], w["vwin"], vdd / 2, "fall")
+    rises = ms.crossings(w["time"], w["vwin"], vdd / 2, "rise")
+    if len(falls) != 1 or len(rises) != 1:
+        raise sr.SimError(f"VWIN crossings not one fall and one rise: falls {list(falls)}, rises {list(rises)}")
+    return float(falls[0]), float(rises[0])
 
 
 def main():
@@ -288,14 +326,15 @@ def main():
     for code in range(4):
         w = sr.read_wrdata(base / f"sweep{code}" / "sweep.dat", ["iup", "idn"])
         v, iu, idn = w["time"], w["iup"], w["idn"]
-        if len(v) < 10 or v[0] > WINDOW_EDGE + 1e-4 or v[-1] < vdd - WINDOW_EDGE - 1e-4:
-            raise sr.SimError(f"code {code}: sweep does not cover the window ({v[0]}..{v[-1]})")
-        mm = 200 * (iu - idn) / (iu + idn)
-        worst = max(worst, float(np.max(np.abs(mm))))
-        k = int(np.argmin(np.abs(v - vdd / 2)))
-        icp_mid[code] = (iu[k] + idn[k]) / 2
-        print(f"\ncode {code} (nominal {75 * (code + 1)} uA): largest |mismatch| {np.max(np.abs(mm)):.2f} %"
-              f" at VCP = {v[int(np.argmax(np.abs(mm)))]:.3f} V")
+        try:
+            sw = sweep_figures(w, vdd)
+        except sr.SimError as e:
+            raise sr.SimError(f"code {code}: {e}")
+        mm = sw["mm"]
+        worst = max(worst, sw["worst"])
+        icp_mid[code] = sw["icp_mid"]
+        print(f"\ncode {code} (nominal {75 * (code + 1)} uA): largest |mismatch| {sw['worst']:.2f} %"
+              f" at VCP = {sw['v_worst']:.3f} V")
         print("| VCP (V) | Iup (uA) | Idn (uA) | mismatch (%) |")
         print("|---|---|---|---|")
         for j in range(0, len(v), 4):
@@ -313,17 +352,7 @@ def main():
 
     fr = res[5]
     w = sr.read_wrdata(base / "force" / "force.dat", ["vout", "vm"])
-    il, vo = w["time"], w["vout"]
-    k0 = int(np.argmin(np.abs(il)))
-    v0 = vo[k0]
-    sel = np.abs(il) <= 20e-6
-    rth = -np.polyfit(il[sel], vo[sel], 1)[0]
-    dev = np.abs(vo - v0)
-    sink = il[(il > 0) & (dev > 0.010)]
-    src = il[(il < 0) & (dev > 0.010)]
-    # il > 0: the load draws current out of VCP (the amplifier sources); il < 0: the amplifier sinks
-    i_src = float(np.min(sink)) if len(sink) else float(np.max(il))
-    i_sink = float(-np.max(src)) if len(src) else float(-np.min(il))
+    rth, i_src, i_sink = thevenin(w)
     print("\n## VFORCE = 1 (EN = 0), Thevenin at VCP")
     print(f"VCP - VMID at no load = {fr['voff'] * 1e3:.2f} mV")
     print(f"vforce_rout_ohm = {rth:.2f}")
@@ -332,14 +361,10 @@ def main():
     print(f"vforce_i_min_ua = {min(i_sink, i_src) * 1e6:.0f}")
 
     w = sr.read_wrdata(base / "vwin" / "vwin.dat", ["vwin"])
-    cr = crossings(w["time"], w["vwin"], vdd / 2)
-    falls = [x for x, s in cr if s < 0]
-    rises = [x for x, s in cr if s > 0]
-    if len(falls) != 1 or len(rises) != 1:
-        raise sr.SimError(f"VWIN crossings not one fall and one rise: {cr}")
+    v_low, v_high = vwin_thresholds(w, vdd)
     print("\n## VWIN thresholds (VCP swept up)")
-    print(f"vwin_low_v = {falls[0]:.4f}   (target 0.25)")
-    print(f"vwin_high_v = {rises[0]:.4f}   (target vdd-0.25 = {vdd - 0.25:.3f})")
+    print(f"vwin_low_v = {v_low:.4f}   (target 0.25)")
+    print(f"vwin_high_v = {v_high:.4f}   (target vdd-0.25 = {vdd - 0.25:.3f})")
 
     print("\n## Power (mW); the bias's IREF_VCO output into a 6 kohm stand-in for the vco diode")
     for i, code in ((7, 1), (8, 3)):

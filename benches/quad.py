@@ -24,6 +24,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as ms  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 FIN = 3.875e9
@@ -69,13 +70,17 @@ def body(vdd):
 
 
 def crossings(t, v, level, rising=True):
-    s = v - level
-    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+    """Crossings of level by linear interpolation (measure.crossings), rising or falling."""
+    return ms.crossings(t, v, level, "rise" if rising else "fall")
 
 
 def measure(folder, vdd):
-    d = sr.read_wrdata(Path(folder) / "wave.txt", [f"v({o})" for o in OUTS] + ["i(vddq)"])
+    return analyse(sr.read_wrdata(Path(folder) / "wave.txt",
+                                  [f"v({o})" for o in OUTS] + ["v(ckq_p)", "v(ckq_n)", "i(vddq)"]), vdd)
+
+
+def analyse(d, vdd):
+    """The figures of one run from its waveforms d (read_wrdata's dict)."""
     t = d["time"]
     tout = 2.0 / FIN
     t0 = SETTLE * tout
@@ -102,7 +107,7 @@ def measure(folder, vdd):
     pairs = sorted(set(order))
     if len(pairs) != 4:
         raise sr.SimError(f"rising edges do not alternate through four outputs: {pairs}")
-    quad_err = float(np.max(np.abs(spac - 90.0)))
+    quad_err = abs(ms.worst(spac - 90.0))
     duty = {}
     for o in OUTS:
         r, f = rise[o], fall[o]
@@ -118,7 +123,7 @@ def measure(folder, vdd):
     se = (d["v(ckq_p)"] - d["v(ckq_n)"])[w] / 2
     swing = float((se.max() - se.min()) / 2)
     lv = {o: (float(d[f"v({o})"][w].min()), float(d[f"v({o})"][w].max())) for o in OUTS}
-    p_mw = float(-np.trapezoid(d["i(vddq)"][w], tw) / (tw[-1] - tw[0]) * vdd * 1e3)
+    p_mw = ms.average_power(t, d["i(vddq)"], vdd, tw[0], tw[-1]) * 1e3
     return dict(quad_err=quad_err, duty=duty, period=period, pairs=pairs,
                 spac={p: float(np.mean(spac[[i for i, q in enumerate(order) if q == p]])) for p in pairs},
                 cm=cm, swing=swing, lv=lv, p_mw=p_mw)

@@ -29,6 +29,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as ms  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 EDGE = 40e-12        # input edge time (10-90 % about 32 ps with a linear ramp of 40 ps 0-100 %)
@@ -71,10 +72,8 @@ def body(freq, code, vdd, save, tag, edge=None):
 
 
 def crossings(t, v, level, rising=True):
-    s = v > level
-    idx = np.nonzero((~s[:-1] & s[1:]) if rising else (s[:-1] & ~s[1:]))[0]
-    # linear interpolation
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+    """Crossings of level by linear interpolation (measure.crossings), rising or falling."""
+    return ms.crossings(t, v, level, "rise" if rising else "fall")
 
 
 def analyse(d, freq, code, vdd):
@@ -87,7 +86,7 @@ def analyse(d, freq, code, vdd):
         res["why"] = f"only {len(mod_r)} MODOUT2 rising edges"
         return res
     use = mod_r[SETTLE_OUT:SETTLE_OUT + COUNT_OUT]
-    counts = [int(np.sum((fin_r > a) & (fin_r <= b))) for a, b in zip(use, use[1:])]
+    counts = [int(c) for c in ms.cycle_counts(fin_r, use)]
     res["counts"] = counts
     # levels of MODOUT2 within the checked window
     w = (t >= use[0]) & (t <= use[-1])
@@ -101,8 +100,7 @@ def analyse(d, freq, code, vdd):
         return res
     res["ok"] = True
     # power over the checked whole output periods
-    idd = -d["i(vdd)"][w]
-    res["p_vdd"] = vdd * np.trapezoid(idd, t[w]) / (t[w][-1] - t[w][0])
+    res["p_vdd"] = ms.average_power(t, d["i(vdd)"], vdd, t[w][0], t[w][-1])
     # charge the clock source pushes into FIN while it rises, per cycle: an input capacitance (Miller included)
     ifin = -d["i(vfin)"][w]
     ncyc = (t[w][-1] - t[w][0]) * freq
@@ -127,8 +125,11 @@ def analyse(d, freq, code, vdd):
         ts = [b[b > x][0] - x for x in a[(a > use[0]) & (a < use[-1])] if np.any(b > x)]
         return max(ts) if ts else np.nan
     res["edges"] = {n: (edge(d[n], True), edge(d[n], False)) for n in ("v(fo2)", "v(mod2)")}
-    res["mod_width"] = np.mean(crossings(t, d["v(mod2)"], vdd / 2, rising=False)[SETTLE_OUT:SETTLE_OUT + 4]
-                               - mod_r[SETTLE_OUT:SETTLE_OUT + 4]) if len(mod_r) > SETTLE_OUT + 4 else np.nan
+    # MODOUT2 high time: each of four rising edges after settling to the next falling edge (paired by time, so
+    # that a falling edge before the first rise, from a start high, does not shift the pairs)
+    mod_f = crossings(t, d["v(mod2)"], vdd / 2, rising=False)
+    widths = [mod_f[mod_f > r][0] - r for r in mod_r[SETTLE_OUT:SETTLE_OUT + 4] if np.any(mod_f > r)]
+    res["mod_width"] = np.mean(widths) if len(mod_r) > SETTLE_OUT + 4 and len(widths) == 4 else np.nan
     return res
 
 

@@ -62,7 +62,9 @@ Figures (name = value):
 Exit status 1 if any simulation fails, a measure is missing or unparsable, or the envelope squegs / does not
 settle.
 
-Importable: measure_fv(band, tail_en, vtunes, folder) -> [Hz]; tank_circuit(), bench_sources(...).
+Importable: measure_fv(band, tail_en, vtunes, folder) -> [Hz]; tank_circuit(), bench_sources(...); the
+measurements analyse_wave, envelope_figures, window_frequency, band_figures, alpha_from (tested in
+tests/test_vco_measure.py; zero crossings and the Kvco spread come from benches/measure.py).
 """
 import argparse
 import math
@@ -74,6 +76,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as ms  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 CELLS = ["vco", "coil", "cmlbuf"]
@@ -149,16 +152,16 @@ wrdata wave.txt v(outp) v(outn) v(xvco.tailn) v(oap) v(oan) i(vddv) i(vddb) {ext
     return sr.deck(body, title=f"vco bench band {band} tail_en {tail_en} vtune {vtune:.4f}", cells=CELLS)
 
 
-def analyse(path, tstop):
-    """Frequency, amplitude and envelope figures of one run's waveform file."""
-    w = sr.read_wrdata(path, ["v(outp)", "v(outn)", "v(xvco.tailn)", "v(oap)", "v(oan)", "i(vddv)", "i(vddb)"])
-    t = w["time"]
-    v = w["v(outp)"] - w["v(outn)"]
+def envelope_figures(t, v, tstop):
+    """Envelope of v: the peak of |v| in each cycle, from the sample before one rising zero crossing to the
+    sample before the next, timed at the latter sample. Returns (mod_pct, drift_pct): the envelope's
+    modulation (max - min) / mean over the last T_ENV before tstop, and the move of its mean from the T_ENV
+    before, both in % of the last window's mean. (measure.envelope times a cycle at its middle and takes the
+    samples between the crossing times; the bench keeps its own windows, so its figures stay as they were.)"""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise sr.SimError("envelope: a waveform of unequal length or not finite")
     up = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
-    if len(up) < 20:
-        raise sr.SimError(f"{path}: only {len(up)} rising zero crossings: the VCO did not start")
-    tc = t[up] - v[up] * (t[up + 1] - t[up]) / (v[up + 1] - v[up])
-    # cycle peaks of |v| between successive rising crossings: the envelope
     pk_t, pk = [], []
     for a, b in zip(up[:-1], up[1:]):
         seg = np.abs(v[a:b + 1])
@@ -168,15 +171,44 @@ def analyse(path, tstop):
     last = pk_t > tstop - T_ENV
     prev = (pk_t > tstop - 2 * T_ENV) & ~last
     if last.sum() < 10 or prev.sum() < 10:
-        raise sr.SimError(f"{path}: too few cycles in the envelope windows")
+        raise sr.SimError("too few cycles in the envelope windows")
     env = pk[last]
     mod_pct = 100 * (env.max() - env.min()) / env.mean()
     drift_pct = 100 * abs(env.mean() - pk[prev].mean()) / env.mean()
-    sel = tc > tstop - T_MEAS
-    if sel.sum() < 10:
-        raise sr.SimError(f"{path}: too few crossings in the frequency window")
-    tt = tc[sel]
-    f = (len(tt) - 1) / (tt[-1] - tt[0])
+    return float(mod_pct), float(drift_pct)
+
+
+def window_frequency(tc, t_from, min_crossings=10):
+    """Mean frequency from rising-crossing times tc after t_from: (count - 1) / (last - first).
+    (measure.frequency fits a line to the crossings instead; on this bench's waveforms the two differ by
+    < 3e-7, which would still move the last printed digits, so the bench keeps its own.)"""
+    tc = np.asarray(tc, dtype=float)
+    tt = tc[tc > t_from]
+    if len(tt) < min_crossings:
+        raise sr.SimError(f"too few crossings in the frequency window: {len(tt)}")
+    if not np.all(np.isfinite(tt)) or tt[-1] <= tt[0]:
+        raise sr.SimError("crossing times not finite or not increasing")
+    return float((len(tt) - 1) / (tt[-1] - tt[0]))
+
+
+def analyse(path, tstop):
+    """Frequency, amplitude and envelope figures of one run's waveform file."""
+    w = sr.read_wrdata(path, ["v(outp)", "v(outn)", "v(xvco.tailn)", "v(oap)", "v(oan)", "i(vddv)", "i(vddb)"])
+    return analyse_wave(w, tstop, path), w
+
+
+def analyse_wave(w, tstop, path=""):
+    """analyse() on waveforms w (read_wrdata's dict)."""
+    t = w["time"]
+    v = w["v(outp)"] - w["v(outn)"]
+    tc = ms.crossings(t, v, 0.0, "rise")
+    if len(tc) < 20:
+        raise sr.SimError(f"{path}: only {len(tc)} rising zero crossings: the VCO did not start")
+    try:
+        mod_pct, drift_pct = envelope_figures(t, v, tstop)
+        f = window_frequency(tc, tstop - T_MEAS)
+    except sr.SimError as e:
+        raise sr.SimError(f"{path}: {e}")
     steps = np.diff(t[t > tstop - T_MEAS]).mean()
     m = t > tstop - T_MEAS
     out = dict(f=f, amp=float(np.abs(v[m]).max()), mod_pct=float(mod_pct), drift_pct=float(drift_pct),
@@ -187,7 +219,7 @@ def analyse(path, tstop):
                tail_mean=float(w["v(xvco.tailn)"][m].mean()),
                tail_pp=float(np.ptp(w["v(xvco.tailn)"][m])),
                tank_cm=float(((w["v(outp)"] + w["v(outn)"]) / 2)[m].mean()))
-    return out, w
+    return out
 
 
 def _job(band, tail_en, vtune, vdd, folder, tstop):
@@ -282,6 +314,46 @@ def cycle_samples(w, f, tstop, n=32):
              float(np.interp(x, t, w["v(xvco.tailn)"]))) for x in ts]
 
 
+def band_figures(f, pts, imid):
+    """Band figures from the tuning table f[band][point] (Hz) at the VTUNE points pts (V), VMID = pts[imid].
+
+    steps[b]    f_VMID(b) - f_VMID(b + 1) (higher code = lower f)
+    overlap_pct least over adjacent bands of (top of band b+1 - bottom of band b) / steps[b] x 100
+    spread[b]   Kvco spread of band b over its landing range, % (see the module's doc; the segment slopes'
+                (max - min) / (max + min), measure.spread_pct)
+    reach[b]    least of f(window top) - f_VMID and f_VMID - f(window bottom), less (s/2 + q + 20 MHz), Hz
+    """
+    f = np.asarray(f, dtype=float)
+    pts = np.asarray(pts, dtype=float)
+    nb, npt = f.shape
+    if nb < 2 or npt != len(pts) or not 0 < imid < npt - 1 or not np.all(np.isfinite(f)):
+        raise sr.SimError(f"band table of shape {f.shape} against {len(pts)} points, VMID index {imid}")
+    if np.any(np.diff(pts) <= 0):
+        raise sr.SimError("VTUNE points not increasing")
+    fvm = f[:, imid]
+    steps = fvm[:-1] - fvm[1:]
+    ov = [(f[b + 1].max() - f[b].min()) / steps[b] * 100 for b in range(nb - 1)]
+    spread, reach = [], []
+    for b in range(nb):
+        s_b = max(steps[max(b - 1, 0)], steps[min(b, nb - 2)])
+        land = s_b / 2 + Q_COUNT_HZ
+        k = np.diff(f[b]) / np.diff(pts)
+        lo = np.interp(fvm[b] - land, f[b], pts)     # f rises with VTUNE
+        hi = np.interp(fvm[b] + land, f[b], pts)
+        seg = [i for i in range(npt - 1) if pts[i + 1] > lo and pts[i] < hi]
+        spread.append(ms.spread_pct(k[seg]))
+        need = s_b / 2 + Q_COUNT_HZ + 20e6
+        reach.append(min(f[b].max() - fvm[b], fvm[b] - f[b].min()) - need)
+    return dict(steps=steps, overlap_pct=min(ov), spread=spread, reach=reach)
+
+
+def alpha_from(t0, c_tail, g_sum):
+    """alpha = 1 - exp(-T0/tau), tau = C_tail / (gm1 + gm2 + gmb1 + gmb2) (seconds, farads, siemens)."""
+    if not (t0 > 0 and c_tail > 0 and g_sum > 0):
+        raise sr.SimError(f"alpha: T0 {t0}, C_tail {c_tail}, conductance {g_sum} must all be positive")
+    return 1 - math.exp(-t0 * g_sum / c_tail)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--plot", help="write the tuning-curve plot (all bands, both modes) to this PNG")
@@ -326,9 +398,7 @@ def main():
     gmr = sr.run_many(gm_jobs)
     alpha = {}
     for te, g in zip((1, 0), gmr):
-        T0 = 1 / waves[te][1]["f"]
-        tau = rest[te]["ctail"] / g["gavg"]
-        alpha[te] = 1 - math.exp(-T0 / tau)
+        alpha[te] = alpha_from(1 / waves[te][1]["f"], rest[te]["ctail"], g["gavg"])
 
     figs = {}
     fails = []
@@ -337,25 +407,13 @@ def main():
         f = np.array([[res[(te, b, i)]["f"] for i in range(7)] for b in range(8)])
         table[mode] = f
         fvm = f[:, imid]
-        steps = fvm[:-1] - fvm[1:]                       # band b to b+1 (higher code = lower f)
-        if np.any(steps <= 0):
+        bf = band_figures(f, pts, imid)
+        if np.any(bf["steps"] <= 0):
             fails.append(f"{mode}: band frequencies at VMID not decreasing with code: {fvm / 1e9}")
         figs[f"fmin_{mode}_ghz"] = f[7].min() / 1e9
         figs[f"fmax_{mode}_ghz"] = f[0].max() / 1e9
-        ov = [(f[b + 1].max() - f[b].min()) / steps[b] * 100 for b in range(7)]
-        figs[f"overlap_{mode}_pct"] = min(ov)
-        spread, reach = [], []
-        for b in range(8):
-            s_b = max(steps[max(b - 1, 0)], steps[min(b, 6)])
-            land = s_b / 2 + Q_COUNT_HZ
-            k = np.diff(f[b]) / np.diff(pts)
-            lo = np.interp(fvm[b] - land, f[b], pts)     # f rises with VTUNE
-            hi = np.interp(fvm[b] + land, f[b], pts)
-            seg = [i for i in range(6) if pts[i + 1] > lo and pts[i] < hi]
-            ks = k[seg]
-            spread.append(100 * (ks.max() - ks.min()) / (ks.max() + ks.min()))
-            need = s_b / 2 + Q_COUNT_HZ + 20e6
-            reach.append(min(f[b].max() - fvm[b], fvm[b] - f[b].min()) - need)
+        figs[f"overlap_{mode}_pct"] = bf["overlap_pct"]
+        spread, reach = bf["spread"], bf["reach"]
         figs[f"kvco_spread_{mode}_pct"] = max(spread)
         figs[f"reach_margin_{mode}_mhz"] = min(reach) / 1e6
         figs[f"alpha_{mode}"] = alpha[te]

@@ -10,10 +10,12 @@ count starts after each 32 settle cycles: t_k = 1.0 us + (160 k + 32) x 8 ns, k 
 Prints |VTUNE - VMID| at each count start for both starts, and the worst; limit 10 mV.
 Exits non-zero on any failed simulation or missing measure (SimError).
 """
+import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as ms  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 T_REF = 8e-9
@@ -58,6 +60,18 @@ run
     return sr.deck(body, title=f"vforce from filter at {v0} V", cells=CELLS)
 
 
+def deviations(r):
+    """|VTUNE - VMID| (V) at each count start from one run's measures r (vt<k>, vm<k>, k = 0..3) and the
+    largest of them (measure.worst). A missing or non-finite measure is an error."""
+    try:
+        d = [abs(float(r[f"vt{k}"]) - float(r[f"vm{k}"])) for k in range(len(COUNT_STARTS))]
+    except KeyError as e:
+        raise sr.SimError(f"measure {e} missing")
+    if not all(map(math.isfinite, d)):
+        raise sr.SimError("a measure is not finite")
+    return d, abs(ms.worst(d))
+
+
 def main():
     cor = sr.corner()
     vdd = cor["vdd"]
@@ -71,9 +85,10 @@ def main():
     print("|---|---|---|---|---|---|")
     worst = 0.0
     for (label, _), r in zip(starts, res):
+        devs, w = deviations(r)
+        worst = max(worst, w)
         for k, t in enumerate(COUNT_STARTS):
-            d = abs(r[f"vt{k}"] - r[f"vm{k}"])
-            worst = max(worst, d)
+            d = devs[k]
             print(f"| {label} | {k} | {t * 1e6:.3f} | {r[f'vm{k}']:.4f} | {(r[f'vc{k}'] - r[f'vm{k}']) * 1e3:+.3f} "
                   f"| {d * 1e3:.3f} |")
     print(f"vforce_worst_mv = {worst * 1e3:.3f}")

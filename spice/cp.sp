@@ -5,34 +5,45 @@
 * or one PMOS pair of fingers 2 x 10/1 um carries 25 uA; the IREF reference device is 2 units.
 * Steering: transmission gates (the window 0.25 V .. vdd-0.25 V is too wide for single-polarity switches) move
 * the PMOS source current (node ps) to VCP while UP.EN, else to the dump node dmp; the NMOS sink (node ns) from
-* VCP while DN.EN, else from dmp. No charge reaches VCP while EN = 0.
+* VCP while DN.EN, else from dmp. No charge reaches VCP while EN = 0. The VCP gate and the dump gate of a side are
+* copies, so their channel charges on ps (ns) cancel; what each edge pair still leaves on VCP (static phase offset)
+* is set by dmp - VCP (amplifier B's offset, below 1 mV), the swing of ps and ns while both gates of a side are off
+* (balanced by 150 fF on ns) and the gates' width (notes cpfix-01..03; benches/cp_offset.py).
 * Replica: a 1/3-scale copy of the pump (same code switching, switches always on) whose middle node vrep is held
 * at VCP by amplifier A, which sets the PMOS gate line vbp: Iup = Idn at the present VCP.
 * Amplifier B (two-stage, Miller): VFORCE = 0: a rail-to-rail input stage makes it a unity-gain follower that
-* holds dmp at VCP. VFORCE = 1: that stage is off, a second input stage (NMOS pair, VCP against VMID) drives the
-* same output stage, and a transmission gate ties dmp to VCP: VCP is driven to VMID (about 200 uA sink
+* holds dmp at VCP; its NMOS mirror outputs are cascoded so their drains sit at their diodes' voltage (a systematic
+* offset of 4-13 mV otherwise, note cpfix-01). VFORCE = 1: that stage is off, a second input stage (NMOS pair,
+* VCP against VMID) drives the same output stage, and a transmission gate ties dmp to VCP: VCP is driven to VMID (about 200 uA sink
 * capability, more source; closed-loop output resistance well under 100 ohm) (R6).
 * VWIN: two comparators against an rhigh divider at 0.22 vdd and 0.78 vdd (11:28:11). With no absolute reference
 * the thresholds follow vdd; these ratios put them inside 0.25 V .. vdd-0.25 V at every vdd from 1.14 to 1.26 V,
 * so VWIN is 1 whenever VCP is outside the window (and already 12-26 mV inside it).
 *
-* Ports (figures from benches/pump.py and benches/vforce.py, doc/runs/pump_<corner>.md, vforce_<corner>.md):
+* Ports (figures from benches/pump.py, benches/cp_offset.py and benches/vforce.py: doc/runs/pump_<corner>.md,
+* cp_offset_<corner>.md (pump and offset rerun after notes cpfix-01..03), vforce_<corner>.md (first cut, not rerun)):
 *  UP UPB DN DNB   CMOS 0/vdd (1.14 V ss, 1.26 V ff) from the pfd; UP = 1 pumps charge into VCP (VCP rises).
 *  VCP             pump output into the loop filter. Window 0.25 .. 0.89 V ss, 0.25 .. 1.01 V ff. Icp at VCP = vdd/2,
-*                  code 1: 151.4 uA tt, 127.7 uA ss, 181.1 uA ff (Icp follows IREF = vdd/RB: Icp*R1 is what holds);
-*                  over the window Icp moves by -11 % .. +10 % of its mid value (ff; -8 .. +8 % ss);
-*                  up/down mismatch <= 1.25 % tt, 1.52 % ss, 1.09 % ff (all codes).
-*                  VFORCE = 1: VMID within 1.6 mV, 29 / 49 / 18 ohm (tt/ss/ff), >= 138 uA sink and >= 256 uA
-*                  source for 10 mV.
+*                  code 1: 150.6 uA tt, 126.9 uA ss, 180.4 uA ff (Icp follows IREF = vdd/RB: Icp*R1 is what holds);
+*                  over the window Icp moves by -11 % .. +10 % of its mid value (ff; -8 .. +9 % ss);
+*                  up/down mismatch <= 1.36 % tt, 1.70 % ss, 1.14 % ff (all codes).
+*                  Static phase offset with the pfd (benches/cp_offset.py, VCP held behind the filter, code 1):
+*                  -7.8 / -2.6 / -11.1 ps at VMID (tt/ss/ff), -19 .. -37 ps at 0.35 V and 0.85 V (FB early;
+*                  the 5 ps aim is not met at the window ends, note cpfix-03). Lock-like drive, 1 ns UP = DN each
+*                  8 ns (benches/pump.py): net 70 / 20 / 127 nA (tt/ss/ff; first cut 442 / 284 / 677 nA).
+*                  Closed loop (benches/loop.py settling run, lock at VTUNE 0.62 V): lock_err 14.2 / 22.1 / 18.7 ps
+*                  (tt/ss/ff; first cut 29 ps tt).
+*                  VFORCE = 1: VMID within 0.9 / 3.1 / 0.4 mV, 29 / 48 / 18 ohm (tt/ss/ff), >= 138 uA sink and
+*                  >= 258 uA source for 10 mV.
 *  IREF            50 uA into this pin (42.5 ss, 59.0 ff): NMOS reference whose drain is held a follower Vgs above
 *                  its gate (a diode with its Vds raised, so the sinks match it at mid-window); pin 0.70 V.
 *  ICP0 ICP1       CMOS code: Icp = 75 uA x (1 + ICP0 + 2 ICP1) at tt.
-*  EN              CMOS: 0 = both currents to the dump node (leak into VCP with the pfd running: 0.08 / 0.9 / 5 nA).
+*  EN              CMOS: 0 = both currents to the dump node (leak into VCP with the pfd running: 0.04 / 0.5 / 0.2 nA).
 *  VFORCE          CMOS: 1 = drive VCP to VMID.
 *  VMID            vdd/2 reference from the bias (drives gates only).
 *  VWIN            CMOS output: 1 while VCP < 0.22 vdd or VCP > 0.78 vdd: thresholds 0.265 / 0.935 V tt,
 *                  0.251 / 0.887 V ss, 0.277 / 0.981 V ff (inside the window at every corner).
-*  VDD VSS         supply. Power at tt (bias excluded): 0.59 mW at code 1, 0.82 mW at code 3, 0.55 mW with VFORCE.
+*  VDD VSS         supply. Power at tt (bias excluded): 0.58 mW at code 1, 0.82 mW at code 3, 0.56 mW with VFORCE.
 *
 .subckt cp UP UPB DN DNB VCP IREF ICP0 ICP1 EN VFORCE VMID VWIN VDD VSS
 
@@ -93,14 +104,19 @@ XMPS2 ps gp2 VDD VDD sg13_lv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u 
 XMNS0 ns vbn VSS VSS sg13_lv_nmos w=24.9u l=2u ng=3 as=5.976p ad=5.976p ps=34.64u pd=34.64u  $ 75 uA base unit = 1.5 x IREF (3 x 8.3/2 um: 8.3 not 8 because the sink sits at VMID minus the gate drop, the reference at about 0.69 V)
 XMNS1 ns gn1 VSS VSS sg13_lv_nmos w=24.9u l=2u ng=3 as=5.976p ad=5.976p ps=34.64u pd=34.64u  $ +75 uA with ICP0
 XMNS2 ns gn2 VSS VSS sg13_lv_nmos w=49.8u l=2u ng=6 as=11.95p ad=9.462p ps=69.28u pd=52.08u  $ +150 uA with ICP1
-XMTU1N ps a_up VCP VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ up to VCP while UP.EN
-XMTU1P ps ab_up VCP VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  $ (PMOS half: conducts near the top of the window)
-XMTU2N ps ab_up dmp VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ up to the dump node otherwise
-XMTU2P ps a_up dmp VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-XMTD1N ns d_dn VCP VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ down from VCP while DN.EN
-XMTD1P ns db_dn VCP VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-XMTD2N ns db_dn dmp VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ down from the dump node otherwise
-XMTD2P ns d_dn dmp VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+XMTU1N ps a_up VCP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ up to VCP while UP.EN; 8 um, not 12: the charge left on VCP per edge pair grows with the gates' channel charge (note cpfix-03)
+XMTU1P ps ab_up VCP VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ PMOS half, conducts near the top of the window: 20 um is the least that keeps up/down mismatch <= 2 % at code 3, ss, VCP = vdd-0.25 V (16 um: 2.15 %)
+XMTU2N ps ab_up dmp VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ up to the dump node otherwise; a copy of the VCP gate, so the two gates' channel charges on ps cancel
+XMTU2P ps a_up dmp VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ copy of MTU1P
+XMTD1N ns d_dn VCP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ down from VCP while DN.EN; same gates as the up side
+XMTD1P ns db_dn VCP VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ copy of MTU1P
+XMTD2N ns db_dn dmp VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ down from the dump node otherwise
+XMTD2P ns d_dn dmp VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ copy of MTU1P
+XCNS ns VSS cap_cmim w=10u l=10u $ 150 fF on the sink node: ns alone is about 100 fF against about 250 fF on ps (the wide PMOS sources), so
+* ns swung 2.6 times as far as ps while both gates of a side are off at an edge (-194 / +75 mV, tt), and the sink lost more
+* charge there than the source; with it the swings are about equal and the net charge per cycle at VMID fell from
+* +1.5 fC to +0.7 fC (tt, pfd driving; 300 fF overshoots at ff) (note cpfix-02)
+
 
 * ---------------- replica leg, 1/3 scale, switches on ----------------
 XMRP0 rps vbp VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ 1/3 of MPS0
@@ -109,10 +125,10 @@ XMRP2 rps gp2 VDD VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd
 XMRN0 rns vbn VSS VSS sg13_lv_nmos w=8.3u l=2u ng=1 as=2.822p ad=2.822p ps=17.28u pd=17.28u  $ 1/3 of MNS0
 XMRN1 rns gn1 VSS VSS sg13_lv_nmos w=8.3u l=2u ng=1 as=2.822p ad=2.822p ps=17.28u pd=17.28u  $ 1/3 of MNS1
 XMRN2 rns gn2 VSS VSS sg13_lv_nmos w=16.6u l=2u ng=2 as=5.644p ad=3.154p ps=34.56u pd=17.36u  $ 1/3 of MNS2
-XMRTPN rps VDD vrep VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1/3 of a steering TG, always on (same drop per current)
-XMRTPP rps VSS vrep VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMRTNN vrep VDD rns VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1/3 of a steering TG, always on
-XMRTNP vrep VSS rns VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMRTPN rps VDD vrep VSS sg13_lv_nmos w=2.67u l=0.13u ng=1 as=0.9078p ad=0.9078p ps=6.02u pd=6.02u  $ 1/3 of a steering TG (8/20 um), always on (same drop per current)
+XMRTPP rps VSS vrep VDD sg13_lv_pmos w=6.67u l=0.13u ng=2 as=2.2678p ad=1.2673p ps=14.7u pd=7.43u
+XMRTNN vrep VDD rns VSS sg13_lv_nmos w=2.67u l=0.13u ng=1 as=0.9078p ad=0.9078p ps=6.02u pd=6.02u  $ 1/3 of a steering TG, always on
+XMRTNP vrep VSS rns VDD sg13_lv_pmos w=6.67u l=0.13u ng=2 as=2.2678p ad=1.2673p ps=14.7u pd=7.43u
 
 * ---------------- amplifier A: vbp = A (vrep - VCP); rail-to-rail input, single stage ----------------
 * NMOS and PMOS input pairs in weak inversion (Vgs about 0.26 V / 0.37 V) so both work together at mid-rail
@@ -163,7 +179,7 @@ XMBN1 bpd1 dmp btn VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u 
 XMBN2 bpd2 VCP btn VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ NMOS pair, - input
 XMBP1 bnd1 dmp btp VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ PMOS pair, + input
 XMBP2 bnd2 VCP btp VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ PMOS pair, - input
-XMBD1 bpd1 bpd1 VDD VDD sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  $ PMOS diode
+XMBD1 bpd1 bpd1 VDD VDD sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  $ PMOS diode; diodes and mirrors of this stage L = 2 um (W x 4, same density) to cut their drain-voltage error
 XMBD2 bpd2 bpd2 VDD VDD sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  $ PMOS diode
 XMBD3 bnd1 bnd1 VSS VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ NMOS diode
 XMBD4 bnd2 bnd2 VSS VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ NMOS diode
@@ -198,6 +214,7 @@ XMBC5 bpd3 vcn bc5 VSS sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u
 XMBCB vcn vbpt VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 5 uA into the cascode bias stack (the pair's half current)
 XMBCU vcn vcn vcl VSS sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ stack top: a copy of the cascodes, so their sources sit at vcl
 XMBCL vcl vcl VSS VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ stack bottom: a copy of the mirror diodes at their current, vcl = bnd1
+* result (scratch dc, VCP held, UP = DN = 0): dmp - VCP = +0.3 .. +0.8 mV over 0.35 .. 0.85 V at tt, ss, ff (was +3.4 .. +13 mV)
 XRZ o1 bcz VSS rppd w=1u l=2.55u b=0 $ Miller zero nulling, about 1/gm of MBOP
 XCC bcz dmp cap_cmim w=36.5u l=36.5u $ Miller capacitor
 

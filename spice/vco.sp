@@ -7,7 +7,7 @@
 *   OUTP, OUTN  tank. Common mode 1.139 V (ss) / 1.258 V (ff) (= VDD at the centre tap). Differential amplitude
 *               (peak of v(OUTP)-v(OUTN), = 2A of R9): ss 0.33-0.39 V, ff 0.40-0.47 V; pair Vth at its rest
 *               point 0.508 V (ss) / 0.474 V (ff), so 2A <= Vth (ff fallback band 0 sits at Vth: 0.474 V).
-*   CTAP        coil centre tap; tied to VDD inside by a metal strap (kit Rparasitic, 50 mOhm) and decoupled.
+*   CTAP        coil centre tap; tied to VDD inside by a metal strap (50 mOhm wire estimate) and decoupled.
 *   VTUNE       DC control input (MOS gate leakage only), window 0.25 V .. VDD-0.25 V; f rises with VTUNE;
 *               Kvco 230-540 MHz/V over bands and corners, see the run tables (the 2 f0 ripple the varactors put
 *               on VTUNE is for the loop filter's C2 to absorb).
@@ -23,8 +23,9 @@
 .subckt vco OUTP OUTN CTAP VTUNE IREF B0 B1 B2 TAIL_EN VDD VSS
 *
 * ---------------- supply of the tank: centre tap to VDD ----------------
-* metal strap CTAP-VDD (kit's wiring resistor model, 50 mOhm of TopMetal), and local decoupling of the tap
-XRw CTAP VDD Rparasitic R=0.05
+* metal strap CTAP-VDD: a wire, not a designed resistor; its resistance estimate (50 mOhm of TopMetal, 20 um
+* wide and 50 um long) stands in its place, as the wire-load capacitors do; and local decoupling of the tap
+Rw_ctap CTAP VDD 0.05 $ wire resistance estimate: TopMetal strap from the centre tap to the VDD rail
 XCdc CTAP VSS cap_cmim w=58u l=58u
 *
 * ---------------- cross-coupled pair ----------------

@@ -1,0 +1,94 @@
+"""benches/pump.py's own measurements: up/down mismatch over the window and Icp at VMID, VFORCE's Thevenin
+(output resistance, currents for a 10 mV move), VWIN's thresholds, on tests/cases/pump_*.txt
+(make_cases.PUMP_*)."""
+import numpy as np
+import pytest
+
+import make_cases as mc
+import pump
+import spicerun as sr
+from measure import MeasureError
+
+VDD = 1.2
+
+
+def test_mismatch_worst_first_and_positive(wave):
+    # Idn 3 % below Iup at 0.40 V (+3.05 %), 2 % above at 0.80 V (-1.98 %)
+    s = pump.sweep_figures(wave("pump_sweep_a", ["iup", "idn"]), VDD)
+    assert s["worst"] == pytest.approx(200 * 0.03 / 1.97, rel=1e-6)
+    assert s["v_worst"] == pytest.approx(0.40, abs=1e-9)
+    assert s["mm"][np.argmin(np.abs(np.array(mc.PUMP_V) - 0.8))] == pytest.approx(-200 * 0.02 / 2.02, rel=1e-6)
+    assert s["icp_mid"] == pytest.approx(150e-6, rel=1e-7)      # Iup = Idn = 150 uA at 0.600 V
+
+
+def test_mismatch_worst_later_and_negative(wave):
+    # Idn 1 % below at 0.35 V (+1.01 %), 5 % above at 0.90 V (-4.88 %): the worst magnitude, unsigned
+    s = pump.sweep_figures(wave("pump_sweep_b", ["iup", "idn"]), VDD)
+    assert s["worst"] == pytest.approx(200 * 0.05 / 2.05, rel=1e-6)
+    assert s["v_worst"] == pytest.approx(0.90, abs=1e-9)
+    assert s["mm"][4] == pytest.approx(200 * 0.01 / 1.99, rel=1e-6)
+
+
+def test_icp_is_read_at_vmid(wave):
+    w = wave("pump_sweep_a", ["iup", "idn"])
+    # Iup rises 20 uA/V: the neighbours of 0.600 V read 149.5 and 150.5 uA; at vdd 1.15 V, VMID = 0.575 V
+    assert pump.sweep_figures(w, VDD)["icp_mid"] == pytest.approx(150e-6, abs=1e-11)
+    assert pump.sweep_figures(w, 1.15)["icp_mid"] == pytest.approx(149.5e-6, abs=1e-11)
+
+
+def test_sweep_short_or_garbled_fails(wave):
+    w = wave("pump_sweep_a", ["iup", "idn"])
+    short = {k: v[2:] for k, v in w.items()}           # starts at 0.30 V: the window is not covered
+    with pytest.raises(sr.SimError):
+        pump.sweep_figures(short, VDD)
+    short = {k: v[:-2] for k, v in w.items()}          # ends at 0.90 V
+    with pytest.raises(sr.SimError):
+        pump.sweep_figures(short, VDD)
+    bad = dict(w)
+    bad["idn"] = w["idn"].copy()
+    bad["idn"][5] = np.nan
+    with pytest.raises(sr.SimError):
+        pump.sweep_figures(bad, VDD)
+
+
+def test_thevenin(wave):
+    rth, i_src, i_sink = pump.thevenin(wave("pump_force", ["vout", "vm"]))
+    assert rth == pytest.approx(mc.PUMP_R, rel=1e-6)                   # 30 ohm near zero load
+    # sink side (il < 0): 30 ohm + 500 ohm beyond 100 uA -> 10 mV past 113.2 uA: the sweep point 114 uA;
+    # source side: 30 ohm + 1000 ohm beyond 150 uA -> past 155.3 uA: 156 uA
+    assert i_sink == pytest.approx(114e-6, abs=1e-10)
+    assert i_src == pytest.approx(156e-6, abs=1e-10)
+
+
+def test_thevenin_stiff_source_gives_the_sweep_limit(wave):
+    w = wave("pump_force", ["vout", "vm"])
+    w["vout"] = 0.6 - 10.0 * w["time"]                                # 10 ohm: 3 mV at 300 uA
+    rth, i_src, i_sink = pump.thevenin(w)
+    assert rth == pytest.approx(10.0, rel=1e-9)
+    assert (i_src, i_sink) == pytest.approx((300e-6, 300e-6), abs=1e-10)
+    w["vout"] = w["vout"].copy()
+    w["vout"][0] = np.nan
+    with pytest.raises(sr.SimError):
+        pump.thevenin(w)
+
+
+def test_vwin_thresholds(wave):
+    w = wave("pump_vwin", ["vwin"])
+    low, high = pump.vwin_thresholds(w, VDD)
+    assert low == pytest.approx(0.25, abs=1e-9)       # VWIN falls through 0.6 V at 0.25 V
+    assert high == pytest.approx(0.94, abs=1e-9)      # and rises through it at 0.94 V
+
+
+def test_vwin_without_one_fall_and_one_rise_fails(wave):
+    w = wave("pump_vwin", ["vwin"])
+    never = dict(w, vwin=np.full_like(w["vwin"], VDD))
+    with pytest.raises(sr.SimError):
+        pump.vwin_thresholds(never, VDD)
+    twice = dict(w, vwin=np.concatenate([w["vwin"][:60], w["vwin"][:61]]))
+    twice["time"] = np.arange(len(twice["vwin"])) * 0.01
+    with pytest.raises(sr.SimError):
+        pump.vwin_thresholds(twice, VDD)
+    bad = dict(w, vwin=w["vwin"].copy())
+    bad["vwin"][30] = np.inf
+    with pytest.raises(MeasureError):
+        pump.vwin_thresholds(bad, VDD)

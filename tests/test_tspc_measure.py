@@ -1,0 +1,69 @@
+"""benches/tspc.py's own measurements (FIN cycles between MODOUT2 edges, delays from FIN, 10-90 % edges,
+MODOUT2 width, FIN input charge, power) on tests/cases/tspc.txt (make_cases.TSPC_*)."""
+import numpy as np
+import pytest
+
+import make_cases as mc
+import spicerun as sr
+import tspc
+from measure import MeasureError
+
+PS = 1e-12
+VDD = 1.2
+COLS = ["v(fin)", "v(mod2)", "v(fo2)", "i(vdd)", "i(vfin)"]
+
+
+def test_ratio_and_figures(wave):
+    r = tspc.analyse(wave("tspc", COLS), mc.TSPC_F, 7, VDD)
+    assert r["ok"], r["why"]
+    assert r["counts"] == [15] * 7
+    assert r["levels"] == pytest.approx((0.0, VDD), abs=1e-9)
+    # FIN to MODOUT2 rising cycles through 190, 170, 180 ps: (least, largest)
+    assert r["d_mod_r"] == pytest.approx((170 * PS, 190 * PS), abs=0.01 * PS)
+    assert r["d_mod_f"] == pytest.approx((120 * PS, 120 * PS), abs=0.01 * PS)
+    assert r["d_fo2_r"] == pytest.approx((100 * PS, 110 * PS), abs=0.01 * PS)
+    assert r["edges"]["v(fo2)"] == pytest.approx((24 * PS, 40 * PS), abs=0.01 * PS)    # 0.8 x 30, 50 ps
+    assert r["edges"]["v(mod2)"] == pytest.approx((48 * PS, 16 * PS), abs=0.01 * PS)   # 0.8 x 60, 20 ps
+    # MODOUT2 edges 3..6 rise 190, 170, 180, 190 ps after a FIN edge and fall 2 periods + 120 ps after it
+    assert r["mod_width"] == pytest.approx(1000 * PS + 120 * PS - 182.5 * PS, abs=0.01 * PS)
+    assert r["p_vdd"] == pytest.approx(240e-6, rel=1e-9)
+    # 6 fC a FIN rising edge, 105 edges in the window from MODOUT2 edge 3 (190 ps) to edge 10 (170 ps)
+    span = 105 / mc.TSPC_F - 20 * PS
+    assert r["c_fin"] == pytest.approx(105 * 6e-15 / (span * mc.TSPC_F) / VDD, rel=1e-6)
+
+
+def test_wrong_code_fails(wave):
+    r = tspc.analyse(wave("tspc", COLS), mc.TSPC_F, 6, VDD)
+    assert not r["ok"] and "expected 14" in r["why"]
+
+
+def test_low_level_fails(wave):
+    d = wave("tspc", COLS)
+    d["v(mod2)"] = d["v(mod2)"] * 0.75 + 0.15     # 0.15 .. 1.05 V: not full at either end
+    r = tspc.analyse(d, mc.TSPC_F, 7, VDD)
+    assert not r["ok"] and "not full" in r["why"]
+
+
+def test_few_edges_or_garbled_fail(wave):
+    d = wave("tspc", COLS)
+    cut = {k: v[d["time"] < 60e-9] for k, v in d.items()}
+    r = tspc.analyse(cut, mc.TSPC_F, 7, VDD)
+    assert not r["ok"] and "rising edges" in r["why"]
+    bad = dict(d)
+    bad["v(fin)"] = d["v(fin)"].copy()
+    bad["v(fin)"][7] = np.nan
+    with pytest.raises(MeasureError):
+        tspc.analyse(bad, mc.TSPC_F, 7, VDD)
+    with pytest.raises(KeyError):
+        tspc.analyse({k: v for k, v in d.items() if k != "i(vfin)"}, mc.TSPC_F, 7, VDD)
+
+
+def test_width_when_modout2_starts_high(wave):
+    # MODOUT2 high from the start until 1 ns (a TSPC output may come up high): one extra falling edge before the
+    # first rise must not pair each rise with the previous pulse's fall (it did: the width came out negative)
+    d = wave("tspc", COLS)
+    d["v(mod2)"] = np.where(d["time"] < 0.98e-9, VDD, d["v(mod2)"])
+    d["v(mod2)"] = np.where((d["time"] >= 0.98e-9) & (d["time"] < 1.02e-9),
+                            VDD * (1.02e-9 - d["time"]) / 0.04e-9, d["v(mod2)"])
+    r = tspc.analyse(d, mc.TSPC_F, 7, VDD)
+    assert r["mod_width"] == pytest.approx(1000 * PS + 120 * PS - 182.5 * PS, abs=0.01 * PS)

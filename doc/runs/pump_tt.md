@@ -1,79 +1,82 @@
 # Run: benches/pump.py at tt
 
 - Command (from the project root): `CORNER=tt BENCH_WORKERS=2 python3 benches/pump.py`
-- Started: 2026-12-21T18:55Z (UTC); stand-alone corner header from benches/spicerun.py (corner tt); exit status in the last line.
-- Netlists: spice/bias.sp, spice/cp.sp, spice/lf.sp as of that date (first cut; headers edited afterwards, circuits unchanged).
+- Started: 2026-12-21T20:43Z (UTC); stand-alone corner header from benches/spicerun.py (corner tt); exit status in the last line.
+- Netlists: spice/bias.sp, spice/cp.sp, spice/lf.sp as of that date: cp with the steering and dump-follower changes
+  of notes cpfix-01..03 (gates 8/20 um, 150 fF on ns, cascoded follower mirrors); bias and lf not changed by this run.
 - Devices nominal (no mismatch sampling).
+- Earlier runs of this bench (first-cut cp) are replaced by this one; their lock-like net current was 441.6 nA tt,
+  284.0 nA ss, 677.1 nA ff (about 0.44 / 0.28 / 0.68 uA).
 
 ## Output: pump bench, corner tt (vdd 1.2 V, 25 C)
 
 ## Icp versus VCP (uA), up / down, mismatch (up-down)/mean in %
 
-code 0 (nominal 75 uA): largest |mismatch| 0.94 % at VCP = 0.950 V
+code 0 (nominal 75 uA): largest |mismatch| 0.95 % at VCP = 0.950 V
 | VCP (V) | Iup (uA) | Idn (uA) | mismatch (%) |
 |---|---|---|---|
-| 0.250 | 68.7 | 68.7 | +0.10 |
-| 0.350 | 71.3 | 71.2 | +0.16 |
-| 0.450 | 73.5 | 73.4 | +0.16 |
-| 0.550 | 75.3 | 75.2 | +0.15 |
-| 0.650 | 77.1 | 77.0 | +0.16 |
-| 0.750 | 79.0 | 78.9 | +0.20 |
-| 0.850 | 80.9 | 80.6 | +0.35 |
-| 0.950 | 82.9 | 82.1 | +0.94 |
-span of (Iup+Idn)/2 over the window: 68.7 .. 82.5 uA
+| 0.250 | 68.6 | 68.6 | +0.08 |
+| 0.350 | 71.2 | 71.1 | +0.14 |
+| 0.450 | 73.3 | 73.2 | +0.13 |
+| 0.550 | 75.1 | 75.1 | +0.11 |
+| 0.650 | 77.0 | 76.9 | +0.14 |
+| 0.750 | 79.0 | 78.8 | +0.20 |
+| 0.850 | 80.8 | 80.6 | +0.36 |
+| 0.950 | 82.9 | 82.1 | +0.95 |
+span of (Iup+Idn)/2 over the window: 68.6 .. 82.5 uA
 
-code 1 (nominal 150 uA): largest |mismatch| 1.02 % at VCP = 0.950 V
+code 1 (nominal 150 uA): largest |mismatch| 1.06 % at VCP = 0.950 V
 | VCP (V) | Iup (uA) | Idn (uA) | mismatch (%) |
 |---|---|---|---|
-| 0.250 | 137.1 | 137.0 | +0.10 |
-| 0.350 | 142.2 | 142.0 | +0.16 |
-| 0.450 | 146.4 | 146.1 | +0.15 |
-| 0.550 | 149.8 | 149.6 | +0.14 |
-| 0.650 | 153.2 | 153.0 | +0.16 |
-| 0.750 | 157.3 | 157.0 | +0.21 |
-| 0.850 | 161.3 | 160.7 | +0.37 |
-| 0.950 | 165.6 | 163.9 | +1.02 |
-span of (Iup+Idn)/2 over the window: 137.0 .. 164.8 uA
+| 0.250 | 136.7 | 136.6 | +0.07 |
+| 0.350 | 141.8 | 141.6 | +0.13 |
+| 0.450 | 145.8 | 145.6 | +0.11 |
+| 0.550 | 149.0 | 148.9 | +0.06 |
+| 0.650 | 152.4 | 152.3 | +0.09 |
+| 0.750 | 157.0 | 156.6 | +0.22 |
+| 0.850 | 161.1 | 160.5 | +0.38 |
+| 0.950 | 165.5 | 163.8 | +1.06 |
+span of (Iup+Idn)/2 over the window: 136.7 .. 164.7 uA
 
-code 2 (nominal 225 uA): largest |mismatch| 1.13 % at VCP = 0.950 V
+code 2 (nominal 225 uA): largest |mismatch| 1.19 % at VCP = 0.950 V
 | VCP (V) | Iup (uA) | Idn (uA) | mismatch (%) |
 |---|---|---|---|
-| 0.250 | 205.1 | 204.9 | +0.10 |
-| 0.350 | 212.7 | 212.4 | +0.16 |
-| 0.450 | 218.8 | 218.4 | +0.15 |
-| 0.550 | 223.6 | 223.3 | +0.14 |
-| 0.650 | 228.3 | 227.9 | +0.16 |
-| 0.750 | 234.7 | 234.2 | +0.23 |
-| 0.850 | 241.2 | 240.3 | +0.39 |
-| 0.950 | 248.2 | 245.4 | +1.13 |
-span of (Iup+Idn)/2 over the window: 205.0 .. 246.8 uA
+| 0.250 | 204.3 | 204.2 | +0.06 |
+| 0.350 | 211.8 | 211.5 | +0.11 |
+| 0.450 | 217.5 | 217.3 | +0.10 |
+| 0.550 | 221.9 | 221.8 | +0.02 |
+| 0.650 | 226.5 | 226.4 | +0.04 |
+| 0.750 | 233.8 | 233.2 | +0.24 |
+| 0.850 | 240.8 | 239.8 | +0.40 |
+| 0.950 | 248.0 | 245.1 | +1.19 |
+span of (Iup+Idn)/2 over the window: 204.2 .. 246.5 uA
 
-code 3 (nominal 300 uA): largest |mismatch| 1.25 % at VCP = 0.950 V
+code 3 (nominal 300 uA): largest |mismatch| 1.36 % at VCP = 0.950 V
 | VCP (V) | Iup (uA) | Idn (uA) | mismatch (%) |
 |---|---|---|---|
-| 0.250 | 272.8 | 272.5 | +0.10 |
-| 0.350 | 282.8 | 282.4 | +0.16 |
-| 0.450 | 290.7 | 290.2 | +0.15 |
-| 0.550 | 296.7 | 296.3 | +0.13 |
-| 0.650 | 302.4 | 302.0 | +0.15 |
-| 0.750 | 311.1 | 310.3 | +0.25 |
-| 0.850 | 320.7 | 319.4 | +0.41 |
-| 0.950 | 330.6 | 326.5 | +1.25 |
-span of (Iup+Idn)/2 over the window: 272.7 .. 328.5 uA
+| 0.250 | 271.3 | 271.1 | +0.05 |
+| 0.350 | 281.2 | 280.9 | +0.10 |
+| 0.450 | 288.6 | 288.3 | +0.11 |
+| 0.550 | 293.8 | 293.9 | -0.01 |
+| 0.650 | 299.5 | 299.5 | -0.00 |
+| 0.750 | 309.2 | 308.5 | +0.24 |
+| 0.850 | 319.8 | 318.4 | +0.44 |
+| 0.950 | 330.4 | 325.9 | +1.36 |
+span of (Iup+Idn)/2 over the window: 271.2 .. 328.1 uA
 
-mismatch_max_pct = 1.254
+mismatch_max_pct = 1.362
 
 ## Icp*R1 at VCP = vdd/2
-R1 (lf's XR1 at this corner) = 8930.8 ohm
-code 0: Icp = 76.18 uA, Icp*R1 = 0.6803 V
-code 1: Icp = 151.35 uA, Icp*R1 = 1.3517 V
-code 2: Icp = 225.66 uA, Icp*R1 = 2.0153 V
-code 3: Icp = 299.21 uA, Icp*R1 = 2.6722 V
-icp1_r1_v = 1.3517
+R1 (lf's XR1 at this corner) = 5217.0 ohm
+code 0: Icp = 75.98 uA, Icp*R1 = 0.3964 V
+code 1: Icp = 150.55 uA, Icp*R1 = 0.7854 V
+code 2: Icp = 223.95 uA, Icp*R1 = 1.1684 V
+code 3: Icp = 296.40 uA, Icp*R1 = 1.5463 V
+icp1_r1_v = 0.7854
 
 ## VFORCE = 1 (EN = 0), Thevenin at VCP
-VCP - VMID at no load = 0.74 mV
-vforce_rout_ohm = 29.05
+VCP - VMID at no load = 0.89 mV
+vforce_rout_ohm = 28.99
 current for 10 mV: sink 184 uA, source 300 uA (sweep limit 300 uA)
 vforce_i_min_ua = 184
 
@@ -82,11 +85,11 @@ vwin_low_v = 0.2650   (target 0.25)
 vwin_high_v = 0.9350   (target vdd-0.25 = 0.950)
 
 ## Power (mW); the bias's IREF_VCO output into a 6 kohm stand-in for the vco diode
-code 1, EN = 1, VCP = vdd/2: bias 0.410, cp 0.588
-code 3, EN = 1, VCP = vdd/2: bias 0.410, cp 0.824
-VFORCE = 1, code 1: bias 0.410, cp 0.553
+code 1, EN = 1, VCP = vdd/2: bias 0.410, cp 0.584
+code 3, EN = 1, VCP = vdd/2: bias 0.410, cp 0.818
+VFORCE = 1, code 1: bias 0.410, cp 0.557
 p_bias_mw = 0.4100
-p_cp_mw = 0.5878
+p_cp_mw = 0.5843
 
 ## Bias outputs (op; IREF_CP into the cp, IREF_VCO into an NMOS 8/1 um diode stand-in)
 IREF_CP = 49.98 uA (pin at 0.707 V); IREF_VCO = 100.89 uA (pin at 0.499 V)
@@ -95,17 +98,16 @@ start-up from a 1 us supply ramp: IREF_CP 49.98 uA, IREF_VCO 100.89 uA, VBN_CML 
 start-up from a 50 us supply ramp: IREF_CP 49.98 uA, IREF_VCO 100.89 uA, VBN_CML 0.7139 V 20 us after: started
 
 ## Lock-like transient (UP = DN = 1 ns each 8 ns, code 1)
-VCP drift 6.107 mV/us -> net current about 441.57 nA (with C1 + C2 of the first cut, 72.3 pF)
-vbp peak-to-peak over 1.3-1.5 us = 0.59 mV; dmp - VCP peak-to-peak = 13.31 mV
+VCP drift 0.963 mV/us -> net current about 69.60 nA (with C1 + C2 of the first cut, 72.3 pF)
+vbp peak-to-peak over 1.3-1.5 us = 0.53 mV; dmp - VCP peak-to-peak = 8.15 mV
 
 ## EN = 0, VFORCE = 0, UP 3 ns / DN 0.5 ns each 8 ns (code 1)
-VCP drift 0.0011 mV/us -> 0.08 nA into VCP (a 3 ns UP would give 56 uA average if it reached VCP)
-en0_leak_na = 0.080
-
+VCP drift 0.0006 mV/us -> 0.04 nA into VCP (a 3 ns UP would give 56 uA average if it reached VCP)
+en0_leak_na = 0.043
 exit status 0
 
-## Design review R2 across the three corners (code 1, VCP = vdd/2; pump_tt.md, pump_ss.md, pump_ff.md)
-Icp*R1 = 1.3517 V tt, 1.2733 V ss (-5.8 %), 1.4444 V ff (+6.9 %), with R1 = 8931 / 9968 / 7975 ohm and
-Icp = 151.35 / 127.74 / 181.11 uA: the rppd corner cancels (R1 -10 % .. +12 %, Icp the inverse); what remains is
-vdd (-5 % / +5 %, since V = vdd/2) plus -0.8 % / +1.9 % from the mirrors' drain-voltage and temperature
-dependence.
+## Design review R2 across the three corners (code 1, VCP = vdd/2; pump_tt.md, pump_ss.md, pump_ff.md of these runs)
+Icp*R1 = 0.7854 V tt, 0.7382 V ss (-6.0 %), 0.8415 V ff (+7.1 %), with R1 = 5217 / 5817 / 4664 ohm (lf.sp's XR1 as
+of 20:14Z, l = 20.04 um) and Icp = 150.55 / 126.90 / 180.42 uA: the rppd corner cancels as before; what remains is
+vdd (-5 % / +5 %) plus about -1 % / +2 % from the mirrors. The lock-like transient's nA figure converts VCP's drift
+with the first cut's C1 + C2 (72.3 pF), which the filter no longer has: read it as a relative figure.

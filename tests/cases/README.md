@@ -10,7 +10,9 @@ same numbers as the committed files, that each file is under 200 kB, and that ea
 The signals are formulas with known answers (constants at the top of `make_cases.py`): logic signals are
 piecewise-linear trapezoids whose 50 % crossings fall at chosen times, sampled so that linear interpolation
 finds them exactly; oscillator signals are sines sampled symmetrically about their zero crossings.
-None of these files comes from a simulation.
+None of these files comes from a simulation. The cases from `pfd.txt` on feed the tests of the bench scripts' own
+measurements (`tests/test_<bench>_measure.py`); `benches/vforce.py` reads `.meas` values only, so its case is the
+constant `VFORCE_MEAS` of `make_cases.py` and has no file.
 
 | file | written by | what it holds (known answer) |
 |---|---|---|
@@ -22,6 +24,15 @@ None of these files comes from a simulation.
 | `ten_n30_late.txt` | `make_ten` | ten-cycle whole run, N = 30: differential sine at 3.75 GHz, FB 100 ps late at the first REF edge after 12 ns, intervals N except one N+1 (interval 4) and an N+3 after the tenth; VTUNE +1e5 V/s; i(vdd) -5 mA |
 | `ten_n31_tie.txt` | `make_ten` | N = 31, FB 100 ps early, N-1 at interval 1, N+1 at interval 6, N-3 after the tenth; VTUNE -1e5 V/s |
 | `ten_n31_neg.txt` | `make_ten` | N = 31, FB 100 ps early, N+1 at interval 2, N-2 at interval 7; VTUNE -1e5 V/s |
+| `pfd.txt` | `make_pfd` | PFD nodes over 6 cycles of 8 ns: REF at 1 + 8k ns, FB 30 ps later; QU/QD rise 50 ps after REF/FB, N1 falls 40 ps after the later, RSTB 200 ps after N1, QU falls 60 ps after RSTB (QD 75 ps); UP 70 -> 410 ps and DN 100 -> 420 ps after REF; UPB 3 ps / 7 ps and DNB -5 ps / +2 ps off UP's and DN's opposite edges; 10-90 % edges 0.8 x the ramps of `PFD_RAMPS`; `i(vdd)` = -(20 + t/ns) uA |
+| `quad_a.txt`, `quad_b.txt` | `make_quad` | IP, QP, IN, QN at 3.875 GHz / 2 with rising edges at the phases and duty cycles of `QUAD` (spacings 93/88/89/90 and 89/86/93/92 deg); clock pair `ckq_p`/`ckq_n` = CM +- (30 mV + triangle) (CM 0.725 / 0.70 V, peak 0.3 / 0.2 V); `i(vddq)` -1 mA, then -2.5 / -1.5 mA from 16 output periods on |
+| `div_n31.txt`, `div_n31_slip.txt` | `make_div` | divider: clock pair (0.75 V +- 0.3 V triangle at 3.875 GHz), FB rising 60 ps after a clock edge at the intervals of `DIV` (33, 29, 31, 31, 31, 28 and 31, 31, 31, 30, 31, 31 cycles), `i(vddd)` -1.5 mA over the checked window, `ckq_p`/`ckq_n` 0.8 / 0.6 V |
+| `tspc.txt` | `make_tspc` | TSPC chain at 2 GHz, P[3:1] = 111: MODOUT2 rises every 15 FIN periods 190/170/180 ps after a FIN edge and falls 2 periods + 120 ps after it; FO2 rises every 5 periods 100/110 ps after FIN; 10-90 % edges FO2 24/40 ps, MODOUT2 48/16 ps; `i(vfin)` a 0.3 mA triangle on each FIN edge (6 fC a rise); `i(vdd)` -200 uA after 3.2 ns |
+| `vco_env.txt` | `make_vco_env` | VCO tank at 2 GHz, 16 samples a cycle, 24 ns: lobe amplitude 0.38 V up to rising crossing 28, 0.40 V to 37, 0.44 V after (envelope modulation 9.5 %, drift 9.75 % over the bench's 10 ns windows); `oap`/`oan` 0.8 / 0.7 V +- 0.25 V sines; tail 0.3 V + 10 mV at 2 f0; `i(vddv)` -3 mA, `i(vddb)` -4 mA |
+| `vco_bands.txt` | `make_vco_bands` | tuning table, 8 bands x the bench's 7 VTUNE points at 1.2 V: f = f_VMID(b) + 400 MHz/V x + Q_b x^2 (x = VTUNE - 0.6 V), band steps and Q_b in `VCO_STEPS_HZ`, `VCO_Q` |
+| `pump_sweep_a.txt`, `pump_sweep_b.txt` | `make_pump` | Icp sweep over 0.25..0.95 V: Iup = 150 uA + 20 uA/V (VCP - 0.6), Idn = Iup except -3 % at 0.40 V and +2 % at 0.80 V (a), -1 % at 0.35 V and +5 % at 0.90 V (b) |
+| `pump_force.txt` | `make_pump` | VFORCE load sweep -300..300 uA: VCP = 0.6 V - 30 ohm x il, + 500 ohm beyond 100 uA sunk, - 1000 ohm beyond 150 uA sourced |
+| `pump_vwin.txt` | `make_pump` | VWIN against VCP 0..1.2 V: falls vdd -> 0 over 0.23..0.27 V, rises over 0.92..0.96 V (thresholds 0.25 and 0.94 V) |
 | `bad_header_only.txt` | `BAD` | header, no rows |
 | `bad_one_row.txt` | `BAD` | header and a single row |
 | `bad_nonnumeric.txt` | `BAD` | a row holding `abc` |
