@@ -45,16 +45,7 @@ FSWEEP_MAX = 8.0e9
 TANK_AMP = 0.4      # V peak each side at the tank (a stand-in: the vco bench has the real amplitude)
 TANK_R = 100.0      # ohm each side, source resistance of the stand-in tank
 CODES = {30: 0b1110, 31: 0b1111}
-# VBN: a unit CML tail (W = 2 um, L = 0.5 um) held at 100 uA with its drain at 0.3 V, the convention the bias
-# block's replica holds (bench-only loop: it keeps this bench independent of the bias block's operating point)
-VBN_REPLICA = "\n".join([
-    "Ibn vdd nrep dc 100u",
-    "XMbn nrep vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-    "Vrep3 rep3 0 0.3",
-    "Cnrep nrep 0 1n",
-    "Ebn ebn 0 nrep rep3 100",
-    "Rbn ebn vbn 1k",
-    "Cbn vbn 0 1p"])
+VBN_REPLICA = sr.VBN_REPLICA   # bench-only VBN (benches/spicerun.py)
 
 
 def have(cell):

@@ -251,7 +251,7 @@ def analyse_settling(w, vdd, t_rel, t_end):
 
 # ---------------------------------------------------------------- step 3: ten cycles on transistors
 def ten_cycle_deck(fit, tail_en, n, v_lock, ref_delay, t_en, t_end, en_on=True,
-                   vectors="v(outp) v(outn) v(fb) v(ref_p) v(vtune) i(VDD)"):
+                   vectors="v(outp) v(outn) v(fb) v(ref_p) v(vtune) i(VDD)", save_only=False):
     c = sr.corner()
     vdd = c["vdd"]
     f_vco = n * FREF
@@ -271,6 +271,7 @@ Vref refi 0 pulse(0 {vdd} {ref_delay - 15e-12:.6g} 30p 30p {TREF / 2 - 30e-12:.6
 xsr refi ref_p vdd 0 bench_shaper
 * started in lock: VTUNE at the fitted lock voltage, the tank given a small differential kick to start
 .ic v(vtune)={v_lock:.6f} v(vcp)={v_lock:.6f} v(outp)={vdd + 0.05:.4f} v(outn)={vdd - 0.05:.4f}
+{".save " + vectors if save_only else ""}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -282,7 +283,7 @@ wrdata ten.dat {vectors}
 
 
 def aligned_run(fit, tail_en, n, v_lock, folder, phase_err, t_run, vectors=None, title="ten cycles",
-                calibrate=True):
+                calibrate=True, save_only=False):
     """Whole-transistor run with REF set phase_err ahead of FB's first edge after a pre-roll.
 
     Pass 1 runs the loop open (pump disabled) to find where FB's edges fall once the VCO and the dividers run;
@@ -326,6 +327,8 @@ def aligned_run(fit, tail_en, n, v_lock, folder, phase_err, t_run, vectors=None,
     t_end = ref_delay + TREF + t_run
     d2 = folder / "pass2"
     kw = {} if vectors is None else {"vectors": vectors}
+    if save_only:
+        kw["save_only"] = True   # a long run keeps only the vectors it measures (else ngspice holds every node)
     t1 = time.time()
     sr.run(sr.deck(ten_cycle_deck(fit, tail_en, n, v_lock, ref_delay, t_en, t_end, **kw), title,
                    ALL_CELLS, pll_top=True), d2, "ten")
@@ -368,7 +371,7 @@ def full_run(fit, tail_en, n, folder, t_settle):
     vdd = sr.corner()["vdd"]
     path, t_en, wall, _ = aligned_run(fit, tail_en, n, vdd / 2, folder, PHASE_ERR_SETTLE, t_settle,
                                       vectors="v(fb) v(ref_p) v(vtune)", title="whole-transistor settling run",
-                                      calibrate=False)
+                                      calibrate=False, save_only=True)
     w = sr.read_wrdata(path, ["v(fb)", "v(ref_p)", "v(vtune)"])
     tr = ms.crossings(w["time"], w["v(ref_p)"], vdd / 2, "rise")
     tf = ms.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")

@@ -33,16 +33,7 @@ TANK_R = 100.0      # ohm each side
 SETTLE = 16         # output periods ignored (the noise-free divider leaves its balanced operating point after about 10)
 COUNT = 20          # output periods measured
 OUTS = ["ip", "qp", "in", "qn"]
-# VBN: a unit CML tail held at 100 uA with its drain at 0.3 V (the bias block's replica convention), bench-only;
-# the loop (gain 100, 1 nF on the drain) crosses over near 8 MHz, far below the clock, so it only sets DC
-VBN_REPLICA = "\n".join([
-    "Ibn vdd nrep dc 100u",
-    "XMbn nrep vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-    "Vrep3 rep3 0 0.3",
-    "Cnrep nrep 0 1n",
-    "Ebn ebn 0 nrep rep3 100",
-    "Rbn ebn vbn 1k",
-    "Cbn vbn 0 1p"])
+VBN_REPLICA = sr.VBN_REPLICA   # bench-only VBN (benches/spicerun.py)
 
 
 def body(vdd):

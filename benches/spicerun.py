@@ -189,3 +189,16 @@ def read_wrdata(path, names):
         if n.lower() not in out:
             raise SimError(f"waveform file {path} has no column {n}")
     return out
+
+
+# Bench part shared by the benches that clock CML blocks without the bias block (divider, quad): a unit CML
+# tail (W = 2 um, L = 0.5 um) held at 100 uA with its drain at 0.3 V, the convention the bias block's replica
+# holds. The loop (gain 100, 1 nF on the drain) crosses over near 8 MHz, far below the clock, so it only sets DC.
+VBN_REPLICA = "\n".join([
+    "Ibn vdd nrep dc 100u",
+    "XMbn nrep vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+    "Vrep3 rep3 0 0.3",
+    "Cnrep nrep 0 1n",
+    "Ebn ebn 0 nrep rep3 100",
+    "Rbn ebn vbn 1k",
+    "Cbn vbn 0 1p"])
