@@ -394,7 +394,7 @@ def plot_settling(res, fit, tail, n, path):
     ax[1].axhline(-25, color="r", lw=0.6)
     ax[1].set_ylabel("FB - REF edge (ps)")
     ax[1].set_xlabel("time (us)")
-    ax[1].set_ylim(-1100, 300)
+    ax[1].set_ylim(-300, 1100)
     fig.suptitle(f"settling run, {c['name']}, tail {tail}, N = {n}, band {fit['band']} (benches/loop.py, "
                  f"schematic): lock_err {res['lock_err'] * 1e12:.1f} ps", fontsize=9)
     fig.tight_layout()

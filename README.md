@@ -33,14 +33,45 @@ quadgen); the decks `.include` it.
 Schematic figures (no layout yet). Each names the run that made it: corner, bench and command; the records
 are in `doc/runs/`.
 
-RESULTS_TABLE
+Runs named: **CI** = the signoff run of `.ci/run` on a clean clone of the commit of 21:29 UTC, 2026-12-21 (benches
+`loop_filter`, `loop_fallback`, `quad`; corner as given). That run did not reach its verdict: its vco benches
+were stopped at 22:06 UTC, before the 60-minute time-out of that commit, which they would have passed
+(`doc/notes/loop-07-ci-time.md`); the time-outs are now set from it, and the pending list from its figures; **vco-sim** = `signoff sim signoff/baztailpll.toml vco --corner tt`,
+20:56 UTC; **vco-ss/ff** = `CORNER=ss|ff python3 benches/vco.py`, final VCO runs (`doc/runs/vco_ss.md`,
+`vco_ff.md`). Every figure is a schematic figure (no layout yet). The loop benches at ff give no figure: pll_top
+finds no operating point at ff (`doc/notes/loop-05-ff-operating-point.md`; pending).
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| vco_fmin_filter / _fallback (GHz) | ≤ 3.72 | 3.561 / 3.566 | 3.511 / 3.515 | 3.606 / 3.612 | vco-sim (tt), vco-ss/ff |
+| vco_fmax_filter / _fallback (GHz) | ≥ 3.91 | 4.163 / 4.165 | 4.105 / 4.106 | 4.212 / 4.216 | vco-sim (tt), vco-ss/ff |
+| vco_overlap_filter / _fallback (% of a step) | ≥ 20 | 381 / 364 | 281 / 262 | 524 / 510 | vco-sim (tt), vco-ss/ff |
+| lock_tt_filter, lock_err_filter (ps) | ≤ 25 | **13.85** | 14.25 | no figure (pending) | CI, loop_filter |
+| lock_tt_fallback, lock_err_fallback (ps) | ≤ 25 | **9.68** | 16.90 | no figure (pending) | CI, loop_fallback |
+| count_err_filter / _fallback | 0 | 0 / 0 | 0 / 0 | no figure (pending) | CI |
+| correction_filter / _fallback (mV) | ≥ 0.5 | 18.54 / 18.02 | 14.05 / 6.08 | no figure (pending) | CI |
+| power_filter / _fallback (mW, every analog block) | ≤ 50 at tt | **11.69** / 11.87 | (9.86 / 10.07) | | CI |
+| quad_err (deg, 20 mismatch samples) | ≤ 2 at ss | | 4.64 (missed, pending) | | CI, quad |
+| duty_min / duty_max (%, 20 mismatch samples) | 48 … 52 at ss | | 48.67 / 52.00 | | CI, quad |
+| bw, pm, lock time, rj, ref spur, pn_gain | | not built yet (model, noise and spur benches; pending) | | | |
+| logic and flow rows | | not built yet (pending) | | | |
+
+Also measured (not rows): the loop settles from a 1 ns phase error to within 25 ps in 0.43 µs at tt (filter)
+and 2.3-2.5 µs at ss; Kvco at the lock point 473 MHz/V (tt, filter, band 2) and 405 MHz/V (tt, fallback,
+band 4); the divider counts 31 and 30 on transistors in every open-loop run; the ten cycles on transistors
+bring FB's 100 ps error to 79 ps (tt, filter) with 31 VCO cycles in every interval. The lock transient of the
+settling run at tt is `doc/plots/lock_tt_filter.png` (stand-alone `make loop` run, 21:00 UTC, the same figures
+as CI); the VCO's tuning curves are `doc/plots/vco_tuning.png` (vco bench at tt). Block figures at the three
+corners (pump, VFORCE hold, PFD, dividers, quadgen) are in `doc/runs/`; the design review's findings and the
+run covering each are in `doc/design_review.rst`.
 
 ## What the project needs
 
 - `signoff`, the project's sign-off command (installed on this kind of machine at /opt/signoff). It judges every
   row of the specification (`signoff/baztailpll.limits.toml`, locked) on the project's benches at the corners tt,
-  ss and ff. **Only SIGNOFF PASS is signed off.** Today the run ends SIGNOFF OPEN: every row that is missed or not
-  built yet stands in `signoff/pending`, each with its reason.
+  ss and ff. **Only SIGNOFF PASS is signed off.** This landing aims at SIGNOFF OPEN: every row that is missed or not
+  built yet stands in `signoff/pending`, each with its reason, and CI prints that list; the last CI run on a
+  clean clone did not reach its verdict (see Results).
 - ngspice 45 with OSDI (the kit's PSP models), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
   Python 3 with NumPy, SciPy, Matplotlib and pytest (`.ci/run` installs the Python packages), GNU make.
 
@@ -67,7 +98,17 @@ The benches of `signoff/baztailpll.toml` (command benches; each runs one ngspice
 Times are wall minutes of one corner, measured in the signoff run named below, with all corners and benches
 running side by side on 8 cores.
 
-BENCH_TABLE
+| bench | what it runs | cells | minutes in CI (a corner) | budget (architecture) |
+|---|---|---|---|---|
+| `vco` | vco + coil + two cmlbuf loads: 8 bands × 7 tuning voltages × 2 modes, each from rest (112 runs) | vco, coil, cmlbuf | about 65 (projected: 61 of 112 runs in 35 minutes in the CI run, stopped there; 5.5 alone with 6 workers) | 3 |
+| `loop_filter` | pll_top open loop (landing band, ratio), settling run, ten cycles on transistors; N = 31 | all ten | 41.9 (tt), 41.1 (ss), 3 (ff, fails at the operating point) | 6 |
+| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | all ten | 44.9 (tt), 42.3 (ss) | 6 |
+| `quad` | cmlbuf + quadgen at 3.875 GHz, 20 fF a load; 20 mismatch samples at ss | cmlbuf, quadgen | about 2 for 20 samples | 4 in all |
+
+Every bench is over its budget: the vco bench runs 112 separate start-ups, and each loop bench's open-loop
+runs and ten cycles simulate the whole chip at 50 steps a VCO cycle, all sharing 8 cores (about 60 ngspice
+runs at a time). The whole `.ci/run` is projected at about 70 minutes (the vco bench with everything else beside
+it); no run has yet measured it to its end. The time-outs of the benches (`minutes`) are set from these runs. This is a design failure against the 30-minute aim (`doc/notes/loop-07-ci-time.md`).
 
 ## Folders
 
