@@ -34,9 +34,10 @@ Schematic figures (no layout yet). Each names the run that made it: corner, benc
 are in `doc/runs/`.
 
 Runs named: **CI** = the signoff run of `.ci/run` on a clean clone of the commit of 21:29 UTC, 2026-12-21 (benches
-`loop_filter`, `loop_fallback`, `quad`; corner as given). That run did not reach its verdict: its vco benches
-were stopped at 22:06 UTC, before the 60-minute time-out of that commit, which they would have passed
-(`doc/notes/loop-07-ci-time.md`); the time-outs are now set from it, and the pending list from its figures; **vco-sim** = `signoff sim signoff/baztailpll.toml vco --corner tt`,
+`loop_filter`, `loop_fallback`, `quad`; corner as given). That run ended SIGNOFF FAIL on the six vco rows alone:
+its vco benches were stopped at 22:06 UTC, since they would have overrun the 60-minute time-out of that commit
+(`doc/notes/loop-07-ci-time.md`); every other miss was open on the pending list (`doc/runs/ci_2026-12-21.md`).
+The time-outs are now set from it; **vco-sim** = `signoff sim signoff/baztailpll.toml vco --corner tt`,
 20:56 UTC; **vco-ss/ff** = `CORNER=ss|ff python3 benches/vco.py`, final VCO runs (`doc/runs/vco_ss.md`,
 `vco_ff.md`). Every figure is a schematic figure (no layout yet). The loop benches at ff give no figure: pll_top
 finds no operating point at ff (`doc/notes/loop-05-ff-operating-point.md`; pending).
@@ -71,7 +72,7 @@ run covering each are in `doc/design_review.rst`.
   row of the specification (`signoff/baztailpll.limits.toml`, locked) on the project's benches at the corners tt,
   ss and ff. **Only SIGNOFF PASS is signed off.** This landing aims at SIGNOFF OPEN: every row that is missed or not
   built yet stands in `signoff/pending`, each with its reason, and CI prints that list; the last CI run on a
-  clean clone did not reach its verdict (see Results).
+  clean clone ended SIGNOFF FAIL only because its vco benches were stopped (see Results).
 - ngspice 45 with OSDI (the kit's PSP models), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
   Python 3 with NumPy, SciPy, Matplotlib and pytest (`.ci/run` installs the Python packages), GNU make.
 
@@ -108,7 +109,7 @@ running side by side on 8 cores.
 Every bench is over its budget: the vco bench runs 112 separate start-ups, and each loop bench's open-loop
 runs and ten cycles simulate the whole chip at 50 steps a VCO cycle, all sharing 8 cores (about 60 ngspice
 runs at a time). The whole `.ci/run` is projected at about 70 minutes (the vco bench with everything else beside
-it); no run has yet measured it to its end. The time-outs of the benches (`minutes`) are set from these runs. This is a design failure against the 30-minute aim (`doc/notes/loop-07-ci-time.md`).
+it); the CI run above took 46 minutes with its vco benches stopped after 37. The time-outs of the benches (`minutes`) are set from these runs. This is a design failure against the 30-minute aim (`doc/notes/loop-07-ci-time.md`).
 
 ## Folders
 
