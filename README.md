@@ -38,8 +38,8 @@ Runs named: **CI** = the signoff run of `.ci/run` on a clean clone of the commit
 its vco benches were stopped at 22:06 UTC, since they would have overrun the 60-minute time-out of that commit
 (`doc/notes/loop-07-ci-time.md`); every other miss was open on the pending list (`doc/runs/ci_2026-12-21.md`).
 The time-outs are now set from it; **vco-sim** = `signoff sim signoff/baztailpll.toml vco --corner tt`,
-20:56 UTC; **vco-ss/ff** = `CORNER=ss|ff python3 benches/vco.py`, final VCO runs (`doc/runs/vco_ss.md`,
-`vco_ff.md`). Every figure is a schematic figure (no layout yet). The loop benches at ff give no figure: pll_top
+20:56 UTC; **vco-ss/ff** = the same at ss and ff, 22:17 UTC, on the final commit's code (the same figures as the
+stand-alone runs in `doc/runs/vco_ss.md`, `vco_ff.md`). Every figure is a schematic figure (no layout yet). The loop benches at ff give no figure: pll_top
 finds no operating point at ff (`doc/notes/loop-05-ff-operating-point.md`; pending).
 
 | row | limit | tt | ss | ff | run |

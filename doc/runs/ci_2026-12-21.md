@@ -7,7 +7,7 @@
   since at that rate they would have passed their 60-minute time-out (doc/notes/loop-07-ci-time.md); the six
   vco rows therefore had no value. Every other miss was open on signoff/pending, and no pending row was
   left with nothing failing under it. The vco rows met their limits in the vco bench's own runs at every corner
-  (signoff sim at tt 20:56 UTC; stand-alone ss and ff, doc/runs/vco_ss.md, vco_ff.md).
+  (signoff sim of the vco bench at tt 20:56 UTC, and at ss and ff 22:17 UTC on the code of the final commit).
 - Items passed (6 of 40): lock_tt_filter, lock_tt_fallback, power_filter, power_fallback, duty_min, duty_max.
 - Not run: the lock check (the clone had no ../shared beside it; CI has one).
 
