@@ -387,11 +387,11 @@ def main():
               f"{'started' if ok else 'NOT STARTED'}")
 
     t = res[9]
-    c_tot = 70e-12 + 2.3e-12
+    c_tot = 115.9e-12 + 3.74e-12   # C1 + C2 of spice/lf.sp as sized in doc/runs/loop_plan.md (typ)
     drift = (t["vcp_b"] - t["vcp_a"]) / 1e-6
     print("\n## Lock-like transient (UP = DN = 1 ns each 8 ns, code 1)")
     print(f"VCP drift {drift * 1e-3:.3f} mV/us -> net current about {drift * c_tot * 1e9:.2f} nA "
-          f"(with C1 + C2 of the first cut, 72.3 pF)")
+          f"(with C1 + C2 of spice/lf.sp, 119.6 pF at typ)")
     print(f"vbp peak-to-peak over 1.3-1.5 us = {t['vbp_pp'] * 1e3:.2f} mV; dmp - VCP peak-to-peak "
           f"= {t['dmp_pp'] * 1e3:.2f} mV")
     t0 = res[13]
