@@ -104,7 +104,7 @@ def open_loop_deck(band, tail_en, n, vtune):
     return f"""
 * open loop: every block on transistors, VCP (so VTUNE) held at {vtune:.4f} V by the bench, pump off, REF low
 VDD vdd 0 {vdd}
-xtop ref vdd 0 b0 b1 b2 tailen icp0 icp1 cpen vforce p0 p1 p2 p3 fb vcp vtune vwin outp outn ip in qp qn pll_top
+xtop ref vdd 0 b0 b1 b2 tailen icp0 icp1 cpen vforce p0 p1 p2 p3 fb fbc vcp vtune vwin outp outn ip in qp qn pll_top
 {controls(vdd, n, tail_en, band, ICP_CODE, 0, 0)}
 Vref ref 0 0
 Vvt vcp 0 {vtune:.5f}
@@ -260,7 +260,7 @@ def ten_cycle_deck(fit, tail_en, n, v_lock, ref_delay, t_en, t_end, en_on=True,
     body = f"""
 * ten reference cycles on transistors alone: every block (spice/pll_top.sp)
 VDD vdd 0 {vdd}
-xtop ref_p vdd 0 b0 b1 b2 tailen icp0 icp1 cpen vforce p0 p1 p2 p3 fb vcp vtune vwin outp outn ip in qp qn pll_top
+xtop ref_p vdd 0 b0 b1 b2 tailen icp0 icp1 cpen vforce p0 p1 p2 p3 fb fbc vcp vtune vwin outp outn ip in qp qn pll_top
 {controls(vdd, n, tail_en, fit['band'], ICP_CODE, cpen, 0)}
 * the PHY's 20 fF loads on the quadrature outputs
 Cip ip 0 20f

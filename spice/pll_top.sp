@@ -7,7 +7,7 @@
 * Top-level wire loads (estimates from the floor plan of architecture.md: the loop filter's capacitors sit
 * about 300 um from the pump, the VCO about 200 um from the filter, the divider about 150 um from the PFD):
 * 0.2 fF/um of route on each long net, at least 1 fF on every net.
-.subckt pll_top REF VDD VSS B0 B1 B2 TAIL_EN ICP0 ICP1 CP_EN VFORCE P0 P1 P2 P3 FB VCP VTUNE VWIN
+.subckt pll_top REF VDD VSS B0 B1 B2 TAIL_EN ICP0 ICP1 CP_EN VFORCE P0 P1 P2 P3 FB FBC VCP VTUNE VWIN
 + OUTP OUTN IP IN QP QN
 xbias VDD VSS iref_cp iref_vco vbn vmid bias
 xpfd REF FB up upb dn dnb VDD VSS pfd
@@ -24,6 +24,10 @@ xd1 ckd_p ckd_n mod2 P0 fo1 FB vbn VDD VSS div23_cml
 xd2 fo1 fo2 mod3 mod2 P1 VDD VSS div23_tspc
 xd3 fo2 fo3 mod4 mod3 P2 VDD VSS div23_tspc
 xd4 fo3 fo4 VDD mod4 P3 VDD VSS div23_tspc
+* FBC, the logic's count clock: the last cell's MODOUT (high about one period of that cell's input) through two
+* kit inverters, so the counter never sees FB's 0.26-0.5 ns pulse
+xfbc1 fbcb mod4 VDD VSS sg13g2_inv_1
+xfbc2 FBC fbcb VDD VSS sg13g2_inv_2
 * wire load estimates (0.2 fF/um of route)
 Cw_ref REF VSS 20f $ wire load estimate: 100 um from the reference input to the PFD
 Cw_fb FB VSS 30f $ wire load estimate: 150 um from the divider to the PFD
@@ -44,6 +48,8 @@ Cw_fo4 fo4 VSS 1f $ wire load estimate: unused output stub
 Cw_mod2 mod2 VSS 4f $ wire load estimate: 20 um between divider cells
 Cw_mod3 mod3 VSS 4f $ wire load estimate: 20 um between divider cells
 Cw_mod4 mod4 VSS 4f $ wire load estimate: 20 um between divider cells
+Cw_fbcb fbcb VSS 1f $ wire load estimate: between the two FBC inverters
+Cw_fbc FBC VSS 40f $ wire load estimate: 200 um from the divider to the logic
 Cw_up up VSS 4f $ wire load estimate: 20 um PFD to pump
 Cw_upb upb VSS 4f $ wire load estimate: 20 um PFD to pump
 Cw_dn dn VSS 4f $ wire load estimate: 20 um PFD to pump
