@@ -2,7 +2,7 @@
 """Behavioural closed-loop lock transient of the PLL (a design aid, never the IP).
 
 Writes an ngspice deck around behav/blocks.sp (pfd, cp, lf, vcodiv), runs it in
-build/behav-helper/loop_nN/, reads the REF and FB waveforms from a wrdata file and measures the
+build/behav/loop_nN/, reads the REF and FB waveforms from a wrdata file and measures the
 REF-to-FB rising-edge error of every reference cycle:
 
     err_k = t_FB,k - t_REF,k            (> 0: FB late)
@@ -76,7 +76,7 @@ def options(argv=None):
     p.add_argument("--tol", type=spice_value, default=25e-12, help="settling band (s)")
     p.add_argument("--last", type=spice_value, default=1e-6, help="window for lock_err_ps (s)")
     p.add_argument("--plot", default=None, help="write a PNG of VTUNE and phase error vs time here")
-    p.add_argument("--workdir", default=str(ROOT / "build" / "behav-helper"), help="scratch folder")
+    p.add_argument("--workdir", default=str(ROOT / "build" / "behav"), help="scratch folder")
     return p.parse_args(argv)
 
 

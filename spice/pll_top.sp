@@ -1,12 +1,9 @@
-* pll_top: the whole baztailpll on transistors, wiring the ten leaf blocks of spice/ (not a listed cell:
-* decks .include it after the cells). Ports: reference in, supplies, the control bits that pll_ctrl drives
-* (band, tail mode, pump current and enable, VFORCE, divide ratio), and the nets the benches probe.
-* N = 16 + P[3:0] (Vaucher chain of four 2/3 cells; P0 goes to the first, CML, cell). FB is the first cell's
-* MODOUT. The 20 fF PHY loads on IP, IN, QP, QN are the bench's, not the IP's.
-*
-* Top-level wire loads (estimates from the floor plan of architecture.md: the loop filter's capacitors sit
-* about 300 um from the pump, the VCO about 200 um from the filter, the divider about 150 um from the PFD):
-* 0.2 fF/um of route on each long net, at least 1 fF on every net.
+* ----------------------------------------------------------------------------------------------------
+* pll_top.sp: baztailpll top level, the leaf blocks wired
+* ----------------------------------------------------------------------------------------------------
+* Not a listed cell: decks .include it after the cells. The 20 fF PHY loads on IP, IN, QP, QN are the bench's.
+* Top-level wire loads are estimates from the floor plan (filter capacitors about 300 um from the pump, VCO about
+* 200 um from the filter, divider about 150 um from the PFD), 0.2 fF/um of route, at least 1 fF a net.
 .subckt pll_top REF VDD VSS B0 B1 B2 TAIL_EN ICP0 ICP1 CP_EN VFORCE P0 P1 P2 P3 FB FBC VCP VTUNE VWIN
 + OUTP OUTN IP IN QP QN
 xbias VDD VSS iref_cp iref_vco vbn vmid bias

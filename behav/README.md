@@ -7,7 +7,7 @@ sin 2π(fref t + x), dx/dt = f_vco/N − fref). `loop.py` closes the loop around
     python3 behav/loop.py --n 31 30 --plot doc/plots/behav_lock.png
 
 This runs one ngspice for each N (BENCH_WORKERS, default 2, in parallel; about 2.5 min for 8 µs), with scratch in
-build/behav-helper/loop_nN/. For each N it prints `name_nN = value` lines: `fc_mhz`, `pm_deg` (the linear G(s) with
+build/behav/loop_nN/. For each N it prints `name_nN = value` lines: `fc_mhz`, `pm_deg` (the linear G(s) with
 the PFD's half-period delay), `fc_est_mhz` (Icp·R1·Kvco/2πN), `fz_khz`, `fp3_mhz`, `lock_err_ps` (max |FB − REF|
 rising-edge error over the last µs), `settle_us` (to within 25 ps, from the preset), `lin_settle_us` and
 `lin_diff_ps` (the linear averaged loop from the same start, for comparison), `vtune_end_v`, `locked_nN`. It exits
