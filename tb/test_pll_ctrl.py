@@ -1,0 +1,402 @@
+# ------------------------------------------------------------------------------
+# test_pll_ctrl.py   Self-checking cases of pll_ctrl around the loop model
+# ------------------------------------------------------------------------------
+import cocotb
+from cocotb.triggers import FallingEdge, Timer
+
+from harness import (AUTO_BAND, BAND, CAL_FAIL, COUNT_HI, CTRL, DIV, ENABLE, ERR, FB_ALIVE, ICP, LOCKED, LOL,
+                     RELOCK, ST_ACQUIRE, ST_BIAS, ST_LOCKED, ST_PARK, ST_RETRY, ST_SEARCH, STATUS, TAIL_EN,
+                     LoopBench, f_mid, load_params, lock, shifted)
+
+W = 128
+FREF = 125e6
+LOCK_LIMIT_US = 20.0
+
+
+# ------------------------------------------------------------------------------
+# Shared steps
+# ------------------------------------------------------------------------------
+def count_of(params, band, n, tail="filter"):
+    """Count the search would read for a band, at VTUNE = VMID."""
+    return W * f_mid(params, band, tail) / (n * FREF)
+
+
+def nearest_bands(params, n, tail="filter"):
+    """Bands the search may pick: the nearest count, or one within a count of it."""
+    distance = {b: abs(count_of(params, b, n, tail) - W) for b in range(8)}
+    best = min(distance.values())
+    return {b for b, d in distance.items() if d <= best + 1.0}
+
+
+async def watch_search(bench, limit_us=8.0):
+    """Read COUNT after every count of the search; return [(band, count, expected)]."""
+    trials = []
+    last = None
+    end = bench.now_ps() + limit_us * 1e6
+    while bench.now_ps() < end:
+        await FallingEdge(bench.dut.ref_clk)
+        count = await bench.count()
+        state = (await bench.status()) >> 5
+        if count != last and last is not None:
+            # the band register moves on at the edge that stores the count
+            record = bench.history[-2]
+            tail = "filter" if record["tail_en"] else "fallback"
+            f_vco = lock.vco_frequency(bench.p, tail, record["band"], record["vtune"]) + bench.loop.f_offset_hz
+            trials.append((record["band"], count, W * f_vco / (record["p"] + 16) / FREF))
+        last = count
+        if state in (ST_ACQUIRE, ST_LOCKED, ST_RETRY, ST_PARK):
+            break
+    return trials
+
+
+def check_search(bench, trials, allowed):
+    bench.check("search made three or four counts", len(trials) in (3, 4), trials)
+    for band, count, expected in trials:
+        bench.check(f"count of band {band} matches the model", abs(count - expected) <= 1.0,
+                    f"{count} read, {expected:.2f} from f(band, VTUNE)")
+    if trials:
+        best = min(trials, key=lambda trial: abs(trial[1] - W))
+        bench.check("band with the count nearest target chosen", bench.last("band") == best[0],
+                    f"chose {bench.last('band')}, counts {[(b, c) for b, c, _ in trials]}")
+    bench.check("chosen band is one of the nearest", bench.last("band") in allowed,
+                f"chose {bench.last('band')}, allowed {sorted(allowed)}")
+
+
+async def lock_from_reset(bench, limit_us=40.0):
+    await bench.power_up()
+    return await bench.run_to_lock(bench.t_release, limit_us=limit_us)
+
+
+def check_locked(bench, lock_us, what="lock"):
+    bench.check(f"{what}: locked with the edge error within 25 ps", lock_us is not None, lock_us)
+    low, high = bench.p["window_v"]
+    bench.check(f"{what}: VTUNE inside the window", low <= bench.loop.vtune <= high, f"{bench.loop.vtune:.3f} V")
+
+
+async def search_case(dut, name, params, allowed, n=31):
+    bench = LoopBench(dut, name, params)
+    await bench.power_up()
+    trials = await watch_search(bench)
+    check_search(bench, trials, allowed)
+    lock_us = await bench.run_to_lock(bench.t_release)
+    check_locked(bench, lock_us)
+    if lock_us is not None:
+        bench.check("lock within 20 us", lock_us <= LOCK_LIMIT_US, f"{lock_us:.2f} us")
+    bench.finish(lock_us=lock_us, band=bench.last("band"))
+
+
+# ------------------------------------------------------------------------------
+# Band search (R3)
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def search_mid_step(dut):
+    base = load_params()
+    target = 31 * FREF
+    params = shifted(base, target - (f_mid(base, 3) + f_mid(base, 4)) / 2)
+    await search_case(dut, "search_mid_step", params, {3, 4})
+
+
+@cocotb.test()
+async def search_band_edge(dut):
+    base = load_params()
+    target = 31 * FREF
+    params = shifted(base, target - lock.vco_frequency(base, "filter", 5, base["vtune_v"][-1]))
+    await search_case(dut, "search_band_edge", params, nearest_bands(params, 31))
+
+
+@cocotb.test()
+async def search_band_000(dut):
+    base = load_params()
+    params = shifted(base, 31 * FREF - f_mid(base, 0) + 5e6)
+    await search_case(dut, "search_band_000", params, {0})
+
+
+@cocotb.test()
+async def search_band_111(dut):
+    base = load_params()
+    params = shifted(base, 31 * FREF - f_mid(base, 7) - 5e6)
+    await search_case(dut, "search_band_111", params, {7})
+
+
+# ------------------------------------------------------------------------------
+# Faults in lock (R5)
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def div_change_in_lock(dut):
+    params = load_params()
+    bench = LoopBench(dut, "div_change_in_lock", params)
+    lock_us = await lock_from_reset(bench)
+    check_locked(bench, lock_us, "N = 31")
+
+    await bench.write(DIV, 30)
+    t_write = bench.now_ps() * 1e-12
+    await bench.cycles(3)
+    bench.check("locked drops at the DIV write", not (await bench.status()) & LOCKED)
+    bench.check("DIV write re-enters SEARCH", (await bench.status()) >> 5 == ST_SEARCH)
+    bench.check("DIV reads 30", await bench.read(DIV) == 30)
+    bench.check("p follows DIV", int(dut.p.value) == 14)
+
+    relock_us = await bench.run_to_lock(t_write)
+    check_locked(bench, relock_us, "N = 30")
+    if relock_us is not None:
+        bench.check("relock within 20 us", relock_us <= LOCK_LIMIT_US, f"{relock_us:.2f} us")
+    bench.check("N = 30 band is one of the nearest", bench.last("band") in nearest_bands(params, 30),
+                bench.last("band"))
+    bench.finish(lock_us=lock_us, relock_us=relock_us)
+
+
+@cocotb.test()
+async def fb_stopped(dut):
+    bench = LoopBench(dut, "fb_stopped", load_params())
+    lock_us = await lock_from_reset(bench)
+    check_locked(bench, lock_us)
+
+    bench.loop.stop_divider()
+    t_stop = bench.now_ps()
+    dropped = await bench.until(lambda: not int(dut.locked.value), 1.0)
+    bench.check("locked drops within 8 cycles of FB stopping", dropped and bench.now_ps() - t_stop <= 8 * 8000,
+                f"{(bench.now_ps() - t_stop) / 8000:.0f} cycles")
+    parked = await bench.until(lambda: int(dut.cal_fail.value), 20.0)
+    await bench.cycles(80)
+    status = await bench.status()
+    bench.check("lol flagged", status & LOL)
+    bench.check("search without FB ends in cal_fail", parked and status & CAL_FAIL, f"status {status:#04x}")
+    bench.check("fb_alive low", not status & FB_ALIVE)
+    bench.check("loop parked (vforce = 1, cp_en = 0)", int(dut.vforce.value) == 1 and int(dut.cp_en.value) == 0)
+    bench.check("parked in PARK", status >> 5 == ST_PARK)
+    bench.finish()
+
+
+@cocotb.test()
+async def vco_stuck_at_rail(dut):
+    bench = LoopBench(dut, "vco_stuck_at_rail", load_params())
+    lock_us = await lock_from_reset(bench)
+    check_locked(bench, lock_us)
+
+    bench.loop.vtune_stuck = 0.0
+    mark = len(bench.history)
+    lost = await bench.until(lambda: int(dut.lol.value), 5.0)
+    bench.check("loss of lock flagged", lost)
+    parked = await bench.until(lambda: int(dut.cal_fail.value), 30.0)
+    bench.check("calibration fails on the stuck VCO", parked)
+    await bench.cycles(40)
+    bench.check("loop parked (vforce = 1)", int(dut.vforce.value) == 1 and int(dut.cp_en.value) == 0)
+    relocked = [r["t"] for r in bench.history[mark + 30:] if r["locked"]]
+    bench.check("lock never reported again", not relocked, relocked[:3])
+    bench.finish()
+
+
+# ------------------------------------------------------------------------------
+# Reset with FB absent (R7)
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def reset_fb_absent(dut):
+    bench = LoopBench(dut, "reset_fb_absent", load_params())
+    bench.loop.stop_divider()
+    await bench.power_up()
+    await bench.cycles(20)
+
+    # reset in the middle of a REF period, not at an edge
+    await Timer(3100, "ps")
+    dut.rst_n.value = 0
+    await Timer(1, "ps")
+    bench.check_outputs_known("1 ps into reset")
+    bench.check("reset values at once", int(dut.vforce.value) == 1 and int(dut.cp_en.value) == 0
+                and int(dut.locked.value) == 0 and int(dut.p.value) == 15 and int(dut.icp.value) == 1
+                and int(dut.tail_en.value) == 1, bench.output_text())
+    await bench.cycles(10)
+    await bench.release()
+
+    parked = await bench.until(lambda: int(dut.cal_fail.value), 10.0)
+    await bench.cycles(70)
+    status = await bench.status()
+    bench.check("search with FB absent ends in cal_fail", parked and status & CAL_FAIL, f"status {status:#04x}")
+    bench.check("fb_alive low with FB absent", not status & FB_ALIVE)
+    bench.check("COUNT reads 0 with FB absent", await bench.count() == 0)
+    bench.check("never locked", not any(r["locked"] for r in bench.history))
+    bench.finish(x_samples=bench.x_samples)
+
+
+# ------------------------------------------------------------------------------
+# Calibration that can't succeed (R14)
+# ------------------------------------------------------------------------------
+async def calfail_case(dut, name, params, limit_us=40.0):
+    bench = LoopBench(dut, name, params)
+    await bench.power_up()
+    parked = await bench.until(lambda: int(dut.cal_fail.value), limit_us)
+    await bench.cycles(250)
+    status = await bench.status()
+    flagged = bool(parked and status & CAL_FAIL)
+    open_loop = int(dut.vforce.value) == 1 and int(dut.cp_en.value) == 0
+    never = not any(r["locked"] for r in bench.history)
+    bench.check("cal_fail set", flagged, f"status {status:#04x}")
+    bench.check("loop parked (vforce = 1, cp_en = 0)", open_loop)
+    bench.check("lock never reported", never)
+    bench.finish(calfail_flagged=int(flagged and open_loop and never))
+
+
+@cocotb.test()
+async def calfail_beyond_top_band(dut):
+    """Band 000 reaches only 3.865 GHz at the rail against 3.875 GHz: VCP rails, FB slips once
+    in about 387 REF cycles, and the search count is within 3 of target."""
+    base = load_params()
+    params = shifted(base, 0.0)
+    for tail in lock.TAILS:
+        table = base["f_hz"][tail]
+        mid = table[:, [3]]
+        params["f_hz"][tail] = mid + 0.4 * (table - mid)
+    top = lock.vco_frequency(params, "filter", 0, base["vtune_v"][-1])
+    params = shifted(params, 3.865e9 - top)
+    await calfail_case(dut, "calfail_beyond_top_band", params)
+
+
+@cocotb.test()
+async def calfail_far_below(dut):
+    base = load_params()
+    top = lock.vco_frequency(base, "filter", 0, base["vtune_v"][-1])
+    await calfail_case(dut, "calfail_far_below", shifted(base, 3.75e9 - top))
+
+
+# ------------------------------------------------------------------------------
+# Drift out of the window in lock (R16)
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def drift_in_lock(dut):
+    bench = LoopBench(dut, "drift_in_lock", load_params())
+    lock_us = await lock_from_reset(bench)
+    check_locked(bench, lock_us)
+    band = bench.last("band")
+
+    rate = -10e6 / 1e-6
+    t0 = bench.now_ps() * 1e-12
+    mark = len(bench.history)
+
+    async def drift():
+        while not int(dut.lol.value):
+            bench.loop.f_offset_hz = rate * (bench.now_ps() * 1e-12 - t0)
+            await bench.cycles(1)
+
+    cocotb.start_soon(drift())
+    lost = await bench.until(lambda: int(dut.lol.value), 40.0)
+    bench.check("loss of lock flagged on the drift", lost)
+    slips = [r for r in bench.history[mark:] if r["error"] is None or abs(r["error"]) > 2e-9]
+    outside = sum(r["vwin"] for r in bench.history[mark:])
+    bench.check("LOL came from VWIN before any slip", lost and not slips and outside >= 16,
+                f"{len(slips)} slips, VWIN high {outside} cycles")
+
+    t_lost = bench.now_ps() * 1e-12
+    relock_us = await bench.run_to_lock(t_lost)
+    check_locked(bench, relock_us, "relock after the drift")
+    bench.check("relock in a faster band", bench.last("band") < band, f"{band} -> {bench.last('band')}")
+    bench.finish(relock_us=relock_us)
+
+
+# ------------------------------------------------------------------------------
+# Register port
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def div_out_of_range(dut):
+    bench = LoopBench(dut, "div_out_of_range", load_params())
+    lock_us = await lock_from_reset(bench)
+    check_locked(bench, lock_us)
+
+    for value in (15, 32, 0, 255):
+        await bench.write(DIV, value)
+        await bench.cycles(2)
+        status = await bench.status()
+        bench.check(f"DIV = {value} refused", await bench.read(DIV) == 31 and int(dut.p.value) == 15)
+        bench.check(f"DIV = {value} sets err", status & ERR, f"status {status:#04x}")
+        bench.check(f"DIV = {value} leaves the loop locked", status & LOCKED and status >> 5 == ST_LOCKED)
+    await bench.write(STATUS, ERR)
+    await bench.cycles(2)
+    bench.check("err clears on write-one", not (await bench.status()) & ERR)
+    bench.finish()
+
+
+@cocotb.test()
+async def registers(dut):
+    bench = LoopBench(dut, "registers", load_params())
+    await bench.power_up()
+    await bench.cycles(4)
+    bench.check("CTRL resets to enable, auto_band, tail_en, relock",
+                await bench.read(CTRL) == ENABLE | AUTO_BAND | TAIL_EN | RELOCK)
+    bench.check("DIV resets to 31", await bench.read(DIV) == 31)
+    bench.check("ICP resets to 1", await bench.read(ICP) == 1)
+    bench.check("state BIAS after reset", (await bench.status()) >> 5 == ST_BIAS)
+
+    await bench.write(ICP, 3)
+    await bench.cycles(2)
+    bench.check("ICP write drives icp", int(dut.icp.value) == 3 and await bench.read(ICP) == 3)
+
+    await bench.until(lambda: bench.state() == ST_SEARCH, 2.0)
+    await bench.write(CTRL, ENABLE | RELOCK)
+    await bench.write(BAND, 5)
+    await bench.cycles(3)
+    bench.check("manual band goes straight to ACQUIRE", bench.state() == ST_ACQUIRE, bench.state())
+    bench.check("manual band drives band", int(dut.band.value) == 5 and await bench.read(BAND) == 5)
+    bench.check("tail_en write drives tail_en", int(dut.tail_en.value) == 0)
+
+    await bench.write(CTRL, 0)
+    await bench.cycles(3)
+    bench.check("enable = 0 holds RESET, loop parked",
+                (await bench.status()) >> 5 == 0 and int(dut.vforce.value) == 1 and int(dut.cp_en.value) == 0)
+    await bench.write(CTRL, ENABLE | AUTO_BAND | TAIL_EN | RELOCK)
+    await bench.cycles(3)
+    bench.check("enable = 1 starts BIAS", (await bench.status()) >> 5 == ST_BIAS)
+    bench.check("COUNT_HI holds bit 8 only", (await bench.read(COUNT_HI)) & 0xFE == 0)
+    bench.check("unused address reads 0", await bench.read(7) == 0)
+    bench.finish()
+
+
+# ------------------------------------------------------------------------------
+# FBC offset and REF duty (R22)
+# ------------------------------------------------------------------------------
+async def duty_case(dut, name, ref_high):
+    bench = LoopBench(dut, name, load_params(), ref_high=ref_high, ref_tree_s=0.2e-9)
+    lock_us = await lock_from_reset(bench)
+    check_locked(bench, lock_us)
+    mark = len(bench.history)
+    await bench.cycles(1280)
+    status = await bench.status()
+    bench.check("lock held over 40 windows", status & LOCKED and not status & LOL, f"status {status:#04x}")
+    period = 1 / FREF
+    grid = bench.history[mark]["t"]
+    leads = [period - (edge - grid) % period for edge in bench.fbc_edges if edge > grid]
+    lead = sum(leads) / len(leads) if leads else None
+    bench.check("FBC leads REF by 14 VCO periods in lock", lead is not None and 3.3e-9 < lead < 3.8e-9, lead)
+    bench.finish(lock_us=lock_us, fbc_lead_ns=None if lead is None else lead * 1e9)
+
+
+@cocotb.test()
+async def fbc_offset_duty_45(dut):
+    await duty_case(dut, "fbc_offset_duty_45", 0.45)
+
+
+@cocotb.test()
+async def fbc_offset_duty_55(dut):
+    await duty_case(dut, "fbc_offset_duty_55", 0.55)
+
+
+# ------------------------------------------------------------------------------
+# Lock time from reset, preset codes
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def lock_time_filter(dut):
+    bench = LoopBench(dut, "lock_time_filter", load_params())
+    lock_us = await lock_from_reset(bench)
+    check_locked(bench, lock_us)
+    bench.finish(lock_us=lock_us, band=bench.last("band"))
+
+
+@cocotb.test()
+async def lock_time_fallback(dut):
+    bench = LoopBench(dut, "lock_time_fallback", load_params())
+    await bench.power_up()
+    await bench.cycles(2)
+    await bench.write(CTRL, ENABLE | AUTO_BAND | RELOCK)
+    await bench.write(DIV, 30)
+    lock_us = await bench.run_to_lock(bench.t_release)
+    check_locked(bench, lock_us)
+    bench.check("fallback mode at N = 30", bench.last("tail_en") == 0 and bench.last("p") == 14,
+                f"tail_en {bench.last('tail_en')}, p {bench.last('p')}")
+    bench.finish(lock_us=lock_us, band=bench.last("band"))
