@@ -33,6 +33,9 @@ FBC_LEAD_CYCLES = 14
 FBC_HIGH_S = 2.0e-9
 FB_HIGH_S = 0.4e-9
 
+# Lock: edge error bound and how long it must hold
+LOCK_ERROR_S = 25e-12
+
 # Integration step while the pump drives VCP
 PUMP_STEP_S = 0.5e-9
 QUIET_STEP_S = 2.0e-9
@@ -43,7 +46,10 @@ class BlockError(ValueError):
 
 
 def _grid(values, name, length=None, increasing=False):
-    array = np.asarray(values, dtype=float)
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise BlockError(f"{name}: not a list of numbers, got {values!r}") from None
     if array.ndim != 1 or array.size < 2 or not np.all(np.isfinite(array)):
         raise BlockError(f"{name}: needs at least two finite numbers, got {values!r}")
     if length is not None and array.size != length:
@@ -181,17 +187,27 @@ class Filter:
         self._inverse_c = 1 / root_c**2
         self._g_th = g_th
 
-    def advance(self, dt, current, forced):
-        """Move the state on by dt with the pump current into VCP held constant."""
+    def solve(self, dt, current, forced):
+        """State after dt with the pump current into VCP held constant, and the mean VTUNE over
+        that time (what the VCO's phase integrates)."""
         self._modes(forced)
         drive = np.array([0.0, current + self._g_th * self.p["v_th_v"], 0.0]) * self._inverse_c
         modes = self._to_modes @ self.x
         forcing = self._to_modes @ drive
-        rates = self._rates
-        decay = np.exp(rates * dt)
-        small = np.abs(rates * dt) < 1e-9
-        gain = np.where(small, dt, np.expm1(rates * dt) / np.where(small, 1.0, rates))
-        self.x = self._from_modes @ (decay * modes + gain * forcing)
+        rate_dt = self._rates * dt
+
+        # per mode: e^(rt), its integral, and the integral of that integral, over dt
+        series = np.abs(rate_dt) < 1e-4
+        safe = np.where(series, 1.0, rate_dt)
+        growth = np.where(series, dt * (1 + rate_dt / 2 + rate_dt**2 / 6), np.expm1(rate_dt) / safe * dt)
+        ramp = np.where(series, dt * dt * (0.5 + rate_dt / 6 + rate_dt**2 / 24),
+                        (growth - dt) / np.where(series, 1.0, self._rates))
+        x_end = self._from_modes @ (np.exp(rate_dt) * modes + growth * forcing)
+        mean = self._from_modes @ (growth * modes + ramp * forcing) / dt
+        return x_end, float(mean[2])
+
+    def advance(self, dt, current, forced):
+        self.x = self.solve(dt, current, forced)[0]
 
     @property
     def charge(self):
@@ -353,7 +369,10 @@ class Loop:
         period.fb.append(self.t)
         self.fb_edges.append(self.t)
         self.events.append((self.t + self.p["delay_s"], "fb"))
-        self.fb_target += self.controls.n
+
+        # count phase from this edge, so that it stays small and exact
+        self.phase -= self.fb_target
+        self.fb_target = float(self.controls.n)
         self.fbc_pending = True
 
     # ---- integration ---------------------------------------------------------
@@ -364,26 +383,28 @@ class Loop:
         while self.t < t_stop:
             current = self.pump_current()
             dt = min(t_stop - self.t, PUMP_STEP_S if current else QUIET_STEP_S)
-            x0, f0 = self.filter.x.copy(), self.frequency()
-            self.filter.advance(dt, current, forced)
-            f1 = self.frequency()
-            gained = 0.5 * (f0 + f1) * dt
+            x_end, mean = self.filter.solve(dt, current, forced)
+            gained = dt * self.frequency(mean)
             threshold = self._next_threshold()[0]
             if threshold is None or self.phase + gained < threshold:
+                self.filter.x = x_end
                 self.phase += gained
                 self.t = t_stop if dt == t_stop - self.t else self.t + dt
                 continue
 
-            # phase is quadratic in time for f linear over the step
+            # Newton on the phase, whose slope is f(VTUNE) at the trial time
             need = threshold - self.phase
-            slope = (f1 - f0) / dt
-            if abs(slope) * dt < 1e-9 * f0:
-                hit = need / f0
+            hit = need / self.frequency()
+            for _ in range(6):
+                hit = min(max(hit, 0.0), dt)
+                x_hit, mean = self.filter.solve(hit, current, forced) if hit > 0 else (self.filter.x, self.vtune)
+                residual = hit * self.frequency(mean) - need
+                if abs(residual) < 1e-7:
+                    break
+                hit -= residual / self.frequency(x_hit[2])
             else:
-                hit = (-f0 + math.sqrt(max(f0 * f0 + 2 * slope * need, 0.0))) / slope
-            hit = min(max(hit, 0.0), dt)
-            self.filter.x = x0
-            self.filter.advance(hit, current, forced)
+                raise RuntimeError(f"divider edge not found within {dt:.3g} s at t = {self.t:.6g} s")
+            self.filter.x = x_hit
             self.phase = threshold
             self.t += hit
             self._crossing(period)
@@ -448,6 +469,23 @@ def static_phase_error(params, vcp, icp=None):
     charge = static_charge(p, vcp, code)
     up, dn = pump_currents(p, vcp, code)
     return -charge / up if charge <= 0 else -charge / dn
+
+
+def settled_at(times, locked, errors, hold_edges, limit_s=LOCK_ERROR_S):
+    """Time of the first REF edge of the final unbroken run in which the lock flag is up and the
+    edge error is within limit_s, if that run lasts hold_edges; None if it does not."""
+    if not len(times) == len(locked) == len(errors):
+        raise ValueError("times, lock flags and errors differ in length")
+    good = 0
+    for flag, error in zip(reversed(locked), reversed(errors)):
+        if flag not in (0, 1) or (error is not None and not math.isfinite(error)):
+            raise ValueError(f"garbled edge record: locked {flag!r}, error {error!r}")
+        if not flag or error is None or abs(error) > limit_s:
+            break
+        good += 1
+    if good < hold_edges:
+        return None
+    return times[len(times) - good]
 
 
 # ------------------------------------------------------------------------------

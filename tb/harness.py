@@ -19,7 +19,6 @@ from model import lock  # noqa: E402
 
 PS = 1e-12
 REF_PERIOD_PS = 8000
-LOCK_ERROR_S = 25e-12
 
 # register map
 CTRL, DIV, BAND, ICP, STATUS, COUNT_LO, COUNT_HI = range(7)
@@ -231,15 +230,11 @@ class LoopBench:
         end = self.now_ps() + limit_us * 1e6
         while self.now_ps() < end:
             await self.cycles(32)
-            good = 0
-            for record in reversed(self.history[start:]):
-                if not (record["locked"] and record["error"] is not None
-                        and abs(record["error"]) <= LOCK_ERROR_S):
-                    break
-                good += 1
-            if good >= hold:
-                first = self.history[len(self.history) - good]
-                return (first["t"] - t_from) * 1e6
+            records = self.history[start:]
+            settled = lock.settled_at([r["t"] for r in records], [r["locked"] for r in records],
+                                      [r["error"] for r in records], hold)
+            if settled is not None:
+                return (settled - t_from) * 1e6
         return None
 
     # ---- results ------------------------------------------------------------------

@@ -68,6 +68,9 @@ def run(folder):
 
 def judge(measures, vdd=1.2):
     """List of (check, ok, detail) for the demonstration's measures."""
+    missing = [name for name in ("search_at", "acquire_at", "locked_at", *EXPECT_LEVELS) if name not in measures]
+    if missing:
+        raise CosimError(f"measures missing: {missing}")
     checks = []
     search = (measures["acquire_at"] - measures["search_at"]) * 1e9 / REF_PERIOD_NS
     lock = (measures["locked_at"] - measures["acquire_at"]) * 1e9 / REF_PERIOD_NS
