@@ -26,7 +26,6 @@ REQUIRED = {
     "vforce": ("v_th_v", "r_th_ohm"),
 }
 TAILS = ("filter", "fallback")
-LOCK_RULES = {"w_count": 128, "settle_cycles": 32, "lock_windows": 8, "window_cycles": 32}
 
 # Divider edges, as counted in VCO cycles
 FBC_LEAD_CYCLES = 14
@@ -124,13 +123,10 @@ def check_blocks(blocks):
     rails = dict(up_rail_v=np.append(vcp, scalars["vdd_v"]), up_rail_a=np.append(up, 0.0),
                  dn_rail_v=np.insert(vcp, 0, 0.0), dn_rail_a=np.insert(dn, 0, 0.0))
 
-    rules = dict(LOCK_RULES)
-    rules.update(blocks.get("lock_rules", {}))
-
     return dict(
         corner=blocks["corner"], source=blocks["source"], **scalars, window_v=window, vtune_v=vtune,
         f_hz=tables, icp_code=int(pump["icp_code"]), pump_vcp_v=vcp, up_a=up, dn_a=dn,
-        charge_v=charge_v, charge_c=charge_c, c_vtune_v=c_vtune_v, c_vtune_f=c_vtune_f, lock_rules=rules,
+        charge_v=charge_v, charge_c=charge_c, c_vtune_v=c_vtune_v, c_vtune_f=c_vtune_f,
         **rails,
     )
 
@@ -284,7 +280,6 @@ class Loop:
         self.controls = Controls()
         self.t = t0
         self.phase = 0.0
-        self.n_next = None
         self.fb_target = None
         self.fbc_pending = True
         self.up = self.dn = False
@@ -524,7 +519,7 @@ def lock_times(blocks_path, work=None):
     sys.path.insert(0, str(ROOT / "tb"))
     import cocotb_run
     results = cocotb_run.run(["lock_time_filter", "lock_time_fallback"], blocks=Path(blocks_path).resolve(),
-                             work=work)
+                             work=work, name="lock")
     times = {}
     for mode in TAILS:
         record = (results[f"lock_time_{mode}"]["figures"] or {}).get("lock_us")

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import json
 import os
+import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -17,17 +18,17 @@ class RunError(RuntimeError):
     """The simulation could not be built or run, or left no results."""
 
 
-def work_folder(work=None):
+def work_folder(work=None, name="logic"):
     if work:
         return Path(work)
     if os.environ.get("SIGNOFF_DIR"):
-        return Path(os.environ["SIGNOFF_DIR"]) / "logic"
-    return ROOT / "build" / "logic"
+        return Path(os.environ["SIGNOFF_DIR"]) / name
+    return ROOT / "build" / name
 
 
-def run(testcases, blocks=None, work=None):
+def run(testcases, blocks=None, work=None, name="logic"):
     """Run the named tests of tb/test_pll_ctrl.py; return {test: {"ok", "checks", "figures", ...}}."""
-    folder = work_folder(work).resolve()
+    folder = work_folder(work, name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results.jsonl"
     xml = folder / "results.xml"
@@ -38,7 +39,11 @@ def run(testcases, blocks=None, work=None):
     try:
         runner.build(sources=rtl_files(), hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build",
                      timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
-        env = {"LOGIC_RESULTS": str(results), "PYTHONPATH": os.pathsep.join([str(TB), str(ROOT)])}
+        # the runner hands the simulator this process's sys.path as PYTHONPATH
+        for path in (str(ROOT), str(TB)):
+            if path not in sys.path:
+                sys.path.insert(0, path)
+        env = {"LOGIC_RESULTS": str(results)}
         if blocks:
             env["LOGIC_BLOCKS"] = str(blocks)
         runner.test(test_module="test_pll_ctrl", hdl_toplevel="pll_ctrl", testcase=testcases, seed=1,
