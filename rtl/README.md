@@ -1,0 +1,148 @@
+# pll_ctrl
+
+## 1. Design
+
+pll_ctrl is the control logic of baztailpll. It is synthesisable SystemVerilog, clocked by REF at 125 MHz, and
+is made of four blocks: the register file `regs`, the sequencer and band search `seq`, the frequency counter
+`fcount` and the lock detector `lockdet`. Constants and state codes are in `pll_ctrl_pkg`. Everything runs on
+REF except the Gray counter in `fcount`, which is clocked by FBC. The asynchronous active-low reset clears every
+flop at once, and its release is synchronised by two flops on REF and by two flops on FBC.
+
+From reset the logic brings the loop up with its preset codes (N = 31, filter mode, pump code 1) and no
+register write. It precharges the filter through VFORCE, picks the VCO band by counting FB cycles, closes the
+loop and flags lock once the loop has held for eight windows.
+
+## 2. Ports
+
+The ports are listed below. Outputs to the analog side come straight from flops.
+
+| port | dir | width | function |
+|---|---|---|---|
+| `ref_clk` | in | 1 | REF, 125 MHz, clocks all logic but the counter |
+| `rst_n` | in | 1 | asynchronous reset, active low |
+| `fbc` | in | 1 | count clock: the last divider cell's MODOUT through two inverters, high about 2 ns |
+| `fb` | in | 1 | not used (its 0.26-0.5 ns pulse is too narrow to clock logic at ss) |
+| `vwin` | in | 1 | high while VCP is outside 0.25 V to vdd - 0.25 V |
+| `we`, `addr`, `wdata` | in | 1, 3, 8 | synchronous write port |
+| `rdata` | out | 8 | read data of `addr`, combinational |
+| `p` | out | 4 | divider code, N = 16 + p |
+| `band` | out | 3 | VCO band, number of unit caps on (a higher code is a lower frequency) |
+| `icp` | out | 2 | pump current code (75, 150, 225, 300 uA) |
+| `tail_en` | out | 1 | tail filter in (1) or fallback (0) |
+| `cp_en` | out | 1 | pump enabled |
+| `vforce` | out | 1 | pump amplifier holds VCP at VMID |
+| `locked`, `lol`, `cal_fail` | out | 1 each | copies of the STATUS flags |
+
+## 3. Registers
+
+The register map is given in the table below. Writes take effect on the next REF edge. Writes in the first two
+REF cycles after reset release are lost, because the REF-side reset is still held there.
+
+| addr | name | bits | reset | access | function |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 auto_band, 2 tail_en, 3 relock | 0x0F | rw | a change of tail_en re-enters SEARCH |
+| 1 | DIV | 4:0 N | 31 | rw | 16 to 31 accepted and re-enters SEARCH; any other value is refused and sets err |
+| 2 | BAND | 2:0 | 0 | rw | write: band for manual mode, re-enters SEARCH; read: the band in use |
+| 3 | ICP | 1:0 | 1 | rw | pump current code |
+| 4 | STATUS | 0 locked, 1 lol, 2 cal_fail, 3 fb_alive, 4 err, 7:5 state | | r, w1c | writing 1 to bit 1 or 4 clears lol or err |
+| 5 | COUNT_LO | 7:0 | 0 | r | last FB count of the band search |
+| 6 | COUNT_HI | 0 | 0 | r | bit 8 of the count |
+
+A write to DIV or BAND, or a change of tail_en, restarts nothing in RESET and BIAS, since the search that follows
+uses the new value anyway. With auto_band = 0 the SEARCH state passes straight to ACQUIRE with the written band.
+
+## 4. Sequencer
+
+The sequencer states are listed below with the pump controls that each drives.
+
+| state | code | vforce | cp_en | leaves when |
+|---|---|---|---|---|
+| RESET | 0 | 1 | 0 | enable = 1, to BIAS |
+| BIAS | 1 | 1 | 0 | after 125 cycles, to SEARCH |
+| SEARCH | 2 | 1 | 0 | band chosen, to ACQUIRE; best count more than 3 from target, to PARK with cal_fail |
+| ACQUIRE | 3 | 0 | 1 | lock qualified, to LOCKED; VWIN high, to RETRY (first time) or PARK with cal_fail; 1250 cycles (10 us), to PARK with cal_fail |
+| LOCKED | 4 | 0 | 1 | slip or VWIN high: lol set, to SEARCH if relock = 1, else to PARK |
+| RETRY | 5 | 1 | 0 | after 125 cycles with the band stepped once, to ACQUIRE |
+| PARK | 6 | 1 | 0 | a write to DIV or BAND, a change of tail_en, or enable cycled |
+
+Clearing enable returns to RESET from any state. cal_fail is cleared when SEARCH is entered again. The outputs
+vforce and cp_en follow the state one REF cycle later.
+
+## 5. Band search
+
+The search is a 3-bit successive approximation on BAND that starts at 100. Each trial settles for 32 cycles with
+VCP held at VMID and then counts FBC edges over W = 128 REF cycles, so the target count is 128 and one count is
+N fref / W (about 30 MHz at the VCO). A count above 128 keeps the trial bit (more capacitance), any other count
+clears it. The search keeps the best count seen so far. If the code left by the three trials has not been
+counted (this is code 000 only), it is counted as a fourth trial. The band whose count is nearest 128 is chosen,
+the earlier trial winning a tie, and a best count more than 3 from 128 ends the search in cal_fail.
+
+When VWIN goes high in ACQUIRE, the band is stepped once and acquisition starts again after a 125-cycle
+precharge. VWIN does not tell which rail VCP reached, so the step is toward lower frequency (code + 1) when the
+chosen band counted 128 or more, and toward higher frequency otherwise. A second VWIN miss ends in cal_fail.
+
+## 6. Frequency count
+
+FBC clocks a 9-bit Gray counter whose reset is released by two FBC edges, so the counter sits at zero, never
+unknown, while FB is absent. The Gray code is taken into the REF domain by two flops on REF's rising edge and
+converted to binary. In lock FBC rises about 14 VCO periods (3.3-3.6 ns) before REF, near REF's falling edge,
+which is why nothing samples the count on the falling edge. fb_alive is set when the count moved during the last
+window of 32 REF cycles.
+
+## 7. Lock and loss of lock
+
+In ACQUIRE and LOCKED the count must move by exactly one every REF cycle. Any other step is a change of the slip
+count (REF cycles less FB cycles). VWIN counts as high only after 16 consecutive REF cycles. Lock is qualified
+after eight consecutive windows of 32 cycles with neither a slip nor VWIN high, so a loop parked at a rail with
+slow slips is never reported locked. In LOCKED a slip or VWIN high is a loss of lock, and lol stays set until it
+is cleared by a write.
+
+## 8. Co-simulation in ngspice
+
+`tb/cosim/pll_ctrl_cosim.sv` wraps pll_ctrl on one input and one output vector for ngspice's d_cosim with Icarus
+(`simulation="ivlng"`), and `tb/cosim/cosim.py` compiles it (`build(folder)`). The vectors are listed below in
+the order of the d_cosim instance's node lists, whose first node is the vector's top bit.
+
+| vector | nodes, in order |
+|---|---|
+| input (17) | ref_clk, rst_n, fbc, fb, vwin, we, addr[2:0], wdata[7:0] |
+| output (15) | p[3:0], band[2:0], icp[1:0], tail_en, cp_en, vforce, locked, lol, cal_fail |
+
+Two settings of the bridges are required. The adc_bridge must have in_low equal to in_high, because a bridge
+that passes an unknown gives 0, x, 1 on a rising edge, which Verilog counts as two rising edges. The d_cosim
+model needs `delay=10p`, since its output delay is 1 ns by default. `tb/cosim/pll_ctrl_cosim.cir` runs the
+logic with FBC held at 125 MHz and checks the search and lock times.
+
+## 9. Verification
+
+`make logic` (`python3 tb/run.py`) runs the cocotb bench in Icarus, closing the loop each REF period through
+the event-driven model `model/lock.py` with the tt block figures of `tests/cases/logic_blocks_tt.json`, and then
+the d_cosim deck. Every case also counts unknown outputs at every REF edge from the first reset on, and fails
+when the lock flag stays up for 24 cycles while VCP is outside the window or FB is lost. The cases are listed
+below.
+
+| case | design review | what it checks |
+|---|---|---|
+| registers | | reset values, ICP, manual band, tail_en, enable, unused address |
+| reset_fb_absent | R7 | reset asserted between REF edges with FB absent: outputs known 1 ps later, search ends in cal_fail, fb_alive low |
+| search_mid_step | R3 | target midway between bands 3 and 4: every count within 1 of the model, nearest count chosen, lock |
+| search_band_edge | R3 | target at band 5's top window edge: a nearest band chosen, lock with VTUNE in the window |
+| search_band_000, search_band_111 | R3 | targets in the end bands, 000 reached as the untried neighbour |
+| div_change_in_lock | R5 | DIV 31 to 30 in lock: lock drops, SEARCH, relock at N = 30 within 20 us |
+| fb_stopped | R5 | divider stops in lock: lock drops within 8 cycles, lol, cal_fail, parked |
+| vco_stuck_at_rail | R5 | VCO stops tuning in lock: lol, cal_fail, parked, never locked again |
+| calfail_beyond_top_band | R14 | band 000 reaches only 3.865 GHz against 3.875 GHz, FB slips once in about 387 cycles: cal_fail, parked, never locked |
+| calfail_far_below | R14 | every band far below the target: cal_fail from the search |
+| drift_in_lock | R16 | VCO drifts 10 MHz/us in lock: loss of lock by VWIN before any slip, relock in a faster band |
+| div_out_of_range | | DIV 15, 32, 0, 255 refused with err, lock kept; err cleared by write-one |
+| fbc_offset_duty_45, _55 | R22 | REF duty 45 % and 55 %, REF tree 0.2 ns late, FBC at its 14-period lead: lock held over 40 windows |
+| lock_time_filter, _fallback | | lock from reset with preset codes, N = 31 filter and N = 30 fallback |
+
+In this zero-delay simulation the capture edge cannot land in the middle of a Gray change, so the R22 cases
+show the ordering of FBC and REF edges at both duties, not the timing margin, which the flow's timing checks.
+The bench prints `failures`, `calfail_flagged` and `reset_x_outputs`. Its last results are in
+`doc/runs/logic.md`.
+
+`python3 model/lock.py BLOCKS.json` runs the two lock-time cases on any block figures and prints
+`lock_filter_us` and `lock_fallback_us`. Lock time runs from reset release until the lock flag is up and every
+REF-to-FB edge error stays within 25 ps, held for 2 us.
