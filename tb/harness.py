@@ -65,12 +65,11 @@ class LoopBench:
         self.x_samples = 0
         self.x_checking = False
         self.t_release = None
-        self.lock_at_rail = 0
         self._bad_run = 0
-        self.drive_fb = True
+        self.retried = 0
 
     # ---- set-up ----------------------------------------------------------------
-    async def power_up(self, release=True):
+    async def power_up(self):
         dut = self.dut
         dut.rst_n.value = 0
         dut.fbc.value = 0
@@ -86,8 +85,7 @@ class LoopBench:
         await RisingEdge(dut.ref_clk)
         cocotb.start_soon(self._close_loop())
         await self.cycles(4)
-        if release:
-            await self.release()
+        await self.release()
 
     async def release(self):
         await Timer(REF_PERIOD_PS // 3, "ps")
@@ -138,6 +136,9 @@ class LoopBench:
             error = self.loop.edge_error(t_ref)
             self.history.append(dict(t=t_ref, vcp=period.vcp, vtune=period.vtune, vwin=period.vwin,
                                      error=error, **values))
+            status = values["status"]
+            if status is not None and status >> 5 == ST_RETRY and self.retried == 0:
+                self.retried = len(self.history)
             self.fbc_edges.extend(period.fbc)
             self._watch_lock(values["locked"], period, error)
             cocotb.start_soon(self._drive(period))
@@ -148,20 +149,18 @@ class LoopBench:
         bad = locked and (period.vwin or error is None or abs(error) > REF_PERIOD_PS * PS / 4)
         self._bad_run = self._bad_run + 1 if bad else 0
         if self._bad_run == 24:
-            self.lock_at_rail += 1
             self.check("lock never reported at a rail or with FB lost", False,
                        f"locked for 24 cycles with VCP {period.vcp:.3f} V, error {error}")
 
     async def _drive(self, period):
         dut = self.dut
         events = [(self.now_ps() + REF_PERIOD_PS // 2, dut.vwin, period.vwin)]
-        if self.drive_fb:
-            for t in period.fb:
-                rise = round(t / PS)
-                events += [(rise, dut.fb, 1), (rise + round(lock.FB_HIGH_S / PS), dut.fb, 0)]
-            for t in period.fbc:
-                rise = round(t / PS)
-                events += [(rise, dut.fbc, 1), (rise + round(lock.FBC_HIGH_S / PS), dut.fbc, 0)]
+        for t in period.fb:
+            rise = round(t / PS)
+            events += [(rise, dut.fb, 1), (rise + round(lock.FB_HIGH_S / PS), dut.fb, 0)]
+        for t in period.fbc:
+            rise = round(t / PS)
+            events += [(rise, dut.fbc, 1), (rise + round(lock.FBC_HIGH_S / PS), dut.fbc, 0)]
         for when, signal, value in sorted(events, key=lambda event: event[0]):
             wait = when - self.now_ps()
             if wait > 0:

@@ -3,7 +3,6 @@
 # run.py   Logic bench: cocotb cases, reset test and d_cosim check
 # ------------------------------------------------------------------------------
 import argparse
-import os
 import resource
 import sys
 import time

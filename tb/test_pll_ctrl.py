@@ -88,7 +88,7 @@ async def search_case(dut, name, params, allowed, n=31):
 # ------------------------------------------------------------------------------
 # Band search (R3)
 # ------------------------------------------------------------------------------
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def search_mid_step(dut):
     base = load_params()
     target = 31 * FREF
@@ -96,7 +96,7 @@ async def search_mid_step(dut):
     await search_case(dut, "search_mid_step", params, {3, 4})
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def search_band_edge(dut):
     base = load_params()
     target = 31 * FREF
@@ -104,14 +104,14 @@ async def search_band_edge(dut):
     await search_case(dut, "search_band_edge", params, nearest_bands(params, 31))
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def search_band_000(dut):
     base = load_params()
     params = shifted(base, 31 * FREF - f_mid(base, 0) + 5e6)
     await search_case(dut, "search_band_000", params, {0})
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def search_band_111(dut):
     base = load_params()
     params = shifted(base, 31 * FREF - f_mid(base, 7) - 5e6)
@@ -121,7 +121,7 @@ async def search_band_111(dut):
 # ------------------------------------------------------------------------------
 # Faults in lock (R5)
 # ------------------------------------------------------------------------------
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def div_change_in_lock(dut):
     params = load_params()
     bench = LoopBench(dut, "div_change_in_lock", params)
@@ -145,7 +145,7 @@ async def div_change_in_lock(dut):
     bench.finish(lock_us=lock_us, relock_us=relock_us)
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def fb_stopped(dut):
     bench = LoopBench(dut, "fb_stopped", load_params())
     lock_us = await lock_from_reset(bench)
@@ -167,7 +167,7 @@ async def fb_stopped(dut):
     bench.finish()
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def vco_stuck_at_rail(dut):
     bench = LoopBench(dut, "vco_stuck_at_rail", load_params())
     lock_us = await lock_from_reset(bench)
@@ -189,7 +189,7 @@ async def vco_stuck_at_rail(dut):
 # ------------------------------------------------------------------------------
 # Reset with FB absent (R7)
 # ------------------------------------------------------------------------------
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def reset_fb_absent(dut):
     bench = LoopBench(dut, "reset_fb_absent", load_params())
     bench.loop.stop_divider()
@@ -220,7 +220,7 @@ async def reset_fb_absent(dut):
 # ------------------------------------------------------------------------------
 # Calibration that can't succeed (R14)
 # ------------------------------------------------------------------------------
-async def calfail_case(dut, name, params, limit_us=40.0):
+async def calfail_case(dut, name, params, via_rail, limit_us=40.0):
     bench = LoopBench(dut, name, params)
     await bench.power_up()
     parked = await bench.until(lambda: int(dut.cal_fail.value), limit_us)
@@ -232,10 +232,15 @@ async def calfail_case(dut, name, params, limit_us=40.0):
     bench.check("cal_fail set", flagged, f"status {status:#04x}")
     bench.check("loop parked (vforce = 1, cp_en = 0)", open_loop)
     bench.check("lock never reported", never)
+    railed = any(r["cp_en"] and r["vwin"] for r in bench.history)
+    if via_rail:
+        bench.check("acquired, railed and retried before cal_fail", railed and bench.retried, bench.retried)
+    else:
+        bench.check("cal_fail from the search, pump never on", not any(r["cp_en"] for r in bench.history))
     bench.finish(calfail_flagged=int(flagged and open_loop and never))
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def calfail_beyond_top_band(dut):
     """Band 000 reaches only 3.865 GHz at the rail against 3.875 GHz: VCP rails, FB slips once
     in about 387 REF cycles, and the search count is within 3 of target."""
@@ -247,20 +252,20 @@ async def calfail_beyond_top_band(dut):
         params["f_hz"][tail] = mid + 0.4 * (table - mid)
     top = lock.vco_frequency(params, "filter", 0, base["vtune_v"][-1])
     params = shifted(params, 3.865e9 - top)
-    await calfail_case(dut, "calfail_beyond_top_band", params)
+    await calfail_case(dut, "calfail_beyond_top_band", params, via_rail=True)
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def calfail_far_below(dut):
     base = load_params()
     top = lock.vco_frequency(base, "filter", 0, base["vtune_v"][-1])
-    await calfail_case(dut, "calfail_far_below", shifted(base, 3.75e9 - top))
+    await calfail_case(dut, "calfail_far_below", shifted(base, 3.75e9 - top), via_rail=False)
 
 
 # ------------------------------------------------------------------------------
 # Drift out of the window in lock (R16)
 # ------------------------------------------------------------------------------
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def drift_in_lock(dut):
     bench = LoopBench(dut, "drift_in_lock", load_params())
     lock_us = await lock_from_reset(bench)
@@ -294,7 +299,7 @@ async def drift_in_lock(dut):
 # ------------------------------------------------------------------------------
 # Register port
 # ------------------------------------------------------------------------------
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def div_out_of_range(dut):
     bench = LoopBench(dut, "div_out_of_range", load_params())
     lock_us = await lock_from_reset(bench)
@@ -313,7 +318,7 @@ async def div_out_of_range(dut):
     bench.finish()
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def registers(dut):
     bench = LoopBench(dut, "registers", load_params())
     await bench.power_up()
@@ -367,12 +372,12 @@ async def duty_case(dut, name, ref_high):
     bench.finish(lock_us=lock_us, fbc_lead_ns=None if lead is None else lead * 1e9)
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def fbc_offset_duty_45(dut):
     await duty_case(dut, "fbc_offset_duty_45", 0.45)
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def fbc_offset_duty_55(dut):
     await duty_case(dut, "fbc_offset_duty_55", 0.55)
 
@@ -380,7 +385,7 @@ async def fbc_offset_duty_55(dut):
 # ------------------------------------------------------------------------------
 # Lock time from reset, preset codes
 # ------------------------------------------------------------------------------
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def lock_time_filter(dut):
     bench = LoopBench(dut, "lock_time_filter", load_params())
     lock_us = await lock_from_reset(bench)
@@ -388,7 +393,7 @@ async def lock_time_filter(dut):
     bench.finish(lock_us=lock_us, band=bench.last("band"))
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def lock_time_fallback(dut):
     bench = LoopBench(dut, "lock_time_fallback", load_params())
     await bench.power_up()

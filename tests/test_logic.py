@@ -121,7 +121,8 @@ def test_rtl_compiles_in_icarus(tmp_path):
 
 
 def test_rtl_synthesises_without_latches():
-    script = f"read_slang {' '.join(map(str, rtl_files()))} --top pll_ctrl; synth -top pll_ctrl; select -assert-none t:$dlatch t:$_DLATCH_*"
+    sources = " ".join(map(str, rtl_files()))
+    script = f"read_slang {sources} --top pll_ctrl; synth -top pll_ctrl; select -assert-none t:$dlatch t:$_DLATCH_*"
     result = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
 
