@@ -536,7 +536,7 @@ def main():
     args = parser.parse_args()
     try:
         times = lock_times(args.blocks, args.work)
-    except (BlockError, RuntimeError, OSError) as error:
+    except (BlockError, RuntimeError, OSError, ImportError) as error:
         print(f"lock.py: {error}", file=sys.stderr)
         return 1
     print(f"lock_filter_us = {times['filter']:.3f}")
