@@ -27,7 +27,7 @@ REQUIRED = {
 }
 TAILS = ("filter", "fallback")
 
-# Divider edges, as counted in VCO cycles
+# Divider edges (FBC lead in VCO cycles)
 FBC_LEAD_CYCLES = 14
 FBC_HIGH_S = 2.0e-9
 FB_HIGH_S = 0.4e-9
@@ -192,7 +192,7 @@ class Filter:
         forcing = self._to_modes @ drive
         rate_dt = self._rates * dt
 
-        # per mode: e^(rt), its integral, and the integral of that integral, over dt
+        # per-mode growth, its integral and its double integral over dt
         series = np.abs(rate_dt) < 1e-4
         safe = np.where(series, 1.0, rate_dt)
         growth = np.where(series, dt * (1 + rate_dt / 2 + rate_dt**2 / 6), np.expm1(rate_dt) / safe * dt)

@@ -23,7 +23,7 @@ module lockdet
   logic [3:0]            good_windows;
 
   // ---------------------------------------------------------------------------
-  // Slip: FB count did not move by one
+  // Slip detection
   // ---------------------------------------------------------------------------
   // One FB cycle per REF cycle keeps REF cycles - FB cycles constant, so any
   // other step of the count is a change of the slip count.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# run.py   Logic bench: cocotb cases, reset test and d_cosim check
+# run.py   Logic bench of cocotb cases and the d_cosim check
 # ------------------------------------------------------------------------------
 import argparse
 import resource

@@ -41,8 +41,8 @@ REF cycles after reset release are lost, because the REF-side reset is still hel
 | addr | name | bits | reset | access | function |
 |---|---|---|---|---|---|
 | 0 | CTRL | 0 enable, 1 auto_band, 2 tail_en, 3 relock | 0x0F | rw | a change of tail_en re-enters SEARCH |
-| 1 | DIV | 4:0 N | 31 | rw | 16 to 31 accepted and re-enters SEARCH; any other value is refused and sets err |
-| 2 | BAND | 2:0 | 0 | rw | write: band for manual mode, re-enters SEARCH; read: the band in use |
+| 1 | DIV | 4:0 N | 31 | rw | 16 to 31 is taken and re-enters SEARCH, any other value is refused and sets err |
+| 2 | BAND | 2:0 | 0 | rw | a write sets the manual band and re-enters SEARCH, a read gives the band in use |
 | 3 | ICP | 1:0 | 1 | rw | pump current code |
 | 4 | STATUS | 0 locked, 1 lol, 2 cal_fail, 3 fb_alive, 4 err, 7:5 state | | r, w1c | writing 1 to bit 1 or 4 clears lol or err |
 | 5 | COUNT_LO | 7:0 | 0 | r | last FB count of the band search |
@@ -57,13 +57,13 @@ The sequencer states are listed below with the pump controls that each drives.
 
 | state | code | vforce | cp_en | leaves when |
 |---|---|---|---|---|
-| RESET | 0 | 1 | 0 | enable = 1, to BIAS |
-| BIAS | 1 | 1 | 0 | after 125 cycles, to SEARCH |
-| SEARCH | 2 | 1 | 0 | band chosen, to ACQUIRE; best count more than 3 from target, to PARK with cal_fail |
-| ACQUIRE | 3 | 0 | 1 | lock qualified, to LOCKED; VWIN high, to RETRY (first time) or PARK with cal_fail; 1250 cycles (10 us), to PARK with cal_fail |
-| LOCKED | 4 | 0 | 1 | slip or VWIN high: lol set, to SEARCH if relock = 1, else to PARK |
-| RETRY | 5 | 1 | 0 | after 125 cycles with the band stepped once, to ACQUIRE |
-| PARK | 6 | 1 | 0 | a write to DIV or BAND, a change of tail_en, or enable cycled |
+| RESET | 0 | 1 | 0 | to BIAS while enable = 1 |
+| BIAS | 1 | 1 | 0 | to SEARCH after 125 cycles |
+| SEARCH | 2 | 1 | 0 | to ACQUIRE with the chosen band, or to PARK with cal_fail if the best count is more than 3 from target |
+| ACQUIRE | 3 | 0 | 1 | to LOCKED once lock is qualified, to RETRY on the first VWIN high, or to PARK with cal_fail on a second VWIN high or after 1250 cycles (10 us) |
+| LOCKED | 4 | 0 | 1 | on a slip or VWIN high, lol is set and the state goes to SEARCH if relock = 1, else to PARK |
+| RETRY | 5 | 1 | 0 | to ACQUIRE after 125 cycles, with the band stepped once |
+| PARK | 6 | 1 | 0 | to SEARCH on a write to DIV or BAND or a change of tail_en, to RESET when enable is cleared |
 
 Clearing enable returns to RESET from any state. cal_fail is cleared when SEARCH is entered again. The outputs
 vforce and cp_en follow the state one REF cycle later.
@@ -85,7 +85,7 @@ chosen band counted 128 or more, and toward higher frequency otherwise. A second
 
 FBC clocks a 9-bit Gray counter whose reset is released by two FBC edges, so the counter sits at zero, never
 unknown, while FB is absent. The Gray code is taken into the REF domain by two flops on REF's rising edge and
-converted to binary. In lock FBC rises about 14 VCO periods (3.3-3.6 ns) before REF, near REF's falling edge,
+converted to binary. In lock FBC rises about 14 VCO periods (3.3-3.5 ns) before REF, near REF's falling edge,
 which is why nothing samples the count on the falling edge. fb_alive is set when the count moved during the last
 window of 32 REF cycles.
 
@@ -134,7 +134,7 @@ below.
 | calfail_beyond_top_band | R14 | band 000 reaches only 3.865 GHz against 3.875 GHz, FB slips once in about 387 cycles: cal_fail, parked, never locked |
 | calfail_far_below | R14 | every band far below the target: cal_fail from the search |
 | drift_in_lock | R16 | VCO drifts 10 MHz/us in lock: loss of lock by VWIN before any slip, relock in a faster band |
-| div_out_of_range | | DIV 15, 32, 0, 255 refused with err, lock kept; err cleared by write-one |
+| div_out_of_range | | DIV 15, 32, 0, 255 refused with err and lock kept, err cleared by a write of one |
 | fbc_offset_duty_45, _55 | R22 | REF duty 45 % and 55 %, REF tree 0.2 ns late, FBC at its 14-period lead: lock held over 40 windows |
 | lock_time_filter, _fallback | | lock from reset with preset codes, N = 31 filter and N = 30 fallback |
 
