@@ -67,6 +67,7 @@ class LoopBench:
         self.t_release = None
         self._bad_run = 0
         self.retried = 0
+        self.vwin_high_drives = 0
 
     # ---- set-up ----------------------------------------------------------------
     async def power_up(self):
@@ -154,7 +155,11 @@ class LoopBench:
 
     async def _drive(self, period):
         dut = self.dut
-        events = [(self.now_ps() + REF_PERIOD_PS // 2, dut.vwin, period.vwin)]
+        vwin = period.vwin
+        if self.vwin_high_drives:
+            self.vwin_high_drives -= 1
+            vwin = 1
+        events = [(self.now_ps() + REF_PERIOD_PS // 2, dut.vwin, vwin)]
         for t in period.fb:
             rise = round(t / PS)
             events += [(rise, dut.fb, 1), (rise + round(lock.FB_HIGH_S / PS), dut.fb, 0)]
@@ -166,6 +171,20 @@ class LoopBench:
             if wait > 0:
                 await Timer(wait, "ps")
             signal.value = value
+
+    async def vwin_pulse(self, cycles):
+        """VWIN high for exactly this many REF samples, whatever VCP does."""
+        self.vwin_high_drives = cycles
+        await self.cycles(cycles + 2)
+
+    async def extra_fbc_pulse(self):
+        """One FBC pulse between two real ones, as a glitch on the divider output would give."""
+        dut = self.dut
+        await RisingEdge(dut.ref_clk)
+        await Timer(1000, "ps")
+        dut.fbc.value = 1
+        await Timer(1000, "ps")
+        dut.fbc.value = 0
 
     # ---- register port -----------------------------------------------------------
     async def write(self, addr, data):

@@ -25,6 +25,8 @@ TESTS = [
     "div_change_in_lock",
     "fb_stopped",
     "vco_stuck_at_rail",
+    "single_slip",
+    "vwin_debounce",
     "calfail_beyond_top_band",
     "calfail_far_below",
     "drift_in_lock",

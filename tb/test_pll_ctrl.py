@@ -186,6 +186,48 @@ async def vco_stuck_at_rail(dut):
     bench.finish()
 
 
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def single_slip(dut):
+    bench = LoopBench(dut, "single_slip", load_params())
+    lock_us = await lock_from_reset(bench)
+    check_locked(bench, lock_us)
+
+    await bench.extra_fbc_pulse()
+    t_slip = bench.now_ps()
+    lost = await bench.until(lambda: int(dut.lol.value), 0.2)
+    bench.check("one extra FB cycle is a loss of lock", lost, f"{(bench.now_ps() - t_slip) / 8000:.0f} cycles")
+    bench.check("relock = 1 re-enters SEARCH", bench.state() == ST_SEARCH or (await bench.status()) >> 5 == ST_SEARCH)
+    relock_us = await bench.run_to_lock(t_slip * 1e-12)
+    check_locked(bench, relock_us, "relock after the slip")
+    bench.check("lol stays set through the relock", (await bench.status()) & LOL)
+    await bench.write(STATUS, LOL)
+    await bench.cycles(2)
+    bench.check("lol clears on write-one", not (await bench.status()) & LOL)
+    bench.finish(relock_us=relock_us)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def vwin_debounce(dut):
+    bench = LoopBench(dut, "vwin_debounce", load_params())
+    lock_us = await lock_from_reset(bench)
+    check_locked(bench, lock_us)
+    await bench.write(CTRL, ENABLE | AUTO_BAND | TAIL_EN)
+
+    # 15 cycles high is still low; the 16th is a loss of lock
+    await bench.vwin_pulse(15)
+    await bench.cycles(40)
+    status = await bench.status()
+    bench.check("VWIN high for 15 cycles keeps lock", status & LOCKED and not status & LOL, f"status {status:#04x}")
+
+    await bench.vwin_pulse(16)
+    await bench.cycles(40)
+    status = await bench.status()
+    bench.check("VWIN high for 16 cycles is a loss of lock", status & LOL and not status & LOCKED,
+                f"status {status:#04x}")
+    bench.check("relock = 0 parks the loop", status >> 5 == ST_PARK and int(dut.vforce.value) == 1)
+    bench.finish()
+
+
 # ------------------------------------------------------------------------------
 # Reset with FB absent (R7)
 # ------------------------------------------------------------------------------
