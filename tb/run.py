@@ -27,6 +27,7 @@ TESTS = [
     "vco_stuck_at_rail",
     "single_slip",
     "vwin_debounce",
+    "acquire_timeout",
     "calfail_beyond_top_band",
     "calfail_far_below",
     "drift_in_lock",

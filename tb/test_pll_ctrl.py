@@ -228,6 +228,27 @@ async def vwin_debounce(dut):
     bench.finish()
 
 
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def acquire_timeout(dut):
+    bench = LoopBench(dut, "acquire_timeout", load_params())
+    await bench.power_up()
+    acquired = await bench.until(lambda: int(dut.cp_en.value), 10.0)
+    bench.check("search ends in ACQUIRE", acquired)
+    t_acquire = bench.now_ps()
+
+    # a glitch every 100 cycles keeps the slip count moving while VCP stays in the window
+    while not int(dut.cal_fail.value) and bench.now_ps() - t_acquire < 15e6:
+        await bench.extra_fbc_pulse()
+        await bench.cycles(99)
+    waited = (bench.now_ps() - t_acquire) / 8000
+    status = await bench.status()
+    bench.check("ACQUIRE times out after 1250 cycles", status & CAL_FAIL and 1250 <= waited <= 1360,
+                f"{waited:.0f} cycles, status {status:#04x}")
+    bench.check("VCP stayed in the window", not any(r["vwin"] for r in bench.history if r["cp_en"]))
+    bench.check("parked, never locked", int(dut.vforce.value) == 1 and not any(r["locked"] for r in bench.history))
+    bench.finish()
+
+
 # ------------------------------------------------------------------------------
 # Reset with FB absent (R7)
 # ------------------------------------------------------------------------------

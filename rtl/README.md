@@ -132,7 +132,8 @@ below.
 | fb_stopped | R5 | divider stops in lock: lock drops within 8 cycles, lol, cal_fail, parked |
 | vco_stuck_at_rail | R5 | VCO stops tuning in lock: lol, cal_fail, parked, never locked again |
 | single_slip | R5 | one extra FBC pulse in lock: lol within 0.2 us, relock, lol held until written |
-| vwin_debounce | R14, R16 | VWIN high for 15 REF samples keeps lock, for 16 is a loss of lock; relock = 0 parks |
+| vwin_debounce | R14, R16 | VWIN high for 15 REF samples keeps lock, for 16 is a loss of lock, and relock = 0 parks |
+| acquire_timeout | R5 | an extra FBC pulse every 100 cycles with VCP in the window: cal_fail after 1250 cycles, parked |
 | calfail_beyond_top_band | R14 | band 000 reaches only 3.865 GHz against 3.875 GHz, FB slips once in about 387 cycles: cal_fail, parked, never locked |
 | calfail_far_below | R14 | every band far below the target: cal_fail from the search |
 | drift_in_lock | R16 | VCO drifts 10 MHz/us in lock: loss of lock by VWIN before any slip, relock in a faster band |
