@@ -97,6 +97,8 @@ def check_blocks(blocks):
         raise BlockError("block figures: filter.c_vtune_f needs vtune_v and c_f")
     c_vtune_v = _grid(cv["vtune_v"], "filter.c_vtune_f.vtune_v", increasing=True)
     c_vtune_f = _grid(cv["c_f"], "filter.c_vtune_f.c_f", c_vtune_v.size)
+    if np.any(c_vtune_f < 0):
+        raise BlockError("filter.c_vtune_f.c_f: a capacitance can't be negative")
 
     scalars = {
         "fref_hz": blocks["fref_hz"], "vdd_v": blocks["vdd_v"], "vmid_v": blocks["vmid_v"],

@@ -276,6 +276,7 @@ def test_a_missing_key_fails(path):
     lambda b: b["filter"].__setitem__("r1_ohm", -5217.0),
     lambda b: b["filter"].__setitem__("c1_f", "115.9p"),
     lambda b: b["window_v"].reverse(),
+    lambda b: b["filter"]["c_vtune_f"]["c_f"].__setitem__(1, -1.5e-12),
     lambda b: b["divider"].__setitem__("ratio_ok", False),
 ])
 def test_garbled_figures_fail(change):
