@@ -149,13 +149,13 @@ module seq
                 PHASE_COUNT:
                   if (timer == 11'(COUNT_CYCLES - 1)) begin
                     counted[band] <= 1'b1;
+                    count_last    <= measured;
+                    timer         <= '0;
                     if (measured_distance < best_distance) begin
                       best_band     <= band;
                       best_distance <= measured_distance;
                       best_fast     <= measured >= COUNT_BITS'(COUNT_TARGET);
                     end
-                    count_last    <= measured;
-                    timer         <= '0;
                     if (trial == 2'd3) begin
                       phase <= PHASE_CHOOSE;
                     end else if (trial == 2'd2) begin
