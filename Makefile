@@ -9,7 +9,7 @@ N_fallback = 30
 N ?= $(N_$(TAIL))
 RUNS = build/bench
 
-.PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff
+.PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff logic
 
 # the main job: the closed loop on transistors at one corner (tt, filter mode by default).
 # FULL=1: the whole-transistor settling run instead (hours at tt: doc/runs/loop_full_tt.md)
@@ -44,6 +44,10 @@ pfd:
 
 tspc:
 	CORNER=$(CORNER) $(PYTHON) benches/tspc.py
+
+# pll_ctrl in Icarus around the loop model, reset test and d_cosim deck (no corner)
+logic:
+	$(PYTHON) tb/run.py
 
 # the behavioural loop (a design aid; it never stands in the IP)
 behav:
