@@ -1,76 +1,13 @@
-"""vco bench: vco + coil + two cmlbuf loads, 8 bands x 7 VTUNE points x both tail modes, each run from rest.
-
-Run: CORNER=tt|ss|ff BENCH_WORKERS=2 python3 benches/vco.py [--plot doc/plots/vco_tuning.png] [--table FILE.md]
-(under signoff the corner, header and netlist come from $SIGNOFF_*; see benches/spicerun.py).
-
-Test circuit (tank_circuit()): spice/vco.sp, spice/coil.sp on OUTP/OUTN/CTAP, and two spice/cmlbuf.sp on the tank
-(one stands for the div23_cml driver, one for the quadgen driver), each buffer output loaded by 15 fF a side as a
-stand-in of the next stage's clock-pair input. Bench-only sources: VDD (separate sources for the vco and the
-buffers, so the vco's power is read alone), IREF = 100 uA into the vco's IREF pin (the bias block's job),
-VBN from a unit-tail diode (W = 2 um, L = 0.5 um) fed 100 uA (the bias block's replica), VTUNE, B2..B0 and
-TAIL_EN as ideal DC levels (0 or vdd).
-
-Method. Every point is its own transient that starts from rest: the DC operating point at that VTUNE, band and
-mode is a balanced, non-oscillating state (the circuit is symmetric), and a 20 uA, 50 ps current kick into
-OUTP at 0.1 ns is the tiny deliberate asymmetry that lets the oscillation grow from noise level, exactly as the
-supply-up start does but without the 60 ns of the mirror's gate filter. The kick is 1 fC, about 1e-4 of the
-tank's charge swing. Trap integration, max step 4 ps (>= 58 steps a cycle at 4.3 GHz).
-Runs: points off VMID last 50 ns, the VMID point of every band 80 ns (squegging check with room for a slow
-envelope mode of the 66 pF tail capacitor); frequency from the linear-interpolated rising zero crossings of
-v(OUTP) - v(OUTN) over the last 8 ns, after the envelope has settled (checked below). One start-up per point
-rather than a VTUNE staircase, because the varactor slices' AC-coupled gates recover from a VTUNE step through
-their 30 kOhm bias resistors in about 50 ns; the two methods agree once that has settled (checked once, see
-doc/runs/vco_tt.md).
-
-Figures (name = value):
-  fmin_<mode>_ghz   lowest frequency of band 7 over the window 0.25 V .. vdd - 0.25 V
-  fmax_<mode>_ghz   highest frequency of band 0 over the window
-  overlap_<mode>_pct least over adjacent bands of (top of the lower band - bottom of the higher band) / step,
-                    step = f_VMID(lower code) - f_VMID(higher code)
-  kvco_spread_<mode>_pct  worst band of (Kmax - Kmin)/(Kmax + Kmin) x 100 over the band's landing range, i.e.
-                    Kvco is within +- this figure of its mid value there. Kvco: finite differences between the
-                    7 window points (segment slopes); landing range: the VTUNE interval where f lies within
-                    f(VMID) +- (s/2 + q), the residual that band search leaves (s = the band's step, the larger
-                    of its neighbours' steps; q = 30 MHz, one count at W = 128); every segment that overlaps the
-                    landing range counts.
-  reach_margin_<mode>_mhz  least over bands and both directions of |f(window edge) - f(VMID)| - (s/2 + q + 20 MHz)
-                    (architecture, R3): >= 0 means each band reaches far enough either side of f(VMID).
-  alpha_<mode>      1 - exp(-T0/tau), tau = C_tail/(gm1 + gm2 + gmb1 + gmb2): conductances averaged over one
-                    simulated cycle (band 3, VMID) by evaluating the pair devices at 32 bias points of that cycle
-                    at this corner; C_tail = the tail node's capacitance from an .ac at the rest point (at 10 MHz
-                    in filter mode: CT itself; at 1 GHz in fallback, above the corner of the 100 kOhm that holds
-                    CT's floating plate); T0 = the cycle's period.
-  amp_<mode>_v      largest differential tank amplitude (peak of v(OUTP) - v(OUTN)) over all bands and points;
-                    2A of the review (R9) is this figure, to hold against vth_pair_v
-  vth_pair_v        threshold voltage of a pair device at its rest point (tail at the source), this corner
-  amp_min_<mode>_v  smallest differential amplitude over all runs
-  gmrp_coil_ratio   gm x Rp,diff/2 at the rest point (band 3, VMID, filter), gm of one pair device, Rp,diff of
-                    the coil alone at 3.8 GHz by .ac (the architecture's definition, coil Rp,diff about 240 ohm)
-  gmrp_tank_ratio   the same with Rp,diff = the whole tank's loss at 3.8 GHz by .ac at the rest point (coil,
-                    varactor, bank, buffers and the pair's own gds; the pair's -gm/2 added back)
-  rp_coil_ohm, rp_diff_ohm  those two resistances
-  tail_ripple_ratio peak-to-peak ripple of the tail node, filter / fallback (band 3, VMID): a direct look at
-                    how stiff CT (with its damping resistor) holds the tail at 2 f0
-  itail_ma          tail current (Mt and its band legs, 2.4 mA + 75 uA x BAND by design) at the rest point of
-                    band 3, VMID, filter mode
-  viref_v, vtail_rest_v  IREF pin and tail node voltages at that rest point
-  tank_cm_v         mean of (v(OUTP) + v(OUTN))/2 while oscillating (band 3, VMID, filter)
-  power_vco_mw      vdd x (mean current of the vco's VDD pin + IREF), band 3, VMID, filter mode
-  power_cmlbuf_mw   vdd x mean current of the two buffers / 2 (one buffer)
-  squeg_<mode>_pct  largest envelope modulation over the last 10 ns of any run, %: > 5 fails (exit 1)
-  cml_cm_v, cml_swing_v  buffer output common mode and single-ended peak swing (band 3, VMID, filter)
-Exit status 1 if any simulation fails, a measure is missing or unparsable, or the envelope squegs / does not
-settle.
-
-Importable: measure_fv(band, tail_en, vtunes, folder) -> [Hz]; tank_circuit(), bench_sources(...); the
-measurements analyse_wave, envelope_figures, window_frequency, band_figures, alpha_from (tested in
-tests/test_vco_measure.py; zero crossings and the Kvco spread come from benches/measure.py).
-"""
+# ====================================================================================================================
+# vco.py  VCO bench: band edges, overlap, reach and start-up
+# ====================================================================================================================
 import argparse
+import json
 import math
-import os
 import re
+import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -79,94 +16,282 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as ms  # noqa: E402
 import spicerun as sr  # noqa: E402
 
-CELLS = ["vco", "coil", "cmlbuf"]
-Q_COUNT_HZ = 30e6            # one count of the band search (q = N fref / W, W = 128)
-TSTEP = 4e-12                # max time step (>= 58 steps a cycle at 4.3 GHz)
-T_SHORT = 50e-9              # run length of points off VMID
-T_LONG = 80e-9               # run length of the VMID point (squegging check)
-T_MEAS = 8e-9                # frequency window at the end of a run
-T_ENV = 10e-9                # envelope window at the end of a run
-SQUEG_PCT = 5.0
-C_LOAD = "15f"               # stand-in of the next stage's clock-pair input, each side
+CELLS = ["vco", "coil", "cmlbuf", "lf"]
+MODES = ((1, "filter"), (0, "fallback"))
+
+# ====================================================================================================================
+# Run settings
+# ====================================================================================================================
+Q_COUNT_HZ     = 30e6       # one count of band search, N fref / W at W = 128
+TSTEP          = 4.5e-12    # 52 steps a cycle at 4.27 GHz
+
+# Filter mode runs longer because its envelope and tail ring for about 15 ns at ff.
+T_SETTLE       = {1: 18e-9, 0: 4e-9}
+T_SETTLE_LONG  = 30e-9
+T_HALF         = 2e-9
+SETTLE_HZ      = 1e6
+SETTLE_AMP_PCT = 2.0
+
+# The varactors' rectified current lifts VTUNE up to about 11 mV above VCP within a short run. Each frequency
+# is referred back to its target VTUNE along the band's slope, and a larger slip means VTUNE never settled.
+VTUNE_SLIP_MAX = 20e-3
+COMPANION_V    = 0.1
+
+# start from rest
+T_REST         = 40e-9
+T_ENV          = 10e-9
+SQUEG_PCT      = 5.0
+REST_AGREE_HZ  = 2e6
+
+C_LOAD         = "15f"
+KICK_A         = "8m"       # 40 ps of it puts about 0.38 V across the tank
+IREF_A         = 100e-6
+
+# f(VMID) at 105 C less f(VMID) at -40 C, bands 0..7, tt process at 1.2 V (doc/runs/vco_drift_tt.md)
+DRIFT_HZ = {
+    "filter":   (7.65e6, 8.21e6, 8.81e6, 9.27e6, 9.79e6, 10.14e6, 10.52e6, 10.82e6),
+    "fallback": (6.43e6, 6.00e6, 5.47e6, 4.70e6, 4.01e6, 3.13e6, 2.36e6, 1.47e6),
+}
+
+WAVE = ["v(outp)", "v(outn)", "v(vtune)", "v(xvco.tailn)", "v(oap)", "v(oan)", "i(vddv)", "i(vddb)"]
 
 
+# ====================================================================================================================
+# Decks
+# ====================================================================================================================
 def tank_circuit():
-    """The test circuit: vco + coil + two cmlbuf loads, nodes vtune iref b0 b1 b2 ten vddv vddb vbn, ground 0."""
-    return """* --- test circuit: vco + coil + two cmlbuf loads (benches/vco.py tank_circuit)
+    return f"""* vco, coil, loop filter and two cmlbuf loads
 Xvco outp outn ctap vtune iref b0 b1 b2 ten vddv 0 vco
 Xcoil outp outn ctap coil
-* buffer a (drives div23_cml), buffer b (drives quadgen); 15 fF a side: stand-in of the next clock pair
+Xlf vcp vtune 0 lf
 Xba outp outn oap oan vbn vddb 0 cmlbuf
 Xbb outp outn obp obn vbn vddb 0 cmlbuf
-Cla1 oap 0 {cl}
-Cla2 oan 0 {cl}
-Clb1 obp 0 {cl}
-Clb2 obn 0 {cl}
-""".format(cl=C_LOAD)
+* next stage's clock pair
+Cla1 oap 0 {C_LOAD}
+Cla2 oan 0 {C_LOAD}
+Clb1 obp 0 {C_LOAD}
+Clb2 obn 0 {C_LOAD}
+"""
 
 
-def bench_sources(band, tail_en, vtune, vdd, kick=True):
-    """Bench-only sources: supplies, IREF, VBN stand-in, codes, VTUNE and the start-up kick."""
-    b = [(band >> i) & 1 for i in range(3)]
-    s = f"""* --- bench sources (test-bench only)
+def bench_sources(band, tail_en, vcp, vdd, start="preset"):
+    """Supplies, IREF, VBN, codes, VCP and the start-up kick. vcp is volts or a source value string."""
+    bits = [(band >> i) & 1 for i in range(3)]
+    vcp_value = f"dc {vcp}" if isinstance(vcp, (int, float)) else vcp
+    text = f"""* supplies: the vco's own source reads its current alone
 Vddv vddv 0 dc {vdd}
 Vddb vddb 0 dc {vdd}
 Vddi vddi 0 dc {vdd}
-* IREF_VCO: 100 uA into the vco's IREF pin (from its own supply source, so Vddv reads the vco alone)
-Iref vddi iref dc 100u
-* VBN_CML stand-in: the bias block's unit-tail replica, W = 2 um, L = 0.5 um at 100 uA
+Iref vddi iref dc {IREF_A}
+* VBN: unit-tail replica at 100 uA
 Ivbn vddi vbn dc 100u
 XMvbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Vtune vtune 0 dc {vtune}
-Vb0 b0 0 dc {b[0] * vdd}
-Vb1 b1 0 dc {b[1] * vdd}
-Vb2 b2 0 dc {b[2] * vdd}
+* pump output held, VTUNE behind R3-C3
+Vvcp vcp 0 {vcp_value}
+Vb0 b0 0 dc {bits[0] * vdd}
+Vb1 b1 0 dc {bits[1] * vdd}
+Vb2 b2 0 dc {bits[2] * vdd}
 Vten ten 0 dc {tail_en * vdd}
 """
-    if kick:
-        s += ("* start from rest: tiny deliberate asymmetry, 20 uA for 50 ps (1 fC) into OUTP at 0.1 ns\n"
-              "Ikick 0 outp pulse(0 20u 0.1n 10p 10p 50p 1)\n")
-    return s
+    if start == "preset":
+        text += ("* differential charge kick at t = 0, so the run starts near its final envelope\n"
+                 f"Ipre outn outp pulse(0 {KICK_A} 0 10p 10p 30p 1)\n")
+    elif start == "rest":
+        text += ("* 1 fC into OUTP, the only asymmetry of a start from rest\n"
+                 "Ikick 0 outp pulse(0 20u 0.1n 10p 10p 50p 1)\n")
+    elif start is not None:
+        raise ValueError(f"start must be preset, rest or None, not {start!r}")
+    return text
 
 
-def window(vdd):
-    return 0.25, vdd - 0.25
-
-
-def vtune_points(vdd):
-    lo, hi = window(vdd)
-    return [lo + (hi - lo) * i / 6 for i in range(7)]
-
-
-def _tran_deck(band, tail_en, vtune, vdd, tstop, extra_save=""):
-    body = bench_sources(band, tail_en, vtune, vdd) + tank_circuit() + f"""
-.options method=trap
-.tran {TSTEP} {tstop} 0 {TSTEP}
+def tran_deck(band, tail_en, vcp, vdd, tstop, start, tsave=0.0, title=None, tstep=TSTEP):
+    # KLU gives the same waveforms as the default solver here in about 20 % less time
+    body = bench_sources(band, tail_en, vcp, vdd, start) + tank_circuit() + f"""
+.options method=trap klu
+.tran {tstep} {tstop} {tsave} {tstep}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata wave.txt v(outp) v(outn) v(xvco.tailn) v(oap) v(oan) i(vddv) i(vddb) {extra_save}
+wrdata wave.txt {" ".join(WAVE)}
 .endc
 """
-    return sr.deck(body, title=f"vco bench band {band} tail_en {tail_en} vtune {vtune:.4f}", cells=CELLS)
+    return sr.deck(body, title=title or f"vco bench band {band} tail_en {tail_en} {start}", cells=CELLS)
+
+
+def set_temperature(text, temp):
+    """The deck with its one .temp line set to temp (C)."""
+    lines = text.splitlines()
+    hits = [i for i, line in enumerate(lines) if re.match(r"^\s*\.temp\b", line, re.I)]
+    if len(hits) != 1:
+        raise sr.SimError(f"the deck holds {len(hits)} .temp lines, not one")
+    lines[hits[0]] = f".temp {temp:g}"
+    return "\n".join(lines) + "\n"
+
+
+def rest_deck(vdd, tail_en):
+    body = bench_sources(3, tail_en, vdd / 2, vdd, start=None) + tank_circuit() + f"""
+* .ac probes: 1 A into the tail node, 1 A across the tank
+Iact 0 xvco.tailn dc 0 ac 0
+Iacp 0 outp dc 0 ac 0
+Iacn outn 0 dc 0 ac 0
+* a lone coil for its own Rp,diff
+Vcc2 cc2 0 dc {vdd}
+Xcoil2 cp2 cn2 cc2 coil
+Iac2p 0 cp2 dc 0 ac 1
+Iac2n cn2 0 dc 0 ac 1
+.control
+op
+let itail = @n.xvco.xmt.nsg13_lv_nmos[ids] + @n.xvco.xmt0.nsg13_lv_nmos[ids] + @n.xvco.xmt1.nsg13_lv_nmos[ids] + @n.xvco.xmt2.nsg13_lv_nmos[ids]
+let viref = v(iref)
+let vtailrest = v(xvco.tailn)
+let vthp = @n.xvco.xm1.nsg13_lv_nmos[vth]
+let gmp = @n.xvco.xm1.nsg13_lv_nmos[gm]
+print viref vtailrest itail vthp gmp
+alter iact acmag = 1
+ac lin 1 {{fct}} {{fct}}
+let ctail = imag(1/v(xvco.tailn))/(2*pi*{{fct}})
+print ctail
+alter iact acmag = 0
+alter iacp acmag = 1
+alter iacn acmag = 1
+ac lin 1 3.8e9 3.8e9
+let gtank = real(1/(v(outp) - v(outn)))
+let rpcoil = 1/real(1/(v(cp2) - v(cn2)))
+print gtank rpcoil
+.endc
+"""
+    # CT alone at 10 MHz in filter mode; above the 100 kOhm corner of the floating plate in fallback
+    return sr.deck(body.replace("{fct}", "10e6" if tail_en else "1e9"),
+                   title=f"vco bench rest point tail_en {tail_en}", cells=CELLS)
+
+
+REST_VALUES = ["itail", "vthp", "gmp", "ctail", "gtank", "rpcoil", "viref", "vtailrest"]
+
+
+def device_params(name):
+    """Instance parameters of a four-terminal sg13_lv_nmos in the vco netlist in use."""
+    text = sr.netlist_text(["vco"])
+    m = re.search(rf"^\s*{name}\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise sr.SimError(f"device {name} not found in the vco netlist")
+    return m.group(1).split("$")[0].strip()
+
+
+def pair_params():
+    return device_params("XM1")
+
+
+def varactor_deck(vdd, vtunes, params):
+    """One varactor cell as drawn, gate at VDD: C and Q at 3.8 GHz at each VTUNE."""
+    runs = "".join(f"alter vsd dc = {v}\nac lin 1 3.8e9 3.8e9\nlet c{i} = imag(-i(vg))/(2*pi*3.8e9)\n"
+                   f"let q{i} = imag(-i(vg))/real(-i(vg))\nprint c{i} q{i}\n" for i, v in enumerate(vtunes))
+    body = f"""Vg g 0 dc {vdd} ac 1
+Vsd sd 0 dc {vtunes[0]}
+XV sd g sd 0 sg13_lv_nmos {params}
+.control
+{runs}.endc
+"""
+    return sr.deck(body, title="one varactor cell", cells=[])
+
+
+def gm_deck(samples, params):
+    """Both pair devices at each sampled bias point of the cycle: mean gm + gmb of the pair."""
+    lines = []
+    for i, (vp, vn, vt) in enumerate(samples):
+        lines.append(f"Vp{i} p{i} 0 dc {vp:.6f}\nVn{i} n{i} 0 dc {vn:.6f}\nVt{i} t{i} 0 dc {vt:.6f}")
+        lines.append(f"XA{i} p{i} n{i} t{i} 0 sg13_lv_nmos {params}")
+        lines.append(f"XB{i} n{i} p{i} t{i} 0 sg13_lv_nmos {params}")
+    sums = "".join(f"let gsum = gsum + @n.xa{i}.nsg13_lv_nmos[gm] + @n.xa{i}.nsg13_lv_nmos[gmb] + "
+                   f"@n.xb{i}.nsg13_lv_nmos[gm] + @n.xb{i}.nsg13_lv_nmos[gmb]\n" for i in range(len(samples)))
+    body = "\n".join(lines) + "\n.control\nop\nlet gsum = 0\n" + sums + \
+        f"let gavg = gsum/{len(samples)}\nprint gavg\n.endc\n"
+    return sr.deck(body, title="vco bench: pair conductances over one cycle", cells=[])
+
+
+# ====================================================================================================================
+# Measurements
+# ====================================================================================================================
+def span_frequency(tc, t0, t1, min_cycles=4):
+    """Cycles over time between the first and last rising crossing in [t0, t1]: (f, first, last)."""
+    tc = np.asarray(tc, dtype=float)
+    x = tc[(tc >= t0) & (tc <= t1)]
+    if len(x) < min_cycles + 1:
+        raise sr.SimError(f"{len(x)} rising crossings in {t0 * 1e9:.2f}..{t1 * 1e9:.2f} ns, "
+                          f"fewer than {min_cycles + 1}")
+    if not np.all(np.isfinite(x)) or np.any(np.diff(x) <= 0):
+        raise sr.SimError("crossing times not finite or not increasing")
+    return float((len(x) - 1) / (x[-1] - x[0])), float(x[0]), float(x[-1])
+
+
+def span_mean(t, y, a, b):
+    """Mean of y over [a, b] by the trapezoid rule on its linear interpolant."""
+    if not (t[0] <= a < b <= t[-1]):
+        raise sr.SimError("averaging span lies outside the waveform")
+    m = (t > a) & (t < b)
+    tt = np.concatenate([[a], t[m], [b]])
+    yy = np.concatenate([[np.interp(a, t, y)], y[m], [np.interp(b, t, y)]])
+    return float(np.trapezoid(yy, tt) / (b - a))
+
+
+def point_figures(w, t_end, half=T_HALF):
+    """Figures of one run over its last two halves: f and VTUNE over whole cycles, amplitudes, loads."""
+    t = np.asarray(w["time"], dtype=float)
+    for name in WAVE:
+        if name not in w:
+            raise sr.SimError(f"waveform has no column {name}")
+        if len(w[name]) != len(t) or not np.all(np.isfinite(w[name])):
+            raise sr.SimError(f"column {name} is not finite or of the wrong length")
+    v = w["v(outp)"] - w["v(outn)"]
+    tc = ms.crossings(t, v, 0.0, "rise")
+    if len(tc) < 10:
+        raise sr.SimError(f"only {len(tc)} rising zero crossings: the VCO did not oscillate")
+    if t[-1] < t_end - 1e-15:
+        raise sr.SimError(f"waveform ends at {t[-1] * 1e9:.3f} ns, before {t_end * 1e9:.3f} ns")
+
+    f1, _, _ = span_frequency(tc, t_end - 2 * half, t_end - half)
+    f2, _, _ = span_frequency(tc, t_end - half, t_end)
+    f, a, b = span_frequency(tc, t_end - 2 * half, t_end)
+    in1 = (t >= t_end - 2 * half) & (t < t_end - half)
+    in2 = (t >= t_end - half) & (t <= t_end)
+    window = in1 | in2
+    amp1, amp2 = float(np.abs(v[in1]).max()), float(np.abs(v[in2]).max())
+
+    return dict(
+        f=f, f_halves=(f1, f2), amp=max(amp1, amp2), amp_halves=(amp1, amp2),
+        vtune=span_mean(t, w["v(vtune)"], a, b),
+        tail_mean=span_mean(t, w["v(xvco.tailn)"], a, b),
+        tail_pp=float(np.ptp(w["v(xvco.tailn)"][window])),
+        tank_cm=span_mean(t, (w["v(outp)"] + w["v(outn)"]) / 2, a, b),
+        cml_cm=span_mean(t, (w["v(oap)"] + w["v(oan)"]) / 2, a, b),
+        cml_swing=float(np.ptp(w["v(oap)"][window]) / 2),
+        ivddv=-span_mean(t, w["i(vddv)"], a, b),
+        ivddb=-span_mean(t, w["i(vddb)"], a, b),
+        steps_per_cycle=float(1 / (f * np.diff(t[window]).mean())))
+
+
+def unsettled(r, hz=SETTLE_HZ, amp_pct=SETTLE_AMP_PCT):
+    """Why the run's two halves disagree, or '' when they agree."""
+    f1, f2 = r["f_halves"]
+    a1, a2 = r["amp_halves"]
+    why = []
+    if abs(f2 - f1) > hz:
+        why.append(f"f moved {(f2 - f1) / 1e6:+.2f} MHz between halves")
+    if abs(a2 - a1) > amp_pct / 100 * max(a1, a2):
+        why.append(f"amplitude moved {100 * (a2 - a1) / max(a1, a2):+.1f} %")
+    return "; ".join(why)
 
 
 def envelope_figures(t, v, tstop):
-    """Envelope of v: the peak of |v| in each cycle, from the sample before one rising zero crossing to the
-    sample before the next, timed at the latter sample. Returns (mod_pct, drift_pct): the envelope's
-    modulation (max - min) / mean over the last T_ENV before tstop, and the move of its mean from the T_ENV
-    before, both in % of the last window's mean. (measure.envelope times a cycle at its middle and takes the
-    samples between the crossing times; the bench keeps its own windows, so its figures stay as they were.)"""
+    """Envelope modulation over the last T_ENV and the move of its mean from the T_ENV before, in %."""
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
     if t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise sr.SimError("envelope: a waveform of unequal length or not finite")
     up = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
     pk_t, pk = [], []
     for a, b in zip(up[:-1], up[1:]):
-        seg = np.abs(v[a:b + 1])
         pk_t.append(t[b])
-        pk.append(seg.max())
+        pk.append(np.abs(v[a:b + 1]).max())
     pk_t, pk = np.array(pk_t), np.array(pk)
     last = pk_t > tstop - T_ENV
     prev = (pk_t > tstop - 2 * T_ENV) & ~last
@@ -178,150 +303,42 @@ def envelope_figures(t, v, tstop):
     return float(mod_pct), float(drift_pct)
 
 
-def window_frequency(tc, t_from, min_crossings=10):
-    """Mean frequency from rising-crossing times tc after t_from: (count - 1) / (last - first).
-    (measure.frequency fits a line to the crossings instead; on this bench's waveforms the two differ by
-    < 3e-7, which would still move the last printed digits, so the bench keeps its own.)"""
-    tc = np.asarray(tc, dtype=float)
-    tt = tc[tc > t_from]
-    if len(tt) < min_crossings:
-        raise sr.SimError(f"too few crossings in the frequency window: {len(tt)}")
-    if not np.all(np.isfinite(tt)) or tt[-1] <= tt[0]:
-        raise sr.SimError("crossing times not finite or not increasing")
-    return float((len(tt) - 1) / (tt[-1] - tt[0]))
+def refer_to_targets(targets, vtunes, freqs, slip_max=VTUNE_SLIP_MAX):
+    """f at each target VTUNE from f at the VTUNE each run settled at, along the local slope of the band.
+
+    The slope at a point is that of the parabola through it and its neighbours (the line, for two points)."""
+    targets, vt, f = (np.asarray(x, dtype=float) for x in (targets, vtunes, freqs))
+    n = len(targets)
+    if n < 2 or vt.shape != (n,) or f.shape != (n,):
+        raise sr.SimError(f"referral needs two or more points of equal count, not {n}, {vt.shape}, {f.shape}")
+    if not (np.all(np.isfinite(vt)) and np.all(np.isfinite(f)) and np.all(np.isfinite(targets))):
+        raise sr.SimError("referral: a point is not finite")
+    if np.any(np.diff(targets) <= 0) or np.any(np.diff(vt) <= 0):
+        raise sr.SimError("referral: VTUNE points must increase")
+    slip = vt - targets
+    if np.any(np.abs(slip) > slip_max):
+        i = int(np.argmax(np.abs(slip)))
+        raise sr.SimError(f"VTUNE settled {slip[i] * 1e3:+.1f} mV from its target {targets[i]:.3f} V "
+                          f"(more than {slip_max * 1e3:.0f} mV)")
+    return np.array([f[i] - local_slope(vt, f, i) * slip[i] for i in range(n)]), slip
 
 
-def analyse(path, tstop):
-    """Frequency, amplitude and envelope figures of one run's waveform file."""
-    w = sr.read_wrdata(path, ["v(outp)", "v(outn)", "v(xvco.tailn)", "v(oap)", "v(oan)", "i(vddv)", "i(vddb)"])
-    return analyse_wave(w, tstop, path), w
+def local_slope(v, f, i):
+    """df/dV at point i: the parabola through it and its neighbours, or the line through two points."""
+    n = len(v)
+    lo = min(max(i - 1, 0), max(n - 3, 0))
+    idx = slice(lo, min(lo + 3, n))
+    coef = np.polyfit(v[idx], f[idx], min(2, len(v[idx]) - 1))
+    return float(np.polyval(np.polyder(coef), v[i]))
 
 
-def analyse_wave(w, tstop, path=""):
-    """analyse() on waveforms w (read_wrdata's dict)."""
-    t = w["time"]
-    v = w["v(outp)"] - w["v(outn)"]
-    tc = ms.crossings(t, v, 0.0, "rise")
-    if len(tc) < 20:
-        raise sr.SimError(f"{path}: only {len(tc)} rising zero crossings: the VCO did not start")
-    try:
-        mod_pct, drift_pct = envelope_figures(t, v, tstop)
-        f = window_frequency(tc, tstop - T_MEAS)
-    except sr.SimError as e:
-        raise sr.SimError(f"{path}: {e}")
-    steps = np.diff(t[t > tstop - T_MEAS]).mean()
-    m = t > tstop - T_MEAS
-    out = dict(f=f, amp=float(np.abs(v[m]).max()), mod_pct=float(mod_pct), drift_pct=float(drift_pct),
-               steps_per_cycle=1 / (f * steps), ivddv=float(-w["i(vddv)"][m].mean()),
-               ivddb=float(-w["i(vddb)"][m].mean()),
-               cml_cm=float(((w["v(oap)"] + w["v(oan)"]) / 2)[m].mean()),
-               cml_swing=float((w["v(oap)"][m].max() - w["v(oap)"][m].min()) / 2),
-               tail_mean=float(w["v(xvco.tailn)"][m].mean()),
-               tail_pp=float(np.ptp(w["v(xvco.tailn)"][m])),
-               tank_cm=float(((w["v(outp)"] + w["v(outn)"]) / 2)[m].mean()))
-    return out
+def band_figures(f, pts, imid, drift_hz=None):
+    """Band figures from f[band][point] (Hz) at VTUNE points pts (V), VMID = pts[imid].
 
-
-def _job(band, tail_en, vtune, vdd, folder, tstop):
-    name = f"b{band}_t{tail_en}_v{int(round(vtune * 1e4)):05d}"
-    return (_tran_deck(band, tail_en, vtune, vdd, tstop), Path(folder) / name, "run", ()), tstop
-
-
-def measure_fv(band, tail_en, vtunes, folder):
-    """Frequencies (Hz) of `band` at the VTUNE values, this corner, same circuit and method as the bench."""
-    vdd = sr.corner()["vdd"]
-    jobs = [_job(band, tail_en, v, vdd, folder, T_SHORT) for v in vtunes]
-    sr.run_many([j for j, _ in jobs])
-    return [analyse(j[1] / "wave.txt", ts)[0]["f"] for j, ts in jobs]
-
-
-def _rest_deck(vdd, tail_en):
-    """Rest point of band 3 at VMID: tail current, pair threshold, tail capacitance and tank loss by .ac."""
-    body = bench_sources(3, tail_en, vdd / 2, vdd, kick=False) + tank_circuit() + f"""
-* .ac probes on internal nodes (bench only): 1 A into the tail node, differential 1 A into the tank
-Iact 0 xvco.tailn dc 0 ac 0
-Iacp 0 outp dc 0 ac 0
-Iacn outn 0 dc 0 ac 0
-* a lone coil instance, for its own Rp,diff at 3.8 GHz
-Vcc2 cc2 0 dc {vdd}
-Xcoil2 cp2 cn2 cc2 coil
-Iac2p 0 cp2 dc 0 ac 1
-Iac2n cn2 0 dc 0 ac 1
-.control
-op
-let itail = @n.xvco.xmt.nsg13_lv_nmos[ids] + @n.xvco.xmt0.nsg13_lv_nmos[ids] + @n.xvco.xmt1.nsg13_lv_nmos[ids] + @n.xvco.xmt2.nsg13_lv_nmos[ids]
-let viref = v(iref)
-let vtailrest = v(xvco.tailn)
-print viref vtailrest
-let vthp = @n.xvco.xm1.nsg13_lv_nmos[vth]
-let gmp = @n.xvco.xm1.nsg13_lv_nmos[gm]
-print itail vthp gmp
-alter iact acmag = 1
-ac lin 1 {{fct}} {{fct}}
-let ctail = imag(1/v(xvco.tailn))/(2*pi*{{fct}})
-print ctail
-alter iact acmag = 0
-alter iacp acmag = 1
-alter iacn acmag = 1
-ac lin 1 3.8e9 3.8e9
-let ydiff = 1/(v(outp) - v(outn))
-let gtank = real(ydiff)
-let rpcoil = 1/real(1/(v(cp2) - v(cn2)))
-print gtank rpcoil
-.endc
-"""
-    return sr.deck(body.replace("{fct}", "10e6" if tail_en else "1e9"),
-                   title=f"vco bench rest point tail_en {tail_en}", cells=CELLS)
-
-
-def _pair_params():
-    """W, L, ng and junction geometry of the pair device XM1 from the vco netlist in use."""
-    text = sr.netlist_text(["vco"])
-    m = re.search(r"^\s*XM1\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise sr.SimError("pair device XM1 not found in the vco netlist")
-    return m.group(1).strip()
-
-
-def _gm_deck(samples, params):
-    """Both pair devices at each sampled bias point of the cycle: gm and gmb by .op."""
-    lines = []
-    for i, (vp, vn, vt) in enumerate(samples):
-        lines.append(f"Vp{i} p{i} 0 dc {vp:.6f}\nVn{i} n{i} 0 dc {vn:.6f}\nVt{i} t{i} 0 dc {vt:.6f}")
-        lines.append(f"XA{i} p{i} n{i} t{i} 0 sg13_lv_nmos {params}")
-        lines.append(f"XB{i} n{i} p{i} t{i} 0 sg13_lv_nmos {params}")
-    prints = " ".join(f"@n.xa{i}.nsg13_lv_nmos[gm] @n.xa{i}.nsg13_lv_nmos[gmb] "
-                      f"@n.xb{i}.nsg13_lv_nmos[gm] @n.xb{i}.nsg13_lv_nmos[gmb]" for i in range(len(samples)))
-    body = "\n".join(lines) + f"""
-.control
-op
-let gsum = 0
-""" + "".join(f"let gsum = gsum + @n.xa{i}.nsg13_lv_nmos[gm] + @n.xa{i}.nsg13_lv_nmos[gmb] + "
-              f"@n.xb{i}.nsg13_lv_nmos[gm] + @n.xb{i}.nsg13_lv_nmos[gmb]\n" for i in range(len(samples))) + f"""
-let gavg = gsum/{len(samples)}
-print gavg
-.endc
-"""
-    return sr.deck(body, title="vco bench: pair conductances over one cycle", cells=[])
-
-
-def cycle_samples(w, f, tstop, n=32):
-    """n evenly spaced samples (outp, outn, tail) over the last full cycle."""
-    t = w["time"]
-    T = 1 / f
-    ts = tstop - 2 * T + np.arange(n) * T / n
-    return [(float(np.interp(x, t, w["v(outp)"])), float(np.interp(x, t, w["v(outn)"])),
-             float(np.interp(x, t, w["v(xvco.tailn)"]))) for x in ts]
-
-
-def band_figures(f, pts, imid):
-    """Band figures from the tuning table f[band][point] (Hz) at the VTUNE points pts (V), VMID = pts[imid].
-
-    steps[b]    f_VMID(b) - f_VMID(b + 1) (higher code = lower f)
-    overlap_pct least over adjacent bands of (top of band b+1 - bottom of band b) / steps[b] x 100
-    spread[b]   Kvco spread of band b over its landing range, % (see the module's doc; the segment slopes'
-                (max - min) / (max + min), measure.spread_pct)
-    reach[b]    least of f(window top) - f_VMID and f_VMID - f(window bottom), less (s/2 + q + 20 MHz), Hz
+    steps[b]    f_VMID(b) - f_VMID(b + 1)
+    overlap_pct least over adjacent bands of (top of band b + 1 - bottom of band b) / steps[b] x 100
+    spread[b]   Kvco spread of band b over its landing range f_VMID +- (s/2 + q), %
+    reach[b]    least of f(top) - f_VMID and f_VMID - f(bottom), less s/2 + q + |drift of band b|, Hz
     """
     f = np.asarray(f, dtype=float)
     pts = np.asarray(pts, dtype=float)
@@ -330,187 +347,544 @@ def band_figures(f, pts, imid):
         raise sr.SimError(f"band table of shape {f.shape} against {len(pts)} points, VMID index {imid}")
     if np.any(np.diff(pts) <= 0):
         raise sr.SimError("VTUNE points not increasing")
+    drift = np.zeros(nb) if drift_hz is None else np.abs(np.asarray(drift_hz, dtype=float))
+    if drift.shape != (nb,) or not np.all(np.isfinite(drift)):
+        raise sr.SimError(f"drift holds {drift.shape} values for {nb} bands")
     fvm = f[:, imid]
     steps = fvm[:-1] - fvm[1:]
-    ov = [(f[b + 1].max() - f[b].min()) / steps[b] * 100 for b in range(nb - 1)]
+    if np.any(steps <= 0):
+        raise sr.SimError(f"f(VMID) must fall as the band code rises: {fvm / 1e9} GHz")
+    if np.any(np.diff(f, axis=1) <= 0):
+        raise sr.SimError("f must rise with VTUNE in every band")
+
+    overlap = [(f[b + 1].max() - f[b].min()) / steps[b] * 100 for b in range(nb - 1)]
     spread, reach = [], []
     for b in range(nb):
         s_b = max(steps[max(b - 1, 0)], steps[min(b, nb - 2)])
         land = s_b / 2 + Q_COUNT_HZ
-        k = np.diff(f[b]) / np.diff(pts)
-        lo = np.interp(fvm[b] - land, f[b], pts)     # f rises with VTUNE
+        slopes = np.diff(f[b]) / np.diff(pts)
+        lo = np.interp(fvm[b] - land, f[b], pts)
         hi = np.interp(fvm[b] + land, f[b], pts)
-        seg = [i for i in range(npt - 1) if pts[i + 1] > lo and pts[i] < hi]
-        spread.append(ms.spread_pct(k[seg]))
-        need = s_b / 2 + Q_COUNT_HZ + 20e6
-        reach.append(min(f[b].max() - fvm[b], fvm[b] - f[b].min()) - need)
-    return dict(steps=steps, overlap_pct=min(ov), spread=spread, reach=reach)
+        segs = [i for i in range(npt - 1) if pts[i + 1] > lo and pts[i] < hi]
+        spread.append(ms.spread_pct(slopes[segs]))
+        reach.append(min(f[b].max() - fvm[b], fvm[b] - f[b].min()) - (land + drift[b]))
+    return dict(steps=steps, overlap_pct=min(overlap), spread=spread, reach=reach)
+
+
+def drift_figures(f_cold, f_hot):
+    """Per-band drift f_hot - f_cold (Hz) and the signed worst."""
+    cold, hot = np.asarray(f_cold, dtype=float), np.asarray(f_hot, dtype=float)
+    if cold.shape != hot.shape or cold.ndim != 1 or len(cold) == 0:
+        raise sr.SimError(f"drift needs two equal lists of band frequencies, not {cold.shape}, {hot.shape}")
+    if not (np.all(np.isfinite(cold)) and np.all(np.isfinite(hot))):
+        raise sr.SimError("drift: a frequency is not finite")
+    d = hot - cold
+    return d, ms.worst(d)
+
+
+def plateau_settling(tc, steps, t_end, width, tol):
+    """Frequency in back-to-back windows after each step, and when it settled.
+
+    steps: step times; plateau k runs from steps[k] to steps[k + 1] (the last to t_end). A plateau has settled
+    from the first window after which every window lies within tol of its last window. Returns a list of
+    dicts: windows [(start, f)], f_end, settle_s (from the step)."""
+    steps = list(steps)
+    if not steps or any(b <= a for a, b in zip(steps, steps[1:] + [t_end])):
+        raise sr.SimError("steps must increase and end before t_end")
+    out = []
+    for k, t0 in enumerate(steps):
+        t1 = steps[k + 1] if k + 1 < len(steps) else t_end
+        n = int(math.floor((t1 - t0) / width + 1e-9))
+        if n < 2:
+            raise sr.SimError(f"plateau {k} holds fewer than two windows of {width * 1e9:.1f} ns")
+        wins = [(t0 + i * width, span_frequency(tc, t0 + i * width, t0 + (i + 1) * width)[0]) for i in range(n)]
+        f_end = wins[-1][1]
+        first = n - 1
+        while first > 0 and abs(wins[first - 1][1] - f_end) <= tol:
+            first -= 1
+        out.append(dict(windows=wins, f_end=f_end, settle_s=wins[first][0] - t0))
+    return out
 
 
 def alpha_from(t0, c_tail, g_sum):
-    """alpha = 1 - exp(-T0/tau), tau = C_tail / (gm1 + gm2 + gmb1 + gmb2) (seconds, farads, siemens)."""
+    """alpha = 1 - exp(-T0/tau), tau = C_tail / (gm1 + gm2 + gmb1 + gmb2)."""
     if not (t0 > 0 and c_tail > 0 and g_sum > 0):
         raise sr.SimError(f"alpha: T0 {t0}, C_tail {c_tail}, conductance {g_sum} must all be positive")
     return 1 - math.exp(-t0 * g_sum / c_tail)
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--plot", help="write the tuning-curve plot (all bands, both modes) to this PNG")
-    ap.add_argument("--table", help="also write the per-band table (markdown) to this file")
-    args = ap.parse_args()
+def cycle_samples(w, f, t_end, n=32):
+    """n evenly spaced (outp, outn, tail) samples over the last full cycle."""
+    t = w["time"]
+    ts = t_end - 2 / f + np.arange(n) / (n * f)
+    return [(float(np.interp(x, t, w["v(outp)"])), float(np.interp(x, t, w["v(outn)"])),
+             float(np.interp(x, t, w["v(xvco.tailn)"]))) for x in ts]
 
+
+def plan_points(vtunes, window):
+    """VTUNE values to simulate for a request: the request, sorted, plus a companion point 0.1 V towards
+    the window's middle when the request holds a single value, so that every point has a slope."""
+    vt = sorted({round(float(v), 6) for v in vtunes})
+    if not vt:
+        raise sr.SimError("no VTUNE asked for")
+    lo, hi = window
+    if vt[0] < lo - 1e-9 or vt[-1] > hi + 1e-9:
+        raise sr.SimError(f"VTUNE {vt} outside the window {lo:.3f}..{hi:.3f} V")
+    if len(vt) == 1:
+        v = vt[0]
+        vt = sorted([v, v - COMPANION_V if v - COMPANION_V >= lo else v + COMPANION_V])
+    return vt
+
+
+# ====================================================================================================================
+# Running points
+# ====================================================================================================================
+class Ledger:
+    """Simulated time and ngspice core-seconds of everything this process runs."""
+
+    def __init__(self):
+        self.sim_s = 0.0
+        self.cpu0 = self._cpu()
+        self.wall0 = time.time()
+
+    @staticmethod
+    def _cpu():
+        r = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return r.ru_utime + r.ru_stime
+
+    def core_s(self):
+        return self._cpu() - self.cpu0
+
+    def wall_s(self):
+        return time.time() - self.wall0
+
+
+LEDGER = Ledger()
+
+
+def window(vdd):
+    return 0.25, vdd - 0.25
+
+
+def point_name(band, tail_en, vcp, start):
+    return f"b{band}_t{tail_en}_v{int(round(vcp * 1e4)):05d}_{start}"
+
+
+def run_points(specs, folder, temp=None, extra_jobs=()):
+    """Run (band, tail_en, vcp, start) points; a preset point whose halves disagree runs once more with
+    T_SETTLE_LONG. Returns ({spec: figures}, {spec: waveforms}, results of extra_jobs, number of reruns)."""
+    vdd = sr.corner()["vdd"]
+    folder = Path(folder)
+
+    def job(spec, settle):
+        band, te, vcp, start = spec
+        tstop = T_REST if start == "rest" else settle + 2 * T_HALF
+        tsave = max(0.0, tstop - (2 * T_ENV if start == "rest" else 2 * T_HALF + 1 / 3.4e9))
+        text = tran_deck(band, te, vcp, vdd, tstop, start, tsave)
+        if temp is not None:
+            text = set_temperature(text, temp)
+        name = point_name(band, te, vcp, start) + ("" if settle == T_SETTLE[te] else "_long")
+        return (text, folder / name, "run", ()), tstop
+
+    first = [(s, T_SETTLE[s[1]]) for s in specs]
+    first.sort(key=lambda x: -(T_REST if x[0][3] == "rest" else x[1]))
+    built = [job(s, st) for s, st in first]
+    extra = list(extra_jobs)
+    if temp is not None:
+        extra = [(set_temperature(j[0], temp),) + tuple(j[1:]) for j in extra]
+    results = sr.run_many([b[0] for b in built] + extra)
+    LEDGER.sim_s += sum(b[1] for b in built)
+
+    figs, waves = {}, {}
+    again = []
+    for (spec, _), (jb, tstop) in zip(first, built):
+        w = sr.read_wrdata(jb[1] / "wave.txt", WAVE)
+        r = point_figures(w, tstop)
+        figs[spec], waves[spec] = r, (w, tstop)
+        if spec[3] == "preset" and unsettled(r):
+            again.append(spec)
+
+    if again:
+        built2 = [job(s, T_SETTLE_LONG) for s in again]
+        sr.run_many([b[0] for b in built2])
+        LEDGER.sim_s += sum(b[1] for b in built2)
+        for spec, (jb, tstop) in zip(again, built2):
+            w = sr.read_wrdata(jb[1] / "wave.txt", WAVE)
+            r = point_figures(w, tstop)
+            why = unsettled(r)
+            if why:
+                band, te, vcp, _ = spec
+                raise sr.SimError(f"band {band} tail_en {te} VCP {vcp:.3f} V not settled after "
+                                  f"{T_SETTLE_LONG * 1e9:.0f} ns: {why}")
+            figs[spec], waves[spec] = r, (w, tstop)
+    return figs, waves, results[len(built):], len(again)
+
+
+def refer_band(figs, band, tail_en, vts):
+    """Referred frequencies and VTUNE slips of one band's preset points at vts."""
+    pts = [(band, tail_en, v, "preset") for v in vts]
+    return refer_to_targets(vts, [figs[p]["vtune"] for p in pts], [figs[p]["f"] for p in pts])
+
+
+def measure_fv(band, tail_en, vtunes, folder, temp=None):
+    """Frequencies (Hz) of `band` at the VTUNE values, this corner, the bench's circuit and method."""
+    vdd = sr.corner()["vdd"]
+    vts = plan_points(vtunes, window(vdd))
+    figs, _, _, _ = run_points([(band, tail_en, v, "preset") for v in vts], folder, temp=temp)
+    f, _ = refer_band(figs, band, tail_en, vts)
+    table = dict(zip(vts, f))
+    return [float(table[round(float(v), 6)]) for v in vtunes]
+
+
+# ====================================================================================================================
+# Bench
+# ====================================================================================================================
+def tuning_table(figs, vts):
+    """f[mode][band][point] referred to vts, and the largest VTUNE slip (V)."""
+    table, slip_max = {}, 0.0
+    for te, mode in MODES:
+        rows = []
+        for band in range(8):
+            f, slip = refer_band(figs, band, te, vts)
+            rows.append(f)
+            slip_max = max(slip_max, float(np.abs(slip).max()))
+        table[mode] = np.array(rows)
+    return table, slip_max
+
+
+def table_markdown(c, vts, table, bands, amps):
+    spread = len(vts) >= 7
+    md = [f"corner {c['name']} (vdd {c['vdd']} V, {c['temp']} C), VMID = {c['vdd'] / 2:.3f} V, "
+          f"VTUNE behind the loop filter's R3-C3; f referred to the VTUNE points (V) "
+          + ", ".join(f"{p:.3f}" for p in vts), ""]
+    for te, mode in MODES:
+        f = table[mode]
+        md += [f"### {mode} mode (TAIL_EN = {te})", "",
+               "| band | " + " | ".join(f"f@{p:.3f} GHz" for p in vts) +
+               " | Kvco segments MHz/V |" + (" spread % |" if spread else "") + " reach margin MHz | amp max V |",
+               "|---|" + "---|" * (len(vts) + 3 + spread)]
+        for b in range(8):
+            k = np.diff(f[b]) / np.diff(vts) / 1e6
+            md.append(f"| {b} | " + " | ".join(f"{x / 1e9:.4f}" for x in f[b]) + " | " +
+                      " ".join(f"{x:.0f}" for x in k) + " | " +
+                      (f"{bands[mode]['spread'][b]:.1f} | " if spread else "") +
+                      f"{bands[mode]['reach'][b] / 1e6:.0f} | {amps[mode][b]:.3f} |")
+        md.append("")
+    return "\n".join(md)
+
+
+def bench(args):
     c = sr.corner()
     vdd = c["vdd"]
-    vmid = vdd / 2
-    pts = vtune_points(vdd)
-    imid = 3
+    lo, hi = window(vdd)
+    vts = [lo, vdd / 2, hi]
     base = sr.run_dir("vco")
 
-    # ---- all transients: 8 bands x 7 points x 2 modes, every run from rest
-    jobs, keys = [], []
-    for te in (1, 0):
-        for band in range(8):
-            for i, v in enumerate(pts):
-                ts = T_LONG if i == imid else T_SHORT
-                j, _ = _job(band, te, v, vdd, base, ts)
-                jobs.append(j)
-                keys.append((te, band, i, ts))
-    rest_jobs = [(_rest_deck(vdd, te), base / f"rest_t{te}", "run", ["itail", "vthp", "gmp", "ctail", "gtank", "rpcoil",
-                                                                  "viref", "vtailrest"])
-                 for te in (1, 0)]
-    results = sr.run_many(jobs + rest_jobs)
-    rest = {1: results[-2], 0: results[-1]}
+    # ---- one short run from a preset amplitude per point, from rest at the limiting points
+    points = [(b, te, v, "preset") for te, _ in MODES for b in range(8) for v in vts]
+    starts = [(0, te, hi, "rest") for te, _ in MODES] + [(7, te, lo, "rest") for te, _ in MODES]
+    rest_jobs = [(rest_deck(vdd, te), base / f"rest_t{te}", "run", REST_VALUES) for te, _ in MODES]
+    figs, waves, rest_out, reruns = run_points(points + starts, base, extra_jobs=rest_jobs)
+    rest = {te: r for (te, _), r in zip(MODES, rest_out)}
 
-    res, waves = {}, {}
-    for (te, band, i, ts), j in zip(keys, jobs):
-        r, w = analyse(j[1] / "wave.txt", ts)
-        res[(te, band, i)] = r
-        if band == 3 and i == imid:
-            waves[te] = (w, r, ts)
-
-    # ---- alpha from the simulated cycle's conductances (band 3, VMID), each mode
-    params = _pair_params()
+    # ---- alpha from the cycle's conductances, band 3 at VMID
+    params = pair_params()
+    mid = {te: (3, te, vdd / 2, "preset") for te, _ in MODES}
     gm_jobs = []
-    for te in (1, 0):
-        w, r, ts = waves[te]
-        gm_jobs.append((_gm_deck(cycle_samples(w, r["f"], ts), params), base / f"gm_t{te}", "run", ["gavg"]))
-    gmr = sr.run_many(gm_jobs)
-    alpha = {}
-    for te, g in zip((1, 0), gmr):
-        alpha[te] = alpha_from(1 / waves[te][1]["f"], rest[te]["ctail"], g["gavg"])
+    for te, _ in MODES:
+        w, t_end = waves[mid[te]]
+        samples = cycle_samples(w, figs[mid[te]]["f"], t_end)
+        gm_jobs.append((gm_deck(samples, params), base / f"gm_t{te}", "run", ["gavg"]))
+    gm = {te: r["gavg"] for (te, _), r in zip(MODES, sr.run_many(gm_jobs))}
 
-    figs = {}
-    fails = []
-    table = {}
-    for te, mode in ((1, "filter"), (0, "fallback")):
-        f = np.array([[res[(te, b, i)]["f"] for i in range(7)] for b in range(8)])
-        table[mode] = f
-        fvm = f[:, imid]
-        bf = band_figures(f, pts, imid)
-        if np.any(bf["steps"] <= 0):
-            fails.append(f"{mode}: band frequencies at VMID not decreasing with code: {fvm / 1e9}")
-        figs[f"fmin_{mode}_ghz"] = f[7].min() / 1e9
-        figs[f"fmax_{mode}_ghz"] = f[0].max() / 1e9
-        figs[f"overlap_{mode}_pct"] = bf["overlap_pct"]
-        spread, reach = bf["spread"], bf["reach"]
-        figs[f"kvco_spread_{mode}_pct"] = max(spread)
-        figs[f"reach_margin_{mode}_mhz"] = min(reach) / 1e6
-        figs[f"alpha_{mode}"] = alpha[te]
-        amps = [res[(te, b, i)]["amp"] for b in range(8) for i in range(7)]
-        figs[f"amp_{mode}_v"] = max(amps)
-        figs[f"amp_min_{mode}_v"] = min(amps)
-        mods = [res[(te, b, i)]["mod_pct"] for b in range(8) for i in range(7)]
-        drifts = [res[(te, b, i)]["drift_pct"] for b in range(8) for i in range(7)]
-        figs[f"squeg_{mode}_pct"] = max(mods)
-        figs[f"env_drift_{mode}_pct"] = max(drifts)
-        for b in range(8):
-            for i in range(7):
-                r = res[(te, b, i)]
-                if r["mod_pct"] > SQUEG_PCT:
-                    fails.append(f"squegging: {mode} band {b} VTUNE {pts[i]:.3f}: envelope modulated by "
-                                 f"{r['mod_pct']:.1f} % over the last {T_ENV * 1e9:.0f} ns")
-                if r["drift_pct"] > SQUEG_PCT:
-                    fails.append(f"envelope not settled: {mode} band {b} VTUNE {pts[i]:.3f}: mean amplitude "
-                                 f"moved {r['drift_pct']:.1f} % between the last two {T_ENV * 1e9:.0f} ns windows")
-                if r["steps_per_cycle"] < 50:
-                    fails.append(f"{mode} band {b}: only {r['steps_per_cycle']:.0f} time steps a cycle")
-        table[mode + "_amp"] = np.array([[res[(te, b, i)]["amp"] for i in range(7)] for b in range(8)])
-        table[mode + "_fvm"] = fvm
-        table[mode + "_spread"] = spread
-        table[mode + "_reach"] = reach
-    r3 = waves[1][1]
-    rp_other = 1 / (rest[1]["gtank"] + rest[1]["gmp"] / 2)   # pair's -gm/2 added back
-    figs["vth_pair_v"] = rest[1]["vthp"]
-    figs["rp_diff_ohm"] = rp_other
-    figs["rp_coil_ohm"] = rest[1]["rpcoil"]
-    figs["gmrp_coil_ratio"] = rest[1]["gmp"] * rest[1]["rpcoil"] / 2
-    figs["gmrp_tank_ratio"] = rest[1]["gmp"] * rp_other / 2
-    figs["tail_ripple_ratio"] = waves[1][1]["tail_pp"] / waves[0][1]["tail_pp"]
-    figs["itail_ma"] = rest[1]["itail"] * 1e3
-    figs["itail_fallback_ma"] = rest[0]["itail"] * 1e3
-    figs["ctail_filter_pf"] = rest[1]["ctail"] * 1e12
-    figs["ctail_fallback_pf"] = rest[0]["ctail"] * 1e12
-    figs["power_vco_mw"] = vdd * (r3["ivddv"] + 100e-6) * 1e3
-    figs["power_cmlbuf_mw"] = vdd * r3["ivddb"] / 2 * 1e3
-    figs["viref_v"] = rest[1]["viref"]
-    figs["vtail_rest_v"] = rest[1]["vtailrest"]
-    figs["tank_cm_v"] = r3["tank_cm"]
-    figs["cml_cm_v"] = r3["cml_cm"]
-    figs["cml_swing_v"] = r3["cml_swing"]
-    figs["steps_per_cycle_min"] = min(r["steps_per_cycle"] for r in res.values())
+    table, slip_max = tuning_table(figs, vts)
+    figures, fails, bands, amps = {}, [], {}, {}
+    for te, mode in MODES:
+        f = table[mode]
+        bf = band_figures(f, vts, 1, DRIFT_HZ[mode])
+        bands[mode] = bf
+        own = [figs[p] for p in points if p[1] == te]
+        amps[mode] = [max(figs[(b, te, v, "preset")]["amp"] for v in vts) for b in range(8)]
+        figures[f"fmin_{mode}_ghz"] = f[7].min() / 1e9
+        figures[f"fmax_{mode}_ghz"] = f[0].max() / 1e9
+        figures[f"overlap_{mode}_pct"] = bf["overlap_pct"]
+        figures[f"reach_margin_{mode}_mhz"] = min(bf["reach"]) / 1e6
+        figures[f"alpha_{mode}"] = alpha_from(1 / figs[mid[te]]["f"], rest[te]["ctail"], gm[te])
+        figures[f"amp_{mode}_v"] = max(r["amp"] for r in own)
+        figures[f"amp_min_{mode}_v"] = min(r["amp"] for r in own)
 
-    for k, v in figs.items():
+        # start from rest: squegging and agreement with the preset runs
+        mods, drifts, agree = [], [], []
+        for spec in [s for s in starts if s[1] == te]:
+            band, _, v, _ = spec
+            w, tstop = waves[spec]
+            mod, drift = envelope_figures(w["time"], w["v(outp)"] - w["v(outn)"], tstop)
+            mods.append(mod)
+            drifts.append(drift)
+            if mod > SQUEG_PCT:
+                fails.append(f"squegging: {mode} band {band} VTUNE {v:.3f} V from rest: envelope modulated "
+                             f"by {mod:.1f} % over the last {T_ENV * 1e9:.0f} ns")
+            if drift > SQUEG_PCT:
+                fails.append(f"envelope not settled: {mode} band {band} VTUNE {v:.3f} V from rest: mean "
+                             f"moved {drift:.1f} % between the last two {T_ENV * 1e9:.0f} ns windows")
+            i = vts.index(v)
+            slip = figs[spec]["vtune"] - v
+            if abs(slip) > VTUNE_SLIP_MAX:
+                fails.append(f"{mode} band {band} from rest: VTUNE settled {slip * 1e3:+.1f} mV from {v:.3f} V")
+            f_rest = figs[spec]["f"] - local_slope(np.array(vts), table[mode][band], i) * slip
+            agree.append(f_rest - table[mode][band][i])
+        figures[f"squeg_{mode}_pct"] = max(mods)
+        figures[f"env_drift_{mode}_pct"] = max(drifts)
+        figures[f"rest_agree_{mode}_mhz"] = ms.worst(agree) / 1e6
+        if abs(ms.worst(agree)) > REST_AGREE_HZ:
+            fails.append(f"{mode}: from rest and from a preset amplitude differ by "
+                         f"{ms.worst(agree) / 1e6:+.2f} MHz at the same point")
+
+    # ---- rest point and band 3 figures
+    r3 = figs[mid[1]]
+    rp_other = 1 / (rest[1]["gtank"] + rest[1]["gmp"] / 2)
+    figures.update({
+        "vth_pair_v": rest[1]["vthp"],
+        "rp_diff_ohm": rp_other,
+        "rp_coil_ohm": rest[1]["rpcoil"],
+        "gmrp_coil_ratio": rest[1]["gmp"] * rest[1]["rpcoil"] / 2,
+        "gmrp_tank_ratio": rest[1]["gmp"] * rp_other / 2,
+        "tail_ripple_ratio": r3["tail_pp"] / figs[mid[0]]["tail_pp"],
+        "itail_ma": rest[1]["itail"] * 1e3,
+        "ctail_filter_pf": rest[1]["ctail"] * 1e12,
+        "ctail_fallback_pf": rest[0]["ctail"] * 1e12,
+        "power_vco_mw": vdd * (r3["ivddv"] + IREF_A) * 1e3,
+        "power_cmlbuf_mw": vdd * r3["ivddb"] / 2 * 1e3,
+        "viref_v": rest[1]["viref"],
+        "vtail_rest_v": rest[1]["vtailrest"],
+        "tank_cm_v": r3["tank_cm"],
+        "cml_cm_v": r3["cml_cm"],
+        "cml_swing_v": r3["cml_swing"],
+        "steps_per_cycle_min": min(r["steps_per_cycle"] for r in figs.values()),
+        "vtune_slip_max_mv": slip_max * 1e3,
+        "preset_reruns": reruns,
+        "bench_sim_ns": LEDGER.sim_s * 1e9,
+        "bench_core_s": LEDGER.core_s(),
+    })
+    if figures["steps_per_cycle_min"] < 50:
+        fails.append(f"only {figures['steps_per_cycle_min']:.0f} time steps a cycle")
+
+    for k, v in figures.items():
         if not np.isfinite(v):
             fails.append(f"figure {k} is not a number")
         print(f"{k} = {v:.6g}")
 
-    if True:   # the per-band table always goes to the run folder; --table copies it
-        md = [f"corner {c['name']} (vdd {vdd} V, {c['temp']} C), VMID = {vmid:.3f} V; "
-              f"VTUNE points (V): " + ", ".join(f"{p:.3f}" for p in pts), ""]
-        for te, mode in ((1, "filter"), (0, "fallback")):
-            f = table[mode]
-            md.append(f"### {mode} mode (TAIL_EN = {te})")
-            md.append("")
-            md.append("| band | " + " | ".join(f"f@{p:.3f}" for p in pts) +
-                      " | Kvco@VMID MHz/V | Kvco segs MHz/V | spread % | reach margin MHz | amp max V |")
-            md.append("|---|" + "---|" * 12)
-            for b in range(8):
-                k = np.diff(f[b]) / np.diff(pts) / 1e6
-                kv = (f[b][imid + 1] - f[b][imid - 1]) / (pts[imid + 1] - pts[imid - 1]) / 1e6
-                md.append(f"| {b} | " + " | ".join(f"{x / 1e9:.4f}" for x in f[b]) +
-                          f" | {kv:.0f} | " + " ".join(f"{x:.0f}" for x in k) +
-                          f" | {table[mode + '_spread'][b]:.1f} | {table[mode + '_reach'][b] / 1e6:.0f} | "
-                          f"{table[mode + '_amp'][b].max():.3f} |")
-            md.append("")
-        text = "\n".join(md)
-        (base / "table.md").write_text(text)
-        if args.table:
-            Path(args.table).write_text(text)
-        print(f"per-band table written to {base / 'table.md'}", file=sys.stderr)
+    text = table_markdown(c, vts, table, bands, amps)
+    (base / "table.md").write_text(text)
+    if args.table:
+        Path(args.table).write_text(text)
+    print(f"per-band table written to {base / 'table.md'}; wall {LEDGER.wall_s():.0f} s", file=sys.stderr)
+    return fails
 
+
+# ====================================================================================================================
+# Sweep, drift, varactor model and staircase runs
+# ====================================================================================================================
+def sweep(args):
+    c = sr.corner()
+    vdd = c["vdd"]
+    lo, hi = window(vdd)
+    vts = [lo + (hi - lo) * i / 6 for i in range(7)]
+    base = sr.run_dir("vco_sweep")
+    points = [(b, te, v, "preset") for te, _ in MODES for b in range(8) for v in vts]
+    figs, _, _, reruns = run_points(points, base)
+    table, slip_max = tuning_table(figs, vts)
+
+    fails, bands, amps = [], {}, {}
+    for te, mode in MODES:
+        f = table[mode]
+        bf = band_figures(f, vts, 3, DRIFT_HZ[mode])
+        bands[mode] = bf
+        amps[mode] = [max(figs[(b, te, v, "preset")]["amp"] for v in vts) for b in range(8)]
+        print(f"fmin_{mode}_ghz = {f[7].min() / 1e9:.6g}")
+        print(f"fmax_{mode}_ghz = {f[0].max() / 1e9:.6g}")
+        print(f"overlap_{mode}_pct = {bf['overlap_pct']:.6g}")
+        print(f"kvco_spread_{mode}_pct = {max(bf['spread']):.6g}")
+        print(f"reach_margin_{mode}_mhz = {min(bf['reach']) / 1e6:.6g}")
+    print(f"vtune_slip_max_mv = {slip_max * 1e3:.6g}")
+    print(f"preset_reruns = {reruns}")
+    print(f"sweep_sim_ns = {LEDGER.sim_s * 1e9:.6g}")
+    print(f"sweep_core_s = {LEDGER.core_s():.6g}")
+
+    text = table_markdown(c, vts, table, bands, amps)
+    (base / "table.md").write_text(text)
+    if args.table:
+        Path(args.table).write_text(text)
+    data = {mode: (table[mode]).tolist() for _, mode in MODES}
+    (base / "table.json").write_text(json.dumps(dict(vtune_v=vts, f_hz=data), indent=1))
     if args.plot:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-        fig, ax = plt.subplots(figsize=(6.4, 4.2))
-        for te, mode, ls in ((1, "filter", "-"), (0, "fallback", "--")):
-            for b in range(8):
-                ax.plot(pts, table[mode][b] / 1e9, ls, marker="o", ms=3, color=f"C{b}",
-                        label=f"band {b}" if te == 1 else None)
-        ax.axvline(vmid, color="grey", lw=0.8)
-        for fc in (3.75, 3.875):
-            ax.axhline(fc, color="k", lw=0.6, ls=":")
-        ax.set_xlabel("VTUNE (V)")
-        ax.set_ylabel("f (GHz)")
-        ax.set_title(f"VCO tuning, {c['name']} corner: benches/vco.py, spice/vco.sp\n"
-                     "solid: tail filter in, dashed: fallback", fontsize=9)
-        ax.legend(fontsize=7, ncol=2)
-        ax.grid(alpha=0.3)
-        fig.tight_layout()
-        Path(args.plot).parent.mkdir(parents=True, exist_ok=True)
-        fig.savefig(args.plot, dpi=110)
+        plot_tuning(args.plot, c, vts, table)
+    print(f"tables written to {base}; wall {LEDGER.wall_s():.0f} s", file=sys.stderr)
+    return fails
 
+
+def plot_tuning(path, c, vts, table):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    for te, mode in MODES:
+        for b in range(8):
+            ax.plot(vts, table[mode][b] / 1e9, "-" if te else "--", marker="o", ms=3, color=f"C{b}",
+                    label=f"band {b}" if te else None)
+    ax.axvline(c["vdd"] / 2, color="grey", lw=0.8)
+    for fc in (3.75, 3.875):
+        ax.axhline(fc, color="k", lw=0.6, ls=":")
+    ax.set_xlabel("VTUNE (V)")
+    ax.set_ylabel("f (GHz)")
+    ax.set_title(f"VCO tuning at {c['name']}, VTUNE behind R3-C3 (schematic)\n"
+                 "solid: tail filter in, dashed: fallback", fontsize=9)
+    ax.legend(fontsize=7, ncol=2)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=110)
+
+
+def drift(args):
+    c = sr.corner()
+    if sr.under_signoff() or c["name"] != "tt":
+        raise sr.SimError("the drift run is a stand-alone run at CORNER=tt")
+    vdd = c["vdd"]
+    vts = plan_points([vdd / 2], window(vdd))
+    base = sr.run_dir("vco_drift")
+    temps = (-40, 105)
+    f = {}
+    for temp in temps:
+        points = [(b, te, v, "preset") for te, _ in MODES for b in range(8) for v in vts]
+        figs, _, _, _ = run_points(points, base / f"t{temp}", temp=temp)
+        for te, mode in MODES:
+            i = vts.index(round(vdd / 2, 6))
+            f[(temp, mode)] = [refer_band(figs, b, te, vts)[0][i] for b in range(8)]
+    for _, mode in MODES:
+        d, worst = drift_figures(f[(temps[0], mode)], f[(temps[1], mode)])
+        for b in range(8):
+            print(f"drift_{mode}_band{b}_mhz = {d[b] / 1e6:.6g}   "
+                  f"(f at -40 C {f[(temps[0], mode)][b] / 1e9:.5f} GHz, at 105 C {f[(temps[1], mode)][b] / 1e9:.5f} GHz)")
+        print(f"drift_{mode}_worst_mhz = {worst / 1e6:.6g}")
+    print(f"drift_sim_ns = {LEDGER.sim_s * 1e9:.6g}")
+    print(f"drift_core_s = {LEDGER.core_s():.6g}")
+    return []
+
+
+def varactor_check(args):
+    """One preset point with the varactors as drawn (rfmode=1) and with rfmode=0."""
+    c = sr.corner()
+    vdd = c["vdd"]
+    base = sr.run_dir("vco_varactor")
+    tstop = T_SETTLE[1] + 2 * T_HALF
+    out = {}
+    for rf in (1, 0):
+        text = tran_deck(3, 1, vdd / 2, vdd, tstop, "preset")
+        rtext = rest_deck(vdd, 1)
+        if rf == 0:
+            text, n = re.subn(r"^(X\S+\s.*\brfmode=)1\b", r"\g<1>0", text, flags=re.M | re.I)
+            rtext, n_rest = re.subn(r"^(X\S+\s.*\brfmode=)1\b", r"\g<1>0", rtext, flags=re.M | re.I)
+            if n != 62 or n_rest != 62:
+                raise sr.SimError(f"{n} and {n_rest} rfmode=1 instances in the decks, not the vco's 62")
+        cpu0 = Ledger._cpu()
+        sr.run(text, base / f"rf{rf}")
+        cpu = Ledger._cpu() - cpu0
+        rest = sr.run(rtext, base / f"rest_rf{rf}", expect=REST_VALUES)
+        r = point_figures(sr.read_wrdata(base / f"rf{rf}" / "wave.txt", WAVE), tstop)
+        params = device_params("XVAp0").replace("rfmode=1", f"rfmode={rf}")
+        vts = list(window(vdd)) + [vdd / 2]
+        names = [x for i in range(3) for x in (f"c{i}", f"q{i}")]
+        cell = sr.run(varactor_deck(vdd, vts, params), base / f"cell_rf{rf}", expect=names)
+        out[rf] = (r, cpu, rest)
+        for i, v in enumerate(vts):
+            print(f"rfmode{rf}_cell_c_ff_at_{v:.3f}v = {cell[f'c{i}'] * 1e15:.6g}")
+            print(f"rfmode{rf}_cell_q_at_{v:.3f}v = {cell[f'q{i}']:.6g}")
+        print(f"rfmode{rf}_f_ghz = {r['f'] / 1e9:.6g}")
+        print(f"rfmode{rf}_amp_v = {r['amp']:.6g}")
+        print(f"rfmode{rf}_vtune_v = {r['vtune']:.6g}")
+        print(f"rfmode{rf}_rp_diff_ohm = {1 / (rest['gtank'] + rest['gmp'] / 2):.6g}")
+        print(f"rfmode{rf}_core_s = {cpu:.6g}")
+        print(f"rfmode{rf}_sim_ns = {tstop * 1e9:.6g}")
+    return []
+
+
+def timestep_check(args):
+    """Band 3 at VMID, both modes, at the bench's step and at half of it: trap's frequency error."""
+    vdd = sr.corner()["vdd"]
+    base = sr.run_dir("vco_timestep")
+    jobs = []
+    for te, _ in MODES:
+        tstop = T_SETTLE[te] + 2 * T_HALF
+        for k, h in ((1, TSTEP), (2, TSTEP / 2)):
+            jobs.append(((tran_deck(3, te, vdd / 2, vdd, tstop, "preset", tstep=h), base / f"t{te}_h{k}", "run", ()),
+                         te, h, tstop))
+    sr.run_many([j[0] for j in jobs])
+    for job, te, h, tstop in jobs:
+        r = point_figures(sr.read_wrdata(job[1] / "wave.txt", WAVE), tstop)
+        print(f"{dict(MODES)[te]}_step_{h * 1e12:.2f}ps_f_ghz = {r['f'] / 1e9:.6g}")
+        print(f"{dict(MODES)[te]}_step_{h * 1e12:.2f}ps_vtune_v = {r['vtune']:.6g}")
+    return []
+
+
+def staircase_check(args):
+    """Band 3, filter mode: VCP stepped VMID -> low edge -> high edge in one run, against preset and rest runs."""
+    c = sr.corner()
+    vdd = c["vdd"]
+    lo, hi = window(vdd)
+    vts = [lo, vdd / 2, hi]
+    names = ("low", "vmid", "high")
+    base = sr.run_dir("vco_staircase")
+    t1, t2, t_end = 20e-9, 20e-9 + args.plateau, 20e-9 + 2 * args.plateau
+    vcp = (f"pwl(0 {vdd / 2} {t1} {vdd / 2} {t1 + 100e-12} {lo} {t2} {lo} {t2 + 100e-12} {hi} "
+           f"{t_end} {hi})")
+    stair = (tran_deck(3, 1, vcp, vdd, t_end, "preset", title="vco staircase"), base / "staircase", "run", ())
+    rest_ns = args.rest_ns * 1e-9
+    rests = [(tran_deck(3, 1, v, vdd, rest_ns, "rest", title="vco from rest, long"),
+              base / f"rest_long_{int(round(v * 1e4)):05d}", "run", ()) for v in vts]
+    figs, _, _, _ = run_points([(3, 1, v, "preset") for v in vts], base, extra_jobs=[stair] + rests)
+    LEDGER.sim_s += t_end + 3 * rest_ns
+    f_pre, _ = refer_band(figs, 3, 1, vts)
+
+    w = sr.read_wrdata(base / "staircase" / "wave.txt", WAVE)
+    tc = ms.crossings(w["time"], w["v(outp)"] - w["v(outn)"], 0.0, "rise")
+    width = args.window * 1e-9
+    plates = plateau_settling(tc, [0.0, t1, t2], t_end, width, args.tol * 1e6)
+    for name, p in zip(("vmid", "low", "high"), plates):
+        last = p["windows"][-1][0]
+        print(f"stair_{name}_f_end_ghz = {p['f_end'] / 1e9:.6g}")
+        print(f"stair_{name}_vtune_end_v = {span_mean(w['time'], w['v(vtune)'], last, last + width):.6g}")
+        print(f"stair_{name}_settle_ns = {p['settle_s'] * 1e9:.6g}")
+        for t0, f in p["windows"]:
+            vt = span_mean(w["time"], w["v(vtune)"], t0, t0 + width)
+            print(f"  {name} window {t0 * 1e9:7.1f} ns  f {f / 1e9:.6f} GHz  VTUNE {vt:.4f} V", file=sys.stderr)
+    for i, name in enumerate(names):
+        r = point_figures(sr.read_wrdata(rests[i][1] / "wave.txt", WAVE), rest_ns)
+        print(f"preset_{name}_f_ghz = {f_pre[i] / 1e9:.6g}")
+        print(f"rest_{name}_f_ghz = {r['f'] / 1e9:.6g}")
+        print(f"rest_{name}_vtune_v = {r['vtune']:.6g}")
+    print(f"check_sim_ns = {LEDGER.sim_s * 1e9:.6g}")
+    print(f"check_core_s = {LEDGER.core_s():.6g}")
+    return []
+
+
+# ====================================================================================================================
+# Entry
+# ====================================================================================================================
+def main():
+    ap = argparse.ArgumentParser(description="VCO bench and its recorded runs")
+    ap.add_argument("--run", choices=["bench", "sweep", "drift", "varactor", "staircase", "timestep"],
+                    default="bench")
+    ap.add_argument("--plot", help="sweep: tuning-curve plot (PNG)")
+    ap.add_argument("--table", help="bench, sweep: copy of the per-band table (markdown)")
+    ap.add_argument("--plateau", type=float, default=250e-9, help="staircase: plateau length (s)")
+    ap.add_argument("--window", type=float, default=4.0, help="staircase: window (ns)")
+    ap.add_argument("--tol", type=float, default=1.0, help="staircase: settled within (MHz)")
+    ap.add_argument("--rest-ns", type=float, default=120.0, help="staircase: from-rest run length (ns)")
+    args = ap.parse_args()
+    runs = dict(bench=bench, sweep=sweep, drift=drift, varactor=varactor_check, staircase=staircase_check,
+                timestep=timestep_check)
+    fails = runs[args.run](args)
     if fails:
         for m in fails:
             print("FAIL: " + m, file=sys.stderr)
@@ -520,6 +894,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except sr.SimError as e:
+    except (sr.SimError, ms.MeasureError) as e:
         print(f"FAIL: {e}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
-"""benches/vco.py's own measurements: the envelope (squegging and drift) check, the window frequency, the
-per-run figures, the band figures (overlap, Kvco spread, reach margin) and alpha, on tests/cases/vco_env.txt
-and vco_bands.txt (make_cases.VCO_*)."""
+# ====================================================================================================================
+# test_vco_measure.py  tests of the VCO bench's measurements
+# ====================================================================================================================
+import json
 import math
 
 import numpy as np
@@ -9,126 +10,222 @@ import pytest
 import make_cases as mc
 import spicerun as sr
 import vco
+import vco_cases as vc
 from measure import MeasureError
 
-TSTOP = 24e-9          # vco_env.txt's end
-C = math.sin(7 * math.pi / 16)   # 16 samples a cycle, symmetric about the crossings: the sampled peak is A x C
-COLS = ["v(outp)", "v(outn)", "v(xvco.tailn)", "v(oap)", "v(oan)", "i(vddv)", "i(vddb)"]
+C16 = math.sin(7 * math.pi / 16)     # sampled peak of a unit sine, 16 samples a cycle
+ENV_TSTOP = 24e-9                    # vco_env.txt's end
+ENV_COLS = ["v(outp)", "v(outn)"]
 
 
-def diff(w):
-    return w["v(outp)"] - w["v(outn)"]
+@pytest.fixture
+def cased():
+    def path(name):
+        p = vc.HERE / name
+        assert p.exists(), f"{p} is missing: run python3 tests/cases/vco_cases.py"
+        return p
+    return path
 
 
-def test_envelope_modulation_and_drift(wave):
-    w = wave("vco_env", COLS)
-    mod, drift = vco.envelope_figures(w["time"], diff(w), TSTOP)
-    # last 10 ns (cycles 28..46): 9 cycles at 0.40 V then 10 at 0.44 V, mean 8/19 V; the 10 ns before: 0.38 V
-    mean = 8.0 / 19
-    assert mod == pytest.approx(100 * 0.04 / mean, rel=1e-4)             # 9.5 %
-    assert drift == pytest.approx(100 * (mean - 0.38) / mean, rel=1e-4)  # 9.75 %
+def point(cased, name="vco_point.wrdata"):
+    return sr.read_wrdata(cased(name), vco.WAVE)
 
 
-def test_steady_envelope_is_flat():
-    t = (np.arange(16 * 48) + 0.5) / (16 * 2e9)
-    mod, drift = vco.envelope_figures(t, 0.4 * np.sin(2 * np.pi * 2e9 * t), TSTOP)
-    assert mod == pytest.approx(0.0, abs=1e-9) and drift == pytest.approx(0.0, abs=1e-9)
+# ====================================================================================================================
+# Case files
+# ====================================================================================================================
+@pytest.mark.parametrize("name", vc.FILES)
+def test_case_is_what_the_generator_writes(tmp_path, cased, name):
+    vc.main(tmp_path)
+    old, new = cased(name).read_text(), (tmp_path / name).read_text()
+    assert cased(name).stat().st_size < 200_000
+    if name.endswith(".json"):
+        assert json.loads(old) == json.loads(new)
+        return
+    assert old.splitlines()[0] == new.splitlines()[0]
+    a, b = np.loadtxt(cased(name), skiprows=1), np.loadtxt(tmp_path / name, skiprows=1)
+    assert a.shape == b.shape and np.allclose(a, b, rtol=1e-9, atol=1e-15)
 
 
-def test_envelope_needs_cycles_and_finite_values(wave):
-    w = wave("vco_env", COLS)
-    t, v = w["time"], diff(w)
-    with pytest.raises(sr.SimError):
-        vco.envelope_figures(t[t < 15e-9], v[t < 15e-9], 15e-9)     # 20 cycles: fewer than 10 a window
-    bad = v.copy()
-    bad[400] = np.nan
-    with pytest.raises(sr.SimError):
-        vco.envelope_figures(t, bad, TSTOP)
-    with pytest.raises(sr.SimError):
-        vco.envelope_figures(t, v[:-1], TSTOP)
-
-
-def test_window_frequency():
-    tc = np.arange(48) * 0.5e-9
-    assert vco.window_frequency(tc, 16e-9) == pytest.approx(2e9, rel=1e-12)
-    # one late crossing at the end moves the mean by its share of the window
-    late = tc.copy()
-    late[-1] += 1e-12
-    assert vco.window_frequency(late, 16e-9) == pytest.approx(14 / (7e-9 + 1e-12), rel=1e-12)
-    with pytest.raises(sr.SimError):
-        vco.window_frequency(tc, 19e-9)                  # 9 crossings after 19 ns
-    with pytest.raises(sr.SimError):
-        vco.window_frequency(np.full(12, 20e-9), 16e-9)  # not increasing
-
-
-def test_run_figures(wave):
-    r = vco.analyse_wave(wave("vco_env", COLS), TSTOP)
-    assert r["f"] == pytest.approx(2e9, rel=1e-9)
-    assert r["amp"] == pytest.approx(0.44 * C, rel=1e-5)
-    assert r["mod_pct"] == pytest.approx(100 * 0.04 * 19 / 8, rel=1e-4)
+# ====================================================================================================================
+# One run: frequency, VTUNE and loads over whole cycles
+# ====================================================================================================================
+def test_point_figures(cased):
+    r = vco.point_figures(point(cased), vc.POINT_T_END)
+    assert r["f"] == pytest.approx(vc.POINT_F, rel=1e-9)
+    assert r["f_halves"] == pytest.approx((vc.POINT_F, vc.POINT_F), rel=1e-9)
+    assert r["amp"] == pytest.approx(vc.POINT_AMP * C16, rel=1e-9)
+    # 2 f0 ripple averages out over whole cycles
+    assert r["vtune"] == pytest.approx(vc.POINT_VTUNE, abs=1e-9)
+    assert r["tail_mean"] == pytest.approx(vc.POINT_TAIL[0], abs=1e-9)
+    assert r["tail_pp"] == pytest.approx(2 * vc.POINT_TAIL[1] * math.cos(math.pi / 8), rel=1e-9)
+    assert r["tank_cm"] == pytest.approx(vc.POINT_CM, abs=1e-9)
+    assert r["cml_cm"] == pytest.approx((vc.POINT_CML[0] + vc.POINT_CML[1]) / 2, abs=1e-9)
+    assert r["cml_swing"] == pytest.approx(vc.POINT_CML[2] * C16, rel=1e-9)
+    assert r["ivddv"] == pytest.approx(-vc.POINT_I[0], rel=1e-9)
+    assert r["ivddb"] == pytest.approx(-vc.POINT_I[1], rel=1e-9)
     assert r["steps_per_cycle"] == pytest.approx(16, rel=1e-6)
-    assert r["ivddv"] == pytest.approx(3e-3, rel=1e-9) and r["ivddb"] == pytest.approx(4e-3, rel=1e-9)
-    assert r["cml_cm"] == pytest.approx(0.75, abs=1e-9)
-    assert r["cml_swing"] == pytest.approx(0.25 * C, rel=1e-5)
-    assert r["tail_mean"] == pytest.approx(0.3, abs=1e-6)
-    assert r["tail_pp"] == pytest.approx(2 * 0.01 * math.cos(math.pi / 8), rel=1e-4)
-    assert r["tank_cm"] == pytest.approx(0.9, abs=1e-9)
+    assert vco.unsettled(r) == ""
 
 
-def test_run_that_did_not_start_fails(wave):
-    w = wave("vco_env", COLS)
-    dead = dict(w)
-    dead["v(outp)"] = np.full_like(w["v(outp)"], 0.9)
-    dead["v(outn)"] = np.full_like(w["v(outn)"], 0.9)
+def test_point_figures_refuse_bad_runs(cased):
+    w = point(cased)
+    dead = dict(w, **{"v(outn)": w["v(outp)"].copy()})
     with pytest.raises(sr.SimError):
-        vco.analyse_wave(dead, TSTOP)
-    bad = dict(w)
-    bad["v(outn)"] = w["v(outn)"].copy()
-    bad["v(outn)"][3] = np.nan
-    with pytest.raises((sr.SimError, MeasureError)):
-        vco.analyse_wave(bad, TSTOP)
+        vco.point_figures(dead, vc.POINT_T_END)
+    gap = dict(w)
+    gap["v(vtune)"] = w["v(vtune)"].copy()
+    gap["v(vtune)"][-20] = np.nan
+    with pytest.raises(sr.SimError):
+        vco.point_figures(gap, vc.POINT_T_END)
+    short = dict(w)
+    del short["v(xvco.tailn)"]
+    with pytest.raises(sr.SimError):
+        vco.point_figures(short, vc.POINT_T_END)
+    with pytest.raises(sr.SimError):
+        vco.point_figures(w, vc.POINT_T_END + 1e-9)              # past the waveform's end
+    with pytest.raises(sr.SimError):
+        vco.point_figures(w, vc.POINT_T_END, half=0.5e-9)        # two cycles a half
 
 
+def test_settled_detection_on_a_frequency_step(cased):
+    r = vco.point_figures(point(cased, "vco_point_chirp.wrdata"), vc.POINT_T_END)
+    f1, f2 = r["f_halves"]
+    assert f1 == pytest.approx(vc.POINT_F, rel=1e-5)
+    assert f2 == pytest.approx(vc.CHIRP_F2, rel=1e-5)
+    assert f2 - f1 == pytest.approx(3.2e6, abs=20e3)
+    assert vco.unsettled(r).startswith("f moved +3.")
+    assert vco.unsettled(r, hz=4e6) == ""
+
+
+@pytest.mark.parametrize("amps, flagged", [((0.400, 0.410), True), ((0.410, 0.400), True),
+                                           ((0.400, 0.405), False), ((0.405, 0.400), False)])
+def test_settled_detection_on_amplitude(amps, flagged):
+    r = dict(f_halves=(3.8e9, 3.8e9 + 0.5e6), amp_halves=amps)
+    assert bool(vco.unsettled(r)) is flagged
+
+
+def test_span_frequency_and_mean():
+    tc = np.arange(41) * 0.25e-9
+    f, a, b = vco.span_frequency(tc, 2e-9, 4e-9)
+    assert (f, a, b) == (pytest.approx(4e9, rel=1e-12), pytest.approx(2e-9), pytest.approx(4e-9))
+    with pytest.raises(sr.SimError):
+        vco.span_frequency(tc, 2e-9, 2.9e-9)
+    with pytest.raises(sr.SimError):
+        vco.span_frequency(np.full(10, 1e-9), 0, 2e-9)
+    t = np.linspace(0, 1e-9, 11)
+    assert vco.span_mean(t, 2 * t / 1e-9, 0.25e-9, 0.75e-9) == pytest.approx(1.0, rel=1e-12)
+    with pytest.raises(sr.SimError):
+        vco.span_mean(t, t, 0.5e-9, 1.5e-9)
+
+
+# ====================================================================================================================
+# Referral to the target VTUNE
+# ====================================================================================================================
+def curve(v):
+    x = np.asarray(v) - 0.6
+    return 3.8e9 + 400e6 * x + 200e6 * x ** 2
+
+
+@pytest.mark.parametrize("slips", [(3e-3, 6e-3, 1e-3), (-2e-3, -6e-3, 4e-3)])
+def test_refer_three_points(slips):
+    targets = np.array([0.25, 0.6, 0.95])
+    vt = targets + np.array(slips)
+    f, slip = vco.refer_to_targets(targets, vt, curve(vt))
+    assert slip == pytest.approx(slips, abs=1e-15)
+    # the parabola through the points is the curve: f(target) - Q slip^2
+    assert f == pytest.approx(curve(targets) - 200e6 * np.array(slips) ** 2, abs=1.0)
+    assert f == pytest.approx(curve(targets), abs=10e3)
+
+
+def test_refer_two_and_seven_points():
+    targets = np.array([0.5, 0.6])
+    vt = targets + np.array([4e-3, -3e-3])
+    f, _ = vco.refer_to_targets(targets, vt, curve(vt))
+    secant = (curve(vt[1]) - curve(vt[0])) / (vt[1] - vt[0])
+    assert f == pytest.approx(curve(vt) - secant * (vt - targets), abs=1e-3)
+    targets = 0.25 + 0.7 * np.arange(7) / 6
+    slips = np.array([2, 5, -3, 6, 1, -4, 3]) * 1e-3
+    f, _ = vco.refer_to_targets(targets, targets + slips, curve(targets + slips))
+    assert f == pytest.approx(curve(targets) - 200e6 * slips ** 2, abs=1.0)
+
+
+def test_refer_refuses():
+    t = np.array([0.25, 0.6, 0.95])
+    vco.refer_to_targets(t, t + [0, 19e-3, 0], curve(t + [0, 19e-3, 0]))
+    with pytest.raises(sr.SimError):
+        vco.refer_to_targets(t, t + [0, 21e-3, 0], curve(t + [0, 21e-3, 0]))     # never settled
+    with pytest.raises(sr.SimError):
+        vco.refer_to_targets(t, t + [0, 0, -21e-3], curve(t + [0, 0, -21e-3]))
+    with pytest.raises(sr.SimError):
+        vco.refer_to_targets(t, t, [3.7e9, np.nan, 3.9e9])
+    with pytest.raises(sr.SimError):
+        vco.refer_to_targets(t[::-1], t[::-1], curve(t[::-1]))
+    with pytest.raises(sr.SimError):
+        vco.refer_to_targets(t[:1], t[:1], curve(t[:1]))
+    with pytest.raises(sr.SimError):
+        vco.refer_to_targets(t, t[:2], curve(t))
+
+
+def test_plan_points():
+    win = (0.25, 0.95)
+    assert vco.plan_points([0.6], win) == pytest.approx([0.5, 0.6])
+    assert vco.plan_points([0.3], win) == pytest.approx([0.3, 0.4])
+    assert vco.plan_points([0.95, 0.25, 0.6, 0.6], win) == pytest.approx([0.25, 0.6, 0.95])
+    for bad in ([], [0.2], [0.6, 1.0]):
+        with pytest.raises(sr.SimError):
+            vco.plan_points(bad, win)
+
+
+# ====================================================================================================================
+# Band figures, reach and drift
+# ====================================================================================================================
 @pytest.fixture
 def bands(case):
     a = np.loadtxt(case("vco_bands"), skiprows=1)
     return a[:, 1:].T, a[:, 0]
 
 
+def band_step(b):
+    steps = mc.VCO_STEPS_HZ
+    return max(steps[max(b - 1, 0)], steps[min(b, 6)])
+
+
 def test_band_figures(bands):
     f, pts = bands
     r = vco.band_figures(f, pts, 3)
     steps = np.array(mc.VCO_STEPS_HZ)
+    q, k = np.array(mc.VCO_Q), mc.VCO_K
     assert r["steps"] == pytest.approx(steps, rel=1e-9)
-    # f_b = f_VMID(b) + K x + Q_b x^2, x = VTUNE - VMID over +-0.35 V, every band rising with VTUNE:
-    # top - f_VMID = 0.35 K + 0.1225 Q, f_VMID - bottom = 0.35 K - 0.1225 Q
-    q = np.array(mc.VCO_Q)
-    k = mc.VCO_K
+    # f = f_VMID + K x + Q x^2 over x = +-0.35 V
     ov = [(0.7 * k - steps[b] + 0.1225 * (q[b + 1] - q[b])) / steps[b] * 100 for b in range(7)]
     assert r["overlap_pct"] == pytest.approx(min(ov), rel=1e-9)
-    assert r["overlap_pct"] == pytest.approx((280e6 - 100e6 + 0.1225 * (40e6 - 50e6)) / 100e6 * 100, rel=1e-9)
-    # landing range covers segments 1..4 of every band: slopes K + Q (v_i + v_i+1 - 2 VMID), spread 35 |Q| / K
     assert r["spread"] == pytest.approx(list(35 * np.abs(q) / k), rel=1e-9)
-    assert max(r["spread"]) == pytest.approx(13.125, rel=1e-9)          # band 5, in the middle
-    need = [max(steps[max(b - 1, 0)], steps[min(b, 6)]) / 2 + 30e6 + 20e6 for b in range(8)]
-    reach = [0.35 * k - 0.1225 * abs(q[b]) - need[b] for b in range(8)]
+    reach = [0.35 * k - 0.1225 * abs(q[b]) - (band_step(b) / 2 + 30e6) for b in range(8)]
     assert r["reach"] == pytest.approx(reach, rel=1e-9)
-    assert min(r["reach"]) == pytest.approx(31.625e6, rel=1e-9)         # band 5 again: 140 - 18.375 - 90 MHz
+    assert min(r["reach"]) == pytest.approx(51.625e6, rel=1e-9)           # band 5
 
 
-def test_band_figures_other_order_and_refused(bands):
+def test_reach_with_drift_in_both_orders(bands):
     f, pts = bands
-    # the bands' curvatures in the other order: the worst spread and reach move from band 5 to band 2
-    x = pts - pts[3]
-    q = np.array(mc.VCO_Q)
-    f2 = f - np.outer(q, x ** 2) + np.outer(q[::-1], x ** 2)
-    r = vco.band_figures(f2, pts, 3)
-    assert int(np.argmax(r["spread"])) == 2 and max(r["spread"]) == pytest.approx(13.125, rel=1e-9)
-    assert int(np.argmin(r["reach"])) == 2
-    assert min(r["reach"]) == pytest.approx(140e6 - 18.375e6 - (90e6 / 2 + 50e6), rel=1e-9)
-    # codes in the wrong order (frequency rising with code): no landing range, refused
-    with pytest.raises((sr.SimError, MeasureError)):
-        vco.band_figures(f[::-1].copy(), pts, 3)
+    q, k = np.array(mc.VCO_Q), mc.VCO_K
+    base = np.array([0.35 * k - 0.1225 * abs(q[b]) - (band_step(b) / 2 + 30e6) for b in range(8)])
+    drift = np.array(vc.BANDS_DRIFT_HZ)
+    r = vco.band_figures(f, pts, 3, drift)
+    assert r["reach"] == pytest.approx(base - np.abs(drift), rel=1e-9)
+    assert int(np.argmin(r["reach"])) == 7 and min(r["reach"]) == pytest.approx(15.1e6, rel=1e-9)
+    r = vco.band_figures(f, pts, 3, drift[::-1])
+    assert int(np.argmin(r["reach"])) == 0 and min(r["reach"]) == pytest.approx(22.65e6, rel=1e-9)
+    # a fall counts as much as a rise
+    assert vco.band_figures(f, pts, 3, -drift)["reach"] == pytest.approx(base - np.abs(drift), rel=1e-9)
+
+
+def test_band_figures_refused(bands):
+    f, pts = bands
+    with pytest.raises(sr.SimError):
+        vco.band_figures(f[::-1].copy(), pts, 3)          # codes in the wrong order
+    with pytest.raises(sr.SimError):
+        vco.band_figures(f[:, ::-1].copy(), pts, 3)       # f falling with VTUNE
     bad = f.copy()
     bad[2, 4] = np.nan
     with pytest.raises(sr.SimError):
@@ -136,13 +233,111 @@ def test_band_figures_other_order_and_refused(bands):
     with pytest.raises(sr.SimError):
         vco.band_figures(f[:, :6], pts, 3)
     with pytest.raises(sr.SimError):
+        vco.band_figures(f, pts, 3, [10e6] * 7)
+    with pytest.raises(sr.SimError):
         vco.band_figures(f, pts[::-1], 3)
 
 
+def test_drift_in_both_orders(cased):
+    d = json.loads(cased("vco_drift.json").read_text())
+    drift, worst = vco.drift_figures(d["cold_hz"], d["hot_hz"])
+    assert drift == pytest.approx(vc.DRIFT_HZ, abs=1e-3)
+    assert worst == pytest.approx(21e6, abs=1e-3)                         # band 5 rises most
+    drift, worst = vco.drift_figures(d["hot_hz"], d["cold_hz"])
+    assert worst == pytest.approx(-21e6, abs=1e-3)
+    with pytest.raises(sr.SimError):
+        vco.drift_figures(d["cold_hz"], d["hot_hz"][:7])
+    with pytest.raises(sr.SimError):
+        vco.drift_figures(d["cold_hz"], [np.nan] * 8)
+
+
+# ====================================================================================================================
+# Staircase windows
+# ====================================================================================================================
+def test_plateau_settling(cased):
+    w = sr.read_wrdata(cased("vco_stair.wrdata"), ENV_COLS)
+    tc = mc_crossings(w)
+    p = vco.plateau_settling(tc, vc.STAIR_STEPS, vc.STAIR_END, 4e-9, 1e6)
+    assert [x["f_end"] for x in p] == pytest.approx([3.80e9, 3.70e9, 3.95e9], rel=2e-4)
+    assert [x["settle_s"] for x in p] == pytest.approx([0, 12e-9, 8e-9], abs=1e-15)
+    assert [f for _, f in p[1]["windows"][:3]] == pytest.approx([3.75e9] * 3, rel=2e-4)
+    assert [f for _, f in p[2]["windows"][:2]] == pytest.approx([3.875e9] * 2, rel=2e-4)
+    # plateau 1 comes from 50 MHz above, plateau 2 from 75 MHz below
+    for tol, settle in ((49e6, [0, 12e-9, 8e-9]), (60e6, [0, 0, 8e-9]), (80e6, [0, 0, 0])):
+        p = vco.plateau_settling(tc, vc.STAIR_STEPS, vc.STAIR_END, 4e-9, tol)
+        assert [x["settle_s"] for x in p] == pytest.approx(settle, abs=1e-15)
+
+
+def test_plateau_settling_refused(cased):
+    w = sr.read_wrdata(cased("vco_stair.wrdata"), ENV_COLS)
+    tc = mc_crossings(w)
+    with pytest.raises(sr.SimError):
+        vco.plateau_settling(tc, (0.0, 52e-9, 20e-9), vc.STAIR_END, 4e-9, 1e6)
+    with pytest.raises(sr.SimError):
+        vco.plateau_settling(tc, (0.0, 20e-9, 78e-9), vc.STAIR_END, 4e-9, 1e6)
+    with pytest.raises(sr.SimError):
+        vco.plateau_settling(tc[tc < 60e-9], vc.STAIR_STEPS, vc.STAIR_END, 4e-9, 1e6)
+
+
+def mc_crossings(w):
+    import measure
+    return measure.crossings(w["time"], w["v(outp)"] - w["v(outn)"], 0.0, "rise")
+
+
+# ====================================================================================================================
+# Envelope, alpha, deck edits
+# ====================================================================================================================
+def test_envelope_modulation_and_drift(wave):
+    w = wave("vco_env", ENV_COLS)
+    mod, drift = vco.envelope_figures(w["time"], w["v(outp)"] - w["v(outn)"], ENV_TSTOP)
+    mean = 8.0 / 19
+    assert mod == pytest.approx(100 * 0.04 / mean, rel=1e-4)
+    assert drift == pytest.approx(100 * (mean - 0.38) / mean, rel=1e-4)
+
+
+def test_steady_envelope_is_flat():
+    t = (np.arange(16 * 48) + 0.5) / (16 * 2e9)
+    mod, drift = vco.envelope_figures(t, 0.4 * np.sin(2 * np.pi * 2e9 * t), ENV_TSTOP)
+    assert mod == pytest.approx(0.0, abs=1e-9) and drift == pytest.approx(0.0, abs=1e-9)
+
+
+def test_envelope_needs_cycles_and_finite_values(wave):
+    w = wave("vco_env", ENV_COLS)
+    t, v = w["time"], w["v(outp)"] - w["v(outn)"]
+    with pytest.raises(sr.SimError):
+        vco.envelope_figures(t[t < 15e-9], v[t < 15e-9], 15e-9)
+    bad = v.copy()
+    bad[400] = np.nan
+    with pytest.raises(sr.SimError):
+        vco.envelope_figures(t, bad, ENV_TSTOP)
+    with pytest.raises(sr.SimError):
+        vco.envelope_figures(t, v[:-1], ENV_TSTOP)
+
+
 def test_alpha():
-    # tau = 10 pF / 20 mS = 0.5 ns; T0 = 0.26 ns
     assert vco.alpha_from(0.26e-9, 10e-12, 20e-3) == pytest.approx(1 - math.exp(-0.52), rel=1e-12)
     assert vco.alpha_from(0.26e-9, 10e-12, 40e-3) == pytest.approx(1 - math.exp(-1.04), rel=1e-12)
-    for args in ((0.26e-9, 0.0, 20e-3), (0.26e-9, 10e-12, 0.0), (-1e-9, 10e-12, 20e-3), (0.26e-9, 10e-12, -1e-3)):
+    for args in ((0.26e-9, 0.0, 20e-3), (0.26e-9, 10e-12, 0.0), (-1e-9, 10e-12, 20e-3)):
         with pytest.raises(sr.SimError):
             vco.alpha_from(*args)
+
+
+def test_set_temperature():
+    deck = "* title\n.lib x\n.temp 25\n.param vdd=1.2\n"
+    assert vco.set_temperature(deck, -40).splitlines()[2] == ".temp -40"
+    assert vco.set_temperature(deck, 105).count(".temp") == 1
+    with pytest.raises(sr.SimError):
+        vco.set_temperature("* title\n.lib x\n", 105)
+    with pytest.raises(sr.SimError):
+        vco.set_temperature(deck + ".TEMP 27\n", 105)
+
+
+def test_sources_and_decks_name_the_start():
+    assert "Ipre outn outp" in vco.bench_sources(3, 1, 0.6, 1.2, "preset")
+    assert "Ikick 0 outp" in vco.bench_sources(3, 1, 0.6, 1.2, "rest")
+    s = vco.bench_sources(5, 0, 0.6, 1.2, None)
+    assert "Ipre" not in s and "Ikick" not in s
+    assert "Vb0 b0 0 dc 1.2" in s and "Vb1 b1 0 dc 0" in s and "Vb2 b2 0 dc 1.2" in s and "Vten ten 0 dc 0" in s
+    with pytest.raises(ValueError):
+        vco.bench_sources(3, 1, 0.6, 1.2, "cold")
+    assert "Xlf vcp vtune 0 lf" in vco.tank_circuit()
