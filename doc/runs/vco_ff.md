@@ -1,101 +1,119 @@
-# vco bench at ff
+# VCO bench at ff
 
-- Command: `CORNER=ff BENCH_WORKERS=2 python3 benches/vco.py`
-  (build/vco-helper/allc.sh), exit status 0, 1123 s wall with 2 workers on a shared machine.
-- Date: 2026-12-21 20:13 UTC; corner ff (stand-alone header of benches/spicerun.py:
-  ff models, 1.26 V, -40 C, res/cap bcs).
-- Circuit: spice/vco.sp + spice/coil.sp + 2 x spice/cmlbuf.sp, each buffer output loaded by 15 fF a side (stand-in
-  of the next stage's clock pair); IREF = 100 uA and VBN (unit-tail diode at 100 uA) from bench sources; VTUNE,
-  band bits and TAIL_EN ideal DC levels.
-- Method: each of the 8 x 7 x 2 points is its own transient from rest (DC point + 1 fC kick), 50 ns (80 ns at
-  VMID); frequency from zero crossings of v(OUTP)-v(OUTN) over the last 8 ns; envelope checks over the last two
-  10 ns windows. f rises with VTUNE (Kvco > 0).
+## 1. Run
 
-## Figures (as printed)
+The bench measures the six tuning rows of the specification and the start-up of the VCO. All figures are
+schematic figures.
+
+- Command: `CORNER=ff BENCH_WORKERS=2 python3 benches/vco.py`, exit status 0.
+- Date: 2026-12-22 02:39 UTC, 295 s wall with two ngspice processes on a shared machine, 880 ns
+  simulated, 584 core-seconds (9.7 core-minutes).
+- Corner: ff models, bcs passives, 1.26 V, -40 C (the stand-alone header of benches/spicerun.py).
+- Circuit: spice/vco.sp with spice/coil.sp, the loop filter spice/lf.sp between the bench's VCP source and
+  VTUNE, and two spice/cmlbuf.sp on the tank, each output loaded by 15 fF a side. IREF (100 uA) and VBN (a unit
+  tail at 100 uA) come from bench sources, and the band bits and TAIL_EN are DC levels.
+- Method: 48 runs from a preset amplitude, one for each band, mode and VTUNE point (0.25 V, VMID, vdd - 0.25 V),
+  each from its own DC point with a 0.32 pC differential kick at t = 0. Frequency and mean VTUNE come from the
+  rising zero crossings of v(OUTP) - v(OUTN) over whole cycles in the last 4 ns, and each frequency is referred
+  to its target VTUNE along the band's slope. Four runs from rest (band 0 at the top of the window, band 7 at the
+  bottom, both modes, 40 ns) check squegging over two 10 ns windows and their frequency against the preset runs.
+  Trap integration at 4.5 ps.
+
+## 2. Rows
+
+The following table holds the specification's rows from this run.
+
+| row | limit | ff |
+|---|---|---|
+| vco_fmin_filter (GHz) | <= 3.72 | 3.5471 |
+| vco_fmax_filter (GHz) | >= 3.91 | 4.1817 |
+| vco_overlap_filter (% of a step) | >= 20 | 572 |
+| vco_fmin_fallback (GHz) | <= 3.72 | 3.5692 |
+| vco_fmax_fallback (GHz) | >= 3.91 | 4.1679 |
+| vco_overlap_fallback (% of a step) | >= 20 | 561 |
+
+## 3. Figures
+
+The bench printed these figures.
 
 ```
-fmin_filter_ghz = 3.60646
-fmax_filter_ghz = 4.2118
-overlap_filter_pct = 524.254
-kvco_spread_filter_pct = 19.0729
-reach_margin_filter_mhz = 35.1869
-alpha_filter = 0.161712
-amp_filter_v = 0.469941
-amp_min_filter_v = 0.416568
-squeg_filter_pct = 1.28936
-env_drift_filter_pct = 0.0975124
-fmin_fallback_ghz = 3.61236
-fmax_fallback_ghz = 4.21574
-overlap_fallback_pct = 509.899
-kvco_spread_fallback_pct = 20.6577
-reach_margin_fallback_mhz = 37.8651
+fmin_filter_ghz = 3.54711
+fmax_filter_ghz = 4.18171
+overlap_filter_pct = 572.421
+reach_margin_filter_mhz = 51.5971
+alpha_filter = 0.167701
+amp_filter_v = 0.436569
+amp_min_filter_v = 0.338528
+squeg_filter_pct = 0.373262
+env_drift_filter_pct = 0.125854
+rest_agree_filter_mhz = 0.134167
+fmin_fallback_ghz = 3.5692
+fmax_fallback_ghz = 4.16792
+overlap_fallback_pct = 560.883
+reach_margin_fallback_mhz = 56.0021
 alpha_fallback = 1
-amp_fallback_v = 0.474361
-amp_min_fallback_v = 0.395276
-squeg_fallback_pct = 0.199252
-env_drift_fallback_pct = 0.131505
-vth_pair_v = 0.473736
-rp_diff_ohm = 175.039
+amp_fallback_v = 0.506646
+amp_min_fallback_v = 0.381835
+squeg_fallback_pct = 0.173712
+env_drift_fallback_pct = 0.137741
+rest_agree_fallback_mhz = 0.56082
+vth_pair_v = 0.473734
+rp_diff_ohm = 175.04
 rp_coil_ohm = 242.866
-gmrp_coil_ratio = 3.13495
+gmrp_coil_ratio = 3.13493
 gmrp_tank_ratio = 2.25944
-tail_ripple_ratio = 0.122391
-itail_ma = 2.58751
-itail_fallback_ma = 2.58751
+tail_ripple_ratio = 0.0572869
+itail_ma = 2.58749
 ctail_filter_pf = 68.3481
-ctail_fallback_pf = 0.368984
-power_vco_mw = 3.4673
-power_cmlbuf_mw = 1.34907
+ctail_fallback_pf = 0.373927
+power_vco_mw = 3.46936
+power_cmlbuf_mw = 1.34736
 viref_v = 0.504227
-vtail_rest_v = 0.763309
-tank_cm_v = 1.2584
-cml_cm_v = 0.910738
-cml_swing_v = 0.27953
-steps_per_cycle_min = 59.5794
-rc=0
-seconds=1123
-```
-stderr:
-```
-per-band table written to /work/main/build/bench/ff/vco/table.md
+vtail_rest_v = 0.763281
+tank_cm_v = 1.25832
+cml_cm_v = 0.911185
+cml_swing_v = 0.257315
+steps_per_cycle_min = 55.9665
+vtune_slip_max_mv = 7.5574
+preset_reruns = 0
+bench_sim_ns = 880
+bench_core_s = 584.232
 ```
 
-## Where the channels land (nearest band at VMID; VTUNE where f = channel; Kvco of that segment)
+## 4. Bands
 
-| mode | channel GHz | band | f(VMID) GHz | channel - f(VMID) MHz | VTUNE at channel V | Kvco there MHz/V |
-|---|---|---|---|---|---|---|
-| filter | 3.750 | 6 | 3.7507 | -1 | 0.628 | 317 |
-| filter | 3.875 | 3 | 3.8793 | -4 | 0.618 | 366 |
-| fallback | 3.750 | 6 | 3.7592 | -9 | 0.602 | 328 |
-| fallback | 3.875 | 3 | 3.8879 | -13 | 0.595 | 371 |
-
-## Per-band table (f in GHz at the 7 VTUNE points, Kvco in MHz/V)
-
-corner ff (vdd 1.26 V, -40 C), VMID = 0.630 V; VTUNE points (V): 0.250, 0.377, 0.503, 0.630, 0.757, 0.883, 1.010
+The following tables give f at the three points. The reach margin is the least reach either side of f(VMID)
+less s/2 + q + the band's drift (doc/runs/vco_drift_tt.md).
 
 ### filter mode (TAIL_EN = 1)
 
-| band | f@0.250 | f@0.377 | f@0.503 | f@0.630 | f@0.757 | f@0.883 | f@1.010 | Kvco@VMID MHz/V | Kvco segs MHz/V | spread % | reach margin MHz | amp max V |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 3.8768 | 3.9188 | 3.9644 | 4.0175 | 4.0836 | 4.1531 | 4.2118 | 471 | 332 360 419 522 548 464 | 18.3 | 67 | 0.470 |
-| 1 | 3.8354 | 3.8759 | 3.9197 | 3.9706 | 4.0331 | 4.0991 | 4.1558 | 447 | 319 346 401 493 522 447 | 17.5 | 62 | 0.469 |
-| 2 | 3.7940 | 3.8329 | 3.8750 | 3.9235 | 3.9826 | 4.0457 | 4.1003 | 425 | 307 333 383 467 498 431 | 16.8 | 56 | 0.465 |
-| 3 | 3.7550 | 3.7924 | 3.8329 | 3.8793 | 3.9352 | 3.9953 | 4.0480 | 404 | 296 320 366 441 475 416 | 16.0 | 52 | 0.464 |
-| 4 | 3.7152 | 3.7513 | 3.7901 | 3.8342 | 3.8871 | 3.9446 | 3.9954 | 383 | 285 306 348 417 454 401 | 15.3 | 46 | 0.458 |
-| 5 | 3.6784 | 3.7131 | 3.7504 | 3.7925 | 3.8426 | 3.8975 | 3.9465 | 364 | 274 295 333 395 433 387 | 19.1 | 43 | 0.458 |
-| 6 | 3.6414 | 3.6747 | 3.7105 | 3.7507 | 3.7981 | 3.8506 | 3.8978 | 346 | 264 283 317 374 415 372 | 18.9 | 38 | 0.455 |
-| 7 | 3.6065 | 3.6386 | 3.6730 | 3.7113 | 3.7562 | 3.8064 | 3.8518 | 329 | 254 271 303 354 396 359 | 18.7 | 35 | 0.455 |
+| band | f@0.250 GHz | f@0.630 GHz | f@1.010 GHz | Kvco segments MHz/V | reach margin MHz | amp max V |
+|---|---|---|---|---|---|---|
+| 0 | 3.8290 | 3.9717 | 4.1817 | 375 553 | 81 | 0.436 |
+| 1 | 3.7853 | 3.9230 | 4.1247 | 362 531 | 75 | 0.436 |
+| 2 | 3.7418 | 3.8746 | 4.0685 | 349 510 | 70 | 0.435 |
+| 3 | 3.7010 | 3.8292 | 4.0157 | 338 491 | 66 | 0.436 |
+| 4 | 3.6597 | 3.7834 | 3.9630 | 326 473 | 61 | 0.433 |
+| 5 | 3.6213 | 3.7411 | 3.9141 | 315 455 | 58 | 0.435 |
+| 6 | 3.5831 | 3.6990 | 3.8658 | 305 439 | 54 | 0.434 |
+| 7 | 3.5471 | 3.6593 | 3.8203 | 295 424 | 52 | 0.437 |
 
 ### fallback mode (TAIL_EN = 0)
 
-| band | f@0.250 | f@0.377 | f@0.503 | f@0.630 | f@0.757 | f@0.883 | f@1.010 | Kvco@VMID MHz/V | Kvco segs MHz/V | spread % | reach margin MHz | amp max V |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 3.8866 | 3.9285 | 3.9736 | 4.0265 | 4.0950 | 4.1624 | 4.2157 | 479 | 331 356 418 541 532 421 | 20.7 | 66 | 0.474 |
-| 1 | 3.8447 | 3.8851 | 3.9285 | 3.9794 | 4.0445 | 4.1084 | 4.1594 | 458 | 319 343 402 514 505 403 | 20.0 | 61 | 0.474 |
-| 2 | 3.8025 | 3.8415 | 3.8833 | 3.9321 | 3.9940 | 4.0549 | 4.1036 | 437 | 308 330 385 489 480 384 | 19.4 | 56 | 0.470 |
-| 3 | 3.7630 | 3.8006 | 3.8409 | 3.8879 | 3.9467 | 4.0044 | 4.0508 | 417 | 297 318 370 465 456 366 | 18.7 | 52 | 0.470 |
-| 4 | 3.7225 | 3.7589 | 3.7977 | 3.8426 | 3.8986 | 3.9536 | 3.9977 | 398 | 287 307 355 442 434 348 | 18.1 | 47 | 0.465 |
-| 5 | 3.6852 | 3.7203 | 3.7578 | 3.8010 | 3.8542 | 3.9062 | 3.9480 | 380 | 277 296 341 420 411 330 | 17.3 | 45 | 0.465 |
-| 6 | 3.6477 | 3.6816 | 3.7177 | 3.7592 | 3.8097 | 3.8590 | 3.8987 | 363 | 268 285 327 399 390 313 | 16.6 | 41 | 0.463 |
-| 7 | 3.6124 | 3.6452 | 3.6800 | 3.7199 | 3.7678 | 3.8145 | 3.8520 | 347 | 259 275 315 379 369 296 | 15.8 | 38 | 0.465 |
+| band | f@0.250 GHz | f@0.630 GHz | f@1.010 GHz | Kvco segments MHz/V | reach margin MHz | amp max V |
+|---|---|---|---|---|---|---|
+| 0 | 3.8328 | 3.9697 | 4.1679 | 360 522 | 77 | 0.467 |
+| 1 | 3.7913 | 3.9227 | 4.1112 | 346 496 | 72 | 0.473 |
+| 2 | 3.7502 | 3.8764 | 4.0560 | 332 472 | 68 | 0.477 |
+| 3 | 3.7119 | 3.8334 | 4.0045 | 320 450 | 65 | 0.484 |
+| 4 | 3.6733 | 3.7902 | 3.9539 | 308 431 | 61 | 0.486 |
+| 5 | 3.6377 | 3.7507 | 3.9070 | 297 411 | 60 | 0.494 |
+| 6 | 3.6024 | 3.7115 | 3.8613 | 287 394 | 57 | 0.499 |
+| 7 | 3.5692 | 3.6750 | 3.8184 | 278 378 | 56 | 0.507 |
+## 5. Findings
 
+Every row holds with a wide margin. The reach margin with each band's drift is 51.6 MHz (filter) and 56.0 MHz
+(fallback). In fallback the largest amplitude, 0.507 V in band 7 at the top of the window, passes the pair's Vth of
+0.474 V, so 2A <= Vth (design review R9) is missed there (doc/notes/vco-06-fallback-amplitude-at-ff.md). Filter
+mode holds it at 0.437 V. The envelope settles from rest with at most 0.37 % modulation, and the runs from rest
+agree with the preset runs within 0.56 MHz. The bench took 9.7 core-minutes against its budget of 10.

@@ -1,101 +1,118 @@
-# vco bench at ss
+# VCO bench at ss
 
-- Command: `CORNER=ss BENCH_WORKERS=2 python3 benches/vco.py`
-  (build/vco-helper/allc.sh), exit status 0, 1081 s wall with 2 workers on a shared machine.
-- Date: 2026-12-21 20:13 UTC; corner ss (stand-alone header of benches/spicerun.py:
-  ss models, 1.14 V, 105 C, res/cap wcs).
-- Circuit: spice/vco.sp + spice/coil.sp + 2 x spice/cmlbuf.sp, each buffer output loaded by 15 fF a side (stand-in
-  of the next stage's clock pair); IREF = 100 uA and VBN (unit-tail diode at 100 uA) from bench sources; VTUNE,
-  band bits and TAIL_EN ideal DC levels.
-- Method: each of the 8 x 7 x 2 points is its own transient from rest (DC point + 1 fC kick), 50 ns (80 ns at
-  VMID); frequency from zero crossings of v(OUTP)-v(OUTN) over the last 8 ns; envelope checks over the last two
-  10 ns windows. f rises with VTUNE (Kvco > 0).
+## 1. Run
 
-## Figures (as printed)
+The bench measures the six tuning rows of the specification and the start-up of the VCO. All figures are
+schematic figures.
+
+- Command: `CORNER=ss BENCH_WORKERS=2 python3 benches/vco.py`, exit status 0.
+- Date: 2026-12-22 02:34 UTC, 313 s wall with two ngspice processes on a shared machine, 880 ns
+  simulated, 619 core-seconds (10.3 core-minutes).
+- Corner: ss models, wcs passives, 1.14 V, 105 C (the stand-alone header of benches/spicerun.py).
+- Circuit: spice/vco.sp with spice/coil.sp, the loop filter spice/lf.sp between the bench's VCP source and
+  VTUNE, and two spice/cmlbuf.sp on the tank, each output loaded by 15 fF a side. IREF (100 uA) and VBN (a unit
+  tail at 100 uA) come from bench sources, and the band bits and TAIL_EN are DC levels.
+- Method: 48 runs from a preset amplitude, one for each band, mode and VTUNE point (0.25 V, VMID, vdd - 0.25 V),
+  each from its own DC point with a 0.32 pC differential kick at t = 0. Frequency and mean VTUNE come from the
+  rising zero crossings of v(OUTP) - v(OUTN) over whole cycles in the last 4 ns, and each frequency is referred
+  to its target VTUNE along the band's slope. Four runs from rest (band 0 at the top of the window, band 7 at the
+  bottom, both modes, 40 ns) check squegging over two 10 ns windows and their frequency against the preset runs.
+  Trap integration at 4.5 ps.
+
+## 2. Rows
+
+The following table holds the specification's rows from this run.
+
+| row | limit | ss |
+|---|---|---|
+| vco_fmin_filter (GHz) | <= 3.72 | 3.4736 |
+| vco_fmax_filter (GHz) | >= 3.91 | 4.0836 |
+| vco_overlap_filter (% of a step) | >= 20 | 318 |
+| vco_fmin_fallback (GHz) | <= 3.72 | 3.4870 |
+| vco_fmax_fallback (GHz) | >= 3.91 | 4.0757 |
+| vco_overlap_fallback (% of a step) | >= 20 | 322 |
+
+## 3. Figures
+
+The bench printed these figures.
 
 ```
-fmin_filter_ghz = 3.51057
-fmax_filter_ghz = 4.10474
-overlap_filter_pct = 280.595
-kvco_spread_filter_pct = 12.7424
-reach_margin_filter_mhz = 10.6284
-alpha_filter = 0.121098
-amp_filter_v = 0.38929
-amp_min_filter_v = 0.33316
-squeg_filter_pct = 0.145532
-env_drift_filter_pct = 0.0395189
-fmin_fallback_ghz = 3.51521
-fmax_fallback_ghz = 4.10556
-overlap_fallback_pct = 262.326
-kvco_spread_fallback_pct = 11.5568
-reach_margin_fallback_mhz = 9.54767
+fmin_filter_ghz = 3.47361
+fmax_filter_ghz = 4.08359
+overlap_filter_pct = 318.156
+reach_margin_filter_mhz = 29.776
+alpha_filter = 0.12263
+amp_filter_v = 0.374947
+amp_min_filter_v = 0.302837
+squeg_filter_pct = 0.134805
+env_drift_filter_pct = 0.243494
+rest_agree_filter_mhz = 0.0301146
+fmin_fallback_ghz = 3.48697
+fmax_fallback_ghz = 4.07567
+overlap_fallback_pct = 322.014
+reach_margin_fallback_mhz = 39.9122
 alpha_fallback = 1
-amp_fallback_v = 0.394813
-amp_min_fallback_v = 0.327682
-squeg_fallback_pct = 0.148695
-env_drift_fallback_pct = 0.0347402
-vth_pair_v = 0.508297
+amp_fallback_v = 0.414914
+amp_min_fallback_v = 0.327149
+squeg_fallback_pct = 0.121453
+env_drift_fallback_pct = 0.0426408
+rest_agree_fallback_mhz = 0.218478
+vth_pair_v = 0.508299
 rp_diff_ohm = 175.487
 rp_coil_ohm = 242.866
-gmrp_coil_ratio = 2.63395
-gmrp_tank_ratio = 1.90321
-tail_ripple_ratio = 0.104414
-itail_ma = 2.4224
-itail_fallback_ma = 2.4224
-ctail_filter_pf = 81.61
-ctail_fallback_pf = 0.558275
-power_vco_mw = 2.91927
-power_cmlbuf_mw = 1.0621
+gmrp_coil_ratio = 2.63397
+gmrp_tank_ratio = 1.90322
+tail_ripple_ratio = 0.0603804
+itail_ma = 2.42242
+ctail_filter_pf = 81.6094
+ctail_fallback_pf = 0.560291
+power_vco_mw = 2.92526
+power_cmlbuf_mw = 1.06089
 viref_v = 0.607785
-vtail_rest_v = 0.638993
-tank_cm_v = 1.13854
-cml_cm_v = 0.764973
-cml_swing_v = 0.242402
-steps_per_cycle_min = 60.9234
-rc=0
-seconds=1081
-```
-stderr:
-```
-per-band table written to /work/main/build/bench/ss/vco/table.md
+vtail_rest_v = 0.639024
+tank_cm_v = 1.13844
+cml_cm_v = 0.765404
+cml_swing_v = 0.232674
+steps_per_cycle_min = 54.4206
+vtune_slip_max_mv = 5.91322
+preset_reruns = 0
+bench_sim_ns = 880
+bench_core_s = 619.324
 ```
 
-## Where the channels land (nearest band at VMID; VTUNE where f = channel; Kvco of that segment)
+## 4. Bands
 
-| mode | channel GHz | band | f(VMID) GHz | channel - f(VMID) MHz | VTUNE at channel V | Kvco there MHz/V |
-|---|---|---|---|---|---|---|
-| filter | 3.750 | 4 | 3.7424 | +8 | 0.590 | 376 |
-| filter | 3.875 | 2 | 3.8520 | +23 | 0.624 | 424 |
-| fallback | 3.750 | 4 | 3.7488 | +1 | 0.573 | 364 |
-| fallback | 3.875 | 2 | 3.8586 | +16 | 0.609 | 419 |
-
-## Per-band table (f in GHz at the 7 VTUNE points, Kvco in MHz/V)
-
-corner ss (vdd 1.14 V, 105 C), VMID = 0.570 V; VTUNE points (V): 0.250, 0.357, 0.463, 0.570, 0.677, 0.783, 0.890
+The following tables give f at the three points. The reach margin is the least reach either side of f(VMID)
+less s/2 + q + the band's drift (doc/runs/vco_drift_tt.md).
 
 ### filter mode (TAIL_EN = 1)
 
-| band | f@0.250 | f@0.357 | f@0.463 | f@0.570 | f@0.677 | f@0.783 | f@0.890 | Kvco@VMID MHz/V | Kvco segs MHz/V | spread % | reach margin MHz | amp max V |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 3.8462 | 3.8843 | 3.9248 | 3.9697 | 4.0211 | 4.0713 | 4.1047 | 451 | 357 380 421 481 471 313 | 11.8 | 44 | 0.389 |
-| 1 | 3.7937 | 3.8300 | 3.8684 | 3.9105 | 3.9587 | 4.0064 | 4.0380 | 423 | 340 360 395 452 448 296 | 11.3 | 37 | 0.383 |
-| 2 | 3.7417 | 3.7761 | 3.8125 | 3.8520 | 3.8972 | 3.9427 | 3.9724 | 397 | 323 340 371 424 426 279 | 11.2 | 31 | 0.375 |
-| 3 | 3.6930 | 3.7258 | 3.7602 | 3.7974 | 3.8399 | 3.8831 | 3.9112 | 374 | 308 322 349 398 405 264 | 11.4 | 27 | 0.371 |
-| 4 | 3.6437 | 3.6749 | 3.7075 | 3.7424 | 3.7825 | 3.8237 | 3.8503 | 352 | 292 305 328 375 387 249 | 11.8 | 21 | 0.363 |
-| 5 | 3.5983 | 3.6280 | 3.6589 | 3.6918 | 3.7296 | 3.7689 | 3.7942 | 331 | 278 289 309 354 369 237 | 12.0 | 18 | 0.361 |
-| 6 | 3.5531 | 3.5813 | 3.6106 | 3.6417 | 3.6774 | 3.7150 | 3.7390 | 313 | 265 274 292 335 352 225 | 12.4 | 14 | 0.356 |
-| 7 | 3.5106 | 3.5375 | 3.5653 | 3.5947 | 3.6285 | 3.6644 | 3.6874 | 296 | 252 261 276 317 337 215 | 12.7 | 11 | 0.355 |
+| band | f@0.250 GHz | f@0.570 GHz | f@0.890 GHz | Kvco segments MHz/V | reach margin MHz | amp max V |
+|---|---|---|---|---|---|---|
+| 0 | 3.8151 | 3.9416 | 4.0836 | 395 444 | 59 | 0.375 |
+| 1 | 3.7608 | 3.8816 | 4.0169 | 378 423 | 53 | 0.371 |
+| 2 | 3.7074 | 3.8228 | 3.9517 | 361 403 | 47 | 0.366 |
+| 3 | 3.6575 | 3.7680 | 3.8911 | 345 385 | 44 | 0.364 |
+| 4 | 3.6077 | 3.7134 | 3.8311 | 330 368 | 39 | 0.358 |
+| 5 | 3.5617 | 3.6632 | 3.7758 | 317 352 | 36 | 0.357 |
+| 6 | 3.5163 | 3.6137 | 3.7216 | 305 337 | 32 | 0.355 |
+| 7 | 3.4736 | 3.5674 | 3.6709 | 293 324 | 30 | 0.355 |
 
 ### fallback mode (TAIL_EN = 0)
 
-| band | f@0.250 | f@0.357 | f@0.463 | f@0.570 | f@0.677 | f@0.783 | f@0.890 | Kvco@VMID MHz/V | Kvco segs MHz/V | spread % | reach margin MHz | amp max V |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 3.8526 | 3.8905 | 3.9311 | 3.9766 | 4.0278 | 4.0749 | 4.1056 | 453 | 356 380 426 480 442 287 | 11.6 | 44 | 0.395 |
-| 1 | 3.7997 | 3.8359 | 3.8745 | 3.9173 | 3.9651 | 4.0094 | 4.0380 | 425 | 340 361 401 448 415 268 | 10.7 | 38 | 0.390 |
-| 2 | 3.7473 | 3.7818 | 3.8184 | 3.8586 | 3.9033 | 3.9449 | 3.9714 | 398 | 324 343 377 419 390 249 | 9.9 | 32 | 0.383 |
-| 3 | 3.6982 | 3.7312 | 3.7660 | 3.8039 | 3.8455 | 3.8844 | 3.9093 | 373 | 309 326 355 390 365 233 | 9.0 | 28 | 0.380 |
-| 4 | 3.6487 | 3.6802 | 3.7132 | 3.7488 | 3.7876 | 3.8241 | 3.8475 | 349 | 295 309 334 364 342 219 | 8.2 | 21 | 0.375 |
-| 5 | 3.6032 | 3.6332 | 3.6646 | 3.6980 | 3.7342 | 3.7684 | 3.7907 | 327 | 282 294 314 339 321 209 | 7.1 | 17 | 0.375 |
-| 6 | 3.5578 | 3.5864 | 3.6162 | 3.6477 | 3.6814 | 3.7137 | 3.7352 | 306 | 269 279 295 316 302 202 | 6.2 | 12 | 0.374 |
-| 7 | 3.5152 | 3.5426 | 3.5709 | 3.6005 | 3.6320 | 3.6624 | 3.6836 | 286 | 257 265 277 295 285 199 | 5.3 | 10 | 0.377 |
+| band | f@0.250 GHz | f@0.570 GHz | f@0.890 GHz | Kvco segments MHz/V | reach margin MHz | amp max V |
+|---|---|---|---|---|---|---|
+| 0 | 3.8145 | 3.9389 | 4.0757 | 389 427 | 58 | 0.399 |
+| 1 | 3.7613 | 3.8798 | 4.0097 | 370 406 | 53 | 0.401 |
+| 2 | 3.7093 | 3.8224 | 3.9461 | 353 386 | 49 | 0.401 |
+| 3 | 3.6612 | 3.7695 | 3.8875 | 339 369 | 47 | 0.405 |
+| 4 | 3.6135 | 3.7173 | 3.8303 | 324 353 | 44 | 0.405 |
+| 5 | 3.5698 | 3.6697 | 3.7780 | 312 338 | 43 | 0.409 |
+| 6 | 3.5269 | 3.6232 | 3.7272 | 301 325 | 41 | 0.411 |
+| 7 | 3.4870 | 3.5800 | 3.6800 | 291 312 | 40 | 0.415 |
+## 5. Findings
 
+Every row holds with a wide margin. The reach margin with each band's drift is 29.8 MHz (filter) and 39.9 MHz
+(fallback), the least of the three corners. The largest amplitude, 0.415 V in fallback, stays below the pair's Vth
+of 0.508 V. The envelope settles from rest with at most 0.14 % modulation, and the runs from rest agree with the
+preset runs within 0.22 MHz. The bench took 10.3 core-minutes against its budget of 10.
