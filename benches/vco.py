@@ -479,6 +479,7 @@ def run_points(specs, folder, temp=None, extra_jobs=()):
     def job(spec, settle):
         band, te, vcp, start = spec
         tstop = T_REST if start == "rest" else settle + 2 * T_HALF
+        # keep the envelope windows, or the measured window and one cycle before it
         tsave = max(0.0, tstop - (2 * T_ENV if start == "rest" else 2 * T_HALF + 1 / 3.4e9))
         text = tran_deck(band, te, vcp, vdd, tstop, start, tsave)
         if temp is not None:
