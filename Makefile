@@ -9,7 +9,7 @@ N_fallback = 30
 N ?= $(N_$(TAIL))
 RUNS = build/bench
 
-.PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff logic
+.PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff logic vco-sweep vco-drift vco-checks
 
 # the main job: the closed loop on transistors at one corner (tt, filter mode by default).
 # FULL=1: the whole-transistor settling run instead (hours at tt: doc/runs/loop_full_tt.md)
@@ -26,6 +26,21 @@ test:
 
 vco:
 	CORNER=$(CORNER) $(PYTHON) benches/vco.py
+
+# seven-point tuning sweep and Kvco spread of every band (doc/runs/vco_sweep_<corner>.md)
+VCO_PLOT ?= build/bench/$(CORNER)/vco_tuning.png
+vco-sweep:
+	CORNER=$(CORNER) $(PYTHON) benches/vco.py --run sweep --plot $(VCO_PLOT)
+
+# f(VMID) of every band at -40 and 105 C, tt process, 1.2 V (doc/runs/vco_drift_tt.md)
+vco-drift:
+	CORNER=tt $(PYTHON) benches/vco.py --run drift
+
+# once-off checks: staircase, varactor model, time step (doc/runs/vco_staircase_tt.md, vco_timestep_tt.md)
+vco-checks:
+	CORNER=tt $(PYTHON) benches/vco.py --run staircase
+	CORNER=tt $(PYTHON) benches/vco.py --run varactor
+	CORNER=tt $(PYTHON) benches/vco.py --run timestep
 
 pump:
 	CORNER=$(CORNER) $(PYTHON) benches/pump.py
