@@ -28,6 +28,20 @@ CORNERS = {
     "ff": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
 }
 
+# Crossings of the specification's ranges that the three corners leave out: stand-alone runs outside CI only.
+# The bipolar models follow the MOS process; in the last two the passives go against the transistors.
+CROSSINGS = {
+    "ss_cold":    dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+    "ff_hot_low": dict(process="ff", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs"),
+    "ss_bcs":     dict(process="ss", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs"),
+    "ff_wcs":     dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+}
+
+# Solver aid for a deck holding the divider chain (pll_top). At ff (-40 C) the TSPC cells' dynamic nodes have
+# femtoamps of leakage as their only DC path, and gmin, source stepping and the transient operating point all
+# fail. A 10 Gohm shunt on every node (0.1 nA at 1 V) defines them and moves no figure at tt (doc/runs/top_op_tt.md).
+OP_AID = ".options rshunt=1e10"
+
 CELLS = ["bias", "pfd", "cp", "lf", "vco", "coil", "cmlbuf", "div23_cml", "div23_tspc", "quadgen"]
 
 
@@ -41,9 +55,11 @@ def corner():
     if "SIGNOFF_VDD" in os.environ:
         return dict(name=name, vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]),
                     process=os.environ.get("SIGNOFF_PROCESS", name))
-    if name not in CORNERS:
-        raise SimError(f"unknown corner {name!r}: the project's corners are {sorted(CORNERS)}")
-    c = CORNERS[name]
+    table = {**CORNERS, **CROSSINGS}
+    if name not in table:
+        raise SimError(f"unknown corner {name!r}: the project's corners are {sorted(CORNERS)}, "
+                       f"its crossings {sorted(CROSSINGS)}")
+    c = table[name]
     return dict(name=name, vdd=c["vdd"], temp=c["temp"], process=c["process"])
 
 
@@ -56,7 +72,7 @@ def header_text():
     if under_signoff():
         return Path(os.environ["SIGNOFF_HEADER"]).read_text()
     name = corner()["name"]
-    c = CORNERS[name]
+    c = {**CORNERS, **CROSSINGS}[name]
     p = c["process"]
     return "\n".join([
         f"* {name} (stand-alone header, as signoff writes it)",
@@ -110,11 +126,14 @@ _ERR = re.compile(r"^(Error|ERROR|(?!Warning).*\berror\b:|.*Timestep too small|.
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def deck(body, title="baztailpll bench", cells=CELLS, pll_top=False):
-    """A whole deck: title, corner header, cells, optionally spice/pll_top.sp, then the body."""
+def deck(body, title="baztailpll bench", cells=CELLS, pll_top=False, op_aid=False):
+    """A whole deck: title, corner header, cells, optionally spice/pll_top.sp, then the body.
+    op_aid: add OP_AID before the body."""
     parts = [f"* {title}", header_text(), netlist_text(cells)]
     if pll_top:
         parts.append((ROOT / "spice" / "pll_top.sp").read_text())
+    if op_aid:
+        parts.append(OP_AID)
     parts.append(body)
     if not body.rstrip().endswith(".end"):
         parts.append(".end")

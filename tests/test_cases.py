@@ -13,7 +13,7 @@ CASE_FILES = sorted(p.name for p in CASES.glob("*.txt"))
 def test_every_case_is_present():
     expect = {"edges.txt", "sine.txt"} | {f"{n}.txt" for n in list(mc.SETTLE) + list(mc.TEN) + list(mc.BAD)}
     expect |= {"pfd.txt", "tspc.txt", "vco_env.txt", "vco_bands.txt", "pump_force.txt", "pump_vwin.txt"}
-    expect |= {f"{n}.txt" for n in list(mc.QUAD) + list(mc.DIV) + list(mc.PUMP_SWEEP)}
+    expect |= {f"{n}.txt" for n in list(mc.QUAD) + list(mc.DIV) + list(mc.PUMP_SWEEP) + list(mc.TOP)}
     assert set(CASE_FILES) == expect
 
 

@@ -483,6 +483,32 @@ VFORCE_MEAS = {"vt0": 0.602, "vm0": 0.600, "vt1": 0.595, "vm1": 0.601, "vt2": 0.
                "vt3": 0.6, "vm3": 0.599}
 
 
+# ---------------------------------------------------------------- benches/top_op.py: open-loop runs of pll_top
+TOP_F = 3.86e9            # differential tank, 0.2 V amplitude, common mode 1.1 V
+TOP_STOP = 44e-9          # the open-loop run's length
+TOP_STEPS = 8             # samples a VCO cycle, symmetric about every zero crossing
+TOP_FB_DELAY = 60e-12     # FB rises 60 ps after a VCO rising edge, high for 0.4 ns
+TOP_RAMP = 100e-12
+TOP_FIRST = 5             # FB rises after VCO rising edge 5, then every interval of cycles below
+TOP_IVDD = (-9e-3, 16e-9, -10e-3)   # i(vdd): -9 mA before 16 ns, -10 mA after (12 mW at 1.2 V from then)
+# name: VCO cycles in each FB interval, in order; the last 26 ns hold three FB edges (two intervals)
+TOP = {"top_open": [31] * 5, "top_open_slip": [31, 31, 31, 30, 31]}
+
+
+def make_top(out, name):
+    tv = 1.0 / TOP_F
+    step = tv / TOP_STEPS
+    t = (np.arange(int(TOP_STOP / step)) + 0.5) * step
+    s = 0.2 * np.sin(2 * np.pi * TOP_F * t)
+    k = TOP_FIRST + np.concatenate([[0], np.cumsum(TOP[name])])
+    fbs = k * tv + TOP_FB_DELAY
+    fbs = fbs[fbs + 0.5e-9 < TOP_STOP]
+    vf, _ = trapezoids(t, fbs, 0.4e-9, TOP_RAMP)
+    i = np.where(t < TOP_IVDD[1], TOP_IVDD[0], TOP_IVDD[2])
+    write(out / f"{name}.txt", ["time", "v(outp)", "v(outn)", "v(fb)", "i(vdd)"],
+          [t, 1.1 + s, 1.1 - s, vf, i], [T_FMT, V_FMT, V_FMT, V_FMT, I_FMT])
+
+
 def main(out=HERE):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -501,6 +527,8 @@ def main(out=HERE):
     make_vco_env(out)
     make_vco_bands(out)
     make_pump(out)
+    for name in TOP:
+        make_top(out, name)
     for name, text in BAD.items():
         (out / f"{name}.txt").write_text(text)
 

@@ -33,6 +33,8 @@ constant `VFORCE_MEAS` of `make_cases.py` and has no file.
 | `pump_sweep_a.txt`, `pump_sweep_b.txt` | `make_pump` | Icp sweep over 0.25..0.95 V: Iup = 150 uA + 20 uA/V (VCP - 0.6), Idn = Iup except -3 % at 0.40 V and +2 % at 0.80 V (a), -1 % at 0.35 V and +5 % at 0.90 V (b) |
 | `pump_force.txt` | `make_pump` | VFORCE load sweep -300..300 uA: VCP = 0.6 V - 30 ohm x il, + 500 ohm beyond 100 uA sunk, - 1000 ohm beyond 150 uA sourced |
 | `pump_vwin.txt` | `make_pump` | VWIN against VCP 0..1.2 V: falls vdd -> 0 over 0.23..0.27 V, rises over 0.92..0.96 V (thresholds 0.25 and 0.94 V) |
+| `top_open.txt` | `make_top` | pll_top open-loop run of 44 ns: differential 0.2 V sine at 3.86 GHz (8 samples a cycle), FB rising 60 ps after VCO rising edge 5 + 31 k, high 0.4 ns; `i(vdd)` -9 mA before 16 ns, -10 mA after |
+| `top_open_slip.txt` | `make_top` | as `top_open`, but the fourth FB interval is 30 cycles |
 | `bad_header_only.txt` | `BAD` | header, no rows |
 | `bad_one_row.txt` | `BAD` | header and a single row |
 | `bad_nonnumeric.txt` | `BAD` | a row holding `abc` |
