@@ -1,23 +1,8 @@
-"""Bench `quad`: quadrature clocks from quadgen, driven through a cmlbuf from a differential 3.875 GHz source.
-
-Deck: a differential sine at 3.875 GHz (common mode vdd, TANK_AMP peak each side, TANK_R each side) stands in
-for the tank and drives a cmlbuf (spice/cmlbuf.sp), which clocks quadgen (spice/quadgen.sp); each of IP, IN, QP,
-QN carries a 20 fF load. VBN: a bench loop holds a unit CML tail (W = 2 um, L = 0.5 um) at 100 uA with its drain
-at 0.3 V, the convention the bias block's replica holds (bench-only). Under signoff the corner's header and netlist come from
-$SIGNOFF_HEADER / $SIGNOFF_NETLIST (cells: cmlbuf, quadgen).
-
-Transient of SETTLE + COUNT output periods, 200 steps an input period (phase accuracy), trap. Over the last COUNT
-output periods:
-  quad_err_deg   the worst deviation from 90 deg of the spacing between consecutive rising edges (vdd/2) of the
-                 four outputs (IP, QP, IN, QN in the order they occur), in degrees of the output period;
-  duty_min_pct,  the least and greatest duty cycle (time above vdd/2 over the period, each output averaged over the
-  duty_max_pct   window) of the four outputs;
-  also the output frequency, the clock common mode at quadgen's input (R8), quadgen's supply power.
-This is one nominal sample (no mismatch); the locked rows are judged at ss with mismatch on the extracted layout.
-Prints `name = value` lines; exits non-zero when the simulation fails or an output has too few edges.
-
-  CORNER=ss BENCH_WORKERS=2 python3 benches/quad.py
-"""
+# ----------------------------------------------------------------------------------------------------------------
+# quad.py: quadrature error and duty of quadgen behind cmlbuf
+# ----------------------------------------------------------------------------------------------------------------
+import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -28,53 +13,206 @@ import measure as ms  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 FIN = 3.875e9
-TANK_AMP = 0.4      # V peak each side at the tank (a stand-in: the vco bench has the real amplitude)
-TANK_R = 100.0      # ohm each side
-SETTLE = 16         # output periods ignored (the noise-free divider leaves its balanced operating point after about 10)
-COUNT = 20          # output periods measured
+COUNT = 20
+# The converters' coupling (150 fF into 20 kohm) leaves a quarter-degree error that decays over about 4 ns,
+# so the window opens 45 output periods in
+SETTLE = 45
+STEPS = 200
 OUTS = ["ip", "qp", "in", "qn"]
-VBN_REPLICA = sr.VBN_REPLICA   # bench-only VBN (benches/spicerun.py)
+
+# ---------------------------------------------------------------------------------------------------------------
+# Tank drive
+# ---------------------------------------------------------------------------------------------------------------
+# A side of the tank at the 3.875 GHz channel, as a sine through the tank's own resistance at resonance.
+# Amplitude: the fundamental a side from `python3 benches/quad.py --tank` (doc/runs/quad_tank.md).
+# Resistance: half of rp_diff_ohm, the whole tank's loss at 3.8 GHz (doc/runs/vco_<corner>.md).
+TANK = {
+    #       amplitude V   resistance ohm
+    "tt": (0.1931,       87.6),
+    "ss": (0.1731,       87.7),
+    "ff": (0.2146,       87.5),
+}
+
+# Filter-mode landing of the 3.875 GHz channel in the vco bench records: band code, VTUNE
+LANDING = {
+    "tt": (2, 0.552),
+    "ss": (2, 0.624),
+    "ff": (3, 0.618),
+}
+
+TANK_STOP = 60e-9
+TANK_WINDOW = 20e-9
+TANK_DRIFT_PCT = 1.0
+KICK = "Ikick 0 outp pulse(0 20u 0.1n 10p 10p 50p 1)"
+
+# ---------------------------------------------------------------------------------------------------------------
+# Mismatch groups
+# ---------------------------------------------------------------------------------------------------------------
+# Devices that keep their mismatch in a study; every other kit device gets mm_ok=0
+GROUPS = {
+    "both":          [("cmlbuf", r".*"), ("quadgen", r".*")],
+    "cmlbuf":        [("cmlbuf", r".*")],
+    "quadgen":       [("quadgen", r".*")],
+    "cmlbuf_pair":   [("cmlbuf", r"xm[12]")],
+    "cmlbuf_loads":  [("cmlbuf", r"xrl[12]")],
+    "cmlbuf_bias":   [("cmlbuf", r"xmt|xc.*|xr[bg].*")],
+    "quad_clock":    [("quadgen", r"xml[ms]c[sh]")],
+    "quad_pairs":    [("quadgen", r"xml[ms][dx][12]")],
+    "quad_loads":    [("quadgen", r"xrl[ms][pn]")],
+    "quad_tails":    [("quadgen", r"xml[ms]t")],
+    "quad_buffers":  [("quadgen", r"xm[iq][12][123][np]|xrf[iq][12]|xcc[iq][12]")],
+    "quad_first":    [("quadgen", r"xm[iq][12]1[np]")],
+    "quad_second":   [("quadgen", r"xm[iq][12]2[np]")],
+    "quad_drivers":  [("quadgen", r"xm[iq][12]3[np]")],
+    "quad_coupling": [("quadgen", r"xrf[iq][12]|xcc[iq][12]")],
+}
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim"}
 
 
-def body(vdd):
-    T = 1.0 / FIN
-    tstop = (SETTLE + COUNT + 1) * 2 * T
-    lines = [
-        f"* quad bench, fin = {FIN/1e9:.4f} GHz",
-        f"Vdd vdd 0 {vdd}",
-        f"Vddq vddq 0 {vdd}",
-        VBN_REPLICA,
-        f"Vtp tp 0 sin({vdd} {TANK_AMP} {FIN} 0 0 0)",
-        f"Vtn tn 0 sin({vdd} {TANK_AMP} {FIN} 0 0 180)",
-        f"Rtp tp outp {TANK_R}", f"Rtn tn outn {TANK_R}",
-        "xbufq outp outn ckq_p ckq_n vbn vdd 0 cmlbuf",
-        "Cwq1 ckq_p 0 10f", "Cwq2 ckq_n 0 10f",
-        "xquad ckq_p ckq_n vbn ip in qp qn vddq 0 quadgen",
-        "Cip ip 0 20f", "Cin in 0 20f", "Cqp qp 0 20f", "Cqn qn 0 20f",
-        ".options method=trap",
-        f".tran {T/200} {tstop} 0 {T/200}",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata wave.txt v(ip) v(qp) v(in) v(qn) v(ckq_p) v(ckq_n) i(vddq)",
-        "echo done_flag = 1", ".endc",
-    ]
+def keep_mismatch(netlist, group):
+    """The netlist with mm_ok=0 on every kit device outside the group; also the counts kept and switched off."""
+    selected = GROUPS[group]
+    cell, kept, off, out = None, 0, 0, []
+    for line in netlist.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            cell = words[1].lower()
+        elif head == ".ends":
+            cell = None
+        elif head.startswith("x") and KIT_DEVICES & {w.lower() for w in words}:
+            mine = any(cell == name and re.fullmatch(pattern, head) for name, pattern in selected)
+            if mine:
+                kept += 1
+            else:
+                off += 1
+                # the switch goes ahead of an inline comment
+                code, mark, comment = _split_comment(line)
+                line = f"{code.rstrip()} mm_ok=0{mark}{comment}"
+        out.append(line)
+    if kept == 0:
+        raise sr.SimError(f"mismatch group {group!r} matches no device of the netlist")
+    return "\n".join(out) + "\n", kept, off
+
+
+def _split_comment(line):
+    m = re.search(r"\s\$|;", line)
+    return (line, "", "") if not m else (line[:m.start()], line[m.start():m.end()], line[m.end():])
+
+
+def mismatch_header(seed, vth_only=False):
+    """Stand-alone header with the kit's mismatch sections, as signoff writes it for a sample."""
+    c = sr.CORNERS[sr.corner()["name"]]
+    p = c["process"]
+    models = sr.MODELS
+    kept = []
+    if vth_only:
+        kept = ["* threshold mismatch alone: W, L and mobility mismatch of the lv devices set to zero",
+                *[f".param sg13g2_lv_{kind}_dw_mm=0 sg13g2_lv_{kind}_dl_mm=0 sg13g2_lv_{kind}_factuo_mm=0"
+                  for kind in ("nmos", "pmos")]]
+    return "\n".join([
+        f"* {sr.corner()['name']} mismatch sample {seed} (stand-alone)",
+        f".lib {models}/cornerMOSlv.lib mos_{p}_mismatch",
+        f".lib {models}/cornerMOShv.lib mos_{p}_mismatch",
+        f".lib {models}/cornerRES.lib res_{c['res']}_mismatch",
+        f".lib {models}/cornerCAP.lib cap_{c['cap']}_mismatch",
+        f".lib {models}/cornerHBT.lib hbt_{c['hbt']}_mismatch",
+        f".lib {models}/cornerDIO.lib dio_{p}",
+        *kept,
+        f".option seed={seed}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        "",
+    ])
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------------------------------------------
+def tank_drive(vdd, freq, scale=1.0, amplitude=None):
+    """Source lines for outp and outn at the corner's tank amplitude and resistance."""
+    name = sr.corner()["name"]
+    if name not in TANK:
+        raise sr.SimError(f"no tank drive recorded for corner {name!r} (known: {sorted(TANK)})")
+    amp, res = TANK[name]
+    amp = (amplitude if amplitude is not None else amp) * scale
+    return [f"Vtp tp 0 sin({vdd} {amp:.5f} {freq} 0 0 0)",
+            f"Vtn tn 0 sin({vdd} {amp:.5f} {freq} 0 0 180)",
+            f"Rtp tp outp {res}",
+            f"Rtn tn outn {res}"]
+
+
+def quad_load(buffer_supply):
+    return [f"xbufq outp outn ckq_p ckq_n vbn {buffer_supply} 0 cmlbuf",
+            "Cwq1 ckq_p 0 10f", "Cwq2 ckq_n 0 10f",
+            "xquad ckq_p ckq_n vbn ip in qp qn vddq 0 quadgen",
+            "Cip ip 0 20f", "Cin in 0 20f", "Cqp qp 0 20f", "Cqn qn 0 20f"]
+
+
+def control(tstop, freq, vectors):
+    step = 1.0 / (freq * STEPS)
+    return [".options method=trap",
+            f".tran {step:.4e} {tstop:.4e} 0 {step:.4e}",
+            ".control", "run", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata wave.txt {vectors}", "echo done_flag = 1", ".endc"]
+
+
+def body(vdd, freq=FIN, scale=1.0, amplitude=None):
+    tstop = (SETTLE + COUNT + 1) * 2 / freq
+    lines = [f"* quad bench, fin = {freq / 1e9:.4f} GHz",
+             f"Vdd vdd 0 {vdd}",
+             f"Vddq vddq 0 {vdd}",
+             sr.VBN_REPLICA,
+             *tank_drive(vdd, freq, scale, amplitude),
+             *quad_load("vdd"),
+             *control(tstop, freq, "v(ip) v(qp) v(in) v(qn) v(ckq_p) v(ckq_n) i(vddq)")]
     return "\n".join(lines)
 
 
+def tank_body(vdd, band, vtune):
+    bits = [(band >> k) & 1 for k in range(3)]
+    lines = [f"* tank run, band {band}, VTUNE {vtune} V, filter mode",
+             f"Vdd vdd 0 {vdd}",
+             f"Vddv vddv 0 {vdd}",
+             f"Vddb vddb 0 {vdd}",
+             f"Vddq vddq 0 {vdd}",
+             "Iref vdd iref 100u",
+             sr.VBN_REPLICA,
+             f"Vtune vtune 0 {vtune}",
+             *[f"Vb{k} b{k} 0 {bits[k] * vdd}" for k in range(3)],
+             f"Vten ten 0 {vdd}",
+             KICK,
+             "Xvco outp outn ctap vtune iref b0 b1 b2 ten vddv 0 vco",
+             "Xcoil outp outn ctap coil",
+             "* divider buffer with the vco bench's stand-in of the next clock pair",
+             "xbufd outp outn ckd_p ckd_n vbn vddb 0 cmlbuf",
+             "Cld1 ckd_p 0 15f", "Cld2 ckd_n 0 15f",
+             *quad_load("vddb"),
+             *control(TANK_STOP, FIN, "v(outp) v(outn) v(ip) v(qp) v(in) v(qn) v(ckq_p) v(ckq_n) i(vddq)")]
+    return "\n".join(lines)
+
+
+def assemble(title, header, netlist, text):
+    return "\n".join([f"* {title}", header, netlist, text, ".end"]) + "\n"
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Measurements
+# ---------------------------------------------------------------------------------------------------------------
 def crossings(t, v, level, rising=True):
-    """Crossings of level by linear interpolation (measure.crossings), rising or falling."""
     return ms.crossings(t, v, level, "rise" if rising else "fall")
 
 
-def measure(folder, vdd):
-    return analyse(sr.read_wrdata(Path(folder) / "wave.txt",
-                                  [f"v({o})" for o in OUTS] + ["v(ckq_p)", "v(ckq_n)", "i(vddq)"]), vdd)
+def measure(folder, vdd, fin=FIN, t0=None):
+    names = [f"v({o})" for o in OUTS] + ["v(ckq_p)", "v(ckq_n)", "i(vddq)"]
+    return analyse(sr.read_wrdata(Path(folder) / "wave.txt", names), vdd, fin, t0)
 
 
-def analyse(d, vdd):
-    """The figures of one run from its waveforms d (read_wrdata's dict)."""
+def analyse(d, vdd, fin=FIN, t0=None):
+    """Spacings, duty cycles, clock levels and power of one run, over COUNT output periods after t0."""
     t = d["time"]
-    tout = 2.0 / FIN
-    t0 = SETTLE * tout
+    tout = 2.0 / fin
+    t0 = SETTLE * tout if t0 is None else t0
     rise = {o: crossings(t, d[f"v({o})"], vdd / 2) for o in OUTS}
     fall = {o: crossings(t, d[f"v({o})"], vdd / 2, rising=False) for o in OUTS}
     for o in OUTS:
@@ -82,61 +220,113 @@ def analyse(d, vdd):
         fall[o] = fall[o][fall[o] > t0]
         if len(rise[o]) < COUNT - 1 or len(fall[o]) < COUNT - 1:
             raise sr.SimError(f"output {o} has {len(rise[o])} rising / {len(fall[o])} falling edges after "
-                              f"{t0*1e9:.2f} ns (expected about {COUNT})")
-    # period from IP's rising edges
-    per = np.diff(rise["ip"])
-    period = float(np.mean(per))
+                              f"{t0 * 1e9:.2f} ns (expected about {COUNT})")
+
+    period = float(np.mean(np.diff(rise["ip"])))
     if abs(period - tout) > 0.01 * tout:
-        raise sr.SimError(f"IP period {period*1e12:.1f} ps is not twice the input period {tout*1e12:.1f} ps")
-    # consecutive rising edges of all four outputs, in time order
-    allr = sorted([(x, o) for o in OUTS for x in rise[o]])
-    spac, order = [], []
-    for (ta, oa), (tb, ob) in zip(allr[:-1], allr[1:]):
-        spac.append((tb - ta) / period * 360.0)
+        raise sr.SimError(f"IP period {period * 1e12:.1f} ps is not twice the input period {tout * 1e12:.1f} ps")
+
+    # consecutive rising edges of all four outputs
+    edges = sorted([(x, o) for o in OUTS for x in rise[o]])
+    spacing, order = [], []
+    for (ta, oa), (tb, ob) in zip(edges[:-1], edges[1:]):
+        spacing.append((tb - ta) / period * 360.0)
         order.append(f"{oa}>{ob}")
-    spac = np.array(spac)
+    spacing = np.array(spacing)
     pairs = sorted(set(order))
     if len(pairs) != 4:
         raise sr.SimError(f"rising edges do not alternate through four outputs: {pairs}")
-    quad_err = abs(ms.worst(spac - 90.0))
+    quad_err = abs(ms.worst(spacing - 90.0))
+
     duty = {}
     for o in OUTS:
-        r, f = rise[o], fall[o]
-        highs = []
-        for x in r[:-1]:
-            nf = f[f > x]
-            if len(nf):
-                highs.append(nf[0] - x)
+        highs = [fall[o][fall[o] > x][0] - x for x in rise[o][:-1] if np.any(fall[o] > x)]
         duty[o] = float(np.mean(highs) / period * 100.0)
+
     w = t > t0
     tw = t[w]
     cm = float(np.trapezoid(((d["v(ckq_p)"] + d["v(ckq_n)"]) / 2)[w], tw) / (tw[-1] - tw[0]))
-    se = (d["v(ckq_p)"] - d["v(ckq_n)"])[w] / 2
-    swing = float((se.max() - se.min()) / 2)
-    lv = {o: (float(d[f"v({o})"][w].min()), float(d[f"v({o})"][w].max())) for o in OUTS}
+    half = (d["v(ckq_p)"] - d["v(ckq_n)"])[w] / 2
+    swing = float((half.max() - half.min()) / 2)
+    levels = {o: (float(d[f"v({o})"][w].min()), float(d[f"v({o})"][w].max())) for o in OUTS}
     p_mw = ms.average_power(t, d["i(vddq)"], vdd, tw[0], tw[-1]) * 1e3
-    return dict(quad_err=quad_err, duty=duty, period=period, pairs=pairs,
-                spac={p: float(np.mean(spac[[i for i, q in enumerate(order) if q == p]])) for p in pairs},
-                cm=cm, swing=swing, lv=lv, p_mw=p_mw)
+    mean_spacing = {p: float(np.mean(spacing[[i for i, q in enumerate(order) if q == p]])) for p in pairs}
+    return dict(quad_err=quad_err, duty=duty, period=period, pairs=pairs, spac=mean_spacing,
+                cm=cm, swing=swing, lv=levels, p_mw=p_mw)
 
 
-def main():
-    c = sr.corner()
-    vdd = c["vdd"]
-    if not sr.under_signoff():
-        for cell in ("cmlbuf", "quadgen"):
-            if not (sr.ROOT / "spice" / f"{cell}.sp").exists():
-                print(f"missing spice/{cell}.sp", file=sys.stderr)
-                return 1
-    folder = sr.run_dir("quad") / "nominal"
-    text = sr.deck(body(vdd), title="quad bench", cells=["cmlbuf", "quadgen"])
-    sr.run(text, folder, "run", ["done_flag"])
-    m = measure(folder, vdd)
+def summarize(results):
+    """Worst figures over mismatch samples and the spread of spacings and duty cycles."""
+    if not results:
+        raise ms.MeasureError("no samples to summarize")
+    errors = np.array([[r["spac"][p] - 90.0 for p in sorted(r["spac"])] for r in results])
+    duties = np.array([[r["duty"][o] for o in OUTS] for r in results])
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(duties))):
+        raise ms.MeasureError("a sample's figure is not finite")
+    worst = int(np.argmax([r["quad_err"] for r in results]))
+    out = dict(quad_err=results[worst]["quad_err"], worst_sample=worst,
+               duty_min=float(duties.min()), duty_max=float(duties.max()),
+               quad_err_mean=float(np.mean([r["quad_err"] for r in results])))
+    if len(results) > 1:
+        out["spacing_sigma"] = float(np.std(errors, ddof=1))
+        out["duty_sigma"] = float(np.std(duties, ddof=1))
+    return out
+
+
+def fundamental(t, v, freq, t_from, t_to, harmonics=3):
+    """Amplitudes of v at freq and its harmonics, over the whole periods of freq that fit in [t_from, t_to]."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ms.MeasureError("waveform not finite or of unequal length")
+    if not (freq > 0 and np.isfinite(freq)):
+        raise ms.MeasureError(f"frequency {freq} is not positive")
+    cycles = int(np.floor((t_to - t_from) * freq + 1e-9))
+    t_end = t_from + cycles / freq
+    if cycles < 2 or t_from < t[0] or t_end > t[-1] * (1 + 1e-12):
+        raise ms.MeasureError("fewer than two whole periods of the waveform in the window")
+    grid = np.linspace(t_from, t_end, 64 * harmonics * cycles + 1)
+    vg = np.interp(grid, t, v)
+    span = t_end - t_from
+    return [float(2.0 / span * abs(np.trapezoid(vg * np.exp(-2j * np.pi * k * freq * grid), grid)))
+            for k in range(1, harmonics + 1)]
+
+
+def tank_figures(d, t_to, window=TANK_WINDOW):
+    """Frequency, fundamental a side, harmonics, common mode and amplitude drift of the tank over a window."""
+    t = d["time"]
+    t_from = t_to - window
+    diff = d["v(outp)"] - d["v(outn)"]
+    freq = ms.frequency(t, diff, 0.0, t_from=t_from)
+    side = {s: fundamental(t, d[f"v(out{s})"], freq, t_from, t_to) for s in "pn"}
+    first = fundamental(t, diff, freq, t_from, t_from + window / 2, 1)[0]
+    second = fundamental(t, diff, freq, t_from + window / 2, t_to, 1)[0]
+    w = (t >= t_from) & (t <= t_to)
+    cm = float(np.trapezoid(((d["v(outp)"] + d["v(outn)"]) / 2)[w], t[w]) / (t[w][-1] - t[w][0]))
+    return dict(freq=freq, amp_p=side["p"][0], amp_n=side["n"][0], amp=(side["p"][0] + side["n"][0]) / 2,
+                h2_dbc=20 * np.log10(max(side[s][1] / side[s][0] for s in "pn")),
+                h3_dbc=20 * np.log10(max(side[s][2] / side[s][0] for s in "pn")),
+                cm=cm, drift_pct=100.0 * (second - first) / first)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------------------------------------------
+def sample_job(vdd, seed, group, scale, freq=FIN, amplitude=None, vth_only=False):
+    """A deck for one run: the corner's header under signoff, a mismatch sample with a seed, else nominal."""
+    header = mismatch_header(seed, vth_only) if seed and not sr.under_signoff() else sr.header_text()
+    netlist, kept, off = keep_mismatch(sr.netlist_text(["cmlbuf", "quadgen"]), group)
+    tag = f"{group}{'_vth' if vth_only else ''}_x{scale:g}_s{seed}" if seed else "nominal"
+    text = assemble("quad bench", header, netlist, body(vdd, freq, scale, amplitude))
+    return (text, sr.run_dir("quad") / tag, "run", ["done_flag"]), (kept, off)
+
+
+def print_one(m):
     for p in m["pairs"]:
         print(f"# spacing {p}: {m['spac'][p]:.3f} deg")
     for o in OUTS:
         print(f"# duty {o}: {m['duty'][o]:.3f} %")
-    print(f"fout_ghz = {1/m['period']/1e9:.5f}")
+    print(f"fout_ghz = {1 / m['period'] / 1e9:.5f}")
     print(f"quad_err_deg = {m['quad_err']:.4f}")
     print(f"duty_min_pct = {min(m['duty'].values()):.4f}")
     print(f"duty_max_pct = {max(m['duty'].values()):.4f}")
@@ -144,12 +334,117 @@ def main():
     print(f"swing_quad_v = {m['swing']:.4f}")
     print("# output levels " + ", ".join(f"{o} {a:.3f}..{b:.3f} V" for o, (a, b) in m["lv"].items()))
     print(f"p_quadgen_mw = {m['p_mw']:.3f}")
+
+
+def run_samples(vdd, samples, group, scale, vth_only=False):
+    seeds = [None] if sr.under_signoff() or samples == 0 else list(range(1, samples + 1))
+    jobs = [sample_job(vdd, seed, group, scale, vth_only=vth_only) for seed in seeds]
+    kept, off = jobs[0][1]
+    print(f"# mismatch: {'header' if sr.under_signoff() else ('off' if seeds == [None] else group)}, "
+          f"{kept} devices kept, {off} switched off")
+    sr.run_many([job for job, _ in jobs])
+    results = [measure(job[1], vdd) for job, _ in jobs]
+    if len(results) == 1:
+        print_one(results[0])
+        return
+
+    for seed, m in zip(seeds, results):
+        spacing = " ".join(f"{m['spac'][p]:.2f}" for p in sorted(m["spac"]))
+        duty = " ".join(f"{m['duty'][o]:.2f}" for o in OUTS)
+        print(f"# sample {seed:2d}: quad_err {m['quad_err']:.3f} deg, spacings {spacing}, duty {duty}")
+    s = summarize(results)
+    print(f"# spacings in the order {', '.join(sorted(results[0]['spac']))}; duty in the order {', '.join(OUTS)}")
+    print(f"quad_err_deg = {s['quad_err']:.4f}")
+    print(f"duty_min_pct = {s['duty_min']:.4f}")
+    print(f"duty_max_pct = {s['duty_max']:.4f}")
+    print(f"quad_err_mean_deg = {s['quad_err_mean']:.4f}")
+    print(f"spacing_sigma_deg = {s['spacing_sigma']:.4f}")
+    print(f"duty_sigma_pct = {s['duty_sigma']:.4f}")
+    print(f"worst_sample = {seeds[s['worst_sample']]}")
+    print(f"cm_quad_v = {np.mean([m['cm'] for m in results]):.4f}")
+    print(f"swing_quad_v = {np.mean([m['swing'] for m in results]):.4f}")
+    print(f"p_quadgen_mw = {np.mean([m['p_mw'] for m in results]):.3f}")
+
+
+def run_tank(vdd):
+    name = sr.corner()["name"]
+    if name not in LANDING:
+        raise sr.SimError(f"no landing recorded for corner {name!r}")
+    band, vtune = LANDING[name]
+    folder = sr.run_dir("quad") / "tank"
+    text = sr.deck(tank_body(vdd, band, vtune), title="quad bench, tank run",
+                   cells=["vco", "coil", "cmlbuf", "quadgen"])
+    sr.run(text, folder, "run", ["done_flag"])
+    names = ["v(outp)", "v(outn)"] + [f"v({o})" for o in OUTS] + ["v(ckq_p)", "v(ckq_n)", "i(vddq)"]
+    d = sr.read_wrdata(folder / "wave.txt", names)
+    tank = tank_figures(d, TANK_STOP)
+    if abs(tank["drift_pct"]) > TANK_DRIFT_PCT:
+        raise sr.SimError(f"tank amplitude still moves {tank['drift_pct']:.2f} % between the last two "
+                          f"{TANK_WINDOW / 2 * 1e9:.0f} ns windows")
+    real = analyse(d, vdd, tank["freq"], TANK_STOP - (COUNT + 1) * 2 / tank["freq"])
+
+    job, _ = sample_job(vdd, None, "both", 1.0, tank["freq"], tank["amp"])
+    model_folder = sr.run_dir("quad") / "tank_model"
+    sr.run(job[0], model_folder, "run", ["done_flag"])
+    model = measure(model_folder, vdd, tank["freq"])
+
+    print(f"# landing: band {band}, VTUNE {vtune} V, filter mode")
+    print(f"tank_freq_ghz = {tank['freq'] / 1e9:.5f}")
+    print(f"tank_amp_v = {tank['amp']:.4f}")
+    print(f"tank_amp_p_v = {tank['amp_p']:.4f}")
+    print(f"tank_amp_n_v = {tank['amp_n']:.4f}")
+    print(f"tank_h2_dbc = {tank['h2_dbc']:.1f}")
+    print(f"tank_h3_dbc = {tank['h3_dbc']:.1f}")
+    print(f"tank_cm_v = {tank['cm']:.4f}")
+    print(f"tank_drift_pct = {tank['drift_pct']:.3f}")
+    print(f"drive_r_ohm = {TANK[name][1]}")
+    print("# figure                 tank      sine through R")
+    rows = [("quad_err_deg", real["quad_err"], model["quad_err"]),
+            ("duty_min_pct", min(real["duty"].values()), min(model["duty"].values())),
+            ("duty_max_pct", max(real["duty"].values()), max(model["duty"].values())),
+            ("cm_quad_v", real["cm"], model["cm"]),
+            ("swing_quad_v", real["swing"], model["swing"]),
+            ("p_quadgen_mw", real["p_mw"], model["p_mw"])]
+    for label, a, b in rows:
+        print(f"# {label:<20} {a:9.4f} {b:9.4f}")
+    for label, a, b in rows:
+        print(f"{label}_tank = {a:.4f}")
+        print(f"{label}_model = {b:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="quadgen behind cmlbuf a, driven like the tank")
+    parser.add_argument("--samples", type=int, default=0, help="mismatch samples, seeds 1..N (stand-alone)")
+    parser.add_argument("--group", choices=sorted(GROUPS), default="both", help="devices that keep mismatch")
+    parser.add_argument("--scale", type=float, default=1.0, help="tank amplitude times this")
+    parser.add_argument("--vth-only", action="store_true", help="threshold mismatch alone (stand-alone)")
+    parser.add_argument("--tank", action="store_true", help="drive from the vco and coil, then compare")
+    args = parser.parse_args(argv)
+    if args.vth_only and (sr.under_signoff() or not args.samples):
+        raise sr.SimError("--vth-only needs --samples and a stand-alone run")
+
+    vdd = sr.corner()["vdd"]
+    if not sr.under_signoff():
+        for cell in ("cmlbuf", "quadgen"):
+            if not (sr.ROOT / "spice" / f"{cell}.sp").exists():
+                raise sr.SimError(f"missing spice/{cell}.sp")
+    if args.tank:
+        run_tank(vdd)
+        return 0
+
+    name = sr.corner()["name"]
+    if name not in TANK:
+        raise sr.SimError(f"no tank drive recorded for corner {name!r}")
+    amp, res = TANK[name]
+    print(f"drive_amp_v = {amp * args.scale:.4f}")
+    print(f"drive_r_ohm = {res}")
+    run_samples(vdd, args.samples, args.group, args.scale, args.vth_only)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except sr.SimError as e:
-        print(f"simulation failed: {e}", file=sys.stderr)
+    except (sr.SimError, ms.MeasureError) as e:
+        print(f"quad bench failed: {e}", file=sys.stderr)
         sys.exit(2)

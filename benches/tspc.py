@@ -1,28 +1,6 @@
-"""Bench: the three TSPC 2/3 cells (div23_tspc) as cells 2-4 of the divider chain.
-
-A bench pulse source with 40 ps edges (0 .. vdd) stands in for the CMOS output of cell 1 (div23_cml) at cell 2's
-FIN. Cell 2's FO feeds cell 3's FIN, cell 3's FO feeds cell 4's FIN; MODOUT of cell i+1 feeds MODIN of cell i;
-cell 4's MODIN is tied high. The chain's output here is cell 2's MODOUT (it would feed cell 1's MODIN), so the
-three cells alone divide by 8 + P[3:1] (cells 2, 3, 4 get P1, P2, P3): 8..15. With cell 1 in front, N = 16 + P[3:0];
-N = 30 and 31 both use P[3:1] = 111, where the three cells divide by 15.
-
-Checks, at the corner of $CORNER:
-  1. ratio: for P[3:1] = 111, a sweep of the input frequency (1.5 to 5.0 GHz in 0.1 GHz steps); each run counts FIN rising edges between successive
-     rising edges of MODOUT2 (after 3 output periods of settling) and needs exactly 15 every time, MODOUT2 with
-     exactly one rising edge a period and full levels (below 0.1 vdd, above 0.9 vdd). fmax = the highest frequency
-     such that it and every lower sweep point pass.
-  2. all eight P[3:1] codes at 2.3 GHz (000 and 111 also at 0.5 GHz): 8 + P[3:1] each; and P[3:1] = 111 at
-     2.3 GHz with slow (150 ps ramp) input edges.
-  3. power from VDD at 2.0 GHz input (the highest in use is about 1.94 GHz), P[3:1] = 111, over whole output
-     periods; the charge the bench source pushes into cell 2's FIN on each rising edge is printed apart as an
-     input capacitance (its C*vdd^2*f is cell 1's output stage's power, not this block's).
-  4. delays and edges at 2.0 GHz (MODOUT2 loaded with 5 fF for cell 1's MODIN, FO4 with 2 fF): FIN rising
-     (50 %) to FO2 rising, FIN rising to MODOUT2 rising and falling (cell 1 must sample MODOUT2 within its own
-     timing), 10-90 % edges of FO2 and MODOUT2.
-Prints `name = value` lines; exits non-zero when a simulation fails or a check does not pass.
-
-  CORNER=ss BENCH_WORKERS=2 python3 benches/tspc.py
-"""
+# ----------------------------------------------------------------------------------------------------------------
+# tspc.py: the three TSPC 2/3 cells as divider cells 2-4
+# ----------------------------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -32,14 +10,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as ms  # noqa: E402
 import spicerun as sr  # noqa: E402
 
-EDGE = 40e-12        # input edge time (10-90 % about 32 ps with a linear ramp of 40 ps 0-100 %)
-SLOW_EDGE = 150e-12  # a slow clock stand-in (cell 1's CMOS output at ss may be slower than 40 ps)
-SETTLE_OUT = 3       # output periods ignored at the start
-COUNT_OUT = 8        # output periods checked
+EDGE = 40e-12
+SLOW_EDGE = 150e-12
+SOURCE_R = 300
+SETTLE_OUT = 3
+COUNT_OUT = 8
 
 
-def body(freq, code, vdd, save, tag, edge=None):
-    """Deck body: three cells in a chain, ideal clock stand-in at FIN2 (edge: 0-100 % ramp time)."""
+def body(freq, code, vdd, tag, edge=None):
+    """Three cells in a chain, clocked at FIN through about the on-resistance of cell 1's FO driver."""
     edge = EDGE if edge is None else edge
     T = 1.0 / freq
     n_exp = 8 + code
@@ -49,7 +28,8 @@ def body(freq, code, vdd, save, tag, edge=None):
     lines = [
         f"* div23_tspc x3, fin = {freq/1e9:.3f} GHz, P[3:1] = {code:03b}",
         f"Vdd vdd 0 {vdd}",
-        f"Vfin fin 0 pulse(0 {vdd} {T/2} {edge} {edge} {T/2-edge} {T})",
+        f"Vfin fsrc 0 pulse(0 {vdd} {T/2} {edge} {edge} {T/2-edge} {T})",
+        f"Rfin fsrc fin {SOURCE_R}",
         f"Vp1 p1 0 {vdd*p[0]}",
         f"Vp2 p2 0 {vdd*p[1]}",
         f"Vp3 p3 0 {vdd*p[2]}",
@@ -57,9 +37,10 @@ def body(freq, code, vdd, save, tag, edge=None):
         "X3 fo2 fo3 mod4 mod3 p2 vdd 0 div23_tspc",
         "X4 fo3 fo4 vdd mod4 p3 vdd 0 div23_tspc",
         "Cl4 fo4 0 2f",
-        "Cm2 mod2 0 5f",  # stand-in for cell 1's MODIN input
+        "Cm2 mod2 0 5f",
         ".options method=trap",
-        f".tran {T/50} {tstop} 0 {T/50} uic",  # dynamic nodes float at DC: start from 0 V with vdd on
+        # dynamic nodes have no DC point, so the run starts from 0 V with vdd on
+        f".tran {T/50} {tstop} 0 {T/50} uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -150,7 +131,7 @@ def main():
     for kind, f, code in keys:
         tag = f"{kind}_{f/1e9:.2f}_{code}"
         edge = SLOW_EDGE if kind == "slow" else EDGE
-        text = sr.deck(body(f, code, vdd, True, tag, edge), title=f"tspc {tag}", cells=["div23_tspc"])
+        text = sr.deck(body(f, code, vdd, tag, edge), title=f"tspc {tag}", cells=["div23_tspc"])
         jobs.append((text, base / tag, "run", ()))
     sr.run_many(jobs)
     out = {}
@@ -187,6 +168,10 @@ def main():
     if not r["ok"]:
         print("power run FAIL", r["why"])
         failed = True
+    elif not np.all(np.isfinite([r["p_vdd"], r["c_fin"], r["mod_width"], *r["d_fo2_r"], *r["d_mod_r"],
+                                 *r["d_mod_f"], *[x for pair in r["edges"].values() for x in pair]])):
+        print("power run FAIL: a delay, edge or width has no value")
+        failed = True
     else:
         print(f"power_uw = {r['p_vdd']*1e6:.1f}")
         print(f"fin_cap_ff = {r['c_fin']*1e15:.2f}")
@@ -206,4 +191,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (sr.SimError, ms.MeasureError) as e:
+        print(f"simulation failed: {e}", file=sys.stderr)
+        sys.exit(2)

@@ -12,7 +12,8 @@ CASE_FILES = sorted(p.name for p in CASES.glob("*.txt"))
 
 def test_every_case_is_present():
     expect = {"edges.txt", "sine.txt"} | {f"{n}.txt" for n in list(mc.SETTLE) + list(mc.TEN) + list(mc.BAD)}
-    expect |= {"pfd.txt", "tspc.txt", "vco_env.txt", "vco_bands.txt", "pump_force.txt", "pump_vwin.txt"}
+    expect |= {"pfd.txt", "tspc.txt", "vco_env.txt", "vco_bands.txt", "pump_force.txt", "pump_vwin.txt",
+               "quad_tank.txt"}
     expect |= {f"{n}.txt" for n in list(mc.QUAD) + list(mc.DIV) + list(mc.PUMP_SWEEP)}
     assert set(CASE_FILES) == expect
 

@@ -1,15 +1,18 @@
-"""benches/divider.py's own checks (input cycles between FB edges after settling, FB levels, clock common mode
-and swing, power) on tests/cases/div_n31.txt and div_n31_slip.txt (make_cases.DIV: the intervals between
-successive FB rising edges in clock cycles; the bench checks intervals 2, 3, 4)."""
+# ----------------------------------------------------------------------------------------------------------------
+# test_divider_measure.py: checks of benches/divider.py on known waveforms
+# ----------------------------------------------------------------------------------------------------------------
 import numpy as np
 import pytest
 
 import divider
+import make_cases as mc
 import spicerun as sr
 from measure import MeasureError
 
 VDD = 1.2
-COLS = ["v(ckd_p)", "v(ckd_n)", "v(fb)", "v(fo1)", "i(vddd)"]
+COLS = ["v(ckd_p)", "v(ckd_n)", "v(fb)", "v(fo1)", "i(vddd)", "v(fbc)"]
+PS = 1e-12
+TC = 1 / mc.DIV_F
 
 
 def test_right_ratio_passes(wave):
@@ -59,3 +62,44 @@ def test_few_edges_or_garbled_fail(wave, tmp_path, case):
     (tmp_path / "wave.txt").write_text(case("bad_nonnumeric").read_text())
     with pytest.raises(sr.SimError):
         divider.check(tmp_path, 3.875e9, 31, VDD, False)
+
+
+# ---------------------------------------------------------------- FBC
+def test_fbc_lead_and_high_time(wave):
+    r = divider.check_wave(wave("div_n31", COLS), 31, VDD, False, mc.DIV_F)
+    assert r["ok"]
+    # FBC rises 14 clock periods less 20 ps ahead of FB and stays high 8 periods
+    assert r["fbc_lead"] == pytest.approx((14 * TC - 20 * PS, 14 * TC - 20 * PS), abs=0.01 * PS)
+    assert r["fbc_high"] == pytest.approx(8 * TC, abs=0.01 * PS)
+    assert r["fbc_lead_cycles"][0] == pytest.approx(14 - 20 * PS / TC, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["div_n30_fbc_a", "div_n30_fbc_b"])
+def test_fbc_least_and_greatest_in_either_order(wave, name):
+    # leads of 13, 14, 15 periods and highs of 7, 8, 9 in the window, in opposite orders in the two cases
+    r = divider.check_wave(wave(name, COLS), 30, VDD, False)
+    assert r["ok"]
+    assert r["fbc_lead"] == pytest.approx((13 * TC - 20 * PS, 15 * TC - 20 * PS), abs=0.01 * PS)
+    assert r["fbc_high"] == pytest.approx(7 * TC, abs=0.01 * PS)
+    assert "fbc_lead_cycles" not in r
+
+
+def test_fbc_pulse_missing_or_doubled_fails(wave):
+    d = wave("div_n30_fbc_a", COLS)
+    t = d["time"]
+    fb, _ = mc.div_fb_edges("div_n30_fbc_a")
+    rise, fall = mc.div_fbc_edges("div_n30_fbc_a")
+    gone = dict(d)
+    gone["v(fbc)"] = np.where((t > rise[4] - 0.1e-9) & (t < fall[4] + 0.1e-9), 0.0, d["v(fbc)"])
+    r = divider.check_wave(gone, 30, VDD, False)
+    assert not r["ok"] and "FBC rose 0 times" in r["why"]
+    extra = dict(d)
+    extra["v(fbc)"] = np.where((t > fb[3] + 2 * TC) & (t < fb[3] + 4 * TC), VDD, d["v(fbc)"])
+    r = divider.check_wave(extra, 30, VDD, False)
+    assert not r["ok"] and "FBC rose 2 times" in r["why"]
+    stuck = dict(d)
+    stuck["v(fbc)"] = np.where(t > rise[5], VDD, d["v(fbc)"])
+    r = divider.check_wave(stuck, 30, VDD, False)
+    assert not r["ok"] and "never fell" in r["why"]
+    with pytest.raises(KeyError):
+        divider.check_wave({k: v for k, v in d.items() if k != "v(fbc)"}, 30, VDD, False)

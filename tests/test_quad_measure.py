@@ -1,9 +1,10 @@
-"""benches/quad.py's own measurements (quadrature error, duty cycles, clock common mode and swing, power) on
-the synthetic outputs of tests/cases/quad_a.txt and quad_b.txt (make_cases.QUAD: each output's rising-edge
-phase after IP's and its duty cycle)."""
+# ----------------------------------------------------------------------------------------------------------------
+# test_quad_measure.py: measurements of benches/quad.py on known waveforms
+# ----------------------------------------------------------------------------------------------------------------
 import numpy as np
 import pytest
 
+import make_cases as mc
 import quad
 import spicerun as sr
 from measure import MeasureError
@@ -71,3 +72,138 @@ def test_measure_reads_the_folder(tmp_path, case):
     assert quad.measure(tmp_path, VDD)["quad_err"] == pytest.approx(4.0, abs=1e-4)
     with pytest.raises(sr.SimError):
         quad.measure(tmp_path / "nothing", VDD)
+
+
+# ---------------------------------------------------------------- mismatch samples
+def test_summary_picks_the_worst_in_either_order(wave):
+    a = quad.analyse(wave("quad_a", COLS), VDD)
+    b = quad.analyse(wave("quad_b", COLS), VDD)
+    for order, worst in (([a, b], 1), ([b, a], 0)):
+        s = quad.summarize(order)
+        assert s["quad_err"] == pytest.approx(4.0, abs=1e-4)
+        assert s["worst_sample"] == worst
+        assert s["duty_min"] == pytest.approx(47.0, abs=1e-4)
+        assert s["duty_max"] == pytest.approx(53.0, abs=1e-4)
+        assert s["quad_err_mean"] == pytest.approx(3.5, abs=1e-4)
+        # spacing errors -1 3 0 -2 and 3 -1 2 -4: squares sum to 44 about a zero mean, 7 degrees of freedom
+        assert s["spacing_sigma"] == pytest.approx(np.sqrt(44 / 7), abs=1e-4)
+        # duty cycles 50 48 51 52.5 and 53 50 47 50, mean 50.1875
+        duties = np.array([50, 48, 51, 52.5, 53, 50, 47, 50])
+        assert s["duty_sigma"] == pytest.approx(np.sqrt(np.sum((duties - 50.1875) ** 2) / 7), abs=1e-4)
+
+
+def test_summary_of_one_sample_has_no_spread_and_none_fails(wave):
+    s = quad.summarize([quad.analyse(wave("quad_a", COLS), VDD)])
+    assert s["quad_err"] == pytest.approx(3.0, abs=1e-4)
+    assert "spacing_sigma" not in s
+    with pytest.raises(MeasureError):
+        quad.summarize([])
+    broken = quad.analyse(wave("quad_b", COLS), VDD)
+    broken["duty"]["qn"] = float("nan")
+    with pytest.raises(MeasureError):
+        quad.summarize([broken])
+
+
+def test_mismatch_groups_switch_off_the_rest():
+    netlist = sr.netlist_text(["cmlbuf", "quadgen"])
+    text, kept, off = quad.keep_mismatch(netlist, "both")
+    assert (kept, off) == (62, 0) and "mm_ok=0" not in text
+    text, kept, off = quad.keep_mismatch(netlist, "cmlbuf_pair")
+    assert (kept, off) == (2, 60)
+    lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith(("X", "x"))}
+    assert "mm_ok" not in lines["XM1"] and "mm_ok" not in lines["XM2"]
+    # the switch goes ahead of a device's comment, not into it
+    for name in ("XMt", "XMlmt", "XCci1"):
+        code, comment = lines[name].split(" $ ", 1)
+        assert code.endswith(" mm_ok=0") and "mm_ok" not in comment
+    assert quad.keep_mismatch(netlist, "quadgen")[1:] == (50, 12)
+
+
+def test_a_group_that_matches_nothing_fails():
+    only_quadgen = sr.netlist_text(["quadgen"])
+    with pytest.raises(sr.SimError):
+        quad.keep_mismatch(only_quadgen, "cmlbuf_pair")
+
+
+def test_mismatch_header_takes_the_corner_and_seed(monkeypatch):
+    monkeypatch.setenv("CORNER", "ss")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    text = quad.mismatch_header(7)
+    assert "mos_ss_mismatch" in text and "res_wcs_mismatch" in text and "cap_wcs_mismatch" in text
+    assert ".option seed=7" in text and ".temp 105" in text and ".param vdd=1.14" in text
+
+
+# ---------------------------------------------------------------- tank drive
+def test_tank_drive_at_a_corner_and_without_one(monkeypatch):
+    monkeypatch.setenv("CORNER", "ss")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    amp, res = quad.TANK["ss"]
+    lines = quad.tank_drive(1.14, 3.875e9, scale=2.0)
+    assert lines[0] == f"Vtp tp 0 sin(1.14 {2 * amp:.5f} 3875000000.0 0 0 0)"
+    assert lines[1].endswith(" 0 0 180)")
+    assert lines[2:] == [f"Rtp tp outp {res}", f"Rtn tn outn {res}"]
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    with pytest.raises(sr.SimError):
+        quad.tank_drive(1.14, 3.875e9)
+
+
+def test_fundamental_of_known_sines(wave):
+    w = wave("sine", ["v(outp)", "v(outn)"])
+    t = w["time"]
+    f = mc.SINE_F
+    # whole periods of f between 2 and 22 ns; linear interpolation of 40 samples a cycle reads 0.2 % low
+    a = quad.fundamental(t, w["v(outp)"], f, 2 / f, 22 / f)
+    assert a == pytest.approx([mc.SINE_A, 0, 0], abs=3e-3 * mc.SINE_A)
+    b = quad.fundamental(t, w["v(outn)"], mc.SINE_F2, 2 / f, 22 / f)
+    assert b == pytest.approx([mc.SINE_A2, 0, 0], abs=3e-3 * mc.SINE_A)
+    # outp seen from half its frequency is all second harmonic
+    c = quad.fundamental(t, w["v(outp)"], mc.SINE_F2, 2 / f, 22 / f)
+    assert c == pytest.approx([0, mc.SINE_A, 0], abs=3e-3 * mc.SINE_A)
+
+
+def test_fundamental_needs_whole_periods_inside_the_waveform(wave):
+    w = wave("sine", ["v(outp)"])
+    t, f = w["time"], mc.SINE_F
+    with pytest.raises(MeasureError):
+        quad.fundamental(t, w["v(outp)"], f, 2 / f, 3.5 / f)
+    with pytest.raises(MeasureError):
+        quad.fundamental(t, w["v(outp)"], f, 10 / f, 40 / f)
+    with pytest.raises(MeasureError):
+        quad.fundamental(t, w["v(outp)"], 0.0, 2 / f, 22 / f)
+    bad = w["v(outp)"].copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        quad.fundamental(t, bad, f, 2 / f, 22 / f)
+
+
+def test_tank_figures(wave):
+    d = wave("quad_tank", ["v(outp)", "v(outn)"])
+    f = mc.QUAD_TANK_F
+    r = quad.tank_figures(d, 29 / f, 20 / f)
+    g = 1 + mc.QUAD_TANK_GROWTH / 2                      # mean growth over the window
+    ap, an = mc.QUAD_TANK_AMP
+    assert r["freq"] == pytest.approx(f, rel=1e-5)
+    assert r["amp_p"] == pytest.approx(ap * g, rel=2e-3)
+    assert r["amp_n"] == pytest.approx(an * g, rel=2e-3)
+    assert r["amp"] == pytest.approx((ap + an) / 2 * g, rel=2e-3)
+    # the smaller side has the larger harmonics
+    assert r["h2_dbc"] == pytest.approx(20 * np.log10(mc.QUAD_TANK_H2 / (an * g)), abs=0.1)
+    assert r["h3_dbc"] == pytest.approx(20 * np.log10(mc.QUAD_TANK_H3 / an), abs=0.1)
+    assert r["cm"] == pytest.approx(mc.QUAD_TANK_CM, abs=2e-4)
+    assert r["drift_pct"] == pytest.approx(100 * mc.QUAD_TANK_GROWTH, abs=0.02)
+
+
+def test_tank_figures_of_a_short_or_garbled_run_fail(wave):
+    d = wave("quad_tank", ["v(outp)", "v(outn)"])
+    f = mc.QUAD_TANK_F
+    with pytest.raises(MeasureError):
+        quad.tank_figures(d, 40 / f, 20 / f)
+    bad = dict(d)
+    bad["v(outn)"] = d["v(outn)"].copy()
+    bad["v(outn)"][700] = np.inf
+    with pytest.raises(MeasureError):
+        quad.tank_figures(bad, 29 / f, 20 / f)

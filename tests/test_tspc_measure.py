@@ -1,5 +1,6 @@
-"""benches/tspc.py's own measurements (FIN cycles between MODOUT2 edges, delays from FIN, 10-90 % edges,
-MODOUT2 width, FIN input charge, power) on tests/cases/tspc.txt (make_cases.TSPC_*)."""
+# ----------------------------------------------------------------------------------------------------------------
+# test_tspc_measure.py: measurements of benches/tspc.py on known waveforms
+# ----------------------------------------------------------------------------------------------------------------
 import numpy as np
 import pytest
 

@@ -283,9 +283,9 @@ def make_pfd(out):
 # ---------------------------------------------------------------- quad_*.txt (benches/quad.py analyse)
 QUAD_FIN = 3.875e9
 QUAD_TOUT = 2 / QUAD_FIN
-QUAD_STOP = 37 * QUAD_TOUT            # (SETTLE + COUNT + 1) output periods, as in the bench
+QUAD_STOP = 66 * QUAD_TOUT            # (SETTLE + COUNT + 1) output periods, as in the bench
 QUAD_IP0 = 100e-12                    # IP's first rising edge
-QUAD_SETTLE_T = 16 * QUAD_TOUT        # the bench's SETTLE output periods
+QUAD_SETTLE_T = 45 * QUAD_TOUT        # the bench's SETTLE output periods
 # name: ({output: (rising edge phase in degrees after IP's, duty %)}, clock CM, clock peak, i(vddq) after settle)
 QUAD = {
     "quad_a": ({"ip": (0.0, 50.0), "qp": (93.0, 48.0), "in": (181.0, 51.0), "qn": (270.0, 52.5)},
@@ -299,7 +299,7 @@ def make_quad(out, name):
     outs, cm, amp, i_after = QUAD[name]
     sig, corners = {}, []
     for o, (ph, duty) in outs.items():
-        on = QUAD_IP0 + ph / 360 * QUAD_TOUT + QUAD_TOUT * np.arange(-1, 38)
+        on = QUAD_IP0 + ph / 360 * QUAD_TOUT + QUAD_TOUT * np.arange(-1, 67)
         c = pwl_pulses(on, on + duty / 100 * QUAD_TOUT, 30e-12, 40e-12)
         sig[o] = c
         corners.append(c[0])
@@ -316,40 +316,79 @@ def make_quad(out, name):
           [t] + cols + [ckp, ckn, i], [T_FMT] + [V_FMT] * 6 + [I_FMT])
 
 
+# ---------------------------------------------------------------- quad_tank.txt (benches/quad.py tank_figures)
+QUAD_TANK_F = 3.875e9
+QUAD_TANK_STEPS = 64          # samples a cycle, symmetric about every rising zero crossing (k / F)
+QUAD_TANK_CYCLES = 30
+QUAD_TANK_CM = 1.14
+QUAD_TANK_AMP = (0.19, 0.18)  # fundamental of outp, outn (outn in antiphase)
+QUAD_TANK_STEP_AT = 19        # both amplitudes grow by QUAD_TANK_GROWTH from this rising crossing on
+QUAD_TANK_GROWTH = 0.005
+QUAD_TANK_H2 = 0.004          # cos(2 w t) on both sides (common mode)
+QUAD_TANK_H3 = 0.002          # sin(3 w t), in phase with each side's fundamental
+
+
+def make_quad_tank(out):
+    step = 1.0 / (QUAD_TANK_F * QUAD_TANK_STEPS)
+    t = (np.arange(QUAD_TANK_STEPS * QUAD_TANK_CYCLES) + 0.5) * step
+    wt = 2 * np.pi * QUAD_TANK_F * t
+    grow = np.where(t * QUAD_TANK_F >= QUAD_TANK_STEP_AT, 1 + QUAD_TANK_GROWTH, 1.0)
+    even = QUAD_TANK_CM + QUAD_TANK_H2 * np.cos(2 * wt)
+    odd = np.sin(wt) + QUAD_TANK_H3 / QUAD_TANK_AMP[0] * np.sin(3 * wt)
+    outp = even + grow * QUAD_TANK_AMP[0] * odd
+    outn = even - grow * QUAD_TANK_AMP[1] * (np.sin(wt) + QUAD_TANK_H3 / QUAD_TANK_AMP[1] * np.sin(3 * wt))
+    write(out / "quad_tank.txt", ["time", "v(outp)", "v(outn)"], [t, outp, outn], [T_FMT, V_FMT, V_FMT])
+
+
 # ---------------------------------------------------------------- div_*.txt (benches/divider.py check_wave)
 DIV_F = 3.875e9
 DIV_CK0 = 200e-12             # first rising zero crossing of ckd_p - ckd_n
 DIV_FB_DELAY = 60e-12         # FB rises 60 ps after a clock rising crossing
 DIV_CM, DIV_AMP = 0.75, 0.3   # ckd_p = CM + triangle, ckd_n = CM - triangle (swing_div = AMP)
 DIV_IDD = -1.5e-3             # i(vddd) from a little before the checked window (1.8 mW at 1.2 V)
-# name: (N the test asks for, intervals between successive FB rising edges in clock cycles, FB high level)
-# the bench checks intervals 2, 3, 4 (SETTLE = 2, COUNT = 3); the others are settling or after the window
+DIV_FBC_DELAY = 20e-12        # FBC rises this much later than a whole number of clock periods before FB
+# name: (N the test asks for, intervals between successive FB rising edges in clock cycles, FB high level,
+#        FBC's lead on each FB edge in clock cycles, FBC's high time in clock cycles)
+# the bench checks intervals 2, 3, 4 (SETTLE = 2, COUNT = 3), so FB edges 3, 4, 5 and the FBC pulses before them
 DIV = {
-    "div_n31": (31, [33, 29, 31, 31, 31, 28], VDD),
-    "div_n31_slip": (31, [31, 31, 31, 30, 31, 31], VDD),
+    "div_n31": (31, [33, 29, 31, 31, 31, 28], VDD, [14] * 7, [8] * 7),
+    "div_n31_slip": (31, [31, 31, 31, 30, 31, 31], VDD, [14] * 7, [8] * 7),
+    "div_n30_fbc_a": (30, [30] * 6, VDD, [14, 14, 14, 13, 14, 15, 14], [8, 8, 8, 7, 8, 9, 8]),
+    "div_n30_fbc_b": (30, [30] * 6, VDD, [14, 14, 14, 15, 14, 13, 14], [8, 8, 8, 9, 8, 7, 8]),
 }
 
 
 def div_fb_edges(name):
-    _, iv, _ = DIV[name]
+    iv = DIV[name][1]
     tc = 1 / DIV_F
     k = np.concatenate([[2], 2 + np.cumsum(iv)])
     return DIV_CK0 + k * tc + DIV_FB_DELAY, tc
 
 
+def div_fbc_edges(name):
+    """FBC's rising and falling 50 % times, one pulse ahead of each FB edge."""
+    _, _, _, lead, high = DIV[name]
+    fb, tc = div_fb_edges(name)
+    rise = fb - np.array(lead) * tc + DIV_FBC_DELAY
+    return rise, rise + np.array(high) * tc
+
+
 def make_div(out, name):
-    _, iv, hi = DIV[name]
+    hi = DIV[name][2]
     fb, tc = div_fb_edges(name)
     stop = fb[-1] + 10 * tc
     cfb = pwl_pulses(fb, fb + 12 * tc, 40e-12, 40e-12, 0.0, hi)
     cfo = pwl_pulses(fb - 30e-12, fb + 3 * tc, 30e-12, 30e-12)
+    cfbc = pwl_pulses(*div_fbc_edges(name), 50e-12, 50e-12)
     i_c = [fb[2] - 20e-12, fb[2] - 10e-12]
-    t = grid(0.0, stop, cfb[0], cfo[0], triangle_corners(DIV_CK0, tc, 0.0, stop), i_c)
+    t = grid(0.0, stop, cfb[0], cfo[0], cfbc[0], triangle_corners(DIV_CK0, tc, 0.0, stop), i_c)
     tri = triangle(t, DIV_CK0, tc, DIV_AMP)
     i = np.interp(t, [0.0] + i_c + [stop], [-0.5e-3, -0.5e-3, DIV_IDD, DIV_IDD])
-    write(out / f"{name}.txt", ["time", "v(ckd_p)", "v(ckd_n)", "v(fb)", "v(fo1)", "i(vddd)", "v(ckq_p)", "v(ckq_n)"],
+    write(out / f"{name}.txt",
+          ["time", "v(ckd_p)", "v(ckd_n)", "v(fb)", "v(fo1)", "i(vddd)", "v(ckq_p)", "v(ckq_n)", "v(fbc)"],
           [t, DIV_CM + tri, DIV_CM - tri, pwl_eval(t, cfb, 0.0), pwl_eval(t, cfo, 0.0), i,
-           np.full_like(t, 0.8), np.full_like(t, 0.6)], [T_FMT] + [V_FMT] * 4 + [I_FMT] + [V_FMT] * 2)
+           np.full_like(t, 0.8), np.full_like(t, 0.6), pwl_eval(t, cfbc, 0.0)],
+          [T_FMT] + [V_FMT] * 4 + [I_FMT] + [V_FMT] * 3)
 
 
 # ---------------------------------------------------------------- tspc.txt (benches/tspc.py analyse)
@@ -495,6 +534,7 @@ def main(out=HERE):
     make_pfd(out)
     for name in QUAD:
         make_quad(out, name)
+    make_quad_tank(out)
     for name in DIV:
         make_div(out, name)
     make_tspc(out)

@@ -2,7 +2,7 @@
 
 **Seen.** First cut of `spice/div23_cml.sp`: six CML latches, each master a NOR of single-ended inputs
 (parallel NMOS on one side, a gate at VDD - I*R/2 on the other), 250-350 uA tails, 1.15-1.65 kohm loads,
-4 um data devices. Scratch runs (`build/cml-helper/sweep.py`, cell alone, MODIN = 0 so it only divides by 2,
+4 um data devices. Runs of the cell alone (MODIN = 0, so it only divides by 2,
 bench clock 0.75 V common mode, 0.25 V peak): at ss FO never toggled, not even at 1 GHz; at tt it stopped at
 4.4 GHz; ff worked. The slave outputs sat 0.05-0.1 V apart, near the reference.
 

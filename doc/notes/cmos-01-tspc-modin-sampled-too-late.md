@@ -2,7 +2,7 @@
 
 **Seen.** First cut of `spice/div23_tspc.sp` (two TSPC flops: `FO <- !FO & !(MODOUT & P)`,
 `MODOUT <- FO & MODIN`, MODIN sampled at the FIN edge where FO falls). Three cells as cells 2-4, P[3:1] = 111,
-40 ps bench clock at 2.3 GHz (scratch run of `benches/tspc.py`'s deck, ss): cell 2 divided by 3 twice in a cycle,
+40 ps bench clock at 2.3 GHz (the deck of `benches/tspc.py`, ss): cell 2 divided by 3 twice in a cycle,
 the chain gave 16 (counts 3, 13 between MODOUT2 edges) instead of 15. tt and ff were right.
 
 **Cause.** In that logic MODIN is sampled one FIN period after the FO rising edge that makes the next cell change
