@@ -1,34 +1,13 @@
 #!/usr/bin/env python3
-"""Benches loop_filter (N = 31, tail filter in) and loop_fallback (N = 30, tail capacitor out).
-
-The specification's closed-loop check at one corner, in the two runs that stand in for a whole-transistor
-settling run (which takes far longer than 30 minutes a corner: doc/runs/loop_full_tt.md):
-
-1. Short transistor measurements at the corner of what the settling run needs, on spice/pll_top.sp itself with
-   the pump off, REF low and VCP held by a bench source: f(VMID) of bands 0 and 7 and of those around the
-   target (the preset band is the one nearest N * fref, as the band search would choose it), the landing
-   band's f(VTUNE) at five tuning voltages,
-   and the divider chain's ratio (VCO cycles counted between FB edges in the same runs).
-2. The settling run: transistor bias, pfd, cp and lf; the oscillator and dividers as a phase accumulator
-   fitted to step 1 (a cubic f(VTUNE) over the band, divided by the measured ratio) that feeds FB through
-   real (transistor) edges. It starts from the preset band with VTUNE precharged to VMID by VFORCE (as the
-   sequencer leaves it), and with FB 1 ns late. Prints lock_err_ps: the largest REF-to-FB edge error over the
-   last microsecond.
-3. Ten reference cycles on transistors alone (spice/pll_top.sp, every block), started in lock (VTUNE at the
-   fitted lock voltage) with FB 100 ps late, 50 steps a VCO cycle: prints count_err (VCO cycles between FB
-   edges less N, worst of ten), correction_mv (VTUNE move in the direction that cancels the error; a wrong
-   sign comes out negative) and power_mw (every analog block, from the one supply).
-
-Every figure is a schematic figure; the lines starting with 'run:' say which run made each. The script
-exits non-zero when a simulation fails or a figure can't be measured.
-
-    python3 benches/loop.py --tail filter --n 31          (CORNER=tt|ss|ff stand-alone; signoff sets it)
-    python3 benches/loop.py --tail filter --n 31 --full   whole-transistor settling run (hours; make loop FULL=1)
-"""
+# --------------------------------------------------------------------------------------------------------------------
+# loop.py    closed-loop benches loop_filter and loop_fallback
+# --------------------------------------------------------------------------------------------------------------------
 import argparse
-import os
+import json
+import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -37,20 +16,39 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as ms  # noqa: E402
 import spicerun as sr  # noqa: E402
 
-FREF = 125e6
-TREF = 1.0 / FREF
-ICP_CODE = 1            # 150 uA: the loop plan's pump current (doc/loop_plan.md)
-PHASE_ERR_SETTLE = 1e-9  # FB late by 1 ns at the start of the settling run
-PHASE_ERR_TEN = 100e-12  # FB late by 100 ps at the start of the ten-cycle run
-T_SETTLE = 4e-6          # settling run length after release: the behavioural loop settles in 0.8 us (doc/runs/behav_lock.md); 1 us is judged
-T_PRE = 50e-9            # settling run: VFORCE holds VTUNE at VMID before release, as in SEARCH
-ALL_CELLS = sr.CELLS
+# ==================================================================================================================== #
+# Constants
+# ==================================================================================================================== #
+FREF         = 125e6
+TREF         = 1.0 / FREF
+ICP_CODE     = 1            # 150 uA, the loop plan's pump current
+LOCK_TOL     = 25e-12       # the specification's edge error in lock
+PHASE_STEP   = 1e-9         # FB late at the settling run's first edge
+PHASE_TEN    = 100e-12      # FB late at the first compared edge of the ten cycles
+T_PRE        = 50e-9        # VFORCE holds VTUNE at VMID before release, as in SEARCH
+T_HOLD       = 1e-6         # judged lock window
+T_CAP        = 6e-6         # settling run length after release at most
+T_CHUNK      = 0.1e-6       # settling run: stretch between checks
+SETTLE_STEP  = "2p"         # settling run: first step
+SETTLE_MAX   = "40p"        # settling run: largest step (150 ps moved the edge errors by up to 35 ps)
+F_BAND0      = 4.0e9        # f(VMID) of band 0, first guess of the band walk only
+F_STEP       = 50e6         # band step, the walk's jumps only
+KVCO_GUESS   = 450e6        # staircase placement only
+STAIR_START  = 12e-9        # staircase: VCO started, first window opens
+STAIR_WIN    = 6e-9         # staircase: frequency window
+STAIR_WAIT   = 3e-9         # staircase: after the overdrive, before the window
+STAIR_SPAN   = 0.05         # staircase: beyond VMID and the expected lock point, each side
+OVERDRIVE    = 3.0          # staircase: VCP overshoot as a multiple of the step
+TEN_PREROLL  = 12e-9        # ten cycles: VCO and divider running before REF is placed
+VTUNE_AC_F   = 1e6          # VTUNE load: .ac frequency
+START_TOL_V  = 3e-3         # ten cycles: VTUNE at the first compared edge against the fitted lock voltage
+START_TOL_S  = 20e-12       # ten cycles: first compared edge error against PHASE_TEN
+MODES        = {1: "filter", 0: "fallback"}
 
-# Bench-only parts: an inverter pair that gives the ideal REF and the accumulator's FB real edges, and the
-# NMOS diode standing in for the VCO's tail-mirror input on the bias block's IREF_VCO output.
+# Bench part: two inverters give an ideal edge (REF, or the accumulator's FB) the slope and delay of a real gate,
+# and a second pair measures that delay at the start of a whole-chip run.
 SHAPER = """
 .subckt bench_shaper IN OUT VDD VSS
-* bench part: two inverters give an ideal edge the slope and delay of a real gate
 XMP1 mid IN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN1 mid IN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP2 OUT mid VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -59,11 +57,23 @@ Cw1 mid VSS 2f
 .ends bench_shaper
 """
 
+TOP = ("xtop {ref} vdd 0 b0 b1 b2 tailen icp0 icp1 cpen vforce p0 p1 p2 p3 fb fbc vcp vtune vwin outp outn "
+       "ip in qp qn pll_top")
 
-def say(*a):
-    print(*a, flush=True)
+PHY_LOADS = "Cip ip 0 20f\nCin in 0 20f\nCqp qp 0 20f\nCqn qn 0 20f\n"
 
 
+class Missing(RuntimeError):
+    """A part the bench needs is not in this tree: the figure is not printed and the bench fails."""
+
+
+def say(*args):
+    print(*args, flush=True)
+
+
+# ==================================================================================================================== #
+# Deck pieces
+# ==================================================================================================================== #
 def logic(name, value, vdd):
     return f"V{name} {name} 0 {vdd if value else 0}\n"
 
@@ -72,6 +82,8 @@ def controls(vdd, n, tail_en, band, icp_code, cpen, vforce):
     p = n - 16
     if not 0 <= p <= 15:
         raise sr.SimError(f"N = {n} is outside 16..31")
+    if not 0 <= band <= 7:
+        raise sr.SimError(f"band {band} is outside 0..7")
     s = ""
     for i in range(4):
         s += logic(f"p{i}", (p >> i) & 1, vdd)
@@ -79,160 +91,406 @@ def controls(vdd, n, tail_en, band, icp_code, cpen, vforce):
         s += logic(f"b{i}", (band >> i) & 1, vdd)
     s += logic("tailen", tail_en, vdd)
     s += logic("icp0", icp_code & 1, vdd) + logic("icp1", (icp_code >> 1) & 1, vdd)
-    if isinstance(cpen, str):
-        s += f"Vcpen cpen 0 {cpen}\n"
-    else:
-        s += logic("cpen", cpen, vdd)
-    if isinstance(vforce, str):
-        s += f"Vvforce vforce 0 {vforce}\n"
-    else:
-        s += logic("vforce", vforce, vdd)
+    s += f"Vcpen cpen 0 {cpen}\n" if isinstance(cpen, str) else logic("cpen", cpen, vdd)
+    s += f"Vvforce vforce 0 {vforce}\n" if isinstance(vforce, str) else logic("vforce", vforce, vdd)
     return s
 
 
-# ---------------------------------------------------------------- step 1: transistor measurements
-T_OPEN = 44e-9   # open-loop run: the VCO and the dividers start, then the last 20 ns are measured
+PORT_NETS = ("fb", "fbc", "vcp", "vtune", "vwin", "outp", "outn", "ip", "in", "qp", "qn")
 
 
-def open_loop_deck(band, tail_en, n, vtune):
-    """pll_top with the pump off, REF held low and VCP held by a bench source, so that VTUNE sits at that
-    voltage behind R3-C3 exactly as in lock (a source on VTUNE itself would short the varactors' common-mode
-    ripple and read another frequency): f and the divider's ratio."""
+def nodeset_lines(nodes, skip=()):
+    """.nodeset lines for pll_top's nets from an operating point (device-internal nodes left out)."""
+    keep = [k for k in nodes if (k.startswith("xtop.") or k in PORT_NETS) and k not in skip]
+    return "\n".join(f".nodeset v({k})={nodes[k]:.6g}" for k in keep) + "\n"
+
+
+def vco_step(n):
+    """Largest time step of a whole-chip run: 50 steps a VCO cycle."""
+    return 1.0 / (50 * n * FREF)
+
+
+# ==================================================================================================================== #
+# Band placement on the VCO alone
+# ==================================================================================================================== #
+def place_band(measure, target, first, step=F_STEP):
+    """The band nearest the target frequency, found as the band search finds it: the code whose f(VMID) is
+    nearest, with f falling as the code rises. measure(band) -> f(VMID). Each band is measured once, jumping
+    by the nominal step from the last one, until two adjacent codes bracket the target (or an end code is
+    passed). Returns (band, {band: f})."""
+    fmid = {}
+    above, below = -1, 8           # highest code measured at or above the target, lowest code below it
+    b = int(np.clip(first, 0, 7))
+    while below - above > 1:
+        f = float(measure(b))
+        if not np.isfinite(f) or f <= 0:
+            raise ms.MeasureError(f"band {b}: f(VMID) {f} is not a frequency")
+        fmid[b] = f
+        if f >= target:
+            above = max(above, b)
+        else:
+            below = min(below, b)
+        if below - above <= 1:
+            break
+        jump = int(round((f - target) / step))
+        jump = jump if jump != 0 else (1 if f >= target else -1)
+        b = int(np.clip(b + jump, above + 1, below - 1))
+    codes = sorted(fmid)
+    if any(fmid[a] <= fmid[c] for a, c in zip(codes, codes[1:])):
+        raise ms.MeasureError(f"f(VMID) does not fall with the band code: {fmid}")
+    near = [c for c in (above, below) if c in fmid]
+    band = min(near, key=lambda c: (abs(fmid[c] - target), c))
+    return band, fmid
+
+
+def simulated_in(folder):
+    """Simulated time of every transient deck under a folder (from its tran line), in seconds."""
+    total = 0.0
+    for deck in Path(folder).rglob("*.sp"):
+        m = re.search(r"^\s*\.?tran\s+\S+\s+(\S+)", deck.read_text(), re.M | re.I)
+        if m:
+            total += spice_number(m.group(1))
+    return total
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (4.4e-8, 44n, 50ns)."""
+    m = re.match(r"^([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not m:
+        raise ms.MeasureError(f"{text!r} is not a SPICE number")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(m.group(1)) * scale.get(m.group(2), 1.0)
+
+
+def choose_band(tail_en, n, folder):
+    """Band placement with benches/vco.py's measure_fv at VMID (the VCO alone, its own bench circuit)."""
+    import vco
+    vmid = sr.corner()["vdd"] / 2
+    first = int(round((F_BAND0 - n * FREF) / F_STEP))
+    return place_band(lambda b: vco.measure_fv(b, tail_en, [vmid], Path(folder) / f"band{b}")[0], n * FREF, first)
+
+
+# ==================================================================================================================== #
+# Whole-chip operating point and the load on VTUNE
+# ==================================================================================================================== #
+def open_loop_body(vdd, n, tail_en, band, vcp):
+    """pll_top with the pump off, REF low and VCP held by a bench source (VTUNE behind R3-C3 as in lock).
+    vcp: the source's value or function."""
+    return (f"VDD vdd 0 {vdd}\n{TOP.format(ref='ref')}\n{controls(vdd, n, tail_en, band, ICP_CODE, 0, 0)}"
+            f"Vref ref 0 0\nVvcp vcp 0 {vcp}\n{PHY_LOADS}")
+
+
+def parse_nodes(text):
+    """Node voltages of ngspice's `print all` after an op; device-internal nodes and branch currents left out."""
+    nodes = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*([^\s=]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if not m or "#" in m.group(1) or m.group(1).startswith(("@", "v(")):
+            continue
+        nodes[m.group(1).lower()] = float(m.group(2))
+    return nodes
+
+
+def operating_point(band, tail_en, n, folder):
+    """The whole chip's DC point at VCP = VMID, once a bench; later runs start their op from it (.nodeset)."""
     vdd = sr.corner()["vdd"]
-    f_guess = n * FREF
-    step = 1.0 / (50 * f_guess)
-    return f"""
-* open loop: every block on transistors, VCP (so VTUNE) held at {vtune:.4f} V by the bench, pump off, REF low
-VDD vdd 0 {vdd}
-xtop ref vdd 0 b0 b1 b2 tailen icp0 icp1 cpen vforce p0 p1 p2 p3 fb fbc vcp vtune vwin outp outn ip in qp qn pll_top
-{controls(vdd, n, tail_en, band, ICP_CODE, 0, 0)}
-Vref ref 0 0
-Vvt vcp 0 {vtune:.5f}
-Cip ip 0 20f
-Cin in 0 20f
-Cqp qp 0 20f
-Cqn qn 0 20f
-.ic v(outp)={vdd + 0.05:.4f} v(outn)={vdd - 0.05:.4f}
+    body = open_loop_body(vdd, n, tail_en, band, vdd / 2) + """
 .control
-set wr_singlescale
-set wr_vecnames
-tran {step / 5:.4g} {T_OPEN:.4g} 0 {step:.4g}
-wrdata open.dat v(outp) v(outn) v(fb)
+op
+print all > nodes.txt
 .endc
 """
+    sr.run_timed(sr.deck(body, "whole-chip operating point", sr.CELLS, pll_top=True), folder, "op",
+                 kind="operating point")
+    nodes = parse_nodes((Path(folder) / "nodes.txt").read_text())
+    for k in ("vtune", "vcp", "xtop.vmid"):
+        if k not in nodes:
+            raise sr.SimError(f"operating point: node {k} missing in {folder}/nodes.txt")
+    return nodes
 
 
-def open_loop_point(band, tail_en, n, vtune, folder):
-    """Frequency (Hz) and counted divider ratio of pll_top at one band and tuning voltage."""
+def vtune_load_points(vdd, count=9):
+    lo, hi = 0.25, vdd - 0.25
+    return [lo + (hi - lo) * i / (count - 1) for i in range(count)]
+
+
+def vtune_load(band, tail_en, n, nodes, folder):
+    """Admittance at VTUNE by .ac at the DC point (tank at rest), VCP held, over the window: the chip's
+    (filter, route and VCO) and a lone lf's; the VCO's load is their difference, R3 the real part."""
     vdd = sr.corner()["vdd"]
-    sr.run(sr.deck(open_loop_deck(band, tail_en, n, vtune), "open loop point", ALL_CELLS, pll_top=True),
-           folder, "open")
-    w = sr.read_wrdata(folder / "open.dat", ["v(outp)", "v(outn)", "v(fb)"])
+    pts = vtune_load_points(vdd)
+    w = 2 * np.pi * VTUNE_AC_F
+    lines = ["op"]
+    for i, v in enumerate(pts):
+        lines += [f"alter vvcp dc = {v:.5f}", f"ac lin 1 {VTUNE_AC_F:g} {VTUNE_AC_F:g}",
+                  f"let gt{i} = real(1/v(vtune))", f"let ct{i} = imag(1/v(vtune))/{w:.10g}",
+                  f"let cl{i} = imag(1/v(vtune2))/{w:.10g}", f"print gt{i} ct{i} cl{i}"]
+    body = (open_loop_body(vdd, n, tail_en, band, vdd / 2) + "xlf2 vcp vtune2 0 lf\n"
+            "Iact 0 vtune dc 0 ac 1\nIacl 0 vtune2 dc 0 ac 1\n" + nodeset_lines(nodes)
+            + ".control\n" + "\n".join(lines) + "\n.endc\n")
+    names = [f"{p}{i}" for i in range(len(pts)) for p in ("gt", "ct", "cl")]
+    r = sr.run_timed(sr.deck(body, "VTUNE load by .ac", sr.CELLS, pll_top=True), folder, "ac", expect=names,
+                     kind="VTUNE load")
+    return load_figures(pts, [r[f"gt{i}"] for i in range(len(pts))], [r[f"ct{i}"] for i in range(len(pts))],
+                        [r[f"cl{i}"] for i in range(len(pts))])
+
+
+def load_figures(vtune, g_total, c_total, c_filter, deg=4):
+    """VTUNE load from the .ac points: the VCO's C(VTUNE) (chip less lone filter) and its quartic fit, the
+    whole C at VTUNE, and R3 (1/G, mean over the points)."""
+    v, g, ct, cf = (np.asarray(x, dtype=float) for x in (vtune, g_total, c_total, c_filter))
+    if not (v.shape == g.shape == ct.shape == cf.shape) or len(v) < deg + 1:
+        raise ms.MeasureError(f"{len(v)} VTUNE load points for a fit of degree {deg}")
+    if not all(np.all(np.isfinite(x)) for x in (v, g, ct, cf)):
+        raise ms.MeasureError("a VTUNE load point is not finite")
+    c_vco = ct - cf
+    if np.any(c_vco <= 0) or np.any(cf <= 0) or np.any(g <= 0):
+        raise ms.MeasureError(f"VTUNE load not a capacitance: chip {ct}, filter {cf}, G {g}")
+    coef = np.polyfit(v, c_vco, deg)
+    resid = float(np.max(np.abs(np.polyval(coef, v) - c_vco)))
+    return dict(vtune=v, c_vco=c_vco, c_total=ct, c_filter=cf, coef=coef, resid=resid, r3=float(np.mean(1 / g)))
+
+
+def charge_coefficients(c_coef):
+    """Q(v) = integral of C(v) from 0 (polynomial coefficients, highest power first)."""
+    return np.polyint(np.asarray(c_coef, dtype=float))
+
+
+def poly_text(coef, var):
+    """A polynomial as an ngspice expression, Horner form."""
+    text = f"({coef[0]:.10e})"
+    for a in coef[1:]:
+        text = f"({text}*{var}+({a:.10e}))"
+    return text
+
+
+# ==================================================================================================================== #
+# Landing band's f(VTUNE) on pll_top: one staircase
+# ==================================================================================================================== #
+def overdrive(v0, v1, tau, lo, hi, gain=OVERDRIVE):
+    """VCP level and time that bring a single-pole VTUNE (time constant tau) from v0 to v1: VCP is set to
+    v1 + g (v1 - v0) for tau ln((1 + g)/g), then to v1. g is cut so that the level stays in [lo, hi]."""
+    dv = v1 - v0
+    if dv == 0 or tau <= 0:
+        return v1, 0.0
+    level = min(max(v1 + gain * dv, lo), hi)
+    g = (level - v1) / dv
+    if g <= 0:
+        raise ms.MeasureError(f"no overdrive room from {v0:.3f} V to {v1:.3f} V within {lo}..{hi} V")
+    return level, float(tau * np.log((1 + g) / g))
+
+
+def window_point(w, t_from, t_to):
+    """Mean VTUNE and the VCO's frequency (line through the rising zero crossings) in one window."""
     t = w["time"]
-    vd = w["v(outp)"] - w["v(outn)"]
-    t_from = T_OPEN - 20e-9
-    f = ms.frequency(t, vd, 0.0, t_from=t_from, min_cycles=40)
-    tv = ms.crossings(t, vd, 0.0, "rise")
-    tf = ms.crossings(t, w["v(fb)"], vdd / 2, "rise")
-    tf = tf[(tf > t_from - 6e-9) & (tf < tv[-1])] if len(tv) else tf
-    if len(tf) < 3:
-        raise ms.MeasureError(f"band {band}, VTUNE {vtune:.3f} V: {len(tf)} feedback edges in the last 26 ns")
-    return f, ms.cycle_counts(tv, tf)
+    sel = (t >= t_from) & (t <= t_to)
+    if sel.sum() < 10:
+        raise ms.MeasureError(f"window {t_from:.4g}..{t_to:.4g} s holds {sel.sum()} samples")
+    tc = ms.crossings(t, w["v(outp)"] - w["v(outn)"], 0.0, "rise")
+    tc = tc[(tc >= t_from) & (tc <= t_to)]
+    if len(tc) < 11:
+        raise ms.MeasureError(f"{len(tc)} VCO cycles in the window {t_from:.4g}..{t_to:.4g} s")
+    period = np.polyfit(np.arange(len(tc)), tc, 1)[0]
+    if tc[-1] < t_to - 2.0 * period or tc[0] > t_from + 2.0 * period:
+        raise ms.MeasureError(f"the VCO does not run through the window {t_from:.4g}..{t_to:.4g} s")
+    f = 1.0 / period
+    tt, vt = t[sel], w["v(vtune)"][sel]
+    vmean = float(np.trapezoid(vt, tt) / (tt[-1] - tt[0]))
+    return vmean, f
 
 
-def measure_landing(tail_en, n, folder):
-    """Pick the preset band (f(VMID) nearest N*fref) and fit f(VTUNE) over it, on pll_top's transistors.
+def stair_levels(vmid, v_guess, lo, hi, span=STAIR_SPAN):
+    """VCP levels after VMID: both sides of VMID and of the expected lock point by `span`, and the lock
+    point itself when it lies more than `span` from VMID; nearest first."""
+    a, b = min(vmid, v_guess) - span, max(vmid, v_guess) + span
+    levels = [min(max(a, lo), hi), min(max(b, lo), hi)]
+    if abs(v_guess - vmid) > span:
+        levels.append(min(max(v_guess, lo), hi))
+    levels = sorted(set(round(x, 4) for x in levels), key=lambda x: abs(x - vmid))
+    return [x for x in levels if abs(x - vmid) > 1e-3]
 
-    The band search of the logic (a later issue) counts every band; here f(VMID) of bands 0 and 7 places the
-    target between them (f falls monotonically with the code), and the predicted band and its neighbours are
-    measured, so the nearest of those is the band the search would choose."""
+
+def staircase(band, tail_en, n, nodes, load, folder):
+    """f(VTUNE) of the landing band on pll_top in one run: VCP held by the bench source and stepped (with
+    overdrive through R3 into the VTUNE load), f paired with the VTUNE measured in each window."""
     vdd = sr.corner()["vdd"]
     vmid = vdd / 2
-    target = n * FREF
-    from concurrent.futures import ThreadPoolExecutor
-    fmid = {}
+    step = vco_step(n)
+    vectors = ["v(outp)", "v(outn)", "v(vtune)", "v(fb)"]
+    body = (open_loop_body(vdd, n, tail_en, band, f"pwl(0 {vmid:.5f} 1 {vmid:.5f})")
+            + nodeset_lines(nodes, skip=("outp", "outn"))
+            + f".ic v(outp)={vdd + 0.05:.4f} v(outn)={vdd - 0.05:.4f}\n.save {' '.join(vectors)}\n")
+    tau = lambda v: load["r3"] * float(np.interp(v, load["vtune"], load["c_total"]))
+    points, pwl = [], [(0.0, vmid)]
+    t_end = STAIR_START + STAIR_WIN
+    with sr.Session(sr.deck(body, "staircase", sr.CELLS, pll_top=True), folder, "stair", kind="staircase") as s:
+        s.tran_until(t_end, f"tran {step / 5:.4g} 1u 0 {step:.4g}")
+        w = s.fetch(vectors)
+        points.append(window_point(w, STAIR_START, t_end))
+        v_guess = points[0][0] + (n * FREF - points[0][1]) / KVCO_GUESS
+        v_now = points[0][0]
+        for v1 in stair_levels(vmid, v_guess, 0.25, vdd - 0.25):
+            level, t_od = overdrive(v_now, v1, tau(0.5 * (v_now + v1)), 0.05, vdd - 0.05)
+            t0 = s.now() + 20e-12
+            pwl += [(t0, v_now), (t0 + 20e-12, level), (t0 + 20e-12 + t_od, level), (t0 + 40e-12 + t_od, v1)]
+            s.cmd("alter @vvcp[pwl] = [ " + " ".join(f"{t:.6g} {v:.5f}" for t, v in pwl + [(1.0, v1)]) + " ]")
+            t_from = t0 + 40e-12 + t_od + STAIR_WAIT
+            s.tran_until(t_from + STAIR_WIN)
+            part = s.fetch(vectors)
+            w = {k: np.concatenate([w[k], part[k][1:]]) for k in w}
+            points.append(window_point(w, t_from, t_from + STAIR_WIN))
+            v_now = v1
+    vdiff = w["v(outp)"] - w["v(outn)"]
+    counts = ms.cycle_counts(ms.crossings(w["time"], vdiff, 0.0, "rise"),
+                             ms.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")[2:])
+    return dict(points=points, counts=counts, sim_s=float(w["time"][-1]), offset=points[0][0] - vmid)
 
-    def measure_bands(bands):
-        todo = [b for b in bands if b not in fmid]
-        with ThreadPoolExecutor(max_workers=sr.workers()) as ex:
-            got = list(ex.map(lambda b: open_loop_point(b, tail_en, n, vmid, folder / f"band{b}"), todo))
-        for b, g in zip(todo, got):
-            fmid[b] = g
 
-    measure_bands([0, 7])
-    f0, f7 = fmid[0][0], fmid[7][0]
-    guess = int(np.clip(round(7 * (f0 - target) / (f0 - f7)), 0, 7))
-    measure_bands([b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 7])
-    band = min(fmid, key=lambda b: abs(fmid[b][0] - target))
-    if band not in (0, 7) and not (band - 1 in fmid and band + 1 in fmid):
-        measure_bands([band - 1, band + 1])
-        band = min(fmid, key=lambda b: abs(fmid[b][0] - target))
-    vts = [0.2, 0.4, vmid, vdd - 0.4, vdd - 0.2]
-    with ThreadPoolExecutor(max_workers=sr.workers()) as ex:
-        pts = list(ex.map(lambda iv: fmid[band] if iv[1] == vmid else
-                          open_loop_point(band, tail_en, n, iv[1], folder / f"fit{band}_{iv[0]}"), enumerate(vts)))
-    f = [p[0] for p in pts]
-    counts = np.concatenate([p[1] for p in pts])
-    coef, kv = ms.kvco_fit(vts, f, deg=3)
-    return dict(band=band, fmid={b: fmid[b][0] for b in sorted(fmid)}, vts=vts, f=f, coef=coef, kvco=kv,
-                counts=counts)
+def fit_landing(points, n, deg=2):
+    """Quadratic f(VTUNE) through the staircase points; the lock voltage (f = N fref) and gain there. The lock
+    voltage must lie within the points' span."""
+    v = np.array([p[0] for p in points])
+    f = np.array([p[1] for p in points])
+    order = np.argsort(v)
+    v, f = v[order], f[order]
+    coef, _ = ms.kvco_fit(v, f, deg=min(deg, len(v) - 1))
+    if np.any(np.polyval(np.polyder(coef), np.linspace(v[0], v[-1], 21)) <= 0):
+        raise ms.MeasureError(f"f(VTUNE) does not rise over the staircase: {list(zip(v, f))}")
+    v_lock = ms.invert(coef, n * FREF, v[0], v[-1])
+    kv = float(np.polyval(np.polyder(coef), v_lock))
+    resid = float(np.max(np.abs(np.polyval(coef, v) - f)))
+    return dict(vts=v, f=f, coef=coef, lo=float(v[0]), hi=float(v[-1]), v_lock=v_lock, kvco=kv, resid=resid)
 
 
-# ---------------------------------------------------------------- step 2: settling run
-def settling_deck(fit, n_meas, tail_en, n, t_settle):
-    c = sr.corner()
-    vdd = c["vdd"]
-    a3, a2, a1, a0 = fit["coef"]
-    vlo, vhi = 0.02, vdd - 0.02
-    vt = f"min(max(v(vtune),{vlo}),{vhi})"
-    fexpr = f"({a0:.10e}+({a1:.10e})*{vt}+({a2:.10e})*{vt}^2+({a3:.10e})*{vt}^3)"
-    t_rel = T_PRE
-    x0 = -PHASE_ERR_SETTLE * FREF
+def accumulator_f(fit, v):
+    """f(VTUNE) of the phase accumulator: the fit within the staircase's span, continued on its end tangents."""
+    v = np.asarray(v, dtype=float)
+    vc = np.clip(v, fit["lo"], fit["hi"])
+    return np.polyval(fit["coef"], vc) + np.polyval(np.polyder(fit["coef"]), vc) * (v - vc)
+
+
+def accumulator_f_text(fit, var="v(vtune)"):
+    vc = f"min(max({var},{fit['lo']:.6f}),{fit['hi']:.6f})"
+    return f"({poly_text(fit['coef'], vc)}+{poly_text(np.polyder(fit['coef']), vc)}*({var}-{vc}))"
+
+
+# ==================================================================================================================== #
+# Settling run: transistor bias, pfd, cp and lf; VCO and dividers as a phase accumulator
+# ==================================================================================================================== #
+def settling_deck(fit, load, n_meas, tail_en, n, band, x0, t_stop):
+    vdd = sr.corner()["vdd"]
+    q = charge_coefficients(load["coef"])
     t_fbon = ((0.75 - x0) % 1.0) / FREF
-    body = f"""
-* settling run: transistor bias, pfd, cp, lf; VCO + dividers as a phase accumulator (bench part)
+    return SHAPER + f"""
 VDD vdd 0 {vdd}
 xbias vdd 0 iref_cp iref_vco vbn vmid bias
-* bench stand-in for the VCO tail mirror's input on IREF_VCO
 XMd iref_vco iref_vco 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpfd ref_p fb_p up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb vcp iref_cp icp0 icp1 cpen vforce vmid vwin vdd 0 cp
 xlf vcp vtune 0 lf
-{controls(vdd, n, tail_en, fit['band'], ICP_CODE, f"pwl(0 0 {t_rel:.4g} 0 {t_rel + 20e-12:.4g} {vdd})",
-          f"pwl(0 {vdd} {t_rel:.4g} {vdd} {t_rel + 20e-12:.4g} 0)")}
-* REF: ideal 125 MHz edges at k*8 ns, then real edges through the shaper
+{controls(vdd, n, tail_en, band, ICP_CODE, f"pwl(0 0 {T_PRE:.4g} 0 {T_PRE + 20e-12:.4g} {vdd})",
+          f"pwl(0 {vdd} {T_PRE:.4g} {vdd} {T_PRE + 20e-12:.4g} 0)")}
 Vref refi 0 pulse(0 {vdd} {TREF - 15e-12:.6g} 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})
 xsr refi ref_p vdd 0 bench_shaper
 Cwr ref_p 0 20f
-* phase accumulator: x = integral of (f(VTUNE)/N - fref) dt in cycles, held until release (bench part,
-* fitted at this corner: band {fit['band']}, f(VTUNE) cubic through {len(fit['vts'])} transistor points, ratio {n_meas})
+
+* phase accumulator, held until release: x = integral of (f(VTUNE)/N - fref) dt, in cycles
 Cx x 0 1n
-Bx 0 x I = 1n*(v(run)*({fexpr}/{n_meas} - {FREF}))
-Vrun run 0 pwl(0 0 {t_rel:.4g} 0 {t_rel + 20e-12:.4g} 1)
-* FB is held low until a moment of its low half (phase 3/4), so that REF's first edge (at 8 ns) comes first
-* and the PFD pairs each REF edge with the FB edge 1 ns after it
+Bx 0 x I = 1n*(v(run)*({accumulator_f_text(fit)}/{n_meas} - {FREF}))
+Vrun run 0 pwl(0 0 {T_PRE:.4g} 0 {T_PRE + 20e-12:.4g} 1)
+
+* the VCO's load on VTUNE: its fitted charge Q(VTUNE), differentiated by a 1 pF copy
+Bq qv 0 V = {poly_text(q, 'v(vtune)')}/1p
+Vq qv qc 0
+Cq qc 0 1p
+Fq vtune 0 Vq 1
+
+* FB waits for a moment of its low half so that REF's first edge reaches the PFD first. Vxc takes out the
+* difference of the two shapers' delays just before release, so that the first edge error is the step.
 Vfbon fbon 0 pwl(0 0 {t_fbon:.4g} 0 {t_fbon + 20e-12:.4g} 1)
-Bfb fbi 0 V = {vdd}*0.5*(1+tanh(12*sin(2*pi*({FREF}*time + v(x)))))*v(fbon)
+Bfb fbi 0 V = {vdd}*0.5*(1+tanh(12*sin(2*pi*({FREF}*time + v(x) + v(xc)))))*v(fbon)
+Vxc xc 0 dc 0
 xsf fbi fb_p vdd 0 bench_shaper
 Cwf fb_p 0 30f
-.ic v(x)={x0:.6g}
-.control
-set wr_singlescale
-set wr_vecnames
-tran 2p {t_rel + t_settle:.6g} 0 40p
-wrdata settle.dat v(ref_p) v(fb_p) v(vtune) v(x) v(vcp)
-.endc
+.ic v(x)={x0:.8g}
+.save v(ref_p) v(fb_p) v(vtune) v(vcp) v(up) v(dn)
+.options method=trap
 """
-    return SHAPER + body
 
 
-def settling_run(fit, n_meas, tail_en, n, folder, t_settle=T_SETTLE):
-    c = sr.corner()
-    vdd = c["vdd"]
-    sr.run(sr.deck(settling_deck(fit, n_meas, tail_en, n, t_settle), "settling run",
-                   ["bias", "pfd", "cp", "lf"]), folder, "settle")
-    w = sr.read_wrdata(folder / "settle.dat", ["v(ref_p)", "v(fb_p)", "v(vtune)", "v(x)"])
-    return analyse_settling(w, vdd, T_PRE, T_PRE + t_settle)
+def path_offset(w, vdd, x0):
+    """FB-minus-REF delay of the bench paths before release: the last edge pair's error less the held
+    accumulator's own (-x0 / fref)."""
+    tr = ms.crossings(w["time"], w["v(ref_p)"], vdd / 2, "rise")
+    tf = ms.crossings(w["time"], w["v(fb_p)"], vdd / 2, "rise")
+    if len(tr) < 2 or len(tf) < 2:
+        raise ms.MeasureError(f"{len(tr)} reference and {len(tf)} feedback edges before release")
+    err = ms.edge_errors(tr[-2:], tf)
+    return float(err[-1] + x0 / FREF)
+
+
+def settled_from(t_ref, err, tol=LOCK_TOL):
+    """Time of the first reference edge after which every edge error stays within tol (nan: the last is
+    outside)."""
+    t_ref, err = np.asarray(t_ref, dtype=float), np.asarray(err, dtype=float)
+    if len(t_ref) != len(err) or len(t_ref) == 0 or not np.all(np.isfinite(err)):
+        raise ms.MeasureError("edge errors and reference edges do not match or are not finite")
+    big = np.nonzero(np.abs(err) > tol)[0]
+    if len(big) == 0:
+        return float(t_ref[0])
+    if big[-1] == len(err) - 1:
+        return float("nan")
+    return float(t_ref[big[-1] + 1])
+
+
+def held(t_ref, err, hold=T_HOLD, tol=LOCK_TOL):
+    """True once the edge error has stayed within tol for at least `hold` up to the last edge."""
+    since = settled_from(t_ref, err, tol)
+    return bool(np.isfinite(since) and t_ref[-1] - since >= hold)
+
+
+def error_sequence(w, vdd, t_rel):
+    """FB-minus-REF edge error at every reference edge after the release (FB late positive)."""
+    tr = ms.crossings(w["time"], w["v(ref_p)"], vdd / 2, "rise")
+    tf = ms.crossings(w["time"], w["v(fb_p)"], vdd / 2, "rise")
+    tr = tr[tr > t_rel]
+    if len(tr) < 2:
+        raise ms.MeasureError("fewer than two reference edges after the release")
+    return tr, ms.edge_errors(tr, tf, slips=True)
+
+
+def settling_run(fit, load, n_meas, tail_en, n, band, folder, cap=T_CAP):
+    """Run until the edge error has held within 25 ps for the judged microsecond, checking every T_CHUNK;
+    the cap reached is reported (the loop did not settle), not passed."""
+    vdd = sr.corner()["vdd"]
+    f0 = float(accumulator_f(fit, vdd / 2))
+    t_first = 7 * TREF - 15e-12                     # first REF edge after the release
+    x0 = -PHASE_STEP * FREF - (f0 / n_meas - FREF) * (t_first - T_PRE)
+    t_stop = T_PRE + cap
+    vectors = ["v(ref_p)", "v(fb_p)", "v(vtune)", "v(vcp)", "v(up)", "v(dn)"]
+    text = sr.deck(settling_deck(fit, load, n_meas, tail_en, n, band, x0, t_stop), "settling run",
+                   ["bias", "pfd", "cp", "lf"])
+    t = T_PRE - 0.5e-9
+    capped = False
+    with sr.Session(text, folder, "settle", kind="settling run") as s:
+        s.tran_until(t, f"tran {SETTLE_STEP} {t_stop:.6g} 0 {SETTLE_MAX}")
+        w = s.fetch(vectors)
+        s.cmd(f"alter vxc dc = {path_offset(w, vdd, x0) * FREF:.8g}")
+        while True:
+            t = min(t + T_CHUNK, t_stop - 1e-9)
+            s.tran_until(t)
+            part = s.fetch(vectors)
+            w = {k: np.concatenate([w[k], part[k][1:]]) for k in w}
+            t_ref, err = error_sequence(w, vdd, T_PRE)
+            if t - T_PRE > T_HOLD and held(t_ref, err):
+                break
+            if t >= t_stop - 1e-9:
+                capped = True
+                break
+    res = analyse_settling(w, vdd, T_PRE, float(t_ref[-1]))
+    res.update(capped=capped, t_ref_all=t_ref, err_all=err, vtune0=float(ms.sample_at(w["time"], w["v(vtune)"],
+                                                                                       T_PRE)[0]))
+    return res
 
 
 def analyse_settling(w, vdd, t_rel, t_end):
@@ -240,107 +498,141 @@ def analyse_settling(w, vdd, t_rel, t_end):
     tf = ms.crossings(w["time"], w["v(fb_p)"], vdd / 2, "rise")
     tr = tr[tr > t_rel + TREF]
     err = ms.edge_errors(tr, tf, slips=True)
-    lock_err = ms.lock_error(tr, tf, t_end, 1e-6)
-    big = np.nonzero(np.abs(err) > 25e-12)[0]
-    # time after release from which every edge error stays within 25 ps (nan: never within 25 ps)
+    lock_err = ms.lock_error(tr, tf, t_end, T_HOLD)
+    big = np.nonzero(np.abs(err) > LOCK_TOL)[0]
     t_settled = (tr[big[-1] + 1] - t_rel) if len(big) and big[-1] + 1 < len(tr) else (
         float("nan") if len(big) else 0.0)
     return dict(lock_err=lock_err, t_ref=tr, err=err, t_settled=t_settled,
                 vtune_end=float(ms.sample_at(w["time"], w["v(vtune)"], tr[-1] - 0.5e-9)[0]), w=w)
 
 
-# ---------------------------------------------------------------- step 3: ten cycles on transistors
-def ten_cycle_deck(fit, tail_en, n, v_lock, ref_delay, t_en, t_end, en_on=True,
-                   vectors="v(outp) v(outn) v(fb) v(ref_p) v(vtune) i(VDD)", save_only=False):
-    c = sr.corner()
-    vdd = c["vdd"]
-    f_vco = n * FREF
-    step = 1.0 / (50 * f_vco)
-    cpen = f"pwl(0 0 {t_en:.6g} 0 {t_en + 20e-12:.6g} {vdd})" if en_on else 0
-    body = f"""
-* ten reference cycles on transistors alone: every block (spice/pll_top.sp)
-VDD vdd 0 {vdd}
-xtop ref_p vdd 0 b0 b1 b2 tailen icp0 icp1 cpen vforce p0 p1 p2 p3 fb fbc vcp vtune vwin outp outn ip in qp qn pll_top
-{controls(vdd, n, tail_en, fit['band'], ICP_CODE, cpen, 0)}
-* the PHY's 20 fF loads on the quadrature outputs
-Cip ip 0 20f
-Cin in 0 20f
-Cqp qp 0 20f
-Cqn qn 0 20f
-Vref refi 0 pulse(0 {vdd} {ref_delay - 15e-12:.6g} 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})
-xsr refi ref_p vdd 0 bench_shaper
-* started in lock: VTUNE at the fitted lock voltage, the tank given a small differential kick to start
-.ic v(vtune)={v_lock:.6f} v(vcp)={v_lock:.6f} v(outp)={vdd + 0.05:.4f} v(outn)={vdd - 0.05:.4f}
-{".save " + vectors if save_only else ""}
-.control
-set wr_singlescale
-set wr_vecnames
-tran {step / 5:.4g} {t_end:.6g} 0 {step:.4g}
-wrdata ten.dat {vectors}
-.endc
-"""
-    return SHAPER + body
+def pfd_timing(w, vdd, t_from):
+    """UP/DN overlap (both high, from the later rise to the earlier fall) and REF-to-UP delay, averaged over
+    the reference cycles after t_from."""
+    t = w["time"]
+    refs = ms.crossings(t, w["v(ref_p)"], vdd / 2, "rise")
+    refs = refs[refs >= t_from]
+    ur, uf = ms.crossings(t, w["v(up)"], vdd / 2, "rise"), ms.crossings(t, w["v(up)"], vdd / 2, "fall")
+    dr, df = ms.crossings(t, w["v(dn)"], vdd / 2, "rise"), ms.crossings(t, w["v(dn)"], vdd / 2, "fall")
+    overlap, delay = [], []
+    for r in refs:
+        pick = lambda e: e[(e > r - 0.25 * TREF) & (e < r + 0.5 * TREF)]
+        a, b, c, d = pick(ur), pick(uf), pick(dr), pick(df)
+        if not (len(a) == len(b) == len(c) == len(d) == 1) or b[0] < a[0] or d[0] < c[0]:
+            continue
+        overlap.append(min(b[0], d[0]) - max(a[0], c[0]))
+        delay.append(a[0] - r)
+    if len(overlap) < 3:
+        raise ms.MeasureError(f"{len(overlap)} reference cycles with one UP and one DN pulse after {t_from:.4g} s")
+    return float(np.mean(overlap)), float(np.mean(delay))
 
 
-def aligned_run(fit, tail_en, n, v_lock, folder, phase_err, t_run, vectors=None, title="ten cycles",
-                calibrate=True, save_only=False):
-    """Whole-transistor run with REF set phase_err ahead of FB's first edge after a pre-roll.
-
-    Pass 1 runs the loop open (pump disabled) to find where FB's edges fall once the VCO and the dividers run;
-    pass 2 starts REF phase_err ahead of the first FB edge after the pre-roll and enables the pump half a
-    reference period before that edge. Returns pass 2's waveforms, the enable time and pass 2's wall time."""
-    c = sr.corner()
-    vdd = c["vdd"]
-    t_pre = 40e-9
-    kv = float(np.polyval(np.polyder(fit["coef"]), v_lock))
-
-    def pass1(v, d1):
-        sr.run(sr.deck(ten_cycle_deck(fit, tail_en, n, v, TREF / 2, 1.0, t_pre + 2 * TREF, en_on=False,
-                                      vectors="v(fb) v(ref_p)"), title + ", pass 1", ALL_CELLS, pll_top=True),
-               d1, "ten")
-        w1 = sr.read_wrdata(d1 / "ten.dat", ["v(fb)", "v(ref_p)"])
-        tfb = ms.crossings(w1["time"], w1["v(fb)"], vdd / 2, "rise")
-        late = tfb[tfb > t_pre - 3 * TREF]
-        if len(late) < 4:
-            raise ms.MeasureError(f"pass 1: {len(late)} feedback edges in the last 40 ns")
-        f_fb = 1.0 / np.mean(np.diff(late[-4:]))
-        return w1, tfb, f_fb
-
-    # pass 1a: the loop open (pump off) from the fitted lock voltage: FB's frequency there, with REF and the
-    # PFD running as in lock; the tuning voltage is then moved by the fitted gain to hit fref exactly
-    if calibrate:
-        w1, tfb, f_fb = pass1(v_lock, folder / "pass1a")
-        v_lock = v_lock + (FREF - f_fb) * n / kv
-    # pass 1b: from the corrected voltage, where FB's edges fall once the VCO and dividers run
-    w1, tfb, f_fb = pass1(v_lock, folder / "pass1")
-    say(f"run: {title}, loop open from VTUNE {v_lock:.4f} V: FB at {f_fb / 1e6:.4f} MHz")
-    tfb = tfb[tfb > t_pre]
-    if len(tfb) < 1:
-        raise ms.MeasureError("pass 1: no feedback edge after the pre-roll")
-    # the bench shaper's delay from the ideal REF edge (at TREF/2 in pass 1) to the PFD's input
-    t_shaper = ms.crossings(w1["time"], w1["v(ref_p)"], vdd / 2, "rise")[0] - TREF / 2
-    # REF starts (no edge before) phase_err ahead of that FB edge; FB edges before it leave the PFD's DN flop
-    # set, which REF's first edge clears, so the pump is enabled half a period after REF's first edge and the
-    # compared cycles start at REF's second edge
-    ref_delay = tfb[0] - phase_err - t_shaper
-    t_en = ref_delay + TREF / 2
-    t_end = ref_delay + TREF + t_run
-    d2 = folder / "pass2"
-    kw = {} if vectors is None else {"vectors": vectors}
-    if save_only:
-        kw["save_only"] = True   # a long run keeps only the vectors it measures (else ngspice holds every node)
-    t1 = time.time()
-    sr.run(sr.deck(ten_cycle_deck(fit, tail_en, n, v_lock, ref_delay, t_en, t_end, **kw), title,
-                   ALL_CELLS, pll_top=True), d2, "ten")
-    wall = time.time() - t1
-    return d2 / "ten.dat", t_en, wall, v_lock
-
-
-def ten_cycles(fit, tail_en, n, v_lock, folder):
+# ==================================================================================================================== #
+# Whole-chip runs started in lock: the ten cycles, and the whole-transistor settling run
+# ==================================================================================================================== #
+def chip_deck(band, tail_en, n, nodes, v_start, v_caps, vectors):
     vdd = sr.corner()["vdd"]
-    path, t_en, _, _ = aligned_run(fit, tail_en, n, v_lock, folder, PHASE_ERR_TEN, 10 * TREF + 0.5e-9)
-    w = sr.read_wrdata(path, ["v(outp)", "v(outn)", "v(fb)", "v(ref_p)", "v(vtune)", "i(vdd)"])
-    return analyse_ten(w, vdd, n, t_en, fit)
+    skip = ("outp", "outn", "vcp", "vtune", "xtop.xlf.nz")
+    return SHAPER + f"""
+VDD vdd 0 {vdd}
+{TOP.format(ref='ref_p')}
+{controls(vdd, n, tail_en, band, ICP_CODE, f"pwl(0 0 1 0)", 0)}
+{PHY_LOADS}
+Vref refi 0 pulse(0 {vdd} 1 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})
+xsr refi ref_p vdd 0 bench_shaper
+Vprobe probei 0 pulse(0 {vdd} 1n 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})
+xsp probei probe vdd 0 bench_shaper
+Cwp probe 0 20f
+{nodeset_lines(nodes, skip=skip)}
+.ic v(vtune)={v_start:.6f} v(vcp)={v_caps:.6f} v(xtop.xlf.nz)={v_caps:.6f} v(outp)={vdd + 0.05:.4f} v(outn)={vdd - 0.05:.4f}
+.save {' '.join(vectors)}
+"""
+
+
+def place_ref(fb_edges, vco_period, n, t_now, phase_err, t_shaper):
+    """REF's first edge (the ideal source's delay) and the pump enable for a run whose compared cycles start
+    at REF's second edge, phase_err ahead of a feedback edge. The next feedback edges are the last one plus
+    whole multiples of N VCO periods. REF's first edge clears the PFD (earlier FB edges left DN set) and the
+    pump is enabled half a period later."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if len(fb_edges) == 0 or not (vco_period > 0) or not np.all(np.isfinite(fb_edges)):
+        raise ms.MeasureError("no feedback edge or no VCO period to place REF by")
+    period = n * vco_period
+    k = 1
+    while fb_edges[-1] + k * period - TREF - phase_err - t_shaper < t_now + 0.5e-9:
+        k += 1
+    t_fb = fb_edges[-1] + k * period
+    t_ref1 = t_fb - TREF - phase_err - t_shaper
+    return t_ref1 - 15e-12, t_ref1 + TREF / 2, t_fb
+
+
+def check_start(vtune_at, v_lock, err0, phase_err):
+    """The compared cycles must start in lock: VTUNE at the fitted lock voltage, FB phase_err late."""
+    if abs(vtune_at - v_lock) > START_TOL_V:
+        raise ms.MeasureError(f"VTUNE {vtune_at:.4f} V at the first compared edge, fitted lock voltage "
+                              f"{v_lock:.4f} V: not started in lock")
+    if abs(err0 - phase_err) > START_TOL_S:
+        raise ms.MeasureError(f"first compared edge error {err0 * 1e12:.1f} ps, placed at {phase_err * 1e12:.0f} ps")
+
+
+def aligned_run(band, tail_en, n, nodes, v_start, offset, phase_err, t_run, folder, vectors, kind):
+    """pll_top from its DC point with VTUNE at v_start, pump off: after a pre-roll the run is stopped, REF is
+    placed phase_err ahead of a coming FB edge from the VCO's measured period, the pump enable is set, and the
+    run resumes for t_run after REF's second edge. VCP and C1 start `offset` below VTUNE: the varactors'
+    gates recover from the start-up for about 100 ns and hold VTUNE that much above VCP meanwhile (the
+    staircase measures it in its first window)."""
+    vdd = sr.corner()["vdd"]
+    step = vco_step(n)
+    need = ["v(outp)", "v(outn)", "v(fb)", "v(probe)"]
+    vectors = list(dict.fromkeys(need + list(vectors)))
+    text = sr.deck(chip_deck(band, tail_en, n, nodes, v_start, v_start - offset, vectors), kind, sr.CELLS,
+                   pll_top=True)
+    with sr.Session(text, folder, "chip", kind=kind) as s:
+        s.tran_until(TEN_PREROLL, f"tran {step / 5:.4g} 20u 0 {step:.4g}")
+        w = s.fetch(vectors)
+        t = w["time"]
+        tv = ms.crossings(t, w["v(outp)"] - w["v(outn)"], 0.0, "rise")
+        tv = tv[tv > TEN_PREROLL - 4e-9]
+        if len(tv) < 8:
+            raise ms.MeasureError(f"the VCO has not started by {TEN_PREROLL * 1e9:.0f} ns")
+        t_fb = ms.crossings(t, w["v(fb)"], vdd / 2, "rise")
+        t_probe = ms.crossings(t, w["v(probe)"], vdd / 2, "rise")
+        if len(t_probe) < 1:
+            raise ms.MeasureError("the shaper probe gave no edge")
+        t_shaper = t_probe[0] - 1e-9 - 15e-12
+        ref_delay, t_en, t_fb_first = place_ref(t_fb, float(np.mean(np.diff(tv))), n, s.now(), phase_err, t_shaper)
+        s.cmd(f"alter @vref[pulse] = [ 0 {vdd} {ref_delay:.6g} 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g} ]")
+        s.cmd(f"alter @vcpen[pwl] = [ 0 0 {t_en:.6g} 0 {t_en + 20e-12:.6g} {vdd} 1 {vdd} ]")
+        t_end = t_fb_first + t_run
+        s.tran_until(t_end)
+        part = s.fetch(vectors)
+    w = {k: np.concatenate([w[k], part[k][1:]]) for k in w}
+    fb_period = n * float(np.mean(np.diff(tv)))
+    return w, t_en, fb_period
+
+
+def ten_cycles(band, tail_en, n, nodes, v_lock, offset, fit, folder):
+    vdd = sr.corner()["vdd"]
+    w, t_en, fb_period = aligned_run(band, tail_en, n, nodes, v_lock, offset, PHASE_TEN, 10 * TREF + 0.5e-9,
+                                     folder, ["v(ref_p)", "v(vtune)", "i(vdd)"], "ten cycles")
+    res = analyse_ten(w, vdd, n, t_en, fit)
+    check_start(res["v_at"][0], v_lock, res["errs"][0], PHASE_TEN)
+    res.update(fb_period=fb_period, sim_s=float(w["time"][-1]))
+    return res
+
+
+def mean_before(t, v, times, width):
+    """Mean of v over [x - width, x] for each x of times (the 2 f0 ripple on VTUNE averaged out)."""
+    t, v = ms._check(t, v)
+    out = []
+    for x in np.atleast_1d(np.asarray(times, dtype=float)):
+        if not (width > 0) or x - width < t[0] or x > t[-1]:
+            raise ms.MeasureError(f"no {width:.3g} s of waveform before {x:.4g} s")
+        sel = (t > x - width) & (t < x)
+        tt = np.concatenate([[x - width], t[sel], [x]])
+        vv = np.concatenate([[np.interp(x - width, t, v)], v[sel], [np.interp(x, t, v)]])
+        out.append(np.trapezoid(vv, tt) / width)
+    return np.array(out)
 
 
 def analyse_ten(w, vdd, n, t_en, fit):
@@ -359,27 +651,181 @@ def analyse_ten(w, vdd, n, t_en, fit):
     cnt_err = ms.count_error(counts, n)
     kv = float(np.polyval(np.polyder(fit["coef"]), w["v(vtune)"][0]))
     sign = ms.cancel_sign(errs[0] > 0, kv)
-    v_at = ms.sample_at(t, w["v(vtune)"], tr - 0.5e-9)
+    cycles = len(tv[(tv > tr[0]) & (tv <= tr[-1])])
+    v_at = mean_before(t, w["v(vtune)"], tr - 0.5e-9, 2 * (tr[-1] - tr[0]) / cycles)
     corr = ms.correction(v_at[0], v_at[-1], sign)
     p = ms.average_power(t, w["i(vdd)"], vdd, tr[0], tr[-1])
     return dict(count_err=cnt_err, counts=counts, correction=corr, power=p, errs=errs, v_at=v_at)
 
 
-# ---------------------------------------------------------------- the whole-transistor run (FULL=1)
-def full_run(fit, tail_en, n, folder, t_settle):
-    """The whole-transistor settling run: every block, VTUNE preset at VMID, FB 1 ns late, 50 steps a cycle."""
+def full_run(band, tail_en, n, nodes, offset, folder, t_settle):
+    """The whole-transistor settling run: every block, VTUNE at VMID, FB 1 ns late, 50 steps a VCO cycle."""
     vdd = sr.corner()["vdd"]
-    path, t_en, wall, _ = aligned_run(fit, tail_en, n, vdd / 2, folder, PHASE_ERR_SETTLE, t_settle,
-                                      vectors="v(fb) v(ref_p) v(vtune)", title="whole-transistor settling run",
-                                      calibrate=False, save_only=True)
-    w = sr.read_wrdata(path, ["v(fb)", "v(ref_p)", "v(vtune)"])
+    t0 = time.time()
+    w, t_en, _ = aligned_run(band, tail_en, n, nodes, vdd / 2, offset, PHASE_STEP, t_settle, folder,
+                             ["v(ref_p)", "v(vtune)"], "whole-transistor settling run")
     tr = ms.crossings(w["time"], w["v(ref_p)"], vdd / 2, "rise")
     tf = ms.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
     tr = tr[tr > t_en]
-    return dict(lock_err=ms.lock_error(tr, tf, tr[-1], 1e-6), wall=wall, t_end=float(w["time"][-1]))
+    return dict(lock_err=ms.lock_error(tr, tf, tr[-1], T_HOLD), wall=time.time() - t0, t_end=float(w["time"][-1]))
 
 
-def plot_settling(res, fit, tail, n, path):
+# ==================================================================================================================== #
+# Block figures for the phase-domain model, measured in this bench
+# ==================================================================================================================== #
+LF_GROUPS = ("R1", "C1", "C2", "R3", "C3")
+
+
+def lf_devices(netlist):
+    """The lf subcircuit's R1, C1, C2, R3, C3 device lines, grouped: parts of a name (XC1A, XC1B, ...) are
+    parallel capacitors or series resistors. Any group missing is an error."""
+    m = re.search(r"^\.subckt\s+lf\s+(.*?)$(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    if not m:
+        raise sr.SimError("subcircuit lf not found in the netlist")
+    groups = {g: [] for g in LF_GROUPS}
+    for line in m.group(2).splitlines():
+        d = re.match(r"^X(R1|C1|C2|R3|C3)[A-Za-z]?\s+\S+\s+\S+\s+(?:\S+\s+)?((?:rppd|rhigh|rsil|cap_cmim)\b[^$;\n]*)",
+                     line.strip(), re.I)
+        if d:
+            groups[d.group(1).upper()].append(d.group(2).strip())
+    empty = [g for g, v in groups.items() if not v]
+    if empty:
+        raise sr.SimError(f"subcircuit lf has no device for {empty}")
+    return groups
+
+
+def filter_values(folder):
+    """R1, C1, C2, R3, C3 of the filter at the corner: each device alone by .ac (R at 1 kHz, C at 1 MHz)."""
+    groups = lf_devices(sr.netlist_text(["lf"]))
+    lines, names = [], []
+    for g, parts in groups.items():
+        for i, model in enumerate(parts):
+            node = f"n{g.lower()}_{i}"
+            inst = (f"X{g}_{i} {node} 0 0 {model}" if model.lower().startswith("r") else f"X{g}_{i} {node} 0 {model}")
+            lines += [f"V{g}_{i} {node} 0 dc 0 ac 1", inst]
+            names.append((g, i))
+    ctl = []
+    for f_ac, kind in ((1e3, "r"), (1e6, "c")):
+        ctl.append(f"ac lin 1 {f_ac:g} {f_ac:g}")
+        for g, i in names:
+            if g[0].lower() == kind:
+                expr = (f"real(-1/i(v{g}_{i}))" if kind == "r" else
+                        f"imag(-i(v{g}_{i}))/{2 * np.pi * f_ac:.10g}")
+                ctl += [f"let {g}_{i} = {expr}", f"print {g}_{i}"]
+    body = "\n".join(lines) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n"
+    r = sr.run_timed(sr.deck(body, "filter devices at the corner", ["lf"]), folder, "lf",
+                     expect=[f"{g}_{i}" for g, i in names], kind="block figures")
+    out = {}
+    for g in LF_GROUPS:
+        vals = [r[f"{g}_{i}".lower()] for gg, i in names if gg == g]
+        out[g] = float(sum(vals))
+    return out
+
+
+def pump_figures(vdd, folder):
+    """Icp up and down over the window (through the bias block) and the net charge per reference cycle at
+    zero phase error at 0.35 V, VMID and 0.85 V (pfd driving cp, VCP behind the filter)."""
+    import cp_offset
+    import pump
+    folder = Path(folder)
+    sweep = folder / "sweep"
+    sr.run_timed(pump.sweep_deck(ICP_CODE, vdd, sweep), sweep, "sweep", ["swept"], kind="block figures")
+    w = sr.read_wrdata(sweep / "sweep.dat", ["iup", "idn"])
+    pts = [0.35, vdd / 2, 0.85]
+    jobs = [(sr.deck(cp_offset.offset_deck(v, 0.0, vdd, False, "filter"), "pump charge at zero error",
+                     cp_offset.CELLS), folder / f"charge{i}", "off", ["iavg"]) for i, v in enumerate(pts)]
+    with ThreadPoolExecutor(max_workers=max(1, min(sr.workers() - 2, 3))) as ex:
+        got = list(ex.map(lambda j: sr.run_timed(*j, kind="block figures"), jobs))
+    charge = [r["iavg"] * TREF for r in got]
+    force = folder / "force"
+    sr.run_timed(pump.force_deck(vdd, force), force, "force", ["voff"], kind="block figures")
+    wf = sr.read_wrdata(force / "force.dat", ["vout", "vm"])
+    r_th, _, _ = pump.thevenin(wf)
+    v_th = float(wf["vout"][int(np.argmin(np.abs(wf["time"])))])
+    return dict(vcp_v=list(map(float, w["time"])), up_a=list(map(float, w["iup"])), dn_a=list(map(float, w["idn"])),
+                charge_v=pts, charge_c=charge, v_th=v_th, r_th=float(r_th))
+
+
+BLOCK_KEYS = ("corner", "source", "fref_hz", "vdd_v", "vmid_v", "window_v", "vco", "divider", "pump", "pfd",
+              "filter", "vforce")
+
+
+def block_figures(corner, source, vdd, vmid, tail, band, fit, load, n, n_meas, counts_ok, pump, pfd, lf):
+    """The block figures in the shared format. The VCO's f(VTUNE) is the phase accumulator's own (the fit
+    through the staircase, continued on its end tangents) on a 10 mV grid over the window, in the landing
+    band and mode alone; every other band is null."""
+    lo, hi = 0.25, vdd - 0.25
+    grid = np.round(np.arange(lo, hi + 1e-9, 0.01), 4)
+    f_band = [float(x) for x in accumulator_f(fit, grid)]
+    bands = {m: [None] * 8 for m in MODES.values()}
+    bands[tail][band] = f_band
+    v = np.asarray(load["vtune"], dtype=float)
+    return dict(
+        corner=corner, source=source, fref_hz=FREF, vdd_v=vdd, vmid_v=vmid, window_v=[lo, hi],
+        vco={"vtune_v": [float(x) for x in grid], "f_hz": bands, "band": band, "mode": tail,
+             "staircase_vtune_v": [float(x) for x in fit["vts"]], "staircase_f_hz": [float(x) for x in fit["f"]]},
+        divider={"ratio_ok": bool(counts_ok), "n_measured": {str(n): int(n_meas)}},
+        pump={"icp_code": ICP_CODE, "vcp_v": pump["vcp_v"], "up_a": pump["up_a"], "dn_a": pump["dn_a"],
+              "charge_v": [float(x) for x in pump["charge_v"]], "charge_c": [float(x) for x in pump["charge_c"]]},
+        pfd={"reset_s": pfd[0], "delay_s": pfd[1]},
+        filter={"r1_ohm": lf["R1"], "c1_f": lf["C1"], "c2_f": lf["C2"], "r3_ohm": lf["R3"], "c3_f": lf["C3"],
+                "c_vtune_f": {"vtune_v": [float(x) for x in v],
+                              "c_f": [float(x) for x in np.polyval(load["coef"], v)]}},
+        vforce={"v_th_v": pump["v_th"], "r_th_ohm": pump["r_th"]},
+    )
+
+
+def check_block_figures(params):
+    missing = [k for k in BLOCK_KEYS if k not in params]
+    if missing:
+        raise ms.MeasureError(f"block figures lack {missing}")
+    return params
+
+
+# ==================================================================================================================== #
+# Step response against the model, and the logic's lock flag
+# ==================================================================================================================== #
+def step_error_pct(sim_err, model_err, step=PHASE_STEP):
+    """Largest model-to-simulation difference of the error sequence per reference edge, in % of the step."""
+    a = np.asarray(sim_err, dtype=float)
+    b = np.asarray(model_err, dtype=float)
+    if a.ndim != 1 or a.shape != b.shape or len(a) < 2:
+        raise ms.MeasureError(f"error sequences of {a.shape} and {b.shape} edges can't be compared")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ms.MeasureError("an error sequence holds a value that is not finite")
+    if not step > 0:
+        raise ms.MeasureError("the phase step must be positive")
+    return float(100.0 * np.max(np.abs(a - b)) / step)
+
+
+def model_step_response(params, tail, n, band, vtune0, step, edges):
+    """model.lock.step_response, imported only when needed; its absence is a failure of the bench."""
+    if str(sr.ROOT) not in sys.path:
+        sys.path.insert(0, str(sr.ROOT))
+    try:
+        from model import lock
+    except ImportError as e:
+        raise Missing(f"step_err_pct: model/lock.py can't be imported ({e})")
+    if not hasattr(lock, "step_response"):
+        raise Missing("step_err_pct: model/lock.py has no step_response")
+    out = np.asarray(lock.step_response(params, tail, n, band, vtune0, step, edges), dtype=float)
+    if out.shape != (edges,):
+        raise ms.MeasureError(f"model step response of shape {out.shape}, {edges} edges asked for")
+    return out
+
+
+def lock_flag():
+    """The logic's lock flag in the settling run (pll_ctrl by d_cosim with Icarus)."""
+    wrapper = sr.ROOT / "tb" / "cosim" / "pll_ctrl_cosim.sv"
+    if not wrapper.exists():
+        raise Missing(f"locked: the logic's d_cosim wrapper {wrapper.relative_to(sr.ROOT)} is not in this tree")
+    raise Missing("locked: the settling run does not yet run pll_ctrl by d_cosim")
+
+
+# ==================================================================================================================== #
+# Report
+# ==================================================================================================================== #
+def plot_settling(res, band, tail, n, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -389,85 +835,169 @@ def plot_settling(res, fit, tail, n, path):
     k = max(1, len(w["time"]) // 20000)
     ax[0].plot(w["time"][::k] * 1e6, w["v(vtune)"][::k], lw=0.7)
     ax[0].set_ylabel("VTUNE (V)")
-    ax[1].plot(res["t_ref"] * 1e6, res["err"] * 1e12, ".", ms=2)
+    ax[1].plot(res["t_ref_all"] * 1e6, res["err_all"] * 1e12, ".", ms=2, label="settling run")
+    if res.get("model") is not None:
+        ax[1].plot(res["t_ref_all"] * 1e6, res["model"] * 1e12, "-", lw=0.7, label="model")
+        ax[1].legend(fontsize=7)
     ax[1].axhline(25, color="r", lw=0.6)
     ax[1].axhline(-25, color="r", lw=0.6)
     ax[1].set_ylabel("FB - REF edge (ps)")
     ax[1].set_xlabel("time (us)")
     ax[1].set_ylim(-300, 1100)
-    fig.suptitle(f"settling run, {c['name']}, tail {tail}, N = {n}, band {fit['band']} (benches/loop.py, "
+    fig.suptitle(f"settling run, {c['name']}, tail {tail}, N = {n}, band {band} (benches/loop.py, "
                  f"schematic): lock_err {res['lock_err'] * 1e12:.1f} ps", fontsize=9)
     fig.tight_layout()
     fig.savefig(path, dpi=90)
 
 
+def cost_lines(ledger, extra=None):
+    rows = dict(ledger)
+    if extra:
+        rows.update(extra)
+    out = []
+    for kind, r in rows.items():
+        ns = f"{r['sim_s'] * 1e9:.0f} ns" if r["sim_s"] else "-"
+        out.append(f"run: cost, {kind}: {r['runs']} run(s), {ns} simulated, {r['cpu_s']:.0f} core-s, "
+                   f"{r['wall_s']:.0f} s wall")
+    total = sum(r["cpu_s"] for r in rows.values())
+    out.append(f"run: cost, all runs: {total:.0f} core-s ({total / 60:.1f} core-minutes)")
+    return out
+
+
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="closed-loop bench on pll_top")
     ap.add_argument("--tail", choices=["filter", "fallback"], required=True)
     ap.add_argument("--n", type=int, required=True)
     ap.add_argument("--full", action="store_true", help="whole-transistor settling run instead")
     ap.add_argument("--plot", help="write the settling run's PNG here")
-    ap.add_argument("--settle-us", type=float, default=T_SETTLE * 1e6)
+    ap.add_argument("--band-offset", type=int, default=0, help="preset this many codes off the chosen band")
+    ap.add_argument("--cap-us", type=float, default=T_CAP * 1e6, help="settling run length after release at most")
+    ap.add_argument("--full-us", type=float, default=4.0, help="whole-transistor settling run length")
+    ap.add_argument("--blocks", help="write the block figures (JSON) here")
     a = ap.parse_args()
     tail_en = 1 if a.tail == "filter" else 0
     c = sr.corner()
+    vdd = c["vdd"]
     root = sr.run_dir()
     t_start = time.time()
+    missing = []
     say(f"run: loop bench, corner {c['name']}, tail {a.tail}, N = {a.n}; every figure is a schematic figure")
 
-    fit = measure_landing(tail_en, a.n, root / "landing")
-    say("run: step 1, pll_top on transistors, loop open, VCP held by the bench: f(VMID) of the bands measured "
-        + ", ".join(f"band {b}: {f / 1e9:.4f} GHz" for b, f in fit["fmid"].items()))
-    say(f"run: step 1, landing band {fit['band']}, f(VTUNE) at " +
-        ", ".join(f"{v:.3f} V: {f / 1e9:.4f} GHz" for v, f in zip(fit["vts"], fit["f"])))
-    vdd = c["vdd"]
-    try:
-        v_lock = ms.invert(fit["coef"], a.n * FREF, 0.05, vdd - 0.05)
-    except ms.MeasureError as e:
-        raise ms.MeasureError(f"the landing band can't reach {a.n * FREF / 1e9:.4f} GHz: {e}")
-    kv_lock = float(np.polyval(np.polyder(fit["coef"]), v_lock))
-    say(f"landing_band = {fit['band']}")
-    say(f"vtune_lock_v = {v_lock:.4f}")
-    say(f"kvco_lock_mhz_per_v = {kv_lock / 1e6:.2f}")
+    # band placement
+    cpu0, wall0 = sr.children_cpu(), time.time()
+    band, fmid = choose_band(tail_en, a.n, root / "bands")
+    sr.charge(f"band placement ({len(fmid)} bands, vco bench circuit)", sr.children_cpu() - cpu0,
+              time.time() - wall0, simulated_in(root / "bands"))
+    say("run: band placement, VCO alone (benches/vco.py measure_fv), f(VMID): "
+        + ", ".join(f"band {b}: {f / 1e9:.4f} GHz" for b, f in sorted(fmid.items())))
+    if a.band_offset:
+        say(f"run: band preset {a.band_offset:+d} from the chosen band {band}")
+        band += a.band_offset
+    say(f"landing_band = {band}")
 
-    if a.full:
-        res = full_run(fit, tail_en, a.n, root / "full", a.settle_us * 1e-6)
-        say(f"run: whole-transistor settling run (every block, {a.settle_us:.1f} us, 50 steps a VCO cycle)")
-        say(f"lock_err_ps = {res['lock_err'] * 1e12:.2f}")
-        say(f"full_run_minutes = {res['wall'] / 60:.1f}")
-        return 0
+    # operating point, VTUNE load
+    nodes = operating_point(band, tail_en, a.n, root / "op")
+    load = vtune_load(band, tail_en, a.n, nodes, root / "ac")
+    say("run: VTUNE load by .ac at the DC point (tank at rest), VCO's part: " + ", ".join(
+        f"{v:.3f} V: {cv * 1e12:.3f} pF" for v, cv in zip(load["vtune"], load["c_vco"]))
+        + f"; quartic fit within {load['resid'] * 1e15:.1f} fF")
+    imid = int(np.argmin(np.abs(load["vtune"] - vdd / 2)))
+    say(f"c_vtune_vco_pf = {load['c_vco'][imid] * 1e12:.4f}")
+    say(f"c_vtune_total_pf = {load['c_total'][imid] * 1e12:.4f}")
+    say(f"r3_ohm = {load['r3']:.1f}")
 
-    counts = fit["counts"]
-    if np.any(counts != counts[0]):
-        raise ms.MeasureError(f"the divider's ratio is not steady in the open-loop runs: {sorted(set(counts))}")
+    # staircase
+    stair = staircase(band, tail_en, a.n, nodes, load, root / "stair")
+    fit = fit_landing(stair["points"], a.n)
+    say("run: staircase on pll_top, VCP held, f paired with the measured VTUNE: " + ", ".join(
+        f"{v:.4f} V: {f / 1e9:.5f} GHz" for v, f in stair["points"])
+        + f"; quadratic fit within {fit['resid'] / 1e6:.2f} MHz")
+    say(f"vtune_lock_v = {fit['v_lock']:.4f}")
+    say(f"kvco_lock_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
+    counts = stair["counts"]
+    if len(counts) < 3 or np.any(counts != counts[0]):
+        raise ms.MeasureError(f"the divider's ratio is not steady in the staircase: {list(counts)}")
     n_meas = int(counts[0])
-    say(f"run: step 1, divider chain on transistors (the same runs): {len(counts)} feedback periods of "
-        f"{n_meas} VCO cycles")
+    say(f"run: divider on transistors, staircase run: {len(counts)} feedback periods of {n_meas} VCO cycles")
     say(f"divider_ratio = {n_meas}")
 
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        f_settle = ex.submit(settling_run, fit, n_meas, tail_en, a.n, root / "settle", a.settle_us * 1e-6)
-        f_ten = ex.submit(ten_cycles, fit, tail_en, a.n, v_lock, root / "ten")
+    if a.full:
+        res = full_run(band, tail_en, a.n, nodes, stair["offset"], root / "full", a.full_us * 1e-6)
+        say(f"run: whole-transistor settling run (every block, {a.full_us:.1f} us, 50 steps a VCO cycle)")
+        say(f"lock_err_ps = {res['lock_err'] * 1e12:.2f}")
+        say(f"full_run_minutes = {res['wall'] / 60:.1f}")
+        for line in cost_lines(sr.ledger_by_kind()):
+            say(line)
+        return 0
+
+    # settling run, ten cycles and block figures side by side
+    with ThreadPoolExecutor(max_workers=min(sr.workers(), 3)) as ex:
+        f_settle = ex.submit(settling_run, fit, load, n_meas, tail_en, a.n, band, root / "settle", a.cap_us * 1e-6)
+        f_ten = ex.submit(ten_cycles, band, tail_en, a.n, nodes, fit["v_lock"], stair["offset"], fit,
+                          root / "ten")
+        f_pump = ex.submit(pump_figures, vdd, root / "blocks")
+        f_lf = ex.submit(filter_values, root / "blocks")
         res = f_settle.result()
         ten = f_ten.result()
+        pump = f_pump.result()
+        lf = f_lf.result()
 
-    say("run: settling run (transistor bias, pfd, cp, lf; phase accumulator fitted in step 1; FB 1 ns late)")
+    t_run = res["t_ref_all"][-1] - T_PRE
+    say(f"run: settling run (transistor bias, pfd, cp, lf; phase accumulator from the staircase fit, VTUNE "
+        f"loaded by the fitted C(VTUNE); FB {PHASE_STEP * 1e9:.0f} ns late), stopped {t_run * 1e6:.2f} us after "
+        f"release")
+    if res["capped"]:
+        say(f"run: settling run reached its cap of {a.cap_us:.1f} us without holding within 25 ps for 1 us")
     say(f"lock_err_ps = {res['lock_err'] * 1e12:.2f}")
     if np.isfinite(res["t_settled"]):
         say(f"settle_us = {res['t_settled'] * 1e6:.3f}")
-    else:
-        say("run: settling run, the edge error never stayed within 25 ps to the end of the run")
     say(f"vtune_settled_v = {res['vtune_end']:.4f}")
-    say("run: ten reference cycles on transistors alone (spice/pll_top.sp), started in lock, FB 100 ps late")
-    say(f"run: ten cycles, counts {[int(c) for c in ten['counts']]}, FB-REF errors (ps) "
+    say(f"run: ten reference cycles on transistors alone (spice/pll_top.sp), started in lock at VTUNE "
+        f"{ten['v_at'][0]:.4f} V, FB {ten['errs'][0] * 1e12:.1f} ps late, FB period in the pre-roll "
+        f"{(ten['fb_period'] / TREF - 1) * 1e6:+.0f} ppm from 8 ns")
+    say(f"run: ten cycles, counts {[int(x) for x in ten['counts']]}, FB-REF errors (ps) "
         + " ".join(f"{e * 1e12:.1f}" for e in ten["errs"]))
     say(f"count_err = {ten['count_err']:.0f}")
     say(f"correction_mv = {ten['correction'] * 1e3:.3f}")
     say(f"power_mw = {ten['power'] * 1e3:.3f}")
+
+    # block figures and the model's step response
+    pfd = pfd_timing(res["w"], vdd, res["t_ref_all"][-1] - 0.2e-6)
+    source = (f"python3 benches/loop.py --tail {a.tail} --n {a.n}"
+              + (f" --band-offset {a.band_offset}" if a.band_offset else "")
+              + f", corner {c['name']}; schematic figures measured in that run")
+    params = check_block_figures(block_figures(c["name"], source, vdd, float(nodes["xtop.vmid"]), a.tail, band, fit,
+                                               load, a.n, n_meas, True, pump, pfd, lf))
+    (root / f"blocks_{a.tail}.json").write_text(json.dumps(params, indent=1))
+    if a.blocks:
+        Path(a.blocks).write_text(json.dumps(params, indent=1))
+    say(f"run: block figures written to {root / f'blocks_{a.tail}.json'}")
+    res["model"] = None
+    try:
+        model = model_step_response(params, a.tail, a.n, band, res["vtune0"], float(res["err_all"][0]),
+                                    len(res["err_all"]))
+        res["model"] = model
+        say(f"step_err_pct = {step_error_pct(res['err_all'], model):.2f}")
+    except Missing as e:
+        missing.append(str(e))
+    np.savetxt(root / f"settle_errors_{a.tail}.txt",
+               np.column_stack([res["t_ref_all"], res["err_all"],
+                                res["model"] if res["model"] is not None else np.full(len(res["err_all"]), np.nan)]),
+               header="REF edge (s), FB - REF settling run (s), FB - REF model (s)")
+    try:
+        say(f"locked = {lock_flag():.0f}")
+    except Missing as e:
+        missing.append(str(e))
+
     say(f"run: loop bench took {(time.time() - t_start) / 60:.1f} minutes")
+    for line in cost_lines(sr.ledger_by_kind()):
+        say(line)
     if a.plot:
-        plot_settling(res, fit, a.tail, a.n, a.plot)
+        plot_settling(res, band, a.tail, a.n, a.plot)
+    if missing:
+        for m in missing:
+            print(f"loop bench failed: {m}", file=sys.stderr)
+        return 1
     return 0
 
 

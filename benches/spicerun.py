@@ -11,7 +11,10 @@ A run whose ngspice exits non-zero, prints an error, or leaves a requested measu
 """
 import os
 import re
+import resource
 import subprocess
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -202,3 +205,205 @@ VBN_REPLICA = "\n".join([
     "Ebn ebn 0 nrep rep3 100",
     "Rbn ebn vbn 1k",
     "Cbn vbn 0 1p"])
+
+
+# ---------------------------------------------------------------- run cost ledger
+LEDGER = []
+_LEDGER_LOCK = threading.Lock()
+
+
+def charge(kind, cpu_s, wall_s, sim_s=0.0):
+    """Book one run's cost: core-seconds, wall seconds and simulated seconds under a kind of run."""
+    with _LEDGER_LOCK:
+        LEDGER.append(dict(kind=kind, cpu_s=float(cpu_s), wall_s=float(wall_s), sim_s=float(sim_s)))
+
+
+def ledger_by_kind():
+    """{kind: {'runs', 'cpu_s', 'wall_s', 'sim_s'}} summed over the runs booked so far."""
+    out = {}
+    with _LEDGER_LOCK:
+        for e in LEDGER:
+            k = out.setdefault(e["kind"], dict(runs=0, cpu_s=0.0, wall_s=0.0, sim_s=0.0))
+            k["runs"] += 1
+            for key in ("cpu_s", "wall_s", "sim_s"):
+                k[key] += e[key]
+    return out
+
+
+def children_cpu():
+    """Core-seconds used so far by this process's finished child processes."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def _errors(text):
+    """Error lines of an ngspice log, as run() judges them; a transient paused by `stop` is no error."""
+    bad = []
+    for line in text.splitlines():
+        m = _ERR.match(line)
+        if not m or "pause requested" in line:
+            continue
+        if "measure" not in m.group(0).lower() or "failed" in m.group(0).lower():
+            bad.append(line.strip())
+    return bad
+
+
+def run_timed(text, folder, name="run", expect=(), kind="run", sim_s=0.0):
+    """run() that also books the ngspice process's own core-seconds in the ledger."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    t0 = time.time()
+    p = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                         stderr=subprocess.STDOUT, text=True)
+    out = p.stdout.read()
+    _, status, usage = os.wait4(p.pid, 0)
+    p.returncode = os.waitstatus_to_exitcode(status)
+    charge(kind, usage.ru_utime + usage.ru_stime, time.time() - t0, sim_s)
+    log.write_text(out)
+    if p.returncode != 0:
+        raise SimError(f"ngspice exited {p.returncode} in {folder}/{name}.sp; see {log}")
+    bad = _errors(out)
+    if bad:
+        raise SimError(f"ngspice reported an error in {folder}/{name}.sp: {bad[0]}; see {log}")
+    vals = {k.lower(): float(v) for k, v in _MEAS.findall(out) if _is_float(v)}
+    missing = [e for e in expect if e.lower() not in vals]
+    if missing:
+        raise SimError(f"measure(s) {missing} gave no value in {folder}/{name}.sp; see {log}")
+    return vals
+
+
+def _is_float(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def without_stop_report(text):
+    """A log with the doAnalyses line that directly follows a met `stop` condition taken out."""
+    return re.sub(r"(condition met:[^\n]*\n)doAnalyses:[^\n]*\n", r"\1", text)
+
+
+# ---------------------------------------------------------------- interactive runs
+_PROMPT = re.compile(r"^\s*ngspice \d+ -> ")
+
+
+class Session:
+    """One ngspice in pipe mode, in its own folder, taking commands one at a time.
+
+    A bench can stop a transient (`stop when time > T`), read the samples so far with fetch(), alter sources
+    and resume. Every command's output is logged and checked as run() checks a batch run. close() books the
+    process's core-seconds under `kind`."""
+
+    def __init__(self, text, folder, name="run", kind="session"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+        (self.folder / f"{name}.sp").write_text(text)
+        self.name = name
+        self.kind = kind
+        self.log_path = self.folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.count = 0
+        self.done = 0
+        self.sim_s = 0.0
+        self.t0 = time.time()
+        self.proc = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.cmd("set wr_singlescale")
+        self.cmd("set wr_vecnames")
+
+    def cmd(self, line, paused=False):
+        """Send one command and return its output; an error in it raises SimError. paused: the command may end
+        in a `stop`, whose report can carry a stale message of the operating point's gmin stepping (an ngspice
+        quirk): a doAnalyses line right after 'condition met' is then no error."""
+        self.count += 1
+        marker = f"@@done {self.count}"
+        try:
+            self.proc.stdin.write(f"{line}\necho {marker}\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SimError(f"ngspice in {self.folder} has ended; see {self.log_path}")
+        out = []
+        while True:
+            ln = self.proc.stdout.readline()
+            if not ln:
+                self.log.write("".join(out))
+                self.log.flush()
+                raise SimError(f"ngspice in {self.folder} ended during '{line}'; see {self.log_path}")
+            if ln.strip() == marker:
+                break
+            if not _PROMPT.match(ln):
+                out.append(ln)
+        text = "".join(out)
+        self.log.write(text)
+        self.log.flush()
+        bad = _errors(without_stop_report(text) if paused else text)
+        if bad:
+            raise SimError(f"ngspice reported an error in {self.folder}/{self.name}.sp at '{line}': {bad[0]}; "
+                           f"see {self.log_path}")
+        return text
+
+    def tran_until(self, t_stop, tran=None):
+        """Start (tran = 'tran ...' command) or resume a transient and run it to just past t_stop."""
+        self.cmd("delete all")
+        self.cmd(f"stop when time > {t_stop:.6g}")
+        out = self.cmd(tran if tran else "resume", paused=True)
+        if "condition met" not in out or self.now() < t_stop:
+            raise SimError(f"transient in {self.folder} did not reach {t_stop:.4g} s; see {self.log_path}")
+        self.sim_s = max(self.sim_s, t_stop)
+        return out
+
+    def now(self):
+        """Time reached by the stopped transient."""
+        m = re.search(r"=\s*([-+0-9.eE]+)", self.cmd("print time[length(time)-1]"))
+        if not m:
+            raise SimError(f"no time vector in {self.folder}; see {self.log_path}")
+        return float(m.group(1))
+
+    def fetch(self, vectors):
+        """Samples of `vectors` since the last fetch (the last sample of that one repeated), as read_wrdata
+        gives them: {'time': ..., vector: ...}."""
+        plot = self.cmd("echo $curplot").strip().splitlines()[-1].strip()
+        self.cmd("let fetch_last = length(time) - 1")
+        first = max(0, self.done - 1)
+        names = [f"col{i}" for i in range(len(vectors))]
+        self.cmd("setplot new")
+        scratch = self.cmd("echo $curplot").strip().splitlines()[-1].strip()
+        self.cmd(f"let sample_time = {plot}.time[{first}, {plot}.fetch_last]")
+        for col, vec in zip(names, vectors):
+            self.cmd(f"let {col} = {plot}.{vec}[{first}, {plot}.fetch_last]")
+        self.cmd("setscale sample_time")
+        path = self.folder / "fetch.txt"
+        self.cmd(f"wrdata {path.name} {' '.join(names)}")
+        self.cmd(f"setplot {plot}")
+        self.cmd(f"destroy {scratch}")
+        w = read_wrdata(path, names)
+        self.done = first + len(w["time"])
+        return {"time": w["time"], **{vec.lower(): w[col] for col, vec in zip(names, vectors)}}
+
+    def close(self):
+        """Quit ngspice and book its core-seconds."""
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+            except (BrokenPipeError, OSError):
+                pass
+        rest = self.proc.stdout.read()
+        _, status, usage = os.wait4(self.proc.pid, 0)
+        self.proc.returncode = os.waitstatus_to_exitcode(status)
+        self.log.write(rest)
+        self.log.close()
+        charge(self.kind, usage.ru_utime + usage.ru_stime, time.time() - self.t0, self.sim_s)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False

@@ -1,11 +1,9 @@
-"""benches/loop.py: analyse_settling and analyse_ten on synthetic whole-run waveforms (tests/cases/).
+# --------------------------------------------------------------------------------------------------------------------
+# test_loop.py    measurements and run control of benches/loop.py
+# --------------------------------------------------------------------------------------------------------------------
+import sys
+import types
 
-The ten-cycle cases (make_cases.TEN): a differential sine at N * 125 MHz on v(outp)/v(outn), FB rising 60 ps after
-every N-th VCO rising edge (with the odd intervals listed there), REF every 8 ns with its first edge after the
-pump enable at 12 ns, VTUNE a ramp of +-1e5 V/s (8 mV over the ten cycles), i(vdd) -5 mA (6 mW at 1.2 V).
-The settling cases (make_cases.SETTLE): REF every 8 ns, FB edge error held until the release at 50 ns, then
-decaying exponentially to a final error; the run ends at 2.05 us.
-"""
 import numpy as np
 import pytest
 
@@ -41,7 +39,8 @@ def test_ten_late_single_long_interval(wave):
     assert r["errs"] == pytest.approx(np.array([100] * 5 + [100 + tv(30) / PS] * 6) * PS, abs=0.05 * PS)
     assert r["correction"] == pytest.approx(8e-3, abs=5e-6)        # VTUNE rose 8 mV, the way that cancels
     assert r["power"] == pytest.approx(6e-3, rel=1e-6)              # 1.2 V * 5 mA
-    assert r["v_at"][0] == pytest.approx(0.60 + 1e5 * 11.5 * NS, abs=2e-6)
+    # VTUNE averaged over the two VCO cycles that end 0.5 ns before the first REF edge (12 ns)
+    assert r["v_at"][0] == pytest.approx(0.60 + 1e5 * (11.5 * NS - tv(30)), abs=2e-8)
 
 
 def test_ten_correction_sign_end_to_end(wave):
@@ -121,6 +120,17 @@ def test_ten_not_finite(wave):
             loop.analyse_ten(w2, VDD, 30, T_EN, FIT_POS)
 
 
+def test_mean_before():
+    t = np.linspace(0, 10e-9, 10001)
+    v = 0.6 + 0.01 * np.sin(2 * np.pi * 7.75e9 * t) + 1e5 * t
+    m = loop.mean_before(t, v, [5e-9, 8e-9], 4 / 7.75e9)          # four ripple periods: the ripple averages out
+    assert m == pytest.approx(0.6 + 1e5 * (np.array([5e-9, 8e-9]) - 2 / 7.75e9), abs=2e-7)
+    with pytest.raises(ms.MeasureError):
+        loop.mean_before(t, v, [0.2e-9], 0.5e-9)
+    with pytest.raises(ms.MeasureError):
+        loop.mean_before(t, v, [11e-9], 0.5e-9)
+
+
 def test_ten_flat_fit_refused(wave):
     w = wave("ten_n30_late", TEN_COLS)
     with pytest.raises(ms.MeasureError):
@@ -188,3 +198,386 @@ def test_settling_refused(wave):
     w3["v(fb_p)"][700] = np.nan
     with pytest.raises(ms.MeasureError):
         loop.analyse_settling(w3, VDD, mc.SETTLE_T_REL, mc.SETTLE_T_END)
+
+
+# ---------------------------------------------------------------- band placement
+def band_table(steps=(52e6, 48e6, 55e6, 50e6, 47e6, 53e6, 49e6), f0=4.0e9):
+    f = [f0]
+    for s in steps:
+        f.append(f[-1] - s)
+    return f
+
+
+def placed(target, first, table=None):
+    table = table or band_table()
+    asked = []
+
+    def measure(b):
+        asked.append(b)
+        return table[b]
+    band, fmid = loop.place_band(measure, target, first)
+    return band, fmid, asked
+
+
+@pytest.mark.parametrize("target, first, band", [
+    (3.875e9, 0, 2),        # bands 2 (3.900) and 3 (3.845): 25 MHz above, 30 below
+    (3.875e9, 6, 2),        # the same from the other side
+    (3.872e9, 3, 3),        # band 2 is 28 MHz above, band 3 27 below
+    (3.750e9, 5, 5),        # band 4 (3.795) 45 above, band 5 (3.748) 2 below
+    (3.750e9, 0, 5),
+])
+def test_place_band_nearest(target, first, band):
+    b, fmid, asked = placed(target, first)
+    table = band_table()
+    assert b == band
+    assert abs(table[b] - target) == min(abs(f - target) for f in table)
+    assert len(asked) == len(set(asked)) and len(asked) <= 4
+    assert {b - 1, b} <= set(asked) or {b, b + 1} <= set(asked)
+
+
+def test_place_band_ends():
+    assert placed(4.2e9, 3)[0] == 0           # above every band: band 0
+    assert placed(3.5e9, 3)[0] == 7           # below every band: band 7
+    assert placed(3.5e9, 3)[2][-1] == 7
+
+
+def test_place_band_tie_takes_lower_code():
+    table = [4.0e9 - 50e6 * b for b in range(8)]
+    assert placed(3.875e9, 2, table)[0] == 2  # 25 MHz from band 2 and from band 3
+
+
+def test_place_band_refuses_garbage():
+    table = band_table()
+    table[3] = table[1]                       # f rises from band 2 to band 3
+    with pytest.raises(ms.MeasureError):
+        placed(3.87e9, 2, table)
+    table = band_table()
+    table[3] = float("nan")
+    with pytest.raises(ms.MeasureError):
+        placed(3.87e9, 3, table)
+
+
+# ---------------------------------------------------------------- VTUNE load and the accumulator's expressions
+def test_load_figures():
+    v = np.linspace(0.25, 0.95, 7)
+    c_vco = 1.5e-12 - 1.6e-12 * (v - 0.6) + 0.5e-12 * (v - 0.6) ** 2
+    r = loop.load_figures(v, np.full(7, 1 / 17.5e3), c_vco + 0.65e-12, np.full(7, 0.65e-12))
+    assert r["r3"] == pytest.approx(17.5e3, rel=1e-9)
+    assert r["c_vco"] == pytest.approx(c_vco, rel=1e-9)
+    assert np.polyval(r["coef"], 0.6) == pytest.approx(1.5e-12, rel=1e-6)
+    assert r["resid"] < 1e-18
+    with pytest.raises(ms.MeasureError):      # chip and lone filter swapped: a negative VCO load
+        loop.load_figures(v, np.full(7, 1 / 17.5e3), np.full(7, 0.65e-12), c_vco + 0.65e-12)
+    with pytest.raises(ms.MeasureError):
+        loop.load_figures(v[:6], np.full(7, 1e-4), c_vco, c_vco)
+    bad = c_vco.copy()
+    bad[2] = np.nan
+    with pytest.raises(ms.MeasureError):
+        loop.load_figures(v, np.full(7, 1e-4), bad + 1e-12, np.full(7, 1e-12))
+
+
+def spice_eval(text, v):
+    return eval(text.replace("v(vtune)", repr(float(v))).replace("^", "**"), {"min": min, "max": max})
+
+
+def test_charge_expression_differentiates_to_c():
+    c = np.array([3.2e-12, -5.8e-12, 1.2e-12, 2.2e-12])
+    q = loop.charge_coefficients(c)
+    assert np.polyval(q, 0.0) == 0.0
+    for v in (0.3, 0.6, 0.9):
+        dq = (np.polyval(q, v + 1e-6) - np.polyval(q, v - 1e-6)) / 2e-6
+        assert dq == pytest.approx(np.polyval(c, v), rel=1e-6)
+        assert spice_eval(loop.poly_text(q, "v(vtune)"), v) == pytest.approx(np.polyval(q, v), rel=1e-9)
+
+
+FIT = {"coef": np.array([6.0e8, -3.0e8, 3.82e9]), "lo": 0.55, "hi": 0.69}
+
+
+@pytest.mark.parametrize("v", [0.3, 0.55, 0.6, 0.69, 0.9])
+def test_accumulator_f_text_and_function_agree(v):
+    assert spice_eval(loop.accumulator_f_text(FIT), v) == pytest.approx(float(loop.accumulator_f(FIT, v)), rel=1e-12)
+
+
+def test_accumulator_f_tangents_outside_span():
+    k_hi = 2 * 6.0e8 * 0.69 - 3.0e8
+    assert loop.accumulator_f(FIT, 0.79) == pytest.approx(np.polyval(FIT["coef"], 0.69) + 0.1 * k_hi, rel=1e-12)
+    k_lo = 2 * 6.0e8 * 0.55 - 3.0e8
+    assert loop.accumulator_f(FIT, 0.45) == pytest.approx(np.polyval(FIT["coef"], 0.55) - 0.1 * k_lo, rel=1e-12)
+    assert loop.accumulator_f(FIT, 0.6) == pytest.approx(np.polyval(FIT["coef"], 0.6), rel=1e-12)
+
+
+# ---------------------------------------------------------------- staircase
+@pytest.mark.parametrize("v0, v1, tau", [(0.60, 0.65, 37e-9), (0.60, 0.55, 30e-9), (0.55, 0.69, 40e-9)])
+def test_overdrive_lands_a_single_pole_on_target(v0, v1, tau):
+    level, t_od = loop.overdrive(v0, v1, tau, 0.05, 1.15)
+    vt = level + (v0 - level) * np.exp(-t_od / tau)
+    assert vt == pytest.approx(v1, abs=1e-9)
+    assert t_od < tau
+
+
+def test_overdrive_cut_at_the_rail():
+    level, t_od = loop.overdrive(0.60, 0.90, 37e-9, 0.05, 1.15)
+    assert level == pytest.approx(1.15)
+    assert 1.15 + (0.60 - 1.15) * np.exp(-t_od / 37e-9) == pytest.approx(0.90, abs=1e-9)
+    assert loop.overdrive(0.6, 0.6, 37e-9, 0.05, 1.15) == (0.6, 0.0)
+
+
+def stair_wave(f, vtune, t_stop=20e-9, steps=40):
+    t = np.arange(int(t_stop * f * steps)) / (f * steps) + 0.25 / (f * steps)
+    s = 0.2 * np.sin(2 * np.pi * f * t)
+    return {"time": t, "v(outp)": 1.2 + s, "v(outn)": 1.2 - s, "v(vtune)": vtune(t)}
+
+
+def test_window_point():
+    w = stair_wave(3.86e9, lambda t: 0.60 + 1e6 * (t - 10e-9))   # VTUNE ramp through 0.60 V at 10 ns
+    v, f = loop.window_point(w, 7e-9, 13e-9)
+    assert f == pytest.approx(3.86e9, rel=1e-6)
+    assert v == pytest.approx(0.60, abs=1e-5)
+    v, f = loop.window_point(w, 12e-9, 18e-9)
+    assert v == pytest.approx(0.605, abs=1e-5)
+
+
+def test_window_point_refuses_a_stopped_vco():
+    w = stair_wave(3.86e9, lambda t: 0.6 + 0 * t)
+    w["v(outp)"] = np.where(w["time"] > 10e-9, 1.2, w["v(outp)"])
+    w["v(outn)"] = np.where(w["time"] > 10e-9, 1.2, w["v(outn)"])
+    with pytest.raises(ms.MeasureError):
+        loop.window_point(w, 7e-9, 13e-9)
+    with pytest.raises(ms.MeasureError):
+        loop.window_point(w, 25e-9, 31e-9)
+
+
+def test_stair_levels():
+    assert loop.stair_levels(0.6, 0.62, 0.25, 0.95) == [0.55, 0.67]
+    assert loop.stair_levels(0.6, 0.70, 0.25, 0.95) == [0.55, 0.7, 0.75]
+    assert loop.stair_levels(0.6, 0.48, 0.25, 0.95) == [0.65, 0.48, 0.43]
+    assert loop.stair_levels(0.6, 0.2, 0.25, 0.95) == [0.65, 0.25]       # the lock point below the window
+
+
+def test_fit_landing():
+    coef = np.array([6.0e8, -3.0e8, 3.82e9])
+    pts = [(v, np.polyval(coef, v)) for v in (0.60, 0.55, 0.69)]
+    r = loop.fit_landing(pts, 31)
+    assert r["coef"] == pytest.approx(coef, rel=1e-6)
+    assert np.polyval(coef, r["v_lock"]) == pytest.approx(3.875e9, rel=1e-9)
+    assert r["kvco"] == pytest.approx(2 * 6.0e8 * r["v_lock"] - 3.0e8, rel=1e-6)
+    assert (r["lo"], r["hi"]) == (0.55, 0.69)
+    with pytest.raises(ms.MeasureError):      # 3.75 GHz is below the points
+        loop.fit_landing(pts, 30)
+    with pytest.raises(ms.MeasureError):      # f falls with VTUNE
+        loop.fit_landing([(v, -f + 7.75e9) for v, f in pts], 31)
+
+
+# ---------------------------------------------------------------- settling run control
+def test_settled_from_and_held():
+    t = np.arange(10) * 1e-7
+    err = np.array([900, 300, 40, 20, -30, 10, 5, -8, 3, 2]) * PS
+    assert loop.settled_from(t, err) == pytest.approx(5e-7)
+    assert loop.held(t, err, hold=4e-7)
+    assert not loop.held(t, err, hold=5e-7)
+    assert loop.settled_from(t, err[::-1]) != loop.settled_from(t, err[::-1])   # last edge outside: nan
+    assert not loop.held(t, err[::-1], hold=1e-7)
+    assert loop.settled_from(t, np.zeros(10)) == 0.0
+    with pytest.raises(ms.MeasureError):
+        loop.settled_from(t, err[:5])
+
+
+def test_error_sequence_from_the_first_edge_after_release(wave):
+    w = wave("settle_late", SETTLE_COLS)
+    t_ref, err = loop.error_sequence(w, VDD, mc.SETTLE_T_REL)
+    assert t_ref[0] == pytest.approx(56 * NS, abs=0.01 * PS)
+    assert err[0] == pytest.approx(expected_error("settle_late", 56 * NS), abs=0.01 * PS)
+    assert err == pytest.approx(expected_error("settle_late", t_ref), abs=0.01 * PS)
+
+
+# ---------------------------------------------------------------- step error against the model
+def test_step_error_pct():
+    sim = np.array([1000, 600, 200, -50, -20, 0]) * PS
+    model = np.array([1000, 620, 150, -40, -20, 0]) * PS
+    assert loop.step_error_pct(sim, model) == pytest.approx(5.0)          # 50 ps at the third edge
+    assert loop.step_error_pct(model, sim) == pytest.approx(5.0)
+    late = model.copy()
+    late[5] = 120 * PS                                                    # the largest last
+    assert loop.step_error_pct(sim, late) == pytest.approx(12.0)
+    assert loop.step_error_pct(sim, sim * 0.5) == pytest.approx(50.0)     # half the response
+    assert loop.step_error_pct(sim, -sim) == pytest.approx(200.0)         # sign swapped
+
+
+def test_step_error_refused():
+    a = np.array([1e-9, 5e-10, 0.0])
+    with pytest.raises(ms.MeasureError):
+        loop.step_error_pct(a, a[:2])
+    with pytest.raises(ms.MeasureError):
+        loop.step_error_pct(a, np.array([1e-9, np.nan, 0.0]))
+    with pytest.raises(ms.MeasureError):
+        loop.step_error_pct(a[:1], a[:1])
+
+
+def fake_model(monkeypatch, lock):
+    package = types.ModuleType("model")
+    package.lock = lock
+    monkeypatch.setitem(sys.modules, "model", package)
+    monkeypatch.setitem(sys.modules, "model.lock", lock)
+
+
+def test_model_step_response_missing_or_wrong(monkeypatch):
+    fake_model(monkeypatch, types.ModuleType("model.lock"))
+    with pytest.raises(loop.Missing):
+        loop.model_step_response({}, "filter", 31, 2, 0.6, 1e-9, 5)
+    lock = types.ModuleType("model.lock")
+    lock.step_response = lambda params, tail, n, band, vtune0, step, edges: np.zeros(edges - 1)
+    fake_model(monkeypatch, lock)
+    with pytest.raises(ms.MeasureError):
+        loop.model_step_response({}, "filter", 31, 2, 0.6, 1e-9, 5)
+
+
+def test_model_step_response_passes_its_arguments(monkeypatch):
+    seen = {}
+
+    def step_response(params, tail, n, band, vtune0, step, edges):
+        seen.update(tail=tail, n=n, band=band, vtune0=vtune0, step=step)
+        return step * 0.5 ** np.arange(edges)
+    lock = types.ModuleType("model.lock")
+    lock.step_response = step_response
+    fake_model(monkeypatch, lock)
+    out = loop.model_step_response({"corner": "tt"}, "fallback", 30, 4, 0.57, 1.01e-9, 4)
+    assert out == pytest.approx([1.01e-9, 0.505e-9, 0.2525e-9, 0.12625e-9])
+    assert seen == dict(tail="fallback", n=30, band=4, vtune0=0.57, step=1.01e-9)
+
+
+# ---------------------------------------------------------------- PFD timing in lock
+PFD_COLS = ["v(ref)", "v(up)", "v(dn)"]
+
+
+def test_pfd_timing(wave):
+    # UP 70 -> 410 ps, DN 100 -> 420 ps after REF: both high from 100 to 410 ps
+    w = wave("pfd", PFD_COLS)
+    w["v(ref_p)"] = w["v(ref)"]
+    overlap, delay = loop.pfd_timing(w, VDD, 0.0)
+    assert overlap == pytest.approx(310 * PS, abs=0.05 * PS)
+    assert delay == pytest.approx(70 * PS, abs=0.05 * PS)
+    w["v(up)"], w["v(dn)"] = w["v(dn)"], w["v(up)"]
+    overlap, delay = loop.pfd_timing(w, VDD, 0.0)
+    assert overlap == pytest.approx(310 * PS, abs=0.05 * PS)
+    assert delay == pytest.approx(100 * PS, abs=0.05 * PS)
+
+
+def test_pfd_timing_needs_pulses(wave):
+    w = wave("pfd", PFD_COLS)
+    w["v(ref_p)"] = w["v(ref)"]
+    w["v(dn)"] = np.zeros_like(w["v(dn)"])
+    with pytest.raises(ms.MeasureError):
+        loop.pfd_timing(w, VDD, 0.0)
+
+
+# ---------------------------------------------------------------- REF placement in the whole-chip runs
+def test_place_ref():
+    tv = 1 / 3.875e9
+    delay, t_en, t_fb = loop.place_ref([1.1e-9, 7.1e-9], tv, 31, 12e-9, 100 * PS, 30 * PS)
+    assert t_fb == pytest.approx(7.1e-9 + 2 * 31 * tv)         # one period on would leave REF's first edge past
+    t_ref1 = t_fb - 8e-9 - 130 * PS
+    assert delay == pytest.approx(t_ref1 - 15 * PS)             # the ideal pulse's delay (30 ps ramp)
+    assert t_en == pytest.approx(t_ref1 + 4e-9)
+    assert t_ref1 > 12.5e-9
+    delay2, _, t_fb2 = loop.place_ref([7.1e-9], tv, 31, 5e-9, 100 * PS, 30 * PS)
+    assert t_fb2 == pytest.approx(7.1e-9 + 31 * tv)
+    with pytest.raises(ms.MeasureError):
+        loop.place_ref([], tv, 31, 12e-9, 100 * PS, 30 * PS)
+
+
+def test_check_start():
+    loop.check_start(0.6320, 0.6336, 95 * PS, 100 * PS)
+    with pytest.raises(ms.MeasureError):
+        loop.check_start(0.6400, 0.6336, 100 * PS, 100 * PS)
+    with pytest.raises(ms.MeasureError):
+        loop.check_start(0.6336, 0.6336, 130 * PS, 100 * PS)
+    with pytest.raises(ms.MeasureError):
+        loop.check_start(0.6336, 0.6336, -100 * PS, 100 * PS)
+
+
+# ---------------------------------------------------------------- netlist and log parsing
+LF_TEXT = """
+* a filter
+.subckt lf VCP VTUNE VSS
+XR1 VCP nz VSS rppd w=1u l=20.04u b=0 $ R1
+XC1A nz VSS cap_cmim w=138.9u l=138.9u $ C1 part
+XC1B nz VSS cap_cmim w=138.9u l=138.9u
+XC2 VCP VSS cap_cmim w=49.9u l=49.9u
+XR3 VCP VTUNE VSS rppd w=1u l=67.9u b=0
+XC3 VTUNE VSS cap_cmim w=20u l=20u
+Cwvt VTUNE VSS 40f
+.ends lf
+"""
+
+
+def test_lf_devices():
+    g = loop.lf_devices(LF_TEXT)
+    assert g["R1"] == ["rppd w=1u l=20.04u b=0"]
+    assert g["C1"] == ["cap_cmim w=138.9u l=138.9u"] * 2
+    assert g["R3"] == ["rppd w=1u l=67.9u b=0"]
+    assert len(g["C2"]) == len(g["C3"]) == 1
+    with pytest.raises(loop.sr.SimError):
+        loop.lf_devices(LF_TEXT.replace("XC3 ", "XC9 "))
+    with pytest.raises(loop.sr.SimError):
+        loop.lf_devices(LF_TEXT.replace(".subckt lf", ".subckt lf2"))
+
+
+def test_parse_nodes():
+    text = ("b0 = 0.0000000000e+00\nvtune = 6.0001e-01\nxtop.xbias.vp = 5.7658e-01\n"
+            "n.xtop.xbias.xma1.nsg13_lv_nmos#gp = 5.98e-01\nl.xtop.xcoil.l1#branch = -1.2e-03\nnonsense line\n")
+    assert loop.parse_nodes(text) == {"b0": 0.0, "vtune": 0.60001, "xtop.xbias.vp": 0.57658}
+    lines = loop.nodeset_lines(loop.parse_nodes(text), skip=("vtune",)).splitlines()
+    assert lines == [".nodeset v(xtop.xbias.vp)=0.57658"]
+
+
+@pytest.mark.parametrize("text, value", [("44n", 44e-9), ("4.4e-8", 4.4e-8), ("1u", 1e-6), ("2.5meg", 2.5e6),
+                                         ("50ns", 50e-9), ("3", 3.0)])
+def test_spice_number(text, value):
+    assert loop.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+def test_spice_number_refused():
+    with pytest.raises(ms.MeasureError):
+        loop.spice_number("abc")
+
+
+def test_pause_is_no_error():
+    assert loop.sr._errors("doAnalyses: pause requested\ntran simulation interrupted\n") == []
+    bad = loop.sr._errors("doAnalyses: TRAN:  Timestep too small; time = 1e-7\n")
+    assert len(bad) == 1
+    stale = ("Note: Source stepping completed\n7 : condition met: stop  when time > 5e-08\n"
+             "doAnalyses: Too many iterations without convergence\ntran simulation interrupted\n")
+    assert len(loop.sr._errors(stale)) == 1
+    assert loop.sr._errors(loop.sr.without_stop_report(stale)) == []
+    real = "doAnalyses: Too many iterations without convergence\n7 : condition met: stop  when time > 5e-08\n"
+    assert len(loop.sr._errors(loop.sr.without_stop_report(real))) == 1
+
+
+# ---------------------------------------------------------------- block figures
+def test_block_figures_keys():
+    fit = {"coef": FIT["coef"], "lo": 0.55, "hi": 0.69, "vts": np.array([0.55, 0.6, 0.69]),
+           "f": np.array([3.84e9, 3.86e9, 3.90e9])}
+    load = {"vtune": np.linspace(0.25, 0.95, 7), "coef": np.array([0.0, 0.0, -1.6e-12, 2.46e-12])}
+    pump = dict(vcp_v=[0.25, 0.95], up_a=[150e-6, 151e-6], dn_a=[149e-6, 150e-6], charge_v=[0.35, 0.6, 0.85],
+                charge_c=[2e-15, 1e-15, 5e-15], v_th=0.6, r_th=30.0)
+    lf = dict(R1=5.2e3, C1=116e-12, C2=3.7e-12, R3=17.5e3, C3=0.6e-12)
+    p = loop.block_figures("tt", "test", 1.2, 0.6, "filter", 2, fit, load, 31, 31, True, pump, (300e-12, 70e-12), lf)
+    assert loop.check_block_figures(p) is p
+    assert p["vco"]["f_hz"]["fallback"] == [None] * 8
+    assert p["vco"]["f_hz"]["filter"][2][p["vco"]["vtune_v"].index(0.6)] == pytest.approx(np.polyval(FIT["coef"], 0.6))
+    assert p["vco"]["vtune_v"][0] == 0.25 and p["vco"]["vtune_v"][-1] == 0.95
+    assert p["filter"]["c_vtune_f"]["c_f"][3] == pytest.approx(1.5e-12)
+    assert p["pfd"] == {"reset_s": 300e-12, "delay_s": 70e-12}
+    del p["pump"]
+    with pytest.raises(ms.MeasureError):
+        loop.check_block_figures(p)
+
+
+def test_path_offset(wave):
+    # before release settle_late's FB is 1 ns late; an accumulator held at -0.1 cycle (0.8 ns) leaves 0.2 ns
+    w = wave("settle_late", SETTLE_COLS)
+    cut = {k: v[w["time"] < 49.5 * NS] for k, v in w.items()}
+    assert loop.path_offset(cut, VDD, -0.1) == pytest.approx(0.2 * NS, abs=0.01 * PS)
+    assert loop.path_offset(cut, VDD, -0.15) == pytest.approx(-0.2 * NS, abs=0.01 * PS)
+    with pytest.raises(ms.MeasureError):
+        loop.path_offset({k: v[w["time"] < 9 * NS] for k, v in w.items()}, VDD, -0.1)
