@@ -19,31 +19,32 @@ import spicerun as sr  # noqa: E402
 # ==================================================================================================================== #
 # Constants
 # ==================================================================================================================== #
-FREF         = 125e6
-TREF         = 1.0 / FREF
-ICP_CODE     = 1            # 150 uA, the loop plan's pump current
-LOCK_TOL     = 25e-12       # the specification's edge error in lock
-PHASE_STEP   = 1e-9         # FB late at the settling run's first edge
-PHASE_TEN    = 100e-12      # FB late at the first compared edge of the ten cycles
-T_PRE        = 50e-9        # VFORCE holds VTUNE at VMID before release, as in SEARCH
-T_HOLD       = 1e-6         # judged lock window
-T_CAP        = 6e-6         # settling run length after release at most
-T_CHUNK      = 0.1e-6       # settling run: stretch between checks
-SETTLE_STEP  = "2p"         # settling run: first step
-SETTLE_MAX   = "40p"        # settling run: largest step (150 ps moved the edge errors by up to 35 ps)
-F_BAND0      = 4.0e9        # f(VMID) of band 0, first guess of the band walk only
-F_STEP       = 50e6         # band step, the walk's jumps only
-KVCO_GUESS   = 450e6        # staircase placement only
-STAIR_START  = 12e-9        # staircase: VCO started, first window opens
-STAIR_WIN    = 6e-9         # staircase: frequency window
-STAIR_WAIT   = 3e-9         # staircase: after the overdrive, before the window
-STAIR_SPAN   = 0.05         # staircase: beyond VMID and the expected lock point, each side
-OVERDRIVE    = 3.0          # staircase: VCP overshoot as a multiple of the step
-TEN_PREROLL  = 12e-9        # ten cycles: VCO and divider running before REF is placed
-VTUNE_AC_F   = 1e6          # VTUNE load: .ac frequency
-START_TOL_V  = 3e-3         # ten cycles: VTUNE at the first compared edge against the fitted lock voltage
-START_TOL_S  = 20e-12       # ten cycles: first compared edge error against PHASE_TEN
-MODES        = {1: "filter", 0: "fallback"}
+FREF          = 125e6
+TREF          = 1.0 / FREF
+ICP_CODE      = 1             # 150 uA, the loop plan's pump current
+LOCK_TOL      = 25e-12        # the specification's edge error in lock
+PHASE_STEP    = 1e-9          # FB late at the settling run's first edge
+PHASE_TEN     = 100e-12       # FB late at the first compared edge of the ten cycles
+T_PRE         = 50e-9         # VFORCE holds VTUNE at VMID before release, as in SEARCH
+T_HOLD        = 1e-6          # judged lock window
+T_CAP         = 6e-6          # settling run length after release at most
+T_CHUNK       = 0.1e-6        # settling run: stretch between checks
+SETTLE_STEP   = "2p"          # settling run: first step
+SETTLE_MAX    = "40p"         # settling run: largest step (150 ps moved the edge errors by up to 35 ps)
+F_BAND0       = 4.0e9         # f(VMID) of band 0, first guess of the band walk only
+F_STEP        = 50e6          # band step, the walk's jumps only
+KVCO_GUESS    = 450e6         # staircase placement only
+STAIR_START   = 12e-9         # staircase: VCO started, first window opens
+STAIR_WIN     = 6e-9          # staircase: frequency window
+STAIR_WAIT    = 3e-9          # staircase: after the overdrive, before the window
+STAIR_SPAN    = 0.05          # staircase: beyond VMID and the expected lock point, each side
+OVERDRIVE     = 3.0           # staircase: VCP overshoot as a multiple of the step
+TEN_PREROLL   = 12e-9         # ten cycles: VCO and divider running before REF is placed
+VTUNE_AC_F    = 1e6           # VTUNE load: .ac frequency
+START_TOL_V   = 3e-3          # ten cycles: VTUNE at the first compared edge against the fitted lock voltage
+START_TOL_S   = 20e-12        # ten cycles: first compared edge error against PHASE_TEN
+CHARGE_CYCLES = (6, 10)       # pump charge: averaged from cycle 6 to cycle 10
+MODES         = {1: "filter", 0: "fallback"}
 
 # Bench part: two inverters give an ideal edge (REF, or the accumulator's FB) the slope and delay of a real gate,
 # and a second pair measures that delay at the start of a whole-chip run.
@@ -343,7 +344,17 @@ def staircase(band, tail_en, n, nodes, load, folder):
     vdiff = w["v(outp)"] - w["v(outn)"]
     counts = ms.cycle_counts(ms.crossings(w["time"], vdiff, 0.0, "rise"),
                              ms.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")[2:])
-    return dict(points=points, counts=counts, sim_s=float(w["time"][-1]), offset=points[0][0] - vmid)
+    push = start_push(points[0][0] - vmid, STAIR_START + STAIR_WIN / 2, tau(points[0][0]))
+    return dict(points=points, counts=counts, sim_s=float(w["time"][-1]), push=push)
+
+
+def start_push(offset, t_mid, tau):
+    """VTUNE's rise from the VCO's start-up: the varactors' mean charge changes with the amplitude and leaves
+    VTUNE above the held VCP, relaxing through R3 (time constant tau). From the offset seen at t_mid, back to
+    the start."""
+    if not (tau > 0 and t_mid >= 0 and np.isfinite(offset)):
+        raise ms.MeasureError(f"start push from offset {offset}, t {t_mid}, tau {tau}")
+    return float(offset * np.exp(t_mid / tau))
 
 
 def fit_landing(points, n, deg=2):
@@ -530,7 +541,7 @@ def pfd_timing(w, vdd, t_from):
 # ==================================================================================================================== #
 # Whole-chip runs started in lock: the ten cycles, and the whole-transistor settling run
 # ==================================================================================================================== #
-def chip_deck(band, tail_en, n, nodes, v_start, v_caps, vectors):
+def chip_deck(band, tail_en, n, nodes, v_tune, v_caps, vectors):
     vdd = sr.corner()["vdd"]
     skip = ("outp", "outn", "vcp", "vtune", "xtop.xlf.nz")
     return SHAPER + f"""
@@ -544,7 +555,7 @@ Vprobe probei 0 pulse(0 {vdd} 1n 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})
 xsp probei probe vdd 0 bench_shaper
 Cwp probe 0 20f
 {nodeset_lines(nodes, skip=skip)}
-.ic v(vtune)={v_start:.6f} v(vcp)={v_caps:.6f} v(xtop.xlf.nz)={v_caps:.6f} v(outp)={vdd + 0.05:.4f} v(outn)={vdd - 0.05:.4f}
+.ic v(vtune)={v_tune:.6f} v(vcp)={v_caps:.6f} v(xtop.xlf.nz)={v_caps:.6f} v(outp)={vdd + 0.05:.4f} v(outn)={vdd - 0.05:.4f}
 .save {' '.join(vectors)}
 """
 
@@ -575,17 +586,16 @@ def check_start(vtune_at, v_lock, err0, phase_err):
         raise ms.MeasureError(f"first compared edge error {err0 * 1e12:.1f} ps, placed at {phase_err * 1e12:.0f} ps")
 
 
-def aligned_run(band, tail_en, n, nodes, v_start, offset, phase_err, t_run, folder, vectors, kind):
+def aligned_run(band, tail_en, n, nodes, v_start, push, phase_err, t_run, folder, vectors, kind):
     """pll_top from its DC point with VTUNE at v_start, pump off: after a pre-roll the run is stopped, REF is
     placed phase_err ahead of a coming FB edge from the VCO's measured period, the pump enable is set, and the
-    run resumes for t_run after REF's second edge. VCP and C1 start `offset` below VTUNE: the varactors'
-    gates recover from the start-up for about 100 ns and hold VTUNE that much above VCP meanwhile (the
-    staircase measures it in its first window)."""
+    run resumes for t_run after REF's second edge. VTUNE starts `push` below VCP and C1, so that the VCO's
+    start-up brings it to v_start and leaves no relaxation through R3 in the compared cycles."""
     vdd = sr.corner()["vdd"]
     step = vco_step(n)
     need = ["v(outp)", "v(outn)", "v(fb)", "v(probe)"]
     vectors = list(dict.fromkeys(need + list(vectors)))
-    text = sr.deck(chip_deck(band, tail_en, n, nodes, v_start, v_start - offset, vectors), kind, sr.CELLS,
+    text = sr.deck(chip_deck(band, tail_en, n, nodes, v_start - push, v_start, vectors), kind, sr.CELLS,
                    pll_top=True)
     with sr.Session(text, folder, "chip", kind=kind) as s:
         s.tran_until(TEN_PREROLL, f"tran {step / 5:.4g} 20u 0 {step:.4g}")
@@ -611,9 +621,9 @@ def aligned_run(band, tail_en, n, nodes, v_start, offset, phase_err, t_run, fold
     return w, t_en, fb_period
 
 
-def ten_cycles(band, tail_en, n, nodes, v_lock, offset, fit, folder):
+def ten_cycles(band, tail_en, n, nodes, v_lock, push, fit, folder):
     vdd = sr.corner()["vdd"]
-    w, t_en, fb_period = aligned_run(band, tail_en, n, nodes, v_lock, offset, PHASE_TEN, 10 * TREF + 0.5e-9,
+    w, t_en, fb_period = aligned_run(band, tail_en, n, nodes, v_lock, push, PHASE_TEN, 10 * TREF + 0.5e-9,
                                      folder, ["v(ref_p)", "v(vtune)", "i(vdd)"], "ten cycles")
     res = analyse_ten(w, vdd, n, t_en, fit)
     check_start(res["v_at"][0], v_lock, res["errs"][0], PHASE_TEN)
@@ -658,11 +668,11 @@ def analyse_ten(w, vdd, n, t_en, fit):
     return dict(count_err=cnt_err, counts=counts, correction=corr, power=p, errs=errs, v_at=v_at)
 
 
-def full_run(band, tail_en, n, nodes, offset, folder, t_settle):
+def full_run(band, tail_en, n, nodes, push, folder, t_settle):
     """The whole-transistor settling run: every block, VTUNE at VMID, FB 1 ns late, 50 steps a VCO cycle."""
     vdd = sr.corner()["vdd"]
     t0 = time.time()
-    w, t_en, _ = aligned_run(band, tail_en, n, nodes, vdd / 2, offset, PHASE_STEP, t_settle, folder,
+    w, t_en, _ = aligned_run(band, tail_en, n, nodes, vdd / 2, push, PHASE_STEP, t_settle, folder,
                              ["v(ref_p)", "v(vtune)"], "whole-transistor settling run")
     tr = ms.crossings(w["time"], w["v(ref_p)"], vdd / 2, "rise")
     tf = ms.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
@@ -732,8 +742,15 @@ def pump_figures(vdd, folder):
     sr.run_timed(pump.sweep_deck(ICP_CODE, vdd, sweep), sweep, "sweep", ["swept"], kind="block figures")
     w = sr.read_wrdata(sweep / "sweep.dat", ["iup", "idn"])
     pts = [0.35, vdd / 2, 0.85]
-    jobs = [(sr.deck(cp_offset.offset_deck(v, 0.0, vdd, False, "filter"), "pump charge at zero error",
-                     cp_offset.CELLS), folder / f"charge{i}", "off", ["iavg"]) for i, v in enumerate(pts)]
+    # Cycles 6 to 10 are averaged in place of 8 to 20 to halve the cost: the charge reads about 10 % low
+    # (1.07 against 1.17 fC at VMID, tt), which moves the model's static offset by under 1 ps.
+    saved = cp_offset.N_START, cp_offset.N_END
+    cp_offset.N_START, cp_offset.N_END = CHARGE_CYCLES
+    try:
+        jobs = [(sr.deck(cp_offset.offset_deck(v, 0.0, vdd, False, "filter"), "pump charge at zero error",
+                         cp_offset.CELLS), folder / f"charge{i}", "off", ["iavg"]) for i, v in enumerate(pts)]
+    finally:
+        cp_offset.N_START, cp_offset.N_END = saved
     with ThreadPoolExecutor(max_workers=max(1, min(sr.workers() - 2, 3))) as ex:
         got = list(ex.map(lambda j: sr.run_timed(*j, kind="block figures"), jobs))
     charge = [r["iavg"] * TREF for r in got]
@@ -922,7 +939,7 @@ def main():
     say(f"divider_ratio = {n_meas}")
 
     if a.full:
-        res = full_run(band, tail_en, a.n, nodes, stair["offset"], root / "full", a.full_us * 1e-6)
+        res = full_run(band, tail_en, a.n, nodes, stair["push"], root / "full", a.full_us * 1e-6)
         say(f"run: whole-transistor settling run (every block, {a.full_us:.1f} us, 50 steps a VCO cycle)")
         say(f"lock_err_ps = {res['lock_err'] * 1e12:.2f}")
         say(f"full_run_minutes = {res['wall'] / 60:.1f}")
@@ -933,7 +950,7 @@ def main():
     # settling run, ten cycles and block figures side by side
     with ThreadPoolExecutor(max_workers=min(sr.workers(), 3)) as ex:
         f_settle = ex.submit(settling_run, fit, load, n_meas, tail_en, a.n, band, root / "settle", a.cap_us * 1e-6)
-        f_ten = ex.submit(ten_cycles, band, tail_en, a.n, nodes, fit["v_lock"], stair["offset"], fit,
+        f_ten = ex.submit(ten_cycles, band, tail_en, a.n, nodes, fit["v_lock"], stair["push"], fit,
                           root / "ten")
         f_pump = ex.submit(pump_figures, vdd, root / "blocks")
         f_lf = ex.submit(filter_values, root / "blocks")

@@ -351,9 +351,9 @@ class Session:
     def tran_until(self, t_stop, tran=None):
         """Start (tran = 'tran ...' command) or resume a transient and run it to just past t_stop."""
         self.cmd("delete all")
-        self.cmd(f"stop when time > {t_stop:.6g}")
+        self.cmd(f"stop when time > {t_stop:.12g}")
         out = self.cmd(tran if tran else "resume", paused=True)
-        if "condition met" not in out or self.now() < t_stop:
+        if "condition met" not in out or self.now() < t_stop - 1e-12:
             raise SimError(f"transient in {self.folder} did not reach {t_stop:.4g} s; see {self.log_path}")
         self.sim_s = max(self.sim_s, t_stop)
         return out

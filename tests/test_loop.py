@@ -581,3 +581,10 @@ def test_path_offset(wave):
     assert loop.path_offset(cut, VDD, -0.15) == pytest.approx(-0.2 * NS, abs=0.01 * PS)
     with pytest.raises(ms.MeasureError):
         loop.path_offset({k: v[w["time"] < 9 * NS] for k, v in w.items()}, VDD, -0.1)
+
+
+def test_start_push():
+    assert loop.start_push(2.2e-3, 15e-9, 38e-9) == pytest.approx(2.2e-3 * np.exp(15 / 38), rel=1e-12)
+    assert loop.start_push(-1e-3, 0.0, 38e-9) == pytest.approx(-1e-3)
+    with pytest.raises(ms.MeasureError):
+        loop.start_push(2e-3, 15e-9, 0.0)
