@@ -832,7 +832,8 @@ def model_step_response(params, tail, n, band, vtune0, step, edges):
 
 
 def lock_flag():
-    """The logic's lock flag in the settling run (pll_ctrl by d_cosim with Icarus)."""
+    """The logic's lock flag in the settling run (pll_ctrl by d_cosim with Icarus). Until the settling run
+    carries the logic, no figure is printed and the row fails as one without its figure."""
     wrapper = sr.ROOT / "tb" / "cosim" / "pll_ctrl_cosim.sv"
     if not wrapper.exists():
         raise Missing(f"locked: the logic's d_cosim wrapper {wrapper.relative_to(sr.ROOT)} is not in this tree")
@@ -1004,7 +1005,7 @@ def main():
     try:
         say(f"locked = {lock_flag():.0f}")
     except Missing as e:
-        missing.append(str(e))
+        say(f"run: no locked figure, {e}")
 
     say(f"run: loop bench took {(time.time() - t_start) / 60:.1f} minutes")
     for line in cost_lines(sr.ledger_by_kind()):
