@@ -144,10 +144,10 @@ def place_band(measure, target, first, step=F_STEP):
     return band, fmid
 
 
-def simulated_in(folder):
-    """Simulated time of every transient deck under a folder (from its tran line), in seconds."""
+def simulated_in(folders):
+    """Simulated time of every transient deck under the folders (from its tran line), in seconds."""
     total = 0.0
-    for deck in Path(folder).rglob("*.sp"):
+    for deck in (d for folder in folders for d in Path(folder).rglob("*.sp")):
         m = re.search(r"^\s*\.?tran\s+\S+\s+(\S+)", deck.read_text(), re.M | re.I)
         if m:
             total += spice_number(m.group(1))
@@ -905,7 +905,7 @@ def main():
     cpu0, wall0 = sr.children_cpu(), time.time()
     band, fmid = choose_band(tail_en, a.n, root / "bands")
     sr.charge(f"band placement ({len(fmid)} bands, vco bench circuit)", sr.children_cpu() - cpu0,
-              time.time() - wall0, simulated_in(root / "bands"))
+              time.time() - wall0, simulated_in(root / "bands" / f"band{b}" for b in fmid))
     say("run: band placement, VCO alone (benches/vco.py measure_fv), f(VMID): "
         + ", ".join(f"band {b}: {f / 1e9:.4f} GHz" for b, f in sorted(fmid.items())))
     if a.band_offset:

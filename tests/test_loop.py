@@ -588,3 +588,13 @@ def test_start_push():
     assert loop.start_push(-1e-3, 0.0, 38e-9) == pytest.approx(-1e-3)
     with pytest.raises(ms.MeasureError):
         loop.start_push(2e-3, 15e-9, 0.0)
+
+
+def test_simulated_in(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b" / "c").mkdir(parents=True)
+    (tmp_path / "a" / "run.sp").write_text("* deck\n.tran 4p 50n 0 4p\n.end\n")
+    (tmp_path / "b" / "c" / "run.sp").write_text("* deck\n.control\ntran 1p 44e-9\n.endc\n")
+    (tmp_path / "b" / "op.sp").write_text("* deck\n.control\nop\n.endc\n")
+    assert loop.simulated_in([tmp_path / "a", tmp_path / "b"]) == pytest.approx(94e-9)
+    assert loop.simulated_in([tmp_path / "a"]) == pytest.approx(50e-9)
