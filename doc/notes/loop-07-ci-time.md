@@ -1,15 +1,47 @@
-# loop-07: CI takes over an hour against its 30-minute aim
+# loop-07: the loop benches take longer than their CI budget
 
-**Seen.** The CI run on a clean clone (2026-12-21 21:29 UTC): the loop benches took 41-42 minutes a corner and
-the vco bench had done 61 of its 112 start-ups after 35 minutes (budgets of the architecture: 6 and 3 minutes a
-corner). The first configuration's time-outs (20, then 60 minutes for the vco bench) were too short for it.
+**Seen.** In the CI run on a clean clone (2026-12-21 21:29 UTC) each loop bench took 41 to 45 minutes a corner,
+81 core-minutes at tt for loop_filter alone, against a budget of 12 core-minutes a corner.
 
-**Cause.** The benches' work, not their settings: the vco bench starts the oscillator from rest 112 times
-(each 50-80 ns at 60 steps a cycle); each loop bench runs the whole chip open-loop 8 times (44 ns) and three
-more times for the ten cycles (56, 56 and 136 ns), at 50 steps a VCO cycle, besides the settling run; signoff
-runs the three corners of every bench side by side on 8 cores, so about 60 ngspice runs share them.
+**Cause.** The bench simulated the whole chip at 50 steps a VCO cycle far more than its rows need: eight open-loop
+runs of 44 ns for the band and its tuning curve, each with its own operating point of about 15 s, three passes of
+56 to 136 ns for the ten cycles, and a settling run of a fixed 4 us.
 
-**Fix so far.** Time-outs set from the measured need (110 minutes for the vco and loop benches), the loop
-benches cut from 14 open-loop runs to 8. **Open:** one start-up a band and mode with VTUNE stepped (the vco
-bench's staircase agreed with separate runs within 1.1 MHz, doc/runs/vco_tt.md) would cut the vco bench about
-seven-fold; the loop bench's open-loop runs can share one start-up per band in the same way.
+**Fix.** The bench was reworked (commits a63bba8 to 1589c39):
+
+- the band is placed on the VCO alone with benches/vco.py's `measure_fv`, two or three bands at VMID;
+- pll_top's operating point is computed once (14 to 22 core-s) and seeds every later run (.nodeset), whose own
+  operating points then take under 2 s;
+- the landing band's f(VTUNE) is measured on pll_top in one staircase of 58 to 82 ns, with VCP overdriven at each
+  step so that VTUNE settles through R3 within about 10 ns;
+- the ten cycles run in one pass of 104 ns: the run is stopped after a 12 ns pre-roll, REF is placed from the
+  VCO's measured period, and the run is resumed;
+- the settling run is checked every 0.1 us and stopped once the edge error has held within 25 ps for 1 us, with a
+  cap of 4 us after release.
+
+**Result.** The costs measured stand-alone with two workers on a shared machine are listed below
+(`doc/runs/loop_tt.md`, `doc/runs/loop_ss.md`, schematic). The ss filter run reached the 6 us cap it had then,
+because its static offset keeps the error at -37 ps (`doc/runs/loop_r17_ss.md`).
+
+| corner, mode | core-minutes | wall minutes | largest parts (core-s) |
+|---|---|---|---|
+| tt, filter | 17.2 | 11.9 | ten cycles 323, settling run 223, block figures 174, staircase 143 |
+| tt, fallback | 20.3 | 14.3 | ten cycles 364, settling run 315, staircase 216, block figures 155 |
+| ss, filter | 27.5 | 18.7 | settling run 732 (to the cap), ten cycles 342, staircase 248 |
+| ss, fallback | 22.4 | 16.2 | settling run 375, ten cycles 362, staircase 235 |
+
+**Still over.** The bench takes 17 to 23 core-minutes a corner and mode where the settling run holds, against 12.
+About half of it is pll_top at 2.5 to 3.5 core-seconds per simulated nanosecond under load. The ten cycles alone
+(104 ns) cost about 5.5 core-minutes and are fixed by their row. To reach 12 core-minutes the bench would need all
+of the following, and even then it would sit at about 13:
+
+- the band placed on the VCO from a preset amplitude (the reworked `measure_fv`, about half of today's 95 to
+  145 core-s);
+- the staircase cut to three points when the lock point lies near VMID (58 ns instead of about 80 ns);
+- the pump's static charge taken from the pump bench's function once it exists, if it is cheaper than the three
+  runs of pfd and cp used now (about 150 core-s);
+- a settling run that holds by about 1.5 us at ss, which needs the pump's static offset reduced (R17).
+
+Otherwise the budget of each loop bench must be raised to about 20 core-minutes a corner, 120 core-minutes for
+the two benches at three corners, which the 240 core-minutes of the whole CI can't carry beside the vco, quad,
+model and noise benches.
