@@ -825,7 +825,10 @@ def model_step_response(params, tail, n, band, vtune0, step, edges):
         raise Missing(f"step_err_pct: model/lock.py can't be imported ({e})")
     if not hasattr(lock, "step_response"):
         raise Missing("step_err_pct: model/lock.py has no step_response")
-    out = np.asarray(lock.step_response(params, tail, n, band, vtune0, step, edges), dtype=float)
+    try:
+        out = np.asarray(lock.step_response(params, tail, n, band, vtune0, step, edges), dtype=float)
+    except Exception as e:      # a refusal by the model (its block check) leaves step_err without a figure
+        raise Missing(f"step_err_pct: model/lock.py's step_response failed: {type(e).__name__}: {e}")
     if out.shape != (edges,):
         raise ms.MeasureError(f"model step response of shape {out.shape}, {edges} edges asked for")
     return out
@@ -941,7 +944,7 @@ def main():
 
     if a.full:
         res = full_run(band, tail_en, a.n, nodes, stair["push"], root / "full", a.full_us * 1e-6)
-        say(f"run: whole-transistor settling run (every block, {a.full_us:.1f} us, 50 steps a VCO cycle)")
+        say(f"run: whole-transistor settling run (every block, {a.full_us:g} us, 50 steps a VCO cycle)")
         say(f"lock_err_ps = {res['lock_err'] * 1e12:.2f}")
         say(f"full_run_minutes = {res['wall'] / 60:.1f}")
         for line in cost_lines(sr.ledger_by_kind()):
@@ -966,7 +969,11 @@ def main():
         f"release")
     if res["capped"]:
         say(f"run: settling run reached its cap of {a.cap_us:.1f} us without holding within 25 ps for 1 us")
-    say(f"lock_err_ps = {res['lock_err'] * 1e12:.2f}")
+    if res["capped"] and res["lock_err"] <= LOCK_TOL:
+        missing.append(f"lock_err_ps: the settling run reached its cap, so its "
+                       f"{res['lock_err'] * 1e12:.2f} ps is no pass")
+    else:
+        say(f"lock_err_ps = {res['lock_err'] * 1e12:.2f}")
     if np.isfinite(res["t_settled"]):
         say(f"settle_us = {res['t_settled'] * 1e6:.3f}")
     say(f"vtune_settled_v = {res['vtune_end']:.4f}")

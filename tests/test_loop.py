@@ -430,6 +430,12 @@ def test_model_step_response_missing_or_wrong(monkeypatch):
     with pytest.raises(ms.MeasureError):
         loop.model_step_response({}, "filter", 31, 2, 0.6, 1e-9, 5)
 
+    def refuses(params, tail, n, band, vtune0, step, edges):
+        raise ValueError("vco.f_hz.filter[0]: needs at least two finite numbers")
+    lock.step_response = refuses
+    with pytest.raises(loop.Missing):
+        loop.model_step_response({}, "filter", 31, 2, 0.6, 1e-9, 5)
+
 
 def test_model_step_response_passes_its_arguments(monkeypatch):
     seen = {}
