@@ -11,4 +11,5 @@ on another part of the ripple and the difference of two samples is mostly ripple
 
 **Fix.** The bench averages VTUNE over the two VCO cycles that end 0.5 ns before each REF edge
 (`mean_before` in benches/loop.py). That window holds whole periods of f0 and 2 f0 and sits at the same phase
-to REF in every cycle. For a 100 ps error the correction is now between 1 and 2 mV.
+to REF in every cycle. With the start of loop-09 the correction reads 4.0 to 5.7 mV at tt and ss for a 100 ps
+error, most of it the pump's mean current times R1 (`doc/runs/loop_tt.md`, `doc/runs/loop_ss.md`).

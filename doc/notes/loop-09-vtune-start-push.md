@@ -6,7 +6,8 @@ first 30 ns and then crept back, and the correction read 0.34 mV against the spe
 **Cause.** The whole-chip runs start the VCO from its DC point. As the amplitude builds up, the varactors' mean
 channel charge changes and pushes about 3 mV onto VTUNE, which then relaxes into C2 and C1 through R3 with a
 time constant of about 38 ns (R3 with C3 and the VCO's 1.5 pF). The compared cycles fall inside that relaxation,
-and its 2 mV swamp the loop's own correction of about 1.5 mV.
+and its fall cancels most of the loop's own correction, which reads 4.3 mV in the same case once the start is
+mended.
 
 **Fix.** The staircase sees the push as VTUNE's offset above the held VCP in its first window. The bench takes it
 back to the start with R3 and the C at VTUNE measured by .ac, and starts the ten cycles with VTUNE that much
