@@ -65,7 +65,7 @@ PHY_LOADS = "Cip ip 0 20f\nCin in 0 20f\nCqp qp 0 20f\nCqn qn 0 20f\n"
 
 
 class Missing(RuntimeError):
-    """A part the bench needs is not in this tree: the figure is not printed and the bench fails."""
+    """A part the bench needs is not in this tree, so its figure is not printed."""
 
 
 def say(*args):
