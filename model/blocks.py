@@ -563,10 +563,14 @@ def combine_elements(elements, admittance, f=1e6):
     return out
 
 
+Y_SPAN = (1e4, 1e8)
+
+
 def vtune_load_deck(vdd, points):
-    """VCO at rest with its buffers: VTUNE driven by a DC + AC source, C = Im(Y)/w at 1 MHz at each point."""
-    steps = "\n".join(f"alter vt dc = {v:.5f}\nop\nac lin 1 1e6 1e6\nlet cv{k} = imag(-i(vt))/(2*pi*1e6)\n"
-                      f"print cv{k}" for k, v in enumerate(points))
+    """VCO at rest with its buffers, VTUNE driven by a DC + AC source: the admittance the VCO puts on VTUNE,
+    20 points a decade, at each VTUNE point."""
+    steps = "\n".join(f"alter vt dc = {v:.5f}\nac dec 20 {Y_SPAN[0]:g} {Y_SPAN[1]:g}\nlet yr = real(-i(vt))\n"
+                      f"let yi = imag(-i(vt))\nwrdata y{k}.txt yr yi" for k, v in enumerate(points))
     body = f"""
 Vdd vdd 0 {vdd}
 Vddi vddi 0 {vdd}
@@ -587,6 +591,8 @@ Cdn dn 0 15f
 Cqp qp 0 15f
 Cqn qn 0 15f
 .control
+set wr_singlescale
+set wr_vecnames
 {steps}
 .endc
 """
@@ -595,20 +601,34 @@ Cqn qn 0 15f
 
 def vtune_load_jobs(folder):
     vdd = sr.corner()["vdd"]
-    pts = grid(vdd)
-    return [(vtune_load_deck(vdd, pts), Path(folder) / "vtune_load", "cv", [f"cv{k}" for k in range(len(pts))])]
+    return [(vtune_load_deck(vdd, grid(vdd)), Path(folder) / "vtune_load", "y", ())]
+
+
+def load_table(ws, pts):
+    """The VCO's load on VTUNE from one .ac a VTUNE point: conductance and capacitance Im(Y)/w against f, and
+    the capacitance at 1 MHz (the loop's band) for the shared format."""
+    f = ws[0]["time"]
+    g, c = [], []
+    for w in ws:
+        if len(w["time"]) != len(f) or not np.allclose(w["time"], f, rtol=1e-9):
+            raise BlockError("the VTUNE load sweeps do not share one frequency grid")
+        g.append([float(x) for x in w["yr"]])
+        c.append([float(x) for x in w["yi"] / (2 * np.pi * f)])
+    c1m = [float(np.interp(6.0, np.log10(f), row)) for row in c]
+    if not all(np.isfinite(x) and x > 0 for x in c1m):
+        raise BlockError(f"VCO load on VTUNE not positive: {c1m}")
+    return {"vtune_v": list(pts), "c_f": c1m}, {"vtune_v": list(pts), "f_hz": [float(x) for x in f], "g_s": g,
+                                                "c_f": c}
 
 
 def vtune_load_read(folder, results):
     pts = grid(sr.corner()["vdd"])
-    c = [results[0][f"cv{k}"] for k in range(len(pts))]
-    if not all(np.isfinite(x) and x > 0 for x in c):
-        raise BlockError(f"VCO load on VTUNE not positive: {c}")
-    return {"vtune_v": pts, "c_f": c}
+    ws = [sr.read_wrdata(Path(folder) / "vtune_load" / f"y{k}.txt", ["yr", "yi"]) for k in range(len(pts))]
+    return load_table(ws, pts)
 
 
 def z_deck(vdd, freqs):
-    """lf with the VCO on VTUNE at rest: 1 A into VCP, VCP's DC from VMID through 1 Gohm."""
+    """lf with the VCO on VTUNE at rest: 1 A into VCP, VCP's DC from VMID through a choke."""
     body = f"""
 Vdd vdd 0 {vdd}
 Vddi vddi 0 {vdd}
@@ -619,8 +639,10 @@ Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
 Vten ten 0 {vdd}
+* The varactors' gate leakage would pull VCP off VMID through a large feed resistor, so VCP's DC comes through
+* a 1 MH choke, which is 60 Gohm at the lowest frequency.
 Vmid vmid 0 {vdd / 2}
-Rbig vmid vcp 1e9
+Lfeed vmid vcp 1e6
 Iac 0 vcp dc 0 ac 1
 Xlf vcp vtune 0 lf
 Xvco outp outn ctap vtune iref b0 b1 b2 ten vdd 0 vco
@@ -646,17 +668,15 @@ wrdata z.txt zr zi vr vi
     return sr.deck(body, title="model filter impedance with the VCO", cells=VCO_CELLS)
 
 
-Z_SPAN = (1e4, 1e8)
-
-
 def z_jobs(folder):
-    return [(z_deck(sr.corner()["vdd"], Z_SPAN), Path(folder) / "z", "z", ())]
+    return [(z_deck(sr.corner()["vdd"], Y_SPAN), Path(folder) / "z", "z", ())]
 
 
 def z_read(folder, results):
-    """Transimpedance VCP current to VTUNE by .ac, with the 1 Gohm DC feed taken out."""
+    """Transimpedance VCP current to VTUNE by .ac, with the choke's share of the current taken out."""
     w = sr.read_wrdata(Path(folder) / "z" / "z.txt", ["zr", "zi", "vr", "vi"])
-    zt = (w["zr"] + 1j * w["zi"]) / (1 - (w["vr"] + 1j * w["vi"]) / 1e9)
+    s = 2j * np.pi * w["time"]
+    zt = (w["zr"] + 1j * w["zi"]) / (1 - (w["vr"] + 1j * w["vi"]) / (s * 1e6))
     return {"f_hz": [float(x) for x in w["time"]], "re_ohm": [float(x) for x in zt.real],
             "im_ohm": [float(x) for x in zt.imag], "vtune_v": sr.corner()["vdd"] / 2}
 
@@ -726,7 +746,8 @@ def measure(folder, command):
         "pump": dict(icp_code=ICP_CODE, **figs["pump_sweep"], charge_v=figs["pump_charge"]["charge_v"],
                      charge_c=figs["pump_charge"]["charge_c"]),
         "pfd": figs["pump_charge"]["pfd"],
-        "filter": dict(**figs["filter"], c_vtune_f=figs["vtune_load"]),
+        "filter": dict(**figs["filter"], c_vtune_f=figs["vtune_load"][0]),
+        "y_vtune": figs["vtune_load"][1],
         "vforce": figs["vforce"],
         "lock_rules": {"w_count": W_COUNT, "settle_cycles": 32, "lock_windows": 8, "window_cycles": 32},
         "landing": landing,

@@ -28,47 +28,52 @@ class ModelError(ValueError):
 # ------------------------------------------------------------------------------------------------------------------
 # Loop gain
 # ------------------------------------------------------------------------------------------------------------------
-def z_filter(s, r1, c1, c2, r3=0.0, c3=0.0):
-    """Transimpedance from the pump current into VCP to VTUNE (ohm). C3 holds the VCO's own load as well.
-    c2 = 0 or c3 = 0 leaves that branch out."""
+def z_filter(s, r1, c1, c2, r3=0.0, c3=0.0, y3=0.0):
+    """Transimpedance from the pump current into VCP to VTUNE (ohm). y3 is a further admittance on VTUNE, the
+    VCO's load. c2 = 0 or c3 = y3 = 0 leaves that branch out."""
     s = np.asarray(s, dtype=complex)
     y = 1 / (r1 + 1 / (s * c1)) + s * c2
-    if c3 > 0:
-        y = y + 1 / (r3 + 1 / (s * c3))
-        return 1 / y / (1 + s * r3 * c3)
+    yt = s * c3 + y3
+    if np.any(yt != 0):
+        y = y + yt / (1 + r3 * yt)
+        return 1 / y / (1 + r3 * yt)
     return 1 / y
 
 
-def open_loop(f, icp, kvco, n, rc, delay=0.0):
-    """G(j 2 pi f) = (Icp / 2 pi) Z (2 pi Kvco / s) / N exp(-s delay)."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    return icp / (2 * np.pi) * z_filter(s, *rc) * (2 * np.pi * kvco / s) / n * np.exp(-s * delay)
+def open_loop(f, icp, kvco, n, rc, delay=0.0, load=None):
+    """G(j 2 pi f) = (Icp / 2 pi) Z (2 pi Kvco / s) / N exp(-s delay); load(f) is the VCO's admittance on VTUNE."""
+    f = np.asarray(f, dtype=float)
+    s = 2j * np.pi * f
+    y3 = 0.0 if load is None else load(f)
+    return icp / (2 * np.pi) * z_filter(s, *rc, y3=y3) * (2 * np.pi * kvco / s) / n * np.exp(-s * delay)
 
 
-def phase_deg(f, rc, delay=0.0):
+def phase_deg(f, rc, delay=0.0, load=None):
     """Phase of G in degrees, unwrapped: the integrator's -90, the filter's own, and the delay."""
     f = np.asarray(f, dtype=float)
-    return np.degrees(np.angle(z_filter(2j * np.pi * f, *rc))) - 90 - 360 * f * delay
+    y3 = 0.0 if load is None else load(f)
+    return np.degrees(np.angle(z_filter(2j * np.pi * f, *rc, y3=y3))) - 90 - 360 * f * delay
 
 
-def crossover(icp, kvco, n, rc, delay=0.0, span=F_SEARCH):
+def crossover(icp, kvco, n, rc, delay=0.0, load=None, span=F_SEARCH):
     """Unity-gain frequency fc (Hz) and phase margin (deg) of G."""
     if not (icp > 0 and kvco > 0 and n > 0):
         raise ModelError(f"Icp {icp}, Kvco {kvco} and N {n} must all be positive")
-    g = lambda f: np.log(abs(open_loop(f, icp, kvco, n, rc, delay)))
+    g = lambda f: np.log(abs(open_loop(f, icp, kvco, n, rc, delay, load)))
     if g(span[0]) < 0 or g(span[1]) > 0:
         raise ModelError(f"|G| does not cross 1 between {span[0]:.3g} and {span[1]:.3g} Hz")
     fc = brentq(g, *span, xtol=1e-3, rtol=1e-12)
-    return float(fc), float(180 + phase_deg(fc, rc, delay))
+    return float(fc), float(180 + phase_deg(fc, rc, delay, load))
 
 
 def step_response(row, t, step):
     """Phase error (s) after a phase step of `step` seconds at t = 0, the loop closed through G of one row.
 
-    G is rational but for the delay, which takes a second-order Pade form here: 4 ns against a settling of
-    microseconds."""
+    The VCO's load enters as its capacitance at 1 MHz, so G is rational but for the delay, which takes a
+    second-order Pade form here: 4 ns against a settling of microseconds."""
     from scipy import signal
     r1, c1, c2, r3, c3 = row["rc"]
+    c3 = c3 + row["c_vco"]
     k = row["icp"] * row["kvco"] / row["n"]
     num = k * np.array([r1 * c1, 1.0])
     den = np.polyadd(np.polymul([c1, 0], [r3 * c3, 1]),
@@ -150,11 +155,36 @@ def landing(blocks, mode, n):
     return dict(band=band, v=v, f=f, ends=ends, residual=r, v_lock=v_lock)
 
 
-def rc_at(blocks, v):
-    flt = blocks["filter"]
-    cv = flt["c_vtune_f"]
+def vco_load(blocks, v):
+    """The VCO's admittance on VTUNE at v as a function of frequency: the measured .ac table where the block
+    figures hold one, else the capacitance of filter.c_vtune_f. Also that capacitance at v."""
+    cv = blocks["filter"]["c_vtune_f"]
     c_vco = float(np.interp(v, cv["vtune_v"], cv["c_f"]))
-    return (flt["r1_ohm"], flt["c1_f"], flt["c2_f"], flt["r3_ohm"], flt["c3_f"] + c_vco), c_vco
+    y = blocks.get("y_vtune")
+    if not y:
+        return (lambda f: 2j * np.pi * np.asarray(f) * c_vco), c_vco
+    vt = np.asarray(y["vtune_v"], dtype=float)
+    lf = np.log10(np.asarray(y["f_hz"], dtype=float))
+    g, c = np.asarray(y["g_s"], dtype=float), np.asarray(y["c_f"], dtype=float)
+    if g.shape != (len(vt), len(lf)) or c.shape != g.shape:
+        raise ModelError(f"y_vtune tables of shape {g.shape}, {c.shape} against {len(vt)} x {len(lf)} points")
+    if not vt[0] <= v <= vt[-1]:
+        raise ModelError(f"VTUNE {v:.4f} V lies beyond the load table's {vt[0]:.3f}..{vt[-1]:.3f} V")
+    gv = np.array([np.interp(v, vt, col) for col in g.T])
+    cv_f = np.array([np.interp(v, vt, col) for col in c.T])
+
+    def load(f):
+        x = np.log10(np.asarray(f, dtype=float))
+        if np.any(x < lf[0] - 1e-9) or np.any(x > lf[-1] + 1e-9):
+            raise ModelError("a frequency lies beyond the load table")
+        return np.interp(x, lf, gv) + 2j * np.pi * np.asarray(f) * np.interp(x, lf, cv_f)
+
+    return load, c_vco
+
+
+def filter_rc(blocks):
+    flt = blocks["filter"]
+    return (flt["r1_ohm"], flt["c1_f"], flt["c2_f"], flt["r3_ohm"], flt["c3_f"])
 
 
 def loop_points(blocks):
@@ -171,11 +201,12 @@ def loop_points(blocks):
             for end, v in zip(("low", "high"), land["ends"]):
                 kv = slope_at(land["v"], land["f"], v)
                 icp = bl.icp_at(blocks["pump"], v)
-                rc, c_vco = rc_at(blocks, v)
-                fc, pm = crossover(icp, kv, n, rc, delay)
+                load, c_vco = vco_load(blocks, v)
+                rc = filter_rc(blocks)
+                fc, pm = crossover(icp, kv, n, rc, delay, load)
                 rows.append(dict(mode=mode, n=n, band=land["band"], end=end, vtune=v, kvco=kv, icp=icp,
                                  c_vco=c_vco, fc=fc, pm=pm, v_lock=land["v_lock"], residual=land["residual"],
-                                 rc=rc, delay=delay))
+                                 rc=rc, delay=delay, load=load))
     return rows
 
 
@@ -188,15 +219,15 @@ def worst(rows, mode):
 
 
 def z_error(blocks):
-    """Largest difference, in % of |Z|, between the element model with the VCO's load and the .ac of the filter
-    with the VCO attached (both at VMID)."""
+    """Largest difference, in % of |Z|, between the filter's elements with the VCO's measured load and the .ac
+    of the filter with the VCO attached (both at VMID)."""
     z = blocks.get("z_vtune")
     if not z:
         raise ModelError("block figures lack z_vtune")
     f = np.asarray(z["f_hz"], dtype=float)
     meas = np.asarray(z["re_ohm"]) + 1j * np.asarray(z["im_ohm"])
-    rc, _ = rc_at(blocks, z["vtune_v"])
-    model = z_filter(2j * np.pi * f, *rc)
+    load, _ = vco_load(blocks, z["vtune_v"])
+    model = z_filter(2j * np.pi * f, *filter_rc(blocks), y3=load(f))
     return float(np.max(np.abs(model - meas) / np.abs(meas)) * 100)
 
 
@@ -220,12 +251,11 @@ def bode(rows, path, title):
     fig, ax = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     for k, mode in enumerate(MODES):
         sel = [r for r in rows if r["mode"] == mode]
-        for r in (min(sel, key=lambda x: x["pm"]), max(sel, key=lambda x: x["fc"])):
-            g = open_loop(f, r["icp"], r["kvco"], r["n"], r["rc"], r["delay"])
+        for r, ls in ((min(sel, key=lambda x: x["pm"]), "-"), (max(sel, key=lambda x: x["fc"]), "--")):
+            g = open_loop(f, r["icp"], r["kvco"], r["n"], r["rc"], r["delay"], r["load"])
             lab = f"{mode}, N = {r['n']}, {r['end']} end: fc {r['fc'] / 1e6:.2f} MHz, PM {r['pm']:.1f} deg"
-            ls = "-" if r is sel[0] or r["pm"] == min(x["pm"] for x in sel) else "--"
             ax[0].semilogx(f, 20 * np.log10(abs(g)), ls, color=f"C{k}", lw=1, label=lab)
-            ax[1].semilogx(f, phase_deg(f, r["rc"], r["delay"]), ls, color=f"C{k}", lw=1)
+            ax[1].semilogx(f, phase_deg(f, r["rc"], r["delay"], r["load"]), ls, color=f"C{k}", lw=1)
     ax[0].axhline(0, color="k", lw=0.5)
     for x in (1e6, 2e6):
         ax[0].axvline(x, color="grey", lw=0.5, ls=":")

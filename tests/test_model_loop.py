@@ -39,8 +39,8 @@ def nodal_z(s, r1, c1, c2, r3, c3):
     return np.linalg.solve(y, np.array([1, 0, 0], dtype=complex))[2]
 
 
-def blocks_case():
-    return json.loads((CASES / "model_blocks.json").read_text())
+def blocks_case(name="model_blocks"):
+    return json.loads((CASES / f"{name}.json").read_text())
 
 
 # ------------------------------------------------------------------------------------------------------------------
@@ -190,6 +190,7 @@ def test_case_loop_figures():
     assert r["icp"] == pytest.approx(150e-6, rel=1e-9)
     assert r["c_vco"] == pytest.approx(1.5e-12, rel=1e-9)
     fc, pm = lp.crossover(150e-6, 400e6, 31, (5e3, 100e-12, 3e-12, 10e3, 0.5e-12 + 1.5e-12), 0.5 / 125e6 + 0.3e-9)
+    assert lp.filter_rc(blocks_case()) == (5e3, 100e-12, 3e-12, 10e3, 0.5e-12)
     assert r["fc"] == pytest.approx(fc, rel=1e-9)
     assert r["pm"] == pytest.approx(pm, rel=1e-9)
 
@@ -214,4 +215,46 @@ def test_case_file_is_what_its_generator_writes(tmp_path):
     sys.path.insert(0, str(CASES))
     import make_model_cases
     make_model_cases.main(tmp_path)
-    assert json.loads((tmp_path / "model_blocks.json").read_text()) == blocks_case()
+    for name in ("model_blocks", "model_blocks_load"):
+        assert json.loads((tmp_path / f"{name}.json").read_text()) == blocks_case(name)
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# The VCO's load as a measured table
+# ------------------------------------------------------------------------------------------------------------------
+def series_load(f, c=1.5e-12, r=20e3):
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return s * c / (1 + s * r * c)
+
+
+def test_load_table_gives_the_admittance_back():
+    load, c_vco = lp.vco_load(blocks_case("model_blocks_load"), 0.55)
+    f = np.array([1e4, 3.3e5, 1.4e6, 2.2e7, 1e8])
+    assert load(f) == pytest.approx(series_load(f), rel=2e-3)
+    assert c_vco == pytest.approx(1.5e-12)
+    with pytest.raises(lp.ModelError):
+        load(2e8)
+
+
+def test_loop_with_a_lossy_load_matches_the_analytic_one():
+    b = blocks_case("model_blocks_load")
+    rows = lp.loop_points(b)
+    r = next(x for x in rows if x["mode"] == "filter" and x["n"] == 31 and x["end"] == "high")
+    fc, pm = lp.crossover(r["icp"], r["kvco"], 31, lp.filter_rc(b), r["delay"], series_load)
+    assert r["fc"] == pytest.approx(fc, rel=1e-3)
+    assert r["pm"] == pytest.approx(pm, abs=0.05)
+    # the same capacitance as an ideal load gives another loop: the table is used
+    plain = next(x for x in lp.loop_points(blocks_case()) if x["mode"] == "filter" and x["n"] == 31
+                 and x["end"] == "high")
+    assert abs(plain["pm"] - r["pm"]) > 1
+
+
+def test_z_error_with_the_table_is_small():
+    assert lp.z_error(blocks_case("model_blocks_load")) < 0.2
+
+
+def test_garbled_load_table_fails():
+    b = blocks_case("model_blocks_load")
+    b["y_vtune"]["g_s"] = b["y_vtune"]["g_s"][:-1]
+    with pytest.raises(lp.ModelError):
+        lp.loop_points(b)

@@ -28,11 +28,17 @@ ELEMENTS   = dict(r1_ohm=5e3, c1_f=100e-12, c2_f=3e-12, r3_ohm=10e3, c3_f=0.5e-1
 C_VCO      = 1.5e-12
 ICP        = 150e-6
 MISMATCH   = 3e-6            # up is this much above ICP and down as much below
+R_LOAD     = 20e3            # model_blocks_load.json: the VCO's load is C_VCO behind this resistance
 
 
 def shape(v):
     v = np.asarray(v, dtype=float)
     return np.where(v < VMID, K_LOW * (v - VMID), K_HIGH * (v - VMID))
+
+
+def series_load(f):
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return s * C_VCO / (1 + s * R_LOAD * C_VCO)
 
 
 def blocks():
@@ -70,8 +76,24 @@ def blocks():
     }
 
 
+def blocks_load():
+    """As blocks(), with the VCO's load on VTUNE a series R-C given as a table of G and Im(Y)/w."""
+    b = blocks()
+    f = np.logspace(4, 8, 81)
+    y = series_load(f)
+    b["y_vtune"] = {"vtune_v": GRID, "f_hz": [float(x) for x in f], "g_s": [[float(x) for x in y.real]] * len(GRID),
+                    "c_f": [[float(x) for x in y.imag / (2 * np.pi * f)]] * len(GRID)}
+    fz = np.asarray(b["z_vtune"]["f_hz"])
+    rc = (ELEMENTS["r1_ohm"], ELEMENTS["c1_f"], ELEMENTS["c2_f"], ELEMENTS["r3_ohm"], ELEMENTS["c3_f"])
+    z = lp.z_filter(2j * np.pi * fz, *rc, y3=series_load(fz))
+    b["z_vtune"]["re_ohm"] = [float(x) for x in z.real]
+    b["z_vtune"]["im_ohm"] = [float(x) for x in z.imag]
+    return b
+
+
 def main(out=HERE):
     Path(out, "model_blocks.json").write_text(json.dumps(blocks(), indent=1) + "\n")
+    Path(out, "model_blocks_load.json").write_text(json.dumps(blocks_load(), indent=1) + "\n")
 
 
 if __name__ == "__main__":

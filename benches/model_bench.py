@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+# ==================================================================================================================
+# model_bench.py  Model bench: block figures, loop gain, lock time
+# ==================================================================================================================
+import argparse
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import spicerun as sr  # noqa: E402
+import measure as ms  # noqa: E402
+from model import blocks as bl  # noqa: E402
+from model import loop as lp  # noqa: E402
+
+Z_TOLERANCE_PCT = 3.0
+LOCK_SCRIPT     = ROOT / "model" / "lock.py"
+LOCK_FIGURES    = ("lock_filter_us", "lock_fallback_us")
+
+# Cross-pairings of process, supply, temperature and passives that the three corners leave out (make model SWEEP=1)
+CROSSINGS = {
+    "ss_cold":     dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+    "ff_hot_low":  dict(process="ff", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs"),
+    "ss_bcs":      dict(process="ss", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="wcs"),
+    "ff_wcs":      dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="bcs"),
+    "tt_rwcs_cbcs": dict(process="tt", vdd=1.2, temp=25, res="wcs", cap="bcs", hbt="typ"),
+    "tt_rbcs_cwcs": dict(process="tt", vdd=1.2, temp=25, res="bcs", cap="wcs", hbt="typ"),
+}
+
+
+def say(*a):
+    print(*a, flush=True)
+
+
+def lock_times(blocks_path, work):
+    """lock_filter_us and lock_fallback_us from model/lock.py driven by the RTL."""
+    if not LOCK_SCRIPT.exists():
+        raise lp.ModelError(f"{LOCK_SCRIPT.relative_to(ROOT)} is missing: the lock time with the RTL can't be run")
+    p = subprocess.run([sys.executable, str(LOCK_SCRIPT), str(blocks_path), "--work", str(work)], cwd=ROOT,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (Path(work) / "lock.log").write_text(p.stdout)
+    if p.returncode != 0:
+        raise lp.ModelError(f"model/lock.py exited {p.returncode}: {p.stdout.strip()[-400:]}")
+    got = {}
+    for name in LOCK_FIGURES:
+        m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", p.stdout, re.M)
+        if not m:
+            raise lp.ModelError(f"model/lock.py printed no {name}")
+        got[name] = float(m.group(1))
+        if not np.isfinite(got[name]) or got[name] <= 0:
+            raise lp.ModelError(f"model/lock.py printed {name} = {got[name]}")
+    return got
+
+
+def lock_plot(rows, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t = np.linspace(0, 6e-6, 3001)
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    for mode, color in zip(lp.MODES, ("C0", "C1")):
+        sel = [r for r in rows if r["mode"] == mode]
+        for r, ls in ((min(sel, key=lambda x: x["fc"]), "-"), (max(sel, key=lambda x: x["fc"]), "--")):
+            e = lp.step_response(r, t, 1e-9)
+            ax.plot(t * 1e6, e * 1e12, ls, color=color, lw=1,
+                    label=f"{mode}, N = {r['n']}, {r['end']} end, fc {r['fc'] / 1e6:.2f} MHz")
+    ax.axhline(25, color="r", lw=0.5)
+    ax.axhline(-25, color="r", lw=0.5)
+    ax.set_xlabel("time after a 1 ns phase step (us)")
+    ax.set_ylabel("FB - REF (ps)")
+    ax.set_ylim(-300, 1050)
+    ax.legend(fontsize=6)
+    ax.set_title(title, fontsize=8)
+    fig.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=110)
+
+
+def run_corner(args):
+    c = sr.corner()
+    folder = sr.run_dir("model")
+    t0 = time.time()
+    say(f"run: model bench, corner {c['name']} (vdd {c['vdd']} V, {c['temp']} C); block figures from the "
+        "schematic, loop figures from the model")
+    blocks = bl.measure(folder, "python3 benches/model_bench.py")
+    path = folder / "blocks.json"
+    path.write_text(json.dumps(blocks, indent=1))
+    if args.json:
+        Path(args.json).write_text(json.dumps(blocks, indent=1))
+    say(f"run: block figures in {path} ({blocks['vco_runs']} VCO runs)")
+    for mode in lp.MODES:
+        for n in bl.N_VALUES:
+            own = blocks["landing"][mode][str(n)]
+            say(f"run: {mode}, N = {n}: band {own['band']}, f(VTUNE) " +
+                ", ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in zip(own["vtune_v"], own["f_hz"])))
+
+    z_err = lp.z_error(blocks)
+    say(f"z_model_err_pct = {z_err:.3f}")
+    if z_err > Z_TOLERANCE_PCT:
+        raise lp.ModelError(f"the filter's elements with the VCO's load miss the .ac impedance by {z_err:.1f} %")
+
+    rows = lp.loop_points(blocks)
+    say(lp.table(rows))
+    for mode in lp.MODES:
+        lo, hi, pm = lp.worst(rows, mode)
+        # both ends of the window are judged, so the lowest and the highest fc are printed under the row's name
+        say(f"bw_{mode}_mhz = {lo / 1e6:.4f}")
+        say(f"bw_{mode}_mhz = {hi / 1e6:.4f}")
+        say(f"pm_{mode}_deg = {pm:.3f}")
+    if args.bode:
+        lp.bode(rows, args.bode, f"model bench, {c['name']}: loop gain from schematic block figures")
+    if args.lock_plot:
+        lock_plot(rows, args.lock_plot, f"model bench, {c['name']}: linear loop after a 1 ns phase step")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"model_core_s = {used.ru_utime + used.ru_stime:.0f}")
+    say(f"model_wall_s = {time.time() - t0:.0f}")
+
+    for name, value in lock_times(path, folder / "lock").items():
+        say(f"{name} = {value:.3f}")
+    return 0
+
+
+def crossing_env(name, spec, base):
+    """Environment that makes benches/spicerun.py take a crossing's header and the spice/ netlist."""
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = "\n".join([
+        f"* {name}: crossing of the model sweep",
+        f".lib {sr.MODELS}/cornerMOSlv.lib mos_{spec['process']}",
+        f".lib {sr.MODELS}/cornerMOShv.lib mos_{spec['process']}",
+        f".lib {sr.MODELS}/cornerRES.lib res_{spec['res']}",
+        f".lib {sr.MODELS}/cornerCAP.lib cap_{spec['cap']}",
+        f".lib {sr.MODELS}/cornerHBT.lib hbt_{spec['hbt']}",
+        f".lib {sr.MODELS}/cornerDIO.lib dio_{spec['process']}",
+        ".option seed=1",
+        f".temp {spec['temp']}",
+        f".param vdd={spec['vdd']}", ""])
+    (folder / "header.sp").write_text(header)
+    (folder / "netlist.sp").write_text(sr.netlist_text())
+    env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.sp"), SIGNOFF_NETLIST=str(folder / "netlist.sp"),
+               SIGNOFF_CORNER=name, SIGNOFF_VDD=str(spec["vdd"]), SIGNOFF_TEMP=str(spec["temp"]),
+               SIGNOFF_PROCESS=spec["process"], SIGNOFF_DIR=str(folder / "run"))
+    return env
+
+
+def sweep(args):
+    """Every crossing in turn, each as its own model bench run; a crossing that fails is recorded, not hidden."""
+    base = ROOT / "build" / "bench" / "sweep"
+    failed = []
+    for name, spec in CROSSINGS.items():
+        if args.only and name not in args.only:
+            continue
+        say(f"== {name}: {spec}")
+        cmd = [sys.executable, str(Path(__file__).resolve())]
+        p = subprocess.run(cmd, cwd=ROOT, env=crossing_env(name, spec, base), stdout=subprocess.PIPE,
+                           stderr=subprocess.STDOUT, text=True)
+        say(p.stdout.rstrip())
+        say(f"exit status {p.returncode}")
+        if p.returncode != 0:
+            failed.append(name)
+    if failed:
+        say(f"crossings that failed: {' '.join(failed)}")
+        return 1
+    return 0
+
+
+def main():
+    ap = argparse.ArgumentParser(description="model bench: block figures, loop gain, lock time")
+    ap.add_argument("--bode", help="write the Bode plot of the worst cases here")
+    ap.add_argument("--lock-plot", help="write the model's response to a phase step here")
+    ap.add_argument("--json", help="also write the block figures here")
+    ap.add_argument("--sweep", action="store_true", help="run the crossings the three corners leave out")
+    ap.add_argument("--only", nargs="*", help="with --sweep: these crossings alone")
+    args = ap.parse_args()
+    if args.sweep:
+        return sweep(args)
+    return run_corner(args)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sr.SimError, ms.MeasureError, bl.BlockError, lp.ModelError) as e:
+        print(f"model bench failed: {e}", file=sys.stderr)
+        sys.exit(1)
