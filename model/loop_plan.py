@@ -48,7 +48,8 @@ def cases(corners):
         scale = {k: f[k] / tt[k] for k in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")}
         for r in lp.loop_points(b):
             out.append(dict(corner=name, mode=r["mode"], n=r["n"], end=r["end"], icp=r["icp"], kvco=r["kvco"],
-                            c_vco=r["c_vco"], delay=r["delay"], scale=scale, fc_now=r["fc"], pm_now=r["pm"]))
+                            c_vco=r["c_vco"], load=r["load"], delay=r["delay"], scale=scale, fc_now=r["fc"],
+                            pm_now=r["pm"]))
     return out
 
 
@@ -57,9 +58,8 @@ def evaluate(rc, rows):
     out = []
     for r in rows:
         s = r["scale"]
-        rc_c = (rc[0] * s["r1_ohm"], rc[1] * s["c1_f"], rc[2] * s["c2_f"], rc[3] * s["r3_ohm"],
-                rc[4] * s["c3_f"] + r["c_vco"])
-        fc, pm = lp.crossover(r["icp"], r["kvco"], r["n"], rc_c, r["delay"])
+        rc_c = (rc[0] * s["r1_ohm"], rc[1] * s["c1_f"], rc[2] * s["c2_f"], rc[3] * s["r3_ohm"], rc[4] * s["c3_f"])
+        fc, pm = lp.crossover(r["icp"], r["kvco"], r["n"], rc_c, r["delay"], r["load"])
         out.append(dict(r, fc=fc, pm=pm))
     return out
 

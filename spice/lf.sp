@@ -4,20 +4,20 @@
 .subckt lf VCP VTUNE VSS
 
 * ---------------- zero: R1 and C1 ----------------
-XR1 VCP nz VSS rppd w=1u l=16u b=0 $ R1 4.18 kohm: centres fc on 1.41 MHz; 1 um wide as the bias's RB, so Icp*R1 holds over corners
-XC1A nz VSS cap_cmim w=149.8u l=149.8u $ C1 = 4 x 33.7 pF: zero at fc/5
-XC1B nz VSS cap_cmim w=149.8u l=149.8u $ C1, second quarter
-XC1C nz VSS cap_cmim w=149.8u l=149.8u $ C1, third quarter
-XC1D nz VSS cap_cmim w=149.8u l=149.8u $ C1, fourth quarter
+XR1 VCP nz VSS rppd w=1u l=16.34u b=0 $ R1 4.27 kohm: centres fc on 1.41 MHz; 1 um wide as the bias's RB, so Icp*R1 holds over corners
+XC1A nz VSS cap_cmim w=148.2u l=148.2u $ C1 = 4 x 33.0 pF: zero at fc/5
+XC1B nz VSS cap_cmim w=148.2u l=148.2u $ C1, second quarter
+XC1C nz VSS cap_cmim w=148.2u l=148.2u $ C1, third quarter
+XC1D nz VSS cap_cmim w=148.2u l=148.2u $ C1, fourth quarter
 
 * ---------------- ripple pole: C2 ----------------
-XC2 VCP VSS cap_cmim w=44.5u l=44.5u $ C2 2.98 pF = C1/45: with C3 and the varactors' load, the pole near 13 fc
+XC2 VCP VSS cap_cmim w=44u l=44u $ C2 2.93 pF = C1/45: with C3 and the varactors' load, ripple pole near 7.7 MHz
 
 * ---------------- third pole: R3 and C3 ----------------
 * The varactors load VTUNE with 1.2 to 1.9 pF over the landing range, more than C3 itself, so R3 is sized for
 * C3 with that load: the pole sits near 15 fc.
 XR3 VCP VTUNE VSS rppd w=1u l=13.4u b=0 $ R3 3.51 kohm: with C3 and the VCO's 1.5 pF, pole at 21 MHz
-XC3 VTUNE VSS cap_cmim w=19.3u l=19.3u $ C3 0.56 pF: keeps the pole within about 15 % as the varactor load moves
+XC3 VTUNE VSS cap_cmim w=19.3u l=19.3u $ C3 0.56 pF: steadies the pole against the varactors' 1.2 to 1.9 pF
 
 * ---------------- wire load estimates ----------------
 Cwnz nz VSS 60f $ about 300 um across the C1 array

@@ -7,8 +7,8 @@ modes, N = 30 and 31 and both ends of the landing range, against the specificati
 **Cause.** The filter was sized for a gain of 370 MHz/V with C3 alone at the third pole. The varactors' sources
 and drains sit on VTUNE and load it with 1.2 to 1.9 pF over the landing range, three times C3, so the pole of
 R3 (17.6 kohm) fell to about 4 MHz and the capacitance at VCP above the zero grew by half. The gain measured at
-the landing ends is 319 to 580 MHz/V, not a single design value.
+the landing ends is 305 to 574 MHz/V, not a single design value.
 
 **Fix.** R3 cut to 3.5 kohm so that the pole with the varactors' load sits near 15 fc, C2 at C1/45, the zero at
-fc/5, and R1 centring every case's fc on 1.41 MHz. The model gives 1.02 to 1.96 MHz and at least 60 deg.
-The fc margin is only about 2 % at each edge, because the VCO's gain varies by 1.8 times over the landing range.
+fc/5, and R1 centring every case's fc on 1.41 MHz. The model gives 1.01 to 1.98 MHz and at least 60 deg.
+The fc margin is only about 1 % at each edge, because the VCO's gain varies by 1.9 times over the landing ranges.
