@@ -29,12 +29,12 @@ LOCK_FIGURES    = ("lock_filter_us", "lock_fallback_us")
 
 # Cross-pairings of process, supply, temperature and passives that the three corners leave out (make model SWEEP=1)
 CROSSINGS = {
-    "ss_cold":     dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
-    "ff_hot_low":  dict(process="ff", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs"),
-    "ss_bcs":      dict(process="ss", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="wcs"),
-    "ff_wcs":      dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="bcs"),
-    "tt_rwcs_cbcs": dict(process="tt", vdd=1.2, temp=25, res="wcs", cap="bcs", hbt="typ"),
-    "tt_rbcs_cwcs": dict(process="tt", vdd=1.2, temp=25, res="bcs", cap="wcs", hbt="typ"),
+    "ss_cold":      dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+    "ff_hot_low":   dict(process="ff", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs"),
+    "ss_bcs":       dict(process="ss", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="wcs"),
+    "ff_wcs":       dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="bcs"),
+    "tt_rwcs_cbcs": dict(process="tt", vdd=1.20, temp=25,  res="wcs", cap="bcs", hbt="typ"),
+    "tt_rbcs_cwcs": dict(process="tt", vdd=1.20, temp=25,  res="bcs", cap="wcs", hbt="typ"),
 }
 
 
@@ -42,48 +42,34 @@ def say(*a):
     print(*a, flush=True)
 
 
-def lock_times(blocks_path, work):
-    """lock_filter_us and lock_fallback_us from model/lock.py driven by the RTL."""
-    if not LOCK_SCRIPT.exists():
-        raise lp.ModelError(f"{LOCK_SCRIPT.relative_to(ROOT)} is missing: the lock time with the RTL can't be run")
-    p = subprocess.run([sys.executable, str(LOCK_SCRIPT), str(blocks_path), "--work", str(work)], cwd=ROOT,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (Path(work) / "lock.log").write_text(p.stdout)
-    if p.returncode != 0:
-        raise lp.ModelError(f"model/lock.py exited {p.returncode}: {p.stdout.strip()[-400:]}")
+def parse_lock(text):
+    """lock_filter_us and lock_fallback_us from model/lock.py's output; each must be there once, finite and
+    positive."""
     got = {}
     for name in LOCK_FIGURES:
-        m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", p.stdout, re.M)
-        if not m:
-            raise lp.ModelError(f"model/lock.py printed no {name}")
-        got[name] = float(m.group(1))
+        m = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(m) != 1:
+            raise lp.ModelError(f"model/lock.py printed {name} {len(m)} times")
+        try:
+            got[name] = float(m[0])
+        except ValueError:
+            raise lp.ModelError(f"model/lock.py printed {name} = {m[0]}")
         if not np.isfinite(got[name]) or got[name] <= 0:
             raise lp.ModelError(f"model/lock.py printed {name} = {got[name]}")
     return got
 
 
-def lock_plot(rows, path, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    t = np.linspace(0, 6e-6, 3001)
-    fig, ax = plt.subplots(figsize=(6.4, 3.6))
-    for mode, color in zip(lp.MODES, ("C0", "C1")):
-        sel = [r for r in rows if r["mode"] == mode]
-        for r, ls in ((min(sel, key=lambda x: x["fc"]), "-"), (max(sel, key=lambda x: x["fc"]), "--")):
-            e = lp.step_response(r, t, 1e-9)
-            ax.plot(t * 1e6, e * 1e12, ls, color=color, lw=1,
-                    label=f"{mode}, N = {r['n']}, {r['end']} end, fc {r['fc'] / 1e6:.2f} MHz")
-    ax.axhline(25, color="r", lw=0.5)
-    ax.axhline(-25, color="r", lw=0.5)
-    ax.set_xlabel("time after a 1 ns phase step (us)")
-    ax.set_ylabel("FB - REF (ps)")
-    ax.set_ylim(-300, 1050)
-    ax.legend(fontsize=6)
-    ax.set_title(title, fontsize=8)
-    fig.tight_layout()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=110)
+def lock_times(blocks_path, work):
+    """Lock times from model/lock.py driven by the RTL."""
+    if not LOCK_SCRIPT.exists():
+        raise lp.ModelError(f"{LOCK_SCRIPT.relative_to(ROOT)} is missing: the lock time with the RTL can't be run")
+    Path(work).mkdir(parents=True, exist_ok=True)
+    p = subprocess.run([sys.executable, str(LOCK_SCRIPT), str(blocks_path), "--work", str(work)], cwd=ROOT,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (Path(work) / "lock.log").write_text(p.stdout)
+    if p.returncode != 0:
+        raise lp.ModelError(f"model/lock.py exited {p.returncode}: {p.stdout.strip()[-400:]}")
+    return parse_lock(p.stdout)
 
 
 def run_corner(args):
@@ -118,11 +104,12 @@ def run_corner(args):
         say(f"bw_{mode}_mhz = {hi / 1e6:.4f}")
         say(f"pm_{mode}_deg = {pm:.3f}")
     if args.bode:
-        lp.bode(rows, args.bode, f"model bench, {c['name']}: loop gain from schematic block figures")
+        lp.bode(rows, args.bode, f"model, {c['name']}: open-loop gain, lowest and highest fc of each mode")
     if args.lock_plot:
-        lock_plot(rows, args.lock_plot, f"model bench, {c['name']}: linear loop after a 1 ns phase step")
+        lp.step_plot(rows, args.lock_plot, f"model, {c['name']}: linear loop after a 1 ns phase step")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"model_sim_ns = {blocks['sim_ns']:.0f}")
     say(f"model_core_s = {used.ru_utime + used.ru_stime:.0f}")
     say(f"model_wall_s = {time.time() - t0:.0f}")
 

@@ -684,6 +684,14 @@ def z_read(folder, results):
 # ------------------------------------------------------------------------------------------------------------------
 # All blocks at the corner
 # ------------------------------------------------------------------------------------------------------------------
+def sim_seconds(got):
+    """Simulated time of the corner's transients: the VCO runs, the pump-charge runs and the divider runs."""
+    vco = sum(VCO_RUN[te][0] for _, te, _ in got)
+    charge = len(CHARGE_POINTS) * (T_FIRST + CHARGE_CYCLES[1] * TREF)
+    divider = len(N_VALUES) * DIVIDER_PERIODS / FREF
+    return vco + charge + divider
+
+
 def measure(folder, command):
     """Every block figure of the shared format, measured at this corner in `folder`."""
     c = sr.corner()
@@ -753,6 +761,8 @@ def measure(folder, command):
         "landing": landing,
         "z_vtune": figs["z"],
         "vco_runs": len(got),
+        "vco_points": [[b, te, v, got[(b, te, v)][0], got[(b, te, v)][1]] for b, te, v in sorted(got)],
+        "sim_ns": round(sim_seconds(got) * 1e9, 1),
         "measure_seconds": round(time.time() - t0, 1),
     }
 

@@ -251,7 +251,7 @@ def bode(rows, path, title):
     fig, ax = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     for k, mode in enumerate(MODES):
         sel = [r for r in rows if r["mode"] == mode]
-        for r, ls in ((min(sel, key=lambda x: x["pm"]), "-"), (max(sel, key=lambda x: x["fc"]), "--")):
+        for r, ls in ((min(sel, key=lambda x: x["fc"]), "-"), (max(sel, key=lambda x: x["fc"]), "--")):
             g = open_loop(f, r["icp"], r["kvco"], r["n"], r["rc"], r["delay"], r["load"])
             lab = f"{mode}, N = {r['n']}, {r['end']} end: fc {r['fc'] / 1e6:.2f} MHz, PM {r['pm']:.1f} deg"
             ax[0].semilogx(f, 20 * np.log10(abs(g)), ls, color=f"C{k}", lw=1, label=lab)
@@ -270,10 +270,35 @@ def bode(rows, path, title):
     fig.savefig(path, dpi=110)
 
 
+def step_plot(rows, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t = np.linspace(0, 3e-6, 3001)
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    for mode, color in zip(MODES, ("C0", "C1")):
+        sel = [r for r in rows if r["mode"] == mode]
+        for r, ls in ((min(sel, key=lambda x: x["fc"]), "-"), (max(sel, key=lambda x: x["fc"]), "--")):
+            e = step_response(r, t, 1e-9)
+            ax.plot(t * 1e6, e * 1e12, ls, color=color, lw=1,
+                    label=f"{mode}, N = {r['n']}, {r['end']} end, fc {r['fc'] / 1e6:.2f} MHz")
+    for y in (25, -25):
+        ax.axhline(y, color="r", lw=0.5)
+    ax.set_xlabel("time after a 1 ns phase step (us)")
+    ax.set_ylabel("FB - REF (ps)")
+    ax.set_ylim(-300, 1050)
+    ax.legend(fontsize=6)
+    ax.set_title(title, fontsize=8)
+    fig.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=110)
+
+
 def main():
     ap = argparse.ArgumentParser(description="loop bandwidth and phase margin from block figures")
     ap.add_argument("blocks", help="block figures (JSON)")
     ap.add_argument("--bode", help="write a Bode plot of the worst cases here")
+    ap.add_argument("--step-plot", help="write the response to a 1 ns phase step here")
     a = ap.parse_args()
     blocks = json.loads(Path(a.blocks).read_text())
     rows = loop_points(blocks)
@@ -284,7 +309,9 @@ def main():
         print(f"bw_{mode}_mhz = {hi / 1e6:.4f}")
         print(f"pm_{mode}_deg = {pm:.3f}")
     if a.bode:
-        bode(rows, a.bode, f"model: {blocks['source']}")
+        bode(rows, a.bode, f"model, {blocks['corner']}: open-loop gain, lowest and highest fc of each mode")
+    if a.step_plot:
+        step_plot(rows, a.step_plot, f"model, {blocks['corner']}: linear loop after a 1 ns phase step")
     return 0
 
 

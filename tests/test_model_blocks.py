@@ -266,3 +266,11 @@ def test_divider_with_too_few_edges_fails(wave):
     short = {k: v[keep] for k, v in w.items()}
     with pytest.raises(ms.MeasureError):
         bl.divider_counts(short, VDD)
+
+
+def test_simulated_time_of_a_corner():
+    got = {(2, 1, 0.6): (3.85e9, 0.6), (2, 0, 0.6): (3.86e9, 0.6), (4, 0, 0.25): (3.64e9, 0.25)}
+    vco = 14e-9 + 2 * 10e-9
+    charge = 3 * (2e-9 + 8 * TREF)
+    divider = 2 * 5.5 * TREF
+    assert bl.sim_seconds(got) == pytest.approx(vco + charge + divider)
