@@ -274,3 +274,43 @@ def test_simulated_time_of_a_corner():
     charge = 3 * (2e-9 + 8 * TREF)
     divider = 2 * 5.5 * TREF
     assert bl.sim_seconds(got) == pytest.approx(vco + charge + divider)
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# VCO load and filter impedance
+# ------------------------------------------------------------------------------------------------------------------
+def load_sweep(c, g, f):
+    return {"time": f, "yr": np.full_like(f, g), "yi": 2 * np.pi * f * c}
+
+
+def test_load_table_known_capacitance_and_conductance():
+    f = np.logspace(4, 8, 81)
+    ws = [load_sweep(2.0e-12, 1e-9, f), load_sweep(1.5e-12, 2e-9, f)]
+    short, table = bl.load_table(ws, [0.25, 0.6])
+    assert short["c_f"] == pytest.approx([2.0e-12, 1.5e-12], rel=1e-9)
+    assert table["g_s"][1][40] == pytest.approx(2e-9)
+    assert table["c_f"][0][80] == pytest.approx(2.0e-12, rel=1e-9)
+
+
+def test_load_table_refuses_unequal_grids_and_negative_loads():
+    f = np.logspace(4, 8, 81)
+    with pytest.raises(bl.BlockError):
+        bl.load_table([load_sweep(1e-12, 0, f), load_sweep(1e-12, 0, f * 1.01)], [0.25, 0.6])
+    with pytest.raises(bl.BlockError):
+        bl.load_table([load_sweep(-1e-12, 0, f)], [0.25])
+
+
+def test_z_read_takes_the_choke_out(tmp_path, monkeypatch):
+    f = np.array([1e4, 1e5, 1e6])
+    z = 1e3 - 5e4j * 1e4 / f
+    vcp = z * 1.3
+    (tmp_path / "z").mkdir()
+    rows = ["time zr zi vr vi"]
+    # the choke takes vcp / (s L) of the 1 A, so the node sees less than 1 A
+    seen = z * (1 - vcp / (2j * np.pi * f * 1e6))
+    for k in range(3):
+        rows.append(f"{f[k]:.12e} {seen[k].real:.12e} {seen[k].imag:.12e} {vcp[k].real:.12e} {vcp[k].imag:.12e}")
+    (tmp_path / "z" / "z.txt").write_text("\n".join(rows) + "\n")
+    monkeypatch.setenv("CORNER", "tt")
+    got = bl.z_read(tmp_path, None)
+    assert np.array(got["re_ohm"]) + 1j * np.array(got["im_ohm"]) == pytest.approx(z, rel=1e-9)
