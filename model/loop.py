@@ -302,6 +302,7 @@ def main():
     a = ap.parse_args()
     blocks = json.loads(Path(a.blocks).read_text())
     rows = loop_points(blocks)
+    print(f"run: loop model, model figures from the block figures of {blocks['source']}")
     print(table(rows))
     for mode in MODES:
         lo, hi, pm = worst(rows, mode)
