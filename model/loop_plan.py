@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT))
 from model import loop as lp  # noqa: E402
 
 BW_LIMITS  = (1.0e6, 2.0e6)
-PM_LIMIT   = 55.0
 FC_CENTRE  = np.sqrt(BW_LIMITS[0] * BW_LIMITS[1])
 C1_C2_MIN  = 30
 
@@ -133,6 +132,8 @@ def main():
         print(f"\nSized for zero at fc/{a.zero:g}, C1/C2 = {a.c_ratio:g}, third pole at {a.pole:g} fc with the "
               f"VCO's mean load at tt ({c_vco * 1e12:.2f} pF), C3 = {a.c3 * 1e12:.2f} pF, fc centred on "
               f"{FC_CENTRE / 1e6:.3f} MHz")
+    if rc[1] / rc[2] < C1_C2_MIN:
+        raise lp.ModelError(f"C1/C2 = {rc[1] / rc[2]:.1f} is below {C1_C2_MIN}")
     ev = evaluate(rc, rows)
     r1, c1, c2, r3, c3 = rc
     print(f"\nR1 = {r1:.1f} ohm, C1 = {c1 * 1e12:.2f} pF, C2 = {c2 * 1e12:.3f} pF, R3 = {r3:.1f} ohm, "

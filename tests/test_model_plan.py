@@ -57,3 +57,9 @@ def test_sizing_needs_tt(tmp_path):
     p.write_text(json.dumps(b))
     with pytest.raises(lpl.lp.ModelError):
         lpl.load([p])
+
+
+def test_c1_over_c2_below_30_is_refused(monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["loop_plan.py", str(CASES / "model_blocks.json"), "--c-ratio", "20"])
+    with pytest.raises(lpl.lp.ModelError):
+        lpl.main()
