@@ -435,34 +435,77 @@ def vforce_read(folder, results):
     return {"v_th_v": float(np.interp(0.0, il, w["vout"])), "r_th_ohm": float(rth)}
 
 
-DIVIDER_PERIODS = 5.5   # FB periods a divider run: one to start, then the counted ones
+# At ss and -40 C the chain takes about 40 ns to fall into step after its supply ramp, so each run lasts nine
+# FB periods and the last three are counted.
+DIVIDER_PERIODS = 9
+DIVIDER_COUNTED = 3
 
 
 def divider_deck(n, vdd):
-    """benches/divider.py's deck at N fref and ratio N, cut to DIVIDER_PERIODS."""
-    div = bench("divider")
-    text = div.body(n * FREF, n, vdd, False)
-    t = 1 / (n * FREF)
-    text, k = re.subn(r"^\.tran\s+(\S+)\s+\S+", lambda m: f".tran {m.group(1)} {DIVIDER_PERIODS * n * t:.6g}",
-                      text, flags=re.M)
-    if k != 1:
-        raise BlockError("benches/divider.py's deck has no single .tran line")
-    return sr.deck(text, title=f"model divider N = {n}", cells=["cmlbuf", "div23_cml", "div23_tspc"])
+    """cmlbuf and the divider chain at ratio N, clocked at N fref from a tank-like source."""
+    f = n * FREF
+    p = [((n - 16) >> k) & 1 for k in range(4)]
+    tstop = DIVIDER_PERIODS * n / f
+    body = f"""
+Vdd vdd 0 {vdd}
+
+* tank stand-in: 0.4 V a side at N fref through 100 ohm, and the VBN stand-in of the VCO decks
+Vtp tp 0 sin({vdd} 0.4 {f:.6g} 0 0 0)
+Vtn tn 0 sin({vdd} 0.4 {f:.6g} 0 0 180)
+Rtp tp outp 100
+Rtn tn outn 100
+Ivbn vdd vbn 100u
+XMvbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* buffer and chain, wired as in pll_top
+xbufd outp outn ckd_p ckd_n vbn vdd 0 cmlbuf
+xd1 ckd_p ckd_n mod2 p0 fo1 fb vbn vdd 0 div23_cml
+xd2 fo1 fo2 mod3 mod2 p1 vddt 0 div23_tspc
+xd3 fo2 fo3 mod4 mod3 p2 vddt 0 div23_tspc
+xd4 fo3 fo4 vddt mod4 p3 vddt 0 div23_tspc
+Cwd1 ckd_p 0 10f
+Cwd2 ckd_n 0 10f
+Cfb fb 0 30f
+Cfo1 fo1 0 4f
+Cfo2 fo2 0 4f
+Cfo3 fo3 0 4f
+Cfo4 fo4 0 1f
+Cm2 mod2 0 4f
+Cm3 mod3 0 4f
+Cm4 mod4 0 4f
+
+* The TSPC cells have no unique DC state, so their supply and codes ramp up after the operating point.
+Vddt vddt 0 pwl(0 0 200p {vdd})
+Vp0 p0 0 {p[0] * vdd}
+Vp1 p1 0 pwl(0 0 200p {p[1] * vdd})
+Vp2 p2 0 pwl(0 0 200p {p[2] * vdd})
+Vp3 p3 0 pwl(0 0 200p {p[3] * vdd})
+
+.options method=trap gminsteps=0
+.tran {1 / (50 * f):.6g} {tstop:.6g} 0 {1 / (50 * f):.6g}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(ckd_p) v(ckd_n) v(fb)
+.endc
+"""
+    return sr.deck(body, title=f"model divider N = {n}", cells=["cmlbuf", "div23_cml", "div23_tspc"])
 
 
 def divider_jobs(folder):
     vdd = sr.corner()["vdd"]
-    return [(divider_deck(n, vdd), Path(folder) / f"divider_{n}", "run", ["done_flag"]) for n in N_VALUES]
+    return [(divider_deck(n, vdd), Path(folder) / f"divider_{n}", "run", ()) for n in N_VALUES]
 
 
-def divider_counts(w, vdd, skip=1):
-    """Clock cycles between successive FB rising edges, the first `skip` FB edges left out."""
+def divider_counts(w, vdd, last=DIVIDER_COUNTED):
+    """Clock cycles between successive FB rising edges over the last `last` FB periods of the run."""
     t = w["time"]
     ck = ms.crossings(t, w["v(ckd_p)"] - w["v(ckd_n)"], 0.0, "rise")
     fb = ms.crossings(t, w["v(fb)"], vdd / 2, "rise")
-    if len(fb) < skip + 3:
-        raise ms.MeasureError(f"{len(fb)} FB edges, {skip + 3} needed")
-    return [int(c) for c in ms.cycle_counts(ck, fb[skip:])]
+    if len(fb) < last + 1:
+        raise ms.MeasureError(f"{len(fb)} FB edges, {last + 1} needed")
+    return [int(c) for c in ms.cycle_counts(ck, fb[-(last + 1):])]
 
 
 def divider_read(folder, results):

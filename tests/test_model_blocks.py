@@ -255,9 +255,10 @@ def test_lf_without_its_ports_fails():
 DIV_COLS = ["v(ckd_p)", "v(ckd_n)", "v(fb)"]
 
 
-def test_divider_counts_after_the_first_edge(wave):
-    assert bl.divider_counts(wave("div_n31", DIV_COLS), VDD) == [29, 31, 31, 31, 28]
-    assert bl.divider_counts(wave("div_n31_slip", DIV_COLS), VDD, skip=0) == [31, 31, 31, 30, 31, 31]
+def test_divider_counts_the_last_periods(wave):
+    assert bl.divider_counts(wave("div_n31", DIV_COLS), VDD) == [31, 31, 28]
+    assert bl.divider_counts(wave("div_n31", DIV_COLS), VDD, last=5) == [29, 31, 31, 31, 28]
+    assert bl.divider_counts(wave("div_n31_slip", DIV_COLS), VDD, last=6) == [31, 31, 31, 30, 31, 31]
 
 
 def test_divider_with_too_few_edges_fails(wave):
@@ -272,7 +273,7 @@ def test_simulated_time_of_a_corner():
     got = {(2, 1, 0.6): (3.85e9, 0.6), (2, 0, 0.6): (3.86e9, 0.6), (4, 0, 0.25): (3.64e9, 0.25)}
     vco = 14e-9 + 2 * 10e-9
     charge = 3 * (2e-9 + 8 * TREF)
-    divider = 2 * 5.5 * TREF
+    divider = 2 * 9 * TREF
     assert bl.sim_seconds(got) == pytest.approx(vco + charge + divider)
 
 
