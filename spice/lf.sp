@@ -4,14 +4,14 @@
 .subckt lf VCP VTUNE VSS
 
 * ---------------- zero: R1 and C1 ----------------
-XR1 VCP nz VSS rppd w=1u l=16.34u b=0 $ R1 4.27 kohm: centres fc on 1.41 MHz; 1 um wide as the bias's RB, so Icp*R1 holds over corners
-XC1A nz VSS cap_cmim w=148.2u l=148.2u $ C1 = 4 x 33.0 pF: zero at fc/5
-XC1B nz VSS cap_cmim w=148.2u l=148.2u $ C1, second quarter
-XC1C nz VSS cap_cmim w=148.2u l=148.2u $ C1, third quarter
-XC1D nz VSS cap_cmim w=148.2u l=148.2u $ C1, fourth quarter
+XR1 VCP nz VSS rppd w=1u l=16.45u b=0 $ R1 4.29 kohm: centres fc on 1.41 MHz; 1 um wide as the bias's RB, so the resistor corner cancels in Icp*R1
+XC1A nz VSS cap_cmim w=147.7u l=147.7u $ C1 = 4 x 32.7 pF: zero at fc/5
+XC1B nz VSS cap_cmim w=147.7u l=147.7u $ C1, second quarter
+XC1C nz VSS cap_cmim w=147.7u l=147.7u $ C1, third quarter
+XC1D nz VSS cap_cmim w=147.7u l=147.7u $ C1, fourth quarter
 
 * ---------------- ripple pole: C2 ----------------
-XC2 VCP VSS cap_cmim w=44u l=44u $ C2 2.93 pF = C1/45: with C3 and the varactors' load, ripple pole near 7.7 MHz
+XC2 VCP VSS cap_cmim w=43.85u l=43.85u $ C2 2.91 pF = C1/45: with C3 and the varactors' load, ripple pole near 7.7 MHz
 
 * ---------------- third pole: R3 and C3 ----------------
 * The varactors load VTUNE with 1.2 to 1.9 pF over the landing range, more than C3 itself, so R3 is sized for

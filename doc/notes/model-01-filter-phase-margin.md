@@ -10,5 +10,5 @@ R3 (17.6 kohm) fell to about 4 MHz and the capacitance at VCP above the zero gre
 the landing ends is 305 to 574 MHz/V, not a single design value.
 
 **Fix.** R3 cut to 3.5 kohm so that the pole with the varactors' load sits near 15 fc, C2 at C1/45, the zero at
-fc/5, and R1 centring every case's fc on 1.41 MHz. The model gives 1.01 to 1.98 MHz and at least 60 deg.
-The fc margin is only about 1 % at each edge, because the VCO's gain varies by 1.9 times over the landing ranges.
+fc/5, and R1 centring every case's fc on 1.41 MHz. The model gives 1.005 to 1.99 MHz and at least 59 deg.
+The fc margin is only about 0.5 % at each edge, because the VCO's gain varies by 1.9 times over the landing ranges (doc/notes/model-02-ss-cold-bandwidth.md).
