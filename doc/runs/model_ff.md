@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-The bench was run stand-alone on 2026-12-22 from 02:53:42 UTC, with spice/lf.sp of commit 0f7c679 and the corner
+The bench was run stand-alone on 2026-12-22 from 04:33:37 UTC, with spice/lf.sp of commit 413cb3e and the corner
 header that benches/spicerun.py writes for ff (1.26 V, -40 C, bcs passives):
 
     CORNER=ff BENCH_WORKERS=1 python3 benches/model_bench.py --json doc/runs/model_blocks_ff.json
@@ -18,48 +18,50 @@ printed under each bw name.
 
 | figure | limit | value |
 |---|---|---|
-| bw_filter_mhz | 1.0 .. 2.0 | 1.1220 .. 1.9782 |
-| pm_filter_deg | >= 55 | 60.500 |
-| bw_fallback_mhz | 1.0 .. 2.0 | 1.0670 .. 1.8003 |
-| pm_fallback_deg | >= 55 | 60.241 |
+| bw_filter_mhz | 1.0 .. 2.0 | 1.1285 .. 1.9897 |
+| pm_filter_deg | >= 55 | 60.502 |
+| bw_fallback_mhz | 1.0 .. 2.0 | 1.0731 .. 1.8109 |
+| pm_fallback_deg | >= 55 | 60.250 |
 | lock_filter_us, lock_fallback_us | <= 20 | not run (model/lock.py missing) |
 
 The following table gives every case of the loop model, at both ends of the landing range of the chosen band.
 
 | mode | N | band | end | VTUNE V | Kvco MHz/V | Icp uA | C_vco pF | fc MHz | PM deg |
 |---|---|---|---|---|---|---|---|---|---|
-| filter | 30 | 5 | low | 0.483 | 322 | 173.7 | 1.88 | 1.122 | 60.5 |
-| filter | 30 | 5 | high | 0.741 | 508 | 185.8 | 1.42 | 1.824 | 61.4 |
-| filter | 31 | 2 | low | 0.489 | 352 | 174.0 | 1.87 | 1.182 | 60.7 |
-| filter | 31 | 2 | high | 0.737 | 574 | 185.6 | 1.43 | 1.978 | 60.8 |
-| fallback | 30 | 5 | low | 0.482 | 305 | 173.6 | 1.88 | 1.067 | 60.2 |
-| fallback | 30 | 5 | high | 0.746 | 450 | 186.1 | 1.41 | 1.632 | 62.0 |
-| fallback | 31 | 2 | low | 0.489 | 336 | 174.0 | 1.87 | 1.132 | 60.6 |
-| fallback | 31 | 2 | high | 0.740 | 518 | 185.8 | 1.43 | 1.800 | 61.5 |
+| filter | 30 | 5 | low | 0.483 | 322 | 173.7 | 1.88 | 1.128 | 60.5 |
+| filter | 30 | 5 | high | 0.741 | 508 | 185.8 | 1.42 | 1.835 | 61.4 |
+| filter | 31 | 2 | low | 0.489 | 352 | 174.0 | 1.87 | 1.189 | 60.7 |
+| filter | 31 | 2 | high | 0.737 | 574 | 185.6 | 1.43 | 1.990 | 60.7 |
+| fallback | 30 | 5 | low | 0.482 | 305 | 173.6 | 1.88 | 1.073 | 60.2 |
+| fallback | 30 | 5 | high | 0.746 | 450 | 186.1 | 1.41 | 1.642 | 62.0 |
+| fallback | 31 | 2 | low | 0.489 | 336 | 174.0 | 1.87 | 1.139 | 60.6 |
+| fallback | 31 | 2 | high | 0.740 | 518 | 185.8 | 1.43 | 1.811 | 61.4 |
 
 ## 3. Block figures
 
-The block figures behind the model are summarised below. Bands 2 and 5 were measured in both modes; the other
-bands' f(VMID) follow from the tank relation.
+The block figures behind the model are summarised below. Bands 2, 5 were measured in filter mode and bands
+2, 5 in fallback mode; the other bands' f(VMID) follow from the tank relation.
 
 | figure | value |
 |---|---|
 | VCO f(VMID), bands 0 .. 7, filter | 3.9694, 3.9199, 3.8723, 3.8264, 3.7821, 3.7393, 3.6979, 3.6578 GHz |
 | VCO f(VMID), bands 0 .. 7, fallback | 3.9673, 3.9212, 3.8766, 3.8335, 3.7919, 3.7515, 3.7125, 3.6746 GHz |
 | Icp at VMID, up / down | 180.54 / 180.31 uA |
-| charge a cycle at zero phase error, VCP 0.350, 0.630, 0.850 V | +4.23, +2.21, +5.89 fC |
+| charge a cycle at zero phase error, VCP 0.350, 0.630, 0.850 V | +4.23, +2.21, +5.90 fC |
 | PFD reset overlap, REF to UP delay | 390.6 ps, 265.8 ps |
 | VFORCE Thevenin | 0.6304 V, 18.1 ohm |
 | divider, counted at N = 30 and 31 | 30 and 31 |
-| R1, C1, C2, R3, C3 | 3816.4 ohm, 118.73 pF, 2.640 pF, 3143.1 ohm, 0.546 pF |
+| R1, C1, C2, R3, C3 | 3841.6 ohm, 117.93 pF, 2.622 pF, 3143.1 ohm, 0.546 pF |
 | VCO load on VTUNE at 1 MHz, 0.25 V / VMID / 1.01 V | 2.31 / 1.64 / 0.87 pF |
-| z_model_err_pct | 0.121 |
+| z_model_err_pct | 0.122 |
 
-The VCO figures at ff come from the model's own VCO deck with VTUNE behind R3-C3. pll_top finds no operating
-point at ff yet (design review R11), so no pll_top figure confirms them.
+The VCO figures at ff come from the model's own VCO deck with VTUNE behind R3-C3. pll_top's operating point at
+ff needs a solver aid that is not yet in this work tree (design review R11), so no pll_top figure from this
+branch confirms them.
 
 ## 4. Bench time
 
-The run simulated 622 ns of transients (28 VCO runs, 14 of 10 ns in fallback mode and 14 of 14 ns in filter
-mode, three pump-charge runs of 66 ns and two divider runs of 44 ns) and took 397 core-seconds (6.6 core-minutes)
-and 399 s of wall time with one worker, beside about five other simulations on the 8-core machine.
+The run simulated 678 ns of transients (28 VCO runs, 14 of 10 ns in fallback mode and 14 of 14 ns in filter
+mode, three pump-charge runs of 66 ns and two divider runs of 72 ns) and took 417 core-seconds
+(7.0 core-minutes) and 418 s of wall time with one worker, beside other simulations on the
+8-core machine.

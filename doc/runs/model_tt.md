@@ -2,16 +2,16 @@
 
 ## 1. Run
 
-The bench was run stand-alone on 2026-12-22 from 02:39:46 UTC, with spice/lf.sp of commit 0f7c679 and the corner
+The bench was run stand-alone on 2026-12-22 from 04:20:08 UTC, with spice/lf.sp of commit 413cb3e and the corner
 header that benches/spicerun.py writes for tt (1.2 V, 25 C, typical passives):
 
     CORNER=tt BENCH_WORKERS=1 python3 benches/model_bench.py --json doc/runs/model_blocks_tt.json
 
 The block figures are schematic figures, and bw and pm are model figures. The run ended with exit status 1
 after the loop figures, because model/lock.py was not yet in this work tree, so lock_filter_us and
-lock_fallback_us were not measured. The plots doc/plots/model_bode_tt.png and model_lock_tt.png were drawn from
-the block figures by `python3 model/loop.py doc/runs/model_blocks_tt.json --bode doc/plots/model_bode_tt.png
---step-plot doc/plots/model_lock_tt.png`.
+lock_fallback_us were not measured. The plots doc/plots/model_bode_tt.png and model_lock_tt.png were
+drawn from the block figures by `python3 model/loop.py doc/runs/model_blocks_tt.json --bode
+doc/plots/model_bode_tt.png --step-plot doc/plots/model_lock_tt.png`.
 
 ## 2. Rows
 
@@ -20,45 +20,46 @@ printed under each bw name.
 
 | figure | limit | value |
 |---|---|---|
-| bw_filter_mhz | 1.0 .. 2.0 | 1.0780 .. 1.7376 |
-| pm_filter_deg | >= 55 | 61.811 |
-| bw_fallback_mhz | 1.0 .. 2.0 | 1.0467 .. 1.5803 |
-| pm_fallback_deg | >= 55 | 62.011 |
+| bw_filter_mhz | 1.0 .. 2.0 | 1.0844 .. 1.7479 |
+| pm_filter_deg | >= 55 | 61.727 |
+| bw_fallback_mhz | 1.0 .. 2.0 | 1.0528 .. 1.5897 |
+| pm_fallback_deg | >= 55 | 61.997 |
 | lock_filter_us, lock_fallback_us | <= 20 | not run (model/lock.py missing) |
 
 The following table gives every case of the loop model, at both ends of the landing range of the chosen band.
 
 | mode | N | band | end | VTUNE V | Kvco MHz/V | Icp uA | C_vco pF | fc MHz | PM deg |
 |---|---|---|---|---|---|---|---|---|---|
-| filter | 30 | 4 | low | 0.449 | 335 | 145.7 | 1.80 | 1.078 | 62.0 |
-| filter | 30 | 4 | high | 0.716 | 494 | 155.2 | 1.29 | 1.653 | 62.3 |
-| filter | 31 | 2 | low | 0.453 | 359 | 145.8 | 1.79 | 1.115 | 62.1 |
-| filter | 31 | 2 | high | 0.712 | 540 | 155.1 | 1.29 | 1.738 | 61.8 |
-| fallback | 30 | 4 | low | 0.450 | 324 | 145.7 | 1.80 | 1.047 | 62.0 |
-| fallback | 30 | 4 | high | 0.722 | 444 | 155.5 | 1.27 | 1.498 | 63.0 |
-| fallback | 31 | 2 | low | 0.455 | 348 | 145.9 | 1.79 | 1.087 | 62.1 |
-| fallback | 31 | 2 | high | 0.718 | 486 | 155.3 | 1.28 | 1.580 | 62.6 |
+| filter | 30 | 4 | low | 0.449 | 335 | 145.7 | 1.80 | 1.084 | 62.0 |
+| filter | 30 | 4 | high | 0.716 | 494 | 155.2 | 1.29 | 1.663 | 62.2 |
+| filter | 31 | 2 | low | 0.453 | 359 | 145.8 | 1.79 | 1.122 | 62.1 |
+| filter | 31 | 2 | high | 0.712 | 540 | 155.1 | 1.29 | 1.748 | 61.7 |
+| fallback | 30 | 4 | low | 0.450 | 324 | 145.7 | 1.80 | 1.053 | 62.0 |
+| fallback | 30 | 4 | high | 0.722 | 444 | 155.5 | 1.27 | 1.507 | 62.9 |
+| fallback | 31 | 2 | low | 0.455 | 348 | 145.9 | 1.79 | 1.093 | 62.1 |
+| fallback | 31 | 2 | high | 0.718 | 486 | 155.3 | 1.28 | 1.590 | 62.6 |
 
 ## 3. Block figures
 
-The block figures behind the model are summarised below. Bands 2 and 4 were measured in filter mode, and bands
-2, 4 and 5 in fallback mode; the other bands' f(VMID) follow from the tank relation.
+The block figures behind the model are summarised below. Bands 2, 4 were measured in filter mode and bands
+2, 4, 5 in fallback mode; the other bands' f(VMID) follow from the tank relation.
 
 | figure | value |
 |---|---|
 | VCO f(VMID), bands 0 .. 7, filter | 3.9622, 3.9063, 3.8527, 3.8012, 3.7518, 3.7042, 3.6584, 3.6143 GHz |
 | VCO f(VMID), bands 0 .. 7, fallback | 3.9583, 3.9054, 3.8546, 3.8057, 3.7587, 3.7163, 3.6753, 3.6356 GHz |
 | Icp at VMID, up / down | 150.59 / 150.51 uA |
-| charge a cycle at zero phase error, VCP 0.350, 0.600, 0.850 V | +3.08, +1.30, +5.60 fC |
+| charge a cycle at zero phase error, VCP 0.350, 0.600, 0.850 V | +3.09, +1.31, +5.60 fC |
 | PFD reset overlap, REF to UP delay | 521.9 ps, 367.9 ps |
 | VFORCE Thevenin | 0.6009 V, 29.0 ohm |
 | divider, counted at N = 30 and 31 | 30 and 31 |
-| R1, C1, C2, R3, C3 | 4266.7 ohm, 131.93 pF, 2.931 pF, 3511.7 ohm, 0.602 pF |
+| R1, C1, C2, R3, C3 | 4295.0 ohm, 131.05 pF, 2.911 pF, 3511.7 ohm, 0.602 pF |
 | VCO load on VTUNE at 1 MHz, 0.25 V / VMID / 0.95 V | 2.15 / 1.51 / 0.87 pF |
-| z_model_err_pct | 0.117 |
+| z_model_err_pct | 0.118 |
 
 ## 4. Bench time
 
-The run simulated 632 ns of transients (29 VCO runs, 15 of 10 ns in fallback mode and 14 of 14 ns in filter
-mode, three pump-charge runs of 66 ns and two divider runs of 44 ns) and took 429 core-seconds (7.2 core-minutes)
-and 432 s of wall time with one worker, beside about five other simulations on the 8-core machine.
+The run simulated 688 ns of transients (29 VCO runs, 15 of 10 ns in fallback mode and 14 of 14 ns in filter
+mode, three pump-charge runs of 66 ns and two divider runs of 72 ns) and took 393 core-seconds
+(6.5 core-minutes) and 394 s of wall time with one worker, beside other simulations on the
+8-core machine.
