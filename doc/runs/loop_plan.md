@@ -38,6 +38,16 @@ VCP = 0.52 V and 3.86011 GHz at 0.60 V (409 MHz/V), against 404 MHz/V on the mod
 
 and the same at 0.60 V. The VCO's absolute frequency on pll_top reads about 6 MHz higher than on the model's deck.
 
+At ff the gain was confirmed at the steepest landing end (filter mode, band 2, high end at 0.737 V). pll_top
+measured 3.910890 GHz at VCP = 0.698 V and 3.957114 GHz at 0.778 V (578 MHz/V), against 576 MHz/V on the model's
+deck between the same points. pll_top needs the solver aid of benches/spicerun.py on main (commit 41cf0d2) to
+find its operating point at ff, so these two runs were made on a copy of that commit with this record's
+spice/lf.sp, at 04:48 and 04:50 UTC:
+
+    CORNER=ff python3 benches/top_op.py --band 2 --tail filter --n 31 --vtune 0.698
+
+and the same at 0.778 V.
+
 ## 3. The filter before this sizing
 
 With the earlier filter (commit a834173: R1 5.19 kohm, C1 115.9 pF, C2 3.74 pF, R3 17.6 kohm, C3 0.6 pF) the

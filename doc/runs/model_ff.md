@@ -55,9 +55,9 @@ The block figures behind the model are summarised below. Bands 2, 5 were measure
 | VCO load on VTUNE at 1 MHz, 0.25 V / VMID / 1.01 V | 2.31 / 1.64 / 0.87 pF |
 | z_model_err_pct | 0.122 |
 
-The VCO figures at ff come from the model's own VCO deck with VTUNE behind R3-C3. pll_top's operating point at
-ff needs a solver aid that is not yet in this work tree (design review R11), so no pll_top figure from this
-branch confirms them.
+The VCO figures at ff come from the model's own VCO deck with VTUNE behind R3-C3. pll_top, run with the solver
+aid of main (commit 41cf0d2), gives 578 MHz/V at the steepest landing end against the deck's 576 MHz/V
+(doc/runs/loop_plan.md, section 2).
 
 ## 4. Bench time
 
