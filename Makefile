@@ -4,12 +4,13 @@ PYTHON ?= python3
 CORNER ?= tt
 TAIL ?= filter
 FULL ?= 0
+SWEEP ?= 0
 N_filter = 31
 N_fallback = 30
 N ?= $(N_$(TAIL))
 RUNS = build/bench
 
-.PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff logic vco-sweep vco-drift vco-checks
+.PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff logic model vco-sweep vco-drift vco-checks
 
 # the main job: the closed loop on transistors at one corner (tt, filter mode by default).
 # FULL=1: the whole-transistor settling run instead (hours at tt: doc/runs/loop_full_tt.md)
@@ -59,6 +60,15 @@ pfd:
 
 tspc:
 	CORNER=$(CORNER) $(PYTHON) benches/tspc.py
+
+# the model at one corner: block figures, loop gain, lock time; Bode plot and phase-step response to doc/plots/
+# SWEEP=1: the crossings that the three corners leave out, once (doc/runs/model_sweep.md)
+model:
+ifeq ($(SWEEP),1)
+	$(PYTHON) benches/model_bench.py --sweep
+else
+	CORNER=$(CORNER) $(PYTHON) benches/model_bench.py --bode doc/plots/model_bode_$(CORNER).png --lock-plot doc/plots/model_lock_$(CORNER).png
+endif
 
 # pll_ctrl in Icarus around the loop model, reset test and d_cosim deck (no corner)
 logic:
