@@ -67,6 +67,7 @@ def check_blocks(blocks):
             if sub not in blocks[key]:
                 raise BlockError(f"block figures: missing key {key}.{sub}")
 
+    # A band that was not measured is a null row and reads as NaN until it is asked for
     vco = blocks["vco"]
     vtune = _grid(vco["vtune_v"], "vco.vtune_v", increasing=True)
     tables = {}
@@ -74,13 +75,18 @@ def check_blocks(blocks):
         if tail not in vco["f_hz"]:
             raise BlockError(f"block figures: missing key vco.f_hz.{tail}")
         bands = vco["f_hz"][tail]
-        if len(bands) != 8:
-            raise BlockError(f"vco.f_hz.{tail}: {len(bands)} bands, expected 8")
-        table = np.array([_grid(row, f"vco.f_hz.{tail}[{b}]", vtune.size, increasing=True)
-                          for b, row in enumerate(bands)])
-        if np.any(np.diff(table[:, vtune.size // 2]) >= 0):
+        if not isinstance(bands, list) or len(bands) != 8:
+            raise BlockError(f"vco.f_hz.{tail}: expected a list of 8 bands, got {bands!r}")
+        table = np.full((8, vtune.size), np.nan)
+        for band, row in enumerate(bands):
+            if row is not None:
+                table[band] = _grid(row, f"vco.f_hz.{tail}[{band}]", vtune.size, increasing=True)
+        measured = table[~np.isnan(table[:, 0]), vtune.size // 2]
+        if np.any(np.diff(measured) >= 0):
             raise BlockError(f"vco.f_hz.{tail}: a higher band code must be a lower frequency")
         tables[tail] = table
+    if all(np.all(np.isnan(table)) for table in tables.values()):
+        raise BlockError("vco.f_hz: no band was measured in either mode")
 
     pump = blocks["pump"]
     vcp = _grid(pump["vcp_v"], "pump.vcp_v", increasing=True)
@@ -233,8 +239,25 @@ def static_charge(p, vcp, icp):
     return float(np.interp(vcp, p["charge_v"], p["charge_c"])) * scale
 
 
+def measured(p, tail, band):
+    """True where the block figures hold f(VTUNE) of this band and mode."""
+    return 0 <= band < 8 and not np.isnan(p["f_hz"][tail][band][0])
+
+
+def require_band(p, tail, band):
+    if not measured(p, tail, band):
+        raise BlockError(f"vco.f_hz.{tail}[{band}]: band {band} was not measured in {tail} mode")
+
+
+def require_every_band(p):
+    missing = [f"{tail}[{band}]" for tail in TAILS for band in range(8) if not measured(p, tail, band)]
+    if missing:
+        raise BlockError(f"vco.f_hz: band search needs every band, not measured: {' '.join(missing)}")
+
+
 def vco_frequency(p, tail, band, vtune):
     """f(band, VTUNE) by linear interpolation, held at the grid ends."""
+    require_band(p, tail, band)
     return float(np.interp(vtune, p["vtune_v"], p["f_hz"][tail][band]))
 
 
@@ -440,20 +463,20 @@ class Loop:
             return None
         return min(near, key=abs)
 
-    # ---- start in lock -------------------------------------------------------
-    def start_in_lock(self, controls, vtune0, phase_error_s):
-        """Loop in lock at VTUNE = vtune0 with the next FB edge phase_error_s from the REF edge
-        at self.t. The VCO curve is offset so that f(band, vtune0) = N fref exactly."""
+    # ---- start from release -------------------------------------------------
+    def release(self, controls, vtune0, phase_error_s):
+        """Loop just released by VFORCE: every filter node at vtune0, the VCO at its own f(band, vtune0),
+        and the next FB edge phase_error_s from the REF edge at self.t."""
+        if not abs(phase_error_s) < self.period / 2:
+            raise ValueError(f"phase error {phase_error_s:.4g} s is not within half a reference period")
         self.controls = controls
         self.filter.x = np.full(3, float(vtune0))
-        self.f_offset_hz = 0.0
-        f_lock = controls.n * self.p["fref_hz"]
-        self.f_offset_hz = f_lock - self.frequency(vtune0)
+        f_start = self.frequency(vtune0)
 
         # pre-roll half a period so that an early FB edge lands before its REF edge
         t_ref = self.t
         self.t = t_ref - self.period / 2
-        self.fb_target = f_lock * (phase_error_s + self.period / 2)
+        self.fb_target = f_start * (phase_error_s + self.period / 2)
         self.phase = 0.0
         self.fbc_pending = self.fb_target > FBC_LEAD_CYCLES
         self.run_until(t_ref, Period(t_ref=self.t, vcp=self.vcp, vtune=self.vtune, vwin=self.vwin()))
@@ -486,20 +509,22 @@ def settled_at(times, locked, errors, hold_edges, limit_s=LOCK_ERROR_S):
 
 
 # ------------------------------------------------------------------------------
-# Caller (c): phase step from lock
+# Caller (c): phase step from release
 # ------------------------------------------------------------------------------
 def step_response(params, tail, n, band, vtune0, phase_step_s, edges):
-    """FB-minus-REF edge error (s, FB late positive) at each of `edges` REF edges after a phase
-    step, from lock at VTUNE = vtune0 with a fixed band, the pump on and VFORCE off."""
+    """FB-minus-REF edge error (s, FB late positive) at each of `edges` REF edges from release, as the loop
+    bench's settling run starts: band fixed, pump on, VFORCE off, every filter node at vtune0, the VCO at its
+    own f(band, vtune0) and the first FB edge phase_step_s from the first REF edge."""
     if tail not in TAILS:
         raise ValueError(f"tail must be one of {TAILS}, got {tail!r}")
     if not 16 <= n <= 31:
         raise ValueError(f"N must be 16..31, got {n}")
     p = _checked(params)
+    require_band(p, tail, band)
     loop = Loop(p)
     controls = Controls(p=n - 16, band=band, icp=p["icp_code"], tail_en=int(tail == "filter"),
                         cp_en=1, vforce=0)
-    loop.start_in_lock(controls, vtune0, static_phase_error(p, vtune0) + phase_step_s)
+    loop.release(controls, vtune0, phase_step_s)
     errors = np.empty(edges)
     for k in range(edges):
         t_ref = loop.t
@@ -517,7 +542,7 @@ def step_response(params, tail, n, band, vtune0, phase_step_s, edges):
 def lock_times(blocks_path, work=None):
     """Lock time (us) in filter mode at N = 31 and fallback at N = 30, from reset release with
     preset codes, band search included, pll_ctrl in Icarus. Raises if either can't be measured."""
-    load_blocks(blocks_path)
+    require_every_band(load_blocks(blocks_path))
     sys.path.insert(0, str(ROOT / "tb"))
     import cocotb_run
     results = cocotb_run.run(["lock_time_filter", "lock_time_fallback"], blocks=Path(blocks_path).resolve(),

@@ -20,14 +20,15 @@ FREF = 125e6
 PERIOD = 1 / FREF
 
 
-def linear_blocks(icp=100e-6, kvco=400e6, r1=2e3, c1=200e-12, c2=1e-16, r3=1.0, c3=1e-16, charge=0.0):
+def linear_blocks(icp=100e-6, kvco=400e6, r1=2e3, c1=200e-12, c2=1e-16, r3=1.0, c3=1e-16, charge=0.0,
+                  f_offset=0.0):
     """A loop whose every block is ideal enough for a closed form: flat pump, linear VCO."""
     vtune = np.linspace(0.0, 1.2, 13)
-    curve = lambda band: [3.875e9 - 60e6 * band + kvco * (v - 0.6) for v in vtune]
+    curve = lambda band: [3.875e9 + f_offset - 60e6 * band + kvco * (v - 0.6) for v in vtune]
     tables = [curve(band) for band in range(8)]
     return dict(
         corner="tt", source="synthetic", fref_hz=FREF, vdd_v=1.2, vmid_v=0.6, window_v=[0.25, 0.95],
-        vco=dict(vtune_v=list(vtune), f_hz=dict(filter=tables, fallback=tables)),
+        vco=dict(vtune_v=list(vtune), f_hz=dict(filter=tables, fallback=copy.deepcopy(tables))),
         divider=dict(ratio_ok=True, n_measured={"31": 31}),
         pump=dict(icp_code=1, vcp_v=[0.0, 1.2], up_a=[icp, icp], dn_a=[icp, icp], charge_v=[0.3, 0.6, 0.9],
                   charge_c=[charge] * 3),
@@ -37,12 +38,14 @@ def linear_blocks(icp=100e-6, kvco=400e6, r1=2e3, c1=200e-12, c2=1e-16, r3=1.0, 
         vforce=dict(v_th_v=0.6, r_th_ohm=30.0))
 
 
-def second_order_error(step, t, icp=100e-6, kvco=400e6, r1=2e3, c1=200e-12, n=31):
-    """Phase error after a phase step of a loop with Z = R1 + 1/(s C1), continuous time."""
+def second_order_error(step, t, icp=100e-6, kvco=400e6, r1=2e3, c1=200e-12, n=31, f_offset=0.0):
+    """Edge error of a loop with Z = R1 + 1/(s C1), continuous time, after a phase step with the VCO
+    f_offset away from N fref at the start."""
     wn = math.sqrt(icp * kvco / (n * c1))
     zeta = r1 * c1 * wn / 2
     wd = wn * math.sqrt(1 - zeta**2)
-    return step * np.exp(-zeta * wn * t) * (np.cos(wd * t) - zeta / math.sqrt(1 - zeta**2) * np.sin(wd * t))
+    slope = -f_offset / (n * FREF)
+    return np.exp(-zeta * wn * t) * (step * np.cos(wd * t) + (slope - zeta * wn * step) / wd * np.sin(wd * t))
 
 
 # ------------------------------------------------------------------------------
@@ -61,6 +64,24 @@ def test_closed_form_catches_a_wrong_pump_current(scale):
     errors = lock.step_response(linear_blocks(icp=100e-6 * scale), "filter", 31, 0, 0.6, step, 400)
     closed = second_order_error(step, np.arange(400) * PERIOD)
     assert np.max(np.abs(errors - closed)) > 0.1 * step
+
+
+@pytest.mark.parametrize("f_offset", [5e6, -4e6])
+def test_frequency_offset_at_release_follows_its_closed_form(f_offset):
+    step = 100e-12
+    errors = lock.step_response(linear_blocks(f_offset=f_offset), "filter", 31, 0, 0.6, step, 400)
+    closed = second_order_error(step, np.arange(400) * PERIOD, f_offset=f_offset)
+    peak = np.max(np.abs(closed))
+    assert peak > 2 * step
+    assert np.max(np.abs(errors - closed)) < 0.03 * peak
+
+
+@pytest.mark.parametrize("f_offset, sign", [(1e6, -1), (-1e6, 1)])
+def test_a_fast_vco_at_release_brings_fb_early(f_offset, sign):
+    errors = lock.step_response(linear_blocks(f_offset=f_offset), "filter", 31, 0, 0.6, 0.0, 30)
+    assert abs(errors[0]) < 1e-15
+    assert np.all(np.sign(errors[1:]) == sign)
+    assert np.all(np.diff(np.abs(errors[:10])) > 0)
 
 
 def test_no_step_stays_at_rest():
@@ -83,7 +104,7 @@ def test_correction_cancels_the_error(step):
 def test_fb_late_raises_vtune(step, rises):
     loop = lock.Loop(linear_blocks())
     controls = lock.Controls(p=15, band=0, icp=1, tail_en=1, cp_en=1, vforce=0)
-    loop.start_in_lock(controls, 0.6, step)
+    loop.release(controls, 0.6, step)
     loop.step()
     assert (loop.vtune > 0.6) == rises
     assert abs(loop.vtune - 0.6) > 1e-4
@@ -94,8 +115,11 @@ def test_static_error_cancels_the_static_charge(charge, sign):
     blocks = linear_blocks(c2=4e-12, r3=10e3, c3=1e-12, charge=charge)
     offset = lock.static_phase_error(blocks, 0.6)
     assert offset == pytest.approx(sign * 12e-12, rel=1e-9)
-    errors = lock.step_response(blocks, "filter", 31, 0, 0.6, 0.0, 300)
-    assert np.max(np.abs(errors - offset)) < 0.2e-12
+    held = lock.step_response(blocks, "filter", 31, 0, 0.6, offset, 300)
+    assert np.max(np.abs(held - offset)) < 0.2e-12
+    settled = lock.step_response(blocks, "filter", 31, 0, 0.6, 0.0, 600)
+    assert abs(settled[0]) < 1e-15
+    assert np.max(np.abs(settled[-100:] - offset)) < 0.5e-12
 
 
 def test_static_charge_of_the_case_gives_fb_early():
@@ -118,6 +142,53 @@ def test_pump_charge_is_conserved():
     cell.advance(5e-6, 0.0, forced=False)
     assert cell.charge == pytest.approx(settled, rel=1e-9)
     assert np.ptp(cell.x) < 1e-9
+
+
+FULL_FILTER = dict(r1=4.29e3, c1=131e-12, c2=2.91e-12, r3=3.51e3, c3=0.6e-12)
+VCO_LOAD = dict(vtune_v=[0.25, 0.6, 0.95], c_f=[2.15e-12, 1.51e-12, 0.87e-12])
+
+
+def fine_step_filter(x0, current, width, stop):
+    """The third-order filter with the VCO's C(VTUNE), integrated in steps of at most 1 ps."""
+    from scipy.integrate import solve_ivp
+    f = FULL_FILTER
+
+    def slope(t, x, i):
+        c_tune = f["c3"] + np.interp(x[2], VCO_LOAD["vtune_v"], VCO_LOAD["c_f"])
+        i1, i3 = (x[1] - x[0]) / f["r1"], (x[1] - x[2]) / f["r3"]
+        return [i1 / f["c1"], (i - i1 - i3) / f["c2"], i3 / c_tune]
+
+    options = dict(method="RK45", rtol=1e-10, atol=1e-13, max_step=1e-12)
+    pulse = solve_ivp(slope, (0.0, width), x0, args=(current,), **options)
+    rest = solve_ivp(slope, (width, stop), pulse.y[:, -1], args=(0.0,), **options)
+    return rest.y[:, -1]
+
+
+def full_filter_loop(error):
+    blocks = linear_blocks(icp=150e-6, **FULL_FILTER)
+    blocks["filter"]["c_vtune_f"] = VCO_LOAD
+    loop = lock.Loop(blocks)
+    loop.release(lock.Controls(p=15, band=0, icp=1, tail_en=1, cp_en=1, vforce=0), 0.6, error)
+    return loop
+
+
+@pytest.mark.parametrize("error", [1e-9, 0.3e-9])
+def test_an_up_pulse_into_the_full_filter_matches_a_fine_step_integration(error):
+    loop = full_filter_loop(error)
+    loop.step()
+    expected = fine_step_filter([0.6] * 3, 150e-6, error, PERIOD)
+    jump = 150e-6 * error / FULL_FILTER["c2"]
+    assert np.max(np.abs(loop.filter.x - expected)) < 0.005 * jump
+    assert loop.vtune > 0.6
+
+
+def test_a_dn_pulse_into_the_full_filter_matches_a_fine_step_integration():
+    # FB is early, so the pulse ends at the REF edge where release() stops
+    loop = full_filter_loop(-0.6e-9)
+    expected = fine_step_filter([0.6] * 3, -150e-6, 0.6e-9, 0.6e-9)
+    jump = 150e-6 * 0.6e-9 / FULL_FILTER["c2"]
+    assert np.max(np.abs(loop.filter.x - expected)) < 0.005 * jump
+    assert loop.vcp < 0.6 - 0.9 * jump
 
 
 def test_charge_with_the_vco_load_is_conserved():
@@ -282,6 +353,58 @@ def test_a_missing_key_fails(path):
 def test_garbled_figures_fail(change):
     blocks = json.loads(CASE.read_text())
     change(blocks)
+    with pytest.raises(lock.BlockError):
+        lock.check_blocks(blocks)
+
+
+def one_band(blocks, tail, band):
+    """The loop bench's block figures: one band of one mode measured, every other row null."""
+    for mode in lock.TAILS:
+        rows = blocks["vco"]["f_hz"][mode]
+        for code in range(8):
+            if (mode, code) != (tail, band):
+                rows[code] = None
+    return blocks
+
+
+def test_null_rows_of_unmeasured_bands_are_taken():
+    params = lock.check_blocks(one_band(json.loads(CASE.read_text()), "fallback", 5))
+    assert lock.measured(params, "fallback", 5)
+    assert not lock.measured(params, "fallback", 4) and not lock.measured(params, "filter", 5)
+    assert lock.vco_frequency(params, "fallback", 5, 0.6) == pytest.approx(3.7542e9)
+
+
+def test_step_response_runs_on_the_one_measured_band():
+    blocks = one_band(linear_blocks(), "filter", 0)
+    errors = lock.step_response(blocks, "filter", 31, 0, 0.6, 100e-12, 50)
+    assert errors[0] == pytest.approx(100e-12, rel=0.03)
+
+
+@pytest.mark.parametrize("tail, band", [("filter", 1), ("fallback", 0)])
+def test_a_band_that_was_not_measured_is_refused(tail, band):
+    blocks = one_band(linear_blocks(), "filter", 0)
+    with pytest.raises(lock.BlockError):
+        lock.step_response(blocks, tail, 31, band, 0.6, 100e-12, 5)
+    with pytest.raises(lock.BlockError):
+        lock.vco_frequency(lock.check_blocks(blocks), tail, band, 0.6)
+
+
+def test_lock_time_needs_every_band():
+    lock.require_every_band(lock.load_blocks(CASE))
+    with pytest.raises(lock.BlockError):
+        lock.require_every_band(lock.check_blocks(one_band(json.loads(CASE.read_text()), "filter", 2)))
+
+
+def test_no_measured_band_fails():
+    blocks = json.loads(CASE.read_text())
+    blocks["vco"]["f_hz"] = {mode: [None] * 8 for mode in lock.TAILS}
+    with pytest.raises(lock.BlockError):
+        lock.check_blocks(blocks)
+
+
+def test_band_order_is_checked_across_null_rows():
+    blocks = one_band(json.loads(CASE.read_text()), "filter", 2)
+    blocks["vco"]["f_hz"]["filter"][5] = json.loads(CASE.read_text())["vco"]["f_hz"]["filter"][0]
     with pytest.raises(lock.BlockError):
         lock.check_blocks(blocks)
 
