@@ -94,9 +94,9 @@ def header_text():
 
 def netlist_text(cells=CELLS):
     """The cells' subcircuits: signoff's netlist, or spice/NAME.sp stand-alone (with the kit's stdcells)."""
+    parts = [f".include {STDCELL}"]  # pll_top's FBC inverters are kit cells
     if under_signoff():
-        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    parts = [f".include {STDCELL}"]
+        return "\n".join(parts + [Path(os.environ["SIGNOFF_NETLIST"]).read_text()])
     for c in cells:
         f = ROOT / "spice" / f"{c}.sp"
         if f.exists():
@@ -143,6 +143,12 @@ def deck(body, title="baztailpll bench", cells=CELLS, pll_top=False, op_aid=Fals
     return "\n".join(parts) + "\n"
 
 
+def joined_log(out, err):
+    """One log of a batch run: ngspice's stdout (the printed figures), then its stderr apart, so that a note
+    written unbuffered to stderr never splits a figure printed to the buffered stdout."""
+    return out + ("\n---- stderr\n" + err if err else "")
+
+
 def run(text, folder, name="run", expect=()):
     """Run one deck in its own folder. Returns the log's 'name = value' pairs as floats.
 
@@ -154,11 +160,11 @@ def run(text, folder, name="run", expect=()):
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
-                       stderr=subprocess.STDOUT, text=True)
-    log.write_text(p.stdout)
+                       stderr=subprocess.PIPE, text=True)
+    log.write_text(joined_log(p.stdout, p.stderr))
     if p.returncode != 0:
         raise SimError(f"ngspice exited {p.returncode} in {folder}/{name}.sp; see {log}")
-    bad = [m.group(0) for m in _ERR.finditer(p.stdout)
+    bad = [m.group(0) for m in _ERR.finditer(p.stdout + "\n" + p.stderr)
            if "measure" not in m.group(0).lower() or "failed" in m.group(0).lower()]
     if bad:
         raise SimError(f"ngspice reported an error in {folder}/{name}.sp: {bad[0].strip()}; see {log}")
@@ -275,16 +281,20 @@ def run_timed(text, folder, name="run", expect=(), kind="run", sim_s=0.0):
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     t0 = time.time()
-    p = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True)
-    out = p.stdout.read()
-    _, status, usage = os.wait4(p.pid, 0)
+    err_path = folder / f"{name}.stderr"
+    with open(err_path, "w") as err_file:
+        p = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                             stderr=err_file, text=True)
+        out = p.stdout.read()
+        _, status, usage = os.wait4(p.pid, 0)
     p.returncode = os.waitstatus_to_exitcode(status)
     charge(kind, usage.ru_utime + usage.ru_stime, time.time() - t0, sim_s)
-    log.write_text(out)
+    err = err_path.read_text()
+    err_path.unlink()
+    log.write_text(joined_log(out, err))
     if p.returncode != 0:
         raise SimError(f"ngspice exited {p.returncode} in {folder}/{name}.sp; see {log}")
-    bad = _errors(out)
+    bad = _errors(out + "\n" + err)
     if bad:
         raise SimError(f"ngspice reported an error in {folder}/{name}.sp: {bad[0]}; see {log}")
     vals = {k.lower(): float(v) for k, v in _MEAS.findall(out) if _is_float(v)}
