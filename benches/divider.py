@@ -77,10 +77,10 @@ def check(folder, freq, n, vdd, with_quad):
 
 
 def fbc_figures(t, fbc, fb_edges, vdd):
-    """FBC's high time and its lead on FB in each FB period: one FBC rising edge a period, or an error."""
+    """How far FBC rises ahead of FB, and its high time, in each FB period: one FBC rising edge a period."""
     rise = ms.crossings(t, fbc, vdd / 2, "rise")
     fall = ms.crossings(t, fbc, vdd / 2, "fall")
-    leads, highs = [], []
+    aheads, highs = [], []
     for start, end in zip(fb_edges[:-1], fb_edges[1:]):
         inside = rise[(rise > start) & (rise <= end)]
         if len(inside) != 1:
@@ -88,9 +88,9 @@ def fbc_figures(t, fbc, fb_edges, vdd):
         after = fall[fall > inside[0]]
         if not len(after):
             raise ms.MeasureError(f"FBC never fell after its rise at {inside[0] * 1e9:.3f} ns")
-        leads.append(end - inside[0])
+        aheads.append(end - inside[0])
         highs.append(after[0] - inside[0])
-    return np.array(leads), np.array(highs)
+    return np.array(aheads), np.array(highs)
 
 
 def check_wave(d, n, vdd, with_quad, freq=None):
@@ -125,14 +125,14 @@ def check_wave(d, n, vdd, with_quad, freq=None):
         res["why"] = f"FB levels {vmin:.3f}..{vmax:.3f} V not full"
         return res
     try:
-        leads, highs = fbc_figures(t, d["v(fbc)"], edges, vdd)
+        aheads, highs = fbc_figures(t, d["v(fbc)"], edges, vdd)
     except ms.MeasureError as e:
         res["why"] = f"FBC: {e}"
         return res
-    res["fbc_lead"] = (float(leads.min()), float(leads.max()))
+    res["fbc_ahead"] = (float(aheads.min()), float(aheads.max()))
     res["fbc_high"] = float(highs.min())
     if freq:
-        res["fbc_lead_cycles"] = (res["fbc_lead"][0] * freq, res["fbc_lead"][1] * freq)
+        res["fbc_ahead_cycles"] = (res["fbc_ahead"][0] * freq, res["fbc_ahead"][1] * freq)
     res["ok"] = True
     return res
 
@@ -180,8 +180,8 @@ def main():
         tag = f"{f / 1e9:.3f}GHz N={n}" + (" (with quadgen)" if q else "")
         if r["ok"]:
             print(f"# {tag}: counts {r['counts']}, FB {r['levels'][0]:.3f}..{r['levels'][1]:.3f} V, "
-                  f"FBC high {r['fbc_high'] * 1e9:.3f} ns, ahead of FB {r['fbc_lead'][0] * 1e9:.3f}.."
-                  f"{r['fbc_lead'][1] * 1e9:.3f} ns ({r['fbc_lead_cycles'][0]:.2f}..{r['fbc_lead_cycles'][1]:.2f}"
+                  f"FBC high {r['fbc_high'] * 1e9:.3f} ns, ahead of FB {r['fbc_ahead'][0] * 1e9:.3f}.."
+                  f"{r['fbc_ahead'][1] * 1e9:.3f} ns ({r['fbc_ahead_cycles'][0]:.2f}..{r['fbc_ahead_cycles'][1]:.2f}"
                   f" input periods)")
         else:
             print(f"# FAIL {tag}: {r['why']}")
@@ -195,8 +195,8 @@ def main():
         runs = [res[(f, n, False)] for n in (30, 31)]
         if all(r["ok"] for r in runs):
             print(f"fbc_high_min_ns_{label} = {min(r['fbc_high'] for r in runs) * 1e9:.4f}")
-            print(f"fbc_lead_min_ns_{label} = {min(r['fbc_lead'][0] for r in runs) * 1e9:.4f}")
-            print(f"fbc_lead_max_ns_{label} = {max(r['fbc_lead'][1] for r in runs) * 1e9:.4f}")
+            print(f"fbc_ahead_min_ns_{label} = {min(r['fbc_ahead'][0] for r in runs) * 1e9:.4f}")
+            print(f"fbc_ahead_max_ns_{label} = {max(r['fbc_ahead'][1] for r in runs) * 1e9:.4f}")
     print(f"fastest_band_ghz = {fastest / 1e9:.3f}")
 
     # fmax sweep above the highest listed point, two frequencies at a time, until a failure

@@ -63,10 +63,13 @@ def analyse(d, freq, code, vdd):
     fin_r = crossings(t, d["v(fin)"], vdd / 2)
     mod_r = crossings(t, d["v(mod2)"], vdd / 2)
     res = dict(ok=False, why="")
-    if len(mod_r) < SETTLE_OUT + COUNT_OUT:
-        res["why"] = f"only {len(mod_r)} MODOUT2 rising edges"
+
+    # the window opens after SETTLE_OUT output periods of time, not edges, because the chain can glitch at start
+    settled = mod_r[mod_r > SETTLE_OUT * n_exp / freq]
+    if len(settled) < COUNT_OUT:
+        res["why"] = f"only {len(settled)} MODOUT2 rising edges after settling"
         return res
-    use = mod_r[SETTLE_OUT:SETTLE_OUT + COUNT_OUT]
+    use = settled[:COUNT_OUT]
     counts = [int(c) for c in ms.cycle_counts(fin_r, use)]
     res["counts"] = counts
     # levels of MODOUT2 within the checked window
@@ -106,11 +109,10 @@ def analyse(d, freq, code, vdd):
         ts = [b[b > x][0] - x for x in a[(a > use[0]) & (a < use[-1])] if np.any(b > x)]
         return max(ts) if ts else np.nan
     res["edges"] = {n: (edge(d[n], True), edge(d[n], False)) for n in ("v(fo2)", "v(mod2)")}
-    # MODOUT2 high time: each of four rising edges after settling to the next falling edge (paired by time, so
-    # that a falling edge before the first rise, from a start high, does not shift the pairs)
+    # MODOUT2 high time, each rise paired by time with the next fall, so a start high shifts no pair
     mod_f = crossings(t, d["v(mod2)"], vdd / 2, rising=False)
-    widths = [mod_f[mod_f > r][0] - r for r in mod_r[SETTLE_OUT:SETTLE_OUT + 4] if np.any(mod_f > r)]
-    res["mod_width"] = np.mean(widths) if len(mod_r) > SETTLE_OUT + 4 and len(widths) == 4 else np.nan
+    widths = [mod_f[mod_f > r][0] - r for r in use[:4] if np.any(mod_f > r)]
+    res["mod_width"] = np.mean(widths) if len(widths) == 4 else np.nan
     return res
 
 

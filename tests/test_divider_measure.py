@@ -65,23 +65,23 @@ def test_few_edges_or_garbled_fail(wave, tmp_path, case):
 
 
 # ---------------------------------------------------------------- FBC
-def test_fbc_lead_and_high_time(wave):
+def test_fbc_ahead_and_high_time(wave):
     r = divider.check_wave(wave("div_n31", COLS), 31, VDD, False, mc.DIV_F)
     assert r["ok"]
     # FBC rises 14 clock periods less 20 ps ahead of FB and stays high 8 periods
-    assert r["fbc_lead"] == pytest.approx((14 * TC - 20 * PS, 14 * TC - 20 * PS), abs=0.01 * PS)
+    assert r["fbc_ahead"] == pytest.approx((14 * TC - 20 * PS, 14 * TC - 20 * PS), abs=0.01 * PS)
     assert r["fbc_high"] == pytest.approx(8 * TC, abs=0.01 * PS)
-    assert r["fbc_lead_cycles"][0] == pytest.approx(14 - 20 * PS / TC, abs=1e-6)
+    assert r["fbc_ahead_cycles"][0] == pytest.approx(14 - 20 * PS / TC, abs=1e-6)
 
 
 @pytest.mark.parametrize("name", ["div_n30_fbc_a", "div_n30_fbc_b"])
 def test_fbc_least_and_greatest_in_either_order(wave, name):
-    # leads of 13, 14, 15 periods and highs of 7, 8, 9 in the window, in opposite orders in the two cases
+    # FBC 13, 14, 15 periods ahead and highs of 7, 8, 9 in the window, in opposite orders in the two cases
     r = divider.check_wave(wave(name, COLS), 30, VDD, False)
     assert r["ok"]
-    assert r["fbc_lead"] == pytest.approx((13 * TC - 20 * PS, 15 * TC - 20 * PS), abs=0.01 * PS)
+    assert r["fbc_ahead"] == pytest.approx((13 * TC - 20 * PS, 15 * TC - 20 * PS), abs=0.01 * PS)
     assert r["fbc_high"] == pytest.approx(7 * TC, abs=0.01 * PS)
-    assert "fbc_lead_cycles" not in r
+    assert "fbc_ahead_cycles" not in r
 
 
 def test_fbc_pulse_missing_or_doubled_fails(wave):

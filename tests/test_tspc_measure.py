@@ -68,3 +68,19 @@ def test_width_when_modout2_starts_high(wave):
                             VDD * (1.02e-9 - d["time"]) / 0.04e-9, d["v(mod2)"])
     r = tspc.analyse(d, mc.TSPC_F, 7, VDD)
     assert r["mod_width"] == pytest.approx(1000 * PS + 120 * PS - 182.5 * PS, abs=0.01 * PS)
+
+
+def test_glitches_at_start_are_not_counted(wave):
+    # two 40 ps pulses on MODOUT2 before its first real edge, as the chain can give when it starts from 0 V;
+    # counted as output periods they would open the window three edges early
+    d = wave("tspc", COLS)
+    t = d["time"]
+    glitch = np.zeros_like(t)
+    for start in (0.55e-9, 0.75e-9):
+        glitch = np.maximum(glitch, np.interp(t, [start, start + 10 * PS, start + 30 * PS, start + 40 * PS],
+                                              [0, VDD, VDD, 0], left=0, right=0))
+    d["v(mod2)"] = np.maximum(d["v(mod2)"], glitch)
+    r = tspc.analyse(d, mc.TSPC_F, 7, VDD)
+    assert r["ok"], r["why"]
+    assert r["counts"] == [15] * 7
+    assert r["mod_width"] == pytest.approx(1000 * PS + 120 * PS - 182.5 * PS, abs=0.01 * PS)

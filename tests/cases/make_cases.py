@@ -348,7 +348,7 @@ DIV_CM, DIV_AMP = 0.75, 0.3   # ckd_p = CM + triangle, ckd_n = CM - triangle (sw
 DIV_IDD = -1.5e-3             # i(vddd) from a little before the checked window (1.8 mW at 1.2 V)
 DIV_FBC_DELAY = 20e-12        # FBC rises this much later than a whole number of clock periods before FB
 # name: (N the test asks for, intervals between successive FB rising edges in clock cycles, FB high level,
-#        FBC's lead on each FB edge in clock cycles, FBC's high time in clock cycles)
+#        clock cycles by which FBC rises ahead of each FB edge, FBC's high time in clock cycles)
 # the bench checks intervals 2, 3, 4 (SETTLE = 2, COUNT = 3), so FB edges 3, 4, 5 and the FBC pulses before them
 DIV = {
     "div_n31": (31, [33, 29, 31, 31, 31, 28], VDD, [14] * 7, [8] * 7),
@@ -367,9 +367,9 @@ def div_fb_edges(name):
 
 def div_fbc_edges(name):
     """FBC's rising and falling 50 % times, one pulse ahead of each FB edge."""
-    _, _, _, lead, high = DIV[name]
+    _, _, _, ahead, high = DIV[name]
     fb, tc = div_fb_edges(name)
-    rise = fb - np.array(lead) * tc + DIV_FBC_DELAY
+    rise = fb - np.array(ahead) * tc + DIV_FBC_DELAY
     return rise, rise + np.array(high) * tc
 
 

@@ -27,7 +27,7 @@ constant `VFORCE_MEAS` of `make_cases.py` and has no file.
 | `pfd.txt` | `make_pfd` | PFD nodes over 6 cycles of 8 ns: REF at 1 + 8k ns, FB 30 ps later; QU/QD rise 50 ps after REF/FB, N1 falls 40 ps after the later, RSTB 200 ps after N1, QU falls 60 ps after RSTB (QD 75 ps); UP 70 -> 410 ps and DN 100 -> 420 ps after REF; UPB 3 ps / 7 ps and DNB -5 ps / +2 ps off UP's and DN's opposite edges; 10-90 % edges 0.8 x the ramps of `PFD_RAMPS`; `i(vdd)` = -(20 + t/ns) uA |
 | `quad_a.txt`, `quad_b.txt` | `make_quad` | IP, QP, IN, QN at 3.875 GHz / 2 with rising edges at the phases and duty cycles of `QUAD` (spacings 93/88/89/90 and 89/86/93/92 deg); clock pair `ckq_p`/`ckq_n` = CM +- (30 mV + triangle) (CM 0.725 / 0.70 V, peak 0.3 / 0.2 V); `i(vddq)` -1 mA, then -2.5 / -1.5 mA from 45 output periods on; 66 output periods in all |
 | `quad_tank.txt` | `make_quad_tank` | tank sides at 3.875 GHz, 64 samples a cycle symmetric about each rising zero crossing, 30 cycles: `outp` = 1.14 V + 0.19 V sin + 2 mV sin 3wt, `outn` = 1.14 V - 0.18 V sin - 2 mV sin 3wt, 4 mV cos 2wt on both; both amplitudes grow 0.5 % from cycle 19 on |
-| `div_n31.txt`, `div_n31_slip.txt`, `div_n30_fbc_a.txt`, `div_n30_fbc_b.txt` | `make_div` | divider: clock pair (0.75 V +- 0.3 V triangle at 3.875 GHz), FB rising 60 ps after a clock edge at the intervals of `DIV` (33, 29, 31, 31, 31, 28; 31, 31, 31, 30, 31, 31; 30 throughout), `i(vddd)` -1.5 mA over the checked window, `ckq_p`/`ckq_n` 0.8 / 0.6 V; `fbc` a pulse ahead of each FB edge, rising its `DIV` lead in clock periods less 20 ps before it and high its `DIV` count of periods (14 and 8 in the first two; 13, 14, 15 and 7, 8, 9 over the checked window in `_a`, the reverse order in `_b`) |
+| `div_n31.txt`, `div_n31_slip.txt`, `div_n30_fbc_a.txt`, `div_n30_fbc_b.txt` | `make_div` | divider: clock pair (0.75 V +- 0.3 V triangle at 3.875 GHz), FB rising 60 ps after a clock edge at the intervals of `DIV` (33, 29, 31, 31, 31, 28; 31, 31, 31, 30, 31, 31; 30 throughout), `i(vddd)` -1.5 mA over the checked window, `ckq_p`/`ckq_n` 0.8 / 0.6 V; `fbc` a pulse ahead of each FB edge, rising the `DIV` count of clock periods less 20 ps before it and high the next `DIV` count of periods (14 and 8 in the first two; 13, 14, 15 and 7, 8, 9 over the checked window in `_a`, the reverse order in `_b`) |
 | `tspc.txt` | `make_tspc` | TSPC chain at 2 GHz, P[3:1] = 111: MODOUT2 rises every 15 FIN periods 190/170/180 ps after a FIN edge and falls 2 periods + 120 ps after it; FO2 rises every 5 periods 100/110 ps after FIN; 10-90 % edges FO2 24/40 ps, MODOUT2 48/16 ps; `i(vfin)` a 0.3 mA triangle on each FIN edge (6 fC a rise); `i(vdd)` -200 uA after 3.2 ns |
 | `vco_env.txt` | `make_vco_env` | VCO tank at 2 GHz, 16 samples a cycle, 24 ns: lobe amplitude 0.38 V up to rising crossing 28, 0.40 V to 37, 0.44 V after (envelope modulation 9.5 %, drift 9.75 % over the bench's 10 ns windows); `oap`/`oan` 0.8 / 0.7 V +- 0.25 V sines; tail 0.3 V + 10 mV at 2 f0; `i(vddv)` -3 mA, `i(vddb)` -4 mA |
 | `vco_bands.txt` | `make_vco_bands` | tuning table, 8 bands x the bench's 7 VTUNE points at 1.2 V: f = f_VMID(b) + 400 MHz/V x + Q_b x^2 (x = VTUNE - 0.6 V), band steps and Q_b in `VCO_STEPS_HZ`, `VCO_Q` |
