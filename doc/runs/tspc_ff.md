@@ -1,13 +1,44 @@
-# tspc at ff
+# TSPC bench at ff
 
-- Command (from /work/main): `CORNER=ff BENCH_WORKERS=2 python3 benches/tspc.py`
-- Corner: ff (stand-alone header of benches/spicerun.py), schematic spice/div23_tspc.sp (three instances, cells 2-4)
-- Run: 2026-12-21T19:17:32Z to 2026-12-21T19:20:51Z (UTC), exit status 0
-- ngspice-45, trap, 50 steps a FIN period; runs in build/bench/ff/tspc/.
+## 1. Run
 
-Summary: with P[3:1] = 111 the three cells divide by 15 (FIN edges between MODOUT2 rising edges) at every sweep point from 1.5 GHz to fmax = 5.00 GHz (the top of the sweep); all eight codes give 8 + P[3:1] = 8..15 at 2.3 GHz, 000 and 111 also at 0.5 GHz; 111 also at 2.3 GHz with 150 ps input ramps. Three TSPC cells alone cannot give 16 (16..31 needs cell 1 in front: N = 30 and 31 both use P[3:1] = 111, i.e. 15 here). Power of the three cells at 2.0 GHz input: 246.5 uW.
+    CORNER=ff BENCH_WORKERS=1 python3 benches/tspc.py
 
-Output, as printed:
+The run started on 2026-12-22 at 04:46 UTC and exited with status 0 after 906 s of wall time, one ngspice
+process at a time on a machine shared with other benches. The corner is ff models at 1.26 V and -40 C with bcs
+resistors and capacitors, from the stand-alone header of `benches/spicerun.py`. Every figure is a schematic
+figure of three div23_tspc cells as cells 2 to 4.
+
+A first run at ff (03:50 UTC), whose window opened after three MODOUT2 edges, exited with status 1 on start-up
+edges at P[3:1] = 000 and 100 (`doc/notes/tspc-01-bench-start-up-edges.md`).
+
+A pulse of 40 ps edges (0 to vdd) drives cell 2's FIN through 300 ohm, about the on-resistance of cell 1's FO
+driver. MODOUT2 carries 5 fF for cell 1's MODIN and FO4 2 fF. Each run starts from 0 V with vdd on (the
+dynamic nodes have no DC point) and lasts 12 output periods at 50 steps a FIN period. FIN edges are counted
+between MODOUT2 rising edges over 8 output periods, from the first edge after 3 output periods of time. The
+sweep runs P[3:1] = 111 from 1.5 to 5.0 GHz, all eight codes run at 2.3 GHz, 000 and 111 at 0.5 GHz, and 111
+again at 2.3 GHz with 150 ps edges. Delays, edges, power and the input charge come from a run at 2.0 GHz with
+P[3:1] = 111.
+
+## 2. Results
+
+With P[3:1] = 111 the cells divide by 15 at every sweep point up to fmax = 5.00 GHz (the top of the sweep),
+every code divides by 8 + P[3:1] at 2.3 GHz, and the slow-edge run passes. With the pulse straight on FIN (the
+record of commit a834173), fmax read 5.00 GHz and FIN to MODOUT2 rising 83.6 ps. The figures of the 2.0 GHz run are listed below.
+
+| figure | value |
+|---|---|
+| power of the three cells (uW) | 245.8 |
+| FIN input capacitance, charge a rising edge over vdd (fF) | 22.74 |
+| power of the FIN driver for that charge (uW) | 72.2 |
+| FIN rising to FO2 rising (ps) | 80.0 |
+| FIN rising to MODOUT2 rising, falling (ps) | 86.4, 102.9 |
+| MODOUT2 high time (ps) | 516.1 |
+| FO2 10-90 % rise, fall (ps) | 81.3, 72.8 |
+| MODOUT2 10-90 % rise, fall (ps) | 69.4, 38.5 |
+| MODOUT2 levels (V) | -0.032, 1.291 |
+
+## 3. Output as printed
 
 ```
 corner = ff  vdd = 1.26  temp = -40
@@ -60,14 +91,14 @@ fmax_ghz = 5.00
   fin 2.30 GHz P[3:1]=110: expected 14, counts [14] pass
   fin 2.30 GHz P[3:1]=111: expected 15, counts [15] pass
   fin 2.30 GHz P[3:1]=111 with 150 ps edges: pass
-power_uw = 246.5
-fin_cap_ff = 24.20
-fin_driver_power_uw = 76.9
-d_fin_fo2_ps = 78.2
-d_fin_modout2_rise_ps = 83.6
-d_fin_modout2_fall_ps = 101.5
-modout2_width_ps = 517.9
-fo2_rise_fall_10_90_ps = 81.4 71.0
-mod2_rise_fall_10_90_ps = 69.0 38.3
-modout2_levels_v = -0.037 1.295
+power_uw = 245.8
+fin_cap_ff = 22.74
+fin_driver_power_uw = 72.2
+d_fin_fo2_ps = 80.0
+d_fin_modout2_rise_ps = 86.4
+d_fin_modout2_fall_ps = 102.9
+modout2_width_ps = 516.1
+fo2_rise_fall_10_90_ps = 81.3 72.8
+mod2_rise_fall_10_90_ps = 69.4 38.5
+modout2_levels_v = -0.032 1.291
 ```

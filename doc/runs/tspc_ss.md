@@ -1,13 +1,41 @@
-# tspc at ss
+# TSPC bench at ss
 
-- Command (from /work/main): `CORNER=ss BENCH_WORKERS=2 python3 benches/tspc.py`
-- Corner: ss (stand-alone header of benches/spicerun.py), schematic spice/div23_tspc.sp (three instances, cells 2-4)
-- Run: 2026-12-21T19:10:57Z to 2026-12-21T19:14:15Z (UTC), exit status 0
-- ngspice-45, trap, 50 steps a FIN period; runs in build/bench/ss/tspc/.
+## 1. Run
 
-Summary: with P[3:1] = 111 the three cells divide by 15 (FIN edges between MODOUT2 rising edges) at every sweep point from 1.5 GHz to fmax = 3.00 GHz; all eight codes give 8 + P[3:1] = 8..15 at 2.3 GHz, 000 and 111 also at 0.5 GHz; 111 also at 2.3 GHz with 150 ps input ramps. Three TSPC cells alone cannot give 16 (16..31 needs cell 1 in front: N = 30 and 31 both use P[3:1] = 111, i.e. 15 here). Power of the three cells at 2.0 GHz input: 190.7 uW.
+    CORNER=ss BENCH_WORKERS=1 python3 benches/tspc.py
 
-Output, as printed:
+The run started on 2026-12-22 at 05:02 UTC and exited with status 0 after 914 s of wall time, one ngspice
+process at a time on a machine shared with other benches. The corner is ss models at 1.14 V and 105 C with wcs
+resistors and capacitors, from the stand-alone header of `benches/spicerun.py`. Every figure is a schematic
+figure of three div23_tspc cells as cells 2 to 4.
+
+A pulse of 40 ps edges (0 to vdd) drives cell 2's FIN through 300 ohm, about the on-resistance of cell 1's FO
+driver. MODOUT2 carries 5 fF for cell 1's MODIN and FO4 2 fF. Each run starts from 0 V with vdd on (the
+dynamic nodes have no DC point) and lasts 12 output periods at 50 steps a FIN period. FIN edges are counted
+between MODOUT2 rising edges over 8 output periods, from the first edge after 3 output periods of time. The
+sweep runs P[3:1] = 111 from 1.5 to 5.0 GHz, all eight codes run at 2.3 GHz, 000 and 111 at 0.5 GHz, and 111
+again at 2.3 GHz with 150 ps edges. Delays, edges, power and the input charge come from a run at 2.0 GHz with
+P[3:1] = 111.
+
+## 2. Results
+
+With P[3:1] = 111 the cells divide by 15 at every sweep point up to fmax = 3.00 GHz, every code divides by 8 +
+P[3:1] at 2.3 GHz, and the slow-edge run passes. With the pulse straight on FIN (the record of commit
+a834173), fmax read 3.00 GHz and FIN to MODOUT2 rising 152.3 ps. The figures of the 2.0 GHz run are listed below.
+
+| figure | value |
+|---|---|
+| power of the three cells (uW) | 190.2 |
+| FIN input capacitance, charge a rising edge over vdd (fF) | 20.55 |
+| power of the FIN driver for that charge (uW) | 53.4 |
+| FIN rising to FO2 rising (ps) | 137.8 |
+| FIN rising to MODOUT2 rising, falling (ps) | 155.3, 187.7 |
+| MODOUT2 high time (ps) | 532.3 |
+| FO2 10-90 % rise, fall (ps) | 151.3, 113.7 |
+| MODOUT2 10-90 % rise, fall (ps) | 136.6, 69.5 |
+| MODOUT2 levels (V) | -0.039, 1.174 |
+
+## 3. Output as printed
 
 ```
 corner = ss  vdd = 1.14  temp = 105
@@ -30,23 +58,23 @@ corner = ss  vdd = 1.14  temp = 105
   fin  3.10 GHz P[3:1]=111: FAIL counts [16, 16, 16, 16, 16, 16, 16], expected 15
   fin  3.20 GHz P[3:1]=111: FAIL counts [16, 16, 16, 16, 16, 16, 16], expected 15
   fin  3.30 GHz P[3:1]=111: FAIL counts [16, 16, 16, 16, 16, 16, 16], expected 15
-  fin  3.40 GHz P[3:1]=111: FAIL counts [16, 16, 16, 16, 16, 16, 16], expected 15
-  fin  3.50 GHz P[3:1]=111: FAIL counts [4, 4, 4, 4, 4, 4, 4], expected 15
-  fin  3.60 GHz P[3:1]=111: FAIL counts [14, 14, 14, 14, 14, 14, 14], expected 15
-  fin  3.70 GHz P[3:1]=111: FAIL counts [21, 9, 21, 9, 21, 9, 21], expected 15
-  fin  3.80 GHz P[3:1]=111: FAIL only 7 MODOUT2 rising edges
-  fin  3.90 GHz P[3:1]=111: FAIL only 6 MODOUT2 rising edges
-  fin  4.00 GHz P[3:1]=111: FAIL only 8 MODOUT2 rising edges
-  fin  4.10 GHz P[3:1]=111: FAIL only 9 MODOUT2 rising edges
-  fin  4.20 GHz P[3:1]=111: FAIL counts [6, 6, 6, 6, 6, 6, 6], expected 15
-  fin  4.30 GHz P[3:1]=111: FAIL counts [7, 6, 19, 5, 7, 31, 5], expected 15
-  fin  4.40 GHz P[3:1]=111: FAIL counts [22, 5, 10, 7, 22, 5, 10], expected 15
-  fin  4.50 GHz P[3:1]=111: FAIL counts [6, 8, 31, 14, 8, 26, 6], expected 15
-  fin  4.60 GHz P[3:1]=111: FAIL counts [22, 8, 12, 8, 17, 10, 8], expected 15
-  fin  4.70 GHz P[3:1]=111: FAIL counts [8, 8, 8, 8, 8, 8, 8], expected 15
-  fin  4.80 GHz P[3:1]=111: FAIL counts [19, 8, 8, 8, 18, 29, 8], expected 15
-  fin  4.90 GHz P[3:1]=111: FAIL only 6 MODOUT2 rising edges
-  fin  5.00 GHz P[3:1]=111: FAIL only 8 MODOUT2 rising edges
+  fin  3.40 GHz P[3:1]=111: FAIL counts [4, 14, 4, 14, 4, 14, 4], expected 15
+  fin  3.50 GHz P[3:1]=111: FAIL counts [5, 5, 5, 5, 5, 5, 5], expected 15
+  fin  3.60 GHz P[3:1]=111: FAIL counts [13, 5, 5, 5, 5, 5, 5], expected 15
+  fin  3.70 GHz P[3:1]=111: FAIL only 6 MODOUT2 rising edges after settling
+  fin  3.80 GHz P[3:1]=111: FAIL only 6 MODOUT2 rising edges after settling
+  fin  3.90 GHz P[3:1]=111: FAIL only 6 MODOUT2 rising edges after settling
+  fin  4.00 GHz P[3:1]=111: FAIL only 6 MODOUT2 rising edges after settling
+  fin  4.10 GHz P[3:1]=111: FAIL counts [24, 7, 5, 11, 21, 21, 21], expected 15
+  fin  4.20 GHz P[3:1]=111: FAIL counts [25, 28, 29, 6, 7, 7, 7], expected 15
+  fin  4.30 GHz P[3:1]=111: FAIL counts [7, 7, 7, 7, 7, 7, 7], expected 15
+  fin  4.40 GHz P[3:1]=111: FAIL only 7 MODOUT2 rising edges after settling
+  fin  4.50 GHz P[3:1]=111: FAIL counts [7, 8, 8, 18, 20, 8, 29], expected 15
+  fin  4.60 GHz P[3:1]=111: FAIL counts [8, 8, 8, 8, 8, 8, 8], expected 15
+  fin  4.70 GHz P[3:1]=111: FAIL only 7 MODOUT2 rising edges after settling
+  fin  4.80 GHz P[3:1]=111: FAIL counts [30, 31, 2, 31, 5, 3, 7], expected 15
+  fin  4.90 GHz P[3:1]=111: FAIL only 4 MODOUT2 rising edges after settling
+  fin  5.00 GHz P[3:1]=111: FAIL only 6 MODOUT2 rising edges after settling
 fmax_ghz = 3.00
   fin 0.50 GHz P[3:1]=000: expected 8, counts [8] pass
   fin 0.50 GHz P[3:1]=111: expected 15, counts [15] pass
@@ -59,14 +87,14 @@ fmax_ghz = 3.00
   fin 2.30 GHz P[3:1]=110: expected 14, counts [14] pass
   fin 2.30 GHz P[3:1]=111: expected 15, counts [15] pass
   fin 2.30 GHz P[3:1]=111 with 150 ps edges: pass
-power_uw = 190.7
-fin_cap_ff = 21.48
-fin_driver_power_uw = 55.8
-d_fin_fo2_ps = 135.3
-d_fin_modout2_rise_ps = 152.3
-d_fin_modout2_fall_ps = 185.9
-modout2_width_ps = 533.6
-fo2_rise_fall_10_90_ps = 149.2 112.6
-mod2_rise_fall_10_90_ps = 136.1 70.0
-modout2_levels_v = -0.039 1.175
+power_uw = 190.2
+fin_cap_ff = 20.55
+fin_driver_power_uw = 53.4
+d_fin_fo2_ps = 137.8
+d_fin_modout2_rise_ps = 155.3
+d_fin_modout2_fall_ps = 187.7
+modout2_width_ps = 532.3
+fo2_rise_fall_10_90_ps = 151.3 113.7
+mod2_rise_fall_10_90_ps = 136.6 69.5
+modout2_levels_v = -0.039 1.174
 ```
