@@ -1,42 +1,73 @@
-# divider bench at ss: first cut
+# Divider bench at ss
 
-- Command: `CORNER=ss BENCH_WORKERS=1 python3 benches/divider.py` (exit 0)
-- Date: 2026-12-21, started 19:00 UTC; corner ss (ss models, 1.14 V, 105 C, res/cap wcs), stand-alone header of benches/spicerun.py
-- Circuit: a differential sine (common mode vdd, 0.4 V peak each side, 100 ohm each side: a tank stand-in)
-  drives spice/cmlbuf.sp (the VCO helper's, file of 18:15 UTC), which clocks spice/div23_cml.sp (cell 1, this
-  run's file); cells 2-4 are spice/div23_tspc.sp (the TSPC helper's, file of 18:39 UTC), powered through a 200 ps
-  ramp; FB carries 30 fF. VBN from a bench loop holding a unit tail at 100 uA with its drain at 0.3 V. The
-  3.875 GHz N = 31 point is also run with the second cmlbuf and spice/quadgen.sp on the same source (R8).
-- spice/div23_cml.sp: devices as run; its header and comments were edited at 19:16 UTC (no device change).
-- Each point: transient of 7.5 FB periods, 50 steps an input period, trap; input rising edges counted between
-  FB rising edges over 3 periods after 2 settling periods; FB must reach 0.1/0.9 vdd.
-- fmax is a lower bound: sweep in 0.2 GHz steps above 4.4 GHz, the last point at which it and every lower point
-  divide right for both N.
+## 1. Run
 
-## Figures
+    CORNER=ss BENCH_WORKERS=1 python3 benches/divider.py
+
+The run started on 2026-12-22 at 05:33 UTC and exited with status 0 after 423 s of wall time, one ngspice
+process at a time on a machine shared with other benches. The corner is ss models at 1.14 V and 105 C with wcs
+resistors and capacitors, from the stand-alone header of `benches/spicerun.py`. Every figure is a schematic
+figure.
+
+A sine on each tank side (0.1731 V, the corner's fundamental from `doc/runs/quad_tank.md`) drives cmlbuf
+through 87.7 ohm, the tank's resistance a side. Cmlbuf clocks div23_cml, and cells 2 to 4 are div23_tspc. FBC
+is cell 4's MODOUT through sg13g2_inv_1 and sg13g2_inv_2, with 1 fF between them and 40 fF on FBC as in
+pll_top, and FB carries 30 fF. Cells 2 to 4 and the two inverters are powered through a 200 ps ramp, because
+the TSPC loops have no unique operating point. Each point is a transient of 7.5 FB periods at 50 steps an
+input period. Counts, levels and FBC are read over the three FB periods after the second. FBC's offset is FB's
+rising edge less the last FBC rising edge before it, both at vdd/2, and its high time runs from that edge to
+FBC's next falling edge. The 3.875 GHz point is the top of the landing range, and the fastest band (4.106 GHz)
+is the top of band 0 over the tuning window in the vco bench records. fmax is the last 0.2 GHz sweep point at
+which it and every lower point divide right for both N.
+
+## 2. Results
+
+Both ratios are right at every listed point, and the divider works up to fmax = 4.400 GHz (4.400 GHz with the
+former 0.4 V drive). At 3.875 GHz and N = 31 the clock at div23_cml has a common mode of 0.7038 V and 0.1562 V
+a side, div23_cml takes 1.734 mW, and quadgen's clock common mode from its own cmlbuf is 0.7063 V.
+
+FBC's figures at each point, in steady division, are listed below.
+
+| input (GHz) | N | FBC high (ns) | FBC ahead of FB (ns) | in input periods |
+|---|---|---|---|---|
+| 3.750 | 30 | 2.102 | 3.114 | 11.68 |
+| 3.750 | 31 | 2.105 | 3.119 | 11.70 |
+| 3.875 | 30 | 2.034 | 2.994 to 2.995 | 11.60 |
+| 3.875 | 31 | 2.037 | 3.000 | 11.62 |
+| 4.106 | 30 | 1.919 | 2.792 | 11.47 |
+| 4.106 | 31 | 1.923 | 2.799 | 11.49 |
+| 4.400 | 30 | 1.790 | 2.566 | 11.29 |
+| 4.400 | 31 | 1.800 | 2.579 | 11.35 |
+
+## 3. Output as printed
 
 ```
-clock_source = 1
-# 3.750GHz N=30: counts [30, 30, 30], FB -0.025..1.168 V
-# 3.750GHz N=31: counts [31, 31, 31], FB -0.024..1.169 V
-# 3.875GHz N=30: counts [30, 30, 30], FB -0.025..1.168 V
-# 3.875GHz N=31: counts [31, 31, 31], FB -0.024..1.168 V
-# 3.875GHz N=31 (with quadgen): counts [31, 31, 31], FB -0.025..1.168 V
-# 4.400GHz N=30: counts [30, 30, 30], FB -0.024..1.168 V
-# 4.400GHz N=31: counts [31, 31, 31], FB -0.025..1.168 V
+drive_amp_v = 0.1731
+drive_r_ohm = 87.7
+# 3.750GHz N=30: counts [30, 30, 30], FB -0.025..1.169 V, FBC high 2.102 ns, ahead of FB 3.114..3.114 ns (11.68..11.68 input periods)
+# 3.750GHz N=31: counts [31, 31, 31], FB -0.024..1.168 V, FBC high 2.105 ns, ahead of FB 3.119..3.119 ns (11.70..11.70 input periods)
+# 3.875GHz N=30: counts [30, 30, 30], FB -0.024..1.168 V, FBC high 2.034 ns, ahead of FB 2.994..2.995 ns (11.60..11.60 input periods)
+# 3.875GHz N=31: counts [31, 31, 31], FB -0.025..1.169 V, FBC high 2.037 ns, ahead of FB 3.000..3.000 ns (11.62..11.62 input periods)
+# 3.875GHz N=31 (with quadgen): counts [31, 31, 31], FB -0.025..1.168 V, FBC high 2.037 ns, ahead of FB 3.000..3.000 ns (11.62..11.62 input periods)
+# 4.106GHz N=30: counts [30, 30, 30], FB -0.025..1.168 V, FBC high 1.919 ns, ahead of FB 2.792..2.792 ns (11.47..11.47 input periods)
+# 4.106GHz N=31: counts [31, 31, 31], FB -0.024..1.168 V, FBC high 1.923 ns, ahead of FB 2.799..2.799 ns (11.49..11.49 input periods)
+# 4.400GHz N=30: counts [30, 30, 30], FB -0.024..1.168 V, FBC high 1.790 ns, ahead of FB 2.566..2.566 ns (11.29..11.29 input periods)
+# 4.400GHz N=31: counts [31, 31, 31], FB -0.024..1.168 V, FBC high 1.800 ns, ahead of FB 2.579..2.579 ns (11.35..11.35 input periods)
 divides_3750mhz = 1
 divides_3875mhz = 1
 divides_4400mhz = 1
-# first failing sweep point 4.60 GHz: counts [33, 33, 33] (expected 31)
+fbc_high_min_ns_3875 = 2.0337
+fbc_ahead_min_ns_3875 = 2.9945
+fbc_ahead_max_ns_3875 = 2.9998
+fbc_high_min_ns_fastest = 1.9190
+fbc_ahead_min_ns_fastest = 2.7924
+fbc_ahead_max_ns_fastest = 2.7988
+fastest_band_ghz = 4.106
+# first failing sweep point 4.60 GHz: only 5 FB rising edges
 fmax_ghz = 4.400
-cm_div_v = 0.6826
-swing_div_v = 0.2376
-p_div_cml_mw = 1.781
-# FO levels -0.047..1.205 V, FB levels -0.024..1.168 V
-cm_quad_v = 0.6933
+cm_div_v = 0.7038
+swing_div_v = 0.1562
+p_div_cml_mw = 1.734
+# FO levels -0.047..1.202 V, FB levels -0.025..1.169 V
+cm_quad_v = 0.7063
 ```
-
-Scratch check after this run (19:17 UTC, `build/cml-helper/onealt.py`, the same deck builder as benches/divider.py
-with the same cell, not a bench figure): at 4.5 GHz the chain divides right for N = 30 and N = 31 at ss, so the
-ss fmax lies between 4.5 and 4.6 GHz. At 4.6 GHz FO drops the first pulse after a divide-by-3 period (the
-self-biased CML-to-CMOS stage recovers too slowly from the longer low input period), see doc/notes/cml-03.
