@@ -1,0 +1,131 @@
+# Quad bench at the corner crossings
+
+## 1. Runs
+
+The quad bench drives cmlbuf a, which clocks quadgen with 20 fF on each output, from a 3.875 GHz sine on each
+side through the tank's resistance at the tank's own amplitude. These runs are outside CI, and every figure is
+a schematic figure (quadgen is not drawn yet). They were made on 2026-12-22 from the project root at commit
+41cf0d2, which carries the bench as reworked in f783eb9 ("Quad and divider benches driven from the tank's own
+amplitude and resistance"). The corner headers are those listed in `doc/runs/crossings_vco.md` section 1. At
+each crossing the bench was run once without mismatch and once with 20 mismatch samples (seeds 1 to 20, every
+device of cmlbuf and quadgen), as its own run at ss does.
+
+The bench as committed refuses the crossings, because its tables `TANK` (drive) and `LANDING` (the tank run's
+band and VTUNE) hold only tt, ss and ff, and its mismatch header reads the corner from `spicerun.CORNERS`. Each
+of these commands exited with status 2 and no simulation.
+
+    CORNER=<crossing> BENCH_WORKERS=2 python3 benches/quad.py                  # no tank drive recorded
+    CORNER=<crossing> BENCH_WORKERS=2 python3 benches/quad.py --samples 20     # likewise
+
+The bench was therefore run with the crossing's values supplied on the command line, in three steps. The tank
+run measures the amplitude, and the nominal and mismatch runs use it.
+
+    CORNER=<crossing> BENCH_WORKERS=1 python3 -c "import sys; sys.path.insert(0, 'benches'); import quad; quad.LANDING['<crossing>'] = (<band>, <vtune>); quad.TANK['<crossing>'] = (0.0, <resistance>); sys.exit(quad.main(['--tank']))"
+    CORNER=<crossing> BENCH_WORKERS=2 python3 -c "import sys; sys.path.insert(0, 'benches'); import spicerun as sr, quad; sr.CORNERS.update(sr.CROSSINGS); quad.TANK['<crossing>'] = (<amplitude>, <resistance>); sys.exit(quad.main([]))"
+    CORNER=<crossing> BENCH_WORKERS=2 python3 -c "import sys; sys.path.insert(0, 'benches'); import spicerun as sr, quad; sr.CORNERS.update(sr.CROSSINGS); quad.TANK['<crossing>'] = (<amplitude>, <resistance>); sys.exit(quad.main(['--samples', '20']))"
+
+The landing is the filter-mode band in which 3.875 GHz lies nearest VMID, with VTUNE from a parabola through the
+band's three points in `doc/runs/crossings_vco.md`. The resistance is half of the vco bench's rp_diff_ohm there.
+The amplitude placeholder of the tank run is not used, because that run passes its measured amplitude on. All
+twelve runs (04:36 to 05:08 UTC) exited with status 0. For comparison the nominal and mismatch runs were also
+made at ss with the bench as committed (`CORNER=ss BENCH_WORKERS=2 python3 benches/quad.py`, the same with
+`--samples 20`, 05:33 and 05:36 UTC, exit status 0).
+
+## 2. Tank at the landing point
+
+The following table gives the tank run at each crossing (filter mode, IREF 100 uA, 60 ns from rest).
+
+| figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| band, VTUNE (V)                      | 1, 0.557 | 3, 0.619 | 5, 0.596 | 0, 0.775 |
+| frequency (GHz)                      | 3.91586 | 3.90941 | 3.91024 | 3.92598 |
+| fundamental a side (V)               | 0.1803  | 0.1930  | 0.1956  | 0.1882  |
+| second / third harmonic a side (dBc) | -11.3 / -37.2 | -14.4 / -41.1 | -12.8 / -39.5 | -11.5 / -37.3 |
+| common mode (V)                      | 1.1386  | 1.1383  | 1.1384  | 1.2585  |
+| amplitude drift over the last 20 ns (%) | -0.050 | -0.038 | -0.042 | -0.048 |
+| resistance used a side (ohm)         | 90.9    | 84.8    | 88.9    | 86.5    |
+| quadgen duty from the tank / from the sine (%) | 53.21 / 53.09 | 48.76 / 48.73 | 50.11 / 50.08 | 49.98 / 49.97 |
+
+The tank ran 34 to 51 MHz above 3.875 GHz at every landing taken from the vco bench's tables. The tank run holds
+VTUNE with a source of its own, and the landing of `quad.LANDING` at ss shows the same offset against
+`doc/runs/vco_ss.md`. The amplitude is therefore read slightly above the channel, and the sine model still
+reproduces quadgen's duty within 0.12 %.
+
+## 3. Rows
+
+The following table holds the specification's quad rows (20 mismatch samples) and the nominal figures, with ss
+from the same bench for comparison. The rows are locked at ss alone, so the crossings are held to the same
+limits here.
+
+| figure | limit | ss | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| quad_err, worst of 20 (deg)          | <= 2    | **7.02** | **10.15** | **6.71** | **6.22** | **6.63** |
+| duty_min, least of 20 (%)            | >= 48   | 48.81 | 50.60 | **47.39** | **47.85** | 49.19 |
+| duty_max, greatest of 20 (%)         | <= 52   | **52.66** | **56.79** | 49.88 | **52.98** | 50.71 |
+| quad_err, mean of 20 (deg)           |         | 3.70  | 4.73  | 3.48  | 3.97  | 2.98  |
+| spacing sigma (deg)                  |         | 2.87  | 3.55  | 2.56  | 2.89  | 2.39  |
+| duty sigma (%)                       |         | 0.78  | 1.22  | 0.46  | 0.99  | 0.29  |
+| quad_err, nominal (deg)              |         | 0.006 | 0.004 | 0.001 | 0.001 | 0.005 |
+| duty, nominal (%)                    | 48 to 52 | 50.46 | **52.98** | 48.75 | 49.98 | 50.01 |
+| clock common mode at quadgen (V)     |         | 0.706 | 0.707 | 0.753 | 0.778 | 0.798 |
+| clock swing a side at quadgen (V)    |         | 0.211 | 0.250 | 0.196 | 0.210 | 0.245 |
+| quadgen power (mW)                   |         | 1.59  | 1.50  | 2.27  | 1.71  | 2.55  |
+
+The quadrature error with mismatch misses its row at every crossing, as it does at ss, where it stands on the
+pending list. ss_cold is the worst case of all, with a quadrature error of 10.15 deg and a duty of up to
+56.8 %. Its nominal duty is 52.98 %, so it misses the duty row before any mismatch is added
+(`doc/notes/cross-05-quad-duty-over-temperature.md`). At ff_hot_low the nominal duty of 48.75 % leaves 0.75 %
+for mismatch, and duty_min falls to 47.39 %. At ss_bcs both duty limits are passed.
+
+## 4. Duty along the buffer chain
+
+The duty was traced along buffer i1 (mn to IP) at ss and ss_cold. Copies of the bench's nominal decks were run
+with the internal nodes saved, and each node's duty was read at its own mean (CML and coupled nodes) or at vdd/2
+(CMOS nodes). These were scratch runs. The next table gives the results.
+
+| node | ss | ss_cold |
+|---|---|---|
+| clock into quadgen, differential | 50.00 | 50.00 |
+| master output mp - mn, differential | 50.00 | 50.00 |
+| mn at its mean | 52.50 | 51.99 |
+| xi1 (coupled) at its mean | 53.05 | 52.51 |
+| ai1, first inverter (self-biased) | 49.05 | 50.13 |
+| bi1, second inverter | 50.20 | 47.43 |
+| IP | 50.46 | 52.98 |
+
+The divide-by-two itself stays at 50.00 % at its differential crossing. The buffer chain, which takes one side
+at its mean, adds 3.5 points at ss and 5.5 points at ss_cold, most of the difference in its first two stages.
+
+## 5. Bias block current at ss_cold
+
+The tank run was repeated at ss_cold with IREF at 64.4 uA and the VBN loop at 68.2 uA, the bias block's values
+there (`doc/notes/cross-02-bias-current-at-crossings.md`), with 94.2 ohm a side.
+
+    CORNER=ss_cold BENCH_WORKERS=1 SIGNOFF_DIR=build/cross/bias_ss_cold python3 -c "
+    import sys; sys.path.insert(0, 'benches'); import spicerun as sr, quad
+    sr.VBN_REPLICA = sr.VBN_REPLICA.replace('Ibn vdd nrep dc 100u', 'Ibn vdd nrep dc 68.2u')
+    tank_body = quad.tank_body; quad.tank_body = lambda *a: tank_body(*a).replace('Iref vdd iref 100u', 'Iref vdd iref 64.4u')
+    quad.LANDING['ss_cold'] = (1, 0.557); quad.TANK['ss_cold'] = (0.0, 94.2)
+    sys.exit(quad.main(['--tank']))"
+
+The tank amplitude fell to 0.1137 V a side (3.90476 GHz), the clock swing at quadgen to 0.143 V a side, and the
+nominal duty rose to 53.41 % from the tank (53.40 % from the sine).
+
+## 6. Bench time
+
+The following table gives the time of each run. A sample simulates 34.1 ns, and a tank run 60 ns of the tank and
+34.1 ns of the sine model.
+
+| run | ss_cold | ff_hot_low | ss_bcs | ff_wcs | ss |
+|---|---|---|---|---|---|
+| tank, core-seconds / wall (s)            | 215 / 215 | 205 / 205 | 208 / 208 | 210 / 210 | |
+| nominal, core-seconds / wall (s)         | 19 / 18   | 17 / 16   | 19 / 18   | 17 / 17   | |
+| 20 samples, core-seconds / wall (s)      | 342 / 174 | 324 / 165 | 357 / 185 | 378 / 193 | 315 / 158 |
+
+The 20 samples take 5.3 to 6.3 core-minutes at a crossing, within the quad bench's budget of 12 core-minutes.
+
+## 7. Not run
+
+The extracted quadgen does not exist yet, so no crossing figure comes from a layout. The study of mismatch
+groups, the amplitude-scaled runs and a mismatch run with the bias block's currents were not made at the
+crossings.
