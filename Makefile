@@ -1,5 +1,8 @@
-# baztailpll: the targets that work today. Each bench script runs one ngspice a run folder, one thread each;
-# BENCH_WORKERS sets how many run side by side (default: the machine's cores).
+# --------------------------------------------------------------------------------------------------------------
+# Makefile: benches, models, tests and sign-off of baztailpll
+# --------------------------------------------------------------------------------------------------------------
+# Each bench script runs one ngspice a run folder, one thread each; BENCH_WORKERS sets how many run side by
+# side (default: the machine's cores).
 PYTHON ?= python3
 CORNER ?= tt
 TAIL ?= filter

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# --------------------------------------------------------------------------------------------------------------
+# loop.py: behavioural closed-loop lock transient, a design aid
+# --------------------------------------------------------------------------------------------------------------
 """Behavioural closed-loop lock transient of the PLL (a design aid, never the IP).
 
 Writes an ngspice deck around behav/blocks.sp (pfd, cp, lf, vcodiv), runs it in

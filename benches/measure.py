@@ -1,3 +1,6 @@
+# --------------------------------------------------------------------------------------------------------------
+# measure.py: waveform measurements shared by the benches
+# --------------------------------------------------------------------------------------------------------------
 """Measurements on simulated waveforms, shared by the project's benches.
 
 Each function takes sampled waveforms (NumPy arrays of time in seconds and values in volts or amperes) and

@@ -1,3 +1,6 @@
+# --------------------------------------------------------------------------------------------------------------
+# spicerun.py: ngspice decks, corners and runs for every bench
+# --------------------------------------------------------------------------------------------------------------
 """Run ngspice decks for the project's benches.
 
 Every bench script writes plain ngspice decks and hands them to `run`. Under `signoff`, the corner's model

@@ -1,10 +1,21 @@
-Design review: findings R1 to R10 and what covers each
-=======================================================
+=====================================================================================================
+design_review.rst: review findings and what covers each
+=====================================================================================================
 
-The plan's design review (findings R1 to R10, kept in the project's shared design notes) found ten ways the first
-plan would fail. Each is listed here with its failing case, severity, the fix carried into the design, and the
-test or run of this project that covers it, or the pending row (``signoff/pending``) that holds it until the part
-that it tests is built. A run named here is recorded in ``doc/runs/`` with its command, corner and figures.
+1. Scope
+========
+
+The plan of baztailpll was reviewed before design (findings R1 to R10), and the first loop on transistors was
+reviewed as built (R11 to R22). R13 to R16 came from a second reading of the plan and were folded into the
+second review. Each finding below gives its failing case, its severity, the fix carried into the design, and the
+test or run of this project that covers it. Where the part that a finding tests is not built yet, or its figure
+is not met, the row that holds it in ``signoff/pending`` is named. A run named here is recorded in
+``doc/runs/`` with its command, corner and figures.
+
+2. Review of the plan (R1 to R10)
+=================================
+
+The findings of the first review are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -17,71 +28,162 @@ that it tests is built. A run named here is recorded in ``doc/runs/`` with its c
      - test or run that covers it
    * - R1
      - Phase margin about 45 deg at fc (zero at fc/4, C1/C2 = 12, third pole at 5 fc, plus the PFD's
-       half-period delay): PM >= 55 deg missed before any spread.
+       half-period delay), so PM >= 55 deg is missed before any spread.
      - high
-     - C1/C2 >= 30, fz = fc/5.6, R3C3 pole >= 10 fc; sized from the measured Kvco by ``model/loop_plan.py``.
-     - Run: ``model/loop_plan.py`` at the measured Kvco and +-20 %, N = 30 and 31 (``doc/runs/loop_plan.md``).
-       Pending: ``pm_filter``, ``pm_fallback`` (model bench, a later issue).
+     - C1/C2 >= 30, fz = fc/5.6, R3C3 pole >= 10 fc, sized from the measured Kvco and VTUNE load by
+       ``model/loop_plan.py``.
+     - @R1@
    * - R2
-     - Icp from a beta multiplier goes as 1/(mu R): Icp R1 spreads 1.6-2.6x over corners and the loop leaves
+     - Icp from a beta multiplier goes as 1/(mu R), so Icp R1 spreads 1.6-2.6x over corners and the loop leaves
        1.0-2.0 MHz.
      - high
-     - IREF_CP = V/R on an rppd matched to R1 (``spice/bias.sp``); varactor slices at staggered DC levels
+     - IREF_CP = V/R on an rppd matched to R1 (``spice/bias.sp``). Varactor slices at staggered DC levels
        (``spice/vco.sp``).
-     - Run: ``benches/pump.py`` prints Icp R1 at tt, ss, ff (``doc/runs/pump_*.md``); the vco bench prints the
-       Kvco spread over each band's landing range (``kvco_spread_*_pct``). Pending: ``bw_filter``,
-       ``bw_fallback`` (model bench).
+     - @R2@
    * - R3
-     - Plain SAR band search ends up to a step away, never tries code 000, cal_fail fires in ordinary use.
+     - Plain SAR band search ends up to a step away, never tries code 000, and cal_fail fires in ordinary use.
      - high
-     - Sequencer keeps every trial's count and tries the untried neighbour (logic, a later issue); each band
-       reaches s/2 + q + 20 MHz either side of f(VMID).
-     - vco bench: ``reach_margin_*_mhz`` printed at every corner, both modes. Pending: ``logic_failures``
-       (logic bench cases: mid-step, band edge, band 000 and 111).
+     - The sequencer keeps every trial's count and counts the untried code, chooses the count nearest the target,
+       and sets cal_fail only beyond 3 counts (``rtl/seq.sv``). Each band reaches s/2 + q + 20 MHz either side of
+       f(VMID).
+     - @R3@
    * - R4
      - Band overlap at ss only 8-14 % of a step with bands 1.3 steps wide.
      - high
      - Bands about 2.6 steps wide, step about 50 MHz (``spice/vco.sp``).
-     - vco bench rows ``vco_overlap_filter`` and ``vco_overlap_fallback`` at tt, ss, ff (in CI).
+     - vco bench rows ``vco_overlap_filter`` and ``vco_overlap_fallback`` at tt, ss and ff, in CI.
    * - R5
-     - Lock detected from frequency alone; no loss-of-lock, no ACQUIRE time-out; a held loop pumps into the rail.
+     - Lock detected from frequency alone, no loss of lock, no ACQUIRE time-out, and a held loop pumps into the
+       rail.
      - high
-     - Exact slip count, sticky LOL, time-out, park with VFORCE (logic, a later issue).
-     - Pending: ``logic_failures``, ``logic_calfail``, ``locked_filter``, ``locked_fallback``.
+     - Exact slip count over eight windows of 32 cycles, sticky LOL, 10 us time-out, park with VFORCE
+       (``rtl/lockdet.sv``, ``rtl/seq.sv``).
+     - @R5@
    * - R6
-     - VFORCE from a resistor divider can't hold VCP, so band search counts at a drifting VTUNE; divider fmax
-       never checked against the fastest band; band search never runs on transistors.
+     - VFORCE from a resistor divider can't hold VCP, so band search counts at a drifting VTUNE. Divider fmax is
+       never checked against the fastest band, and band search never runs on transistors.
      - high
-     - VFORCE drives VCP through the pump's amplifier (``spice/cp.sp``); the first divider cell in CML sized for
+     - VFORCE drives VCP through the pump's amplifier (``spice/cp.sp``). The first divider cell is CML, sized for
        1.05 x the fastest band-0 frequency.
-     - Run: ``benches/vforce.py`` (bias + cp + lf on transistors from C1 = 0 and from C1 = vdd, |VTUNE - VMID|
-       at each count start, ``doc/runs/vforce_*.md``); run: ``benches/divider.py`` fmax at ss and ff
-       (``doc/runs/divider_*.md``).
+     - @R6@
    * - R7
      - The frequency counter on FB is X at reset, +-1 ambiguous on aligned edges, and FB is unconstrained.
      - medium
-     - Asynchronous reset released in the FB domain, fb_alive, sampling half a period away, FB in the SDC
-       (logic, a later issue).
-     - Pending: ``logic_reset_x``, ``logic_failures``, ``flow_*``.
+     - Asynchronous reset released through a synchroniser in the count-clock domain, fb_alive, the count taken
+       away from aligned edges (``rtl/fcount.sv``). The count clock in the flow's SDC.
+     - @R7@
    * - R8
-     - Tank common mode at VDD feeds the CML buffer directly; a buffer output near 1 V starves the divider's
-       clock pairs at ss.
+     - The tank's common mode at VDD feeds the CML buffer directly, and a buffer output near 1 V starves the
+       divider's clock pairs at ss.
      - medium
      - AC coupling into ``cmlbuf`` with its own gate bias, output common mode about 0.75 V.
-     - Run: ``benches/divider.py`` prints the common modes from cmlbuf into div23_cml and quadgen at ss
-       (``doc/runs/divider_ss.md``); each block file lists its ports' common modes.
+     - @R8@
    * - R9
-     - CT = 30 pF lands in the medium regime; the pair may sit in triode at full swing; a large tail capacitor
-       invites squegging.
+     - CT = 30 pF lands in the medium regime, the pair may sit in triode at full swing, and a large tail
+       capacitor invites squegging.
      - high
      - CT sized from the ff conductances for alpha <= 0.2, switch <= 2 ohm, 2A <= Vth in both modes.
-     - vco bench: starts from rest in both modes and exits non-zero on squegging; prints ``alpha_filter`` and
-       ``alpha_fallback`` at each corner. Pending: the isf run (``isf-and-model``).
+     - @R9@
    * - R10
-     - CI time: one model script run three times, kicks lost to the time step, whole-transistor settling runs
-       far beyond 30 minutes a corner.
+     - CI time: one model script run three times, kicks lost to the time step, whole-transistor settling runs far
+       beyond 30 minutes a corner.
      - medium
-     - Loop benches measure only the landing band; phase-accumulator VCO in the settling run; 50 steps a VCO
-       cycle in the ten-cycle run; a table of bench times.
-     - Recorded bench times in the README's bench table; the whole-transistor run's time in
-       ``doc/runs/loop_full_tt.md``. Pending: the isf kick-size test (``isf-and-model``).
+     - Separate model and noise benches, loop benches measure only the landing band, phase-accumulator VCO in
+       the settling run, 50 steps a VCO cycle in the ten-cycle run, a table of bench times.
+     - @R10@
+
+3. Review of the first loop (R11 to R22)
+========================================
+
+The findings of the second review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - test or run that covers it
+   * - R11
+     - At ff (-40 C, 1.26 V) pll_top has no DC operating point, so every loop figure at ff is missing. The bias
+       block, as the whole chip loads it, is where the solver fails.
+     - high
+     - @R11fix@
+     - @R11@
+   * - R12
+     - CI took about 500 core-minutes before the model, noise, spur, logic, flow and extracted quad benches
+       existed, so a 2-core machine would pass the 120-minute limit of a landing.
+     - high
+     - Budgets in core-minutes, 240 for the whole CI. The vco bench steps VTUNE from one start-up a band and
+       mode. The loop benches place the band on the VCO alone and measure the landing band on pll_top as one
+       staircase.
+     - @R12@
+   * - R13
+     - The quad bench drove cmlbuf from 0.4 V a side, twice the tank's 0.17-0.20 V at ss, so the buffer's own
+       offset (10 mV moves the duty by about 0.8 %, 1.5 deg) was underweighted.
+     - high
+     - The quad bench drives cmlbuf a from the tank's own amplitude and source impedance at the corner, mismatch
+       on in both blocks. quadgen (and cmlbuf's pair) are sized for sigma <= 0.6 deg before drawing.
+     - @R13@
+   * - R14
+     - Lock reported at a rail: a top band reaching only 3.865 GHz at N = 31 parks VCP at the rail, FB slips once
+       in about 387 REF cycles, 256 slip-free cycles report lock, LOL follows and relock repeats without
+       cal_fail.
+     - high
+     - LOCKED only with VWIN low through all eight windows, and VWIN high means 16 consecutive REF cycles
+       (``rtl/lockdet.sv``).
+     - @R14@
+   * - R15
+     - FB, the first cell's MODOUT, is a 0.26-0.5 ns pulse, and a synthesised counter clocked by it can drop
+       pulses at ss while the SDC's default waveform hides it.
+     - medium
+     - FBC, the last cell's MODOUT (about 2 ns high) through two inverters, clocks the counter
+       (``spice/pll_top.sp``). The SDC gives FBC its waveform and the flow fails on pulse-width violations.
+     - @R15@
+   * - R16
+     - The band is fixed at -40 C with about 10 MHz of reach margin, then the die warms to 105 C. If the tank
+       drifts more than that, VCP leaves the window and lock is lost or held at a rail.
+     - medium
+     - Reach >= s/2 + q + drift, with the drift measured per band from -40 to 105 C. VWIN high in LOCKED is a
+       loss of lock.
+     - @R16@
+   * - R17
+     - The static phase offset reaches -19 to -37 ps at VTUNE 0.35 and 0.85 V. At ss the search residual lets
+       VTUNE settle near 0.70 V, where the pump and pll_top's loads give about -28 ps against the 25 ps limit.
+     - high
+     - @R17fix@
+     - @R17@
+   * - R18
+     - The filter was sized for 370 MHz/V (vco bench), but pll_top measures 473 MHz/V at the tt landing point,
+       so fc is near 1.8 MHz at tt and ff can pass 2.0 MHz.
+     - high
+     - The loop is sized from the landing Kvco measured through the filter's own R3-C3 at all corners.
+     - @R18@
+   * - R19
+     - The varactors load VTUNE with about 1.5 pF at VMID against C3 = 0.6 pF, so the third pole falls to about
+       4.3 MHz and PM to 45 deg. The settling run's accumulator drew no charge from VTUNE.
+     - high
+     - C3 counts the VCO's load, measured as Z at VTUNE with the VCO attached. The settling run's accumulator
+       loads VTUNE with the fitted C(VTUNE).
+     - @R19@
+   * - R20
+     - cmlbuf a is DC-coupled into quadgen's clock pairs, and its pair's offset alone is about 0.63 deg sigma of
+       quadrature error.
+     - high
+     - AC-couple quadgen's clock inputs, then size the clock pairs, latches and converters for what remains.
+     - @R20@
+   * - R21
+     - Budgets were set without per-ns rates. The vco deck costs about 1.4 core-s per simulated ns and pll_top
+       about 6.8, so the first CI was near 1,000 core-minutes on this machine kind.
+     - high
+     - Budgets from measured rates, and CI benches simulate only what their rows need. Goal sweeps are make
+       targets.
+     - @R21@
+   * - R22
+     - In lock FBC rises about 3.3 ns before FB and REF, near REF's falling edge, where the plan sampled the Gray
+       count, so the count can toggle k/k+1 in lock.
+     - medium
+     - The count is captured on REF's rising edge (``rtl/fcount.sv``).
+     - @R22@

@@ -1,3 +1,6 @@
+# --------------------------------------------------------------------------------------------------------------
+# test_cases.py: the waveform cases against their generator
+# --------------------------------------------------------------------------------------------------------------
 """The cases in tests/cases/: each is what make_cases.py writes, small, and listed in tests/cases/README.md."""
 from pathlib import Path
 

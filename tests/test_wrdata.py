@@ -1,3 +1,6 @@
+# --------------------------------------------------------------------------------------------------------------
+# test_wrdata.py: wrdata reading and run errors
+# --------------------------------------------------------------------------------------------------------------
 """benches/spicerun.py: read_wrdata on good and garbled waveform files (tests/cases/), and SimError."""
 import numpy as np
 import pytest

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# --------------------------------------------------------------------------------------------------------------
+# make_cases.py: writes the waveform cases with known answers
+# --------------------------------------------------------------------------------------------------------------
 """Writes the waveform cases of tests/cases/: wrdata-style text files with known answers.
 
     python3 tests/cases/make_cases.py            (writes into tests/cases/)
