@@ -46,7 +46,7 @@ T0 = 2e-9          # first REF edge
 N_START, N_END = 8, 20  # cycles averaged
 
 
-def offset_deck(vcp, d, vdd, waves, hold):
+def offset_deck(vcp, d, vdd, waves, hold, code=1):
     t_end = T0 + N_END * TREF
     t_a = T0 + N_START * TREF - 1e-9
     t_b = t_end - 1e-9
@@ -59,8 +59,8 @@ def offset_deck(vcp, d, vdd, waves, hold):
     body = f"""
 * static offset bench: bias + pfd + cp, VCP held by Vs, FB delayed {d * 1e12:.1f} ps from REF
 Vdd vdd 0 {vdd}
-Vicp0 icp0 0 {vdd}
-Vicp1 icp1 0 0
+Vicp0 icp0 0 {vdd if code & 1 else 0}
+Vicp1 icp1 0 {vdd if code & 2 else 0}
 Ven en 0 {vdd}
 Vvfo vfo 0 0
 Xb vdd 0 iref ivco vbn vmid bias
@@ -85,6 +85,64 @@ set wr_vecnames
 .endc
 """
     return SHAPER + (lf_held() if hold == "filter" else "") + body
+
+
+def offset_fit(delays, currents):
+    """Straight line through the mean current into VCP (A) against FB's delay from REF (s).
+    Returns the charge per reference cycle at zero delay (C, + charges VCP up), the slope times TREF (the
+    effective Icp, A), the delay at which the charge is zero (s, < 0: FB early in lock) and the largest residual
+    (A). A slope that is not positive (FB later must charge VCP up) or a value that is not finite fails."""
+    d = np.asarray(delays, dtype=float)
+    i = np.asarray(currents, dtype=float)
+    if d.shape != i.shape or len(d) < 2 or len(set(d)) < 2:
+        raise sr.SimError(f"offset fit needs two or more distinct delays, got {list(d)}")
+    if not (np.all(np.isfinite(d)) and np.all(np.isfinite(i))):
+        raise sr.SimError("offset fit: a delay or current is not finite")
+    k, c = np.polyfit(d, i, 1)
+    if k <= 0:
+        raise sr.SimError(f"net current does not rise with FB delay (slope {k:.4g} A/s)")
+    residual = float(np.max(np.abs(np.polyval([k, c], d) - i)))
+    return float(c * TREF), float(k * TREF), float(-c / k), residual
+
+
+def pump_block(charge_vcp, code=1, folder=None):
+    """Pump figures for the phase-domain model at the present corner (signoff's or $CORNER).
+
+    charge_vcp: three VCP voltages (V) at which the net charge per reference cycle is measured in lock at zero
+    phase error (pfd driving cp, REF and FB edges aligned, VCP held behind the filter as in the bench).
+    code: pump current code ICP1:ICP0.
+    folder: run folder (default sr.run_dir("pump_block")).
+    Returns, in SI units, {"icp_code", "vcp_v", "up_a", "dn_a", "charge_v", "charge_c"}: Icp up and down through
+    the bias block at each VCP of the window sweep of benches/pump.py (0.25 V to vdd - 0.25 V), and charge_c at
+    charge_vcp (+ charges VCP up). Runs 1 + len(charge_vcp) decks through spicerun.run_many. A failed run,
+    a missing measure or a charge_vcp outside the window raises SimError."""
+    import pump
+
+    vdd = sr.corner()["vdd"]
+    points = [float(v) for v in charge_vcp]
+    if len(points) != 3 or not all(pump.WINDOW_EDGE <= v <= vdd - pump.WINDOW_EDGE for v in points):
+        raise sr.SimError(f"charge_vcp must be three voltages inside the window, got {charge_vcp}")
+    base = Path(folder) if folder else sr.run_dir("pump_block")
+
+    jobs = [(pump.sweep_deck(code, vdd, base / "sweep"), base / "sweep", "sweep", ["swept"])]
+    for k, v in enumerate(points):
+        f = base / f"charge{k}"
+        jobs.append((sr.deck(offset_deck(v, 0.0, vdd, False, "filter", code), "cp charge per cycle", CELLS),
+                     f, "off", ["iavg"]))
+    res = sr.run_many(jobs)
+
+    w = sr.read_wrdata(base / "sweep" / "sweep.dat", ["iup", "idn"])
+    pump.sweep_figures(w, vdd)
+    return {"icp_code": code, "vcp_v": [float(x) for x in w["time"]], "up_a": [float(x) for x in w["iup"]],
+            "dn_a": [float(x) for x in w["idn"]], "charge_v": points,
+            "charge_c": [charge_per_cycle(r["iavg"]) for r in res[1:]]}
+
+
+def charge_per_cycle(iavg):
+    """Mean current into VCP over whole reference cycles (A) as a charge per cycle (C)."""
+    if not np.isfinite(iavg):
+        raise sr.SimError(f"mean current {iavg} is not finite")
+    return float(iavg * TREF)
 
 
 def main():
@@ -113,16 +171,12 @@ def main():
     worst = 0.0
     out = []
     for name, v in pts.items():
-        d = np.array([dd for (n, dd) in keys if n == name])
-        i = np.array([r["iavg"] for (n, dd), r in zip(keys, res) if n == name])
-        k, c = np.polyfit(d, i, 1)
-        resid = float(np.max(np.abs(np.polyval([k, c], d) - i)))
-        if k <= 0:
-            raise sr.SimError(f"VCP {v}: net current does not rise with FB delay (slope {k})")
-        d0 = -c / k
+        d = [dd for (n, dd) in keys if n == name]
+        i = [r["iavg"] for (n, dd), r in zip(keys, res) if n == name]
+        charge, icp, d0, resid = offset_fit(d, i)
         worst = max(worst, abs(d0))
-        print(f"| {v:.3f} | {' / '.join(f'{x * 1e9:.1f}' for x in i)} | {c * TREF * 1e15:+.3f} | "
-              f"{k * TREF * 1e6:.1f} | {d0 * 1e12:+.2f} |")
+        print(f"| {v:.3f} | {' / '.join(f'{x * 1e9:.1f}' for x in i)} | {charge * 1e15:+.3f} | "
+              f"{icp * 1e6:.1f} | {d0 * 1e12:+.2f} |")
         out.append(f"offset_{name}_ps = {d0 * 1e12:.3f}   (fit residual {resid * 1e9:.2f} nA)")
     print()
     print("\n".join(out))

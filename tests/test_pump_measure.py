@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import make_cases as mc
+import cp_offset
 import pump
 import spicerun as sr
 from measure import MeasureError
@@ -92,3 +93,49 @@ def test_vwin_without_one_fall_and_one_rise_fails(wave):
     bad["vwin"][30] = np.inf
     with pytest.raises(MeasureError):
         pump.vwin_thresholds(bad, VDD)
+
+
+# ---------------------------------------------------------------- benches/cp_offset.py
+def cpoff_currents(delays, bump=0.0):
+    return [mc.CPOFF_ICP / 8e-9 * (d - mc.CPOFF_D0) + (bump if d == 0 else 0.0) for d in delays]
+
+
+def test_offset_fit_known_line_either_order():
+    for delays in (mc.CPOFF_DELAYS, mc.CPOFF_DELAYS[::-1], [30e-12, -30e-12, 0.0]):
+        charge, icp, d0, resid = cp_offset.offset_fit(delays, cpoff_currents(delays))
+        assert d0 == pytest.approx(mc.CPOFF_D0, abs=1e-16)
+        assert icp == pytest.approx(mc.CPOFF_ICP, rel=1e-9)
+        assert charge == pytest.approx(1.8e-15, rel=1e-9)       # 225 nA x 8 ns, charging VCP up
+        assert resid == pytest.approx(0.0, abs=1e-15)
+
+
+def test_offset_fit_residual_and_intercept():
+    # a bump b at the middle point lifts the fitted line by b/3 and leaves 2b/3 there
+    charge, _, _, resid = cp_offset.offset_fit(mc.CPOFF_DELAYS, cpoff_currents(mc.CPOFF_DELAYS, mc.CPOFF_BUMP))
+    assert charge == pytest.approx((225e-9 + mc.CPOFF_BUMP / 3) * 8e-9, rel=1e-9)
+    assert resid == pytest.approx(2 * mc.CPOFF_BUMP / 3, rel=1e-6)
+
+
+def test_offset_fit_sign_follows_the_charge():
+    late = [i - 600e-9 for i in cpoff_currents(mc.CPOFF_DELAYS)]   # net charge now drains VCP: FB late in lock
+    charge, _, d0, _ = cp_offset.offset_fit(mc.CPOFF_DELAYS, late)
+    assert charge < 0 and d0 > 0
+    assert d0 == pytest.approx(mc.CPOFF_D0 + 600e-9 / (mc.CPOFF_ICP / 8e-9), rel=1e-9)
+
+
+def test_offset_fit_refuses_bad_input():
+    with pytest.raises(sr.SimError):               # current falls with delay: swapped UP and DN
+        cp_offset.offset_fit(mc.CPOFF_DELAYS, cpoff_currents(mc.CPOFF_DELAYS)[::-1])
+    with pytest.raises(sr.SimError):
+        cp_offset.offset_fit([0.0], [1e-7])
+    with pytest.raises(sr.SimError):
+        cp_offset.offset_fit([0.0, 0.0, 0.0], [1e-7, 2e-7, 3e-7])
+    with pytest.raises(sr.SimError):
+        cp_offset.offset_fit(mc.CPOFF_DELAYS, [1e-7, float("nan"), 3e-7])
+
+
+def test_charge_per_cycle():
+    assert cp_offset.charge_per_cycle(225e-9) == pytest.approx(1.8e-15, rel=1e-12)
+    assert cp_offset.charge_per_cycle(-100e-9) == pytest.approx(-0.8e-15, rel=1e-12)
+    with pytest.raises(sr.SimError):
+        cp_offset.charge_per_cycle(float("nan"))

@@ -509,6 +509,14 @@ def make_top(out, name):
           [t, 1.1 + s, 1.1 - s, vf, i], [T_FMT, V_FMT, V_FMT, V_FMT, I_FMT])
 
 
+# ---------------------------------------------------------------- benches/cp_offset.py: .meas values, no file
+# Mean current into VCP at FB delays of -30, 0, +30 ps for a pump of 150 uA whose charge is zero 12 ps early
+# (i = 150 uA / 8 ns x (d + 12 ps)): -337.5, 225, 787.5 nA; the "bump" case adds 15 nA at zero delay only.
+CPOFF_ICP = 150e-6
+CPOFF_D0 = -12e-12
+CPOFF_DELAYS = [-30e-12, 0.0, 30e-12]
+CPOFF_BUMP = 15e-9
+
 def main(out=HERE):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)

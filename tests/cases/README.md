@@ -11,8 +11,8 @@ The signals are formulas with known answers (constants at the top of `make_cases
 piecewise-linear trapezoids whose 50 % crossings fall at chosen times, sampled so that linear interpolation
 finds them exactly; oscillator signals are sines sampled symmetrically about their zero crossings.
 None of these files comes from a simulation. The cases from `pfd.txt` on feed the tests of the bench scripts' own
-measurements (`tests/test_<bench>_measure.py`); `benches/vforce.py` reads `.meas` values only, so its case is the
-constant `VFORCE_MEAS` of `make_cases.py` and has no file.
+measurements (`tests/test_<bench>_measure.py`); `benches/vforce.py` and `benches/cp_offset.py` read `.meas` values
+only, so their cases are the constants `VFORCE_MEAS` and `CPOFF_*` of `make_cases.py` and have no file.
 
 | file | written by | what it holds (known answer) |
 |---|---|---|
