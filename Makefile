@@ -4,12 +4,13 @@ PYTHON ?= python3
 CORNER ?= tt
 TAIL ?= filter
 FULL ?= 0
+SWEEP ?= 0
 N_filter = 31
 N_fallback = 30
 N ?= $(N_$(TAIL))
 RUNS = build/bench
 
-.PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff
+.PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff logic model vco-sweep vco-drift vco-checks
 
 # the main job: the closed loop on transistors at one corner (tt, filter mode by default).
 # FULL=1: the whole-transistor settling run instead (hours at tt: doc/runs/loop_full_tt.md)
@@ -26,6 +27,21 @@ test:
 
 vco:
 	CORNER=$(CORNER) $(PYTHON) benches/vco.py
+
+# seven-point tuning sweep and Kvco spread of every band (doc/runs/vco_sweep_<corner>.md)
+VCO_PLOT ?= build/bench/$(CORNER)/vco_tuning.png
+vco-sweep:
+	CORNER=$(CORNER) $(PYTHON) benches/vco.py --run sweep --plot $(VCO_PLOT)
+
+# f(VMID) of every band at -40 and 105 C, tt process, 1.2 V (doc/runs/vco_drift_tt.md)
+vco-drift:
+	CORNER=tt $(PYTHON) benches/vco.py --run drift
+
+# once-off checks: staircase, varactor model, time step (doc/runs/vco_staircase_tt.md, vco_timestep_tt.md)
+vco-checks:
+	CORNER=tt $(PYTHON) benches/vco.py --run staircase
+	CORNER=tt $(PYTHON) benches/vco.py --run varactor
+	CORNER=tt $(PYTHON) benches/vco.py --run timestep
 
 pump:
 	CORNER=$(CORNER) $(PYTHON) benches/pump.py
@@ -44,6 +60,19 @@ pfd:
 
 tspc:
 	CORNER=$(CORNER) $(PYTHON) benches/tspc.py
+
+# the model at one corner: block figures, loop gain, lock time; Bode plot and phase-step response to doc/plots/
+# SWEEP=1: the crossings that the three corners leave out, once (doc/runs/model_sweep.md)
+model:
+ifeq ($(SWEEP),1)
+	$(PYTHON) benches/model_bench.py --sweep
+else
+	CORNER=$(CORNER) $(PYTHON) benches/model_bench.py --bode doc/plots/model_bode_$(CORNER).png --lock-plot doc/plots/model_lock_$(CORNER).png
+endif
+
+# pll_ctrl in Icarus around the loop model, reset test and d_cosim deck (no corner)
+logic:
+	$(PYTHON) tb/run.py
 
 # the behavioural loop (a design aid; it never stands in the IP)
 behav:
