@@ -50,8 +50,8 @@ def offset_deck(vcp, d, vdd, waves, hold, code=1):
     t_end = T0 + N_END * TREF
     t_a = T0 + N_START * TREF - 1e-9
     t_b = t_end - 1e-9
-    wr = ("wrdata waves.dat v(up) v(dn) v(upb) v(dnb) i(vs) v(xc.dmp) v(xc.ps) v(xc.ns) v(xc.a_up) v(xc.ab_up)"
-          " v(xc.d_dn) v(xc.db_dn)") if waves else ""
+    wr = ("wrdata waves.dat v(up) v(dn) v(upb) v(dnb) i(vs) v(xc.dmp) v(xc.ps) v(xc.ns) v(xc.vu) v(xc.vub) v(xc.du) v(xc.dub)"
+          " v(xc.vd) v(xc.vdb) v(xc.dd) v(xc.ddb)") if waves else ""
     if hold == "filter":
         hold_lines = f"Xlf vcp vt nzh 0 lf_held\nVs nzh 0 {vcp:.4f}"
     else:

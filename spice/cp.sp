@@ -64,24 +64,72 @@ XMLI3N i1b ICP1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 XMLI3P i1b ICP1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter ICP1 -> i1b
 XMLI4N vfb VFORCE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ inverter VFORCE -> vfb
 XMLI4P vfb VFORCE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter VFORCE -> vfb
-* a_up = UP.EN = NOR(UPB, enb); ab_up = NAND(UP, EN): complementary gate drives of the up steering gates
-XMLA1P la1 UPB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ NOR pull-up, series pair sized 2x for equal rise with the NAND
-XMLA2P a_up enb la1 VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ NOR pull-up
-XMLA1N a_up UPB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NOR pull-down
-XMLA2N a_up enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NOR pull-down
-XMLB1P ab_up UP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NAND pull-up
-XMLB2P ab_up EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NAND pull-up
-XMLB1N ab_up UP lb1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NAND pull-down, series pair
-XMLB2N lb1 EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NAND pull-down
-* d_dn = DN.EN = NOR(DNB, enb); db_dn = NAND(DN, EN)
-XMLC1P lc1 DNB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ NOR pull-up
-XMLC2P d_dn enb lc1 VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ NOR pull-up
-XMLC1N d_dn DNB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NOR pull-down
-XMLC2N d_dn enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NOR pull-down
-XMLD1P db_dn DN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NAND pull-up
-XMLD2P db_dn EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NAND pull-up
-XMLD1N db_dn DN ld1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NAND pull-down
-XMLD2N ld1 EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NAND pull-down
+* make-before-break steering drive
+XMUD1N   upd1  UP    VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMUD1P   upd1  UP    VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUD2N   upd   upd1  VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUD2P   upd   upd1  VDD   VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMUD3N   ubd1  UPB   VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMUD3P   ubd1  UPB   VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUD4N   ubd   ubd1  VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUD4P   ubd   ubd1  VDD   VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMUV1P   un1   enb   VDD   VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMUV2P   vu    UPB   un1   VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMUV3P   vu    ubd   un1   VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMUV1N   vu    enb   VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMUV2N   vu    UPB   un2   VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMUV3N   un2   ubd   VSS   VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMUW1N   vub   UP    un3   VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMUW2N   vub   upd   un3   VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMUW3N   un3   EN    VSS   VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMUW1P   vub   EN    VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUW2P   un4   UP    VDD   VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XMUW3P   vub   upd   un4   VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XMUX1P   du    UP    VDD   VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMUX2P   du    upd   VDD   VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMUX3P   du    EN    VDD   VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMUX1N   du    UP    un5   VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMUX2N   un5   upd   un6   VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMUX3N   un6   EN    VSS   VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMUY1P   un7   enb   VDD   VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMUY2P   un8   UPB   un7   VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMUY3P   dub   ubd   un8   VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMUY1N   dub   enb   VSS   VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMUY2N   dub   UPB   VSS   VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMUY3N   dub   ubd   VSS   VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+XMDD1N   dpd1  DN    VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDD1P   dpd1  DN    VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDD2N   dpd   dpd1  VSS   VSS sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDD2P   dpd   dpd1  VDD   VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDD3N   dbd1  DNB   VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDD3P   dbd1  DNB   VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDD4N   dbd   dbd1  VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDD4P   dbd   dbd1  VDD   VDD sg13_lv_pmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDV1P   dn1   enb   VDD   VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMDV2P   vd    DNB   dn1   VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMDV3P   vd    dbd   dn1   VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMDV1N   vd    enb   VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDV2N   vd    DNB   dn2   VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMDV3N   dn2   dbd   VSS   VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMDW1N   vdb   DN    dn3   VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMDW2N   vdb   dpd   dn3   VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMDW3N   dn3   EN    VSS   VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMDW1P   vdb   EN    VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDW2P   dn4   DN    VDD   VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XMDW3P   vdb   dpd   dn4   VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XMDX1P   dd    DN    VDD   VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMDX2P   dd    dpd   VDD   VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMDX3P   dd    EN    VDD   VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMDX1N   dd    DN    dn5   VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDX2N   dn5   dpd   dn6   VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDX3N   dn6   EN    VSS   VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDY1P   dn7   enb   VDD   VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMDY2P   dn8   DNB   dn7   VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMDY3P   ddb   dbd   dn8   VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMDY1N   ddb   enb   VSS   VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMDY2N   ddb   DNB   VSS   VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMDY3N   ddb   dbd   VSS   VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * ---------------- code switching of the mirror gates (static) ----------------
 XMG1N vbn ICP0 gn1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gn1 = vbn while ICP0 (transmission gate)
@@ -104,14 +152,14 @@ XMPS2 ps gp2 VDD VDD sg13_lv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u 
 XMNS0 ns vbn VSS VSS sg13_lv_nmos w=24.9u l=2u ng=3 as=5.976p ad=5.976p ps=34.64u pd=34.64u  $ 75 uA base unit = 1.5 x IREF (3 x 8.3/2 um: 8.3 not 8 because the sink sits at VMID minus the gate drop, the reference at about 0.69 V)
 XMNS1 ns gn1 VSS VSS sg13_lv_nmos w=24.9u l=2u ng=3 as=5.976p ad=5.976p ps=34.64u pd=34.64u  $ +75 uA with ICP0
 XMNS2 ns gn2 VSS VSS sg13_lv_nmos w=49.8u l=2u ng=6 as=11.95p ad=9.462p ps=69.28u pd=52.08u  $ +150 uA with ICP1
-XMTU1N ps a_up VCP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ up to VCP while UP.EN; 8 um, not 12: the charge left on VCP per edge pair grows with the gates' channel charge (note cpfix-03)
-XMTU1P ps ab_up VCP VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ PMOS half, conducts near the top of the window: 20 um is the least that keeps up/down mismatch <= 2 % at code 3, ss, VCP = vdd-0.25 V (16 um: 2.15 %)
-XMTU2N ps ab_up dmp VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ up to the dump node otherwise; a copy of the VCP gate, so the two gates' channel charges on ps cancel
-XMTU2P ps a_up dmp VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ copy of MTU1P
-XMTD1N ns d_dn VCP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ down from VCP while DN.EN; same gates as the up side
-XMTD1P ns db_dn VCP VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ copy of MTU1P
-XMTD2N ns db_dn dmp VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ down from the dump node otherwise
-XMTD2P ns d_dn dmp VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ copy of MTU1P
+XMTU1N ps vu VCP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ up to VCP while UP.EN; 8 um, not 12: the charge left on VCP per edge pair grows with the gates' channel charge (note cpfix-03)
+XMTU1P ps vub VCP VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ PMOS half, conducts near the top of the window: 20 um is the least that keeps up/down mismatch <= 2 % at code 3, ss, VCP = vdd-0.25 V (16 um: 2.15 %)
+XMTU2N ps du dmp VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ up to the dump node otherwise; a copy of the VCP gate, so the two gates' channel charges on ps cancel
+XMTU2P ps dub dmp VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ copy of MTU1P
+XMTD1N ns vd VCP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ down from VCP while DN.EN; same gates as the up side
+XMTD1P ns vdb VCP VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ copy of MTU1P
+XMTD2N ns dd dmp VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ down from the dump node otherwise
+XMTD2P ns ddb dmp VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ copy of MTU1P
 XCNS ns VSS cap_cmim w=10u l=10u $ 150 fF on the sink node: ns alone is about 100 fF against about 250 fF on ps (the wide PMOS sources), so
 * ns swung 2.6 times as far as ps while both gates of a side are off at an edge (-194 / +75 mV, tt), and the sink lost more
 * charge there than the source; with it the swings are about equal and the net charge per cycle at VMID fell from
@@ -269,18 +317,42 @@ Cwgn2 gn2 VSS 5f $ wire load estimate
 Cwgp1 gp1 VSS 5f $ wire load estimate
 Cwgp2 gp2 VSS 5f $ wire load estimate
 Cwvbpt vbpt VSS 5f $ wire load estimate
-Cwaup a_up VSS 3f $ wire load estimate
-Cwabup ab_up VSS 3f $ wire load estimate
-Cwddn d_dn VSS 3f $ wire load estimate
-Cwdbdn db_dn VSS 3f $ wire load estimate
+Cwvu vu VSS 3f
+Cwvub vub VSS 3f
+Cwdu du VSS 3f
+Cwdub dub VSS 3f
+Cwupd1 upd1 VSS 1f
+Cwupd upd VSS 1f
+Cwubd1 ubd1 VSS 1f
+Cwubd ubd VSS 1f
+Cwun1 un1 VSS 1f
+Cwun2 un2 VSS 1f
+Cwun3 un3 VSS 1f
+Cwun4 un4 VSS 1f
+Cwun5 un5 VSS 1f
+Cwun6 un6 VSS 1f
+Cwun7 un7 VSS 1f
+Cwun8 un8 VSS 1f
+Cwvd vd VSS 3f
+Cwvdb vdb VSS 3f
+Cwdd dd VSS 3f
+Cwddb ddb VSS 3f
+Cwdpd1 dpd1 VSS 1f
+Cwdpd dpd VSS 1f
+Cwdbd1 dbd1 VSS 1f
+Cwdbd dbd VSS 1f
+Cwdn1 dn1 VSS 1f
+Cwdn2 dn2 VSS 1f
+Cwdn3 dn3 VSS 1f
+Cwdn4 dn4 VSS 1f
+Cwdn5 dn5 VSS 1f
+Cwdn6 dn6 VSS 1f
+Cwdn7 dn7 VSS 1f
+Cwdn8 dn8 VSS 1f
 Cwenb enb VSS 3f $ wire load estimate
 Cwi0b i0b VSS 2f $ wire load estimate
 Cwi1b i1b VSS 2f $ wire load estimate
 Cwvfb vfb VSS 3f $ wire load estimate
-Cwla1 la1 VSS 1f $ wire load estimate
-Cwlb1 lb1 VSS 1f $ wire load estimate
-Cwlc1 lc1 VSS 1f $ wire load estimate
-Cwld1 ld1 VSS 1f $ wire load estimate
 Cwatn atn VSS 1f $ wire load estimate
 Cwatp atp VSS 1f $ wire load estimate
 Cwapd1 apd1 VSS 1f $ wire load estimate
