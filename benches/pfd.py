@@ -1,8 +1,8 @@
 """Bench: the pfd alone, ideal REF and FB edges at 125 MHz.
 
 REF and FB are bench pulse sources (0 .. vdd, 20 ps edges, 8 ns period, half duty); FB is delayed from REF by the
-phase error `pe` (pe > 0: REF leads, UP is the longer pulse). UP, UPB, DN, DNB each drive 20 fF (the charge
-pump's switch gates). One ngspice a phase error: pe = 0, +-5, +-20, +-100 ps; 6 reference cycles, the first 2
+phase error `pe` (pe > 0: REF leads, UP is the longer pulse). UP, UPB, DN, DNB each drive 30 fF (the charge
+pump's steering-drive inputs). One ngspice a phase error: pe = 0, +-5, +-20, +-100 ps; 6 reference cycles, the first 2
 left out. The time step is held at 1 ps (finer than 200 steps a cycle) so that edges are placed to well below
 the 5 ps phase errors measured; crossings are interpolated linearly at vdd/2.
 
@@ -16,7 +16,7 @@ Prints, at the corner of $CORNER:
   dt_<pe>_ps         average (UP on-time - DN on-time) a cycle at that phase error (transfer through zero)
   gain               slope of dt against pe over -20..+20 ps (1 = ideal), deadzone check: |dt(+-5) - (+-5)| < 2.5 ps
   power_uw           vdd times the average VDD current at pe = 0, whole cycles, loads included
-  <out>_rise_fall_10_90_ps   10-90 % edges of UP, UPB, DN, DNB into 20 fF at pe = 0
+  <out>_rise_fall_10_90_ps   10-90 % edges of UP, UPB, DN, DNB into 30 fF at pe = 0
 Exits non-zero when a simulation fails or a figure is missing.
 
   CORNER=tt BENCH_WORKERS=2 python3 benches/pfd.py
@@ -34,7 +34,7 @@ T = 8e-9        # 125 MHz
 EDGE = 20e-12
 NCYC = 6
 SKIP = 2
-LOAD = 20e-15
+LOAD = 30e-15
 PES = [0, 5, -5, 20, -20, 100, -100]   # ps
 
 
@@ -128,7 +128,7 @@ def analyse(d, vdd):
     t1 = t0 + (NCYC - SKIP - 1) * T
     w = (t >= t0) & (t <= t1)
     res["power"] = ms.average_power(t, d["i(vdd)"], vdd, t[w][0], t[w][-1])
-    # levels and 10-90 % edges of the outputs (20 fF each)
+    # levels and 10-90 % edges of the outputs (30 fF each)
     res["up_levels"] = (d["v(up)"][w].min(), d["v(up)"][w].max())
 
     def edge(v, rising):

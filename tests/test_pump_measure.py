@@ -139,3 +139,10 @@ def test_charge_per_cycle():
     assert cp_offset.charge_per_cycle(-100e-9) == pytest.approx(-0.8e-15, rel=1e-12)
     with pytest.raises(sr.SimError):
         cp_offset.charge_per_cycle(float("nan"))
+
+
+def test_pump_block_refuses_points_outside_the_window(monkeypatch):
+    monkeypatch.setenv("CORNER", "tt")
+    for points in ([0.1, 0.6, 0.85], [0.35, 0.6, 1.0], [0.35, 0.6], [0.35, 0.5, 0.6, 0.85]):
+        with pytest.raises(sr.SimError):
+            cp_offset.pump_block(points)
