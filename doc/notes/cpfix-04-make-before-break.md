@@ -43,3 +43,9 @@ up, 1 fC is about 6.7 ps at 150 uA).
 
 Removing the 150 fF on ns and widening the NMOS halves gained nothing, so both were left as they were. The
 figures of the kept circuit from the full bench are in doc/runs/cp_offset_<corner>.md.
+
+**Result** (benches/cp_offset.py at commit 6e0ab54, schematic). The offsets at 0.35 V / VMID / 0.85 V are
+-7.6 / +4.1 / +3.9 ps at tt, -8.8 / +8.5 / +14.2 ps at ss and -11.9 / -2.6 / -2.2 ps at ff. The trim near the
+window top acts about 1.5 times as strongly at ss as at tt, so 0.85 V at ss stays 2 ps above the aim of about
+12 ps. A slightly shorter L on the DN copy's NMOS would move it inside, but that needs the three corners rerun
+and was not done.
