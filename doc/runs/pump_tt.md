@@ -1,14 +1,17 @@
 # Run: benches/pump.py at tt
 
-- Command (from the project root): `CORNER=tt BENCH_WORKERS=2 python3 benches/pump.py`
-- Started: 2026-12-21T20:43Z (UTC); stand-alone corner header from benches/spicerun.py (corner tt); exit status in the last line.
-- Netlists: spice/bias.sp, spice/cp.sp, spice/lf.sp as of that date: cp with the steering and dump-follower changes
-  of notes cpfix-01..03 (gates 8/20 um, 150 fF on ns, cascoded follower mirrors); bias and lf not changed by this run.
-- Devices nominal (no mismatch sampling).
-- Earlier runs of this bench (first-cut cp) are replaced by this one; their lock-like net current was 441.6 nA tt,
-  284.0 nA ss, 677.1 nA ff (about 0.44 / 0.28 / 0.68 uA).
+The bench runs bias, cp and lf on transistors with UP and DN levels from the bench. Netlists are `spice/*.sp` as of commit a6aa424 (cp with the make-before-break steering
+drive of note cpfix-04), schematic, devices nominal. The corner header is the stand-alone one of
+`benches/spicerun.py` (tt, 1.2 V, 25 C).
 
-## Output: pump bench, corner tt (vdd 1.2 V, 25 C)
+    CORNER=tt BENCH_WORKERS=2 python3 benches/pump.py     # started 2026-12-22T07:44Z, exit status 0
+
+The run took 378 s of wall time and 751 core-seconds. The lock-like net current moved from +70 nA to -100 nA because the trim lengthens the down pulse. It is not a row, and the static offset is measured by benches/cp_offset.py.
+
+## Output
+
+```
+# pump bench, corner tt (vdd 1.2 V, 25 C)
 
 ## Icp versus VCP (uA), up / down, mismatch (up-down)/mean in %
 
@@ -67,12 +70,12 @@ span of (Iup+Idn)/2 over the window: 271.2 .. 328.1 uA
 mismatch_max_pct = 1.362
 
 ## Icp*R1 at VCP = vdd/2
-R1 (lf's XR1 at this corner) = 5217.0 ohm
-code 0: Icp = 75.98 uA, Icp*R1 = 0.3964 V
-code 1: Icp = 150.55 uA, Icp*R1 = 0.7854 V
-code 2: Icp = 223.95 uA, Icp*R1 = 1.1684 V
-code 3: Icp = 296.40 uA, Icp*R1 = 1.5463 V
-icp1_r1_v = 0.7854
+R1 (lf's XR1 at this corner) = 4295.0 ohm
+code 0: Icp = 75.98 uA, Icp*R1 = 0.3263 V
+code 1: Icp = 150.55 uA, Icp*R1 = 0.6466 V
+code 2: Icp = 223.95 uA, Icp*R1 = 0.9619 V
+code 3: Icp = 296.40 uA, Icp*R1 = 1.2730 V
+icp1_r1_v = 0.6466
 
 ## VFORCE = 1 (EN = 0), Thevenin at VCP
 VCP - VMID at no load = 0.89 mV
@@ -98,16 +101,10 @@ start-up from a 1 us supply ramp: IREF_CP 49.98 uA, IREF_VCO 100.89 uA, VBN_CML 
 start-up from a 50 us supply ramp: IREF_CP 49.98 uA, IREF_VCO 100.89 uA, VBN_CML 0.7139 V 20 us after: started
 
 ## Lock-like transient (UP = DN = 1 ns each 8 ns, code 1)
-VCP drift 0.963 mV/us -> net current about 69.60 nA (with C1 + C2 of the first cut, 72.3 pF)
-vbp peak-to-peak over 1.3-1.5 us = 0.53 mV; dmp - VCP peak-to-peak = 8.15 mV
+VCP drift -0.838 mV/us -> net current about -100.28 nA (with C1 + C2 of spice/lf.sp, 119.6 pF at typ)
+vbp peak-to-peak over 1.3-1.5 us = 0.19 mV; dmp - VCP peak-to-peak = 5.23 mV
 
 ## EN = 0, VFORCE = 0, UP 3 ns / DN 0.5 ns each 8 ns (code 1)
-VCP drift 0.0006 mV/us -> 0.04 nA into VCP (a 3 ns UP would give 56 uA average if it reached VCP)
-en0_leak_na = 0.043
-exit status 0
-
-## Design review R2 across the three corners (code 1, VCP = vdd/2; pump_tt.md, pump_ss.md, pump_ff.md of these runs)
-Icp*R1 = 0.7854 V tt, 0.7382 V ss (-6.0 %), 0.8415 V ff (+7.1 %), with R1 = 5217 / 5817 / 4664 ohm (lf.sp's XR1 as
-of 20:14Z, l = 20.04 um) and Icp = 150.55 / 126.90 / 180.42 uA: the rppd corner cancels as before; what remains is
-vdd (-5 % / +5 %) plus about -1 % / +2 % from the mirrors. The lock-like transient's nA figure converts VCP's drift
-with the first cut's C1 + C2 (72.3 pF), which the filter no longer has: read it as a relative figure.
+VCP drift 0.0047 mV/us -> 0.56 nA into VCP (a 3 ns UP would give 56 uA average if it reached VCP)
+en0_leak_na = 0.562
+```
