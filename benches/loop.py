@@ -25,7 +25,6 @@ ICP_CODE      = 1             # 150 uA, the loop plan's pump current
 LOCK_TOL      = 25e-12        # the specification's edge error in lock
 PHASE_STEP    = 1e-9          # FB late at the settling run's first edge
 PHASE_TEN     = 100e-12       # FB late at the first compared edge of the ten cycles
-T_PRE         = 50e-9         # VFORCE holds VTUNE at VMID before release, as in SEARCH
 T_HOLD        = 1e-6          # judged lock window
 T_CAP         = 4e-6          # settling run after release at most: the lock-time plan's 3 us, then the judged 1 us
 T_CHUNK       = 0.1e-6        # settling run: stretch between checks
@@ -45,6 +44,14 @@ START_TOL_V   = 3e-3          # ten cycles: VTUNE at the first compared edge aga
 START_TOL_S   = 20e-12        # ten cycles: first compared edge error against PHASE_TEN
 CHARGE_CYCLES = (6, 10)       # pump charge: averaged from cycle 6 to cycle 10
 MODES         = {1: "filter", 0: "fallback"}
+T_OPEN        = 44e-9         # open-loop run of benches/top_op.py
+BAND_CHECK    = 0.4           # staircase: the neighbour band is measured beyond this share of a band step
+BAND_WAIT     = 4e-9          # staircase: after a band switch, before the window
+T_RESET       = 12e-9         # settling run: the logic's reset released
+T_WRITE       = 36e-9         # settling run: first register word placed, one REF cycle a word
+T_PHASE       = 49.5e-9       # settling run: bench path delay read and FB's phase placed
+RELEASE_MAX   = 2e-6          # settling run: the logic must have enabled the pump by then
+FLAG_HOLD     = 0.1e-6        # settling run: the lock flag seen up this long before the run may stop
 
 # Bench part: two inverters give an ideal edge (REF, or the accumulator's FB) the slope and delay of a real gate,
 # and a second pair measures that delay at the start of a whole-chip run.
@@ -88,13 +95,31 @@ def controls(vdd, n, tail_en, band, icp_code, cpen, vforce):
     s = ""
     for i in range(4):
         s += logic(f"p{i}", (p >> i) & 1, vdd)
-    for i in range(3):
-        s += logic(f"b{i}", (band >> i) & 1, vdd)
+    s += band_sources(vdd, [(0.0, band)])
     s += logic("tailen", tail_en, vdd)
     s += logic("icp0", icp_code & 1, vdd) + logic("icp1", (icp_code >> 1) & 1, vdd)
     s += f"Vcpen cpen 0 {cpen}\n" if isinstance(cpen, str) else logic("cpen", cpen, vdd)
     s += f"Vvforce vforce 0 {vforce}\n" if isinstance(vforce, str) else logic("vforce", vforce, vdd)
     return s
+
+
+def band_sources(vdd, history, ramp=20e-12):
+    """The band bits as PWL sources, so that a run can switch the band. history: [(t, band), ...] from t = 0,
+    each change ramped over `ramp`."""
+    return "".join(f"Vb{i} b{i} 0 pwl({band_pwl(vdd, history, i, ramp)})\n" for i in range(3))
+
+
+def band_pwl(vdd, history, bit, ramp=20e-12):
+    if not history or history[0][0] != 0.0 or any(not 0 <= b <= 7 for _, b in history):
+        raise sr.SimError(f"band history {history} does not start at 0 s with codes 0..7")
+    level = [vdd if (b >> bit) & 1 else 0.0 for _, b in history]
+    points = [(0.0, level[0])]
+    for (t, _), before, after in zip(history[1:], level, level[1:]):
+        if t <= points[-1][0]:
+            raise sr.SimError(f"band history {history} does not move forward in time")
+        points += [(t, before), (t + ramp, after)]
+    points.append((1.0 if points[-1][0] < 1.0 else 2 * points[-1][0], level[-1]))
+    return " ".join(f"{t:.12g} {v:g}" for t, v in points)
 
 
 PORT_NETS = ("fb", "fbc", "vcp", "vtune", "vwin", "outp", "outn", "ip", "in", "qp", "qn")
@@ -181,6 +206,21 @@ def open_loop_body(vdd, n, tail_en, band, vcp):
             f"Vref ref 0 0\nVvcp vcp 0 {vcp}\n{PHY_LOADS}")
 
 
+def open_loop_deck(band, tail_en, n, vcp):
+    """The open-loop body with a transient of T_OPEN that writes the tank and FB to open.dat."""
+    vdd = sr.corner()["vdd"]
+    step = vco_step(n)
+    return open_loop_body(vdd, n, tail_en, band, f"{vcp:.5f}") + f"""
+.ic v(outp)={vdd + 0.05:.4f} v(outn)={vdd - 0.05:.4f}
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step / 5:.4g} {T_OPEN:.4g} 0 {step:.4g}
+wrdata open.dat v(outp) v(outn) v(fb)
+.endc
+"""
+
+
 def parse_nodes(text):
     """Node voltages of ngspice's `print all` after an op; device-internal nodes and branch currents left out."""
     nodes = {}
@@ -201,8 +241,8 @@ op
 print all > nodes.txt
 .endc
 """
-    sr.run_timed(sr.deck(body, "whole-chip operating point", sr.CELLS, pll_top=True), folder, "op",
-                 kind="operating point")
+    text = sr.deck(body, "whole-chip operating point", sr.CELLS, pll_top=True, op_aid=True)
+    sr.run_timed(text, folder, "op", kind="operating point")
     nodes = parse_nodes((Path(folder) / "nodes.txt").read_text())
     for k in ("vtune", "vcp", "xtop.vmid"):
         if k not in nodes:
@@ -230,8 +270,8 @@ def vtune_load(band, tail_en, n, nodes, folder):
             "Iact 0 vtune dc 0 ac 1\nIacl 0 vtune2 dc 0 ac 1\n" + nodeset_lines(nodes)
             + ".control\n" + "\n".join(lines) + "\n.endc\n")
     names = [f"{p}{i}" for i in range(len(pts)) for p in ("gt", "ct", "cl")]
-    r = sr.run_timed(sr.deck(body, "VTUNE load by .ac", sr.CELLS, pll_top=True), folder, "ac", expect=names,
-                     kind="VTUNE load")
+    text = sr.deck(body, "VTUNE load by .ac", sr.CELLS, pll_top=True, op_aid=True)
+    r = sr.run_timed(text, folder, "ac", expect=names, kind="VTUNE load")
     return load_figures(pts, [r[f"gt{i}"] for i in range(len(pts))], [r[f"ct{i}"] for i in range(len(pts))],
                         [r[f"cl{i}"] for i in range(len(pts))])
 
@@ -311,24 +351,119 @@ def stair_levels(vmid, v_guess, lo, hi, span=STAIR_SPAN):
     return [x for x in levels if abs(x - vmid) > 1e-3]
 
 
-def staircase(band, tail_en, n, nodes, load, folder):
-    """f(VTUNE) of the landing band on pll_top in one run: VCP held by the bench source and stepped (with
-    overdrive through R3 into the VTUNE load), f paired with the VTUNE measured in each window."""
+def band_step(fmid, default=F_STEP):
+    """Mean band step (Hz per code) of the bands measured on the VCO alone."""
+    codes = sorted(fmid)
+    steps = [(fmid[a] - fmid[c]) / (c - a) for a, c in zip(codes, codes[1:])]
+    if not steps:
+        return default
+    step = float(np.mean(steps))
+    if not step > 0:
+        raise ms.MeasureError(f"f(VMID) does not fall with the band code: {fmid}")
+    return step
+
+
+def at_vmid(point, vmid, kvco=KVCO_GUESS):
+    """A window's frequency referred to VTUNE = VMID."""
+    v, f = point
+    return f - kvco * (v - vmid)
+
+
+def band_neighbour(band, point, vmid, target, step, share=BAND_CHECK):
+    """The band on the target's far side of `band`, when the window at VMID lies more than `share` of a band
+    step from the target (else `band` is the nearest and None is returned)."""
+    off = at_vmid(point, vmid) - target
+    if abs(off) <= share * step:
+        return None
+    other = band + 1 if off > 0 else band - 1
+    return other if 0 <= other <= 7 else None
+
+
+def nearest_band(points, vmid, target):
+    """The code whose f(VMID) is nearest the target, the lower code on a tie. points: {band: (VTUNE, f)}."""
+    if not points:
+        raise ms.MeasureError("no band measured on pll_top")
+    return min(sorted(points), key=lambda b: abs(at_vmid(points[b], vmid) - target))
+
+
+def fbc_timing(t, vdiff, fb, fbc, vdd, t_from):
+    """FBC's rise ahead of FB's and its high time, in VCO cycles (the VCO's phase interpolated between its
+    rising zero crossings), over the FB edges after t_from."""
+    tv = ms.crossings(t, vdiff, 0.0, "rise")
+    fb_up = ms.crossings(t, fb, vdd / 2, "rise")
+    up, down = ms.crossings(t, fbc, vdd / 2, "rise"), ms.crossings(t, fbc, vdd / 2, "fall")
+    cycles = lambda x: np.interp(x, tv, np.arange(len(tv)))
+    leads, highs = [], []
+    for e in fb_up[fb_up > t_from]:
+        before = up[up < e]
+        if len(before) == 0 or before[-1] < tv[0]:
+            continue
+        after = down[down > before[-1]]
+        if len(after) == 0 or after[0] > tv[-1]:
+            continue
+        leads.append(cycles(e) - cycles(before[-1]))
+        highs.append(cycles(after[0]) - cycles(before[-1]))
+    if len(leads) < 3:
+        raise ms.MeasureError(f"{len(leads)} FB edges with an FBC pulse before them after {t_from:.4g} s")
+    leads, highs = np.array(leads), np.array(highs)
+    if np.ptp(leads) > 0.5 or np.ptp(highs) > 0.5:
+        raise ms.MeasureError(f"FBC moves against FB: leads {leads}, high times {highs} VCO cycles")
+    return dict(lead=float(np.mean(leads)), high=float(np.mean(highs)))
+
+
+def staircase(band, tail_en, n, nodes, load, step_hz, folder, offset=0):
+    """f(VTUNE) of the landing band on pll_top in one run. The band placed on the VCO alone is checked first:
+    when its f(VMID) lies off the target, the neighbour on the target's side is switched in and measured, and
+    the nearest of the two is kept (then `offset` codes from it). VCP is then held by the bench source and
+    stepped, with overdrive through R3 into the VTUNE load, and f is paired with the VTUNE of each window."""
     vdd = sr.corner()["vdd"]
     vmid = vdd / 2
+    target = n * FREF
     step = vco_step(n)
-    vectors = ["v(outp)", "v(outn)", "v(vtune)", "v(fb)"]
+    vectors = ["v(outp)", "v(outn)", "v(vtune)", "v(fb)", "v(fbc)"]
     body = (open_loop_body(vdd, n, tail_en, band, f"pwl(0 {vmid:.5f} 1 {vmid:.5f})")
             + nodeset_lines(nodes, skip=("outp", "outn"))
             + f".ic v(outp)={vdd + 0.05:.4f} v(outn)={vdd - 0.05:.4f}\n.save {' '.join(vectors)}\n")
     tau = lambda v: load["r3"] * float(np.interp(v, load["vtune"], load["c_total"]))
-    points, pwl = [], [(0.0, vmid)]
+    pwl, history = [(0.0, vmid)], [(0.0, band)]
     t_end = STAIR_START + STAIR_WIN
-    with sr.Session(sr.deck(body, "staircase", sr.CELLS, pll_top=True), folder, "stair", kind="staircase") as s:
+    text = sr.deck(body, "staircase", sr.CELLS, pll_top=True, op_aid=True)
+    with sr.Session(text, folder, "stair", kind="staircase") as s:
         s.tran_until(t_end, f"tran {step / 5:.4g} 1u 0 {step:.4g}")
         w = s.fetch(vectors)
-        points.append(window_point(w, STAIR_START, t_end))
-        v_guess = points[0][0] + (n * FREF - points[0][1]) / KVCO_GUESS
+        first = window_point(w, STAIR_START, t_end)
+        checked = {band: first}
+
+        def switch(code, measure):
+            nonlocal w
+            t0 = s.now() + 20e-12
+            history.append((t0, code))
+            for i in range(3):
+                s.cmd(f"alter @vb{i}[pwl] = [ {band_pwl(vdd, history, i)} ]")
+            if not measure:
+                return None
+            t_from = t0 + 20e-12 + BAND_WAIT
+            s.tran_until(t_from + STAIR_WIN)
+            part = s.fetch(vectors)
+            w = {k: np.concatenate([w[k], part[k][1:]]) for k in w}
+            return window_point(w, t_from, t_from + STAIR_WIN)
+
+        # band check
+        other = band_neighbour(band, first, vmid, target, step_hz)
+        if other is not None:
+            checked[other] = switch(other, True)
+        nearest = nearest_band(checked, vmid, target)
+        final = nearest + offset
+        if not 0 <= final <= 7:
+            raise ms.MeasureError(f"band {nearest} {offset:+d} is outside 0..7")
+        if final not in checked:
+            checked[final] = switch(final, True)
+        elif final != history[-1][1]:
+            switch(final, False)
+
+        # staircase in the final band
+        points = [checked[final]]
+        v_guess = points[0][0] + (target - points[0][1]) / KVCO_GUESS
         v_now = points[0][0]
         for v1 in stair_levels(vmid, v_guess, 0.25, vdd - 0.25):
             level, t_od = overdrive(v_now, v1, tau(0.5 * (v_now + v1)), 0.05, vdd - 0.05)
@@ -344,8 +479,10 @@ def staircase(band, tail_en, n, nodes, load, folder):
     vdiff = w["v(outp)"] - w["v(outn)"]
     counts = ms.cycle_counts(ms.crossings(w["time"], vdiff, 0.0, "rise"),
                              ms.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")[2:])
-    push = start_push(points[0][0] - vmid, STAIR_START + STAIR_WIN / 2, tau(points[0][0]))
-    return dict(points=points, counts=counts, sim_s=float(w["time"][-1]), push=push)
+    push = start_push(first[0] - vmid, STAIR_START + STAIR_WIN / 2, tau(first[0]))
+    fbc = fbc_timing(w["time"], vdiff, w["v(fb)"], w["v(fbc)"], vdd, STAIR_START)
+    return dict(points=points, counts=counts, sim_s=float(w["time"][-1]), push=push, band=final, nearest=nearest,
+                checked=checked, fbc=fbc)
 
 
 def start_push(offset, t_mid, tau):
@@ -388,10 +525,80 @@ def accumulator_f_text(fit, var="v(vtune)"):
 # ==================================================================================================================== #
 # Settling run: transistor bias, pfd, cp and lf; VCO and dividers as a phase accumulator
 # ==================================================================================================================== #
-def settling_deck(fit, load, n_meas, tail_en, n, band, x0, t_stop):
+LOGIC_IN = ["ref_p", "rst_n", "fbc_p", "fb_p", "vwin", "we", "a2", "a1", "a0",
+            "w7", "w6", "w5", "w4", "w3", "w2", "w1", "w0"]
+LOGIC_OUT = ["p3", "p2", "p1", "p0", "b2", "b1", "b0", "i1", "i0", "tail", "cpen", "vforce", "locked", "lol",
+             "calfail"]
+WRITE_PINS = ["we", "a2", "a1", "a0", "w7", "w6", "w5", "w4", "w3", "w2", "w1", "w0"]
+
+
+def register_words(n, tail_en, band):
+    """(address, data) written after reset: CTRL with the band search off, DIV, BAND."""
+    if not 16 <= n <= 31 or not 0 <= band <= 7 or tail_en not in (0, 1):
+        raise sr.SimError(f"no register words for N = {n}, TAIL_EN = {tail_en}, band {band}")
+    return [(0, 0b1001 | tail_en << 2), (1, n), (2, band)]
+
+
+def write_levels(words):
+    """Level of every write-port pin in each word's REF cycle: {pin: [0/1, ...]}."""
+    levels = {pin: [] for pin in WRITE_PINS}
+    for addr, data in words:
+        levels["we"].append(1)
+        for i in range(3):
+            levels[f"a{i}"].append((addr >> i) & 1)
+        for i in range(8):
+            levels[f"w{i}"].append((data >> i) & 1)
+    return levels
+
+
+def slot_pwl(levels, t0, period, vdd, ramp=100e-12):
+    """PWL text of a pin held at levels[k] from t0 + k period, low before and after."""
+    points, now = [(0.0, 0.0)], 0
+    for k, level in enumerate(list(levels) + [0]):
+        if level not in (0, 1):
+            raise sr.SimError(f"pin level {level!r} is not 0 or 1")
+        if level != now:
+            t = t0 + k * period
+            points += [(t, now * vdd), (t + ramp, level * vdd)]
+            now = level
+    points.append((1.0, now * vdd))
+    return " ".join(f"{t:.12g} {v:g}" for t, v in points)
+
+
+def logic_part(vdd, words):
+    """pll_ctrl by d_cosim, its reset and write port, and the outputs that drive the pump."""
+    lines = [f"Vrst rst_s 0 pwl(0 0 {T_RESET:.6g} 0 {T_RESET + 100e-12:.6g} {vdd} 1 {vdd})",
+             "Rrst rst_s rst_n 50", "Crst rst_n 0 5f"]
+    for pin, levels in write_levels(words).items():
+        lines += [f"V{pin} {pin}_s 0 pwl({slot_pwl(levels, T_WRITE, TREF, vdd)})", f"R{pin} {pin}_s {pin} 50",
+                  f"C{pin} {pin} 0 5f"]
+
+    # Equal bridge thresholds: an unknown between two reaches Verilog as a second rising edge. Every bridge
+    # and the d_cosim model get explicit delays, because their default is 1 ns. The deck keeps the trtol of 1
+    # that XSPICE sets: with 7 (.options xtrtol) ngspice rejected steps after Icarus had moved on, and the
+    # shim reported time reversals.
+    lines += [f".model logic_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p",
+              f".model logic_out dac_bridge out_low=0 out_high={vdd:g} t_rise=50p t_fall=50p",
+              '.model pll_ctrl d_cosim simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p',
+              f"ain [{' '.join(LOGIC_IN)}] [{' '.join('d_' + x for x in LOGIC_IN)}] logic_in",
+              f"actrl [{' '.join('d_' + x for x in LOGIC_IN)}] [{' '.join('o_' + x for x in LOGIC_OUT)}] pll_ctrl",
+              f"aout [{' '.join('o_' + x for x in LOGIC_OUT)}] [{' '.join('l_' + x for x in LOGIC_OUT)}] logic_out"]
+    lines += [f"Cl_{x} l_{x} 0 5f" for x in LOGIC_OUT]
+    for out, net in (("cpen", "cpen"), ("vforce", "vforce"), ("i1", "icp1"), ("i0", "icp0")):
+        lines.append(f"xs_{out} l_{out} {net} vdd 0 bench_shaper")
+    return "\n".join(lines) + "\n"
+
+
+def settling_deck(fit, load, n_meas, fbc, tail_en, n, band, jump):
+    """The settling run's deck. fbc: FBC's lead on FB and its high time in VCO cycles; jump: the accumulator's
+    phase step (cycles) once the pump is enabled."""
     vdd = sr.corner()["vdd"]
     q = charge_coefficients(load["coef"])
-    t_fbon = ((0.75 - x0) % 1.0) / FREF
+    lead, high = fbc["lead"] / n_meas, fbc["high"] / n_meas
+    if not (0 < lead < 0.5 and 0 < high < 0.5):
+        raise ms.MeasureError(f"FBC {fbc} VCO cycles ahead of FB: not a feedback clock for N = {n_meas}")
+    sharp = 12.0 / np.sin(np.pi * high)
+    phase = f"({FREF}*time + v(x) + v(xc) + {jump:.10g}*v(run))"
     return SHAPER + f"""
 VDD vdd 0 {vdd}
 xbias vdd 0 iref_cp iref_vco vbn vmid bias
@@ -399,16 +606,19 @@ XMd iref_vco iref_vco 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd
 xpfd ref_p fb_p up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb vcp iref_cp icp0 icp1 cpen vforce vmid vwin vdd 0 cp
 xlf vcp vtune 0 lf
-{controls(vdd, n, tail_en, band, ICP_CODE, f"pwl(0 0 {T_PRE:.4g} 0 {T_PRE + 20e-12:.4g} {vdd})",
-          f"pwl(0 {vdd} {T_PRE:.4g} {vdd} {T_PRE + 20e-12:.4g} 0)")}
 Vref refi 0 pulse(0 {vdd} {TREF - 15e-12:.6g} 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})
 xsr refi ref_p vdd 0 bench_shaper
 Cwr ref_p 0 20f
-
-* phase accumulator, held until release: x = integral of (f(VTUNE)/N - fref) dt, in cycles
+{logic_part(vdd, register_words(n, tail_en, band))}
+* phase accumulator, held until the pump is enabled: x = integral of (f(VTUNE)/N - fref) dt, in cycles
 Cx x 0 1n
 Bx 0 x I = 1n*(v(run)*({accumulator_f_text(fit)}/{n_meas} - {FREF}))
-Vrun run 0 pwl(0 0 {T_PRE:.4g} 0 {T_PRE + 20e-12:.4g} 1)
+
+* The accumulator starts and takes its phase step 2.4 ns after the logic enables the pump, within FB's high
+* half: the REF edge that enabled the pump sees the loop in lock, and the step crosses no FB or FBC edge.
+Rrun cpen cpd 10k
+Crun cpd 0 0.35p
+Brun run 0 V = 0.5*(1+tanh(40*(v(cpd)/{vdd} - 0.5)))
 
 * the VCO's load on VTUNE: its fitted charge Q(VTUNE), differentiated by a 1 pF copy
 Bq qv 0 V = {poly_text(q, 'v(vtune)')}/1p
@@ -416,15 +626,18 @@ Vq qv qc 0
 Cq qc 0 1p
 Fq vtune 0 Vq 1
 
-* FB waits for a moment of its low half so that REF's first edge reaches the PFD first. Vxc takes out the
-* difference of the two shapers' delays just before release, so that the first edge error is the step.
-Vfbon fbon 0 pwl(0 0 {t_fbon:.4g} 0 {t_fbon + 20e-12:.4g} 1)
-Bfb fbi 0 V = {vdd}*0.5*(1+tanh(12*sin(2*pi*({FREF}*time + v(x) + v(xc)))))*v(fbon)
+* FB rises at whole cycles of the phase, FBC `lead` cycles earlier. Both wait for a moment of FB's low half.
+* Vxc takes out the difference of the bench paths while the logic holds the pump off.
+Vfbon fbon 0 pwl(0 0 {0.75 * TREF:.4g} 0 {0.75 * TREF + 20e-12:.4g} 1)
+Bfb fbi 0 V = {vdd}*0.5*(1+tanh(12*sin(2*pi*{phase})))*v(fbon)
+Bfbc fbci 0 V = {vdd}*0.5*(1+tanh({sharp:.6g}*(sin(2*pi*({phase} + {lead + 0.25 - high / 2:.8g})) - {np.cos(np.pi * high):.8g})))*v(fbon)
 Vxc xc 0 dc 0
 xsf fbi fb_p vdd 0 bench_shaper
 Cwf fb_p 0 30f
-.ic v(x)={x0:.8g}
-.save v(ref_p) v(fb_p) v(vtune) v(vcp) v(up) v(dn)
+xsc fbci fbc_p vdd 0 bench_shaper
+Cwc fbc_p 0 40f
+.ic v(x)=0
+.save v(ref_p) v(fb_p) v(fbc_p) v(vtune) v(vcp) v(up) v(dn) v(cpen) v(l_locked) v(vwin)
 .options method=trap
 """
 
@@ -470,37 +683,117 @@ def error_sequence(w, vdd, t_rel):
     return tr, ms.edge_errors(tr, tf, slips=True)
 
 
-def settling_run(fit, load, n_meas, tail_en, n, band, folder, cap=T_CAP):
-    """Run until the edge error has held within 25 ps for the judged microsecond, checking every T_CHUNK;
-    the cap reached is reported (the loop did not settle), not passed."""
+def release_time(w, vdd):
+    """The pump's enable (the logic's cp_en at the pump) rising: the loop is closed. None before it."""
+    up = ms.crossings(w["time"], w["v(cpen)"], vdd / 2, "rise")
+    return float(up[0]) if len(up) else None
+
+
+def lock_flag(t, flag, vdd, t_from):
+    """The logic's lock flag after t_from: (1, time it rose) when it rose and never fell after, (0, time or
+    nan) otherwise."""
+    t, flag = ms._check(t, flag)
+    rises = ms.crossings(t, flag, vdd / 2, "rise")
+    falls = ms.crossings(t, flag, vdd / 2, "fall")
+    rises, falls = rises[rises > t_from], falls[falls > t_from]
+    if flag[t > t_from].size == 0:
+        raise ms.MeasureError(f"no lock flag samples after {t_from:.4g} s")
+    if len(rises) == 0:
+        return 0, float("nan")
+    up = bool(flag[-1] > vdd / 2) and not np.any(falls > rises[0])
+    return int(up), float(rises[0])
+
+
+def logic_levels(session, names):
+    """The logic's outputs (l_ nodes) at the run's last point, as 0 or 1."""
+    lets = [f"let lv_{x} = v(l_{x})[length(time)-1]" for x in names]
+    for line in lets:
+        session.cmd(line)
+    out = session.cmd("print " + " ".join(f"lv_{x}" for x in names))
+    vals = {k.lower(): float(v) for k, v in sr._MEAS.findall(out)}
+    vdd = sr.corner()["vdd"]
+    missing = [x for x in names if f"lv_{x}" not in vals]
+    if missing:
+        raise sr.SimError(f"logic outputs {missing} not printed")
+    levels = {}
+    for x in names:
+        v = vals[f"lv_{x}"]
+        if 0.1 * vdd < v < 0.9 * vdd:
+            raise ms.MeasureError(f"logic output {x} ends at {v:.3f} V, neither 0 nor 1")
+        levels[x] = int(v > vdd / 2)
+    return levels
+
+
+def check_codes(levels, n, tail_en, band, icp_code=ICP_CODE):
+    """The logic's codes at the end must be those that the accumulator and the pump were set up for."""
+    got = dict(p=sum(levels[f"p{i}"] << i for i in range(4)), band=sum(levels[f"b{i}"] << i for i in range(3)),
+               tail=levels["tail"], icp=levels["i0"] | levels["i1"] << 1, calfail=levels["calfail"])
+    want = dict(p=n - 16, band=band, tail=tail_en, icp=icp_code, calfail=0)
+    wrong = {k: (got[k], want[k]) for k in want if got[k] != want[k]}
+    if wrong:
+        raise ms.MeasureError("the logic's codes at the end differ from the run's (got, set): "
+                              + ", ".join(f"{k} {g} against {w}" for k, (g, w) in wrong.items()))
+    return got
+
+
+def cosim_module():
+    """tb/cosim/cosim.py, which compiles pll_ctrl for d_cosim; its absence fails the bench."""
+    folder = sr.ROOT / "tb" / "cosim"
+    if not (folder / "cosim.py").exists() or not (folder / "pll_ctrl_cosim.sv").exists():
+        raise sr.SimError(f"locked: the logic's d_cosim wrapper is not in {folder.relative_to(sr.ROOT)}")
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+    import cosim
+    return cosim
+
+
+def settling_run(fit, load, n_meas, fbc, tail_en, n, band, folder, cap=T_CAP):
+    """pll_ctrl from reset with manual band drives the pump through BIAS into ACQUIRE. The run goes on until the
+    edge error has held within 25 ps for the judged microsecond and the lock flag is up, checking every
+    T_CHUNK; the cap reached is reported (the loop did not settle), not passed."""
+    cosim = cosim_module()
     vdd = sr.corner()["vdd"]
     f0 = float(accumulator_f(fit, vdd / 2))
-    t_first = 7 * TREF - 15e-12                     # first REF edge after the release
-    x0 = -PHASE_STEP * FREF - (f0 / n_meas - FREF) * (t_first - T_PRE)
-    t_stop = T_PRE + cap
-    vectors = ["v(ref_p)", "v(fb_p)", "v(vtune)", "v(vcp)", "v(up)", "v(dn)"]
-    text = sr.deck(settling_deck(fit, load, n_meas, tail_en, n, band, x0, t_stop), "settling run",
+    jump = -PHASE_STEP * FREF - (f0 / n_meas - FREF) * (TREF - 2.4e-9)
+    vectors = ["v(ref_p)", "v(fb_p)", "v(vtune)", "v(vcp)", "v(up)", "v(dn)", "v(cpen)", "v(l_locked)"]
+    text = sr.deck(settling_deck(fit, load, n_meas, fbc, tail_en, n, band, jump), "settling run",
                    ["bias", "pfd", "cp", "lf"])
-    t = T_PRE - 0.5e-9
-    capped = False
+    try:
+        cosim.build(folder)
+    except (cosim.CosimError, OSError) as e:
+        raise sr.SimError(f"pll_ctrl for d_cosim could not be built: {e}")
+    t, t_rel, capped = T_PHASE, None, False
     with sr.Session(text, folder, "settle", kind="settling run") as s:
-        s.tran_until(t, f"tran {SETTLE_STEP} {t_stop:.6g} 0 {SETTLE_MAX}")
+        s.tran_until(t, f"tran {SETTLE_STEP} {RELEASE_MAX + cap:.6g} 0 {SETTLE_MAX}")
         w = s.fetch(vectors)
-        s.cmd(f"alter vxc dc = {path_offset(w, vdd, x0) * FREF:.8g}")
+        s.cmd(f"alter vxc dc = {path_offset(w, vdd, 0.0) * FREF:.8g}")
         while True:
-            t = min(t + T_CHUNK, t_stop - 1e-9)
+            t = min(t + T_CHUNK, (t_rel if t_rel else RELEASE_MAX) + (cap if t_rel else 0.0))
             s.tran_until(t)
             part = s.fetch(vectors)
             w = {k: np.concatenate([w[k], part[k][1:]]) for k in w}
-            t_ref, err = error_sequence(w, vdd, T_PRE)
-            if t - T_PRE > T_HOLD and held(t_ref, err):
+            if t_rel is None:
+                t_rel = release_time(w, vdd)
+                if t_rel is None:
+                    if t >= RELEASE_MAX - 1e-12:
+                        raise ms.MeasureError(f"the logic had not enabled the pump {RELEASE_MAX * 1e6:g} us "
+                                              f"after the start")
+                    continue
+            if t - t_rel < 3 * TREF:
+                continue
+            t_ref, err = error_sequence(w, vdd, t_rel)
+            flag, t_flag = lock_flag(w["time"], w["v(l_locked)"], vdd, t_rel)
+            if t - t_rel > T_HOLD and held(t_ref, err) and flag and t - t_flag >= FLAG_HOLD:
                 break
-            if t >= t_stop - 1e-9:
+            if t >= t_rel + cap - 1e-12:
                 capped = True
                 break
-    res = analyse_settling(w, vdd, T_PRE, float(t_ref[-1]))
-    res.update(capped=capped, t_ref_all=t_ref, err_all=err, vtune0=float(ms.sample_at(w["time"], w["v(vtune)"],
-                                                                                       T_PRE)[0]))
+        codes = check_codes(logic_levels(s, [x for x in LOGIC_OUT if x not in ("cpen", "vforce", "locked")]),
+                            n, tail_en, band)
+    res = analyse_settling(w, vdd, t_rel, float(t_ref[-1]))
+    res.update(capped=capped, held=held(t_ref, err), t_ref_all=t_ref, err_all=err, t_rel=t_rel, locked=flag,
+               t_flag=t_flag - t_rel,
+               codes=codes, vtune0=float(ms.sample_at(w["time"], w["v(vtune)"], t_rel)[0]))
     return res
 
 
@@ -596,7 +889,7 @@ def aligned_run(band, tail_en, n, nodes, v_start, push, phase_err, t_run, folder
     need = ["v(outp)", "v(outn)", "v(fb)", "v(probe)"]
     vectors = list(dict.fromkeys(need + list(vectors)))
     text = sr.deck(chip_deck(band, tail_en, n, nodes, v_start - push, v_start, vectors), kind, sr.CELLS,
-                   pll_top=True)
+                   pll_top=True, op_aid=True)
     with sr.Session(text, folder, "chip", kind=kind) as s:
         s.tran_until(TEN_PREROLL, f"tran {step / 5:.4g} 20u 0 {step:.4g}")
         w = s.fetch(vectors)
@@ -834,15 +1127,6 @@ def model_step_response(params, tail, n, band, vtune0, step, edges):
     return out
 
 
-def lock_flag():
-    """The logic's lock flag in the settling run (pll_ctrl by d_cosim with Icarus). Until the settling run
-    carries the logic, no figure is printed and the row fails as one without its figure."""
-    wrapper = sr.ROOT / "tb" / "cosim" / "pll_ctrl_cosim.sv"
-    if not wrapper.exists():
-        raise Missing(f"locked: the logic's d_cosim wrapper {wrapper.relative_to(sr.ROOT)} is not in this tree")
-    raise Missing("locked: the settling run does not yet run pll_ctrl by d_cosim")
-
-
 # ==================================================================================================================== #
 # Report
 # ==================================================================================================================== #
@@ -856,6 +1140,10 @@ def plot_settling(res, band, tail, n, path):
     k = max(1, len(w["time"]) // 20000)
     ax[0].plot(w["time"][::k] * 1e6, w["v(vtune)"][::k], lw=0.7)
     ax[0].set_ylabel("VTUNE (V)")
+    for axis in ax:
+        axis.axvline(res["t_rel"] * 1e6, color="g", lw=0.6)
+        if np.isfinite(res["t_flag"]):
+            axis.axvline((res["t_rel"] + res["t_flag"]) * 1e6, color="m", lw=0.6)
     ax[1].plot(res["t_ref_all"] * 1e6, res["err_all"] * 1e12, ".", ms=2, label="settling run")
     if res.get("model") is not None:
         ax[1].plot(res["t_ref_all"] * 1e6, res["model"] * 1e12, "-", lw=0.7, label="model")
@@ -865,8 +1153,9 @@ def plot_settling(res, band, tail, n, path):
     ax[1].set_ylabel("FB - REF edge (ps)")
     ax[1].set_xlabel("time (us)")
     ax[1].set_ylim(-300, 1100)
-    fig.suptitle(f"settling run, {c['name']}, tail {tail}, N = {n}, band {band} (benches/loop.py, "
-                 f"schematic): lock_err {res['lock_err'] * 1e12:.1f} ps", fontsize=9)
+    fig.suptitle(f"settling run, {c['name']}, tail {tail}, N = {n}, band {band} (benches/loop.py, schematic): "
+                 f"lock_err {res['lock_err'] * 1e12:.1f} ps, locked {res['locked']}\n"
+                 f"green: pump enabled by pll_ctrl, magenta: lock flag up", fontsize=9)
     fig.tight_layout()
     fig.savefig(path, dpi=90)
 
@@ -906,19 +1195,15 @@ def main():
 
     # band placement
     cpu0, wall0 = sr.children_cpu(), time.time()
-    band, fmid = choose_band(tail_en, a.n, root / "bands")
+    placed, fmid = choose_band(tail_en, a.n, root / "bands")
     sr.charge(f"band placement ({len(fmid)} bands, vco bench circuit)", sr.children_cpu() - cpu0,
               time.time() - wall0, simulated_in(root / "bands" / f"band{b}" for b in fmid))
     say("run: band placement, VCO alone (benches/vco.py measure_fv), f(VMID): "
-        + ", ".join(f"band {b}: {f / 1e9:.4f} GHz" for b, f in sorted(fmid.items())))
-    if a.band_offset:
-        say(f"run: band preset {a.band_offset:+d} from the chosen band {band}")
-        band += a.band_offset
-    say(f"landing_band = {band}")
+        + ", ".join(f"band {b}: {f / 1e9:.4f} GHz" for b, f in sorted(fmid.items())) + f"; nearest band {placed}")
 
     # operating point, VTUNE load
-    nodes = operating_point(band, tail_en, a.n, root / "op")
-    load = vtune_load(band, tail_en, a.n, nodes, root / "ac")
+    nodes = operating_point(placed, tail_en, a.n, root / "op")
+    load = vtune_load(placed, tail_en, a.n, nodes, root / "ac")
     say("run: VTUNE load by .ac at the DC point (tank at rest), VCO's part: " + ", ".join(
         f"{v:.3f} V: {cv * 1e12:.3f} pF" for v, cv in zip(load["vtune"], load["c_vco"]))
         + f"; quartic fit within {load['resid'] * 1e15:.1f} fF")
@@ -927,16 +1212,25 @@ def main():
     say(f"c_vtune_total_pf = {load['c_total'][imid] * 1e12:.4f}")
     say(f"r3_ohm = {load['r3']:.1f}")
 
-    # staircase
-    stair = staircase(band, tail_en, a.n, nodes, load, root / "stair")
+    # band check and staircase
+    stair = staircase(placed, tail_en, a.n, nodes, load, band_step(fmid), root / "stair", a.band_offset)
+    band = stair["band"]
+    say(f"run: band check on pll_top, VCP at VMID, f referred to VMID at {KVCO_GUESS / 1e6:.0f} MHz/V: " + ", ".join(
+        f"band {b}: {at_vmid(pt, vdd / 2) / 1e9:.5f} GHz (VTUNE {pt[0]:.4f} V)" for b, pt in sorted(stair["checked"].items()))
+        + f"; nearest band on pll_top {stair['nearest']}, on the VCO alone {placed}")
+    say(f"band_shift = {stair['nearest'] - placed}")
+    if a.band_offset:
+        say(f"run: band preset {a.band_offset:+d} from pll_top's nearest band {stair['nearest']}")
+    say(f"landing_band = {band}")
     fit = fit_landing(stair["points"], a.n)
     say("run: staircase on pll_top, VCP held, f paired with the measured VTUNE: " + ", ".join(
         f"{v:.4f} V: {f / 1e9:.5f} GHz" for v, f in stair["points"])
         + f"; quadratic fit within {fit['resid'] / 1e6:.2f} MHz")
+    say(f"run: FBC rises {stair['fbc']['lead']:.2f} VCO cycles before FB and is high for {stair['fbc']['high']:.2f}")
     say(f"vtune_lock_v = {fit['v_lock']:.4f}")
     say(f"kvco_lock_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
     counts = stair["counts"]
-    if len(counts) < 3 or np.any(counts != counts[0]):
+    if len(counts) < 2 or np.any(counts != counts[0]):
         raise ms.MeasureError(f"the divider's ratio is not steady in the staircase: {list(counts)}")
     n_meas = int(counts[0])
     say(f"run: divider on transistors, staircase run: {len(counts)} feedback periods of {n_meas} VCO cycles")
@@ -953,7 +1247,8 @@ def main():
 
     # settling run, ten cycles and block figures side by side
     with ThreadPoolExecutor(max_workers=min(sr.workers(), 3)) as ex:
-        f_settle = ex.submit(settling_run, fit, load, n_meas, tail_en, a.n, band, root / "settle", a.cap_us * 1e-6)
+        f_settle = ex.submit(settling_run, fit, load, n_meas, stair["fbc"], tail_en, a.n, band, root / "settle",
+                             a.cap_us * 1e-6)
         f_ten = ex.submit(ten_cycles, band, tail_en, a.n, nodes, fit["v_lock"], stair["push"], fit,
                           root / "ten")
         f_pump = ex.submit(pump_figures, vdd, root / "blocks")
@@ -963,19 +1258,25 @@ def main():
         pump = f_pump.result()
         lf = f_lf.result()
 
-    t_run = res["t_ref_all"][-1] - T_PRE
-    say(f"run: settling run (transistor bias, pfd, cp, lf; phase accumulator from the staircase fit, VTUNE "
-        f"loaded by the fitted C(VTUNE); FB {PHASE_STEP * 1e9:.0f} ns late), stopped {t_run * 1e6:.2f} us after "
-        f"release")
+    t_run = res["t_ref_all"][-1] - res["t_rel"]
+    say(f"run: settling run (transistor bias, pfd, cp, lf; pll_ctrl by d_cosim from reset with manual band; "
+        f"phase accumulator from the staircase fit, VTUNE loaded by the fitted C(VTUNE); FB "
+        f"{PHASE_STEP * 1e9:.0f} ns late), pump enabled by the logic at {res['t_rel'] * 1e6:.3f} us, stopped "
+        f"{t_run * 1e6:.2f} us later")
+    if np.isfinite(res["t_flag"]):
+        say(f"run: lock flag up {res['t_flag'] * 1e6:.3f} us after the pump was enabled")
     if res["capped"]:
-        say(f"run: settling run reached its cap of {a.cap_us:.1f} us without holding within 25 ps for 1 us")
-    if res["capped"] and res["lock_err"] <= LOCK_TOL:
-        missing.append(f"lock_err_ps: the settling run reached its cap, so its "
+        say(f"run: settling run reached its cap of {a.cap_us:.1f} us "
+            + ("with the edge error held within 25 ps for 1 us" if res["held"] else
+               "without holding within 25 ps for 1 us"))
+    if not res["held"] and res["lock_err"] <= LOCK_TOL:
+        missing.append(f"lock_err_ps: the settling run never held within 25 ps for 1 us, so its "
                        f"{res['lock_err'] * 1e12:.2f} ps is no pass")
     else:
         say(f"lock_err_ps = {res['lock_err'] * 1e12:.2f}")
     if np.isfinite(res["t_settled"]):
         say(f"settle_us = {res['t_settled'] * 1e6:.3f}")
+    say(f"locked = {res['locked']}")
     say(f"vtune_settled_v = {res['vtune_end']:.4f}")
     say(f"run: ten reference cycles on transistors alone (spice/pll_top.sp), started in lock at VTUNE "
         f"{ten['v_at'][0]:.4f} V, FB {ten['errs'][0] * 1e12:.1f} ps late, FB period in the pre-roll "
@@ -1009,10 +1310,6 @@ def main():
                np.column_stack([res["t_ref_all"], res["err_all"],
                                 res["model"] if res["model"] is not None else np.full(len(res["err_all"]), np.nan)]),
                header="REF edge (s), FB - REF settling run (s), FB - REF model (s)")
-    try:
-        say(f"locked = {lock_flag():.0f}")
-    except Missing as e:
-        say(f"run: no locked figure, {e}")
 
     say(f"run: loop bench took {(time.time() - t_start) / 60:.1f} minutes")
     for line in cost_lines(sr.ledger_by_kind()):

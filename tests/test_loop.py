@@ -604,3 +604,195 @@ def test_simulated_in(tmp_path):
     (tmp_path / "b" / "op.sp").write_text("* deck\n.control\nop\n.endc\n")
     assert loop.simulated_in([tmp_path / "a", tmp_path / "b"]) == pytest.approx(94e-9)
     assert loop.simulated_in([tmp_path / "a"]) == pytest.approx(50e-9)
+
+
+# ---------------------------------------------------------------- band check on pll_top
+def test_band_pwl_switches_each_bit():
+    history = [(0.0, 2), (10e-9, 3), (20e-9, 5)]
+    assert loop.band_pwl(1.2, history, 0) == "0 0 1e-08 0 1.002e-08 1.2 2e-08 1.2 2.002e-08 1.2 1 1.2"
+    assert loop.band_pwl(1.2, history, 1) == "0 1.2 1e-08 1.2 1.002e-08 1.2 2e-08 1.2 2.002e-08 0 1 0"
+    assert loop.band_pwl(1.2, history, 2) == "0 0 1e-08 0 1.002e-08 0 2e-08 0 2.002e-08 1.2 1 1.2"
+    text = loop.band_sources(1.2, [(0.0, 6)])
+    assert text.splitlines() == ["Vb0 b0 0 pwl(0 0 1 0)", "Vb1 b1 0 pwl(0 1.2 1 1.2)", "Vb2 b2 0 pwl(0 1.2 1 1.2)"]
+
+
+@pytest.mark.parametrize("history", [[], [(1e-9, 2)], [(0.0, 8)], [(0.0, 2), (5e-9, 3), (5e-9, 4)]])
+def test_band_pwl_refused(history):
+    with pytest.raises(loop.sr.SimError):
+        loop.band_pwl(1.2, history, 0)
+
+
+def test_band_step():
+    assert loop.band_step({2: 3.90e9, 3: 3.85e9}) == pytest.approx(50e6)
+    assert loop.band_step({3: 3.85e9, 1: 3.95e9, 4: 3.79e9}) == pytest.approx(55e6)    # 50 and 60 MHz a code
+    assert loop.band_step({2: 3.90e9}) == loop.F_STEP
+    with pytest.raises(ms.MeasureError):
+        loop.band_step({2: 3.85e9, 3: 3.90e9})
+
+
+def test_band_neighbour_and_nearest():
+    vmid, target, step = 0.6, 3.875e9, 50e6
+    # 3.895 GHz at VTUNE 0.62 V reads 3.886 GHz at VMID (450 MHz/V): 11 MHz off, within 0.4 steps
+    assert loop.at_vmid((0.62, 3.895e9), vmid) == pytest.approx(3.886e9)
+    assert loop.band_neighbour(2, (0.62, 3.895e9), vmid, target, step) is None
+    assert loop.band_neighbour(2, (0.60, 3.900e9), vmid, target, step) == 3         # 25 MHz high: lower band
+    assert loop.band_neighbour(2, (0.60, 3.850e9), vmid, target, step) == 1         # 25 MHz low: higher band
+    assert loop.band_neighbour(7, (0.60, 3.900e9), vmid, target, step) is None      # no band beyond 7
+    assert loop.band_neighbour(0, (0.60, 3.850e9), vmid, target, step) is None
+    # nearest: 3.900 against 3.855 GHz is 25 against 20 MHz, in either order of measurement
+    assert loop.nearest_band({2: (0.6, 3.900e9), 3: (0.6, 3.855e9)}, vmid, target) == 3
+    assert loop.nearest_band({3: (0.6, 3.855e9), 2: (0.6, 3.900e9)}, vmid, target) == 3
+    assert loop.nearest_band({2: (0.6, 3.895e9), 3: (0.6, 3.860e9)}, vmid, target) == 3
+    assert loop.nearest_band({2: (0.6, 3.890e9), 3: (0.6, 3.860e9)}, vmid, target) == 2  # 15 against 15: lower code
+    with pytest.raises(ms.MeasureError):
+        loop.nearest_band({}, vmid, target)
+
+
+def fbc_wave(f=3.875e9, n=31, lead=14, high=8, t_stop=60e-9, dt=1e-12, skew=0.0):
+    """A tank at f, FB rising every n cycles, FBC rising `lead` cycles before FB and high for `high` cycles."""
+    t = np.arange(0.0, t_stop, dt) + dt / 3
+    vdiff = 0.3 * np.sin(2 * np.pi * f * t)
+    fb_rise = (np.arange(1, int(t_stop * f / n)) * n + 0.25) / f
+    fbc_rise = fb_rise - lead / f + skew * np.arange(len(fb_rise))
+    fb, _ = mc.trapezoids(t, fb_rise, 0.4e-9, 20e-12)
+    fbc, _ = mc.trapezoids(t, fbc_rise, high / f, 20e-12)
+    return t, vdiff, fb, fbc
+
+
+def test_fbc_timing():
+    t, vdiff, fb, fbc = fbc_wave()
+    r = loop.fbc_timing(t, vdiff, fb, fbc, 1.2, 5e-9)
+    assert r["lead"] == pytest.approx(14.0, abs=2e-3)
+    assert r["high"] == pytest.approx(8.0, abs=2e-3)
+    t, vdiff, fb, fbc = fbc_wave(f=3.75e9, n=30, lead=13.5, high=7)
+    r = loop.fbc_timing(t, vdiff, fb, fbc, 1.2, 5e-9)
+    assert r["lead"] == pytest.approx(13.5, abs=2e-3)
+    assert r["high"] == pytest.approx(7.0, abs=2e-3)
+
+
+def test_fbc_timing_refused():
+    t, vdiff, fb, fbc = fbc_wave()
+    with pytest.raises(ms.MeasureError):
+        loop.fbc_timing(t, vdiff, fb, np.zeros_like(fbc), 1.2, 5e-9)             # no FBC
+    with pytest.raises(ms.MeasureError):
+        loop.fbc_timing(t, vdiff, fb, fbc, 1.2, 50e-9)                           # one FB edge left
+    t, vdiff, fb, fbc = fbc_wave(skew=40e-12)                                    # FBC drifts against FB
+    with pytest.raises(ms.MeasureError):
+        loop.fbc_timing(t, vdiff, fb, fbc, 1.2, 5e-9)
+    t, vdiff, fb, fbc = fbc_wave()
+    fbc[30000] = np.nan
+    with pytest.raises(ms.MeasureError):
+        loop.fbc_timing(t, vdiff, fb, fbc, 1.2, 5e-9)
+
+
+# ---------------------------------------------------------------- pll_ctrl in the settling run
+def test_register_words():
+    assert loop.register_words(31, 1, 2) == [(0, 0b1101), (1, 31), (2, 2)]
+    assert loop.register_words(30, 0, 5) == [(0, 0b1001), (1, 30), (2, 5)]
+    for bad in ((15, 1, 2), (32, 1, 2), (31, 2, 2), (31, 1, 8)):
+        with pytest.raises(loop.sr.SimError):
+            loop.register_words(*bad)
+
+
+def test_write_levels_and_slot_pwl():
+    lv = loop.write_levels([(0, 0b1101), (1, 30), (2, 5)])
+    assert lv["we"] == [1, 1, 1]
+    assert lv["a0"] == [0, 1, 0] and lv["a1"] == [0, 0, 1] and lv["a2"] == [0, 0, 0]
+    assert lv["w0"] == [1, 0, 1] and lv["w1"] == [0, 1, 0] and lv["w2"] == [1, 1, 1] and lv["w4"] == [0, 1, 0]
+    assert loop.slot_pwl([1, 1, 1], 36e-9, 8e-9, 1.2) == "0 0 3.6e-08 0 3.61e-08 1.2 6e-08 1.2 6.01e-08 0 1 0"
+    assert loop.slot_pwl([0, 1, 0], 36e-9, 8e-9, 1.2) == "0 0 4.4e-08 0 4.41e-08 1.2 5.2e-08 1.2 5.21e-08 0 1 0"
+    assert loop.slot_pwl([0, 0, 0], 36e-9, 8e-9, 1.2) == "0 0 1 0"
+    with pytest.raises(loop.sr.SimError):
+        loop.slot_pwl([0, 2], 36e-9, 8e-9, 1.2)
+
+
+def flag_wave(edges, t_stop=4e-6, dt=1e-9):
+    """The lock flag: low, toggled (50 % crossing) at each time of `edges` with 50 ps ramps."""
+    t = np.arange(0.0, t_stop, dt)
+    level = np.zeros_like(t)
+    for k, e in enumerate(edges):
+        level = np.where(t >= e, 1.2 if k % 2 == 0 else 0.0, level)
+    return t, level
+
+
+def test_lock_flag():
+    t, flag = flag_wave([3.1005e-6])
+    up, at = loop.lock_flag(t, flag, 1.2, 1.0e-6)
+    assert up == 1 and at == pytest.approx(3.1e-6, abs=1e-9)
+    assert loop.lock_flag(*flag_wave([]), 1.2, 1e-6) == (0, pytest.approx(np.nan, nan_ok=True))
+    up, at = loop.lock_flag(*flag_wave([2.5e-6, 3.0e-6]), 1.2, 1e-6)                # fell: no lock
+    assert up == 0 and at == pytest.approx(2.5e-6, abs=1e-9)
+    up, at = loop.lock_flag(*flag_wave([2.5e-6, 3.0e-6, 3.5e-6]), 1.2, 1e-6)        # up at the end, but it fell
+    assert up == 0 and at == pytest.approx(2.5e-6, abs=1e-9)
+    up, at = loop.lock_flag(*flag_wave([0.5e-6, 0.8e-6, 3.5e-6]), 1.2, 1e-6)        # a pulse before t_from
+    assert up == 1 and at == pytest.approx(3.5e-6, abs=1e-9)
+
+
+def test_lock_flag_refused():
+    t, flag = flag_wave([3.1e-6])
+    flag[100] = np.nan
+    with pytest.raises(ms.MeasureError):
+        loop.lock_flag(t, flag, 1.2, 1e-6)
+    with pytest.raises(ms.MeasureError):
+        loop.lock_flag(*flag_wave([3.1e-6]), 1.2, 5e-6)                            # nothing after t_from
+    with pytest.raises(ms.MeasureError):
+        loop.lock_flag(t[:10], flag_wave([3.1e-6])[1], 1.2, 0.0)
+
+
+def test_release_time():
+    t, cpen = flag_wave([1.0481e-6])
+    assert loop.release_time({"time": t, "v(cpen)": cpen}, 1.2) == pytest.approx(1.048e-6, abs=1e-9)
+    assert loop.release_time({"time": t, "v(cpen)": np.zeros_like(t)}, 1.2) is None
+
+
+def levels_for(p, band, tail, icp, calfail=0, lol=0):
+    lv = {f"p{i}": (p >> i) & 1 for i in range(4)}
+    lv.update({f"b{i}": (band >> i) & 1 for i in range(3)})
+    lv.update(tail=tail, i0=icp & 1, i1=icp >> 1, calfail=calfail, lol=lol)
+    return lv
+
+
+def test_check_codes():
+    got = loop.check_codes(levels_for(15, 2, 1, 1), 31, 1, 2)
+    assert got == dict(p=15, band=2, tail=1, icp=1, calfail=0)
+    assert loop.check_codes(levels_for(14, 5, 0, 1), 30, 0, 5)["p"] == 14
+    for wrong in (levels_for(15, 3, 1, 1), levels_for(15, 2, 0, 1), levels_for(14, 2, 1, 1),
+                  levels_for(15, 2, 1, 2), levels_for(15, 2, 1, 1, calfail=1)):
+        with pytest.raises(ms.MeasureError):
+            loop.check_codes(wrong, 31, 1, 2)
+
+
+class FakeSession:
+    def __init__(self, values):
+        self.values = values
+
+    def cmd(self, line):
+        if line.startswith("print"):
+            return "\n".join(f"lv_{k} = {v:.6e}" for k, v in self.values.items()) + "\n"
+        return ""
+
+
+def test_logic_levels(monkeypatch):
+    monkeypatch.setenv("CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert loop.logic_levels(FakeSession({"b0": 1.2, "b1": 1e-6}), ["b0", "b1"]) == {"b0": 1, "b1": 0}
+    with pytest.raises(ms.MeasureError):
+        loop.logic_levels(FakeSession({"b0": 0.6}), ["b0"])                      # neither 0 nor 1
+    with pytest.raises(loop.sr.SimError):
+        loop.logic_levels(FakeSession({"b0": 1.2}), ["b0", "b1"])                # not printed
+
+
+def test_settling_deck_carries_the_logic(monkeypatch):
+    monkeypatch.setenv("CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    fit = {"coef": np.array([6.0e8, -3.0e8, 3.82e9]), "lo": 0.55, "hi": 0.69}
+    load = {"coef": np.array([0.0, 0.0, -1.6e-12, 2.46e-12])}
+    deck = loop.settling_deck(fit, load, 31, {"lead": 14.0, "high": 8.0}, 1, 31, 2, -0.125)
+    assert 'd_cosim simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p' in deck
+    assert "in_low=0.6 in_high=0.6" in deck
+    assert "xcp up upb dn dnb vcp iref_cp icp0 icp1 cpen vforce vmid vwin vdd 0 cp" in deck
+    assert "xs_cpen l_cpen cpen vdd 0 bench_shaper" in deck
+    assert "-0.125*v(run)" in deck
+    for bad in ({"lead": 20.0, "high": 8.0}, {"lead": 14.0, "high": -1.0}):
+        with pytest.raises(ms.MeasureError):
+            loop.settling_deck(fit, load, 31, bad, 1, 31, 2, -0.125)
