@@ -1152,7 +1152,7 @@ def plot_settling(res, band, tail, n, path):
     ax[1].axhline(-25, color="r", lw=0.6)
     ax[1].set_ylabel("FB - REF edge (ps)")
     ax[1].set_xlabel("time (us)")
-    ax[1].set_ylim(-300, 1100)
+    ax[1].set_ylim(min(-300.0, 1.1e12 * float(np.min(res["err_all"]))), 1100)
     fig.suptitle(f"settling run, {c['name']}, tail {tail}, N = {n}, band {band} (benches/loop.py, schematic): "
                  f"lock_err {res['lock_err'] * 1e12:.1f} ps, locked {res['locked']}\n"
                  f"green: pump enabled by pll_ctrl, magenta: lock flag up", fontsize=9)
