@@ -2,65 +2,75 @@
 
 ## 1. Runs
 
-Both loop benches were run stand-alone at tt (1.2 V, 25 C) with two workers, on a machine shared with other
-benches (load average 4 to 7 on 8 cores):
+Both loop benches were run under sign-off at tt (1.2 V, 25 C) from commit b7c295a on 2026-12-22, the filter
+bench from 06:34 to 06:50 UTC with three workers and the fallback bench from 06:51 to 07:07 UTC with two workers
+(`BENCH_WORKERS=2`) beside a stand-alone ff run. The machine was shared with other worktrees (load average 4 to
+7 on 8 cores).
 
-    CORNER=tt BENCH_WORKERS=2 python3 benches/loop.py --tail filter --n 31 --plot doc/plots/lock_tt_filter.png
-    CORNER=tt BENCH_WORKERS=2 python3 benches/loop.py --tail fallback --n 30 --plot doc/plots/lock_tt_fallback.png
+    signoff sim signoff/baztailpll.toml loop_filter --corner tt
+    BENCH_WORKERS=2 signoff sim signoff/baztailpll.toml loop_fallback --corner tt
 
-Both runs used commit 17a2e8a (2026-12-22, 03:46 to 04:12 UTC). Each printed every figure below and then exited
-with status 1, because `model/lock.py` (step_err_pct) is not in this tree. The settling run does not carry the
-logic yet, so no `locked` figure is printed. Every figure is a schematic figure.
+Each bench printed every figure and exited with status 0. Each `signoff sim` exited with status 1, because the
+row step_err is missed in both modes. Every figure is a schematic figure. The runs under sign-off write no plot,
+so `doc/plots/lock_tt_filter.png` and `lock_tt_fallback.png` still show the runs of commit 17a2e8a, before the
+settling run carried the logic.
 
 ## 2. Figures
 
 The figures as printed are listed below. Band placement is done on the VCO alone (`measure_fv` of
-benches/vco.py as of commit a834173), every other figure on pll_top or its blocks.
+benches/vco.py, VTUNE behind the filter's R3 and C3), and the band is then checked on pll_top. The settling run
+is the transistor bias, pfd, cp and lf with pll_ctrl by d_cosim, and the VCO and dividers as a phase
+accumulator fitted on pll_top. The ten cycles are pll_top alone.
 
 | figure | filter, N = 31 | fallback, N = 30 | limit |
 |---|---|---|---|
-| f(VMID) on the VCO alone (GHz) | band 2: 3.8935, band 3: 3.8435 | band 5: 3.7543, band 6: 3.7077 | |
-| landing band | 2 | 5 | |
-| f(VMID) of the landing band on pll_top (GHz) | 3.86067 at 0.6022 V | 3.71727 at 0.6037 V | |
-| VCO's load on VTUNE at 0.60 V, by .ac (pF) | 1.555 | 1.555 | |
-| whole C at VTUNE at 0.60 V (pF) | 2.203 | 2.203 | |
-| R3 from the .ac (kohm) | 17.47 | 17.47 | |
-| staircase points | 3 | 4 | |
-| quadratic fit residual (MHz) | 0 (3 points) | 0.24 | |
-| vtune_lock_v | 0.6336 | 0.6841 | |
-| kvco_lock_mhz_per_v | 476.1 | 428.8 | |
+| f(VMID) on the VCO alone (GHz) | band 1: 3.9073, band 2: 3.8532 | band 4: 3.7587, band 5: 3.7150 | |
+| f(VMID) of the placed band on pll_top (GHz) | 3.85865 at 0.5997 V | 3.76051 at 0.6002 V | |
+| band_shift (pll_top's nearest less the placed band) | 0 | 0 | |
+| landing_band | 2 | 4 | |
+| c_vtune_vco_pf, c_vtune_total_pf at 0.60 V | 1.5548, 2.1576 | 1.5547, 2.1576 | |
+| r3_ohm | 3510.1 | 3510.1 | |
+| staircase points | 3 | 3 | |
+| FBC ahead of FB, FBC high (VCO cycles) | 12.31, 7.91 | 12.33, 7.90 | |
+| vtune_lock_v | 0.6357 | 0.5723 | |
+| kvco_lock_mhz_per_v | 480.63 | 367.31 | |
 | divider_ratio | 31 | 30 | |
-| lock_err_ps | 14.28 | 18.76 | 25 |
-| settle_us (every edge within 25 ps from then on) | 0.742 | 1.342 | |
-| settling run stopped after release (us) | 1.80 | 2.40 | |
-| ten cycles: VTUNE at the first compared edge (V) | 0.6339 | 0.6854 | |
-| ten cycles: FB late at the first compared edge (ps) | 88.7 | 92.0 | |
-| ten cycles: FB period in the pre-roll against 8 ns (ppm) | +306 | -371 | |
+| pump enabled by pll_ctrl after reset (us) | 1.048 | 1.048 | |
+| lock flag up after the pump was enabled (us) | 2.056 | 2.056 | |
+| locked | 1 | 1 | 1 min |
+| settle_us (every edge within 25 ps from then on) | 1.784 | 1.976 | |
+| settling run stopped after the pump was enabled (us) | 2.80 | 3.00 | |
+| lock_err_ps | 24.73 | 23.79 | 25 |
+| edge error at the end of the settling run (ps) | -19.4 | -13.0 | |
+| vtune_settled_v | 0.6358 | 0.5723 | |
+| ten cycles: VTUNE at the first compared edge (V) | 0.6370 | 0.5730 | |
+| ten cycles: FB late at the first compared edge (ps) | 86.3 | 93.3 | |
 | count_err | 0 | 0 | 0 |
-| correction_mv | 3.960 | 4.304 | 0.5 min |
-| power_mw | 11.707 | 12.009 | 50 |
+| correction_mv | 2.399 | 4.939 | 0.5 min |
+| power_mw | 11.708 | 11.895 | 50 |
+| step_err_pct | **37.93** | **40.78** | 20 |
 
-The FB-minus-REF errors of the ten cycles were 88.7, 87.7, 86.4, 84.6, 82.2, 79.4, 76.2, 72.5, 68.5, 64.2 and
-59.7 ps in filter mode and 92.0, 88.7, 85.3, 81.0, 76.6, 71.2, 65.5, 59.5, 52.9, 46.2 and 39.3 ps in fallback
-mode, with 31 and 30 VCO cycles in every interval. The lock transients are `doc/plots/lock_tt_filter.png` and
-`doc/plots/lock_tt_fallback.png`.
+The settling run stops once the edge error has held within 25 ps for 1 us and the lock flag has been up for
+0.1 us, so lock_err is the error at the start of that microsecond. The loop is still creeping towards its
+static offset there, which reads -19.4 ps (filter) and -13.0 ps (fallback) at the end of the run.
 
-The VCO alone reads 33 MHz (band 2) and 37 MHz (band 5) above the same band on pll_top at VMID, so in fallback
-mode the placement lands one band above the one nearest N fref on pll_top and the loop locks at 0.684 V.
+The model (`model/lock.py`, step_response with the block figures of the same run) settles without the
+simulation's undershoot. In filter mode the simulation crosses zero 0.19 us after release and reaches -164 ps,
+while the model is still 337 ps late at that time. The largest difference is 379 ps, 38 % of the 1 ns step, at
+0.22 us after release.
 
 ## 3. Cost
 
-Each run kind's core-seconds come from its own ngspice processes. The band placement's simulated time is two
-runs of 50 ns (the run printed 200 ns because its folder still held the decks of an earlier run).
+Each run kind's core-seconds come from its own ngspice processes.
 
 | run kind | filter: simulated | filter: core-s | fallback: simulated | fallback: core-s |
 |---|---|---|---|---|
-| band placement (2 bands, VCO alone) | 100 ns | 101 | 100 ns | 94 |
-| whole-chip operating point | | 19 | | 17 |
-| VTUNE load by .ac (9 points) | | 51 | | 56 |
-| staircase on pll_top | 58 ns | 143 | 77 ns | 216 |
-| settling run | 1849 ns | 223 | 2449 ns | 315 |
-| ten cycles on pll_top | 104 ns | 323 | 103 ns | 364 |
-| block figures (pump, VFORCE, filter) | | 174 | | 155 |
-| all | | 1034 (17.2 core-min) | | 1218 (20.3 core-min) |
-| wall time | | 11.9 min | | 14.3 min |
+| band placement (2 bands, VCO alone) | 88 ns | 56 | 32 ns | 20 |
+| whole-chip operating point | | 18 | | 11 |
+| VTUNE load by .ac (9 points) | | 25 | | 23 |
+| staircase on pll_top | 40 ns | 110 | 40 ns | 113 |
+| settling run (from reset) | 3849 ns | 757 | 4049 ns | 755 |
+| ten cycles on pll_top | 104 ns | 306 | 105 ns | 303 |
+| block figures (pump, VFORCE, filter) | | 163 | | 145 |
+| all | | 1435 (23.9 core-min) | | 1369 (22.8 core-min) |
+| wall time | | 16.0 min | | 15.5 min |
