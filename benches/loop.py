@@ -477,12 +477,22 @@ def staircase(band, tail_en, n, nodes, load, step_hz, folder, offset=0):
             points.append(window_point(w, t_from, t_from + STAIR_WIN))
             v_now = v1
     vdiff = w["v(outp)"] - w["v(outn)"]
-    counts = ms.cycle_counts(ms.crossings(w["time"], vdiff, 0.0, "rise"),
-                             ms.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")[2:])
+    counts = stair_counts(ms.crossings(w["time"], vdiff, 0.0, "rise"),
+                          ms.crossings(w["time"], w["v(fb)"], vdd / 2, "rise"))
     push = start_push(first[0] - vmid, STAIR_START + STAIR_WIN / 2, tau(first[0]))
     fbc = fbc_timing(w["time"], vdiff, w["v(fb)"], w["v(fbc)"], vdd, STAIR_START)
     return dict(points=points, counts=counts, sim_s=float(w["time"][-1]), push=push, band=final, nearest=nearest,
                 checked=checked, fbc=fbc)
+
+
+def stair_counts(vco_edges, fb_edges):
+    """VCO cycles between the staircase's FB edges. The first two FB edges are left out (the divider's start),
+    and so is an FB edge after the last VCO edge, which falls at the end of the run one divider delay late."""
+    vco = np.asarray(vco_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)[2:]
+    if len(vco):
+        fb = fb[fb < vco[-1]]
+    return ms.cycle_counts(vco, fb)
 
 
 def start_push(offset, t_mid, tau):

@@ -796,3 +796,16 @@ def test_settling_deck_carries_the_logic(monkeypatch):
     for bad in ({"lead": 20.0, "high": 8.0}, {"lead": 14.0, "high": -1.0}):
         with pytest.raises(ms.MeasureError):
             loop.settling_deck(fit, load, 31, bad, 1, 31, 2, -0.125)
+
+
+def test_stair_counts():
+    vco = np.arange(200) * 0.25e-9
+    fb = vco[5::31] + 60e-12                       # one divider delay after every 31st VCO edge
+    assert list(loop.stair_counts(vco, fb)) == [31, 31, 31, 31]
+    assert list(loop.stair_counts(vco[:-23], fb)) == [31, 31, 31]     # last FB edge after the last VCO edge
+    fb30 = vco[3::30] + 60e-12
+    assert list(loop.stair_counts(vco, fb30)) == [30, 30, 30, 30]
+    with pytest.raises(ms.MeasureError):
+        loop.stair_counts(vco, fb[:3])                                 # one FB edge left
+    with pytest.raises(ms.MeasureError):
+        loop.stair_counts([], fb)
