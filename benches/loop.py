@@ -37,6 +37,7 @@ STAIR_START   = 12e-9         # staircase: VCO started, first window opens
 STAIR_WIN     = 6e-9          # staircase: frequency window
 STAIR_WAIT    = 3e-9          # staircase: after the overdrive, before the window
 STAIR_SPAN    = 0.05          # staircase: beyond VMID and the expected lock point, each side
+STAIR_TAIL    = 0.6e-9        # staircase: run on after the last window
 OVERDRIVE     = 3.0           # staircase: VCP overshoot as a multiple of the step
 TEN_PREROLL   = 12e-9         # ten cycles: VCO and divider running before REF is placed
 VTUNE_AC_F    = 1e6           # VTUNE load: .ac frequency
@@ -476,6 +477,11 @@ def staircase(band, tail_en, n, nodes, load, step_hz, folder, offset=0):
             w = {k: np.concatenate([w[k], part[k][1:]]) for k in w}
             points.append(window_point(w, t_from, t_from + STAIR_WIN))
             v_now = v1
+
+        # A short tail gives the last window's FB edge a VCO edge after it, so that its period is counted.
+        s.tran_until(s.now() + STAIR_TAIL)
+        part = s.fetch(vectors)
+        w = {k: np.concatenate([w[k], part[k][1:]]) for k in w}
     vdiff = w["v(outp)"] - w["v(outn)"]
     counts = stair_counts(ms.crossings(w["time"], vdiff, 0.0, "rise"),
                           ms.crossings(w["time"], w["v(fb)"], vdd / 2, "rise"))
