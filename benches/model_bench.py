@@ -59,13 +59,15 @@ def parse_lock(text):
     return got
 
 
-def lock_times(blocks_path, work):
-    """Lock times from model/lock.py driven by the RTL."""
+def lock_times(blocks_path, work, plot=None):
+    """Lock times from model/lock.py driven by the RTL, and its lock transients if plot names a file."""
     if not LOCK_SCRIPT.exists():
         raise lp.ModelError(f"{LOCK_SCRIPT.relative_to(ROOT)} is missing: the lock time with the RTL can't be run")
     Path(work).mkdir(parents=True, exist_ok=True)
-    p = subprocess.run([sys.executable, str(LOCK_SCRIPT), str(blocks_path), "--work", str(work)], cwd=ROOT,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    cmd = [sys.executable, str(LOCK_SCRIPT), str(blocks_path), "--work", str(work)]
+    if plot:
+        cmd += ["--plot", str(Path(plot).resolve())]
+    p = subprocess.run(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (Path(work) / "lock.log").write_text(p.stdout)
     if p.returncode != 0:
         raise lp.ModelError(f"model/lock.py exited {p.returncode}: {p.stdout.strip()[-400:]}")
@@ -105,16 +107,22 @@ def run_corner(args):
         say(f"pm_{mode}_deg = {pm:.3f}")
     if args.bode:
         lp.bode(rows, args.bode, f"model, {c['name']}: open-loop gain, lowest and highest fc of each mode")
-    if args.lock_plot:
-        lp.step_plot(rows, args.lock_plot, f"model, {c['name']}: linear loop after a 1 ns phase step")
+    if args.step_plot:
+        lp.step_plot(rows, args.step_plot, f"model, {c['name']}: linear loop after a 1 ns phase step")
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    say(f"model_sim_ns = {blocks['sim_ns']:.0f}")
-    say(f"model_core_s = {used.ru_utime + used.ru_stime:.0f}")
-    say(f"model_wall_s = {time.time() - t0:.0f}")
-
-    for name, value in lock_times(path, folder / "lock").items():
+    blocks_used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    blocks_core_s = blocks_used.ru_utime + blocks_used.ru_stime
+    t_lock = time.time()
+    for name, value in lock_times(path, folder / "lock", args.lock_plot).items():
         say(f"{name} = {value:.3f}")
+
+    # the lock run's Icarus is a grandchild, booked once lock.py has waited for it
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    core_s = used.ru_utime + used.ru_stime
+    say(f"run: lock time with the RTL took {core_s - blocks_core_s:.0f} core-s, {time.time() - t_lock:.0f} s wall")
+    say(f"model_sim_ns = {blocks['sim_ns']:.0f}")
+    say(f"model_core_s = {core_s:.0f}")
+    say(f"model_wall_s = {time.time() - t0:.0f}")
     return 0
 
 
@@ -165,7 +173,8 @@ def sweep(args):
 def main():
     ap = argparse.ArgumentParser(description="model bench: block figures, loop gain, lock time")
     ap.add_argument("--bode", help="write the Bode plot of the worst cases here")
-    ap.add_argument("--lock-plot", help="write the model's response to a phase step here")
+    ap.add_argument("--lock-plot", help="write the lock transients with band search (lock.py and the RTL) here")
+    ap.add_argument("--step-plot", help="write the linear loop's response to a phase step here")
     ap.add_argument("--json", help="also write the block figures here")
     ap.add_argument("--sweep", action="store_true", help="run the crossings the three corners leave out")
     ap.add_argument("--only", nargs="*", help="with --sweep: these crossings alone")

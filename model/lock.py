@@ -5,6 +5,7 @@
 import argparse
 import json
 import math
+import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -539,30 +540,95 @@ def step_response(params, tail, n, band, vtune0, phase_step_s, edges):
 # ------------------------------------------------------------------------------
 # Caller (b): lock time with the RTL
 # ------------------------------------------------------------------------------
-def lock_times(blocks_path, work=None):
+def lock_times(blocks_path, work=None, plot=None):
     """Lock time (us) in filter mode at N = 31 and fallback at N = 30, from reset release with
     preset codes, band search included, pll_ctrl in Icarus. Raises if either can't be measured."""
-    require_every_band(load_blocks(blocks_path))
+    params = load_blocks(blocks_path)
+    require_every_band(params)
     sys.path.insert(0, str(ROOT / "tb"))
     import cocotb_run
-    results = cocotb_run.run(["lock_time_filter", "lock_time_fallback"], blocks=Path(blocks_path).resolve(),
-                             work=work, name="lock")
+    folder = cocotb_run.work_folder(work, "lock").resolve()
+    trace = folder / "trace"
+    trace.mkdir(parents=True, exist_ok=True)
+    for stale in trace.glob("*.json"):
+        stale.unlink()
+    os.environ["LOGIC_TRACE"] = str(trace)
+    cases = [f"lock_time_{mode}" for mode in TAILS]
+    results = cocotb_run.run(cases, blocks=Path(blocks_path).resolve(), work=folder, name="lock")
     times = {}
     for mode in TAILS:
         record = (results[f"lock_time_{mode}"]["figures"] or {}).get("lock_us")
         if record is None:
             raise RuntimeError(f"lock time in {mode} mode was not measured")
         times[mode] = record
+    if plot:
+        traces = {}
+        for mode in TAILS:
+            path = trace / f"lock_time_{mode}.json"
+            if not path.exists():
+                raise RuntimeError(f"the {mode} case left no trace in {trace}")
+            traces[mode] = json.loads(path.read_text())
+        plot_lock(traces, times, params, plot)
     return times
+
+
+def plot_lock(traces, times, params, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(3, 2, figsize=(10, 6.5), sharex="col")
+    for column, mode in enumerate(TAILS):
+        rows = traces[mode]["rows"]
+        t0 = traces[mode]["t_release"]
+        t = np.array([row["t"] - t0 for row in rows]) * 1e6
+        error = np.array([np.nan if row["error"] is None else row["error"] for row in rows]) * 1e12
+        closed = np.array([row["cp_en"] for row in rows]) == 1
+        locked = np.array([row["locked"] for row in rows]) == 1
+        t_closed = t[np.argmax(closed)] if closed.any() else None
+        t_flag = t[np.argmax(locked)] if locked.any() else None
+
+        n = 31 if mode == "filter" else 30
+        axes[0, column].set_title(f"{mode}, N = {n}: lock time {times[mode]:.2f} us", fontsize=9)
+        axes[0, column].axhspan(*params["window_v"], color="0.93", zorder=0)
+        axes[0, column].plot(t, [row["vtune"] for row in rows], lw=0.8, label="VTUNE")
+        axes[0, column].plot(t, [row["vcp"] for row in rows], lw=0.6, label="VCP")
+        axes[0, column].set_ylabel("V")
+        axes[0, column].legend(fontsize=7, loc="lower right")
+
+        axes[1, column].step(t, [row["band"] for row in rows], where="post", lw=0.8)
+        axes[1, column].set_ylabel("band code")
+        axes[1, column].set_ylim(-0.5, 7.5)
+
+        axes[2, column].plot(t[closed], np.clip(error[closed], -500, 500), ".", ms=1.5)
+        for limit in (LOCK_ERROR_S, -LOCK_ERROR_S):
+            axes[2, column].axhline(limit * 1e12, color="r", lw=0.6)
+        axes[2, column].set_ylabel("FB - REF (ps, clipped)")
+        axes[2, column].set_xlabel("time from reset release (us)")
+
+        # loop closed, lock flag up, lock time
+        for axis in axes[:, column]:
+            if t_closed is not None:
+                axis.axvspan(t_closed, t[-1], color="tab:green", alpha=0.06, lw=0)
+            if t_flag is not None:
+                axis.axvline(t_flag, color="tab:green", lw=0.6, ls="--")
+            axis.axvline(times[mode], color="k", lw=0.6, ls=":")
+
+    figure.suptitle(f"model/lock.py with pll_ctrl in Icarus, {params['corner']} block figures (model); "
+                    "shaded: loop closed, dashed: lock flag, dotted: lock time", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
 
 
 def main():
     parser = argparse.ArgumentParser(description="lock time of the loop model with pll_ctrl in Icarus")
     parser.add_argument("blocks", help="block figures, JSON in the shared format")
     parser.add_argument("--work", help="folder for the simulation (default build/lock)")
+    parser.add_argument("--plot", help="write the lock transients of both modes here (PNG)")
     args = parser.parse_args()
     try:
-        times = lock_times(args.blocks, args.work)
+        times = lock_times(args.blocks, args.work, args.plot)
     except (BlockError, RuntimeError, OSError, ImportError) as error:
         print(f"lock.py: {error}", file=sys.stderr)
         return 1

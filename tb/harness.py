@@ -264,6 +264,11 @@ class LoopBench:
 
     def finish(self, **figures):
         self.check("no X or Z output after reset", self.x_samples == 0, f"{self.x_samples} samples")
+        trace = os.environ.get("LOGIC_TRACE")
+        if trace:
+            keep = ("t", "vcp", "vtune", "error", "band", "locked", "cp_en", "vforce")
+            rows = [{key: record[key] for key in keep} for record in self.history]
+            Path(trace, f"{self.name}.json").write_text(json.dumps(dict(t_release=self.t_release, rows=rows)))
         path = os.environ.get("LOGIC_RESULTS")
         if path:
             with open(path, "a") as out:

@@ -429,3 +429,22 @@ def test_step_response_leaves_its_input_alone():
     before = copy.deepcopy(blocks)
     lock.step_response(blocks, "filter", 31, 0, 0.6, 1e-9, 5)
     assert blocks == before
+
+
+# ------------------------------------------------------------------------------
+# Lock-time run
+# ------------------------------------------------------------------------------
+def test_lock_time_refuses_figures_without_every_band(tmp_path):
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(one_band(json.loads(CASE.read_text()), "filter", 2)))
+    with pytest.raises(lock.BlockError):
+        lock.lock_times(path, tmp_path / "lock")
+
+
+def test_lock_plot_draws_both_modes(tmp_path):
+    rows = [dict(t=k * PERIOD, vcp=0.6, vtune=0.6, error=None if k < 600 else 1e-12 * (700 - k), band=k // 150,
+                 locked=int(k > 860), cp_en=int(k >= 600), vforce=int(k < 600)) for k in range(1100)]
+    traces = {mode: dict(t_release=0.0, rows=rows) for mode in lock.TAILS}
+    path = tmp_path / "lock.png"
+    lock.plot_lock(traces, {"filter": 6.9, "fallback": 7.0}, lock.load_blocks(CASE), path)
+    assert path.stat().st_size > 10_000

@@ -1,6 +1,7 @@
 # ==================================================================================================================
 # test_model_bench.py  Lock-time figures read from model/lock.py
 # ==================================================================================================================
+import json
 import sys
 from pathlib import Path
 
@@ -30,3 +31,19 @@ def test_lock_figures_known_answer():
 def test_missing_or_garbled_lock_figures_fail(text):
     with pytest.raises(mb.lp.ModelError):
         mb.parse_lock(text)
+
+
+def test_lock_run_on_figures_without_every_band_fails(tmp_path):
+    blocks = json.loads((ROOT / "tests" / "cases" / "logic_blocks_tt.json").read_text())
+    blocks["vco"]["f_hz"]["fallback"][6] = None
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(blocks))
+    with pytest.raises(mb.lp.ModelError):
+        mb.lock_times(path, tmp_path / "lock")
+
+
+def test_lock_run_on_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "blocks.json"
+    path.write_text("{\"corner\": \"tt\",")
+    with pytest.raises(mb.lp.ModelError):
+        mb.lock_times(path, tmp_path / "lock")
