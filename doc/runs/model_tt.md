@@ -2,16 +2,14 @@
 
 ## 1. Run
 
-The bench was run stand-alone on 2026-12-22 from 04:20:08 UTC, with spice/lf.sp of commit 413cb3e and the corner
-header that benches/spicerun.py writes for tt (1.2 V, 25 C, typical passives):
+The bench was run stand-alone on 2026-12-22 from 06:32:22 UTC at commit 206f0aa, with the corner header that
+benches/spicerun.py writes for tt (1.2 V, 25 C, typical passives):
 
-    CORNER=tt BENCH_WORKERS=1 python3 benches/model_bench.py --json doc/runs/model_blocks_tt.json
+    CORNER=tt BENCH_WORKERS=1 python3 benches/model_bench.py --json doc/runs/model_blocks_tt.json --bode doc/plots/model_bode_tt.png --lock-plot doc/plots/model_lock_tt.png
 
-The block figures are schematic figures, and bw and pm are model figures. The run ended with exit status 1
-after the loop figures, because model/lock.py was not yet in this work tree, so lock_filter_us and
-lock_fallback_us were not measured. The plots doc/plots/model_bode_tt.png and model_lock_tt.png were
-drawn from the block figures by `python3 model/loop.py doc/runs/model_blocks_tt.json --bode
-doc/plots/model_bode_tt.png --step-plot doc/plots/model_lock_tt.png`.
+The run printed every row and exited with status 0. The block figures are schematic figures, and bw, pm and the
+lock times are model figures. The lock times come from model/lock.py with pll_ctrl in Icarus, driven by this
+run's own block figures.
 
 ## 2. Rows
 
@@ -24,7 +22,8 @@ printed under each bw name.
 | pm_filter_deg | >= 55 | 61.727 |
 | bw_fallback_mhz | 1.0 .. 2.0 | 1.0528 .. 1.5897 |
 | pm_fallback_deg | >= 55 | 61.997 |
-| lock_filter_us, lock_fallback_us | <= 20 | not run (model/lock.py missing) |
+| lock_filter_us | <= 20 | 6.941 |
+| lock_fallback_us | <= 20 | 6.941 |
 
 The following table gives every case of the loop model, at both ends of the landing range of the chosen band.
 
@@ -39,7 +38,22 @@ The following table gives every case of the loop model, at both ends of the land
 | fallback | 31 | 2 | low | 0.455 | 348 | 145.9 | 1.79 | 1.093 | 62.1 |
 | fallback | 31 | 2 | high | 0.718 | 486 | 155.3 | 1.28 | 1.590 | 62.6 |
 
-## 3. Block figures
+## 3. Lock time
+
+Each lock case starts from reset release with the preset codes, runs the band search in pll_ctrl and closes the
+loop on the chosen band. The lock transients are shown in doc/plots/model_lock_tt.png. The table gives the trial
+bands in order, the times from release and the edge error at the end of the run.
+
+| mode, N | trials | band chosen | loop closed (us) | last edge beyond 25 ps (us) | lock flag (us) | lock time (us) | VTUNE at end (V) | FB - REF at end (ps) |
+|---|---|---|---|---|---|---|---|---|
+| filter, 31   | 4, 2, 1 | 2 | 4.885 | 6.517 | 6.941 | 6.941 | 0.644 | -13.3 |
+| fallback, 30 | 4, 2, 3 | 4 | 4.885 | 5.357 | 6.941 | 6.941 | 0.576 | -9.9 |
+
+In both modes the edge error is within 25 ps before the lock flag rises, so the lock time is set by the logic's
+schedule. It is made of BIAS (125 cycles), three search trials of 160 cycles each and lock qualification (eight
+windows of 32 cycles).
+
+## 4. Block figures
 
 The block figures behind the model are summarised below. Bands 2, 4 were measured in filter mode and bands
 2, 4, 5 in fallback mode; the other bands' f(VMID) follow from the tank relation.
@@ -57,9 +71,9 @@ The block figures behind the model are summarised below. Bands 2, 4 were measure
 | VCO load on VTUNE at 1 MHz, 0.25 V / VMID / 0.95 V | 2.15 / 1.51 / 0.87 pF |
 | z_model_err_pct | 0.118 |
 
-## 4. Bench time
+## 5. Bench time
 
 The run simulated 688 ns of transients (29 VCO runs, 15 of 10 ns in fallback mode and 14 of 14 ns in filter
-mode, three pump-charge runs of 66 ns and two divider runs of 72 ns) and took 393 core-seconds
-(6.5 core-minutes) and 394 s of wall time with one worker, beside other simulations on the
-8-core machine.
+mode, three pump-charge runs of 66 ns and two divider runs of 72 ns) and took 425 core-seconds (7.1
+core-minutes) and 426 s of wall time with one worker, beside other simulations on the 8-core machine. Of this the
+lock-time run with Icarus took 5 core-seconds and 4 s of wall time.
