@@ -2,14 +2,14 @@
 
 ## 1. Run
 
-The bench was run stand-alone on 2026-12-22 from 04:33:37 UTC, with spice/lf.sp of commit 413cb3e and the corner
-header that benches/spicerun.py writes for ff (1.26 V, -40 C, bcs passives):
+The bench was run stand-alone on 2026-12-22 from 06:46:29 UTC at commit c400382, with the corner header that
+benches/spicerun.py writes for ff (1.26 V, -40 C, bcs passives):
 
     CORNER=ff BENCH_WORKERS=1 python3 benches/model_bench.py --json doc/runs/model_blocks_ff.json
 
-The block figures are schematic figures, and bw and pm are model figures. The run ended with exit status 1
-after the loop figures, because model/lock.py was not yet in this work tree, so lock_filter_us and
-lock_fallback_us were not measured.
+The run printed every row and exited with status 0. The block figures are schematic figures, and bw, pm and the
+lock times are model figures. The lock times come from model/lock.py with pll_ctrl in Icarus, driven by this
+run's own block figures.
 
 ## 2. Rows
 
@@ -22,7 +22,8 @@ printed under each bw name.
 | pm_filter_deg | >= 55 | 60.502 |
 | bw_fallback_mhz | 1.0 .. 2.0 | 1.0731 .. 1.8109 |
 | pm_fallback_deg | >= 55 | 60.250 |
-| lock_filter_us, lock_fallback_us | <= 20 | not run (model/lock.py missing) |
+| lock_filter_us | <= 20 | 6.941 |
+| lock_fallback_us | <= 20 | 7.005 |
 
 The following table gives every case of the loop model, at both ends of the landing range of the chosen band.
 
@@ -37,7 +38,21 @@ The following table gives every case of the loop model, at both ends of the land
 | fallback | 31 | 2 | low | 0.489 | 336 | 174.0 | 1.87 | 1.139 | 60.6 |
 | fallback | 31 | 2 | high | 0.740 | 518 | 185.8 | 1.43 | 1.811 | 61.4 |
 
-## 3. Block figures
+## 3. Lock time
+
+Each lock case starts from reset release with the preset codes, runs the band search in pll_ctrl and closes the
+loop on the chosen band. The table gives the trial bands in order, the times from release and the edge error at
+the end of the run.
+
+| mode, N | trials | band chosen | loop closed (us) | last edge beyond 25 ps (us) | lock flag (us) | lock time (us) | VTUNE at end (V) | FB - REF at end (ps) |
+|---|---|---|---|---|---|---|---|---|
+| filter, 31 | 4, 2, 1 | 2 | 4.885 | 5.685 | 6.941 | 6.941 | 0.635 | -12.7 |
+| fallback, 30 | 4, 6, 5 | 5 | 4.885 | 6.469 | 7.005 | 7.005 | 0.625 | -12.5 |
+
+In both modes the edge error is within 25 ps before the lock flag rises, so the lock time is that of the
+logic's schedule. In fallback mode the flag rises eight reference cycles later than in the other cases.
+
+## 4. Block figures
 
 The block figures behind the model are summarised below. Bands 2, 5 were measured in filter mode and bands
 2, 5 in fallback mode; the other bands' f(VMID) follow from the tank relation.
@@ -59,9 +74,9 @@ The VCO figures at ff come from the model's own VCO deck with VTUNE behind R3-C3
 aid of main (commit 41cf0d2), gives 578 MHz/V at the steepest landing end against the deck's 576 MHz/V
 (doc/runs/loop_plan.md, section 2).
 
-## 4. Bench time
+## 5. Bench time
 
 The run simulated 678 ns of transients (28 VCO runs, 14 of 10 ns in fallback mode and 14 of 14 ns in filter
-mode, three pump-charge runs of 66 ns and two divider runs of 72 ns) and took 417 core-seconds
-(7.0 core-minutes) and 418 s of wall time with one worker, beside other simulations on the
-8-core machine.
+mode, three pump-charge runs of 66 ns and two divider runs of 72 ns) and took 414 core-seconds (6.9
+core-minutes) and 413 s of wall time with one worker, beside other simulations on the 8-core
+machine. Of this the lock-time run with Icarus took 4 core-seconds and 3 s of wall time.
