@@ -77,3 +77,12 @@ The run simulated 688 ns of transients (29 VCO runs, 15 of 10 ns in fallback mod
 mode, three pump-charge runs of 66 ns and two divider runs of 72 ns) and took 425 core-seconds (7.1
 core-minutes) and 426 s of wall time with one worker, beside other simulations on the 8-core machine. Of this the
 lock-time run with Icarus took 5 core-seconds and 4 s of wall time.
+
+## 6. Under sign-off
+
+The bench was also run once under the sign-off tool, on 2026-12-22 from 06:53:23 UTC at commit c70eac8:
+
+    signoff sim signoff/baztailpll.toml model --corner tt
+
+It exited with status 0 and printed every row of section 2 with the same values, each met on the schematic. The
+run took 394 core-seconds and 396 s of wall time with one worker.
