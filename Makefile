@@ -13,7 +13,7 @@ N_fallback = 30
 N ?= $(N_$(TAIL))
 RUNS = build/bench
 
-.PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff logic model vco-sweep vco-drift vco-checks
+.PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff logic model vco-sweep vco-drift vco-checks cp_offset top_op
 
 # the main job: the closed loop on transistors at one corner (tt, filter mode by default).
 # FULL=1: the whole-transistor settling run instead (hours at tt: doc/runs/loop_full_tt.md)
@@ -48,6 +48,12 @@ vco-checks:
 
 pump:
 	CORNER=$(CORNER) $(PYTHON) benches/pump.py
+
+cp_offset:
+	CORNER=$(CORNER) $(PYTHON) benches/cp_offset.py
+
+top_op:
+	CORNER=$(CORNER) $(PYTHON) benches/top_op.py
 
 vforce:
 	CORNER=$(CORNER) $(PYTHON) benches/vforce.py

@@ -19,5 +19,5 @@ alone took only 0.5-1 mV off.
 **Fix**: NMOS cascodes (MBC3, MBC4, MBC5) on those three mirror outputs, biased by a two-device stack (a copy of
 the mirror diode at its current under a copy of the cascode) so the mirror drains sit at the diodes' voltage; the
 stage's diodes and mirrors at L = 2 um. Scratch dc: dmp - VCP = +0.3 .. +0.8 mV over 0.35 .. 0.85 V at tt, ss
-and ff (build/cpfix-helper/dmpoff.py). PMOS cascodes on the PMOS mirrors were tried with an ideal bias and gained
+and ff (a dc sweep that was not kept). PMOS cascodes on the PMOS mirrors were tried with an ideal bias and gained
 nothing further, so they were left out.

@@ -2,7 +2,7 @@
 
 **Seen** (benches/cp_offset.py, ff, pfd driving, after cpfix-01 and 02 with 16/16 um gates): +5.9 fC at 0.35 V
 (offset -35 ps) and +3.2 fC at 0.85 V, against +0.9 fC at VMID; the first cut gave +6.9 / +2.5 / +6.2 fC
-(0.35 V / VMID / 0.85 V, ff). With ideal UP/DN sources instead of the pfd (scratch, build/cpfix-helper/ideal.py)
+(0.35 V / VMID / 0.85 V, ff). With ideal UP/DN sources instead of the pfd (a run that was not kept)
 the cp alone gave +3.6 / +0.3 / +2.2 fC: most of it is the pump's own.
 
 **Cause**: near the ends of the window only one half of each transmission gate conducts (NMOS near 0.35 V, PMOS

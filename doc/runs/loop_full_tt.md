@@ -1,8 +1,8 @@
 # The whole-transistor settling run at tt (`make loop FULL=1`)
 
 - Command: `CORNER=tt BENCH_WORKERS=8 python3 benches/loop.py --tail filter --n 31 --full` (what `make loop FULL=1`
-  runs), under `/usr/bin/time -v`; started 2026-12-21 20:20 UTC on the 8-core machine while other benches and
-  helpers' runs shared it (load average 8 to 27). Schematic: every block of spice/ as of 20:20 UTC (the pump
+  runs), under `/usr/bin/time -v`; started 2026-12-21 20:20 UTC on the 8-core machine while other benches'
+  runs shared it (load average 8 to 27). Schematic: every block of spice/ as of 20:20 UTC (the pump
   before its switching rework).
 - What it ran: the landing measurement (pll_top open loop, 8 bands at VMID and 6 more points; band 2,
   Kvco 479 MHz/V at the lock point), an open-loop pass of 56 ns, then the whole chip on transistors for 4 us
