@@ -32,21 +32,26 @@ The findings of the first review are listed in the table below.
      - high
      - C1/C2 >= 30, fz = fc/5.6, R3C3 pole >= 10 fc, sized from the measured Kvco and VTUNE load by
        ``model/loop_plan.py``.
-     - @R1@
+     - Model bench rows ``pm_filter`` and ``pm_fallback`` at tt, ss and ff in CI (60.3 to 62.8 deg,
+       ``doc/runs/model_<corner>.md``) and the crossings of ``make model SWEEP=1``
+       (``doc/runs/model_sweep.md``). Fault ``lf_r3_decimal`` (R3 ten times too long) fails ``pm_filter``.
    * - R2
      - Icp from a beta multiplier goes as 1/(mu R), so Icp R1 spreads 1.6-2.6x over corners and the loop leaves
        1.0-2.0 MHz.
      - high
      - IREF_CP = V/R on an rppd matched to R1 (``spice/bias.sp``). Varactor slices at staggered DC levels
        (``spice/vco.sp``).
-     - @R2@
+     - Model bench rows ``bw_filter`` and ``bw_fallback`` at tt, ss and ff in CI (1.02 to 1.99 MHz) and at the
+       crossings (``doc/runs/model_sweep.md``). Icp and Icp R1 in ``doc/runs/pump_<corner>.md``.
    * - R3
      - Plain SAR band search ends up to a step away, never tries code 000, and cal_fail fires in ordinary use.
      - high
      - The sequencer keeps every trial's count and counts the untried code, chooses the count nearest the target,
        and sets cal_fail only beyond 3 counts (``rtl/seq.sv``). Each band reaches s/2 + q + 20 MHz either side of
        f(VMID).
-     - @R3@
+     - Logic bench cases ``search_mid_step``, ``search_band_edge``, ``search_band_000`` and
+       ``search_band_111`` (row ``logic_failures``). The vco bench prints each mode's reach margin against s/2
+       + q + drift (41.9 and 49.5 MHz at tt).
    * - R4
      - Band overlap at ss only 8-14 % of a step with bands 1.3 steps wide.
      - high
@@ -58,39 +63,47 @@ The findings of the first review are listed in the table below.
      - high
      - Exact slip count over eight windows of 32 cycles, sticky LOL, 10 us time-out, park with VFORCE
        (``rtl/lockdet.sv``, ``rtl/seq.sv``).
-     - @R5@
+     - Logic bench cases ``div_change_in_lock``, ``fb_stopped``, ``vco_stuck_at_rail``, ``single_slip`` and
+       ``acquire_timeout``. The loop benches' ``locked`` rows take the flag from ``rtl/`` by d_cosim in the
+       settling run.
    * - R6
      - VFORCE from a resistor divider can't hold VCP, so band search counts at a drifting VTUNE. Divider fmax is
        never checked against the fastest band, and band search never runs on transistors.
      - high
      - VFORCE drives VCP through the pump's amplifier (``spice/cp.sp``). The first divider cell is CML, sized for
        1.05 x the fastest band-0 frequency.
-     - @R6@
+     - ``benches/vforce.py`` from C1 = 0 and C1 = vdd (worst 1.28 mV at tt, ``doc/runs/vforce_<corner>.md``).
+       The divider bench divides right up to 4.4 GHz at ss, above the fastest band's 4.106 GHz
+       (``doc/runs/divider_ss.md``). Band search runs with the RTL in the model bench's lock rows.
    * - R7
      - The frequency counter on FB is X at reset, +-1 ambiguous on aligned edges, and FB is unconstrained.
      - medium
      - Asynchronous reset released through a synchroniser in the count-clock domain, fb_alive, the count taken
        away from aligned edges (``rtl/fcount.sv``). The count clock in the flow's SDC.
-     - @R7@
+     - Logic bench case ``reset_fb_absent`` and the reset test (row ``logic_reset_x``). The count clock in the
+       flow's SDC is not built yet (``flow_*`` rows and ``pll_ctrl-flow`` on the pending list).
    * - R8
      - The tank's common mode at VDD feeds the CML buffer directly, and a buffer output near 1 V starves the
        divider's clock pairs at ss.
      - medium
      - AC coupling into ``cmlbuf`` with its own gate bias, output common mode about 0.75 V.
-     - @R8@
+     - Divider bench: the clock common mode at div23_cml is 0.704 V at ss with the tank's own drive, and both
+       ratios divide right (``doc/runs/divider_<corner>.md``). Quad bench at ss in CI.
    * - R9
      - CT = 30 pF lands in the medium regime, the pair may sit in triode at full swing, and a large tail
        capacitor invites squegging.
      - high
      - CT sized from the ff conductances for alpha <= 0.2, switch <= 2 ohm, 2A <= Vth in both modes.
-     - @R9@
+     - vco bench in CI: alpha 0.143 (filter) at tt, the squegging check from rest in the bands nearest each
+       limit, and the amplitude against the pair's Vth. Open points are in notes vco-03 and vco-06.
    * - R10
      - CI time: one model script run three times, kicks lost to the time step, whole-transistor settling runs far
        beyond 30 minutes a corner.
      - medium
      - Separate model and noise benches, loop benches measure only the landing band, phase-accumulator VCO in
        the settling run, 50 steps a VCO cycle in the ten-cycle run, a table of bench times.
-     - @R10@
+     - Separate ``model`` and ``loop_*`` benches. The loop bench measures only the landing band, and its
+       settling run uses the phase accumulator. Bench times are in the README's bench table.
 
 3. Review of the first loop (R11 to R22)
 ========================================
@@ -110,8 +123,11 @@ The findings of the second review are listed in the table below.
      - At ff (-40 C, 1.26 V) pll_top has no DC operating point, so every loop figure at ff is missing. The bias
        block, as the whole chip loads it, is where the solver fails.
      - high
-     - @R11fix@
-     - @R11@
+     - The cause is the TSPC cells' leakage-only nodes at ff and -40 C, not the bias (note loop-05). Every
+       pll_top deck carries ``.options rshunt=1e10`` (``OP_AID`` in ``benches/spicerun.py``), and the tt
+       record shows that no figure moves with it.
+     - ``benches/top_op.py`` at tt, ss and ff (``doc/runs/top_op_<corner>.md``). The loop benches lock at ff
+       in both modes in CI (``doc/runs/loop_ff.md``).
    * - R12
      - CI took about 500 core-minutes before the model, noise, spur, logic, flow and extracted quad benches
        existed, so a 2-core machine would pass the 120-minute limit of a landing.
@@ -119,14 +135,18 @@ The findings of the second review are listed in the table below.
      - Budgets in core-minutes, 240 for the whole CI. The vco bench steps VTUNE from one start-up a band and
        mode. The loop benches place the band on the VCO alone and measure the landing band on pll_top as one
        staircase.
-     - @R12@
+     - The README's bench table and the CI record ``doc/runs/ci_2026-12-22.md``, with core-minutes and wall
+       minutes of every bench.
    * - R13
      - The quad bench drove cmlbuf from 0.4 V a side, twice the tank's 0.17-0.20 V at ss, so the buffer's own
        offset (10 mV moves the duty by about 0.8 %, 1.5 deg) was underweighted.
      - high
      - The quad bench drives cmlbuf a from the tank's own amplitude and source impedance at the corner, mismatch
        on in both blocks. quadgen (and cmlbuf's pair) are sized for sigma <= 0.6 deg before drawing.
-     - @R13@
+     - The quad bench drives cmlbuf a from the tank's own amplitude and source impedance (0.173 V a side
+       through 87.7 ohm at ss), with mismatch on in both blocks (``doc/runs/quad_ss.md``). Its worst error of
+       7.02 deg misses the row, so ``quad_err``, ``duty_max`` and the ``quadgen`` cell stay on the pending
+       list.
    * - R14
      - Lock reported at a rail: a top band reaching only 3.865 GHz at N = 31 parks VCP at the rail, FB slips once
        in about 387 REF cycles, 256 slip-free cycles report lock, LOL follows and relock repeats without
@@ -134,56 +154,69 @@ The findings of the second review are listed in the table below.
      - high
      - LOCKED only with VWIN low through all eight windows, and VWIN high means 16 consecutive REF cycles
        (``rtl/lockdet.sv``).
-     - @R14@
+     - Logic bench cases ``calfail_beyond_top_band`` and ``calfail_far_below`` (row ``logic_calfail``:
+       cal_fail set, loop parked, lock never reported), and ``vwin_debounce``.
    * - R15
      - FB, the first cell's MODOUT, is a 0.26-0.5 ns pulse, and a synthesised counter clocked by it can drop
        pulses at ss while the SDC's default waveform hides it.
      - medium
      - FBC, the last cell's MODOUT (about 2 ns high) through two inverters, clocks the counter
        (``spice/pll_top.sp``). The SDC gives FBC its waveform and the flow fails on pulse-width violations.
-     - @R15@
+     - The divider bench prints FBC's high time and its lead on FB (at least 1.79 ns high at ss,
+       ``doc/runs/divider_ss.md``). The SDC waveform and the pulse-width check are not built yet
+       (``flow_pulse_width`` on the pending list).
    * - R16
      - The band is fixed at -40 C with about 10 MHz of reach margin, then the die warms to 105 C. If the tank
        drifts more than that, VCP leaves the window and lock is lost or held at a rail.
      - medium
      - Reach >= s/2 + q + drift, with the drift measured per band from -40 to 105 C. VWIN high in LOCKED is a
        loss of lock.
-     - @R16@
+     - ``make vco-drift`` measures each band from -40 to 105 C (at most +10.8 MHz,
+       ``doc/runs/vco_drift_tt.md``), and the vco bench's reach margin includes it. Logic bench case
+       ``drift_in_lock`` covers VWIN high in LOCKED.
    * - R17
      - The static phase offset reaches -19 to -37 ps at VTUNE 0.35 and 0.85 V. At ss the search residual lets
        VTUNE settle near 0.70 V, where the pump and pll_top's loads give about -28 ps against the 25 ps limit.
      - high
-     - @R17fix@
-     - @R17@
+     - Make-before-break steering in the pump with a trim of the down side's trailing edge (note cpfix-04).
+     - ``benches/cp_offset.py`` at tt, ss and ff (``doc/runs/cp_offset_<corner>.md``): worst -11.9 ps at ff
+       and +14.2 ps at ss and 0.85 V, against about +-12 ps aimed. The one-band-off settling run at ss with
+       this pump is listed as ``review-R17`` on the pending list until it is run. ``lock_err`` rows at every
+       corner in CI.
    * - R18
      - The filter was sized for 370 MHz/V (vco bench), but pll_top measures 473 MHz/V at the tt landing point,
        so fc is near 1.8 MHz at tt and ff can pass 2.0 MHz.
      - high
      - The loop is sized from the landing Kvco measured through the filter's own R3-C3 at all corners.
-     - @R18@
+     - The filter is sized by ``model/loop_plan.py`` from the landing Kvco at every corner
+       (``doc/runs/loop_plan.md``), and the model bench judges bw and pm at both ends of the landing range.
    * - R19
      - The varactors load VTUNE with about 1.5 pF at VMID against C3 = 0.6 pF, so the third pole falls to about
        4.3 MHz and PM to 45 deg. The settling run's accumulator drew no charge from VTUNE.
      - high
      - C3 counts the VCO's load, measured as Z at VTUNE with the VCO attached. The settling run's accumulator
        loads VTUNE with the fitted C(VTUNE).
-     - @R19@
+     - The model bench measures Z at VTUNE with the VCO attached. The loop bench fits C(VTUNE) by .ac on
+       pll_top and loads the accumulator's VTUNE with it.
    * - R20
      - cmlbuf a is DC-coupled into quadgen's clock pairs, and its pair's offset alone is about 0.63 deg sigma of
        quadrature error.
      - high
      - AC-couple quadgen's clock inputs, then size the clock pairs, latches and converters for what remains.
-     - @R20@
+     - Not built yet: the ``quadgen`` cell on the pending list.
    * - R21
      - Budgets were set without per-ns rates. The vco deck costs about 1.4 core-s per simulated ns and pll_top
        about 6.8, so the first CI was near 1,000 core-minutes on this machine kind.
      - high
      - Budgets from measured rates, and CI benches simulate only what their rows need. Goal sweeps are make
        targets.
-     - @R21@
+     - The vco bench runs 48 short runs from a preset amplitude and 4 from rest. The seven-point sweep, drift
+       and Kvco spread are the make targets ``vco-sweep``, ``vco-drift`` and ``vco-checks``, recorded in
+       ``doc/runs/``.
    * - R22
      - In lock FBC rises about 3.3 ns before FB and REF, near REF's falling edge, where the plan sampled the Gray
        count, so the count can toggle k/k+1 in lock.
      - medium
      - The count is captured on REF's rising edge (``rtl/fcount.sv``).
-     - @R22@
+     - ``rtl/fcount.sv`` captures on REF's rising edge. Logic bench cases ``fbc_offset_duty_45`` and
+       ``fbc_offset_duty_55``.
