@@ -465,13 +465,17 @@ class Loop:
         return min(near, key=abs)
 
     # ---- start from release -------------------------------------------------
-    def release(self, controls, vtune0, phase_error_s):
-        """Loop just released by VFORCE: every filter node at vtune0, the VCO at its own f(band, vtune0),
-        and the next FB edge phase_error_s from the REF edge at self.t."""
+    def release(self, controls, vtune0, phase_error_s, v_c1=None):
+        """Loop just released by VFORCE: VCP and VTUNE at vtune0, C1 at v_c1 (vtune0 if None), the VCO at
+        its own f(band, vtune0), and the next FB edge phase_error_s from the REF edge at self.t."""
         if not abs(phase_error_s) < self.period / 2:
             raise ValueError(f"phase error {phase_error_s:.4g} s is not within half a reference period")
         self.controls = controls
         self.filter.x = np.full(3, float(vtune0))
+        if v_c1 is not None:
+            if not math.isfinite(v_c1):
+                raise ValueError(f"C1 voltage {v_c1!r} is not a number")
+            self.filter.x[0] = float(v_c1)
         f_start = self.frequency(vtune0)
 
         # pre-roll half a period so that an early FB edge lands before its REF edge
@@ -512,10 +516,11 @@ def settled_at(times, locked, errors, hold_edges, limit_s=LOCK_ERROR_S):
 # ------------------------------------------------------------------------------
 # Caller (c): phase step from release
 # ------------------------------------------------------------------------------
-def step_response(params, tail, n, band, vtune0, phase_step_s, edges):
+def step_response(params, tail, n, band, vtune0, phase_step_s, edges, v_c1=None):
     """FB-minus-REF edge error (s, FB late positive) at each of `edges` REF edges from release, as the loop
-    bench's settling run starts: band fixed, pump on, VFORCE off, every filter node at vtune0, the VCO at its
-    own f(band, vtune0) and the first FB edge phase_step_s from the first REF edge."""
+    bench's settling run starts: band fixed, pump on, VFORCE off, VCP and VTUNE at vtune0, C1 at v_c1
+    (vtune0 if None), the VCO at its own f(band, vtune0) and the first FB edge phase_step_s from the first
+    REF edge."""
     if tail not in TAILS:
         raise ValueError(f"tail must be one of {TAILS}, got {tail!r}")
     if not 16 <= n <= 31:
@@ -525,7 +530,7 @@ def step_response(params, tail, n, band, vtune0, phase_step_s, edges):
     loop = Loop(p)
     controls = Controls(p=n - 16, band=band, icp=p["icp_code"], tail_en=int(tail == "filter"),
                         cp_en=1, vforce=0)
-    loop.release(controls, vtune0, phase_step_s)
+    loop.release(controls, vtune0, phase_step_s, v_c1)
     errors = np.empty(edges)
     for k in range(edges):
         t_ref = loop.t

@@ -448,3 +448,29 @@ def test_lock_plot_draws_both_modes(tmp_path):
     path = tmp_path / "lock.png"
     lock.plot_lock(traces, {"filter": 6.9, "fallback": 7.0}, lock.load_blocks(CASE), path)
     assert path.stat().st_size > 10_000
+
+
+# ------------------------------------------------------------------------------
+# C1 apart from VCP at release
+# ------------------------------------------------------------------------------
+def test_c1_apart_shares_its_charge():
+    blocks = linear_blocks(c2=4e-12, r3=10e3, c3=1e-12)
+    loop = lock.Loop(blocks)
+    loop.release(lock.Controls(p=15, band=0, icp=1, tail_en=1, cp_en=0, vforce=0), 0.6, 0.0, v_c1=0.65)
+    loop.filter.advance(20e-6, 0.0, forced=False)
+    expected = (200e-12 * 0.65 + 5e-12 * 0.6) / 205e-12
+    assert np.allclose(loop.filter.x, expected, atol=1e-6)
+
+
+@pytest.mark.parametrize("v_c1, sign", [(0.62, -1), (0.58, 1)])
+def test_c1_above_vtune_brings_fb_early(v_c1, sign):
+    blocks = linear_blocks(c2=4e-12, r3=3e3, c3=1e-12)
+    held = lock.step_response(blocks, "filter", 31, 0, 0.6, 0.0, 20, v_c1=0.6)
+    apart = lock.step_response(blocks, "filter", 31, 0, 0.6, 0.0, 20, v_c1=v_c1)
+    assert np.max(np.abs(held)) < 1e-15
+    assert np.all(np.sign(apart[2:]) == sign) and abs(apart[-1]) > 10e-12
+
+
+def test_c1_voltage_must_be_a_number():
+    with pytest.raises(ValueError):
+        lock.step_response(linear_blocks(), "filter", 31, 0, 0.6, 0.0, 5, v_c1=float("nan"))
