@@ -17,5 +17,5 @@ was a second, smaller departure, because the settling run's first edge is the me
 **Fix.** `step_response` now starts as the settling run does. Every filter node is at vtune0, the VCO runs at
 f(band, vtune0) from the block figures, and the first FB edge is the given step from the first REF edge.
 `check_blocks` takes a null row for a band that was not measured and refuses only a band that is asked for. The
-lock-time run still needs every band. The model now follows the settling runs within 3.96 to 5.32 % of the step
+lock-time run still needs every band. The model now follows the settling runs within 3.96 to 6.46 % of the step
 at tt and ss (doc/runs/model_step.md).

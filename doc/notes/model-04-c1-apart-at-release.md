@@ -1,0 +1,16 @@
+# model-04: C1 had not reached VMID when the logic released the loop
+
+**Seen.** With the loop bench reworked so that pll_ctrl releases the loop by d_cosim after reset (branch loop2,
+commit e52d110), step_err_pct read 23.74 at ff (filter) and 40.78 at tt (fallback) against the specification's
+20 %. The same model read 3.96 to 6.46 % against the bench on main (doc/runs/model_step.md).
+
+**Cause.** In the reworked run, FB comes early faster over the first 50 ns after release than in the model, as
+if the VCO had about 10 MHz more offset. The model started every filter node at VTUNE's release value. VFORCE
+holds VCP, but it reaches C1 only through R1 (R1 C1 = 0.45 us at ff), and the logic releases the loop about 1 us
+after reset, so C1 can still be tens of millivolts away. Once released, C1's charge moves VCP and VTUNE within a
+few R1 C2 time constants. The model fits the ff run within 5.6 % with C1 25 mV above VCP. This was inferred from
+the fit, because the run did not save C1's node.
+
+**Fix.** `step_response` and `Loop.release` take C1's voltage at release (`v_c1`) apart from VCP and VTUNE. The
+loop bench must save `xlf.nz` in its settling run and pass its value at release. That change to the bench and a
+rerun at tt, ss and ff are still to be made.
