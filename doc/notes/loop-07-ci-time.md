@@ -45,3 +45,13 @@ of the following, and even then it would sit at about 13:
 Otherwise the budget of each loop bench must be raised to about 20 core-minutes a corner, 120 core-minutes for
 the two benches at three corners, which the 240 core-minutes of the whole CI can't carry beside the vco, quad,
 model and noise benches.
+
+**CI of 2026-12-22.** With pll_ctrl in the settling run by d_cosim, the loop benches took 29.1 to 35.5
+core-minutes a corner and mode in the CI run on a clean clone (`doc/runs/ci_2026-12-22.md`), and the whole CI
+took 289.7 core-minutes and 43 minutes of wall time on 8 cores. That is over the 240 aimed at and under the 480
+ceiling. The settling run grew to 857 to 1276 core-s, because the logic waits about 1.05 us in BIAS before it
+enables the pump and the d_cosim run costs about 0.2 core-s a simulated ns against 0.12 without it. The ten
+cycles took 358 to 445 core-s. Two loop benches at three corners therefore cost 197 core-minutes, about 2.7
+times their budget of 72. Reaching 240 for the whole CI needs the settling run to skip the BIAS wait (a reset
+into ACQUIRE with the bias already settled, or a shorter BIAS count for the bench alone if the logic gains a
+register for it) and the staircase and ten cycles cut as listed above.
