@@ -2,17 +2,17 @@
 
 baztailpll is an integer-N LC charge-pump clock PLL, product IP for the PHY of a wide stacked-memory interface, on
 IHP SG13G2 at 1.2 V ±5 % from −40 to 105 °C. It takes a 125 MHz reference and divides by 30 or 31, so that its LC
-VCO runs at 3.75 or 3.875 GHz; a CML divide-by-two turns that into four quadrature clocks at 1.875 or
+VCO runs at 3.75 or 3.875 GHz. A CML divide-by-two turns that into four quadrature clocks at 1.875 or
 1.9375 GHz, each loaded by 20 fF. Its mark is a cap_cmim tail filter on the NMOS cross-coupled VCO, sized in the
 large-capacitor regime of the tail ISF analysis (α = 1 − exp(−T0/τ) ≤ 0.2), with a register bit (TAIL_EN) that
-switches it out; both modes lock and both are measured.
+switches it out. Both modes lock and both are measured.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, one block a file in `spice/`, with
-the reason for each size beside the device. This landing is the first whole loop on first-cut transistors
-(issue 2); the logic, the phase-domain model, the ISF code, the noise and spur benches and the drawn quadrature
-divider come in later issues, and `signoff/pending` lists every part and row not built or not met yet.
+the reason for each size beside the device. The control logic `pll_ctrl` (register map, start-up sequencer,
+band search, frequency counter and lock detector) is synthesisable SystemVerilog in `rtl/`. `signoff/pending`
+lists every row not met yet and every part not built yet.
 
-## Block diagram
+## 1. Block diagram
 
 ```
  REF 125M ──►┌─────┐ UP/UPB ┌──────┐ VCP ┌────┐ VTUNE ┌──────────────────────────┐ OUTP/N ┌──────────┐   IP IN
@@ -21,99 +21,122 @@ divider come in later issues, and `signoff/pending` lists every part and row not
            │ └─────┘        └──────┘                  │ when TAIL_EN = 1)         │ │                     20 fF each)
            │        VFORCE → VMID, VWIN ▲ replica      │ bank B2..B0, varactor     │ │      ┌──────────┐
            │                                          └──────────────────────────┘ └─ac──►│ cmlbuf d │─►div23_cml─►3 × div23_tspc
-           └──────────────────────── FB (÷N, N = 16 + P[3:0]: 30 or 31) ◄───────────────────└──────────┘
+           └──────────────── FB (÷N, N = 16 + P[3:0]) ◄─── FBC (last cell's MODOUT, 2 inverters) ─┴──────────┘
    bias: IREF_CP = V/R (rppd matched to R1), IREF_VCO (constant gm), VBN_CML (CML replica), VMID = vdd/2
+   pll_ctrl (rtl/, clocked by REF): counts FBC, searches the band, drives B, P, ICP, CP_EN, VFORCE, TAIL_EN; LOCKED
 ```
 
 `spice/pll_top.sp` wires the ten leaf blocks (bias, pfd, cp, lf, vco, coil, cmlbuf, div23_cml, div23_tspc,
-quadgen); the decks `.include` it.
+quadgen), and the decks `.include` it.
 
-## Results
+## 2. Blocks
 
-Schematic figures (no layout yet). Each names the run that made it: corner, bench and command; the records
-are in `doc/runs/`.
+The table below gives each block's main figures. Every figure is a schematic figure from the run named in its
+row, and the records are in `doc/runs/`.
 
-Runs named: **CI** = the signoff run of `.ci/run` on a clean clone of the commit of 21:29 UTC, 2026-12-21 (benches
-`loop_filter`, `loop_fallback`, `quad`; corner as given). That run ended SIGNOFF FAIL on the six vco rows alone:
-its vco benches were stopped at 22:06 UTC, since they would have overrun the 60-minute time-out of that commit
-(`doc/notes/loop-07-ci-time.md`); every other miss was open on the pending list (`doc/runs/ci_2026-12-21.md`).
-The time-outs are now set from it; **vco-sim** = `signoff sim signoff/baztailpll.toml vco --corner tt`,
-20:56 UTC; **vco-ss/ff** = the same at ss and ff, 22:17 UTC, on the final commit's code (the same figures as the
-stand-alone runs in `doc/runs/vco_ss.md`, `vco_ff.md`). Every figure is a schematic figure (no layout yet). The loop benches at ff give no figure: pll_top
-finds no operating point at ff (`doc/notes/loop-05-ff-operating-point.md`; pending).
+| block | file | figures | run |
+|---|---|---|---|
+| bias | `spice/bias.sp` | VMID 0.600 V, VBN 0.714 V at tt | `make top_op`, `doc/runs/top_op_tt.md` |
+| pfd | `spice/pfd.sp` | reset delay 200.4 ps, skew 1.8 ps, gain 1.068, 81.1 µW at tt | `make pfd`, `doc/runs/pfd_tt.md` |
+| cp | `spice/cp.sp` | Icp 150.6 µA at code 1 and VMID, Icp·R1 0.647 V, mismatch 1.36 % at most, VFORCE hold 1.28 mV at tt | `make pump`, `make vforce`, `doc/runs/pump_tt.md`, `vforce_tt.md` |
+| cp static offset | `spice/cp.sp` | −7.6 / +4.1 / +3.9 ps (tt), −8.8 / +8.5 / +14.2 ps (ss), −11.9 / −2.6 / −2.2 ps (ff) at VCP 0.35 V / VMID / 0.85 V | `make cp_offset`, `doc/runs/cp_offset_<corner>.md` |
+| lf | `spice/lf.sp` | R1 4.29 kΩ, C1 131.0 pF, C2 2.91 pF, R3 3.51 kΩ, C3 0.60 pF | sized by `model/loop_plan.py`, `doc/runs/loop_plan.md` |
+| vco + coil | `spice/vco.sp`, `spice/coil.sp` | 3.511 to 4.136 GHz (filter) at tt, α 0.143, 3.18 mW | CI 2026-12-22, `doc/runs/vco_tt.md` |
+| cmlbuf | `spice/cmlbuf.sp` | 1.22 mW at tt | `doc/runs/vco_tt.md` |
+| div23_cml, div23_tspc | `spice/div23_cml.sp`, `spice/div23_tspc.sp` | divides right up to 4.4 GHz at ss (6.0 GHz at tt), FBC high 2.04 ns at 3.875 GHz, ss | `make divider`, `doc/runs/divider_ss.md`, `divider_tt.md` |
+| quadgen | `spice/quadgen.sp` | 1.59 mW at ss | `make quad CORNER=ss`, `doc/runs/quad_ss.md` |
+| pll_ctrl | `rtl/` | 20 self-checking cases, lock time 6.94 µs at tt in the model | `make logic`, `doc/runs/logic.md` |
 
-| row | limit | tt | ss | ff | run |
-|---|---|---|---|---|---|
-| vco_fmin_filter / _fallback (GHz) | ≤ 3.72 | 3.561 / 3.566 | 3.511 / 3.515 | 3.606 / 3.612 | vco-sim (tt), vco-ss/ff |
-| vco_fmax_filter / _fallback (GHz) | ≥ 3.91 | 4.163 / 4.165 | 4.105 / 4.106 | 4.212 / 4.216 | vco-sim (tt), vco-ss/ff |
-| vco_overlap_filter / _fallback (% of a step) | ≥ 20 | 381 / 364 | 281 / 262 | 524 / 510 | vco-sim (tt), vco-ss/ff |
-| lock_tt_filter, lock_err_filter (ps) | ≤ 25 | **13.85** | 14.25 | no figure (pending) | CI, loop_filter |
-| lock_tt_fallback, lock_err_fallback (ps) | ≤ 25 | **9.68** | 16.90 | no figure (pending) | CI, loop_fallback |
-| count_err_filter / _fallback | 0 | 0 / 0 | 0 / 0 | no figure (pending) | CI |
-| correction_filter / _fallback (mV) | ≥ 0.5 | 18.54 / 18.02 | 14.05 / 6.08 | no figure (pending) | CI |
-| power_filter / _fallback (mW, every analog block) | ≤ 50 at tt | **11.69** / 11.87 | (9.86 / 10.07) | | CI |
-| quad_err (deg, 20 mismatch samples) | ≤ 2 at ss | | 4.64 (missed, pending) | | CI, quad |
-| duty_min / duty_max (%, 20 mismatch samples) | 48 … 52 at ss | | 48.67 / 52.00 | | CI, quad |
-| bw, pm, lock time, rj, ref spur, pn_gain | | not built yet (model, noise and spur benches; pending) | | | |
-| logic and flow rows | | not built yet (pending) | | | |
+## 3. Results
 
-Also measured (not rows): the loop settles from a 1 ns phase error to within 25 ps in 0.43 µs at tt (filter)
-and 2.3-2.5 µs at ss; Kvco at the lock point 473 MHz/V (tt, filter, band 2) and 405 MHz/V (tt, fallback,
-band 4); the divider counts 31 and 30 on transistors in every open-loop run; the ten cycles on transistors
-bring FB's 100 ps error to 79 ps (tt, filter) with 31 VCO cycles in every interval. The lock transient of the
-settling run at tt is `doc/plots/lock_tt_filter.png` (stand-alone `make loop` run, 21:00 UTC, the same figures
-as CI); the VCO's tuning curves are `doc/plots/vco_tuning.png` (vco bench at tt). Block figures at the three
-corners (pump, VFORCE hold, PFD, dividers, quadgen) are in `doc/runs/`; the design review's findings and the
-run covering each are in `doc/design_review.rst`.
+The rows below come from the CI run on a clean clone of 2026-12-22 (`doc/runs/ci_2026-12-22.md`, commit
+69bb172). Every figure is a schematic figure, and bw, pm and the lock times are model figures. That run ended
+SIGNOFF FAIL on lock_err_fallback at ss, which was not yet on the pending list. Every other miss was on it.
 
-## What the project needs
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| vco_fmin_filter / _fallback (GHz) | ≤ 3.72 | 3.511 / 3.531 | 3.473 / 3.488 | 3.546 / 3.571 |
+| vco_fmax_filter / _fallback (GHz) | ≥ 3.91 | 4.136 / 4.126 | 4.083 / 4.075 | 4.181 / 4.167 |
+| vco_overlap_filter / _fallback (% of a step) | ≥ 20 | 428 / 430 | 319 / 324 | 575 / 562 |
+| bw_filter / _fallback (MHz) | 1.0 … 2.0 | 1.084–1.748 / 1.053–1.590 | 1.034–1.548 / 1.017–1.432 | 1.129–1.990 / 1.073–1.811 |
+| pm_filter / _fallback (deg) | ≥ 55 | 61.7 / 62.0 | 62.4 / 62.8 | 60.5 / 60.2 |
+| lock_filter / _fallback (µs) | ≤ 20 | 6.94 / 6.94 | 6.94 / 7.34 | 6.94 / 7.01 |
+| locked_filter / _fallback | 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| lock_err_filter / _fallback (ps) | ≤ 25 | 17.85 / 21.98 | 22.39 / **33.31** (missed) | 21.54 / 19.95 |
+| step_err_filter / _fallback (%) | ≤ 20 | **36.3 / 41.6** | **191.7 / 184.3** | **24.4 / 23.6** (missed) |
+| count_err_filter / _fallback | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| correction_filter / _fallback (mV) | ≥ 0.5 | 0.69 / 4.18 | 4.06 / 6.31 | 5.52 / 6.80 |
+| power_filter / _fallback (mW) | ≤ 50 at tt | 11.77 / 11.95 | | |
+| quad_err (deg, 20 mismatch samples) | ≤ 2 at ss | | **7.02** (missed) | |
+| duty_min / duty_max (%, 20 samples) | 48 … 52 at ss | | 48.81 / **52.66** (missed) | |
+| logic_failures, logic_calfail, logic_reset_x | 0, 1, 0 | 0, 1, 0 | | |
 
-- `signoff`, the project's sign-off command (installed on this kind of machine at /opt/signoff). It judges every
-  row of the specification (`signoff/baztailpll.limits.toml`, locked) on the project's benches at the corners tt,
-  ss and ff. **Only SIGNOFF PASS is signed off.** This landing aims at SIGNOFF OPEN: every row that is missed or not
-  built yet stands in `signoff/pending`, each with its reason, and CI prints that list; the last CI run on a
-  clean clone ended SIGNOFF FAIL only because its vco benches were stopped (see Results).
-- ngspice 45 with OSDI (the kit's PSP models), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
-  Python 3 with NumPy, SciPy, Matplotlib and pytest (`.ci/run` installs the Python packages), GNU make.
+Both faults of the configuration were caught in that run. The logic fault (a lock detector that ignores VWIN)
+fails logic_failures, and the filter fault (R3 ten times too long) fails pm_filter. The rows rj, ref_spur,
+pn_gain and the flow rows have no bench yet.
 
-## Two commands
+The lock transients of the loop benches are `doc/plots/lock_<corner>_<mode>.png` (stand-alone runs named in
+`doc/runs/loop_<corner>.md`), the model's lock transient with band search is `doc/plots/model_lock_tt.png` and
+its Bode plot `doc/plots/model_bode_tt.png` (`doc/runs/model_tt.md`), and the VCO's tuning curves are
+`doc/plots/vco_tuning.png` (`doc/runs/vco_sweep_tt.md`). `doc/design_review.rst` names the test or run that
+covers each review finding.
+
+## 4. What the project needs
+
+- `signoff`, the project's sign-off command, installed on this kind of machine. It judges every row of the
+  specification (`signoff/baztailpll.limits.toml`, locked) on the project's benches at the corners tt, ss and ff.
+  Its last line is the verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that every miss is on
+  `signoff/pending`.
+- ngspice 45 with OSDI (the kit's PSP models) and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
+- Icarus Verilog and Yosys for the logic. Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb, which
+  `.ci/run` installs. GNU make.
+
+## 5. Commands
 
 On a fresh clone:
 
-    make loop      # the main job: the closed loop on transistors at tt, tail filter in (CORNER=, TAIL=filter|fallback)
+    make loop      # the closed loop on transistors at tt, tail filter in (CORNER=, TAIL=filter|fallback)
     make test      # pytest on every measurement the benches make (tests/, cases in tests/cases/)
 
-`make loop` runs `benches/loop.py`: the landing band measured on `pll_top`, the settling run (transistor bias,
-PFD, pump and filter with the VCO and dividers as a fitted phase accumulator), and ten reference cycles on
-transistors alone; it writes the lock transient to `doc/plots/lock_<corner>_<tail>.png`. `make loop FULL=1`
+`make loop` runs `benches/loop.py`. The band is placed on the VCO alone and checked on `pll_top`, and the landing
+band's f(VTUNE) is measured on `pll_top` as one staircase. The settling run then steps the phase by 1 ns, with
+transistor bias, PFD, pump and filter, the VCO and dividers as a fitted phase accumulator, and `pll_ctrl` from
+reset by ngspice's d_cosim with Icarus. Last come ten reference cycles on transistors alone. `make loop FULL=1`
 runs the whole-transistor settling run instead (`doc/runs/loop_full_tt.md` has its time).
 
-Other targets: `make vco`, `make pump`, `make vforce`, `make divider`, `make quad`, `make pfd`, `make tspc`
-(each with `CORNER=tt|ss|ff`), `make behav` (the behavioural loop, a design aid), `make signoff`.
-CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` whole on each configuration in
-`signoff/`, and prints `signoff/pending`.
+Other targets, each with `CORNER=tt|ss|ff`: `make vco`, `vco-sweep`, `vco-drift`, `vco-checks`, `pump`,
+`cp_offset`, `vforce`, `pfd`, `divider`, `tspc`, `quad`, `top_op`, `model` (`SWEEP=1` for the corner crossings),
+`logic`, `behav` (the behavioural loop, a design aid) and `signoff`. CI (`.ci/run`) installs what it uses, runs
+`make test`, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending`, and prints its
+wall time and core-minutes.
 
-## Benches
+## 6. Benches
 
-The benches of `signoff/baztailpll.toml` (command benches; each runs one ngspice a run folder, one thread a run).
-Times are wall minutes of one corner, measured in the signoff run named below, with all corners and benches
-running side by side on 8 cores.
+The benches of `signoff/baztailpll.toml` are listed below with their cost in the CI run of 2026-12-22, in which
+every bench and corner ran side by side on 8 cores. Each runs one ngspice a run folder, one thread a run.
 
-| bench | what it runs | cells | minutes in CI (a corner) | budget (architecture) |
+| bench | what it runs | core-min tt / ss / ff | wall min a corner | budget (core-min a corner) |
 |---|---|---|---|---|
-| `vco` | vco + coil + two cmlbuf loads: 8 bands × 7 tuning voltages × 2 modes, each from rest (112 runs) | vco, coil, cmlbuf | about 65 (projected: 61 of 112 runs in 35 minutes in the CI run, stopped there; 5.5 alone with 6 workers) | 3 |
-| `loop_filter` | pll_top open loop (landing band, ratio), settling run, ten cycles on transistors; N = 31 | all ten | 41.9 (tt), 41.1 (ss), 3 (ff, fails at the operating point) | 6 |
-| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | all ten | 44.9 (tt), 42.3 (ss) | 6 |
-| `quad` | cmlbuf + quadgen at 3.875 GHz, 20 fF a load; 20 mismatch samples at ss | cmlbuf, quadgen | about 2 for 20 samples | 4 in all |
+| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 11.3 / 11.0 / 11.6 | 8.8 to 9.2 | 10 |
+| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 29.1 / 35.5 / 32.1 | 19.9 to 27.1 (settling run) | 12 |
+| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 32.7 / 35.5 / 32.1 | 21.2 to 26.6 (settling run) | 12 |
+| `quad` | cmlbuf a + quadgen from the tank's own drive, 20 mismatch samples at ss | not printed | about 2 (ss) | 12 in all |
+| `model` | block figures, loop model, lock time with the RTL | 9.6 / 9.4 / 9.8 | 8.7 | 8 |
+| `logic` | cocotb bench of pll_ctrl on Icarus, once | 0.6 | 0.7 | 2 |
 
-Every bench is over its budget: the vco bench runs 112 separate start-ups, and each loop bench's open-loop
-runs and ten cycles simulate the whole chip at 50 steps a VCO cycle, all sharing 8 cores (about 60 ngspice
-runs at a time). The whole `.ci/run` is projected at about 70 minutes (the vco bench with everything else beside
-it); the CI run above took 46 minutes with its vco benches stopped after 37. The time-outs of the benches (`minutes`) are set from these runs. This is a design failure against the 30-minute aim (`doc/notes/loop-07-ci-time.md`).
+The whole CI took 43 minutes of wall time and 289.7 core-minutes. That is over the 240 aimed at and under the 480
+ceiling. The loop benches are the excess, at about 2.7 times their budget, and
+`doc/notes/loop-07-ci-time.md` says what it would take to bring them within it.
 
-## Folders
+## 7. Folders
 
-`spice/` the blocks and `pll_top.sp` · `benches/` bench scripts (`spicerun.py` runs decks, `measure.py` measures
-waveforms) · `behav/` the behavioural loop · `model/loop_plan.py` loop-filter sizing from the measured Kvco ·
-`signoff/` configuration, locked limits, pending list · `tests/` pytest and its cases · `doc/` the design review
-table (`design_review.rst`), run records (`runs/`), design-failure notes (`notes/`) and plots (`plots/`).
+| folder | contents |
+|---|---|
+| `spice/` | the blocks and `pll_top.sp` |
+| `rtl/`, `tb/` | pll_ctrl and its cocotb bench, with the d_cosim wrapper in `tb/cosim/` |
+| `benches/` | bench scripts (`spicerun.py` runs decks, `measure.py` measures waveforms) |
+| `model/` | block figures, loop model, lock model and loop-filter sizing |
+| `behav/` | the behavioural loop |
+| `signoff/` | configuration, locked limits and the pending list |
+| `tests/` | pytest, its cases (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `doc/` | the design review table (`design_review.rst`), run records (`runs/`), design-failure notes (`notes/`) and plots (`plots/`) |

@@ -1,7 +1,7 @@
 # model-04: C1 had not reached VMID when the logic released the loop
 
-**Seen.** With the loop bench reworked so that pll_ctrl releases the loop by d_cosim after reset (branch loop2,
-commit e52d110), step_err_pct read 23.74 at ff (filter) and 40.78 at tt (fallback) against the specification's
+**Seen.** With the loop bench reworked so that pll_ctrl releases the loop by d_cosim after reset (commit
+e52d110), step_err_pct read 23.74 at ff (filter) and 40.78 at tt (fallback) against the specification's
 20 %. The same model read 3.96 to 6.46 % against the bench on main (doc/runs/model_step.md).
 
 **Cause.** In the reworked run, FB comes early faster over the first 50 ns after release than in the model, as

@@ -42,7 +42,7 @@ with `op_aid=True` passed to every pll_top deck, the staircase then failed in bo
 span the feedback edges in fallback mode, and two FB periods were counted in filter mode), so neither run reached
 the settling run.
 
-The reworked loop bench of the branch loop2 (commit e52d110), in which pll_ctrl releases the loop by d_cosim
+The reworked loop bench (commit e52d110), in which pll_ctrl releases the loop by d_cosim
 after reset, printed step_err_pct = 23.74 at ff (filter) and 40.78 at tt (fallback) with this model. Those figures
 were not made in this work tree. Its ff settling run and block figures were compared with the model offline. The
 transistor run's FB comes early faster over the first 50 ns than the model's, as if the VCO had about 10 MHz more
