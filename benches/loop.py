@@ -53,6 +53,8 @@ T_WRITE       = 36e-9         # settling run: first register word placed, one RE
 T_PHASE       = 49.5e-9       # settling run: bench path delay read and FB's phase placed
 RELEASE_MAX   = 2e-6          # settling run: the logic must have enabled the pump by then
 FLAG_HOLD     = 0.1e-6        # settling run: the lock flag seen up this long before the run may stop
+BIAS_WAIT     = 16            # settling run: pll_ctrl's BIAS wait (REF cycles), built for the bench; 125 in the
+                              # product, for a bias block starting from power-on, which this run starts at its DC point
 
 # Bench part: two inverters give an ideal edge (REF, or the accumulator's FB) the slope and delay of a real gate,
 # and a second pair measures that delay at the start of a whole-chip run.
@@ -605,9 +607,9 @@ def logic_part(vdd, words):
     return "\n".join(lines) + "\n"
 
 
-def settling_deck(fit, load, n_meas, fbc, tail_en, n, band, jump):
+def settling_deck(fit, load, n_meas, fbc, tail_en, n, band, jump, vmid):
     """The settling run's deck. fbc: FBC's lead on FB and its high time in VCO cycles; jump: the accumulator's
-    phase step (cycles) once the pump is enabled."""
+    phase step (cycles) once the pump is enabled; vmid: VCP, C1 and VTUNE at the start, as VFORCE holds them."""
     vdd = sr.corner()["vdd"]
     q = charge_coefficients(load["coef"])
     lead, high = fbc["lead"] / n_meas, fbc["high"] / n_meas
@@ -652,8 +654,8 @@ xsf fbi fb_p vdd 0 bench_shaper
 Cwf fb_p 0 30f
 xsc fbci fbc_p vdd 0 bench_shaper
 Cwc fbc_p 0 40f
-.ic v(x)=0
-.save v(ref_p) v(fb_p) v(fbc_p) v(vtune) v(vcp) v(up) v(dn) v(cpen) v(l_locked) v(vwin)
+.ic v(x)=0 v(vcp)={vmid:.5f} v(xlf.nz)={vmid:.5f} v(vtune)={vmid:.5f}
+.save v(ref_p) v(fb_p) v(fbc_p) v(vtune) v(vcp) v(xlf.nz) v(up) v(dn) v(cpen) v(l_locked) v(vwin)
 .options method=trap
 """
 
@@ -763,19 +765,21 @@ def cosim_module():
     return cosim
 
 
-def settling_run(fit, load, n_meas, fbc, tail_en, n, band, folder, cap=T_CAP):
-    """pll_ctrl from reset with manual band drives the pump through BIAS into ACQUIRE. The run goes on until the
-    edge error has held within 25 ps for the judged microsecond and the lock flag is up, checking every
-    T_CHUNK; the cap reached is reported (the loop did not settle), not passed."""
+def settling_run(fit, load, n_meas, fbc, tail_en, n, band, vmid, folder, cap=T_CAP):
+    """pll_ctrl from reset with manual band drives the pump through BIAS into ACQUIRE. The filter starts at
+    VMID and pll_ctrl is built with a BIAS wait of BIAS_WAIT cycles. The run goes on until the edge error has
+    held within 25 ps for the judged microsecond and the lock flag is up, checking every T_CHUNK; the cap
+    reached is reported (the loop did not settle), not passed."""
     cosim = cosim_module()
     vdd = sr.corner()["vdd"]
     f0 = float(accumulator_f(fit, vdd / 2))
     jump = -PHASE_STEP * FREF - (f0 / n_meas - FREF) * (TREF - 2.4e-9)
-    vectors = ["v(ref_p)", "v(fb_p)", "v(vtune)", "v(vcp)", "v(up)", "v(dn)", "v(cpen)", "v(l_locked)"]
-    text = sr.deck(settling_deck(fit, load, n_meas, fbc, tail_en, n, band, jump), "settling run",
+    vectors = ["v(ref_p)", "v(fb_p)", "v(vtune)", "v(vcp)", "v(xlf.nz)", "v(up)", "v(dn)", "v(cpen)",
+               "v(l_locked)"]
+    text = sr.deck(settling_deck(fit, load, n_meas, fbc, tail_en, n, band, jump, vmid), "settling run",
                    ["bias", "pfd", "cp", "lf"])
     try:
-        cosim.build(folder)
+        cosim.build(folder, bias_cycles=BIAS_WAIT)
     except (cosim.CosimError, OSError) as e:
         raise sr.SimError(f"pll_ctrl for d_cosim could not be built: {e}")
     t, t_rel, capped = T_PHASE, None, False
@@ -809,7 +813,8 @@ def settling_run(fit, load, n_meas, fbc, tail_en, n, band, folder, cap=T_CAP):
     res = analyse_settling(w, vdd, t_rel, float(t_ref[-1]))
     res.update(capped=capped, held=held(t_ref, err), t_ref_all=t_ref, err_all=err, t_rel=t_rel, locked=flag,
                t_flag=t_flag - t_rel,
-               codes=codes, vtune0=float(ms.sample_at(w["time"], w["v(vtune)"], t_rel)[0]))
+               codes=codes, vtune0=float(ms.sample_at(w["time"], w["v(vtune)"], t_rel)[0]),
+               v_c1=float(ms.sample_at(w["time"], w["v(xlf.nz)"], t_rel)[0]))
     return res
 
 
@@ -1124,7 +1129,7 @@ def step_error_pct(sim_err, model_err, step=PHASE_STEP):
     return float(100.0 * np.max(np.abs(a - b)) / step)
 
 
-def model_step_response(params, tail, n, band, vtune0, step, edges):
+def model_step_response(params, tail, n, band, vtune0, step, edges, v_c1):
     """model.lock.step_response, imported only when needed; its absence is a failure of the bench."""
     if str(sr.ROOT) not in sys.path:
         sys.path.insert(0, str(sr.ROOT))
@@ -1135,7 +1140,7 @@ def model_step_response(params, tail, n, band, vtune0, step, edges):
     if not hasattr(lock, "step_response"):
         raise Missing("step_err_pct: model/lock.py has no step_response")
     try:
-        out = np.asarray(lock.step_response(params, tail, n, band, vtune0, step, edges), dtype=float)
+        out = np.asarray(lock.step_response(params, tail, n, band, vtune0, step, edges, v_c1), dtype=float)
     except Exception as e:      # a refusal by the model (its block check) leaves step_err without a figure
         raise Missing(f"step_err_pct: model/lock.py's step_response failed: {type(e).__name__}: {e}")
     if out.shape != (edges,):
@@ -1263,7 +1268,8 @@ def main():
 
     # settling run, ten cycles and block figures side by side
     with ThreadPoolExecutor(max_workers=min(sr.workers(), 3)) as ex:
-        f_settle = ex.submit(settling_run, fit, load, n_meas, stair["fbc"], tail_en, a.n, band, root / "settle",
+        f_settle = ex.submit(settling_run, fit, load, n_meas, stair["fbc"], tail_en, a.n, band,
+                             float(nodes["xtop.vmid"]), root / "settle",
                              a.cap_us * 1e-6)
         f_ten = ex.submit(ten_cycles, band, tail_en, a.n, nodes, fit["v_lock"], stair["push"], fit,
                           root / "ten")
@@ -1275,7 +1281,8 @@ def main():
         lf = f_lf.result()
 
     t_run = res["t_ref_all"][-1] - res["t_rel"]
-    say(f"run: settling run (transistor bias, pfd, cp, lf; pll_ctrl by d_cosim from reset with manual band; "
+    say(f"run: settling run (transistor bias, pfd, cp, lf; pll_ctrl by d_cosim from reset with manual band "
+        f"and a BIAS wait of {BIAS_WAIT} REF cycles, filter from VMID; "
         f"phase accumulator from the staircase fit, VTUNE loaded by the fitted C(VTUNE); FB "
         f"{PHASE_STEP * 1e9:.0f} ns late), pump enabled by the logic at {res['t_rel'] * 1e6:.3f} us, stopped "
         f"{t_run * 1e6:.2f} us later")
@@ -1294,6 +1301,7 @@ def main():
         say(f"settle_us = {res['t_settled'] * 1e6:.3f}")
     say(f"locked = {res['locked']}")
     say(f"vtune_settled_v = {res['vtune_end']:.4f}")
+    say(f"run: at release VTUNE {res['vtune0']:.4f} V and C1 {res['v_c1']:.4f} V (the model starts from both)")
     say(f"run: ten reference cycles on transistors alone (spice/pll_top.sp), started in lock at VTUNE "
         f"{ten['v_at'][0]:.4f} V, FB {ten['errs'][0] * 1e12:.1f} ps late, FB period in the pre-roll "
         f"{(ten['fb_period'] / TREF - 1) * 1e6:+.0f} ppm from 8 ns")
@@ -1317,7 +1325,7 @@ def main():
     res["model"] = None
     try:
         model = model_step_response(params, a.tail, a.n, band, res["vtune0"], float(res["err_all"][0]),
-                                    len(res["err_all"]))
+                                    len(res["err_all"]), res["v_c1"])
         res["model"] = model
         say(f"step_err_pct = {step_error_pct(res['err_all'], model):.2f}")
     except Missing as e:

@@ -5,6 +5,9 @@
 
 module pll_ctrl
   import pll_ctrl_pkg::*;
+#(
+  parameter int BiasCycles = BIAS_CYCLES   // bias wait after reset, REF cycles
+)
 (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -86,7 +89,7 @@ module pll_ctrl
     .count_last (count_last)
   );
 
-  seq u_seq (
+  seq #(.BiasCycles(BiasCycles)) u_seq (
     .clk        (ref_clk),
     .rst_n      (ref_rst_n),
     .enable     (enable),

@@ -5,6 +5,9 @@
 
 module seq
   import pll_ctrl_pkg::*;
+#(
+  parameter int BiasCycles = BIAS_CYCLES   // bias wait after reset, REF cycles
+)
 (
   input  logic                  clk,
   input  logic                  rst_n,
@@ -79,7 +82,7 @@ module seq
     end
   end
 
-  assign enter_search = (state == ST_BIAS && timer == 11'(BIAS_CYCLES - 1))
+  assign enter_search = (state == ST_BIAS && timer == 11'(BiasCycles - 1))
                      || (restart && state != ST_RESET && state != ST_BIAS)
                      || (state == ST_LOCKED && lol_event && relock);
 
@@ -210,7 +213,7 @@ module seq
           end
 
           ST_RETRY:
-            if (timer == 11'(BIAS_CYCLES - 1)) begin
+            if (timer == 11'(BiasCycles - 1)) begin
               state <= ST_ACQUIRE;
               timer <= '0;
             end

@@ -60,7 +60,7 @@ XMUY3N dub  ubd  VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3
 
 XMDD1N dpd1 DN   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 XMDD1P dpd1 DN   VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-XMDD2N dpd  dpd1 VSS VSS sg13_lv_nmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ long: slow fall, trims the offset
+XMDD2N dpd  dpd1 VSS VSS sg13_lv_nmos w=1u   l=0.35u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ longer: slow fall, trims the top
 XMDD2P dpd  dpd1 VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 XMDD3N dbd1 DNB  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 XMDD3P dbd1 DNB  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u

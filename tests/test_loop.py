@@ -423,32 +423,32 @@ def fake_model(monkeypatch, lock):
 def test_model_step_response_missing_or_wrong(monkeypatch):
     fake_model(monkeypatch, types.ModuleType("model.lock"))
     with pytest.raises(loop.Missing):
-        loop.model_step_response({}, "filter", 31, 2, 0.6, 1e-9, 5)
+        loop.model_step_response({}, "filter", 31, 2, 0.6, 1e-9, 5, 0.6)
     lock = types.ModuleType("model.lock")
-    lock.step_response = lambda params, tail, n, band, vtune0, step, edges: np.zeros(edges - 1)
+    lock.step_response = lambda params, tail, n, band, vtune0, step, edges, v_c1: np.zeros(edges - 1)
     fake_model(monkeypatch, lock)
     with pytest.raises(ms.MeasureError):
-        loop.model_step_response({}, "filter", 31, 2, 0.6, 1e-9, 5)
+        loop.model_step_response({}, "filter", 31, 2, 0.6, 1e-9, 5, 0.6)
 
-    def refuses(params, tail, n, band, vtune0, step, edges):
+    def refuses(params, tail, n, band, vtune0, step, edges, v_c1):
         raise ValueError("vco.f_hz.filter[0]: needs at least two finite numbers")
     lock.step_response = refuses
     with pytest.raises(loop.Missing):
-        loop.model_step_response({}, "filter", 31, 2, 0.6, 1e-9, 5)
+        loop.model_step_response({}, "filter", 31, 2, 0.6, 1e-9, 5, 0.6)
 
 
 def test_model_step_response_passes_its_arguments(monkeypatch):
     seen = {}
 
-    def step_response(params, tail, n, band, vtune0, step, edges):
-        seen.update(tail=tail, n=n, band=band, vtune0=vtune0, step=step)
+    def step_response(params, tail, n, band, vtune0, step, edges, v_c1):
+        seen.update(tail=tail, n=n, band=band, vtune0=vtune0, step=step, v_c1=v_c1)
         return step * 0.5 ** np.arange(edges)
     lock = types.ModuleType("model.lock")
     lock.step_response = step_response
     fake_model(monkeypatch, lock)
-    out = loop.model_step_response({"corner": "tt"}, "fallback", 30, 4, 0.57, 1.01e-9, 4)
+    out = loop.model_step_response({"corner": "tt"}, "fallback", 30, 4, 0.57, 1.01e-9, 4, 0.59)
     assert out == pytest.approx([1.01e-9, 0.505e-9, 0.2525e-9, 0.12625e-9])
-    assert seen == dict(tail="fallback", n=30, band=4, vtune0=0.57, step=1.01e-9)
+    assert seen == dict(tail="fallback", n=30, band=4, vtune0=0.57, step=1.01e-9, v_c1=0.59)
 
 
 # ---------------------------------------------------------------- PFD timing in lock
@@ -787,15 +787,16 @@ def test_settling_deck_carries_the_logic(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     fit = {"coef": np.array([6.0e8, -3.0e8, 3.82e9]), "lo": 0.55, "hi": 0.69}
     load = {"coef": np.array([0.0, 0.0, -1.6e-12, 2.46e-12])}
-    deck = loop.settling_deck(fit, load, 31, {"lead": 14.0, "high": 8.0}, 1, 31, 2, -0.125)
+    deck = loop.settling_deck(fit, load, 31, {"lead": 14.0, "high": 8.0}, 1, 31, 2, -0.125, 0.6)
     assert 'd_cosim simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p' in deck
     assert "in_low=0.6 in_high=0.6" in deck
     assert "xcp up upb dn dnb vcp iref_cp icp0 icp1 cpen vforce vmid vwin vdd 0 cp" in deck
     assert "xs_cpen l_cpen cpen vdd 0 bench_shaper" in deck
     assert "-0.125*v(run)" in deck
+    assert "v(xlf.nz)=0.60000" in deck                                    # filter from VMID
     for bad in ({"lead": 20.0, "high": 8.0}, {"lead": 14.0, "high": -1.0}):
         with pytest.raises(ms.MeasureError):
-            loop.settling_deck(fit, load, 31, bad, 1, 31, 2, -0.125)
+            loop.settling_deck(fit, load, 31, bad, 1, 31, 2, -0.125, 0.6)
 
 
 def test_stair_counts():

@@ -31,11 +31,13 @@ class CosimError(RuntimeError):
     """The co-simulation could not be built or run, or printed no figure."""
 
 
-def build(folder):
-    """Compile pll_ctrl with its d_cosim wrapper into folder/pll_ctrl_cosim.vvp."""
+def build(folder, bias_cycles=None):
+    """Compile pll_ctrl with its d_cosim wrapper into folder/pll_ctrl_cosim.vvp; bias_cycles sets the
+    BIAS wait after reset (the package's BIAS_CYCLES if None)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    command = ["iverilog", "-g2012", "-s", "pll_ctrl_cosim", "-o", str(folder / VVP),
+    override = [] if bias_cycles is None else [f"-Ppll_ctrl_cosim.BiasCycles={int(bias_cycles)}"]
+    command = ["iverilog", "-g2012", "-s", "pll_ctrl_cosim", *override, "-o", str(folder / VVP),
                *map(str, rtl_files()), str(HERE / "pll_ctrl_cosim.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:

@@ -3,7 +3,9 @@
 // -----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-module pll_ctrl_cosim (
+module pll_ctrl_cosim #(
+  parameter int BiasCycles = pll_ctrl_pkg::BIAS_CYCLES
+) (
   input  logic [16:0] pins_in,
   output logic [14:0] pins_out
 );
@@ -31,7 +33,7 @@ module pll_ctrl_cosim (
   assign {ref_clk, rst_n, fbc, fb, vwin, we, addr, wdata} = pins_in;
   assign pins_out = {p, band, icp, tail_en, cp_en, vforce, locked, lol, cal_fail};
 
-  pll_ctrl u_pll_ctrl (
+  pll_ctrl #(.BiasCycles(BiasCycles)) u_pll_ctrl (
     .ref_clk  (ref_clk),
     .rst_n    (rst_n),
     .fbc      (fbc),
