@@ -112,17 +112,26 @@ def band_sources(vdd, history, ramp=20e-12):
     return "".join(f"Vb{i} b{i} 0 pwl({band_pwl(vdd, history, i, ramp)})\n" for i in range(3))
 
 
+def step_pwl(steps, ramp):
+    """PWL text of a level held from each (t, level) of `steps` to the next, each change ramped over `ramp`.
+    The steps start at 0 s and move forward in time."""
+    if not steps or steps[0][0] != 0.0:
+        raise sr.SimError(f"level steps {steps} do not start at 0 s")
+    times = [t for t, _ in steps]
+    if any(b - a <= ramp for a, b in zip(times, times[1:])):
+        raise sr.SimError(f"level steps {steps} do not move forward in time")
+    points = [(0.0, steps[0][1])]
+    for t, level in steps[1:]:
+        if level != points[-1][1]:
+            points += [(t, points[-1][1]), (t + ramp, level)]
+    points.append((1.0 if points[-1][0] < 1.0 else 2 * points[-1][0], points[-1][1]))
+    return " ".join(f"{t:.12g} {v:g}" for t, v in points)
+
+
 def band_pwl(vdd, history, bit, ramp=20e-12):
     if not history or history[0][0] != 0.0 or any(not 0 <= b <= 7 for _, b in history):
         raise sr.SimError(f"band history {history} does not start at 0 s with codes 0..7")
-    level = [vdd if (b >> bit) & 1 else 0.0 for _, b in history]
-    points = [(0.0, level[0])]
-    for (t, _), before, after in zip(history[1:], level, level[1:]):
-        if t <= points[-1][0]:
-            raise sr.SimError(f"band history {history} does not move forward in time")
-        points += [(t, before), (t + ramp, after)]
-    points.append((1.0 if points[-1][0] < 1.0 else 2 * points[-1][0], level[-1]))
-    return " ".join(f"{t:.12g} {v:g}" for t, v in points)
+    return step_pwl([(t, vdd if (b >> bit) & 1 else 0.0) for t, b in history], ramp)
 
 
 PORT_NETS = ("fb", "fbc", "vcp", "vtune", "vwin", "outp", "outn", "ip", "in", "qp", "qn")
@@ -571,16 +580,10 @@ def write_levels(words):
 
 def slot_pwl(levels, t0, period, vdd, ramp=100e-12):
     """PWL text of a pin held at levels[k] from t0 + k period, low before and after."""
-    points, now = [(0.0, 0.0)], 0
-    for k, level in enumerate(list(levels) + [0]):
-        if level not in (0, 1):
-            raise sr.SimError(f"pin level {level!r} is not 0 or 1")
-        if level != now:
-            t = t0 + k * period
-            points += [(t, now * vdd), (t + ramp, level * vdd)]
-            now = level
-    points.append((1.0, now * vdd))
-    return " ".join(f"{t:.12g} {v:g}" for t, v in points)
+    if any(level not in (0, 1) for level in levels):
+        raise sr.SimError(f"pin levels {list(levels)} are not all 0 or 1")
+    steps = [(0.0, 0.0)] + [(t0 + k * period, level * vdd) for k, level in enumerate(list(levels) + [0])]
+    return step_pwl(steps, ramp)
 
 
 def logic_part(vdd, words):
@@ -710,7 +713,7 @@ def release_time(w, vdd):
 def lock_flag(t, flag, vdd, t_from):
     """The logic's lock flag after t_from: (1, time it rose) when it rose and never fell after, (0, time or
     nan) otherwise."""
-    t, flag = ms._check(t, flag)
+    t, flag = ms.samples(t, flag)
     rises = ms.crossings(t, flag, vdd / 2, "rise")
     falls = ms.crossings(t, flag, vdd / 2, "fall")
     rises, falls = rises[rises > t_from], falls[falls > t_from]
@@ -728,7 +731,7 @@ def logic_levels(session, names):
     for line in lets:
         session.cmd(line)
     out = session.cmd("print " + " ".join(f"lv_{x}" for x in names))
-    vals = {k.lower(): float(v) for k, v in sr._MEAS.findall(out)}
+    vals = sr.printed_values(out)
     vdd = sr.corner()["vdd"]
     missing = [x for x in names if f"lv_{x}" not in vals]
     if missing:
@@ -947,7 +950,7 @@ def ten_cycles(band, tail_en, n, nodes, v_lock, push, fit, folder):
 
 def mean_before(t, v, times, width):
     """Mean of v over [x - width, x] for each x of times (the 2 f0 ripple on VTUNE averaged out)."""
-    t, v = ms._check(t, v)
+    t, v = ms.samples(t, v)
     out = []
     for x in np.atleast_1d(np.asarray(times, dtype=float)):
         if not (width > 0) or x - width < t[0] or x > t[-1]:

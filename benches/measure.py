@@ -14,7 +14,7 @@ class MeasureError(ValueError):
     """The waveform can't give the figure asked for."""
 
 
-def _check(t, *vs):
+def samples(t, *vs):
     t = np.asarray(t, dtype=float)
     out = [t]
     if t.ndim != 1 or len(t) < 2:
@@ -36,7 +36,7 @@ def crossings(t, v, level, edge="rise"):
 
     edge: 'rise' (from below to at-or-above), 'fall', or 'both'.
     """
-    t, v = _check(t, v)
+    t, v = samples(t, v)
     above = v >= level
     idx = np.nonzero(above[1:] != above[:-1])[0]
     if edge == "rise":
@@ -52,7 +52,7 @@ def crossings(t, v, level, edge="rise"):
 def frequency(t, v, level=0.0, t_from=None, min_cycles=5):
     """Mean frequency of v from its rising crossings of level after t_from: slope of a line through the
     crossing times against their count (least squares), so one late edge does not bias it."""
-    t, v = _check(t, v)
+    t, v = samples(t, v)
     tc = crossings(t, v, level, "rise")
     if t_from is not None:
         tc = tc[tc >= t_from]
@@ -67,7 +67,7 @@ def frequency(t, v, level=0.0, t_from=None, min_cycles=5):
 
 def envelope(t, v, t_from=None):
     """Peak of |v| in each cycle (between successive rising zero crossings): times and amplitudes."""
-    t, v = _check(t, v)
+    t, v = samples(t, v)
     tc = crossings(t, v, 0.0, "rise")
     if t_from is not None:
         tc = tc[tc >= t_from]
@@ -149,7 +149,7 @@ def count_error(counts, n):
 
 def sample_at(t, v, times):
     """v interpolated at the given times, which must lie inside the waveform."""
-    t, v = _check(t, v)
+    t, v = samples(t, v)
     times = np.atleast_1d(np.asarray(times, dtype=float))
     if np.any(times < t[0]) or np.any(times > t[-1]):
         raise MeasureError("a sample time lies outside the waveform")
@@ -176,7 +176,7 @@ def cancel_sign(fb_late, kvco):
 def average_power(t, i_supply, vdd, t_from, t_to):
     """Mean power drawn from a supply over [t_from, t_to], in watts. i_supply is the current of the
     ngspice voltage source (negative while it delivers power, as ngspice reports it)."""
-    t, i = _check(t, i_supply)
+    t, i = samples(t, i_supply)
     if not (t[0] <= t_from < t_to <= t[-1]):
         raise MeasureError("the averaging window lies outside the waveform")
     sel = (t >= t_from) & (t <= t_to)

@@ -132,6 +132,11 @@ _ERR = re.compile(r"^(Error|ERROR|(?!Warning).*\berror\b:|.*Timestep too small|.
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
+def printed_values(text):
+    """Every `name = number` line of ngspice's output, as {name in lower case: value}."""
+    return {k.lower(): float(v) for k, v in _MEAS.findall(text) if _is_float(v)}
+
+
 def deck(body, title="baztailpll bench", cells=CELLS, pll_top=False, op_aid=False):
     """A whole deck: title, corner header, cells, optionally spice/pll_top.sp, then the body.
     op_aid: add OP_AID before the body."""

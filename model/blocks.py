@@ -110,7 +110,7 @@ wrdata vco.txt v(outp) v(outn) v(vtune)
 
 def window_mean(t, v, t_from, t_to):
     """Time average of v over [t_from, t_to], trapezoidal, ends interpolated."""
-    t, v = ms._check(t, v)
+    t, v = ms.samples(t, v)
     if not (t[0] <= t_from < t_to <= t[-1]):
         raise ms.MeasureError("the averaging window lies outside the waveform")
     sel = (t > t_from) & (t < t_to)

@@ -609,9 +609,9 @@ def test_simulated_in(tmp_path):
 # ---------------------------------------------------------------- band check on pll_top
 def test_band_pwl_switches_each_bit():
     history = [(0.0, 2), (10e-9, 3), (20e-9, 5)]
-    assert loop.band_pwl(1.2, history, 0) == "0 0 1e-08 0 1.002e-08 1.2 2e-08 1.2 2.002e-08 1.2 1 1.2"
-    assert loop.band_pwl(1.2, history, 1) == "0 1.2 1e-08 1.2 1.002e-08 1.2 2e-08 1.2 2.002e-08 0 1 0"
-    assert loop.band_pwl(1.2, history, 2) == "0 0 1e-08 0 1.002e-08 0 2e-08 0 2.002e-08 1.2 1 1.2"
+    assert loop.band_pwl(1.2, history, 0) == "0 0 1e-08 0 1.002e-08 1.2 1 1.2"
+    assert loop.band_pwl(1.2, history, 1) == "0 1.2 2e-08 1.2 2.002e-08 0 1 0"
+    assert loop.band_pwl(1.2, history, 2) == "0 0 2e-08 0 2.002e-08 1.2 1 1.2"
     text = loop.band_sources(1.2, [(0.0, 6)])
     assert text.splitlines() == ["Vb0 b0 0 pwl(0 0 1 0)", "Vb1 b1 0 pwl(0 1.2 1 1.2)", "Vb2 b2 0 pwl(0 1.2 1 1.2)"]
 
