@@ -595,11 +595,12 @@ def logic_part(vdd, words):
                   f"C{pin} {pin} 0 5f"]
 
     # Equal bridge thresholds: an unknown between two reaches Verilog as a second rising edge. Every bridge
-    # and the d_cosim model get explicit delays, because their default is 1 ns. The deck keeps the trtol of 1
-    # that XSPICE sets: with 7 (.options xtrtol) ngspice rejected steps after Icarus had moved on, and the
-    # shim reported time reversals.
+    # and the d_cosim model get explicit delays, because their default is 1 ns. Icarus can't step back, so a
+    # time step that ngspice rejects after the logic has moved on ends the run (a time reversal). The deck
+    # keeps the trtol of 1 that XSPICE sets, and the outputs ramp over 200 ps: with 50 ps the pump's enable
+    # at ss caused such a rejection (note logic-04).
     lines += [f".model logic_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p",
-              f".model logic_out dac_bridge out_low=0 out_high={vdd:g} t_rise=50p t_fall=50p",
+              f".model logic_out dac_bridge out_low=0 out_high={vdd:g} t_rise=200p t_fall=200p",
               '.model pll_ctrl d_cosim simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p',
               f"ain [{' '.join(LOGIC_IN)}] [{' '.join('d_' + x for x in LOGIC_IN)}] logic_in",
               f"actrl [{' '.join('d_' + x for x in LOGIC_IN)}] [{' '.join('o_' + x for x in LOGIC_OUT)}] pll_ctrl",
