@@ -23,6 +23,8 @@ FREF          = 125e6
 TREF          = 1.0 / FREF
 ICP_CODE      = 1             # 150 uA, the loop plan's pump current
 LOCK_TOL      = 25e-12        # the specification's edge error in lock
+HOLD_TOL      = 20e-12        # settling run: stops once the error has held within this for T_HOLD, so that the
+                              # judged microsecond shows the loop in lock and not the end of its settling
 PHASE_STEP    = 1e-9          # FB late at the settling run's first edge
 PHASE_TEN     = 100e-12       # FB late at the first compared edge of the ten cycles
 T_HOLD        = 1e-6          # judged lock window
@@ -772,8 +774,8 @@ def cosim_module():
 def settling_run(fit, load, n_meas, fbc, tail_en, n, band, vmid, folder, cap=T_CAP):
     """pll_ctrl from reset with manual band drives the pump through BIAS into ACQUIRE. The filter starts at
     VMID and pll_ctrl is built with a BIAS wait of BIAS_WAIT cycles. The run goes on until the edge error has
-    held within 25 ps for the judged microsecond and the lock flag is up, checking every T_CHUNK; the cap
-    reached is reported (the loop did not settle), not passed."""
+    held within HOLD_TOL for the judged microsecond and the lock flag is up, checking every T_CHUNK, or to its
+    cap. A run that never held within the specification's 25 ps for a microsecond is no pass."""
     cosim = cosim_module()
     vdd = sr.corner()["vdd"]
     f0 = float(accumulator_f(fit, vdd / 2))
@@ -807,7 +809,7 @@ def settling_run(fit, load, n_meas, fbc, tail_en, n, band, vmid, folder, cap=T_C
                 continue
             t_ref, err = error_sequence(w, vdd, t_rel)
             flag, t_flag = lock_flag(w["time"], w["v(l_locked)"], vdd, t_rel)
-            if t - t_rel > T_HOLD and held(t_ref, err) and flag and t - t_flag >= FLAG_HOLD:
+            if t - t_rel > T_HOLD and held(t_ref, err, tol=HOLD_TOL) and flag and t - t_flag >= FLAG_HOLD:
                 break
             if t >= t_rel + cap - 1e-12:
                 capped = True
@@ -1289,7 +1291,8 @@ def main():
         f"and a BIAS wait of {BIAS_WAIT} REF cycles, filter from VMID; "
         f"phase accumulator from the staircase fit, VTUNE loaded by the fitted C(VTUNE); FB "
         f"{PHASE_STEP * 1e9:.0f} ns late), pump enabled by the logic at {res['t_rel'] * 1e6:.3f} us, stopped "
-        f"{t_run * 1e6:.2f} us later")
+        f"{t_run * 1e6:.2f} us later, once the edge error had held within {HOLD_TOL * 1e12:.0f} ps for "
+        f"{T_HOLD * 1e6:g} us with the lock flag up, or at its cap")
     if np.isfinite(res["t_flag"]):
         say(f"run: lock flag up {res['t_flag'] * 1e6:.3f} us after the pump was enabled")
     if res["capped"]:
