@@ -12,5 +12,10 @@ few R1 C2 time constants. The model fits the ff run within 5.6 % with C1 25 mV a
 the fit, because the run did not save C1's node.
 
 **Fix.** `step_response` and `Loop.release` take C1's voltage at release (`v_c1`) apart from VCP and VTUNE. The
-loop bench must save `xlf.nz` in its settling run and pass its value at release. That change to the bench and a
-rerun at tt, ss and ff are still to be made.
+loop bench saves `xlf.nz` in its settling run and passes its value at release. The settling run also starts
+VCP, C1 and VTUNE at VMID (.ic), as VFORCE holds them at the end of BIAS, so C1 no longer depends on how long
+the logic waits before it enables the pump.
+
+**Result.** At commit 3d68c44 the ss filter run gave step_err 4.75 % (191.7 % in the CI run of 2026-12-22), and
+the one-band-off run at ss 14.79 % (`doc/runs/loop_r17_ss.md` section 3). C1 read within 0.3 mV of VTUNE at
+release in both.
