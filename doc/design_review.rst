@@ -178,11 +178,11 @@ The findings of the second review are listed in the table below.
      - The static phase offset reaches -19 to -37 ps at VTUNE 0.35 and 0.85 V. At ss the search residual lets
        VTUNE settle near 0.70 V, where the pump and pll_top's loads give about -28 ps against the 25 ps limit.
      - high
-     - Make-before-break steering in the pump with a trim of the down side's trailing edge (note cpfix-04).
-     - ``benches/cp_offset.py`` at tt, ss and ff (``doc/runs/cp_offset_<corner>.md``): worst -11.9 ps at ff
-       and +14.2 ps at ss and 0.85 V, against about +-12 ps aimed. The one-band-off settling run at ss with
-       this pump is listed as ``review-R17`` on the pending list until it is run. ``lock_err`` rows at every
-       corner in CI.
+     - Make-before-break steering in the pump with a trim of the down side's trailing edges (notes cpfix-04
+       and cpfix-05).
+     - ``benches/cp_offset.py`` at tt, ss and ff (``doc/runs/cp_offset_<corner>.md``), within about 12 ps
+       at 0.35 V, VMID and 0.85 V. The one-band-off settling run at ss locks near 0.68 V with lock_err
+       24.83 ps (``doc/runs/loop_r17_ss.md`` section 3). ``lock_err`` rows at every corner in CI.
    * - R18
      - The filter was sized for 370 MHz/V (vco bench), but pll_top measures 473 MHz/V at the tt landing point,
        so fc is near 1.8 MHz at tt and ff can pass 2.0 MHz.
