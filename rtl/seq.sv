@@ -213,7 +213,7 @@ module seq
           end
 
           ST_RETRY:
-            if (timer == 11'(BiasCycles - 1)) begin
+            if (timer == 11'(BIAS_CYCLES - 1)) begin
               state <= ST_ACQUIRE;
               timer <= '0;
             end

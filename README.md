@@ -101,7 +101,11 @@ On a fresh clone:
 `make loop` runs `benches/loop.py`. The band is placed on the VCO alone and checked on `pll_top`, and the landing
 band's f(VTUNE) is measured on `pll_top` as one staircase. The settling run then steps the phase by 1 ns, with
 transistor bias, PFD, pump and filter, the VCO and dividers as a fitted phase accumulator, and `pll_ctrl` from
-reset by ngspice's d_cosim with Icarus. Last come ten reference cycles on transistors alone. `make loop FULL=1`
+reset by ngspice's d_cosim with Icarus. The filter starts at VMID, where VFORCE holds it, and `pll_ctrl` is built
+for this run with a BIAS wait of 16 reference cycles in place of 125, because the bias block starts at its DC
+point. The run stops once the edge error has held within 20 ps for a microsecond with the lock flag up, or 4 µs
+after the pump is enabled, and `lock_err` is the largest error of its last microsecond. Last come ten reference
+cycles on transistors alone. `make loop FULL=1`
 runs the whole-transistor settling run instead (`doc/runs/loop_full_tt.md` has its time).
 
 Other targets, each with `CORNER=tt|ss|ff`: `make vco`, `vco-sweep`, `vco-drift`, `vco-checks`, `pump`,

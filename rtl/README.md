@@ -65,6 +65,9 @@ The sequencer states are listed below with the pump controls that each drives.
 | RETRY | 5 | 1 | 0 | to ACQUIRE after 125 cycles, with the band stepped once |
 | PARK | 6 | 1 | 0 | to SEARCH on a write to DIV or BAND or a change of tail_en, to RESET when enable is cleared |
 
+The BIAS wait is the parameter BiasCycles of pll_ctrl (125 by default). The loop bench's settling run builds it
+with 16, because its bias block starts at its DC point. RETRY waits 125 cycles in every build.
+
 Clearing enable returns to RESET from any state. cal_fail is cleared when SEARCH is entered again. The outputs
 vforce and cp_en follow the state one REF cycle later.
 
