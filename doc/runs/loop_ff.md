@@ -63,3 +63,31 @@ Each run kind's core-seconds come from its own ngspice processes.
 | block figures (pump, VFORCE, filter) | 181 | 161 |
 | all | 1468 (24.5 core-min) | 1568 (26.1 core-min) |
 | wall time | 24.8 min (one worker) | 17.1 min (two workers) |
+
+## 4. Rerun with the trimmed pump and the filter started at VMID
+
+Both benches were run again at ff at commit becb305 on 2026-12-22 from 15:49 UTC, with the pump trimmed at
+L = 0.35 um (note cpfix-05), the filter started at VMID, a BIAS wait of 16 cycles, C1 passed to the model at
+release (note model-04), and the settling run stopped once the error had held within 20 ps for a microsecond
+with the lock flag up. Both exited with status 0.
+
+    CORNER=ff BENCH_WORKERS=3 python3 benches/loop.py --tail filter --n 31 --plot doc/plots/lock_ff_filter.png
+    CORNER=ff BENCH_WORKERS=3 python3 benches/loop.py --tail fallback --n 30 --plot doc/plots/lock_ff_fallback.png
+
+The figures that changed are listed below. The band placement, staircase and VTUNE load read as in section 2.
+
+| figure | filter, N = 31 | fallback, N = 30 | limit |
+|---|---|---|---|
+| settle_us | 1.288 | 1.288 | |
+| settling run stopped after the pump was enabled (us) | 2.37 | 2.37 | |
+| locked | 1 | 1 | 1 min |
+| lock_err_ps | 19.74 | 18.91 | 25 |
+| edge error at the end of the settling run (ps) | -8.5 | -8.3 | |
+| count_err | 0 | 0 | 0 |
+| correction_mv | 5.606 | 6.911 | 0.5 min |
+| power_mw (not a row at ff) | 13.539 | 13.811 | |
+| step_err_pct | 5.35 | 5.46 | 20 |
+| core-minutes (settling run, core-s) | 26.4 (702) | 26.3 (692) | |
+
+The step response now agrees with the model within 5.5 % in both modes, against 23 to 24 % before C1 was passed
+at release. The lock transients are `doc/plots/lock_ff_filter.png` and `doc/plots/lock_ff_fallback.png`.

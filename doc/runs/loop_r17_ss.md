@@ -35,7 +35,8 @@ in all.
 
 The one-band-off run was repeated with the make-before-break pump and its down-side trim at L = 0.35 um (notes
 cpfix-04 and cpfix-05), at commit 3d68c44 on 2026-12-22 from 15:24 UTC, beside the ordinary filter run at ss
-from the same commit:
+with the same netlists and bench (started from the working tree that became that commit, which differed in one
+comment of spice/cp.sp):
 
     CORNER=ss BENCH_WORKERS=3 python3 benches/loop.py --tail filter --n 31 --band-offset 1
     CORNER=ss BENCH_WORKERS=3 python3 benches/loop.py --tail filter --n 31
