@@ -180,8 +180,8 @@ The findings of the second review are listed in the table below.
      - high
      - Make-before-break steering in the pump with a trim of the down side's trailing edges (notes cpfix-04
        and cpfix-05).
-     - ``benches/cp_offset.py`` at tt, ss and ff (``doc/runs/cp_offset_<corner>.md``), within about 12 ps
-       at 0.35 V, VMID and 0.85 V. The one-band-off settling run at ss locks near 0.68 V with lock_err
+     - ``benches/cp_offset.py`` at tt, ss and ff (``doc/runs/cp_offset_<corner>.md``): within 9.3 ps at
+       tt and ss, and -14.1 ps at ff and 0.35 V, against about +-12 ps aimed. The one-band-off settling run at ss locks near 0.68 V with lock_err
        24.83 ps (``doc/runs/loop_r17_ss.md`` section 3). ``lock_err`` rows at every corner in CI.
    * - R18
      - The filter was sized for 370 MHz/V (vco bench), but pll_top measures 473 MHz/V at the tt landing point,

@@ -20,9 +20,11 @@ from `doc/runs/cp_offset_<corner>.md`). The offsets in ps (FB late positive) are
 | 0.35 um (kept)   | +3.3 / -3.3 | +8.5 / +3.4  | -4.0 / -7.4 |
 | 0.30 um          | +2.4 / -10.2 | +8.5 / -7.1 | -5.5 / -12.4 |
 
-At 0.35 um every corner stays within about 12 ps at both points, and the 0.35 V point, which this device does not
-reach, keeps its -7.6 / -8.8 / -11.9 ps. The offset at VMID at ss (+8.5 ps) is set by the DNB copy's trim and by
-the corner, and is not moved by this device.
+At 0.35 um every corner stays within about 12 ps at both points. The full bench at 0.35 um
+(`doc/runs/cp_offset_<corner>.md`) moved the 0.35 V point too, from -7.6 / -8.8 / -11.9 ps to -9.3 / -9.2 /
+-14.1 ps at tt / ss / ff, so ff at 0.35 V lies 2.1 ps beyond the aim of about 12 ps. The loop lands near 0.62 V
+at ff. The offset at VMID at ss (+8.5 ps) is set by the DNB copy's trim and by the corner, and is not moved by
+this device.
 
 **Result.** The ss runs of `doc/runs/loop_r17_ss.md` section 3 locked with lock_err 24.38 ps at the nearest band
 and 24.83 ps one band off. In both the largest error of the judged microsecond was the end of the settling through
