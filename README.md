@@ -39,7 +39,7 @@ row, and the records are in `doc/runs/`.
 | bias | `spice/bias.sp` | VMID 0.600 V, VBN 0.714 V at tt | `make top_op`, `doc/runs/top_op_tt.md` |
 | pfd | `spice/pfd.sp` | reset delay 200.4 ps, skew 1.8 ps, gain 1.068, 81.1 µW at tt | `make pfd`, `doc/runs/pfd_tt.md` |
 | cp | `spice/cp.sp` | Icp 150.6 µA at code 1 and VMID, Icp·R1 0.647 V, mismatch 1.36 % at most, VFORCE hold 1.28 mV at tt | `make pump`, `make vforce`, `doc/runs/pump_tt.md`, `vforce_tt.md` |
-| cp static offset | `spice/cp.sp` | −7.6 / +4.1 / +3.9 ps (tt), −8.8 / +8.5 / +14.2 ps (ss), −11.9 / −2.6 / −2.2 ps (ff) at VCP 0.35 V / VMID / 0.85 V | `make cp_offset`, `doc/runs/cp_offset_<corner>.md` |
+| cp static offset | `spice/cp.sp` | −9.3 / +3.3 / −3.3 ps (tt), −9.2 / +8.5 / +3.4 ps (ss), −14.1 / −4.0 / −7.4 ps (ff) at VCP 0.35 V / VMID / 0.85 V | `make cp_offset`, `doc/runs/cp_offset_<corner>.md` |
 | lf | `spice/lf.sp` | R1 4.29 kΩ, C1 131.0 pF, C2 2.91 pF, R3 3.51 kΩ, C3 0.60 pF | sized by `model/loop_plan.py`, `doc/runs/loop_plan.md` |
 | vco + coil | `spice/vco.sp`, `spice/coil.sp` | 3.511 to 4.136 GHz (filter) at tt, α 0.143, 3.18 mW | CI 2026-12-22, `doc/runs/vco_tt.md` |
 | cmlbuf | `spice/cmlbuf.sp` | 1.22 mW at tt | `doc/runs/vco_tt.md` |
@@ -49,9 +49,9 @@ row, and the records are in `doc/runs/`.
 
 ## 3. Results
 
-The rows below come from the CI run on a clean clone of 2026-12-22 (`doc/runs/ci_2026-12-22.md`, commit
-69bb172). Every figure is a schematic figure, and bw, pm and the lock times are model figures. That run ended
-SIGNOFF FAIL on lock_err_fallback at ss, which was not yet on the pending list. Every other miss was on it.
+The rows below come from the CI run on a clean clone of 2026-12-22 16:09 UTC (`doc/runs/ci_2026-12-22_1609.md`,
+commit 81a0f93). Every figure is a schematic figure, and bw, pm and the lock times are model figures. That run
+ended SIGNOFF OPEN, with every miss on the pending list.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -60,15 +60,15 @@ SIGNOFF FAIL on lock_err_fallback at ss, which was not yet on the pending list. 
 | vco_overlap_filter / _fallback (% of a step) | ≥ 20 | 428 / 430 | 319 / 324 | 575 / 562 |
 | bw_filter / _fallback (MHz) | 1.0 … 2.0 | 1.084–1.748 / 1.053–1.590 | 1.034–1.548 / 1.017–1.432 | 1.129–1.990 / 1.073–1.811 |
 | pm_filter / _fallback (deg) | ≥ 55 | 61.7 / 62.0 | 62.4 / 62.8 | 60.5 / 60.2 |
-| lock_filter / _fallback (µs) | ≤ 20 | 6.94 / 6.94 | 6.94 / 7.34 | 6.94 / 7.01 |
+| lock_filter / _fallback (µs) | ≤ 20 | 6.94 / 6.94 | 6.94 / 7.28 | 6.94 / 7.01 |
 | locked_filter / _fallback | 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| lock_err_filter / _fallback (ps) | ≤ 25 | 17.85 / 21.98 | 22.39 / **33.31** (missed) | 21.54 / 19.95 |
-| step_err_filter / _fallback (%) | ≤ 20 | **36.3 / 41.6** | **191.7 / 184.3** | **24.4 / 23.6** (missed) |
+| lock_err_filter / _fallback (ps) | ≤ 25 | 18.40 / 16.56 | 19.04 / 22.73 | 19.74 / 18.91 |
+| step_err_filter / _fallback (%) | ≤ 20 | 7.11 / 5.80 | 4.73 / 9.61 | 5.35 / 5.46 |
 | count_err_filter / _fallback | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| correction_filter / _fallback (mV) | ≥ 0.5 | 0.69 / 4.18 | 4.06 / 6.31 | 5.52 / 6.80 |
+| correction_filter / _fallback (mV) | ≥ 0.5 | 0.83 / 4.21 | 4.03 / 6.25 | 5.61 / 6.91 |
 | power_filter / _fallback (mW) | ≤ 50 at tt | 11.77 / 11.95 | | |
-| quad_err (deg, 20 mismatch samples) | ≤ 2 at ss | | **7.02** (missed) | |
-| duty_min / duty_max (%, 20 samples) | 48 … 52 at ss | | 48.81 / **52.66** (missed) | |
+| quad_err (deg, 20 mismatch samples) | ≤ 2 at ss | | **7.02** (pending) | |
+| duty_min / duty_max (%, 20 samples) | 48 … 52 at ss | | 48.81 / **52.66** (pending) | |
 | logic_failures, logic_calfail, logic_reset_x | 0, 1, 0 | 0, 1, 0 | | |
 
 Both faults of the configuration were caught in that run. The logic fault (a lock detector that ignores VWIN)
@@ -116,21 +116,22 @@ wall time and core-minutes.
 
 ## 6. Benches
 
-The benches of `signoff/baztailpll.toml` are listed below with their cost in the CI run of 2026-12-22, in which
-every bench and corner ran side by side on 8 cores. Each runs one ngspice a run folder, one thread a run.
+The benches of `signoff/baztailpll.toml` are listed below with their cost in the CI run of 2026-12-22 16:09 UTC,
+in which every bench and corner ran side by side on 8 cores. Each runs one ngspice a run folder, one thread a run.
 
 | bench | what it runs | core-min tt / ss / ff | wall min a corner | budget (core-min a corner) |
 |---|---|---|---|---|
-| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 11.3 / 11.0 / 11.6 | 8.8 to 9.2 | 10 |
-| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 29.1 / 35.5 / 32.1 | 19.9 to 27.1 (settling run) | 12 |
-| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 32.7 / 35.5 / 32.1 | 21.2 to 26.6 (settling run) | 12 |
-| `quad` | cmlbuf a + quadgen from the tank's own drive, 20 mismatch samples at ss | not printed | about 2 (ss) | 12 in all |
-| `model` | block figures, loop model, lock time with the RTL | 9.6 / 9.4 / 9.8 | 8.7 | 8 |
-| `logic` | cocotb bench of pll_ctrl on Icarus, once | 0.6 | 0.7 | 2 |
+| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 10.2 / 10.1 / 10.8 | not printed | 10 |
+| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 25.6 / 28.5 / 27.3 | 19 to 23 (settling run) | 12 |
+| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 27.9 / 30.8 / 27.7 | 19 to 25 (settling run) | 12 |
+| `quad` | cmlbuf a + quadgen from the tank's own drive, 20 mismatch samples at ss | not printed | not printed | 12 in all |
+| `model` | block figures, loop model, lock time with the RTL | 8.7 / 8.8 / 8.9 | 10.4 to 10.7 | 8 |
+| `logic` | cocotb bench of pll_ctrl on Icarus, once | 0.7 | 1.0 | 2 |
 
-The whole CI took 43 minutes of wall time and 289.7 core-minutes. That is over the 240 aimed at and under the 480
-ceiling. The loop benches are the excess, at about 2.7 times their budget, and
-`doc/notes/loop-07-ci-time.md` says what it would take to bring them within it.
+The whole CI took 45 minutes of wall time and 259.3 core-minutes, with a crossing run of two ngspice processes
+on the same machine. That is over the 240 aimed at and under the 480 ceiling. The loop benches are the excess,
+at about 2.3 times their budget, and `doc/notes/loop-07-ci-time.md` says what it would take to bring them within
+it.
 
 ## 7. Folders
 
