@@ -55,3 +55,13 @@ cycles took 358 to 445 core-s. Two loop benches at three corners therefore cost 
 times their budget of 72. Reaching 240 for the whole CI needs the settling run to skip the BIAS wait (a reset
 into ACQUIRE with the bias already settled, or a shorter BIAS count for the bench alone if the logic gains a
 register for it) and the staircase and ten cycles cut as listed above.
+
+**CI of 2026-12-22 16:09 UTC.** The settling run now starts the filter at VMID and builds pll_ctrl with a BIAS
+wait of 16 cycles (note model-04), so it no longer simulates about 1 us before the pump is enabled. It stops once
+the error has held within 20 ps for the judged microsecond. The loop benches then took 25.6 to 30.8
+core-minutes a corner and mode, 168 in all against 197, and the whole CI took 259.3 core-minutes
+(`doc/runs/ci_2026-12-22_1609.md`). That is still over the 240 aimed at. The settling run costs 680 to 1010
+core-s (2.5 to 4.2 us at about 0.25 core-s a simulated ns with d_cosim), and the ten cycles 300 to 410 core-s.
+Reaching 240 needs about 20 core-minutes more from the loop benches, for example the ten cycles' 12 ns
+pre-roll started from a preset tank amplitude, or the pump figures (about 150 core-s a bench) measured once a
+corner and shared by the two modes, which the rule that benches share no results does not allow today.
