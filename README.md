@@ -121,10 +121,10 @@ in which every bench and corner ran side by side on 8 cores. Each runs one ngspi
 
 | bench | what it runs | core-min tt / ss / ff | wall min a corner | budget (core-min a corner) |
 |---|---|---|---|---|
-| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 10.2 / 10.1 / 10.8 | not printed | 10 |
+| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 10.2 / 10.1 / 10.8 | 10.8 to 11.3 | 10 |
 | `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 25.6 / 28.5 / 27.3 | 19 to 23 (settling run) | 12 |
 | `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 27.9 / 30.8 / 27.7 | 19 to 25 (settling run) | 12 |
-| `quad` | cmlbuf a + quadgen from the tank's own drive, 20 mismatch samples at ss | not printed | not printed | 12 in all |
+| `quad` | cmlbuf a + quadgen from the tank's own drive, 20 mismatch samples at ss | not printed (20.4 wall minutes over the samples) | 0.9 to 1.3 a sample | 12 in all |
 | `model` | block figures, loop model, lock time with the RTL | 8.7 / 8.8 / 8.9 | 10.4 to 10.7 | 8 |
 | `logic` | cocotb bench of pll_ctrl on Icarus, once | 0.7 | 1.0 | 2 |
 

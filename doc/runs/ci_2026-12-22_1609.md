@@ -45,11 +45,13 @@ settling run stopped once its error had held within 20 ps for a microsecond.
 
 Each bench's own cost is given below, as its command log printed it under signoff, with every bench and corner
 running side by side on 8 cores beside the crossing run. The quad bench runs 20 samples at ss alone, and
-signoff printed no per-sample cost for it.
+signoff printed no per-sample cost for it. The wall times of the vco and quad benches are read from the modification times of
+each run folder's command files (`command.log.cmd` written at the start, `command.log` at the end).
 
 | bench | tt core-min | ss core-min | ff core-min | wall (min, a corner) | budget (core-min a corner) |
 |---|---|---|---|---|---|
-| vco | 10.2 | 10.1 | 10.8 | not printed | 10 |
+| vco | 10.2 | 10.1 | 10.8 | 10.8 to 11.3 | 10 |
+| quad (20 samples at ss) | | not printed | | 0.9 to 1.3 a sample, 20.4 in all | 12 in all |
 | loop_filter | 25.6 | 28.5 | 27.3 | 19 to 23 (settling run) | 12 |
 | loop_fallback | 27.9 | 30.8 | 27.7 | 19 to 25 (settling run) | 12 |
 | model | 8.7 | 8.8 | 8.9 | 10.4 to 10.7 | 8 |
