@@ -23,8 +23,9 @@ it replaces. The offset is the FB delay from REF at which the pump's net charge 
 The shorter trim device lengthens the down pulse less at the window's top, and there only: the offset at 0.85 V
 fell from +14.2 ps to +3.4 ps, inside the aim of about +-12 ps of note cpfix-05, while VMID and 0.35 V moved by
 less than 0.5 ps. The largest offset at ss is now -9.2 ps at 0.35 V. Near VMID, where the loop settles at ss
-(0.44-0.70 V of VTUNE), it stays +8.5 ps, so this change alone does not account for the lock error of 33.3 ps at
-ss in fallback mode (note cpfix-05). The closed loop was not rerun with this circuit.
+(0.44-0.70 V of VTUNE), it stays +8.5 ps, so the change is not expected to move much of the lock error of
+33.3 ps at ss in fallback mode (note cpfix-05) if the loop lands there. The closed loop was not rerun with this
+circuit.
 
 ## Output
 
