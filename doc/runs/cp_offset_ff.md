@@ -2,26 +2,42 @@
 
 The bench drives the pump (code 1) from the pfd with REF and FB edges through the loop bench's shaper, with the
 bias block on transistors and VCP held behind the filter (the bench source stands in for C1). Netlists are
-`spice/*.sp` as of commit 6e0ab54 (make-before-break steering drive with the down-side trim, note cpfix-04),
-schematic, devices nominal. The corner header is the stand-alone one of `benches/spicerun.py` (ff, 1.26 V, -40 C, bcs passives).
+`spice/*.sp` as of commit 3d68c44 (make-before-break steering drive of note cpfix-04, with the down-side trim
+XMDD2N shortened from L = 0.4 um to 0.35 um), schematic, devices nominal. The corner header is the stand-alone
+one of `benches/spicerun.py` (ff, 1.26 V, -40 C, bcs passives).
 
-    CORNER=ff BENCH_WORKERS=2 python3 benches/cp_offset.py     # started 2026-12-22T07:27Z, exit status 0
+    CORNER=ff BENCH_WORKERS=2 python3 benches/cp_offset.py     # started 2026-12-22T15:43:06Z, exit status 0
 
-The run took 677 s of wall time and 1221 core-seconds for nine decks of 162 ns each.
+The run took 631 s of wall time and 1140 core-seconds for nine decks of 162 ns each. The bench prints no cost of
+its own, so the core-seconds are the user and system time of the bench and its ngspice runs from /usr/bin/time.
 
-The record of 2026-12-21 (steering of note cpfix-03, offsets -25.30 / -11.12 / -26.94 ps at 0.35 V / VMID / 0.85 V) and its
-closed-loop confirmation are replaced by this run. The closed loop was not rerun with this circuit.
+The following table compares this run with the record at L = 0.4 um (commit 6e0ab54, 2026-12-22T07:27Z), which
+it replaces. The offset is the FB delay from REF at which the pump's net charge per cycle is zero (< 0: FB early).
+
+| VCP | L = 0.4 um (ps) | L = 0.35 um (ps) | change (ps) |
+|---|---|---|---|
+| 0.35 V | -11.91 | **-14.07** | -2.16 |
+| VMID (0.630 V) | -2.60 | -4.03 | -1.43 |
+| 0.85 V | -2.23 | -7.40 | -5.17 |
+
+At ff every offset moved towards FB early, most at 0.85 V, as at tt. The offset at 0.35 V is now -14.1 ps, 2 ps
+beyond the aim of about +-12 ps of note cpfix-05, so the change that brought ss inside the aim at 0.85 V took ff
+outside it at 0.35 V. The trim acts on the down pulse at every VCP, while the charge it cancels changes sign over
+the window (-9.3 ps at 0.35 V against -3.3 ps at 0.85 V at tt), so one fixed device length cannot centre both
+ends at both corners. The closed loop was not rerun with this circuit.
 
 ## Output
 
+```
 # cp static offset, corner ff (vdd 1.26 V, -40 C), code 1, pfd driving cp, VCP held behind the filter (C1 replaced by the source)
 | VCP (V) | I at each d (nA) | charge per cycle at d=0 (fC) | slope x T = Icp (uA) | offset (ps) |
 |---|---|---|---|---|
-| 0.350 | -287.4 / 185.0 / 676.7 | +1.531 | 128.5 | -11.91 |
-| 0.630 | -591.2 / 37.9 / 724.3 | +0.456 | 175.4 | -2.60 |
-| 0.850 | -596.1 / 18.2 / 725.1 | +0.393 | 176.1 | -2.23 |
+| 0.350 | -253.8 / 220.1 / 716.2 | +1.820 | 129.3 | -14.07 |
+| 0.630 | -561.4 / 69.1 / 758.4 | +0.710 | 176.0 | -4.03 |
+| 0.850 | -485.0 / 133.2 / 843.6 | +1.311 | 177.1 | -7.40 |
 
-offset_0v35_ps = -11.914   (fit residual 6.47 nA)
-offset_mid_ps = -2.599   (fit residual 19.10 nA)
-offset_0v85_ps = -2.229   (fit residual 30.83 nA)
-offset_max_abs_ps = 11.914
+offset_0v35_ps = -14.074   (fit residual 7.42 nA)
+offset_mid_ps = -4.033   (fit residual 19.58 nA)
+offset_0v85_ps = -7.403   (fit residual 30.74 nA)
+offset_max_abs_ps = 14.074
+```
