@@ -1,0 +1,81 @@
+"""Diagnostic decks for the misses of the pump-side blocks at the corner crossings (doc/runs/crossings_*.md).
+
+Run from the project root, one operating point or small deck each, at the corner of $CORNER:
+  CORNER=<corner> python3 benches/cross_diag.py pfd_rc
+      the pfd's delay devices alone (XR1 rhigh 0.5/2.7 um, XC1 cap_cmim 2.5 x 2.5 um), with an rppd of 0.5/14 um
+      beside them: R at 0.5 V, C at 1 MHz, and the product R C (ps)
+  CORNER=<corner> python3 benches/cross_diag.py vforce_op
+      the deck of benches/vforce.py (bias + cp + lf, VFORCE = 1, EN = 0) as an operating point: VCP - VMID, and
+      the DC current into node o1 of the cp from each device on it (the force stage's MFN2 and MFP2, and the idle
+      dump follower's output devices MBO1, MBO2, MBC3, MBC4), through 0 V sources put in series in the deck
+Nothing here is a bench row; the figures go into the records by hand. Exits non-zero on a failed run.
+"""
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun as sr  # noqa: E402
+import vforce  # noqa: E402
+
+RC_BODY = """
+Vr a 0 0.5
+XR a 0 0 rhigh w=0.5u l=2.7u b=0
+Vp p 0 0.5
+XP p 0 0 rppd w=0.5u l=14u b=0
+Vc c 0 dc 0 ac 1
+XC c 0 cap_cmim w=2.5u l=2.5u
+.control
+op
+let r_ohm = -0.5/i(vr)
+let rp_ohm = -0.5/i(vp)
+print r_ohm rp_ohm
+ac lin 1 1e6 1e6
+let c_ff = imag(-i(vc))/(2*pi*1e6)*1e15
+print c_ff
+.endc
+"""
+
+O1_DEVICES = {"XMBO1": "a", "XMBO2": "b", "XMBC3": "c", "XMBC4": "d", "XMFN2": "e", "XMFP2": "f"}
+
+
+def pfd_rc():
+    c = sr.corner()
+    v = sr.run(sr.deck(RC_BODY, "pfd delay R and C", []), sr.run_dir("diag_pfd_rc"), "rc",
+               ["r_ohm", "rp_ohm", "c_ff"])
+    print(f"{c['name']}: rhigh 0.5/2.7 um = {v['r_ohm']:.0f} ohm, cap_cmim 2.5 x 2.5 um = {v['c_ff']:.2f} fF, "
+          f"R C = {v['r_ohm'] * v['c_ff'] * 1e-3:.1f} ps; rppd 0.5/14 um = {v['rp_ohm']:.0f} ohm, "
+          f"rppd C = {v['rp_ohm'] * v['c_ff'] * 1e-3:.1f} ps")
+
+
+def vforce_op():
+    c = sr.corner()
+    t = vforce.deck(c["vdd"], 0.0)
+    t = re.sub(r"^\.ic .*$", "", t, flags=re.M)
+    t = re.sub(r"^\.tran .*$", "", t, flags=re.M)
+    for dev, k in O1_DEVICES.items():
+        t, n = re.subn(r"^(%s\s+)o1(\s)" % dev, r"\g<1>o1%s\2" % k, t, flags=re.M)
+        if n != 1:
+            raise sr.SimError(f"device {dev} on node o1 not found in subcircuit cp")
+    t = t.replace(".ends cp", "\n".join(f"Vq{k} o1 o1{k} 0" for k in O1_DEVICES.values()) + "\n.ends cp", 1)
+    lets = "\n".join(f"let i_{k} = i(v.xc.vq{k}) * 1e9" for k in O1_DEVICES.values())
+    t = re.sub(r"\.control.*?\.endc", f""".control
+op
+let voff_mv = (v(vcp) - v(vmid)) * 1e3
+{lets}
+print voff_mv {' '.join('i_' + k for k in O1_DEVICES.values())}
+.endc""", t, flags=re.S)
+    v = sr.run(t, sr.run_dir("diag_vforce_op"), "op", ["voff_mv"] + [f"i_{k}" for k in O1_DEVICES.values()])
+    cur = {dev: v[f"i_{k}"] for dev, k in O1_DEVICES.items()}
+    idle = sum(cur[d] for d in ("XMBO1", "XMBO2", "XMBC3", "XMBC4"))
+    print(f"{c['name']}: VCP - VMID = {v['voff_mv']:.2f} mV; current out of o1 into each device (nA, < 0: into o1): "
+          + ", ".join(f"{d[2:]} {i:.1f}" for d, i in cur.items())
+          + f"; idle follower devices net {idle:.1f} nA")
+
+
+if __name__ == "__main__":
+    try:
+        {"pfd_rc": pfd_rc, "vforce_op": vforce_op}[sys.argv[1]]()
+    except (sr.SimError, KeyError, IndexError) as e:
+        print(f"cross_diag FAILED: {e!r}", file=sys.stderr)
+        sys.exit(1)
