@@ -8,6 +8,10 @@ Run from the project root, one operating point or small deck each, at the corner
       the deck of benches/vforce.py (bias + cp + lf, VFORCE = 1, EN = 0) as an operating point: VCP - VMID, and
       the DC current into node o1 of the cp from each device on it (the force stage's MFN2 and MFP2, and the idle
       dump follower's output devices MBO1, MBO2, MBC3, MBC4), through 0 V sources put in series in the deck
+  CORNER=<corner> python3 benches/cross_diag.py cp_offset_op [VCP] [aid]
+      the deck of benches/cp_offset.py at VCP (default 0.35 V) and d = 0 as an operating point alone, with
+      spicerun.OP_AID when `aid` is given: the bias's nodes vn, vp and IREF_CP's pin, VMID and the current into VCP's
+      source (it fails the way the bench fails if the operating point does not converge)
 Nothing here is a bench row; the figures go into the records by hand. Exits non-zero on a failed run.
 """
 import re
@@ -73,9 +77,32 @@ print voff_mv {' '.join('i_' + k for k in O1_DEVICES.values())}
           + f"; idle follower devices net {idle:.1f} nA")
 
 
+def cp_offset_op():
+    import cp_offset
+    c = sr.corner()
+    vcp = float(sys.argv[2]) if len(sys.argv) > 2 else 0.35
+    aid = "aid" in sys.argv[3:]
+    t = cp_offset.offset_deck(vcp, 0.0, c["vdd"], False, "filter")
+    t = re.sub(r"^\.tran .*$", "", t, flags=re.M)
+    t = re.sub(r"\.control.*?\.endc", """.control
+op
+let vn = v(xb.vn)
+let vp = v(xb.vp)
+let iref_pin = v(iref)
+let vmid_v = v(vmid)
+let ivs_ua = i(vs) * 1e6
+print vn vp iref_pin vmid_v ivs_ua
+.endc""", t, flags=re.S)
+    v = sr.run(sr.deck(t, "cp offset deck, operating point", cp_offset.CELLS, op_aid=aid),
+               sr.run_dir(f"diag_cp_offset_op_{vcp:.3f}{'_aid' if aid else ''}"), "op", ["vn", "vp"])
+    print(f"{c['name']}: VCP held at {vcp} V behind the filter, {'with' if aid else 'without'} OP_AID: bias vn = "
+          f"{v['vn']:.4f} V, vp = {v['vp']:.4f} V, IREF_CP pin {v['iref_pin']:.4f} V, VMID {v['vmid_v']:.4f} V, "
+          f"current into the holding source {v['ivs_ua']:.2f} uA")
+
+
 if __name__ == "__main__":
     try:
-        {"pfd_rc": pfd_rc, "vforce_op": vforce_op}[sys.argv[1]]()
+        {"pfd_rc": pfd_rc, "vforce_op": vforce_op, "cp_offset_op": cp_offset_op}[sys.argv[1]]()
     except (sr.SimError, KeyError, IndexError) as e:
         print(f"cross_diag FAILED: {e!r}", file=sys.stderr)
         sys.exit(1)
