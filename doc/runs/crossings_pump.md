@@ -1,0 +1,103 @@
+# Pump benches at the corner crossings: pump, vforce and cp_offset
+
+## 1. Runs
+
+The three benches of the charge pump were run once at each of the four crossings, outside CI, one after another,
+as far as the time allowed. All three run the bias block, the cp and the filter on transistors. The pump bench
+drives UP and DN from bench levels. The vforce bench holds VFORCE = 1 from both precharge states of the filter.
+The cp_offset bench drives the pump from the pfd, with VCP held behind the filter. Every figure is a schematic
+figure.
+
+    CORNER=ff_hot_low BENCH_WORKERS=2 python3 benches/vforce.py      # 16:00 UTC, exit status 0 (limit not met)
+    CORNER=ss_cold    BENCH_WORKERS=2 python3 benches/cp_offset.py   # 16:03 UTC, exit status 1
+    CORNER=ss_cold    BENCH_WORKERS=2 python3 benches/vforce.py      # 16:10 UTC, exit status 0
+    CORNER=ss_bcs     BENCH_WORKERS=2 python3 benches/vforce.py      # 16:20 UTC, exit status 0
+    CORNER=ff_wcs     BENCH_WORKERS=2 python3 benches/vforce.py      # 16:23 UTC, exit status 0
+PUMP_RUNS
+
+The runs were made on 2026-12-22 from the root of the worktree at commit 3d68c44 (the pump's down-side trim
+XMDD2N at L = 0.35 um), with other benches sharing the machine. The later commits of this record change only
+records, notes and the diagnostic script `benches/cross_diag.py`. Each run's full output is in
+build/cross/<bench>_<crossing>.log (not committed). The corner headers are those that `benches/spicerun.py`
+writes from its `CROSSINGS` table, as listed in `doc/runs/crossings_vco.md` section 1.
+
+NOT_RUN
+
+## 2. vforce
+
+The vforce bench prints |VTUNE - VMID| at the four count starts of band search, from a filter started at 0 V and
+at vdd. The limit is 10 mV. The following table gives the four values of each start, and the bench's worst.
+The tt column is `doc/runs/vforce_tt.md`.
+
+| start, count | tt | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| 0 V, 0 to 3 (mV) | 1.281, 0.944, 0.898, 0.889 | 1.512, 0.134, 0.546, 0.412 | 10.191, 10.143, 10.172, 10.183 | 3.501, 3.020, 2.993, 2.994 | 0.509, 0.346, 0.314, 0.304 |
+| vdd, 0 to 3 (mV) | 0.487, 0.838, 0.879, 0.886 | 2.411, 0.090, 0.209, 0.326 | 10.059, 10.189, 10.190, 10.189 | 2.513, 3.007, 3.034, 3.034 | 0.045, 0.232, 0.262, 0.269 |
+| worst (mV), limit 10 | 1.281 | 2.411 | **10.191** | 3.501 | 0.509 |
+
+At ff_hot_low the bench prints `limit 10 mV: NOT MET` but exits with status 0, so a script that reads only the
+status would pass it. This confirms the earlier uncommitted run's 10.19 mV with the present circuit. The error
+is the same at every count start and from both starts, so it is a static offset, not slow settling. The
+diagnostic below runs the bench's deck as an operating point and gives the current into the force stage's
+output node o1 from each device on it.
+
+    CORNER=<corner> python3 benches/cross_diag.py vforce_op     # 16:05 UTC, exit status 0 at all seven
+
+The following table gives, at every corner and crossing, the net current that the dump follower's output
+devices (MBO1, MBO2, MBC3, MBC4) draw out of o1 while the follower is switched off, and VCP - VMID at the
+operating point.
+
+| corner | idle follower's net current out of o1 (nA) | VCP - VMID (mV) |
+|---|---|---|
+| ss_cold    | 0.1   | -0.02 |
+| ff_wcs     | 2.2   | 0.29  |
+| ff         | 2.2   | 0.39  |
+| tt         | 15.0  | 0.89  |
+| ss         | 101.9 | 3.07  |
+| ss_bcs     | 102.8 | 3.03  |
+| ff_hot_low | 633.9 | 10.19 |
+
+The offset follows this leakage at about 16 uV a nanoampere. At ff_hot_low the force pair's branches run apart
+(MFP2 4.71 uA, MFN2 4.08 uA) to supply the 634 nA, and that takes 10.2 mV at its input. The cause and the
+proposed mend are in `doc/notes/cross-07-vforce-offset-hot.md`. At ss_cold the values change sign from one count
+to the next (between -2.48 and +1.72 mV on VCP) where the operating point gives -0.02 mV, so the force loop
+settles more slowly at -40 C with ss devices. That settling stays well inside the limit.
+
+## 3. cp_offset
+
+The cp_offset bench ran at ss_cold only, which it failed. It was not run at ff_hot_low, ss_bcs and ff_wcs
+(section 1). At ss_cold it exited with status 1:
+
+    cp_offset bench FAILED: ngspice exited 1 in .../build/bench/ss_cold/cp_offset_filter/0v35_-30ps/off.sp
+
+All three decks at VCP = 0.35 V stopped before their transient. The log reads `Transient op failed, timestep too
+small` and `trouble with node "xb.vn"` after gmin and source stepping had failed. The six decks at VMID and
+0.85 V ran, but the bench prints no table when a deck fails. Each VCP point is fitted from its own three
+delays, so the two points that ran are complete. The next table gives their mean currents, read from the run
+folders, and the bench's own fit (`cp_offset.offset_fit`) applied to them after the run. The aim for the offset
+is about +-12 ps (note cpfix-05).
+
+| VCP (V) | I at d = -30 / 0 / +30 ps (nA) | charge per cycle at d = 0 (fC) | slope x T = Icp (uA) | offset (ps) |
+|---|---|---|---|---|
+| 0.350 | no operating point | | | |
+| 0.570 | -783.1 / -334.0 / +133.2 | -2.624 | 122.2 | **+21.48** (aim about +-12) |
+| 0.850 | -342.5 / +91.9 / +563.8  | +0.835 | 120.8 | -6.91 |
+
+The fit residuals are 6.05 and 12.50 nA. The offset at VMID, +21.5 ps with FB late, is 2.5 times the +8.5 ps
+at ss (`doc/runs/cp_offset_ss.md`) and close to the 25 ps of the lock_err rows. It is a miss of its own,
+described in `doc/notes/cross-09-cp-offset-at-ss-cold.md`.
+
+This confirms the earlier uncommitted run's exit status 1 with the present circuit. The
+diagnostic below runs the deck at VCP = 0.35 V and d = 0 as an operating point, without and with
+`spicerun.OP_AID`, and at 0.85 V without it.
+
+    CORNER=ss_cold python3 benches/cross_diag.py cp_offset_op 0.35       # 16:15 UTC, exit status 1, the same failure
+    CORNER=ss_cold python3 benches/cross_diag.py cp_offset_op 0.35 aid   # 16:15 UTC, exit status 0
+    CORNER=ss_cold python3 benches/cross_diag.py cp_offset_op 0.85       # 16:15 UTC, exit status 0
+
+With the aid the point converges, and the bias block sits exactly where it sits at 0.85 V without the aid
+(vn 0.4526 V, vp 0.5202 V, IREF_CP pin 0.8292 V, VMID 0.5700 V). The failure is therefore one of the solver at
+-40 C, not of the circuit. The cause and the proposed mend are in
+`doc/notes/cross-08-cp-offset-op-at-ss-cold.md`.
+
+PUMP_SECTION
