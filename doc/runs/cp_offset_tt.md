@@ -20,9 +20,10 @@ it replaces. The offset is the FB delay from REF at which the pump's net charge 
 | VMID (0.600 V) | +4.15 | +3.29 | -0.86 |
 | 0.85 V | +3.87 | -3.28 | -7.15 |
 
-The shorter trim device lengthens the down pulse less than before, so every offset moved towards FB early, and the change acts most at the window's top: the offset at
-0.85 V changed sign and is now about as large as at VMID. The largest offset is now the one at 0.35 V, 1.7 ps
-further out than before. The closed loop was not rerun with this circuit.
+The shorter trim device lengthens the down pulse less than before, so every offset moved towards FB early, and the
+change acts most at the window's top: the offset at 0.85 V changed sign and is now about as large as at VMID. The
+largest offset is now the one at 0.35 V, 1.7 ps further out than before. The closed loop was not rerun with this
+circuit.
 
 ## Output
 
