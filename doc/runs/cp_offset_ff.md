@@ -22,11 +22,10 @@ it replaces. The offset is the FB delay from REF at which the pump's net charge 
 
 At ff every offset moved towards FB early, most at 0.85 V, as at tt. The offset at 0.35 V is now -14.1 ps, 2 ps
 beyond the aim of about +-12 ps of note cpfix-05, so the change that brought ss inside the aim at 0.85 V took ff
-outside it at 0.35 V. Over the window the
-offsets now span -14.1 to -4.0 ps at ff (midpoint -9.1 ps), -9.2 to +8.6 ps at ss (midpoint -0.3 ps) and -9.3 to
-+3.3 ps at tt (midpoint -3.0 ps). A trim that shifted ff's span onto zero would push ss at VMID to about +17 ps,
-so one fixed trim length cannot hold both corners inside +-12 ps: the spread between the corners must shrink
-first. The closed loop was not rerun with this circuit.
+outside it at 0.35 V. Over the window the offsets now span -14.1 to -4.0 ps at ff (midpoint -9.1 ps), -9.2 to +8.6
+ps at ss (midpoint -0.3 ps) and -9.3 to +3.3 ps at tt (midpoint -3.0 ps). A trim that shifted ff's span onto zero
+would push ss at VMID to about +17 ps, so one fixed trim length cannot hold both corners inside +-12 ps: the spread
+between the corners must shrink first. The closed loop was not rerun with this circuit.
 
 ## Output
 

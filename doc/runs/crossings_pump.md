@@ -22,7 +22,9 @@ records, notes and the diagnostic script `benches/cross_diag.py`. Each run's ful
 build/cross/<bench>_<crossing>.log (not committed). The corner headers are those that `benches/spicerun.py`
 writes from its `CROSSINGS` table, as listed in `doc/runs/crossings_vco.md` section 1.
 
-The cp_offset bench was not run at ff_hot_low, ss_bcs and ff_wcs: the runs were made one after another with two workers, and the time before the record was due did not hold them (about 10 minutes each). The pump bench was not run at ss_bcs and ff_wcs for the same reason. They are listed as not run in section 5.
+The cp_offset bench was not run at ff_hot_low, ss_bcs and ff_wcs: the runs were made one after another with two
+workers, and the time before the record was due did not hold them (about 10 minutes each). The pump bench was not
+run at ss_bcs and ff_wcs for the same reason. They are listed as not run in section 5.
 
 ## 2. vforce
 
