@@ -68,7 +68,7 @@ settles more slowly at -40 C with ss devices. That settling stays well inside th
 
 ## 3. cp_offset
 
-The cp_offset bench ran at ss_cold only, which it failed. It was not run at ff_hot_low, ss_bcs and ff_wcs
+The cp_offset bench ran at ss_cold only, and it failed there. It was not run at ff_hot_low, ss_bcs and ff_wcs
 (section 1). At ss_cold it exited with status 1:
 
     cp_offset bench FAILED: ngspice exited 1 in .../build/bench/ss_cold/cp_offset_filter/0v35_-30ps/off.sp
@@ -77,8 +77,17 @@ All three decks at VCP = 0.35 V stopped before their transient. The log reads `T
 small` and `trouble with node "xb.vn"` after gmin and source stepping had failed. The six decks at VMID and
 0.85 V ran, but the bench prints no table when a deck fails. Each VCP point is fitted from its own three
 delays, so the two points that ran are complete. The next table gives their mean currents, read from the run
-folders, and the bench's own fit (`cp_offset.offset_fit`) applied to them after the run. The aim for the offset
-is about +-12 ps (note cpfix-05).
+folders, and the bench's own fit (`cp_offset.offset_fit`) applied to them after the run (16:31 UTC, exit
+status 0) with the command below. The aim for the offset is about +-12 ps (note cpfix-05).
+
+    python3 -c "
+    import sys, re; sys.path.insert(0, 'benches'); import cp_offset as co
+    base = 'build/bench/ss_cold/cp_offset_filter'
+    for n in ['mid', '0v85']:
+        i = [float(re.search(r'^iavg\s*=\s*(\S+)', open(f'{base}/{n}_{d:+d}ps/off.log').read(), re.M).group(1)) for d in (-30, 0, 30)]
+        q, icp, d0, res = co.offset_fit([x * 1e-12 for x in (-30, 0, 30)], i)
+        print(n, [round(x * 1e9, 1) for x in i], q * 1e15, icp * 1e6, d0 * 1e12, res * 1e9)
+    "
 
 | VCP (V) | I at d = -30 / 0 / +30 ps (nA) | charge per cycle at d = 0 (fC) | slope x T = Icp (uA) | offset (ps) |
 |---|---|---|---|---|
@@ -90,8 +99,7 @@ The fit residuals are 6.05 and 12.50 nA. The offset at VMID, +21.5 ps with FB la
 at ss (`doc/runs/cp_offset_ss.md`) and close to the 25 ps of the lock_err rows. It is a miss of its own,
 described in `doc/notes/cross-09-cp-offset-at-ss-cold.md`.
 
-This confirms the earlier uncommitted run's exit status 1 with the present circuit. The
-diagnostic below runs the deck at VCP = 0.35 V and d = 0 as an operating point, without and with
+This confirms the earlier uncommitted run's exit status 1 with the present circuit. The diagnostic below runs the deck at VCP = 0.35 V and d = 0 as an operating point, without and with
 `spicerun.OP_AID`, and at 0.85 V without it.
 
     CORNER=ss_cold python3 benches/cross_diag.py cp_offset_op 0.35       # 16:15 UTC, exit status 1, the same failure
