@@ -10,9 +10,7 @@ the same point gives 1.70 % (`doc/runs/pump_ss.md`), and at ss_cold and ff_hot_l
 code, as at every corner, so it is the up side's headroom: at VCP = 0.89 V the PMOS sources and their steering
 switch have 0.25 V, and the replica loop holds Iup = Idn only while the up source stays saturated. ss devices
 at 105 C have the largest saturation voltage, and the bcs resistors raise IREF_CP, the V/R current, from about
-50 uA to 51.6 uA, so code 3 carries more current through the same headroom than at ss. The mismatch is positive
-(Iup above Idn), which also fits a down side whose sinks are at their largest Vds there and an up side that the
-replica no longer matches.
+50 uA to 51.6 uA, so code 3 carries more current through the same headroom than at ss.
 
 **Fix.** Not made yet. The up sources and the up steering switch at code 3 need a lower saturation voltage at
 the window's top, for example by wider source fingers at the same current, or the window's top must be judged

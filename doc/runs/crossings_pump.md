@@ -15,6 +15,7 @@ figure.
     CORNER=ff_wcs     BENCH_WORKERS=2 python3 benches/vforce.py      # 16:23 UTC, exit status 0
     CORNER=ss_cold    BENCH_WORKERS=2 python3 benches/pump.py        # 16:38 UTC, exit status 0
     CORNER=ff_hot_low BENCH_WORKERS=2 python3 benches/pump.py        # 16:44 UTC, exit status 0
+    CORNER=ss_bcs     BENCH_WORKERS=2 python3 benches/pump.py        # 16:51 UTC, exit status 0
 
 The runs were made on 2026-12-22 from the root of the worktree at commit 3d68c44 (the pump's down-side trim
 XMDD2N at L = 0.35 um), with other benches sharing the machine. The later commits of this record change only
@@ -24,7 +25,7 @@ writes from its `CROSSINGS` table, as listed in `doc/runs/crossings_vco.md` sect
 
 The cp_offset bench was not run at ff_hot_low, ss_bcs and ff_wcs: the runs were made one after another with two
 workers, and the time before the record was due did not hold them (about 10 minutes each). The pump bench was not
-run at ss_bcs and ff_wcs for the same reason. They are listed as not run in section 5.
+run at ff_wcs for the same reason. They are listed as not run in section 5.
 
 ## 2. vforce
 
@@ -123,35 +124,40 @@ crossing's column reads n/a, that run was not made (section 1).
 
 | figure | goal | tt | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
-| largest up/down mismatch over the window, codes 0-3 (%) | <= 2 | 1.362 | 0.873 | 1.497 | n/a | n/a |
-| Icp at VMID, code 1 (uA) | 150 nominal | 150.55 | 118.60 | 164.92 | n/a | n/a |
-| span of Icp over the window, code 1 (uA) |  | 136.7 .. 164.7 | 109.3 .. 134.9 | 150.3 .. 176.4 | n/a | n/a |
-| R1 at the corner (ohm) |  | 4295.0 | 4678.8 | 3928.2 | n/a | n/a |
-| Icp R1, code 1 (V) |  | 0.6466 | 0.5549 | 0.6478 | n/a | n/a |
-| VFORCE: VCP - VMID at no load (mV) |  | 0.89 | -0.02 | 10.19 | n/a | n/a |
-| VFORCE: output resistance (ohm) | < 100 | 28.99 | 28.25 | 40.01 | n/a | n/a |
-| VFORCE: sink / source current for 10 mV (uA) | >= 100 | 184 / 300 | 148 / 300 | 170 / 300 | n/a | n/a |
-| VWIN low / high threshold (V) | 0.25 / vdd - 0.25 | 0.2650 / 0.9350 | 0.2510 / 0.8890 | 0.2510 / 0.8870 | n/a | n/a |
-| power: bias (mW) | 0.4 | 0.4100 | 0.2677 | **0.5383** | n/a | n/a |
-| power: cp, code 1 / code 3 (mW) | 0.8 | 0.584 / 0.818 | 0.434 / 0.607 | 0.617 / 0.860 | n/a | n/a |
-| IREF_CP / IREF_VCO (uA) |  | 49.98 / 100.89 | 42.41 / 64.42 | 52.72 / 154.09 | n/a | n/a |
-| unit CML tail at Vds 0.3 V (uA) |  | 101.7 | 68.2 | 129.8 | n/a | n/a |
-| bias start-up, 1 us / 50 us ramps | starts | started / started | started / started | started / started | n/a | n/a |
-| lock-like net current (nA) |  | -100.28 | -286.99 | -10.88 | n/a | n/a |
-| vbp / dmp - VCP peak-to-peak, lock-like (mV) |  | 0.19 / 5.23 | 7.05 / 6.79 | 0.14 / 6.90 | n/a | n/a |
-| EN = 0 leakage into VCP (nA) |  | 0.562 | 16.774 | 1.555 | n/a | n/a |
+| largest up/down mismatch over the window, codes 0-3 (%) | <= 2 | 1.362 | 0.873 | 1.497 | **2.163** | n/a |
+| Icp at VMID, code 1 (uA) | 150 nominal | 150.55 | 118.60 | 164.92 | 152.90 | n/a |
+| span of Icp over the window, code 1 (uA) |  | 136.7 .. 164.7 | 109.3 .. 134.9 | 150.3 .. 176.4 | 140.8 .. 166.1 | n/a |
+| R1 at the corner (ohm) |  | 4295.0 | 4678.8 | 3928.2 | 3928.2 | n/a |
+| Icp R1, code 1 (V) |  | 0.6466 | 0.5549 | 0.6478 | 0.6006 | n/a |
+| VFORCE: VCP - VMID at no load (mV) |  | 0.89 | -0.02 | 10.19 | 3.03 | n/a |
+| VFORCE: output resistance (ohm) | < 100 | 28.99 | 28.25 | 40.01 | 43.63 | n/a |
+| VFORCE: sink / source current for 10 mV (uA) | >= 100 | 184 / 300 | 148 / 300 | 170 / 300 | 160 / 264 | n/a |
+| VWIN low / high threshold (V) | 0.25 / vdd - 0.25 | 0.2650 / 0.9350 | 0.2510 / 0.8890 | 0.2510 / 0.8870 | 0.2510 / 0.8870 | n/a |
+| power: bias (mW) | 0.4 | 0.4100 | 0.2677 | **0.5383** | **0.5032** | n/a |
+| power: cp, code 1 / code 3 (mW) | 0.8 | 0.584 / 0.818 | 0.434 / 0.607 | 0.617 / 0.860 | 0.569 / 0.794 | n/a |
+| IREF_CP / IREF_VCO (uA) |  | 49.98 / 100.89 | 42.41 / 64.42 | 52.72 / 154.09 | 51.63 / 144.46 | n/a |
+| unit CML tail at Vds 0.3 V (uA) |  | 101.7 | 68.2 | 129.8 | 117.1 | n/a |
+| bias start-up, 1 us / 50 us ramps | starts | started / started | started / started | started / started | started / started | n/a |
+| lock-like net current (nA) |  | -100.28 | -286.99 | -10.88 | -245.43 | n/a |
+| vbp / dmp - VCP peak-to-peak, lock-like (mV) |  | 0.19 / 5.23 | 7.05 / 6.79 | 0.14 / 6.90 | 7.44 / 8.17 | n/a |
+| EN = 0 leakage into VCP (nA) |  | 0.562 | 16.774 | 1.555 | 5.527 | n/a |
 
-The pump itself works at every crossing that ran. The replica loop holds the mismatch under 1.5 %, VFORCE has
-its current and resistance, VWIN switches within 2 mV of its targets at 1.14 V, and the bias block starts from
-both supply ramps. Two figures move with the bias block's constant-gm current
+The pump itself works at every crossing that ran. VFORCE has its current and resistance, VWIN switches within
+3 mV of its targets at 1.14 V, and the bias block starts from both supply ramps. The replica loop holds the
+mismatch at 1.5 % or less except at ss_bcs, where code 3 reaches **2.16 % at VCP = 0.890 V against 2 %** (Iup
+334.4 uA, Idn 327.3 uA; code 1 there is at 1.40 %). The mismatch grows only in the last 50 mV of the window and
+with the code, so it is the up side's headroom at the window's top, with ss devices at 105 C and the bcs
+resistors' higher IREF_CP (`doc/notes/cross-12-pump-mismatch-at-ss-bcs.md`). Two figures move with the bias block's constant-gm current
 (`doc/notes/cross-02-bias-current-at-crossings.md`). IREF_VCO runs from 64.4 uA at ss_cold to 154.1 uA at
-ff_hot_low, and with it the bias block's own power, which is **0.538 mW at ff_hot_low against 0.4 mW**
+ff_hot_low, and with it the bias block's own power, which is **0.538 mW at ff_hot_low and 0.503 mW at ss_bcs
+against 0.4 mW**
 (`doc/notes/cross-10-bias-power-at-ff-hot-low.md`). IREF_CP, the V/R branch, stays within 42.4 to 52.7 uA, but
 that is still -15 % at ss_cold, so Icp at VMID is 118.6 uA and Icp R1 is 0.555 V there, 14 % under tt. The ±5 %
 budget of Icp R1 in the architecture is judged by the loop plan (`doc/runs/loop_plan.md` section 4, which found
 Icp R1 7 % below ss at ss_cold and held the loop's window by about 0.5 % at each edge). The offset of VFORCE at
 no load, 10.19 mV at ff_hot_low, is the vforce bench's miss of section 2. The lock-like net current is
--287 nA at ss_cold, and vbp moves 7.05 mV peak to peak there against 0.19 mV at tt, which is the dynamic charge
+-287 nA at ss_cold (-245 nA at ss_bcs), and vbp moves 7.05 mV peak to peak there (7.44 mV at ss_bcs) against
+0.19 mV at tt, which is the dynamic charge
 of section 3 (note cross-09). The leakage with EN = 0 reaches 16.8 nA at ss_cold, less than a thousandth of
 what a 3 ns pulse would carry if it reached VCP (56 uA).
 
@@ -173,7 +179,7 @@ cp_offset run at ss_cold stopped when its three decks at 0.35 V failed, after th
 | cp_offset | ff_wcs | not run | | | |
 | pump | ss_cold | 754 | 12.6 | 394 | 0 |
 | pump | ff_hot_low | 770 | 12.8 | 393 | 0 |
-| pump | ss_bcs | not run | | | |
+| pump | ss_bcs | 766 | 12.8 | 406 | 0 |
 | pump | ff_wcs | not run | | | |
 
 None of these runs is in CI, and none has a budget of its own.
