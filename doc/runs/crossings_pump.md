@@ -16,6 +16,7 @@ figure.
     CORNER=ss_cold    BENCH_WORKERS=2 python3 benches/pump.py        # 16:38 UTC, exit status 0
     CORNER=ff_hot_low BENCH_WORKERS=2 python3 benches/pump.py        # 16:44 UTC, exit status 0
     CORNER=ss_bcs     BENCH_WORKERS=2 python3 benches/pump.py        # 16:51 UTC, exit status 0
+    CORNER=ff_wcs     BENCH_WORKERS=2 python3 benches/pump.py        # 16:58 UTC, exit status 0
 
 The runs were made on 2026-12-22 from the root of the worktree at commit 3d68c44 (the pump's down-side trim
 XMDD2N at L = 0.35 um), with other benches sharing the machine. The later commits of this record change only
@@ -24,8 +25,8 @@ build/cross/<bench>_<crossing>.log (not committed). The corner headers are those
 writes from its `CROSSINGS` table, as listed in `doc/runs/crossings_vco.md` section 1.
 
 The cp_offset bench was not run at ff_hot_low, ss_bcs and ff_wcs: the runs were made one after another with two
-workers, and the time before the record was due did not hold them (about 10 minutes each). The pump bench was not
-run at ff_wcs for the same reason. They are listed as not run in section 5.
+workers, and the time before the record was due did not hold them (about 10 minutes each). They are listed as not
+run in section 5.
 
 ## 2. vforce
 
@@ -119,31 +120,30 @@ mismatch of 2 % at most over the window, Icp of 150 uA at code 1, VFORCE with at
 100 ohm, VWIN at 0.25 V and vdd - 0.25 V, 0.4 mW for the bias and 0.8 mW for the cp, and a bias block that starts
 at every corner. The cp's power is judged at code 1, the code the loop runs at. At code 3 it is above 0.8 mW
 already at tt (0.818 mW), and it is listed here but not counted as a miss of the crossings. The tt column is
-`doc/runs/pump_tt.md`, made at commit a6aa424 with the trim at L = 0.4 um. Misses are in bold. Where a
-crossing's column reads n/a, that run was not made (section 1).
+`doc/runs/pump_tt.md`, made at commit a6aa424 with the trim at L = 0.4 um. Misses are in bold.
 
 | figure | goal | tt | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
-| largest up/down mismatch over the window, codes 0-3 (%) | <= 2 | 1.362 | 0.873 | 1.497 | **2.163** | n/a |
-| Icp at VMID, code 1 (uA) | 150 nominal | 150.55 | 118.60 | 164.92 | 152.90 | n/a |
-| span of Icp over the window, code 1 (uA) |  | 136.7 .. 164.7 | 109.3 .. 134.9 | 150.3 .. 176.4 | 140.8 .. 166.1 | n/a |
-| R1 at the corner (ohm) |  | 4295.0 | 4678.8 | 3928.2 | 3928.2 | n/a |
-| Icp R1, code 1 (V) |  | 0.6466 | 0.5549 | 0.6478 | 0.6006 | n/a |
-| VFORCE: VCP - VMID at no load (mV) |  | 0.89 | -0.02 | 10.19 | 3.03 | n/a |
-| VFORCE: output resistance (ohm) | < 100 | 28.99 | 28.25 | 40.01 | 43.63 | n/a |
-| VFORCE: sink / source current for 10 mV (uA) | >= 100 | 184 / 300 | 148 / 300 | 170 / 300 | 160 / 264 | n/a |
-| VWIN low / high threshold (V) | 0.25 / vdd - 0.25 | 0.2650 / 0.9350 | 0.2510 / 0.8890 | 0.2510 / 0.8870 | 0.2510 / 0.8870 | n/a |
-| power: bias (mW) | 0.4 | 0.4100 | 0.2677 | **0.5383** | **0.5032** | n/a |
-| power: cp, code 1 / code 3 (mW) | 0.8 | 0.584 / 0.818 | 0.434 / 0.607 | 0.617 / 0.860 | 0.569 / 0.794 | n/a |
-| IREF_CP / IREF_VCO (uA) |  | 49.98 / 100.89 | 42.41 / 64.42 | 52.72 / 154.09 | 51.63 / 144.46 | n/a |
-| unit CML tail at Vds 0.3 V (uA) |  | 101.7 | 68.2 | 129.8 | 117.1 | n/a |
-| bias start-up, 1 us / 50 us ramps | starts | started / started | started / started | started / started | started / started | n/a |
-| lock-like net current (nA) |  | -100.28 | -286.99 | -10.88 | -245.43 | n/a |
-| vbp / dmp - VCP peak-to-peak, lock-like (mV) |  | 0.19 / 5.23 | 7.05 / 6.79 | 0.14 / 6.90 | 7.44 / 8.17 | n/a |
-| EN = 0 leakage into VCP (nA) |  | 0.562 | 16.774 | 1.555 | 5.527 | n/a |
+| largest up/down mismatch over the window, codes 0-3 (%) | <= 2 | 1.362 | 0.873 | 1.497 | **2.163** | 1.037 |
+| Icp at VMID, code 1 (uA) | 150 nominal | 150.55 | 118.60 | 164.92 | 152.90 | 149.20 |
+| span of Icp over the window, code 1 (uA) |  | 136.7 .. 164.7 | 109.3 .. 134.9 | 150.3 .. 176.4 | 140.8 .. 166.1 | 131.5 .. 164.7 |
+| R1 at the corner (ohm) |  | 4295.0 | 4678.8 | 3928.2 | 3928.2 | 4678.8 |
+| Icp R1, code 1 (V) |  | 0.6466 | 0.5549 | 0.6478 | 0.6006 | 0.6981 |
+| VFORCE: VCP - VMID at no load (mV) |  | 0.89 | -0.02 | 10.19 | 3.03 | 0.29 |
+| VFORCE: output resistance (ohm) | < 100 | 28.99 | 28.25 | 40.01 | 43.63 | 19.64 |
+| VFORCE: sink / source current for 10 mV (uA) | >= 100 | 184 / 300 | 148 / 300 | 170 / 300 | 160 / 264 | 188 / 300 |
+| VWIN low / high threshold (V) | 0.25 / vdd - 0.25 | 0.2650 / 0.9350 | 0.2510 / 0.8890 | 0.2510 / 0.8870 | 0.2510 / 0.8870 | 0.2770 / 0.9830 |
+| power: bias (mW) | 0.4 | 0.4100 | 0.2677 | **0.5383** | **0.5032** | 0.3423 |
+| power: cp, code 1 / code 3 (mW) | 0.8 | 0.584 / 0.818 | 0.434 / 0.607 | 0.617 / 0.860 | 0.569 / 0.794 | 0.605 / 0.850 |
+| IREF_CP / IREF_VCO (uA) |  | 49.98 / 100.89 | 42.41 / 64.42 | 52.72 / 154.09 | 51.63 / 144.46 | 48.40 / 74.67 |
+| unit CML tail at Vds 0.3 V (uA) |  | 101.7 | 68.2 | 129.8 | 117.1 | 80.3 |
+| bias start-up, 1 us / 50 us ramps | starts | started / started | started / started | started / started | started / started | started / started |
+| lock-like net current (nA) |  | -100.28 | -286.99 | -10.88 | -245.43 | 44.48 |
+| vbp / dmp - VCP peak-to-peak, lock-like (mV) |  | 0.19 / 5.23 | 7.05 / 6.79 | 0.14 / 6.90 | 7.44 / 8.17 | 0.15 / 7.04 |
+| EN = 0 leakage into VCP (nA) |  | 0.562 | 16.774 | 1.555 | 5.527 | 0.431 |
 
 The pump itself works at every crossing that ran. VFORCE has its current and resistance, VWIN switches within
-3 mV of its targets at 1.14 V, and the bias block starts from both supply ramps. The replica loop holds the
+3 mV of its targets at 1.14 V and 27 mV inside them at 1.26 V (ff_wcs, as at ff in `doc/runs/pump_ff.md`), and the bias block starts from both supply ramps. The replica loop holds the
 mismatch at 1.5 % or less except at ss_bcs, where code 3 reaches **2.16 % at VCP = 0.890 V against 2 %** (Iup
 334.4 uA, Idn 327.3 uA; code 1 there is at 1.40 %). The mismatch grows only in the last 50 mV of the window and
 with the code, so it is the up side's headroom at the window's top, with ss devices at 105 C and the bcs
@@ -180,7 +180,7 @@ cp_offset run at ss_cold stopped when its three decks at 0.35 V failed, after th
 | pump | ss_cold | 754 | 12.6 | 394 | 0 |
 | pump | ff_hot_low | 770 | 12.8 | 393 | 0 |
 | pump | ss_bcs | 766 | 12.8 | 406 | 0 |
-| pump | ff_wcs | not run | | | |
+| pump | ff_wcs | 793 | 13.2 | 405 | 0 |
 
 None of these runs is in CI, and none has a budget of its own.
 
