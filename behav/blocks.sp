@@ -1,5 +1,7 @@
-* behav/blocks.sp -- behavioural models of the loop's blocks (a design aid, never the IP).
-*
+* ==================================================================================================================
+* blocks.sp  behavioural models of the loop's blocks
+* ==================================================================================================================
+* A design aid, never the IP.
 * These subcircuits close the loop before the transistor blocks exist: they use B-sources, a
 * lossless line as an ideal delay and plain R/C, which spice/ forbids. They keep the ports of
 * the architecture's cells (pfd in full; cp as the subset UP DN VCP; lf in full) and add

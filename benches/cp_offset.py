@@ -1,3 +1,6 @@
+# ====================================================================================================================
+# cp_offset.py  static phase offset of pfd and cp
+# ====================================================================================================================
 """Static phase offset of pfd + cp: the FB - REF delay at which the pump's net charge per reference cycle is zero.
 
 Run from the project root:  CORNER=tt|ss|ff BENCH_WORKERS=2 python3 benches/cp_offset.py

@@ -1,3 +1,7 @@
+#!/usr/bin/env python3
+# --------------------------------------------------------------------------------------------------------------------
+# cross_diag.py    diagnostic decks for the crossing misses
+# --------------------------------------------------------------------------------------------------------------------
 """Diagnostic decks for the misses of the pump-side blocks at the corner crossings (doc/runs/crossings_*.md).
 
 Run from the project root, one operating point or small deck each, at the corner of $CORNER:
@@ -12,7 +16,7 @@ Run from the project root, one operating point or small deck each, at the corner
       the deck of benches/cp_offset.py at VCP (default 0.35 V) and d = 0 as an operating point alone, with
       spicerun.OP_AID when `aid` is given: the bias's nodes vn, vp and IREF_CP's pin, VMID and the current into VCP's
       source (it fails the way the bench fails if the operating point does not converge)
-Nothing here is a bench row; the figures go into the records by hand. Exits non-zero on a failed run.
+Nothing here is a bench row; the records quote its figures. Exits non-zero on a failed run.
 """
 import re
 import sys

@@ -1,3 +1,6 @@
+# ====================================================================================================================
+# pfd.py  phase-frequency detector bench
+# ====================================================================================================================
 """Bench: the pfd alone, ideal REF and FB edges at 125 MHz.
 
 REF and FB are bench pulse sources (0 .. vdd, 20 ps edges, 8 ns period, half duty); FB is delayed from REF by the

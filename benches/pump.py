@@ -1,3 +1,6 @@
+# ====================================================================================================================
+# pump.py  charge pump bench: currents, VFORCE, VWIN
+# ====================================================================================================================
 """Pump bench: bias + cp + lf on transistors, ideal UP/DN levels from the bench.
 
 Run from the project root:  CORNER=tt|ss|ff BENCH_WORKERS=2 python3 benches/pump.py

@@ -1,3 +1,6 @@
+# ====================================================================================================================
+# vforce.py  VFORCE hold bench through band search
+# ====================================================================================================================
 """VFORCE bench (design review R6): bias + cp + lf on transistors hold VTUNE at VMID through band search.
 
 Run from the project root:  CORNER=tt|ss|ff BENCH_WORKERS=2 python3 benches/vforce.py
@@ -93,11 +96,12 @@ def main():
                   f"| {d * 1e3:.3f} |")
     print(f"vforce_worst_mv = {worst * 1e3:.3f}")
     print(f"limit 10 mV: {'met' if worst <= LIMIT else 'NOT MET'}")
+    return 0 if worst <= LIMIT else 1
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except sr.SimError as e:
         print(f"vforce bench FAILED: {e}", file=sys.stderr)
         sys.exit(1)

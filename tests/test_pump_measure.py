@@ -1,3 +1,6 @@
+# ====================================================================================================================
+# test_pump_measure.py  tests of the pump bench's measurements
+# ====================================================================================================================
 """benches/pump.py's own measurements: up/down mismatch over the window and Icp at VMID, VFORCE's Thevenin
 (output resistance, currents for a 10 mV move), VWIN's thresholds, on tests/cases/pump_*.txt
 (make_cases.PUMP_*)."""
