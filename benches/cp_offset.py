@@ -164,7 +164,9 @@ def main():
     for name, v in pts.items():
         for d in delays:
             f = base / f"{name}_{round(d * 1e12):+d}ps"
-            jobs.append((sr.deck(offset_deck(v, d, vdd, waves, hold), "cp static offset", CELLS), f, "off", ["iavg"]))
+            # solver aid: at ss_cold the 0.35 V point has no operating point without it (note cross-08)
+            jobs.append((sr.deck(offset_deck(v, d, vdd, waves, hold), "cp static offset", CELLS, op_aid=True), f,
+                         "off", ["iavg"]))
             keys.append((name, d))
     res = sr.run_many(jobs)
     print(f"# cp static offset, corner {cor['name']} (vdd {vdd} V, {cor['temp']} C), code 1, pfd driving cp, "

@@ -13,7 +13,7 @@ at 105 C have the largest saturation voltage, and the bcs resistors raise IREF_C
 50 uA to 51.6 uA, so code 3 carries more current through the same headroom than at ss.
 
 **Fix.** Not made yet. The up sources and the up steering switch at code 3 need a lower saturation voltage at
-the window's top, for example by wider source fingers at the same current, or the window's top must be judged
-at vdd - 0.26 V for code 3. The first changes the replica's match and the offset, so the pump, vforce and
+the window's top, for example by wider source fingers at the same current. That changes the replica's match
+and the offset, so the pump, vforce and
 cp_offset benches must then be rerun at tt, ss, ff and the four crossings. Code 3 is not the code the loop runs
 at (code 1: 1.40 % at the same point), so the loop is not affected until code 3 is used.
