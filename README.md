@@ -81,6 +81,10 @@ its Bode plot `doc/plots/model_bode_tt.png` (`doc/runs/model_tt.md`), and the VC
 `doc/plots/vco_tuning.png` (`doc/runs/vco_sweep_tt.md`). `doc/design_review.rst` names the test or run that
 covers each review finding.
 
+Each block's shortest bench was also run once at the corner crossings (ss_cold, ff_hot_low, ss_bcs, ff_wcs),
+outside CI. The records are `doc/runs/crossings_<block>.md`, and every miss there is on `signoff/pending` with
+its note.
+
 ## 4. What the project needs
 
 - `signoff`, the project's sign-off command, installed on this kind of machine. It judges every row of the
