@@ -74,3 +74,35 @@ Each run kind's core-seconds come from its own ngspice processes.
 | block figures (pump, VFORCE, filter) | | 163 | | 145 |
 | all | | 1435 (23.9 core-min) | | 1369 (22.8 core-min) |
 | wall time | | 16.0 min | | 15.5 min |
+
+## 4. Rerun with the trimmed pump and the filter started at VMID
+
+Both benches were run again at tt at commit 4c4b629 on 2026-12-22 from 16:59 UTC, with the pump trimmed at
+L = 0.35 um (note cpfix-05), the filter started at VMID, a BIAS wait of 16 cycles, C1 passed to the model at
+release (note model-04), and the settling run stopped once the error had held within 20 ps for a microsecond
+with the lock flag up. Both exited with status 0 and printed the same figures as the CI run of 16:09 UTC
+(`doc/runs/ci_2026-12-22_1609.md`, commit 81a0f93, whose circuits and benches are the same).
+
+    CORNER=tt BENCH_WORKERS=3 python3 benches/loop.py --tail filter --n 31 --plot doc/plots/lock_tt_filter.png
+    CORNER=tt BENCH_WORKERS=3 python3 benches/loop.py --tail fallback --n 30 --plot doc/plots/lock_tt_fallback.png
+
+The figures are listed below.
+
+| figure | filter, N = 31 | fallback, N = 30 | limit |
+|---|---|---|---|
+| landing_band | 2 | 4 | |
+| vtune_lock_v | 0.6357 | 0.5723 | |
+| kvco_lock_mhz_per_v | 480.58 | 367.30 | |
+| settle_us | 1.248 | 1.672 | |
+| settling run stopped after the pump was enabled (us) | 2.37 | 2.87 | |
+| locked | 1 | 1 | 1 min |
+| lock_err_ps | 18.40 | 16.56 | 25 |
+| edge error at the end of the settling run (ps) | +4.8 | -7.4 | |
+| count_err | 0 | 0 | 0 |
+| correction_mv | 0.829 | 4.207 | 0.5 min |
+| power_mw | 11.766 | 11.954 | 50 |
+| step_err_pct | 7.11 | 5.80 | 20 |
+| core-minutes | 26.3 | 28.5 | |
+| wall minutes (three workers) | 15.7 | 18.5 | |
+
+The lock transients are `doc/plots/lock_tt_filter.png` and `doc/plots/lock_tt_fallback.png`.
