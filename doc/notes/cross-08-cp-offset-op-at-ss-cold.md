@@ -16,6 +16,6 @@ amplifier nodes of the cp rail and are then held by leakage alone, as the TSPC n
 node of the cp rails was not traced. The bias block itself starts at ss_cold: the pump bench's start-up check
 is its test (section 4 of the record).
 
-**Fix.** Not made yet. The cp_offset bench should add `spicerun.OP_AID` to its decks (the `op_aid=True` argument
-of `spicerun.deck`), as top_op does, after checking at tt that the shunt moves the offsets by less than
-0.1 ps. Then the bench should be rerun at ss_cold, and at ff_hot_low, ss_bcs and ff_wcs, where it was not run.
+**Fix.** The cp_offset bench adds `spicerun.OP_AID` to its decks (commit b898865). At tt the offsets moved by
+0.08 ps at most, and the bench then ran at ss_cold and at the three other crossings with exit status 0
+(`doc/runs/crossings_pump.md` section 3.1).

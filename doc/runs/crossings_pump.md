@@ -113,6 +113,28 @@ With the aid the point converges, and the bias block sits exactly where it sits 
 -40 C, not of the circuit. The cause and the proposed mend are in
 `doc/notes/cross-08-cp-offset-op-at-ss-cold.md`.
 
+### 3.1 With the solver aid
+
+The cp_offset bench was then given the solver aid on its decks (commit b898865, note cross-08) and run at tt and
+at the four crossings, each with one worker, side by side, from 17:13 UTC on 2026-12-22:
+
+    CORNER=<corner> BENCH_WORKERS=1 python3 benches/cp_offset.py
+
+Every run exited with status 0. Its offsets in ps (FB late positive) are listed below with the bench's largest
+fit residual. At tt the aid moves no offset by more than 0.08 ps against `doc/runs/cp_offset_tt.md`.
+
+| corner | 0.35 V | VMID | 0.85 V | largest residual (nA) | core-s | wall (s) |
+|---|---|---|---|---|---|---|
+| tt         | -9.26      | +3.34      | -3.20 | 17.98 | 1576 | 1577 |
+| ss_cold    | -5.32      | **+21.54** | -6.85 | 12.49 | 1654 | 1655 |
+| ff_hot_low | **-20.13** | -3.59      | -4.63 | 18.11 | 1606 | 1607 |
+| ss_bcs     | -6.03      | +7.76      | +6.80 | 11.42 | 1619 | 1619 |
+| ff_wcs     | **-18.33** | -5.39      | -9.83 | 26.41 | 1577 | 1577 |
+
+Against the aim of about +-12 ps, ss_cold misses at VMID (note cross-09) and both fast crossings at 0.35 V, as
+ff does with -14.07 ps (note cross-11). The 0.35 V point lies below the landing range that the band search
+leaves at every corner run so far (0.51 to 0.68 V of VTUNE in the loop benches).
+
 ## 4. pump
 
 The following table gives the pump bench's main figures at each crossing. The architecture asks for an up/down
