@@ -24,9 +24,8 @@ records, notes and the diagnostic script `benches/cross_diag.py`. Each run's ful
 build/cross/<bench>_<crossing>.log (not committed). The corner headers are those that `benches/spicerun.py`
 writes from its `CROSSINGS` table, as listed in `doc/runs/crossings_vco.md` section 1.
 
-The cp_offset bench was not run at ff_hot_low, ss_bcs and ff_wcs: the runs were made one after another with two
-workers, and the time before the record was due did not hold them (about 10 minutes each). They are listed as not
-run in section 5.
+The cp_offset bench was not run at ff_hot_low, ss_bcs and ff_wcs in this series. It was run there later, with the
+solver aid on its decks (section 3.1).
 
 ## 2. vforce
 
@@ -196,9 +195,9 @@ cp_offset run at ss_cold stopped when its three decks at 0.35 V failed, after th
 | vforce | ss_bcs | 392 | 6.5 | 197 | 0 |
 | vforce | ff_wcs | 428 | 7.1 | 214 | 0 |
 | cp_offset | ss_cold | 770 | 12.8 | 391 | 1 |
-| cp_offset | ff_hot_low | not run | | | |
-| cp_offset | ss_bcs | not run | | | |
-| cp_offset | ff_wcs | not run | | | |
+| cp_offset | ff_hot_low | not run in this series (section 3.1) | | | |
+| cp_offset | ss_bcs | not run in this series (section 3.1) | | | |
+| cp_offset | ff_wcs | not run in this series (section 3.1) | | | |
 | pump | ss_cold | 754 | 12.6 | 394 | 0 |
 | pump | ff_hot_low | 770 | 12.8 | 393 | 0 |
 | pump | ss_bcs | 766 | 12.8 | 406 | 0 |
