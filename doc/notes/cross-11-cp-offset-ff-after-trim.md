@@ -16,5 +16,5 @@ without pushing ss at VMID towards +17 ps.
 part at ss_cold is dynamic (note cross-09), and the same runs with waveforms at ff and 0.35 V would show which
 edge carries the extra up charge there. A trim whose delay follows the pump's own edges over corners (a
 capacitor on the slow node rather than a long channel) is the candidate. Until then L = 0.35 um and 0.4 um trade
-ss at 0.85 V against ff at 0.35 V, and the loop benches at ss and ff, which were not rerun, must decide which
-corner's lock error the row can carry.
+ss at 0.85 V against ff at 0.35 V. With 0.35 um the loop benches met lock_err at every corner, landing between
+0.51 and 0.64 V (`doc/runs/ci_2026-12-22_1609.md`).

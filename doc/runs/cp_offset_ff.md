@@ -25,7 +25,8 @@ beyond the aim of about +-12 ps of note cpfix-05, so the change that brought ss 
 outside it at 0.35 V. Over the window the offsets now span -14.1 to -4.0 ps at ff (midpoint -9.1 ps), -9.2 to +8.6
 ps at ss (midpoint -0.3 ps) and -9.3 to +3.3 ps at tt (midpoint -3.0 ps). A trim that shifted ff's span onto zero
 would push ss at VMID to about +17 ps, so one fixed trim length cannot hold both corners inside +-12 ps: the spread
-between the corners must shrink first. The closed loop was not rerun with this circuit.
+between the corners must shrink first. The closed loop with this circuit landed near 0.62 V at ff and met lock_err
+there (19.74 and 18.91 ps, `doc/runs/ci_2026-12-22_1609.md`).
 
 ## Output
 

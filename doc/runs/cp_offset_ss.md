@@ -23,9 +23,9 @@ it replaces. The offset is the FB delay from REF at which the pump's net charge 
 The shorter trim device lengthens the down pulse less at the window's top, and there only: the offset at 0.85 V
 fell from +14.2 ps to +3.4 ps, inside the aim of about +-12 ps of note cpfix-05, while VMID and 0.35 V moved by
 less than 0.5 ps. The largest offset at ss is now -9.2 ps at 0.35 V. Near VMID, where the loop settles at ss
-(0.44-0.70 V of VTUNE), it stays +8.5 ps, so the change is not expected to move much of the lock error of
-33.3 ps at ss in fallback mode (note cpfix-05) if the loop lands there. The closed loop was not rerun with this
-circuit.
+(0.44-0.70 V of VTUNE), it stays +8.5 ps. The closed loop with this circuit met lock_err at ss in both modes
+(19.04 and 22.73 ps in the CI run of 16:09 UTC, `doc/runs/ci_2026-12-22_1609.md`), and one band off near 0.68 V
+(24.83 ps, `doc/runs/loop_r17_ss.md` section 3).
 
 ## Output
 

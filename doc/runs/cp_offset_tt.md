@@ -22,8 +22,8 @@ it replaces. The offset is the FB delay from REF at which the pump's net charge 
 
 The shorter trim device lengthens the down pulse less than before, so every offset moved towards FB early, and the
 change acts most at the window's top: the offset at 0.85 V changed sign and is now about as large as at VMID. The
-largest offset is now the one at 0.35 V, 1.7 ps further out than before. The closed loop was not rerun with this
-circuit.
+largest offset is now the one at 0.35 V, 1.7 ps further out than before. The closed loop with this circuit met
+lock_err at tt (18.40 and 16.56 ps, `doc/runs/ci_2026-12-22_1609.md`).
 
 ## Output
 
