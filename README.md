@@ -120,21 +120,22 @@ wall time and core-minutes.
 
 ## 6. Benches
 
-The benches of `signoff/baztailpll.toml` are listed below with their cost in the CI run of 2026-12-22 16:09 UTC,
-in which every bench and corner ran side by side on 8 cores. Each runs one ngspice a run folder, one thread a run.
+The benches of `signoff/baztailpll.toml` are listed below with their cost in the CI run of 2026-12-22 17:46 UTC
+(`doc/runs/ci_2026-12-22_1746.md`, commit 384084c), in which every bench and corner ran side by side on 8 cores.
+Each runs one ngspice a run folder, one thread a run. That run printed the same figures as the run of 16:09 UTC
+in section 3.
 
 | bench | what it runs | core-min tt / ss / ff | wall min a corner | budget (core-min a corner) |
 |---|---|---|---|---|
-| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 10.2 / 10.1 / 10.8 | 10.8 to 11.3 | 10 |
-| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 25.6 / 28.5 / 27.3 | 19 to 23 (settling run) | 12 |
-| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 27.9 / 30.8 / 27.7 | 19 to 25 (settling run) | 12 |
-| `quad` | cmlbuf a + quadgen from the tank's own drive, 20 mismatch samples at ss | not printed (20.4 wall minutes over the samples) | 0.9 to 1.3 a sample | 12 in all |
-| `model` | block figures, loop model, lock time with the RTL | 8.7 / 8.8 / 8.9 | 10.4 to 10.7 | 8 |
-| `logic` | cocotb bench of pll_ctrl on Icarus, once | 0.7 | 1.0 | 2 |
+| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 11.1 / 10.8 / 11.4 | 8.7 to 9.0 | 10 |
+| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 26.5 / 29.3 / 28.1 | 17.5 to 20.5 (settling run) | 12 |
+| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 28.4 / 31.7 / 28.5 | 17.5 to 23.4 (settling run) | 12 |
+| `quad` | cmlbuf a + quadgen from the tank's own drive, 20 mismatch samples at ss | not printed (16.0 wall minutes over the samples) | 0.7 to 1.0 a sample | 12 in all |
+| `model` | block figures, loop model, lock time with the RTL | 9.3 / 9.2 / 9.5 | 8.2 to 8.8 | 8 |
+| `logic` | cocotb bench of pll_ctrl on Icarus, once | 0.5 | 0.6 | 2 |
 
-The whole CI took 45 minutes of wall time and 259.3 core-minutes, with a crossing run of two ngspice processes
-on the same machine. That is over the 240 aimed at and under the 480 ceiling. The loop benches are the excess,
-at about 2.3 times their budget, and `doc/notes/loop-07-ci-time.md` says what it would take to bring them within
+The whole CI took 38 minutes of wall time and 262.7 core-minutes. That is over the 240 aimed at and under the
+480 ceiling. The loop benches are the excess, at about 2.4 times their budget, and `doc/notes/loop-07-ci-time.md` says what it would take to bring them within
 it.
 
 ## 7. Folders

@@ -65,3 +65,5 @@ core-s (2.5 to 4.2 us at about 0.25 core-s a simulated ns with d_cosim), and the
 Reaching 240 needs about 20 core-minutes more from the loop benches, for example the ten cycles' 12 ns
 pre-roll started from a preset tank amplitude, or the pump figures (about 150 core-s a bench) measured once a
 corner and shared by the two modes, which the rule that benches share no results does not allow today.
+A second CI run at commit 384084c, with nothing else on the machine, took 262.7 core-minutes and 38 minutes of
+wall time (`doc/runs/ci_2026-12-22_1746.md`).
