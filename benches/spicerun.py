@@ -176,12 +176,7 @@ def run(text, folder, name="run", expect=()):
            if "measure" not in m.group(0).lower() or "failed" in m.group(0).lower()]
     if bad:
         raise SimError(f"ngspice reported an error in {folder}/{name}.sp: {bad[0].strip()}; see {log}")
-    vals = {}
-    for k, v in _MEAS.findall(p.stdout):
-        try:
-            vals[k.lower()] = float(v)
-        except ValueError:
-            pass
+    vals = printed_values(p.stdout)
     missing = [e for e in expect if e.lower() not in vals]
     if missing:
         raise SimError(f"measure(s) {missing} gave no value in {folder}/{name}.sp; see {log}")
@@ -305,7 +300,7 @@ def run_timed(text, folder, name="run", expect=(), kind="run", sim_s=0.0):
     bad = _errors(out + "\n" + err)
     if bad:
         raise SimError(f"ngspice reported an error in {folder}/{name}.sp: {bad[0]}; see {log}")
-    vals = {k.lower(): float(v) for k, v in _MEAS.findall(out) if _is_float(v)}
+    vals = printed_values(out)
     missing = [e for e in expect if e.lower() not in vals]
     if missing:
         raise SimError(f"measure(s) {missing} gave no value in {folder}/{name}.sp; see {log}")
