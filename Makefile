@@ -13,7 +13,7 @@ N_fallback = 30
 N ?= $(N_$(TAIL))
 RUNS = build/bench
 
-.PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff logic model vco-sweep vco-drift vco-checks cp_offset top_op
+.PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff logic model vco-sweep vco-drift vco-checks cp_offset top_op div2-layout
 
 # the main job: the closed loop on transistors at one corner (tt, filter mode by default).
 # FULL=1: the whole-transistor settling run instead (hours at tt: doc/runs/loop_full_tt.md)
@@ -91,3 +91,12 @@ behav:
 # the project's sign-off, whole (only SIGNOFF PASS is signed off)
 signoff:
 	signoff run signoff/baztailpll.toml
+
+# quadgen's layout: Magic draws it, the kit layers it omits are added, and the match is extracted
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+div2-layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/quadgen.tcl < /dev/null > build/layout/magic.log 2>&1
+	grep -q "No errors found" build/layout/magic.log
+	$(PYTHON_EXE) layout/finish_gds.py build/layout/quadgen.gds
+	signoff extract signoff/quadgen.toml

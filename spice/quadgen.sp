@@ -13,11 +13,6 @@ XMlmx1 mp mn hlm VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u 
 XMlmx2 mn mp hlm VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=0.76u $ as XMlmx1
 XRlmp VDD mp VSS rppd w=1u l=4u b=0 $ about 1.1 kohm at tt, 0.55 V of swing
 XRlmn VDD mn VSS rppd w=1u l=4u b=0 $ as XRlmp
-Cwtlm tlm VSS 1f
-Cwslm slm VSS 1f
-Cwhlm hlm VSS 1f
-Cwmp mp VSS 4f $ 20 um to the other latch and a buffer
-Cwmn mn VSS 4f $ 20 um to the other latch and a buffer
 
 * ---- latch ls: slave, transparent while CKP is high, sized as latch lm ----
 XMlst tls VBN VSS VSS sg13_lv_nmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=12.12u pd=1.52u
@@ -29,11 +24,6 @@ XMlsx1 sp sn hls VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u 
 XMlsx2 sn sp hls VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=0.76u
 XRlsp VDD sp VSS rppd w=1u l=4u b=0
 XRlsn VDD sn VSS rppd w=1u l=4u b=0
-Cwtls tls VSS 1f
-Cwsls sls VSS 1f
-Cwhls hls VSS 1f
-Cwsp sp VSS 4f $ 20 um to the other latch and a buffer
-Cwsn sn VSS 4f $ 20 um to the other latch and a buffer
 
 * ---- buffer i1: IP, three inversions from the master output mn ----
 XCci1 xi1 mn cap_cmim w=10u l=10u $ 150 fF, ten times the first gate; top plate on the floating node
@@ -44,10 +34,6 @@ XMi12n bi1 ai1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u
 XMi12p bi1 ai1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=0.76u $ as XMi12n
 XMi13n IP bi1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u $ drives 20 fF at 1.94 GHz
 XMi13p IP bi1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=0.76u $ 6 um, not 8, puts the duty near 50 % at ss (doc/notes/cml-05)
-Cwxi1 xi1 VSS 1f
-Cwai1 ai1 VSS 1f
-Cwbi1 bi1 VSS 1f
-CwIP IP VSS 4f $ 20 um to the pin
 
 * ---- buffer i2: IN, three inversions from the master output mp, sized as buffer i1 ----
 XCci2 xi2 mp cap_cmim w=10u l=10u
@@ -58,10 +44,6 @@ XMi22n bi2 ai2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u
 XMi22p bi2 ai2 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=0.76u
 XMi23n IN bi2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u
 XMi23p IN bi2 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=0.76u
-Cwxi2 xi2 VSS 1f
-Cwai2 ai2 VSS 1f
-Cwbi2 bi2 VSS 1f
-CwIN IN VSS 4f $ 20 um to the pin
 
 * ---- buffer q1: QP, three inversions from the slave output sn, sized as buffer i1 ----
 XCcq1 xq1 sn cap_cmim w=10u l=10u
@@ -72,10 +54,6 @@ XMq12n bq1 aq1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u
 XMq12p bq1 aq1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=0.76u
 XMq13n QP bq1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u
 XMq13p QP bq1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=0.76u
-Cwxq1 xq1 VSS 1f
-Cwaq1 aq1 VSS 1f
-Cwbq1 bq1 VSS 1f
-CwQP QP VSS 4f $ 20 um to the pin
 
 * ---- buffer q2: QN, three inversions from the slave output sp, sized as buffer i1 ----
 XCcq2 xq2 sp cap_cmim w=10u l=10u
@@ -86,8 +64,4 @@ XMq22n bq2 aq2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u
 XMq22p bq2 aq2 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=0.76u
 XMq23n QN bq2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u
 XMq23p QN bq2 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=0.76u
-Cwxq2 xq2 VSS 1f
-Cwaq2 aq2 VSS 1f
-Cwbq2 bq2 VSS 1f
-CwQN QN VSS 4f $ 20 um to the pin
 .ends quadgen
