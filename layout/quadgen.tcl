@@ -64,10 +64,15 @@ proc stack {x y n1 n2} {
     }
 }
 
-# M2 stub from a device terminal at (x, y) to the M3 track at ty
+# M2 stub from a device terminal at (x, y) to the M3 track at ty. Where a group of tracks must load its
+# nets alike, reach() carries the stub on to the far side of the group.
 proc stub {x y ty {wd 0.2}} {
+    global reach
     set e [expr {$ty > $y ? 0.15 : -0.15}]
-    vwire m2 $x $y [expr {$ty + $e}] $wd
+    set end [expr {$ty + $e}]
+    set key [format "%s%.3f" [expr {$ty > $y ? "up" : "dn"}] $ty]
+    if {[info exists reach($key)]} { set end $reach($key) }
+    vwire m2 $x $y $end $wd
     cut 2 $x $ty
 }
 
@@ -182,7 +187,7 @@ proc converter {tag x0 y0 yin_lo out_top} {
     set xin   [expr {$x0 + 0.4}]
     set xxi   [expr {$x0 + 2.2}]
     set xrf   [expr {$x0 + 1.0}]
-    set xout  [expr {$x0 + $tile_w - 0.7}]
+    set xout  [expr {$x0 + $tile_w - 1.0}]
     set xc    [expr {$x0 + 3.2 + 5.6}]
     set yc    [expr {$yv + 1.2 + 5.6}]
 
@@ -242,7 +247,7 @@ proc converter {tag x0 y0 yin_lo out_top} {
     # output up the right side
     vwire m4 $xout [expr {$tout - 0.15}] $out_top
     cut 3 $xout $tout
-    return [list $yv $ytop]
+    return [list $yv $ytab]
 }
 
 # Clock coupling and bias for the AC-coupled inputs: two MIMs, two matched rppd to one bias node,
@@ -266,17 +271,28 @@ set y(rowA)  [expr {$y(vss) + 2.6}]
 set y(tail)  [expr {$y(rowA) + 2.3}]
 set y(vbn)   [expr {$y(tail) + $pitch}]
 set y(rowB)  [expr {$y(vbn) + 2.4}]
-set y(ckn)   [expr {$y(rowB) + 2.3}]
+set y(g1)    [expr {$y(rowB) + 2.3}]
+set y(ckn)   [expr {$y(g1) + $pitch}]
 set y(ckp)   [expr {$y(ckn) + $pitch}]
-set y(s)     [expr {$y(ckp) + $pitch}]
+set y(g2)    [expr {$y(ckp) + $pitch}]
+set y(s)     [expr {$y(g2) + $pitch}]
 set y(h)     [expr {$y(s) + $pitch}]
 set y(rowC)  [expr {$y(h) + 2.9}]
-set y(mn)    [expr {$y(rowC) + 2.8}]
+set y(g3)    [expr {$y(rowC) + 2.8}]
+set y(mn)    [expr {$y(g3) + $pitch}]
 set y(mp)    [expr {$y(mn) + $pitch}]
 set y(sn)    [expr {$y(mp) + $pitch}]
 set y(sp)    [expr {$y(sn) + $pitch}]
-set y(rowD)  [expr {$y(sp) + 3.2}]
+set y(g4)    [expr {$y(sp) + $pitch}]
+set y(rowD)  [expr {$y(g4) + 3.2}]
 set y(vdd)   [expr {$y(rowD) + 3.3}]
+
+# equal stub lengths on the clock and latch output tracks
+foreach k {ckn ckp} { set reach([format "up%.3f" $y($k)]) [expr {$y(ckp) + 0.15}] }
+foreach k {mn mp sn sp} {
+    set reach([format "up%.3f" $y($k)]) [expr {$y(sp) + 0.15}]
+    set reach([format "dn%.3f" $y($k)]) [expr {$y(mn) - 0.15}]
+}
 
 set width    [expr {2 * $tile_x0 + 4 * $tile_w}]
 set xm       [expr {$tile_x0 + $latch_dx}]
@@ -296,6 +312,9 @@ foreach x [list $xm $xs] {
 }
 foreach k {vbn ckn ckp mn mp sn sp} { hwire m3 $y($k) 0 $width }
 hwire m3 $y(vss) 0 $width 0.6
+
+# grounded tracks either side of the clock and output groups, so every track in a group has two neighbours
+foreach k {g1 g2 g3 g4} { hwire m3 $y($k) 0.45 [expr {$width - 0.45}] }
 hwire m3 $y(vdd) 0 $width 0.6
 
 tapstrip p 0.3 [expr {$width - 0.3}] $y(vss)
@@ -312,15 +331,17 @@ foreach {tag net} $tiles {
     set r [converter $tag $x0 $y(vdd) [expr {$y(mn) - 0.3}] $ytop_all]
     cut 3 [expr {$x0 + 0.4}] $y($net)
     set yvt [lindex $r 0]
+    set ytab [lindex $r 1]
     incr k
 }
 
-# VSS of the tiles joins the latch rail at both ends
+# grounded M4 between tiles up to the coupling tabs: every input sees the same neighbours, and the
+# tile rail joins the latch rail through them
 hwire m3 $yvt 0 $width 0.6
-foreach x [list 0.6 [expr {$width - 0.6}]] {
-    vwire m4 $x $y(vss) $yvt 0.6
-    stack $x $y(vss) 3 4
-    stack $x $yvt 3 4
+for {set k 0} {$k <= 4} {incr k} {
+    set x [expr {$tile_x0 + $k * $tile_w - 0.4}]
+    vwire m4 $x [expr {$y(vss) - 0.3}] [expr {$ytab + 1.0}]
+    foreach yg [list $y(vss) $y(g1) $y(g2) $y(g3) $y(g4) $yvt] { stack $x $yg 3 4 }
 }
 
 # ---- ports -----------------------------------------------------------------------------------------
@@ -334,7 +355,7 @@ pin CKN m3 0 [expr {$y(ckn) - 0.15}] 0.3 [expr {$y(ckn) + 0.15}] 2
 pin VBN m3 0 [expr {$y(vbn) - 0.15}] 0.3 [expr {$y(vbn) + 0.15}] 3
 set k 0
 foreach name {IN IP QN QP} idx {5 4 7 6} {
-    set xo [expr {$tile_x0 + $k * $tile_w + $tile_w - 0.7}]
+    set xo [expr {$tile_x0 + $k * $tile_w + $tile_w - 1.0}]
     pin $name m4 [expr {$xo - 0.15}] [expr {$ytop_all - 0.3}] [expr {$xo + 0.15}] $ytop_all $idx
     incr k
 }
