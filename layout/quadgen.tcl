@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------------------------------
 # quadgen.tcl: layout of the quadrature divide-by-two
 # ----------------------------------------------------------------------------------------------------
-# Run from the project root by `make div2-layout`; writes build/layout/quadgen.{mag,gds}.
 
 # ---- device sizes (um) -----------------------------------------------------------------------------
 set tail_w      2.5  ;# finger width, four fingers
@@ -248,16 +247,6 @@ proc converter {tag x0 y0 yin_lo out_top} {
     vwire m4 $xout [expr {$tout - 0.15}] $out_top
     cut 3 $xout $tout
     return [list $yv $ytab]
-}
-
-# Clock coupling and bias for the AC-coupled inputs: two MIMs, two matched rppd to one bias node,
-# and the rppd divider from VDD with a MIM on its tap. Not in the present netlist, so not placed.
-proc coupling {tag x0 y0} {
-    global coup_w coup_l
-    mim ${tag}cp [expr {$x0 + 6.0}] [expr {$y0 + 6.0}] $coup_w $coup_l
-    mim ${tag}cn [expr {$x0 + 6.0}] [expr {$y0 + 20.0}] $coup_w $coup_l
-    res ${tag}rp [expr {$x0 + 14.0}] [expr {$y0 + 13.0}] 0.5 38.0 "" ""
-    res ${tag}rn [expr {$x0 + 15.5}] [expr {$y0 + 13.0}] 0.5 38.0 "" ""
 }
 
 # ---- top cell --------------------------------------------------------------------------------------
