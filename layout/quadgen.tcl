@@ -299,11 +299,17 @@ latch ls $xs s
 foreach x [list $xm $xs] {
     foreach k {tail s h} { hwire m3 $y($k) [expr {$x - 8.0}] [expr {$x + 8.2}] }
 }
-foreach k {vbn ckn ckp mn mp sn sp} { hwire m3 $y($k) 0 $width }
+foreach k {vbn ckn ckp} { hwire m3 $y($k) 0 $width }
+
+# output tracks end at the outermost tile input and load resistor, every one at the same two ends
+set xo1 [expr {$tile_x0 + 0.25}]
+set xo2 [expr {$xs + $load_dx + 0.3}]
+foreach k {mn mp sn sp} { hwire m3 $y($k) $xo1 $xo2 }
 hwire m3 $y(vss) 0 $width 0.6
 
 # grounded tracks either side of the clock and output groups, so every track in a group has two neighbours
-foreach k {g1 g2 g3 g4} { hwire m3 $y($k) 0.45 [expr {$width - 0.45}] }
+foreach k {g1 g2} { hwire m3 $y($k) 0.45 [expr {$width - 0.45}] }
+foreach k {g3 g4} { hwire m3 $y($k) 0.95 [expr {$width - 0.95}] }
 hwire m3 $y(vdd) 0 $width 0.6
 
 tapstrip p 0.3 [expr {$width - 0.3}] $y(vss)
