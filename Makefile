@@ -93,6 +93,8 @@ signoff:
 	signoff run signoff/baztailpll.toml
 
 # quadgen's layout: Magic draws it, the kit layers it omits are added, and the match is extracted
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 div2-layout:
 	mkdir -p build/layout

@@ -53,7 +53,7 @@ def main():
     m = quad.measure(folder, vdd)
     print(f"# source: {SOURCE_AMP} V a side about {SOURCE_CM} V through {SOURCE_R} ohm, "
           f"{EDGE * 1e12:.0f} ps edges, {FIN / 1e9:.3f} GHz")
-    print(f"# netlist: {'signoff' if sr.under_signoff() else 'spice/quadgen.sp'}")
+    print(f"# quadgen: {sr.netlist_kind('quadgen')} netlist")
     quad.print_one(m)
     return 0
 

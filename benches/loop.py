@@ -1218,7 +1218,8 @@ def main():
     root = sr.run_dir()
     t_start = time.time()
     missing = []
-    say(f"run: loop bench, corner {c['name']}, tail {a.tail}, N = {a.n}; every figure is a schematic figure")
+    say(f"run: loop bench, corner {c['name']}, tail {a.tail}, N = {a.n}; every block is its schematic but "
+        f"quadgen, which is its {sr.netlist_kind('quadgen')} netlist")
 
     # band placement
     cpu0, wall0 = sr.children_cpu(), time.time()

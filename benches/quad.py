@@ -436,6 +436,7 @@ def main(argv=None):
     if name not in TANK:
         raise sr.SimError(f"no tank drive recorded for corner {name!r}")
     amp, res = TANK[name]
+    print(f"# quadgen: {sr.netlist_kind('quadgen')} netlist, cmlbuf: schematic")
     print(f"drive_amp_v = {amp * args.scale:.4f}")
     print(f"drive_r_ohm = {res}")
     run_samples(vdd, args.samples, args.group, args.scale, args.vth_only)

@@ -107,6 +107,14 @@ def netlist_text(cells=CELLS):
     return "\n".join(parts) + "\n"
 
 
+def netlist_kind(cell):
+    """'extracted' where the run's netlist holds the cell as Magic extracted it, else 'schematic'."""
+    if not under_signoff():
+        return "schematic"
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "extracted" if re.search(rf"^\*\s*{cell}, extracted", text, re.M | re.I) else "schematic"
+
+
 def run_dir(sub=""):
     """A folder for this bench's runs: $SIGNOFF_DIR under signoff, else build/bench/CORNER."""
     base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench" / corner()["name"])
