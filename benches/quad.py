@@ -56,15 +56,17 @@ GROUPS = {
     "cmlbuf_pair":   [("cmlbuf", r"xm[12]")],
     "cmlbuf_loads":  [("cmlbuf", r"xrl[12]")],
     "cmlbuf_bias":   [("cmlbuf", r"xmt|xc.*|xr[bg].*")],
+    "quad_ckin":     [("quadgen", r"xcck[pn]|xrck[pn]|xrcb[12]|xccb")],
     "quad_clock":    [("quadgen", r"xml[ms]c[sh]")],
     "quad_pairs":    [("quadgen", r"xml[ms][dx][12]")],
     "quad_loads":    [("quadgen", r"xrl[ms][pn]")],
     "quad_tails":    [("quadgen", r"xml[ms]t")],
-    "quad_buffers":  [("quadgen", r"xm[iq][12][123][np]|xrf[iq][12]|xcc[iq][12]")],
+    "quad_buffers":  [("quadgen", r"xm[iq][12]k?[123][np]|xrf[iq][12][12]|xcc[iq][12][12]")],
     "quad_first":    [("quadgen", r"xm[iq][12]1[np]")],
     "quad_second":   [("quadgen", r"xm[iq][12]2[np]")],
     "quad_drivers":  [("quadgen", r"xm[iq][12]3[np]")],
-    "quad_coupling": [("quadgen", r"xrf[iq][12]|xcc[iq][12]")],
+    "quad_keepers":  [("quadgen", r"xm[iq][12]k[123][np]")],
+    "quad_coupling": [("quadgen", r"xrf[iq][12][12]|xcc[iq][12][12]")],
 }
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim"}
 
