@@ -26,11 +26,6 @@ XMlmx1 mp mn hlm VSS sg13_lv_nmos w=16u l=0.13u ng=4                            
 XMlmx2 mn mp hlm VSS sg13_lv_nmos w=16u l=0.13u ng=4                                 $ as XMlmx1
 XRlmp VDD mp VSS rppd w=1.6u l=4u b=0                                                $ about 700 ohm at tt, 1.6 um wide for 0.8 mA
 XRlmn VDD mn VSS rppd w=1.6u l=4u b=0                                                $ as XRlmp
-Cwtlm tlm VSS 1f
-Cwslm slm VSS 1f
-Cwhlm hlm VSS 1f
-Cwmp mp VSS 4f                                                                       $ 20 um to the other latch and two converters
-Cwmn mn VSS 4f                                                                       $ 20 um to the other latch and two converters
 
 * ------------------------------------------------------------------------------------------------------------
 * Latch ls (slave, transparent while CKP is high)
@@ -44,11 +39,6 @@ XMlsx1 sp sn hls VSS sg13_lv_nmos w=16u l=0.13u ng=4                            
 XMlsx2 sn sp hls VSS sg13_lv_nmos w=16u l=0.13u ng=4                                 $ as XMlmx1
 XRlsp VDD sp VSS rppd w=1.6u l=4u b=0                                                $ as XRlmp
 XRlsn VDD sn VSS rppd w=1.6u l=4u b=0                                                $ as XRlmp
-Cwtls tls VSS 1f
-Cwsls sls VSS 1f
-Cwhls hls VSS 1f
-Cwsp sp VSS 4f                                                                       $ 20 um to the other latch and two converters
-Cwsn sn VSS 4f                                                                       $ 20 um to the other latch and two converters
 
 * ------------------------------------------------------------------------------------------------------------
 * Converter i1: IP, three inversions from the master output mn
@@ -65,11 +55,6 @@ XMi13n IP bi1 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8                           
 XMi13p IP bi1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8                                $ rise and fall balanced at tt
 XMi1k3n IP IN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2                                 $ a quarter of the driver; holds the complementary outputs together, so each fires at the mean of both edges
 XMi1k3p IP IN VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4                                 $ as XMi1k3n
-Cwxi1 xi1 VSS 1f
-Cwai1 ai1 VSS 1f
-Cwyi1 yi1 VSS 1f
-Cwbi1 bi1 VSS 1f
-CwIP IP VSS 4f                                                                       $ 20 um to the pin
 
 * ------------------------------------------------------------------------------------------------------------
 * Converter i2: IN, three inversions from mp
@@ -86,11 +71,6 @@ XMi23n IN bi2 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8                           
 XMi23p IN bi2 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8                                $ as XMi13p
 XMi2k3n IN IP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2                                 $ as XMi1k3n
 XMi2k3p IN IP VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4                                 $ as XMi1k3p
-Cwxi2 xi2 VSS 1f
-Cwai2 ai2 VSS 1f
-Cwyi2 yi2 VSS 1f
-Cwbi2 bi2 VSS 1f
-CwIN IN VSS 4f                                                                       $ 20 um to the pin
 
 * ------------------------------------------------------------------------------------------------------------
 * Converter q1: QP, three inversions from the slave output sn
@@ -107,11 +87,6 @@ XMq13n QP bq1 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8                           
 XMq13p QP bq1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8                                $ as XMi13p
 XMq1k3n QP QN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2                                 $ as XMi1k3n
 XMq1k3p QP QN VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4                                 $ as XMi1k3p
-Cwxq1 xq1 VSS 1f
-Cwaq1 aq1 VSS 1f
-Cwyq1 yq1 VSS 1f
-Cwbq1 bq1 VSS 1f
-CwQP QP VSS 4f                                                                       $ 20 um to the pin
 
 * ------------------------------------------------------------------------------------------------------------
 * Converter q2: QN, three inversions from sp
@@ -128,10 +103,5 @@ XMq23n QN bq2 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8                           
 XMq23p QN bq2 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8                                $ as XMi13p
 XMq2k3n QN QP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2                                 $ as XMi1k3n
 XMq2k3p QN QP VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4                                 $ as XMi1k3p
-Cwxq2 xq2 VSS 1f
-Cwaq2 aq2 VSS 1f
-Cwyq2 yq2 VSS 1f
-Cwbq2 bq2 VSS 1f
-CwQN QN VSS 4f                                                                       $ 20 um to the pin
 
 .ends quadgen
