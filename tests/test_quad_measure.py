@@ -107,16 +107,16 @@ def test_summary_of_one_sample_has_no_spread_and_none_fails(wave):
 def test_mismatch_groups_switch_off_the_rest():
     netlist = sr.netlist_text(["cmlbuf", "quadgen"])
     text, kept, off = quad.keep_mismatch(netlist, "both")
-    assert (kept, off) == (62, 0) and "mm_ok=0" not in text
+    assert (kept, off) == (85, 0) and "mm_ok=0" not in text
     text, kept, off = quad.keep_mismatch(netlist, "cmlbuf_pair")
-    assert (kept, off) == (2, 60)
+    assert (kept, off) == (2, 83)
     lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith(("X", "x"))}
     assert "mm_ok" not in lines["XM1"] and "mm_ok" not in lines["XM2"]
     # the switch goes ahead of a device's comment, not into it
-    for name in ("XMt", "XMlmt", "XCci1"):
+    for name in ("XMt", "XMlmt", "XCci11"):
         code, comment = lines[name].split(" $ ", 1)
         assert code.endswith(" mm_ok=0") and "mm_ok" not in comment
-    assert quad.keep_mismatch(netlist, "quadgen")[1:] == (50, 12)
+    assert quad.keep_mismatch(netlist, "quadgen")[1:] == (73, 12)
 
 
 def test_a_group_that_matches_nothing_fails():
