@@ -37,7 +37,7 @@ the duty spread. In a buffer the first and second stages weigh the same, because
 first stage's output, which rests at the first stage's own threshold, with its own threshold. A difference
 between the two thresholds, over the slow slope of the first stage's output, moves the edge. With W, L and
 mobility mismatch set to zero (`--vth-only`), threshold mismatch alone gives 1.75 deg of the pair's 1.95 deg and
-XX
+1.95 deg of the buffers' 2.25 deg. The pair's share is therefore about three times the 0.63 deg that the design
 review (R20) estimated from the clock's slope at cmlbuf's input.
 
 **Fix.** Not made here, because quadgen is resized and drawn in later work and this bench only had to measure
