@@ -69,9 +69,28 @@ The quad_err row (limit 2 deg) and the target of 0.6 deg spacing sigma are misse
 | quadgen (`quadgen`) | 1.2502 | 4.0665 | 49.3354 to 50.0971 |
 
 The two blocks' shares do not add as independent spreads (1.25 and 0.08 deg against 1.59 deg together), and
-the cause of that was not found. The split within quadgen's groups was not run on this design for lack of time.
-On attempt d1 it gave 1.08 deg for the first stages, 0.82 for the second stages, 0.74 for the drivers, 0.81 for
-the clock pairs and 0.36 for the data and hold pairs.
+the cause of that was not found.
+
+The split within quadgen was run on the same design (spice/quadgen.sp as merged at commit 4b5dcf0), with
+`CORNER=ss BENCH_WORKERS=4 python3 benches/quad.py --samples 20 --group G` for each group below, on 2026-12-22
+from 21:22 to 21:38 UTC (about 100 s each).
+
+| group (`--group`) | devices | spacing sigma (deg) | quad_err worst (deg) | duty range (%) |
+|---|---|---|---|---|
+| first self-biased stages (`quad_first`) | 8 | 0.9462 | 2.1236 | 49.6318 to 49.7199 |
+| clock pairs (`quad_clock`) | 4 | 0.7535 | 1.9529 | 49.6229 to 49.7198 |
+| second self-biased stages (`quad_second`) | 8 | 0.6718 | 1.7640 | 49.4836 to 50.0064 |
+| output drivers (`quad_drivers`) | 8 | 0.6536 | 1.6275 | 49.4255 to 49.8617 |
+| data and hold pairs (`quad_pairs`) | 8 | 0.3235 | 1.1159 | 49.4477 to 49.9255 |
+| latch loads (`quad_loads`) | 4 | 0.0974 | 0.2764 | 49.6326 to 49.7357 |
+| output keepers (`quad_keepers`) | 8 | 0.0819 | 0.2194 | 49.6423 to 49.7211 |
+| converter coupling and feedback (`quad_coupling`) | 16 | 0.0417 | 0.1000 | 49.6650 to 49.6914 |
+| clock coupling and bias (`quad_ckin`) | 7 | 0.0106 | 0.0425 | 49.6565 to 49.6911 |
+
+The root sum of squares of these groups is 1.57 deg. No single group is enough: the three converter stages
+together give about 1.32 deg, and the clock pairs, now AC-coupled, still give 0.75 deg on a clock of about 0.2 V
+a side. A design that meets 0.6 deg must cut the converters' delay spread (a CML preamplifier, or fewer and
+faster CMOS stages) and raise the clock's slope at the clock pairs.
 
 Nominal runs (no mismatch) gave the figures below.
 
