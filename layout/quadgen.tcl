@@ -20,13 +20,20 @@ set fb_l        38.0
 set inv_n_w     3.0  ;# first and second stage NMOS, one finger
 set inv_p_w     3.0  ;# every PMOS, two fingers
 set out_n_w     2.0  ;# output NMOS, two fingers
+set keep_n_w    1.0  ;# cross-coupled keepers, one finger
+set keep_p_w    2.0
 set inv_l       0.13
+set ckc_w       20.0 ;# clock coupling MIMs
+set ckr_l       19.0 ;# clock bias resistors, two in series
+set cbc_w       25.0 ;# bias decoupling MIM
+set cb1_l       20.0 ;# divider to VDD, two in series
+set cb2_l       23.333 ;# divider to VSS, three in series
 
 # ---- floorplan (um) --------------------------------------------------------------------------------
 set pitch       0.7  ;# M3 track pitch in a channel
-set tile_w      15.6 ;# converter tile, four side by side
+set tile_w      22.4 ;# converter tile, two pairs side by side
 set tile_x0     1.5
-set latch_dx    [expr {$tile_w}]   ;# latch centre from the left edge of its tile pair
+set latch_dx    11.0 ;# latch centre from the block centre
 set pair_pitch  2.2
 set clk_pitch   4.4
 set clk_shift   0.25 ;# keeps clock drains clear of the pair sources in the channel between them
@@ -172,16 +179,16 @@ proc latch {tag x tr} {
 
 # CML-to-CMOS converter tile with its lower-left corner at (x0, y0), y0 on the VDD rail. Rows from
 # the bottom: PMOS, channel, NMOS, VSS rail, coupling MIM. The feedback resistor runs up the left side.
-proc converter {tag x0 y0 yin_lo out_top} {
-    global inv_n_w inv_p_w out_n_w inv_l coup_w coup_l fb_w fb_l pitch tile_w
+# Tiles come in pairs whose second and third stages are cross-coupled. The pair tracks yb, yo (own second
+# stage and output) and pb, po (the partner's) span both tiles and are drawn by the caller.
+proc converter {tag x0 y0 yin_lo out_top yb yo pb po} {
+    global inv_n_w inv_p_w out_n_w keep_n_w keep_p_w inv_l coup_w coup_l fb_w fb_l pitch tile_w tile_y
 
     set ynt   [expr {$y0 + 1.2}]
     set yp    [expr {$y0 + 3.9}]
-    set txi   [expr {$yp + 2.5}]
-    set tai   [expr {$txi + $pitch}]
-    set tbi   [expr {$tai + $pitch}]
-    set tout  [expr {$tbi + $pitch}]
-    set yn    [expr {$tout + 2.4}]
+    set txi   [expr {$y0 + $tile_y(xi)}]
+    set tai   [expr {$y0 + $tile_y(ai)}]
+    set yn    [expr {$y0 + $tile_y(n)}]
     set yv    [expr {$yn + 2.8}]
     set xin   [expr {$x0 + 0.4}]
     set xxi   [expr {$x0 + 2.2}]
@@ -189,34 +196,37 @@ proc converter {tag x0 y0 yin_lo out_top} {
     set xout  [expr {$x0 + $tile_w - 1.0}]
     set xc    [expr {$x0 + 3.2 + 5.6}]
     set yc    [expr {$yv + 1.2 + 5.6}]
+    set xwe   [expr {$x0 + $tile_w - 1.3}]
 
     # PMOS row in its own well
-    rect nwell [expr {$x0 + 2.6}] [expr {$ynt - 0.7}] [expr {$x0 + 14.3}] [expr {$yp + 2.2}]
-    tapstrip n [expr {$x0 + 3.0}] [expr {$x0 + 13.9}] $ynt
-    foreach dx {6.7 10.1 13.5} {
+    rect nwell [expr {$x0 + 2.6}] [expr {$ynt - 0.7}] $xwe [expr {$yp + 2.2}]
+    tapstrip n [expr {$x0 + 3.0}] [expr {$xwe - 0.4}] $ynt
+    foreach dx {6.7 10.1 13.5 16.9 20.0} {
         stack [expr {$x0 + $dx}] $ynt 1 2
         vwire m2 [expr {$x0 + $dx}] [expr {$y0 - 0.15}] $ynt
         cut 2 [expr {$x0 + $dx}] $y0
     }
-    mos ${tag}p1 sg13_lv_pmos [expr {$x0 + 5.0}]  $yp $inv_p_w $inv_l 2 $tai  $y0 $txi
-    mos ${tag}p2 sg13_lv_pmos [expr {$x0 + 8.4}]  $yp $inv_p_w $inv_l 2 $tbi  $y0 $tai
-    mos ${tag}p3 sg13_lv_pmos [expr {$x0 + 11.8}] $yp $inv_p_w $inv_l 2 $tout $y0 $tbi
+    mos ${tag}p1 sg13_lv_pmos [expr {$x0 + 5.0}]  $yp $inv_p_w  $inv_l 2 $tai $y0 $txi
+    mos ${tag}p2 sg13_lv_pmos [expr {$x0 + 8.4}]  $yp $inv_p_w  $inv_l 2 $yb  $y0 $tai
+    mos ${tag}p3 sg13_lv_pmos [expr {$x0 + 11.8}] $yp $inv_p_w  $inv_l 2 $yo  $y0 $yb
+    mos ${tag}k2p sg13_lv_pmos [expr {$x0 + 15.2}] $yp $keep_p_w $inv_l 1 $yb  $y0 $pb
+    mos ${tag}k3p sg13_lv_pmos [expr {$x0 + 18.6}] $yp $keep_p_w $inv_l 1 $yo  $y0 $po
 
     # NMOS row, drains aligned with the PMOS drains above
-    mos ${tag}n1 sg13_lv_nmos [expr {$x0 + 4.745}] $yn $inv_n_w $inv_l 1 $tai  $yv $txi
-    mos ${tag}n2 sg13_lv_nmos [expr {$x0 + 8.145}] $yn $inv_n_w $inv_l 1 $tbi  $yv $tai
-    mos ${tag}n3 sg13_lv_nmos [expr {$x0 + 11.8}]  $yn $out_n_w $inv_l 2 $tout $yv $tbi
+    mos ${tag}n1 sg13_lv_nmos [expr {$x0 + 4.745}] $yn $inv_n_w  $inv_l 1 $tai $yv $txi
+    mos ${tag}n2 sg13_lv_nmos [expr {$x0 + 8.145}] $yn $inv_n_w  $inv_l 1 $yb  $yv $tai
+    mos ${tag}n3 sg13_lv_nmos [expr {$x0 + 11.8}]  $yn $out_n_w  $inv_l 2 $yo  $yv $yb
+    mos ${tag}k2n sg13_lv_nmos [expr {$x0 + 15.2}] $yn $keep_n_w $inv_l 1 $yb  $yv $pb
+    mos ${tag}k3n sg13_lv_nmos [expr {$x0 + 18.6}] $yn $keep_n_w $inv_l 1 $yo  $yv $po
 
-    # channel tracks, 0.15 past the end vias
-    hwire m3 $txi  [expr {$xxi - 0.15}] [expr {$x0 + 3.94}]
-    hwire m3 $tai  [expr {$xrf - 0.15}] [expr {$x0 + 9.06}]
-    hwire m3 $tbi  [expr {$x0 + 7.74}] [expr {$x0 + 12.46}]
-    hwire m3 $tout [expr {$x0 + 11.14}] [expr {$xout + 0.15}]
+    # local channel tracks, 0.15 past the end vias
+    hwire m3 $txi [expr {$xxi - 0.15}] [expr {$x0 + 3.94}]
+    hwire m3 $tai [expr {$xrf - 0.15}] [expr {$x0 + 9.06}]
 
     # VSS rail and substrate taps
     hwire m3 $yv $x0 [expr {$x0 + $tile_w}] 0.6
-    tapstrip p [expr {$x0 + 3.0}] [expr {$x0 + 13.9}] $yv
-    foreach dx {6.7 10.1 13.5} { stack [expr {$x0 + $dx}] $yv 1 3 }
+    tapstrip p [expr {$x0 + 3.0}] [expr {$xwe - 0.4}] $yv
+    foreach dx {6.7 10.1 13.5 16.9 20.0} { stack [expr {$x0 + $dx}] $yv 1 3 }
 
     # feedback resistor, bottom head on ai
     set ylo [expr {$yp + 2.0}]
@@ -244,9 +254,39 @@ proc converter {tag x0 y0 yin_lo out_top} {
     hwire m4 $ytop $xrf $xxi
 
     # output up the right side
-    vwire m4 $xout [expr {$tout - 0.15}] $out_top
-    cut 3 $xout $tout
+    vwire m4 $xout [expr {$yo - 0.15}] $out_top
+    cut 3 $xout $yo
     return [list $yv $ytab]
+}
+
+# clock coupling MIM: bottom plate is the pin, top plate tab reaches a pad at (xt, yt) outside the bottom plate
+proc ckmim {name cx cy xt yt} {
+    global ckc_w
+    mim $name $cx $cy $ckc_w $ckc_w
+    set inner [expr {$cy + $ckc_w / 2.0 - 1.0}]
+    rect m6 [expr {$xt - 0.82}] $inner [expr {$xt + 0.82}] [expr {$yt + 0.82}]
+    rect m5 [expr {$xt - 0.5}] [expr {$yt - 0.5}] [expr {$xt + 0.5}] [expr {$yt + 0.5}]
+    rect via5 [expr {$xt - 0.31}] [expr {$yt - 0.31}] [expr {$xt + 0.31}] [expr {$yt + 0.31}]
+    stack $xt $yt 4 5
+}
+
+# resistor split into equal vertical segments at the x positions given, all heads at ytop; returns the
+# top and bottom head heights. Series segments are joined in Metal2, which the heads already carry.
+proc reschain {name xs l ytop} {
+    global fb_w
+    set hy [expr {$l / 2.0 + 0.24}]
+    set cy [expr {$ytop - $hy}]
+    set ybot [expr {$cy - $hy}]
+    set k 0
+    foreach x $xs {
+        place ${name}$k rppd $x $cy w $fb_w l $l guard 0 bar 0
+        incr k
+    }
+    for {set k 1} {$k < [llength $xs]} {incr k} {
+        set yj [expr {$k % 2 ? $ybot : $ytop}]
+        hwire m2 $yj [lindex $xs [expr {$k - 1}]] [lindex $xs $k] 0.4
+    }
+    return [list $ytop $ybot]
 }
 
 # ---- top cell --------------------------------------------------------------------------------------
@@ -262,30 +302,52 @@ set y(vbn)   [expr {$y(tail) + $pitch}]
 set y(rowB)  [expr {$y(vbn) + 2.4}]
 set y(g1)    [expr {$y(rowB) + 2.3}]
 set y(ckn)   [expr {$y(g1) + $pitch}]
-set y(ckp)   [expr {$y(ckn) + $pitch}]
+set y(gc)    [expr {$y(ckn) + $pitch}]
+set y(ckp)   [expr {$y(gc) + $pitch}]
 set y(g2)    [expr {$y(ckp) + $pitch}]
 set y(s)     [expr {$y(g2) + $pitch}]
 set y(h)     [expr {$y(s) + $pitch}]
 set y(rowC)  [expr {$y(h) + 2.9}]
 set y(g3)    [expr {$y(rowC) + 2.8}]
 set y(mn)    [expr {$y(g3) + $pitch}]
-set y(mp)    [expr {$y(mn) + $pitch}]
-set y(sn)    [expr {$y(mp) + $pitch}]
-set y(sp)    [expr {$y(sn) + $pitch}]
+set y(ga)    [expr {$y(mn) + $pitch}]
+set y(mp)    [expr {$y(ga) + $pitch}]
+set y(gb)    [expr {$y(mp) + $pitch}]
+set y(sn)    [expr {$y(gb) + $pitch}]
+set y(gd)    [expr {$y(sn) + $pitch}]
+set y(sp)    [expr {$y(gd) + $pitch}]
 set y(g4)    [expr {$y(sp) + $pitch}]
 set y(rowD)  [expr {$y(g4) + 3.2}]
 set y(vdd)   [expr {$y(rowD) + 3.3}]
+set shields  {g1 gc g2 g3 ga gb gd g4}
 
-# equal stub lengths on the clock and latch output tracks
+# converter channel from the tile's VDD rail: xi, ai, then the pair group between grounded tracks
+set tile_y(xi) 6.4
+set tile_y(ai) [expr {$tile_y(xi) + $pitch}]
+set tile_y(g5) [expr {$tile_y(ai) + $pitch}]
+set tile_y(oa) [expr {$tile_y(g5) + $pitch}]
+set tile_y(ba) [expr {$tile_y(oa) + $pitch}]
+set tile_y(bb) [expr {$tile_y(ba) + $pitch}]
+set tile_y(ob) [expr {$tile_y(bb) + $pitch}]
+set tile_y(g6) [expr {$tile_y(ob) + $pitch}]
+set tile_y(n)  [expr {$tile_y(g6) + 2.4}]
+
+# equal stub lengths on the clock, latch output and pair tracks
 foreach k {ckn ckp} { set reach([format "up%.3f" $y($k)]) [expr {$y(ckp) + 0.15}] }
 foreach k {mn mp sn sp} {
     set reach([format "up%.3f" $y($k)]) [expr {$y(sp) + 0.15}]
     set reach([format "dn%.3f" $y($k)]) [expr {$y(mn) - 0.15}]
 }
+foreach k {oa ba bb ob} {
+    set yk [expr {$y(vdd) + $tile_y($k)}]
+    set reach([format "up%.3f" $yk]) [expr {$y(vdd) + $tile_y(ob) + 0.15}]
+    set reach([format "dn%.3f" $yk]) [expr {$y(vdd) + $tile_y(oa) - 0.15}]
+}
 
 set width    [expr {2 * $tile_x0 + 4 * $tile_w}]
-set xm       [expr {$tile_x0 + $latch_dx}]
-set xs       [expr {$tile_x0 + 2 * $tile_w + $latch_dx}]
+set xmid     [expr {$width / 2.0}]
+set xm       [expr {$xmid - $latch_dx}]
+set xs       [expr {$xmid + $latch_dx}]
 
 foreach k {rowA rowB rowC rowD vss vdd tail vbn s h} { set m($k) $y($k); set s($k) $y($k) }
 foreach k {mn mp sn sp} { set m($k) $y($k); set s($k) $y($k) }
@@ -295,21 +357,22 @@ array set s [list ckh $y(ckn) cks $y(ckp) outn $y(sn) outp $y(sp) inn $y(mp) inp
 latch lm $xm m
 latch ls $xs s
 
-# latch tracks: local ones per latch, shared ones over the whole width
+# latch tracks: local ones per latch, shared ones over both
 foreach x [list $xm $xs] {
     foreach k {tail s h} { hwire m3 $y($k) [expr {$x - 8.0}] [expr {$x + 8.2}] }
 }
-foreach k {vbn ckn ckp} { hwire m3 $y($k) 0 $width }
+hwire m3 $y(vbn) 0 $width
+foreach k {ckn ckp} { hwire m3 $y($k) [expr {$xm - 8.2}] [expr {$xs + 8.2}] }
 
-# output tracks end at the outermost tile input and load resistor, every one at the same two ends
+# output tracks end at the outermost tile inputs, every one at the same two ends
 set xo1 [expr {$tile_x0 + 0.25}]
-set xo2 [expr {$xs + $load_dx + 0.3}]
+set xo2 [expr {$tile_x0 + 3 * $tile_w + 0.55}]
 foreach k {mn mp sn sp} { hwire m3 $y($k) $xo1 $xo2 }
 hwire m3 $y(vss) 0 $width 0.6
 
-# grounded tracks either side of the clock and output groups, so every track in a group has two neighbours
-foreach k {g1 g2} { hwire m3 $y($k) 0.45 [expr {$width - 0.45}] }
-foreach k {g3 g4} { hwire m3 $y($k) 0.95 [expr {$width - 0.95}] }
+# a grounded track beside every clock and output track, so none of them couples to another directly
+foreach k {g1 gc g2} { hwire m3 $y($k) 0.45 [expr {$width - 0.45}] }
+foreach k {g3 ga gb gd g4} { hwire m3 $y($k) 0.95 [expr {$width - 0.95}] }
 hwire m3 $y(vdd) 0 $width 0.6
 
 tapstrip p 0.3 [expr {$width - 0.3}] $y(vss)
@@ -317,27 +380,103 @@ for {set x 1.0} {$x < $width} {set x [expr {$x + 5.2}]} {
     if {abs($x - $xm) > 3.0 && abs($x - $xs) > 3.0} { stack $x $y(vss) 1 3 }
 }
 
-# converters: the tile order follows the latch outputs below them, so each input rises the same height
-set ytop_all [expr {$y(vdd) + 46.0}]
+# converters: two cross-coupled pairs, each tile input rises the same height
+set ytop_all [expr {$y(vdd) + 52.0}]
+foreach k {oa ba bb ob g5 g6} { set yt($k) [expr {$y(vdd) + $tile_y($k)}] }
 set tiles {i2 mp i1 mn q2 sp q1 sn}
 set k 0
 foreach {tag net} $tiles {
     set x0 [expr {$tile_x0 + $k * $tile_w}]
-    set r [converter $tag $x0 $y(vdd) [expr {$y(mn) - 0.3}] $ytop_all]
+    if {$k % 2} {
+        set r [converter $tag $x0 $y(vdd) [expr {$y(mn) - 0.3}] $ytop_all $yt(bb) $yt(ob) $yt(ba) $yt(oa)]
+    } else {
+        set r [converter $tag $x0 $y(vdd) [expr {$y(mn) - 0.3}] $ytop_all $yt(ba) $yt(oa) $yt(bb) $yt(ob)]
+        foreach t {oa ba bb ob} {
+            hwire m3 $yt($t) [expr {$x0 + 7.5}] [expr {$x0 + 2 * $tile_w - 0.75}]
+        }
+    }
     cut 3 [expr {$x0 + 0.4}] $y($net)
     set yvt [lindex $r 0]
     set ytab [lindex $r 1]
     incr k
 }
+foreach t {g5 g6} { hwire m3 $yt($t) 0.95 [expr {$width - 0.95}] }
 
-# grounded M4 between tiles up to the coupling tabs: every input sees the same neighbours, and the
-# tile rail joins the latch rail through them
+# grounded M4 between tiles over the full height: every input sees the same neighbours, and the tile
+# rail joins the latch rail through them
 hwire m3 $yvt 0 $width 0.6
 for {set k 0} {$k <= 4} {incr k} {
     set x [expr {$tile_x0 + $k * $tile_w - 0.4}]
-    vwire m4 $x [expr {$y(vss) - 0.3}] [expr {$ytab + 1.0}]
-    foreach yg [list $y(vss) $y(g1) $y(g2) $y(g3) $y(g4) $yvt] { stack $x $yg 3 4 }
+    vwire m4 $x [expr {$y(vss) - 0.3}] [expr {$ytop_all - 0.3}]
+    foreach g [concat vss $shields] { stack $x $y($g) 3 4 }
+    foreach g {g5 g6} { stack $x $yt($g) 3 4 }
+    stack $x $yvt 3 4
 }
+
+# ---- clock coupling and bias -----------------------------------------------------------------------
+# Below the latches: the two clock MIMs either side of the bias MIM, the clock resistors and the divider
+# at the ends. The top plates feed the clock tracks at equal distances from the block centre.
+set ytb     -1.6
+set xfeed   17.0
+set cky     [expr {-1.0 - ($ckc_w / 2.0 + 0.6)}]
+set cbx     $xmid
+set ybot_all [expr {-1.0 - $cbc_w - 1.2}]
+set cby     [expr {-1.0 - ($cbc_w / 2.0 + 0.6)}]
+set ckdx    [expr {$cbc_w / 2.0 + 0.6 + 1.5 + $ckc_w / 2.0 + 0.6}]
+
+ckmim ckp [expr {$xmid - $ckdx}] $cky [expr {$xmid - $xfeed}] -0.2
+ckmim ckn [expr {$xmid + $ckdx}] $cky [expr {$xmid + $xfeed}] -0.2
+foreach sign {-1 1} net {ckp ckn} {
+    set xf [expr {$xmid + $sign * $xfeed}]
+    stack $xf -1.3 3 4
+    vwire m4 $xf -1.45 [expr {$y($net) + 0.15}]
+    cut 3 $xf $y($net)
+}
+
+# bias MIM: top plate to the ckb track, bottom plate to the VSS rail
+mim cb $cbx $cby $cbc_w $cbc_w
+set yct [expr {$cby + $cbc_w / 2.0 - 1.0}]
+set xct [expr {$cbx + 1.5}]
+rect m6 [expr {$xct - 0.82}] $yct [expr {$xct + 0.82}] 0.62
+rect m5 [expr {$xct - 0.5}] -0.7 [expr {$xct + 0.5}] 0.3
+rect via5 [expr {$xct - 0.31}] -0.51 [expr {$xct + 0.31}] 0.11
+stack $xct -0.2 3 5
+vwire m3 $xct -2.35 -0.2
+rect m5 [expr {$cbx + 7.6}] -1.2 [expr {$cbx + 8.4}] 0.8
+stack [expr {$cbx + 8.0}] $y(vss) 3 5
+
+# left end: divider to VDD, then the CKP side resistor
+set xl {2.0 4.0 6.0 8.0}
+reschain rb1 [lrange $xl 0 1] $cb1_l $ytb
+reschain rcp [lrange $xl 2 3] $ckr_l $ytb
+hwire m2 $ytb 4.0 6.0 0.4
+stack 5.0 $ytb 2 3
+vwire m3 5.0 -2.35 $ytb
+stack 2.0 $ytb 2 3
+hwire m3 $ytb 0.35 2.0 0.4
+stack 0.35 $ytb 3 4
+vwire m4 0.35 [expr {$ytb - 0.2}] [expr {$y(vdd) + 0.2}]
+stack 0.35 $y(vdd) 3 4
+stack 8.0 $ytb 2 3
+hwire m3 -1.3 8.0 [expr {$xmid - $xfeed}]
+vwire m3 8.0 -1.3 $ytb
+
+# right end: the CKN side resistor, then the divider to VSS
+set xr [list [expr {$width - 8.0}] [expr {$width - 6.3}] [expr {$width - 4.6}] [expr {$width - 2.9}] [expr {$width - 1.2}]]
+reschain rcn [lrange $xr 0 1] $ckr_l $ytb
+set ends [reschain rb2 [lrange $xr 2 4] $cb2_l $ytb]
+hwire m2 $ytb [lindex $xr 1] [lindex $xr 2] 0.4
+set xj [expr {([lindex $xr 1] + [lindex $xr 2]) / 2.0}]
+stack $xj $ytb 2 3
+vwire m3 $xj -2.35 $ytb
+hwire m3 -2.2 5.0 $xj
+stack [lindex $xr 0] $ytb 2 3
+hwire m3 -1.3 [expr {$xmid + $xfeed}] [lindex $xr 0]
+vwire m3 [lindex $xr 0] -1.3 $ytb
+set ybe [lindex $ends 1]
+stack [lindex $xr 4] $ybe 2 4
+vwire m4 [lindex $xr 4] $ybe [expr {$y(vss) + 0.2}]
+stack [lindex $xr 4] $y(vss) 3 4
 
 # ---- ports -----------------------------------------------------------------------------------------
 proc pin {name layer x1 y1 x2 y2 idx} {
@@ -345,8 +484,11 @@ proc pin {name layer x1 y1 x2 y2 idx} {
     label $name c $layer
     port make $idx
 }
-pin CKP m3 0 [expr {$y(ckp) - 0.15}] 0.3 [expr {$y(ckp) + 0.15}] 1
-pin CKN m3 0 [expr {$y(ckn) - 0.15}] 0.3 [expr {$y(ckn) + 0.15}] 2
+foreach name {CKP CKN} sign {-1 1} idx {1 2} {
+    set xk [expr {$xmid + $sign * $ckdx}]
+    rect m5 [expr {$xk - 0.5}] $ybot_all [expr {$xk + 0.5}] [expr {$cky - $ckc_w / 2.0}]
+    pin $name m5 [expr {$xk - 0.5}] $ybot_all [expr {$xk + 0.5}] [expr {$ybot_all + 0.5}] $idx
+}
 pin VBN m3 0 [expr {$y(vbn) - 0.15}] 0.3 [expr {$y(vbn) + 0.15}] 3
 set k 0
 foreach name {IN IP QN QP} idx {5 4 7 6} {
