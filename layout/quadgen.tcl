@@ -380,7 +380,8 @@ for {set x 1.0} {$x < $width} {set x [expr {$x + 5.2}]} {
     if {abs($x - $xm) > 3.0 && abs($x - $xs) > 3.0} { stack $x $y(vss) 1 3 }
 }
 
-# converters: two cross-coupled pairs, each tile input rises the same height
+# converters: two cross-coupled pairs, each tile input rises the same height. The pair tracks start at
+# the left edge of the pair, so the xi line and feedback resistor of both tiles cross them alike.
 set ytop_all [expr {$y(vdd) + 52.0}]
 foreach k {oa ba bb ob g5 g6} { set yt($k) [expr {$y(vdd) + $tile_y($k)}] }
 set tiles {i2 mp i1 mn q2 sp q1 sn}
@@ -392,7 +393,7 @@ foreach {tag net} $tiles {
     } else {
         set r [converter $tag $x0 $y(vdd) [expr {$y(mn) - 0.3}] $ytop_all $yt(ba) $yt(oa) $yt(bb) $yt(ob)]
         foreach t {oa ba bb ob} {
-            hwire m3 $yt($t) [expr {$x0 + 7.5}] [expr {$x0 + 2 * $tile_w - 0.75}]
+            hwire m3 $yt($t) [expr {$x0 + 0.25}] [expr {$x0 + 2 * $tile_w - 0.75}]
         }
     }
     cut 3 [expr {$x0 + 0.4}] $y($net)
