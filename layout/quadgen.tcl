@@ -3,41 +3,44 @@
 # ----------------------------------------------------------------------------------------------------
 
 # ---- device sizes (um) -----------------------------------------------------------------------------
-set tail_w      2.5  ;# finger width, four fingers
+set tail_w      2.0  ;# finger width, eight fingers
 set tail_l      0.5
-set tail_nf     4
-set clk_w       3.0  ;# each clock device is two instances of two fingers
+set tail_nf     8
+set clk_w       3.0  ;# each clock device is two instances of four fingers
 set clk_l       0.13
-set clk_nf      2
-set pair_w      4.0  ;# pair and cross-coupled devices: two single fingers each
+set clk_nf      4
+set pair_w      4.0  ;# pair and cross-coupled devices: two instances of two fingers each
 set pair_l      0.13
-set load_w      1.0
+set pair_nf     2
+set load_w      1.6
 set load_l      4.0
-set coup_w      10.0
-set coup_l      10.0
+set c1_w        20.0 ;# first coupling MIM, input to xi
+set c2_w        16.0 ;# second coupling MIM, ai to yi
 set fb_w        0.5
 set fb_l        38.0
-set inv_n_w     3.0  ;# first and second stage NMOS, one finger
-set inv_p_w     3.0  ;# every PMOS, two fingers
-set out_n_w     2.0  ;# output NMOS, two fingers
-set keep_n_w    1.0  ;# cross-coupled keepers, one finger
-set keep_p_w    2.0
+set inv_n_w     3.0  ;# first and second stage NMOS, four fingers
+set inv_p_w     3.0  ;# every PMOS but the keeper's, eight fingers
+set out_n_w     2    ;# output NMOS, eight fingers
+set keep_n_w    2.0  ;# output keeper: NMOS two fingers, PMOS four
+set keep_p_w    2    ;# Magic's generator names cells by a hash of the parameter text, and 2.0 here
+                     ;# collided with the 3.0 um devices, so these two are written as integers
 set inv_l       0.13
 set ckc_w       20.0 ;# clock coupling MIMs
 set ckr_l       19.0 ;# clock bias resistors, two in series
 set cbc_w       25.0 ;# bias decoupling MIM
-set cb1_l       20.0 ;# divider to VDD, two in series
-set cb2_l       23.333 ;# divider to VSS, three in series
+set cb1_l       15.0 ;# divider to VDD, two in series
+set cb2_l       26.667 ;# divider to VSS, three in series
 
 # ---- floorplan (um) --------------------------------------------------------------------------------
 set pitch       0.7  ;# M3 track pitch in a channel
-set tile_w      22.4 ;# converter tile, two pairs side by side
+set tile_w      26.8 ;# converter tile, two pairs side by side
 set tile_x0     1.5
-set latch_dx    11.0 ;# latch centre from the block centre
-set pair_pitch  2.2
-set clk_pitch   4.4
-set clk_shift   0.25 ;# keeps clock drains clear of the pair sources in the channel between them
-set load_dx     9.6  ;# load resistors from the latch centre
+set latch_dx    15.6 ;# latch centre from the block centre
+set pair_pitch  3.4  ;# keeps the pair sources 0.45 from the clock drains in the channel between them
+set clk_pitch   4.54 ;# puts the inner clock sources on the tail drains
+set clk_shift   0.0
+set load_dx     14.3 ;# load resistors from the latch centre
+set track_dx    12.1 ;# latch-local tracks either side of the latch centre
 
 # ---- drawing primitives ----------------------------------------------------------------------------
 proc rect {layer x1 y1 x2 y2} {
@@ -96,8 +99,8 @@ proc place {name device cx cy args} {
 
 # ---- device procedures -----------------------------------------------------------------------------
 # MOS centred at (cx, cy), gates contacted on top, drains on even columns. Each terminal goes by an M2
-# stub to its M3 track at yd, ys or yg; the gate leaves through a via left of the device.
-proc mos {name type cx cy w l nf yd ys yg} {
+# stub to its M3 track at yd, ys or yg; the gate leaves through a via left of the device, at gx if given.
+proc mos {name type cx cy w l nf yd ys yg {gx ""}} {
     place $name $type $cx $cy w $w l $l nf $nf viagate 0
     set p [expr {$l + 0.38}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -105,7 +108,7 @@ proc mos {name type cx cy w l nf yd ys yg} {
         stub $x $cy [expr {$i % 2 ? $ys : $yd}]
     }
     set gy [expr {$cy + $w / 2.0 + 0.22}]
-    set gx [expr {$cx - $nf * $p / 2.0 - 0.7}]
+    if {$gx eq ""} { set gx [expr {$cx - $nf * $p / 2.0 - 0.7}] }
     set xlast [expr {$cx + ($nf / 2.0 - 0.5) * $p}]
     rect m1 $gx [expr {$gy - 0.08}] $xlast [expr {$gy + 0.08}]
 
@@ -146,7 +149,7 @@ proc tapstrip {kind x1 x2 y} {
 # loads. Pairs are ABBA so each half sees the same gradient.
 #   nets: tail, sum node, hold node, clocks (sample, hold), data in (p, n), out (p, n)
 proc latch {tag x tr} {
-    global tail_w tail_l tail_nf clk_w clk_l clk_nf pair_w pair_l load_w load_l pair_pitch clk_pitch clk_shift
+    global tail_w tail_l tail_nf clk_w clk_l clk_nf pair_w pair_l pair_nf load_w load_l pair_pitch clk_pitch clk_shift
     global load_dx
     upvar $tr t
 
@@ -170,7 +173,7 @@ proc latch {tag x tr} {
             x1 { set nets [list $t(outp) $t(h) $t(outn)] }
             x2 { set nets [list $t(outn) $t(h) $t(outp)] }
         }
-        mos ${tag}$k$i sg13_lv_nmos $cx $t(rowC) $pair_w $pair_l 1 {*}$nets
+        mos ${tag}$k$i sg13_lv_nmos $cx $t(rowC) $pair_w $pair_l $pair_nf {*}$nets
     }
 
     res ${tag}rp [expr {$x - $load_dx}] $t(rowD) $load_w $load_l $t(outp) $t(vdd)
@@ -178,85 +181,114 @@ proc latch {tag x tr} {
 }
 
 # CML-to-CMOS converter tile with its lower-left corner at (x0, y0), y0 on the VDD rail. Rows from
-# the bottom: PMOS, channel, NMOS, VSS rail, coupling MIM. The feedback resistor runs up the left side.
-# Tiles come in pairs whose second and third stages are cross-coupled. The pair tracks yb, yo (own second
-# stage and output) and pb, po (the partner's) span both tiles and are drawn by the caller.
-proc converter {tag x0 y0 yin_lo out_top yb yo pb po} {
-    global inv_n_w inv_p_w out_n_w keep_n_w keep_p_w inv_l coup_w coup_l fb_w fb_l pitch tile_w tile_y
+# the bottom: PMOS, channel, NMOS, VSS rail, first and second coupling MIM. Both feedback resistors run
+# up the left side. The output tracks yo and po (own and partner's, for the keeper) span the pair and
+# are drawn by the caller.
+proc converter {tag x0 y0 yin_lo out_top yo po} {
+    global inv_n_w inv_p_w out_n_w keep_n_w keep_p_w inv_l c1_w c2_w fb_w fb_l pitch tile_w tile_y
 
     set ynt   [expr {$y0 + 1.2}]
     set yp    [expr {$y0 + 3.9}]
-    set txi   [expr {$y0 + $tile_y(xi)}]
-    set tai   [expr {$y0 + $tile_y(ai)}]
+    foreach k {xi ai yi bi} { set t($k) [expr {$y0 + $tile_y($k)}] }
     set yn    [expr {$y0 + $tile_y(n)}]
     set yv    [expr {$yn + 2.8}]
     set xin   [expr {$x0 + 0.4}]
+    set xrf1  [expr {$x0 + 1.0}]
     set xxi   [expr {$x0 + 2.2}]
-    set xrf   [expr {$x0 + 1.0}]
-    set xout  [expr {$x0 + $tile_w - 1.0}]
-    set xc    [expr {$x0 + 3.2 + 5.6}]
-    set yc    [expr {$yv + 1.2 + 5.6}]
-    set xwe   [expr {$x0 + $tile_w - 1.3}]
+    set xrf2  [expr {$x0 + 3.0}]
+    set xyi   [expr {$x0 + 4.2}]
+    set xai   [expr {$x0 + $tile_w - 2.0}]
+    set xout  [expr {$x0 + $tile_w - 1.2}]
+    set s1    [expr {$x0 + 7.9}]
+    set s2    [expr {$s1 + 5.6}]
+    set s3    [expr {$s2 + 5.6}]
+    set sk    [expr {$s3 + 4.6}]
+    set p     [expr {$inv_l + 0.38}]
+    set gw    [expr {4 * $p + 0.7}]
+    set gk    [expr {2 * $p + 0.7}]
 
-    # PMOS row in its own well
-    rect nwell [expr {$x0 + 2.6}] [expr {$ynt - 0.7}] $xwe [expr {$yp + 2.2}]
-    tapstrip n [expr {$x0 + 3.0}] [expr {$xwe - 0.4}] $ynt
-    foreach dx {6.7 10.1 13.5 16.9 20.0} {
-        stack [expr {$x0 + $dx}] $ynt 1 2
-        vwire m2 [expr {$x0 + $dx}] [expr {$y0 - 0.15}] $ynt
-        cut 2 [expr {$x0 + $dx}] $y0
+    # PMOS row in its own well, tap jumpers on source columns
+    set taps [list [expr {$s1 + $p}] [expr {$s2 + $p}] [expr {$s3 + $p}] [expr {$sk + $p}]]
+    rect nwell [expr {$x0 + 5.0}] [expr {$ynt - 0.7}] [expr {$x0 + $tile_w - 0.9}] [expr {$yp + 2.2}]
+    tapstrip n [expr {$x0 + 5.4}] [expr {$x0 + $tile_w - 1.3}] $ynt
+    foreach x $taps {
+        stack $x $ynt 1 2
+        vwire m2 $x [expr {$y0 - 0.15}] $ynt
+        cut 2 $x $y0
     }
-    mos ${tag}p1 sg13_lv_pmos [expr {$x0 + 5.0}]  $yp $inv_p_w  $inv_l 2 $tai $y0 $txi
-    mos ${tag}p2 sg13_lv_pmos [expr {$x0 + 8.4}]  $yp $inv_p_w  $inv_l 2 $yb  $y0 $tai
-    mos ${tag}p3 sg13_lv_pmos [expr {$x0 + 11.8}] $yp $inv_p_w  $inv_l 2 $yo  $y0 $yb
-    mos ${tag}k2p sg13_lv_pmos [expr {$x0 + 15.2}] $yp $keep_p_w $inv_l 1 $yb  $y0 $pb
-    mos ${tag}k3p sg13_lv_pmos [expr {$x0 + 18.6}] $yp $keep_p_w $inv_l 1 $yo  $y0 $po
+    mos ${tag}p1 sg13_lv_pmos $s1 $yp $inv_p_w  $inv_l 8 $t(ai) $y0 $t(xi)
+    mos ${tag}p2 sg13_lv_pmos $s2 $yp $inv_p_w  $inv_l 8 $t(bi) $y0 $t(yi)
+    mos ${tag}p3 sg13_lv_pmos $s3 $yp $inv_p_w  $inv_l 8 $yo    $y0 $t(bi)
+    mos ${tag}kp sg13_lv_pmos $sk $yp $keep_p_w $inv_l 4 $yo    $y0 $po
 
-    # NMOS row, drains aligned with the PMOS drains above
-    mos ${tag}n1 sg13_lv_nmos [expr {$x0 + 4.745}] $yn $inv_n_w  $inv_l 1 $tai $yv $txi
-    mos ${tag}n2 sg13_lv_nmos [expr {$x0 + 8.145}] $yn $inv_n_w  $inv_l 1 $yb  $yv $tai
-    mos ${tag}n3 sg13_lv_nmos [expr {$x0 + 11.8}]  $yn $out_n_w  $inv_l 2 $yo  $yv $yb
-    mos ${tag}k2n sg13_lv_nmos [expr {$x0 + 15.2}] $yn $keep_n_w $inv_l 1 $yb  $yv $pb
-    mos ${tag}k3n sg13_lv_nmos [expr {$x0 + 18.6}] $yn $keep_n_w $inv_l 1 $yo  $yv $po
+    # NMOS row centred under the PMOS, gates taken out where the PMOS gates leave
+    mos ${tag}n1 sg13_lv_nmos $s1 $yn $inv_n_w  $inv_l 4 $t(ai) $yv $t(xi) [expr {$s1 - $gw}]
+    mos ${tag}n2 sg13_lv_nmos $s2 $yn $inv_n_w  $inv_l 4 $t(bi) $yv $t(yi) [expr {$s2 - $gw}]
+    mos ${tag}n3 sg13_lv_nmos $s3 $yn $out_n_w  $inv_l 8 $yo    $yv $t(bi)
+    mos ${tag}kn sg13_lv_nmos $sk $yn $keep_n_w $inv_l 2 $yo    $yv $po [expr {$sk - $gk}]
 
     # local channel tracks, 0.15 past the end vias
-    hwire m3 $txi [expr {$xxi - 0.15}] [expr {$x0 + 3.94}]
-    hwire m3 $tai [expr {$xrf - 0.15}] [expr {$x0 + 9.06}]
+    hwire m3 $t(xi) [expr {$xxi - 0.15}] [expr {$s1 - $gw + 0.15}]
+    hwire m3 $t(ai) [expr {$xrf1 - 0.15}] [expr {$xai + 0.15}]
+    hwire m3 $t(yi) [expr {$xyi - 0.15}] [expr {$s2 - $gw + 0.15}]
+    hwire m3 $t(bi) [expr {$xrf2 - 0.15}] [expr {$s3 - $gw + 0.15}]
 
     # VSS rail and substrate taps
     hwire m3 $yv $x0 [expr {$x0 + $tile_w}] 0.6
-    tapstrip p [expr {$x0 + 3.0}] [expr {$xwe - 0.4}] $yv
-    foreach dx {6.7 10.1 13.5 16.9 20.0} { stack [expr {$x0 + $dx}] $yv 1 3 }
+    tapstrip p [expr {$x0 + 5.4}] [expr {$x0 + $tile_w - 1.3}] $yv
+    foreach x $taps { stack $x $yv 1 3 }
 
-    # feedback resistor, bottom head on ai
+    # feedback resistors: xi to ai and yi to bi, bottom heads on the stage outputs
     set ylo [expr {$yp + 2.0}]
     set yrf [expr {$ylo + $fb_l / 2.0 + 0.24}]
-    set heads [res ${tag}rf $xrf $yrf $fb_w $fb_l $tai ""]
-    set ytop [lindex $heads 1]
+    set ytop [lindex [res ${tag}rf1 $xrf1 $yrf $fb_w $fb_l $t(ai) ""] 1]
+    res ${tag}rf2 $xrf2 $yrf $fb_w $fb_l $t(bi) ""
+    stack $xrf1 $ytop 2 4
+    hwire m4 $ytop $xrf1 $xxi
+    stack $xrf2 $ytop 2 4
+    hwire m4 $ytop $xrf2 $xyi
 
-    # coupling MIM: bottom plate tab to the input on the left, top plate tab to xi
-    mim ${tag}c $xc $yc $coup_w $coup_l
-    set ytab [expr {$yc - 4.6}]
-    rect m5 [expr {$x0 + 0.1}] [expr {$ytab - 0.6}] [expr {$xc - 5.0}] [expr {$ytab + 0.6}]
+    # first MIM: bottom plate tab to the input on the left, top plate tab to xi
+    set h1  [expr {$c1_w / 2.0 + 0.6}]
+    set xc1 [expr {$x0 + 5.2 + $h1}]
+    set yc1 [expr {$yv + 1.2 + $h1}]
+    mim ${tag}c1 $xc1 $yc1 $c1_w $c1_w
+    set ytab [expr {$yc1 - $h1 + 2.0}]
+    rect m5 [expr {$x0 + 0.1}] [expr {$ytab - 0.6}] [expr {$xc1 - $h1 + 0.6}] [expr {$ytab + 0.6}]
     stack $xin $ytab 4 5
     vwire m4 $xin $yin_lo $ytab
+    set yxt [expr {$yc1 + $h1 - 3.0}]
+    toptab $xxi $yxt [expr {$xc1 - $h1 + 1.8}]
+    vwire m4 $xxi [expr {$t(xi) - 0.15}] [expr {max($ytop, $yxt) + 0.2}]
+    cut 3 $xxi $t(xi)
 
-    set yxt [expr {$yc + 3.6}]
-    rect m6 [expr {$xxi - 0.82}] [expr {$yxt - 0.82}] [expr {$xc - 3.8}] [expr {$yxt + 0.82}]
-    rect m5 [expr {$xxi - 0.5}] [expr {$yxt - 0.5}] [expr {$xxi + 0.5}] [expr {$yxt + 0.5}]
-    rect via5 [expr {$xxi - 0.31}] [expr {$yxt - 0.31}] [expr {$xxi + 0.31}] [expr {$yxt + 0.31}]
-    stack $xxi $yxt 4 5
-    vwire m4 $xxi [expr {$txi - 0.15}] $ytop
-    cut 3 $xxi $txi
-
-    # top head of the feedback resistor joins xi
-    stack $xrf $ytop 2 4
-    hwire m4 $ytop $xrf $xxi
+    # second MIM above the first: bottom plate tab to ai on the right, top plate tab to yi
+    set h2  [expr {$c2_w / 2.0 + 0.6}]
+    set xc2 [expr {$x0 + 5.2 + $h2}]
+    set yc2 [expr {$yc1 + $h1 + 1.2 + $h2}]
+    mim ${tag}c2 $xc2 $yc2 $c2_w $c2_w
+    set ybt [expr {$yc2 - $h2 + 2.0}]
+    rect m5 [expr {$xc2 + $h2 - 0.6}] [expr {$ybt - 0.6}] [expr {$xai + 0.5}] [expr {$ybt + 0.6}]
+    stack $xai $ybt 4 5
+    vwire m4 $xai [expr {$t(ai) - 0.15}] [expr {$ybt + 0.2}]
+    cut 3 $xai $t(ai)
+    set yyt [expr {$yc2 + $h2 - 3.0}]
+    toptab $xyi $yyt [expr {$xc2 - $h2 + 1.8}]
+    vwire m4 $xyi [expr {$t(yi) - 0.15}] [expr {$yyt + 0.2}]
+    cut 3 $xyi $t(yi)
 
     # output up the right side
     vwire m4 $xout [expr {$yo - 0.15}] $out_top
     cut 3 $xout $yo
-    return [list $yv $ytab]
+    return [list $yv [expr {$yc2 + $h2}]]
+}
+
+# MIM top plate tab: TopMetal1 from inside the plate (x edge xp) out to a pad at (x, y), down to Metal4
+proc toptab {x y xp} {
+    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] $xp [expr {$y + 0.82}]
+    rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    stack $x $y 4 5
 }
 
 # clock coupling MIM: bottom plate is the pin, top plate tab reaches a pad at (xt, yt) outside the bottom plate
@@ -321,14 +353,14 @@ set y(rowD)  [expr {$y(g4) + 3.2}]
 set y(vdd)   [expr {$y(rowD) + 3.3}]
 set shields  {g1 gc g2 g3 ga gb gd g4}
 
-# converter channel from the tile's VDD rail: xi, ai, then the pair group between grounded tracks
+# converter channel from the tile's VDD rail: local tracks, then the pair outputs between grounded tracks
 set tile_y(xi) 6.4
 set tile_y(ai) [expr {$tile_y(xi) + $pitch}]
-set tile_y(g5) [expr {$tile_y(ai) + $pitch}]
+set tile_y(yi) [expr {$tile_y(ai) + $pitch}]
+set tile_y(bi) [expr {$tile_y(yi) + $pitch}]
+set tile_y(g5) [expr {$tile_y(bi) + $pitch}]
 set tile_y(oa) [expr {$tile_y(g5) + $pitch}]
-set tile_y(ba) [expr {$tile_y(oa) + $pitch}]
-set tile_y(bb) [expr {$tile_y(ba) + $pitch}]
-set tile_y(ob) [expr {$tile_y(bb) + $pitch}]
+set tile_y(ob) [expr {$tile_y(oa) + $pitch}]
 set tile_y(g6) [expr {$tile_y(ob) + $pitch}]
 set tile_y(n)  [expr {$tile_y(g6) + 2.4}]
 
@@ -338,7 +370,7 @@ foreach k {mn mp sn sp} {
     set reach([format "up%.3f" $y($k)]) [expr {$y(sp) + 0.15}]
     set reach([format "dn%.3f" $y($k)]) [expr {$y(mn) - 0.15}]
 }
-foreach k {oa ba bb ob} {
+foreach k {oa ob} {
     set yk [expr {$y(vdd) + $tile_y($k)}]
     set reach([format "up%.3f" $yk]) [expr {$y(vdd) + $tile_y(ob) + 0.15}]
     set reach([format "dn%.3f" $yk]) [expr {$y(vdd) + $tile_y(oa) - 0.15}]
@@ -359,14 +391,14 @@ latch ls $xs s
 
 # latch tracks: local ones per latch, shared ones over both
 foreach x [list $xm $xs] {
-    foreach k {tail s h} { hwire m3 $y($k) [expr {$x - 8.0}] [expr {$x + 8.2}] }
+    foreach k {tail s h} { hwire m3 $y($k) [expr {$x - $track_dx}] [expr {$x + $track_dx}] }
 }
 hwire m3 $y(vbn) 0 $width
-foreach k {ckn ckp} { hwire m3 $y($k) [expr {$xm - 8.2}] [expr {$xs + 8.2}] }
+foreach k {ckn ckp} { hwire m3 $y($k) [expr {$xm - $track_dx}] [expr {$xs + $track_dx}] }
 
-# output tracks end at the outermost tile inputs, every one at the same two ends
+# output tracks end at the outermost tile input and load resistor, every one at the same two ends
 set xo1 [expr {$tile_x0 + 0.25}]
-set xo2 [expr {$tile_x0 + 3 * $tile_w + 0.55}]
+set xo2 [expr {max($tile_x0 + 3 * $tile_w + 0.55, $xs + $load_dx + 0.3)}]
 foreach k {mn mp sn sp} { hwire m3 $y($k) $xo1 $xo2 }
 hwire m3 $y(vss) 0 $width 0.6
 
@@ -377,28 +409,27 @@ hwire m3 $y(vdd) 0 $width 0.6
 
 tapstrip p 0.3 [expr {$width - 0.3}] $y(vss)
 for {set x 1.0} {$x < $width} {set x [expr {$x + 5.2}]} {
-    if {abs($x - $xm) > 3.0 && abs($x - $xs) > 3.0} { stack $x $y(vss) 1 3 }
+    if {abs($x - $xm) > 5.0 && abs($x - $xs) > 5.0} { stack $x $y(vss) 1 3 }
 }
 
 # converters: two cross-coupled pairs, each tile input rises the same height. The pair tracks start at
 # the left edge of the pair, so the xi line and feedback resistor of both tiles cross them alike.
-set ytop_all [expr {$y(vdd) + 52.0}]
-foreach k {oa ba bb ob g5 g6} { set yt($k) [expr {$y(vdd) + $tile_y($k)}] }
+set ytop_all [expr {$y(vdd) + 58.5}]
+foreach k {oa ob g5 g6} { set yt($k) [expr {$y(vdd) + $tile_y($k)}] }
 set tiles {i2 mp i1 mn q2 sp q1 sn}
 set k 0
 foreach {tag net} $tiles {
     set x0 [expr {$tile_x0 + $k * $tile_w}]
     if {$k % 2} {
-        set r [converter $tag $x0 $y(vdd) [expr {$y(mn) - 0.3}] $ytop_all $yt(bb) $yt(ob) $yt(ba) $yt(oa)]
+        set r [converter $tag $x0 $y(vdd) [expr {$y(mn) - 0.3}] $ytop_all $yt(ob) $yt(oa)]
     } else {
-        set r [converter $tag $x0 $y(vdd) [expr {$y(mn) - 0.3}] $ytop_all $yt(ba) $yt(oa) $yt(bb) $yt(ob)]
-        foreach t {oa ba bb ob} {
+        set r [converter $tag $x0 $y(vdd) [expr {$y(mn) - 0.3}] $ytop_all $yt(oa) $yt(ob)]
+        foreach t {oa ob} {
             hwire m3 $yt($t) [expr {$x0 + 0.25}] [expr {$x0 + 2 * $tile_w - 0.75}]
         }
     }
     cut 3 [expr {$x0 + 0.4}] $y($net)
     set yvt [lindex $r 0]
-    set ytab [lindex $r 1]
     incr k
 }
 foreach t {g5 g6} { hwire m3 $yt($t) 0.95 [expr {$width - 0.95}] }
@@ -421,7 +452,7 @@ set ytb     -1.6
 set xfeed   17.0
 set cky     [expr {-1.0 - ($ckc_w / 2.0 + 0.6)}]
 set cbx     $xmid
-set ybot_all [expr {-1.0 - $cbc_w - 1.2}]
+set ybot_all [expr {min(-1.0 - $cbc_w - 1.2, $ytb - $cb2_l - 1.0)}]
 set cby     [expr {-1.0 - ($cbc_w / 2.0 + 0.6)}]
 set ckdx    [expr {$cbc_w / 2.0 + 0.6 + 1.5 + $ckc_w / 2.0 + 0.6}]
 
