@@ -34,7 +34,8 @@ set cb2_l       26.667 ;# divider to VSS, three in series
 # ---- floorplan (um) --------------------------------------------------------------------------------
 set pitch       0.7  ;# M3 track pitch in a channel
 set tile_w      26.8 ;# converter tile, two pairs side by side
-set tile_x0     1.5
+set tile_x0     3.9  ;# leaves room for the grounded TopMetal1 strip left of the first tile
+set pair_gap    2.7  ;# between the pairs, for the grounded TopMetal1 strip there
 set latch_dx    15.6 ;# latch centre from the block centre
 set pair_pitch  3.4  ;# keeps the pair sources 0.45 from the clock drains in the channel between them
 set clk_pitch   4.54 ;# puts the inner clock sources on the tail drains
@@ -376,7 +377,9 @@ foreach k {oa ob} {
     set reach([format "dn%.3f" $yk]) [expr {$y(vdd) + $tile_y(oa) - 0.15}]
 }
 
-set width    [expr {2 * $tile_x0 + 4 * $tile_w}]
+set width    [expr {2 * $tile_x0 + 4 * $tile_w + $pair_gap}]
+for {set k 0} {$k < 4} {incr k} { set tx($k) [expr {$tile_x0 + $k * $tile_w + ($k >= 2 ? $pair_gap : 0)}] }
+set tx(4) [expr {$tx(3) + $tile_w}]
 set xmid     [expr {$width / 2.0}]
 set xm       [expr {$xmid - $latch_dx}]
 set xs       [expr {$xmid + $latch_dx}]
@@ -398,7 +401,7 @@ foreach k {ckn ckp} { hwire m3 $y($k) [expr {$xm - $track_dx}] [expr {$xs + $tra
 
 # output tracks end at the outermost tile input and load resistor, every one at the same two ends
 set xo1 [expr {$tile_x0 + 0.25}]
-set xo2 [expr {max($tile_x0 + 3 * $tile_w + 0.55, $xs + $load_dx + 0.3)}]
+set xo2 [expr {max($tx(3) + 0.55, $xs + $load_dx + 0.3)}]
 foreach k {mn mp sn sp} { hwire m3 $y($k) $xo1 $xo2 }
 hwire m3 $y(vss) 0 $width 0.6
 
@@ -419,7 +422,7 @@ foreach k {oa ob g5 g6} { set yt($k) [expr {$y(vdd) + $tile_y($k)}] }
 set tiles {i2 mp i1 mn q2 sp q1 sn}
 set k 0
 foreach {tag net} $tiles {
-    set x0 [expr {$tile_x0 + $k * $tile_w}]
+    set x0 $tx($k)
     if {$k % 2} {
         set r [converter $tag $x0 $y(vdd) [expr {$y(mn) - 0.3}] $ytop_all $yt(ob) $yt(oa)]
     } else {
@@ -430,6 +433,7 @@ foreach {tag net} $tiles {
     }
     cut 3 [expr {$x0 + 0.4}] $y($net)
     set yvt [lindex $r 0]
+    set ytop_mim [lindex $r 1]
     incr k
 }
 foreach t {g5 g6} { hwire m3 $yt($t) 0.95 [expr {$width - 0.95}] }
@@ -438,11 +442,24 @@ foreach t {g5 g6} { hwire m3 $yt($t) 0.95 [expr {$width - 0.95}] }
 # rail joins the latch rail through them
 hwire m3 $yvt 0 $width 0.6
 for {set k 0} {$k <= 4} {incr k} {
-    set x [expr {$tile_x0 + $k * $tile_w - 0.4}]
+    set x [expr {$tx($k) - 0.4}]
     vwire m4 $x [expr {$y(vss) - 0.3}] [expr {$ytop_all - 0.3}]
     foreach g [concat vss $shields] { stack $x $y($g) 3 4 }
     foreach g {g5 g6} { stack $x $yt($g) 3 4 }
     stack $x $yvt 3 4
+}
+
+# grounded TopMetal1 and Metal5 strips beside the MIM plates: one left of each pair's first xi tab and one
+# right of the last plate, so the I and Q converters see the same neighbours and no xi or yi plate faces
+# a plate of the other pair
+foreach xsg [list [expr {$tx(0) - 1.26}] [expr {$tx(2) - 1.26}] [expr {$tx(3) + 28.24}]] {
+    rect m6 [expr {$xsg - 1.0}] [expr {$yvt + 1.2}] [expr {$xsg + 1.0}] $ytop_mim
+    rect m5 [expr {$xsg - 0.5}] [expr {$yvt + 1.2}] [expr {$xsg + 0.5}] $ytop_mim
+    set yg [expr {$yvt + 2.0}]
+    rect via5 [expr {$xsg - 0.31}] [expr {$yg - 0.31}] [expr {$xsg + 0.31}] [expr {$yg + 0.31}]
+    stack $xsg $yg 4 5
+    vwire m4 $xsg [expr {$yvt - 0.2}] [expr {$yg + 0.2}]
+    stack $xsg $yvt 3 4
 }
 
 # ---- clock coupling and bias -----------------------------------------------------------------------
@@ -524,7 +541,7 @@ foreach name {CKP CKN} sign {-1 1} idx {1 2} {
 pin VBN m3 0 [expr {$y(vbn) - 0.15}] 0.3 [expr {$y(vbn) + 0.15}] 3
 set k 0
 foreach name {IN IP QN QP} idx {5 4 7 6} {
-    set xo [expr {$tile_x0 + $k * $tile_w + $tile_w - 1.0}]
+    set xo [expr {$tx($k) + $tile_w - 1.2}]
     pin $name m4 [expr {$xo - 0.15}] [expr {$ytop_all - 0.3}] [expr {$xo + 0.15}] $ytop_all $idx
     incr k
 }
