@@ -33,6 +33,7 @@ set cb2_l       26.667 ;# divider to VSS, three in series
 
 # ---- floorplan (um) --------------------------------------------------------------------------------
 set pitch       0.7  ;# M3 track pitch in a channel
+set out_pitch   1.2  ;# latch output group, wider for less load
 set tile_w      26.8 ;# converter tile, two pairs side by side
 set tile_x0     3.9  ;# leaves room for the grounded TopMetal1 strip left of the first tile
 set pair_gap    2.7  ;# between the pairs, for the grounded TopMetal1 strip there
@@ -342,14 +343,14 @@ set y(s)     [expr {$y(g2) + $pitch}]
 set y(h)     [expr {$y(s) + $pitch}]
 set y(rowC)  [expr {$y(h) + 2.9}]
 set y(g3)    [expr {$y(rowC) + 2.8}]
-set y(mn)    [expr {$y(g3) + $pitch}]
-set y(ga)    [expr {$y(mn) + $pitch}]
-set y(mp)    [expr {$y(ga) + $pitch}]
-set y(gb)    [expr {$y(mp) + $pitch}]
-set y(sn)    [expr {$y(gb) + $pitch}]
-set y(gd)    [expr {$y(sn) + $pitch}]
-set y(sp)    [expr {$y(gd) + $pitch}]
-set y(g4)    [expr {$y(sp) + $pitch}]
+set y(mn)    [expr {$y(g3) + $out_pitch}]
+set y(ga)    [expr {$y(mn) + $out_pitch}]
+set y(mp)    [expr {$y(ga) + $out_pitch}]
+set y(gb)    [expr {$y(mp) + $out_pitch}]
+set y(sn)    [expr {$y(gb) + $out_pitch}]
+set y(gd)    [expr {$y(sn) + $out_pitch}]
+set y(sp)    [expr {$y(gd) + $out_pitch}]
+set y(g4)    [expr {$y(sp) + $out_pitch}]
 set y(rowD)  [expr {$y(g4) + 3.2}]
 set y(vdd)   [expr {$y(rowD) + 3.3}]
 set shields  {g1 gc g2 g3 ga gb gd g4}
