@@ -439,11 +439,13 @@ foreach {tag net} $tiles {
 }
 foreach t {g5 g6} { hwire m3 $yt($t) 0.95 [expr {$width - 0.95}] }
 
-# grounded M4 between tiles over the full height: every input sees the same neighbours, and the tile
-# rail joins the latch rail through them
+# grounded M4 at both edges of every tile over the full height: every input and output sees the same
+# neighbours, and the tile rail joins the latch rail through them
 hwire m3 $yvt 0 $width 0.6
-for {set k 0} {$k <= 4} {incr k} {
-    set x [expr {$tx($k) - 0.4}]
+set grounds {}
+for {set k 0} {$k <= 4} {incr k} { lappend grounds [expr {$tx($k) - 0.4}] }
+lappend grounds [expr {$tx(1) + $tile_w - 0.4}]
+foreach x $grounds {
     vwire m4 $x [expr {$y(vss) - 0.3}] [expr {$ytop_all - 0.3}]
     foreach g [concat vss $shields] { stack $x $y($g) 3 4 }
     foreach g {g5 g6} { stack $x $yt($g) 3 4 }
