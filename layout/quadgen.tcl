@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------------------------------
 
 # ---- device sizes (um) -----------------------------------------------------------------------------
+# Magic's generator names a cell by a hash of its parameter text. Written as 2.0, the output NMOS and the
+# keeper PMOS hashed like the 3.0 um devices and took their shape, so their widths are integers.
 set tail_w      2.0  ;# finger width, eight fingers
 set tail_l      0.5
 set tail_nf     8
@@ -22,8 +24,7 @@ set inv_n_w     3.0  ;# first and second stage NMOS, four fingers
 set inv_p_w     3.0  ;# every PMOS but the keeper's, eight fingers
 set out_n_w     2    ;# output NMOS, eight fingers
 set keep_n_w    2.0  ;# output keeper: NMOS two fingers, PMOS four
-set keep_p_w    2    ;# Magic's generator names cells by a hash of the parameter text, and 2.0 here
-                     ;# collided with the 3.0 um devices, so these two are written as integers
+set keep_p_w    2
 set inv_l       0.13
 set ckc_w       20.0 ;# clock coupling MIMs
 set ckr_l       19.0 ;# clock bias resistors, two in series
