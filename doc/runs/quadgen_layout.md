@@ -1,69 +1,131 @@
-# Run: quadgen layout, drc, lvs and pex
+# Run: quadgen layout, drc, lvs, pex and div2
 
-The layout is drawn by `layout/quadgen.tcl` with the kit's Magic device generators, finished by
-`layout/finish_gds.py` (EXTBlock over the rppd bodies, Rppd.d) and extracted by `signoff extract`. The
-schematic is `spice/quadgen.sp` without its wire-load capacitors, because extraction now supplies them.
-Layout commit 6fa01df, 2026-12-22 20:21 UTC.
+The layout of the resized `spice/quadgen.sp` is drawn by `layout/quadgen.tcl` with the kit's Magic device
+generators, finished by `layout/finish_gds.py` (EXTBlock over the rppd bodies, Rppd.d) and extracted by
+`signoff extract`. The schematic has no wire-load capacitors, because extraction supplies them. Every figure
+below is from layout commit cce2f9b, 2026-12-22 21:34 UTC, unless a row names another commit.
 
-    make div2-layout                                          # 3.8 s wall
-    signoff run signoff/quadgen.toml --only drc,lvs,pex       # 9.9 s wall, SIGNOFF PARTIAL (checks left out by --only)
-    $PYTHON_EXE layout/net_caps.py build/extracted/quadgen.spice NET ...
-    $PYTHON_EXE layout/finish_gds.py build/layout/quadgen.gds --plot doc/plots/quadgen_layout.png
+    make div2-layout
+    signoff run signoff/quadgen.toml --only drc,lvs,pex
+    signoff sim signoff/quadgen.toml div2 --corner tt      # and ss, ff
+    CORNER=ss python3 benches/div2.py                      # schematic, and tt, ff
+    $PYTHON_EXE layout/net_caps.py build/extracted/quadgen.spice NET ... --couplings 0.04
+    $PYTHON_EXE layout/finish_gds.py build/layout/quadgen.gds --plot doc/plots/quadgen_layout.png --width 640
 
 ## 1. Verdicts
 
-The drawn checks of `signoff/quadgen.toml` gave the following verdicts. The div2 bench, lock, lef and the spec
-row were not run.
+The drawn checks of `signoff/quadgen.toml` gave the following verdicts. Lock, lef and the spec row were not
+run.
 
 | check | verdict | note |
 |---|---|---|
 | drc | PASS | kit KLayout deck; density and antenna rules not run by signoff |
-| lvs | PASS | Magic extraction matched by netgen |
+| lvs | PASS | Magic extraction matched by netgen against the resized netlist |
 | pex | PASS | capacitance only (parasitics = "c") |
+| div2 at tt, ss, ff | see section 5 | the extracted block does not divide at tt and ss |
+
+The block measures 117.7 x 124.7 um. The figures of the run are listed below.
 
 | figure | value |
 |---|---|
-| quadgen.area_um2 | 4959.3 (65.4 x 75.8 um) |
-| quadgen.wiring_fF | 334.3 |
+| quadgen.area_um2 | 14673 |
 
 ## 2. Floorplan
 
-The two latches sit side by side at the bottom, the master under tiles 0 and 1 and the slave under tiles 2 and
-3. Each latch is four rows of NMOS devices and load resistors with M3 channels between them, and its pairs are
-drawn as single fingers in ABBA order. The clock, bias and latch-output tracks run across both latches, so each
-net of a differential pair has the same track length. Grounded M3 tracks flank the clock group and the output
-group, so every track of a group has two neighbours. The four CML-to-CMOS converters are one tile repeated at a
-15.6 um pitch: PMOS row, channel, NMOS row, VSS rail, coupling MIM, with the 38 um feedback rppd up the left
-side. Each tile input is an M4 line from the output tracks to the MIM bottom plate, and every such line spans
-the same height. Grounded M4 lines between the tiles separate each input from the neighbouring output, and the
-outputs leave on M4 at the top edge.
+The block has three bands. The clock coupling and bias parts are at the bottom, the two latches in the middle
+and the four converters on top.
+
+The bottom band holds the bias MIM (XCcb) at the centre with the two clock MIMs (XCckp, XCckn) either side of
+it. The clock and divider resistors stand at the two ends as vertical rppd segments in series (XRckp and
+XRckn two of 19 um, XRcb1 two of 15 um, XRcb2 three of 26.667 um). The top plate of each clock MIM feeds its
+clock track through one Metal4 line, 17 um left (gckp) and right (gckn) of the block centre.
+
+The master and the slave latch stand side by side, 31.2 um apart and centred on the block. Each latch is four
+rows: tail, clock pair, data and cross-coupled pairs, loads. The clock devices are two four-finger instances a
+side in the order sample, hold, hold, sample, and the eight pair instances are ABBA (d1 d2 d2 d1 x2 x1 x1 x2).
+The clock tracks (gckn, gckp) and the latch output tracks (mn, mp, sn, sp) run across both latches with a
+grounded track beside every one of them, so no clock or output track runs beside another signal. Every M2
+stub to these groups is carried to the far side of its group, so each net crosses the others alike.
+
+The converters are two cross-coupled pairs (i2 and i1, then q2 and q1), each tile being a PMOS row, a channel,
+an NMOS row, the first coupling MIM (20 x 20 um) and the second (16 x 16 um) above it, with both 38 um
+feedback resistors up the left side. The I pair is a translated copy of the Q pair. The two output tracks of a
+pair span both of its tiles between grounded tracks. Grounded Metal4 lines run the full height at both edges of
+every tile, and grounded TopMetal1 and Metal5 strips stand left of each pair and right of the last tile, so the
+MIM plates of one pair never face those of the other. The outputs leave on Metal4 at the top edge.
 
 ![quadgen layout](../plots/quadgen_layout.png)
 
-## 3. Extracted capacitance
+## 3. Per-net capacitance
 
-The total wiring capacitance of each net, coupling included, is listed below (net_caps.py on the extracted
-netlist of this run).
+The total extracted capacitance of each net, coupling included, is listed below for the first layout
+(commit 6fa01df, former netlist) and for this one.
 
-| nets | capacitance (fF) |
-|---|---|
-| CKP, CKN | 19.59, 19.58 |
-| VBN | 11.99 |
-| tlm, tls | 13.66, 13.66 |
-| slm, sls | 17.73, 17.73 |
-| hlm, hls | 16.13, 16.13 |
-| mn, mp, sn, sp | 36.06, 36.38, 36.11, 36.27 |
-| xi1, xi2, xq1, xq2 | 8.53, 8.55, 8.48, 8.53 |
-| ai1, ai2, aq1, aq2 | 8.03, 8.04, 8.03, 8.02 |
-| bi1, bi2, bq1, bq2 | 7.61, 7.61, 7.62, 7.61 |
-| IP, IN, QP, QN | 9.62, 9.62, 9.68, 9.62 |
+| nets | 6fa01df (fF) | cce2f9b (fF) |
+|---|---|---|
+| mn, mp, sn, sp | 36.06, 36.38, 36.11, 36.27 | 59.58, 59.18, 59.71, 59.05 |
+| clocks at the latches (CKP, CKN before; gckp, gckn now) | 19.59, 19.58 | 31.22, 31.11 |
+| CKP, CKN (pins, now on the clock MIMs) | | 9.08, 9.08 |
+| ckb | | 20.18 |
+| tlm, tls | 13.66, 13.66 | 24.40, 24.42 |
+| slm, sls | 17.73, 17.73 | 28.81, 28.81 |
+| hlm, hls | 16.13, 16.13 | 26.61, 26.65 |
+| xi2, xi1, xq2, xq1 | 8.55, 8.53, 8.53, 8.48 | 15.07, 15.85, 15.08, 15.85 |
+| yi2, yi1, yq2, yq1 | | 16.15, 16.14, 16.15, 16.14 |
+| ai2, ai1, aq2, aq1 | 8.04, 8.03, 8.02, 8.03 | 30.98, 30.95, 30.97, 30.95 |
+| bi2, bi1, bq2, bq1 | 7.61, 7.61, 7.61, 7.62 | 24.42, 24.42, 24.42, 24.42 |
+| IN, IP, QN, QP | 9.62, 9.62, 9.62, 9.68 | 50.42, 50.37, 50.42, 50.36 |
 
-The latch outputs carry about 36 fF each against the 4 fF wire load of the schematic, because the tracks
-between the two latches are 57 um long. The spread between them is 0.32 fF. The extraction also holds eight
-floating nets, the bodies of the rppd resistors, with a few tenths of a femtofarad of coupling each.
+The latch outputs carry about 59 fF each, against 36 fF before. The larger devices of the resized netlist
+and the wider converter tiles lengthen the output tracks to 86 um, and the grounded tracks between them add
+their share. The I and Q nets agree within 0.02 fF. Within a pair the first tile's xi is 0.78 fF lighter than
+the second's, equally in both pairs.
 
-## 4. Not done
+## 4. Coupling between signal nets
 
-The div2 bench has not been run on this extraction, so the effect of the heavier latch outputs on the
-quadrature and on the divider's speed at ss is not known. No dummy devices are drawn at the row ends. The
-space above each coupling MIM, beside the feedback resistor, is empty.
+The couplings of at least 0.5 fF between signal nets of different converters or latches are listed below.
+The couplings inside one converter chain (for example xi1 and yi1, 2.18 fF) and between a latch output and
+its own converter's input are the same in all four tiles and are left out.
+
+| nets | 6fa01df (fF) | cce2f9b (fF) |
+|---|---|---|
+| mn-mp, sn-sp | 8.85, 8.82 | 6.65, 6.56 |
+| mp-sn | 7.66 | 3.63 |
+| mn-sp | 1.85 | 3.69 |
+| mp-sp | 1.86 | 3.86 |
+| mn-sn | 1.59 | 3.33 |
+| IP-IN, QP-QN | | 9.79, 9.79 |
+| xi1-xi2, xq1-xq2 | 0.28 (xi1-xi2) | 0.50, 0.50 |
+| xi1-xq2 | 0.28 (xq2-xi1) | below 0.04 |
+
+The imbalance that reaches a latch's differential output, (C(mp,sp) - C(mp,sn)) - (C(mn,sp) - C(mn,sn)) for
+the master and the same for the slave, is -0.13 fF for both latches now, against -6.06 fF before
+(doc/notes/lay-03). IP-IN and QP-QN include the drain junctions of the keepers that join each pair's outputs.
+
+## 5. div2 bench
+
+The div2 bench (the block alone from a 3.875 GHz CML source, no mismatch) gave the following on the
+extraction of this layout and on the schematic. The row div2_quad_err asks for at most 2 deg.
+
+| netlist | corner | quad_err (deg) | ip>qp | qp>in | in>qn | qn>ip | fout (GHz) |
+|---|---|---|---|---|---|---|---|
+| extracted, cce2f9b | tt | not measured (ip: 11 rising, 10 falling edges after 23.23 ns, about 20 expected) | | | | | |
+| extracted, cce2f9b | ss | not measured (ip: no edges after 23.23 ns) | | | | | |
+| extracted, cce2f9b | ff | 14.83 | 83.711 | 96.119 | 83.143 | 96.734 | 1.9372 |
+| schematic | tt | 17.85 | 77.360 | 102.637 | 77.331 | 102.667 | 1.93923 |
+| schematic | ss | 22.16 | 73.395 | 106.872 | 73.370 | 106.623 | 1.93966 |
+| schematic | ff | 11.57 | 82.523 | 97.621 | 82.351 | 97.647 | 1.93866 |
+| extracted, 6fa01df (former netlist) | ss | 5.69 | 92.38 | 84.31 | 95.36 | 87.95 | 1.9375 |
+
+On the extraction the divider gives no output edges at ss and about half of them at tt within the bench's
+window. The schematic alone divides at every corner, so the failure comes with the extracted wiring on the
+latch outputs and clocks. The schematic's own quadrature error is far above the 0.3 deg aimed for the block at
+every corner, and its output frequency is up to 0.1 % above half the input. This suggests that the coupled
+nodes, with time constants of about 12 ns, have not settled when the bench's window opens at 23 ns. Neither
+point was investigated with a committed command, so no systematic quadrature error of the layout alone is
+recorded.
+
+## 6. Not done
+
+No dummy devices are drawn at the row ends. The latch-output load was not brought under about 59 fF, because
+the tracks must reach the four tile inputs across the block width.
