@@ -22,7 +22,7 @@ run.
 | drc | PASS | kit KLayout deck; density and antenna rules not run by signoff |
 | lvs | PASS | Magic extraction matched by netgen against the resized netlist |
 | pex | PASS | capacitance only (parasitics = "c") |
-| div2 at tt, ss, ff | see section 5 | the extracted block does not divide at tt and ss |
+| div2 at tt, ss, ff | see section 5 | the extracted block does not divide within the bench's window at tt and ss |
 
 The block measures 117.7 x 124.7 um. The figures of the run are listed below.
 
@@ -77,13 +77,13 @@ The total extracted capacitance of each net, coupling included, is listed below 
 | IN, IP, QN, QP | 9.62, 9.62, 9.62, 9.68 | 50.42, 50.37, 50.42, 50.36 |
 
 The latch outputs carry about 59 fF each, against 36 fF before. The larger devices of the resized netlist
-and the wider converter tiles lengthen the output tracks to 86 um, and the grounded tracks between them add
-their share. The I and Q nets agree within 0.02 fF. Within a pair the first tile's xi is 0.78 fF lighter than
-the second's, equally in both pairs.
+and the wider converter tiles lengthen the output tracks to 85 um, and the grounded tracks between them add
+their share. The converter nets of the I and Q pairs agree within 0.02 fF, and the four latch outputs within
+0.66 fF. Within a pair the first tile's xi is 0.78 fF lighter than the second's, equally in both pairs.
 
 ## 4. Coupling between signal nets
 
-The couplings of at least 0.5 fF between signal nets of different converters or latches are listed below.
+The couplings between signal nets of different latches or converters are listed below.
 The couplings inside one converter chain (for example xi1 and yi1, 2.18 fF) and between a latch output and
 its own converter's input are the same in all four tiles and are left out.
 
@@ -100,7 +100,8 @@ its own converter's input are the same in all four tiles and are left out.
 
 The imbalance that reaches a latch's differential output, (C(mp,sp) - C(mp,sn)) - (C(mn,sp) - C(mn,sn)) for
 the master and the same for the slave, is -0.13 fF for both latches now, against -6.06 fF before
-(doc/notes/lay-03). IP-IN and QP-QN include the drain junctions of the keepers that join each pair's outputs.
+(doc/notes/lay-03). IP-IN and QP-QN are the two output tracks of a pair, which run side by side over both
+tiles and carry opposite phases.
 
 ## 5. div2 bench
 
@@ -127,5 +128,7 @@ recorded.
 
 ## 6. Not done
 
-No dummy devices are drawn at the row ends. The latch-output load was not brought under about 59 fF, because
-the tracks must reach the four tile inputs across the block width.
+No dummy devices are drawn at the row ends. The innermost pair instances of the two latches are 7.4 um apart
+centre to centre, so a dummy one pair pitch (3.4 um) beyond each would need the latches 2.8 um further apart,
+which lengthens every latch output track. The latch-output load was not brought under about 59 fF, because the tracks must reach the four
+tile inputs across the block width.
