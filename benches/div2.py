@@ -12,21 +12,29 @@ import spicerun as sr  # noqa: E402
 FIN = 3.875e9
 
 # ---- CML source
-# cmlbuf a's output as quadgen sees it: 0.21 V a side about 0.75 V (its ss figures in doc/runs/quad_ss.md),
-# through its 810 ohm loads, with 60 ps edges (0 to 100 %)
+# cmlbuf a fully switched: 1 mA into its 810 ohm loads at ss, so 0.4 V a side open-circuit behind 810 ohm,
+# about 0.75 V, with 60 ps edges (0 to 100 %)
 SOURCE_CM = 0.75
-SOURCE_AMP = 0.21
+SOURCE_AMP = 0.4
 SOURCE_R = 810
 EDGE = 60e-12
 
 
 def source_lines(freq=FIN):
+    # The wave starts at its mean and repeats from its first peak: a pulse would start at one level and charge
+    # quadgen's clock coupling to a differential step that takes several of its 12 ns time constants to leave
     period = 1.0 / freq
-    width = period / 2 - EDGE
+    half = EDGE / 2
     low, high = SOURCE_CM - SOURCE_AMP, SOURCE_CM + SOURCE_AMP
-    pulse = f"{EDGE:.4e} {EDGE:.4e} {width:.4e} {period:.4e}"
-    return [f"Vsp sp 0 pulse({low} {high} 0 {pulse})",
-            f"Vsn sn 0 pulse({high} {low} 0 {pulse})",
+    times = [0.0, half, period / 2 - half, period / 2 + half, period - half, period + half]
+
+    def wave(first, second):
+        levels = [SOURCE_CM, first, first, second, second, first]
+        points = " ".join(f"{t:.5e} {v:.4f}" for t, v in zip(times, levels))
+        return f"pwl({points}) r={half:.5e}"
+
+    return [f"Vsp sp 0 {wave(high, low)}",
+            f"Vsn sn 0 {wave(low, high)}",
             f"Rsp sp ckq_p {SOURCE_R}",
             f"Rsn sn ckq_n {SOURCE_R}"]
 

@@ -5,7 +5,7 @@
 # ---- device sizes (um) -----------------------------------------------------------------------------
 # Magic's generator names a cell by a hash of its parameter text. Written as 2.0, the output NMOS and the
 # keeper PMOS hashed like the 3.0 um devices and took their shape, so their widths are integers.
-set tail_w      2.0  ;# finger width, eight fingers
+set tail_w      3.0  ;# finger width, eight fingers
 set tail_l      0.5
 set tail_nf     8
 set clk_w       3.0  ;# each clock device is two instances of four fingers
@@ -14,7 +14,7 @@ set clk_nf      4
 set pair_w      4.0  ;# pair and cross-coupled devices: two instances of two fingers each
 set pair_l      0.13
 set pair_nf     2
-set load_w      1.6
+set load_w      2.4
 set load_l      4.0
 set c1_w        20.0 ;# first coupling MIM, input to xi
 set c2_w        16.0 ;# second coupling MIM, ai to yi
@@ -42,7 +42,7 @@ set latch_dx    15.6 ;# latch centre from the block centre
 set pair_pitch  3.4  ;# keeps the pair sources 0.45 from the clock drains in the channel between them
 set clk_pitch   4.54 ;# puts the inner clock sources on the tail drains
 set clk_shift   0.0
-set load_dx     14.3 ;# load resistors from the latch centre
+set load_dx     13.9 ;# load resistors from the latch centre
 set track_dx    12.1 ;# latch-local tracks either side of the latch centre
 
 # ---- drawing primitives ----------------------------------------------------------------------------

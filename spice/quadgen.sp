@@ -17,28 +17,28 @@ XCcb ckb VSS cap_cmim w=25u l=25u                                               
 * ------------------------------------------------------------------------------------------------------------
 * Latch lm (master, transparent while CKP is low)
 * ------------------------------------------------------------------------------------------------------------
-XMlmt tlm VBN VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8                                 $ 800 uA, eight unit tails of 2/0.5 um, for swing into the larger converters
+XMlmt tlm VBN VSS VSS sg13_lv_nmos w=24u l=0.5u ng=8                                 $ 1.2 mA, twelve unit tails: the drawn output wiring needs the faster RC at ss
 XMlmcs slm gckn tlm VSS sg13_lv_nmos w=24u l=0.13u ng=8                              $ 24 um sets the clock pair's share of the quadrature error; wider loads cmlbuf
 XMlmch hlm gckp tlm VSS sg13_lv_nmos w=24u l=0.13u ng=8                              $ as XMlmcs
 XMlmd1 mn sn slm VSS sg13_lv_nmos w=16u l=0.13u ng=4                                 $ 16 um for matching at twice the unit current density of the former 8 um
 XMlmd2 mp sp slm VSS sg13_lv_nmos w=16u l=0.13u ng=4                                 $ as XMlmd1
 XMlmx1 mp mn hlm VSS sg13_lv_nmos w=16u l=0.13u ng=4                                 $ as XMlmd1, regenerates within half an input period
 XMlmx2 mn mp hlm VSS sg13_lv_nmos w=16u l=0.13u ng=4                                 $ as XMlmx1
-XRlmp VDD mp VSS rppd w=1.6u l=4u b=0                                                $ about 700 ohm at tt, 1.6 um wide for 0.8 mA
-XRlmn VDD mn VSS rppd w=1.6u l=4u b=0                                                $ as XRlmp
+XRlmp VDD mp VSS rppd w=2.4u l=4u b=0                                                $ about 470 ohm at tt, same swing at 1.2 mA; 2.4 um wide for it
+XRlmn VDD mn VSS rppd w=2.4u l=4u b=0                                                $ as XRlmp
 
 * ------------------------------------------------------------------------------------------------------------
 * Latch ls (slave, transparent while CKP is high)
 * ------------------------------------------------------------------------------------------------------------
-XMlst tls VBN VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8                                 $ as XMlmt
+XMlst tls VBN VSS VSS sg13_lv_nmos w=24u l=0.5u ng=8                                 $ as XMlmt
 XMlscs sls gckp tls VSS sg13_lv_nmos w=24u l=0.13u ng=8                              $ as XMlmcs
 XMlsch hls gckn tls VSS sg13_lv_nmos w=24u l=0.13u ng=8                              $ as XMlmcs
 XMlsd1 sn mp sls VSS sg13_lv_nmos w=16u l=0.13u ng=4                                 $ as XMlmd1
 XMlsd2 sp mn sls VSS sg13_lv_nmos w=16u l=0.13u ng=4                                 $ as XMlmd1
 XMlsx1 sp sn hls VSS sg13_lv_nmos w=16u l=0.13u ng=4                                 $ as XMlmx1
 XMlsx2 sn sp hls VSS sg13_lv_nmos w=16u l=0.13u ng=4                                 $ as XMlmx1
-XRlsp VDD sp VSS rppd w=1.6u l=4u b=0                                                $ as XRlmp
-XRlsn VDD sn VSS rppd w=1.6u l=4u b=0                                                $ as XRlmp
+XRlsp VDD sp VSS rppd w=2.4u l=4u b=0                                                $ as XRlmp
+XRlsn VDD sn VSS rppd w=2.4u l=4u b=0                                                $ as XRlmp
 
 * ------------------------------------------------------------------------------------------------------------
 * Converter i1: IP, three inversions from the master output mn
