@@ -144,9 +144,10 @@ The findings of the second review are listed in the table below.
      - The quad bench drives cmlbuf a from the tank's own amplitude and source impedance at the corner, mismatch
        on in both blocks. quadgen (and cmlbuf's pair) are sized for sigma <= 0.6 deg before drawing.
      - The quad bench drives cmlbuf a from the tank's own amplitude and source impedance (0.173 V a side
-       through 87.7 ohm at ss), with mismatch on in both blocks (``doc/runs/quad_ss.md``). Its worst error of
-       7.02 deg misses the row, so ``quad_err``, ``duty_max`` and the ``quadgen`` cell stay on the pending
-       list.
+       through 87.7 ohm at ss), with mismatch on in both blocks, into the extracted quadgen
+       (``doc/runs/quad_extracted_ss.md``). The resized quadgen gives 2.63 deg worst of 20 and a spacing sigma
+       of 1.29 deg, so ``quad_err`` stays on the pending list with its attempts in
+       ``doc/runs/quad_resize_ss.md``. Both duty rows are met (48.21 to 49.04 %).
    * - R14
      - Lock reported at a rail: a top band reaching only 3.865 GHz at N = 31 parks VCP at the rail, FB slips once
        in about 387 REF cycles, 256 slip-free cycles report lock, LOL follows and relock repeats without
@@ -203,7 +204,10 @@ The findings of the second review are listed in the table below.
        quadrature error.
      - high
      - AC-couple quadgen's clock inputs, then size the clock pairs, latches and converters for what remains.
-     - Not built yet: the ``quadgen`` cell on the pending list.
+     - quadgen's clock inputs are AC-coupled (``spice/quadgen.sp``). The quad bench at ss with mismatch in
+       cmlbuf a alone gives a spacing sigma of 0.08 deg, against 2.11 deg DC-coupled
+       (``doc/runs/quad_resize_ss.md``, section 4). What remains is quadgen's own and is on the pending list
+       under ``quad_err``.
    * - R21
      - Budgets were set without per-ns rates. The vco deck costs about 1.4 core-s per simulated ns and pll_top
        about 6.8, so the first CI was near 1,000 core-minutes on this machine kind.

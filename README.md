@@ -32,7 +32,7 @@ quadgen), and the decks `.include` it.
 ## 2. Blocks
 
 The table below gives each block's main figures. Every figure is a schematic figure from the run named in its
-row, and the records are in `doc/runs/`.
+row, except where the row says extracted, and the records are in `doc/runs/`.
 
 | block | file | figures | run |
 |---|---|---|---|
@@ -44,7 +44,7 @@ row, and the records are in `doc/runs/`.
 | vco + coil | `spice/vco.sp`, `spice/coil.sp` | 3.511 to 4.136 GHz (filter) at tt, α 0.143, 3.18 mW | CI 2026-12-22, `doc/runs/vco_tt.md` |
 | cmlbuf | `spice/cmlbuf.sp` | 1.22 mW at tt | `doc/runs/vco_tt.md` |
 | div23_cml, div23_tspc | `spice/div23_cml.sp`, `spice/div23_tspc.sp` | divides right up to 4.4 GHz at ss (6.0 GHz at tt), FBC high 2.04 ns at 3.875 GHz, ss | `make divider`, `doc/runs/divider_ss.md`, `divider_tt.md` |
-| quadgen | `spice/quadgen.sp` | 1.59 mW at ss | `make quad CORNER=ss`, `doc/runs/quad_ss.md` |
+| quadgen (drawn) | `spice/quadgen.sp`, `layout/quadgen.tcl` | 117.7 × 124.7 µm, drc and lvs clean; alone from a CML source 0.22 / 0.19 / 0.21 deg at tt / ss / ff extracted (0.10 / 0.11 / 0.07 schematic), 7.5 mW at tt extracted | `make div2-layout`, `signoff run signoff/quadgen.toml`, `doc/runs/quadgen_layout.md` |
 | pll_ctrl | `rtl/` | 20 self-checking cases, lock time 6.94 µs at tt in the model | `make logic`, `doc/runs/logic.md` |
 
 ## 3. Results
@@ -94,6 +94,8 @@ its note.
 - ngspice 45 with OSDI (the kit's PSP models) and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 - Icarus Verilog and Yosys for the logic. Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb, which
   `.ci/run` installs. GNU make.
+- Magic, and a Python with KLayout's module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), for quadgen's
+  layout.
 
 ## 5. Commands
 
@@ -112,11 +114,16 @@ after the pump is enabled, and `lock_err` is the largest error of its last micro
 cycles on transistors alone. `make loop FULL=1`
 runs the whole-transistor settling run instead (`doc/runs/loop_full_tt.md` has its time).
 
+`make div2-layout` draws quadgen with Magic from `layout/quadgen.tcl` (the kit's device generators placed and
+wired by coordinates), adds the EXTBlock layer that Magic leaves out of the GDS (`layout/finish_gds.py`), and
+extracts it with `signoff extract`. Every bench that holds quadgen then simulates the extraction, and
+`signoff/quadgen.toml` signs the drawn block off alone (drc, lvs, pex and bench `div2`).
+
 Other targets, each with `CORNER=tt|ss|ff`: `make vco`, `vco-sweep`, `vco-drift`, `vco-checks`, `pump`,
 `cp_offset`, `vforce`, `pfd`, `divider`, `tspc`, `quad`, `top_op`, `model` (`SWEEP=1` for the corner crossings),
 `logic`, `behav` (the behavioural loop, a design aid) and `signoff`. CI (`.ci/run`) installs what it uses, runs
-`make test`, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending`, and prints its
-wall time and core-minutes.
+`make test` and `make div2-layout`, then `signoff run` on each configuration in `signoff/`, prints
+`signoff/pending`, and prints its wall time and core-minutes.
 
 ## 6. Benches
 
@@ -143,6 +150,7 @@ it.
 | folder | contents |
 |---|---|
 | `spice/` | the blocks and `pll_top.sp` |
+| `layout/` | quadgen's Magic script, the GDS finishing and plot script, and a per-net capacitance report |
 | `rtl/`, `tb/` | pll_ctrl and its cocotb bench, with the d_cosim wrapper in `tb/cosim/` |
 | `benches/` | bench scripts (`spicerun.py` runs decks, `measure.py` measures waveforms) |
 | `model/` | block figures, loop model, lock model and loop-filter sizing |

@@ -2,8 +2,11 @@
 
 The layout of the resized `spice/quadgen.sp` is drawn by `layout/quadgen.tcl` with the kit's Magic device
 generators, finished by `layout/finish_gds.py` (EXTBlock over the rppd bodies, Rppd.d) and extracted by
-`signoff extract`. The schematic has no wire-load capacitors, because extraction supplies them. Every figure
-below is from layout commit cce2f9b, 2026-12-22 21:34 UTC, unless a row names another commit.
+`signoff extract`. The schematic has no wire-load capacitors, because extraction supplies them. The verdicts,
+the latch-output capacitances and the div2 figures of the final layout are from commit 25980aa, 2026-12-22
+22:00 to 22:10 UTC, where the latch tails carry 1.2 mA into 470 ohm loads (doc/notes/lay-04). The other
+figures are from layout commit cce2f9b, 21:34 UTC, whose latches drew 800 uA into 700 ohm, unless a row names
+another commit.
 
     make div2-layout
     signoff run signoff/quadgen.toml --only drc,lvs,pex
@@ -22,7 +25,7 @@ run.
 | drc | PASS | kit KLayout deck; density and antenna rules not run by signoff |
 | lvs | PASS | Magic extraction matched by netgen against the resized netlist |
 | pex | PASS | capacitance only (parasitics = "c") |
-| div2 at tt, ss, ff | see section 5 | the extracted block does not divide within the bench's window at tt and ss |
+| div2 at tt, ss, ff | met | 0.22, 0.19 and 0.21 deg on the extraction of 25980aa (section 5); cce2f9b did not divide at ss |
 
 The block measures 117.7 x 124.7 um. The figures of the run are listed below.
 
@@ -63,11 +66,11 @@ The total extracted capacitance of each net, coupling included, is listed below 
 
 | nets | 6fa01df (fF) | cce2f9b (fF) |
 |---|---|---|
-| mn, mp, sn, sp | 36.06, 36.38, 36.11, 36.27 | 59.58, 59.18, 59.71, 59.05 |
+| mn, mp, sn, sp | 36.06, 36.38, 36.11, 36.27 | 59.58, 59.18, 59.71, 59.05 (25980aa: 59.68, 59.82, 60.08, 59.40) |
 | clocks at the latches (CKP, CKN before; gckp, gckn now) | 19.59, 19.58 | 31.22, 31.11 |
 | CKP, CKN (pins, now on the clock MIMs) | | 9.08, 9.08 |
 | ckb | | 20.18 |
-| tlm, tls | 13.66, 13.66 | 24.40, 24.42 |
+| tlm, tls | 13.66, 13.66 | 24.40, 24.42 (25980aa: 25.66, 25.68) |
 | slm, sls | 17.73, 17.73 | 28.81, 28.81 |
 | hlm, hls | 16.13, 16.13 | 26.61, 26.65 |
 | xi2, xi1, xq2, xq1 | 8.55, 8.53, 8.53, 8.48 | 15.07, 15.85, 15.08, 15.85 |
@@ -105,8 +108,25 @@ tiles and carry opposite phases.
 
 ## 5. div2 bench
 
-The div2 bench (the block alone from a 3.875 GHz CML source, no mismatch) gave the following on the
-extraction of this layout and on the schematic. The row div2_quad_err asks for at most 2 deg.
+The div2 bench drives the block alone, with no mismatch, from a 3.875 GHz CML source. The source is cmlbuf a
+fully switched, 0.4 V a side open-circuit behind 810 ohm, a wave with 60 ps edges that starts at its mean. It
+gave the following on the extraction of commit 25980aa (`signoff sim signoff/quadgen.toml div2`, all three
+corners in one run). The row div2_quad_err asks for at most 2 deg.
+
+| corner | quad_err (deg) | ip>qp | qp>in | in>qn | qn>ip | duty (%) | quadgen power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.2159 | 90.108 | 89.805 | 90.011 | 90.075 | 49.27 to 49.30 | 7.501 |
+| ss | 0.1904 | 90.084 | 89.829 | 90.022 | 90.064 | 48.98 to 48.99 | 5.815 |
+| ff | 0.2094 | 90.117 | 89.814 | 89.967 | 90.102 | 49.41 to 49.44 | 9.405 |
+
+The schematic with the same source (`CORNER=C python3 benches/div2.py`, commit 25980aa) gives 0.0982, 0.1069
+and 0.0654 deg at tt, ss and ff, with duty cycles of 49.58 to 49.60, 49.55 to 49.57 and 49.70 % and 6.287,
+5.048 and 7.767 mW. The layout adds about 0.1 deg to the block's own quadrature error at every corner, with
+qp>in the shortest spacing, and 1.3 mW at tt.
+
+The former div2 source was a pulse of 0.21 V a side behind 810 ohm, which started one clock side at each level
+and gave quadgen about half of cmlbuf's real drive (doc/notes/lay-04). With it, and with latches of 800 uA into
+700 ohm, the bench gave the figures below.
 
 | netlist | corner | quad_err (deg) | ip>qp | qp>in | in>qn | qn>ip | fout (GHz) |
 |---|---|---|---|---|---|---|---|
@@ -117,14 +137,6 @@ extraction of this layout and on the schematic. The row div2_quad_err asks for a
 | schematic | ss | 22.16 | 73.395 | 106.872 | 73.370 | 106.623 | 1.93966 |
 | schematic | ff | 11.57 | 82.523 | 97.621 | 82.351 | 97.647 | 1.93866 |
 | extracted, 6fa01df (former netlist) | ss | 5.69 | 92.38 | 84.31 | 95.36 | 87.95 | 1.9375 |
-
-On the extraction the divider gives no output edges at ss and about half of them at tt within the bench's
-window. The schematic alone divides at every corner, so the failure comes with the extracted wiring on the
-latch outputs and clocks. The schematic's own quadrature error is far above the 0.3 deg aimed for the block at
-every corner, and its output frequency is up to 0.1 % above half the input. This suggests that the coupled
-nodes, with time constants of about 12 ns, have not settled when the bench's window opens at 23 ns. Neither
-point was investigated with a committed command, so no systematic quadrature error of the layout alone is
-recorded.
 
 ## 6. Not done
 
