@@ -47,7 +47,9 @@ converters.
 Attempt a1 stopped the bench ("output ip has 13 rising / 13 falling edges"), because the first stage's
 cross-coupling outweighed its small input and the outputs missed edges. In a2 the group with mismatch in
 cmlbuf a alone gave 0.057 deg of spacing sigma, against 2.11 deg with the clock pairs DC-coupled. Attempt d3
-is the design of section 1.
+is the design of section 1. Once drawn, the extraction of d3 did not divide at ss, and its latches were changed to 1.2 mA into
+470 ohm (doc/notes/lay-04). With that change the rows' case on the extracted quadgen gives 2.63 deg worst of
+20 and a spacing sigma of 1.29 deg, with duty cycles of 48.21 to 49.04 % (doc/runs/quad_extracted_ss.md).
 
 ## 4. Results of the design
 
