@@ -32,6 +32,7 @@ T_CAP         = 4e-6          # settling run after release at most: the lock-tim
 T_CHUNK       = 0.1e-6        # settling run: stretch between checks
 SETTLE_STEP   = "2p"          # settling run: first step
 SETTLE_MAX    = "40p"         # settling run: largest step (150 ps moved the edge errors by up to 35 ps)
+LOGIC_RAMPS   = (200e-12, 300e-12, 150e-12)  # settling run: pll_ctrl's output ramps, in the order tried
 F_BAND0       = 4.0e9         # f(VMID) of band 0, first guess of the band walk only
 F_STEP        = 50e6          # band step, the walk's jumps only
 KVCO_GUESS    = 450e6         # staircase placement only
@@ -588,7 +589,7 @@ def slot_pwl(levels, t0, period, vdd, ramp=100e-12):
     return step_pwl(steps, ramp)
 
 
-def logic_part(vdd, words):
+def logic_part(vdd, words, ramp=200e-12):
     """pll_ctrl by d_cosim, its reset and write port, and the outputs that drive the pump."""
     lines = [f"Vrst rst_s 0 pwl(0 0 {T_RESET:.6g} 0 {T_RESET + 100e-12:.6g} {vdd} 1 {vdd})",
              "Rrst rst_s rst_n 50", "Crst rst_n 0 5f"]
@@ -600,9 +601,9 @@ def logic_part(vdd, words):
     # and the d_cosim model get explicit delays, because their default is 1 ns. Icarus can't step back, so a
     # time step that ngspice rejects after the logic has moved on ends the run (a time reversal). The deck
     # keeps the trtol of 1 that XSPICE sets, and the outputs ramp over 200 ps: with 50 ps the pump's enable
-    # at ss caused such a rejection (note logic-04).
+    # at ss caused such a rejection (note logic-04). settling_run takes another ramp where one still occurs.
     lines += [f".model logic_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p",
-              f".model logic_out dac_bridge out_low=0 out_high={vdd:g} t_rise=200p t_fall=200p",
+              f".model logic_out dac_bridge out_low=0 out_high={vdd:g} t_rise={ramp:.4g} t_fall={ramp:.4g}",
               '.model pll_ctrl d_cosim simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p',
               f"ain [{' '.join(LOGIC_IN)}] [{' '.join('d_' + x for x in LOGIC_IN)}] logic_in",
               f"actrl [{' '.join('d_' + x for x in LOGIC_IN)}] [{' '.join('o_' + x for x in LOGIC_OUT)}] pll_ctrl",
@@ -613,7 +614,7 @@ def logic_part(vdd, words):
     return "\n".join(lines) + "\n"
 
 
-def settling_deck(fit, load, n_meas, fbc, tail_en, n, band, jump, vmid):
+def settling_deck(fit, load, n_meas, fbc, tail_en, n, band, jump, vmid, ramp=200e-12):
     """The settling run's deck. fbc: FBC's lead on FB and its high time in VCO cycles; jump: the accumulator's
     phase step (cycles) once the pump is enabled; vmid: VCP, C1 and VTUNE at the start, as VFORCE holds them."""
     vdd = sr.corner()["vdd"]
@@ -633,7 +634,7 @@ xlf vcp vtune 0 lf
 Vref refi 0 pulse(0 {vdd} {TREF - 15e-12:.6g} 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})
 xsr refi ref_p vdd 0 bench_shaper
 Cwr ref_p 0 20f
-{logic_part(vdd, register_words(n, tail_en, band))}
+{logic_part(vdd, register_words(n, tail_en, band), ramp)}
 * phase accumulator, held until the pump is enabled: x = integral of (f(VTUNE)/N - fref) dt, in cycles
 Cx x 0 1n
 Bx 0 x I = 1n*(v(run)*({accumulator_f_text(fit)}/{n_meas} - {FREF}))
@@ -775,21 +776,40 @@ def settling_run(fit, load, n_meas, fbc, tail_en, n, band, vmid, folder, cap=T_C
     """pll_ctrl from reset with manual band drives the pump through BIAS into ACQUIRE. The filter starts at
     VMID and pll_ctrl is built with a BIAS wait of BIAS_WAIT cycles. The run goes on until the edge error has
     held within HOLD_TOL for the judged microsecond and the lock flag is up, checking every T_CHUNK, or to its
-    cap. A run that never held within the specification's 25 ps for a microsecond is no pass."""
+    cap. A run that never held within the specification's 25 ps for a microsecond is no pass.
+
+    Icarus can't step back, so a time step that ngspice rejects just after a logic event ends a run with a
+    time reversal. Such a run is made again with the next of LOGIC_RAMPS, from the start; any other error,
+    and a reversal with the last ramp, ends the bench."""
+    for k, ramp in enumerate(LOGIC_RAMPS):
+        name = "settle" if k == 0 else f"settle_ramp{ramp * 1e12:.0f}p"
+        try:
+            res = settling_attempt(fit, load, n_meas, fbc, tail_en, n, band, vmid, folder, cap, ramp, name)
+        except sr.SimError as e:
+            if "time reversal" not in str(e) or k == len(LOGIC_RAMPS) - 1:
+                raise
+            say(f"run: settling run with {ramp * 1e12:.0f} ps logic output ramps ended in a d_cosim time "
+                f"reversal ({e}); made again with {LOGIC_RAMPS[k + 1] * 1e12:.0f} ps")
+            continue
+        res["ramp"] = ramp
+        return res
+
+
+def settling_attempt(fit, load, n_meas, fbc, tail_en, n, band, vmid, folder, cap, ramp, name):
     cosim = cosim_module()
     vdd = sr.corner()["vdd"]
     f0 = float(accumulator_f(fit, vdd / 2))
     jump = -PHASE_STEP * FREF - (f0 / n_meas - FREF) * (TREF - 2.4e-9)
     vectors = ["v(ref_p)", "v(fb_p)", "v(vtune)", "v(vcp)", "v(xlf.nz)", "v(up)", "v(dn)", "v(cpen)",
                "v(l_locked)"]
-    text = sr.deck(settling_deck(fit, load, n_meas, fbc, tail_en, n, band, jump, vmid), "settling run",
+    text = sr.deck(settling_deck(fit, load, n_meas, fbc, tail_en, n, band, jump, vmid, ramp), "settling run",
                    ["bias", "pfd", "cp", "lf"])
     try:
         cosim.build(folder, bias_cycles=BIAS_WAIT)
     except (cosim.CosimError, OSError) as e:
         raise sr.SimError(f"pll_ctrl for d_cosim could not be built: {e}")
     t, t_rel, capped = T_PHASE, None, False
-    with sr.Session(text, folder, "settle", kind="settling run") as s:
+    with sr.Session(text, folder, name, kind="settling run") as s:
         s.tran_until(t, f"tran {SETTLE_STEP} {RELEASE_MAX + cap:.6g} 0 {SETTLE_MAX}")
         w = s.fetch(vectors)
         s.cmd(f"alter vxc dc = {path_offset(w, vdd, 0.0) * FREF:.8g}")
@@ -1289,7 +1309,7 @@ def main():
 
     t_run = res["t_ref_all"][-1] - res["t_rel"]
     say(f"run: settling run (transistor bias, pfd, cp, lf; pll_ctrl by d_cosim from reset with manual band "
-        f"and a BIAS wait of {BIAS_WAIT} REF cycles, filter from VMID; "
+        f"and a BIAS wait of {BIAS_WAIT} REF cycles, outputs ramped over {res['ramp'] * 1e12:.0f} ps, filter from VMID; "
         f"phase accumulator from the staircase fit, VTUNE loaded by the fitted C(VTUNE); FB "
         f"{PHASE_STEP * 1e9:.0f} ns late), pump enabled by the logic at {res['t_rel'] * 1e6:.3f} us, stopped "
         f"{t_run * 1e6:.2f} us later, once the edge error had held within {HOLD_TOL * 1e12:.0f} ps for "
