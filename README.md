@@ -49,9 +49,10 @@ row, except where the row says extracted, and the records are in `doc/runs/`.
 
 ## 3. Results
 
-The rows below come from the CI run on a clean clone of 2026-12-22 16:09 UTC (`doc/runs/ci_2026-12-22_1609.md`,
-commit 81a0f93). Every figure is a schematic figure, and bw, pm and the lock times are model figures. That run
-ended SIGNOFF OPEN, with every miss on the pending list.
+The rows below come from the CI run on a clean clone of 2026-12-22 23:15 UTC (`doc/runs/ci_2026-12-22_2226.md`,
+commit 2d0f75b). quadgen is its extracted layout in every bench, every other block is its schematic, and bw, pm
+and the lock times are model figures. That run ended SIGNOFF OPEN for baztailpll, with every miss on the
+pending list, and SIGNOFF PASS for quadgen alone (`signoff/quadgen.toml`).
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -62,18 +63,36 @@ ended SIGNOFF OPEN, with every miss on the pending list.
 | pm_filter / _fallback (deg) | ≥ 55 | 61.7 / 62.0 | 62.4 / 62.8 | 60.5 / 60.2 |
 | lock_filter / _fallback (µs) | ≤ 20 | 6.94 / 6.94 | 6.94 / 7.28 | 6.94 / 7.01 |
 | locked_filter / _fallback | 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| lock_err_filter / _fallback (ps) | ≤ 25 | 18.40 / 16.56 | 19.04 / 22.73 | 19.74 / 18.91 |
-| step_err_filter / _fallback (%) | ≤ 20 | 7.11 / 5.80 | 4.73 / 9.61 | 5.35 / 5.46 |
+| lock_err_filter / _fallback (ps) | ≤ 25 | 18.82 / 18.93 | 18.68 / 24.41 | 16.98 / 14.67 |
+| step_err_filter / _fallback (%) | ≤ 20 | 6.74 / 6.69 | 5.76 / 10.50 | 5.51 / 5.20 |
 | count_err_filter / _fallback | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| correction_filter / _fallback (mV) | ≥ 0.5 | 0.83 / 4.21 | 4.03 / 6.25 | 5.61 / 6.91 |
-| power_filter / _fallback (mW) | ≤ 50 at tt | 11.77 / 11.95 | | |
-| quad_err (deg, 20 mismatch samples) | ≤ 2 at ss | | **7.02** (pending) | |
-| duty_min / duty_max (%, 20 samples) | 48 … 52 at ss | | 48.81 / **52.66** (pending) | |
+| correction_filter / _fallback (mV) | ≥ 0.5 | 1.04 / 4.35 | 4.22 / 6.38 | 5.55 / 6.99 |
+| power_filter / _fallback (mW) | ≤ 50 at tt | 17.14 / 17.24 | | |
+| quad_err (deg, 20 mismatch samples, extracted quadgen) | ≤ 2 at ss | | **2.63** (pending) | |
+| div2_quad_err (deg, quadgen alone, extracted, `signoff/quadgen.toml`) | ≤ 2 | 0.22 | 0.19 | 0.21 |
+| duty_min / duty_max (%, 20 samples, extracted quadgen) | 48 … 52 at ss | | 48.21 / 49.04 | |
 | logic_failures, logic_calfail, logic_reset_x | 0, 1, 0 | 0, 1, 0 | | |
 
-Both faults of the configuration were caught in that run. The logic fault (a lock detector that ignores VWIN)
-fails logic_failures, and the filter fault (R3 ten times too long) fails pm_filter. The rows rj, ref_spur,
+All three faults were caught in that run. The logic fault (a lock detector that ignores VWIN) fails
+logic_failures, the filter fault (R3 ten times too long) fails pm_filter, and the layout fault of quadgen (its
+latch loads drawn 0.2 µm too far out) fails drc. The rows rj, ref_spur,
 pn_gain and the flow rows have no bench yet.
+
+quadgen's quadrature error on the schematic and on the extraction is compared below (runs at ss; the schematic
+figures are from `doc/runs/quad_resize_ss.md` and `CORNER=ss python3 benches/div2.py`, the extracted ones from
+`doc/runs/quad_extracted_ss.md` and `doc/runs/quadgen_layout.md`). The schematic mismatch run predates the
+latches' change to 1.2 mA, so the two mismatch figures are of slightly different latches.
+
+| figure at ss | schematic | extracted |
+|---|---|---|
+| quad_err, cmlbuf a + quadgen, worst of 20 samples (deg) | 5.03 | 2.63 |
+| spacing sigma over the 20 samples (deg) | 1.59 | 1.29 |
+| duty cycle over the 20 samples (%) | 49.26 to 50.05 | 48.21 to 49.04 |
+| quad_err of quadgen alone, no mismatch (deg) | 0.11 | 0.19 |
+
+The layout is `doc/plots/quadgen_layout.png` (`layout/finish_gds.py --plot`).
+
+![quadgen layout](doc/plots/quadgen_layout.png)
 
 The lock transients of the loop benches are `doc/plots/lock_<corner>_<mode>.png` (stand-alone runs named in
 `doc/runs/loop_<corner>.md`), the model's lock transient with band search is `doc/plots/model_lock_tt.png` and
@@ -141,8 +160,11 @@ in section 3.
 | `model` | block figures, loop model, lock time with the RTL | 9.3 / 9.2 / 9.5 | 8.2 to 8.8 | 8 |
 | `logic` | cocotb bench of pll_ctrl on Icarus, once | 0.5 | 0.6 | 2 |
 
-The whole CI took 38 minutes of wall time and 262.7 core-minutes. That is over the 240 aimed at and under the
-480 ceiling. The loop benches are the excess, at about 2.4 times their budget, and `doc/notes/loop-07-ci-time.md` says what it would take to bring them within
+That run took 38 minutes of wall time and 262.7 core-minutes. The CI run of 23:15 UTC, with the
+extracted quadgen and two settling runs repeated after a time reversal (note logic-05), took 45 minutes and 299.6
+core-minutes (`doc/runs/ci_2026-12-22_2226.md`). That is over the 240 aimed at and under the
+480 ceiling. `signoff/quadgen.toml` adds bench `div2` (quadgen alone, one run a corner) and the drawn checks,
+about 2 minutes of wall time in that run. The loop benches are the excess, at about 2.4 times their budget, and `doc/notes/loop-07-ci-time.md` says what it would take to bring them within
 it.
 
 ## 7. Folders
