@@ -146,18 +146,19 @@ Other targets, each with `CORNER=tt|ss|ff`: `make vco`, `vco-sweep`, `vco-drift`
 
 ## 6. Benches
 
-The benches of `signoff/baztailpll.toml` are listed below with their cost in the CI run of 2026-12-22 17:46 UTC
-(`doc/runs/ci_2026-12-22_1746.md`, commit 384084c), in which every bench and corner ran side by side on 8 cores.
-Each runs one ngspice a run folder, one thread a run. That run printed the same figures as the run of 16:09 UTC
-in section 3.
+The benches of `signoff/baztailpll.toml` are listed below with the core-minutes that each printed in the CI run
+of 2026-12-22 23:15 UTC (`doc/runs/ci_2026-12-22_2226.md`, commit 2d0f75b), in which every bench and corner ran
+side by side on 8 cores. The wall times, the quad bench's and the logic bench's cost are from the CI run of
+17:46 UTC (`doc/runs/ci_2026-12-22_1746.md`), because the later run's were not read. Each bench runs one ngspice
+a run folder, one thread a run.
 
 | bench | what it runs | core-min tt / ss / ff | wall min a corner | budget (core-min a corner) |
 |---|---|---|---|---|
-| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 11.1 / 10.8 / 11.4 | 8.7 to 9.0 | 10 |
-| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 26.5 / 29.3 / 28.1 | 17.5 to 20.5 (settling run) | 12 |
-| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 28.4 / 31.7 / 28.5 | 17.5 to 23.4 (settling run) | 12 |
+| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 9.7 / 9.5 / 10.1 | 8.7 to 9.0 | 10 |
+| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 25.9 / 31.5 / 30.5 | 17.5 to 20.5 (settling run) | 12 |
+| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 29.0 / 34.0 / 30.9 | 17.5 to 23.4 (settling run) | 12 |
 | `quad` | cmlbuf a + quadgen from the tank's own drive, 20 mismatch samples at ss | not printed (16.0 wall minutes over the samples) | 0.7 to 1.0 a sample | 12 in all |
-| `model` | block figures, loop model, lock time with the RTL | 9.3 / 9.2 / 9.5 | 8.2 to 8.8 | 8 |
+| `model` | block figures, loop model, lock time with the RTL | 8.3 / 8.2 / 8.4 | 8.2 to 8.8 | 8 |
 | `logic` | cocotb bench of pll_ctrl on Icarus, once | 0.5 | 0.6 | 2 |
 
 That run took 38 minutes of wall time and 262.7 core-minutes. The CI run of 23:15 UTC, with the

@@ -49,3 +49,17 @@ bench that holds it, and every other block is its schematic. bw, pm and lock com
 Power at tt rose from 11.77 mW (`doc/runs/ci_2026-12-22_1609.md`) with the resized quadgen, which draws 7.5 mW
 at tt alone (`doc/runs/quadgen_layout.md`). Both settling runs at ss ended in a time reversal with 200 ps ramps
 and ran through with 300 ps.
+
+## 3. Bench costs of the second run
+
+Each bench's cost as its command log printed it (vco: bench_core_s, model: model_core_s, loop benches: the cost
+of all runs). The quad and logic benches print no cost of their own.
+
+| bench | tt core-min | ss core-min | ff core-min |
+|---|---|---|---|
+| vco | 9.7 | 9.5 | 10.1 |
+| loop_filter | 25.9 | 31.5 | 30.5 |
+| loop_fallback | 29.0 | 34.0 | 30.9 |
+| model | 8.3 | 8.2 | 8.4 |
+
+The ss loop costs include the settling runs that ended in a time reversal with 200 ps ramps.
