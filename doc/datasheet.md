@@ -187,8 +187,8 @@ next REF edge without a search. The results in section 7 were measured at N = 30
 
 ## 6. Operating conditions
 
-Every result is judged at the three corners below, which hold the specification's extremes of process, supply,
-temperature and passives.
+The rows are judged at the three corners below, which hold the specification's extremes of process, supply,
+temperature and passives. A row that names fewer corners is judged at those alone.
 
 | corner | process | supply | temperature | resistors, capacitors, bipolars |
 |---|---|---|---|---|
