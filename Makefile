@@ -13,7 +13,8 @@ N_fallback = 30
 N ?= $(N_$(TAIL))
 RUNS = build/bench
 
-.PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff logic model vco-sweep vco-drift vco-checks cp_offset top_op div2-layout
+.PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff logic model vco-sweep vco-drift vco-checks cp_offset top_op div2-layout \
+        datasheet
 
 # the main job: the closed loop on transistors at one corner (tt, filter mode by default).
 # FULL=1: the whole-transistor settling run instead (hours at tt: doc/runs/loop_full_tt.md)
@@ -102,3 +103,9 @@ div2-layout:
 	grep -q "No errors found" build/layout/magic.log
 	$(PYTHON_EXE) layout/finish_gds.py build/layout/quadgen.gds
 	signoff extract signoff/quadgen.toml
+
+# the datasheet's results tables from sign-off values files (RUN: date, time and commit of the run)
+VALUES ?= build/signoff/baztailpll/spec/values.csv build/signoff/quadgen/spec/values.csv
+RUN ?=
+datasheet:
+	$(PYTHON) doc/datasheet.py $(VALUES) --run "$(RUN)"

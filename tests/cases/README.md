@@ -46,3 +46,7 @@ only, so their cases are the constants `VFORCE_MEAS` and `CPOFF_*` of `make_case
 | `bad_time_back.txt` | `BAD` | time going backwards |
 
 The `.txt` suffix is deliberate: the work tree's `.gitignore` ignores `*.dat` (simulation output).
+
+The `datasheet_*` files (values, limits, configuration, pending list, datasheet) are hand-written inputs of
+`tests/test_datasheet.py`, and `datasheet_ci_2026-12-22.csv` holds the figures of `doc/runs/ci_2026-12-22_2226.md`
+typed in.
