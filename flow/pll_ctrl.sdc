@@ -5,7 +5,8 @@
 # --------------------------------------------------------------------------------------------------------------------
 # Clocks
 # --------------------------------------------------------------------------------------------------------------------
-# REF's duty runs from 45 to 55 %, and the high pulse is taken at 45 %. Every flop uses the rising edge alone.
+# REF is taken with a duty of 45 to 55 %, as in the logic bench, and its high pulse at 45 %. Every flop uses the
+# rising edge alone.
 set ref_period  8.000
 set ref_high    3.600
 create_clock -name ref -period $ref_period -waveform [list 0 $ref_high] [get_ports ref_clk]
