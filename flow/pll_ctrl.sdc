@@ -89,7 +89,8 @@ set_false_path -hold -from $gray_launch -to $gray_capture
 set_max_delay $ref_period -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# vwin comes from the window comparator with no relation to REF and is counted over 16 cycles before it acts.
-# The path is bounded to half a REF period, so the bits of the run counter take a change at most a cycle apart.
+# vwin comes from the window comparator with no relation to REF and reaches only the first flop of its two-flop
+# synchroniser. The zero input delay puts that flop under a clock, and the path is bounded to half a REF period.
+set_input_delay 0 -clock ref [get_ports vwin]
 set_max_delay [expr {$ref_period / 2}] -ignore_clock_latency -from [get_ports vwin]
 set_false_path -hold -from [get_ports vwin]

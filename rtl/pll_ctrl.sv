@@ -48,6 +48,7 @@ module pll_ctrl
   logic                  lock_ok;
   logic                  vwin_high;
   logic                  lol_event;
+  logic [1:0]            vwin_sync;
 
   // ---------------------------------------------------------------------------
   // Reset release on REF
@@ -60,6 +61,17 @@ module pll_ctrl
   end
 
   assign ref_rst_n = ref_release[1];
+
+  // ---------------------------------------------------------------------------
+  // VWIN synchroniser
+  // ---------------------------------------------------------------------------
+  // VWIN is the pump's window comparator, asynchronous to REF.
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n)
+      vwin_sync <= 2'b00;
+    else
+      vwin_sync <= {vwin_sync[0], vwin};
+  end
 
   // ---------------------------------------------------------------------------
   // Blocks
@@ -126,7 +138,7 @@ module pll_ctrl
     .rst_n      (ref_rst_n),
     .run        (cp_en),
     .count      (count),
-    .vwin       (vwin),
+    .vwin       (vwin_sync[1]),
     .lock_ok    (lock_ok),
     .vwin_high  (vwin_high),
     .lol_event  (lol_event)

@@ -6,7 +6,8 @@ pll_ctrl is the control logic of baztailpll. It is synthesisable SystemVerilog, 
 is made of four blocks: the register file `regs`, the sequencer and band search `seq`, the frequency counter
 `fcount` and the lock detector `lockdet`. Constants and state codes are in `pll_ctrl_pkg`. Everything runs on
 REF except the Gray counter in `fcount`, which is clocked by FBC. The asynchronous active-low reset clears every
-flop at once, and its release is synchronised by two flops on REF and by two flops on FBC.
+flop at once, and its release is synchronised by two flops on REF and by two flops on FBC. VWIN, the pump's
+window comparator, is asynchronous to REF and passes two flops on REF before the lock detector counts it.
 
 From reset the logic brings the loop up with its preset codes (N = 31, filter mode, pump code 1) and no
 register write. It precharges the filter through VFORCE, picks the VCO band by counting FB cycles, closes the

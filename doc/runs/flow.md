@@ -14,19 +14,20 @@ The run is described in the table below.
 
 | item | value |
 |---|---|
-| date | 2026-12-23, 03:41 UTC, exit status 0 |
-| commit | 255d039 |
+| date | 2026-12-23, 04:15 UTC, exit status 0 |
+| commit | a1ee97e with the VWIN synchroniser of `rtl/pll_ctrl.sv` and its SDC lines, committed with this record |
 | run folder | `build/flow/` (`$SIGNOFF_DIR` under signoff) |
 | tools | OpenROAD 26Q2 (`openroad -version`), OpenROAD-flow-scripts in `/opt/orfs/flow`, Yosys 0.69 with its built-in read_slang, OpenSTA 3.1.0 |
 | kit | IHP SG13G2 0.3.0, the platform's Liberty `sg13g2_stdcell_slow_1p08V_125C` and `sg13g2_stdcell_fast_1p32V_m40C` |
-| cores | 2 (`NUM_CORES=2`), on a machine shared with other benches |
-| wall time | 140.9 s (81 s of it in detailed routing) |
-| core time | 198.5 s (3.3 core-minutes against a budget of 10) |
+| cores | 2 (`NUM_CORES=2`), on a machine shared with six other benches' runs (load average near 7) |
+| wall time | 249.4 s |
+| core time | 420.1 s (7.0 core-minutes against a budget of 10) |
 
-The same figures came from `signoff sim signoff/baztailpll.toml flow --corner tt` at 03:37 UTC on the files of
-that commit, and it judged all six rows met. Three earlier runs of the same settings, the first two with REF's
-high pulse at 50 %, gave the same slacks to the last digit. No row failed in any run, so no attempt is recorded
-beyond this one.
+An earlier run at 03:41 UTC on commit 255d039, before the VWIN synchroniser, gave setup slacks of 1.7100 and
+2.9831 ns and hold slacks of 0.2242 and 0.0658 ns at slow and fast, with 1131 cells. `signoff sim
+signoff/baztailpll.toml flow --corner tt` on that commit judged all six rows met. The first run with the
+synchroniser stopped because `vwin_sync[0]` had no clock on its data input, and the zero input delay of
+section 4 closed it (note logic-06). No row failed in any run, so no attempt is recorded beyond these.
 
 ## 2. Figures
 
@@ -35,15 +36,15 @@ The script printed the following.
 ```
 # DRC markers 0, antenna nets 0 after detailed routing
 route_violations = 0
-setup_slack_slow_ns = 1.7100
-hold_slack_slow_ns = 0.2242
-setup_slack_fast_ns = 2.9831
-hold_slack_fast_ns = 0.0658
+setup_slack_slow_ns = 1.7252
+hold_slack_slow_ns = 0.2093
+setup_slack_fast_ns = 3.0014
+hold_slack_fast_ns = 0.0525
 pulse_width_violations = 0
-cells = 1131
-cell_area_um2 = 18637.5
-flow_wall_s = 140.9
-flow_core_s = 198.5
+cells = 1090
+cell_area_um2 = 18212.9
+flow_wall_s = 249.4
+flow_core_s = 420.1
 ```
 
 route_violations is the detailed router's last count of DRC markers, which must agree with the markers in its
@@ -96,7 +97,7 @@ The ports are constrained as listed below.
 | `rdata` | output delay 2.0 ns max, 0 min, 20 fF | the bus captures on the next REF edge with a quarter period outside |
 | `p`, `band`, `icp`, `tail_en`, `cp_en`, `vforce`, `locked`, `lol`, `cal_fail` | output delay 0 against REF | static levels, each settled within the REF cycle that sets it |
 | `fbc` | driven by sg13g2_inv_2, 40 fF | pll_top's second FBC inverter and its 200 um of route |
-| `vwin` | driven by sg13g2_inv_1, 20 fF | the pump's window comparator output stage and its 100 um of route |
+| `vwin` | input delay 0 against REF, driven by sg13g2_inv_1, 20 fF | the pump's window comparator output stage and its 100 um of route, unrelated to REF |
 | `fb` | none | no load in pll_ctrl |
 
 The loads on the analog controls are the gates that each one drives in `spice/`, at 1.8 fF per um of gate width,
@@ -125,11 +126,11 @@ timing exceptions are listed below, each with the paths it matches in the routed
 | set_false_path -hold, the same | the same | hold has no meaning across the unrelated clocks |
 | set_max_delay 8.0 ns -ignore_clock_latency from `rst_n` | the clear pins of `ref_release[1:0]` and `fbc_release[1:0]` | reset is asynchronous and each release is taken again by two flops on its own clock |
 | set_false_path -hold from `rst_n` | the same | as above |
-| set_max_delay 4.0 ns -ignore_clock_latency from `vwin` | the five flops of the VWIN run counter | the bits take a change at most a cycle apart |
+| set_max_delay 4.0 ns -ignore_clock_latency from `vwin` | the first flop of the VWIN synchroniser, `vwin_sync[0]` | half a REF period leaves the second flop a settling time of one period |
 | set_false_path -hold from `vwin` | the same | vwin has no relation to REF |
 
-Note that `vwin` enters the run counter without a synchroniser in the RTL. The bound above keeps the counter's
-bits together, but it does not remove the chance of a metastable capture when VWIN changes near a REF edge.
+VWIN passes two flops on REF before the lock detector's run counter, so a change near a REF edge can only move
+the count by a cycle.
 
 ## 5. Layout
 
@@ -138,17 +139,17 @@ The routed block is described in the table below. The figures are read from the 
 
 | figure | value |
 |---|---|
-| standard cells (fill excluded) | 1131 |
-| flip-flops | 169 (sg13g2_dfrbpq_1) |
-| clock buffers, clock inverters | 46, 11 |
-| timing repair buffers | 121 |
-| cell area | 18,637.5 um2 |
-| die, core | 255.6 x 255.6 um, 47,470 um2 |
-| utilisation | 39.3 % |
-| wire length | 27,696 um, Metal2 to Metal5 |
-| DRC markers after each router iteration | 264, 79, 87, 0 |
+| standard cells (fill excluded) | 1090 |
+| flip-flops | 171 (sg13g2_dfrbpq_1) |
+| clock buffers, clock inverters | 46, 9 |
+| timing repair buffers | 120 |
+| cell area | 18,212.9 um2 |
+| die, core | 63,855 um2, 46,746 um2 |
+| utilisation | 39.0 % |
+| wire length | 28,326 um, Metal2 to Metal5 |
+| DRC markers after each router iteration | 328, 93, 98, 2, then 1 until the last, 0 |
 | antenna nets after routing | 0 |
-| clock skew at the end (setup, hold) | 0.143 ns, 0.158 ns |
+| clock skew at the end (setup, hold) | 0.142 ns, 0.159 ns |
 
 ## 6. Timing
 
@@ -156,17 +157,17 @@ The worst path of each path group at each corner is given in the table below (sl
 
 | group | check | path | slow | fast |
 |---|---|---|---|---|
-| ref | setup | `addr[0]` to `rdata[0]` | 1.7100 | 2.9831 |
-| fbc | setup | `fbc_binary[0]` to `fbc_gray[7]` | 4.6428 | 5.7727 |
-| asynchronous | recovery | `fbc_release[1]` to the clear of `fbc_binary[5]` | 5.5703 | 6.1592 |
-| path delay | max delay | `vwin` to `vwin_run[0]` | 3.0730 | 3.6344 |
-| ref | hold | `gray_meta[3]` to `gray_ref[3]` | 0.2242 | 0.0658 |
-| fbc | hold | `fbc_release[0]` to `fbc_release[1]` | 0.2368 | 0.0716 |
-| asynchronous | removal | `fbc_release[1]` to the clear of `fbc_gray[2]` | 0.4223 | 0.1414 |
+| ref | setup | `addr[2]` to `rdata[0]` | 1.7252 | 3.0014 |
+| fbc | setup | `fbc_binary[1]` to `fbc_gray[7]` | 4.7115 | 5.7990 |
+| asynchronous | recovery | `fbc_release[1]` to the clear of `fbc_binary[6]` | 5.5730 | 6.1602 |
+| path delay | max delay | `vwin` to `vwin_sync[0]` | 3.5465 | 3.8279 |
+| ref | hold | `gray_meta[8]` to `gray_ref[8]` at slow, `addr[1]` to `icp[0]` at fast | 0.2093 | 0.0525 |
+| fbc | hold | `fbc_release[0]` to `fbc_release[1]` | 0.2388 | 0.0725 |
+| asynchronous | removal | `fbc_release[1]` to the clear of `fbc_gray[5]` | 0.4251 | 0.1425 |
 
-The worst pulse-width check is the high pulse of FBC at the counter's flops, 1.7221 ns against 0.1672 ns at slow
-and 1.7409 ns against 0.0588 ns at fast. The thinnest margin of the run is the hold of the two-flop synchroniser
-of the Gray count at fast, 66 ps.
+The worst pulse-width check is the high pulse of FBC at the counter's flops, 1.7223 ns against 0.1672 ns at slow
+and 1.7410 ns against 0.0589 ns at fast. The thinnest margin of the run is the hold of the register bus input
+`addr[1]` into `icp[0]` at fast, 52.5 ps, where the SDC gives the bus a minimum input delay of 0.
 
 ## 7. Limits of this run
 
