@@ -7,7 +7,7 @@ design_review.rst: review findings and what covers each
 
 The plan of baztailpll was reviewed before design (findings R1 to R10), and the first loop on transistors was
 reviewed as built (R11 to R22). R13 to R16 came from a second reading of the plan and were folded into the
-second review. Each finding below gives its failing case, its severity, the fix carried into the design, and the
+second review. The IP was reviewed a third time after three landings (R23 to R33). Each finding below gives its failing case, its severity, the fix carried into the design, and the
 test or run of this project that covers it. Where the part that a finding tests is not built yet, or its figure
 is not met, the row that holds it in ``signoff/pending`` is named. A run named here is recorded in
 ``doc/runs/`` with its command, corner and figures.
@@ -80,8 +80,9 @@ The findings of the first review are listed in the table below.
      - medium
      - Asynchronous reset released through a synchroniser in the count-clock domain, fb_alive, the count taken
        away from aligned edges (``rtl/fcount.sv``). The count clock in the flow's SDC.
-     - Logic bench case ``reset_fb_absent`` and the reset test (row ``logic_reset_x``). The count clock in the
-       flow's SDC is not built yet (``flow_*`` rows and ``pll_ctrl-flow`` on the pending list).
+     - Logic bench case ``reset_fb_absent`` and the reset test (row ``logic_reset_x``). ``flow/pll_ctrl.sdc``
+       clocks the counter by FBC and bounds the Gray bits into REF to one FBC period, and bench ``flow`` times
+       the routed ``pll_ctrl`` at slow and fast (rows ``flow_*``, ``doc/runs/flow.md``).
    * - R8
      - The tank's common mode at VDD feeds the CML buffer directly, and a buffer output near 1 V starves the
        divider's clock pairs at ss.
@@ -164,8 +165,9 @@ The findings of the second review are listed in the table below.
      - FBC, the last cell's MODOUT (about 2 ns high) through two inverters, clocks the counter
        (``spice/pll_top.sp``). The SDC gives FBC its waveform and the flow fails on pulse-width violations.
      - The divider bench prints FBC's high time and its lead on FB (at least 1.79 ns high at ss,
-       ``doc/runs/divider_ss.md``). The SDC waveform and the pulse-width check are not built yet
-       (``flow_pulse_width`` on the pending list).
+       ``doc/runs/divider_ss.md``). ``flow/pll_ctrl.sdc`` gives FBC a 1.75 ns high pulse at 6.667 ns, and bench
+       ``flow`` counts the minimum-pulse-width violations at slow and fast on the routed netlist (row
+       ``flow_pulse_width``, 0, ``doc/runs/flow.md``).
    * - R16
      - The band is fixed at -40 C with about 10 MHz of reach margin, then the die warms to 105 C. If the tank
        drifts more than that, VCP leaves the window and lock is lost or held at a rail.
@@ -224,3 +226,104 @@ The findings of the second review are listed in the table below.
      - The count is captured on REF's rising edge (``rtl/fcount.sv``).
      - ``rtl/fcount.sv`` captures on REF's rising edge. Logic bench cases ``fbc_offset_duty_45`` and
        ``fbc_offset_duty_55``.
+
+4. Review after three landings (R23 to R33)
+===========================================
+
+The third review read the README's results, the run records and the pending list after the layout of quadgen
+had landed, and ran the CI on a clean clone, the corner crossings of the loop and the whole-transistor settling
+run. R29 to R33 came from a second reading of the revised plan. Where the fix of a finding is not made yet, the
+project's own key on ``signoff/pending`` that holds it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - test or run that covers it
+   * - R23
+     - Rows met at their edge: bw_filter 1.990 MHz at ff, bw_fallback 1.017 MHz at ss, lock_err_fallback
+       24.41 ps at ss and duty_min 48.21 %. A 1 % rise of Kvco at ff fails bw_filter.
+     - high
+     - A flatter Kvco over VMID +- 0.2 V, or W = 256, and the pump's offset at ss within +-12 ps, so that
+       every row has 5 % of margin or a written reason.
+     - The README's results table gives each row's margin at its worst corner from the final CI run
+       (``doc/datasheet.py --readme``) and names every row under 5 % with its cause. The fix is not made
+       (``review-R23-margins`` on the pending list).
+   * - R24
+     - quad_err 2.63 deg worst of 20 at ss on the extraction, 1.32 deg of the spacing sigma in the converters'
+       inverter stages.
+     - high
+     - quadgen up to 15 mW, each converter's delay set by a tail current and resistors (R30), sigma <= 0.6 deg
+       on the schematic before drawing.
+     - Bench ``quad`` at ss, 20 samples on the extraction, and ``div2`` in ``signoff/quadgen.toml``. The
+       redesign is not made, and the row stays on the pending list as ``quad_err``.
+   * - R25
+     - The constant-gm IREF_VCO spreads 64 to 154 uA and the unit CML tail 68 to 130 uA over the crossings, and
+       at ss_cold with the bias block's own currents the divider counts 35 for 31 at 4.06 GHz.
+     - high
+     - CML tails from a replica loop holding I·R_L, div23_cml's FO converter differential on a VBN tail,
+       IREF_VCO flatter (R29).
+     - Divider and vco benches at the crossings with the bias block's own currents
+       (``doc/runs/crossings_divider.md``, ``crossings_vco.md``). The fix is not made (``crossing-bias-current``
+       and ``crossing-divider`` on the pending list).
+   * - R26
+     - The loop bench stops at ss_cold in its pump-charge deck, which has no solver aid, so no loop figure
+       exists at the coldest crossing.
+     - medium
+     - The aid in every deck that holds the divider chain or failed without it, and the loop at ss_cold and
+       ff_hot_low in both modes recorded outside CI.
+     - Not made (``review-R26-crossing-loops`` on the pending list).
+   * - R27
+     - ``make loop FULL=1`` at tt cannot finish, because ngspice grows by about 200 MB a minute.
+     - medium
+     - Find the growth (R32), then run the whole chip in one piece once.
+     - ``doc/runs/loop_full_tt.md`` records the unfinished attempts. Not made (``review-R27-full-run`` on the
+       pending list).
+   * - R28
+     - CI took 258 to 300 core-minutes before the noise, spur and flow benches, and more with them.
+     - medium
+     - The 480 ceiling stands and 240 is aimed at, with the loop benches' cuts of note loop-07 and the noise
+       bench's one start-up a mode (R33).
+     - The README's bench table from the final CI run on a clean clone (``doc/runs/ci_2026-12-23.md``).
+   * - R29
+     - A plain V/R IREF_VCO moves 1.12 to 1.18 times at ff, where band 7 in fallback reaches the pair's Vth, and
+       a nominal cut leaves ss with gm·Rp,diff/2 near 2.1.
+     - high
+     - Tail current set from a measured amplitude, read by the logic in SEARCH, or a flat current at its
+       nominal with the rj rows shown at ff and gm·Rp,diff/2 >= 2.5 at ss_cold.
+     - Bench ``noise`` prints the rj rows at ff in CI. The tail current's fix is not made
+       (``crossing-vco-amplitude`` and ``crossing-bias-current`` on the pending list).
+   * - R30
+     - A resistor-loaded preamplifier DC-coupled into an inverter bottoms out near the inverter's trip point at
+       ss, so the timing returns to the inverter's threshold.
+     - high
+     - A differential-to-single-ended stage with a PMOS mirror load on a VBN tail ahead of one inverter, or the
+       preamplifier AC-coupled into a self-biased inverter.
+     - The quad bench's converter group split at ss on the new converter. Not made (under ``quad_err``).
+   * - R31
+     - The solver aid's shunts can carry a bias block stuck at zero current to its working point, so a failed
+       start-up could pass in a deck that has the aid.
+     - medium
+     - The bias start-up shown without the aid, from supply ramps, for the bias of R25.
+     - The pump bench's ramp runs of 1 us and 50 us carry no aid, and the present bias block started in every
+       one at the corners and the crossings (``doc/runs/pump_<corner>.md``, ``crossings_pump.md``). The bias
+       of R25 is not built, so its start-up is not shown (``crossing-bias-current``).
+   * - R32
+     - The settling run's growth follows an ``alter`` of a source during the paused transient, not the saved
+       vectors, and segments restart the coil's currents and the logic.
+     - medium
+     - Memory against simulated time in a 50 ns batch run, with and without the saved vectors and the stops,
+       then one piece.
+     - Not made (``review-R27-full-run``).
+   * - R33
+     - With the last benches CI on a 2-core machine exceeds the landing limit, and the ISF kicks at every corner
+       are the largest new cost.
+     - medium
+     - One start-up a mode carries every node's kicks, with the kick spacing and count of R10, and the loop
+       benches cut.
+     - The ISF code runs one start-up a mode for all three nodes' kicks (``isf/kicks.py``). The noise bench's
+       core-minutes at each corner and the whole CI's are in the README's bench table.
