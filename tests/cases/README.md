@@ -50,3 +50,5 @@ The `.txt` suffix is deliberate: the work tree's `.gitignore` ignores `*.dat` (s
 The `datasheet_*` files (values, limits, configuration, pending list, datasheet) are hand-written inputs of
 `tests/test_datasheet.py`, and `datasheet_ci_2026-12-22.csv` holds the figures of `doc/runs/ci_2026-12-22_2226.md`
 typed in.
+
+`isf_cases.py` builds the cases of `tests/test_isf.py` in memory and writes no file: a lossless LC kicked across its tank with each kick's exact phase shift, crossing phases with one known decaying mode, and the printed values of the ISF noise decks from known PSDs.
