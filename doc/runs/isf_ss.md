@@ -19,6 +19,8 @@ share of the phase noise. The known tank checks the kick size and the time step 
   each kick. `.noise` at 32 bias points of the cycle gives g1(φ), g2(φ), the tail node's capacitance and each
   source's PSD.
 - Plot: doc/plots/isf_ss.png.
+- Rerun: `BENCH_WORKERS=3 make isf CORNER=ss` at 04:38 UTC gave every figure again but the core-seconds
+  (352, 5.9 core-minutes) and the wall time, and the same plot.
 
 ## 2. Operating points
 
