@@ -14,7 +14,7 @@ N ?= $(N_$(TAIL))
 RUNS = build/bench
 
 .PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff logic model vco-sweep vco-drift vco-checks cp_offset top_op div2-layout \
-        datasheet
+        datasheet pnr isf noise spur
 
 # the main job: the closed loop on transistors at one corner (tt, filter mode by default).
 # FULL=1: the whole-transistor settling run instead (hours at tt: doc/runs/loop_full_tt.md)
@@ -78,11 +78,28 @@ ifeq ($(SWEEP),1)
 	$(PYTHON) benches/model_bench.py --sweep
 else
 	CORNER=$(CORNER) $(PYTHON) benches/model_bench.py --bode doc/plots/model_bode_$(CORNER).png --lock-plot doc/plots/model_lock_$(CORNER).png
+	CORNER=$(CORNER) $(PYTHON) benches/noise.py --plot doc/plots/pn_sources_$(CORNER).png
 endif
+
+# random jitter and the filter's phase-noise gain alone (the second step of make model)
+noise:
+	CORNER=$(CORNER) $(PYTHON) benches/noise.py --plot doc/plots/pn_sources_$(CORNER).png
+
+# the three ISFs of the VCO from kicks and from the tail-capacitor formulas, both tail modes, with alpha
+isf:
+	CORNER=$(CORNER) $(PYTHON) isf/run.py --plot doc/plots/isf_$(CORNER).png
+
+# pfd, pump and filter in lock with the measured VCO gain
+spur:
+	CORNER=$(CORNER) $(PYTHON) benches/spur.py
 
 # pll_ctrl in Icarus around the loop model, reset test and d_cosim deck (no corner)
 logic:
 	$(PYTHON) tb/run.py
+
+# pll_ctrl through the kit's stock OpenROAD flow, timed at slow and fast (doc/runs/flow.md)
+pnr:
+	$(PYTHON) flow/pnr.py
 
 # the behavioural loop (a design aid; it never stands in the IP)
 behav:
