@@ -52,3 +52,7 @@ The `datasheet_*` files (values, limits, configuration, pending list, datasheet)
 typed in.
 
 `isf_cases.py` builds the cases of `tests/test_isf.py` in memory and writes no file: a lossless LC kicked across its tank with each kick's exact phase shift, crossing phases with one known decaying mode, and the printed values of the ISF noise decks from known PSDs.
+
+`spur_cases.py` writes the spur bench's case (`python3 tests/cases/spur_cases.py`, or with OUTDIR), and `tests/test_spur_measure.py` checks the committed file against a fresh run.
+
+`spur_lock.wrdata` is a lock run's saved waveforms as `benches/spur.py` writes them. VTUNE sits at 0.64 V with 1.0, 0.5 and 0.3 mV at 1, 2 and 3 fref, an 18 mV tone at 2 f0, a drift and a decaying start. VCP carries 2.0, 1.5 and 1.0 mV, the pump and VCO currents average 40 and -5 nA under tones at 2 f0, and the tank runs at 3.8746 GHz.

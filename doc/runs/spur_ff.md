@@ -1,0 +1,73 @@
+# Run: spur bench at ff
+
+The reference spur is estimated on transistors. The bias, pfd, cp and lf run in lock with the VCO, the coil and
+both cmlbufs on VTUNE, REF and FB come from shaped bench edges, and FB is placed where the pump's net charge per
+reference cycle is zero. The VCO gain is measured in the same bench, from two short runs of the VCO alone on the
+band that the band search would choose for the 3.875 GHz channel (N = 31), in each tail mode. The spur is
+narrowband FM of the VTUNE ripple at 125 MHz with that gain, less 6 dB for the divide-by-two, so it is the spur
+at the quadrature outputs. Every block is a schematic of commit a1ee97e, and the bench is `benches/spur.py` as
+committed with this record. The corner is 1.26 V, -40 C, resistors and capacitors bcs.
+
+    BENCH_WORKERS=1 signoff sim signoff/baztailpll.toml spur --corner ff --out build/signoff/spur_ff
+
+It ran on 2026-12-23 from 04:53 to 04:56 UTC and exited with status 0, on a machine shared with other runs.
+
+## 1. Row
+
+The row is met with 47.3 dB of margin.
+
+| row | limit | figure | mode |
+|---|---|---|---|
+| ref_spur | at most -40 dBc | -87.27 dBc | filter |
+
+## 2. Gain and spur per mode
+
+The lock run takes the mode with the larger Kvco. The fallback has the same pump and filter, so its spur is the
+same ripple with its own Kvco, and it is not run in lock.
+
+| figure | filter | fallback |
+|---|---|---|
+| Kvco at the landing (MHz/V) | 459.50 | 397.67 |
+| landing VTUNE (V) | 0.6358 | 0.6260 |
+| spur at the outputs (dBc) | -87.27 | -88.53 |
+
+Both modes land in band 2.
+
+## 3. Lock run
+
+The pump's zero-charge FB delay was found without the VCO, by mean current at two FB delays either side of
+zero. The lock run then held the VCO on VTUNE for seven reference cycles, and the ripple is fitted over
+two windows of two cycles each.
+
+| figure | value |
+|---|---|
+| FB delay for zero net charge | -12.18 ps |
+| pump current from the delay slope | 173.18 uA |
+| net charge left in lock, as FB delay | -0.87 ps |
+| VCO current drawn from VTUNE | 26.4 nA |
+| VCO frequency in lock | 3.87602 GHz |
+| mean VTUNE | 0.6362 V |
+| VTUNE ripple at 1, 2 and 3 x 125 MHz | 47.12, 23.87, 14.35 uV |
+| VCP ripple at 125 MHz | 249.76 uV |
+| spur spread between the two windows | 0.60 dB |
+| spur at the VCO | -81.25 dBc |
+
+## 4. Cost
+
+The table gives the runs of the bench and their core-seconds.
+
+| part | runs | simulated | core-seconds |
+|---|---|---|---|
+| vco | 6 | 72 ns | 64 |
+| offset | 2 | 66 ns | 17 |
+| lock | 1 | 57 ns | 113 |
+| whole bench | | | 194.2 (3.24 core-minutes) |
+
+The wall time was 194 s with one worker.
+
+## 5. Misses
+
+The row is met. The bench takes 3.24 core-minutes against a plan of 2 a corner, because the lock run
+alone, 57 ns of the VCO, coil and buffers at 50 steps a VCO cycle, takes over half of it. The locked row
+describes the spur at the VCO, where it is -81.25 dBc and also met; the bench judges it at the
+quadrature outputs. The fallback is not simulated in lock (section 2).

@@ -1,0 +1,76 @@
+# Run: spur bench at tt
+
+The reference spur is estimated on transistors. The bias, pfd, cp and lf run in lock with the VCO, the coil and
+both cmlbufs on VTUNE, REF and FB come from shaped bench edges, and FB is placed where the pump's net charge per
+reference cycle is zero. The VCO gain is measured in the same bench, from two short runs of the VCO alone on the
+band that the band search would choose for the 3.875 GHz channel (N = 31), in each tail mode. The spur is
+narrowband FM of the VTUNE ripple at 125 MHz with that gain, less 6 dB for the divide-by-two, so it is the spur
+at the quadrature outputs. Every block is a schematic of commit a1ee97e, and the bench is `benches/spur.py` as
+committed with this record. The corner is 1.2 V, 25 C.
+
+    BENCH_WORKERS=1 signoff sim signoff/baztailpll.toml spur --corner tt --out build/signoff/spur_tt
+
+It ran on 2026-12-23 from 04:47 to 04:50 UTC and exited with status 0, on a machine shared with other runs.
+
+An earlier run at tt the same day, with a 5 ps step in the offset decks instead of 20 ps, put FB
+at -4.48 ps and gave -88.03 dBc, so the longer step moves neither figure.
+
+## 1. Row
+
+The row is met with 48.0 dB of margin.
+
+| row | limit | figure | mode |
+|---|---|---|---|
+| ref_spur | at most -40 dBc | -88.03 dBc | filter |
+
+## 2. Gain and spur per mode
+
+The lock run takes the mode with the larger Kvco. The fallback has the same pump and filter, so its spur is the
+same ripple with its own Kvco, and it is not run in lock.
+
+| figure | filter | fallback |
+|---|---|---|
+| Kvco at the landing (MHz/V) | 502.63 | 474.24 |
+| landing VTUNE (V) | 0.6444 | 0.6435 |
+| spur at the outputs (dBc) | -88.03 | -88.53 |
+
+Both modes land in band 2.
+
+## 3. Lock run
+
+The pump's zero-charge FB delay was found without the VCO, by mean current at two FB delays either side of
+zero. The lock run then held the VCO on VTUNE for seven reference cycles, and the ripple is fitted over
+two windows of two cycles each.
+
+| figure | value |
+|---|---|
+| FB delay for zero net charge | -4.43 ps |
+| pump current from the delay slope | 141.39 uA |
+| net charge left in lock, as FB delay | +2.28 ps |
+| VCO current drawn from VTUNE | 13.8 nA |
+| VCO frequency in lock | 3.87453 GHz |
+| mean VTUNE | 0.6449 V |
+| VTUNE ripple at 1, 2 and 3 x 125 MHz | 39.48, 20.06, 12.27 uV |
+| VCP ripple at 125 MHz | 222.73 uV |
+| spur spread between the two windows | 0.22 dB |
+| spur at the VCO | -82.01 dBc |
+
+## 4. Cost
+
+The table gives the runs of the bench and their core-seconds.
+
+| part | runs | simulated | core-seconds |
+|---|---|---|---|
+| vco | 6 | 72 ns | 58 |
+| offset | 2 | 66 ns | 16 |
+| lock | 1 | 57 ns | 110 |
+| whole bench | | | 183.6 (3.06 core-minutes) |
+
+The wall time was 184 s with one worker.
+
+## 5. Misses
+
+The row is met. The bench takes 3.06 core-minutes against a plan of 2 a corner, because the lock run
+alone, 57 ns of the VCO, coil and buffers at 50 steps a VCO cycle, takes over half of it. The locked row
+describes the spur at the VCO, where it is -82.01 dBc and also met; the bench judges it at the
+quadrature outputs. The fallback is not simulated in lock (section 2).
