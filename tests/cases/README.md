@@ -56,3 +56,5 @@ typed in.
 `spur_cases.py` writes the spur bench's case (`python3 tests/cases/spur_cases.py`, or with OUTDIR), and `tests/test_spur_measure.py` checks the committed file against a fresh run.
 
 `spur_lock.wrdata` is a lock run's saved waveforms as `benches/spur.py` writes them. VTUNE sits at 0.64 V with 1.0, 0.5 and 0.3 mV at 1, 2 and 3 fref, an 18 mV tone at 2 f0, a drift and a decaying start. VCP carries 2.0, 1.5 and 1.0 mV, the pump and VCO currents average 40 and -5 nA under tones at 2 f0, and the tank runs at 3.8746 GHz.
+
+`noise_cases.py` holds the known answers of `tests/test_noise_model.py` and `tests/test_noise_bench.py` in memory: flat and 1/f^2 profiles, the reference profile at six offsets, VCO results of -110 and -107 dBc/Hz at 1 MHz and garbled ones, a node spectrum of known area, and a clock with 100 ps rising and 50 ps falling edges.
