@@ -434,8 +434,10 @@ def main():
             + " / ".join(f"{x * 1e6:.2f}" for x in r["vtune"][:3]) + " uV at 1, 2, 3 x fref, VCP "
             + " / ".join(f"{x * 1e6:.2f}" for x in r["vcp"][:3]) + f" uV; spur {r['spur_out']:.2f} dBc")
 
-    spurs = mode_spurs(gain, last["vtune"][0])
+    spurs = mode_spurs(gain, last["vtune"][0], divide=1)
+    spurs_out = mode_spurs(gain, last["vtune"][0])
     _, worst = larger(spurs)
+    _, worst_out = larger(spurs_out)
 
     figures = [
         ("kvco_filter_mhz_per_v", gain["filter"]["kvco"] / 1e6),
@@ -464,9 +466,9 @@ def main():
     ]
     for name, value in figures:
         say(f"{name} = {value:.6g}")
-    say("run: ref_spur_dbc is a transistor-level estimate at the quadrature outputs: the VTUNE ripple at fref "
-        "from the schematic lock run, narrowband FM with the Kvco measured on the VCO alone, less 6 dB for the "
-        "divide-by-two")
+    say("run: ref_spur_dbc is a transistor-level estimate at the VCO: the VTUNE ripple at fref from the "
+        "schematic lock run, narrowband FM with the Kvco measured on the VCO alone; ref_spur_out_dbc is the same "
+        "at the quadrature outputs, 6 dB lower for the divide-by-two")
     say(f"run: both modes take the ripple of the one lock run ({mode}); the pump and filter are the same in "
         "both, so the mode with the larger Kvco has the larger spur")
 
@@ -480,6 +482,9 @@ def main():
     say(f"ref_spur_filter_dbc = {spurs['filter']:.6g}")
     say(f"ref_spur_fallback_dbc = {spurs['fallback']:.6g}")
     say(f"ref_spur_dbc = {worst:.6g}")
+    say(f"ref_spur_out_filter_dbc = {spurs_out['filter']:.6g}")
+    say(f"ref_spur_out_fallback_dbc = {spurs_out['fallback']:.6g}")
+    say(f"ref_spur_out_dbc = {worst_out:.6g}")
 
     total = sum(r["cpu_s"] for r in sr.ledger_by_kind().values())
     for kind, r in sr.ledger_by_kind().items():

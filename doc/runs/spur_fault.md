@@ -19,8 +19,11 @@ two and the ss run all three, the last ending within the bench's 5 ps bound. sig
 
 ## 2. Result
 
-The row is missed at tt and ff and met at ss, so the row fails and the fault is caught. The table compares the
-planted runs with the clean ones of doc/runs/spur_tt.md, spur_ss.md and spur_ff.md.
+The runs judged the spur at the quadrature outputs, where the row is missed at tt and ff and met at ss. The
+locked row describes the spur at the VCO, 6.02 dB higher for the same ripple and gain, and the bench now judges
+it there (`ref_spur_dbc`), where the planted runs give -31.87, -34.56 and -33.67 dBc and miss the row at all
+three corners. The table compares the planted runs with the clean ones of doc/runs/spur_tt.md, spur_ss.md and
+spur_ff.md.
 
 | figure | tt clean | tt planted | ss clean | ss planted | ff clean | ff planted |
 |---|---|---|---|---|---|---|
@@ -30,9 +33,10 @@ planted runs with the clean ones of doc/runs/spur_tt.md, spur_ss.md and spur_ff.
 | VCP ripple at 125 MHz (mV) | 0.223 | 70.63 | 0.192 | 70.48 | 0.250 | 60.40 |
 | VTUNE ripple at 125 MHz (mV) | 0.039 | 12.69 | 0.029 | 10.89 | 0.047 | 11.28 |
 | mean VTUNE against the landing (mV) | +0.5 | +6.8 | +0.5 | +15.1 | +0.4 | +4.1 |
-| ref_spur_filter_dbc | -88.03 | -37.89 | -91.95 | -40.58 | -87.27 | -39.69 |
-| ref_spur_fallback_dbc | -88.53 | -38.39 | -92.04 | -40.67 | -88.53 | -40.94 |
-| ref_spur_dbc | -88.03 | -37.89 | -91.95 | -40.58 | -87.27 | -39.69 |
+| filter, at the outputs (dBc) | -88.03 | -37.89 | -91.95 | -40.58 | -87.27 | -39.69 |
+| fallback, at the outputs (dBc) | -88.53 | -38.39 | -92.04 | -40.67 | -88.53 | -40.94 |
+| spur at the outputs (now ref_spur_out_dbc) | -88.03 | -37.89 | -91.95 | -40.58 | -87.27 | -39.69 |
+| spur at the VCO (now ref_spur_dbc) | -82.01 | -31.87 | -85.93 | -34.56 | -81.25 | -33.67 |
 | core-seconds | 184 | 322 | 169 | 422 | 194 | 345 |
 
 The planted runs cost 1089 core-seconds (18.2 core-minutes) over the three corners, most of it in the repeated
@@ -53,5 +57,5 @@ the bench, which had a 5 ps step in its offset decks and made one lock run.
 A slip in the filter alone changes only the impedance that the pump's charge meets at 125 MHz, and moving C2 to
 nz raised the ripple by 14 dB. A slip in the pump makes a charge that the other side must return in every cycle, and that side
 carries its own code-1 current at most. The ripple therefore grows as that side stays on longer, and it is
-largest when it is on for about half a period, as with this slip. By this reasoning the fault, caught by 2.1 dB
-at tt and 0.3 dB at ff, is near the largest spur that a slip of the pump can give at code 1.
+largest when it is on for about half a period, as with this slip. By this reasoning the fault, caught at the VCO by 8.1, 5.4 and 6.3 dB at tt, ss and ff, is near the largest
+spur that a slip of the pump can give at code 1.

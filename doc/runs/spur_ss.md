@@ -4,8 +4,8 @@ The reference spur is estimated on transistors. The bias, pfd, cp and lf run in 
 both cmlbufs on VTUNE, REF and FB come from shaped bench edges, and FB is placed where the pump's net charge per
 reference cycle is zero. The VCO gain is measured in the same bench, from two short runs of the VCO alone on the
 band that the band search would choose for the 3.875 GHz channel (N = 31), in each tail mode. The spur is
-narrowband FM of the VTUNE ripple at 125 MHz with that gain, less 6 dB for the divide-by-two, so it is the spur
-at the quadrature outputs. Every block is a schematic of commit a1ee97e, and the bench is `benches/spur.py` as
+narrowband FM of the VTUNE ripple at 125 MHz with that gain, and the row judges it at the VCO, as the locked
+row describes it. The bench also prints the spur at the quadrature outputs, 6 dB lower for the divide-by-two. Every block is a schematic of commit a1ee97e, and the bench is `benches/spur.py` as
 committed with this record. The corner is 1.14 V, 105 C, resistors and capacitors wcs.
 
     BENCH_WORKERS=1 signoff sim signoff/baztailpll.toml spur --corner ss --out build/signoff/spur_ss
@@ -14,11 +14,11 @@ It ran on 2026-12-23 from 04:50 to 04:53 UTC and exited with status 0, on a mach
 
 ## 1. Row
 
-The row is met with 52.0 dB of margin.
+The row is met with 45.9 dB of margin.
 
 | row | limit | figure | mode |
 |---|---|---|---|
-| ref_spur | at most -40 dBc | -91.95 dBc | filter |
+| ref_spur | at most -40 dBc | -85.93 dBc | filter |
 
 ## 2. Gain and spur per mode
 
@@ -29,6 +29,7 @@ same ripple with its own Kvco, and it is not run in lock.
 |---|---|---|
 | Kvco at the landing (MHz/V) | 429.39 | 425.13 |
 | landing VTUNE (V) | 0.5570 | 0.5601 |
+| spur at the VCO (dBc), judged | -85.93 | -86.02 |
 | spur at the outputs (dBc) | -91.95 | -92.04 |
 
 Both modes land in band 1.
@@ -68,6 +69,12 @@ The wall time was 169 s with one worker.
 ## 5. Misses
 
 The row is met. The bench takes 2.81 core-minutes against a plan of 2 a corner, because the lock run
-alone, 57 ns of the VCO, coil and buffers at 50 steps a VCO cycle, takes over half of it. The locked row
-describes the spur at the VCO, where it is -85.93 dBc and also met; the bench judges it at the
-quadrature outputs. The fallback is not simulated in lock (section 2).
+alone, 57 ns of the VCO, coil and buffers at 50 steps a VCO cycle, takes over half of it. The row is judged at the VCO, as the locked row
+describes it. The fallback is not simulated in lock (section 2).
+
+## 6. Judged at the VCO
+
+The bench first judged the row at the quadrature outputs (-91.95 dBc here). The locked row describes the spur
+at the VCO, so `ref_spur_dbc` is now the spur at the VCO and `ref_spur_out_dbc` the one at the outputs. The
+ripple and the gains are those of the run above, and `signoff sim signoff/baztailpll.toml spur --corner tt`
+at 05:10 UTC on the changed bench printed the same tt figures (ref_spur_dbc -82.006, ref_spur_out_dbc -88.027).

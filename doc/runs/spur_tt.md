@@ -4,8 +4,8 @@ The reference spur is estimated on transistors. The bias, pfd, cp and lf run in 
 both cmlbufs on VTUNE, REF and FB come from shaped bench edges, and FB is placed where the pump's net charge per
 reference cycle is zero. The VCO gain is measured in the same bench, from two short runs of the VCO alone on the
 band that the band search would choose for the 3.875 GHz channel (N = 31), in each tail mode. The spur is
-narrowband FM of the VTUNE ripple at 125 MHz with that gain, less 6 dB for the divide-by-two, so it is the spur
-at the quadrature outputs. Every block is a schematic of commit a1ee97e, and the bench is `benches/spur.py` as
+narrowband FM of the VTUNE ripple at 125 MHz with that gain, and the row judges it at the VCO, as the locked
+row describes it. The bench also prints the spur at the quadrature outputs, 6 dB lower for the divide-by-two. Every block is a schematic of commit a1ee97e, and the bench is `benches/spur.py` as
 committed with this record. The corner is 1.2 V, 25 C.
 
     BENCH_WORKERS=1 signoff sim signoff/baztailpll.toml spur --corner tt --out build/signoff/spur_tt
@@ -17,11 +17,11 @@ at -4.48 ps and gave -88.03 dBc, so the longer step moves neither figure.
 
 ## 1. Row
 
-The row is met with 48.0 dB of margin.
+The row is met with 42.0 dB of margin.
 
 | row | limit | figure | mode |
 |---|---|---|---|
-| ref_spur | at most -40 dBc | -88.03 dBc | filter |
+| ref_spur | at most -40 dBc | -82.01 dBc | filter |
 
 ## 2. Gain and spur per mode
 
@@ -32,6 +32,7 @@ same ripple with its own Kvco, and it is not run in lock.
 |---|---|---|
 | Kvco at the landing (MHz/V) | 502.63 | 474.24 |
 | landing VTUNE (V) | 0.6444 | 0.6435 |
+| spur at the VCO (dBc), judged | -82.01 | -82.51 |
 | spur at the outputs (dBc) | -88.03 | -88.53 |
 
 Both modes land in band 2.
@@ -71,6 +72,12 @@ The wall time was 184 s with one worker.
 ## 5. Misses
 
 The row is met. The bench takes 3.06 core-minutes against a plan of 2 a corner, because the lock run
-alone, 57 ns of the VCO, coil and buffers at 50 steps a VCO cycle, takes over half of it. The locked row
-describes the spur at the VCO, where it is -82.01 dBc and also met; the bench judges it at the
-quadrature outputs. The fallback is not simulated in lock (section 2).
+alone, 57 ns of the VCO, coil and buffers at 50 steps a VCO cycle, takes over half of it. The row is judged at the VCO, as the locked row
+describes it. The fallback is not simulated in lock (section 2).
+
+## 6. Judged at the VCO
+
+The bench first judged the row at the quadrature outputs (-88.03 dBc here). The locked row describes the spur
+at the VCO, so `ref_spur_dbc` is now the spur at the VCO and `ref_spur_out_dbc` the one at the outputs. The
+ripple and the gains are those of the run above, and `signoff sim signoff/baztailpll.toml spur --corner tt`
+at 05:10 UTC on the changed bench printed the same tt figures (ref_spur_dbc -82.006, ref_spur_out_dbc -88.027).
