@@ -491,6 +491,13 @@ def lock_point(v, f):
     return v_lock, lp.slope_at(v, f, v_lock)
 
 
+def bracketed(v, v_lock, width=3 * BRACKET):
+    """True where measured points lie on both sides of v_lock, no further apart than width."""
+    below = [x for x in v if x <= v_lock]
+    above = [x for x in v if x >= v_lock]
+    return bool(below and above and min(above) - max(below) <= width)
+
+
 def next_target(v, f):
     """VTUNE of N fref on the line through the two measured points nearest to it in frequency."""
     v, f = np.asarray(v, dtype=float), np.asarray(f, dtype=float)
@@ -526,8 +533,7 @@ def land(folder, vdd, got):
             v, f = [p[0] for p in pts], [p[1] for p in pts]
             try:
                 v_lock, kvco = lock_point(v, f)
-                near = sorted(v, key=lambda x: abs(x - v_lock))[:2]
-                if min(near) <= v_lock <= max(near):
+                if bracketed(v, v_lock):
                     out[mode] = dict(band=band, tail_en=te, vtune=v_lock, kvco=kvco, v=v, f=f)
                     continue
             except lp.ModelError:

@@ -134,3 +134,12 @@ def test_a_vco_result_without_a_key_fails(tmp_path, key):
     short = {k: v for k, v in nc.VCO_FILTER.items() if k != key}
     with pytest.raises((nz.NoiseError, KeyError)):
         nb.vco_noise(Interface(short), POINT, tmp_path)
+
+
+def test_lock_point_is_bracketed_by_the_points_on_either_side():
+    v = [0.5153, 0.5182, 0.57, 0.5953, 0.5982]
+    assert nb.bracketed(v, 0.558)
+    assert nb.bracketed(list(reversed(v)), 0.558)
+    assert not nb.bracketed(v, 0.61)
+    assert not nb.bracketed(v, 0.50)
+    assert not nb.bracketed([0.40, 0.60], 0.50)
