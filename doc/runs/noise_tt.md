@@ -11,6 +11,10 @@ other blocks' noise from `.noise` at their switching points, taken through the l
 - Command: `CORNER=tt BENCH_WORKERS=2 python3 benches/noise.py --plot doc/plots/pn_sources_tt.png`, exit
   status 0. `signoff sim signoff/baztailpll.toml noise --corner tt` runs the same script.
 - Date: 2026-12-23, 05:28 to 05:36 UTC, 501 s wall.
+- Under signoff: `BENCH_WORKERS=2 signoff sim signoff/baztailpll.toml noise --corner tt --schematic`, 05:39 to
+  05:47 UTC, exit status 0, printed the same figures and judged rj_filter and rj_fallback met and pn_gain missed.
+  Without `--schematic` signoff simulates the extracted quadgen from build/layout/quadgen.gds, which this work
+  tree does not hold (it comes from `make div2-layout`), so no run on the extraction was made.
 - Corner: tt models, typical passives, 1.2 V, 25 C (the stand-alone header of benches/spicerun.py).
 - Netlists: every block schematic, quadgen included (a stand-alone run does not read the extraction).
 - Plot: doc/plots/pn_sources_tt.png, phase noise at the outputs by source in filter mode and the total of each
