@@ -21,3 +21,8 @@ takes the noise of the CT branch (Msw and Rd in series with CT). The filter-mode
 **Fix.** Not made. The figures point at the filter mode's amplitude and at the CT branch's series
 resistance. The estimate's own limits are in isf-02 (amplitude-to-phase conversion after the first period
 left out) and in the run records (flicker terms from the mean of 16 kicks).
+
+**Since.** The three attempts of note vco-08 (`doc/runs/pn_gain_attempts.md`) split each tail term into its
+white and flicker parts at tt. The CT branch raises the tail node's white PSD about eight times, but its share of
+L at 1 MHz is only about -130 dBc/Hz. The filter mode's tail term is almost all the tail mirror's flicker,
+brought up to f0 by the tail ISF's mean, so the cause named above for the tail term is the lesser one.

@@ -24,3 +24,8 @@ run's at VMID in the same band, mostly through its flicker term, which rests on 
 variance. The stretch row needs the filter mode's amplitude restored (the tail current set from a measured
 amplitude, design review R29) and a lower resistance in series with CT, and the flicker terms need more kicks
 near the mean before a gain of a few dB can be read from them.
+
+**Since.** The three attempts of note vco-08 (`doc/runs/pn_gain_attempts.md`) split each tail term into its
+white and flicker parts at tt. The CT branch raises the tail node's white PSD about eight times, but its share of
+L at 1 MHz is only about -130 dBc/Hz. The filter mode's tail term is almost all the tail mirror's flicker,
+brought up to f0 by the tail ISF's mean, so the cause named above for the tail term is the lesser one.
