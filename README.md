@@ -41,11 +41,11 @@ row, except where the row says extracted, and the records are in `doc/runs/`.
 | cp | `spice/cp.sp` | Icp 150.6 µA at code 1 and VMID, Icp·R1 0.647 V, mismatch 1.36 % at most, VFORCE hold 1.28 mV at tt | `make pump`, `make vforce`, `doc/runs/pump_tt.md`, `vforce_tt.md` |
 | cp static offset | `spice/cp.sp` | −9.3 / +3.3 / −3.3 ps (tt), −9.2 / +8.5 / +3.4 ps (ss), −14.1 / −4.0 / −7.4 ps (ff) at VCP 0.35 V / VMID / 0.85 V | `make cp_offset`, `doc/runs/cp_offset_<corner>.md` |
 | lf | `spice/lf.sp` | R1 4.29 kΩ, C1 131.0 pF, C2 2.91 pF, R3 3.51 kΩ, C3 0.60 pF | sized by `model/loop_plan.py`, `doc/runs/loop_plan.md` |
-| vco + coil | `spice/vco.sp`, `spice/coil.sp` | 3.511 to 4.136 GHz (filter) at tt, α 0.143, 3.18 mW | CI 2026-12-22, `doc/runs/vco_tt.md` |
+| vco + coil | `spice/vco.sp`, `spice/coil.sp` | 3.511 to 4.136 GHz (filter) at tt, α 0.143, 3.18 mW; ISF α 0.137 (filter) and 0.9999 (fallback) at tt in band 2, L(1 MHz) −113.2 / −112.8 dBc/Hz at VMID | CI 2026-12-22, `doc/runs/vco_tt.md`; `make isf`, `doc/runs/isf_tt.md` |
 | cmlbuf | `spice/cmlbuf.sp` | 1.22 mW at tt | `doc/runs/vco_tt.md` |
 | div23_cml, div23_tspc | `spice/div23_cml.sp`, `spice/div23_tspc.sp` | divides right up to 4.4 GHz at ss (6.0 GHz at tt), FBC high 2.04 ns at 3.875 GHz, ss | `make divider`, `doc/runs/divider_ss.md`, `divider_tt.md` |
 | quadgen (drawn) | `spice/quadgen.sp`, `layout/quadgen.tcl` | 117.7 × 124.7 µm, drc and lvs clean; alone from a CML source 0.22 / 0.19 / 0.21 deg at tt / ss / ff extracted (0.10 / 0.11 / 0.07 schematic), 7.5 mW at tt extracted | `make div2-layout`, `signoff run signoff/quadgen.toml`, `doc/runs/quadgen_layout.md` |
-| pll_ctrl | `rtl/` | 20 self-checking cases, lock time 6.94 µs at tt in the model | `make logic`, `doc/runs/logic.md` |
+| pll_ctrl | `rtl/`, `flow/` | 20 self-checking cases, lock time 6.94 µs at tt in the model; routed with the kit's OpenROAD flow, 1090 cells, 18,213 µm², setup / hold slack 1.725 / 0.209 ns at slow and 3.001 / 0.053 ns at fast, no route or pulse-width violation | `make logic`, `doc/runs/logic.md`; `make pnr`, `doc/runs/flow.md` |
 
 ## 3. Results
 
@@ -115,6 +115,8 @@ its note.
   `.ci/run` installs. GNU make.
 - Magic, and a Python with KLayout's module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), for quadgen's
   layout.
+- OpenROAD with OpenSTA and OpenROAD-flow-scripts with its ihp-sg13g2 platform (`$FLOW_HOME`, default
+  `/opt/orfs/flow`), for the flow of `pll_ctrl`.
 
 ## 5. Commands
 
@@ -138,9 +140,17 @@ wired by coordinates), adds the EXTBlock layer that Magic leaves out of the GDS 
 extracts it with `signoff extract`. Every bench that holds quadgen then simulates the extraction, and
 `signoff/quadgen.toml` signs the drawn block off alone (drc, lvs, pex and bench `div2`).
 
+`make isf CORNER=ss` takes the VCO's ISFs of the tail node, the cross-coupled pair and the tank from charge
+kicks and from the tail-capacitor formulas in both tail modes, prints α and each source's phase noise, and plots
+them (`doc/plots/isf_<corner>.png`). `make model` runs the loop model and then the noise bench, which takes every
+source to the quadrature outputs and plots the phase noise by source (`doc/plots/pn_sources_<corner>.png`).
+`make pnr` takes `pll_ctrl` through the kit's stock OpenROAD flow and times it at slow and fast
+(`doc/runs/flow.md`). `make datasheet VALUES=... RUN=...` writes the results tables of `doc/datasheet.md` from a
+sign-off run's values files.
+
 Other targets, each with `CORNER=tt|ss|ff`: `make vco`, `vco-sweep`, `vco-drift`, `vco-checks`, `pump`,
-`cp_offset`, `vforce`, `pfd`, `divider`, `tspc`, `quad`, `top_op`, `model` (`SWEEP=1` for the corner crossings),
-`logic`, `behav` (the behavioural loop, a design aid) and `signoff`. CI (`.ci/run`) installs what it uses, runs
+`cp_offset`, `vforce`, `pfd`, `divider`, `tspc`, `quad`, `top_op`, `noise`, `spur`, `model` (`SWEEP=1` for the
+corner crossings), `logic`, `behav` (the behavioural loop, a design aid) and `signoff`. CI (`.ci/run`) installs what it uses, runs
 `make test` and `make div2-layout`, then `signoff run` on each configuration in `signoff/`, prints
 `signoff/pending`, and prints its wall time and core-minutes.
 
@@ -176,8 +186,10 @@ it.
 | `layout/` | quadgen's Magic script, the GDS finishing and plot script, and a per-net capacitance report |
 | `rtl/`, `tb/` | pll_ctrl and its cocotb bench, with the d_cosim wrapper in `tb/cosim/` |
 | `benches/` | bench scripts (`spicerun.py` runs decks, `measure.py` measures waveforms) |
-| `model/` | block figures, loop model, lock model and loop-filter sizing |
+| `model/` | block figures, loop model, lock model, loop-filter sizing and the phase-noise model |
+| `isf/` | the VCO's ISFs from charge kicks and from the tail-capacitor formulas, and each source's phase noise |
+| `flow/` | the OpenROAD flow of `pll_ctrl`: its script, settings and SDC |
 | `behav/` | the behavioural loop |
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | pytest, its cases (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | the design review table (`design_review.rst`), run records (`runs/`), design-failure notes (`notes/`) and plots (`plots/`) |
+| `doc/` | the datasheet (`datasheet.md` and its generator), the design review table (`design_review.rst`), run records (`runs/`), design-failure notes (`notes/`) and plots (`plots/`) |

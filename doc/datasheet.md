@@ -325,9 +325,17 @@ model bench measured on the schematics at tt. It was made at commit 206f0aa on 2
 
 ### 8.4 Phase noise by source
 
-No phase-noise plot exists yet. The noise bench (`benches/noise.py`), which is to draw the phase noise at the
-quadrature outputs by source as `doc/plots/pn_sources_<corner>.png`, is not built, so the rows rj_filter,
-rj_fallback and pn_gain have no figure either.
+The phase noise at the quadrature outputs on the 3.875 GHz channel (N = 31) is shown below by source in filter
+mode, with the total of each mode, at ss (slow process, worst-case passives, 1.14 V, 105 °C), the worst corner of
+both rj rows. It is a model estimate from simulated sensitivities and device noise: the VCO's sources come from
+the ISF kicks and `.noise` at 32 bias points of the cycle, the other blocks' from `.noise` at their switching
+points, taken through the loop model. It was made on 2026-12-23 from 05:09 UTC with the bench as committed in
+4330e90 (`doc/runs/noise_ss.md`) by the command below. The figures at tt and ff are in `doc/runs/noise_tt.md` and
+`noise_ff.md`, with their plots beside this one.
+
+    CORNER=ss BENCH_WORKERS=2 python3 benches/noise.py --plot doc/plots/pn_sources_ss.png
+
+![phase noise by source at ss](plots/pn_sources_ss.png)
 
 ### 8.5 quadgen layout
 
