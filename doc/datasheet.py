@@ -451,7 +451,8 @@ def datasheet_table(setup, lines):
 
 
 def readme_table(setup, lines):
-    out = ["| row | limit | " + " | ".join(setup.corners) + " |", "|---|---|" + "---|" * len(setup.corners)]
+    out = ["| row | limit | " + " | ".join(setup.corners) + " | margin at the worst corner |",
+           "|---|---|" + "---|" * (len(setup.corners) + 1)]
     for line in lines:
         label = line.label + (f" ({line.unit})" if line.unit else "")
         cells = []
@@ -460,7 +461,8 @@ def readme_table(setup, lines):
             if "**" in text and "pending" in line.status:
                 text += " (pending)"
             cells.append(text)
-        out.append("| " + " | ".join([label, line.limit(setup.corners), *cells]) + " |")
+        margin = line.margin + (" (within 5 %)" if line.thin else "")
+        out.append("| " + " | ".join([label, line.limit(setup.corners), *cells, margin]) + " |")
     return out
 
 

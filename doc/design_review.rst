@@ -96,15 +96,20 @@ The findings of the first review are listed in the table below.
      - high
      - CT sized from the ff conductances for alpha <= 0.2, switch <= 2 ohm, 2A <= Vth in both modes.
      - vco bench in CI: alpha 0.143 (filter) at tt, the squegging check from rest in the bands nearest each
-       limit, and the amplitude against the pair's Vth. Open points are in notes vco-03 and vco-06.
+       limit, and the amplitude against the pair's Vth. Open points are in notes vco-03 and vco-06. ``make isf``
+       prints alpha in both modes from the simulated cycle and fails outside the two regimes: 0.137, 0.114 and
+       0.161 with the filter and 0.9998 or more in fallback at tt, ss and ff (``doc/runs/isf_<corner>.md``).
    * - R10
      - CI time: one model script run three times, kicks lost to the time step, whole-transistor settling runs far
        beyond 30 minutes a corner.
      - medium
      - Separate model and noise benches, loop benches measure only the landing band, phase-accumulator VCO in
        the settling run, 50 steps a VCO cycle in the ten-cycle run, a table of bench times.
-     - Separate ``model`` and ``loop_*`` benches. The loop bench measures only the landing band, and its
-       settling run uses the phase accumulator. Bench times are in the README's bench table.
+     - Separate ``model``, ``noise`` and ``loop_*`` benches. The loop bench measures only the landing band, and
+       its settling run uses the phase accumulator. Every ``isf/run.py`` first kicks a known tank and fails if Γ
+       lies more than 0.02 from cos(φ) or moves by more than 0.01 at half the kick or half the step (0.011,
+       0.005 and 0.003 at ss, ``doc/runs/isf_ss.md``, note isf-01). One start-up a mode carries every node's
+       kicks. Bench times are in the README's bench table.
 
 3. Review of the first loop (R11 to R22)
 ========================================

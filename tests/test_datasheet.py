@@ -152,9 +152,12 @@ def test_ci_figures_give_the_readme_rows(tmp_path):
     setup, lines = ds.build(CI_VALUES, ROOT / "signoff" / "baztailpll.toml", pending)
     table = ds.readme_table(setup, lines)
     assert table_row(table, "vco_fmin_filter / _fallback (GHz)") == [
-        "vco_fmin_filter / _fallback (GHz)", "≤ 3.72", "3.511 / 3.531", "3.473 / 3.488", "3.546 / 3.571"]
-    assert table_row(table, "bw_filter / _fallback (MHz)")[2:] == ["1.084 / 1.053", "1.034 / 1.017", "1.99 / 1.073"]
-    assert table_row(table, "quad_err (deg)")[1:] == ["≤ 2.0 at ss", "", "**2.63** (pending)", ""]
+        "vco_fmin_filter / _fallback (GHz)", "≤ 3.72", "3.511 / 3.531", "3.473 / 3.488", "3.546 / 3.571",
+        "+4.7 % (ff) / +4.0 % (ff) (within 5 %)"]
+    assert table_row(table, "bw_filter / _fallback (MHz)")[2:] == ["1.084 / 1.053", "1.034 / 1.017", "1.99 / 1.073",
+                                                                    "+0.5 % (ff) / +1.7 % (ss) (within 5 %)"]
+    assert table_row(table, "quad_err (deg)")[1:] == ["≤ 2.0 at ss", "", "**2.63** (pending)", "", "-31.5 % (ss)"]
+    assert table_row(table, "pm_filter / _fallback (deg)")[-1] == "+10.0 % (ff) / +9.5 % (ff)"
     assert table_row(table, "rj_filter / _fallback (ps rms)")[2] == "not in this run"
 
 
@@ -315,7 +318,7 @@ def test_readme_form_leaves_the_datasheet_alone(tmp_path, capsys):
     shutil.copy(DOC, doc)
     assert run_on(doc, "--readme") == 0
     out = capsys.readouterr().out
-    assert out.splitlines()[0] == "| row | limit | tt | ss | ff |"
+    assert out.splitlines()[0] == "| row | limit | tt | ss | ff | margin at the worst corner |"
     assert "| quad_err (deg) | ≤ 2.0 at ss |  | **2.63** (pending) |  |" in out
     assert doc.read_text() == DOC.read_text()
 

@@ -40,8 +40,8 @@ mobility mismatch set to zero (`--vth-only`), threshold mismatch alone gives 1.7
 1.95 deg of the buffers' 2.25 deg. The pair's share is therefore about three times the 0.63 deg that the design
 review (R20) estimated from the clock's slope at cmlbuf's input.
 
-**Fix.** Not made here, because quadgen is resized and drawn in later work and this bench only had to measure
-truly. The resizing should AC-couple quadgen's clock inputs (R20) so that cmlbuf's offset never reaches the
+**Fix.** Not made in this bench, which only had to measure truly. quadgen was resized and drawn afterwards
+(doc/runs/quad_resize_ss.md). The resizing was to AC-couple quadgen's clock inputs (R20) so that cmlbuf's offset never reaches the
 clock pairs, and give the first and second stages of each buffer a larger gate area, or a converter whose
 threshold does not depend on two devices' match. The rows should stay at 20 samples from the tank's drive. The
 rows stay on the pending list with 7.02 deg and 52.66 % as their best figures.
