@@ -141,7 +141,10 @@ def read_pending(path):
     return entries
 
 
-def pending_reason(pending, name, row):
+def pending_reason(pending, name, row, stretch=False):
+    # a stretch row gates nothing, so signoff's key would stand over nothing that fails; it takes the project's own
+    if stretch and f"stretch-{row}" in pending:
+        return pending[f"stretch-{row}"]
     for key, reason in pending.items():
         parts = key.split(":")
         if len(parts) == 3 and parts[1] == "spec" and fnmatch.fnmatchcase(name, parts[0]) \
@@ -393,7 +396,7 @@ def judge(setup, row, values, pending):
     by_corner = values.get(row.name, {})
     worsts = worst_by_corner(row, by_corner)
     figures = [figure for corner in by_corner for figure in by_corner[corner]]
-    reason = pending_reason(pending, setup.name, row.name)
+    reason = pending_reason(pending, setup.name, row.name, row.stretch)
 
     cells = {corner: number(worsts[corner].value) if corner in worsts else "not in this run"
              for corner in row.corners}
@@ -458,7 +461,7 @@ def readme_table(setup, lines):
         cells = []
         for corner in setup.corners:
             text = line.cell(corner)
-            if "**" in text and "pending" in line.status:
+            if "**" in text and "(pending:" in line.status:
                 text += " (pending)"
             cells.append(text)
         margin = line.margin + (" (within 5 %)" if line.thin else "")

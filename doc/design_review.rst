@@ -293,7 +293,9 @@ project's own key on ``signoff/pending`` that holds it is named.
      - medium
      - The 480 ceiling stands and 240 is aimed at, with the loop benches' cuts of note loop-07 and the noise
        bench's one start-up a mode (R33).
-     - The README's bench table from the final CI run on a clean clone (``doc/runs/ci_2026-12-23.md``).
+     - The README's bench table from the CI run on a clean clone of 2026-12-23 (``doc/runs/ci_2026-12-23.md``):
+       372.8 core-minutes and 60 minutes on 8 cores with every bench built, under the ceiling and over the aim.
+       The loop benches' cuts are not made, and a 2-core machine would need at least 186 minutes.
    * - R29
      - A plain V/R IREF_VCO moves 1.12 to 1.18 times at ff, where band 7 in fallback reaches the pair's Vth, and
        a nominal cut leaves ss with gm·Rp,diff/2 near 2.1.
@@ -330,5 +332,7 @@ project's own key on ``signoff/pending`` that holds it is named.
      - medium
      - One start-up a mode carries every node's kicks, with the kick spacing and count of R10, and the loop
        benches cut.
-     - The ISF code runs one start-up a mode for all three nodes' kicks (``isf/kicks.py``). The noise bench's
-       core-minutes at each corner and the whole CI's are in the README's bench table.
+     - The ISF code runs one start-up a mode for all three nodes' kicks (``isf/kicks.py``). In the CI run of
+       2026-12-23 the noise bench took 16.4 to 17.1 core-minutes a corner, 6.1 to 6.7 of them for the VCO's
+       kicks and .noise, against 25 (README bench table). The whole CI is over the landing limit on 2 cores as
+       R28 says.

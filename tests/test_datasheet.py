@@ -128,6 +128,24 @@ def test_missed_row_not_pending_says_so(tmp_path):
     assert lines["quad_err"].status == "not met, not on the pending list"
 
 
+def test_stretch_row_takes_the_projects_own_key(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(CI_VALUES.read_text() + "".join(f"pn_gain,{corner},{value},dB,schematic\n" for corner, value in
+                                                      (("tt", -3.5), ("ss", -2.8), ("ff", -2.7))))
+    pending = tmp_path / "pending"
+    pending.write_text("baztailpll:spec:quad_err  2.63 deg worst of 20 mismatch samples at ss\n"
+                       "stretch-pn_gain  -3.5 dB at tt, filter mode worse\n")
+    setup, lines = ds.build(values, ROOT / "signoff" / "baztailpll.toml", pending)
+    line = {line.label: line for line in lines}["pn_gain"]
+    assert line.status == "not met (pending: -3.5 dB at tt, filter mode worse), stretch row, gates nothing"
+    assert table_row(ds.readme_table(setup, lines), "pn_gain (dB)")[2] == "**-3.5** (pending)"
+    pending.write_text("baztailpll:spec:quad_err  2.63 deg worst of 20 mismatch samples at ss\n")
+    setup, lines = ds.build(values, ROOT / "signoff" / "baztailpll.toml", pending)
+    line = {line.label: line for line in lines}["pn_gain"]
+    assert line.status == "not met, not on the pending list, stretch row, gates nothing"
+    assert table_row(ds.readme_table(setup, lines), "pn_gain (dB)")[2] == "**-3.5**"
+
+
 def test_row_not_in_the_run_is_never_filled():
     _, lines = lines_by_label()
     line = lines["rj_filter / _fallback"]

@@ -49,34 +49,75 @@ row, except where the row says extracted, and the records are in `doc/runs/`.
 
 ## 3. Results
 
-The rows below come from the CI run on a clean clone of 2026-12-22 23:15 UTC (`doc/runs/ci_2026-12-22_2226.md`,
-commit 2d0f75b). quadgen is its extracted layout in every bench, every other block is its schematic, and bw, pm
-and the lock times are model figures. That run ended SIGNOFF OPEN for baztailpll, with every miss on the
-pending list, and SIGNOFF PASS for quadgen alone (`signoff/quadgen.toml`).
+The rows below come from the CI run on a clean clone of 2026-12-23 06:36 UTC (`doc/runs/ci_2026-12-23.md`,
+commit 005414a), written by `doc/datasheet.py --readme` from that run's values files. quadgen is its extracted
+layout in every bench, every other block is its schematic, bw, pm and the lock times are model figures, and rj and
+pn_gain are model estimates from simulated sensitivities and device noise. Each cell gives the worst figure at
+that corner, and the last column the margin at the worst corner, in per cent of the limit (in dB for dB rows and
+in the row's unit for counts, flags and limits of 0). That run ended SIGNOFF OPEN for baztailpll, with every miss
+on the pending list, and SIGNOFF PASS for quadgen alone (`signoff/quadgen.toml`).
 
-| row | limit | tt | ss | ff |
-|---|---|---|---|---|
-| vco_fmin_filter / _fallback (GHz) | ≤ 3.72 | 3.511 / 3.531 | 3.473 / 3.488 | 3.546 / 3.571 |
-| vco_fmax_filter / _fallback (GHz) | ≥ 3.91 | 4.136 / 4.126 | 4.083 / 4.075 | 4.181 / 4.167 |
-| vco_overlap_filter / _fallback (% of a step) | ≥ 20 | 428 / 430 | 319 / 324 | 575 / 562 |
-| bw_filter / _fallback (MHz) | 1.0 … 2.0 | 1.084–1.748 / 1.053–1.590 | 1.034–1.548 / 1.017–1.432 | 1.129–1.990 / 1.073–1.811 |
-| pm_filter / _fallback (deg) | ≥ 55 | 61.7 / 62.0 | 62.4 / 62.8 | 60.5 / 60.2 |
-| lock_filter / _fallback (µs) | ≤ 20 | 6.94 / 6.94 | 6.94 / 7.28 | 6.94 / 7.01 |
-| locked_filter / _fallback | 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| lock_err_filter / _fallback (ps) | ≤ 25 | 18.82 / 18.93 | 18.68 / 24.41 | 16.98 / 14.67 |
-| step_err_filter / _fallback (%) | ≤ 20 | 6.74 / 6.69 | 5.76 / 10.50 | 5.51 / 5.20 |
-| count_err_filter / _fallback | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| correction_filter / _fallback (mV) | ≥ 0.5 | 1.04 / 4.35 | 4.22 / 6.38 | 5.55 / 6.99 |
-| power_filter / _fallback (mW) | ≤ 50 at tt | 17.14 / 17.24 | | |
-| quad_err (deg, 20 mismatch samples, extracted quadgen) | ≤ 2 at ss | | **2.63** (pending) | |
-| div2_quad_err (deg, quadgen alone, extracted, `signoff/quadgen.toml`) | ≤ 2 | 0.22 | 0.19 | 0.21 |
-| duty_min / duty_max (%, 20 samples, extracted quadgen) | 48 … 52 at ss | | 48.21 / 49.04 | |
-| logic_failures, logic_calfail, logic_reset_x | 0, 1, 0 | 0, 1, 0 | | |
+| row | limit | tt | ss | ff | margin at the worst corner |
+|---|---|---|---|---|---|
+| vco_fmin_filter / _fallback (GHz) | ≤ 3.72 | 3.511 / 3.531 | 3.473 / 3.488 | 3.546 / 3.571 | +4.7 % (ff) / +4.0 % (ff) (within 5 %) |
+| vco_fmax_filter / _fallback (GHz) | ≥ 3.91 | 4.136 / 4.126 | 4.083 / 4.075 | 4.181 / 4.167 | +4.4 % (ss) / +4.2 % (ss) (within 5 %) |
+| vco_overlap_filter / _fallback (%) | ≥ 20 | 428 / 430.1 | 319.3 / 324.1 | 574.5 / 561.7 | +1497 % (ss) / +1520 % (ss) |
+| bw_filter / _fallback (MHz) | 1.0 to 2.0 | 1.084 / 1.053 | 1.034 / 1.017 | 1.99 / 1.073 | +0.5 % (ff) / +1.7 % (ss) (within 5 %) |
+| pm_filter / _fallback (deg) | ≥ 55 | 61.72 / 61.99 | 62.37 / 62.83 | 60.5 / 60.24 | +10.0 % (ff) / +9.5 % (ff) |
+| rj_filter / _fallback (ps rms) | ≤ 1.5 / ≤ 2.0 | 0.551 / 0.5324 | 0.7973 / 0.7833 | 0.4043 / 0.393 | +46.8 % (ss) / +60.8 % (ss) |
+| lock_filter / _fallback (µs) | ≤ 20 | 6.941 / 6.941 | 6.941 / 7.277 | 6.941 / 7.005 | +65.3 % (tt) / +63.6 % (ss) |
+| pn_gain (dB) | ≥ 3 | **-3.527** (pending) | **-2.774** (pending) | **-2.666** (pending) | -6.53 dB (tt) |
+| ref_spur (dBc) | ≤ -40 | -82.01 | -85.93 | -81.25 | +41.25 dB (ff) |
+| quad_err (deg) | ≤ 2.0 at ss |  | **2.632** (pending) |  | -31.6 % (ss) |
+| duty_min (%) | ≥ 48 at ss |  | 48.21 |  | +0.4 % (ss) (within 5 %) |
+| duty_max (%) | ≤ 52 at ss |  | 49.04 |  | +5.7 % (ss) |
+| lock_tt_filter / _fallback (ps) | ≤ 25 at tt | 18.82 / 18.93 |  |  | +24.7 % (tt) / +24.3 % (tt) |
+| locked_filter / _fallback | ≥ 1 | 1 / 1 | 1 / 1 | 1 / 1 | +0 (tt) / +0 (tt) |
+| lock_err_filter / _fallback (ps) | ≤ 25 | 18.82 / 18.93 | 18.68 / 24.41 | 16.98 / 14.67 | +24.7 % (tt) / +2.4 % (ss) (within 5 %) |
+| step_err_filter / _fallback (%) | ≤ 20 | 6.74 / 6.69 | 5.76 / 10.5 | 5.51 / 5.2 | +66.3 % (tt) / +47.5 % (ss) |
+| count_err_filter / _fallback | 0 | 0 / 0 | 0 / 0 | 0 / 0 | +0 (tt) / +0 (tt) |
+| correction_filter / _fallback (mV) | ≥ 0.5 | 1.043 / 4.35 | 4.219 / 6.378 | 5.553 / 6.987 | +109 % (tt) / +770 % (tt) |
+| power_filter / _fallback (mW) | ≤ 50 at tt | 17.14 / 17.24 |  |  | +65.7 % (tt) / +65.5 % (tt) |
+| logic_failures | ≤ 0 at tt | 0 |  |  | +0 (tt) |
+| logic_calfail | ≥ 1 at tt | 1 |  |  | +0 (tt) |
+| logic_reset_x | ≤ 0 at tt | 0 |  |  | +0 (tt) |
+| flow_route | ≤ 0 at tt | 0 |  |  | +0 (tt) |
+| flow_setup_slow (ns) | ≥ 0 at tt | 1.725 |  |  | +1.73 ns (tt) |
+| flow_hold_slow (ns) | ≥ 0 at tt | 0.2093 |  |  | +0.209 ns (tt) |
+| flow_setup_fast (ns) | ≥ 0 at tt | 3.001 |  |  | +3 ns (tt) |
+| flow_hold_fast (ns) | ≥ 0 at tt | 0.0525 |  |  | +0.0525 ns (tt) |
+| flow_pulse_width | ≤ 0 at tt | 0 |  |  | +0 (tt) |
 
-All three faults were caught in that run. The logic fault (a lock detector that ignores VWIN) fails
-logic_failures, the filter fault (R3 ten times too long) fails pm_filter, and the layout fault of quadgen (its
-latch loads drawn 0.2 µm too far out) fails drc. The rows rj, ref_spur,
-pn_gain and the flow rows have no bench yet.
+quadgen alone, extracted, without mismatch (`signoff/quadgen.toml`):
+
+| row | limit | tt | ss | ff | margin at the worst corner |
+|---|---|---|---|---|---|
+| div2_quad_err (deg) | ≤ 2 | 0.2159 | 0.1904 | 0.2094 | +89.2 % (tt) |
+
+Five rows are met within 5 % of their limit at their worst corner, each for the reason below.
+
+- vco_fmin and vco_fmax: the margin is in per cent of 3.72 and 3.91 GHz, so the thinnest, 4.0 %, is still
+  149 MHz of tuning beyond the limit (fallback at ff for fmin, ss for fmax). The row's limits are frequencies, and
+  5 % of them is more than the whole 190 MHz span that the row asks for.
+- bw_filter (1.990 MHz at ff) and bw_fallback (1.017 MHz at ss): the loop bandwidth spreads 1.93 : 1 over the
+  corners and the landing range against the row's 2 : 1, because Kvco varies along the tuning curve and over the
+  corners (design review R23, note vco-07). A flatter Kvco over VMID ± 0.2 V is not made yet
+  (`review-R23-margins` on the pending list).
+- lock_err_fallback (24.41 ps at ss): the pump's static offset at ss and the landing VTUNE there (design review
+  R17, `doc/runs/cp_offset_ss.md`), not brought within ±12 ps yet (`review-R23-margins`).
+- duty_min (48.21 % at ss): the converters' delay spread in quadgen, the same cause as quad_err
+  (`doc/runs/quad_resize_ss.md`).
+
+All four faults were caught in that run. The logic fault (a lock detector that ignores VWIN) fails
+logic_failures, the filter fault (R3 ten times too long) fails pm_filter, the pump fault (the code-1 sink leg ten
+times too wide) fails ref_spur at every corner, and the layout fault of quadgen (its latch loads drawn 0.2 µm too
+far out) fails drc.
+
+The stretch row pn_gain is missed at every corner: in the ISF estimate the filter mode's VCO phase noise at 1 MHz
+is 2.7 to 3.5 dB higher than fallback's, not 3 dB lower. Its causes and three recorded attempts are in notes
+isf-04, noise-01 and vco-08 and in `doc/runs/pn_gain_attempts.md`. The phase noise at the outputs by source is
+`doc/plots/pn_sources_<corner>.png` (`doc/runs/noise_<corner>.md`) and the ISFs of the VCO are
+`doc/plots/isf_<corner>.png` (`doc/runs/isf_<corner>.md`).
 
 quadgen's quadrature error on the schematic and on the extraction is compared below (runs at ss; the schematic
 figures are from `doc/runs/quad_resize_ss.md` and `CORNER=ss python3 benches/div2.py`, the extracted ones from
@@ -157,26 +198,30 @@ corner crossings), `logic`, `behav` (the behavioural loop, a design aid) and `si
 ## 6. Benches
 
 The benches of `signoff/baztailpll.toml` are listed below with the core-minutes that each printed in the CI run
-of 2026-12-22 23:15 UTC (`doc/runs/ci_2026-12-22_2226.md`, commit 2d0f75b), in which every bench and corner ran
-side by side on 8 cores. The wall times, the quad bench's and the logic bench's cost are from the CI run of
-17:46 UTC (`doc/runs/ci_2026-12-22_1746.md`), because the later run's were not read. Each bench runs one ngspice
-a run folder, one thread a run.
+of 2026-12-23 06:36 UTC (`doc/runs/ci_2026-12-23.md`, commit 005414a), in which every bench and corner ran side
+by side on 8 cores. Each bench runs one ngspice a run folder, one thread a run. The budgets are the
+architecture's, a corner.
 
-| bench | what it runs | core-min tt / ss / ff | wall min a corner | budget (core-min a corner) |
-|---|---|---|---|---|
-| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 9.7 / 9.5 / 10.1 | 8.7 to 9.0 | 10 |
-| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 25.9 / 31.5 / 30.5 | 17.5 to 20.5 (settling run) | 12 |
-| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 29.0 / 34.0 / 30.9 | 17.5 to 23.4 (settling run) | 12 |
-| `quad` | cmlbuf a + quadgen from the tank's own drive, 20 mismatch samples at ss | not printed (16.0 wall minutes over the samples) | 0.7 to 1.0 a sample | 12 in all |
-| `model` | block figures, loop model, lock time with the RTL | 8.3 / 8.2 / 8.4 | 8.2 to 8.8 | 8 |
-| `logic` | cocotb bench of pll_ctrl on Icarus, once | 0.5 | 0.6 | 2 |
+| bench | what it runs | core-min tt / ss / ff | budget (core-min a corner) |
+|---|---|---|---|
+| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 9.2 / 8.9 / 9.4 | 10 |
+| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 24.5 / 29.3 / 27.9 | 12 |
+| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 27.0 / 31.9 / 28.6 | 12 |
+| `quad` | cmlbuf a + quadgen from the tank's own drive, 20 mismatch samples at ss | not printed | 12 in all |
+| `model` | block figures, loop model, lock time with the RTL | 7.9 / 7.7 / 7.9 | 8 |
+| `noise` | ISF kicks and .noise of the VCO in both modes, .noise of the other blocks, the noise model | 17.1 / 16.9 / 16.4 | 25 |
+| `spur` | Kvco on the VCO alone, pump offset, pfd + cp + lf in lock with the VCO | 3.7 / 3.6 / 3.8 | 2 |
+| `flow` | the kit's OpenROAD flow on pll_ctrl, OpenSTA at slow and fast, once | 7.1 | 10 |
+| `logic` | cocotb bench of pll_ctrl on Icarus, once | 0.7 | 2 |
 
-That run took 38 minutes of wall time and 262.7 core-minutes. The CI run of 23:15 UTC, with the
-extracted quadgen and two settling runs repeated after a time reversal (note logic-05), took 45 minutes and 299.6
-core-minutes (`doc/runs/ci_2026-12-22_2226.md`). That is over the 240 aimed at and under the
-480 ceiling. `signoff/quadgen.toml` adds bench `div2` (quadgen alone, one run a corner) and the drawn checks,
-about 2 minutes of wall time in that run. The loop benches are the excess, at about 2.4 times their budget, and `doc/notes/loop-07-ci-time.md` says what it would take to bring them within
-it.
+That run took 60 minutes of wall time and 372.8 core-minutes, over the 240 aimed at and under the 480 ceiling.
+The benches above make 289.3 of them. The rest, 83.5, is the quad bench, the faults' runs (the model and spur
+benches at three corners each and the logic bench, 675 s of wall time), quadgen's configuration, make test and
+the layout, whose shares were not measured one by one. The loop benches are the excess, at about 2.4 times their
+budget, and `doc/notes/loop-07-ci-time.md` says what it would take to bring them within it. The spur bench is
+over its 2 core-minutes because its lock run, 57 ns of the VCO, coil and buffers beside the pump and filter,
+takes about 110 core-seconds (`doc/runs/spur_tt.md`). On a 2-core machine the run would take at least 186
+minutes, over the landing's 120 (design review R28).
 
 ## 7. Folders
 

@@ -234,53 +234,54 @@ are never marked. A met row within 5 % of its limit (0.21 dB for a dB row, 5 % i
 5 %" in the status column. A row that is not met is set in bold. A row with no figure in the run reads "not in
 this run", and a pending row carries the first words of its reason from `signoff/pending`.
 
-<!-- begin generated part baztailpll: written by `make datasheet` (doc/datasheet.py) from build/signoff/baztailpll.sim.logic/spec/values.csv, run 2026-12-23 03:19 UTC, commit c7d04af; edit the generator, not this part -->
+<!-- begin generated part baztailpll: written by `make datasheet` (doc/datasheet.py) from build/signoff/baztailpll/spec/values.csv, run CI on a clean clone, 2026-12-23 06:36 UTC, commit 005414a; edit the generator, not this part -->
 
-The table below gives the worst figure of every row of baztailpll at each corner, from `signoff sim` of bench logic
-(2026-12-23 03:19 UTC, commit c7d04af, values file `build/signoff/baztailpll.sim.logic/spec/values.csv`). Of its 42
-rows, 3 are met, 0 not met and 39 not in this run. No line is within 5 % of its limit.
+The table below gives the worst figure of every row of baztailpll at each corner, from `signoff run` (CI on a clean
+clone, 2026-12-23 06:36 UTC, commit 005414a, which ended SIGNOFF OPEN, values file
+`build/signoff/baztailpll/spec/values.csv`). Of its 42 rows, 40 are met, 2 not met and 0 not in this run. 5 lines
+are marked within 5 % of their limit.
 
 | row | unit | limit | tt | ss | ff | margin at the worst corner | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| vco_fmin_filter / _fallback | GHz | ≤ 3.72 | not in this run | not in this run | not in this run |  |  | not in this run |
-| vco_fmax_filter / _fallback | GHz | ≥ 3.91 | not in this run | not in this run | not in this run |  |  | not in this run |
-| vco_overlap_filter / _fallback | % | ≥ 20 | not in this run | not in this run | not in this run |  |  | not in this run |
-| bw_filter / _fallback | MHz | 1.0 to 2.0 | not in this run | not in this run | not in this run |  |  | not in this run |
-| pm_filter / _fallback | deg | ≥ 55 | not in this run | not in this run | not in this run |  |  | not in this run |
-| rj_filter / _fallback | ps rms | ≤ 1.5 / ≤ 2.0 | not in this run | not in this run | not in this run |  |  | not in this run (pending: noise bench not built yet) |
-| lock_filter / _fallback | µs | ≤ 20 | not in this run | not in this run | not in this run |  |  | not in this run |
-| pn_gain | dB | ≥ 3 | not in this run | not in this run | not in this run |  |  | not in this run, stretch row, gates nothing |
-| ref_spur | dBc | ≤ -40 | not in this run | not in this run | not in this run |  |  | not in this run (pending: spur bench not built yet) |
-| quad_err | deg | ≤ 2.0 at ss |  | not in this run |  |  |  | not in this run (pending: 2.63 deg worst of 20 mismatch samples at ss on ...) |
-| duty_min | % | ≥ 48 at ss |  | not in this run |  |  |  | not in this run |
-| duty_max | % | ≤ 52 at ss |  | not in this run |  |  |  | not in this run |
-| lock_tt_filter / _fallback | ps | ≤ 25 at tt | not in this run |  |  |  |  | not in this run |
-| locked_filter / _fallback |  | ≥ 1 | not in this run | not in this run | not in this run |  |  | not in this run |
-| lock_err_filter / _fallback | ps | ≤ 25 | not in this run | not in this run | not in this run |  |  | not in this run |
-| step_err_filter / _fallback | % | ≤ 20 | not in this run | not in this run | not in this run |  |  | not in this run |
-| count_err_filter / _fallback |  | 0 | not in this run | not in this run | not in this run |  |  | not in this run |
-| correction_filter / _fallback | mV | ≥ 0.5 | not in this run | not in this run | not in this run |  |  | not in this run |
-| power_filter / _fallback | mW | ≤ 50 at tt | not in this run |  |  |  |  | not in this run |
+| vco_fmin_filter / _fallback | GHz | ≤ 3.72 | 3.511 / 3.531 | 3.473 / 3.488 | 3.546 / 3.571 | +4.7 % (ff) / +4.0 % (ff) | schematic | met, within 5 % |
+| vco_fmax_filter / _fallback | GHz | ≥ 3.91 | 4.136 / 4.126 | 4.083 / 4.075 | 4.181 / 4.167 | +4.4 % (ss) / +4.2 % (ss) | schematic | met, within 5 % |
+| vco_overlap_filter / _fallback | % | ≥ 20 | 428 / 430.1 | 319.3 / 324.1 | 574.5 / 561.7 | +1497 % (ss) / +1520 % (ss) | schematic | met |
+| bw_filter / _fallback | MHz | 1.0 to 2.0 | 1.084 / 1.053 | 1.034 / 1.017 | 1.99 / 1.073 | +0.5 % (ff) / +1.7 % (ss) | model | met, within 5 % |
+| pm_filter / _fallback | deg | ≥ 55 | 61.72 / 61.99 | 62.37 / 62.83 | 60.5 / 60.24 | +10.0 % (ff) / +9.5 % (ff) | model | met |
+| rj_filter / _fallback | ps rms | ≤ 1.5 / ≤ 2.0 | 0.551 / 0.5324 | 0.7973 / 0.7833 | 0.4043 / 0.393 | +46.8 % (ss) / +60.8 % (ss) | model estimate | met |
+| lock_filter / _fallback | µs | ≤ 20 | 6.941 / 6.941 | 6.941 / 7.277 | 6.941 / 7.005 | +65.3 % (tt) / +63.6 % (ss) | model | met |
+| **pn_gain** | dB | ≥ 3 | **-3.527** | **-2.774** | **-2.666** | -6.53 dB (tt) | model estimate | not met (pending: -3.53 dB at tt, -2.77 at ss, -2.67 at ff ...), stretch row, gates nothing |
+| ref_spur | dBc | ≤ -40 | -82.01 | -85.93 | -81.25 | +41.25 dB (ff) | schematic | met |
+| **quad_err** | deg | ≤ 2.0 at ss |  | **2.632** |  | -31.6 % (ss) | schematic | not met (pending: 2.63 deg worst of 20 mismatch samples at ss on ...) |
+| duty_min | % | ≥ 48 at ss |  | 48.21 |  | +0.4 % (ss) | schematic | met, within 5 % |
+| duty_max | % | ≤ 52 at ss |  | 49.04 |  | +5.7 % (ss) | schematic | met |
+| lock_tt_filter / _fallback | ps | ≤ 25 at tt | 18.82 / 18.93 |  |  | +24.7 % (tt) / +24.3 % (tt) | schematic | met |
+| locked_filter / _fallback |  | ≥ 1 | 1 / 1 | 1 / 1 | 1 / 1 | +0 (tt) / +0 (tt) | schematic | met |
+| lock_err_filter / _fallback | ps | ≤ 25 | 18.82 / 18.93 | 18.68 / 24.41 | 16.98 / 14.67 | +24.7 % (tt) / +2.4 % (ss) | schematic | met / met, within 5 % |
+| step_err_filter / _fallback | % | ≤ 20 | 6.74 / 6.69 | 5.76 / 10.5 | 5.51 / 5.2 | +66.3 % (tt) / +47.5 % (ss) | schematic | met |
+| count_err_filter / _fallback |  | 0 | 0 / 0 | 0 / 0 | 0 / 0 | +0 (tt) / +0 (tt) | schematic | met |
+| correction_filter / _fallback | mV | ≥ 0.5 | 1.043 / 4.35 | 4.219 / 6.378 | 5.553 / 6.987 | +109 % (tt) / +770 % (tt) | schematic | met |
+| power_filter / _fallback | mW | ≤ 50 at tt | 17.14 / 17.24 |  |  | +65.7 % (tt) / +65.5 % (tt) | schematic | met |
 | logic_failures |  | ≤ 0 at tt | 0 |  |  | +0 (tt) | RTL in Icarus | met |
 | logic_calfail |  | ≥ 1 at tt | 1 |  |  | +0 (tt) | RTL in Icarus | met |
 | logic_reset_x |  | ≤ 0 at tt | 0 |  |  | +0 (tt) | RTL in Icarus | met |
-| flow_route |  | ≤ 0 at tt | not in this run |  |  |  |  | not in this run (pending: flow bench not built yet) |
-| flow_setup_slow | ns | ≥ 0 at tt | not in this run |  |  |  |  | not in this run (pending: flow bench not built yet) |
-| flow_hold_slow | ns | ≥ 0 at tt | not in this run |  |  |  |  | not in this run (pending: flow bench not built yet) |
-| flow_setup_fast | ns | ≥ 0 at tt | not in this run |  |  |  |  | not in this run (pending: flow bench not built yet) |
-| flow_hold_fast | ns | ≥ 0 at tt | not in this run |  |  |  |  | not in this run (pending: flow bench not built yet) |
-| flow_pulse_width |  | ≤ 0 at tt | not in this run |  |  |  |  | not in this run (pending: flow bench not built yet) |
+| flow_route |  | ≤ 0 at tt | 0 |  |  | +0 (tt) | routed pll_ctrl | met |
+| flow_setup_slow | ns | ≥ 0 at tt | 1.725 |  |  | +1.73 ns (tt) | routed pll_ctrl | met |
+| flow_hold_slow | ns | ≥ 0 at tt | 0.2093 |  |  | +0.209 ns (tt) | routed pll_ctrl | met |
+| flow_setup_fast | ns | ≥ 0 at tt | 3.001 |  |  | +3 ns (tt) | routed pll_ctrl | met |
+| flow_hold_fast | ns | ≥ 0 at tt | 0.0525 |  |  | +0.0525 ns (tt) | routed pll_ctrl | met |
+| flow_pulse_width |  | ≤ 0 at tt | 0 |  |  | +0 (tt) | routed pll_ctrl | met |
 
 <!-- end generated part baztailpll -->
 
 quadgen is also signed off alone by `signoff/quadgen.toml`, with drc, lvs and the one row below, on its
 extracted layout without mismatch. Its table is written in the same way from that configuration's values file.
 
-<!-- begin generated part quadgen: written by `make datasheet` (doc/datasheet.py) from build/signoff/quadgen.sim.div2/spec/values.csv, run 2026-12-23 03:30 UTC, commit c7d04af; edit the generator, not this part -->
+<!-- begin generated part quadgen: written by `make datasheet` (doc/datasheet.py) from build/signoff/quadgen/spec/values.csv, run CI on a clean clone, 2026-12-23 06:36 UTC, commit 005414a; edit the generator, not this part -->
 
-The table below gives the worst figure of every row of quadgen at each corner, from `signoff sim` of bench div2
-(2026-12-23 03:30 UTC, commit c7d04af, values file `build/signoff/quadgen.sim.div2/spec/values.csv`). Its one row is
-met. No line is within 5 % of its limit.
+The table below gives the worst figure of every row of quadgen at each corner, from `signoff run` (CI on a clean
+clone, 2026-12-23 06:36 UTC, commit 005414a, which ended SIGNOFF PASS, values file
+`build/signoff/quadgen/spec/values.csv`). Its one row is met. No line is within 5 % of its limit.
 
 | row | unit | limit | tt | ss | ff | margin at the worst corner | netlist | status |
 |---|---|---|---|---|---|---|---|---|
