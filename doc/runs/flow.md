@@ -15,7 +15,7 @@ The run is described in the table below.
 | item | value |
 |---|---|
 | date | 2026-12-23, 04:15 UTC, exit status 0 |
-| commit | a1ee97e with the VWIN synchroniser of `rtl/pll_ctrl.sv` and its SDC lines, committed with this record |
+| commit | the files of 5e70a83 (the VWIN synchroniser of `rtl/pll_ctrl.sv` and its SDC lines), committed with this record |
 | run folder | `build/flow/` (`$SIGNOFF_DIR` under signoff) |
 | tools | OpenROAD 26Q2 (`openroad -version`), OpenROAD-flow-scripts in `/opt/orfs/flow`, Yosys 0.69 with its built-in read_slang, OpenSTA 3.1.0 |
 | kit | IHP SG13G2 0.3.0, the platform's Liberty `sg13g2_stdcell_slow_1p08V_125C` and `sg13g2_stdcell_fast_1p32V_m40C` |
