@@ -221,7 +221,8 @@ the layout, whose shares were not measured one by one. The loop benches are the 
 budget, and `doc/notes/loop-07-ci-time.md` says what it would take to bring them within it. The spur bench is
 over its 2 core-minutes because its lock run, 57 ns of the VCO, coil and buffers beside the pump and filter,
 takes about 110 core-seconds (`doc/runs/spur_tt.md`). On a 2-core machine the run would take at least 186
-minutes, over the landing's 120 (design review R28).
+minutes, over the landing's 120 (design review R28). A repeat on commit 3f93cb5 gave the same values file in 53
+minutes and 333.3 core-minutes (`doc/runs/ci_2026-12-23.md`, section 4).
 
 ## 7. Folders
 

@@ -71,3 +71,12 @@ These add up to 289.3 core-minutes. The remaining 83.5 are the quad bench's 20 s
 logic bench once), quadgen's configuration, make test and the layout, whose shares were not measured one by
 one. The noise bench's part is 6.1 to 6.7 core-minutes of ISF kicks and .noise of the VCO (noise_vco_core_s)
 and 10.2 to 10.6 of the other blocks' .noise and the divider and quadgen edge runs (noise_own_core_s).
+
+## 4. Repeat on the final commit
+
+The same command ran again from 07:56 UTC on commit 3f93cb5, after the README, the datasheet generator and its
+tests, the run records and the pending list had changed. It ended with baztailpll SIGNOFF OPEN (spec 40 of 41
+items, the miss quad_err), quadgen SIGNOFF PASS, all four faults caught, make test 768 passed, and exit status 0,
+in 53 minutes of wall time and 333.3 core-minutes. Its values file of baztailpll is identical to the first run's
+byte for byte, so the README's results stand for both. The lower core time came with the machine to itself for
+the whole run; the share of each bench was not read.
