@@ -18,7 +18,8 @@ set R1 4.18 kohm, C1 134.8 pF, C2 3.0 pF, R3 3.51 kohm and C3 0.6 pF. The second
 C1 and C2 from the model bench's block figures at tt, ss and ff with that filter. The third, recorded here, took
 the model bench's block figures with the second filter at the three corners and at the six crossings of
 doc/runs/model_sweep.md, because the crossing ss_cold (ss, 1.14 V, -40 C) fell 0.1 % below the window. Those
-block figures are committed beside this record as doc/runs/loop_plan_blocks_<corner>.json. They were made on
+block figures are committed beside this record as doc/runs/loop_plan_blocks_<corner>.json, and
+doc/runs/block_figures.md gives the run that wrote each. They were made on
 2026-12-22 between 02:39 and 04:09 UTC by
 
     CORNER=tt BENCH_WORKERS=1 python3 benches/model_bench.py --json doc/runs/loop_plan_blocks_tt.json

@@ -9,7 +9,9 @@ benches/spicerun.py writes for ss (1.14 V, 105 C, wcs passives):
 
 The run printed every row and exited with status 0. The block figures are schematic figures, and bw, pm and the
 lock times are model figures. The lock times come from model/lock.py with pll_ctrl in Icarus, driven by this
-run's own block figures.
+run's own block figures. The dump that the command wrote to doc/runs/model_blocks_ss.json is no longer kept,
+because nothing reads it. Section 4 summarises its figures, and the run also writes them to
+build/bench/ss/model/blocks.json.
 
 ## 2. Rows
 
