@@ -31,8 +31,8 @@ def samples(t, *vs):
     return out
 
 
-def crossings(t, v, level, edge="rise"):
-    """Times at which v crosses level, by linear interpolation between samples.
+def crossing_index(t, v, level, edge="rise"):
+    """The samples as arrays and the index i of each crossing of level between samples i and i + 1.
 
     edge: 'rise' (from below to at-or-above), 'fall', or 'both'.
     """
@@ -45,6 +45,12 @@ def crossings(t, v, level, edge="rise"):
         idx = idx[~above[idx + 1]]
     elif edge != "both":
         raise MeasureError(f"edge must be rise, fall or both, not {edge!r}")
+    return t, v, idx
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, by linear interpolation between samples."""
+    t, v, idx = crossing_index(t, v, level, edge)
     v0, v1 = v[idx], v[idx + 1]
     return t[idx] + (level - v0) * (t[idx + 1] - t[idx]) / (v1 - v0)
 

@@ -399,15 +399,9 @@ def quad_wave_job(folder, vdd):
 def edge_slope(t, v, level, edge, t_from):
     """Mean |dv/dt| (V/s) of v where it crosses level in the given direction after t_from, each from the two
     samples about the crossing."""
-    t, v = ms.samples(t, v)
-    above = v >= level
-    idx = np.nonzero(above[1:] != above[:-1])[0]
-    if edge == "rise":
-        idx = idx[above[idx + 1]]
-    elif edge == "fall":
-        idx = idx[~above[idx + 1]]
-    else:
+    if edge not in ("rise", "fall"):
         raise ms.MeasureError(f"edge must be rise or fall, not {edge!r}")
+    t, v, idx = ms.crossing_index(t, v, level, edge)
     idx = idx[t[idx] >= t_from]
     if len(idx) < 2:
         raise ms.MeasureError(f"{len(idx)} {edge} crossings of {level:.3f} after {t_from:.3g} s, two needed")

@@ -142,7 +142,7 @@ Iac2p 0 cp2 dc 0 ac 1
 Iac2n cn2 0 dc 0 ac 1
 .control
 op
-let itail = @n.xvco.xmt.nsg13_lv_nmos[ids] + @n.xvco.xmt0.nsg13_lv_nmos[ids] + @n.xvco.xmt1.nsg13_lv_nmos[ids] + @n.xvco.xmt2.nsg13_lv_nmos[ids]
+let itail = {tail_sum()}
 let viref = v(iref)
 let vtailrest = v(xvco.tailn)
 let vthp = @n.xvco.xm1.nsg13_lv_nmos[vth]
@@ -180,6 +180,15 @@ def device_params(name):
 
 def pair_params():
     return device_params("XM1")
+
+
+def tail_sum():
+    """ngspice expression for the tail current: the drain currents of every NMOS whose drain is TAILN."""
+    text = sr.netlist_text(["vco"])
+    names = re.findall(r"^\s*(XM\w+)\s+TAILN\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\b", text, re.M | re.I)
+    if not names:
+        raise sr.SimError("no NMOS with its drain on TAILN in the vco netlist")
+    return " + ".join(f"@n.xvco.{n.lower()}.nsg13_lv_nmos[ids]" for n in names)
 
 
 def varactor_deck(vdd, vtunes, params):
