@@ -1,13 +1,8 @@
-* ==================================================================================================================
-* blocks.sp  behavioural models of the loop's blocks
-* ==================================================================================================================
-* A design aid, never the IP.
-* These subcircuits close the loop before the transistor blocks exist: they use B-sources, a
-* lossless line as an ideal delay and plain R/C, which spice/ forbids. They keep the ports of
-* the architecture's cells (pfd in full; cp as the subset UP DN VCP; lf in full) and add
-* `vcodiv`, the VCO and the divide-by-N folded into one phase accumulator.
-* Logic levels are 0/vdd (v(VDD,VSS)); a logic input counts as high above vdd/2.
-* Nothing here depends on the process corner: the parameters are the corner.
+* ======================================================================================================================
+* blocks.sp  Behavioural models of the loop's blocks
+* ======================================================================================================================
+* A design aid, never the IP. B-sources, a lossless line as an ideal delay and plain R and C are used here,
+* which spice/ forbids.
 
 * sg(x, vd): 0..1 logic value of voltage x on a vd supply, switching at vd/2 over about 2 % of vd
 .func sg(x, vd) {0.5*(1+tanh(50*(x/vd-0.5)))}

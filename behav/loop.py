@@ -1,34 +1,8 @@
 #!/usr/bin/env python3
-# --------------------------------------------------------------------------------------------------------------
-# loop.py: behavioural closed-loop lock transient, a design aid
-# --------------------------------------------------------------------------------------------------------------
-"""Behavioural closed-loop lock transient of the PLL (a design aid, never the IP).
-
-Writes an ngspice deck around behav/blocks.sp (pfd, cp, lf, vcodiv), runs it in
-build/behav/loop_nN/, reads the REF and FB waveforms from a wrdata file and measures the
-REF-to-FB rising-edge error of every reference cycle:
-
-    err_k = t_FB,k - t_REF,k            (> 0: FB late)
-    lock_err_ps = max |err_k| over the last microsecond
-    settle_us   = time of the first REF edge after which every |err_k| <= --tol (25 ps)
-
-Start: VTUNE and every filter capacitor preset at VMID, FB late by --phase-err (1 ns), and
-f0 = N fref - Kvco dV, so that the channel lands at VTUNE = VMID + dV (50 mV): a small
-frequency error too.
-
-The same parameters give the linear loop:
-
-    G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / N  e^{-s T/2}      (T = 1/fref, the PFD's delay)
-
-with Z(s) the filter's transimpedance from the pump current to VTUNE; fc is |G(j 2 pi fc)| = 1
-and PM = 180 deg + arg G(j 2 pi fc). The linear loop's response to the same start
-(averaged pump current Icp fref err, first-order Pade for the delay) is integrated beside the
-transient for comparison.
-
-Every block parameter is a command-line option; values take SPICE suffixes (9k, 70p, 200meg).
-Exits non-zero if ngspice fails, if an edge is missing, or if the loop is not within --tol at
-the end.
-"""
+# ======================================================================================================================
+# loop.py  Behavioural closed-loop lock transient, a design aid
+# ======================================================================================================================
+"""Behavioural closed-loop lock transient of the PLL (a design aid, never the IP)."""
 import argparse
 import os
 import re

@@ -1,23 +1,7 @@
 #!/usr/bin/env python3
-# --------------------------------------------------------------------------------------------------------------------
-# cross_diag.py    diagnostic decks for the crossing misses
-# --------------------------------------------------------------------------------------------------------------------
-"""Diagnostic decks for the misses of the pump-side blocks at the corner crossings (doc/runs/crossings_*.md).
-
-Run from the project root, one operating point or small deck each, at the corner of $CORNER:
-  CORNER=<corner> python3 benches/cross_diag.py pfd_rc
-      the pfd's delay devices alone (XR1 rhigh 0.5/2.7 um, XC1 cap_cmim 2.5 x 2.5 um), with an rppd of 0.5/14 um
-      beside them: R at 0.5 V, C at 1 MHz, and the product R C (ps)
-  CORNER=<corner> python3 benches/cross_diag.py vforce_op
-      the deck of benches/vforce.py (bias + cp + lf, VFORCE = 1, EN = 0) as an operating point: VCP - VMID, and
-      the DC current into node o1 of the cp from each device on it (the force stage's MFN2 and MFP2, and the idle
-      dump follower's output devices MBO1, MBO2, MBC3, MBC4), through 0 V sources put in series in the deck
-  CORNER=<corner> python3 benches/cross_diag.py cp_offset_op [VCP] [aid]
-      the deck of benches/cp_offset.py at VCP (default 0.35 V) and d = 0 as an operating point alone, with
-      spicerun.OP_AID when `aid` is given: the bias's nodes vn, vp and IREF_CP's pin, VMID and the current into VCP's
-      source (it fails the way the bench fails if the operating point does not converge)
-Nothing here is a bench row; the records quote its figures. Exits non-zero on a failed run.
-"""
+# ======================================================================================================================
+# cross_diag.py  Diagnostic decks for the crossing misses
+# ======================================================================================================================
 import re
 import sys
 from pathlib import Path
@@ -48,6 +32,7 @@ O1_DEVICES = {"XMBO1": "a", "XMBO2": "b", "XMBC3": "c", "XMBC4": "d", "XMFN2": "
 
 
 def pfd_rc():
+    """R at 0.5 V and C at 1 MHz of the pfd's delay devices, with an rppd of 0.5/14 um beside them."""
     c = sr.corner()
     v = sr.run(sr.deck(RC_BODY, "pfd delay R and C", []), sr.run_dir("diag_pfd_rc"), "rc",
                ["r_ohm", "rp_ohm", "c_ff"])
@@ -57,6 +42,7 @@ def pfd_rc():
 
 
 def vforce_op():
+    """The vforce deck as an operating point, with the current into the cp's node o1 from each device on it."""
     c = sr.corner()
     t = vforce.deck(c["vdd"], 0.0)
     t = re.sub(r"^\.ic .*$", "", t, flags=re.M)
@@ -82,6 +68,7 @@ print voff_mv {' '.join('i_' + k for k in O1_DEVICES.values())}
 
 
 def cp_offset_op():
+    """The cp_offset deck at d = 0 as an operating point, at VCP from argv (0.35 V if none), with OP_AID after `aid`."""
     import cp_offset
     c = sr.corner()
     vcp = float(sys.argv[2]) if len(sys.argv) > 2 else 0.35

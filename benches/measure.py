@@ -1,12 +1,6 @@
-# --------------------------------------------------------------------------------------------------------------
-# measure.py: waveform measurements shared by the benches
-# --------------------------------------------------------------------------------------------------------------
-"""Measurements on simulated waveforms, shared by the project's benches.
-
-Each function takes sampled waveforms (NumPy arrays of time in seconds and values in volts or amperes) and
-returns a figure, or raises MeasureError when the waveform can't give one (too short, no edges, unequal
-lengths, not finite). A figure is never made up from a waveform that can't support it.
-"""
+# ======================================================================================================================
+# measure.py  Waveform measurements shared by the benches
+# ======================================================================================================================
 import numpy as np
 
 

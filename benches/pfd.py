@@ -1,29 +1,6 @@
-# ====================================================================================================================
-# pfd.py  phase-frequency detector bench
-# ====================================================================================================================
-"""Bench: the pfd alone, ideal REF and FB edges at 125 MHz.
-
-REF and FB are bench pulse sources (0 .. vdd, 20 ps edges, 8 ns period, half duty); FB is delayed from REF by the
-phase error `pe` (pe > 0: REF leads, UP is the longer pulse). UP, UPB, DN, DNB each drive 30 fF (the charge
-pump's steering-drive inputs). One ngspice a phase error: pe = 0, +-5, +-20, +-100 ps; 6 reference cycles, the first 2
-left out. The time step is held at 1 ps (finer than 200 steps a cycle) so that edges are placed to well below
-the 5 ps phase errors measured; crossings are interpolated linearly at vdd/2.
-
-Prints, at the corner of $CORNER:
-  reset_width_ps     at pe = 0: the time UP and DN are both above vdd/2 (the reset pulse)
-  and_delay_ps       at pe = 0: the later of the flops' Q rising to the AND's output (NAND node N1) falling
-  reset_delay_ps     at pe = 0: the AND's output (N1) falling to RESET_B falling: the reset delay element
-                     (150-250 ps at every corner is the goal)
-  reset_to_q_ps      at pe = 0: RESET_B falling to the UP flop's Q falling (the kit flop's own reset path)
-  skew_up_ps, skew_dn_ps   largest |t(UP edge) - t(UPB opposite edge)| (and DN/DNB), both edges, all runs
-  dt_<pe>_ps         average (UP on-time - DN on-time) a cycle at that phase error (transfer through zero)
-  gain               slope of dt against pe over -20..+20 ps (1 = ideal), deadzone check: |dt(+-5) - (+-5)| < 2.5 ps
-  power_uw           vdd times the average VDD current at pe = 0, whole cycles, loads included
-  <out>_rise_fall_10_90_ps   10-90 % edges of UP, UPB, DN, DNB into 30 fF at pe = 0
-Exits non-zero when a simulation fails or a figure is missing.
-
-  CORNER=tt BENCH_WORKERS=2 python3 benches/pfd.py
-"""
+# ======================================================================================================================
+# pfd.py  Phase-frequency detector bench
+# ======================================================================================================================
 import sys
 from pathlib import Path
 
@@ -51,6 +28,7 @@ def body(pe, vdd, tag):
         "Xp ref fb up upb dn dnb vdd 0 pfd",
         f"Cup up 0 {LOAD}", f"Cupb upb 0 {LOAD}", f"Cdn dn 0 {LOAD}", f"Cdnb dnb 0 {LOAD}",
         ".options method=trap",
+        # a 1 ps step places the edges well below the 5 ps phase errors measured
         f".tran 1p {NCYC*T} 0 1p",
         ".control",
         "run",

@@ -1,28 +1,6 @@
-# ====================================================================================================================
-# pump.py  charge pump bench: currents, VFORCE, VWIN
-# ====================================================================================================================
-"""Pump bench: bias + cp + lf on transistors, ideal UP/DN levels from the bench.
-
-Run from the project root:  CORNER=tt|ss|ff BENCH_WORKERS=2 python3 benches/pump.py
-Prints, at the corner:
-  * Icp up and down versus VCP over the window 0.25 V .. vdd-0.25 V at each code ICP1:ICP0 = 0..3
-    (VCP held by a bench source; up from a copy with UP = 1, down from a copy with DN = 1), and the largest
-    up/down mismatch in % over the window;
-  * Icp*R1 at VCP = vdd/2, with R1 the filter's R1 device (the XR1 line of subcircuit lf) simulated at the corner;
-  * VFORCE's Thevenin at VCP (VFORCE = 1, EN = 0, filter attached): offset from VMID, output resistance at zero
-    load, and the source and sink current at which VCP has moved 10 mV;
-  * the VWIN thresholds (VCP swept 0 .. vdd, EN = 0);
-  * supply power of the bias and of the cp (code 1 and 3, EN = 1 with UP = DN = 0, and VFORCE = 1);
-  * EN = 0 with VFORCE = 0 and the pfd running (UP 3 ns, DN 0.5 ns each 8 ns, code 1, filter attached, 1 us):
-    drift of VCP as an equivalent current (no charge may reach VCP);
-  * the bias's outputs at the corner (IREF_CP into the cp, IREF_VCO into an NMOS diode stand-in, VBN_CML with
-    the current of a unit CML tail W=2/L=0.5 um at Vds = 0.3 and 0.5 V, VMID), and its start-up from supply ramps
-    of 1 us and 50 us (bias + cp; started = IREF_CP within 2 % of its operating point 20 us after the ramp);
-  * a transient of 1.5 us in lock-like drive (UP and DN both high for 1 ns each 8 ns reference cycle, code 1,
-    filter attached): drift of VCP as an equivalent net pump current, and the peak-to-peak of the replica
-    amplifier's output vbp and of dmp - VCP over the last 200 ns (a loop that rings or oscillates shows here).
-Any failed simulation, missing measure or unreadable waveform raises SimError: the script exits non-zero.
-"""
+# ======================================================================================================================
+# pump.py  Charge pump bench: currents, VFORCE, VWIN
+# ======================================================================================================================
 import re
 import sys
 from pathlib import Path

@@ -1,18 +1,6 @@
-# ====================================================================================================================
+# ======================================================================================================================
 # vforce.py  VFORCE hold bench through band search
-# ====================================================================================================================
-"""VFORCE bench (design review R6): bias + cp + lf on transistors hold VTUNE at VMID through band search.
-
-Run from the project root:  CORNER=tt|ss|ff BENCH_WORKERS=2 python3 benches/vforce.py
-VFORCE = 1 and EN = 0 from t = 0 (the sequencer holds vforce from BIAS on), supply on, the bias at its operating
-point; the filter's nodes (C1's node nz, VCP on C2, VTUNE on C3) start once at 0 V and once at vdd (.ic).
-The pfd keeps running during SEARCH, so UP and DN are driven at 125 MHz (UP 3 ns, DN 0.5 ns a cycle): with
-EN = 0 none of it may reach VCP.
-BIAS lasts 125 reference cycles of 8 ns (1.0 us); SEARCH does 4 counts of (32 settle + 128 count) cycles, and a
-count starts after each 32 settle cycles: t_k = 1.0 us + (160 k + 32) x 8 ns, k = 0..3.
-Prints |VTUNE - VMID| at each count start for both starts, and the worst; limit 10 mV.
-Exits non-zero on any failed simulation or missing measure (SimError).
-"""
+# ======================================================================================================================
 import math
 import sys
 from pathlib import Path
@@ -23,6 +11,7 @@ import spicerun as sr  # noqa: E402
 
 T_REF = 8e-9
 T_BIAS = 125 * T_REF
+# each search trial is 32 settle and 128 count cycles
 COUNT_STARTS = [T_BIAS + (160 * k + 32) * T_REF for k in range(4)]
 LIMIT = 10e-3
 CELLS = ["bias", "cp", "lf"]

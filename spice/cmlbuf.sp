@@ -1,6 +1,6 @@
-* ----------------------------------------------------------------------------------------------------
-* cmlbuf.sp: CML buffer from the VCO tank to a clock input
-* ----------------------------------------------------------------------------------------------------
+* ======================================================================================================================
+* cmlbuf.sp  CML buffer from the tank to a clock input
+* ======================================================================================================================
 .subckt cmlbuf INP INN OUTP OUTN VBN VDD VSS
 
 * ---- coupling from the tank ----

@@ -1,6 +1,6 @@
-* ==================================================================================================================
-* coil.sp  centre-tapped tank inductor, pi model
-* ==================================================================================================================
+* ======================================================================================================================
+* coil.sp  Centre-tapped tank inductor, pi model
+* ======================================================================================================================
 * The kit has no inductor model for simulation, so the coil alone is built of plain L, R and C elements and
 * stays outside any drawn block. The substrate shunts return to node 0, which is VSS in every deck, because the
 * cell has no substrate port.

@@ -1,6 +1,6 @@
-*-------------------------------------------------------------------------------------------------------------------
-* cp.sp: current-steering charge pump with replica and window
-*-------------------------------------------------------------------------------------------------------------------
+* ======================================================================================================================
+* cp.sp  Current-steering charge pump with replica and window
+* ======================================================================================================================
 .subckt cp UP UPB DN DNB VCP IREF ICP0 ICP1 EN VFORCE VMID VWIN VDD VSS
 
 *---- reference and bias lines -------------------------------------------------------------------------------------

@@ -1,6 +1,6 @@
-* ----------------------------------------------------------------------------------------------------
-* div23_cml.sp: first 2/3 cell of the divider chain, in CML
-* ----------------------------------------------------------------------------------------------------
+* ======================================================================================================================
+* div23_cml.sp  First 2/3 cell of the divider chain, in CML
+* ======================================================================================================================
 .subckt div23_cml INP INN MODIN P FO MODOUT VBN VDD VSS
 
 * ---- program bit, inverted for the FF2 override ----

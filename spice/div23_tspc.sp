@@ -1,6 +1,6 @@
-* ----------------------------------------------------------------------------------------------------
-* div23_tspc.sp: 2/3 divider cell in TSPC logic, cells 2 to 4
-* ----------------------------------------------------------------------------------------------------
+* ======================================================================================================================
+* div23_tspc.sp  2/3 divider cell in TSPC logic, cells 2-4
+* ======================================================================================================================
 .subckt div23_tspc FIN FO MODIN MODOUT P VDD VSS
 
 * ---- FO flop: FO <- !FO & !SW, stage 1 node X1 is the next FO ----

@@ -1,6 +1,6 @@
-* ==================================================================================================================
+* ======================================================================================================================
 * lf.sp  Third-order passive loop filter, rppd and cap_cmim
-* ==================================================================================================================
+* ======================================================================================================================
 .subckt lf VCP VTUNE VSS
 
 * ---------------- zero: R1 and C1 ----------------

@@ -1,6 +1,6 @@
-*-------------------------------------------------------------------------------------------------------------------
-* pfd.sp: tri-state phase-frequency detector with delayed reset
-*-------------------------------------------------------------------------------------------------------------------
+* ======================================================================================================================
+* pfd.sp  Tri-state phase-frequency detector with delayed reset
+* ======================================================================================================================
 .subckt pfd REF FB UP UPB DN DNB VDD VSS
 
 *---- request flops ------------------------------------------------------------------------------------------------

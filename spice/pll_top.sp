@@ -1,6 +1,6 @@
-* ----------------------------------------------------------------------------------------------------
-* pll_top.sp: baztailpll top level, the leaf blocks wired
-* ----------------------------------------------------------------------------------------------------
+* ======================================================================================================================
+* pll_top.sp  baztailpll top level, the leaf blocks wired
+* ======================================================================================================================
 * Not a listed cell: decks .include it after the cells. The 20 fF PHY loads on IP, IN, QP, QN are the bench's.
 * Top-level wire loads are estimates from the floor plan (filter capacitors about 300 um from the pump, VCO about
 * 200 um from the filter, divider about 150 um from the PFD), 0.2 fF/um of route, at least 1 fF a net.

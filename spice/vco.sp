@@ -1,6 +1,6 @@
-* ==================================================================================================================
+* ======================================================================================================================
 * vco.sp  NMOS cross-coupled LC VCO with switchable tail filter
-* ==================================================================================================================
+* ======================================================================================================================
 .subckt vco OUTP OUTN CTAP VTUNE IREF B0 B1 B2 TAIL_EN VDD VSS
 
 * ------------------------------------------------------------------------------------------------------------------

@@ -1,8 +1,6 @@
-# --------------------------------------------------------------------------------------------------------------
-# conftest.py: shared set-up of the measurement tests
-# --------------------------------------------------------------------------------------------------------------
-"""Shared set-up for the measurement tests: the benches' modules and the case generator on the path, and a
-reader for the waveform cases in tests/cases/ (which make_cases.py writes). No test runs ngspice or needs the kit."""
+# ======================================================================================================================
+# conftest.py  Shared set-up of the measurement tests
+# ======================================================================================================================
 import sys
 from pathlib import Path
 

@@ -1,10 +1,6 @@
-# --------------------------------------------------------------------------------------------------------------
-# test_measure.py: benches/measure.py against known answers
-# --------------------------------------------------------------------------------------------------------------
-"""benches/measure.py: every function against signals with a known answer (tests/cases/, make_cases.py).
-
-Tolerances are far tighter than a factor of 2, a rise/fall swap or a sign swap would move the figure.
-"""
+# ======================================================================================================================
+# test_measure.py  benches/measure.py against known answers
+# ======================================================================================================================
 import numpy as np
 import pytest
 

@@ -1,8 +1,6 @@
-# ====================================================================================================================
-# test_pfd_measure.py  tests of the pfd bench's measurements
-# ====================================================================================================================
-"""benches/pfd.py's own measurements (pulse widths, reset delays, skews, 10-90 % edges, transfer) on the
-synthetic PFD waveforms of tests/cases/pfd.txt, whose edge times are the constants PFD_* of make_cases.py."""
+# ======================================================================================================================
+# test_pfd_measure.py  Tests of the pfd bench's measurements
+# ======================================================================================================================
 import numpy as np
 import pytest
 

@@ -1,8 +1,6 @@
-# ====================================================================================================================
-# test_vforce_measure.py  tests of the vforce bench's measurement
-# ====================================================================================================================
-"""benches/vforce.py's own measurement: |VTUNE - VMID| at the count starts and the worst, on the .meas values
-make_cases.VFORCE_MEAS (the bench reads .meas results, not waveforms, so this case has no file)."""
+# ======================================================================================================================
+# test_vforce_measure.py  Tests of the vforce bench's measurement
+# ======================================================================================================================
 import math
 
 import pytest

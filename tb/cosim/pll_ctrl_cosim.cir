@@ -1,8 +1,7 @@
 pll_ctrl_cosim: pll_ctrl by d_cosim and Icarus, FBC steady at 125 MHz
-
-* ------------------------------------------------------------------------------
-* pll_ctrl_cosim.cir   pll_ctrl run in ngspice by d_cosim
-* ------------------------------------------------------------------------------
+* ======================================================================================================================
+* pll_ctrl_cosim.cir  pll_ctrl run in ngspice by d_cosim
+* ======================================================================================================================
 
 .param vdd=1.2 tedge=100p
 

@@ -1,4 +1,6 @@
-# Configuration of the datasheet generator's tests: its benches and one drawn cell
+# ======================================================================================================================
+# datasheet_config.toml  Configuration of the datasheet generator's tests
+# ======================================================================================================================
 name = "demo"
 include = "tests/cases/datasheet_limits.toml"
 

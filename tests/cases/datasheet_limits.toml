@@ -1,5 +1,6 @@
-# Limits of the datasheet generator's tests: min, max and window rows, limits of 0, a dB row, filter and
-# fallback pairs, a row at one corner with samples. Not a specification.
+# ======================================================================================================================
+# datasheet_limits.toml  Limits of the datasheet generator's tests, not a specification
+# ======================================================================================================================
 
 kind = "models"
 kit = "ihp-sg13g2"

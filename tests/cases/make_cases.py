@@ -1,21 +1,7 @@
 #!/usr/bin/env python3
-# --------------------------------------------------------------------------------------------------------------
-# make_cases.py: writes the waveform cases with known answers
-# --------------------------------------------------------------------------------------------------------------
-"""Writes the waveform cases of tests/cases/: wrdata-style text files with known answers.
-
-    python3 tests/cases/make_cases.py            (writes into tests/cases/)
-    python3 tests/cases/make_cases.py OUTDIR     (writes into OUTDIR; the tests use this to check the
-                                                  committed files against a fresh run)
-
-Every file is what ngspice's `wrdata` writes with wr_singlescale and wr_vecnames: a header line of column names
-(`time v(a) ...`), then one row of numbers a time point. Every signal is built from a formula whose answer the
-tests state by hand:
-  * logic signals are piecewise-linear trapezoids whose 50 % crossings fall at chosen times, sampled so that
-    the two samples around each crossing lie on the same linear ramp (linear interpolation is then exact);
-  * oscillator signals are sines sampled symmetrically about every zero crossing (exact crossings again).
-The constants below are the known inputs; tests/test_*.py import them and state the expected figures.
-"""
+# ======================================================================================================================
+# make_cases.py  Writes the waveform cases with known answers
+# ======================================================================================================================
 import sys
 from pathlib import Path
 
@@ -104,6 +90,7 @@ def trapezoids(t, rises, high, ramp, vdd=VDD):
 
 
 def write(path, names, cols, fmts):
+    """A text file as ngspice's wrdata writes it with wr_singlescale and wr_vecnames."""
     lines = [" ".join(names)]
     for row in zip(*cols):
         lines.append(" ".join(f % x for f, x in zip(fmts, row)))
