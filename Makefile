@@ -1,8 +1,6 @@
-# --------------------------------------------------------------------------------------------------------------
-# Makefile: benches, models, tests and sign-off of baztailpll
-# --------------------------------------------------------------------------------------------------------------
-# Each bench script runs one ngspice a run folder, one thread each; BENCH_WORKERS sets how many run side by
-# side (default: the machine's cores).
+# ======================================================================================================================
+# Makefile  Benches, models, tests and sign-off of baztailpll
+# ======================================================================================================================
 PYTHON ?= python3
 CORNER ?= tt
 TAIL ?= filter
@@ -16,6 +14,7 @@ RUNS = build/bench
 .PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff logic model vco-sweep vco-drift vco-checks cp_offset top_op div2-layout \
         datasheet pnr isf noise spur
 
+# every bench takes BENCH_WORKERS, the number of ngspice runs side by side (one thread each); default: all cores
 # the main job: the closed loop on transistors at one corner (tt, filter mode by default).
 # FULL=1: the whole-transistor settling run instead (hours at tt: doc/runs/loop_full_tt.md)
 loop:
