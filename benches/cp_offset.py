@@ -1,6 +1,6 @@
-# ====================================================================================================================
+# ======================================================================================================================
 # cp_offset.py  static phase offset of pfd and cp
-# ====================================================================================================================
+# ======================================================================================================================
 """Static phase offset of pfd + cp: the FB - REF delay at which the pump's net charge per reference cycle is zero.
 
 Run from the project root:  CORNER=tt|ss|ff BENCH_WORKERS=2 python3 benches/cp_offset.py
@@ -19,7 +19,6 @@ CPOFF_WAVES=1 writes waveforms.
 Any failed simulation or missing measure raises SimError: the script exits non-zero.
 """
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -27,67 +26,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun as sr  # noqa: E402
-from loop import SHAPER  # noqa: E402
+from decks import PUMP_CELLS as CELLS, TREF, lf_held, offset_deck  # noqa: E402,F401
 
-CELLS = ["bias", "pfd", "cp", "lf"]
-
-
-def lf_held():
-    """A bench copy of subcircuit lf with its C1 devices left out and their node nz brought out as a port, so that
-    a bench source there holds VCP's mean voltage while VCP sees the filter's R1, C2 and R3-C3 (as in lock)."""
-    text = sr.netlist_text(["lf"])
-    m = re.search(r"^\.subckt\s+lf\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not m or m.group(1).split()[:3] != ["VCP", "VTUNE", "VSS"]:
-        raise sr.SimError("subcircuit lf (ports VCP VTUNE VSS) not found in the netlist")
-    lines = [ln for ln in m.group(2).splitlines() if not re.match(r"^XC1\w*\s", ln, re.I)]
-    if not any(re.match(r"^XR1\s+VCP\s+nz\s", ln) for ln in lines):
-        raise sr.SimError("subcircuit lf has no XR1 from VCP to nz")
-    return ".subckt lf_held VCP VTUNE nz VSS\n" + "\n".join(lines) + "\n.ends lf_held\n"
-TREF = 8e-9
 DELAYS = (-30e-12, 0.0, 30e-12)
-T0 = 2e-9          # first REF edge
-N_START, N_END = 8, 20  # cycles averaged
-
-
-def offset_deck(vcp, d, vdd, waves, hold, code=1):
-    t_end = T0 + N_END * TREF
-    t_a = T0 + N_START * TREF - 1e-9
-    t_b = t_end - 1e-9
-    wr = ("wrdata waves.dat v(up) v(dn) v(upb) v(dnb) i(vs) v(xc.dmp) v(xc.ps) v(xc.ns) v(xc.vu) v(xc.vub) v(xc.du) v(xc.dub)"
-          " v(xc.vd) v(xc.vdb) v(xc.dd) v(xc.ddb)") if waves else ""
-    if hold == "filter":
-        hold_lines = f"Xlf vcp vt nzh 0 lf_held\nVs nzh 0 {vcp:.4f}"
-    else:
-        hold_lines = f"Vs vcp 0 {vcp:.4f}"
-    body = f"""
-* static offset bench: bias + pfd + cp, VCP held by Vs, FB delayed {d * 1e12:.1f} ps from REF
-Vdd vdd 0 {vdd}
-Vicp0 icp0 0 {vdd if code & 1 else 0}
-Vicp1 icp1 0 {vdd if code & 2 else 0}
-Ven en 0 {vdd}
-Vvfo vfo 0 0
-Xb vdd 0 iref ivco vbn vmid bias
-XMd ivco ivco 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Vrefi refi 0 pulse(0 {vdd} {T0 - 15e-12:.6g} 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})
-Vfbi fbi 0 pulse(0 {vdd} {T0 + d - 15e-12:.6g} 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})
-Xsr refi ref vdd 0 bench_shaper
-Xsf fbi fb vdd 0 bench_shaper
-Cwr ref 0 20f
-Cwf fb 0 20f
-Xp ref fb up upb dn dnb vdd 0 pfd
-Xc up upb dn dnb vcp iref icp0 icp1 en vfo vmid vw vdd 0 cp
-{hold_lines}
-.tran 2p {t_end:.6g} 0 5p
-.control
-option method=trap
-run
-meas tran iavg avg i(vs) from={t_a:.6g} to={t_b:.6g}
-set wr_singlescale
-set wr_vecnames
-{wr}
-.endc
-"""
-    return SHAPER + (lf_held() if hold == "filter" else "") + body
 
 
 def offset_fit(delays, currents):

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-# --------------------------------------------------------------------------------------------------------------------
-# loop.py    closed-loop benches loop_filter and loop_fallback
-# --------------------------------------------------------------------------------------------------------------------
+# ======================================================================================================================
+# loop.py  Closed-loop benches loop_filter and loop_fallback
+# ======================================================================================================================
 import argparse
 import json
 import re
@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as ms  # noqa: E402
 import spicerun as sr  # noqa: E402
+from decks import PUMP_CELLS, SHAPER, offset_deck  # noqa: E402
 
 # ==================================================================================================================== #
 # Constants
@@ -58,18 +59,6 @@ RELEASE_MAX   = 2e-6          # settling run: the logic must have enabled the pu
 FLAG_HOLD     = 0.1e-6        # settling run: the lock flag seen up this long before the run may stop
 BIAS_WAIT     = 16            # settling run: pll_ctrl's BIAS wait (REF cycles), built for the bench; 125 in the
                               # product, for a bias block starting from power-on, which this run starts at its DC point
-
-# Bench part: two inverters give an ideal edge (REF, or the accumulator's FB) the slope and delay of a real gate,
-# and a second pair measures that delay at the start of a whole-chip run.
-SHAPER = """
-.subckt bench_shaper IN OUT VDD VSS
-XMP1 mid IN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN1 mid IN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP2 OUT mid VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN2 OUT mid VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Cw1 mid VSS 2f
-.ends bench_shaper
-"""
 
 TOP = ("xtop {ref} vdd 0 b0 b1 b2 tailen icp0 icp1 cpen vforce p0 p1 p2 p3 fb fbc vcp vtune vwin outp outn "
        "ip in qp qn pll_top")
@@ -1075,7 +1064,6 @@ def filter_values(folder):
 def pump_figures(vdd, folder):
     """Icp up and down over the window (through the bias block) and the net charge per reference cycle at
     zero phase error at 0.35 V, VMID and 0.85 V (pfd driving cp, VCP behind the filter)."""
-    import cp_offset
     import pump
     folder = Path(folder)
     sweep = folder / "sweep"
@@ -1084,13 +1072,8 @@ def pump_figures(vdd, folder):
     pts = [0.35, vdd / 2, 0.85]
     # Cycles 6 to 10 are averaged in place of 8 to 20 to halve the cost: the charge reads about 10 % low
     # (1.07 against 1.17 fC at VMID, tt), which moves the model's static offset by under 1 ps.
-    saved = cp_offset.N_START, cp_offset.N_END
-    cp_offset.N_START, cp_offset.N_END = CHARGE_CYCLES
-    try:
-        jobs = [(sr.deck(cp_offset.offset_deck(v, 0.0, vdd, False, "filter"), "pump charge at zero error",
-                         cp_offset.CELLS), folder / f"charge{i}", "off", ["iavg"]) for i, v in enumerate(pts)]
-    finally:
-        cp_offset.N_START, cp_offset.N_END = saved
+    jobs = [(sr.deck(offset_deck(v, 0.0, vdd, False, "filter", cycles=CHARGE_CYCLES), "pump charge at zero error",
+                     PUMP_CELLS), folder / f"charge{i}", "off", ["iavg"]) for i, v in enumerate(pts)]
     with ThreadPoolExecutor(max_workers=max(1, min(sr.workers() - 2, 3))) as ex:
         got = list(ex.map(lambda j: sr.run_timed(*j, kind="block figures"), jobs))
     charge = [r["iavg"] * TREF for r in got]
