@@ -47,6 +47,7 @@ TEN_PREROLL   = 12e-9         # ten cycles: VCO and divider running before REF i
 VTUNE_AC_F    = 1e6           # VTUNE load: .ac frequency
 START_TOL_V   = 3e-3          # ten cycles: VTUNE at the first compared edge against the fitted lock voltage
 START_TOL_S   = 20e-12        # ten cycles: first compared edge error against PHASE_TEN
+REPEAT_TOL    = 2e-12         # whole-transistor run: its first FB edge against the placement run's
 CHARGE_CYCLES = (6, 10)       # pump charge: averaged from cycle 6 to cycle 10
 MODES         = {1: "filter", 0: "fallback"}
 T_OPEN        = 44e-9         # open-loop run of benches/top_op.py
@@ -870,15 +871,15 @@ def pfd_timing(w, vdd, t_from):
 # ==================================================================================================================== #
 # Whole-chip runs started in lock: the ten cycles, and the whole-transistor settling run
 # ==================================================================================================================== #
-def chip_deck(band, tail_en, n, nodes, v_tune, v_caps, vectors):
+def chip_deck(band, tail_en, n, nodes, v_tune, v_caps, vectors, ref_delay=1.0, cpen="pwl(0 0 1 0)"):
     vdd = sr.corner()["vdd"]
     skip = ("outp", "outn", "vcp", "vtune", "xtop.xlf.nz")
     return SHAPER + f"""
 VDD vdd 0 {vdd}
 {TOP.format(ref='ref_p')}
-{controls(vdd, n, tail_en, band, ICP_CODE, f"pwl(0 0 1 0)", 0)}
+{controls(vdd, n, tail_en, band, ICP_CODE, cpen, 0)}
 {PHY_LOADS}
-Vref refi 0 pulse(0 {vdd} 1 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})
+Vref refi 0 pulse(0 {vdd} {ref_delay:.6g} 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})
 xsr refi ref_p vdd 0 bench_shaper
 Vprobe probei 0 pulse(0 {vdd} 1n 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g})
 xsp probei probe vdd 0 bench_shaper
@@ -915,39 +916,60 @@ def check_start(vtune_at, v_lock, err0, phase_err):
         raise ms.MeasureError(f"first compared edge error {err0 * 1e12:.1f} ps, placed at {phase_err * 1e12:.0f} ps")
 
 
+def preroll(s, n, phase_err, vectors):
+    """The pre-roll of a whole-chip run in session s, pump off and REF low: REF's delay and the pump enable that
+    place REF phase_err ahead of a coming FB edge (place_ref), from the VCO's measured period and the shaper
+    probe's delay."""
+    vdd = sr.corner()["vdd"]
+    step = vco_step(n)
+    s.tran_until(TEN_PREROLL, f"tran {step / 5:.4g} 20u 0 {step:.4g}")
+    w = s.fetch(vectors)
+    t = w["time"]
+    tv = ms.crossings(t, w["v(outp)"] - w["v(outn)"], 0.0, "rise")
+    tv = tv[tv > TEN_PREROLL - 4e-9]
+    if len(tv) < 8:
+        raise ms.MeasureError(f"the VCO has not started by {TEN_PREROLL * 1e9:.0f} ns")
+    t_fb = ms.crossings(t, w["v(fb)"], vdd / 2, "rise")
+    t_probe = ms.crossings(t, w["v(probe)"], vdd / 2, "rise")
+    if len(t_probe) < 1:
+        raise ms.MeasureError("the shaper probe gave no edge")
+    t_shaper = t_probe[0] - 1e-9 - 15e-12
+    ref_delay, t_en, t_fb_first = place_ref(t_fb, float(np.mean(np.diff(tv))), n, s.now(), phase_err, t_shaper)
+    return w, dict(ref_delay=ref_delay, t_en=t_en, t_fb_first=t_fb_first, fb_edges=t_fb,
+                   fb_period=n * float(np.mean(np.diff(tv))))
+
+
+def ref_pulse(vdd, delay):
+    return f"0 {vdd} {delay:.6g} 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g}"
+
+
+def cpen_pwl(vdd, t_en):
+    return f"0 0 {t_en:.6g} 0 {t_en + 20e-12:.6g} {vdd} 1 {vdd}"
+
+
+PREROLL_VECTORS = ["v(outp)", "v(outn)", "v(fb)", "v(probe)"]
+
+
 def aligned_run(band, tail_en, n, nodes, v_start, push, phase_err, t_run, folder, vectors, kind):
     """pll_top from its DC point with VTUNE at v_start, pump off: after a pre-roll the run is stopped, REF is
     placed phase_err ahead of a coming FB edge from the VCO's measured period, the pump enable is set, and the
     run resumes for t_run after REF's second edge. VTUNE starts `push` below VCP and C1, so that the VCO's
-    start-up brings it to v_start and leaves no relaxation through R3 in the compared cycles."""
+    start-up brings it to v_start and leaves no relaxation through R3 in the compared cycles.
+
+    Every alter in a paused transient makes ngspice grow without bound (note loop-12), so this form is kept
+    for short runs only."""
     vdd = sr.corner()["vdd"]
-    step = vco_step(n)
-    need = ["v(outp)", "v(outn)", "v(fb)", "v(probe)"]
-    vectors = list(dict.fromkeys(need + list(vectors)))
+    vectors = list(dict.fromkeys(PREROLL_VECTORS + list(vectors)))
     text = sr.deck(chip_deck(band, tail_en, n, nodes, v_start - push, v_start, vectors), kind, sr.CELLS,
                    pll_top=True, op_aid=True)
     with sr.Session(text, folder, "chip", kind=kind) as s:
-        s.tran_until(TEN_PREROLL, f"tran {step / 5:.4g} 20u 0 {step:.4g}")
-        w = s.fetch(vectors)
-        t = w["time"]
-        tv = ms.crossings(t, w["v(outp)"] - w["v(outn)"], 0.0, "rise")
-        tv = tv[tv > TEN_PREROLL - 4e-9]
-        if len(tv) < 8:
-            raise ms.MeasureError(f"the VCO has not started by {TEN_PREROLL * 1e9:.0f} ns")
-        t_fb = ms.crossings(t, w["v(fb)"], vdd / 2, "rise")
-        t_probe = ms.crossings(t, w["v(probe)"], vdd / 2, "rise")
-        if len(t_probe) < 1:
-            raise ms.MeasureError("the shaper probe gave no edge")
-        t_shaper = t_probe[0] - 1e-9 - 15e-12
-        ref_delay, t_en, t_fb_first = place_ref(t_fb, float(np.mean(np.diff(tv))), n, s.now(), phase_err, t_shaper)
-        s.cmd(f"alter @vref[pulse] = [ 0 {vdd} {ref_delay:.6g} 30p 30p {TREF / 2 - 30e-12:.6g} {TREF:.6g} ]")
-        s.cmd(f"alter @vcpen[pwl] = [ 0 0 {t_en:.6g} 0 {t_en + 20e-12:.6g} {vdd} 1 {vdd} ]")
-        t_end = t_fb_first + t_run
-        s.tran_until(t_end)
+        w, place = preroll(s, n, phase_err, vectors)
+        s.cmd(f"alter @vref[pulse] = [ {ref_pulse(vdd, place['ref_delay'])} ]")
+        s.cmd(f"alter @vcpen[pwl] = [ {cpen_pwl(vdd, place['t_en'])} ]")
+        s.tran_until(place["t_fb_first"] + t_run)
         part = s.fetch(vectors)
     w = {k: np.concatenate([w[k], part[k][1:]]) for k in w}
-    fb_period = n * float(np.mean(np.diff(tv)))
-    return w, t_en, fb_period
+    return w, place["t_en"], place["fb_period"]
 
 
 def ten_cycles(band, tail_en, n, nodes, v_lock, push, fit, folder):
@@ -997,16 +1019,91 @@ def analyse_ten(w, vdd, n, t_en, fit):
     return dict(count_err=cnt_err, counts=counts, correction=corr, power=p, errs=errs, v_at=v_at)
 
 
-def full_run(band, tail_en, n, nodes, push, folder, t_settle):
-    """The whole-transistor settling run: every block, VTUNE at VMID, FB 1 ns late, 50 steps a VCO cycle."""
+FULL_VECTORS = ["v(ref_p)", "v(fb)", "v(vtune)"]
+
+
+def full_deck(band, tail_en, n, nodes, push, place, t_end, vectors=FULL_VECTORS):
+    """The whole-transistor run's deck: the placement run's deck with REF and the pump enable defined from the
+    start, and its transient to t_end."""
     vdd = sr.corner()["vdd"]
+    step = vco_step(n)
+    body = chip_deck(band, tail_en, n, nodes, vdd / 2 - push, vdd / 2, vectors,
+                     ref_delay=place["ref_delay"], cpen=f"pwl({cpen_pwl(vdd, place['t_en'])})")
+    return sr.deck(body + f".tran {step / 5:.4g} {t_end:.6g} 0 {step:.4g}\n", "whole-transistor settling run",
+                   sr.CELLS, pll_top=True, op_aid=True)
+
+
+def placement_run(band, tail_en, n, nodes, push, folder):
+    """The short first run of the whole-transistor settling run: pre-roll from VTUNE = VMID, FB 1 ns late."""
+    vdd = sr.corner()["vdd"]
+    text = sr.deck(chip_deck(band, tail_en, n, nodes, vdd / 2 - push, vdd / 2, PREROLL_VECTORS), "REF placement",
+                   sr.CELLS, pll_top=True, op_aid=True)
+    with sr.Session(text, folder, "place", kind="REF placement") as s:
+        _, place = preroll(s, n, PHASE_STEP, PREROLL_VECTORS)
+    return place
+
+
+def check_repeat(fb_first, fb_again, tol=REPEAT_TOL):
+    """The fresh run starts from the same DC point and deck, so its first FB edge must be the placement run's."""
+    fb_first, fb_again = np.asarray(fb_first, dtype=float), np.asarray(fb_again, dtype=float)
+    if len(fb_first) == 0 or len(fb_again) == 0:
+        raise ms.MeasureError("no FB edge in the placement run or in the whole-transistor run")
+    diff = float(abs(fb_again[0] - fb_first[0]))
+    if diff > tol:
+        raise ms.MeasureError(f"first FB edge at {fb_again[0] * 1e9:.4f} ns in the whole-transistor run, "
+                              f"{fb_first[0] * 1e9:.4f} ns in the placement run: the runs differ")
+    return diff
+
+
+def full_run(band, tail_en, n, nodes, push, folder, t_settle):
+    """The whole-transistor settling run: every block, VTUNE at VMID, FB 1 ns late, 50 steps a VCO cycle. A
+    placement run places REF, then one batch run with every source in its deck writes its vectors to disk."""
+    vdd = sr.corner()["vdd"]
+    folder = Path(folder)
     t0 = time.time()
-    w, t_en, _ = aligned_run(band, tail_en, n, nodes, vdd / 2, push, PHASE_STEP, t_settle, folder,
-                             ["v(ref_p)", "v(vtune)"], "whole-transistor settling run")
+    place = placement_run(band, tail_en, n, nodes, push, folder / "place")
+    t_end = place["t_fb_first"] + t_settle
+    say(f"run: REF placed at {place['ref_delay'] * 1e9:.4f} ns, pump enabled at {place['t_en'] * 1e9:.4f} ns; "
+        f"whole-transistor run to {t_end * 1e6:.4f} us")
+    sr.run_timed(full_deck(band, tail_en, n, nodes, push, place, t_end), folder / "run", "full",
+                 kind="whole-transistor settling run", sim_s=t_end, raw="full.raw")
+    w = sr.read_raw(folder / "run" / "full.raw", FULL_VECTORS)
+    if w["time"][-1] < t_end - 1e-12:
+        raise ms.MeasureError(f"the whole-transistor run ended at {w['time'][-1]:.4g} s, before {t_end:.4g} s")
     tr = ms.crossings(w["time"], w["v(ref_p)"], vdd / 2, "rise")
     tf = ms.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
-    tr = tr[tr > t_en]
-    return dict(lock_err=ms.lock_error(tr, tf, tr[-1], T_HOLD), wall=time.time() - t0, t_end=float(w["time"][-1]))
+    repeat = check_repeat(place["fb_edges"], tf)
+    tr = tr[tr > place["t_en"]]
+    err = ms.edge_errors(tr, tf, slips=True)
+    since = settled_from(tr, err)
+    np.savetxt(folder / "errors.txt", np.column_stack([tr, err]), header="REF edge (s), FB - REF (s)")
+    return dict(lock_err=ms.lock_error(tr, tf, tr[-1], T_HOLD), wall=time.time() - t0, t_end=float(w["time"][-1]),
+                t_settled=since - place["t_en"], held=held(tr, err), repeat=repeat, t_ref=tr, err=err,
+                t_en=place["t_en"], w=w)
+
+
+def plot_full(res, band, tail, n, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    w = res["w"]
+    fig, ax = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    k = max(1, len(w["time"]) // 20000)
+    ax[0].plot(w["time"][::k] * 1e6, w["v(vtune)"][::k], lw=0.7)
+    ax[0].set_ylabel("VTUNE (V)")
+    ax[1].plot(res["t_ref"] * 1e6, res["err"] * 1e12, ".", ms=2)
+    ax[1].axhline(25, color="r", lw=0.6)
+    ax[1].axhline(-25, color="r", lw=0.6)
+    ax[1].set_ylabel("FB - REF edge (ps)")
+    ax[1].set_xlabel("time (us)")
+    ax[1].set_ylim(min(-300.0, 1.1e12 * float(np.min(res["err"]))), 1100)
+    for axis in ax:
+        axis.axvline(res["t_en"] * 1e6, color="g", lw=0.6)
+    fig.suptitle(f"whole-transistor settling run, {sr.corner()['name']}, tail {tail}, N = {n}, band {band} "
+                 f"(benches/loop.py --full): lock_err {res['lock_err'] * 1e12:.1f} ps\ngreen: pump enabled",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
 
 
 # ==================================================================================================================== #
@@ -1269,8 +1366,14 @@ def main():
 
     if a.full:
         res = full_run(band, tail_en, a.n, nodes, stair["push"], root / "full", a.full_us * 1e-6)
-        say(f"run: whole-transistor settling run (every block, {a.full_us:g} us, 50 steps a VCO cycle)")
+        say(f"run: whole-transistor settling run (every block, {a.full_us:g} us, 50 steps a VCO cycle); its first "
+            f"FB edge {res['repeat'] * 1e15:.0f} fs from the placement run's")
         say(f"lock_err_ps = {res['lock_err'] * 1e12:.2f}")
+        if not res["held"]:
+            say(f"run: the edge error did not hold within {LOCK_TOL * 1e12:.0f} ps for {T_HOLD * 1e6:g} us")
+        if np.isfinite(res["t_settled"]):
+            say(f"settle_us = {res['t_settled'] * 1e6:.3f}")
+        plot_full(res, band, a.tail, a.n, a.plot or root / "full" / f"lock_full_{c['name']}_{a.tail}.png")
         say(f"full_run_minutes = {res['wall'] / 60:.1f}")
         for line in cost_lines(sr.ledger_by_kind()):
             say(line)

@@ -1,6 +1,6 @@
-# --------------------------------------------------------------------------------------------------------------
-# spicerun.py: ngspice decks, corners and runs for every bench
-# --------------------------------------------------------------------------------------------------------------
+# ======================================================================================================================
+# spicerun.py  ngspice decks, corners and runs for every bench
+# ======================================================================================================================
 """Run ngspice decks for the project's benches.
 
 Every bench script writes plain ngspice decks and hands them to `run`. Under `signoff`, the corner's model
@@ -230,6 +230,40 @@ def read_wrdata(path, names):
     return out
 
 
+def read_raw(path, names):
+    """Read a real binary rawfile of one transient: {'time': array, name: array}. The point count comes from the
+    file's size, because a run that ended early leaves the header's count unset."""
+    import numpy as np
+    path = Path(path)
+    if not path.exists():
+        raise SimError(f"rawfile {path} is missing")
+    data = path.read_bytes()
+    start = data.find(b"Binary:\n")
+    if start < 0:
+        raise SimError(f"rawfile {path} is not a binary rawfile")
+    header = data[:start].decode(errors="replace")
+    m = re.search(r"^No\. Variables:\s*(\d+)", header, re.M)
+    if not m or "Variables:\n" not in header or "complex" in header.lower().split("flags:")[-1].split("\n")[0]:
+        raise SimError(f"rawfile {path}: no real variables in its header")
+    count = int(m.group(1))
+    rows = header.split("Variables:\n", 1)[1].strip().splitlines()[:count]
+    cols = [r.split()[1].lower() for r in rows]
+    body = data[start + len(b"Binary:\n"):]
+    points = len(body) // (8 * count)
+    if points < 2:
+        raise SimError(f"rawfile {path} holds {points} points")
+    values = np.frombuffer(body[:points * 8 * count], dtype="<f8").reshape(points, count)
+    out = {"time": values[:, 0]}
+    for i, c in enumerate(cols[1:], start=1):
+        out[c] = values[:, i]
+        if not c.startswith(("v(", "i(")):
+            out[f"v({c})"] = values[:, i]
+    for n in names:
+        if n.lower() not in out:
+            raise SimError(f"rawfile {path} has no vector {n} (it holds {cols})")
+    return out
+
+
 # Bench part shared by the benches that clock CML blocks without the bias block (divider, quad): a unit CML
 # tail (W = 2 um, L = 0.5 um) held at 100 uA with its drain at 0.3 V, the convention the bias block's replica
 # holds. The loop (gain 100, 1 nF on the drain) crosses over near 8 MHz, far below the clock, so it only sets DC.
@@ -284,8 +318,9 @@ def _errors(text):
     return bad
 
 
-def run_timed(text, folder, name="run", expect=(), kind="run", sim_s=0.0):
-    """run() that also books the ngspice process's own core-seconds in the ledger."""
+def run_timed(text, folder, name="run", expect=(), kind="run", sim_s=0.0, raw=None):
+    """run() that also books the ngspice process's own core-seconds in the ledger. raw: a file name in the
+    folder, where ngspice writes the saved vectors as it runs (`-r`) instead of holding them in memory."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
@@ -294,8 +329,8 @@ def run_timed(text, folder, name="run", expect=(), kind="run", sim_s=0.0):
     t0 = time.time()
     err_path = folder / f"{name}.stderr"
     with open(err_path, "w") as err_file:
-        p = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
-                             stderr=err_file, text=True)
+        command = ["ngspice", "-b"] + (["-r", raw] if raw else []) + [f"{name}.sp"]
+        p = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=err_file, text=True)
         out = p.stdout.read()
         _, status, usage = os.wait4(p.pid, 0)
     p.returncode = os.waitstatus_to_exitcode(status)

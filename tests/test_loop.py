@@ -1,6 +1,6 @@
-# --------------------------------------------------------------------------------------------------------------------
-# test_loop.py    measurements and run control of benches/loop.py
-# --------------------------------------------------------------------------------------------------------------------
+# ======================================================================================================================
+# test_loop.py  Measurements and run control of benches/loop.py
+# ======================================================================================================================
 import sys
 import types
 
@@ -477,6 +477,25 @@ def test_pfd_timing_needs_pulses(wave):
 
 
 # ---------------------------------------------------------------- REF placement in the whole-chip runs
+def test_check_repeat():
+    first = np.array([3.1, 11.1]) * NS
+    assert loop.check_repeat(first, first + 0.5 * PS) == pytest.approx(0.5 * PS)
+    with pytest.raises(ms.MeasureError):
+        loop.check_repeat(first, first + 5 * PS)
+    with pytest.raises(ms.MeasureError):
+        loop.check_repeat(first, [])
+
+
+def test_chip_deck_sources_from_the_start(monkeypatch):
+    monkeypatch.setenv("CORNER", "tt")
+    nodes = {"xtop.a": 0.5}
+    held = loop.chip_deck(2, 1, 31, nodes, 0.58, 0.6, ["v(fb)"])
+    assert "Vref refi 0 pulse(0 1.2 1 30p" in held and "Vcpen cpen 0 pwl(0 0 1 0)" in held
+    placed = loop.chip_deck(2, 1, 31, nodes, 0.58, 0.6, ["v(fb)"], ref_delay=16.2e-9,
+                            cpen=f"pwl({loop.cpen_pwl(1.2, 20.2e-9)})")
+    assert "pulse(0 1.2 1.62e-08 30p" in placed and "Vcpen cpen 0 pwl(0 0 2.02e-08 0 2.022e-08 1.2 1 1.2)" in placed
+
+
 def test_place_ref():
     tv = 1 / 3.875e9
     delay, t_en, t_fb = loop.place_ref([1.1e-9, 7.1e-9], tv, 31, 12e-9, 100 * PS, 30 * PS)
