@@ -17,3 +17,28 @@
   a settling run of 4 us is therefore about 60 minutes at best and 3 hours with the machine shared, at one
   corner: beyond the 30 minutes a corner of the specification's check. The two runs of the loop benches
   (`loop_filter`, `loop_fallback`) stand in for it, as the specification allows.
+
+## 2. Memory of whole-chip runs (2026-12-23)
+
+The resident memory of ngspice was sampled once a second from `/proc/<pid>/status` in four 50 ns runs of the
+whole-chip deck at tt (band 2, N = 31, 50 steps a VCO cycle), built by the loop bench's own `chip_deck` and
+`full_deck`. The command was run from commit a842330 at 11:56 UTC and took 8.3 minutes and 8.5 core-minutes on
+one core.
+
+    CORNER=tt BENCH_WORKERS=1 python3 benches/full_memory.py
+
+The batch runs write their vectors to disk (`ngspice -b -r`). The interactive runs are `Session`s of
+`benches/spicerun.py` with the pre-roll of 12 ns and then resumes of 5 ns, with and without the two alters
+(`@vref[pulse]`, `@vcpen[pwl]`) after the pre-roll. The table gives the resident memory at four points of
+simulated time and its peak, reached near 50 ns.
+
+| case | 10 ns (MB) | 20 ns (MB) | 30 ns (MB) | 40 ns (MB) | peak (MB) | wall (s) |
+|---|---|---|---|---|---|---|
+| batch, all 5197 vectors | 68 | 68 | 68 | 68 | 68 | 120 |
+| batch, measured vectors (`.save`) | 67 | 67 | 67 | 67 | 67 | 121 |
+| interactive, stop and resume | 192 | 252 | 334 | 415 | 476 | 122 |
+| interactive, two alters in the pause | 172 | 253 | 334 | 415 | 476 | 122 |
+
+Both interactive runs grow by about 8 MB a nanosecond, which is all 5197 vectors at every time point, with or
+without the alters. The session's `delete all` removes the deck's `.save` entries (note loop-12). The batch run
+with `.save` repeated the first FB edge of the session to the femtosecond.
