@@ -1,6 +1,6 @@
-# ----------------------------------------------------------------------------------------------------------------
-# quad.py: quadrature error and duty of quadgen behind cmlbuf
-# ----------------------------------------------------------------------------------------------------------------
+# ======================================================================================================================
+# quad.py  Quadrature error and duty of quadgen behind cmlbuf
+# ======================================================================================================================
 import argparse
 import re
 import sys
@@ -31,6 +31,8 @@ TANK = {
     "tt": (0.1931,       87.6),
     "ss": (0.1731,       87.7),
     "ff": (0.2146,       87.5),
+    # ss_cold: the tank run and resistance in doc/runs/crossings_quad.md (rp_diff_ohm of doc/runs/crossings_vco.md)
+    "ss_cold": (0.1809,  90.9),
 }
 
 # Filter-mode landing of the 3.875 GHz channel in the vco bench records: band code, VTUNE
@@ -38,6 +40,7 @@ LANDING = {
     "tt": (2, 0.552),
     "ss": (2, 0.624),
     "ff": (3, 0.618),
+    "ss_cold": (1, 0.557),
 }
 
 TANK_STOP = 60e-9
@@ -61,14 +64,17 @@ GROUPS = {
     "quad_pairs":    [("quadgen", r"xml[ms][dx][12]")],
     "quad_loads":    [("quadgen", r"xrl[ms][pn]")],
     "quad_tails":    [("quadgen", r"xml[ms]t")],
-    "quad_buffers":  [("quadgen", r"xm[iq][12]k?[123][np]|xrf[iq][12][12]|xcc[iq][12][12]")],
-    "quad_first":    [("quadgen", r"xm[iq][12]1[np]")],
-    "quad_second":   [("quadgen", r"xm[iq][12]2[np]")],
-    "quad_drivers":  [("quadgen", r"xm[iq][12]3[np]")],
-    "quad_keepers":  [("quadgen", r"xm[iq][12]k[123][np]")],
-    "quad_coupling": [("quadgen", r"xrf[iq][12][12]|xcc[iq][12][12]")],
+    "quad_preamps":  [("quadgen", r"xmp[ms][t12]|xrp[ms][pn]")],
+    "quad_inverters": [("quadgen", r"xm[iq][12]1[np]")],
+    "quad_keepers":  [("quadgen", r"xm[iq][12]k3[np]")],
+    "quad_coupling": [("quadgen", r"xrf[iq][12]1|xcc[iq][12]1")],
+    # a clock buffer ahead of the clock coupling, in one of the converter attempts (doc/runs/quad_converter_ss.md)
+    "quad_ckbuf":    [("quadgen", r"xmb[t12]|xrb[pn]")],
 }
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim"}
+
+# Stand-alone runs may take quadgen from another file (--quadgen), for the recorded converter variants
+QUADGEN = None
 
 
 def keep_mismatch(netlist, group):
@@ -104,7 +110,7 @@ def _split_comment(line):
 
 def mismatch_header(seed, vth_only=False):
     """Stand-alone header with the kit's mismatch sections, as signoff writes it for a sample."""
-    c = sr.CORNERS[sr.corner()["name"]]
+    c = {**sr.CORNERS, **sr.CROSSINGS}[sr.corner()["name"]]
     p = c["process"]
     models = sr.MODELS
     kept = []
@@ -192,6 +198,12 @@ def tank_body(vdd, band, vtune):
              *quad_load("vddb"),
              *control(TANK_STOP, FIN, "v(outp) v(outn) v(ip) v(qp) v(in) v(qn) v(ckq_p) v(ckq_n) i(vddq)")]
     return "\n".join(lines)
+
+
+def bench_netlist():
+    if QUADGEN is None or sr.under_signoff():
+        return sr.netlist_text(["cmlbuf", "quadgen"])
+    return sr.netlist_text(["cmlbuf"]) + Path(QUADGEN).read_text() + "\n"
 
 
 def assemble(title, header, netlist, text):
@@ -317,7 +329,7 @@ def tank_figures(d, t_to, window=TANK_WINDOW):
 def sample_job(vdd, seed, group, scale, freq=FIN, amplitude=None, vth_only=False):
     """A deck for one run: the corner's header under signoff, a mismatch sample with a seed, else nominal."""
     header = mismatch_header(seed, vth_only) if seed and not sr.under_signoff() else sr.header_text()
-    netlist, kept, off = keep_mismatch(sr.netlist_text(["cmlbuf", "quadgen"]), group)
+    netlist, kept, off = keep_mismatch(bench_netlist(), group)
     tag = f"{group}{'_vth' if vth_only else ''}_x{scale:g}_s{seed}" if seed else "nominal"
     text = assemble("quad bench", header, netlist, body(vdd, freq, scale, amplitude))
     return (text, sr.run_dir("quad") / tag, "run", ["done_flag"]), (kept, off)
@@ -421,7 +433,16 @@ def main(argv=None):
     parser.add_argument("--scale", type=float, default=1.0, help="tank amplitude times this")
     parser.add_argument("--vth-only", action="store_true", help="threshold mismatch alone (stand-alone)")
     parser.add_argument("--tank", action="store_true", help="drive from the vco and coil, then compare")
+    parser.add_argument("--quadgen", help="quadgen netlist in place of spice/quadgen.sp (stand-alone, not --tank)")
     args = parser.parse_args(argv)
+    global QUADGEN
+    QUADGEN = None
+    if args.quadgen:
+        if sr.under_signoff() or args.tank:
+            raise sr.SimError("--quadgen is for stand-alone runs without --tank")
+        if not Path(args.quadgen).exists():
+            raise sr.SimError(f"missing {args.quadgen}")
+        QUADGEN = args.quadgen
     if args.vth_only and (sr.under_signoff() or not args.samples):
         raise sr.SimError("--vth-only needs --samples and a stand-alone run")
 
@@ -438,7 +459,7 @@ def main(argv=None):
     if name not in TANK:
         raise sr.SimError(f"no tank drive recorded for corner {name!r}")
     amp, res = TANK[name]
-    print(f"# quadgen: {sr.netlist_kind('quadgen')} netlist, cmlbuf: schematic")
+    print(f"# quadgen: {sr.netlist_kind('quadgen')} netlist{' from ' + QUADGEN if QUADGEN else ''}, cmlbuf: schematic")
     print(f"drive_amp_v = {amp * args.scale:.4f}")
     print(f"drive_r_ohm = {res}")
     run_samples(vdd, args.samples, args.group, args.scale, args.vth_only)

@@ -1,6 +1,6 @@
-* ------------------------------------------------------------------------------------------------------------
-* quadgen.sp: CML divide-by-two with four CML-to-CMOS quadrature outputs
-* ------------------------------------------------------------------------------------------------------------
+* ======================================================================================================================
+* quadgen.sp  CML divide-by-two with four quadrature CMOS outputs
+* ======================================================================================================================
 .subckt quadgen CKP CKN VBN IP IN QP QN VDD VSS
 
 * ------------------------------------------------------------------------------------------------------------
@@ -41,66 +41,60 @@ XRlsp VDD sp VSS rppd w=2.4u l=4u b=0                                           
 XRlsn VDD sn VSS rppd w=2.4u l=4u b=0                                                $ as XRlmp
 
 * ------------------------------------------------------------------------------------------------------------
-* Converter i1: IP, three inversions from the master output mn
+* Preamplifier pm (master outputs mn, mp to pmp, pmn)
 * ------------------------------------------------------------------------------------------------------------
-XCci11 xi1 mn cap_cmim w=20u l=20u                                                   $ 600 fF, about twelve times the first gates; top plate on the floating node
-XMi11n ai1 xi1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4                               $ self-biased, so it fires at the wave's mean; 12 um for delay matching
-XMi11p ai1 xi1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8                               $ PMOS twice the NMOS for a mid-supply threshold
-XRfi11 ai1 xi1 VSS rppd w=0.5u l=38u b=0                                             $ 20 kohm feedback, far above the stage's output impedance
-XCci12 yi1 ai1 cap_cmim w=16u l=16u                                                  $ 385 fF: the second stage biases itself too, so its threshold never meets the first's
-XMi12n bi1 yi1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4                               $ as XMi11n
-XMi12p bi1 yi1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8                               $ as XMi11p
-XRfi12 bi1 yi1 VSS rppd w=0.5u l=38u b=0                                             $ as XRfi11
-XMi13n IP bi1 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8                                $ drives 20 fF and the other output's keeper
-XMi13p IP bi1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8                                $ rise and fall balanced at tt
-XMi1k3n IP IN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2                                 $ a quarter of the driver; holds the complementary outputs together, so each fires at the mean of both edges
+XMpmt tpm VBN VSS VSS sg13_lv_nmos w=30u l=0.5u ng=10                                $ 1.5 mA, fifteen unit tails: the edge into the converter is set by I and R
+XMpm1 pmp mn tpm VSS sg13_lv_nmos w=16u l=0.13u ng=4                                 $ 16 um: a quarter of the converters' spread at ss; reads the latch's differential crossing
+XMpm2 pmn mp tpm VSS sg13_lv_nmos w=16u l=0.13u ng=4                                 $ as XMpm1
+XRpmp VDD pmp VSS rppd w=3u l=3.9u b=0                                               $ about 370 ohm: 0.55 V swing at 1.5 mA; 3 um wide for it
+XRpmn VDD pmn VSS rppd w=3u l=3.9u b=0                                               $ as XRpmp
+
+* ------------------------------------------------------------------------------------------------------------
+* Preamplifier ps (slave outputs sn, sp to psp, psn)
+* ------------------------------------------------------------------------------------------------------------
+XMpst tps VBN VSS VSS sg13_lv_nmos w=30u l=0.5u ng=10                                $ as XMpmt
+XMps1 psp sn tps VSS sg13_lv_nmos w=16u l=0.13u ng=4                                 $ as XMpm1
+XMps2 psn sp tps VSS sg13_lv_nmos w=16u l=0.13u ng=4                                 $ as XMpm1
+XRpsp VDD psp VSS rppd w=3u l=3.9u b=0                                               $ as XRpmp
+XRpsn VDD psn VSS rppd w=3u l=3.9u b=0                                               $ as XRpmp
+
+* ------------------------------------------------------------------------------------------------------------
+* Converter i1: IP from pmn, one self-biased inverter
+* ------------------------------------------------------------------------------------------------------------
+XCci11 xi1 pmn cap_cmim w=20u l=20u                                                  $ 600 fF: 72 % of the preamplifier's swing reaches the gate at ss; top plate on the floating node
+XMi11n IP xi1 VSS VSS sg13_lv_nmos w=32u l=0.2u ng=16                                $ 32/0.2 um: the converter's delay spread falls with the inverter's area (doc/runs/quad_converter_ss.md)
+XMi11p IP xi1 VDD VDD sg13_lv_pmos w=80u l=0.2u ng=40                                $ 2.5 times the NMOS puts the trip point where the duty is 49.5 % at ss
+XRfi11 IP xi1 VSS rppd w=0.5u l=38u b=0                                              $ 20 kohm feedback biases the gate at the trip point, far above the stage's output impedance
+XMi1k3n IP IN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2                                 $ an eighth of the inverter: holds the complementary outputs together, each fires at the mean of both
 XMi1k3p IP IN VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4                                 $ as XMi1k3n
 
 * ------------------------------------------------------------------------------------------------------------
-* Converter i2: IN, three inversions from mp
+* Converter i2: IN from pmp, one self-biased inverter
 * ------------------------------------------------------------------------------------------------------------
-XCci21 xi2 mp cap_cmim w=20u l=20u                                                   $ as XCci11
-XMi21n ai2 xi2 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4                               $ as XMi11n
-XMi21p ai2 xi2 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8                               $ as XMi11p
-XRfi21 ai2 xi2 VSS rppd w=0.5u l=38u b=0                                             $ as XRfi11
-XCci22 yi2 ai2 cap_cmim w=16u l=16u                                                  $ as XCci12
-XMi22n bi2 yi2 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4                               $ as XMi12n
-XMi22p bi2 yi2 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8                               $ as XMi12p
-XRfi22 bi2 yi2 VSS rppd w=0.5u l=38u b=0                                             $ as XRfi12
-XMi23n IN bi2 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8                                $ as XMi13n
-XMi23p IN bi2 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8                                $ as XMi13p
+XCci21 xi2 pmp cap_cmim w=20u l=20u                                                  $ as XCci11
+XMi21n IN xi2 VSS VSS sg13_lv_nmos w=32u l=0.2u ng=16                                $ as XMi11n
+XMi21p IN xi2 VDD VDD sg13_lv_pmos w=80u l=0.2u ng=40                                $ as XMi11p
+XRfi21 IN xi2 VSS rppd w=0.5u l=38u b=0                                              $ as XRfi11
 XMi2k3n IN IP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2                                 $ as XMi1k3n
 XMi2k3p IN IP VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4                                 $ as XMi1k3p
 
 * ------------------------------------------------------------------------------------------------------------
-* Converter q1: QP, three inversions from the slave output sn
+* Converter q1: QP from psn, one self-biased inverter
 * ------------------------------------------------------------------------------------------------------------
-XCcq11 xq1 sn cap_cmim w=20u l=20u                                                   $ as XCci11
-XMq11n aq1 xq1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4                               $ as XMi11n
-XMq11p aq1 xq1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8                               $ as XMi11p
-XRfq11 aq1 xq1 VSS rppd w=0.5u l=38u b=0                                             $ as XRfi11
-XCcq12 yq1 aq1 cap_cmim w=16u l=16u                                                  $ as XCci12
-XMq12n bq1 yq1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4                               $ as XMi12n
-XMq12p bq1 yq1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8                               $ as XMi12p
-XRfq12 bq1 yq1 VSS rppd w=0.5u l=38u b=0                                             $ as XRfi12
-XMq13n QP bq1 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8                                $ as XMi13n
-XMq13p QP bq1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8                                $ as XMi13p
+XCcq11 xq1 psn cap_cmim w=20u l=20u                                                  $ as XCci11
+XMq11n QP xq1 VSS VSS sg13_lv_nmos w=32u l=0.2u ng=16                                $ as XMi11n
+XMq11p QP xq1 VDD VDD sg13_lv_pmos w=80u l=0.2u ng=40                                $ as XMi11p
+XRfq11 QP xq1 VSS rppd w=0.5u l=38u b=0                                              $ as XRfi11
 XMq1k3n QP QN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2                                 $ as XMi1k3n
 XMq1k3p QP QN VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4                                 $ as XMi1k3p
 
 * ------------------------------------------------------------------------------------------------------------
-* Converter q2: QN, three inversions from sp
+* Converter q2: QN from psp, one self-biased inverter
 * ------------------------------------------------------------------------------------------------------------
-XCcq21 xq2 sp cap_cmim w=20u l=20u                                                   $ as XCci11
-XMq21n aq2 xq2 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4                               $ as XMi11n
-XMq21p aq2 xq2 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8                               $ as XMi11p
-XRfq21 aq2 xq2 VSS rppd w=0.5u l=38u b=0                                             $ as XRfi11
-XCcq22 yq2 aq2 cap_cmim w=16u l=16u                                                  $ as XCci12
-XMq22n bq2 yq2 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4                               $ as XMi12n
-XMq22p bq2 yq2 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8                               $ as XMi12p
-XRfq22 bq2 yq2 VSS rppd w=0.5u l=38u b=0                                             $ as XRfi12
-XMq23n QN bq2 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8                                $ as XMi13n
-XMq23p QN bq2 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8                                $ as XMi13p
+XCcq21 xq2 psp cap_cmim w=20u l=20u                                                  $ as XCci11
+XMq21n QN xq2 VSS VSS sg13_lv_nmos w=32u l=0.2u ng=16                                $ as XMi11n
+XMq21p QN xq2 VDD VDD sg13_lv_pmos w=80u l=0.2u ng=40                                $ as XMi11p
+XRfq21 QN xq2 VSS rppd w=0.5u l=38u b=0                                              $ as XRfi11
 XMq2k3n QN QP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2                                 $ as XMi1k3n
 XMq2k3p QN QP VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4                                 $ as XMi1k3p
 

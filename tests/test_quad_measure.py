@@ -1,6 +1,6 @@
-# ----------------------------------------------------------------------------------------------------------------
-# test_quad_measure.py: measurements of benches/quad.py on known waveforms
-# ----------------------------------------------------------------------------------------------------------------
+# ======================================================================================================================
+# test_quad_measure.py  Measurements of the quad bench on known waveforms
+# ======================================================================================================================
 import numpy as np
 import pytest
 
@@ -107,16 +107,26 @@ def test_summary_of_one_sample_has_no_spread_and_none_fails(wave):
 def test_mismatch_groups_switch_off_the_rest():
     netlist = sr.netlist_text(["cmlbuf", "quadgen"])
     text, kept, off = quad.keep_mismatch(netlist, "both")
-    assert (kept, off) == (85, 0) and "mm_ok=0" not in text
+    assert (kept, off) == (71, 0) and "mm_ok=0" not in text
     text, kept, off = quad.keep_mismatch(netlist, "cmlbuf_pair")
-    assert (kept, off) == (2, 83)
+    assert (kept, off) == (2, 69)
     lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith(("X", "x"))}
     assert "mm_ok" not in lines["XM1"] and "mm_ok" not in lines["XM2"]
     # the switch goes ahead of a device's comment, not into it
     for name in ("XMt", "XMlmt", "XCci11"):
         code, comment = lines[name].split(" $ ", 1)
         assert code.endswith(" mm_ok=0") and "mm_ok" not in comment
-    assert quad.keep_mismatch(netlist, "quadgen")[1:] == (73, 12)
+    assert quad.keep_mismatch(netlist, "quadgen")[1:] == (59, 12)
+
+
+def test_another_quadgen_file(monkeypatch, tmp_path):
+    variant = tmp_path / "variant.sp"
+    variant.write_text(".subckt quadgen CKP CKN VBN IP IN QP QN VDD VSS\n"
+                       "XMpmt tpm VBN VSS VSS sg13_lv_nmos w=30u l=0.5u ng=10\n.ends quadgen\n")
+    monkeypatch.setattr(quad, "QUADGEN", str(variant))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    text, kept, off = quad.keep_mismatch(quad.bench_netlist(), "quad_preamps")
+    assert (kept, off) == (1, 12) and "XMlmt" not in text
 
 
 def test_a_group_that_matches_nothing_fails():
@@ -147,6 +157,10 @@ def test_tank_drive_at_a_corner_and_without_one(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
     monkeypatch.setenv("SIGNOFF_VDD", "1.14")
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert quad.tank_drive(1.14, 3.875e9)[2] == f"Rtp tp outp {quad.TANK['ss_cold'][1]}"
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot_low")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
     with pytest.raises(sr.SimError):
         quad.tank_drive(1.14, 3.875e9)
 
