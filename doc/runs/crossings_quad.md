@@ -129,3 +129,11 @@ The 20 samples take 5.3 to 6.3 core-minutes at a crossing, within the quad bench
 The extracted quadgen does not exist yet, so no crossing figure comes from a layout. The study of mismatch
 groups, the amplitude-scaled runs and a mismatch run with the bias block's currents were not made at the
 crossings.
+
+## 8. ss_cold with the preamplifier converters
+
+Quadgen's converters were redesigned after these runs (a CML preamplifier for each latch, AC-coupled into one
+self-biased inverter a output, commit a49be4a), and the bench now holds a tank drive for ss_cold (0.1809 V a
+side, 90.9 ohm), measured by its own tank run. At ss_cold the nominal duty is 49.34 %, and 20 mismatch samples
+give a quadrature error of 1.85 deg worst, a spacing sigma of 0.79 deg and duties of 49.19 to 49.49 %
+(`doc/runs/quad_converter_ss.md`, section 7). The other crossings were not rerun with the new converters.
