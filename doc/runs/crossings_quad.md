@@ -133,7 +133,7 @@ crossings.
 ## 8. ss_cold with the preamplifier converters
 
 Quadgen's converters were redesigned after these runs (a CML preamplifier for each latch, AC-coupled into one
-self-biased inverter a output, commit a49be4a), and the bench now holds a tank drive for ss_cold (0.1809 V a
+self-biased inverter per output, commit a49be4a), and the bench now holds a tank drive for ss_cold (0.1809 V a
 side, 90.9 ohm), measured by its own tank run. At ss_cold the nominal duty is 49.34 %, and 20 mismatch samples
 give a quadrature error of 1.85 deg worst, a spacing sigma of 0.79 deg and duties of 49.19 to 49.49 %
 (`doc/runs/quad_converter_ss.md`, section 7). The other crossings were not rerun with the new converters.
