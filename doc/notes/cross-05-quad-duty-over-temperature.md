@@ -23,7 +23,7 @@ The inverters behind it should then be balanced for equal rise and fall at tt ra
 The quad bench must then show the nominal duty at ss_cold, ss and ff_hot_low within a few tenths of 50 % before
 the mismatch rows are judged. The same converter serves the divider's FO (cross-04).
 
-**Made.** Each latch now drives a CML preamplifier on a VBN tail, AC-coupled into one self-biased inverter a
+**Made.** Each latch now drives a CML preamplifier on a VBN tail, AC-coupled into one self-biased inverter per
 output (`spice/quadgen.sp` at a49be4a), so the output edge follows the preamplifier's differential swing. On
 the schematic the nominal duty is 49.34 % at ss_cold, 49.55 % at ss and 49.49 % at tt, and 20 mismatch samples
 at ss_cold stay within 49.19 to 49.49 % (`doc/runs/quad_converter_ss.md`, sections 4 and 7). ff_hot_low was
