@@ -87,7 +87,7 @@ sigma of 0.92 deg against the aim of 0.6 deg. Both duty rows are met with about 
 
 ## 5. Split of the design
 
-The split of the design was run at ss from 13:13 to 13:40 UTC with BENCH_WORKERS=5, one group after another.
+The split of the design was run at ss from 13:05 to 13:21 UTC with BENCH_WORKERS=5, one group after another.
 
     CORNER=ss BENCH_WORKERS=5 python3 benches/quad.py --samples 20 --group G
 
@@ -124,7 +124,7 @@ would also have to fall to about 0.3 deg, which the runs of attempts 5 to 8 show
 
 The tank run at ss_cold (filter mode, band 1, VTUNE 0.557 V) gave 0.1809 V a side at 3.91778 GHz, with
 90.9 ohm a side from `doc/runs/crossings_vco.md`. These are the values of the bench's TANK table for ss_cold.
-The runs were made on a49be4a at 13:18 and 13:45 UTC.
+The runs were made on a49be4a from 13:08 to 13:22 UTC.
 
     CORNER=ss_cold BENCH_WORKERS=1 python3 benches/quad.py --tank        # 244 s
     CORNER=ss_cold BENCH_WORKERS=1 python3 benches/quad.py               # 23 s
