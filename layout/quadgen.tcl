@@ -1,31 +1,36 @@
-# ----------------------------------------------------------------------------------------------------
-# quadgen.tcl: layout of the quadrature divide-by-two
-# ----------------------------------------------------------------------------------------------------
+# ======================================================================================================================
+# quadgen.tcl  Layout of the quadrature divide-by-two
+# ======================================================================================================================
 
 # ---- device sizes (um) -----------------------------------------------------------------------------
-# Magic's generator names a cell by a hash of its parameter text. Written as 2.0, the output NMOS and the
-# keeper PMOS hashed like the 3.0 um devices and took their shape, so their widths are integers.
+# Magic's generator names a cell by a hash of its parameter text, and two texts can share a hash: written as
+# 2.0, a 2 um device once took the shape of a 3.0 um one. The 2 um widths are therefore integers, and place
+# stops on any cell name that two parameter sets would share.
 set tail_w      3.0  ;# finger width, eight fingers
 set tail_l      0.5
 set tail_nf     8
 set clk_w       3.0  ;# each clock device is two instances of four fingers
 set clk_l       0.13
 set clk_nf      4
-set pair_w      4.0  ;# pair and cross-coupled devices: two instances of two fingers each
+set pair_w      4.0  ;# latch and preamplifier pairs: two instances of two fingers each
 set pair_l      0.13
 set pair_nf     2
 set load_w      2.4
 set load_l      4.0
-set c1_w        20.0 ;# first coupling MIM, input to xi
-set c2_w        16.0 ;# second coupling MIM, ai to yi
+set pre_tail_nf 5    ;# preamplifier tail: two instances of five fingers
+set pre_load_w  3.0
+set pre_load_l  3.9
+set c1_w        20.0 ;# coupling MIM, preamplifier output to x
 set fb_w        0.5
 set fb_l        38.0
-set inv_n_w     3.0  ;# first and second stage NMOS, four fingers
-set inv_p_w     3.0  ;# every PMOS but the keeper's, eight fingers
-set out_n_w     2    ;# output NMOS, eight fingers
-set keep_n_w    2.0  ;# output keeper: NMOS two fingers, PMOS four
-set keep_p_w    2
-set inv_l       0.13
+set inv_w       2    ;# inverter fingers: NMOS one instance of 16, PMOS two of 20
+set inv_l       0.2
+set inv_n_nf    16
+set inv_p_nf    20
+set keep_w      2    ;# output keeper: NMOS two fingers, PMOS four
+set keep_l      0.13
+set keep_n_nf   2
+set keep_p_nf   4
 set ckc_w       20.0 ;# clock coupling MIMs
 set ckr_l       19.0 ;# clock bias resistors, two in series
 set cbc_w       25.0 ;# bias decoupling MIM
@@ -34,7 +39,7 @@ set cb2_l       26.667 ;# divider to VSS, three in series
 
 # ---- floorplan (um) --------------------------------------------------------------------------------
 set pitch       0.7  ;# M3 track pitch in a channel
-set out_pitch   1.2  ;# latch output group, wider for less load
+set out_pitch   1.2  ;# latch and preamplifier output groups, wider for less load
 set tile_w      26.8 ;# converter tile, two pairs side by side
 set tile_x0     3.9  ;# leaves room for the grounded TopMetal1 strip left of the first tile
 set pair_gap    2.7  ;# between the pairs, for the grounded TopMetal1 strip there
@@ -44,6 +49,9 @@ set clk_pitch   4.54 ;# puts the inner clock sources on the tail drains
 set clk_shift   0.0
 set load_dx     13.9 ;# load resistors from the latch centre
 set track_dx    12.1 ;# latch-local tracks either side of the latch centre
+set pre_load_dx 9.0  ;# preamplifier loads from its centre
+set pre_tail_dx 14.1 ;# preamplifier tail halves from its centre
+set pre_in_dx   7.5  ;# risers from the latch outputs either side of the preamplifier centre
 
 # ---- drawing primitives ----------------------------------------------------------------------------
 proc rect {layer x1 y1 x2 y2} {
@@ -90,8 +98,14 @@ proc stub {x y ty {wd 0.2}} {
 
 # place a generated cell centred at (cx, cy)
 proc place {name device cx cy args} {
+    global cell_params
     box 0 0 0 0
     magic::gencell sg13g2::$device $name {*}$args
+    set def [instance list celldef $name]
+    if {[info exists cell_params($def)] && $cell_params($def) ne $args} {
+        error "$name: cell $def already drawn with $cell_params($def)"
+    }
+    set cell_params($def) $args
     select cell $name
     set bb [box values]
     set bw [expr {[lindex $bb 2] - [lindex $bb 0]}]
@@ -183,78 +197,103 @@ proc latch {tag x tr} {
     res ${tag}rn [expr {$x + $load_dx}] $t(rowD) $load_w $load_l $t(outn) $t(vdd)
 }
 
-# CML-to-CMOS converter tile with its lower-left corner at (x0, y0), y0 on the VDD rail. Rows from
-# the bottom: PMOS, channel, NMOS, VSS rail, first and second coupling MIM. Both feedback resistors run
-# up the left side. The output tracks yo and po (own and partner's, for the keeper) span the pair and
-# are drawn by the caller.
-proc converter {tag x0 y0 yin_lo out_top yo po} {
-    global inv_n_w inv_p_w out_n_w keep_n_w keep_p_w inv_l c1_w c2_w fb_w fb_l pitch tile_w tile_y
+# CML preamplifier centred at x, in one row: tail halves outside, loads, then the pair ABBA in the middle.
+# Loads and drains of output a sit left of the centre and those of b right of it, towards their converters.
+#   nets: tail, VSS, VBN, VDD, in (a, b), out (a, b); lo is the foot of the risers from the latch tracks
+proc preamp {tag x tr} {
+    global tail_w tail_l pair_w pair_l pair_nf pair_pitch pre_tail_nf pre_tail_dx pre_load_w pre_load_l
+    global pre_load_dx pre_in_dx tile_w
+    upvar $tr t
 
-    set ynt   [expr {$y0 + 1.2}]
-    set yp    [expr {$y0 + 3.9}]
-    foreach k {xi ai yi bi} { set t($k) [expr {$y0 + $tile_y($k)}] }
-    set yn    [expr {$y0 + $tile_y(n)}]
-    set yv    [expr {$yn + 2.8}]
-    set xin   [expr {$x0 + 0.4}]
-    set xrf1  [expr {$x0 + 1.0}]
-    set xxi   [expr {$x0 + 2.2}]
-    set xrf2  [expr {$x0 + 3.0}]
-    set xyi   [expr {$x0 + 4.2}]
-    set xai   [expr {$x0 + $tile_w - 2.0}]
-    set xout  [expr {$x0 + $tile_w - 1.2}]
-    set s1    [expr {$x0 + 7.9}]
-    set s2    [expr {$s1 + 5.6}]
-    set s3    [expr {$s2 + 5.6}]
-    set sk    [expr {$s3 + 4.6}]
-    set p     [expr {$inv_l + 0.38}]
-    set gw    [expr {4 * $p + 0.7}]
-    set gk    [expr {2 * $p + 0.7}]
-
-    # PMOS row in its own well, tap jumpers on source columns
-    set taps [list [expr {$s1 + $p}] [expr {$s2 + $p}] [expr {$s3 + $p}] [expr {$sk + $p}]]
-    rect nwell [expr {$x0 + 5.0}] [expr {$ynt - 0.7}] [expr {$x0 + $tile_w - 0.9}] [expr {$yp + 2.2}]
-    tapstrip n [expr {$x0 + 5.4}] [expr {$x0 + $tile_w - 1.3}] $ynt
-    foreach x $taps {
-        stack $x $ynt 1 2
-        vwire m2 $x [expr {$y0 - 0.15}] $ynt
-        cut 2 $x $y0
+    foreach k {0 1} sign {-1 1} {
+        set cx [expr {$x + $sign * $pre_tail_dx}]
+        mos ${tag}t$k sg13_lv_nmos $cx $t(row) $tail_w $tail_l $pre_tail_nf $t(tail) $t(vss) $t(vbn)
     }
-    mos ${tag}p1 sg13_lv_pmos $s1 $yp $inv_p_w  $inv_l 8 $t(ai) $y0 $t(xi)
-    mos ${tag}p2 sg13_lv_pmos $s2 $yp $inv_p_w  $inv_l 8 $t(bi) $y0 $t(yi)
-    mos ${tag}p3 sg13_lv_pmos $s3 $yp $inv_p_w  $inv_l 8 $yo    $y0 $t(bi)
-    mos ${tag}kp sg13_lv_pmos $sk $yp $keep_p_w $inv_l 4 $yo    $y0 $po
 
-    # NMOS row centred under the PMOS, gates taken out where the PMOS gates leave
-    mos ${tag}n1 sg13_lv_nmos $s1 $yn $inv_n_w  $inv_l 4 $t(ai) $yv $t(xi) [expr {$s1 - $gw}]
-    mos ${tag}n2 sg13_lv_nmos $s2 $yn $inv_n_w  $inv_l 4 $t(bi) $yv $t(yi) [expr {$s2 - $gw}]
-    mos ${tag}n3 sg13_lv_nmos $s3 $yn $out_n_w  $inv_l 8 $yo    $yv $t(bi)
-    mos ${tag}kn sg13_lv_nmos $sk $yn $keep_n_w $inv_l 2 $yo    $yv $po [expr {$sk - $gk}]
+    # a b b a
+    set order {a b b a}
+    for {set i 0} {$i < 4} {incr i} {
+        set k [lindex $order $i]
+        set cx [expr {$x + ($i - 1.5) * $pair_pitch}]
+        mos ${tag}$k$i sg13_lv_nmos $cx $t(row) $pair_w $pair_l $pair_nf $t(out$k) $t(tail) $t(in$k)
+    }
 
-    # local channel tracks, 0.15 past the end vias
-    hwire m3 $t(xi) [expr {$xxi - 0.15}] [expr {$s1 - $gw + 0.15}]
-    hwire m3 $t(ai) [expr {$xrf1 - 0.15}] [expr {$xai + 0.15}]
-    hwire m3 $t(yi) [expr {$xyi - 0.15}] [expr {$s2 - $gw + 0.15}]
-    hwire m3 $t(bi) [expr {$xrf2 - 0.15}] [expr {$s3 - $gw + 0.15}]
+    res ${tag}ra [expr {$x - $pre_load_dx}] $t(row) $pre_load_w $pre_load_l $t(vdd) $t(outa)
+    res ${tag}rb [expr {$x + $pre_load_dx}] $t(row) $pre_load_w $pre_load_l $t(vdd) $t(outb)
 
-    # VSS rail and substrate taps
-    hwire m3 $yv $x0 [expr {$x0 + $tile_w}] 0.6
-    tapstrip p [expr {$x0 + 5.4}] [expr {$x0 + $tile_w - 1.3}] $yv
-    foreach x $taps { stack $x $yv 1 3 }
+    # local tracks; the outputs reach the inputs of both converters of the pair
+    set xt [expr {$pre_tail_dx + $pre_tail_nf * ($tail_l + 0.38) / 2.0 + 0.15}]
+    hwire m3 $t(tail) [expr {$x - $xt}] [expr {$x + $xt}]
+    foreach k {ina inb} {
+        hwire m3 $t($k) [expr {$x - $pre_in_dx - 0.15}] [expr {$x + $pre_in_dx + 0.15}]
+    }
+    foreach k {outa outb} {
+        hwire m3 $t($k) [expr {$x - $tile_w / 2.0 - 0.15}] [expr {$x + $tile_w / 2.0 + 0.15}]
+    }
 
-    # feedback resistors: xi to ai and yi to bi, bottom heads on the stage outputs
-    set ylo [expr {$yp + 2.0}]
-    set yrf [expr {$ylo + $fb_l / 2.0 + 0.24}]
-    set ytop [lindex [res ${tag}rf1 $xrf1 $yrf $fb_w $fb_l $t(ai) ""] 1]
-    res ${tag}rf2 $xrf2 $yrf $fb_w $fb_l $t(bi) ""
-    stack $xrf1 $ytop 2 4
-    hwire m4 $ytop $xrf1 $xxi
-    stack $xrf2 $ytop 2 4
-    hwire m4 $ytop $xrf2 $xyi
+    # risers from the latch tracks, both carried over both input tracks
+    foreach k {a b} sign {-1 1} {
+        set xr [expr {$x + $sign * $pre_in_dx}]
+        vwire m4 $xr $t(lo) [expr {$t(inb) + 0.15}]
+        cut 3 $xr $t(latch$k)
+        cut 3 $xr $t(in$k)
+    }
+}
 
-    # first MIM: bottom plate tab to the input on the left, top plate tab to xi
+# CML-to-CMOS converter tile with its lower-left corner at (x0, y0), y0 on the grounded track below it. Rows
+# from the bottom: channel, PMOS half b, VDD rail, PMOS half a with the keeper, channel, NMOS with the keeper,
+# VSS rail, coupling MIM. The feedback resistor runs up the left side. The output tracks yo and po (own and
+# partner's, for the keeper) span the pair and are drawn by the caller.
+proc converter {tag x0 y0 yin_lo out_top yo po} {
+    global inv_w inv_l inv_n_nf inv_p_nf keep_w keep_l keep_n_nf keep_p_nf c1_w fb_w fb_l tile_w tile_y
+
+    foreach k {o0 x0 p2 vdd p1 x1 n vss} { set t($k) [expr {$y0 + $tile_y($k)}] }
+    set xin   [expr {$x0 + 0.4}]
+    set xrf   [expr {$x0 + 1.0}]
+    set xxi   [expr {$x0 + 2.2}]
+    set xout  [expr {$x0 + $tile_w - 1.2}]
+    set p     [expr {$inv_l + 0.38}]
+    set pk    [expr {$keep_l + 0.38}]
+    set xg    [expr {$x0 + 5.2}]
+    set xc0   [expr {$xg + 0.7}]
+    set xkg   [expr {$xc0 + $inv_p_nf * $p + 1.28}]
+    set xk0   [expr {$xkg + 0.7}]
+
+    # PMOS halves either side of the VDD rail, in one well; columns aligned, so the source stubs meet
+    rect nwell [expr {$x0 + 5.0}] [expr {$t(p2) - 1.7}] [expr {$x0 + $tile_w - 0.9}] [expr {$t(p1) + 1.7}]
+    tapstrip n [expr {$x0 + 5.4}] [expr {$x0 + $tile_w - 1.3}] $t(vdd)
+    set xa [expr {$xc0 + $inv_p_nf * $p / 2.0}]
+    set xkp [expr {$xk0 + $keep_p_nf * $pk / 2.0}]
+    mos ${tag}pb sg13_lv_pmos $xa  $t(p2) $inv_w  $inv_l  $inv_p_nf  $t(o0) $t(vdd) $t(x0) $xg
+    mos ${tag}pa sg13_lv_pmos $xa  $t(p1) $inv_w  $inv_l  $inv_p_nf  $yo    $t(vdd) $t(x1) $xg
+    mos ${tag}kp sg13_lv_pmos $xkp $t(p1) $keep_w $keep_l $keep_p_nf $yo    $t(vdd) $po    $xkg
+    foreach i {1 5 9 13 17} { stack [expr {$xc0 + $i * $p}] $t(vdd) 1 3 }
+    foreach i {1 3} { stack [expr {$xk0 + $i * $pk}] $t(vdd) 1 3 }
+
+    # NMOS row above the channel, columns on those of the PMOS, so the drain stubs meet
+    set xn [expr {$xc0 + $inv_n_nf * $p / 2.0}]
+    set xkn [expr {$xk0 + $keep_n_nf * $pk / 2.0}]
+    mos ${tag}n  sg13_lv_nmos $xn  $t(n) $inv_w  $inv_l  $inv_n_nf  $yo $t(vss) $t(x1) $xg
+    mos ${tag}kn sg13_lv_nmos $xkn $t(n) $keep_w $keep_l $keep_n_nf $yo $t(vss) $po    $xkg
+    tapstrip p [expr {$x0 + 5.4}] [expr {$x0 + $tile_w - 1.3}] $t(vss)
+    foreach i {1 5 9 13} { stack [expr {$xc0 + $i * $p}] $t(vss) 1 3 }
+    stack [expr {$xk0 + $pk}] $t(vss) 1 3
+
+    # local tracks, 0.15 past the end vias
+    hwire m3 $t(o0) [expr {$xrf - 0.15}] [expr {$xout + 0.15}]
+    hwire m3 $t(x0) [expr {$xxi - 0.15}] [expr {$xg + 0.15}]
+    hwire m3 $t(x1) [expr {$xxi - 0.15}] [expr {$xg + 0.15}]
+
+    # feedback resistor: bottom head on the output, top head to x
+    set hy [expr {$fb_l / 2.0 + 0.24}]
+    set ytop [lindex [res ${tag}rf $xrf [expr {$y0 + 1.1 + $hy}] $fb_w $fb_l $t(o0) ""] 1]
+    stack $xrf $ytop 2 4
+    hwire m4 $ytop $xrf $xxi
+
+    # MIM: bottom plate tab to the input on the left, top plate tab to x
     set h1  [expr {$c1_w / 2.0 + 0.6}]
     set xc1 [expr {$x0 + 5.2 + $h1}]
-    set yc1 [expr {$yv + 1.2 + $h1}]
+    set yc1 [expr {$t(vss) + 1.2 + $h1}]
     mim ${tag}c1 $xc1 $yc1 $c1_w $c1_w
     set ytab [expr {$yc1 - $h1 + 2.0}]
     rect m5 [expr {$x0 + 0.1}] [expr {$ytab - 0.6}] [expr {$xc1 - $h1 + 0.6}] [expr {$ytab + 0.6}]
@@ -262,28 +301,15 @@ proc converter {tag x0 y0 yin_lo out_top yo po} {
     vwire m4 $xin $yin_lo $ytab
     set yxt [expr {$yc1 + $h1 - 3.0}]
     toptab $xxi $yxt [expr {$xc1 - $h1 + 1.8}]
-    vwire m4 $xxi [expr {$t(xi) - 0.15}] [expr {max($ytop, $yxt) + 0.2}]
-    cut 3 $xxi $t(xi)
-
-    # second MIM above the first: bottom plate tab to ai on the right, top plate tab to yi
-    set h2  [expr {$c2_w / 2.0 + 0.6}]
-    set xc2 [expr {$x0 + 5.2 + $h2}]
-    set yc2 [expr {$yc1 + $h1 + 1.2 + $h2}]
-    mim ${tag}c2 $xc2 $yc2 $c2_w $c2_w
-    set ybt [expr {$yc2 - $h2 + 2.0}]
-    rect m5 [expr {$xc2 + $h2 - 0.6}] [expr {$ybt - 0.6}] [expr {$xai + 0.5}] [expr {$ybt + 0.6}]
-    stack $xai $ybt 4 5
-    vwire m4 $xai [expr {$t(ai) - 0.15}] [expr {$ybt + 0.2}]
-    cut 3 $xai $t(ai)
-    set yyt [expr {$yc2 + $h2 - 3.0}]
-    toptab $xyi $yyt [expr {$xc2 - $h2 + 1.8}]
-    vwire m4 $xyi [expr {$t(yi) - 0.15}] [expr {$yyt + 0.2}]
-    cut 3 $xyi $t(yi)
+    vwire m4 $xxi [expr {$t(x0) - 0.15}] [expr {max($ytop, $yxt) + 0.2}]
+    cut 3 $xxi $t(x0)
+    cut 3 $xxi $t(x1)
 
     # output up the right side
-    vwire m4 $xout [expr {$yo - 0.15}] $out_top
+    vwire m4 $xout [expr {$t(o0) - 0.15}] $out_top
+    cut 3 $xout $t(o0)
     cut 3 $xout $yo
-    return [list $yv [expr {$yc2 + $h2}]]
+    return [list $t(vss) $t(vdd) [expr {$yc1 + $h1}]]
 }
 
 # MIM top plate tab: TopMetal1 from inside the plate (x edge xp) out to a pad at (x, y), down to Metal4
@@ -356,27 +382,50 @@ set y(rowD)  [expr {$y(g4) + 3.2}]
 set y(vdd)   [expr {$y(rowD) + 3.3}]
 set shields  {g1 gc g2 g3 ga gb gd g4}
 
-# converter channel from the tile's VDD rail: local tracks, then the pair outputs between grounded tracks
-set tile_y(xi) 6.4
-set tile_y(ai) [expr {$tile_y(xi) + $pitch}]
-set tile_y(yi) [expr {$tile_y(ai) + $pitch}]
-set tile_y(bi) [expr {$tile_y(yi) + $pitch}]
-set tile_y(g5) [expr {$tile_y(bi) + $pitch}]
-set tile_y(oa) [expr {$tile_y(g5) + $pitch}]
-set tile_y(ob) [expr {$tile_y(oa) + $pitch}]
-set tile_y(g6) [expr {$tile_y(ob) + $pitch}]
-set tile_y(n)  [expr {$tile_y(g6) + 2.4}]
+# preamplifier band above the latch VDD rail: inputs below the row, outputs above it
+set y(pvss)  [expr {$y(vdd) + 1.0}]
+set y(pvbn)  [expr {$y(pvss) + 0.75}]
+set y(gp0)   [expr {$y(pvbn) + $pitch}]
+set y(ina)   [expr {$y(gp0) + $pitch}]
+set y(gp1)   [expr {$y(ina) + $pitch}]
+set y(inb)   [expr {$y(gp1) + $pitch}]
+set y(gp2)   [expr {$y(inb) + $pitch}]
+set y(ptail) [expr {$y(gp2) + $pitch}]
+set y(rowP)  [expr {$y(ptail) + 2.9}]
+set y(go0)   [expr {$y(rowP) + 2.8}]
+set y(outa)  [expr {$y(go0) + $out_pitch}]
+set y(go1)   [expr {$y(outa) + $out_pitch}]
+set y(outb)  [expr {$y(go1) + $out_pitch}]
+set y(go2)   [expr {$y(outb) + $out_pitch}]
+lappend shields gp0 gp1 gp2 go0 go1 go2
 
-# equal stub lengths on the clock, latch output and pair tracks
+# converter rows from the grounded track below the tiles
+set tile_y(o0)  0.7
+set tile_y(x0)  [expr {$tile_y(o0) + $pitch}]
+set tile_y(p2)  [expr {$tile_y(x0) + 2.3}]
+set tile_y(vdd) [expr {$tile_y(p2) + 2.0}]
+set tile_y(p1)  [expr {$tile_y(vdd) + 2.2}]
+set tile_y(x1)  [expr {$tile_y(p1) + 2.1}]
+set tile_y(g5)  [expr {$tile_y(x1) + $pitch}]
+set tile_y(oa)  [expr {$tile_y(g5) + $pitch}]
+set tile_y(ob)  [expr {$tile_y(oa) + $pitch}]
+set tile_y(g6)  [expr {$tile_y(ob) + $pitch}]
+set tile_y(n)   [expr {$tile_y(g6) + 2.4}]
+set tile_y(vss) [expr {$tile_y(n) + 2.2}]
+set ybase    $y(go2)
+
+# equal stub lengths on the clock, latch output, preamplifier and pair tracks
 foreach k {ckn ckp} { set reach([format "up%.3f" $y($k)]) [expr {$y(ckp) + 0.15}] }
 foreach k {mn mp sn sp} {
     set reach([format "up%.3f" $y($k)]) [expr {$y(sp) + 0.15}]
     set reach([format "dn%.3f" $y($k)]) [expr {$y(mn) - 0.15}]
 }
+foreach k {ina inb} { set reach([format "dn%.3f" $y($k)]) [expr {$y(ina) - 0.15}] }
+foreach k {outa outb} { set reach([format "up%.3f" $y($k)]) [expr {$y(outb) + 0.15}] }
 foreach k {oa ob} {
-    set yk [expr {$y(vdd) + $tile_y($k)}]
-    set reach([format "up%.3f" $yk]) [expr {$y(vdd) + $tile_y(ob) + 0.15}]
-    set reach([format "dn%.3f" $yk]) [expr {$y(vdd) + $tile_y(oa) - 0.15}]
+    set yk [expr {$ybase + $tile_y($k)}]
+    set reach([format "up%.3f" $yk]) [expr {$ybase + $tile_y(ob) + 0.15}]
+    set reach([format "dn%.3f" $yk]) [expr {$ybase + $tile_y(oa) - 0.15}]
 }
 
 set width    [expr {2 * $tile_x0 + 4 * $tile_w + $pair_gap}]
@@ -385,6 +434,10 @@ set tx(4) [expr {$tx(3) + $tile_w}]
 set xmid     [expr {$width / 2.0}]
 set xm       [expr {$xmid - $latch_dx}]
 set xs       [expr {$xmid + $latch_dx}]
+
+# preamplifiers midway between the inputs of their two converters, one pair apart
+set xpm      [expr {$tx(0) + 0.4 + $tile_w / 2.0}]
+set xps      [expr {$tx(2) + 0.4 + $tile_w / 2.0}]
 
 foreach k {rowA rowB rowC rowD vss vdd tail vbn s h} { set m($k) $y($k); set s($k) $y($k) }
 foreach k {mn mp sn sp} { set m($k) $y($k); set s($k) $y($k) }
@@ -401,9 +454,9 @@ foreach x [list $xm $xs] {
 hwire m3 $y(vbn) 0 $width
 foreach k {ckn ckp} { hwire m3 $y($k) [expr {$xm - $track_dx}] [expr {$xs + $track_dx}] }
 
-# output tracks end at the outermost tile input and load resistor, every one at the same two ends
-set xo1 [expr {$tile_x0 + 0.25}]
-set xo2 [expr {max($tx(3) + 0.55, $xs + $load_dx + 0.3)}]
+# output tracks end at the outermost preamplifier riser and load resistor, every one at the same two ends
+set xo1 [expr {$xpm - $pre_in_dx - 0.15}]
+set xo2 [expr {max($xps + $pre_in_dx + 0.15, $xs + $load_dx + 0.3)}]
 foreach k {mn mp sn sp} { hwire m3 $y($k) $xo1 $xo2 }
 hwire m3 $y(vss) 0 $width 0.6
 
@@ -417,45 +470,91 @@ for {set x 1.0} {$x < $width} {set x [expr {$x + 5.2}]} {
     if {abs($x - $xm) > 5.0 && abs($x - $xs) > 5.0} { stack $x $y(vss) 1 3 }
 }
 
-# converters: two cross-coupled pairs, each tile input rises the same height. The pair tracks start at
-# the left edge of the pair, so the xi line and feedback resistor of both tiles cross them alike.
-set ytop_all [expr {$y(vdd) + 58.5}]
-foreach k {oa ob g5 g6} { set yt($k) [expr {$y(vdd) + $tile_y($k)}] }
-set tiles {i2 mp i1 mn q2 sp q1 sn}
+# ---- preamplifiers ---------------------------------------------------------------------------------
+foreach k {row tail vbn vss vdd ina inb outa outb} {
+    set key [expr {$k eq "row" ? "rowP" : ($k eq "tail" ? "ptail" : ($k in {vbn vss} ? "p$k" : $k))}]
+    set pa($k) $y($key)
+    set pb($k) $y($key)
+}
+set pa(lo) [expr {$y(mn) - 0.3}]
+set pb(lo) $pa(lo)
+array set pa [list latcha $y(mn) latchb $y(mp)]
+array set pb [list latcha $y(sn) latchb $y(sp)]
+preamp pm $xpm pa
+preamp ps $xps pb
+
+hwire m3 $y(pvss) 0 $width 0.6
+hwire m3 $y(pvbn) 0 $width
+
+# substrate taps under the VSS track keep the preamplifier rows within LU.b of a tie; the vias stay clear
+# of the load and tail stubs that cross or end on the track
+tapstrip p 0.3 [expr {$width - 0.3}] $y(pvss)
+set busy {}
+foreach xp [list $xpm $xps] {
+    foreach sign {-1 1} {
+        lappend busy [list [expr {$xp + $sign * $pre_load_dx}] 1.0]
+        lappend busy [list [expr {$xp + $sign * $pre_tail_dx}] 3.6]
+    }
+}
+for {set x 1.0} {$x < $width} {set x [expr {$x + 5.2}]} {
+    set clear 1
+    foreach b $busy { if {abs($x - [lindex $b 0]) < [lindex $b 1]} { set clear 0 } }
+    if {$clear} { stack $x $y(pvss) 1 3 }
+}
+foreach k {gp0 gp1 gp2 go0 go1 go2} { hwire m3 $y($k) 0.95 [expr {$width - 0.95}] }
+
+# VBN up from the latch band, outside the latch output tracks
+stack 1.5 $y(vbn) 3 4
+stack 1.5 $y(pvbn) 3 4
+vwire m4 1.5 $y(vbn) $y(pvbn)
+
+# ---- converters ------------------------------------------------------------------------------------
+# Two cross-coupled pairs; every tile input rises from below the preamplifier outputs. The pair tracks
+# start at the left edge of the pair, so the x line and feedback resistor of both tiles cross them alike.
+set ytop_all [expr {$ybase + 40.4}]
+foreach k {oa ob g5 g6} { set yt($k) [expr {$ybase + $tile_y($k)}] }
+set tiles {i2 outa i1 outb q2 outa q1 outb}
 set k 0
 foreach {tag net} $tiles {
     set x0 $tx($k)
     if {$k % 2} {
-        set r [converter $tag $x0 $y(vdd) [expr {$y(mn) - 0.3}] $ytop_all $yt(ob) $yt(oa)]
+        set r [converter $tag $x0 $ybase [expr {$y(outa) - 0.3}] $ytop_all $yt(ob) $yt(oa)]
     } else {
-        set r [converter $tag $x0 $y(vdd) [expr {$y(mn) - 0.3}] $ytop_all $yt(oa) $yt(ob)]
+        set r [converter $tag $x0 $ybase [expr {$y(outa) - 0.3}] $ytop_all $yt(oa) $yt(ob)]
         foreach t {oa ob} {
             hwire m3 $yt($t) [expr {$x0 + 0.25}] [expr {$x0 + 2 * $tile_w - 0.75}]
         }
     }
     cut 3 [expr {$x0 + 0.4}] $y($net)
-    set yvt [lindex $r 0]
-    set ytop_mim [lindex $r 1]
+    lassign $r yvt yvp ytop_mim
     incr k
 }
 foreach t {g5 g6} { hwire m3 $yt($t) 0.95 [expr {$width - 0.95}] }
+hwire m3 $yvt 0 $width 0.6
+hwire m3 $yvp 0 $width 0.6
+
+# tile VDD rail joined to the latch rail at both edges of the block
+foreach x [list 0.35 [expr {$width - 0.35}]] {
+    vwire m4 $x [expr {$y(vdd) - 0.2}] [expr {$yvp + 0.2}] 0.4
+    stack $x $y(vdd) 3 4
+    stack $x $yvp 3 4
+}
 
 # grounded M4 at both edges of every tile over the full height: every input and output sees the same
 # neighbours, and the tile rail joins the latch rail through them
-hwire m3 $yvt 0 $width 0.6
 set grounds {}
 for {set k 0} {$k <= 4} {incr k} { lappend grounds [expr {$tx($k) - 0.4}] }
 lappend grounds [expr {$tx(1) + $tile_w - 0.4}]
 foreach x $grounds {
     vwire m4 $x [expr {$y(vss) - 0.3}] [expr {$ytop_all - 0.3}]
-    foreach g [concat vss $shields] { stack $x $y($g) 3 4 }
+    foreach g [concat vss pvss $shields] { stack $x $y($g) 3 4 }
     foreach g {g5 g6} { stack $x $yt($g) 3 4 }
     stack $x $yvt 3 4
 }
 
-# grounded TopMetal1 and Metal5 strips beside the MIM plates: one left of each pair's first xi tab and one
-# right of the last plate, so the I and Q converters see the same neighbours and no xi or yi plate faces
-# a plate of the other pair
+# grounded TopMetal1 and Metal5 strips beside the MIM plates: one left of each pair's first x tab and one
+# right of the last plate, so the I and Q converters see the same neighbours and no x plate faces a plate
+# of the other pair
 foreach xsg [list [expr {$tx(0) - 1.26}] [expr {$tx(2) - 1.26}] [expr {$tx(3) + 28.24}]] {
     rect m6 [expr {$xsg - 1.0}] [expr {$yvt + 1.2}] [expr {$xsg + 1.0}] $ytop_mim
     rect m5 [expr {$xsg - 0.5}] [expr {$yvt + 1.2}] [expr {$xsg + 0.5}] $ytop_mim
