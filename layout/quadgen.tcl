@@ -3,9 +3,9 @@
 # ======================================================================================================================
 
 # ---- device sizes (um) -----------------------------------------------------------------------------
-# Magic's generator names a cell by a hash of its parameter text, and two texts can share a hash: written as
-# 2.0, a 2 um device once took the shape of a 3.0 um one. The 2 um widths are therefore integers, and place
-# stops on any cell name that two parameter sets would share.
+# Magic's generator names a cell by a hash of its parameter text, and different texts can share a hash (2.0
+# hashed like 3.0 here). The 2 um widths are therefore integers, and place stops on a cell name that two
+# parameter sets share.
 set tail_w      3.0  ;# finger width, eight fingers
 set tail_l      0.5
 set tail_nf     8
@@ -40,9 +40,9 @@ set cb2_l       26.667 ;# divider to VSS, three in series
 # ---- floorplan (um) --------------------------------------------------------------------------------
 set pitch       0.7  ;# M3 track pitch in a channel
 set out_pitch   1.2  ;# latch and preamplifier output groups, wider for less load
-set tile_w      26.8 ;# converter tile, two pairs side by side
+set tile_w      26.8 ;# converter tile
 set tile_x0     3.9  ;# leaves room for the grounded TopMetal1 strip left of the first tile
-set pair_gap    2.7  ;# between the pairs, for the grounded TopMetal1 strip there
+set tile_gap    2.7  ;# between tiles, for the grounded TopMetal1 strip there
 set latch_dx    15.6 ;# latch centre from the block centre
 set pair_pitch  3.4  ;# keeps the pair sources 0.45 from the clock drains in the channel between them
 set clk_pitch   4.54 ;# puts the inner clock sources on the tail drains
@@ -202,7 +202,7 @@ proc latch {tag x tr} {
 #   nets: tail, VSS, VBN, VDD, in (a, b), out (a, b); lo is the foot of the risers from the latch tracks
 proc preamp {tag x tr} {
     global tail_w tail_l pair_w pair_l pair_nf pair_pitch pre_tail_nf pre_tail_dx pre_load_w pre_load_l
-    global pre_load_dx pre_in_dx tile_w
+    global pre_load_dx pre_in_dx tile_w tile_gap
     upvar $tr t
 
     foreach k {0 1} sign {-1 1} {
@@ -228,7 +228,8 @@ proc preamp {tag x tr} {
         hwire m3 $t($k) [expr {$x - $pre_in_dx - 0.15}] [expr {$x + $pre_in_dx + 0.15}]
     }
     foreach k {outa outb} {
-        hwire m3 $t($k) [expr {$x - $tile_w / 2.0 - 0.15}] [expr {$x + $tile_w / 2.0 + 0.15}]
+        set xe [expr {($tile_w + $tile_gap) / 2.0 + 0.15}]
+        hwire m3 $t($k) [expr {$x - $xe}] [expr {$x + $xe}]
     }
 
     # risers from the latch tracks, both carried over both input tracks
@@ -428,16 +429,15 @@ foreach k {oa ob} {
     set reach([format "dn%.3f" $yk]) [expr {$ybase + $tile_y(oa) - 0.15}]
 }
 
-set width    [expr {2 * $tile_x0 + 4 * $tile_w + $pair_gap}]
-for {set k 0} {$k < 4} {incr k} { set tx($k) [expr {$tile_x0 + $k * $tile_w + ($k >= 2 ? $pair_gap : 0)}] }
-set tx(4) [expr {$tx(3) + $tile_w}]
+set width    [expr {2 * $tile_x0 + 4 * $tile_w + 3 * $tile_gap}]
+for {set k 0} {$k < 4} {incr k} { set tx($k) [expr {$tile_x0 + $k * ($tile_w + $tile_gap)}] }
 set xmid     [expr {$width / 2.0}]
 set xm       [expr {$xmid - $latch_dx}]
 set xs       [expr {$xmid + $latch_dx}]
 
 # preamplifiers midway between the inputs of their two converters, one pair apart
-set xpm      [expr {$tx(0) + 0.4 + $tile_w / 2.0}]
-set xps      [expr {$tx(2) + 0.4 + $tile_w / 2.0}]
+set xpm      [expr {($tx(0) + $tx(1)) / 2.0 + 0.4}]
+set xps      [expr {($tx(2) + $tx(3)) / 2.0 + 0.4}]
 
 foreach k {rowA rowB rowC rowD vss vdd tail vbn s h} { set m($k) $y($k); set s($k) $y($k) }
 foreach k {mn mp sn sp} { set m($k) $y($k); set s($k) $y($k) }
@@ -471,13 +471,10 @@ for {set x 1.0} {$x < $width} {set x [expr {$x + 5.2}]} {
 }
 
 # ---- preamplifiers ---------------------------------------------------------------------------------
-foreach k {row tail vbn vss vdd ina inb outa outb} {
-    set key [expr {$k eq "row" ? "rowP" : ($k eq "tail" ? "ptail" : ($k in {vbn vss} ? "p$k" : $k))}]
-    set pa($k) $y($key)
-    set pb($k) $y($key)
+foreach t {pa pb} {
+    array set $t [list row $y(rowP) tail $y(ptail) vbn $y(pvbn) vss $y(pvss) vdd $y(vdd) lo [expr {$y(mn) - 0.3}]]
+    foreach k {ina inb outa outb} { set ${t}($k) $y($k) }
 }
-set pa(lo) [expr {$y(mn) - 0.3}]
-set pb(lo) $pa(lo)
 array set pa [list latcha $y(mn) latchb $y(mp)]
 array set pb [list latcha $y(sn) latchb $y(sp)]
 preamp pm $xpm pa
@@ -522,7 +519,7 @@ foreach {tag net} $tiles {
     } else {
         set r [converter $tag $x0 $ybase [expr {$y(outa) - 0.3}] $ytop_all $yt(oa) $yt(ob)]
         foreach t {oa ob} {
-            hwire m3 $yt($t) [expr {$x0 + 0.25}] [expr {$x0 + 2 * $tile_w - 0.75}]
+            hwire m3 $yt($t) [expr {$x0 + 0.25}] [expr {$tx([expr {$k + 1}]) + $tile_w - 0.75}]
         }
     }
     cut 3 [expr {$x0 + 0.4}] $y($net)
@@ -543,8 +540,7 @@ foreach x [list 0.35 [expr {$width - 0.35}]] {
 # grounded M4 at both edges of every tile over the full height: every input and output sees the same
 # neighbours, and the tile rail joins the latch rail through them
 set grounds {}
-for {set k 0} {$k <= 4} {incr k} { lappend grounds [expr {$tx($k) - 0.4}] }
-lappend grounds [expr {$tx(1) + $tile_w - 0.4}]
+for {set k 0} {$k < 4} {incr k} { lappend grounds [expr {$tx($k) - 0.4}] [expr {$tx($k) + $tile_w - 0.4}] }
 foreach x $grounds {
     vwire m4 $x [expr {$y(vss) - 0.3}] [expr {$ytop_all - 0.3}]
     foreach g [concat vss pvss $shields] { stack $x $y($g) 3 4 }
@@ -552,10 +548,13 @@ foreach x $grounds {
     stack $x $yvt 3 4
 }
 
-# grounded TopMetal1 and Metal5 strips beside the MIM plates: one left of each pair's first x tab and one
-# right of the last plate, so the I and Q converters see the same neighbours and no x plate faces a plate
-# of the other pair
-foreach xsg [list [expr {$tx(0) - 1.26}] [expr {$tx(2) - 1.26}] [expr {$tx(3) + 28.24}]] {
+# grounded TopMetal1 and Metal5 strips beside the MIM plates, one left of every tile and one right of the
+# last: every plate has a strip at the same distance on its right and every tab one on its left, and no
+# plate faces another converter's
+set strips {}
+for {set k 0} {$k < 4} {incr k} { lappend strips [expr {$tx($k) - 1.26}] }
+lappend strips [expr {$tx(3) + $tile_w + $tile_gap - 1.26}]
+foreach xsg $strips {
     rect m6 [expr {$xsg - 1.0}] [expr {$yvt + 1.2}] [expr {$xsg + 1.0}] $ytop_mim
     rect m5 [expr {$xsg - 0.5}] [expr {$yvt + 1.2}] [expr {$xsg + 0.5}] $ytop_mim
     set yg [expr {$yvt + 2.0}]
