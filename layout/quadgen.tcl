@@ -199,7 +199,7 @@ proc latch {tag x tr} {
 
 # CML preamplifier centred at x, in one row: tail halves outside, loads, then the pair ABBA in the middle.
 # Loads and drains of output a sit left of the centre and those of b right of it, towards their converters.
-#   nets: tail, VSS, VBN, VDD, in (a, b), out (a, b); lo is the foot of the risers from the latch tracks
+#   nets: tail, VSS, VBN, VDD, in (a, b), out (a, b), latch (a, b), and lo, the foot of the input risers
 proc preamp {tag x tr} {
     global tail_w tail_l pair_w pair_l pair_nf pair_pitch pre_tail_nf pre_tail_dx pre_load_w pre_load_l
     global pre_load_dx pre_in_dx tile_w tile_gap
@@ -221,7 +221,7 @@ proc preamp {tag x tr} {
     res ${tag}ra [expr {$x - $pre_load_dx}] $t(row) $pre_load_w $pre_load_l $t(vdd) $t(outa)
     res ${tag}rb [expr {$x + $pre_load_dx}] $t(row) $pre_load_w $pre_load_l $t(vdd) $t(outb)
 
-    # local tracks; the outputs reach the inputs of both converters of the pair
+    # local tracks, the outputs out to the inputs of both converters of the pair
     set xt [expr {$pre_tail_dx + $pre_tail_nf * ($tail_l + 0.38) / 2.0 + 0.15}]
     hwire m3 $t(tail) [expr {$x - $xt}] [expr {$x + $xt}]
     foreach k {ina inb} {
@@ -260,7 +260,7 @@ proc converter {tag x0 y0 yin_lo out_top yo po} {
     set xkg   [expr {$xc0 + $inv_p_nf * $p + 1.28}]
     set xk0   [expr {$xkg + 0.7}]
 
-    # PMOS halves either side of the VDD rail, in one well; columns aligned, so the source stubs meet
+    # PMOS halves either side of the VDD rail in one well, columns aligned so the source stubs meet
     rect nwell [expr {$x0 + 5.0}] [expr {$t(p2) - 1.7}] [expr {$x0 + $tile_w - 0.9}] [expr {$t(p1) + 1.7}]
     tapstrip n [expr {$x0 + 5.4}] [expr {$x0 + $tile_w - 1.3}] $t(vdd)
     set xa [expr {$xc0 + $inv_p_nf * $p / 2.0}]
@@ -483,8 +483,8 @@ preamp ps $xps pb
 hwire m3 $y(pvss) 0 $width 0.6
 hwire m3 $y(pvbn) 0 $width
 
-# substrate taps under the VSS track keep the preamplifier rows within LU.b of a tie; the vias stay clear
-# of the load and tail stubs that cross or end on the track
+# Substrate taps under the VSS track keep the preamplifier rows within LU.b of a tie. The vias stay clear
+# of the load and tail stubs that cross or end on the track.
 tapstrip p 0.3 [expr {$width - 0.3}] $y(pvss)
 set busy {}
 foreach xp [list $xpm $xps] {
@@ -506,7 +506,7 @@ stack 1.5 $y(pvbn) 3 4
 vwire m4 1.5 $y(vbn) $y(pvbn)
 
 # ---- converters ------------------------------------------------------------------------------------
-# Two cross-coupled pairs; every tile input rises from below the preamplifier outputs. The pair tracks
+# Two cross-coupled pairs, every tile input rising from below the preamplifier outputs. The pair tracks
 # start at the left edge of the pair, so the x line and feedback resistor of both tiles cross them alike.
 set ytop_all [expr {$ybase + 40.4}]
 foreach k {oa ob g5 g6} { set yt($k) [expr {$ybase + $tile_y($k)}] }
