@@ -60,7 +60,7 @@ GROUPS = {
     "cmlbuf_loads":  [("cmlbuf", r"xrl[12]")],
     "cmlbuf_bias":   [("cmlbuf", r"xmt|xc.*|xr[bg].*")],
     "quad_ckin":     [("quadgen", r"xcck[pn]|xrck[pn]|xrcb[12]|xccb")],
-    "quad_clock":    [("quadgen", r"xml[ms]c[sh]")],
+    "quad_clock":    [("quadgen", r"xml[ms]c[sh]f?\d?")],
     "quad_pairs":    [("quadgen", r"xml[ms][dx][12]")],
     "quad_loads":    [("quadgen", r"xrl[ms][pn]")],
     "quad_tails":    [("quadgen", r"xml[ms]t")],

@@ -110,7 +110,7 @@ case of the same design gave 0.92 deg, so 20 samples leave the sigma uncertain b
 design's spacing sigma at ss is taken as 0.9 to 1.2 deg. The converters now give 0.62 deg against 1.32 deg
 before the redesign. The clock pairs give 0.87 deg on their own, more than the 0.6 deg aim for the whole block.
 
-## 6. Why the aim is not reached
+## 6. Why the aim is not reached on the schematic
 
 The clock pairs switch the latch's current when the clock's differential crossing passes their offset. At ss
 the clock reaches their gates with 0.29 V peak to peak a side at 3.875 GHz, a slope of about 6 mV/ps
@@ -118,7 +118,9 @@ differential, so each millivolt of offset moves the edge by about 0.16 ps. Halvi
 slope or four times the gate area. Wider pairs load the clock coupling until the latches stop (attempt 4), and a
 buffer inside quadgen did not raise the swing at the gates (attempt 9). A clock of twice the swing into the
 AC coupling, from a faster stage than cmlbuf's 810 ohm loads, is what is left to try. The converter inverters
-would also have to fall to about 0.3 deg, which the runs of attempts 5 to 8 show costs area and duty.
+would also have to fall to about 0.3 deg, which the runs of attempts 5 to 8 show costs area and duty. Part of
+the clock pairs' share is the way the schematic holds its devices (section 8), and the extraction of the design
+meets the quad_err row with a spacing sigma of 0.55 deg (`doc/runs/quad_extracted_ss.md`).
 
 ## 7. ss_cold
 
@@ -140,3 +142,16 @@ The runs were made on a49be4a from 13:08 to 13:22 UTC.
 The nominal duty at ss_cold is 49.34 %, against 52.98 % with the former converters
 (`doc/notes/cross-05-quad-duty-over-temperature.md`), because the output is now one inverter behind an
 AC-coupled differential stage rather than a chain that read one side at its mean.
+
+## 8. Clock pairs split into fingers
+
+The kit's mismatch model draws its width and length deviations once an instance, so a device of eight fingers
+drawn as one instance gets the length spread of a single finger. The design was run with each clock device
+written as eight one-finger instances of 3 um, the way the extraction holds it, at 14:03 UTC.
+
+    CORNER=ss BENCH_WORKERS=7 python3 benches/quad.py --samples 20 --quadgen doc/runs/quad_converter/v10_clock_fingers.sp --group quad_clock
+
+The clock pairs' share fell to 0.5849 deg (quad_err 1.3326 deg worst, duty 49.61 to 49.71 %), against 0.8698 deg
+with one instance a device. The schematic runs above therefore overstate the spread of the multi-finger
+devices, and the extraction, which the rows are judged on, gives 0.55 deg of spacing sigma
+(`doc/runs/quad_extracted_ss.md`).

@@ -2,27 +2,27 @@
 
 The quad rows are judged on cmlbuf a (schematic) driving the extracted quadgen, from the tank's own drive at ss
 (0.1731 V a side through 87.7 ohm), with the kit's mismatch in both blocks and 20 samples. The run below used
-the layout and netlist of commit 25980aa, extracted by `make div2-layout`, and is the signoff run of the rows.
+the layout and netlist of commit 0927fb9 (the preamplifier converters, `doc/runs/quad_converter_ss.md`),
+extracted by `make div2-layout`, and is the signoff run of the rows.
 
     make div2-layout
-    BENCH_WORKERS=5 signoff sim signoff/baztailpll.toml quad --corner ss --out build/signoff/quad_ext_ss
+    BENCH_WORKERS=7 signoff sim signoff/baztailpll.toml quad --corner ss --out build/signoff/quad_ext_ss
 
-It ran on 2026-12-22 from 22:05 to 22:17 UTC on a machine shared with other runs. Each sample's log says
-"quadgen: extracted netlist, cmlbuf: schematic".
+It ran on 2026-12-23 from 13:56 to 14:03 UTC (7 minutes, 43 core-minutes) beside the whole-transistor loop run.
+Each sample's log says "quadgen: extracted netlist, cmlbuf: schematic".
 
 ## 1. Rows
 
-The rows' figures are the worst of the 20 samples. quad_err is missed and both duty rows are met.
+The rows' figures are the worst of the 20 samples. All three are met.
 
 | row | limit | figure | sample |
 |---|---|---|---|
-| quad_err | at most 2 deg | 2.6316 deg (4 of 20 samples outside) | 15 |
-| duty_min | at least 48 % | 48.2093 % | 8 |
-| duty_max | at most 52 % | 49.0418 % | 3 |
+| quad_err | at most 2 deg | 1.4789 deg | 15 |
+| duty_min | at least 48 % | 48.7476 % | 20 |
+| duty_max | at most 52 % | 49.1245 % | 18 |
 
-The 80 spacings of the 20 samples have a standard deviation of 1.29 deg about 90 deg, against 1.59 deg on the
-schematic of the resized design before its latches were changed (doc/runs/quad_resize_ss.md, section 4), and
-the power of quadgen is 5.64 to 5.71 mW at ss.
+The 80 spacings of the 20 samples have a standard deviation of 0.55 deg about 90 deg, and quadgen draws 8.48
+to 8.58 mW at ss.
 
 ## 2. Samples
 
@@ -30,23 +30,40 @@ The spacings are the mean spacings of consecutive rising edges over the 20 measu
 
 | sample | quad_err (deg) | in>qn | ip>qp | qn>ip | qp>in | duty least (%) | duty greatest (%) |
 |---|---|---|---|---|---|---|---|
-| 1 | 1.2370 | 90.487 | 91.177 | 89.563 | 88.773 | 48.4476 | 48.7832 |
-| 2 | 1.8116 | 89.938 | 88.812 | 91.808 | 89.442 | 48.5736 | 48.9265 |
-| 3 | 1.6271 | 90.662 | 91.468 | 88.393 | 89.478 | 48.4374 | 49.0418 |
-| 4 | 2.4401 | 90.733 | 92.418 | 88.559 | 88.291 | 48.5994 | 48.8703 |
-| 5 | 1.6344 | 88.885 | 91.207 | 91.516 | 88.391 | 48.2530 | 48.7926 |
-| 6 | 1.7101 | 91.700 | 90.374 | 89.061 | 88.866 | 48.5771 | 48.7963 |
-| 7 | 2.5972 | 91.375 | 92.578 | 88.284 | 87.762 | 48.2677 | 48.8958 |
-| 8 | 1.9332 | 89.900 | 89.823 | 91.931 | 88.346 | 48.2093 | 48.9514 |
-| 9 | 1.3730 | 88.686 | 91.065 | 89.552 | 90.699 | 48.4118 | 48.8486 |
-| 10 | 1.6363 | 90.137 | 90.829 | 90.620 | 88.412 | 48.4930 | 48.8177 |
-| 11 | 0.7649 | 89.467 | 89.577 | 90.745 | 90.211 | 48.5746 | 48.8138 |
-| 12 | 1.8097 | 89.870 | 89.201 | 91.778 | 89.152 | 48.6750 | 48.9455 |
-| 13 | 2.4610 | 87.541 | 90.142 | 90.988 | 91.329 | 48.5419 | 48.8767 |
-| 14 | 1.9609 | 88.270 | 91.061 | 91.952 | 88.717 | 48.2835 | 48.9576 |
-| 15 | 2.6316 | 87.502 | 88.270 | 92.561 | 91.670 | 48.5494 | 48.8638 |
-| 16 | 1.0808 | 89.217 | 90.070 | 89.670 | 91.044 | 48.3181 | 48.8677 |
-| 17 | 1.2788 | 89.634 | 91.219 | 90.204 | 88.946 | 48.5819 | 48.8342 |
-| 18 | 1.6860 | 89.372 | 88.335 | 91.319 | 90.975 | 48.5333 | 48.7112 |
-| 19 | 1.6612 | 88.389 | 90.190 | 91.285 | 90.139 | 48.5544 | 48.7529 |
-| 20 | 1.9050 | 88.112 | 90.170 | 90.479 | 91.239 | 48.6855 | 48.9912 |
+| 1 | 0.3792 | 89.821 | 90.035 | 89.771 | 90.372 | 48.787 | 48.980 |
+| 2 | 0.3445 | 89.827 | 89.851 | 89.987 | 90.336 | 48.761 | 48.926 |
+| 3 | 0.6137 | 89.700 | 89.452 | 90.272 | 90.578 | 48.891 | 49.020 |
+| 4 | 0.4424 | 89.646 | 89.765 | 90.180 | 90.410 | 48.798 | 48.900 |
+| 5 | 0.9910 | 89.667 | 89.031 | 90.588 | 90.712 | 48.816 | 48.887 |
+| 6 | 1.0746 | 91.057 | 90.421 | 89.259 | 89.264 | 48.756 | 48.949 |
+| 7 | 0.4371 | 90.112 | 90.239 | 90.066 | 89.583 | 48.874 | 48.919 |
+| 8 | 0.6258 | 89.382 | 89.815 | 90.559 | 90.243 | 48.856 | 48.955 |
+| 9 | 0.7836 | 90.427 | 90.419 | 89.274 | 89.884 | 48.840 | 49.005 |
+| 10 | 0.4050 | 89.856 | 89.890 | 90.362 | 89.889 | 48.881 | 49.004 |
+| 11 | 1.4247 | 89.235 | 88.602 | 91.125 | 91.040 | 48.764 | 48.957 |
+| 12 | 0.9723 | 89.286 | 89.068 | 90.922 | 90.726 | 48.832 | 48.989 |
+| 13 | 0.4442 | 89.567 | 89.585 | 90.442 | 90.405 | 48.811 | 48.943 |
+| 14 | 0.2698 | 90.078 | 90.046 | 89.756 | 90.119 | 48.868 | 48.960 |
+| 15 | 1.4789 | 88.853 | 89.008 | 90.752 | 91.391 | 48.820 | 48.939 |
+| 16 | 0.6917 | 90.296 | 90.299 | 90.060 | 89.347 | 48.855 | 48.948 |
+| 17 | 0.5819 | 89.552 | 89.796 | 90.495 | 90.160 | 48.821 | 48.918 |
+| 18 | 0.2200 | 89.976 | 89.931 | 89.902 | 90.193 | 48.841 | 49.124 |
+| 19 | 0.7599 | 89.365 | 89.422 | 90.515 | 90.702 | 48.839 | 48.961 |
+| 20 | 0.3816 | 90.253 | 89.893 | 90.221 | 89.634 | 48.748 | 49.052 |
+
+## 3. Schematic and extraction
+
+The stand-alone runs of the same design on its schematic give a spacing sigma of 0.92 to 1.19 deg at ss
+(`doc/runs/quad_converter_ss.md`). The kit's mismatch model draws a width and a length deviation (4 nm and
+2 nm sigma) once for every instance, besides its area-scaled threshold and mobility terms. The schematic holds
+each device as one instance of several fingers, and the extraction holds every finger as an instance of its own,
+so the extraction averages the length and width deviations over the fingers. At L = 0.13 um a 2 nm deviation is
+1.5 % of the length. The design run with each clock device split into eight one-finger instances (file
+`doc/runs/quad_converter/v10_clock_fingers.sp`) gave a clock-pair share of 0.58 deg against 0.87 deg
+(`doc/runs/quad_converter_ss.md`, section 8), which accounts for much of the difference.
+
+## 4. The former design
+
+The former quadgen (three CMOS stages a converter, layout and netlist of commit 25980aa) gave 2.6316 deg worst
+of 20 (sample 15, 4 samples outside the limit), a spacing sigma of 1.29 deg, duty cycles of 48.21 to 49.04 % and
+5.64 to 5.71 mW at ss with the same command on 2026-12-22.
