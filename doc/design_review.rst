@@ -264,8 +264,11 @@ project's own key on ``signoff/pending`` that holds it is named.
      - high
      - quadgen up to 15 mW, each converter's delay set by a tail current and resistors (R30), sigma <= 0.6 deg
        on the schematic before drawing.
-     - Bench ``quad`` at ss, 20 samples on the extraction, and ``div2`` in ``signoff/quadgen.toml``. The
-       redesign is not made, and the row stays on the pending list as ``quad_err``.
+     - Bench ``quad`` at ss, 20 samples on the extraction: 1.48 deg worst, spacing sigma 0.55 deg, quadgen
+       10.4 mW at tt (``doc/runs/quad_extracted_ss.md``), and ``div2`` in ``signoff/quadgen.toml``
+       (``doc/runs/quadgen_layout.md``). On the schematic the design gives 0.92 to 1.19 deg of sigma, over the
+       0.6 deg aim, because the kit draws its length mismatch once a multi-finger instance (note cml-09); the
+       12 attempts and the group split are in ``doc/runs/quad_converter_ss.md``.
    * - R25
      - The constant-gm IREF_VCO spreads 64 to 154 uA and the unit CML tail 68 to 130 uA over the crossings, and
        at ss_cold with the bias block's own currents the divider counts 35 for 31 at 4.06 GHz.
@@ -310,7 +313,10 @@ project's own key on ``signoff/pending`` that holds it is named.
      - high
      - A differential-to-single-ended stage with a PMOS mirror load on a VBN tail ahead of one inverter, or the
        preamplifier AC-coupled into a self-biased inverter.
-     - The quad bench's converter group split at ss on the new converter. Not made (under ``quad_err``).
+     - The preamplifier is AC-coupled into one self-biased inverter per output. The quad bench's group split at
+       ss on the new converter gives the inverters 0.62 deg and the preamplifiers 0.28 deg of spacing sigma
+       (``doc/runs/quad_converter_ss.md``, section 5), and the nominal duty is 49.3 to 49.7 % at tt, ss, ff and
+       ss_cold.
    * - R31
      - The solver aid's shunts can carry a bias block stuck at zero current to its working point, so a failed
        start-up could pass in a deck that has the aid.

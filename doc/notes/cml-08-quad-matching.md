@@ -17,3 +17,8 @@ load grows, so sizing alone will not reach 0.6 deg within the power budget.
 larger latches, clock pairs and converters (5.53 mW at tt). Not made: a converter whose delay is set by a tail
 current and resistors rather than by an inverter's bias, such as a CML preamplifier ahead of the inverters, or
 retiming of the four outputs. The quad_err row stays unmet.
+
+**Made since.** Each latch drives a CML preamplifier on a VBN tail, AC-coupled into one self-biased inverter per
+output (commit a49be4a, 12 attempts in `doc/runs/quad_converter_ss.md`). The extraction meets the quad_err row
+at ss with 1.48 deg worst of 20 and a spacing sigma of 0.55 deg (`doc/runs/quad_extracted_ss.md`), and quadgen
+draws 10.4 mW at tt on the schematic.
