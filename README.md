@@ -44,18 +44,19 @@ row, except where the row says extracted, and the records are in `doc/runs/`.
 | vco + coil | `spice/vco.sp`, `spice/coil.sp` | 3.511 to 4.136 GHz (filter) at tt, α 0.143, 3.18 mW; ISF α 0.137 (filter) and 0.9999 (fallback) at tt in band 2, L(1 MHz) −113.2 / −112.8 dBc/Hz at VMID | CI 2026-12-22, `doc/runs/vco_tt.md`; `make isf`, `doc/runs/isf_tt.md` |
 | cmlbuf | `spice/cmlbuf.sp` | 1.22 mW at tt | `doc/runs/vco_tt.md` |
 | div23_cml, div23_tspc | `spice/div23_cml.sp`, `spice/div23_tspc.sp` | divides right up to 4.4 GHz at ss (6.0 GHz at tt), FBC high 2.04 ns at 3.875 GHz, ss | `make divider`, `doc/runs/divider_ss.md`, `divider_tt.md` |
-| quadgen (drawn) | `spice/quadgen.sp`, `layout/quadgen.tcl` | 117.7 × 124.7 µm, drc and lvs clean; alone from a CML source 0.22 / 0.19 / 0.21 deg at tt / ss / ff extracted (0.10 / 0.11 / 0.07 schematic), 7.5 mW at tt extracted | `make div2-layout`, `signoff run signoff/quadgen.toml`, `doc/runs/quadgen_layout.md` |
+| quadgen (drawn) | `spice/quadgen.sp`, `layout/quadgen.tcl` | a preamplifier a latch, one AC-coupled self-biased inverter an output; 123.1 × 123.0 µm, drc and lvs clean; alone from a CML source 0.13 / 0.15 / 0.09 deg at tt / ss / ff extracted (0.09 / 0.10 / 0.06 schematic), 11.3 mW at tt extracted | `make div2-layout`, `signoff run signoff/quadgen.toml`, `doc/runs/quadgen_layout.md` |
 | pll_ctrl | `rtl/`, `flow/` | 20 self-checking cases, lock time 6.94 µs at tt in the model; routed with the kit's OpenROAD flow, 1090 cells, 18,213 µm², setup / hold slack 1.725 / 0.209 ns at slow and 3.001 / 0.053 ns at fast, no route or pulse-width violation | `make logic`, `doc/runs/logic.md`; `make pnr`, `doc/runs/flow.md` |
 
 ## 3. Results
 
-The rows below come from the CI run on a clean clone of 2026-12-23 06:36 UTC (`doc/runs/ci_2026-12-23.md`,
-commit 005414a), written by `doc/datasheet.py --readme` from that run's values files. quadgen is its extracted
+The rows below come from the CI run on a clean clone of 2026-12-23 14:06 UTC (`doc/runs/ci_2026-12-23_1406.md`,
+commit e46e0a8), written by `doc/datasheet.py --readme` from that run's values files. quadgen is its extracted
 layout in every bench, every other block is its schematic, bw, pm and the lock times are model figures, and rj and
 pn_gain are model estimates from simulated sensitivities and device noise. Each cell gives the worst figure at
 that corner, and the last column the margin at the worst corner, in per cent of the limit (in dB for dB rows and
-in the row's unit for counts, flags and limits of 0). That run ended SIGNOFF OPEN for baztailpll, with every miss
-on the pending list, and SIGNOFF PASS for quadgen alone (`signoff/quadgen.toml`).
+in the row's unit for counts, flags and limits of 0). That run ended SIGNOFF PASS for baztailpll, with 41 of 41
+items and every fault caught, and SIGNOFF PASS for quadgen alone (`signoff/quadgen.toml`). The stretch row
+pn_gain gates nothing and is missed, as the pending list says.
 
 | row | limit | tt | ss | ff | margin at the worst corner |
 |---|---|---|---|---|---|
@@ -64,20 +65,20 @@ on the pending list, and SIGNOFF PASS for quadgen alone (`signoff/quadgen.toml`)
 | vco_overlap_filter / _fallback (%) | ≥ 20 | 428 / 430.1 | 319.3 / 324.1 | 574.5 / 561.7 | +1497 % (ss) / +1520 % (ss) |
 | bw_filter / _fallback (MHz) | 1.0 to 2.0 | 1.084 / 1.053 | 1.034 / 1.017 | 1.99 / 1.073 | +0.5 % (ff) / +1.7 % (ss) (within 5 %) |
 | pm_filter / _fallback (deg) | ≥ 55 | 61.72 / 61.99 | 62.37 / 62.83 | 60.5 / 60.24 | +10.0 % (ff) / +9.5 % (ff) |
-| rj_filter / _fallback (ps rms) | ≤ 1.5 / ≤ 2.0 | 0.551 / 0.5324 | 0.7973 / 0.7833 | 0.4043 / 0.393 | +46.8 % (ss) / +60.8 % (ss) |
+| rj_filter / _fallback (ps rms) | ≤ 1.5 / ≤ 2.0 | 0.5417 / 0.5229 | 0.7746 / 0.7601 | 0.4 / 0.3886 | +48.4 % (ss) / +62.0 % (ss) |
 | lock_filter / _fallback (µs) | ≤ 20 | 6.941 / 6.941 | 6.941 / 7.277 | 6.941 / 7.005 | +65.3 % (tt) / +63.6 % (ss) |
 | pn_gain (dB) | ≥ 3 | **-3.527** (pending) | **-2.774** (pending) | **-2.666** (pending) | -6.53 dB (tt) |
 | ref_spur (dBc) | ≤ -40 | -82.01 | -85.93 | -81.25 | +41.25 dB (ff) |
-| quad_err (deg) | ≤ 2.0 at ss |  | **2.632** (pending) |  | -31.6 % (ss) |
-| duty_min (%) | ≥ 48 at ss |  | 48.21 |  | +0.4 % (ss) (within 5 %) |
-| duty_max (%) | ≤ 52 at ss |  | 49.04 |  | +5.7 % (ss) |
-| lock_tt_filter / _fallback (ps) | ≤ 25 at tt | 18.82 / 18.93 |  |  | +24.7 % (tt) / +24.3 % (tt) |
+| quad_err (deg) | ≤ 2.0 at ss |  | 1.479 |  | +26.1 % (ss) |
+| duty_min (%) | ≥ 48 at ss |  | 48.75 |  | +1.6 % (ss) (within 5 %) |
+| duty_max (%) | ≤ 52 at ss |  | 49.12 |  | +5.5 % (ss) |
+| lock_tt_filter / _fallback (ps) | ≤ 25 at tt | 19.63 / 18.28 |  |  | +21.5 % (tt) / +26.9 % (tt) |
 | locked_filter / _fallback | ≥ 1 | 1 / 1 | 1 / 1 | 1 / 1 | +0 (tt) / +0 (tt) |
-| lock_err_filter / _fallback (ps) | ≤ 25 | 18.82 / 18.93 | 18.68 / 24.41 | 16.98 / 14.67 | +24.7 % (tt) / +2.4 % (ss) (within 5 %) |
-| step_err_filter / _fallback (%) | ≤ 20 | 6.74 / 6.69 | 5.76 / 10.5 | 5.51 / 5.2 | +66.3 % (tt) / +47.5 % (ss) |
+| lock_err_filter / _fallback (ps) | ≤ 25 | 19.63 / 18.28 | 18.67 / 24.43 | 16.83 / 15.4 | +21.5 % (tt) / +2.3 % (ss) (within 5 %) |
+| step_err_filter / _fallback (%) | ≤ 20 | 6.78 / 6.62 | 5.77 / 10.46 | 5.41 / 5.22 | +66.1 % (tt) / +47.7 % (ss) |
 | count_err_filter / _fallback | 0 | 0 / 0 | 0 / 0 | 0 / 0 | +0 (tt) / +0 (tt) |
-| correction_filter / _fallback (mV) | ≥ 0.5 | 1.043 / 4.35 | 4.219 / 6.378 | 5.553 / 6.987 | +109 % (tt) / +770 % (tt) |
-| power_filter / _fallback (mW) | ≤ 50 at tt | 17.14 / 17.24 |  |  | +65.7 % (tt) / +65.5 % (tt) |
+| correction_filter / _fallback (mV) | ≥ 0.5 | 1.027 / 4.345 | 4.209 / 6.368 | 5.579 / 6.983 | +105 % (tt) / +769 % (tt) |
+| power_filter / _fallback (mW) | ≤ 50 at tt | 21.01 / 21.11 |  |  | +58.0 % (tt) / +57.8 % (tt) |
 | logic_failures | ≤ 0 at tt | 0 |  |  | +0 (tt) |
 | logic_calfail | ≥ 1 at tt | 1 |  |  | +0 (tt) |
 | logic_reset_x | ≤ 0 at tt | 0 |  |  | +0 (tt) |
@@ -92,7 +93,7 @@ quadgen alone, extracted, without mismatch (`signoff/quadgen.toml`):
 
 | row | limit | tt | ss | ff | margin at the worst corner |
 |---|---|---|---|---|---|
-| div2_quad_err (deg) | ≤ 2 | 0.2159 | 0.1904 | 0.2094 | +89.2 % (tt) |
+| div2_quad_err (deg) | ≤ 2 | 0.1284 | 0.1514 | 0.0919 | +92.4 % (ss) |
 
 Five rows are met within 5 % of their limit at their worst corner, each for the reason below.
 
@@ -103,10 +104,12 @@ Five rows are met within 5 % of their limit at their worst corner, each for the 
   corners and the landing range against the row's 2 : 1, because Kvco varies along the tuning curve and over the
   corners (design review R23, note vco-07). A flatter Kvco over VMID ± 0.2 V is not made yet
   (`review-R23-margins` on the pending list).
-- lock_err_fallback (24.41 ps at ss): the pump's static offset at ss and the landing VTUNE there (design review
+- lock_err_fallback (24.43 ps at ss): the pump's static offset at ss and the landing VTUNE there (design review
   R17, `doc/runs/cp_offset_ss.md`), not brought within ±12 ps yet (`review-R23-margins`).
-- duty_min (48.21 % at ss): the converters' delay spread in quadgen, the same cause as quad_err
-  (`doc/runs/quad_resize_ss.md`).
+- duty_min (48.75 % at ss): quadgen's extraction sits at 48.95 % without mismatch at ss against 49.55 % on the
+  schematic, because the wiring of each output adds to its inverter's load, and the mismatch spread takes
+  another 0.2 % (`doc/runs/quad_extracted_ss.md`, `doc/runs/quadgen_layout.md`). The inverters' P/N ratio was
+  set on the schematic and not trimmed again on the extraction.
 
 All four faults were caught in that run. The logic fault (a lock detector that ignores VWIN) fails
 logic_failures, the filter fault (R3 ten times too long) fails pm_filter, the pump fault (the code-1 sink leg ten
@@ -119,17 +122,18 @@ isf-04, noise-01 and vco-08 and in `doc/runs/pn_gain_attempts.md`. The phase noi
 `doc/plots/pn_sources_<corner>.png` (`doc/runs/noise_<corner>.md`) and the ISFs of the VCO are
 `doc/plots/isf_<corner>.png` (`doc/runs/isf_<corner>.md`).
 
-quadgen's quadrature error on the schematic and on the extraction is compared below (runs at ss; the schematic
-figures are from `doc/runs/quad_resize_ss.md` and `CORNER=ss python3 benches/div2.py`, the extracted ones from
-`doc/runs/quad_extracted_ss.md` and `doc/runs/quadgen_layout.md`). The schematic mismatch run predates the
-latches' change to 1.2 mA, so the two mismatch figures are of slightly different latches.
+quadgen's quadrature error on the schematic and on the extraction is compared below (runs at ss of commit
+a49be4a's netlist and 0927fb9's layout; the schematic figures are from `doc/runs/quad_converter_ss.md` and
+`CORNER=ss python3 benches/div2.py`, the extracted ones from `doc/runs/quad_extracted_ss.md` and
+`doc/runs/quadgen_layout.md`). The schematic and the extraction draw different samples, and the kit draws its
+width and length mismatch once an instance, which the extraction's one-finger instances average (note cml-09).
 
 | figure at ss | schematic | extracted |
 |---|---|---|
-| quad_err, cmlbuf a + quadgen, worst of 20 samples (deg) | 5.03 | 2.63 |
-| spacing sigma over the 20 samples (deg) | 1.59 | 1.29 |
-| duty cycle over the 20 samples (%) | 49.26 to 50.05 | 48.21 to 49.04 |
-| quad_err of quadgen alone, no mismatch (deg) | 0.11 | 0.19 |
+| quad_err, cmlbuf a + quadgen, worst of 20 samples (deg) | 2.09 | 1.48 |
+| spacing sigma over the 20 samples (deg) | 0.92 (1.19 with quadgen's mismatch alone) | 0.55 |
+| duty cycle over the 20 samples (%) | 49.34 to 49.68 | 48.75 to 49.12 |
+| quad_err of quadgen alone, no mismatch (deg) | 0.10 | 0.15 |
 
 The layout is `doc/plots/quadgen_layout.png` (`layout/finish_gds.py --plot`).
 
@@ -198,31 +202,33 @@ corner crossings), `logic`, `behav` (the behavioural loop, a design aid) and `si
 ## 6. Benches
 
 The benches of `signoff/baztailpll.toml` are listed below with the core-minutes that each printed in the CI run
-of 2026-12-23 06:36 UTC (`doc/runs/ci_2026-12-23.md`, commit 005414a), in which every bench and corner ran side
-by side on 8 cores. Each bench runs one ngspice a run folder, one thread a run. The budgets are the
+of 2026-12-23 14:06 UTC (`doc/runs/ci_2026-12-23_1406.md`, commit e46e0a8), in which every bench and corner ran
+side by side on 8 cores. Each bench runs one ngspice a run folder, one thread a run. The budgets are the
 architecture's, a corner.
 
 | bench | what it runs | core-min tt / ss / ff | budget (core-min a corner) |
 |---|---|---|---|
-| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 9.2 / 8.9 / 9.4 | 10 |
-| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 24.5 / 29.3 / 27.9 | 12 |
-| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 27.0 / 31.9 / 28.6 | 12 |
-| `quad` | cmlbuf a + quadgen from the tank's own drive, 20 mismatch samples at ss | not printed | 12 in all |
-| `model` | block figures, loop model, lock time with the RTL | 7.9 / 7.7 / 7.9 | 8 |
-| `noise` | ISF kicks and .noise of the VCO in both modes, .noise of the other blocks, the noise model | 17.1 / 16.9 / 16.4 | 25 |
-| `spur` | Kvco on the VCO alone, pump offset, pfd + cp + lf in lock with the VCO | 3.7 / 3.6 / 3.8 | 2 |
-| `flow` | the kit's OpenROAD flow on pll_ctrl, OpenSTA at slow and fast, once | 7.1 | 10 |
-| `logic` | cocotb bench of pll_ctrl on Icarus, once | 0.7 | 2 |
+| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 8.9 / 8.6 / 9.3 | 10 |
+| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 27.1 / 31.5 / 30.0 | 12 |
+| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 29.7 / 33.0 / 30.6 | 12 |
+| `quad` | cmlbuf a + quadgen from the tank's own drive, 20 mismatch samples at ss | about 43 in all (not printed) | 12 in all |
+| `model` | block figures, loop model, lock time with the RTL | 7.8 / 7.7 / 7.9 | 8 |
+| `noise` | ISF kicks and .noise of the VCO in both modes, .noise of the other blocks, the noise model | 17.8 / 17.5 / 17.0 | 25 |
+| `spur` | Kvco on the VCO alone, pump offset, pfd + cp + lf in lock with the VCO | 3.6 / 3.5 / 3.8 | 2 |
+| `flow` | the kit's OpenROAD flow on pll_ctrl, OpenSTA at slow and fast, once | 6.8 | 10 |
+| `logic` | cocotb bench of pll_ctrl on Icarus, once | 0.5 | 2 |
 
-That run took 60 minutes of wall time and 372.8 core-minutes, over the 240 aimed at and under the 480 ceiling.
-The benches above make 289.3 of them. The rest, 83.5, is the quad bench, the faults' runs (the model and spur
-benches at three corners each and the logic bench, 675 s of wall time), quadgen's configuration, make test and
-the layout, whose shares were not measured one by one. The loop benches are the excess, at about 2.4 times their
-budget, and `doc/notes/loop-07-ci-time.md` says what it would take to bring them within it. The spur bench is
-over its 2 core-minutes because its lock run, 57 ns of the VCO, coil and buffers beside the pump and filter,
-takes about 110 core-seconds (`doc/runs/spur_tt.md`). On a 2-core machine the run would take at least 186
-minutes, over the landing's 120 (design review R28). A repeat on commit 3f93cb5 gave the same values file in 53
-minutes and 333.3 core-minutes (`doc/runs/ci_2026-12-23.md`, section 4).
+That run took 66 minutes of wall time and 399.2 core-minutes, over the 240 aimed at and under the 480 ceiling,
+with the whole-transistor settling run on a ninth core beside it. The benches above make 302.5 of them. The rest,
+96.7, is the quad bench, the faults' runs (the model and spur benches at three corners each and the logic bench,
+687 s of wall time), quadgen's configuration, make test and the layout, whose shares were not measured one by
+one. The quad bench took about 43 core-minutes in its own `signoff sim` run on the same extraction
+(`doc/runs/quad_extracted_ss.md`), against its budget of 12: the extraction writes every finger as an instance
+of its own, 392 in quadgen. The loop benches are the other excess, at about 2.5 times their budget, and
+`doc/notes/loop-07-ci-time.md` says what it would take to bring them within it. The spur bench is over its 2
+core-minutes because its lock run, 57 ns of the VCO, coil and buffers beside the pump and filter, takes about
+110 core-seconds (`doc/runs/spur_tt.md`). On a 2-core machine the run would take at least 200 minutes, over the
+landing's 120 (design review R28).
 
 ## 7. Folders
 

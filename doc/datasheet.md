@@ -61,7 +61,7 @@ The blocks are listed in the table below.
 | vco, coil | `spice/vco.sp`, `spice/coil.sp` | NMOS cross-coupled LC VCO, 3-bit capacitor bank, MOS varactor, tail filter CT with switch Msw; the coil is a pi model with a Q of 10 |
 | cmlbuf | `spice/cmlbuf.sp` | AC-coupled CML buffer, one for quadgen and one for the divider |
 | div23_cml, div23_tspc | `spice/div23_cml.sp`, `spice/div23_tspc.sp` | divider of four 2/3 cells, the first in CML and three in TSPC |
-| quadgen | `spice/quadgen.sp`, `layout/quadgen.tcl` | CML master-slave divide-by-two with four CML-to-CMOS converters, drawn |
+| quadgen | `spice/quadgen.sp`, `layout/quadgen.tcl` | CML master-slave divide-by-two, a CML preamplifier a latch and four AC-coupled self-biased output inverters, drawn |
 | pll_ctrl | `rtl/` | registers, sequencer and band search, frequency counter, lock detector |
 
 ## 3. Pins
@@ -234,11 +234,11 @@ are never marked. A met row within 5 % of its limit (0.21 dB for a dB row, 5 % i
 5 %" in the status column. A row that is not met is set in bold. A row with no figure in the run reads "not in
 this run", and a pending row carries the first words of its reason from `signoff/pending`.
 
-<!-- begin generated part baztailpll: written by `make datasheet` (doc/datasheet.py) from build/signoff/baztailpll/spec/values.csv, run CI on a clean clone, 2026-12-23 06:36 UTC, commit 005414a; edit the generator, not this part -->
+<!-- begin generated part baztailpll: written by `make datasheet` (doc/datasheet.py) from build/signoff/baztailpll/spec/values.csv, run CI on a clean clone, 2026-12-23 14:06 UTC, commit e46e0a8; edit the generator, not this part -->
 
 The table below gives the worst figure of every row of baztailpll at each corner, from `signoff run` (CI on a clean
-clone, 2026-12-23 06:36 UTC, commit 005414a, which ended SIGNOFF OPEN, values file
-`build/signoff/baztailpll/spec/values.csv`). Of its 42 rows, 40 are met, 2 not met and 0 not in this run. 5 lines
+clone, 2026-12-23 14:06 UTC, commit e46e0a8, which ended SIGNOFF PASS, values file
+`build/signoff/baztailpll/spec/values.csv`). Of its 42 rows, 41 are met, 1 not met and 0 not in this run. 5 lines
 are marked within 5 % of their limit.
 
 | row | unit | limit | tt | ss | ff | margin at the worst corner | netlist | status |
@@ -248,20 +248,20 @@ are marked within 5 % of their limit.
 | vco_overlap_filter / _fallback | % | ≥ 20 | 428 / 430.1 | 319.3 / 324.1 | 574.5 / 561.7 | +1497 % (ss) / +1520 % (ss) | schematic | met |
 | bw_filter / _fallback | MHz | 1.0 to 2.0 | 1.084 / 1.053 | 1.034 / 1.017 | 1.99 / 1.073 | +0.5 % (ff) / +1.7 % (ss) | model | met, within 5 % |
 | pm_filter / _fallback | deg | ≥ 55 | 61.72 / 61.99 | 62.37 / 62.83 | 60.5 / 60.24 | +10.0 % (ff) / +9.5 % (ff) | model | met |
-| rj_filter / _fallback | ps rms | ≤ 1.5 / ≤ 2.0 | 0.551 / 0.5324 | 0.7973 / 0.7833 | 0.4043 / 0.393 | +46.8 % (ss) / +60.8 % (ss) | model estimate | met |
+| rj_filter / _fallback | ps rms | ≤ 1.5 / ≤ 2.0 | 0.5417 / 0.5229 | 0.7746 / 0.7601 | 0.4 / 0.3886 | +48.4 % (ss) / +62.0 % (ss) | model estimate | met |
 | lock_filter / _fallback | µs | ≤ 20 | 6.941 / 6.941 | 6.941 / 7.277 | 6.941 / 7.005 | +65.3 % (tt) / +63.6 % (ss) | model | met |
 | **pn_gain** | dB | ≥ 3 | **-3.527** | **-2.774** | **-2.666** | -6.53 dB (tt) | model estimate | not met (pending: -3.53 dB at tt, -2.77 at ss, -2.67 at ff ...), stretch row, gates nothing |
 | ref_spur | dBc | ≤ -40 | -82.01 | -85.93 | -81.25 | +41.25 dB (ff) | schematic | met |
-| **quad_err** | deg | ≤ 2.0 at ss |  | **2.632** |  | -31.6 % (ss) | schematic | not met (pending: 2.63 deg worst of 20 mismatch samples at ss on ...) |
-| duty_min | % | ≥ 48 at ss |  | 48.21 |  | +0.4 % (ss) | schematic | met, within 5 % |
-| duty_max | % | ≤ 52 at ss |  | 49.04 |  | +5.7 % (ss) | schematic | met |
-| lock_tt_filter / _fallback | ps | ≤ 25 at tt | 18.82 / 18.93 |  |  | +24.7 % (tt) / +24.3 % (tt) | schematic | met |
+| quad_err | deg | ≤ 2.0 at ss |  | 1.479 |  | +26.1 % (ss) | schematic | met |
+| duty_min | % | ≥ 48 at ss |  | 48.75 |  | +1.6 % (ss) | schematic | met, within 5 % |
+| duty_max | % | ≤ 52 at ss |  | 49.12 |  | +5.5 % (ss) | schematic | met |
+| lock_tt_filter / _fallback | ps | ≤ 25 at tt | 19.63 / 18.28 |  |  | +21.5 % (tt) / +26.9 % (tt) | schematic | met |
 | locked_filter / _fallback |  | ≥ 1 | 1 / 1 | 1 / 1 | 1 / 1 | +0 (tt) / +0 (tt) | schematic | met |
-| lock_err_filter / _fallback | ps | ≤ 25 | 18.82 / 18.93 | 18.68 / 24.41 | 16.98 / 14.67 | +24.7 % (tt) / +2.4 % (ss) | schematic | met / met, within 5 % |
-| step_err_filter / _fallback | % | ≤ 20 | 6.74 / 6.69 | 5.76 / 10.5 | 5.51 / 5.2 | +66.3 % (tt) / +47.5 % (ss) | schematic | met |
+| lock_err_filter / _fallback | ps | ≤ 25 | 19.63 / 18.28 | 18.67 / 24.43 | 16.83 / 15.4 | +21.5 % (tt) / +2.3 % (ss) | schematic | met / met, within 5 % |
+| step_err_filter / _fallback | % | ≤ 20 | 6.78 / 6.62 | 5.77 / 10.46 | 5.41 / 5.22 | +66.1 % (tt) / +47.7 % (ss) | schematic | met |
 | count_err_filter / _fallback |  | 0 | 0 / 0 | 0 / 0 | 0 / 0 | +0 (tt) / +0 (tt) | schematic | met |
-| correction_filter / _fallback | mV | ≥ 0.5 | 1.043 / 4.35 | 4.219 / 6.378 | 5.553 / 6.987 | +109 % (tt) / +770 % (tt) | schematic | met |
-| power_filter / _fallback | mW | ≤ 50 at tt | 17.14 / 17.24 |  |  | +65.7 % (tt) / +65.5 % (tt) | schematic | met |
+| correction_filter / _fallback | mV | ≥ 0.5 | 1.027 / 4.345 | 4.209 / 6.368 | 5.579 / 6.983 | +105 % (tt) / +769 % (tt) | schematic | met |
+| power_filter / _fallback | mW | ≤ 50 at tt | 21.01 / 21.11 |  |  | +58.0 % (tt) / +57.8 % (tt) | schematic | met |
 | logic_failures |  | ≤ 0 at tt | 0 |  |  | +0 (tt) | RTL in Icarus | met |
 | logic_calfail |  | ≥ 1 at tt | 1 |  |  | +0 (tt) | RTL in Icarus | met |
 | logic_reset_x |  | ≤ 0 at tt | 0 |  |  | +0 (tt) | RTL in Icarus | met |
@@ -277,15 +277,15 @@ are marked within 5 % of their limit.
 quadgen is also signed off alone by `signoff/quadgen.toml`, with drc, lvs and the one row below, on its
 extracted layout without mismatch. Its table is written in the same way from that configuration's values file.
 
-<!-- begin generated part quadgen: written by `make datasheet` (doc/datasheet.py) from build/signoff/quadgen/spec/values.csv, run CI on a clean clone, 2026-12-23 06:36 UTC, commit 005414a; edit the generator, not this part -->
+<!-- begin generated part quadgen: written by `make datasheet` (doc/datasheet.py) from build/signoff/quadgen/spec/values.csv, run CI on a clean clone, 2026-12-23 14:06 UTC, commit e46e0a8; edit the generator, not this part -->
 
 The table below gives the worst figure of every row of quadgen at each corner, from `signoff run` (CI on a clean
-clone, 2026-12-23 06:36 UTC, commit 005414a, which ended SIGNOFF PASS, values file
+clone, 2026-12-23 14:06 UTC, commit e46e0a8, which ended SIGNOFF PASS, values file
 `build/signoff/quadgen/spec/values.csv`). Its one row is met. No line is within 5 % of its limit.
 
 | row | unit | limit | tt | ss | ff | margin at the worst corner | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| div2_quad_err | deg | ≤ 2 | 0.2159 | 0.1904 | 0.2094 | +89.2 % (tt) | extracted | met |
+| div2_quad_err | deg | ≤ 2 | 0.1284 | 0.1514 | 0.0919 | +92.4 % (ss) | extracted | met |
 
 <!-- end generated part quadgen -->
 
@@ -340,7 +340,7 @@ points, taken through the loop model. It was made on 2026-12-23 from 05:09 UTC w
 
 ### 8.5 quadgen layout
 
-The drawn quadgen is shown below. It measures 117.7 × 124.7 µm. The plot is drawn from the GDS of commit
-25980aa by `layout/finish_gds.py --plot` (`doc/runs/quadgen_layout.md`).
+The drawn quadgen is shown below. It measures 123.1 × 123.0 µm. The plot is drawn from the GDS of commit
+0fd7ada by `layout/finish_gds.py --plot` (`doc/runs/quadgen_layout.md`).
 
 ![quadgen layout](plots/quadgen_layout.png)
