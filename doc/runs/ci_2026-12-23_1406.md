@@ -67,4 +67,4 @@ prints no cost of its own.
 These add up to 302.5 core-minutes. The remaining 96.7 are the quad bench's 20 samples at ss, the faults' runs,
 quadgen's configuration, make test and the layout, whose shares were not measured one by one. The quad bench
 alone took 43 core-minutes in its `signoff sim` run on the same extraction (`doc/runs/quad_extracted_ss.md`),
-against about 15 with the former quadgen, because the extraction holds 392 one-finger instances.
+whose netlist holds 392 one-finger instances. The former quadgen's share was not measured.
