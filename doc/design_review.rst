@@ -264,11 +264,12 @@ project's own key on ``signoff/pending`` that holds it is named.
      - high
      - quadgen up to 15 mW, each converter's delay set by a tail current and resistors (R30), sigma <= 0.6 deg
        on the schematic before drawing.
-     - Bench ``quad`` at ss, 20 samples on the extraction: 1.48 deg worst, spacing sigma 0.55 deg, quadgen
-       10.4 mW at tt (``doc/runs/quad_extracted_ss.md``), and ``div2`` in ``signoff/quadgen.toml``
-       (``doc/runs/quadgen_layout.md``). On the schematic the design gives 0.92 to 1.19 deg of sigma, over the
-       0.6 deg aim, because the kit draws its length mismatch once a multi-finger instance (note cml-09); the
-       12 attempts and the group split are in ``doc/runs/quad_converter_ss.md``.
+     - Bench ``quad`` at ss, 20 samples on the extraction: 1.48 deg worst and a spacing sigma of 0.55 deg
+       (``doc/runs/quad_extracted_ss.md``, and the CI run ``doc/runs/ci_2026-12-23_1406.md``). ``div2`` in
+       ``signoff/quadgen.toml`` gives quadgen 11.3 mW at tt extracted (``doc/runs/quadgen_layout.md``). On the
+       schematic the design gives 0.92 to 1.19 deg of sigma, over the 0.6 deg aim, partly because the kit draws
+       its length mismatch once a multi-finger instance (note cml-09). The 12 attempts and the group split are
+       in ``doc/runs/quad_converter_ss.md``.
    * - R25
      - The constant-gm IREF_VCO spreads 64 to 154 uA and the unit CML tail 68 to 130 uA over the crossings, and
        at ss_cold with the bias block's own currents the divider counts 35 for 31 at 4.06 GHz.
@@ -296,9 +297,10 @@ project's own key on ``signoff/pending`` that holds it is named.
      - medium
      - The 480 ceiling stands and 240 is aimed at, with the loop benches' cuts of note loop-07 and the noise
        bench's one start-up a mode (R33).
-     - The README's bench table from the CI run on a clean clone of 2026-12-23 (``doc/runs/ci_2026-12-23.md``):
-       372.8 core-minutes and 60 minutes on 8 cores with every bench built, under the ceiling and over the aim.
-       The loop benches' cuts are not made, and a 2-core machine would need at least 186 minutes.
+     - The README's bench table from the CI run on a clean clone of 2026-12-23 14:06 UTC
+       (``doc/runs/ci_2026-12-23_1406.md``): 399.2 core-minutes and 66 minutes on 8 cores with every bench built,
+       under the ceiling and over the aim. The loop benches' cuts are not made, the quad bench on the new
+       extraction takes about 43 core-minutes, and a 2-core machine would need at least 200 minutes.
    * - R29
      - A plain V/R IREF_VCO moves 1.12 to 1.18 times at ff, where band 7 in fallback reaches the pair's Vth, and
        a nominal cut leaves ss with gm·Rp,diff/2 near 2.1.
