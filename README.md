@@ -106,10 +106,10 @@ Five rows are met within 5 % of their limit at their worst corner, each for the 
   (`review-R23-margins` on the pending list).
 - lock_err_fallback (24.43 ps at ss): the pump's static offset at ss and the landing VTUNE there (design review
   R17, `doc/runs/cp_offset_ss.md`), not brought within ±12 ps yet (`review-R23-margins`).
-- duty_min (48.75 % at ss): quadgen's extraction sits at 48.95 % without mismatch at ss against 49.55 % on the
-  schematic, because the wiring of each output adds to its inverter's load, and the mismatch spread takes
-  another 0.2 % (`doc/runs/quad_extracted_ss.md`, `doc/runs/quadgen_layout.md`). The inverters' P/N ratio was
-  set on the schematic and not trimmed again on the extraction.
+- duty_min (48.75 % at ss): without mismatch the div2 bench gives 48.95 % at ss on quadgen's extraction against
+  49.50 % on its schematic (`doc/runs/quadgen_layout.md`), and the mismatch spread takes another 0.2 %
+  (`doc/runs/quad_extracted_ss.md`). The inverters' P/N ratio was set on the schematic and not trimmed again on
+  the extraction (`review-R23-margins`).
 
 All four faults were caught in that run. The logic fault (a lock detector that ignores VWIN) fails
 logic_failures, the filter fault (R3 ten times too long) fails pm_filter, the pump fault (the code-1 sink leg ten
