@@ -290,8 +290,9 @@ project's own key on ``signoff/pending`` that holds it is named.
      - ``make loop FULL=1`` at tt cannot finish, because ngspice grows by about 200 MB a minute.
      - medium
      - Find the growth (R32), then run the whole chip in one piece once.
-     - ``doc/runs/loop_full_tt.md`` records the unfinished attempts. Not made (``review-R27-full-run`` on the
-       pending list).
+     - ``make loop FULL=1`` at tt finished in one piece in 3 h 51 min, 213.2 core-minutes, with ngspice at
+       68 MB (``doc/runs/loop_full_tt.md``, section 3). It settles to FB 44.9 ps late, lock_err 45.22 ps against
+       25, which the settling run does not show (note loop-13, ``full-run-static-offset`` on the pending list).
    * - R28
      - CI took 258 to 300 core-minutes before the noise, spur and flow benches, and more with them.
      - medium
@@ -333,7 +334,10 @@ project's own key on ``signoff/pending`` that holds it is named.
      - medium
      - Memory against simulated time in a 50 ns batch run, with and without the saved vectors and the stops,
        then one piece.
-     - Not made (``review-R27-full-run``).
+     - ``benches/full_memory.py``: 67 to 68 MB for the batch runs with and without ``.save``, 476 MB at 50 ns
+       for the session's stops, because ``delete all`` undid the saves (note loop-12,
+       ``doc/runs/loop_full_tt.md`` section 2). The finished run of R27 is one batch run with its vectors on
+       disk.
    * - R33
      - With the last benches CI on a 2-core machine exceeds the landing limit, and the ISF kicks at every corner
        are the largest new cost.
