@@ -66,7 +66,7 @@ XMi11n IP xi1 VSS VSS sg13_lv_nmos w=32u l=0.2u ng=16                           
 XMi11p IP xi1 VDD VDD sg13_lv_pmos w=80u l=0.2u ng=40                                $ 2.5 times the NMOS puts the trip point where the duty is 49.5 % at ss
 XRfi11 IP xi1 VSS rppd w=0.5u l=38u b=0                                              $ 20 kohm feedback biases the gate at the trip point, far above the stage's output impedance
 XMi1k3n IP IN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2                                 $ an eighth of the inverter: holds the complementary outputs together, each fires at the mean of both
-XMi1k3p IP IN VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4                                 $ a tenth of the inverter's PMOS, so the keeper pair is as strong up as down
+XMi1k3p IP IN VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4                                 $ a tenth of the inverter's PMOS, twice the keeper NMOS for the lower hole mobility
 
 * ------------------------------------------------------------------------------------------------------------
 * Converter i2: IN from pmp, one self-biased inverter
