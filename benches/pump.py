@@ -1,6 +1,7 @@
 # ======================================================================================================================
 # pump.py  Charge pump bench: currents, VFORCE, VWIN
 # ======================================================================================================================
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -21,16 +22,22 @@ def levels(vdd, **bits):
     return "\n".join(f"V{k} {k} 0 {vdd if v else 0}" for k, v in bits.items())
 
 
-def r1_line():
-    """The lf subcircuit's R1 device line (to simulate the same device at the corner)."""
+def resistor_line(cell, name, kind="rppd"):
+    """The device line of resistor `name` in subcircuit `cell`, from `kind` on (to simulate the same device at
+    the corner)."""
     text = sr.netlist_text(CELLS)
-    m = re.search(r"^\.subckt\s+lf\b.*?^\.ends", text, re.M | re.S | re.I)
+    m = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.M | re.S | re.I)
     if not m:
-        raise sr.SimError("subcircuit lf not found in the netlist")
-    r = re.search(r"^XR1\s+\S+\s+\S+\s+\S+\s+(rppd\s+[^$;\n]*)", m.group(0), re.M | re.I)
+        raise sr.SimError(f"subcircuit {cell} not found in the netlist")
+    r = re.search(rf"^{name}\s+\S+\s+\S+\s+\S+\s+({kind}\s+[^$;\n]*)", m.group(0), re.M | re.I)
     if not r:
-        raise sr.SimError("no XR1 rppd line in subcircuit lf")
+        raise sr.SimError(f"no {name} {kind} line in subcircuit {cell}")
     return r.group(1).strip()
+
+
+def r1_line():
+    """The lf subcircuit's R1 device line."""
+    return resistor_line("lf", "XR1")
 
 
 def sweep_deck(code, vdd, folder):
@@ -195,6 +202,8 @@ def bias_deck(vdd):
 Vdd vdd 0 {vdd}
 Xb vdd 0 iref ivco vbn vmid bias
 {BIAS_LOADS.format(vmid=vdd / 2)}
+Vrl rla 0 1
+XRLm rla 0 0 {resistor_line("bias", "XRL")}
 .control
 op
 let iref_cp = i(vmc)
@@ -205,25 +214,88 @@ let itail_05 = -i(vt5)
 let vmid_v = v(vmid)
 let v_iref_pin = v(iref)
 let v_ivco_pin = v(ivco)
-print iref_cp iref_vco vbn_cml itail_03 itail_05 vmid_v v_iref_pin v_ivco_pin
+let r_load = -1/i(vrl)
+let drop_replica = v(vdd)-v(xb.rl)
+let v_drep = v(xb.drep)
+let pbias_loads = -i(vdd)*{vdd}
+print iref_cp iref_vco vbn_cml itail_03 itail_05 vmid_v v_iref_pin v_ivco_pin r_load drop_replica v_drep
 .endc
 """
     return sr.deck(body, title="bias outputs", cells=CELLS)
 
 
+def step_deck(vdd, folder):
+    """VBN_CML's loop answering a 2 uA current step into VBN_CML, on and off."""
+    body = f"""
+Vdd vdd 0 {vdd}
+Xb vdd 0 iref ivco vbn vmid bias
+{BIAS_LOADS.format(vmid=vdd / 2)}
+Istep 0 vbn pulse(0 2u 1u 1n 1n 2u 10u)
+.tran 1n 5u
+.control
+option method=trap
+run
+meas tran vbn_before avg v(vbn) from=0.8u to=1u
+meas tran vbn_on avg v(vbn) from=2.8u to=3u
+meas tran vbn_after avg v(vbn) from=4.8u to=5u
+let vbn_v = v(vbn)
+set wr_singlescale
+set wr_vecnames
+wrdata {folder}/step.dat vbn_v
+.endc
+"""
+    return sr.deck(body, title="VBN_CML loop step", cells=CELLS)
+
+
+def step_figures(w, t_on=1e-6, t_off=3e-6, t_end=5e-6):
+    """A step response of VBN_CML (read_wrdata dict: 'time', 'vbn_v'), current stepped in at t_on and out at
+    t_off. For each edge: the final move (mean of the last 0.2 us before the next edge less that before the edge),
+    the overshoot beyond it in per cent of the move, and the 2 % settling time. Returns a list of two dicts."""
+    t, v = w["time"], w["vbn_v"]
+    if len(t) < 50 or t[0] > t_on - 0.2e-6 or t[-1] < t_end - 1e-9:
+        raise sr.SimError(f"step run does not cover 0 .. {t_end} s")
+    if not np.all(np.isfinite(v)):
+        raise sr.SimError("VBN_CML is not finite")
+
+    def level(t1):
+        sel = (t >= t1 - 0.2e-6) & (t <= t1)
+        return float(np.mean(v[sel]))
+
+    out = []
+    for t0, t1 in ((t_on, t_off), (t_off, t_end)):
+        v0, v1 = level(t0), level(t1)
+        move = v1 - v0
+        if abs(move) < 1e-6:
+            raise sr.SimError("VBN_CML did not move with the step")
+        sel = (t > t0) & (t <= t1)
+        excess = (v[sel] - v1) / move
+        over = max(0.0, float(np.max(excess)) * 100)
+        outside = np.nonzero(np.abs((v[sel] - v1) / move) > 0.02)[0]
+        settle = float(t[sel][outside[-1]] - t0) if len(outside) else 0.0
+        out.append(dict(move=move, overshoot_pct=over, settle_s=settle))
+    return out
+
+
 def ramp_deck(vdd, tr):
+    """Start-up from a supply ramp of rise time tr, with no solver aid: the operating point at t = 0 has vdd at 0."""
+    # The step is held to 0.1 us: without it the 50 us ramp at ss_cold stopped on a too small time step at 35 us.
     t_end = tr + 20e-6
     body = f"""
 Vdd vdd 0 pwl(0 0 {tr:.3e} {vdd})
 Xb vdd 0 iref ivco vbn vmid bias
 {BIAS_LOADS.format(vmid=vdd / 2)}
-.tran {tr / 200:.3e} {t_end:.3e}
+.tran {tr / 200:.3e} {t_end:.3e} 0 {min(tr / 200, 1e-7):.3e}
 .control
 option method=trap
 run
 meas tran iref_end find i(vmc) at={t_end - 1e-7:.4e}
 meas tran ivco_end find i(vmv) at={t_end - 1e-7:.4e}
 meas tran vbn_end find v(vbn) at={t_end - 1e-7:.4e}
+meas tran itail_end find i(vt3) at={t_end - 1e-7:.4e}
+let ivco_90 = 0.9*ivco_end
+let tail_90 = 0.9*itail_end
+meas tran t_ivco_90 when i(vmv)=$&ivco_90 rise=1
+meas tran t_tail_90 when i(vt3)=$&tail_90 fall=1
 .endc
 """
     return sr.deck(body, title=f"bias start-up, ramp {tr}", cells=CELLS)
@@ -276,31 +348,91 @@ def vwin_thresholds(w, vdd):
     return float(falls[0]), float(rises[0])
 
 
+RAMPS = (1e-6, 50e-6)  # s, supply rise times of the start-up runs
+
+
+def bias_jobs(vdd, base):
+    """The bias block's own runs: outputs, power, VBN_CML's loop step and start-up from supply ramps."""
+    jobs = {"bias": (bias_deck(vdd), base / "bias", "bias",
+                     ["iref_cp", "iref_vco", "vbn_cml", "itail_03", "itail_05", "vmid_v", "r_load",
+                      "drop_replica", "v_drep"]),
+            "step": (step_deck(vdd, base / "step"), base / "step", "step", ["vbn_before", "vbn_on", "vbn_after"])}
+    for code in (1, 3):
+        jobs[f"power{code}"] = (power_deck(vdd, code), base / f"power{code}", "power", ["pbias", "pcp"])
+    for j, tr in enumerate(RAMPS):
+        jobs[f"ramp{j}"] = (ramp_deck(vdd, tr), base / f"ramp{j}", "ramp",
+                            ["iref_end", "ivco_end", "vbn_end", "itail_end", "t_ivco_90", "t_tail_90"])
+    return jobs
+
+
+def bias_report(res, base):
+    b = res["bias"]
+    print("\n## Bias outputs (op; IREF_CP into the cp, IREF_VCO into an NMOS 8/1 um diode stand-in)")
+    print(f"IREF_CP = {b['iref_cp'] * 1e6:.2f} uA (pin at {b['v_iref_pin']:.3f} V); "
+          f"IREF_VCO = {b['iref_vco'] * 1e6:.2f} uA (pin at {b['v_ivco_pin']:.3f} V)")
+    print(f"VBN_CML = {b['vbn_cml']:.4f} V: unit tail 2/0.5 um carries {b['itail_03'] * 1e6:.1f} uA at Vds 0.3 V, "
+          f"{b['itail_05'] * 1e6:.1f} uA at Vds 0.5 V; VMID = {b['vmid_v']:.4f} V")
+    print(f"replica: load {b['r_load']:.1f} ohm, drop {b['drop_replica'] * 1e3:.1f} mV, tail drain at "
+          f"{b['v_drep']:.3f} V; unit tail at Vds 0.3 V x load = {b['itail_03'] * b['r_load'] * 1e3:.1f} mV")
+    print(f"iref_vco_ua = {b['iref_vco'] * 1e6:.2f}")
+    print(f"itail_unit_ua = {b['itail_03'] * 1e6:.2f}")
+    print(f"p_bias_mw = {res['power1']['pbias'] * 1e3:.4f}")
+
+    s = res["step"]
+    w = sr.read_wrdata(base / "step" / "step.dat", ["vbn_v"])
+    edges = step_figures(w)
+    print("\n## VBN_CML loop, 2 uA stepped into VBN_CML at 1 us and out at 3 us")
+    print(f"VBN_CML {s['vbn_before']:.4f} V before, {s['vbn_on']:.4f} V with the step, {s['vbn_after']:.4f} V after")
+    for name, e in zip(("on", "off"), edges):
+        print(f"step {name}: move {e['move'] * 1e3:+.3f} mV, overshoot {e['overshoot_pct']:.1f} %, "
+              f"2 % settling {e['settle_s'] * 1e9:.0f} ns")
+
+    print("\n## Start-up from a supply ramp (no solver aid), figures 20 us after the ramp's end")
+    started = True
+    for j, tr in enumerate(RAMPS):
+        r = res[f"ramp{j}"]
+        ok = (abs(r["iref_end"] / b["iref_cp"] - 1) < 0.02 and abs(r["ivco_end"] / b["iref_vco"] - 1) < 0.02
+              and abs(-r["itail_end"] / b["itail_03"] - 1) < 0.02)
+        started = started and ok
+        print(f"ramp {tr * 1e6:g} us: IREF_CP {r['iref_end'] * 1e6:.2f} uA, IREF_VCO {r['ivco_end'] * 1e6:.2f} uA, "
+              f"VBN_CML {r['vbn_end']:.4f} V, unit tail {-r['itail_end'] * 1e6:.1f} uA; IREF_VCO at 90 % at "
+              f"{r['t_ivco_90'] * 1e6:.3f} us, unit tail at {r['t_tail_90'] * 1e6:.3f} us: "
+              f"{'started' if ok else 'NOT STARTED'}")
+    return started
+
+
 def main():
+    parser = argparse.ArgumentParser(description="charge pump bench")
+    parser.add_argument("--bias-only", action="store_true",
+                        help="the bias block's runs alone: outputs, power, VBN_CML's loop step, supply ramps")
+    args = parser.parse_args()
     cor = sr.corner()
     vdd = cor["vdd"]
     base = sr.run_dir("pump")
-    jobs = []
-    for code in range(4):
-        f = base / f"sweep{code}"
-        jobs.append((sweep_deck(code, vdd, f), f, "sweep", ["swept"]))
-    jobs.append((r1_deck(), base / "r1", "r1", ["r1"]))
-    jobs.append((force_deck(vdd, base / "force"), base / "force", "force", ["pbias", "pcp_force", "voff"]))
-    jobs.append((vwin_deck(vdd, base / "vwin"), base / "vwin", "vwin", []))
-    for code in (1, 3):
-        jobs.append((power_deck(vdd, code), base / f"power{code}", "power", ["pbias", "pcp"]))
-    jobs.append((tran_deck(vdd, base / "tran"), base / "tran", "tran",
-                 ["vcp_a", "vcp_b", "vbp_pp", "dmp_pp"]))
-    jobs.append((bias_deck(vdd), base / "bias", "bias",
-                 ["iref_cp", "iref_vco", "vbn_cml", "itail_03", "itail_05", "vmid_v"]))
-    for j, tr in enumerate((1e-6, 50e-6)):
-        jobs.append((ramp_deck(vdd, tr), base / f"ramp{j}", "ramp", ["iref_end", "ivco_end", "vbn_end"]))
-    jobs.append((tran_deck(vdd, base / "tran_en0", en=0), base / "tran_en0", "tran",
-                 ["vcp_a", "vcp_b", "vbp_pp", "dmp_pp"]))
-    res = sr.run_many(jobs)
+    jobs = bias_jobs(vdd, base)
+    if not args.bias_only:
+        for code in range(4):
+            f = base / f"sweep{code}"
+            jobs[f"sweep{code}"] = (sweep_deck(code, vdd, f), f, "sweep", ["swept"])
+        jobs["r1"] = (r1_deck(), base / "r1", "r1", ["r1"])
+        jobs["force"] = (force_deck(vdd, base / "force"), base / "force", "force", ["pbias", "pcp_force", "voff"])
+        jobs["vwin"] = (vwin_deck(vdd, base / "vwin"), base / "vwin", "vwin", [])
+        for name, en in (("tran", 1), ("tran_en0", 0)):
+            jobs[name] = (tran_deck(vdd, base / name, en=en), base / name, "tran",
+                          ["vcp_a", "vcp_b", "vbp_pp", "dmp_pp"])
+    res = dict(zip(jobs, sr.run_many(list(jobs.values()))))
 
     print(f"# pump bench, corner {cor['name']} (vdd {vdd} V, {cor['temp']} C)")
-    r1 = res[4]["r1"]
+    if args.bias_only:
+        print("\n## Power (mW); the bias's IREF_VCO output into a 6 kohm stand-in for the vco diode")
+        for code in (1, 3):
+            print(f"code {code}, EN = 1, VCP = vdd/2: bias {res[f'power{code}']['pbias'] * 1e3:.3f}, "
+                  f"cp {res[f'power{code}']['pcp'] * 1e3:.3f}")
+        if not bias_report(res, base):
+            raise sr.SimError("the bias block did not start from a supply ramp")
+        return
+
+    r1 = res["r1"]["r1"]
     worst = 0.0
     icp_mid = {}
     print("\n## Icp versus VCP (uA), up / down, mismatch (up-down)/mean in %")
@@ -331,7 +463,7 @@ def main():
         print(f"code {code}: Icp = {icp_mid[code] * 1e6:.2f} uA, Icp*R1 = {icp_mid[code] * r1:.4f} V")
     print(f"icp1_r1_v = {icp_mid[1] * r1:.4f}")
 
-    fr = res[5]
+    fr = res["force"]
     w = sr.read_wrdata(base / "force" / "force.dat", ["vout", "vm"])
     rth, i_src, i_sink = thevenin(w)
     print("\n## VFORCE = 1 (EN = 0), Thevenin at VCP")
@@ -348,26 +480,15 @@ def main():
     print(f"vwin_high_v = {v_high:.4f}   (target vdd-0.25 = {vdd - 0.25:.3f})")
 
     print("\n## Power (mW); the bias's IREF_VCO output into a 6 kohm stand-in for the vco diode")
-    for i, code in ((7, 1), (8, 3)):
-        print(f"code {code}, EN = 1, VCP = vdd/2: bias {res[i]['pbias'] * 1e3:.3f}, cp {res[i]['pcp'] * 1e3:.3f}")
+    for code in (1, 3):
+        print(f"code {code}, EN = 1, VCP = vdd/2: bias {res[f'power{code}']['pbias'] * 1e3:.3f}, "
+              f"cp {res[f'power{code}']['pcp'] * 1e3:.3f}")
     print(f"VFORCE = 1, code 1: bias {fr['pbias'] * 1e3:.3f}, cp {fr['pcp_force'] * 1e3:.3f}")
-    print(f"p_bias_mw = {res[7]['pbias'] * 1e3:.4f}")
-    print(f"p_cp_mw = {res[7]['pcp'] * 1e3:.4f}")
+    print(f"p_cp_mw = {res['power1']['pcp'] * 1e3:.4f}")
 
-    b = res[10]
-    print("\n## Bias outputs (op; IREF_CP into the cp, IREF_VCO into an NMOS 8/1 um diode stand-in)")
-    print(f"IREF_CP = {b['iref_cp'] * 1e6:.2f} uA (pin at {b['v_iref_pin']:.3f} V); "
-          f"IREF_VCO = {b['iref_vco'] * 1e6:.2f} uA (pin at {b['v_ivco_pin']:.3f} V)")
-    print(f"VBN_CML = {b['vbn_cml']:.4f} V: unit tail 2/0.5 um carries {b['itail_03'] * 1e6:.1f} uA at Vds 0.3 V, "
-          f"{b['itail_05'] * 1e6:.1f} uA at Vds 0.5 V; VMID = {b['vmid_v']:.4f} V")
-    for j, tr in enumerate((1e-6, 50e-6)):
-        r = res[11 + j]
-        ok = abs(r["iref_end"] / b["iref_cp"] - 1) < 0.02 and abs(r["ivco_end"] / b["iref_vco"] - 1) < 0.02
-        print(f"start-up from a {tr * 1e6:g} us supply ramp: IREF_CP {r['iref_end'] * 1e6:.2f} uA, IREF_VCO "
-              f"{r['ivco_end'] * 1e6:.2f} uA, VBN_CML {r['vbn_end']:.4f} V 20 us after: "
-              f"{'started' if ok else 'NOT STARTED'}")
+    started = bias_report(res, base)
 
-    t = res[9]
+    t = res["tran"]
     c_tot = 115.9e-12 + 3.74e-12   # C1 + C2 of spice/lf.sp as sized in doc/runs/loop_plan.md (typ)
     drift = (t["vcp_b"] - t["vcp_a"]) / 1e-6
     print("\n## Lock-like transient (UP = DN = 1 ns each 8 ns, code 1)")
@@ -375,12 +496,14 @@ def main():
           f"(with C1 + C2 of spice/lf.sp, 119.6 pF at typ)")
     print(f"vbp peak-to-peak over 1.3-1.5 us = {t['vbp_pp'] * 1e3:.2f} mV; dmp - VCP peak-to-peak "
           f"= {t['dmp_pp'] * 1e3:.2f} mV")
-    t0 = res[13]
+    t0 = res["tran_en0"]
     d0 = (t0["vcp_b"] - t0["vcp_a"]) / 1e-6
     print("\n## EN = 0, VFORCE = 0, UP 3 ns / DN 0.5 ns each 8 ns (code 1)")
     print(f"VCP drift {d0 * 1e-3:.4f} mV/us -> {d0 * c_tot * 1e9:.2f} nA into VCP (a 3 ns UP would give "
           f"{0.375 * 150:.0f} uA average if it reached VCP)")
     print(f"en0_leak_na = {d0 * c_tot * 1e9:.3f}")
+    if not started:
+        raise sr.SimError("the bias block did not start from a supply ramp")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 # ====================================================================================================================
 """benches/pump.py's own measurements: up/down mismatch over the window and Icp at VMID, VFORCE's Thevenin
 (output resistance, currents for a 10 mV move), VWIN's thresholds, on tests/cases/pump_*.txt
-(make_cases.PUMP_*)."""
+(make_cases.PUMP_*), and VBN_CML's step response on waveforms made here."""
 import numpy as np
 import pytest
 
@@ -97,6 +97,58 @@ def test_vwin_without_one_fall_and_one_rise_fails(wave):
     with pytest.raises(MeasureError):
         pump.vwin_thresholds(bad, VDD)
 
+
+
+def vbn_steps(first, second, dt=0.1e-9):
+    """VBN_CML at 0.7 V stepped at 1 us and back at 3 us, each edge's shape a function of the time since it."""
+    t = np.arange(0, 5e-6 + dt / 2, dt)
+    v = np.full_like(t, 0.7)
+    on = (t > 1e-6) & (t <= 3e-6)
+    v[on] += 0.010 * first(t[on] - 1e-6)
+    off = t > 3e-6
+    v[off] += 0.010 - 0.010 * second(t[off] - 3e-6)
+    return {"time": t, "vbn_v": v}
+
+
+def first_order(tau):
+    return lambda s: 1 - np.exp(-s / tau)
+
+
+def second_order(zeta, fn):
+    wn = 2 * np.pi * fn
+    wd = wn * np.sqrt(1 - zeta ** 2)
+    return lambda s: 1 - np.exp(-zeta * wn * s) * (np.cos(wd * s) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(wd * s))
+
+
+def test_step_first_order_then_ringing():
+    # 20 ns first order: no overshoot, 2 % reached after 20 ns x ln 50; zeta 0.3: exp(-pi 0.3 / sqrt(0.91))
+    on, off = pump.step_figures(vbn_steps(first_order(20e-9), second_order(0.3, 30e6)))
+    assert on["move"] == pytest.approx(0.010, rel=1e-6)
+    assert off["move"] == pytest.approx(-0.010, rel=1e-6)
+    assert on["overshoot_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert on["settle_s"] == pytest.approx(20e-9 * np.log(50), abs=0.2e-9)
+    assert off["overshoot_pct"] == pytest.approx(100 * np.exp(-np.pi * 0.3 / np.sqrt(0.91)), abs=0.01)
+
+
+def test_step_ringing_then_first_order():
+    on, off = pump.step_figures(vbn_steps(second_order(0.5, 30e6), first_order(40e-9)))
+    assert on["overshoot_pct"] == pytest.approx(100 * np.exp(-np.pi * 0.5 / np.sqrt(0.75)), abs=0.01)
+    assert off["overshoot_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert off["settle_s"] == pytest.approx(40e-9 * np.log(50), abs=0.2e-9)
+    assert on["settle_s"] > 20e-9
+
+
+def test_step_short_flat_or_garbled_fails():
+    w = vbn_steps(first_order(20e-9), first_order(20e-9))
+    short = {k: v[v.size // 2:] for k, v in w.items()}
+    with pytest.raises(sr.SimError):
+        pump.step_figures(short)
+    with pytest.raises(sr.SimError):
+        pump.step_figures({"time": w["time"], "vbn_v": np.full_like(w["time"], 0.7)})
+    bad = dict(w, vbn_v=w["vbn_v"].copy())
+    bad["vbn_v"][20000] = np.nan
+    with pytest.raises(sr.SimError):
+        pump.step_figures(bad)
 
 # ---------------------------------------------------------------- benches/cp_offset.py
 def cpoff_currents(delays, bump=0.0):
