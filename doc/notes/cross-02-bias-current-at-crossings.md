@@ -34,3 +34,22 @@ tail poles of `doc/notes/vco-01-squegging.md`, and it changes the architecture, 
 VBN_CML needs the same decision for the CML blocks, whose swing and speed follow the unit tail current. Until
 then the vco, divider and quad benches should take IREF and VBN from the bias block at the corner, so that a
 crossing run shows the product's current.
+
+**Fix.** The constant-gm core is gone. IREF_VCO is four times the V/R branch that sets IREF_CP (VMID over an rppd
+of R1's width), and VBN_CML comes from a replica loop that holds a unit tail's drop across a 4 kohm rppd at
+vdd/3, so the CML swing follows vdd and not the resistor corner. The following table gives the outputs with the
+pump bench's loads, as above (schematic, `python3 benches/pump.py --bias-only` at each corner, recorded in
+`doc/runs/crossings_bias.md`).
+
+| output | tt | ss | ff | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| IREF_VCO (uA)             | 101.7 | 86.1  | 120.1 | 88.3  | 105.7 | 104.8 | 98.5  |
+| unit CML tail (uA)        | 102.5 | 82.5  | 124.8 | 91.2  | 99.9  | 96.4  | 104.5 |
+| replica I x R_L (mV)      | 399.9 | 373.9 | 425.5 | 374.8 | 381.5 | 370.2 | 427.9 |
+| IREF_CP (uA)              | 50.1  | 42.5  | 59.2  | 42.6  | 52.6  | 51.5  | 48.6  |
+
+IREF_VCO stays within -12 % and +6 % of 100 uA over the crossings, and temperature alone moves it by 2.5 %. It
+still follows vdd / R, so ff gives 120 uA, 18 % above tt, which the tail trim from the tank amplitude must take
+out. The unit tail now moves as vdd / R, and the held I x R_L stays within -2.6 % and +1.9 % of vdd/3. The vco,
+divider and quad benches still take IREF and VBN from bench sources and have not been rerun with the new block
+at the crossings.

@@ -1,0 +1,86 @@
+# Bias block at the corners and crossings
+
+## 1. Design
+
+The bias block has no constant-gm core. IREF_CP and IREF_VCO both come from one V/R branch, in which an
+amplifier holds VMID (vdd/2 from an rhigh divider) across RB, an rppd of the loop filter's R1 width. IREF_CP is
+twice the branch current (50 uA at tt), as before, so Icp x R1 does not follow the resistor corner. IREF_VCO is
+four times the branch current (100 uA at tt). rppd moves by about 1.5 % from 25 C to either end of the
+temperature range, so both currents are flat in temperature and follow vdd / R.
+
+VBN_CML comes from a replica loop. A unit CML tail (2 / 0.5 um, drain held near 0.3 V by a wide NMOS at
+VBN_CML) draws its current through a 4 kohm rppd of the CML loads' width, and an amplifier drives VBN_CML until
+the drop across that resistor equals vdd/3 from a divider of three equal rhigh parts. The unit tail current then
+goes as vdd / R, and a CML block's swing I x R_L holds at a fixed fraction of vdd over the resistor corners.
+
+Both amplifiers take their tail current from an NMOS diode fed by a 51 kohm rppd from VDD, so the block has no
+zero-current state and no start-up circuit (`doc/runs/bias_startup.md`).
+
+## 2. Runs
+
+The bias runs of the pump bench were run once at each corner and crossing, outside CI. They run the bias block
+on transistors with the pump bench's loads: the cp on IREF_CP, an NMOS 8 / 1 um diode on IREF_VCO and two unit
+tails at VBN_CML with their drains held at 0.3 V and 0.5 V, the way note cross-02 made its table. Every figure
+is a schematic figure.
+
+    SIGNOFF_DIR=/tmp/runs/bias/bias_<corner> CORNER=<corner> BENCH_WORKERS=1 python3 benches/pump.py --bias-only
+
+The runs were made on 2026-12-23 between 19:34 and 19:39 UTC from the root of the worktree, with the tree as
+committed in 2595631, one corner after another. Each took 31 to 52 s of wall time and ended with exit status
+0. The corner headers are those that `benches/spicerun.py` writes from its `CORNERS` and `CROSSINGS` tables.
+
+## 3. Outputs
+
+The following table gives the block's outputs at the operating point. The bias power is taken with IREF_VCO into
+the bench's 6 kohm stand-in and the cp at code 1, and it includes the IREF_CP and IREF_VCO currents.
+
+| output | tt | ss | ff | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| IREF_CP (uA)                          | 50.11  | 42.46  | 59.24  | 42.57  | 52.58  | 51.50  | 48.60  |
+| IREF_VCO (uA)                         | 101.68 | 86.09  | 120.13 | 88.28  | 105.74 | 104.84 | 98.52  |
+| unit CML tail, Vds 0.3 V (uA)         | 102.5  | 82.5   | 124.8  | 91.2   | 99.9   | 96.4   | 104.5  |
+| unit CML tail, Vds 0.5 V (uA)         | 112.9  | 93.5   | 135.4  | 97.9   | 116.2  | 111.6  | 112.8  |
+| replica load (ohm)                    | 3974.0 | 4427.9 | 3555.4 | 4328.9 | 3634.6 | 3634.6 | 4328.9 |
+| replica I x R_L (mV)                  | 399.9  | 373.9  | 425.5  | 374.8  | 381.5  | 370.2  | 427.9  |
+| vdd/3 (mV)                            | 400.0  | 380.0  | 420.0  | 380.0  | 380.0  | 380.0  | 420.0  |
+| unit tail at Vds 0.3 V x load (mV)    | 407.4  | 365.3  | 443.6  | 394.7  | 363.2  | 350.4  | 452.6  |
+| replica tail drain (V)                | 0.282  | 0.320  | 0.257  | 0.235  | 0.338  | 0.345  | 0.238  |
+| VBN_CML (V)                           | 0.7158 | 0.7654 | 0.6723 | 0.7250 | 0.7081 | 0.8139 | 0.6373 |
+| bias power (mW)                       | 0.392  | 0.314  | 0.490  | 0.315  | 0.395  | 0.382  | 0.403  |
+
+The replica's drop stays within -2.6 % and +1.9 % of vdd/3. The load is measured at each corner and the divider's
+three parts are equal, so the remainder is the amplifier's error (finite gain and systematic offset). A unit tail with its drain at 0.3 V
+differs from the replica by the replica tail's own drain voltage, which moves from 0.235 to 0.345 V.
+
+IREF_VCO spans 88.3 to 105.7 uA over the four crossings, within +-15 % of 100 uA. At the corners it spans 86.1
+(ss) to 120.1 uA (ff). The ff corner puts vdd 5 % high on rppd 10 % low, so it lies 18 % above tt and outside
++-15 %. Temperature alone moves it by 2.5 % (ss against ss_cold, which differ in temperature only), against a
+factor of 1.71 for the constant-gm core (note cross-02).
+
+The bias power is 0.392 mW at tt, against the budget of 0.6 mW. The largest figure is 0.490 mW at ff, and
+ff_hot_low gives 0.395 mW.
+
+## 4. VBN_CML loop
+
+The loop was checked with a 2 uA current stepped into VBN_CML at 1 us and out at 3 us, with the bench's two unit
+tails as the only load on VBN_CML besides the block's own 1 pF. The CML blocks' tail gates add capacitance in
+the product, which lowers the crossover further. The following table gives the response of both edges, which
+agree within 2 ns.
+
+| figure | tt | ss | ff | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| VBN_CML move for 2 uA (mV) | 10.16 | 18.36 | 6.00 | 8.81 | 15.21 | 18.41 | 6.03 |
+| overshoot (%)              | 0.1   | 0.0   | 5.7  | 1.3  | 0.0   | 0.0   | 7.3  |
+| 2 % settling (ns)          | 13    | 36    | 12   | 10   | 23    | 30    | 15   |
+
+The largest overshoot, 7.3 % at ff_wcs, would correspond to a phase margin of about 63 degrees in a second-order
+loop.
+
+## 5. Before the change
+
+The constant-gm block of note cross-02 gave IREF_VCO of 64.4 to 154.1 uA and a unit tail of 68.2 to 129.8 uA
+over the crossings, and 0.538 mW at ff_hot_low (note cross-10). The pump bench at tt with the old block, run on
+2026-12-23 at 19:18 UTC from an export of commit d6dc342, gave IREF_CP 49.98 uA, IREF_VCO 100.89 uA, a unit
+tail of 101.7 uA and 0.410 mW.
+
+    SIGNOFF_DIR=/tmp/runs/bias/before_pump_tt CORNER=tt BENCH_WORKERS=1 python3 benches/pump.py
