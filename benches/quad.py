@@ -76,6 +76,15 @@ KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim"}
 # Stand-alone runs may take quadgen from another file (--quadgen), for the recorded converter variants
 QUADGEN = None
 
+# VBN from the bias block (--bias-vbn) in place of the bench's unit-tail loop, its current outputs into the
+# reference diodes of the cp and the vco
+BIAS_VBN = False
+BIAS_LINES = "\n".join([
+    "Xbias vdd 0 irefc irefv vbn vmidb bias",
+    "XMcpref irefc irefc 0 0 sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u",
+    "XMvcoref irefv irefv 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+    "Cwbn vbn 0 60f"])
+
 
 def keep_mismatch(netlist, group):
     """The netlist with mm_ok=0 on every kit device outside the group; also the counts kept and switched off."""
@@ -170,7 +179,7 @@ def body(vdd, freq=FIN, scale=1.0, amplitude=None):
     lines = [f"* quad bench, fin = {freq / 1e9:.4f} GHz",
              f"Vdd vdd 0 {vdd}",
              f"Vddq vddq 0 {vdd}",
-             sr.VBN_REPLICA,
+             BIAS_LINES if BIAS_VBN else sr.VBN_REPLICA,
              *tank_drive(vdd, freq, scale, amplitude),
              *quad_load("vdd"),
              *control(tstop, freq, "v(ip) v(qp) v(in) v(qn) v(ckq_p) v(ckq_n) i(vddq)")]
@@ -201,9 +210,10 @@ def tank_body(vdd, band, vtune):
 
 
 def bench_netlist():
+    cells = ["cmlbuf", "quadgen", "bias"] if BIAS_VBN else ["cmlbuf", "quadgen"]
     if QUADGEN is None or sr.under_signoff():
-        return sr.netlist_text(["cmlbuf", "quadgen"])
-    return sr.netlist_text(["cmlbuf"]) + Path(QUADGEN).read_text() + "\n"
+        return sr.netlist_text(cells)
+    return sr.netlist_text([c for c in cells if c != "quadgen"]) + Path(QUADGEN).read_text() + "\n"
 
 
 def assemble(title, header, netlist, text):
@@ -434,9 +444,23 @@ def main(argv=None):
     parser.add_argument("--vth-only", action="store_true", help="threshold mismatch alone (stand-alone)")
     parser.add_argument("--tank", action="store_true", help="drive from the vco and coil, then compare")
     parser.add_argument("--quadgen", help="quadgen netlist in place of spice/quadgen.sp (stand-alone, not --tank)")
+    parser.add_argument("--bias-vbn", action="store_true", help="VBN from the bias block (not --tank)")
+    parser.add_argument("--drive", nargs=2, type=float, metavar=("AMPLITUDE", "OHM"),
+                        help="tank drive a side for a corner without one in TANK (stand-alone, not --tank)")
     args = parser.parse_args(argv)
-    global QUADGEN
+    global QUADGEN, BIAS_VBN
     QUADGEN = None
+    BIAS_VBN = args.bias_vbn
+    if args.bias_vbn and args.tank:
+        raise sr.SimError("--bias-vbn is for the sine-driven runs, not --tank")
+    if args.drive:
+        if sr.under_signoff() or args.tank:
+            raise sr.SimError("--drive is for stand-alone runs without --tank")
+        if sr.corner()["name"] in TANK:
+            raise sr.SimError(f"corner {sr.corner()['name']} has its drive in TANK already")
+        if args.drive[0] <= 0 or args.drive[1] <= 0:
+            raise sr.SimError("--drive takes a positive amplitude and resistance")
+        TANK[sr.corner()["name"]] = tuple(args.drive)
     if args.quadgen:
         if sr.under_signoff() or args.tank:
             raise sr.SimError("--quadgen is for stand-alone runs without --tank")
@@ -460,6 +484,7 @@ def main(argv=None):
         raise sr.SimError(f"no tank drive recorded for corner {name!r}")
     amp, res = TANK[name]
     print(f"# quadgen: {sr.netlist_kind('quadgen')} netlist{' from ' + QUADGEN if QUADGEN else ''}, cmlbuf: schematic")
+    print(f"# VBN: {'the bias block' if BIAS_VBN else 'unit tail held at 100 uA'}")
     print(f"drive_amp_v = {amp * args.scale:.4f}")
     print(f"drive_r_ohm = {res}")
     run_samples(vdd, args.samples, args.group, args.scale, args.vth_only)
