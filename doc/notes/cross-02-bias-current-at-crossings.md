@@ -50,6 +50,6 @@ pump bench's loads, as above (schematic, `python3 benches/pump.py --bias-only` a
 
 IREF_VCO stays within -12 % and +6 % of 100 uA over the crossings, and temperature alone moves it by 2.5 %. It
 still follows vdd / R, so ff gives 120 uA, 18 % above tt, which the tail trim from the tank amplitude must take
-out. The unit tail now moves as vdd / R, and the held I x R_L stays within -2.6 % and +1.9 % of vdd/3. The vco,
-divider and quad benches still take IREF and VBN from bench sources and have not been rerun with the new block
-at the crossings.
+out. The unit tail now moves as vdd / R, and the held I x R_L stays within -2.6 % and +1.9 % of vdd/3. With the
+block's VBN_CML the quad bench at ss_cold misses its quadrature-error limit (note bias-03). The vco and divider
+benches still take IREF and VBN from bench sources and have not been rerun with the new block at the crossings.

@@ -80,7 +80,67 @@ loop.
 
 The constant-gm block of note cross-02 gave IREF_VCO of 64.4 to 154.1 uA and a unit tail of 68.2 to 129.8 uA
 over the crossings, and 0.538 mW at ff_hot_low (note cross-10). The pump bench at tt with the old block, run on
-2026-12-23 at 19:18 UTC from an export of commit d6dc342, gave IREF_CP 49.98 uA, IREF_VCO 100.89 uA, a unit
+2026-12-23 at 19:20 UTC from an export of commit d6dc342, gave IREF_CP 49.98 uA, IREF_VCO 100.89 uA, a unit
 tail of 101.7 uA and 0.410 mW.
 
     SIGNOFF_DIR=/tmp/runs/bias/before_pump_tt CORNER=tt BENCH_WORKERS=1 python3 benches/pump.py
+
+## 6. Downstream at tt
+
+The pump bench and the pll_top operating point were run at tt with the new block and, for comparison, from an
+export of commit d6dc342 (the constant-gm block) into /tmp/bias_before. Both series ran on 2026-12-23, the new
+one from the worktree at 2595631 (times UTC, at the start of each run). Every run ended with exit status 0, and every figure is a schematic figure.
+
+    CORNER=tt BENCH_WORKERS=1 python3 benches/pump.py                    # 19:20 (old), 19:43 (new)
+    CORNER=tt BENCH_WORKERS=1 python3 benches/top_op.py                  # 19:37 (old), 19:43 (new)
+    CORNER=tt BENCH_WORKERS=1 python3 benches/top_op.py --op-only        # 19:41 (old), 19:47 (new)
+    CORNER=tt BENCH_WORKERS=1 python3 benches/top_op.py --op-only --no-aid   # 19:47 (new only)
+
+Each command had SIGNOFF_DIR set to a folder under /tmp/runs/bias. The following table compares the figures.
+
+| figure | constant-gm block | new block |
+|---|---|---|
+| IREF_CP (uA)                                  | 49.98  | 50.11  |
+| IREF_VCO (uA)                                 | 100.89 | 101.68 |
+| unit CML tail, Vds 0.3 V (uA)                 | 101.7  | 102.5  |
+| Icp at VMID, codes 0 to 3 (uA)                | 75.98, 150.55, 223.95, 296.40 | 76.16, 150.91, 224.49, 297.11 |
+| Icp x R1, code 1 (V)                          | 0.6466 | 0.6482 |
+| largest up / down mismatch (%)                | 1.362  | 1.365  |
+| VFORCE output resistance (ohm), VCP - VMID (mV) | 28.99, 0.89 | 28.96, 0.90 |
+| VWIN thresholds (V)                           | 0.2650, 0.9350 | 0.2650, 0.9350 |
+| lock-like net current (nA), EN = 0 leak (nA)  | -87.27, 0.562 | -87.86, 0.562 |
+| bias power (mW), cp power (mW)                | 0.410, 0.5843 | 0.392, 0.5857 |
+| pll_top open loop, band 2, VCP at VMID: f (GHz) | 3.860070 | 3.860037 |
+| pll_top open loop: divider ratio, power (mW)  | 31, 19.9368 | 31, 19.9918 |
+| pll_top op: IREF_CP pin, VBN (V)              | 0.7069, 0.7139 | 0.7073, 0.7158 |
+| pll_top op: supply current (mA), with the aid | 16.3926 | 16.4347 |
+
+Icp moves by 0.24 % with IREF_CP, and the open-loop frequency by 8.5 ppm (33 kHz). The pll_top operating point
+converges without the solver aid at tt as well (16.4836 mA, IREF_CP pin and VBN as with the aid).
+
+The vco bench was also run at tt with its default run, from the worktree at 2595631 (19:52 UTC, exit status 0,
+schematic).
+
+    SIGNOFF_DIR=/tmp/runs/bias/after_vco_tt CORNER=tt BENCH_WORKERS=1 python3 benches/vco.py
+
+The vco bench takes IREF (100 uA) and VBN from bench sources, so the bias block is not in its decks. Its six rows
+are met, as the following table shows, and its frequencies lie within 0.04 % of `doc/runs/vco_tt.md`, which was
+recorded at an earlier commit.
+
+| row | limit | tt, this run | tt, `doc/runs/vco_tt.md` |
+|---|---|---|---|
+| vco_fmin_filter (GHz)            | <= 3.72 | 3.51144 | 3.51236 |
+| vco_fmax_filter (GHz)            | >= 3.91 | 4.13573 | 4.13649 |
+| vco_overlap_filter (% of a step) | >= 20   | 428.0   | 426.4   |
+| vco_fmin_fallback (GHz)          | <= 3.72 | 3.53098 | 3.52979 |
+| vco_fmax_fallback (GHz)          | >= 3.91 | 4.12568 | 4.12628 |
+| vco_overlap_fallback (% of a step) | >= 20 | 430.1   | 428.7   |
+
+## 7. Not run
+
+The loop, cp_offset, vforce, noise and spur benches, which hold the bias block, were not rerun. At tt the block's
+outputs are within 0.8 % of the former ones. At ss and ff they are not: IREF_VCO is 86.1 uA at ss (110.4 uA
+before) and 120.1 uA at ff (97.2 uA before), and the unit tail 82.5 uA at ss and 124.8 uA at ff (99.6 and
+102.6 uA before). The loop rows at ss and ff, the VCO's amplitude and start-up ratio with the product's
+IREF_VCO, and the divider bench with the block's VBN_CML are therefore still to be judged at those corners. The
+full pump bench was run at tt alone.

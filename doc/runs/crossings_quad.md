@@ -137,3 +137,46 @@ self-biased inverter per output, commit a49be4a), and the bench now holds a tank
 side, 90.9 ohm), measured by its own tank run. At ss_cold the nominal duty is 49.34 %, and 20 mismatch samples
 give a quadrature error of 1.85 deg worst, a spacing sigma of 0.79 deg and duties of 49.19 to 49.49 %
 (`doc/runs/quad_converter_ss.md`, section 7). The other crossings were not rerun with the new converters.
+
+## 9. ss_cold and ff_hot_low with the bias block's VBN_CML
+
+The bench was run at ss_cold and ff_hot_low with VBN taken from the bias block of commit 2595631 (option
+`--bias-vbn`, the block's IREF outputs into stand-ins of the cp's and the vco's reference diodes) and, for
+comparison, with the bench's unit tail held at 100 uA. At ss_cold the bias block's unit tail carries 91.2 uA
+(`doc/runs/crossings_bias.md`). The tank drive at ff_hot_low is that of the tank run in section 2 (0.1930 V a
+side, 84.8 ohm), given with `--drive`, because the bench's TANK table has no entry for it. These runs are
+outside CI, and every figure is a schematic figure.
+
+    CORNER=ss_cold    BENCH_WORKERS=1 python3 benches/quad.py --bias-vbn                                # 20:08, exit 0
+    CORNER=ff_hot_low BENCH_WORKERS=1 python3 benches/quad.py --bias-vbn --drive 0.1930 84.8            # 20:08, exit 2
+    CORNER=ss_cold    BENCH_WORKERS=1 python3 benches/quad.py                                           # 20:09, exit 0
+    CORNER=ff_hot_low BENCH_WORKERS=1 python3 benches/quad.py --drive 0.1930 84.8                       # 20:09, exit 2
+    CORNER=ss_cold    BENCH_WORKERS=1 python3 benches/quad.py --bias-vbn --samples 20                   # 20:09, exit 0
+    CORNER=ff_hot_low BENCH_WORKERS=1 python3 benches/quad.py --bias-vbn --drive 0.1930 84.8 --samples 20   # 20:18, exit 2
+    CORNER=ss_cold    BENCH_WORKERS=2 python3 benches/quad.py --samples 20                              # 20:36, exit 0
+
+The runs were made on 2026-12-23 (UTC) from the worktree's root at commit f0f630e, each with SIGNOFF_DIR set to a
+folder under /tmp/runs/bias. The following table gives the figures at ss_cold, with the quad rows' limits.
+
+| figure | limit | bench VBN (100 uA) | bias block's VBN_CML |
+|---|---|---|---|
+| quad_err, worst of 20 (deg)       | <= 2     | 1.850  | **2.456** |
+| duty_min, least of 20 (%)         | >= 48    | 49.185 | 49.146 |
+| duty_max, greatest of 20 (%)      | <= 52    | 49.493 | 49.486 |
+| quad_err, mean of 20 (deg)        |          | 0.984  | 1.097  |
+| spacing sigma (deg)               |          | 0.791  | 0.928  |
+| duty sigma (%)                    |          | 0.069  | 0.071  |
+| quad_err, nominal (deg)           |          | 0.027  | 0.032  |
+| duty, nominal (%)                 | 48 to 52 | 49.34 to 49.35 | 49.28 to 49.29 |
+| clock common mode at quadgen (V)  |          | 0.705  | 0.736  |
+| clock swing a side at quadgen (V) |          | 0.199  | 0.190  |
+| quadgen power, nominal (mW)       |          | 7.261  | 7.020  |
+
+With the bias block's VBN_CML the quadrature error with mismatch misses its 2 deg limit at ss_cold, and the duty
+rows hold (note bias-03). The bench VBN run reproduces section 8 exactly.
+
+At ff_hot_low quadgen gives no output edges with either VBN. The nominal runs stop with "output ip has 0 rising
+/ 0 falling edges after 23.23 ns", and the run's waveform file holds all four outputs between 0.548 and 0.557 V
+while the clock at quadgen swings from 0.58 to 0.92 V. The run with 20 mismatch samples stops at its first sample
+with 4 rising and 3 falling edges instead of about 20. No figure of the quad rows exists at ff_hot_low with the
+present converters (note bias-04).
