@@ -793,7 +793,7 @@ def settling_attempt(fit, load, n_meas, fbc, tail_en, n, band, vmid, folder, cap
     vectors = ["v(ref_p)", "v(fb_p)", "v(vtune)", "v(vcp)", "v(xlf.nz)", "v(up)", "v(dn)", "v(cpen)",
                "v(l_locked)"]
     text = sr.deck(settling_deck(fit, load, n_meas, fbc, tail_en, n, band, jump, vmid, ramp), "settling run",
-                   ["bias", "pfd", "cp", "lf"])
+                   ["bias", "pfd", "cp", "lf"], op_aid=True)
     try:
         cosim.build(folder, bias_cycles=BIAS_WAIT)
     except (cosim.CosimError, OSError) as e:
@@ -1149,7 +1149,7 @@ def filter_values(folder):
                         f"imag(-i(v{g}_{i}))/{2 * np.pi * f_ac:.10g}")
                 ctl += [f"let {g}_{i} = {expr}", f"print {g}_{i}"]
     body = "\n".join(lines) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n"
-    r = sr.run_timed(sr.deck(body, "filter devices at the corner", ["lf"]), folder, "lf",
+    r = sr.run_timed(sr.deck(body, "filter devices at the corner", ["lf"], op_aid=True), folder, "lf",
                      expect=[f"{g}_{i}" for g, i in names], kind="block figures")
     out = {}
     for g in LF_GROUPS:
@@ -1158,24 +1158,32 @@ def filter_values(folder):
     return out
 
 
+def aided(text):
+    """A finished deck of another bench with the solver aid after its title line."""
+    title, rest = text.split("\n", 1)
+    if sr.OP_AID in rest:
+        return text
+    return f"{title}\n{sr.OP_AID}\n{rest}"
+
+
 def pump_figures(vdd, folder):
     """Icp up and down over the window (through the bias block) and the net charge per reference cycle at
     zero phase error at 0.35 V, VMID and 0.85 V (pfd driving cp, VCP behind the filter)."""
     import pump
     folder = Path(folder)
     sweep = folder / "sweep"
-    sr.run_timed(pump.sweep_deck(ICP_CODE, vdd, sweep), sweep, "sweep", ["swept"], kind="block figures")
+    sr.run_timed(aided(pump.sweep_deck(ICP_CODE, vdd, sweep)), sweep, "sweep", ["swept"], kind="block figures")
     w = sr.read_wrdata(sweep / "sweep.dat", ["iup", "idn"])
     pts = [0.35, vdd / 2, 0.85]
     # Cycles 6 to 10 are averaged in place of 8 to 20 to halve the cost: the charge reads about 10 % low
     # (1.07 against 1.17 fC at VMID, tt), which moves the model's static offset by under 1 ps.
     jobs = [(sr.deck(offset_deck(v, 0.0, vdd, False, "filter", cycles=CHARGE_CYCLES), "pump charge at zero error",
-                     PUMP_CELLS), folder / f"charge{i}", "off", ["iavg"]) for i, v in enumerate(pts)]
+                     PUMP_CELLS, op_aid=True), folder / f"charge{i}", "off", ["iavg"]) for i, v in enumerate(pts)]
     with ThreadPoolExecutor(max_workers=max(1, min(sr.workers() - 2, 3))) as ex:
         got = list(ex.map(lambda j: sr.run_timed(*j, kind="block figures"), jobs))
     charge = [r["iavg"] * TREF for r in got]
     force = folder / "force"
-    sr.run_timed(pump.force_deck(vdd, force), force, "force", ["voff"], kind="block figures")
+    sr.run_timed(aided(pump.force_deck(vdd, force)), force, "force", ["voff"], kind="block figures")
     wf = sr.read_wrdata(force / "force.dat", ["vout", "vm"])
     r_th, _, _ = pump.thevenin(wf)
     v_th = float(wf["vout"][int(np.argmin(np.abs(wf["time"])))])
