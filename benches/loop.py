@@ -61,6 +61,10 @@ FLAG_HOLD     = 0.1e-6        # settling run: the lock flag seen up this long be
 BIAS_WAIT     = 16            # settling run: pll_ctrl's BIAS wait (REF cycles), built for the bench; 125 in the
                               # product, for a bias block starting from power-on, which this run starts at its DC point
 
+# Transient decks use KLU: on pll_top it took a third less time than the default solver, and on the settling run
+# a sixth less, with VCO and FB edges within 1 ps of the default's. Operating points and .ac keep the default.
+KLU = ".options klu\n"
+
 TOP = ("xtop {ref} vdd 0 b0 b1 b2 tailen icp0 icp1 cpen vforce p0 p1 p2 p3 fb fbc vcp vtune vwin outp outn "
        "ip in qp qn pll_top")
 
@@ -426,7 +430,7 @@ def staircase(band, tail_en, n, nodes, load, step_hz, folder, offset=0):
     target = n * FREF
     step = vco_step(n)
     vectors = ["v(outp)", "v(outn)", "v(vtune)", "v(fb)", "v(fbc)"]
-    body = (open_loop_body(vdd, n, tail_en, band, f"pwl(0 {vmid:.5f} 1 {vmid:.5f})")
+    body = (KLU + open_loop_body(vdd, n, tail_en, band, f"pwl(0 {vmid:.5f} 1 {vmid:.5f})")
             + nodeset_lines(nodes, skip=("outp", "outn"))
             + f".ic v(outp)={vdd + 0.05:.4f} v(outn)={vdd - 0.05:.4f}\n.save {' '.join(vectors)}\n")
     tau = lambda v: load["r3"] * float(np.interp(v, load["vtune"], load["c_total"]))
@@ -614,7 +618,7 @@ def settling_deck(fit, load, n_meas, fbc, tail_en, n, band, jump, vmid, ramp=200
         raise ms.MeasureError(f"FBC {fbc} VCO cycles ahead of FB: not a feedback clock for N = {n_meas}")
     sharp = 12.0 / np.sin(np.pi * high)
     phase = f"({FREF}*time + v(x) + v(xc) + {jump:.10g}*v(run))"
-    return SHAPER + f"""
+    return SHAPER + KLU + f"""
 VDD vdd 0 {vdd}
 xbias vdd 0 iref_cp iref_vco vbn vmid bias
 XMd iref_vco iref_vco 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -874,7 +878,7 @@ def pfd_timing(w, vdd, t_from):
 def chip_deck(band, tail_en, n, nodes, v_tune, v_caps, vectors, ref_delay=1.0, cpen="pwl(0 0 1 0)"):
     vdd = sr.corner()["vdd"]
     skip = ("outp", "outn", "vcp", "vtune", "xtop.xlf.nz")
-    return SHAPER + f"""
+    return SHAPER + KLU + f"""
 VDD vdd 0 {vdd}
 {TOP.format(ref='ref_p')}
 {controls(vdd, n, tail_en, band, ICP_CODE, cpen, 0)}
@@ -1177,8 +1181,9 @@ def pump_figures(vdd, folder):
     pts = [0.35, vdd / 2, 0.85]
     # Cycles 6 to 10 are averaged in place of 8 to 20 to halve the cost: the charge reads about 10 % low
     # (1.07 against 1.17 fC at VMID, tt), which moves the model's static offset by under 1 ps.
-    jobs = [(sr.deck(offset_deck(v, 0.0, vdd, False, "filter", cycles=CHARGE_CYCLES), "pump charge at zero error",
-                     PUMP_CELLS, op_aid=True), folder / f"charge{i}", "off", ["iavg"]) for i, v in enumerate(pts)]
+    decks = [KLU + offset_deck(v, 0.0, vdd, False, "filter", cycles=CHARGE_CYCLES) for v in pts]
+    jobs = [(sr.deck(text, "pump charge at zero error", PUMP_CELLS, op_aid=True), folder / f"charge{i}", "off",
+             ["iavg"]) for i, text in enumerate(decks)]
     with ThreadPoolExecutor(max_workers=max(1, min(sr.workers() - 2, 3))) as ex:
         got = list(ex.map(lambda j: sr.run_timed(*j, kind="block figures"), jobs))
     charge = [r["iavg"] * TREF for r in got]
