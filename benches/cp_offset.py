@@ -15,7 +15,8 @@ with FB at d0 from REF: d0 < 0 means FB early).
 Prints per VCP point the charge per cycle at d = 0 (fC), the slope times T (the effective Icp, uA), the fit's
 largest residual, and `offset_<point>_ps = d0`; then `offset_max_abs_ps`.
 Env CPOFF_POINTS=mid (or 0v35, 0v85, comma-separated) limits the VCP points and CPOFF_FAST=1 to d = -20, +20 ps (design iterations only);
-CPOFF_WAVES=1 writes waveforms.
+CPOFF_WAVES=1 writes waveforms. CPOFF_VCP=0.51 adds a VCP point (volts, comma-separated) and CPOFF_CYCLES=40,60
+averages other reference cycles (both for tracing, the bench's record uses neither).
 Any failed simulation or missing measure raises SimError: the script exits non-zero.
 """
 import os
@@ -95,6 +96,11 @@ def main():
     pts = {"0v35": 0.35, "mid": vdd / 2, "0v85": 0.85}
     if os.environ.get("CPOFF_POINTS"):
         pts = {k: v for k, v in pts.items() if k in os.environ["CPOFF_POINTS"].split(",")}
+    for text in filter(None, os.environ.get("CPOFF_VCP", "").split(",")):
+        pts[f"{float(text):.3f}".replace(".", "v")] = float(text)
+    cycles = tuple(int(x) for x in os.environ.get("CPOFF_CYCLES", "8,20").split(","))
+    if len(cycles) != 2 or not 0 < cycles[0] < cycles[1]:
+        raise sr.SimError(f"CPOFF_CYCLES must be two cycle numbers, first below last, not {cycles}")
     waves = os.environ.get("CPOFF_WAVES") == "1"
     hold = os.environ.get("CPOFF_HOLD", "filter")
     if hold not in ("filter", "direct"):
@@ -106,12 +112,14 @@ def main():
         for d in delays:
             f = base / f"{name}_{round(d * 1e12):+d}ps"
             # solver aid: at ss_cold the 0.35 V point has no operating point without it (note cross-08)
-            jobs.append((sr.deck(offset_deck(v, d, vdd, waves, hold), "cp static offset", CELLS, op_aid=True), f,
+            jobs.append((sr.deck(offset_deck(v, d, vdd, waves, hold, cycles=cycles), "cp static offset", CELLS,
+                                 op_aid=True), f,
                          "off", ["iavg"]))
             keys.append((name, d))
     res = sr.run_many(jobs)
     print(f"# cp static offset, corner {cor['name']} (vdd {vdd} V, {cor['temp']} C), code 1, pfd driving cp, "
-          f"VCP held {'behind the filter (C1 replaced by the source)' if hold == 'filter' else 'directly'}")
+          f"VCP held {'behind the filter (C1 replaced by the source)' if hold == 'filter' else 'directly'}, "
+          f"cycles {cycles[0]} to {cycles[1]} averaged")
     print("| VCP (V) | I at each d (nA) | charge per cycle at d=0 (fC) | slope x T = Icp (uA) | offset (ps) |")
     print("|---|---|---|---|---|")
     worst = 0.0
