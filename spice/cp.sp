@@ -65,7 +65,7 @@ XMDD2P dpd  dpd1 VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 XMDD3N dbd1 DNB  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 XMDD3P dbd1 DNB  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XMDD4N dbd  dbd1 VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-XMDD4P dbd  dbd1 VDD VDD sg13_lv_pmos w=2u   l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ long: slow rise, trims the offset
+XMDD4P dbd  dbd1 VDD VDD sg13_lv_pmos w=2u   l=0.17u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ long: slow rise, trims the offset
 XMDV1P dn1  enb  VDD VDD sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u
 XMDV2P vd   DNB  dn1 VDD sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u
 XMDV3P vd   dbd  dn1 VDD sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u
