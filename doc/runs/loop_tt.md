@@ -106,3 +106,28 @@ The figures are listed below.
 | wall minutes (three workers) | 15.7 | 18.5 | |
 
 The lock transients are `doc/plots/lock_tt_filter.png` and `doc/plots/lock_tt_fallback.png`.
+
+## 5. Rerun with the solver aid and KLU
+
+The filter bench was run again at tt on 2026-12-23 from 20:21 UTC with the solver aid in every deck of the bench
+(commit 791d537) and KLU in its transient decks (commit 4ca181a, whose code the run used). It ran with one
+worker beside other benches on the shared machine and exited with status 0.
+
+    SIGNOFF_DIR=/tmp/runs/loop/tt_filter_klu CORNER=tt BENCH_WORKERS=1 python3 benches/loop.py --tail filter --n 31
+
+The figures are compared below with the CI run of 14:06 UTC (`doc/runs/ci_2026-12-23_1406.md`, commit
+e46e0a8, no aid in the pump figures or the settling run, default solver). Every figure is a schematic figure,
+except that the CI run simulated quadgen's extracted netlist and this run its schematic.
+
+| figure | CI, 14:06 UTC | aid and KLU | limit |
+|---|---|---|---|
+| locked | 1 | 1 | 1 min |
+| lock_err_ps | 19.63 | 19.56 | 25 |
+| step_err_pct | 6.78 | 6.90 | 20 |
+| count_err | 0 | 0 | 0 |
+| correction_mv | 1.027 | 0.950 | 0.5 min |
+| core-minutes | 27.1 | 25.3 | |
+
+lock_err moved by 0.07 ps and step_err by 0.12 % of the step, and every row keeps its judgement. The correction
+fell by 0.08 mV. No run separates the shares of the aid, KLU and quadgen's netlist in that change. The run stopped 2.27 us after the pump was enabled with settle_us
+1.144, vtune_lock_v 0.6323 and kvco_lock_mhz_per_v 477.43. Its costs by part are in note loop-07.
