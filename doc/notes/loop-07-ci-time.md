@@ -67,3 +67,36 @@ pre-roll started from a preset tank amplitude, or the pump figures (about 150 co
 corner and shared by the two modes, which the rule that benches share no results does not allow today.
 A second CI run at commit 384084c, with nothing else on the machine, took 262.7 core-minutes and 38 minutes of
 wall time (`doc/runs/ci_2026-12-22_1746.md`).
+
+**Solver aid and KLU, 2026-12-23.** The cuts of the list above were checked against the bench as it stands. The
+band is already placed on the VCO alone from a preset amplitude (`measure_fv` runs its "preset" points), and
+the staircase already takes three points when the lock point lies within 50 mV of VMID (40 to 52 ns at tt and
+ss). The ten cycles' pre-roll from a preset tank amplitude was not made, because the start-up push on VTUNE that
+places the ten cycles in lock is measured in the staircase's start from rest, and the pre-roll is 12 ns of the
+run's 105 ns.
+The cut made is KLU in every transient deck of the bench (staircase, settling run, ten cycles, pump charge,
+commit 4ca181a). Operating points and .ac keep the default solver. The ff loop benches were not run with KLU. The pump's offset at ss was also trimmed (note
+cpfix-06), so that the ss settling run comes closer to holding within 20 ps. Each run had one worker on the
+shared machine. The costs by part, in core-s, are listed below.
+
+| part | tt filter, CI 14:06 | tt filter, aid and KLU | ss fallback, aid | ss fallback, aid, KLU, trim |
+|---|---|---|---|---|
+| band placement | | 52 | 42 | 39 |
+| operating point and VTUNE load | | 39 | 64 | 67 |
+| staircase | | 144 | 218 | 208 |
+| settling run | | 701 | 1343 (to the cap) | 1097 (held at 3.97 us) |
+| ten cycles | | 354 | 423 | 342 |
+| block figures | | 230 | 219 | 264 |
+| all (core-minutes) | 27.1 | 25.3 | 38.5 | 33.6 |
+
+The tt runs are `doc/runs/loop_tt.md` section 5 and the CI record of 14:06 UTC, which printed no parts and
+simulated quadgen's extracted netlist, so the tt comparison is not of equal decks. The ss runs are
+`doc/runs/lock_err_ss_attempts.md`, attempts 1 and 2, at commits 791d537 and cef84de. At ss the bench fell from 38.5 to 33.6 core-minutes (13 %), most of it in the settling
+run (-246 core-s over nearly the same 4.15 us) and the ten cycles (-81 core-s). The staircase moved by 10 core-s
+only and the block figures rose by 45 core-s, which the load of the shared machine may explain, since every run
+had one worker beside four other workers' runs. At tt the bench took 25.3 core-minutes against 27.1 in CI. The
+loop benches therefore still take about 25 to 34 core-minutes a corner and mode, and the aim of 12 stays out of
+reach with these cuts. The ss settling run still runs to within 0.03 us of its cap, because its static offset
+stays near -13 ps. The remaining cuts are those named above (R28): a pump whose offset at the ss lock point
+comes near zero, so that the settling run stops near 2.2 us (the lock flag's 2.056 us plus 0.1 us), which would
+save about 450 core-s at ss.

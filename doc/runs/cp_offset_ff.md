@@ -43,3 +43,9 @@ offset_mid_ps = -4.033   (fit residual 19.58 nA)
 offset_0v85_ps = -7.403   (fit residual 30.74 nA)
 offset_max_abs_ps = 14.074
 ```
+
+## With the trim XMDD4P at L = 0.17 um
+
+At commit cef84de the bench was run with the two-delay fit (`CPOFF_FAST=1`, d = -20 and +20 ps). It read
+-12.66 / -2.47 / -8.00 ps at 0.35 V / VMID / 0.85 V (`doc/runs/lock_err_ss_attempts.md` section 3). The full
+bench with three delays was not rerun with this trim.

@@ -42,3 +42,9 @@ offset_mid_ps = 8.545   (fit residual 6.11 nA)
 offset_0v85_ps = 3.380   (fit residual 9.17 nA)
 offset_max_abs_ps = 9.208
 ```
+
+## With the trim XMDD4P at L = 0.17 um
+
+At commit cef84de the bench was run with the two-delay fit (`CPOFF_FAST=1`, d = -20 and +20 ps) and the lock
+point 0.511 V added. It read -5.15 / +12.85 / +1.99 ps at 0.35 V / VMID / 0.85 V and -4.86 ps at 0.511 V
+(`doc/runs/lock_err_ss_attempts.md` section 3). The full bench with three delays was not rerun with this trim.

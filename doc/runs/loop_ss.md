@@ -71,3 +71,11 @@ run folder.
 Both modes now meet every row at ss. The largest error of the judged microsecond falls at its start, on the
 slow end of the settling, so the bench now stops only once the error has held within 20 ps (commit becb305).
 The lock transients are `doc/plots/lock_ss_filter.png` and `doc/plots/lock_ss_fallback.png`.
+
+## 4. Fallback with the solver aid, KLU and the trim at L = 0.17 um
+
+lock_err_fallback read 24.43 ps at ss in the CI run of 2026-12-23 14:06 UTC. The fallback bench was run again at
+ss with the solver aid (commit 791d537) and then with KLU and the DNB copy's trim XMDD4P at L = 0.17 um (commit
+cef84de, note cpfix-06). The commands, figures and the pump's offsets are in `doc/runs/lock_err_ss_attempts.md`.
+The second run read lock_err 19.02 ps, count_err 0, correction 6.090 mV and step_err 10.01 %. The filter bench
+was not run at ss with the new trim.
