@@ -1,7 +1,7 @@
 # ======================================================================================================================
 # divider.py  Feedback divider chain and FBC behind cmlbuf
 # ======================================================================================================================
-import re
+import argparse
 import sys
 from pathlib import Path
 
@@ -18,21 +18,67 @@ COUNT = 3
 FREQS = [3.75e9, 3.875e9, 4.4e9]
 FSTEP = 0.2e9
 FSWEEP_MAX = 8.0e9
+MARGIN = 1.05
 CODES = {30: 0b1110, 31: 0b1111}
+
+# Every deck holds the divider chain, whose TSPC nodes have no DC path at cold corners (doc/notes/loop-05)
+AID = True
 
 # Highest frequency of band 0 over the tuning window, either tail mode (vco bench records, fmax_*_ghz)
 FASTEST_BAND = {
     "tt": 4.165e9,
     "ss": 4.106e9,
     "ff": 4.216e9,
+    "ss_cold": 4.063e9,
+    "ff_hot_low": 4.173e9,
+    "ss_bcs": 4.277e9,
+    "ff_wcs": 3.997e9,
 }
+
+# Tank drive at the crossings, where quad.TANK has none: amplitude a side (V), resistance a side (ohm), and the
+# filter-mode landing of 3.875 GHz (band, VTUNE) for the tank run (doc/runs/crossings_quad.md section 2)
+CROSSING_TANK = {
+    "ss_cold":    (0.1803, 90.9, 1, 0.557),
+    "ff_hot_low": (0.1930, 84.8, 3, 0.619),
+    "ss_bcs":     (0.1956, 88.9, 5, 0.596),
+    "ff_wcs":     (0.1882, 86.5, 0, 0.775),
+}
+
+# The bias block in place of the bench's VBN source, with its outputs loaded as in pll_top: the pump's
+# reference input on IREF_CP, and IREF_VCO through an ammeter into the VCO or a copy of its tail diode
+BIAS_LINES = """xbias vdd 0 irefcp irefvco vbn vmid bias
+XMcpref irefcp cpbn 0 0 sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMcpsf vdd irefcp cpbn 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Vmvco irefvco irefvcod 0
+Cwirefcp irefcp 0 40f
+Cwirefvco irefvco 0 40f
+Cwvbn vbn 0 60f
+Cwvmid vmid 0 40f
+Cwcpbn cpbn 0 10f"""
+VCO_DIODE = "XMvcod irefvcod irefvcod 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
 
 
 def have(cell):
     return (ROOT / "spice" / f"{cell}.sp").exists() or sr.under_signoff()
 
 
-def body(freq, n, vdd, with_quad):
+def tank(name):
+    """Amplitude a side and resistance a side of the corner's tank drive."""
+    if name in quad.TANK:
+        return quad.TANK[name]
+    if name in CROSSING_TANK:
+        return CROSSING_TANK[name][:2]
+    raise sr.SimError(f"no tank drive recorded for corner {name!r}")
+
+
+def drive(vdd, freq, amp, res):
+    return [f"Vtp tp 0 sin({vdd} {amp:.5f} {freq} 0 0 0)",
+            f"Vtn tn 0 sin({vdd} {amp:.5f} {freq} 0 0 180)",
+            f"Rtp tp outp {res}",
+            f"Rtn tn outn {res}"]
+
+
+def body(freq, n, vdd, with_quad, amp, res, bias=False):
     period = 1.0 / freq
     code = CODES[n]
     bits = [(code >> k) & 1 for k in range(4)]
@@ -40,8 +86,8 @@ def body(freq, n, vdd, with_quad):
     lines = [f"* divider chain, f = {freq / 1e9:.3f} GHz, N = {n}",
              f"Vdd vdd 0 {vdd}",
              f"Vddd vddd 0 {vdd}",
-             sr.VBN_REPLICA,
-             *quad.tank_drive(vdd, freq),
+             BIAS_LINES + "\n" + VCO_DIODE if bias else sr.VBN_REPLICA,
+             *drive(vdd, freq, amp, res),
              "xbufd outp outn ckd_p ckd_n vbn vdd 0 cmlbuf",
              "Cwd1 ckd_p 0 10f", "Cwd2 ckd_n 0 10f"]
     if with_quad:
@@ -137,44 +183,107 @@ def check_wave(d, n, vdd, with_quad, freq=None):
     return res
 
 
-def job(freq, n, vdd, with_quad=False):
+def job(freq, n, vdd, with_quad, amp, res, bias=False):
     tag = f"f{freq / 1e9:.3f}_n{n}" + ("_q" if with_quad else "")
-    cells = ["cmlbuf", "div23_cml", "div23_tspc"] + (["quadgen"] if with_quad else [])
-    netlist = sr.netlist_text(cells)
-    if not re.search(r"(?im)^\.subckt\s+sg13g2_inv_1\s", netlist):
-        netlist = f".include {sr.STDCELL}\n" + netlist
-    text = "\n".join([f"* divider {tag}", sr.header_text(), netlist, body(freq, n, vdd, with_quad), ".end"]) + "\n"
+    cells = ["cmlbuf", "div23_cml", "div23_tspc"] + (["quadgen"] if with_quad else []) + (["bias"] if bias else [])
+    text = sr.deck(body(freq, n, vdd, with_quad, amp, res, bias), title=f"divider {tag}", cells=cells, op_aid=AID)
     folder = sr.run_dir("divider") / tag
     return (text, folder, "run", ["done_flag"]), (freq, n, with_quad, folder)
 
 
-def run_points(points, vdd):
-    jobs, meta = zip(*[job(f, n, vdd, q) for f, n, q in points])
+def run_points(points, vdd, amp, res, bias=False):
+    jobs, meta = zip(*[job(f, n, vdd, q, amp, res, bias) for f, n, q in points])
     sr.run_many(list(jobs))
     return {(f, n, q): check(folder, f, n, vdd, q) for f, n, q, folder in meta}
 
 
-def main():
+def landing(name):
+    if name in quad.LANDING:
+        return quad.LANDING[name]
+    if name in CROSSING_TANK:
+        return CROSSING_TANK[name][2:]
+    raise sr.SimError(f"no landing recorded for corner {name!r}")
+
+
+def tank_body(vdd, band, vtune):
+    """VCO and coil at the 3.875 GHz landing with IREF and VBN from the bias block, loaded as in quad.py's tank run."""
+    bits = [(band >> k) & 1 for k in range(3)]
+    lines = [f"* tank run on the bias block, band {band}, VTUNE {vtune} V, filter mode",
+             f"Vdd vdd 0 {vdd}",
+             f"Vddv vddv 0 {vdd}",
+             f"Vddb vddb 0 {vdd}",
+             f"Vddq vddq 0 {vdd}",
+             BIAS_LINES,
+             "Vtail tail 0 0.3",
+             "XMtail tail vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+             f"Vtune vtune 0 {vtune}",
+             *[f"Vb{k} b{k} 0 {bits[k] * vdd}" for k in range(3)],
+             f"Vten ten 0 {vdd}",
+             quad.KICK,
+             "Xvco outp outn ctap vtune irefvcod b0 b1 b2 ten vddv 0 vco",
+             "Xcoil outp outn ctap coil",
+             "xbufd outp outn ckd_p ckd_n vbn vddb 0 cmlbuf",
+             "Cld1 ckd_p 0 15f", "Cld2 ckd_n 0 15f",
+             *quad.quad_load("vddb"),
+             ".options method=trap",
+             f".tran {1 / (quad.FIN * quad.STEPS):.4e} {quad.TANK_STOP:.4e} 0 {1 / (quad.FIN * quad.STEPS):.4e}",
+             ".control", "run",
+             "let iref_vco_ua = i(vmvco)[0] * 1e6", "let tail_ua = -i(vtail)[0] * 1e6", "let vbn_v = v(vbn)[0]",
+             "print iref_vco_ua tail_ua vbn_v",
+             "set wr_singlescale", "set wr_vecnames", "wrdata wave.txt v(outp) v(outn)", "echo done_flag = 1",
+             ".endc"]
+    return "\n".join(lines)
+
+
+def run_tank(vdd):
+    """Tank amplitude a side with the bias block's own currents, and the bias block's outputs at rest."""
+    band, vtune = landing(sr.corner()["name"])
+    text = sr.deck(tank_body(vdd, band, vtune), title="divider bench, tank run on the bias block",
+                   cells=["bias", "vco", "coil", "cmlbuf", "quadgen"])
+    folder = sr.run_dir("divider") / "tank"
+    vals = sr.run(text, folder, "run", ["done_flag", "iref_vco_ua", "tail_ua", "vbn_v"])
+    d = sr.read_wrdata(folder / "wave.txt", ["v(outp)", "v(outn)"])
+    figures = quad.tank_figures(d, quad.TANK_STOP)
+    if abs(figures["drift_pct"]) > quad.TANK_DRIFT_PCT:
+        raise sr.SimError(f"tank amplitude still moves {figures['drift_pct']:.2f} % in its last "
+                          f"{quad.TANK_WINDOW * 1e9:.0f} ns")
+    print(f"# tank run: band {band}, VTUNE {vtune} V, filter mode, IREF and VBN from the bias block")
+    print(f"bias_iref_vco_ua = {vals['iref_vco_ua']:.2f}")
+    print(f"bias_unit_tail_ua = {vals['tail_ua']:.2f}")
+    print(f"bias_vbn_v = {vals['vbn_v']:.4f}")
+    print(f"tank_freq_ghz = {figures['freq'] / 1e9:.5f}")
+    print(f"tank_amp_v = {figures['amp']:.4f}")
+    return figures["amp"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="feedback divider chain behind cmlbuf d")
+    parser.add_argument("--bias", action="store_true",
+                        help="VBN from the bias block, and the drive at the tank's amplitude on its IREF_VCO")
+    args = parser.parse_args(argv)
     c = sr.corner()
     vdd = c["vdd"]
-    for cell in ("cmlbuf", "div23_cml", "div23_tspc"):
+    for cell in ("cmlbuf", "div23_cml", "div23_tspc") + (("bias", "vco", "coil") if args.bias else ()):
         if not have(cell):
             print(f"missing spice/{cell}.sp", file=sys.stderr)
             return 1
     if c["name"] not in FASTEST_BAND:
         raise sr.SimError(f"no fastest-band frequency recorded for corner {c['name']!r}")
     fastest = FASTEST_BAND[c["name"]]
-    amp, res_ohm = quad.TANK[c["name"]]
+    amp, res_ohm = tank(c["name"])
+    if args.bias:
+        amp = run_tank(vdd)
     print(f"drive_amp_v = {amp:.4f}")
     print(f"drive_r_ohm = {res_ohm}")
 
-    # ratio at the channels, the fastest band and the fmax bound
-    freqs = sorted(FREQS + [fastest])
+    # ratio at the channels, the fastest band, its margin and the fmax bound
+    margin = round(MARGIN * fastest, -6)
+    freqs = sorted(FREQS + [fastest, margin])
     points = [(f, n, False) for f in freqs for n in (30, 31)]
     with_quad = have("quadgen")
     if with_quad:
         points.append((3.875e9, 31, True))
-    res = run_points(points, vdd)
+    res = run_points(points, vdd, amp, res_ohm, args.bias)
     fail = False
     for (f, n, q), r in sorted(res.items()):
         tag = f"{f / 1e9:.3f}GHz N={n}" + (" (with quadgen)" if q else "")
@@ -189,6 +298,8 @@ def main():
     for f in FREQS:
         ok = all(res[(f, n, False)]["ok"] for n in (30, 31))
         print(f"divides_{int(round(f / 1e6))}mhz = {1 if ok else 0}")
+    ok = all(res[(margin, n, False)]["ok"] for n in (30, 31))
+    print(f"divides_margin = {1 if ok else 0}   ({margin / 1e9:.3f} GHz, {MARGIN} x the fastest band)")
 
     # FBC at the top of the landing range and at the fastest band
     for label, f in (("3875", 3.875e9), ("fastest", fastest)):
@@ -205,7 +316,7 @@ def main():
         f = max(FREQS) + FSTEP
         while f <= FSWEEP_MAX + 1:
             batch = [f, f + FSTEP]
-            sweep = run_points([(x, n, False) for x in batch for n in (30, 31)], vdd)
+            sweep = run_points([(x, n, False) for x in batch for n in (30, 31)], vdd, amp, res_ohm, args.bias)
             stop = False
             for x in batch:
                 if stop:
@@ -230,7 +341,7 @@ def main():
               f"FB levels {r['levels'][0]:.3f}..{r['levels'][1]:.3f} V")
     if with_quad and "cm_quad" in res[(3.875e9, 31, True)]:
         print(f"cm_quad_v = {res[(3.875e9, 31, True)]['cm_quad']:.4f}")
-    if fail or fmax < 4.4e9:
+    if fail or fmax < max(FREQS):
         print("divider check failed", file=sys.stderr)
         return 1
     return 0

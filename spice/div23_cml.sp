@@ -114,19 +114,35 @@ Cwhl3b hl3b VSS 1f
 Cwqon qon VSS 4f $ 20 um to the next latch
 Cwqop qop VSS 4f $ 20 um to the next latch
 
-* ---- FO: CML to CMOS, AC-coupled self-biased inverter and three inverters ----
-* FO is taken from the FF1 slave because its full swing keeps the inverter switching through the longer
-* low period of a divide-by-three cycle (doc/notes/cml-03).
-XCfc xf q1p cap_cmim w=10u l=10u $ 150 fF, ten times the inverter input; top plate on the floating node
-XMf1n f1 xf VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ self-biased at its own threshold
-XMf1p f1 xf VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=0.76u $ PMOS twice the NMOS for a mid-supply threshold
-XRff f1 xf VSS rhigh w=0.5u l=37u b=0 $ 100 kohm rhigh: 15 ns with XCfc, so a divide-by-three period moves xf under 10 mV
-XMf2n f2 f1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ small, a light load on the first stage
-XMf2p f2 f1 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as XMf2n
-XMf3n f3 f2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ full levels
-XMf3p f3 f2 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=0.76u $ as XMf3n
+* ---- FO: CML to CMOS, differential stage on a VBN tail, AC-coupled into four inverters ----
+* Both mirrors swing xo rail to rail, so the stage's speed follows the CML tail current at every corner and the
+* self-biased inverter behind it is overdriven (doc/notes/cml-10).
+XMct ct VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit tail, 100 uA
+XMcp dp q1p ct VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u $ fully steered by Q1's 0.55 V swing
+XMcn dn q1n ct VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u $ as XMcp
+XMdp dp dp VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror diode, small so that XMup loads xo little
+XMdn dn dn VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMdp
+XMup xo dp VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u $ twice the diode, 200 uA into xo
+XMrn rn dn VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half copy of the q1n branch, for power
+XMrd rn rn VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ NMOS mirror diode at 50 uA
+XMdw xo rn VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=0.76u $ four times the diode, 200 uA out of xo
+* The capacitor breaks the cell's DC loop through FO, the MS flop and the three latches. DC-coupled, that loop
+* has so much gain at a balanced clock that pll_top's operating point fails.
+XCfc xf xo cap_cmim w=10u l=10u $ 150 fF, fifty times the inverter input; top plate on the floating node
+XMf1n f1 xf VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, a light load on xo
+XMf1p f1 xf VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMf1n
+XRff f1 xf VSS rhigh w=0.5u l=7.4u b=0 $ 20 kohm: 3 ns with XCfc settles the start, and a divide-by-three period moves xf under 0.1 V
+XMf2n f2 f1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ trips below f1, so FO rests low while Q1 stands still
+XMf2p f2 f1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as wide as XMf2n for the low trip point
+XMf3n f3 f2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ taper of about two
+XMf3p f3 f2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u $ as XMf3n
 XMf4n FO f3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u $ cell 2 FIN (about 15 fF), the MS flop and 20 um of route
 XMf4p FO f3 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=0.76u $ as XMf4n
+Cwct ct VSS 1f
+Cwdp dp VSS 1f
+Cwdn dn VSS 1f
+Cwrn rn VSS 1f
+Cwxo xo VSS 1f
 Cwxf xf VSS 1f
 Cwf1 f1 VSS 1f
 Cwf2 f2 VSS 1f
@@ -146,6 +162,9 @@ XMt6 tb FO VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u
 XMt7 tq ty VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ stage 3
 XMt8 tq FO tc VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMt9 tc ty VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* With MS high, Q1 low and Q2 and Qo high the cell holds itself (Q1 never rises, so FO never clocks MS low). A
+* weak pull-up on tq lets MS fall while FO rests low, at power-up and in the operating point (doc/notes/cml-10).
+XMtk tq VSS VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 0.5 uA, 25 mV/ns on tq
 XMt10n MODOUT tq VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PFD FB input and 150 um of route
 XMt10p MODOUT tq VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u $ as XMt10n
 XMms1n ms tq VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ taps the flop node, not the loaded MODOUT
