@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import divider
+import quad
 import make_cases as mc
 import spicerun as sr
 from measure import MeasureError
@@ -103,3 +104,35 @@ def test_fbc_pulse_missing_or_doubled_fails(wave):
     assert not r["ok"] and "never fell" in r["why"]
     with pytest.raises(KeyError):
         divider.check_wave({k: v for k, v in d.items() if k != "v(fbc)"}, 30, VDD, False)
+
+
+# ---------------------------------------------------------------- decks and drive tables
+def test_deck_carries_the_aid_and_the_bench_tail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (text, folder, _, _), meta = divider.job(3.875e9, 31, VDD, False, 0.19, 87.6)
+    assert sr.OP_AID in text.splitlines()
+    assert "Ibn vdd nrep dc 100u" in text and "xbias" not in text
+    assert "Vtp tp 0 sin(1.2 0.19000 3875000000.0 0 0 0)" in text
+    assert "Vtn tn 0 sin(1.2 0.19000 3875000000.0 0 0 180)" in text
+    assert "Rtp tp outp 87.6" in text
+    assert folder == tmp_path / "divider" / "f3.875_n31" and meta[:3] == (3.875e9, 31, False)
+
+
+def test_bias_deck_takes_vbn_from_the_bias_block(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (text, _, _, _), _ = divider.job(4.266e9, 30, VDD, False, 0.11, 90.9, bias=True)
+    assert sr.OP_AID in text.splitlines()
+    assert "xbias vdd 0 irefcp irefvco vbn vmid bias" in text
+    assert ".subckt bias " in text and "Ibn vdd nrep" not in text
+    assert divider.VCO_DIODE in text
+
+
+def test_drive_tables():
+    assert divider.tank("ss") == quad.TANK["ss"]
+    assert divider.tank("ff_hot_low") == (0.1930, 84.8)
+    assert divider.landing("ff_hot_low") == (3, 0.619)
+    assert divider.landing("tt") == quad.LANDING["tt"]
+    with pytest.raises(sr.SimError):
+        divider.tank("nowhere")
+    with pytest.raises(sr.SimError):
+        divider.landing("nowhere")
