@@ -260,6 +260,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="feedback divider chain behind cmlbuf d")
     parser.add_argument("--bias", action="store_true",
                         help="VBN from the bias block, and the drive at the tank's amplitude on its IREF_VCO")
+    parser.add_argument("--no-sweep", action="store_true", help="the listed points only, no fmax sweep")
     args = parser.parse_args(argv)
     c = sr.corner()
     vdd = c["vdd"]
@@ -312,7 +313,7 @@ def main(argv=None):
 
     # fmax sweep above the highest listed point, two frequencies at a time, until a failure
     fmax = max(FREQS) if all(res[(f, n, False)]["ok"] for f in FREQS for n in (30, 31)) else 0.0
-    if fmax:
+    if fmax and not args.no_sweep:
         f = max(FREQS) + FSTEP
         while f <= FSWEEP_MAX + 1:
             batch = [f, f + FSTEP]
@@ -330,7 +331,7 @@ def main(argv=None):
             if stop:
                 break
             f += 2 * FSTEP
-    print(f"fmax_ghz = {fmax / 1e9:.3f}")
+    print(f"fmax_ghz = {fmax / 1e9:.3f}" + ("   (lower bound, no sweep)" if args.no_sweep else ""))
 
     r = res[(3.875e9, 31, False)]
     if "cm_div" in r:
