@@ -59,3 +59,19 @@ load, keeps its speed at every corner, and the inverters behind it then see a fu
 must then show the chain dividing right to 1.05 times the fastest band at ss_cold and at ss with the bias block's
 VBN. The divider bench should pass `op_aid=True` (or add `spicerun.OP_AID`) as the loop benches do, which moves
 no figure at tt (`doc/runs/top_op_tt.md`).
+
+**Fix.** The FO converter is a differential stage on a unit VBN tail with PMOS and NMOS mirror loads, whose
+rail-to-rail output is AC-coupled into the self-biased inverter and three inverters
+(`doc/notes/cml-10-fo-converter-on-a-tail.md`). Every deck of the divider bench carries `spicerun.OP_AID`, and
+`--bias` takes VBN and the tank amplitude from the bias block. The table gives the divider bench at ss_cold with
+the bias block's own currents (`doc/runs/crossings_divider.md` section 5, schematic).
+
+| figure | constant-gm bias | replica bias |
+|---|---|---|
+| unit CML tail (uA), drive amplitude a side (V) | 68.16, 0.1136 | 91.19, 0.1583 |
+| N = 30 and 31 at 3.75, 3.875, 4.063 (fastest band) and 4.266 GHz (1.05 x) | right | right |
+| N = 30 and 31 at 4.4 GHz | right | right |
+| fmax (GHz) | 4.600 | 4.400 or more (sweep stopped) |
+| div23_cml power at 3.875 GHz, N = 31 (mW) | 1.868 | 1.909 |
+
+The cell takes 2.639 mW at tt against 2.442 mW before (`doc/runs/divider_tt.md`).

@@ -110,6 +110,66 @@ The following table gives the time of each run at its crossing.
 
 The sweep above 4.4 GHz runs until the chain fails, so the bench runs longest where the chain is fastest.
 
-## 5. Not run
+## 5. Runs with the FO converter on a VBN tail
 
-The divider bench was not run with mismatch, and the crossings were not run on pll_top.
+div23_cml's FO converter is now a differential stage on a VBN tail (note cml-10), and every deck of the bench
+carries the solver aid. With `--bias` the bench takes VBN from the bias block, with its outputs loaded as in
+pll_top, and first runs the VCO and coil at the 3.875 GHz landing on the bias block's own IREF_VCO and VBN. The
+tank's amplitude from that run drives the divider decks. The drive tables of the crossings and their fastest
+bands are now in the bench (`divider.CROSSING_TANK`, `divider.FASTEST_BAND`), and every run adds a point at
+1.05 times the fastest band. The commands were run from the root of the worktree on 2026-12-23, one ngspice
+process a run.
+
+    SIGNOFF_DIR=/tmp/runs/divider/ss_cold_bias CORNER=ss_cold BENCH_WORKERS=1 python3 benches/divider.py --bias
+    SIGNOFF_DIR=/tmp/runs/divider/ss_cold_bias2 CORNER=ss_cold BENCH_WORKERS=1 python3 benches/divider.py --bias
+    SIGNOFF_DIR=/tmp/runs/divider/ff_hot_low_bias2 CORNER=ff_hot_low BENCH_WORKERS=1 python3 benches/divider.py --bias --no-sweep
+
+The first run used the constant-gm bias block (spice/bias.sp as last changed in f85c826) in the tree of
+1b68171. The other two used the bias block with the CML load replica loop and the V/R IREF_VCO (spice/bias.sp of
+2595631), in the tree of 137e083 and 343fa58, which differ only by the bench's `--no-sweep` option. The
+second run was stopped by hand at 21:12 UTC after its listed points, during the fmax sweep, so its fmax is a
+lower bound. The ff_hot_low run had not ended when this record was written, because its deck with quadgen
+was still running. Its figures were read from the saved waveforms of its ten finished decks with the bench's
+own check, as in the command below for ss_cold. Its clock swing, power and FBC figures are those of its
+3.875 GHz, N = 31 deck and its fastest-band decks. The second ss_cold run's clock swing and power were read afterwards from the saved waveform of the 3.875 GHz, N = 31
+deck with the bench's own check.
+
+    python3 -c "import sys; sys.path.insert(0, 'benches'); import divider; r = divider.check('/tmp/runs/divider/ss_cold_bias2/divider/f3.875_n31', 3.875e9, 31, 1.14, False); print('%.4f %.3f %.4f' % (r['swing_div'], r['p_div_mw'], r['cm_div']))"
+
+The runs' times and status are in the next table.
+
+| run | ss_cold, constant-gm bias | ss_cold, replica bias | ff_hot_low, replica bias |
+|---|---|---|---|
+| start and end (UTC) | 20:31, 20:49 | 20:49, 21:12 | 21:12, not ended at 21:38 |
+| exit status         | 0            | stopped (143) | not ended (quadgen deck running) |
+
+The following table gives the results. All figures are schematic figures.
+
+| figure | ss_cold, constant-gm bias | ss_cold, replica bias | ff_hot_low, replica bias |
+|---|---|---|---|
+| IREF_VCO from the bias block (uA)            | 64.12  | 87.85  | 105.48 |
+| unit CML tail at VBN, drain 0.3 V (uA)        | 68.16  | 91.19  | 99.92 |
+| VBN (V)                                       | 0.6762 | 0.7250 | 0.7081 |
+| tank at the landing, band and VTUNE (V)       | 1, 0.557 | 1, 0.557 | 3, 0.619 |
+| tank frequency (GHz)                          | 3.90611 | 3.91452 | 3.91071 |
+| drive amplitude a side (V)                    | 0.1136 | 0.1583 | 0.2032 |
+| N = 30 and 31 at 3.75 and 3.875 GHz           | right  | right  | right |
+| N = 30 and 31 at the fastest band             | right (4.063 GHz) | right (4.063 GHz) | right (4.173 GHz) |
+| N = 30 and 31 at 1.05 x the fastest band      | right (4.266 GHz) | right (4.266 GHz) | right (4.382 GHz) |
+| N = 30 and 31 at 4.4 GHz                      | right  | right  | right |
+| fmax (GHz)                                    | 4.600 (fails at 4.8 GHz, 33 counts for 31) | 4.400 or more | 4.400 or more (no sweep) |
+| FBC high, least at 3.875 GHz / fastest band (ns) | 2.0295 / 1.9350 | 2.0295 / 1.9350 | 2.0468 / 1.8993 |
+| clock swing a side at div23_cml (V)           | 0.0998 | 0.1558 | 0.1589 |
+| div23_cml power at 3.875 GHz, N = 31 (mW)     | 1.868  | 1.909 | 2.598 |
+
+At ss_cold the chain now divides right up to 1.05 times the fastest band with either bias block, where the
+self-biased converter counted 35 for 31 at 4.06 GHz with the constant-gm currents (section 3). With the
+constant-gm block the clock reaches div23_cml with 0.0998 V a side and the chain still divides to 4.6 GHz.
+At ff_hot_low with the replica bias the chain divides right at every listed point, up to 1.05 times the
+fastest band and 4.4 GHz.
+
+## 6. Not run
+
+The divider bench was not run with mismatch, and the crossings were not run on pll_top. After the FO converter
+changed, ss_bcs and ff_wcs were not run again, ff_hot_low was not run on the constant-gm bias block, and the
+ff_hot_low run on the replica bias skipped the fmax sweep to save time.

@@ -2,72 +2,35 @@
 
 ## 1. Run
 
-    CORNER=ff BENCH_WORKERS=1 python3 benches/divider.py
+    SIGNOFF_DIR=/tmp/runs/divider/ff CORNER=ff BENCH_WORKERS=1 python3 benches/divider.py --no-sweep
 
-The run started on 2026-12-22 at 05:40 UTC and exited with status 0 after 1203 s of wall time, one ngspice
-process at a time on a machine shared with other benches. The corner is ff models at 1.26 V and -40 C with bcs
-resistors and capacitors, from the stand-alone header of `benches/spicerun.py`. Every figure is a schematic
-figure.
+The run was made on 2026-12-23 from the root of the worktree with the tree as committed in 343fa58. It started
+at 21:19 UTC and had not ended at 21:38, when its deck with quadgen was still running. The figures below were
+read from the saved waveforms of its ten finished decks with the bench's own check.
 
-A sine on each tank side (0.2146 V, the corner's fundamental from `doc/runs/quad_tank.md`) drives cmlbuf
-through 87.5 ohm, the tank's resistance a side. Cmlbuf clocks div23_cml, and cells 2 to 4 are div23_tspc. FBC
-is cell 4's MODOUT through sg13g2_inv_1 and sg13g2_inv_2, with 1 fF between them and 40 fF on FBC as in
-pll_top, and FB carries 30 fF. Cells 2 to 4 and the two inverters are powered through a 200 ps ramp, because
-the TSPC loops have no unique operating point. Each point is a transient of 7.5 FB periods at 50 steps an
-input period. Counts, levels and FBC are read over the three FB periods after the second. FBC's offset is FB's
-rising edge less the last FBC rising edge before it, both at vdd/2, and its high time runs from that edge to
-FBC's next falling edge. The 3.875 GHz point is the top of the landing range, and the fastest band (4.216 GHz)
-is the top of band 0 over the tuning window in the vco bench records. fmax is the last 0.2 GHz sweep point at
-which it and every lower point divide right for both N.
+    python3 -c "import sys, pathlib; sys.path.insert(0, 'benches'); import divider; [print(d.name, divider.check(d, float(d.name[1:6]) * 1e9, int(d.name.split('_n')[1]), 1.26, False)) for d in sorted(pathlib.Path('/tmp/runs/divider/ff/divider').glob('f*_n3?'))]"
+
+The corner is ff models at 1.26 V and -40 C with bcs resistors and capacitors, from the stand-alone header of
+`benches/spicerun.py`. Every figure is a schematic figure. The bench is that of `doc/runs/divider_tt.md`, with a
+sine of 0.2146 V a side through 87.5 ohm, the fastest band at 4.216 GHz and the margin point at 4.427 GHz. Every
+deck carries the solver aid. The fmax sweep was left out to save time, so fmax is known only to be 4.4 GHz or
+more. The last record with the self-biased converter gave 6.800 GHz (`git show 3539a89:doc/runs/divider_ff.md`).
 
 ## 2. Results
 
-Both ratios are right at every listed point, and the divider works up to fmax = 6.800 GHz (7.000 GHz with the
-former 0.4 V drive). At 3.875 GHz and N = 31 the clock at div23_cml has a common mode of 0.8757 V and 0.1826 V
-a side, div23_cml takes 3.019 mW, and quadgen's clock common mode from its own cmlbuf is 0.8765 V.
+Both ratios are right at every listed point. The following table gives the figures of each point.
 
-FBC's figures at each point, in steady division, are listed below.
+| input (GHz) | N | counts | FBC high (ns) | div23_cml power (mW) | clock swing a side (V) |
+|---|---|---|---|---|---|
+| 3.750 | 30 | 30, 30, 30 | 2.1165 | 3.214 | 0.1874 |
+| 3.750 | 31 | 31, 31, 31 | 2.1184 | 3.197 | 0.1876 |
+| 3.875 | 30 | 30, 30, 30 | 2.0477 | 3.225 | 0.1829 |
+| 3.875 | 31 | 31, 31, 31 | 2.0495 | 3.209 | 0.1834 |
+| 4.216 | 30 | 30, 30, 30 | 1.8807 | 3.258 | 0.1716 |
+| 4.216 | 31 | 31, 31, 31 | 1.8825 | 3.240 | 0.1720 |
+| 4.400 | 30 | 30, 30, 30 | 1.8013 | 3.276 | 0.1659 |
+| 4.400 | 31 | 31, 31, 31 | 1.8031 | 3.257 | 0.1656 |
+| 4.427 | 30 | 30, 30, 30 | 1.7902 | 3.278 | 0.1652 |
+| 4.427 | 31 | 31, 31, 31 | 1.7920 | 3.260 | 0.1651 |
 
-| input (GHz) | N | FBC high (ns) | FBC ahead of FB (ns) | in input periods |
-|---|---|---|---|---|
-| 3.750 | 30 | 2.117 | 3.415 | 12.81 |
-| 3.750 | 31 | 2.118 | 3.417 | 12.81 |
-| 3.875 | 30 | 2.048 | 3.294 | 12.77 |
-| 3.875 | 31 | 2.049 | 3.297 | 12.77 |
-| 4.216 | 30 | 1.881 | 3.002 | 12.66 |
-| 4.216 | 31 | 1.882 | 3.005 | 12.67 |
-| 4.400 | 30 | 1.801 | 2.864 | 12.60 |
-| 4.400 | 31 | 1.803 | 2.866 | 12.61 |
-
-## 3. Output as printed
-
-```
-drive_amp_v = 0.2146
-drive_r_ohm = 87.5
-# 3.750GHz N=30: counts [30, 30, 30], FB -0.024..1.290 V, FBC high 2.117 ns, ahead of FB 3.415..3.415 ns (12.81..12.81 input periods)
-# 3.750GHz N=31: counts [31, 31, 31], FB -0.025..1.291 V, FBC high 2.118 ns, ahead of FB 3.417..3.417 ns (12.81..12.81 input periods)
-# 3.875GHz N=30: counts [30, 30, 30], FB -0.025..1.291 V, FBC high 2.048 ns, ahead of FB 3.294..3.294 ns (12.77..12.77 input periods)
-# 3.875GHz N=31: counts [31, 31, 31], FB -0.024..1.291 V, FBC high 2.049 ns, ahead of FB 3.297..3.297 ns (12.77..12.77 input periods)
-# 3.875GHz N=31 (with quadgen): counts [31, 31, 31], FB -0.025..1.291 V, FBC high 2.049 ns, ahead of FB 3.297..3.297 ns (12.77..12.77 input periods)
-# 4.216GHz N=30: counts [30, 30, 30], FB -0.025..1.291 V, FBC high 1.881 ns, ahead of FB 3.002..3.002 ns (12.66..12.66 input periods)
-# 4.216GHz N=31: counts [31, 31, 31], FB -0.025..1.291 V, FBC high 1.882 ns, ahead of FB 3.005..3.005 ns (12.67..12.67 input periods)
-# 4.400GHz N=30: counts [30, 30, 30], FB -0.025..1.291 V, FBC high 1.801 ns, ahead of FB 2.864..2.864 ns (12.60..12.60 input periods)
-# 4.400GHz N=31: counts [31, 31, 31], FB -0.025..1.291 V, FBC high 1.803 ns, ahead of FB 2.866..2.866 ns (12.61..12.61 input periods)
-divides_3750mhz = 1
-divides_3875mhz = 1
-divides_4400mhz = 1
-fbc_high_min_ns_3875 = 2.0477
-fbc_ahead_min_ns_3875 = 3.2943
-fbc_ahead_max_ns_3875 = 3.2967
-fbc_high_min_ns_fastest = 1.8807
-fbc_ahead_min_ns_fastest = 3.0023
-fbc_ahead_max_ns_fastest = 3.0047
-fastest_band_ghz = 4.216
-# first failing sweep point 7.00 GHz: counts [31, 31, 31] (expected 30)
-fmax_ghz = 6.800
-cm_div_v = 0.8757
-swing_div_v = 0.1826
-p_div_cml_mw = 3.019
-# FO levels -0.047..1.324 V, FB levels -0.024..1.291 V
-cm_quad_v = 0.8765
-```
+At 3.875 GHz and N = 31 div23_cml takes 3.209 mW, against 3.019 mW with the self-biased converter.
