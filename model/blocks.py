@@ -22,7 +22,7 @@ import spicerun as sr  # noqa: E402
 FREF          = 125e6
 TREF          = 1 / FREF
 WINDOW_EDGE   = 0.25          # V from each rail, where VWIN stays low
-W_COUNT       = 128           # reference cycles a band-search count
+W_COUNT       = 256           # reference cycles a band-search count
 N_VALUES      = (30, 31)
 BANDS         = 8
 ICP_CODE      = 1

@@ -19,6 +19,7 @@ module lockdet
   logic [COUNT_BITS-1:0] count_prev;
   logic                  slip;
   logic [4:0]            vwin_run;
+  logic [6:0]            blank;
   logic [4:0]            window;
   logic [3:0]            good_windows;
 
@@ -37,12 +38,27 @@ module lockdet
   end
 
   // ---------------------------------------------------------------------------
+  // VWIN blanking after the pump is enabled
+  // ---------------------------------------------------------------------------
+  // A release with FB up to 1.7 ns early while the PFD still holds UP pulls VCP
+  // beyond the window for up to 23 cycles, so VWIN is not counted in the first
+  // VWIN_BLANK cycles of a run. A loop at a rail is still caught 16 cycles later.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      blank <= '0;
+    else if (!run)
+      blank <= '0;
+    else if (blank != 7'(VWIN_BLANK))
+      blank <= blank + 1'b1;
+  end
+
+  // ---------------------------------------------------------------------------
   // VWIN high on 16 consecutive cycles
   // ---------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       vwin_run <= '0;
-    else if (!run || !vwin)
+    else if (!run || !vwin || blank != 7'(VWIN_BLANK))
       vwin_run <= '0;
     else if (vwin_run != 5'(VWIN_CYCLES))
       vwin_run <= vwin_run + 1'b1;

@@ -23,11 +23,12 @@ package pll_ctrl_pkg;
   // ---------------------------------------------------------------------------
   localparam int BIAS_CYCLES    = 125;
   localparam int SETTLE_CYCLES  = 32;
-  localparam int COUNT_CYCLES   = 128;
+  localparam int COUNT_CYCLES   = 256;
   localparam int ACQUIRE_CYCLES = 1250;
   localparam int WINDOW_CYCLES  = 32;
   localparam int LOCK_WINDOWS   = 8;
   localparam int VWIN_CYCLES    = 16;
+  localparam int VWIN_BLANK     = 64;
 
   // ---------------------------------------------------------------------------
   // Band search

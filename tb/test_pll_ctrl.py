@@ -8,7 +8,7 @@ from harness import (AUTO_BAND, BAND, CAL_FAIL, COUNT_HI, CTRL, DIV, ENABLE, ERR
                      RELOCK, ST_ACQUIRE, ST_BIAS, ST_LOCKED, ST_PARK, ST_RETRY, ST_SEARCH, STATUS, TAIL_EN,
                      LoopBench, f_mid, load_params, lock, shifted)
 
-W = 128
+W = 256
 FREF = 125e6
 LOCK_LIMIT_US = 20.0
 
@@ -28,7 +28,7 @@ def nearest_bands(params, n, tail="filter"):
     return {b for b, d in distance.items() if d <= best + 1.0}
 
 
-async def watch_search(bench, limit_us=8.0):
+async def watch_search(bench, limit_us=14.0):
     """Read COUNT after every count of the search; return [(band, count, expected)]."""
     trials = []
     last = None
@@ -232,7 +232,7 @@ async def vwin_debounce(dut):
 async def acquire_timeout(dut):
     bench = LoopBench(dut, "acquire_timeout", load_params())
     await bench.power_up()
-    acquired = await bench.until(lambda: int(dut.cp_en.value), 10.0)
+    acquired = await bench.until(lambda: int(dut.cp_en.value), 14.0)
     bench.check("search ends in ACQUIRE", acquired)
     t_acquire = bench.now_ps()
 
@@ -270,7 +270,7 @@ async def reset_fb_absent(dut):
     await bench.cycles(10)
     await bench.release()
 
-    parked = await bench.until(lambda: int(dut.cal_fail.value), 10.0)
+    parked = await bench.until(lambda: int(dut.cal_fail.value), 14.0)
     await bench.cycles(70)
     status = await bench.status()
     bench.check("search with FB absent ends in cal_fail", parked and status & CAL_FAIL, f"status {status:#04x}")
@@ -306,13 +306,14 @@ async def calfail_case(dut, name, params, via_rail, limit_us=40.0):
 @cocotb.test(timeout_time=200, timeout_unit="us")
 async def calfail_beyond_top_band(dut):
     """Band 000 reaches only 3.865 GHz at the rail against 3.875 GHz: VCP rails, FB slips once
-    in about 387 REF cycles, and the search count is within 3 of target."""
+    in about 387 REF cycles, and the search count is within 3 of target. The tuning range is cut
+    to 15 % so that band 000 at VMID is less than 3 counts of 15 MHz below the target."""
     base = load_params()
     params = shifted(base, 0.0)
     for tail in lock.TAILS:
         table = base["f_hz"][tail]
         mid = table[:, [3]]
-        params["f_hz"][tail] = mid + 0.4 * (table - mid)
+        params["f_hz"][tail] = mid + 0.15 * (table - mid)
     top = lock.vco_frequency(params, "filter", 0, base["vtune_v"][-1])
     params = shifted(params, 3.865e9 - top)
     await calfail_case(dut, "calfail_beyond_top_band", params, via_rail=True)

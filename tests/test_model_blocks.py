@@ -1,6 +1,7 @@
 # ======================================================================================================================
 # test_model_blocks.py  Measurements behind the block figures
 # ======================================================================================================================
+import re
 import sys
 from pathlib import Path
 
@@ -89,9 +90,15 @@ def test_nearest_band_step_and_residual():
     assert bl.nearest_band(fmid, 3.875e9) == 2
     assert bl.band_step(fmid, 2) == pytest.approx(60e6)
     assert bl.band_step(fmid, 0) == pytest.approx(50e6)
-    assert bl.residual(fmid, 2, 31) == pytest.approx(30e6 + 31 * 125e6 / 128)
+    assert bl.residual(fmid, 2, 31) == pytest.approx(30e6 + 31 * 125e6 / 256)
     with pytest.raises(bl.BlockError):
         bl.band_step([3.8e9, 3.9e9], 0)
+
+
+def test_count_length_matches_the_rtl():
+    package = (Path(__file__).resolve().parent.parent / "rtl" / "pll_ctrl_pkg.sv").read_text()
+    found = re.findall(r"localparam int COUNT_CYCLES\s*=\s*(\d+);", package)
+    assert found == [str(bl.W_COUNT)]
 
 
 def test_curve_at_interpolates_and_reaches_a_little():
@@ -119,7 +126,7 @@ def test_landing_points_hold_edges_vmid_and_brackets():
     fmid = [4.0e9 - 50e6 * b for b in range(8)]
     pts = bl.landing_points(fmid, 2, 31, VDD)
     assert pts[0] == 0.25 and pts[-1] == 0.95 and 0.6 in pts
-    r = 25e6 + 31 * 125e6 / 128
+    r = 25e6 + 31 * 125e6 / 256
     for end in (0.6 - r / bl.KVCO_GUESS[0], 0.6 + r / bl.KVCO_GUESS[1]):
         assert any(abs(p - (end - bl.BRACKET)) < 1e-4 for p in pts)
         assert any(abs(p - (end + bl.BRACKET)) < 1e-4 for p in pts)

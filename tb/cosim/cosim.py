@@ -18,10 +18,10 @@ VVP = "pll_ctrl_cosim.vvp"
 DECK = "pll_ctrl_cosim.cir"
 REF_PERIOD_NS = 8.0
 
-# Known answers with FBC steady at fref: every count reads 128, so the search
+# Known answers with FBC steady at fref: every count reads 256, so the search
 # clears all three bits, counts band 000 as the untried neighbour and keeps
 # band 100 (the first count at zero distance).
-EXPECT_SEARCH_CYCLES = 4 * (32 + 128) + 2
+EXPECT_SEARCH_CYCLES = 4 * (32 + 256) + 2
 EXPECT_LOCK_CYCLES = 8 * 32 + 1
 EXPECT_LEVELS = dict(vforce_end=0, b2_end=1, b1_end=0, b0_end=0, p3_end=1, p0_end=1, icp0_end=1,
                      cal_fail_end=0)
