@@ -19,9 +19,10 @@ module lockdet
   logic [COUNT_BITS-1:0] count_prev;
   logic                  slip;
   logic [4:0]            vwin_run;
-  logic [6:0]            blank;
   logic [4:0]            window;
   logic [3:0]            good_windows;
+
+  logic [6:0]            blank;
 
   // ---------------------------------------------------------------------------
   // Slip detection
