@@ -37,11 +37,11 @@ set bus_inputs [get_ports {we addr[*] wdata[*]}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X  [get_ports {ref_clk rst_n we addr[*] wdata[*]}]
 set_driving_cell -lib_cell sg13g2_inv_2 -pin Y  [get_ports fbc]
-set_driving_cell -lib_cell sg13g2_inv_1 -pin Y  [get_ports vwin]
+set_driving_cell -lib_cell sg13g2_inv_1 -pin Y  [get_ports {vwin amp_hi}]
 
-# route from the divider and from the pump's window comparator
+# route from the divider, the pump's window comparator and the amplitude comparator
 set_load 0.040 [get_ports fbc]
-set_load 0.020 [get_ports vwin]
+set_load 0.020 [get_ports {vwin amp_hi}]
 
 # fb has no load in pll_ctrl and is left unconstrained
 
@@ -60,7 +60,7 @@ set_output_delay -clock ref -min 0.000 [get_ports rdata[*]]
 # --------------------------------------------------------------------------------------------------------------------
 # The controls are static levels, so each must only settle within the REF cycle that sets it. Loads are the gates
 # each drives at 1.8 fF/um of width (sg13_lv_nmos, on) plus 200 um of route at 0.2 fF/um.
-set controls [get_ports {p[*] band[*] icp[*] tail_en cp_en vforce locked lol cal_fail}]
+set controls [get_ports {p[*] band[*] icp[*] amp[*] tail_en cp_en vforce locked lol cal_fail}]
 set_output_delay -clock ref -max 0.000 $controls
 set_output_delay -clock ref -min 0.000 $controls
 
@@ -70,6 +70,8 @@ set_load 0.200 [get_ports band[1]]
 set_load 0.365 [get_ports band[2]]
 set_load 0.905 [get_ports tail_en]
 set_load 0.050 [get_ports icp[*]]
+# the amplitude cell's trim code is taken as a load like the pump's code inputs until that cell is drawn
+set_load 0.050 [get_ports amp[*]]
 set_load 0.070 [get_ports cp_en]
 set_load 0.075 [get_ports vforce]
 set_load 0.020 [get_ports {locked lol cal_fail rdata[*]}]
@@ -94,3 +96,9 @@ set_false_path -hold -from [get_ports rst_n]
 set_input_delay 0 -clock ref [get_ports vwin]
 set_max_delay [expr {$ref_period / 2}] -ignore_clock_latency -from [get_ports vwin]
 set_false_path -hold -from [get_ports vwin]
+
+# amp_hi comes from the amplitude comparator with no relation to REF and, like vwin, reaches only the first flop
+# of its own two-flop synchroniser.
+set_input_delay 0 -clock ref [get_ports amp_hi]
+set_max_delay [expr {$ref_period / 2}] -ignore_clock_latency -from [get_ports amp_hi]
+set_false_path -hold -from [get_ports amp_hi]

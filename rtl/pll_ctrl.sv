@@ -16,6 +16,7 @@ module pll_ctrl
   // clocks the counter. The pin keeps pll_top's interface.
   input  logic       fb,
   input  logic       vwin,
+  input  logic       amp_hi,
 
   input  logic       we,
   input  logic [2:0] addr,
@@ -25,6 +26,7 @@ module pll_ctrl
   output logic [3:0] p,
   output logic [2:0] band,
   output logic [1:0] icp,
+  output logic [2:0] amp,
   output logic       tail_en,
   output logic       cp_en,
   output logic       vforce,
@@ -38,6 +40,9 @@ module pll_ctrl
   logic                  enable;
   logic                  auto_band;
   logic                  relock;
+  logic                  auto_amp;
+  logic                  amp_write;
+  logic [2:0]            amp_written;
   logic [2:0]            band_set;
   logic                  restart;
   logic                  lol_clear;
@@ -49,6 +54,7 @@ module pll_ctrl
   logic                  vwin_high;
   logic                  lol_event;
   logic [1:0]            vwin_sync;
+  logic [1:0]            amp_sync;
 
   // ---------------------------------------------------------------------------
   // Reset release on REF
@@ -74,6 +80,16 @@ module pll_ctrl
   end
 
   // ---------------------------------------------------------------------------
+  // AMP_HI synchroniser
+  // ---------------------------------------------------------------------------
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n)
+      amp_sync <= 2'b00;
+    else
+      amp_sync <= {amp_sync[0], amp_hi};
+  end
+
+  // ---------------------------------------------------------------------------
   // Blocks
   // ---------------------------------------------------------------------------
   regs u_regs (
@@ -90,6 +106,9 @@ module pll_ctrl
     .p          (p),
     .band_set   (band_set),
     .icp        (icp),
+    .auto_amp   (auto_amp),
+    .amp_write  (amp_write),
+    .amp_written(amp_written),
     .restart    (restart),
     .lol_clear  (lol_clear),
     .state      (state),
@@ -98,6 +117,7 @@ module pll_ctrl
     .cal_fail   (cal_fail),
     .fb_alive   (fb_alive),
     .band       (band),
+    .amp        (amp),
     .count_last (count_last)
   );
 
@@ -106,6 +126,10 @@ module pll_ctrl
     .rst_n      (ref_rst_n),
     .enable     (enable),
     .auto_band  (auto_band),
+    .auto_amp   (auto_amp),
+    .amp_write  (amp_write),
+    .amp_written(amp_written),
+    .amp_high   (amp_sync[1]),
     .relock     (relock),
     .restart    (restart),
     .lol_clear  (lol_clear),
@@ -116,6 +140,7 @@ module pll_ctrl
     .lol_event  (lol_event),
     .state      (state),
     .band       (band),
+    .amp        (amp),
     .vforce     (vforce),
     .cp_en      (cp_en),
     .locked     (locked),

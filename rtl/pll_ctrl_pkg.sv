@@ -30,6 +30,10 @@ package pll_ctrl_pkg;
   localparam int VWIN_CYCLES    = 16;
   localparam int VWIN_BLANK     = 64;
 
+  // AMP_SETTLE is the amplitude cell's settle time after a code change, taken
+  // as 48 cycles (384 ns) until that cell is characterised.
+  localparam int AMP_SETTLE     = 48;
+
   // ---------------------------------------------------------------------------
   // Band search
   // ---------------------------------------------------------------------------
@@ -47,8 +51,10 @@ package pll_ctrl_pkg;
   localparam logic [2:0] ADDR_STATUS   = 3'd4;
   localparam logic [2:0] ADDR_COUNT_LO = 3'd5;
   localparam logic [2:0] ADDR_COUNT_HI = 3'd6;
+  localparam logic [2:0] ADDR_AMP      = 3'd7;
 
   localparam logic [4:0] DIV_RESET = 5'd31;
   localparam logic [1:0] ICP_RESET = 2'd1;
+  localparam logic [2:0] AMP_RESET = 3'd4;
 
 endpackage

@@ -21,6 +21,9 @@ module regs
   output logic [3:0]            p,
   output logic [2:0]            band_set,
   output logic [1:0]            icp,
+  output logic                  auto_amp,
+  output logic                  amp_write,
+  output logic [2:0]            amp_written,
   output logic                  restart,
   output logic                  lol_clear,
 
@@ -30,6 +33,7 @@ module regs
   input  logic                  cal_fail,
   input  logic                  fb_alive,
   input  logic [2:0]            band,
+  input  logic [2:0]            amp,
   input  logic [COUNT_BITS-1:0] count_last
 );
 
@@ -39,6 +43,11 @@ module regs
 
   assign div_ok = wdata >= 8'd16 && wdata <= 8'd31;
   assign p      = div_n[3:0];
+
+  // A manual amplitude code goes to the sequencer's amp flops on the write
+  // edge itself, so that it takes effect as the other controls do.
+  assign amp_write   = we && addr == ADDR_AMP && !wdata[3];
+  assign amp_written = wdata[2:0];
 
   // ---------------------------------------------------------------------------
   // Write port
@@ -52,6 +61,7 @@ module regs
       div_n     <= DIV_RESET;
       band_set  <= 3'd0;
       icp       <= ICP_RESET;
+      auto_amp  <= 1'b1;
       err       <= 1'b0;
       restart   <= 1'b0;
       lol_clear <= 1'b0;
@@ -86,6 +96,10 @@ module regs
             if (wdata[4])
               err <= 1'b0;
           end
+          ADDR_AMP: begin
+            auto_amp <= wdata[3];
+            restart  <= wdata[3];
+          end
           default: ;
         endcase
       end
@@ -104,6 +118,7 @@ module regs
       ADDR_STATUS:   rdata = {state, err, fb_alive, cal_fail, lol, locked};
       ADDR_COUNT_LO: rdata = count_last[7:0];
       ADDR_COUNT_HI: rdata = {7'b0, count_last[8]};
+      ADDR_AMP:      rdata = {4'b0, auto_amp, amp};
       default:       rdata = 8'b0;
     endcase
   end

@@ -14,6 +14,10 @@ module seq
 
   input  logic                  enable,
   input  logic                  auto_band,
+  input  logic                  auto_amp,
+  input  logic                  amp_write,
+  input  logic [2:0]            amp_written,
+  input  logic                  amp_high,
   input  logic                  relock,
   input  logic                  restart,
   input  logic                  lol_clear,
@@ -26,6 +30,7 @@ module seq
 
   output state_t                state,
   output logic [2:0]            band,
+  output logic [2:0]            amp,
   output logic                  vforce,
   output logic                  cp_en,
   output logic                  locked,
@@ -37,8 +42,12 @@ module seq
   typedef enum logic [1:0] {
     PHASE_SETTLE,
     PHASE_COUNT,
-    PHASE_CHOOSE
+    PHASE_CHOOSE,
+    PHASE_AMP
   } phase_t;
+
+  // amp_high passes two synchroniser flops before it is read
+  localparam int AMP_TRIAL = AMP_SETTLE + 2;
 
   logic [10:0]           timer;
   phase_t                phase;
@@ -53,6 +62,7 @@ module seq
   logic [COUNT_BITS-1:0] best_distance;
   logic                  best_fast;
   logic [2:0]            step_band;
+  logic [1:0]            amp_bit;
   logic                  enter_search;
 
   // ---------------------------------------------------------------------------
@@ -106,6 +116,8 @@ module seq
       best_band     <= 3'd0;
       best_distance <= '1;
       best_fast     <= 1'b0;
+      amp           <= AMP_RESET;
+      amp_bit       <= 2'd2;
     end else begin
       timer <= timer + 1'b1;
 
@@ -129,6 +141,9 @@ module seq
         locked        <= 1'b0;
         cal_fail      <= 1'b0;
         band          <= auto_band ? 3'b100 : band_set;
+        // amp keeps the last calibrated code (4 after reset) through the band
+        // search, so the bands are counted at the tail current the loop will
+        // run at, and a relock puts no step on the tail.
       end else begin
         case (state)
           ST_RESET: begin
@@ -137,9 +152,31 @@ module seq
           end
 
           ST_SEARCH: begin
-            if (!auto_band) begin
-              state <= ST_ACQUIRE;
+            if (phase == PHASE_AMP) begin
+              // amplitude trial: keep the bit unless the peak is above the Vth replica
+              if (!auto_amp) begin
+                state <= ST_ACQUIRE;
+                timer <= '0;
+              end else if (timer == 11'(AMP_TRIAL - 1)) begin
+                timer <= '0;
+                if (amp_high)
+                  amp[amp_bit] <= 1'b0;
+                if (amp_bit == 2'd0) begin
+                  state <= ST_ACQUIRE;
+                end else begin
+                  amp[amp_bit - 2'd1] <= 1'b1;
+                  amp_bit             <= amp_bit - 2'd1;
+                end
+              end
+            end else if (!auto_band) begin
               timer <= '0;
+              if (auto_amp) begin
+                phase   <= PHASE_AMP;
+                amp     <= 3'b100;
+                amp_bit <= 2'd2;
+              end else begin
+                state <= ST_ACQUIRE;
+              end
             end else begin
               case (phase)
                 PHASE_SETTLE:
@@ -183,8 +220,14 @@ module seq
                     cal_fail <= 1'b1;
                     state    <= ST_PARK;
                   end else begin
-                    band  <= best_band;
-                    state <= ST_ACQUIRE;
+                    band <= best_band;
+                    if (auto_amp) begin
+                      phase   <= PHASE_AMP;
+                      amp     <= 3'b100;
+                      amp_bit <= 2'd2;
+                    end else begin
+                      state <= ST_ACQUIRE;
+                    end
                   end
                 end
               endcase
@@ -227,6 +270,9 @@ module seq
           default: ;
         endcase
       end
+
+      if (amp_write)
+        amp <= amp_written;
     end
   end
 

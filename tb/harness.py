@@ -21,12 +21,42 @@ PS = 1e-12
 REF_PERIOD_PS = 8000
 
 # register map
-CTRL, DIV, BAND, ICP, STATUS, COUNT_LO, COUNT_HI = range(7)
+CTRL, DIV, BAND, ICP, STATUS, COUNT_LO, COUNT_HI, AMP = range(8)
 ENABLE, AUTO_BAND, TAIL_EN, RELOCK = 1, 2, 4, 8
+AUTO_AMP = 8
 LOCKED, LOL, CAL_FAIL, FB_ALIVE, ERR = 1, 2, 4, 8, 16
 ST_RESET, ST_BIAS, ST_SEARCH, ST_ACQUIRE, ST_LOCKED, ST_RETRY, ST_PARK = range(7)
 
-OUTPUTS = ("p", "band", "icp", "tail_en", "cp_en", "vforce", "locked", "lol", "cal_fail", "rdata")
+OUTPUTS = ("p", "band", "icp", "amp", "tail_en", "cp_en", "vforce", "locked", "lol", "cal_fail", "rdata")
+
+# amplitude cell: 2A rises by a step a code, AMP_HI follows the code 47.5 REF cycles late (just inside
+# AMP_SETTLE, since the first synchroniser flop must take it 48 cycles after the code changed)
+AMP_BASE_V = 0.380
+AMP_STEP_V = 0.015
+AMP_LAG_CYCLES = 47
+
+
+def amp_threshold_above(code):
+    """Vth replica between code and code + 1: the calibration must end on code (-1 and 7 are the ends)."""
+    return AMP_BASE_V + AMP_STEP_V * (code + 0.5)
+
+
+class Amplitude:
+    """VCO amplitude against the trim code and the AMP_HI comparator."""
+
+    def __init__(self, threshold_v=amp_threshold_above(3), lag=AMP_LAG_CYCLES):
+        self.threshold_v = threshold_v
+        self.lag = lag
+
+    def volts(self, code):
+        return AMP_BASE_V + AMP_STEP_V * code
+
+    def high(self, codes):
+        """AMP_HI for the period after the last of codes, one a REF edge."""
+        if not codes:
+            return 0
+        code = codes[max(len(codes) - 1 - self.lag, 0)]
+        return int(self.volts(code) > self.threshold_v)
 
 
 def blocks_path():
@@ -68,6 +98,8 @@ class LoopBench:
         self._bad_run = 0
         self.retried = 0
         self.vwin_high_drives = 0
+        self.amplitude = Amplitude()
+        self.amp_codes = []
 
     # ---- set-up ----------------------------------------------------------------
     async def power_up(self):
@@ -76,6 +108,7 @@ class LoopBench:
         dut.fbc.value = 0
         dut.fb.value = 0
         dut.vwin.value = 0
+        dut.amp_hi.value = 0
         dut.we.value = 0
         dut.addr.value = STATUS
         dut.wdata.value = 0
@@ -142,7 +175,8 @@ class LoopBench:
                 self.retried = len(self.history)
             self.fbc_edges.extend(period.fbc)
             self._watch_lock(values["locked"], period, error)
-            cocotb.start_soon(self._drive(period))
+            self.amp_codes.append(values["amp"])
+            cocotb.start_soon(self._drive(period, self.amplitude.high(self.amp_codes)))
             await RisingEdge(dut.ref_clk)
 
     def _watch_lock(self, locked, period, error):
@@ -153,13 +187,14 @@ class LoopBench:
             self.check("lock never reported at a rail or with FB lost", False,
                        f"locked for 24 cycles with VCP {period.vcp:.3f} V, error {error}")
 
-    async def _drive(self, period):
+    async def _drive(self, period, amp_hi):
         dut = self.dut
         vwin = period.vwin
         if self.vwin_high_drives:
             self.vwin_high_drives -= 1
             vwin = 1
-        events = [(self.now_ps() + REF_PERIOD_PS // 2, dut.vwin, vwin)]
+        events = [(self.now_ps() + REF_PERIOD_PS // 2, dut.vwin, vwin),
+                  (self.now_ps() + REF_PERIOD_PS // 2, dut.amp_hi, amp_hi)]
         for t in period.fb:
             rise = round(t / PS)
             events += [(rise, dut.fb, 1), (rise + round(lock.FB_HIGH_S / PS), dut.fb, 0)]

@@ -34,6 +34,10 @@ TESTS = [
     "div_out_of_range",
     "fbc_offset_duty_45",
     "fbc_offset_duty_55",
+    "amp_between_codes",
+    "amp_top_code",
+    "amp_bottom_code",
+    "amp_manual",
     "lock_time_filter",
     "lock_time_fallback",
 ]

@@ -4,13 +4,14 @@
 import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
-from harness import (AUTO_BAND, BAND, CAL_FAIL, COUNT_HI, CTRL, DIV, ENABLE, ERR, FB_ALIVE, ICP, LOCKED, LOL,
-                     RELOCK, ST_ACQUIRE, ST_BIAS, ST_LOCKED, ST_PARK, ST_RETRY, ST_SEARCH, STATUS, TAIL_EN,
-                     LoopBench, f_mid, load_params, lock, shifted)
+from harness import (AMP, AUTO_AMP, AUTO_BAND, BAND, CAL_FAIL, COUNT_HI, CTRL, DIV, ENABLE, ERR, FB_ALIVE, ICP,
+                     LOCKED, LOL, RELOCK, ST_ACQUIRE, ST_BIAS, ST_LOCKED, ST_PARK, ST_RETRY, ST_SEARCH, STATUS,
+                     TAIL_EN, Amplitude, LoopBench, amp_threshold_above, f_mid, load_params, lock, shifted)
 
 W = 256
 FREF = 125e6
 LOCK_LIMIT_US = 20.0
+AMP_TRIAL_CYCLES = 48 + 2
 
 
 # ------------------------------------------------------------------------------
@@ -244,7 +245,10 @@ async def acquire_timeout(dut):
     status = await bench.status()
     bench.check("ACQUIRE times out after 1250 cycles", status & CAL_FAIL and 1250 <= waited <= 1360,
                 f"{waited:.0f} cycles, status {status:#04x}")
-    bench.check("VCP stayed in the window", not any(r["vwin"] for r in bench.history if r["cp_en"]))
+    # the first pull-in may leave the window within the VWIN blanking (note logic-07)
+    closed = [r for r in bench.history if r["cp_en"]]
+    bench.check("VCP stayed in the window after the blanking", not any(r["vwin"] for r in closed[64:]),
+                sum(r["vwin"] for r in closed[:64]))
     bench.check("parked, never locked", int(dut.vforce.value) == 1 and not any(r["locked"] for r in bench.history))
     bench.finish()
 
@@ -391,6 +395,8 @@ async def registers(dut):
                 await bench.read(CTRL) == ENABLE | AUTO_BAND | TAIL_EN | RELOCK)
     bench.check("DIV resets to 31", await bench.read(DIV) == 31)
     bench.check("ICP resets to 1", await bench.read(ICP) == 1)
+    amp = await bench.read(AMP)
+    bench.check("AMP resets to auto_amp and code 4", amp == AUTO_AMP | 4 and int(dut.amp.value) == 4, f"{amp:#04x}")
     bench.check("state BIAS after reset", (await bench.status()) >> 5 == ST_BIAS)
 
     await bench.write(ICP, 3)
@@ -401,7 +407,11 @@ async def registers(dut):
     await bench.write(CTRL, ENABLE | RELOCK)
     await bench.write(BAND, 5)
     await bench.cycles(3)
-    bench.check("manual band goes straight to ACQUIRE", bench.state() == ST_ACQUIRE, bench.state())
+    bench.check("manual band skips the band search", bench.state() == ST_SEARCH and int(dut.band.value) == 5,
+                bench.state())
+    await bench.cycles(3 * AMP_TRIAL_CYCLES)
+    bench.check("manual band goes to ACQUIRE after the amplitude trials", bench.state() == ST_ACQUIRE,
+                bench.state())
     bench.check("manual band drives band", int(dut.band.value) == 5 and await bench.read(BAND) == 5)
     bench.check("tail_en write drives tail_en", int(dut.tail_en.value) == 0)
 
@@ -413,7 +423,6 @@ async def registers(dut):
     await bench.cycles(3)
     bench.check("enable = 1 starts BIAS", (await bench.status()) >> 5 == ST_BIAS)
     bench.check("COUNT_HI holds bit 8 only", (await bench.read(COUNT_HI)) & 0xFE == 0)
-    bench.check("unused address reads 0", await bench.read(7) == 0)
     bench.finish()
 
 
@@ -454,6 +463,7 @@ async def lock_time_filter(dut):
     bench = LoopBench(dut, "lock_time_filter", load_params())
     lock_us = await lock_from_reset(bench)
     check_locked(bench, lock_us)
+    bench.check("amplitude calibrated to code 3", int(dut.amp.value) == 3, int(dut.amp.value))
     bench.finish(lock_us=lock_us, band=bench.last("band"))
 
 
@@ -469,3 +479,106 @@ async def lock_time_fallback(dut):
     bench.check("fallback mode at N = 30", bench.last("tail_en") == 0 and bench.last("p") == 14,
                 f"tail_en {bench.last('tail_en')}, p {bench.last('p')}")
     bench.finish(lock_us=lock_us, band=bench.last("band"))
+
+
+# ------------------------------------------------------------------------------
+# Amplitude calibration in SEARCH (R29)
+# ------------------------------------------------------------------------------
+def amp_trials(bench, start=0):
+    """(index, code) of every change of amp after history[start], one a REF edge."""
+    codes = [record["amp"] for record in bench.history]
+    return [(k, codes[k]) for k in range(max(start, 1), len(codes)) if codes[k] != codes[k - 1]]
+
+
+def check_calibration(bench, trials, expected_codes, expected, last_trial_cleared=False):
+    """Trial codes as amp changes (code 100 from reset is no change), one trial apart, and the pump
+    enabled once the third trial ends: on the change itself when that trial cleared its bit."""
+    codes = [code for _, code in trials]
+    bench.check("trial codes from the MSB", codes == expected_codes, f"{codes} against {expected_codes}")
+    if not trials:
+        return
+    edges = [index for index, _ in trials]
+    spacing = [b - a for a, b in zip(edges, edges[1:])]
+    bench.check(f"trials {AMP_TRIAL_CYCLES} cycles apart", all(s == AMP_TRIAL_CYCLES for s in spacing), spacing)
+    closed = next((k for k in range(edges[0], len(bench.history)) if bench.history[k]["cp_en"]), None)
+    wait = None if closed is None else closed - edges[-1]
+    least = 1 if last_trial_cleared else AMP_TRIAL_CYCLES
+    bench.check("pump enabled when the third trial ends", wait is not None and least <= wait <= least + 2, wait)
+    bench.check(f"calibrated code {expected}", int(bench.dut.amp.value) == expected, int(bench.dut.amp.value))
+
+
+async def amp_case(dut, name, code, expected_codes, last_trial_cleared=False):
+    bench = LoopBench(dut, name, load_params())
+    bench.amplitude = Amplitude(amp_threshold_above(code))
+    lock_us = await lock_from_reset(bench)
+    check_locked(bench, lock_us)
+    if lock_us is not None:
+        bench.check("lock within 20 us", lock_us <= LOCK_LIMIT_US, f"{lock_us:.2f} us")
+    expected = min(max(code, 0), 7)
+    trials = amp_trials(bench)
+    check_calibration(bench, trials, expected_codes, expected, last_trial_cleared)
+    amp = await bench.read(AMP)
+    bench.check("AMP reads auto_amp and the calibrated code", amp == AUTO_AMP | expected, f"{amp:#04x}")
+    before = [r["amp"] for r in bench.history[:trials[0][0]]] if trials else []
+    bench.check("band search at the reset code 4", set(before) <= {4, 0} and before[-1] == 4, sorted(set(before)))
+    bench.finish(lock_us=lock_us, amp=int(dut.amp.value))
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def amp_between_codes(dut):
+    """Vth replica between codes 5 and 6."""
+    await amp_case(dut, "amp_between_codes", 5, [6, 5])
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def amp_top_code(dut):
+    """Amplitude below the replica at every code."""
+    await amp_case(dut, "amp_top_code", 7, [6, 7])
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def amp_bottom_code(dut):
+    """Amplitude above the replica at every code."""
+    await amp_case(dut, "amp_bottom_code", -1, [2, 1, 0], last_trial_cleared=True)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def amp_manual(dut):
+    bench = LoopBench(dut, "amp_manual", load_params())
+    await bench.power_up()
+    await bench.cycles(2)
+    await bench.write(AMP, 6)
+    await bench.cycles(1)
+    amp = await bench.read(AMP)
+    bench.check("manual code drives amp", int(dut.amp.value) == 6 and amp == 6, f"amp {int(dut.amp.value)}, AMP {amp:#04x}")
+    mark = len(bench.history)
+    lock_us = await bench.run_to_lock(bench.t_release)
+    check_locked(bench, lock_us, "manual code 6")
+    bench.check("no trial in manual mode", not amp_trials(bench, mark), amp_trials(bench, mark))
+
+    # manual write in lock, no SEARCH
+    await bench.write(AMP, 2)
+    written = len(bench.history)
+    await bench.cycles(300)
+    status = await bench.status()
+    bench.check("manual write in lock drives amp", int(dut.amp.value) == 2 and await bench.read(AMP) == 2)
+    bench.check("manual write in lock keeps LOCKED", status & LOCKED and status >> 5 == ST_LOCKED, f"status {status:#04x}")
+    change = amp_trials(bench, written - 4)
+    bench.check("amp changes on the write edge", change and change[0][0] >= written - 2 and change[0][1] == 2,
+                [(k - written, code) for k, code in change])
+
+    # auto_amp on again: SEARCH at the last code, then the calibration
+    await bench.write(AMP, AUTO_AMP)
+    t_write = bench.now_ps() * 1e-12
+    mark = len(bench.history)
+    await bench.cycles(3)
+    bench.check("auto_amp write re-enters SEARCH", (await bench.status()) >> 5 == ST_SEARCH)
+    relock_us = await bench.run_to_lock(t_write)
+    check_locked(bench, relock_us, "auto_amp")
+    trials = amp_trials(bench, mark)
+    held = [r["amp"] for r in bench.history[mark:trials[0][0]]] if trials else []
+    bench.check("band search holds the last code", held and set(held) == {2}, sorted(set(held)))
+    check_calibration(bench, trials, [4, 2, 3], 3)
+    amp = await bench.read(AMP)
+    bench.check("AMP reads auto_amp and the calibrated code", amp == AUTO_AMP | 3, f"{amp:#04x}")
+    bench.finish(lock_us=lock_us, relock_us=relock_us)

@@ -74,7 +74,7 @@ def test_a_missing_figure_fails(change):
 # ------------------------------------------------------------------------------
 # d_cosim demonstration
 # ------------------------------------------------------------------------------
-GOOD = dict(search_at=1.100115e-6, acquire_at=10.332115e-6, locked_at=12.388115e-6, vforce_end=0.0, b2_end=1.2,
+GOOD = dict(search_at=1.100115e-6, acquire_at=11.532115e-6, locked_at=13.588115e-6, vforce_end=0.0, b2_end=1.2,
             b1_end=0.0, b0_end=0.0, p3_end=1.2, p0_end=1.2, icp0_end=1.2, cal_fail_end=0.0)
 
 
@@ -83,8 +83,8 @@ def test_cosim_known_answer_passes():
 
 
 @pytest.mark.parametrize("name, value", [
-    ("acquire_at", 10.340115e-6),
-    ("locked_at", 12.380115e-6),
+    ("acquire_at", 11.540115e-6),
+    ("locked_at", 13.580115e-6),
     ("search_at", 1.108115e-6),
     ("b2_end", 0.0),
     ("b0_end", 1.2),

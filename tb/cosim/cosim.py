@@ -20,8 +20,9 @@ REF_PERIOD_NS = 8.0
 
 # Known answers with FBC steady at fref: every count reads 256, so the search
 # clears all three bits, counts band 000 as the untried neighbour and keeps
-# band 100 (the first count at zero distance).
-EXPECT_SEARCH_CYCLES = 4 * (32 + 256) + 2
+# band 100 (the first count at zero distance). The amplitude calibration then
+# takes three trials of 50 cycles with AMP_HI held low.
+EXPECT_SEARCH_CYCLES = 4 * (32 + 256) + 2 + 3 * (48 + 2)
 EXPECT_LOCK_CYCLES = 8 * 32 + 1
 EXPECT_LEVELS = dict(vforce_end=0, b2_end=1, b1_end=0, b0_end=0, p3_end=1, p0_end=1, icp0_end=1,
                      cal_fail_end=0)
@@ -76,7 +77,7 @@ def judge(measures, vdd=1.2):
     checks = []
     search = (measures["acquire_at"] - measures["search_at"]) * 1e9 / REF_PERIOD_NS
     lock = (measures["locked_at"] - measures["acquire_at"]) * 1e9 / REF_PERIOD_NS
-    checks.append(("search takes four counts", abs(search - EXPECT_SEARCH_CYCLES) < 0.05, f"{search:.3f} cycles"))
+    checks.append(("search takes four counts and three amplitude trials", abs(search - EXPECT_SEARCH_CYCLES) < 0.05, f"{search:.3f} cycles"))
     checks.append(("lock after eight windows", abs(lock - EXPECT_LOCK_CYCLES) < 0.05, f"{lock:.3f} cycles"))
     for name, level in EXPECT_LEVELS.items():
         ok = abs(measures[name] - level * vdd) < 0.1 * vdd

@@ -46,17 +46,17 @@ ccf    cal_fail 0 10f
 
 .control
 set num_threads=1
-tran 1n 14u
+tran 1n 15u
 meas tran search_at  find time when v(b2)=0.6 rise=1
 meas tran acquire_at find time when v(cp_en)=0.6 rise=1
 meas tran locked_at  find time when v(locked)=0.6 rise=1
-meas tran vforce_end   find v(vforce)   at=13.9u
-meas tran b2_end       find v(b2)       at=13.9u
-meas tran b1_end       find v(b1)       at=13.9u
-meas tran b0_end       find v(b0)       at=13.9u
-meas tran p3_end       find v(p3)       at=13.9u
-meas tran p0_end       find v(p0)       at=13.9u
-meas tran icp0_end     find v(icp0)     at=13.9u
-meas tran cal_fail_end find v(cal_fail) at=13.9u
+meas tran vforce_end   find v(vforce)   at=14.9u
+meas tran b2_end       find v(b2)       at=14.9u
+meas tran b1_end       find v(b1)       at=14.9u
+meas tran b0_end       find v(b0)       at=14.9u
+meas tran p3_end       find v(p3)       at=14.9u
+meas tran p0_end       find v(p0)       at=14.9u
+meas tran icp0_end     find v(icp0)     at=14.9u
+meas tran cal_fail_end find v(cal_fail) at=14.9u
 .endc
 .end

@@ -33,12 +33,17 @@ module pll_ctrl_cosim #(
   assign {ref_clk, rst_n, fbc, fb, vwin, we, addr, wdata} = pins_in;
   assign pins_out = {p, band, icp, tail_en, cp_en, vforce, locked, lol, cal_fail};
 
+  // The decks that use this wrapper have no amplitude cell, so AMP_HI is held
+  // low and the calibration ends on code 7, 150 cycles after the band is set.
+  // amp is left open and the vectors keep their widths.
+
   pll_ctrl #(.BiasCycles(BiasCycles)) u_pll_ctrl (
     .ref_clk  (ref_clk),
     .rst_n    (rst_n),
     .fbc      (fbc),
     .fb       (fb),
     .vwin     (vwin),
+    .amp_hi   (1'b0),
     .we       (we),
     .addr     (addr),
     .wdata    (wdata),
@@ -46,6 +51,7 @@ module pll_ctrl_cosim #(
     .p        (p),
     .band     (band),
     .icp      (icp),
+    .amp      (),
     .tail_en  (tail_en),
     .cp_en    (cp_en),
     .vforce   (vforce),
