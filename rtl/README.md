@@ -75,11 +75,12 @@ vforce and cp_en follow the state one REF cycle later.
 ## 5. Band search
 
 The search is a 3-bit successive approximation on BAND that starts at 100. Each trial settles for 32 cycles with
-VCP held at VMID and then counts FBC edges over W = 128 REF cycles, so the target count is 128 and one count is
-N fref / W (about 30 MHz at the VCO). A count above 128 keeps the trial bit (more capacitance), any other count
+VCP held at VMID and then counts FBC edges over W = 256 REF cycles, so the target count is 256 and one count is
+N fref / W (about 15 MHz at the VCO). A count above 256 keeps the trial bit (more capacitance), any other count
 clears it. The search keeps the best count seen so far. If the code left by the three trials has not been
-counted (this is code 000 only), it is counted as a fourth trial. The band whose count is nearest 128 is chosen,
-the earlier trial winning a tie, and a best count more than 3 from 128 ends the search in cal_fail.
+counted (this is code 000 only), it is counted as a fourth trial. The band whose count is nearest 256 is chosen,
+the earlier trial winning a tie, and a best count more than 3 from 256 ends the search in cal_fail. Three trials
+take 864 cycles (6.9 us) and four take 1152 cycles (9.2 us).
 
 When VWIN goes high in ACQUIRE, the band is stepped once and acquisition starts again after a 125-cycle
 precharge. VWIN does not tell which rail VCP reached, so the step is toward lower frequency (code + 1) when the
@@ -96,7 +97,10 @@ window of 32 REF cycles.
 ## 7. Lock and loss of lock
 
 In ACQUIRE and LOCKED the count must move by exactly one every REF cycle. Any other step is a change of the slip
-count (REF cycles less FB cycles). VWIN counts as high only after 16 consecutive REF cycles. Lock is qualified
+count (REF cycles less FB cycles). VWIN counts as high only after 16 consecutive REF cycles, and it is not
+counted in the first 64 cycles after the pump is enabled. While the pump is off the tri-state PFD can be left
+holding UP, and the first pull-in from such a release holds VCP beyond the window for up to 23 cycles (note
+logic-07). Lock is qualified
 after eight consecutive windows of 32 cycles with neither a slip nor VWIN high, so a loop parked at a rail with
 slow slips is never reported locked. In LOCKED a slip or VWIN high is a loss of lock, and lol stays set until it
 is cleared by a write.
