@@ -14,20 +14,20 @@ The run is described in the table below.
 
 | item | value |
 |---|---|
-| date | 2026-12-23, 04:15 UTC, exit status 0 |
-| commit | the files of 5e70a83 (the VWIN synchroniser of `rtl/pll_ctrl.sv` and its SDC lines), committed with this record |
-| run folder | `build/flow/` (`$SIGNOFF_DIR` under signoff) |
+| date | 2026-12-23, 20:31 UTC, exit status 0 |
+| commit | d735772 (band search over W = 256, VWIN blanking, amplitude calibration with `amp_hi`, `amp` and their SDC lines), run from an export of that commit |
+| run folder | `build/flow/` of the export (`$SIGNOFF_DIR` under signoff) |
 | tools | OpenROAD 26Q2 (`openroad -version`), OpenROAD-flow-scripts in `/opt/orfs/flow`, Yosys 0.69 with its built-in read_slang, OpenSTA 3.1.0 |
 | kit | IHP SG13G2 0.3.0, the platform's Liberty `sg13g2_stdcell_slow_1p08V_125C` and `sg13g2_stdcell_fast_1p32V_m40C` |
-| cores | 2 (`NUM_CORES=2`), on a machine shared with six other benches' runs (load average near 7) |
-| wall time | 249.4 s |
-| core time | 420.1 s (7.0 core-minutes against a budget of 10) |
+| cores | 2 (`NUM_CORES=2`, fixed in `flow/pnr.py`), on a machine shared with other benches' runs (load average near 8) |
+| wall time | 194.3 s |
+| core time | 272.0 s (4.5 core-minutes against a budget of 10) |
 
-An earlier run at 03:41 UTC on commit 255d039, before the VWIN synchroniser, gave setup slacks of 1.7100 and
-2.9831 ns and hold slacks of 0.2242 and 0.0658 ns at slow and fast, with 1131 cells. `signoff sim
-signoff/baztailpll.toml flow --corner tt` on that commit judged all six rows met. The first run with the
-synchroniser stopped because `vwin_sync[0]` had no clock on its data input, and the zero input delay of
-section 4 closed it (note logic-06). No row failed in any run, so no attempt is recorded beyond these.
+The run before, on 2026-12-23 at 04:15 UTC (the files of 5e70a83, W = 128 and no amplitude calibration), gave
+setup slacks of 1.7252 and 3.0014 ns and hold slacks of 0.2093 and 0.0525 ns at slow and fast, with 1090 cells
+and 18,212.9 um2. The new logic adds 17 flops (the AMP code and its trial bit, auto_amp, the AMP_HI
+synchroniser and the VWIN blanking counter) and 151 cells. `signoff sim` was not run on this commit. No row
+failed, so no attempt is recorded beyond this run.
 
 ## 2. Figures
 
@@ -36,15 +36,15 @@ The script printed the following.
 ```
 # DRC markers 0, antenna nets 0 after detailed routing
 route_violations = 0
-setup_slack_slow_ns = 1.7252
-hold_slack_slow_ns = 0.2093
-setup_slack_fast_ns = 3.0014
-hold_slack_fast_ns = 0.0525
+setup_slack_slow_ns = 1.4476
+hold_slack_slow_ns = 0.2234
+setup_slack_fast_ns = 2.8817
+hold_slack_fast_ns = 0.0656
 pulse_width_violations = 0
-cells = 1090
-cell_area_um2 = 18212.9
-flow_wall_s = 249.4
-flow_core_s = 420.1
+cells = 1241
+cell_area_um2 = 20114.4
+flow_wall_s = 194.3
+flow_core_s = 272.0
 ```
 
 route_violations is the detailed router's last count of DRC markers, which must agree with the markers in its
@@ -95,9 +95,10 @@ The ports are constrained as listed below.
 |---|---|---|
 | `we`, `addr`, `wdata` | input delay 2.0 ns max, 0 min, against REF, driven by sg13g2_buf_4 | the PHY's register bus launches on REF with a quarter period outside, and its own clock tree earns no hold credit |
 | `rdata` | output delay 2.0 ns max, 0 min, 20 fF | the bus captures on the next REF edge with a quarter period outside |
-| `p`, `band`, `icp`, `tail_en`, `cp_en`, `vforce`, `locked`, `lol`, `cal_fail` | output delay 0 against REF | static levels, each settled within the REF cycle that sets it |
+| `p`, `band`, `icp`, `amp`, `tail_en`, `cp_en`, `vforce`, `locked`, `lol`, `cal_fail` | output delay 0 against REF | static levels, each settled within the REF cycle that sets it |
 | `fbc` | driven by sg13g2_inv_2, 40 fF | pll_top's second FBC inverter and its 200 um of route |
 | `vwin` | input delay 0 against REF, driven by sg13g2_inv_1, 20 fF | the pump's window comparator output stage and its 100 um of route, unrelated to REF |
+| `amp_hi` | input delay 0 against REF, driven by sg13g2_inv_1, 20 fF | the amplitude comparator's output taken like VWIN's, unrelated to REF |
 | `fb` | none | no load in pll_ctrl |
 
 The loads on the analog controls are the gates that each one drives in `spice/`, at 1.8 fF per um of gate width,
@@ -111,6 +112,7 @@ loads are given in the table below.
 | `band[0]`, `band[1]`, `band[2]` | bank switch and tail leg switch (50, 90, 180 um) | 130, 200, 365 |
 | `tail_en` | Msw, 480 um | 905 |
 | `icp[*]` | pump code inverters and gates | 50 |
+| `amp[*]` | the amplitude cell's trim code, taken as the pump's code inputs until that cell is drawn | 50 |
 | `cp_en` | pump enable inverters and gates | 70 |
 | `vforce` | pump force switches and inverters | 75 |
 | `locked`, `lol`, `cal_fail` | the PHY's status inputs | 20 |
@@ -128,46 +130,37 @@ timing exceptions are listed below, each with the paths it matches in the routed
 | set_false_path -hold from `rst_n` | the same | as above |
 | set_max_delay 4.0 ns -ignore_clock_latency from `vwin` | the first flop of the VWIN synchroniser, `vwin_sync[0]` | half a REF period leaves the second flop a settling time of one period |
 | set_false_path -hold from `vwin` | the same | vwin has no relation to REF |
+| set_max_delay 4.0 ns -ignore_clock_latency from `amp_hi` | the first flop of the AMP_HI synchroniser, `amp_sync[0]` | as for vwin |
+| set_false_path -hold from `amp_hi` | the same | amp_hi has no relation to REF |
 
-VWIN passes two flops on REF before the lock detector's run counter, so a change near a REF edge can only move
-the count by a cycle.
+VWIN passes two flops on REF before the lock detector's run counter, and AMP_HI two flops before the sequencer
+reads it, so a change near a REF edge can only move either by a cycle.
 
 ## 5. Layout
 
 The routed block is described in the table below. The figures are read from the flow's own metrics and reports
-(`logs/.../6_report.json`, `5_2_route.json`, `6_final.def`).
+(`logs/.../6_report.json`, `5_2_route.log`, `6_final.v`).
 
 | figure | value |
 |---|---|
-| standard cells (fill excluded) | 1090 |
-| flip-flops | 171 (sg13g2_dfrbpq_1) |
-| clock buffers, clock inverters | 46, 9 |
-| timing repair buffers | 120 |
-| cell area | 18,212.9 um2 |
-| die, core | 63,855 um2, 46,746 um2 |
-| utilisation | 39.0 % |
-| wire length | 28,326 um, Metal2 to Metal5 |
-| DRC markers after each router iteration | 328, 93, 98, 2, then 1 until the last, 0 |
+| standard cells (fill excluded) | 1241 |
+| flip-flops | 188 (sg13g2_dfrbpq_1) |
+| clock buffers, clock inverters | 46, 24 |
+| timing repair buffers | 122 |
+| cell area | 20,114.4 um2 |
+| die, core | 69,828 um2, 51,928 um2 |
+| utilisation | 38.7 % |
+| DRC markers after each router iteration | 361, 102, 83, 0 |
 | antenna nets after routing | 0 |
-| clock skew at the end (setup, hold) | 0.142 ns, 0.159 ns |
+| clock skew at the end (setup, hold) | 0.145 ns, 0.158 ns |
 
 ## 6. Timing
 
-The worst path of each path group at each corner is given in the table below (slack in ns).
-
-| group | check | path | slow | fast |
-|---|---|---|---|---|
-| ref | setup | `addr[2]` to `rdata[0]` | 1.7252 | 3.0014 |
-| fbc | setup | `fbc_binary[1]` to `fbc_gray[7]` | 4.7115 | 5.7990 |
-| asynchronous | recovery | `fbc_release[1]` to the clear of `fbc_binary[6]` | 5.5730 | 6.1602 |
-| path delay | max delay | `vwin` to `vwin_sync[0]` | 3.5465 | 3.8279 |
-| ref | hold | `gray_meta[8]` to `gray_ref[8]` at slow, `addr[1]` to `icp[0]` at fast | 0.2093 | 0.0525 |
-| fbc | hold | `fbc_release[0]` to `fbc_release[1]` | 0.2388 | 0.0725 |
-| asynchronous | removal | `fbc_release[1]` to the clear of `fbc_gray[5]` | 0.4251 | 0.1425 |
-
-The worst pulse-width check is the high pulse of FBC at the counter's flops, 1.7223 ns against 0.1672 ns at slow
-and 1.7410 ns against 0.0589 ns at fast. The thinnest margin of the run is the hold of the register bus input
-`addr[1]` into `icp[0]` at fast, 52.5 ps, where the SDC gives the bus a minimum input delay of 0.
+The script prints the worst setup and hold slack over every path group at each corner, recovery and removal
+included, and the table of the worst path of each group was not made again for this run. The worst setup slack
+fell by 0.28 ns at slow and 0.12 ns at fast against the run before, and the hold slacks rose. The worst
+pulse-width check is the high pulse of FBC at the counter's flops, 1.7219 ns against 0.1672 ns at slow and
+1.7408 ns against 0.0588 ns at fast. The thinnest margin of the run is the worst hold slack at fast, 65.6 ps.
 
 ## 7. Limits of this run
 

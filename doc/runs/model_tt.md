@@ -13,19 +13,24 @@ lock times are model figures. The lock times come from model/lock.py with pll_ct
 run's own block figures. The run writes the block figures to build/bench/tt/model/blocks.json, and section 4
 summarises them.
 
+The same command was run again from 20:35:01 UTC on the files of commit d735772, which adds the amplitude
+calibration to SEARCH. That run printed the same block figures, loop cases, bw and pm to the last digit, and
+only the lock times changed (section 3).
+
 ## 2. Rows
 
 The rows of the specification that the bench prints are given below, beside the figures of the run before at
-W = 128 (2026-12-22, commit 206f0aa). Both the lowest and the highest fc are printed under each bw name.
+W = 128 (2026-12-22, commit 206f0aa). Both the lowest and the highest fc are printed under each bw
+name. The last column is the run with the amplitude calibration.
 
-| figure | limit | W = 128 | W = 256 |
-|---|---|---|---|
-| bw_filter_mhz | 1.0 .. 2.0 | 1.0844 .. 1.7479 | 1.1439 .. 1.7084 |
-| pm_filter_deg | >= 55 | 61.727 | 61.685 |
-| bw_fallback_mhz | 1.0 .. 2.0 | 1.0528 .. 1.5897 | 1.1204 .. 1.5802 |
-| pm_fallback_deg | >= 55 | 61.997 | 62.280 |
-| lock_filter_us | <= 20 | 6.941 | 10.069 |
-| lock_fallback_us | <= 20 | 6.941 | 10.117 |
+| figure | limit | W = 128 | W = 256 | W = 256, amplitude calibration |
+|---|---|---|---|---|
+| bw_filter_mhz | 1.0 .. 2.0 | 1.0844 .. 1.7479 | 1.1439 .. 1.7084 | 1.1439 .. 1.7084 |
+| pm_filter_deg | >= 55 | 61.727 | 61.685 | 61.685 |
+| bw_fallback_mhz | 1.0 .. 2.0 | 1.0528 .. 1.5897 | 1.1204 .. 1.5802 | 1.1204 .. 1.5802 |
+| pm_fallback_deg | >= 55 | 61.997 | 62.280 | 62.280 |
+| lock_filter_us | <= 20 | 6.941 | 10.069 | 11.213 |
+| lock_fallback_us | <= 20 | 6.941 | 10.117 | 11.213 |
 
 The search residual s/2 + q is smaller by half a count of W = 128, 14.6 MHz at N = 30 and 15.1 MHz at N = 31,
 so the landing range of VTUNE shrinks from 0.449 to 0.722 V to 0.493 to 0.688 V. The bandwidth's spread at tt
@@ -46,8 +51,9 @@ range of the chosen band.
 ## 3. Lock time
 
 Each lock case starts from reset release with the preset codes, runs the band search in pll_ctrl and closes the
-loop on the chosen band. The lock transients are shown in doc/plots/model_lock_tt.png. The table gives the trial
-bands in order and the times from release, read from the run's traces in build/bench/tt/model/lock/trace/.
+loop on the chosen band. The lock transients of the run with the amplitude calibration are shown in
+doc/plots/model_lock_tt.png. The table gives the trial bands in order and the times from release, read from the
+run's traces in build/bench/tt/model/lock/trace/.
 
 | mode, N | trials | band chosen | loop closed (us) | lock flag (us) | lock time (us) | VTUNE at end (V) | FB - REF at end (ps) |
 |---|---|---|---|---|---|---|---|
@@ -58,6 +64,18 @@ The logic's schedule is BIAS (125 cycles), three search trials of 288 cycles eac
 windows of 32 cycles), 10.013 us in all, which is 3.07 us longer than at W = 128. In filter mode the edge error
 was last beyond 25 ps 48 ns after the flag rose. In fallback mode a slip in the first pull-in restarted the lock
 windows, and the flag rose 13 cycles after the schedule.
+
+With the amplitude calibration, three trials of 50 cycles follow the band search, and the testbench's
+amplitude cell ends them on code 3. The same cases then gave the figures below.
+
+| mode, N | trials | band chosen | loop closed (us) | lock flag (us) | lock time (us) | VTUNE at end (V) | FB - REF at end (ps) |
+|---|---|---|---|---|---|---|---|
+| filter, 31   | 4, 2, 1 | 2 | 9.157 | 11.213 | 11.213 | 0.644 | 2.1 |
+| fallback, 30 | 4, 6, 5 | 4 | 9.157 | 11.213 | 11.213 | 0.576 | 2.1 |
+
+The schedule is 1.200 us longer, 11.213 us in all. In both modes the edge error is within 25 ps before the flag
+rises, so the lock time is the schedule's, 1.144 us (filter) and 1.096 us (fallback) longer than without the
+calibration, where the edge error and a slip had each delayed one mode.
 
 ## 4. Block figures
 
@@ -81,4 +99,5 @@ landing end moved with the smaller residual, and every other figure is that of t
 The run simulated 688 ns of transients (29 VCO runs) and took 608 core-seconds (10.1 core-minutes) and 608 s of
 wall time with one worker, beside other simulations on the 8-core machine (load average 5.5). Of this the
 lock-time run with Icarus took 10 core-seconds and 9 s of wall time. The bench was not run under the sign-off
-tool at this commit.
+tool at this commit. The run with the amplitude calibration took 485 core-seconds and 499 s of wall time, with
+another model bench beside it.
