@@ -879,21 +879,317 @@ def staircase_check(args):
 
 
 # ====================================================================================================================
+# Amplitude calibration
+# ====================================================================================================================
+AMPCAL_CELLS = CELLS + ["ampcal"]
+CODE_BITS      = 3
+CODE_START     = 4          # the code the logic holds through band search
+T_TRIAL        = 40e-9      # one trial from a preset amplitude at its code
+T_STEADY       = 10e-9      # AMP_HI may not cross VDD/2 over a trial's last 10 ns
+T_REF          = 8e-9
+SETTLE_PCT     = 1.0
+AC_BAND_HZ     = (3.3e9, 4.3e9)
+AMPCAL_WAVE    = WAVE + ["v(amp_hi)", "i(vdda)", "v(xamp.pk)", "v(xamp.ref)"]
+WINDOW_VTH     = (0.8, 1.0)
+
+
+def code_levels(code, vdd):
+    if not (isinstance(code, int) and 0 <= code < 2 ** CODE_BITS):
+        raise sr.SimError(f"code {code!r} is not a {CODE_BITS}-bit code")
+    return [((code >> i) & 1) * vdd for i in range(CODE_BITS)]
+
+
+def ampcal_circuit(code_sources):
+    """The bench's tank with ampcal between the IREF source and the vco's IREF pin."""
+    tank = tank_circuit()
+    old = "Xvco outp outn ctap vtune iref b0 b1 b2 ten vddv 0 vco"
+    if old not in tank:
+        raise sr.SimError("the vco instance of tank_circuit has changed")
+    tank = tank.replace(old, "Xvco outp outn ctap vtune irefv b0 b1 b2 ten vddv 0 vco")
+    return tank + f"""* ampcal on its own supply; IREF_OUT through a 0 V source
+Vdda vdda 0 dc {{vdd}}
+Xamp outp outn iref irefa a0 a1 a2 amp_hi vdda 0 ampcal
+Viout irefa irefv dc 0
+{code_sources}
+* synchroniser input and 20 um of wire
+Xsync amp_hi_b amp_hi vdda 0 sg13g2_inv_1
+Cwhi amp_hi 0 4f
+Cwhb amp_hi_b 0 1f
+"""
+
+
+def trial_deck(band, tail_en, code, vdd, tstop=T_TRIAL, tstep=TSTEP):
+    """One trial: rest point (pair Vth and gm, tank conductance over the band), then a preset start at code."""
+    a = code_levels(code, vdd)
+    codes = "\n".join(f"Va{i} a{i} 0 dc {a[i]}" for i in range(CODE_BITS))
+    body = bench_sources(band, tail_en, vdd / 2, vdd, "preset") + \
+        ampcal_circuit(codes).replace("{vdd}", f"{vdd}") + f"""
+* .ac probes across the tank
+Iacp 0 outp dc 0 ac 0
+Iacn outn 0 dc 0 ac 0
+.options method=trap klu
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vthp = @n.xvco.xm1.nsg13_lv_nmos[vth]
+let gmp = @n.xvco.xm1.nsg13_lv_nmos[gm]
+let iref_out = i(viout)
+let iref_in = {IREF_A}
+let idda = -i(vdda)
+print vthp gmp iref_out iref_in idda
+alter iacp acmag = 1
+alter iacn acmag = 1
+ac lin 11 {AC_BAND_HZ[0]} {AC_BAND_HZ[1]}
+let gtank = real(1/(v(outp) - v(outn)))
+wrdata ac.txt gtank
+alter iacp acmag = 0
+alter iacn acmag = 0
+tran {tstep} {tstop} 0 {tstep}
+wrdata wave.txt {" ".join(AMPCAL_WAVE)}
+.endc
+"""
+    return sr.deck(body, title=f"vco and ampcal, band {band} tail_en {tail_en} code {code}", cells=AMPCAL_CELLS)
+
+
+TRIAL_VALUES = ["vthp", "gmp", "iref_out", "iref_in", "idda"]
+
+
+def flag_level(t, v, vdd, t_end, steady=T_STEADY):
+    """AMP_HI at t_end as 0 or 1, and the time of its last crossing of vdd/2 (nan if none).
+
+    The flag must sit within 10 % of a rail at t_end and not cross vdd/2 in its last `steady` seconds."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3:
+        raise sr.SimError("flag: time and level of unequal length or too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise sr.SimError("flag: a value not finite or time not increasing")
+    if not (vdd > 0 and t[0] <= t_end - steady and t_end <= t[-1] + 1e-15):
+        raise sr.SimError(f"flag: {t_end * 1e9:.3f} ns less {steady * 1e9:.1f} ns lies outside the waveform")
+    cross = ms.crossings(t, v, vdd / 2, "both")
+    end = float(np.interp(t_end, t, v))
+    if 0.1 * vdd < end < 0.9 * vdd:
+        raise sr.SimError(f"flag at {end:.3f} V at the end of the trial, between the rails")
+    late = [x for x in cross if t_end - steady < x <= t_end]
+    if late:
+        raise sr.SimError(f"flag crossed vdd/2 {len(late)} time(s) in the trial's last {steady * 1e9:.0f} ns")
+    last = [x for x in cross if x <= t_end]
+    return int(end > vdd / 2), (float(last[-1]) if last else float("nan"))
+
+
+def successive_approximation(read, bits=CODE_BITS):
+    """The logic's trim search: set each bit from the MSB, keep it where read(code) gives 0.
+
+    Returns the final code (the largest code with AMP_HI = 0, or 0) and the trials [(code, flag)]."""
+    code, trials = 0, []
+    for k in reversed(range(bits)):
+        trial = code | (1 << k)
+        flag = read(trial)
+        if flag not in (0, 1):
+            raise sr.SimError(f"a trial at code {trial} read {flag!r}, not 0 or 1")
+        trials.append((trial, flag))
+        if flag == 0:
+            code = trial
+    return code, trials
+
+
+def startup_ratio(freq, gtank, gm, f):
+    """gm x Rp,diff / 2 at f, where Rp,diff = 1 / (gtank + gm / 2) and gtank is the tank's conductance with the
+    pair in, read between the .ac points."""
+    freq, gtank = np.asarray(freq, dtype=float), np.asarray(gtank, dtype=float)
+    if freq.ndim != 1 or freq.shape != gtank.shape or len(freq) < 2 or np.any(np.diff(freq) <= 0):
+        raise sr.SimError("start-up ratio: the .ac table is not an increasing list of points")
+    if not (np.all(np.isfinite(gtank)) and math.isfinite(gm) and gm > 0):
+        raise sr.SimError("start-up ratio: a conductance is not finite or gm is not positive")
+    if not (freq[0] <= f <= freq[-1]):
+        raise sr.SimError(f"start-up ratio: {f / 1e9:.3f} GHz outside the .ac points")
+    loss = float(np.interp(f, freq, gtank)) + gm / 2
+    if loss <= 0:
+        raise sr.SimError("start-up ratio: the tank's loss conductance is not positive")
+    return gm / (2 * loss)
+
+
+def envelope_peaks(t, v):
+    """Peak of |v| in every cycle between rising zero crossings: (time of the cycle's end, peak)."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise sr.SimError("envelope: a waveform of unequal length or not finite")
+    up = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
+    if len(up) < 3:
+        raise sr.SimError("envelope: fewer than two whole cycles")
+    return (np.array([t[b] for b in up[1:]]),
+            np.array([np.abs(v[a:b + 1]).max() for a, b in zip(up[:-1], up[1:])]))
+
+
+def settle_time(pk_t, pk, t_step, t_end, tol_pct=SETTLE_PCT, final_s=5e-9):
+    """Time from t_step after which the envelope stays within tol_pct of its mean over the last final_s."""
+    pk_t, pk = np.asarray(pk_t, dtype=float), np.asarray(pk, dtype=float)
+    seg = (pk_t > t_step) & (pk_t <= t_end)
+    if seg.sum() < 10 or (pk_t[seg] > t_end - final_s).sum() < 5:
+        raise sr.SimError("settle: too few cycles after the step")
+    if not np.all(np.isfinite(pk[seg])):
+        raise sr.SimError("settle: an envelope value is not finite")
+    x, y = pk_t[seg], pk[seg]
+    final = y[x > t_end - final_s].mean()
+    out = np.abs(y - final) > tol_pct / 100 * final
+    if out[-1]:
+        raise sr.SimError("settle: the envelope is still moving at the end of the dwell")
+    if not out.any():
+        return 0.0, float(final)
+    return float(x[np.where(out)[0][-1]] - t_step), float(final)
+
+
+def run_trial(band, tail_en, code, folder):
+    """One trial's deck, run: rest values, the tank's .ac table, and the waveform's figures and flag."""
+    vdd = sr.corner()["vdd"]
+    rest = sr.run(trial_deck(band, tail_en, code, vdd), folder, expect=TRIAL_VALUES)
+    LEDGER.sim_s += T_TRIAL
+    w = sr.read_wrdata(Path(folder) / "wave.txt", AMPCAL_WAVE)
+    ac = sr.read_wrdata(Path(folder) / "ac.txt", ["gtank"])
+    r = point_figures(w, T_TRIAL)
+    why = unsettled(r)
+    if why:
+        raise sr.SimError(f"band {band} tail_en {tail_en} code {code}: envelope not settled in the trial: {why}")
+    flag, last = flag_level(w["time"], w["v(amp_hi)"], vdd, T_TRIAL)
+    t = np.asarray(w["time"])
+    late = t > T_TRIAL - 2 * T_HALF
+    r.update(rest, flag=flag, flag_last_s=last,
+             ratio=startup_ratio(ac["time"], ac["gtank"], rest["gmp"], r["f"]),
+             idda_run=-float(np.mean(w["i(vdda)"][late])))
+    return r
+
+
+def ampcal_case(band, tail_en, base):
+    """The logic's three trials at one band and mode, then the final code's run."""
+    done = {}
+
+    def read(code):
+        if code not in done:
+            done[code] = run_trial(band, tail_en, code, base / f"b{band}_t{tail_en}_c{code}")
+        return done[code]["flag"]
+
+    code, trials = successive_approximation(read)
+    if code not in done:
+        done[code] = run_trial(band, tail_en, code, base / f"b{band}_t{tail_en}_c{code}")
+    return code, trials, done
+
+
+def ampcal(args):
+    global IREF_A
+    c = sr.corner()
+    if sr.under_signoff() and "ampcal" not in sr.netlist_text(["ampcal"]).lower():
+        raise sr.SimError("the run's netlist holds no ampcal")
+    IREF_A = args.iref_ua * 1e-6
+    base = sr.run_dir("vco_ampcal")
+    cases = [(b, te) for te, mode in MODES if mode in args.modes for b in args.bands]
+    if not cases:
+        raise sr.SimError("no band and mode asked for")
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=sr.workers()) as ex:
+        results = list(ex.map(lambda bt: ampcal_case(bt[0], bt[1], base), cases))
+
+    fails, rows = [], []
+    print(f"| corner | IREF_IN (uA) | mode | band | trials (code: AMP_HI) | code | IREF_OUT (uA) | f (GHz) | 2A (V) "
+          f"| Vth (V) | 2A / Vth | gm Rp,diff / 2 | AMP_HI | ampcal (mW) |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    for (band, te), (code, trials, done) in zip(cases, results):
+        r = done[code]
+        ratio = r["amp"] / r["vthp"]
+        mode = dict(MODES)[te]
+        rows.append(ratio)
+        print(f"| {c['name']} | {args.iref_ua:.0f} | {mode} | {band} | "
+              + ", ".join(f"{k}: {f}" for k, f in trials)
+              + f" | {code} | {r['iref_out'] * 1e6:.1f} | {r['f'] / 1e9:.4f} | {r['amp']:.4f} | {r['vthp']:.4f} "
+              f"| {ratio:.3f} | {r['ratio']:.2f} | {r['flag']} | {c['vdd'] * r['idda_run'] * 1e3:.3f} |")
+        if not WINDOW_VTH[0] <= ratio <= WINDOW_VTH[1]:
+            fails.append(f"{mode} band {band}: 2A = {ratio:.3f} Vth at code {code}, outside "
+                         f"{WINDOW_VTH[0]}..{WINDOW_VTH[1]}")
+        for k, rk in sorted(done.items()):
+            print(f"  {mode} band {band} code {k}: 2A {rk['amp']:.4f} V, Vth {rk['vthp']:.4f} V, IREF_OUT "
+                  f"{rk['iref_out'] * 1e6:.1f} uA, AMP_HI {rk['flag']} (last edge "
+                  f"{rk['flag_last_s'] * 1e9:.1f} ns), ampcal at rest {rk['idda'] * 1e6:.1f} uA", file=sys.stderr)
+    print(f"ampcal_ratio_min = {min(rows):.6g}")
+    print(f"ampcal_ratio_max = {max(rows):.6g}")
+    print(f"ampcal_sim_ns = {LEDGER.sim_s * 1e9:.6g}")
+    print(f"ampcal_core_s = {LEDGER.core_s():.6g}")
+    return fails
+
+
+def ampcal_settle(args):
+    """The trials of one case in a single transient, each code held for --dwell: envelope settling and AMP_HI."""
+    global IREF_A
+    c = sr.corner()
+    vdd = c["vdd"]
+    IREF_A = args.iref_ua * 1e-6
+    codes = [int(x) for x in args.codes.split(",")]
+    if len(codes) < 2:
+        raise sr.SimError("--codes needs the trial codes and the final code")
+    dwell, edge = args.dwell * 1e-9, 100e-12
+    tstop = dwell * len(codes)
+    pwl = []
+    for i in range(CODE_BITS):
+        pts = [f"0 {code_levels(codes[0], vdd)[i]}"]
+        for k in range(1, len(codes)):
+            a, b = code_levels(codes[k - 1], vdd)[i], code_levels(codes[k], vdd)[i]
+            pts.append(f"{k * dwell:.6g} {a} {k * dwell + edge:.6g} {b}")
+        pwl.append(f"Va{i} a{i} 0 pwl({' '.join(pts)})")
+    band, te = args.bands[0], {m: t for t, m in MODES}[args.modes[0]]
+    body = bench_sources(band, te, vdd / 2, vdd, "preset") + \
+        ampcal_circuit("\n".join(pwl)).replace("{vdd}", f"{vdd}") + f"""
+.options method=trap klu
+.tran {TSTEP} {tstop} 0 {TSTEP}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wave.txt v(outp) v(outn) v(amp_hi) v(xvco.gt) v(xamp.pk) v(xamp.ref)
+.endc
+"""
+    folder = sr.run_dir("vco_ampcal_settle") / f"b{band}_t{te}"
+    sr.run(sr.deck(body, title="vco and ampcal, trials in one run", cells=AMPCAL_CELLS), folder)
+    LEDGER.sim_s += tstop
+    w = sr.read_wrdata(folder / "wave.txt", ["v(outp)", "v(outn)", "v(amp_hi)"])
+    pk_t, pk = envelope_peaks(w["time"], w["v(outp)"] - w["v(outn)"])
+    worst = 0.0
+    for k, code in enumerate(codes):
+        t0, t1 = k * dwell, (k + 1) * dwell
+        flag, last = flag_level(w["time"], w["v(amp_hi)"], vdd, t1)
+        if k == 0:
+            print(f"code {code} from a preset start: AMP_HI {flag}, envelope {pk[(pk_t > t1 - 5e-9) & (pk_t <= t1)].mean():.4f} V")
+            continue
+        ts, final = settle_time(pk_t, pk, t0, t1)
+        flag_s = last - t0 if last == last and last > t0 else 0.0
+        worst = max(worst, ts, flag_s)
+        print(f"code {codes[k - 1]} -> {code}: envelope {final:.4f} V, within {SETTLE_PCT:.0f} % after {ts * 1e9:.1f} ns, "
+              f"AMP_HI {flag}, last AMP_HI edge {flag_s * 1e9:.1f} ns after the step")
+    print(f"settle_worst_ns = {worst * 1e9:.6g}")
+    print(f"settle_worst_ref_cycles = {worst / T_REF:.6g}")
+    print(f"settle_sim_ns = {LEDGER.sim_s * 1e9:.6g}")
+    print(f"settle_core_s = {LEDGER.core_s():.6g}")
+    return []
+
+
+# ====================================================================================================================
 # Entry
 # ====================================================================================================================
 def main():
     ap = argparse.ArgumentParser(description="VCO bench and its recorded runs")
-    ap.add_argument("--run", choices=["bench", "sweep", "drift", "varactor", "staircase", "timestep"],
-                    default="bench")
+    ap.add_argument("--run", choices=["bench", "sweep", "drift", "varactor", "staircase", "timestep", "ampcal",
+                                      "ampcal-settle"], default="bench")
     ap.add_argument("--plot", help="sweep: tuning-curve plot (PNG)")
     ap.add_argument("--table", help="bench, sweep: copy of the per-band table (markdown)")
     ap.add_argument("--plateau", type=float, default=250e-9, help="staircase: plateau length (s)")
     ap.add_argument("--window", type=float, default=4.0, help="staircase: window (ns)")
     ap.add_argument("--tol", type=float, default=1.0, help="staircase: settled within (MHz)")
     ap.add_argument("--rest-ns", type=float, default=120.0, help="staircase: from-rest run length (ns)")
+    ap.add_argument("--iref-ua", type=float, default=100.0, help="ampcal: IREF_IN (uA)")
+    ap.add_argument("--bands", type=lambda x: [int(b) for b in x.split(",")], default=[0, 7], help="ampcal: bands")
+    ap.add_argument("--modes", type=lambda x: x.split(","), default=["filter", "fallback"], help="ampcal: modes")
+    ap.add_argument("--codes", default="4,6,5,4", help="ampcal-settle: codes in turn, the first from a preset start")
+    ap.add_argument("--dwell", type=float, default=400.0, help="ampcal-settle: time at each code (ns)")
     args = ap.parse_args()
     runs = dict(bench=bench, sweep=sweep, drift=drift, varactor=varactor_check, staircase=staircase_check,
-                timestep=timestep_check)
+                timestep=timestep_check, ampcal=ampcal, **{"ampcal-settle": ampcal_settle})
     fails = runs[args.run](args)
     if fails:
         for m in fails:
