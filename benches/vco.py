@@ -884,7 +884,7 @@ def staircase_check(args):
 AMPCAL_CELLS = CELLS + ["ampcal"]
 CODE_BITS      = 3
 CODE_START     = 4          # the code the logic holds through band search
-T_TRIAL        = 40e-9      # one trial from a preset amplitude at its code
+T_TRIAL        = 50e-9      # one trial from a preset amplitude at its code
 T_STEADY       = 10e-9      # AMP_HI may not cross VDD/2 over a trial's last 10 ns
 T_REF          = 8e-9
 SETTLE_PCT     = 1.0
@@ -899,7 +899,7 @@ def code_levels(code, vdd):
     return [((code >> i) & 1) * vdd for i in range(CODE_BITS)]
 
 
-def ampcal_circuit(code_sources):
+def ampcal_circuit(code_sources, pins=("outp", "outn")):
     """The bench's tank with ampcal between the IREF source and the vco's IREF pin."""
     tank = tank_circuit()
     old = "Xvco outp outn ctap vtune iref b0 b1 b2 ten vddv 0 vco"
@@ -908,7 +908,7 @@ def ampcal_circuit(code_sources):
     tank = tank.replace(old, "Xvco outp outn ctap vtune irefv b0 b1 b2 ten vddv 0 vco")
     return tank + f"""* ampcal on its own supply; IREF_OUT through a 0 V source
 Vdda vdda 0 dc {{vdd}}
-Xamp outp outn iref irefa a0 a1 a2 amp_hi vdda 0 ampcal
+Xamp {pins[0]} {pins[1]} iref irefa a0 a1 a2 amp_hi vdda 0 ampcal
 Viout irefa irefv dc 0
 {code_sources}
 * synchroniser input and 20 um of wire
@@ -1022,7 +1022,8 @@ def envelope_peaks(t, v):
 
 
 def settle_time(pk_t, pk, t_step, t_end, tol_pct=SETTLE_PCT, final_s=5e-9):
-    """Time from t_step after which the envelope stays within tol_pct of its mean over the last final_s."""
+    """Time from t_step after which the envelope stays within tol_pct of its mean over the last final_s. That mean
+    may move by no more than a quarter of tol_pct from the final_s before it."""
     pk_t, pk = np.asarray(pk_t, dtype=float), np.asarray(pk, dtype=float)
     seg = (pk_t > t_step) & (pk_t <= t_end)
     if seg.sum() < 10 or (pk_t[seg] > t_end - final_s).sum() < 5:
@@ -1031,9 +1032,10 @@ def settle_time(pk_t, pk, t_step, t_end, tol_pct=SETTLE_PCT, final_s=5e-9):
         raise sr.SimError("settle: an envelope value is not finite")
     x, y = pk_t[seg], pk[seg]
     final = y[x > t_end - final_s].mean()
-    out = np.abs(y - final) > tol_pct / 100 * final
-    if out[-1]:
+    before = y[(x > t_end - 2 * final_s) & (x <= t_end - final_s)]
+    if len(before) == 0 or abs(final - before.mean()) > tol_pct / 400 * final:
         raise sr.SimError("settle: the envelope is still moving at the end of the dwell")
+    out = np.abs(y - final) > tol_pct / 100 * final
     if not out.any():
         return 0.0, float(final)
     return float(x[np.where(out)[0][-1]] - t_step), float(final)
@@ -1115,6 +1117,64 @@ def ampcal(args):
     return fails
 
 
+def ampcal_table(args):
+    """IREF_OUT and ampcal's supply current at every code into the vco at rest, and the detector's load on the
+    tank at 3.8 GHz."""
+    global IREF_A
+    vdd = sr.corner()["vdd"]
+    IREF_A = args.iref_ua * 1e-6
+    codes = "\n".join(f"Va{i} a{i} 0 dc 0" for i in range(CODE_BITS))
+    steps = ""
+    for code in range(2 ** CODE_BITS):
+        a = code_levels(code, vdd)
+        steps += "".join(f"alter va{i} dc = {a[i]}\n" for i in range(CODE_BITS))
+        steps += (f"op\nlet iout{code} = i(viout)\nlet idda{code} = -i(vdda)\nlet virefv{code} = v(irefv)\n"
+                  f"let viref{code} = v(iref)\nprint iout{code} idda{code} virefv{code} viref{code}\n")
+    body = bench_sources(3, 1, vdd / 2, vdd, None) + ampcal_circuit(codes, ("dp", "dn")).replace("{vdd}", f"{vdd}") + f"""
+* tank to detector through 0 V sources; .ac probes across the tank
+Vsp outp dp dc 0
+Vsn outn dn dc 0
+Iacp 0 outp dc 0 ac 0
+Iacn outn 0 dc 0 ac 0
+.control
+{steps}alter va2 dc = {vdd}
+alter va0 dc = 0
+alter va1 dc = 0
+op
+alter iacp acmag = 1
+alter iacn acmag = 1
+ac lin 1 3.8e9 3.8e9
+let yp = i(vsp)/v(outp)
+let yn = -i(vsn)/v(outn)
+let cload_p = imag(yp)/(2*pi*3.8e9)
+let cload_n = imag(yn)/(2*pi*3.8e9)
+let rload_p = 1/real(yp)
+let rload_n = 1/real(yn)
+print cload_p cload_n rload_p rload_n
+.endc
+"""
+    names = [f"{k}{c}" for c in range(2 ** CODE_BITS) for k in ("iout", "idda", "virefv", "viref")]
+    load = ["cload_p", "cload_n", "rload_p", "rload_n"]
+    r = sr.run(sr.deck(body, title="ampcal code table and tank load", cells=AMPCAL_CELLS),
+               sr.run_dir("vco_ampcal_table"), expect=names + load)
+    gains = [r[f"iout{c}"] / IREF_A for c in range(2 ** CODE_BITS)]
+    print("| code | IREF_OUT (uA) | IREF_OUT / IREF_IN | step | IREF_OUT node (V) | IREF_IN node (V) | ampcal supply (uA) |")
+    print("|---|---|---|---|---|---|---|")
+    for c in range(2 ** CODE_BITS):
+        step = f"{gains[c] / gains[c - 1]:.3f}" if c else ""
+        print(f"| {c} | {r[f'iout{c}'] * 1e6:.1f} | {gains[c]:.3f} | {step} | {r[f'virefv{c}']:.3f} | "
+              f"{r[f'viref{c}']:.3f} | {r[f'idda{c}'] * 1e6:.1f} |")
+    steps_ratio = [b / a for a, b in zip(gains, gains[1:])]
+    print(f"ampcal_gain_min = {gains[0]:.6g}")
+    print(f"ampcal_gain_max = {gains[-1]:.6g}")
+    print(f"ampcal_step_min = {min(steps_ratio):.6g}")
+    print(f"ampcal_step_max = {max(steps_ratio):.6g}")
+    print(f"ampcal_power_code4_mw = {vdd * r['idda4'] * 1e3:.6g}")
+    for k in load:
+        print(f"{k} = {r[k] * (1e15 if k.startswith('c') else 1e-3):.6g}" + (" fF" if k.startswith("c") else " kOhm"))
+    return [] if min(steps_ratio) > 1 else [f"code table not monotonic: steps {steps_ratio}"]
+
+
 def ampcal_settle(args):
     """The trials of one case in a single transient, each code held for --dwell: envelope settling and AMP_HI."""
     global IREF_A
@@ -1175,7 +1235,7 @@ wrdata wave.txt v(outp) v(outn) v(amp_hi) v(xvco.gt) v(xamp.pk) v(xamp.ref)
 def main():
     ap = argparse.ArgumentParser(description="VCO bench and its recorded runs")
     ap.add_argument("--run", choices=["bench", "sweep", "drift", "varactor", "staircase", "timestep", "ampcal",
-                                      "ampcal-settle"], default="bench")
+                                      "ampcal-settle", "ampcal-table"], default="bench")
     ap.add_argument("--plot", help="sweep: tuning-curve plot (PNG)")
     ap.add_argument("--table", help="bench, sweep: copy of the per-band table (markdown)")
     ap.add_argument("--plateau", type=float, default=250e-9, help="staircase: plateau length (s)")
@@ -1189,7 +1249,7 @@ def main():
     ap.add_argument("--dwell", type=float, default=400.0, help="ampcal-settle: time at each code (ns)")
     args = ap.parse_args()
     runs = dict(bench=bench, sweep=sweep, drift=drift, varactor=varactor_check, staircase=staircase_check,
-                timestep=timestep_check, ampcal=ampcal, **{"ampcal-settle": ampcal_settle})
+                timestep=timestep_check, ampcal=ampcal, **{"ampcal-settle": ampcal_settle, "ampcal-table": ampcal_table})
     fails = runs[args.run](args)
     if fails:
         for m in fails:

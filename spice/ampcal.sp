@@ -6,7 +6,8 @@
 * ------------------------------------------------------------------------------------------------------------------
 * Input diode
 * ------------------------------------------------------------------------------------------------------------------
-XMin     IREF_IN IREF_IN VSS     VSS     sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u          $ 100 uA at 3 uA/um; L = 2 um for flicker noise
+XMin     IREF_IN IREF_IN SIN     VSS     sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u          $ 100 uA at 3 uA/um; L = 2 um for flicker noise
+XSin     SIN     VDD     VSS     VSS     sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u       $ always on, the legs' switch drop per width
 
 * ------------------------------------------------------------------------------------------------------------------
 * Code decoder
@@ -24,24 +25,25 @@ XD7      T7      A2      A1      A0      VDD     VSS     sg13g2_and3_1
 * ------------------------------------------------------------------------------------------------------------------
 * Trim legs
 * ------------------------------------------------------------------------------------------------------------------
-* IREF_OUT / IREF_IN = 0.75 x 1.117^code. Each leg adds the next step of the table, and the PMOS output
-* carries four times the summed leg current to save power.
+* IREF_OUT / IREF_IN near 0.75 x 1.117^code. Each leg adds the next step of the table, and the PMOS output
+* carries four times the summed leg current to save power. The step legs are 1.3 times their share of the base
+* width, because at about 1 um they carry less current per width than the base, most of all at ss_cold.
 XMl0     SUM     IREF_IN L0      VSS     sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u            $ base, 0.1875 x IREF_IN
 XSl0     L0      VDD     VSS     VSS     sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u         $ always on, matches the legs' drop
-XMl1     SUM     IREF_IN L1      VSS     sg13_lv_nmos w=0.7u l=2u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u         $ step 1, 0.022 x IREF_IN
-XSl1     L1      T1      VSS     VSS     sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u      $ as wide as its leg
-XMl2     SUM     IREF_IN L2      VSS     sg13_lv_nmos w=0.785u l=2u ng=1 as=0.2669p ad=0.2669p ps=2.25u pd=2.25u     $ step 2
-XSl2     L2      T2      VSS     VSS     sg13_lv_nmos w=0.785u l=0.13u ng=1 as=0.2669p ad=0.2669p ps=2.25u pd=2.25u
-XMl3     SUM     IREF_IN L3      VSS     sg13_lv_nmos w=0.875u l=2u ng=1 as=0.2975p ad=0.2975p ps=2.43u pd=2.43u     $ step 3
-XSl3     L3      T3      VSS     VSS     sg13_lv_nmos w=0.875u l=0.13u ng=1 as=0.2975p ad=0.2975p ps=2.43u pd=2.43u
-XMl4     SUM     IREF_IN L4      VSS     sg13_lv_nmos w=0.98u l=2u ng=1 as=0.3332p ad=0.3332p ps=2.64u pd=2.64u      $ step 4
-XSl4     L4      T4      VSS     VSS     sg13_lv_nmos w=0.98u l=0.13u ng=1 as=0.3332p ad=0.3332p ps=2.64u pd=2.64u
-XMl5     SUM     IREF_IN L5      VSS     sg13_lv_nmos w=1.09u l=2u ng=1 as=0.3706p ad=0.3706p ps=2.86u pd=2.86u      $ step 5
-XSl5     L5      T5      VSS     VSS     sg13_lv_nmos w=1.09u l=0.13u ng=1 as=0.3706p ad=0.3706p ps=2.86u pd=2.86u
-XMl6     SUM     IREF_IN L6      VSS     sg13_lv_nmos w=1.22u l=2u ng=1 as=0.4148p ad=0.4148p ps=3.12u pd=3.12u      $ step 6
-XSl6     L6      T6      VSS     VSS     sg13_lv_nmos w=1.22u l=0.13u ng=1 as=0.4148p ad=0.4148p ps=3.12u pd=3.12u
-XMl7     SUM     IREF_IN L7      VSS     sg13_lv_nmos w=1.36u l=2u ng=1 as=0.4624p ad=0.4624p ps=3.4u pd=3.4u        $ step 7
-XSl7     L7      T7      VSS     VSS     sg13_lv_nmos w=1.36u l=0.13u ng=1 as=0.4624p ad=0.4624p ps=3.4u pd=3.4u
+XMl1     SUM     IREF_IN L1      VSS     sg13_lv_nmos w=0.91u l=2u ng=1 as=0.3094p ad=0.3094p ps=2.5u pd=2.5u        $ step 1, 0.022 x IREF_IN by width
+XSl1     L1      T1      VSS     VSS     sg13_lv_nmos w=0.91u l=0.13u ng=1 as=0.3094p ad=0.3094p ps=2.5u pd=2.5u     $ as wide as its leg
+XMl2     SUM     IREF_IN L2      VSS     sg13_lv_nmos w=1.02u l=2u ng=1 as=0.3468p ad=0.3468p ps=2.72u pd=2.72u      $ step 2
+XSl2     L2      T2      VSS     VSS     sg13_lv_nmos w=1.02u l=0.13u ng=1 as=0.3468p ad=0.3468p ps=2.72u pd=2.72u
+XMl3     SUM     IREF_IN L3      VSS     sg13_lv_nmos w=1.14u l=2u ng=1 as=0.3876p ad=0.3876p ps=2.96u pd=2.96u      $ step 3
+XSl3     L3      T3      VSS     VSS     sg13_lv_nmos w=1.14u l=0.13u ng=1 as=0.3876p ad=0.3876p ps=2.96u pd=2.96u
+XMl4     SUM     IREF_IN L4      VSS     sg13_lv_nmos w=1.27u l=2u ng=1 as=0.4318p ad=0.4318p ps=3.22u pd=3.22u      $ step 4
+XSl4     L4      T4      VSS     VSS     sg13_lv_nmos w=1.27u l=0.13u ng=1 as=0.4318p ad=0.4318p ps=3.22u pd=3.22u
+XMl5     SUM     IREF_IN L5      VSS     sg13_lv_nmos w=1.42u l=2u ng=1 as=0.4828p ad=0.4828p ps=3.52u pd=3.52u      $ step 5
+XSl5     L5      T5      VSS     VSS     sg13_lv_nmos w=1.42u l=0.13u ng=1 as=0.4828p ad=0.4828p ps=3.52u pd=3.52u
+XMl6     SUM     IREF_IN L6      VSS     sg13_lv_nmos w=1.59u l=2u ng=1 as=0.5406p ad=0.5406p ps=3.86u pd=3.86u      $ step 6
+XSl6     L6      T6      VSS     VSS     sg13_lv_nmos w=1.59u l=0.13u ng=1 as=0.5406p ad=0.5406p ps=3.86u pd=3.86u
+XMl7     SUM     IREF_IN L7      VSS     sg13_lv_nmos w=1.77u l=2u ng=1 as=0.6018p ad=0.6018p ps=4.22u pd=4.22u      $ step 7
+XSl7     L7      T7      VSS     VSS     sg13_lv_nmos w=1.77u l=0.13u ng=1 as=0.6018p ad=0.6018p ps=4.22u pd=4.22u
 
 * output mirror
 XMpd     SUM     SUM     VDD     VDD     sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u          $ up to 47 uA
@@ -75,24 +77,24 @@ XMfn     VDD     GN      PK      VSS     sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p
 XCpk     PK      VSS     cap_cmim w=8.2u l=8.2u                                                                       $ 100 fF hold
 XMpk     PK      IREF_IN VSS     VSS     sg13_lv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ 1 uA bleed, 10 mV/ns decay
 
-* The reference follower runs at 1.5 times the bleed, so that its extra drop offsets the peak followers' drop at
-* their short conduction angle. Both grow with temperature, and 1.5 left the least residue between -40 and 105 C.
+* The reference follower runs at twice the bleed, so that its extra drop offsets the peak followers' drop at
+* their short conduction angle. Both grow with temperature, and 2 left the least residue between -40 and 105 C.
 XMfr     VDD     VDD     REF     VSS     sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ as Mfp
 XCref    REF     VSS     cap_cmim w=8.2u l=8.2u                                                                       $ as Cpk
-XMrf     REF     IREF_IN VSS     VSS     sg13_lv_nmos w=1.5u l=6u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u           $ 1.5 x Mpk, found over the corners
+XMrf     REF     IREF_IN VSS     VSS     sg13_lv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ 2 x Mpk, found over the corners
 
 * ------------------------------------------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------------------------------------------
 XMca     X       PK      CT      VSS     sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ weak inversion, leaves the tail 0.15 V at ss_cold
 XMcb     Y1      REF     CT      VSS     sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ as Mca
-XMct1    CT      IREF_IN VSS     VSS     sg13_lv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ 4 uA tail, 2 units of 2 x Mpk
-XMct2    CT      IREF_IN VSS     VSS     sg13_lv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMla     X       Y1      VDD     VDD     sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ mirror load
-XMlb     Y1      Y1      VDD     VDD     sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs2     Y       X       VDD     VDD     sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u             $ 2 x Mla against the 4 uA sink
-XMs2a    Y       IREF_IN VSS     VSS     sg13_lv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ 4 uA, as the tail
-XMs2b    Y       IREF_IN VSS     VSS     sg13_lv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMct1    CT      IREF_IN VSS     VSS     sg13_lv_nmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ 8 uA tail, 2 x 4 Mpk; speed at small overdrive
+XMct2    CT      IREF_IN VSS     VSS     sg13_lv_nmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMla     X       Y1      VDD     VDD     sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ mirror load
+XMlb     Y1      Y1      VDD     VDD     sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs2     Y       X       VDD     VDD     sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u           $ 2 x Mla against the 8 uA sink; short for little load on X
+XMs2a    Y       IREF_IN VSS     VSS     sg13_lv_nmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ 8 uA, as the tail
+XMs2b    Y       IREF_IN VSS     VSS     sg13_lv_nmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Schmitt inverter on Y, so that AMP_HI switches cleanly on a slow Y and the PK ripple
 XMi1n    HIB     Y       N1      VSS     sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ long, little current on a slow Y
@@ -111,6 +113,7 @@ XMop     AMP_HI  HIB     VDD     VDD     sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p
 * ------------------------------------------------------------------------------------------------------------------
 Cw1      SUM     VSS     10f                                                                                          $ 50 um along the legs
 Cw2      L0      VSS     1f
+Cw2a     SIN     VSS     1f
 Cw3      L1      VSS     1f
 Cw4      L2      VSS     1f
 Cw5      L3      VSS     1f

@@ -341,3 +341,120 @@ def test_sources_and_decks_name_the_start():
     with pytest.raises(ValueError):
         vco.bench_sources(3, 1, 0.6, 1.2, "cold")
     assert "Xlf vcp vtune 0 lf" in vco.tank_circuit()
+
+
+# ====================================================================================================================
+# Amplitude calibration: AMP_HI, the logic's search, start-up ratio, envelope settling
+# ====================================================================================================================
+def flag_wave(edges, vdd=1.2, t_end=40e-9, n=4001):
+    """A flag that toggles at each time in edges, starting low, with 50 ps ramps."""
+    t = np.linspace(0, t_end, n)
+    v = np.zeros_like(t)
+    for k, te in enumerate(edges):
+        ramp = np.clip((t - te) / 50e-12 + 0.5, 0, 1)
+        v = v + (ramp if k % 2 == 0 else -ramp) * vdd
+    return t, v
+
+
+def test_flag_level_and_last_edge():
+    t, v = flag_wave([12e-9])
+    level, last = vco.flag_level(t, v, 1.2, 40e-9)
+    assert level == 1
+    assert last == pytest.approx(12e-9, abs=20e-12)
+    t, v = flag_wave([6e-9, 24e-9])
+    level, last = vco.flag_level(t, v, 1.2, 40e-9)
+    assert level == 0
+    assert last == pytest.approx(24e-9, abs=20e-12)
+    t, v = flag_wave([])
+    level, last = vco.flag_level(t, v, 1.2, 40e-9)
+    assert level == 0 and math.isnan(last)
+
+
+def test_flag_level_refuses_chatter_midrail_and_bad_input():
+    t, v = flag_wave([12e-9, 33e-9, 35e-9])
+    with pytest.raises(sr.SimError, match="crossed"):
+        vco.flag_level(t, v, 1.2, 40e-9)
+    t, v = flag_wave([])
+    with pytest.raises(sr.SimError, match="between the rails"):
+        vco.flag_level(t, v + 0.6, 1.2, 40e-9)
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(sr.SimError):
+        vco.flag_level(t, bad, 1.2, 40e-9)
+    with pytest.raises(sr.SimError):
+        vco.flag_level(t[::-1], v, 1.2, 40e-9)
+    with pytest.raises(sr.SimError):
+        vco.flag_level(t, v, 1.2, 80e-9)
+
+
+@pytest.mark.parametrize("limit", range(-1, 8))
+def test_successive_approximation_finds_the_largest_code_below(limit):
+    # AMP_HI = 1 above code `limit`; the search must end at max(limit, 0) in three trials
+    code, trials = vco.successive_approximation(lambda c: int(c > limit))
+    assert code == max(limit, 0)
+    assert [c for c, _ in trials][0] == 4 and len(trials) == 3
+    assert all(f == int(c > limit) for c, f in trials)
+
+
+def test_successive_approximation_refuses_a_garbled_reading():
+    with pytest.raises(sr.SimError, match="not 0 or 1"):
+        vco.successive_approximation(lambda c: 0.5)
+    with pytest.raises(sr.SimError):
+        vco.successive_approximation(lambda c: None)
+
+
+def test_startup_ratio():
+    freq = np.linspace(3.3e9, 4.3e9, 11)
+    gm = 0.03
+    # tank losses 5 mS at 3.8 GHz less the pair's gm/2: ratio 0.03 / (2 x 5 mS) = 3
+    gtank = 5e-3 + 1e-12 * (freq - 3.8e9) - gm / 2
+    assert vco.startup_ratio(freq, gtank, gm, 3.8e9) == pytest.approx(3.0, rel=1e-9)
+    assert vco.startup_ratio(freq, gtank, 2 * gm, 3.8e9) != pytest.approx(3.0, rel=0.1)
+    with pytest.raises(sr.SimError):
+        vco.startup_ratio(freq, gtank, gm, 4.5e9)
+    with pytest.raises(sr.SimError):
+        vco.startup_ratio(freq[::-1], gtank, gm, 3.8e9)
+    with pytest.raises(sr.SimError):
+        vco.startup_ratio(freq, np.full_like(freq, np.nan), gm, 3.8e9)
+    with pytest.raises(sr.SimError):
+        vco.startup_ratio(freq, gtank, -gm, 3.8e9)
+
+
+def stepped_tank(t_step=100e-9, tau=65e-9, t_end=400e-9, f=3.8e9):
+    """A tank whose peak falls from 0.50 to 0.40 V at t_step with time constant tau, 20 samples a cycle."""
+    t = np.arange(0, t_end, 1 / (20 * f))
+    a = np.where(t < t_step, 0.5, 0.4 + 0.1 * np.exp(-(t - t_step) / tau))
+    return t, a * np.sin(2 * np.pi * f * t)
+
+
+def test_envelope_peaks_and_settle_time():
+    t, v = stepped_tank(t_end=1000e-9)
+    pk_t, pk = vco.envelope_peaks(t, v)
+    assert pk[pk_t < 90e-9].min() == pytest.approx(0.5, rel=0.01)
+    ts, final = vco.settle_time(pk_t, pk, 100e-9, 1000e-9)
+    # within 1 % of 0.40 V: 0.1 exp(-t / 65 ns) = 0.004, t = 65 ns ln 25 = 209 ns
+    assert final == pytest.approx(0.4, rel=2e-3)
+    assert ts == pytest.approx(65e-9 * math.log(25), abs=3e-9)
+    t2, v2 = stepped_tank(tau=130e-9, t_end=1900e-9)
+    ts2, _ = vco.settle_time(*vco.envelope_peaks(t2, v2), 100e-9, 1900e-9)
+    assert ts2 == pytest.approx(2 * ts, rel=0.05)
+
+
+def test_settle_time_refuses():
+    t, v = stepped_tank(t_end=200e-9)
+    pk_t, pk = vco.envelope_peaks(t, v)
+    with pytest.raises(sr.SimError, match="still moving"):
+        vco.settle_time(pk_t, pk, 100e-9, 200e-9)
+    with pytest.raises(sr.SimError):
+        vco.settle_time(pk_t, pk, 199e-9, 200e-9)
+    with pytest.raises(sr.SimError):
+        vco.envelope_peaks(t, v[:-1])
+    with pytest.raises(sr.SimError):
+        vco.envelope_peaks(t[:20], v[:20])
+
+
+def test_code_levels():
+    assert vco.code_levels(5, 1.2) == [1.2, 0.0, 1.2]
+    for bad in (-1, 8, 2.0):
+        with pytest.raises(sr.SimError):
+            vco.code_levels(bad, 1.2)
