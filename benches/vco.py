@@ -1087,17 +1087,28 @@ def ampcal(args):
     if not cases:
         raise sr.SimError("no band and mode asked for")
     from concurrent.futures import ThreadPoolExecutor
+    def one(bt):
+        try:
+            return ampcal_case(bt[0], bt[1], base)
+        except (sr.SimError, ms.MeasureError) as e:
+            return e
+
     with ThreadPoolExecutor(max_workers=sr.workers()) as ex:
-        results = list(ex.map(lambda bt: ampcal_case(bt[0], bt[1], base), cases))
+        results = list(ex.map(one, cases))
 
     fails, rows = [], []
     print(f"| corner | IREF_IN (uA) | mode | band | trials (code: AMP_HI) | code | IREF_OUT (uA) | f (GHz) | 2A (V) "
           f"| Vth (V) | 2A / Vth | gm Rp,diff / 2 | AMP_HI | ampcal (mW) |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
-    for (band, te), (code, trials, done) in zip(cases, results):
+    for (band, te), result in zip(cases, results):
+        mode = dict(MODES)[te]
+        if isinstance(result, Exception):
+            fails.append(f"{mode} band {band}: {result}")
+            print(f"| {c['name']} | {args.iref_ua:.0f} | {mode} | {band} | failed | | | | | | | | | |")
+            continue
+        code, trials, done = result
         r = done[code]
         ratio = r["amp"] / r["vthp"]
-        mode = dict(MODES)[te]
         rows.append(ratio)
         print(f"| {c['name']} | {args.iref_ua:.0f} | {mode} | {band} | "
               + ", ".join(f"{k}: {f}" for k, f in trials)
@@ -1110,8 +1121,9 @@ def ampcal(args):
             print(f"  {mode} band {band} code {k}: 2A {rk['amp']:.4f} V, Vth {rk['vthp']:.4f} V, IREF_OUT "
                   f"{rk['iref_out'] * 1e6:.1f} uA, AMP_HI {rk['flag']} (last edge "
                   f"{rk['flag_last_s'] * 1e9:.1f} ns), ampcal at rest {rk['idda'] * 1e6:.1f} uA", file=sys.stderr)
-    print(f"ampcal_ratio_min = {min(rows):.6g}")
-    print(f"ampcal_ratio_max = {max(rows):.6g}")
+    if rows:
+        print(f"ampcal_ratio_min = {min(rows):.6g}")
+        print(f"ampcal_ratio_max = {max(rows):.6g}")
     print(f"ampcal_sim_ns = {LEDGER.sim_s * 1e9:.6g}")
     print(f"ampcal_core_s = {LEDGER.core_s():.6g}")
     return fails
@@ -1145,7 +1157,7 @@ alter iacp acmag = 1
 alter iacn acmag = 1
 ac lin 1 3.8e9 3.8e9
 let yp = i(vsp)/v(outp)
-let yn = -i(vsn)/v(outn)
+let yn = i(vsn)/v(outn)
 let cload_p = imag(yp)/(2*pi*3.8e9)
 let cload_n = imag(yn)/(2*pi*3.8e9)
 let rload_p = 1/real(yp)

@@ -46,14 +46,14 @@ XMl7     SUM     IREF_IN L7      VSS     sg13_lv_nmos w=1.77u l=2u ng=1 as=0.601
 XSl7     L7      T7      VSS     VSS     sg13_lv_nmos w=1.77u l=0.13u ng=1 as=0.6018p ad=0.6018p ps=4.22u pd=4.22u
 
 * output mirror
-XMpd     SUM     SUM     VDD     VDD     sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u          $ up to 47 uA
-XMpo     IREF_OUT SUM    VDD     VDD     sg13_lv_pmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u        $ 4 x Mpd; 0.35 V to spare above the vco diode at ss_cold
+XMpd     SUM     SUM     VDD     VDD     sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u          $ up to 52 uA
+XMpo     IREF_OUT SUM    VDD     VDD     sg13_lv_pmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u        $ 4 x Mpd; 0.47 V across it at code 7, ss_cold
 
 * ------------------------------------------------------------------------------------------------------------------
 * Threshold from a replica of the pair
 * ------------------------------------------------------------------------------------------------------------------
-* The pair's own device type at 16 uA/um: VDD - S tracks 1.25 x the pair's Vth at rest within 2 % over the
-* corners and crossings, where a lower density lets the gap to Vth drift with temperature.
+* The pair's own device type at 16 uA/um, gate at VDD as the pair's. Below about 8 uA/um the gap between
+* VDD - S and the pair's Vth drifts with temperature.
 XMr      VDD     VDD     S       VSS     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ 16 uA
 XMrs     S       IREF_IN VSS     VSS     sg13_lv_nmos w=5.12u l=2u ng=1 as=1.741p ad=1.741p ps=10.92u pd=10.92u      $ 0.16 x IREF_IN
 
@@ -67,7 +67,7 @@ XCvb     VB      VDD     cap_cmim w=11.5u l=11.5u                               
 * ------------------------------------------------------------------------------------------------------------------
 * Peak detector
 * ------------------------------------------------------------------------------------------------------------------
-* Small coupling capacitors keep the tank's load near 4 fF a side; they pass about 0.8 of the tank's swing.
+* Small coupling capacitors keep the tank's load near 4 fF a side.
 XCcp     OUTP    GP      cap_cmim w=5.16u l=5.16u                                                                     $ 40 fF
 XCcn     OUTN    GN      cap_cmim w=5.16u l=5.16u
 XRbp     VB      GP      VSS     rhigh w=0.5u l=18u b=0                                                               $ 50 kOhm, short for little substrate capacitance
@@ -86,7 +86,7 @@ XMrf     REF     IREF_IN VSS     VSS     sg13_lv_nmos w=2u l=6u ng=1 as=0.68p ad
 * ------------------------------------------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------------------------------------------
-XMca     X       PK      CT      VSS     sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ weak inversion, leaves the tail 0.15 V at ss_cold
+XMca     X       PK      CT      VSS     sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ weak inversion, for tail headroom at ss_cold
 XMcb     Y1      REF     CT      VSS     sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ as Mca
 XMct1    CT      IREF_IN VSS     VSS     sg13_lv_nmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ 8 uA tail, 2 x 4 Mpk; speed at small overdrive
 XMct2    CT      IREF_IN VSS     VSS     sg13_lv_nmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

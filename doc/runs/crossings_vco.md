@@ -186,3 +186,17 @@ with the bias block's current took 530 to 583 core-seconds each.
 
 The seven-point sweep, the drift run and the once-off checks were not run at the crossings. The loop benches,
 which put the bias block in front of the VCO, are outside this record.
+
+## 8. Amplitude calibration at the crossings
+
+The amplitude calibration (spice/ampcal.sp) was run at ff_hot_low and ss_cold with a 100 uA bench source on
+IREF_IN, both tail modes and bands 0 and 7, with the commands of `doc/runs/ampcal.md` section 4. The following
+table gives the range of 2A at the code that the search chose (schematic).
+
+| crossing | codes chosen | 2A / Vth | gm Rp,diff / 2 | within 0.8 to 1.0 Vth |
+|---|---|---|---|---|
+| ff_hot_low | 1 to 3 | 0.897 to 0.971 | 1.75 to 2.01 | every case |
+| ss_cold    | 3 to 7 | 0.735 to 1.011 | 2.27 to 3.04 | two of four |
+
+At ss_cold the detector's threshold moved by about 20 % between the tail modes
+(`doc/notes/amp-03-detector-reads-the-waveform-shape.md`). ss_bcs and ff_wcs were not run.
