@@ -4,8 +4,8 @@
 commit 4ccf28e, schematic) ended outside the window in two of four cases. In filter mode AMP_HI stayed 0 up to
 code 7, where 2A reached 1.011 Vth in band 0. In fallback, band 7 read AMP_HI = 1 at code 4 with 2A at only
 0.83 Vth, so the search ended at code 3 with 0.735 Vth. At ff_hot_low the same cell put the threshold near
-1.0 Vth in both modes (four cases within 0.897 to 0.971 Vth), and at tt it read 1 at 0.83 Vth in fallback, band
-7 (`--run ampcal-settle`). A stand-alone check of the first cut with two pure sine waves on OUTP and OUTN had
+1.0 Vth in both modes (four cases within 0.897 to 0.971 Vth), while at tt in fallback, band 7, it lay between
+0.834 Vth (code 2, read 0) and the next code (read 1). A stand-alone check of the first cut with two pure sine waves on OUTP and OUTN had
 placed the threshold within 0.90 to 0.97 Vth over the seven corners.
 
 **Cause.** The followers hold the positive peak of either side above its mean, while the limit is set on the

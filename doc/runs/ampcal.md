@@ -77,7 +77,7 @@ commit, which only reports a failed case in its row instead of stopping.
     CORNER=ff_hot_low BENCH_WORKERS=1 SIGNOFF_DIR=/tmp/runs/ampcal/r2_ff_hot_low python3 benches/vco.py --run ampcal   # 20:42 UTC, exit 0
     CORNER=ss_cold    BENCH_WORKERS=1 SIGNOFF_DIR=/tmp/runs/ampcal/r2_ss_cold    python3 benches/vco.py --run ampcal   # 20:55 UTC, exit 1
     CORNER=tt         BENCH_WORKERS=2 SIGNOFF_DIR=/tmp/runs/ampcal/r2_tt         python3 benches/vco.py --run ampcal   # 21:09 UTC, exit 1
-    CORNER=ss         BENCH_WORKERS=2 SIGNOFF_DIR=/tmp/runs/ampcal/r2_ss         python3 benches/vco.py --run ampcal   # 21:16 UTC
+    CORNER=ss         BENCH_WORKERS=2 SIGNOFF_DIR=/tmp/runs/ampcal/r2_ss         python3 benches/vco.py --run ampcal   # 21:16 UTC, exit 0
 
 The following table gives each case as the bench prints it (schematic). A trial is written as code: AMP_HI.
 
@@ -95,9 +95,14 @@ The following table gives each case as the bench prints it (schematic). A trial 
 | tt         | filter   | 7 | 4: 0, 6: 1, 5: 1 | 4 | 126.1 | 3.6140 | 0.4526 | 0.4972 | 0.910 | 2.32 | 0.229 |
 | tt         | fallback | 0 | 4: 1, 2: 0, 3: 0 | 3 | 112.0 | 3.9587 | 0.4277 | 0.4984 | 0.858 | 2.23 | 0.208 |
 | tt         | fallback | 7 | 4: 1, 2: 0, 3: 1 | 2 | 99.3  | 3.6292 | 0.4153 | 0.4981 | 0.834 | 2.06 | 0.199 |
+| ss         | filter   | 0 | 4: 0, 6: 1, 5: 0 | 5 | 136.4 | 3.9394 | 0.4589 | 0.5074 | 0.904 | 2.28 | 0.237 |
+| ss         | filter   | 7 | 4: 0, 6: 1, 5: 0 | 5 | 136.4 | 3.5624 | 0.4513 | 0.5065 | 0.891 | 2.16 | 0.237 |
+| ss         | fallback | 0 | 4: 0, 6: 1, 5: 1 | 4 | 121.3 | 3.9363 | 0.4354 | 0.5079 | 0.857 | 2.13 | 0.215 |
+| ss         | fallback | 7 | 4: 1, 2: 0, 3: 0 | 3 | 107.8 | 3.5785 | 0.4105 | 0.5075 | 0.809 | 1.92 | 0.202 |
 
-The search itself works as the logic will run it, and the table is monotonic at every corner run. The window of
-0.8 to 1.0 Vth is missed at ss_cold in two cases, and at tt the comparator had not settled in one trial of
+The search itself works as the logic will run it, and the table is monotonic at every corner run. ff_hot_low
+and ss meet the window in every case, and tt in the three cases that finished. The window of 0.8 to 1.0 Vth is
+missed at ss_cold in two cases, and at tt the comparator had not settled in one trial of
 filter mode, band 0. At ss_cold in filter mode AMP_HI read 0 at 1.01 Vth, while in fallback it read 1 at 0.83
 Vth, so the threshold moves with the tail mode by about 20 %. The single-sided peak detector reads the upper
 half-swing of each side, whose ratio to 2A / 2 depends on the waveform's shape
@@ -123,22 +128,22 @@ The time is set by the VCO's own reference filter (20 kOhm and 3 pF) and not by 
 trials of section 4 AMP_HI made its last edge at most 27.4 ns after the preset start, of which the envelope
 took about 10 ns. A trial should therefore wait 32 REF cycles (256 ns) at least, and 40 cycles (320 ns) keeps
 room for the filter's wcs resistor and capacitor (about 20 % slower) and a slow comparator decision. In this run
-AMP_HI stayed at 1 through code 2 (2A at 0.83 Vth), which is the threshold error of section 4 and not a settling
-effect. A code step of one and two codes was run, not the worst case of a code 4 to 0 step.
+AMP_HI stayed at 1 through code 2 (2A at 0.83 Vth), where the fresh-start trial at code 2 read 0 (section 4).
+The falling threshold therefore lies further below the rising one than the tap's hysteresis step, and the cause
+was not found in the time. A code step of one and two codes was run, not the worst case of a code 4 to 0 step.
 
 ## 6. Power and load on the tank
 
 ampcal draws 189.7 uA at tt from its supply at code 4 (0.228 mW) and 156.0 uA at code 2 (0.187 mW), of which
 IREF_OUT is 126.1 and 99.3 uA (section 3). The rest, 56 to 64 uA (70 to 76 uW), is the trim's leg branch, the
-replica and the detector. In the calibration runs it drew 0.18 to 0.28 mW at the chosen code. The detector loads
+replica and the detector. In the calibration runs it drew 0.18 to 0.28 mW at the chosen code, 0.20 to 0.23 mW at tt. The detector loads
 each side of the tank with 4.39 fF and 73 kOhm at 3.8 GHz at tt (4.44 fF and 103 kOhm at ss_cold), read by the
 code-table run of section 3 as the current through a 0 V source in series with each input. Against the tank's
 about 3.5 pF a side, this moves the frequency by about 2 MHz.
 
 ## 7. Not run
 
-The calibration was not run at ss, ff, ss_bcs and ff_wcs (the ss run was still going when this record was
-written), nor at IREF_IN of 85 and 115 uA. No Monte Carlo was run. The followers (2 um by 0.25 um) and the
+The calibration was not run at ff, ss_bcs and ff_wcs, nor at IREF_IN of 85 and 115 uA. No Monte Carlo was run. The followers (2 um by 0.25 um) and the
 replica (1 um by 0.13 um) have a Vth spread of about 5.5 and 11 mV each by the kit's mismatch figures, which
 alone moves the threshold by about 5 % (one sigma). The noise that the trim adds to the tail was not simulated.
 The code table was read at tt and ss_cold only. ampcal is not in pll_top and not in any signoff configuration,
