@@ -78,7 +78,8 @@ XCpk     PK      VSS     cap_cmim w=8.2u l=8.2u                                 
 XMpk     PK      IREF_IN VSS     VSS     sg13_lv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ 1 uA bleed, 10 mV/ns decay
 
 * The reference follower runs at twice the bleed, so that its extra drop offsets the peak followers' drop at
-* their short conduction angle. Both grow with temperature, and 2 left the least residue between -40 and 105 C.
+* their short conduction angle. Both grow with temperature, and 2 splits the residue between ss_cold and
+* ff_hot_low.
 XMfr     VDD     VDD     REF     VSS     sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ as Mfp
 XCref    REF     VSS     cap_cmim w=8.2u l=8.2u                                                                       $ as Cpk
 XMrf     REF     IREF_IN VSS     VSS     sg13_lv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ 2 x Mpk, found over the corners

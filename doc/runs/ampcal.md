@@ -71,13 +71,14 @@ more where it was not a trial. Vth is the pair's model threshold at the rest poi
 start-up ratio is gm x Rp,diff / 2 from that rest point, with Rp,diff from the tank's .ac conductance at the
 measured frequency (the vco bench's definition, taken at the case's band instead of band 3). VTUNE is held at
 VMID behind the loop filter, IREF_IN is a 100 uA bench source, and AMP_HI drives a kit inverter. The runs were
-made with these commands, the first two at commit 4ccf28e and the next two with the bench of the following
+made with these commands, the first two at commit 4ccf28e and the others with the bench of the following
 commit, which only reports a failed case in its row instead of stopping.
 
     CORNER=ff_hot_low BENCH_WORKERS=1 SIGNOFF_DIR=/tmp/runs/ampcal/r2_ff_hot_low python3 benches/vco.py --run ampcal   # 20:42 UTC, exit 0
     CORNER=ss_cold    BENCH_WORKERS=1 SIGNOFF_DIR=/tmp/runs/ampcal/r2_ss_cold    python3 benches/vco.py --run ampcal   # 20:55 UTC, exit 1
     CORNER=tt         BENCH_WORKERS=2 SIGNOFF_DIR=/tmp/runs/ampcal/r2_tt         python3 benches/vco.py --run ampcal   # 21:09 UTC, exit 1
     CORNER=ss         BENCH_WORKERS=2 SIGNOFF_DIR=/tmp/runs/ampcal/r2_ss         python3 benches/vco.py --run ampcal   # 21:16 UTC, exit 0
+    CORNER=ff         BENCH_WORKERS=2 SIGNOFF_DIR=/tmp/runs/ampcal/r2_ff         python3 benches/vco.py --run ampcal   # 21:27 UTC, exit 1
 
 The following table gives each case as the bench prints it (schematic). A trial is written as code: AMP_HI.
 
@@ -99,10 +100,14 @@ The following table gives each case as the bench prints it (schematic). A trial 
 | ss         | filter   | 7 | 4: 0, 6: 1, 5: 0 | 5 | 136.4 | 3.5624 | 0.4513 | 0.5065 | 0.891 | 2.16 | 0.237 |
 | ss         | fallback | 0 | 4: 0, 6: 1, 5: 1 | 4 | 121.3 | 3.9363 | 0.4354 | 0.5079 | 0.857 | 2.13 | 0.215 |
 | ss         | fallback | 7 | 4: 1, 2: 0, 3: 0 | 3 | 107.8 | 3.5785 | 0.4105 | 0.5075 | 0.809 | 1.92 | 0.202 |
+| ff         | filter   | 0 | 4: 0, 6: 1, 5: 1 | 4 | 133.5 | 3.9719 | 0.4929 | 0.4730 | **1.042** | 2.64 | 0.258 |
+| ff         | filter   | 7 | 4: 1, 2: 0, 3: 0 | 3 | 118.5 | 3.6575 | 0.4572 | 0.4727 | 0.967 | 2.47 | 0.228 |
+| ff         | fallback | 0 | 4: 1, 2: 0, 3: 1 | 2 | 104.9 | 3.9674 | 0.4271 | 0.4739 | 0.901 | 2.33 | 0.207 |
+| ff         | fallback | 7 | 4: 1, 2: 1, 1: 0 | 1 | 92.7  | 3.6722 | 0.4218 | 0.4736 | 0.891 | 2.19 | 0.218 |
 
 The search itself works as the logic will run it, and the table is monotonic at every corner run. ff_hot_low
 and ss meet the window in every case, and tt in the three cases that finished. The window of 0.8 to 1.0 Vth is
-missed at ss_cold in two cases, and at tt the comparator had not settled in one trial of
+missed at ss_cold in two cases and at ff in filter mode, band 0 (1.042 Vth), and at tt the comparator had not settled in one trial of
 filter mode, band 0. At ss_cold in filter mode AMP_HI read 0 at 1.01 Vth, while in fallback it read 1 at 0.83
 Vth, so the threshold moves with the tail mode by about 20 %. The single-sided peak detector reads the upper
 half-swing of each side, whose ratio to 2A / 2 depends on the waveform's shape
@@ -143,7 +148,7 @@ about 3.5 pF a side, this moves the frequency by about 2 MHz.
 
 ## 7. Not run
 
-The calibration was not run at ff, ss_bcs and ff_wcs, nor at IREF_IN of 85 and 115 uA. No Monte Carlo was run. The followers (2 um by 0.25 um) and the
+The calibration was not run at ss_bcs and ff_wcs, nor at IREF_IN of 85 and 115 uA. No Monte Carlo was run. The followers (2 um by 0.25 um) and the
 replica (1 um by 0.13 um) have a Vth spread of about 5.5 and 11 mV each by the kit's mismatch figures, which
 alone moves the threshold by about 5 % (one sigma). The noise that the trim adds to the tail was not simulated.
 The code table was read at tt and ss_cold only. ampcal is not in pll_top and not in any signoff configuration,
