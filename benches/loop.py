@@ -554,13 +554,15 @@ LOGIC_IN = ["ref_p", "rst_n", "fbc_p", "fb_p", "vwin", "we", "a2", "a1", "a0",
 LOGIC_OUT = ["p3", "p2", "p1", "p0", "b2", "b1", "b0", "i1", "i0", "tail", "cpen", "vforce", "locked", "lol",
              "calfail"]
 WRITE_PINS = ["we", "a2", "a1", "a0", "w7", "w6", "w5", "w4", "w3", "w2", "w1", "w0"]
+AMP_WORD = 0b0100  # AMP: code 4, auto_amp 0
 
 
 def register_words(n, tail_en, band):
-    """(address, data) written after reset: CTRL with the band search off, DIV, BAND."""
+    """(address, data) written after reset: CTRL with the band search off, DIV, BAND, and AMP at its reset code
+    with the amplitude search off. pll_top holds no ampcal, so the search would only add 150 REF cycles."""
     if not 16 <= n <= 31 or not 0 <= band <= 7 or tail_en not in (0, 1):
         raise sr.SimError(f"no register words for N = {n}, TAIL_EN = {tail_en}, band {band}")
-    return [(0, 0b1001 | tail_en << 2), (1, n), (2, band)]
+    return [(0, 0b1001 | tail_en << 2), (1, n), (2, band), (7, AMP_WORD)]
 
 
 def write_levels(words):

@@ -706,8 +706,8 @@ def test_fbc_timing_refused():
 
 # ---------------------------------------------------------------- pll_ctrl in the settling run
 def test_register_words():
-    assert loop.register_words(31, 1, 2) == [(0, 0b1101), (1, 31), (2, 2)]
-    assert loop.register_words(30, 0, 5) == [(0, 0b1001), (1, 30), (2, 5)]
+    assert loop.register_words(31, 1, 2) == [(0, 0b1101), (1, 31), (2, 2), (7, 0b0100)]
+    assert loop.register_words(30, 0, 5) == [(0, 0b1001), (1, 30), (2, 5), (7, 0b0100)]
     for bad in ((15, 1, 2), (32, 1, 2), (31, 2, 2), (31, 1, 8)):
         with pytest.raises(loop.sr.SimError):
             loop.register_words(*bad)
