@@ -76,9 +76,9 @@ KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim"}
 # Stand-alone runs may take quadgen from another file (--quadgen), for the recorded converter variants
 QUADGEN = None
 
-# VBN from the bias block (--bias-vbn) in place of the bench's unit-tail loop, its current outputs into the
-# reference diodes of the cp and the vco
-BIAS_VBN = False
+# VBN from the bias block, its current outputs into the reference diodes of the cp and the vco. The bench's
+# unit-tail loop at 100 uA (--bench-vbn) hides the block's spread over the corners, so it is for comparison only.
+BIAS_VBN = True
 BIAS_LINES = "\n".join([
     "Xbias vdd 0 irefc irefv vbn vmidb bias",
     "XMcpref irefc irefc 0 0 sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u",
@@ -212,8 +212,20 @@ def tank_body(vdd, band, vtune):
 def bench_netlist():
     cells = ["cmlbuf", "quadgen", "bias"] if BIAS_VBN else ["cmlbuf", "quadgen"]
     if QUADGEN is None or sr.under_signoff():
-        return sr.netlist_text(cells)
-    return sr.netlist_text([c for c in cells if c != "quadgen"]) + Path(QUADGEN).read_text() + "\n"
+        text = sr.netlist_text(cells)
+    else:
+        text = sr.netlist_text([c for c in cells if c != "quadgen"]) + Path(QUADGEN).read_text() + "\n"
+    if BIAS_VBN:
+        check_bias_cell(text)
+    return text
+
+
+def check_bias_cell(netlist):
+    # signoff writes only the cells that the bench lists, and a deck without the bias block would stop on an
+    # unknown subcircuit far from the cause
+    if not re.search(r"(?im)^\.subckt\s+bias\s", netlist):
+        where = "the signoff netlist" if sr.under_signoff() else "the netlist"
+        raise sr.SimError(f"{where} holds no bias cell, which sets VBN: list bias in the quad bench's cells")
 
 
 def assemble(title, header, netlist, text):
@@ -444,15 +456,17 @@ def main(argv=None):
     parser.add_argument("--vth-only", action="store_true", help="threshold mismatch alone (stand-alone)")
     parser.add_argument("--tank", action="store_true", help="drive from the vco and coil, then compare")
     parser.add_argument("--quadgen", help="quadgen netlist in place of spice/quadgen.sp (stand-alone, not --tank)")
-    parser.add_argument("--bias-vbn", action="store_true", help="VBN from the bias block (not --tank)")
+    parser.add_argument("--bench-vbn", action="store_true",
+                        help="VBN from the bench's unit tail at 100 uA, not the bias block (stand-alone)")
     parser.add_argument("--drive", nargs=2, type=float, metavar=("AMPLITUDE", "OHM"),
                         help="tank drive a side for a corner without one in TANK (stand-alone, not --tank)")
     args = parser.parse_args(argv)
     global QUADGEN, BIAS_VBN
     QUADGEN = None
-    BIAS_VBN = args.bias_vbn
-    if args.bias_vbn and args.tank:
-        raise sr.SimError("--bias-vbn is for the sine-driven runs, not --tank")
+    if args.bench_vbn and sr.under_signoff():
+        raise sr.SimError("--bench-vbn is for stand-alone runs")
+    # the tank run holds its vco on bench sources, and its sine model must see the same VBN
+    BIAS_VBN = not (args.bench_vbn or args.tank)
     if args.drive:
         if sr.under_signoff() or args.tank:
             raise sr.SimError("--drive is for stand-alone runs without --tank")

@@ -124,9 +124,44 @@ def test_another_quadgen_file(monkeypatch, tmp_path):
     variant.write_text(".subckt quadgen CKP CKN VBN IP IN QP QN VDD VSS\n"
                        "XMpmt tpm VBN VSS VSS sg13_lv_nmos w=30u l=0.5u ng=10\n.ends quadgen\n")
     monkeypatch.setattr(quad, "QUADGEN", str(variant))
+    monkeypatch.setattr(quad, "BIAS_VBN", False)
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     text, kept, off = quad.keep_mismatch(quad.bench_netlist(), "quad_preamps")
     assert (kept, off) == (1, 12) and "XMlmt" not in text
+
+
+# ---------------------------------------------------------------- VBN source
+def test_the_bias_block_sets_vbn_by_default(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(quad, "QUADGEN", None)
+    assert quad.BIAS_VBN
+    text = quad.bench_netlist()
+    assert ".subckt bias " in text
+    # the bias block's devices lose their mismatch in a quadgen study
+    _, kept, off = quad.keep_mismatch(text, "both")
+    assert (kept, off) == (71, off) and off > 0
+    body = quad.body(1.2)
+    assert "Xbias vdd 0 irefc irefv vbn vmidb bias" in body and "Ibn vdd nrep" not in body
+    monkeypatch.setattr(quad, "BIAS_VBN", False)
+    assert ".subckt bias " not in quad.bench_netlist()
+    assert "Ibn vdd nrep dc 100u" in quad.body(1.2)
+
+
+def test_a_signoff_netlist_without_the_bias_cell_fails(monkeypatch, tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text("* header\n")
+    without, full = sr.netlist_text(["cmlbuf", "quadgen"]), sr.netlist_text(["cmlbuf", "quadgen", "bias"])
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(without)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setattr(quad, "QUADGEN", None)
+    with pytest.raises(sr.SimError, match="no bias cell"):
+        quad.bench_netlist()
+    netlist.write_text(full)
+    assert ".subckt bias " in quad.bench_netlist()
+    with pytest.raises(sr.SimError, match="--bench-vbn"):
+        quad.main(["--bench-vbn"])
 
 
 def test_a_group_that_matches_nothing_fails():
