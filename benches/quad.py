@@ -166,15 +166,67 @@ def quad_load(buffer_supply):
             "Cip ip 0 20f", "Cin in 0 20f", "Cqp qp 0 20f", "Cqn qn 0 20f"]
 
 
-def control(tstop, freq, vectors):
+def control(tstop, freq, vectors, probe=False):
     step = 1.0 / (freq * STEPS)
+    first = []
+    if probe:
+        # operating point first, then the transient with the master latch's devices saved
+        params = " ".join(probe_vectors()[len(PROBE_NODES):])
+        first = [f"save all {params}", "op",
+                 *[f"let op_{n} = v(xquad.{n})" for n in PROBE_NODES],
+                 *[f"let op_{role}_{q} = @n.xquad.{dev}.nsg13_lv_nmos[{q}]"
+                   for role, dev in PROBE_DEVICES.items() for q in PROBE_PARAMS],
+                 "print " + " ".join(f"op_{n}" for n in PROBE_NODES),
+                 "print " + " ".join(f"op_{role}_{q}" for role in PROBE_DEVICES for q in PROBE_PARAMS)]
+    last = [f"wrdata probe.txt {' '.join(probe_vectors())}"] if probe else []
     return [".options method=trap",
             f".tran {step:.4e} {tstop:.4e} 0 {step:.4e}",
-            ".control", "run", "set wr_singlescale", "set wr_vecnames",
-            f"wrdata wave.txt {vectors}", "echo done_flag = 1", ".endc"]
+            ".control", *first, "run", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata wave.txt {vectors}", *last, "echo done_flag = 1", ".endc"]
 
 
-def body(vdd, freq=FIN, scale=1.0, amplitude=None):
+# ---------------------------------------------------------------------------------------------------------------
+# Probe of the master latch and its preamplifier (--probe)
+# ---------------------------------------------------------------------------------------------------------------
+PROBE_NODES = ["mp", "mn", "sp", "sn", "pmp", "pmn", "xi1", "slm", "hlm", "tlm", "tpm", "gckp", "gckn", "ckb"]
+PROBE_DEVICES = {"tail": "xmlmt", "clock": "xmlmch", "cross": "xmlmx1", "data": "xmlmd1", "preamp": "xmpm1"}
+PROBE_PARAMS = ["ids", "gm", "gds", "vgs", "vds", "vth"]
+
+
+def probe_vectors():
+    return ([f"v(xquad.{n})" for n in PROBE_NODES]
+            + [f"@n.xquad.{dev}.nsg13_lv_nmos[{q}]" for dev in PROBE_DEVICES.values() for q in PROBE_PARAMS])
+
+
+def run_probe(vdd, scale):
+    job, _ = sample_job(vdd, None, "both", scale, probe=True)
+    text, folder = job[0], job[1].parent / "probe"
+    op = sr.run(text, folder, "run", ["done_flag", "op_mp", "op_cross_gm"])
+    load = (vdd - op["op_mp"]) / (op["op_tail_ids"] / 2)
+    print("# operating point, clock pairs balanced")
+    for n in PROBE_NODES:
+        print(f"op_{n}_v = {op[f'op_{n}']:.4f}")
+    for role in PROBE_DEVICES:
+        print(f"# {role}: " + ", ".join(f"{q} {op[f'op_{role}_{q}']:.4g}" for q in PROBE_PARAMS))
+    print(f"latch_load_ohm = {load:.1f}")
+    print(f"gm_cross_x_load = {op['op_cross_gm'] * load:.3f}")
+
+    names = probe_vectors()
+    d = sr.read_wrdata(folder / "probe.txt", names)
+    w = d["time"] > SETTLE * 2 / FIN
+    print("# transient from the window's start: least, greatest")
+    for name in names:
+        label = name.replace("v(xquad.", "").replace(")", "").replace("@n.xquad.", "").replace(".nsg13_lv_nmos", "")
+        print(f"# {label:<16} {d[name][w].min():10.4g} {d[name][w].max():10.4g}")
+    diff = (d["v(xquad.mp)"] - d["v(xquad.mn)"])[w]
+    print(f"latch_diff_pp_v = {diff.max() - diff.min():.4f}")
+    try:
+        print_one(measure(folder, vdd))
+    except sr.SimError as e:
+        print(f"# outputs: {e}")
+
+
+def body(vdd, freq=FIN, scale=1.0, amplitude=None, probe=False):
     tstop = (SETTLE + COUNT + 1) * 2 / freq
     lines = [f"* quad bench, fin = {freq / 1e9:.4f} GHz",
              f"Vdd vdd 0 {vdd}",
@@ -182,7 +234,7 @@ def body(vdd, freq=FIN, scale=1.0, amplitude=None):
              BIAS_LINES if BIAS_VBN else sr.VBN_REPLICA,
              *tank_drive(vdd, freq, scale, amplitude),
              *quad_load("vdd"),
-             *control(tstop, freq, "v(ip) v(qp) v(in) v(qn) v(ckq_p) v(ckq_n) i(vddq)")]
+             *control(tstop, freq, "v(ip) v(qp) v(in) v(qn) v(ckq_p) v(ckq_n) i(vddq)", probe)]
     return "\n".join(lines)
 
 
@@ -348,12 +400,12 @@ def tank_figures(d, t_to, window=TANK_WINDOW):
 # ---------------------------------------------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------------------------------------------
-def sample_job(vdd, seed, group, scale, freq=FIN, amplitude=None, vth_only=False):
+def sample_job(vdd, seed, group, scale, freq=FIN, amplitude=None, vth_only=False, probe=False):
     """A deck for one run: the corner's header under signoff, a mismatch sample with a seed, else nominal."""
     header = mismatch_header(seed, vth_only) if seed and not sr.under_signoff() else sr.header_text()
     netlist, kept, off = keep_mismatch(bench_netlist(), group)
     tag = f"{group}{'_vth' if vth_only else ''}_x{scale:g}_s{seed}" if seed else "nominal"
-    text = assemble("quad bench", header, netlist, body(vdd, freq, scale, amplitude))
+    text = assemble("quad bench", header, netlist, body(vdd, freq, scale, amplitude, probe))
     return (text, sr.run_dir("quad") / tag, "run", ["done_flag"]), (kept, off)
 
 
@@ -458,6 +510,8 @@ def main(argv=None):
     parser.add_argument("--quadgen", help="quadgen netlist in place of spice/quadgen.sp (stand-alone, not --tank)")
     parser.add_argument("--bench-vbn", action="store_true",
                         help="VBN from the bench's unit tail at 100 uA, not the bias block (stand-alone)")
+    parser.add_argument("--probe", action="store_true",
+                        help="nominal run with quadgen's latch and preamplifier levels printed (stand-alone)")
     parser.add_argument("--drive", nargs=2, type=float, metavar=("AMPLITUDE", "OHM"),
                         help="tank drive a side for a corner without one in TANK (stand-alone, not --tank)")
     args = parser.parse_args(argv)
@@ -481,6 +535,8 @@ def main(argv=None):
         if not Path(args.quadgen).exists():
             raise sr.SimError(f"missing {args.quadgen}")
         QUADGEN = args.quadgen
+    if args.probe and (sr.under_signoff() or args.tank or args.samples or args.quadgen):
+        raise sr.SimError("--probe is for a stand-alone nominal run of spice/quadgen.sp")
     if args.vth_only and (sr.under_signoff() or not args.samples):
         raise sr.SimError("--vth-only needs --samples and a stand-alone run")
 
@@ -501,6 +557,9 @@ def main(argv=None):
     print(f"# VBN: {'the bias block' if BIAS_VBN else 'unit tail held at 100 uA'}")
     print(f"drive_amp_v = {amp * args.scale:.4f}")
     print(f"drive_r_ohm = {res}")
+    if args.probe:
+        run_probe(vdd, args.scale)
+        return 0
     run_samples(vdd, args.samples, args.group, args.scale, args.vth_only)
     return 0
 

@@ -256,3 +256,15 @@ def test_tank_figures_of_a_short_or_garbled_run_fail(wave):
     bad["v(outn)"][700] = np.inf
     with pytest.raises(MeasureError):
         quad.tank_figures(bad, 29 / f, 20 / f)
+
+
+def test_probe_takes_the_operating_point_before_the_transient():
+    lines = quad.control(30e-9, 3.875e9, "v(ip)", probe=True)
+    assert lines.index("op") < lines.index("run")
+    assert lines[lines.index(".control") + 1].startswith("save all @n.xquad.xmlmt.nsg13_lv_nmos[ids]")
+    assert "let op_cross_gm = @n.xquad.xmlmx1.nsg13_lv_nmos[gm]" in lines
+    probe = [ln for ln in lines if ln.startswith("wrdata probe.txt")]
+    assert len(probe) == 1 and probe[0].split()[2] == "v(xquad.mp)"
+    assert "op" not in quad.control(30e-9, 3.875e9, "v(ip)")
+    with pytest.raises(sr.SimError):
+        quad.main(["--probe", "--samples", "2"])
