@@ -11,14 +11,14 @@ XMT  vn  vn  VSS VSS sg13_lv_nmos w=2u   l=1u   ng=1 as=0.68p ad=0.68p ps=4.68u 
 Cwvn vn VSS 2f
 
 *---- VBN_CML from a CML load replica -------------------------------------------------------------------------------
-* The loop holds a unit tail's drop across a replica load at 0.39 x VDD, so the CML swing follows VDD and not the
-* resistor corner. The replica has the width of the CML loads, and the drop puts the amplifier's inputs near 0.8 V.
-XRL   VDD      rl      VSS      rppd         w=1u   l=15.2u b=0                                        $ 4 kohm, 0.4 V at 100 uA
+* The loop holds a unit tail's drop across a replica load at 0.42 x VDD, so the CML swing follows VDD and not the
+* resistor corner. The replica has the width of the CML loads, and the drop puts the amplifier's inputs near 0.7 V.
+XRL   VDD      rl      VSS      rppd         w=1u   l=15.2u b=0                                        $ 4 kohm, 0.5 V at 125 uA
 XMRC  rl       VBN_CML drep VSS sg13_lv_nmos w=16u  l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ holds drep near a tail's 0.3 V
 XMREP drep     VBN_CML VSS  VSS sg13_lv_nmos w=2u   l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ copy of the unit CML tail
-XRW1  VDD      sw      VSS      rhigh        w=0.5u l=45.4u  b=0                                         $ 135 kohm, the held drop across the top part
-XRW2  sw       w2      VSS      rhigh        w=0.5u l=31.3u  b=0                                         $ 93 kohm, lower part
-XRW3  w2       VSS     VSS      rhigh        w=0.5u l=31.3u  b=0                                         $ as XRW2
+XRW1  VDD      sw      VSS      rhigh        w=0.5u l=45.4u b=0                                        $ 135 kohm, the held drop: 0.42 x VDD gives ss 100 uA
+XRW2  sw       w2      VSS      rhigh        w=0.5u l=31.3u b=0                                        $ 93 kohm, lower part
+XRW3  w2       VSS     VSS      rhigh        w=0.5u l=31.3u b=0                                        $ as XRW2
 XMBT  bt       vn      VSS  VSS sg13_lv_nmos w=2u   l=1u   ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ amplifier tail, 12 uA
 XMB1  b1       rl      bt   VSS sg13_lv_nmos w=4u   l=1u   ng=2 as=1.36p ad=0.76p ps=9.36u  pd=4.76u   $ input pair
 XMB2  VBN_CML  sw      bt   VSS sg13_lv_nmos w=4u   l=1u   ng=2 as=1.36p ad=0.76p ps=9.36u  pd=4.76u   $ input pair
