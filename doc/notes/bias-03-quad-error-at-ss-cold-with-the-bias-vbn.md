@@ -11,8 +11,12 @@ below the current at which quadgen was sized. The clock swing a side at quadgen 
 its common mode rises from 0.705 to 0.736 V, and the converters' spacing spreads more with the same mismatch. The
 bench's fixed 100 uA gives wcs resistors 9 % more swing than tt, which the product does not have.
 
-**Fix.** Not made. Either the held drop rises (vdd/3 sets 102.5 uA at tt, and a tenth more would bring ss_cold
-to about 100 uA but raise ff to about 137 uA), or the held reference stops following vdd (a bandgap on the kit's
-npn13G2 gives back the 5 % of low supply), or quadgen is sized for the held swing. In every case the quad bench
-must take its VBN from the bias block at ss and at the crossings, because at ss the block's unit tail is
-82.5 uA, not the bench's 100 uA, and the locked quad rows at ss have not been judged with it.
+**Fix.** Made in part. The replica now holds 0.42 x vdd (XRW1 45.4 um, XRW2 and XRW3 31.3 um long), so the unit
+tail carries 100.1 uA at ss, 113.5 uA at ss_cold and 125.4 uA at tt (`doc/runs/crossings_bias.md`), and the quad
+bench takes VBN from the bias block unless `--bench-vbn` is given. With 20 mismatch samples on the schematic the
+worst quadrature error falls to 2.062 deg at ss_cold and is 2.344 deg at ss, so both still miss the 2 deg limit,
+and the duty rows hold with 1.2 points to spare (`doc/runs/crossings_quad.md`, section 10). More current alone
+does not close the row, because at ss_cold 113.5 uA gives more error than the bench's 100 uA (1.850 deg) while
+the clock's common mode at quadgen falls from 0.705 to 0.657 V. The schematic overstates the mismatch of
+quadgen's multi-finger devices (note cml-09), and the row is judged on the extraction, which has not been run
+with the bias block's VBN_CML. Quadgen draws 11.07 mW at tt with the new held drop, within its 15 mW.
