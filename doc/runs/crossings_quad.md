@@ -180,3 +180,96 @@ At ff_hot_low quadgen gives no output edges with either VBN. The nominal runs st
 while the clock at quadgen swings from 0.58 to 0.92 V. The run with 20 mismatch samples stops at its first sample
 with 4 rising and 3 falling edges instead of about 20. No figure of the quad rows exists at ff_hot_low with the
 present converters (note bias-04).
+
+## 10. Held drop of the bias block's replica
+
+The quad bench now takes VBN from the bias block unless `--bench-vbn` is given (commit eb2870d), so the commands
+below carry no VBN option. The bias block's replica loop holds a unit tail's drop across its replica load at a
+fraction of vdd, set by the rhigh divider XRW1 to XRW3 in `spice/bias.sp`. At vdd/3 the unit tail carries only
+82.5 uA at ss and 91.2 uA at ss_cold, against the 100 uA at which cmlbuf and quadgen were sized (section 9). Two
+larger held drops were tried, each committed on its own, and the following table lists them with the unit tail
+current that `benches/pump.py --bias-only` gives at Vds 0.3 V. The vdd/3 row is from
+`doc/runs/crossings_bias.md` as it stood before this work, and the 0.42 row from the same document now.
+
+| attempt | commit | XRW1, XRW2, XRW3 (um, w = 0.5 um) | held drop | tt | ss | ff | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| before | 2595631 | 36, 36, 36       | vdd/3       | 102.5 | 82.5  | 124.8 | 91.2  | 99.9  | 96.4  | 104.5 |
+| A      | 7d97064 | 42, 33, 33       | 0.39 x vdd  | not run | not run | not run | not run | not run | not run | not run |
+| B      | 7dc20e1 | 45.4, 31.3, 31.3 | 0.42 x vdd  | 125.4 | 100.1 | 153.1 | 113.5 | 119.4 | 116.1 | 128.9 |
+
+The pump bench was not run for attempt A, whose ss current lies between the other two. Attempt B brings ss to
+100 uA and is the chosen held drop. The quad runs were made on 2026-12-23 from the worktree's root, one to three ngspice processes
+at a time on a machine shared with other work, each with SIGNOFF_DIR set to a folder under /tmp/runs/cmlbias.
+Every run is outside CI and every figure is a schematic figure. The commands of attempt B follow (times UTC,
+at the start of each run).
+
+    CORNER=tt         BENCH_WORKERS=1 python3 benches/quad.py                                   # 21:10, exit 0
+    CORNER=ff         BENCH_WORKERS=1 python3 benches/quad.py                                   # 21:10, exit 0
+    CORNER=ss_cold    BENCH_WORKERS=1 python3 benches/quad.py                                   # 21:10, exit 0
+    CORNER=ff_hot_low BENCH_WORKERS=1 python3 benches/quad.py --drive 0.1930 84.8               # 21:04, exit 2
+    CORNER=ss_bcs     BENCH_WORKERS=1 python3 benches/quad.py --drive 0.1956 88.9               # 21:11, exit 0
+    CORNER=ff_wcs     BENCH_WORKERS=1 python3 benches/quad.py --drive 0.1882 86.5               # 21:11, exit 0
+    CORNER=ss         BENCH_WORKERS=2 python3 benches/quad.py --samples 20                      # 21:04, exit 0
+    CORNER=ss_cold    BENCH_WORKERS=2 python3 benches/quad.py --samples 20                      # 21:11, exit 0
+    CORNER=ss         BENCH_WORKERS=1 python3 benches/quad.py                                   # 21:24, exit 0
+    CORNER=ss         BENCH_WORKERS=1 python3 benches/quad.py --samples 20 --bench-vbn          # 21:22, exit 0
+    CORNER=tt         BENCH_WORKERS=1 python3 benches/div2.py                                   # 21:11, exit 0
+
+The drives at ff_hot_low, ss_bcs and ff_wcs are those of the tank runs in section 2, because the bench's TANK
+table holds none for them. Attempt A was run nominal at tt, ss and ff_hot_low with the first, the ss and the
+ff_hot_low lines above (21:03 to 21:04, exit 0, 0 and 2). The following table gives the nominal figures of
+attempt B at every corner and crossing, with attempt A where it was run.
+
+| figure | tt | ss | ff | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| quad_err, B (deg)                 | 0.039  | 0.015  | 0.102  | 0.044  | no edges | 0.011  | 0.166  |
+| duty, B (%)                       | 49.59 to 49.59 | 49.54 to 49.54 | 49.80 to 49.84 | 49.35 to 49.37 | no edges | 49.45 to 49.45 | 49.90 to 49.95 |
+| clock common mode at quadgen, B (V) | 0.685 | 0.699 | 0.684 | 0.657 | | 0.727 | 0.671 |
+| clock swing a side at quadgen, B (V) | 0.204 | 0.170 | 0.216 | 0.212 | | 0.185 | 0.195 |
+| quadgen power, B (mW)             | 11.07  | 8.06  | 15.43  | 7.62   | | 8.75   | 14.29  |
+| quad_err, A (deg)                 | 0.031  | 0.012  | | | no edges | | |
+| quadgen power, A (mW)             | 10.89  | 7.94   | | | | | |
+
+Quadgen divides at every corner and crossing but ff_hot_low, where it gives no output edges with any of the
+three held drops (note bias-04). It draws 11.07 mW at tt, within the 15 mW that the architecture allows it, and
+15.43 mW at ff, where the unit tail carries 153 uA. The following table gives the quad rows with 20 mismatch
+samples (seeds 1 to 20, every device of cmlbuf and quadgen), against the specification's limits, which are
+locked at ss and held here at ss_cold as well.
+
+| figure | limit | ss, B | ss, bench VBN (100 uA) | ss_cold, B | ss_cold, vdd/3 (section 9) | ss_cold, bench VBN (section 9) |
+|---|---|---|---|---|---|---|
+| quad_err, worst of 20 (deg)  | <= 2  | **2.344** | 2.086 | **2.062** | **2.456** | 1.850 |
+| duty_min, least of 20 (%)    | >= 48 | 49.372 | 49.339 | 49.227 | 49.146 | 49.185 |
+| duty_max, greatest of 20 (%) | <= 52 | 49.693 | 49.677 | 49.525 | 49.486 | 49.493 |
+| quad_err, mean of 20 (deg)   |       | 1.124  | 1.120 | 0.993  | 1.097  | 0.984  |
+| spacing sigma (deg)          |       | 1.014  | 0.920 | 0.843  | 0.928  | 0.791  |
+| worst sample                 |       | 11     | 17 | 11     |        |        |
+| clock swing a side at quadgen (V) |  | 0.170  | 0.169 | 0.212  | 0.190  | 0.199  |
+| quadgen power (mW)           |       | 8.05   | 8.03 | 7.60   | 7.020  | 7.261  |
+
+With attempt B the schematic misses the quad_err row at ss (2.344 deg) and at ss_cold (2.062 deg), and meets
+both duty rows with more than 1.2 points to spare. The runs with the bias block and those with the bench's loop
+do not draw the same mismatch samples. The bias block's instance comes ahead of cmlbuf and quadgen in the bench's
+deck, and a seed gives other offsets in the two decks, while the two held drops draw alike (sample 2 at ss_cold
+has 1.576 and 1.642 deg with vdd/3 and 0.42 x vdd held, and 1.210 deg with the bench's loop). The worst of 20 is
+therefore compared between held drops. At ss_cold it falls from 2.456 deg (vdd/3) to 2.062 deg (0.42 x vdd), and
+the spacing sigma from 0.928 to 0.843 deg. Between the VBN sources the spacing sigma is the figure to compare,
+and at ss it is 1.014 deg with the bias block against 0.920 deg with the bench's loop at the same unit tail
+current, within the uncertainty of 20 samples, which `doc/runs/quad_converter_ss.md` puts at about a quarter.
+The schematic writes each multi-finger device as one instance and overstates its mismatch (note cml-09), and the
+row is judged on the extraction, which gave 1.479 deg at ss with the bench's 100 uA under signoff
+(`doc/runs/quad_extracted_ss.md`).
+
+The extraction with the bias block's VBN_CML was started at ss, with quadgen extracted by `make div2-layout`
+(21:28 UTC, exit status 0) and given to the bench stand-alone, once with the block's VBN and once with the bench's.
+
+    CORNER=ss BENCH_WORKERS=1 python3 benches/quad.py --samples 20 --quadgen build/extracted/quadgen.spice
+    CORNER=ss BENCH_WORKERS=1 python3 benches/quad.py --samples 20 --quadgen build/extracted/quadgen.spice --bench-vbn
+
+Both runs were stopped in their first samples at 21:40 UTC, because a sample of the extracted block took about
+5 minutes on one core of the shared machine, so no extracted figure with the bias block's VBN_CML exists. Under
+signoff the bench now stops unless its netlist holds the bias cell, and the signoff configuration's quad bench
+lists cmlbuf and quadgen alone, so the quad row's signoff run needs bias added to that bench's cells.
+
+The div2 bench (quadgen alone from a CML source, VBN from the bench's own loop) gives 0.088 deg, duties of 49.46
+to 49.47 % and 10.46 mW at tt, as before, because it holds no bias block.
