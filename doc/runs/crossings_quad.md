@@ -266,7 +266,7 @@ The extraction with the bias block's VBN_CML was started at ss, with quadgen ext
     CORNER=ss BENCH_WORKERS=1 python3 benches/quad.py --samples 20 --quadgen build/extracted/quadgen.spice
     CORNER=ss BENCH_WORKERS=1 python3 benches/quad.py --samples 20 --quadgen build/extracted/quadgen.spice --bench-vbn
 
-Both runs were stopped in their first samples at 21:40 UTC, because a sample of the extracted block took about
+Both runs were stopped in their first samples at 21:37 UTC, because a sample of the extracted block took about
 5 minutes on one core of the shared machine, so no extracted figure with the bias block's VBN_CML exists. Under
 signoff the bench now stops unless its netlist holds the bias cell, and the signoff configuration's quad bench
 lists cmlbuf and quadgen alone, so the quad row's signoff run needs bias added to that bench's cells.
