@@ -124,9 +124,44 @@ def test_another_quadgen_file(monkeypatch, tmp_path):
     variant.write_text(".subckt quadgen CKP CKN VBN IP IN QP QN VDD VSS\n"
                        "XMpmt tpm VBN VSS VSS sg13_lv_nmos w=30u l=0.5u ng=10\n.ends quadgen\n")
     monkeypatch.setattr(quad, "QUADGEN", str(variant))
+    monkeypatch.setattr(quad, "BIAS_VBN", False)
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     text, kept, off = quad.keep_mismatch(quad.bench_netlist(), "quad_preamps")
     assert (kept, off) == (1, 12) and "XMlmt" not in text
+
+
+# ---------------------------------------------------------------- VBN source
+def test_the_bias_block_sets_vbn_by_default(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(quad, "QUADGEN", None)
+    assert quad.BIAS_VBN
+    text = quad.bench_netlist()
+    assert ".subckt bias " in text
+    # the bias block's devices lose their mismatch in a quadgen study
+    _, kept, off = quad.keep_mismatch(text, "both")
+    assert (kept, off) == (71, off) and off > 0
+    body = quad.body(1.2)
+    assert "Xbias vdd 0 irefc irefv vbn vmidb bias" in body and "Ibn vdd nrep" not in body
+    monkeypatch.setattr(quad, "BIAS_VBN", False)
+    assert ".subckt bias " not in quad.bench_netlist()
+    assert "Ibn vdd nrep dc 100u" in quad.body(1.2)
+
+
+def test_a_signoff_netlist_without_the_bias_cell_fails(monkeypatch, tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text("* header\n")
+    without, full = sr.netlist_text(["cmlbuf", "quadgen"]), sr.netlist_text(["cmlbuf", "quadgen", "bias"])
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(without)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setattr(quad, "QUADGEN", None)
+    with pytest.raises(sr.SimError, match="no bias cell"):
+        quad.bench_netlist()
+    netlist.write_text(full)
+    assert ".subckt bias " in quad.bench_netlist()
+    with pytest.raises(sr.SimError, match="--bench-vbn"):
+        quad.main(["--bench-vbn"])
 
 
 def test_a_group_that_matches_nothing_fails():
@@ -221,3 +256,15 @@ def test_tank_figures_of_a_short_or_garbled_run_fail(wave):
     bad["v(outn)"][700] = np.inf
     with pytest.raises(MeasureError):
         quad.tank_figures(bad, 29 / f, 20 / f)
+
+
+def test_probe_takes_the_operating_point_before_the_transient():
+    lines = quad.control(30e-9, 3.875e9, "v(ip)", probe=True)
+    assert lines.index("op") < lines.index("run")
+    assert lines[lines.index(".control") + 1].startswith("save all @n.xquad.xmlmt.nsg13_lv_nmos[ids]")
+    assert "let op_cross_gm = @n.xquad.xmlmx1.nsg13_lv_nmos[gm]" in lines
+    probe = [ln for ln in lines if ln.startswith("wrdata probe.txt")]
+    assert len(probe) == 1 and probe[0].split()[2] == "v(xquad.mp)"
+    assert "op" not in quad.control(30e-9, 3.875e9, "v(ip)")
+    with pytest.raises(sr.SimError):
+        quad.main(["--probe", "--samples", "2"])
