@@ -22,7 +22,7 @@ MODES = ((1, "filter"), (0, "fallback"))
 # ====================================================================================================================
 # Run settings
 # ====================================================================================================================
-Q_COUNT_HZ     = 30e6       # one count of band search, N fref / W at W = 128
+Q_COUNT_HZ     = 15.2e6     # one count of band search, N fref / W at N = 31, W = 256
 TSTEP          = 4.5e-12    # 52 steps a cycle at 4.27 GHz
 
 # Filter mode runs longer because its envelope and tail ring for about 15 ns at ff.

@@ -201,19 +201,19 @@ def test_band_figures(bands):
     ov = [(0.7 * k - steps[b] + 0.1225 * (q[b + 1] - q[b])) / steps[b] * 100 for b in range(7)]
     assert r["overlap_pct"] == pytest.approx(min(ov), rel=1e-9)
     assert r["spread"] == pytest.approx(list(35 * np.abs(q) / k), rel=1e-9)
-    reach = [0.35 * k - 0.1225 * abs(q[b]) - (band_step(b) / 2 + 30e6) for b in range(8)]
+    reach = [0.35 * k - 0.1225 * abs(q[b]) - (band_step(b) / 2 + 15.2e6) for b in range(8)]
     assert r["reach"] == pytest.approx(reach, rel=1e-9)
-    assert min(r["reach"]) == pytest.approx(51.625e6, rel=1e-9)           # band 5
+    assert min(r["reach"]) == pytest.approx(66.425e6, rel=1e-9)           # band 5
 
 
 def test_reach_with_drift_in_both_orders(bands):
     f, pts = bands
     q, k = np.array(mc.VCO_Q), mc.VCO_K
-    base = np.array([0.35 * k - 0.1225 * abs(q[b]) - (band_step(b) / 2 + 30e6) for b in range(8)])
+    base = np.array([0.35 * k - 0.1225 * abs(q[b]) - (band_step(b) / 2 + 15.2e6) for b in range(8)])
     drift = np.array(vc.BANDS_DRIFT_HZ)
     r = vco.band_figures(f, pts, 3, drift)
     assert r["reach"] == pytest.approx(base - np.abs(drift), rel=1e-9)
-    assert int(np.argmin(r["reach"])) == 7 and min(r["reach"]) == pytest.approx(15.1e6, rel=1e-9)
+    assert int(np.argmin(r["reach"])) == 7 and min(r["reach"]) == pytest.approx(29.9e6, rel=1e-9)
     r = vco.band_figures(f, pts, 3, drift[::-1])
     assert int(np.argmin(r["reach"])) == 0 and min(r["reach"]) == pytest.approx(22.65e6, rel=1e-9)
     # a fall counts as much as a rise
