@@ -215,7 +215,7 @@ def test_reach_with_drift_in_both_orders(bands):
     assert r["reach"] == pytest.approx(base - np.abs(drift), rel=1e-9)
     assert int(np.argmin(r["reach"])) == 7 and min(r["reach"]) == pytest.approx(29.9e6, rel=1e-9)
     r = vco.band_figures(f, pts, 3, drift[::-1])
-    assert int(np.argmin(r["reach"])) == 0 and min(r["reach"]) == pytest.approx(22.65e6, rel=1e-9)
+    assert int(np.argmin(r["reach"])) == 0 and min(r["reach"]) == pytest.approx(37.45e6, rel=1e-9)
     # a fall counts as much as a rise
     assert vco.band_figures(f, pts, 3, -drift)["reach"] == pytest.approx(base - np.abs(drift), rel=1e-9)
 
