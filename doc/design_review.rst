@@ -276,16 +276,24 @@ project's own key on ``signoff/pending`` that holds it is named.
      - high
      - CML tails from a replica loop holding I·R_L, div23_cml's FO converter differential on a VBN tail,
        IREF_VCO flatter (R29).
-     - Divider and vco benches at the crossings with the bias block's own currents
-       (``doc/runs/crossings_divider.md``, ``crossings_vco.md``). The fix is not made (``crossing-bias-current``
-       and ``crossing-divider`` on the pending list).
+     - The bias block has no constant-gm core. IREF_VCO is four times the V/R branch of IREF_CP and spans 88 to
+       106 uA over the crossings (120 uA at ff), and VBN_CML comes from a replica loop that holds a unit tail's
+       I·R_L at 0.42 vdd, so the unit tail carries 100 uA at ss and 113 to 129 uA at the crossings
+       (``doc/runs/crossings_bias.md``, notes cross-02, bias-03). div23_cml's FO leaves through a differential
+       stage on a VBN tail (note cml-10), and the divider bench with the bias block's own currents divides right
+       at ss_cold and ff_hot_low to 1.05 times the fastest band and 4.4 GHz, N = 30 and 31
+       (``doc/runs/crossings_divider.md`` section 5, run with the replica held at vdd/3). The quad bench takes
+       VBN from the bias block. quadgen is silent at ff_hot_low and 0.06 deg over its row at ss_cold on the
+       schematic (``crossing-quad-ff-hot-low`` and ``crossing-quad-ss-cold`` on the pending list).
    * - R26
      - The loop bench stops at ss_cold in its pump-charge deck, which has no solver aid, so no loop figure
        exists at the coldest crossing.
      - medium
      - The aid in every deck that holds the divider chain or failed without it, and the loop at ss_cold and
        ff_hot_low in both modes recorded outside CI.
-     - Not made (``review-R26-crossing-loops`` on the pending list).
+     - The loop bench's decks carry the aid (commit 791d537), and so do the divider bench's. The tspc bench
+       starts with ``uic`` and solves no operating point. The loop at ss_cold and ff_hot_low is not run on the
+       present design (``review-R26-crossing-loops`` on the pending list).
    * - R27
      - ``make loop FULL=1`` at tt cannot finish, because ngspice grows by about 200 MB a minute.
      - medium
@@ -308,8 +316,12 @@ project's own key on ``signoff/pending`` that holds it is named.
      - high
      - Tail current set from a measured amplitude, read by the logic in SEARCH, or a flat current at its
        nominal with the rj rows shown at ff and gm·Rp,diff/2 >= 2.5 at ss_cold.
-     - Bench ``noise`` prints the rj rows at ff in CI. The tail current's fix is not made
-       (``crossing-vco-amplitude`` and ``crossing-bias-current`` on the pending list).
+     - The first way is built in parts: ampcal (``spice/ampcal.sp``), a trimmed reference with a peak detector
+       against a replica of the pair's Vth, and the logic's three-trial search in SEARCH with the register AMP
+       (logic cases ``amp_*``, ``doc/runs/logic.md``). ``python3 benches/vco.py --run ampcal`` ends inside 0.8 to
+       1.0 Vth in 12 of 16 cases, because the detector reads each side's upper swing (``doc/runs/ampcal.md``,
+       note amp-03), so ampcal is not wired into pll_top (``crossing-vco-amplitude`` on the pending list). Bench
+       ``noise`` prints the rj rows at ff in CI.
    * - R30
      - A resistor-loaded preamplifier DC-coupled into an inverter bottoms out near the inverter's trip point at
        ss, so the timing returns to the inverter's threshold.
@@ -325,9 +337,10 @@ project's own key on ``signoff/pending`` that holds it is named.
        start-up could pass in a deck that has the aid.
      - medium
      - The bias start-up shown without the aid, from supply ramps, for the bias of R25.
-     - The pump bench's ramp runs of 1 us and 50 us carry no aid, and the present bias block started in every
-       one at the corners and the crossings (``doc/runs/pump_<corner>.md``, ``crossings_pump.md``). The bias
-       of R25 is not built, so its start-up is not shown (``crossing-bias-current``).
+     - The bias of R25 has no zero-current state: both amplifiers' tails come from a diode fed by an rppd from
+       VDD. ``python3 benches/pump.py --bias-only`` runs its ramp decks without the aid, and the block started
+       from 1 us and 50 us supply ramps at all seven corners and crossings (``doc/runs/bias_startup.md``,
+       ``crossings_bias.md``).
    * - R32
      - The settling run's growth follows an ``alter`` of a source during the paused transient, not the saved
        vectors, and segments restart the coil's currents and the logic.

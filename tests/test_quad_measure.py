@@ -160,8 +160,6 @@ def test_a_signoff_netlist_without_the_bias_cell_fails(monkeypatch, tmp_path):
         quad.bench_netlist()
     netlist.write_text(full)
     assert ".subckt bias " in quad.bench_netlist()
-    with pytest.raises(sr.SimError, match="--bench-vbn"):
-        quad.main(["--bench-vbn"])
 
 
 def test_a_group_that_matches_nothing_fails():

@@ -22,7 +22,8 @@ lists every row not met yet and every part not built yet.
            │        VFORCE → VMID, VWIN ▲ replica      │ bank B2..B0, varactor     │ │      ┌──────────┐
            │                                          └──────────────────────────┘ └─ac──►│ cmlbuf d │─►div23_cml─►3 × div23_tspc
            └──────────────── FB (÷N, N = 16 + P[3:0]) ◄─── FBC (last cell's MODOUT, 2 inverters) ─┴──────────┘
-   bias: IREF_CP = V/R (rppd matched to R1), IREF_VCO (constant gm), VBN_CML (CML replica), VMID = vdd/2
+   bias: IREF_CP = V/R (rppd matched to R1), IREF_VCO = 4 × that V/R branch, VBN_CML (replica loop holding
+         a unit tail's I·R_L at 0.42 vdd), VMID = vdd/2
    pll_ctrl (rtl/, clocked by REF): counts FBC, searches the band, drives B, P, ICP, CP_EN, VFORCE, TAIL_EN; LOCKED
 ```
 
@@ -36,16 +37,17 @@ row, except where the row says extracted, and the records are in `doc/runs/`.
 
 | block | file | figures | run |
 |---|---|---|---|
-| bias | `spice/bias.sp` | VMID 0.600 V, VBN 0.714 V at tt | `make top_op`, `doc/runs/top_op_tt.md` |
+| bias | `spice/bias.sp` | IREF_CP 50.1 µA, IREF_VCO 101.7 µA, unit CML tail 125.4 µA, 0.422 mW at tt; IREF_VCO 88 to 106 µA and the unit tail 100 to 129 µA over ss and the crossings; starts from 1 µs and 50 µs supply ramps at every corner and crossing without the solver aid | `python3 benches/pump.py --bias-only`, `doc/runs/crossings_bias.md`, `bias_startup.md` |
 | pfd | `spice/pfd.sp` | reset delay 200.4 ps, skew 1.8 ps, gain 1.068, 81.1 µW at tt | `make pfd`, `doc/runs/pfd_tt.md` |
 | cp | `spice/cp.sp` | Icp 150.6 µA at code 1 and VMID, Icp·R1 0.647 V, mismatch 1.36 % at most, VFORCE hold 1.28 mV at tt | `make pump`, `make vforce`, `doc/runs/pump_tt.md`, `vforce_tt.md` |
 | cp static offset | `spice/cp.sp` | −9.3 / +3.3 / −3.3 ps (tt), −9.2 / +8.5 / +3.4 ps (ss), −14.1 / −4.0 / −7.4 ps (ff) at VCP 0.35 V / VMID / 0.85 V | `make cp_offset`, `doc/runs/cp_offset_<corner>.md` |
 | lf | `spice/lf.sp` | R1 4.29 kΩ, C1 131.0 pF, C2 2.91 pF, R3 3.51 kΩ, C3 0.60 pF | sized by `model/loop_plan.py`, `doc/runs/loop_plan.md` |
 | vco + coil | `spice/vco.sp`, `spice/coil.sp` | 3.511 to 4.136 GHz (filter) at tt, α 0.143, 3.18 mW; ISF α 0.137 (filter) and 0.9999 (fallback) at tt in band 2, L(1 MHz) −113.2 / −112.8 dBc/Hz at VMID | CI 2026-12-22, `doc/runs/vco_tt.md`; `make isf`, `doc/runs/isf_tt.md` |
 | cmlbuf | `spice/cmlbuf.sp` | 1.22 mW at tt | `doc/runs/vco_tt.md` |
-| div23_cml, div23_tspc | `spice/div23_cml.sp`, `spice/div23_tspc.sp` | divides right up to 4.4 GHz at ss (6.0 GHz at tt), FBC high 2.04 ns at 3.875 GHz, ss | `make divider`, `doc/runs/divider_ss.md`, `divider_tt.md` |
+| div23_cml, div23_tspc | `spice/div23_cml.sp`, `spice/div23_tspc.sp` | FO through a differential stage on a VBN tail; divides right up to 4.8 GHz at ss (6.6 GHz at tt), and at ss_cold and ff_hot_low with the bias block's own currents to 1.05 × the fastest band; FBC high 2.03 ns at 3.875 GHz, ss; div23_cml 2.64 mW at tt, over its 2.5 mW budget | `make divider`, `doc/runs/divider_ss.md`, `divider_tt.md`, `crossings_divider.md` |
 | quadgen (drawn) | `spice/quadgen.sp`, `layout/quadgen.tcl` | a preamplifier a latch, one AC-coupled self-biased inverter an output; 123.1 × 123.0 µm, drc and lvs clean; alone from a CML source 0.13 / 0.15 / 0.09 deg at tt / ss / ff extracted (0.09 / 0.10 / 0.06 schematic), 11.3 mW at tt extracted | `make div2-layout`, `signoff run signoff/quadgen.toml`, `doc/runs/quadgen_layout.md` |
-| pll_ctrl | `rtl/`, `flow/` | 20 self-checking cases, lock time 6.94 µs at tt in the model; routed with the kit's OpenROAD flow, 1090 cells, 18,213 µm², setup / hold slack 1.725 / 0.209 ns at slow and 3.001 / 0.053 ns at fast, no route or pulse-width violation | `make logic`, `doc/runs/logic.md`; `make pnr`, `doc/runs/flow.md` |
+| ampcal | `spice/ampcal.sp` | VCO reference trimmed by a 3-bit code (0.78 to 1.79 × IREF_VCO, 1.12 to 1.13 × a step) and a peak detector against a replica of the pair's Vth; the search ends in 0.8 to 1.0 Vth in 12 of 16 cases, so ampcal is not wired into pll_top (`crossing-vco-amplitude` on the pending list) | `python3 benches/vco.py --run ampcal`, `doc/runs/ampcal.md` |
+| pll_ctrl | `rtl/`, `flow/` | band search over W = 256 REF cycles, amplitude search in SEARCH (register AMP), 24 self-checking cases, lock time 11.3 µs at tt in the model; routed with the kit's OpenROAD flow, 1241 cells, 20,114 µm², setup / hold slack 1.448 / 0.223 ns at slow and 2.882 / 0.066 ns at fast, no route or pulse-width violation | `make logic`, `doc/runs/logic.md`; `make pnr`, `doc/runs/flow.md` |
 
 ## 3. Results
 
