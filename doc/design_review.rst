@@ -292,8 +292,10 @@ project's own key on ``signoff/pending`` that holds it is named.
      - The aid in every deck that holds the divider chain or failed without it, and the loop at ss_cold and
        ff_hot_low in both modes recorded outside CI.
      - The loop bench's decks carry the aid (commit 791d537), and so do the divider bench's. The tspc bench
-       starts with ``uic`` and solves no operating point. The loop at ss_cold and ff_hot_low is not run on the
-       present design (``review-R26-crossing-loops`` on the pending list).
+       starts with ``uic`` and solves no operating point. At ff_hot_low the loop locks in both modes with every
+       loop row met (lock_err 6.77 ps filter, 11.23 ps fallback). At ss_cold both modes stop in an operating
+       point before the loop runs (``doc/runs/crossings_loop.md``, note loop-14, ``review-R26-crossing-loops``
+       on the pending list).
    * - R27
      - ``make loop FULL=1`` at tt cannot finish, because ngspice grows by about 200 MB a minute.
      - medium
