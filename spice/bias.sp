@@ -7,6 +7,7 @@
 * The tails of both amplifiers hang on a resistor-fed diode, so no node of the block has a zero-current state.
 XRT  VDD vn  VSS     rppd         w=0.5u l=100u b=0                                        $ 51 kohm, about 12 uA at tt
 XMT  vn  vn  VSS VSS sg13_lv_nmos w=2u   l=1u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ diode, as the tails it sets
+XCVN vn  VSS         cap_cmim     w=20u l=20u                                             $ 0.6 pF, the whole-chip point at ff converges with it
 * wire load estimates
 Cwvn vn VSS 2f
 
