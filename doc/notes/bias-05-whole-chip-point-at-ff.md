@@ -6,10 +6,10 @@ VMID). Dynamic gmin, true gmin and source stepping failed, the transient operati
 too small", and ngspice named node xtop.xbias.vn, the diode that sets both amplifiers' tails in the bias block.
 The same deck with quadgen's schematic converged in 53 s (`CORNER=ff python3 benches/top_op.py --op-only`).
 
-**Cause.** vn is a high-impedance node with 2 fF of wire load and a diode fed through 51 kohm, and it drives the
-tails of both amplifiers. In the transient operating point it moves far faster than the nodes it biases, and
-the step control collapses on it. The replica held at 0.42 vdd (note bias-03) gives the CML blocks about 150 uA
-a unit tail at ff, and the larger currents of the extracted quadgen load the supply ramp of that transient.
+**Cause.** Not traced beyond the node. vn is a high-impedance node with 2 fF of wire load and a diode fed
+through 51 kohm, and it sets the tails of both amplifiers, so in the transient operating point it can move far
+faster than the nodes it biases. The variants below show that a capacitor on vn, or the lower held drop of
+vdd/3, lets the point converge.
 
 **Fix.** A 0.6 pF cap_cmim on vn (XCVN). Copies of the failing deck were run once each with ngspice on
 2026-12-23 between 23:09 and 23:11 UTC, one core each.
