@@ -280,11 +280,12 @@ project's own key on ``signoff/pending`` that holds it is named.
        106 uA over the crossings (120 uA at ff), and VBN_CML comes from a replica loop that holds a unit tail's
        I·R_L at 0.42 vdd, so the unit tail carries 100 uA at ss and 113 to 129 uA at the crossings
        (``doc/runs/crossings_bias.md``, notes cross-02, bias-03). div23_cml's FO leaves through a differential
-       stage on a VBN tail (note cml-10), and the divider bench with the bias block's own currents divides right
-       at ss_cold and ff_hot_low to 1.05 times the fastest band and 4.4 GHz, N = 30 and 31
-       (``doc/runs/crossings_divider.md`` section 5, run with the replica held at vdd/3). The quad bench takes
-       VBN from the bias block. quadgen is silent at ff_hot_low and 0.06 deg over its row at ss_cold on the
-       schematic (``crossing-quad-ff-hot-low`` and ``crossing-quad-ss-cold`` on the pending list).
+       stage on a VBN tail (note cml-10). With the bias block's own currents the divider divides right at
+       ss_cold and ff_hot_low to 1.05 times the fastest band and 4.4 GHz with the replica held at vdd/3, and at
+       0.42 vdd it counts 32 for 31 at ss_cold above the fastest band (``doc/runs/crossings_divider.md``
+       sections 5 and 6). quadgen is silent at ff_hot_low and 0.06 deg over its row at ss_cold on the
+       schematic with the block's VBN (``crossing-divider``, ``crossing-quad-ff-hot-low`` and
+       ``crossing-quad-ss-cold`` on the pending list).
    * - R26
      - The loop bench stops at ss_cold in its pump-charge deck, which has no solver aid, so no loop figure
        exists at the coldest crossing.

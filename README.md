@@ -44,7 +44,7 @@ row, except where the row says extracted, and the records are in `doc/runs/`.
 | lf | `spice/lf.sp` | R1 4.29 kΩ, C1 131.0 pF, C2 2.91 pF, R3 3.51 kΩ, C3 0.60 pF | sized by `model/loop_plan.py`, `doc/runs/loop_plan.md` |
 | vco + coil | `spice/vco.sp`, `spice/coil.sp` | 3.511 to 4.136 GHz (filter) at tt, α 0.143, 3.18 mW; ISF α 0.137 (filter) and 0.9999 (fallback) at tt in band 2, L(1 MHz) −113.2 / −112.8 dBc/Hz at VMID | CI 2026-12-22, `doc/runs/vco_tt.md`; `make isf`, `doc/runs/isf_tt.md` |
 | cmlbuf | `spice/cmlbuf.sp` | 1.22 mW at tt | `doc/runs/vco_tt.md` |
-| div23_cml, div23_tspc | `spice/div23_cml.sp`, `spice/div23_tspc.sp` | FO through a differential stage on a VBN tail; divides right up to 4.8 GHz at ss (6.6 GHz at tt), and at ss_cold and ff_hot_low with the bias block's own currents to 1.05 × the fastest band; FBC high 2.03 ns at 3.875 GHz, ss; div23_cml 2.64 mW at tt, over its 2.5 mW budget | `make divider`, `doc/runs/divider_ss.md`, `divider_tt.md`, `crossings_divider.md` |
+| div23_cml, div23_tspc | `spice/div23_cml.sp`, `spice/div23_tspc.sp` | FO through a differential stage on a VBN tail; divides right up to 4.8 GHz at ss (6.6 GHz at tt); with the bias block's own currents it divides right to 1.05 × the fastest band at ff_hot_low, and at ss_cold N = 31 counts 32 above the fastest band (`crossing-divider` on the pending list); FBC high 2.03 ns at 3.875 GHz, ss; div23_cml 2.64 mW at tt, over its 2.5 mW budget | `make divider`, `doc/runs/divider_ss.md`, `divider_tt.md`, `crossings_divider.md` |
 | quadgen (drawn) | `spice/quadgen.sp`, `layout/quadgen.tcl` | a preamplifier a latch, one AC-coupled self-biased inverter an output; 123.1 × 123.0 µm, drc and lvs clean; alone from a CML source 0.13 / 0.15 / 0.09 deg at tt / ss / ff extracted (0.09 / 0.10 / 0.06 schematic), 11.3 mW at tt extracted | `make div2-layout`, `signoff run signoff/quadgen.toml`, `doc/runs/quadgen_layout.md` |
 | ampcal | `spice/ampcal.sp` | VCO reference trimmed by a 3-bit code (0.78 to 1.79 × IREF_VCO, 1.12 to 1.13 × a step) and a peak detector against a replica of the pair's Vth; the search ends in 0.8 to 1.0 Vth in 12 of 16 cases, so ampcal is not wired into pll_top (`crossing-vco-amplitude` on the pending list) | `python3 benches/vco.py --run ampcal`, `doc/runs/ampcal.md` |
 | pll_ctrl | `rtl/`, `flow/` | band search over W = 256 REF cycles, amplitude search in SEARCH (register AMP), 24 self-checking cases, lock time 11.3 µs at tt in the model; routed with the kit's OpenROAD flow, 1241 cells, 20,114 µm², setup / hold slack 1.448 / 0.223 ns at slow and 2.882 / 0.066 ns at fast, no route or pulse-width violation | `make logic`, `doc/runs/logic.md`; `make pnr`, `doc/runs/flow.md` |

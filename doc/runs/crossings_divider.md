@@ -168,7 +168,35 @@ constant-gm block the clock reaches div23_cml with 0.0998 V a side and the chain
 At ff_hot_low with the replica bias the chain divides right at every listed point, up to 1.05 times the
 fastest band and 4.4 GHz.
 
-## 6. Not run
+## 6. Runs with the replica held at 0.42 vdd
+
+The replica's held drop was raised from vdd/3 to 0.42 vdd (note bias-03), and both crossings were run again
+with `--bias` on the tree of commit 461b9f7, on 2026-12-23 from 22:56 UTC, two ngspice processes a run.
+
+    SIGNOFF_DIR=/tmp/runs/div42/ss_cold CORNER=ss_cold BENCH_WORKERS=2 python3 benches/divider.py --bias --no-sweep
+    SIGNOFF_DIR=/tmp/runs/div42/ff_hot_low CORNER=ff_hot_low BENCH_WORKERS=2 python3 benches/divider.py --bias --no-sweep
+
+At ss_cold the chain miscounts for N = 31 at 1.05 times the fastest band and at 4.4 GHz, and the bench exits
+1. ff_hot_low divides right at every point. All figures are schematic figures.
+
+| figure | ss_cold | ff_hot_low |
+|---|---|---|
+| IREF_VCO from the bias block (uA) | 87.85 | 105.48 |
+| unit CML tail at VBN, drain 0.3 V (uA) | 113.53 | not printed |
+| VBN (V) | 0.7680 | 0.7729 |
+| drive amplitude a side (V) | 0.1576 | 0.2030 |
+| N = 30 and 31 at 3.75 and 3.875 GHz | right | right |
+| N = 30 and 31 at the fastest band | right (4.063 GHz) | right |
+| at 1.05 x the fastest band | N = 30 right, N = 31 counts 32 (4.266 GHz) | right (4.382 GHz) |
+| at 4.4 GHz | N = 30 right, N = 31 counts 32 | right |
+| clock swing a side at div23_cml (V) | 0.1769 | 0.1688 |
+| div23_cml power at 3.875 GHz, N = 31 (mW) | 1.728 | 2.640 |
+| exit status | 1 | 0 |
+
+The miss at ss_cold came with the larger unit tail (113.5 uA against 91.2 uA at vdd/3), and its cause was not
+traced. It is on the pending list (`crossing-divider`).
+
+## 7. Not run
 
 The divider bench was not run with mismatch, and the crossings were not run on pll_top. After the FO converter
 changed, ss_bcs and ff_wcs were not run again, ff_hot_low was not run on the constant-gm bias block, and the
