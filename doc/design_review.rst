@@ -255,8 +255,12 @@ project's own key on ``signoff/pending`` that holds it is named.
      - high
      - A flatter Kvco over VMID +- 0.2 V, or W = 256, and the pump's offset at ss within +-12 ps, so that
        every row has 5 % of margin or a written reason.
-     - The README's results table gives each row's margin at its worst corner from the final CI run
-       (``doc/datasheet.py --readme``) and names every row under 5 % with its cause. The fix is not made
+     - The README's results table gives each row's margin at its worst corner (``doc/datasheet.py --readme``)
+       and names every row under 5 % with its cause. W = 256 is built (``rtl/pll_ctrl_pkg.sv``), and in the CI
+       run of 2026-12-23 22:18 UTC bw_filter at ff gave 1.876 MHz and bw_fallback at ss 1.071 MHz (6.2 and 7.1 %
+       of margin, model) with the lock time at 11.2 to 13.6 us. The pump's DNB trim (note cpfix-06) gave
+       lock_err_fallback 19.72 ps at ss in that run (``doc/runs/lock_err_ss_attempts.md``). That run did not
+       pass as a whole (``doc/runs/ci_2026-12-23_2218.md``), so the README's table is still the earlier run's
        (``review-R23-margins`` on the pending list).
    * - R24
      - quad_err 2.63 deg worst of 20 at ss on the extraction, 1.32 deg of the spacing sigma in the converters'
@@ -311,8 +315,10 @@ project's own key on ``signoff/pending`` that holds it is named.
        bench's one start-up a mode (R33).
      - The README's bench table from the CI run on a clean clone of 2026-12-23 14:06 UTC
        (``doc/runs/ci_2026-12-23_1406.md``): 399.2 core-minutes and 66 minutes on 8 cores with every bench built,
-       under the ceiling and over the aim. The loop benches' cuts are not made, the quad bench on the new
-       extraction takes about 43 core-minutes, and a 2-core machine would need at least 200 minutes.
+       under the ceiling and over the aim. The loop bench's transient decks use KLU since commit 4ca181a, which
+       cut the ss fallback run from 38.5 to 33.6 core-minutes (note loop-07), and a 2-core machine would still
+       need at least 200 minutes. The run of 22:18 UTC did not pass and shared the machine, so its costs
+       (``doc/runs/ci_2026-12-23_2218.md``) are not a measure of the budget.
    * - R29
      - A plain V/R IREF_VCO moves 1.12 to 1.18 times at ff, where band 7 in fallback reaches the pair's Vth, and
        a nominal cut leaves ss with gm·Rp,diff/2 near 2.1.

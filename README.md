@@ -51,6 +51,17 @@ row, except where the row says extracted, and the records are in `doc/runs/`.
 
 ## 3. Results
 
+The design has changed since the last green CI run. The bias block's constant-gm core gave way to a V/R IREF_VCO
+and a replica loop for VBN_CML, div23_cml's FO leaves through a differential stage, pll_ctrl counts over W = 256
+and runs an amplitude search, and the pump's DNB trim moved. The CI run on a clean clone of 2026-12-23 22:18 UTC
+(commit e2ce5aa, `doc/runs/ci_2026-12-23_2218.md`) did not pass. Both loop benches and the noise bench at ff
+stopped in an operating point (note bias-05), and the noise bench at ss stopped because one divider node's noise
+reached the top of its sweep. The fix of the first, 0.6 pF on the bias block's tail diode node
+(commit 39994a8), was checked on the failing decks alone, the second is not mended, and the whole CI has not been
+run again (`ci-no-value-at-ff-ss` on the pending list). In that run bw_filter at ff (1.876 MHz) and bw_fallback at ss
+(1.071 MHz) held 6.2 % and 7.1 % of margin with W = 256, and lock_err_fallback at ss 19.72 ps. Until the whole
+CI passes, the table below is that of the last green run, on the design before these changes.
+
 The rows below come from the CI run on a clean clone of 2026-12-23 14:06 UTC (`doc/runs/ci_2026-12-23_1406.md`,
 commit e46e0a8), written by `doc/datasheet.py --readme` from that run's values files. quadgen is its extracted
 layout in every bench, every other block is its schematic, bw, pm and the lock times are model figures, and rj and

@@ -22,5 +22,6 @@ vdd/3, lets the point converge.
 | both | converges | 80 s | 0.672 |
 
 The 0.6 pF variant lands on the point that top_op gives with quadgen's schematic (VBN_CML 0.7190 V), so the cap
-is kept and the held drop stays at 0.42 vdd. The loop benches at ff after the change are in
-`doc/runs/ci_2026-12-23_2218.md`.
+is kept and the held drop stays at 0.42 vdd. The same CI run's noise bench failed at ff in its divider deck for
+cmlbuf d, on node fo1 (the bias block is in that deck too). A copy of that deck failed again alone and converged
+with the 0.6 pF on vn (`doc/runs/ci_2026-12-23_2218.md`, section 4).
