@@ -6,7 +6,7 @@ stopped on segment fo_f1, the self-biased inverter f1 that div23_cml's different
 bench's 10 %, so the bench judged that the sweep had stopped inside the node's band. At tt the bench passed.
 
 **Cause.** Not traced. A sweep to 1e13 Hz did not settle it: segment cmlbuf_d then held 16.4 % of its noise in
-the decade below 1e13 Hz, so the kit's devices keep a noise floor that grows past 1 THz, and a wider sweep only
+the decade below 1e13 Hz, so its spectrum still carries noise past 1 THz, and a wider sweep only
 moves the miss.
 
 **Fix.** Not made. The next step is the spectrum of fo_f1 at ss against tt, and a sweep stop or a bound of the
