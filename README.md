@@ -57,7 +57,8 @@ and runs an amplitude search, and the pump's DNB trim moved. The CI run on a cle
 (commit e2ce5aa, `doc/runs/ci_2026-12-23_2218.md`) did not pass. Both loop benches and the noise bench at ff
 stopped in an operating point (note bias-05), and the noise bench at ss stopped because one divider node's noise
 reached the top of its sweep. The fix of the first, 0.6 pF on the bias block's tail diode node
-(commit 39994a8), was checked on the failing decks alone, the second is not mended, and the whole CI has not been
+(commit 39994a8), was checked on the failing decks alone and with both loop benches at ff under signoff
+(lock_err 17.89 and 15.39 ps, every row met), the second is not mended, and the whole CI has not been
 run again (`ci-no-value-at-ff-ss` on the pending list). In that run bw_filter at ff (1.876 MHz) and bw_fallback at ss
 (1.071 MHz) held 6.2 % and 7.1 % of margin with W = 256, and lock_err_fallback at ss 19.72 ps. Until the whole
 CI passes, the table below is that of the last green run, on the design before these changes.

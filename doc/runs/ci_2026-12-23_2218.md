@@ -54,6 +54,23 @@ it (note bias-05). The noise bench's cmlbuf d deck at ff failed as in CI, and co
 with the solver aid's 10 Gohm in place of the bench's 1 Gohm, or with a .nodeset of fo1. The capacitor is in
 spice/bias.sp since commit 39994a8.
 
+Both loop benches at ff were then run under signoff on a clean clone of 39994a8, with quadgen's extraction,
+from 23:13 UTC beside the rest of this run:
+
+    git clone /work/main /tmp/cifix && cd /tmp/cifix && make div2-layout
+    BENCH_WORKERS=2 signoff sim signoff/baztailpll.toml loop_filter --corner ff --out build/signoff/loop_filter_ff
+    BENCH_WORKERS=2 signoff sim signoff/baztailpll.toml loop_fallback --corner ff --out build/signoff/loop_fallback_ff
+
+Both exited 0 with every row met.
+
+| row | limit | filter, ff | fallback, ff |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| lock_err (ps) | at most 25 | 17.89 | 15.39 |
+| count_err | 0 | 0 | 0 |
+| correction (mV) | at least 0.5 | 5.590 | 6.547 |
+| step_err (%) | at most 20 | 5.39 | 5.83 |
+
 The noise bench at ss was run once with the sweep's stop raised from 1e12 to 1e13 Hz (`SWEEP` in
 `benches/noise.py`, not committed), with `SIGNOFF_DIR=/tmp/runs/noise13/ss CORNER=ss BENCH_WORKERS=4 python3
 benches/noise.py` from 23:22 UTC. It then stopped on segment cmlbuf_d, whose top decade below 1e13 Hz held
