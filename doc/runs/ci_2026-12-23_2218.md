@@ -10,8 +10,15 @@ bench runs at the crossings, two divider bench runs and later the checks of sect
 time is longer than the machine alone would give. The lock check was N/A, because the clone had no ../shared
 beside it.
 
+| started | commit | verdict | exit | wall | core-minutes |
+|---|---|---|---|---|---|
+| 22:18 | e2ce5aa | baztailpll SIGNOFF FAIL (spec), quadgen SIGNOFF PASS | 1 | 83 min | 424.5 |
+
 make test passed (797 tests), and `make div2-layout` drew and extracted quadgen. The spec check of baztailpll
-passed 29 of 41 items in 3682 s and reported ERROR for the other 12, so the run did not pass.
+passed 29 of 41 items in 3682 s and reported ERROR for the other 12, so the run did not pass. Its three faults
+were caught in 1097 s, and quadgen's configuration passed drc, lvs, pex, its spec items and its layout fault.
+The 424.5 core-minutes are the user and system time of every child of `.ci/run` (bash's `times`), and do not
+include the runs beside it.
 
 ## 2. What failed
 
