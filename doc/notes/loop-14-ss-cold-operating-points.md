@@ -17,6 +17,6 @@ open-loop deck in band 2 converged at ss_cold in 66 s, VBN_CML at 0.768 V
 (`CORNER=ss_cold python3 benches/top_op.py --op-only`, filter, N = 31, VCP at VMID), so the failing points depend
 on the band and on the held VCP.
 
-**Fix.** Not made. The next step is `benches/top_op.py` at ss_cold with and without the aid, to find the node
+**Fix.** Not made. The 0.6 pF on the bias block's node vn (note bias-05), which mended the whole-chip point at ff, came after these runs, and the runs at ss_cold were not repeated with it. The next step is `benches/top_op.py` at ss_cold with and without the aid, to find the node
 that stops the whole-chip point, then a .nodeset of the bias block's nodes from its own operating point for
 every whole-chip deck and each re-solve after an `alter`.
