@@ -33,17 +33,17 @@ XSl0     L0      VDD     VSS     VSS     sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p
 XMl1     SUM     IREF_IN L1      VSS     sg13_lv_nmos w=0.91u l=2u ng=1 as=0.3094p ad=0.3094p ps=2.5u pd=2.5u        $ step 1, 0.022 x IREF_IN by width
 XSl1     L1      T1      VSS     VSS     sg13_lv_nmos w=0.91u l=0.13u ng=1 as=0.3094p ad=0.3094p ps=2.5u pd=2.5u     $ as wide as its leg
 XMl2     SUM     IREF_IN L2      VSS     sg13_lv_nmos w=1.02u l=2u ng=1 as=0.3468p ad=0.3468p ps=2.72u pd=2.72u      $ step 2
-XSl2     L2      T2      VSS     VSS     sg13_lv_nmos w=1.02u l=0.13u ng=1 as=0.3468p ad=0.3468p ps=2.72u pd=2.72u
+XSl2     L2      T2      VSS     VSS     sg13_lv_nmos w=1.02u l=0.13u ng=1 as=0.3468p ad=0.3468p ps=2.72u pd=2.72u  $ as wide as its leg
 XMl3     SUM     IREF_IN L3      VSS     sg13_lv_nmos w=1.14u l=2u ng=1 as=0.3876p ad=0.3876p ps=2.96u pd=2.96u      $ step 3
-XSl3     L3      T3      VSS     VSS     sg13_lv_nmos w=1.14u l=0.13u ng=1 as=0.3876p ad=0.3876p ps=2.96u pd=2.96u
+XSl3     L3      T3      VSS     VSS     sg13_lv_nmos w=1.14u l=0.13u ng=1 as=0.3876p ad=0.3876p ps=2.96u pd=2.96u  $ as wide as its leg
 XMl4     SUM     IREF_IN L4      VSS     sg13_lv_nmos w=1.27u l=2u ng=1 as=0.4318p ad=0.4318p ps=3.22u pd=3.22u      $ step 4
-XSl4     L4      T4      VSS     VSS     sg13_lv_nmos w=1.27u l=0.13u ng=1 as=0.4318p ad=0.4318p ps=3.22u pd=3.22u
+XSl4     L4      T4      VSS     VSS     sg13_lv_nmos w=1.27u l=0.13u ng=1 as=0.4318p ad=0.4318p ps=3.22u pd=3.22u  $ as wide as its leg
 XMl5     SUM     IREF_IN L5      VSS     sg13_lv_nmos w=1.42u l=2u ng=1 as=0.4828p ad=0.4828p ps=3.52u pd=3.52u      $ step 5
-XSl5     L5      T5      VSS     VSS     sg13_lv_nmos w=1.42u l=0.13u ng=1 as=0.4828p ad=0.4828p ps=3.52u pd=3.52u
+XSl5     L5      T5      VSS     VSS     sg13_lv_nmos w=1.42u l=0.13u ng=1 as=0.4828p ad=0.4828p ps=3.52u pd=3.52u  $ as wide as its leg
 XMl6     SUM     IREF_IN L6      VSS     sg13_lv_nmos w=1.59u l=2u ng=1 as=0.5406p ad=0.5406p ps=3.86u pd=3.86u      $ step 6
-XSl6     L6      T6      VSS     VSS     sg13_lv_nmos w=1.59u l=0.13u ng=1 as=0.5406p ad=0.5406p ps=3.86u pd=3.86u
+XSl6     L6      T6      VSS     VSS     sg13_lv_nmos w=1.59u l=0.13u ng=1 as=0.5406p ad=0.5406p ps=3.86u pd=3.86u  $ as wide as its leg
 XMl7     SUM     IREF_IN L7      VSS     sg13_lv_nmos w=1.77u l=2u ng=1 as=0.6018p ad=0.6018p ps=4.22u pd=4.22u      $ step 7
-XSl7     L7      T7      VSS     VSS     sg13_lv_nmos w=1.77u l=0.13u ng=1 as=0.6018p ad=0.6018p ps=4.22u pd=4.22u
+XSl7     L7      T7      VSS     VSS     sg13_lv_nmos w=1.77u l=0.13u ng=1 as=0.6018p ad=0.6018p ps=4.22u pd=4.22u  $ as wide as its leg
 
 * output mirror
 XMpd     SUM     SUM     VDD     VDD     sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u          $ up to 52 uA
@@ -69,9 +69,9 @@ XCvb     VB      VDD     cap_cmim w=11.5u l=11.5u                               
 * ------------------------------------------------------------------------------------------------------------------
 * Small coupling capacitors keep the tank's load near 4 fF a side.
 XCcp     OUTP    GP      cap_cmim w=5.16u l=5.16u                                                                     $ 40 fF
-XCcn     OUTN    GN      cap_cmim w=5.16u l=5.16u
+XCcn     OUTN    GN      cap_cmim w=5.16u l=5.16u  $ as XCcp
 XRbp     VB      GP      VSS     rhigh w=0.5u l=18u b=0                                                               $ 50 kOhm, short for little substrate capacitance
-XRbn     VB      GN      VSS     rhigh w=0.5u l=18u b=0
+XRbn     VB      GN      VSS     rhigh w=0.5u l=18u b=0  $ as XRbp
 XMfp     VDD     GP      PK      VSS     sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ follower; area for offset
 XMfn     VDD     GN      PK      VSS     sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ as Mfp
 XCpk     PK      VSS     cap_cmim w=8.2u l=8.2u                                                                       $ 100 fF hold
@@ -90,24 +90,24 @@ XMrf     REF     IREF_IN VSS     VSS     sg13_lv_nmos w=2u l=6u ng=1 as=0.68p ad
 XMca     X       PK      CT      VSS     sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ weak inversion, for tail headroom at ss_cold
 XMcb     Y1      REF     CT      VSS     sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ as Mca
 XMct1    CT      IREF_IN VSS     VSS     sg13_lv_nmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ 8 uA tail, 2 x 4 Mpk; speed at small overdrive
-XMct2    CT      IREF_IN VSS     VSS     sg13_lv_nmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMct2    CT      IREF_IN VSS     VSS     sg13_lv_nmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ second half of the tail, as XMct1
 XMla     X       Y1      VDD     VDD     sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ mirror load
-XMlb     Y1      Y1      VDD     VDD     sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMlb     Y1      Y1      VDD     VDD     sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as XMla
 XMs2     Y       X       VDD     VDD     sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u           $ 2 x Mla against the 8 uA sink; short for little load on X
 XMs2a    Y       IREF_IN VSS     VSS     sg13_lv_nmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ 8 uA, as the tail
-XMs2b    Y       IREF_IN VSS     VSS     sg13_lv_nmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs2b    Y       IREF_IN VSS     VSS     sg13_lv_nmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as XMs2a
 
 * Schmitt inverter on Y, so that AMP_HI switches cleanly on a slow Y and the PK ripple
 XMi1n    HIB     Y       N1      VSS     sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ long, little current on a slow Y
-XMi2n    N1      Y       VSS     VSS     sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMi2n    N1      Y       VSS     VSS     sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as XMi1n
 XMi3n    VDD     HIB     N1      VSS     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ feedback
-XMi1p    HIB     Y       P1      VDD     sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMi2p    P1      Y       VDD     VDD     sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMi1p    HIB     Y       P1      VDD     sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long, as XMi1n
+XMi2p    P1      Y       VDD     VDD     sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as XMi1p
 XMi3p    VSS     HIB     P1      VDD     sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ feedback
 
 * output inverter
 XMon     AMP_HI  HIB     VSS     VSS     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ drives the synchroniser
-XMop     AMP_HI  HIB     VDD     VDD     sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMop     AMP_HI  HIB     VDD     VDD     sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XMon
 
 * ------------------------------------------------------------------------------------------------------------------
 * Wire loads
