@@ -39,6 +39,7 @@ FINE_STEPS   = 400             # fine steps across two coarse ones about the cro
 TRIP_TOL     = 0.02            # V, the read node's distance from its threshold after the search
 QUIET_TOL    = 0.10            # V, the same for the outputs that rest at their threshold on their own
 STEPS        = 200             # time steps a VCO cycle in the edge transients
+RISE_BAND    = 0.35            # a one-pole stage's bandwidth times its 10-90 % rise time
 VCO_SHIFT    = 0.03            # largest share by which the interface's f0 may miss N fref
 
 # divider transient: the chain needs about 40 ns to fall into step at ss, the last two FB periods are read
@@ -416,12 +417,15 @@ def wave_start(wave):
 
 
 def slopes(folder, vdd):
-    """Slope of every segment's edge at its read node."""
+    """Slope of every segment's edge at its read node, and the band through which the stage it drives reads
+    the node's noise: 0.35 over the edge's 10-90 % time, taken as 0.8 of the node's swing over the crossing's
+    slope. The crossing is the edge's steepest part, so that time is the shortest the edge allows and the band
+    the widest."""
     waves = {}
     for wave in ("pfd", "div", "quad"):
         waves[wave] = sr.read_wrdata(Path(folder) / f"wave_{wave}" / "edges.txt",
                                      [f"v({n})" for n in read_nodes(wave)])
-    out = {}
+    out, band = {}, {}
     for seg in SEGMENTS:
         w = waves[seg.wave]
         v = w[f"v({seg.read[0]})"] - (w[f"v({seg.read[1]})"] if seg.diff else 0)
@@ -429,7 +433,11 @@ def slopes(folder, vdd):
             out[seg.name] = edge_slope(w["time"], v, threshold(seg, vdd), seg.edge, wave_start(seg.wave))
         except ms.MeasureError as e:
             raise ms.MeasureError(f"segment {seg.name}: {e}")
-    return out
+        swing = float(np.ptp(v[w["time"] >= wave_start(seg.wave)]))
+        if not swing > 0:
+            raise ms.MeasureError(f"segment {seg.name}: the read node does not swing")
+        band[seg.name] = RISE_BAND * out[seg.name] / (0.8 * swing)
+    return out, band
 
 
 # ------------------------------------------------------------------------------------------------------------------
@@ -578,7 +586,7 @@ def vco_noise(module, land_point, folder):
 # ------------------------------------------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------------------------------------------
-def edge_noise(folder, vdd, slope, f):
+def edge_noise(folder, vdd, slope, band, f):
     """Timing noise (s^2/Hz) of each group on the offset grid, each segment's own rms jitter an edge (s) and
     the worst quadgen output."""
     per_seg, groups = {}, {g: np.zeros_like(f) for g in EDGE_RATE}
@@ -587,8 +595,8 @@ def edge_noise(folder, vdd, slope, f):
         key = "quadgen" if seg.family == "quadgen" else seg.name
         fv, sv = read_spectrum(Path(folder) / "edges" / key / f"{seg.name}.txt")
         rate = EDGE_RATE[seg.group]
-        s_t = nz.sampled(seg.name, f, fv, sv, rate, slope[seg.name])
-        white = nz.sampled(seg.name, np.array([rate / 2]), fv, sv, rate, slope[seg.name])[0]
+        s_t = nz.sampled(seg.name, f, fv, sv, rate, slope[seg.name], band[seg.name])
+        white = nz.sampled(seg.name, np.array([rate / 2]), fv, sv, rate, slope[seg.name], band[seg.name])[0]
         per_seg[seg.name] = float(np.sqrt(white * rate / 2))
         if seg.name in QUAD_OUTPUTS:
             quad[seg.name] = s_t
@@ -668,7 +676,7 @@ def run(args):
 
     charge = sr.read_wrdata(folder / "wave_pfd" / "charge.txt", ["i(vmeter)", "v(ref)", "v(up)", "v(dn)"])
     overlap, pfd_delay = bl.pfd_delays(charge, vdd, wave_start("pfd"))
-    slope = slopes(folder, vdd)
+    slope, band = slopes(folder, vdd)
     up_edge = vdd / slope["up"]
 
     lands = land(folder, vdd, got)
@@ -694,11 +702,12 @@ def run(args):
     f = nz.grid()
     delay = 0.5 / FREF + pfd_delay
     duty = overlap / bl.TREF
-    groups, per_seg, worst = edge_noise(folder, vdd, slope, f)
+    groups, per_seg, worst = edge_noise(folder, vdd, slope, band, f)
     say(f"run: PFD reset overlap {overlap * 1e12:.1f} ps (pump duty {duty:.4f}), UP edge {up_edge * 1e12:.1f} ps, "
         f"REF to UP {pfd_delay * 1e12:.1f} ps; worst quadgen output {worst.split('_')[1].upper()}")
     for seg in SEGMENTS:
         say(f"edge_{seg.group}_{seg.name}_fs = {per_seg[seg.name] * 1e15:.2f}")
+        say(f"run: {seg.name}: slope {slope[seg.name] / 1e9:.2f} V/ns, reading band {band[seg.name] / 1e9:.1f} GHz")
 
     modes = {}
     for mode, point in lands.items():

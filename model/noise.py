@@ -268,13 +268,20 @@ def top_tail(name, f_meas, s_meas, share=TOP_SHARE):
     return top
 
 
-def sampled(name, f, f_v, s_v, rate, slope):
+def sampled(name, f, f_v, s_v, rate, slope, band=None):
     """Timing noise (s^2/Hz, one-sided, f below rate/2) of edges that cross a threshold at `rate` with
     `slope` (V/s), the node's voltage noise s_v (V^2/Hz) taken at each crossing. The noise above rate/2
-    folds down, and the part beyond the sweep is added as white."""
+    folds down, and the part beyond the sweep is added as white. Where `band` (Hz) is given, the node's
+    noise reaches the edge's timing through one pole there, the reading stage's response:
+
+        S_read(f) = S_v(f) / (1 + (f / band)^2)"""
     f_v, s_v = check_spectrum(name, f_v, s_v)
     if not (slope > 0 and np.isfinite(slope)):
         raise NoiseError(f"{name}: edge slope {slope} must be positive")
+    if band is not None:
+        if not (band > 0 and np.isfinite(band)):
+            raise NoiseError(f"{name}: reading band {band} must be positive")
+        s_v = s_v / (1 + (f_v / band) ** 2)
     if not (rate > 0 and np.max(f) <= rate / 2 * (1 + GRID_TOLERANCE)):
         raise NoiseError(f"{name}: offsets beyond half the edge rate {rate:.4g} Hz")
     count = int(f_v[-1] // rate) + 1

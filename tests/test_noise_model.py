@@ -204,6 +204,29 @@ def test_sampled_noise_falls_as_the_slope_squared():
     assert one / two == pytest.approx(4.0, rel=1e-12)
 
 
+def test_the_reading_band_takes_one_pole_off_the_node_noise():
+    # a node pole P read through a pole B integrates to S0 pi/2 P B / (P + B); with B = P, half the node's
+    fv, sv = nc.node_spectrum()
+    f = np.logspace(4, np.log10(nc.EDGE_RATE / 2), 400)
+    s_t = nz.sampled("node", f, fv, sv, nc.EDGE_RATE, nc.NODE_SLOPE, band=nc.NODE_POLE)
+    variance = nc.NODE_S0 * nc.NODE_POLE * np.pi / 4 / nc.NODE_SLOPE ** 2
+    assert np.mean(s_t) * nc.EDGE_RATE / 2 == pytest.approx(variance, rel=0.05)
+
+
+def test_a_node_flat_to_the_sweep_top_passes_only_through_a_reading_band():
+    fv, sv = nc.node_spectrum(pole=1e13)
+    with pytest.raises(nz.NoiseError):
+        nz.sampled("node", np.array([1e6]), fv, sv, nc.EDGE_RATE, nc.NODE_SLOPE)
+    assert nz.sampled("node", np.array([1e6]), fv, sv, nc.EDGE_RATE, nc.NODE_SLOPE, band=1e10)[0] > 0
+
+
+@pytest.mark.parametrize("band", [0.0, -1e9, np.inf])
+def test_a_bad_reading_band_fails(band):
+    fv, sv = nc.node_spectrum()
+    with pytest.raises(nz.NoiseError):
+        nz.sampled("node", np.array([1e6]), fv, sv, nc.EDGE_RATE, nc.NODE_SLOPE, band=band)
+
+
 def test_a_sweep_that_stops_inside_the_band_fails():
     fv, sv = nc.cut_spectrum()
     with pytest.raises(nz.NoiseError):

@@ -1,14 +1,27 @@
-# noise-03: the noise bench stops at ss on the divider's new FO stage
+# noise-03: the noise bench stopped at ss on the divider's new FO stage
 
-**Seen.** In the CI run of 2026-12-23 22:18 UTC (`doc/runs/ci_2026-12-23_2218.md`) the noise bench at ss
-stopped on segment fo_f1, the self-biased inverter f1 that div23_cml's differential FO stage now drives through
-150 fF (note cml-10). Its .noise spectrum held 10.1 % of its area in the top decade below 1e12 Hz, over the
-bench's 10 %, so the bench judged that the sweep had stopped inside the node's band. At tt the bench passed.
+**Seen.** In the CI runs of 2026-12-23 22:18 UTC (`doc/runs/ci_2026-12-23_2218.md`) and of the last commit of
+that day (94f94d3) the noise bench at ss stopped on segment fo_f1, the self-biased inverter f1 that div23_cml's
+differential FO stage drives through 150 fF (note cml-10). Its `.noise` spectrum held 10.1 % of its area in the
+top decade below 1e12 Hz, over the model's 10 % (`TOP_SHARE` in `model/noise.py`), so the bench judged that the
+sweep had stopped inside the node's band. At tt the same node held 8.6 %. A sweep to 1e13 Hz did not settle it:
+fo_f1 then held 16.8 % in the decade below 1e13 Hz, and segment cmlbuf_d 16.4 %.
 
-**Cause.** Not traced. A sweep to 1e13 Hz did not settle it: segment cmlbuf_d then held 16.4 % of its noise in
-the decade below 1e13 Hz, so its spectrum still carries noise past 1 THz, and a wider sweep only
-moves the miss.
+**Cause.** The spectrum at f1 (ss, schematic) falls as about 1/f from 10 GHz up: 2.1e-17 V²/Hz at 10 GHz,
+5.9e-19 at 100 GHz, 1.7e-19 at 1 THz, 1.6e-20 at 10 THz, each decade above 10 GHz holding 9 to 17 % of the
+noise. Between 100 GHz and 10 THz the largest terms of ngspice's per-source noise are the gate resistance and
+induced gate noise of the next inverter (XMf2n, XMf2p) and the channel noise of XMf1n and XMf1p: f1's only
+direct capacitance is its 1 fF of wire, and the gates' and drains' capacitances sit behind the devices' gate
+and drain resistances, so the node's impedance levels off near those resistances instead of falling as 1/f.
+The model took that plateau, at the external node, as timing noise. No stage can follow its input that fast:
+the next inverter's channel sees f1 through its own response, whose band is set by how fast its edges move.
+Two fingers for XMf2n and XMf2p (half the gate resistance) brought the share at ss only from 10.1 to 9.8 %.
 
-**Fix.** Not made. The next step is the spectrum of fo_f1 at ss against tt, and a sweep stop or a bound of the
-top decade set from the node's own bandwidth (its pole from the 20 kohm feedback and the node's capacitance)
-rather than one stop for every node.
+**Fix.** Every sampled node's noise now reaches the edge's timing through one pole at the band of the stage it
+drives, 0.35 over the edge's 10–90 % time, that time taken as 0.8 of the node's swing over the crossing's slope
+(`sampled` in `model/noise.py`, `slopes` in `benches/noise.py`). The crossing is the edge's steepest part, so
+the time is the shortest the edge allows and the band the widest; the bands come to 2.9 to 7.4 GHz at ss. The
+10 % test of the top decade is unchanged and applies to the spectrum as read. Three new cases in
+`tests/test_noise_model.py` cover the pole, a node flat to the sweep's top, and a bad band. The bench then ran
+at tt, ss and ff (`doc/runs/noise_tt.md`, `noise_ss.md`, `noise_ff.md`): rj_filter 0.535, 0.745 and 0.392 ps.
+The quadgen outputs' edges lost most (ss: 659 to 290 fs an edge), fo_f1 392 to 127 fs.
