@@ -23,5 +23,5 @@ drives, 0.35 over the edge's 10–90 % time, that time taken as 0.8 of the node'
 the time is the shortest the edge allows and the band the widest; the bands come to 2.9 to 7.4 GHz at ss. The
 10 % test of the top decade is unchanged and applies to the spectrum as read. Three new cases in
 `tests/test_noise_model.py` cover the pole, a node flat to the sweep's top, and a bad band. The bench then ran
-at tt, ss and ff (`doc/runs/noise_tt.md`, `noise_ss.md`, `noise_ff.md`): rj_filter 0.535, 0.745 and 0.392 ps.
-The quadgen outputs' edges lost most (ss: 659 to 290 fs an edge), fo_f1 392 to 127 fs.
+at tt, ss and ff (`doc/runs/noise_tt.md`, `noise_ss.md`, `noise_ff.md`): rj_filter 0.535, 0.745 and 0.392 ps;
+at ss fo_f1 gives 127 fs an edge and each quadgen output about 290 fs.
