@@ -330,8 +330,9 @@ The phase noise at the quadrature outputs on the 3.875 GHz channel (N = 31) is s
 mode, with the total of each mode, at ss (slow process, worst-case passives, 1.14 V, 105 °C), the worst corner of
 both rj rows. It is a model estimate from simulated sensitivities and device noise: the VCO's sources come from
 the ISF kicks and `.noise` at 32 bias points of the cycle, the other blocks' from `.noise` at their switching
-points, taken through the loop model. It was made on 2026-12-23 from 05:09 UTC with the bench as committed in
-4330e90 (`doc/runs/noise_ss.md`) by the command below. The figures at tt and ff are in `doc/runs/noise_tt.md` and
+points, read through the band of the stage each drives (note noise-03) and taken through the loop model. It was
+made on 2026-12-24 from 00:59 UTC with the bench as committed in e0d7480 (`doc/runs/noise_ss.md`) by the command
+below. The figures at tt and ff are in `doc/runs/noise_tt.md` and
 `noise_ff.md`, with their plots beside this one.
 
     CORNER=ss BENCH_WORKERS=2 python3 benches/noise.py --plot doc/plots/pn_sources_ss.png
