@@ -145,12 +145,43 @@ def printed_values(text):
     return {k.lower(): float(v) for k, v in _MEAS.findall(text) if _is_float(v)}
 
 
+# The bias block's inner nodes, set from its own operating point in every pll_top deck: without them the whole
+# chip's point fails at ss_cold on the bias block's nodes (note loop-14).
+BIAS_NODES = ("vn", "rl", "drep", "sw", "w2", "bt", "b1", "at", "a1", "vg", "x")
+BIAS_PORTS = ("vbn", "vmid")   # pll_top's nets on the block's VBN_CML and VMID
+_bias_point = {}
+
+
+def bias_nodeset():
+    """A .nodeset of the bias block inside pll_top (instance xtop.xbias) from the block's own operating point
+    at this corner, its current outputs held near their loads' levels. One run a process and corner."""
+    key = (header_text(), corner()["vdd"])
+    if key not in _bias_point:
+        vdd = corner()["vdd"]
+        probes = [f"v(xb.{n})" for n in BIAS_NODES] + [f"v({n})" for n in BIAS_PORTS]
+        names = [f"bias_{n}" for n in BIAS_NODES + BIAS_PORTS]
+        lets = [f"let {name} = {probe}" for name, probe in zip(names, probes)]
+        body = "\n".join([f"Vdd vdd 0 {vdd}", "Xb vdd 0 icp ivco vbn vmid bias",
+                          f"Vicp icp 0 {0.4 * vdd:.4f}", f"Vivco ivco 0 {0.5 * vdd:.4f}",
+                          ".control", "op", *lets, "print " + " ".join(names), ".endc"])
+        text = "\n".join([f"* bias block alone for the pll_top nodeset", header_text(), netlist_text(["bias"]),
+                          body, ".end"]) + "\n"
+        vals = run(text, run_dir("bias_nodeset"), "bias", expect=names)
+        _bias_point[key] = {n: vals[f"bias_{n}"] for n in BIAS_NODES + BIAS_PORTS}
+    point = _bias_point[key]
+    sets = [f"v(xtop.xbias.{n})={point[n]:.4f}" for n in BIAS_NODES] + [f"v(xtop.{n})={point[n]:.4f}"
+                                                                       for n in BIAS_PORTS]
+    return ".nodeset " + "\n+ ".join(" ".join(sets[k:k + 4]) for k in range(0, len(sets), 4))
+
+
 def deck(body, title="baztailpll bench", cells=CELLS, pll_top=False, op_aid=False):
-    """A whole deck: title, corner header, cells, optionally spice/pll_top.sp, then the body.
-    op_aid: add OP_AID before the body."""
+    """A whole deck: title, corner header, cells, optionally spice/pll_top.sp (with the bias block's nodeset
+    where the body sets no nodes), then the body. op_aid: add OP_AID before the body."""
     parts = [f"* {title}", header_text(), netlist_text(cells)]
     if pll_top:
         parts.append((ROOT / "spice" / "pll_top.sp").read_text())
+        if ".nodeset" not in body:          # a body that sets its nodes from the chip's own point keeps them
+            parts.append(bias_nodeset())
     if op_aid:
         parts.append(OP_AID)
     parts.append(body)

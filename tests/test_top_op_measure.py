@@ -48,3 +48,25 @@ def test_deck_edits_refuse_a_changed_deck():
         top_op.tran_body(body.replace("wrdata open.dat", "wrdata other.dat"))
     with pytest.raises(sr.SimError):
         top_op.op_body(body.replace(".control", ""))
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# the bias block's nodeset in pll_top decks
+# ------------------------------------------------------------------------------------------------------------------
+def test_a_pll_top_deck_gets_the_bias_nodeset(monkeypatch):
+    monkeypatch.setattr(sr, "bias_nodeset", lambda: ".nodeset v(xtop.xbias.vn)=0.5")
+    text = sr.deck("Vdd vdd 0 1.2\n", pll_top=True)
+    assert ".nodeset v(xtop.xbias.vn)=0.5" in text
+
+
+def test_a_body_with_its_own_nodeset_keeps_it_alone(monkeypatch):
+    def refuse():
+        raise AssertionError("the bias block's point was asked for")
+    monkeypatch.setattr(sr, "bias_nodeset", refuse)
+    text = sr.deck("Vdd vdd 0 1.2\n.nodeset v(xtop.vmid)=0.6\n", pll_top=True)
+    assert text.count(".nodeset") == 1
+
+
+def test_a_deck_without_pll_top_gets_no_nodeset(monkeypatch):
+    monkeypatch.setattr(sr, "bias_nodeset", lambda: ".nodeset v(xtop.xbias.vn)=0.5")
+    assert ".nodeset" not in sr.deck("Vdd vdd 0 1.2\n")
