@@ -17,6 +17,17 @@ open-loop deck in band 2 converged at ss_cold in 66 s, VBN_CML at 0.768 V
 (`CORNER=ss_cold python3 benches/top_op.py --op-only`, filter, N = 31, VCP at VMID), so the failing points depend
 on the band and on the held VCP.
 
-**Fix.** Not made. The 0.6 pF on the bias block's node vn (note bias-05), which mended the whole-chip point at ff, came after these runs, and the runs at ss_cold were not repeated with it. The next step is `benches/top_op.py` at ss_cold with and without the aid, to find the node
-that stops the whole-chip point, then a .nodeset of the bias block's nodes from its own operating point for
-every whole-chip deck and each re-solve after an `alter`.
+**Cause.** On commit e8ede25 (with the 0.6 pF on vn) `benches/top_op.py --op-only` at ss_cold failed in band 1
+filter (N = 31) with and without the solver aid, and in band 3 fallback (N = 30), each on a bias block node
+(xtop.xbias.rl or xtop.xbias.vn) after gmin and source stepping. The bias block alone at ss_cold solves at once.
+Copies of the failing deck with a `.nodeset` of the bias block's eleven inner nodes, VBN_CML and VMID, taken
+from that point, converged in 44 s.
+
+**Fix.** Every pll_top deck whose body sets no nodes of its own now carries that `.nodeset`, from one operating
+point of the bias block alone a process and corner (`bias_nodeset` in `benches/spicerun.py`, commit 31819e9);
+the decks that follow the whole-chip point keep their nodesets from it. `top_op.py --op-only` at ss_cold then
+converged in band 1 filter (51 s) and band 3 fallback (48 s). The loop bench at ss_cold then got further in
+both modes and still gave no figure (`doc/runs/crossings_loop.md` section 5): fallback passed the whole-chip
+point and the VTUNE-load deck and stopped in its staircase transient ("timestep too small", node vtune, at
+50.8 ns); filter passed the staircase and the divider check (ratio 31) and stopped in its ten-cycle run, whose
+first compared FB edge lay 78.4 ps from REF where the run placed it 100 ps. Neither is traced yet.
