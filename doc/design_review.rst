@@ -257,11 +257,12 @@ project's own key on ``signoff/pending`` that holds it is named.
        every row has 5 % of margin or a written reason.
      - The README's results table gives each row's margin at its worst corner (``doc/datasheet.py --readme``)
        and names every row under 5 % with its cause. W = 256 is built (``rtl/pll_ctrl_pkg.sv``), and in the CI
-       run of 2026-12-23 22:18 UTC bw_filter at ff gave 1.876 MHz and bw_fallback at ss 1.071 MHz (6.2 and 7.1 %
-       of margin, model) with the lock time at 11.2 to 13.6 us. The pump's DNB trim (note cpfix-06) gave
-       lock_err_fallback 19.72 ps at ss in that run (``doc/runs/lock_err_ss_attempts.md``). That run did not
-       pass as a whole (``doc/runs/ci_2026-12-23_2218.md``), so the README's table is still the earlier run's
-       (``review-R23-margins`` on the pending list).
+       run of 2026-12-24 01:14 UTC (``doc/runs/ci_2026-12-24_0114.md``, SIGNOFF PASS) bw_filter at ff gave
+       1.876 MHz and bw_fallback at ss 1.071 MHz (6.2 and 7.1 % of margin, model) with the lock time at 11.2 to
+       13.7 us. The pump's DNB trim (note cpfix-06, ``doc/runs/lock_err_ss_attempts.md``) gave
+       lock_err_fallback 19.89 ps at ss in that run (20.4 %). duty_min (1.6 %) cannot reach 5 % by the
+       README's measure inside its window, and vco_fmin and vco_fmax (4.0 to 4.7 %) are 149 MHz or more beyond
+       their limits; the README says why (``review-R23-margins`` on the pending list).
    * - R24
      - quad_err 2.63 deg worst of 20 at ss on the extraction, 1.32 deg of the spacing sigma in the converters'
        inverter stages.
@@ -298,9 +299,11 @@ project's own key on ``signoff/pending`` that holds it is named.
        ff_hot_low in both modes recorded outside CI.
      - The loop bench's decks carry the aid (commit 791d537), and so do the divider bench's. The tspc bench
        starts with ``uic`` and solves no operating point. At ff_hot_low the loop locks in both modes with every
-       loop row met (lock_err 6.77 ps filter, 11.23 ps fallback). At ss_cold both modes stop in an operating
-       point before the loop runs (``doc/runs/crossings_loop.md``, note loop-14, ``review-R26-crossing-loops``
-       on the pending list).
+       loop row met (lock_err 6.77 ps filter, 11.23 ps fallback). At ss_cold the whole-chip point converges
+       since every pll_top deck carries the bias block's own point as a ``.nodeset`` (commit 31819e9), and the
+       loop bench then stops later in both modes, fallback in its staircase transient and filter in its
+       ten-cycle run (``doc/runs/crossings_loop.md`` section 5, note loop-14, ``review-R26-crossing-loops`` on
+       the pending list).
    * - R27
      - ``make loop FULL=1`` at tt cannot finish, because ngspice grows by about 200 MB a minute.
      - medium
@@ -313,12 +316,12 @@ project's own key on ``signoff/pending`` that holds it is named.
      - medium
      - The 480 ceiling stands and 240 is aimed at, with the loop benches' cuts of note loop-07 and the noise
        bench's one start-up a mode (R33).
-     - The README's bench table from the CI run on a clean clone of 2026-12-23 14:06 UTC
-       (``doc/runs/ci_2026-12-23_1406.md``): 399.2 core-minutes and 66 minutes on 8 cores with every bench built,
-       under the ceiling and over the aim. The loop bench's transient decks use KLU since commit 4ca181a, which
+     - The README's bench table from the CI run on a clean clone of 2026-12-24 01:14 UTC
+       (``doc/runs/ci_2026-12-24_0114.md``): 427.0 core-minutes and 68 minutes on 8 cores with every bench built,
+       under the ceiling and over the aim; other runs shared the machine with it (the run of 2026-12-23 14:06 UTC
+       on the earlier design took 399.2 core-minutes and 66 minutes, ``doc/runs/ci_2026-12-23_1406.md``). The loop bench's transient decks use KLU since commit 4ca181a, which
        cut the ss fallback run from 38.5 to 33.6 core-minutes (note loop-07), and a 2-core machine would still
-       need at least 200 minutes. The run of 22:18 UTC did not pass and shared the machine, so its costs
-       (``doc/runs/ci_2026-12-23_2218.md``) are not a measure of the budget.
+       need at least 200 minutes.
    * - R29
      - A plain V/R IREF_VCO moves 1.12 to 1.18 times at ff, where band 7 in fallback reaches the pair's Vth, and
        a nominal cut leaves ss with gm·Rp,diff/2 near 2.1.
@@ -367,6 +370,7 @@ project's own key on ``signoff/pending`` that holds it is named.
      - One start-up a mode carries every node's kicks, with the kick spacing and count of R10, and the loop
        benches cut.
      - The ISF code runs one start-up a mode for all three nodes' kicks (``isf/kicks.py``). In the CI run of
-       2026-12-23 the noise bench took 16.4 to 17.1 core-minutes a corner, 6.1 to 6.7 of them for the VCO's
-       kicks and .noise, against 25 (README bench table). The whole CI is over the landing limit on 2 cores as
+       2026-12-24 01:14 UTC the noise bench printed 21.0 to 21.4 core-minutes a corner against 25 (README bench
+       table); stand-alone at ss it took 18.5, 7.2 of them for the VCO's kicks and .noise
+       (``doc/runs/noise_ss.md``). The whole CI is over the landing limit on 2 cores as
        R28 says.

@@ -234,11 +234,11 @@ are never marked. A met row within 5 % of its limit (0.21 dB for a dB row, 5 % i
 5 %" in the status column. A row that is not met is set in bold. A row with no figure in the run reads "not in
 this run", and a pending row carries the first words of its reason from `signoff/pending`.
 
-<!-- begin generated part baztailpll: written by `make datasheet` (doc/datasheet.py) from build/signoff/baztailpll/spec/values.csv, run CI on a clean clone, 2026-12-23 14:06 UTC, commit e46e0a8; edit the generator, not this part -->
+<!-- begin generated part baztailpll: written by `make datasheet` (doc/datasheet.py) from build/signoff/baztailpll/spec/values.csv, run CI on a clean clone, 2026-12-24 01:14 UTC, commit e8ede25, which ended SIGNOFF PASS; edit the generator, not this part -->
 
 The table below gives the worst figure of every row of baztailpll at each corner, from `signoff run` (CI on a clean
-clone, 2026-12-23 14:06 UTC, commit e46e0a8, which ended SIGNOFF PASS, values file
-`build/signoff/baztailpll/spec/values.csv`). Of its 42 rows, 41 are met, 1 not met and 0 not in this run. 5 lines
+clone, 2026-12-24 01:14 UTC, commit e8ede25, which ended SIGNOFF PASS, values file
+`build/signoff/baztailpll/spec/values.csv`). Of its 42 rows, 41 are met, 1 not met and 0 not in this run. 3 lines
 are marked within 5 % of their limit.
 
 | row | unit | limit | tt | ss | ff | margin at the worst corner | netlist | status |
@@ -246,30 +246,30 @@ are marked within 5 % of their limit.
 | vco_fmin_filter / _fallback | GHz | ≤ 3.72 | 3.511 / 3.531 | 3.473 / 3.488 | 3.546 / 3.571 | +4.7 % (ff) / +4.0 % (ff) | schematic | met, within 5 % |
 | vco_fmax_filter / _fallback | GHz | ≥ 3.91 | 4.136 / 4.126 | 4.083 / 4.075 | 4.181 / 4.167 | +4.4 % (ss) / +4.2 % (ss) | schematic | met, within 5 % |
 | vco_overlap_filter / _fallback | % | ≥ 20 | 428 / 430.1 | 319.3 / 324.1 | 574.5 / 561.7 | +1497 % (ss) / +1520 % (ss) | schematic | met |
-| bw_filter / _fallback | MHz | 1.0 to 2.0 | 1.084 / 1.053 | 1.034 / 1.017 | 1.99 / 1.073 | +0.5 % (ff) / +1.7 % (ss) | model | met, within 5 % |
-| pm_filter / _fallback | deg | ≥ 55 | 61.72 / 61.99 | 62.37 / 62.83 | 60.5 / 60.24 | +10.0 % (ff) / +9.5 % (ff) | model | met |
-| rj_filter / _fallback | ps rms | ≤ 1.5 / ≤ 2.0 | 0.5417 / 0.5229 | 0.7746 / 0.7601 | 0.4 / 0.3886 | +48.4 % (ss) / +62.0 % (ss) | model estimate | met |
-| lock_filter / _fallback | µs | ≤ 20 | 6.941 / 6.941 | 6.941 / 7.277 | 6.941 / 7.005 | +65.3 % (tt) / +63.6 % (ss) | model | met |
+| bw_filter / _fallback | MHz | 1.0 to 2.0 | 1.712 / 1.123 | 1.083 / 1.071 | 1.876 / 1.749 | +6.2 % (ff) / +7.1 % (ss) | model | met |
+| pm_filter / _fallback | deg | ≥ 55 | 61.66 / 62.28 | 62.11 / 62.8 | 60.95 / 60.82 | +10.8 % (ff) / +10.6 % (ff) | model | met |
+| rj_filter / _fallback | ps rms | ≤ 1.5 / ≤ 2.0 | 0.5362 / 0.5172 | 0.7479 / 0.7333 | 0.3924 / 0.3807 | +50.1 % (ss) / +63.3 % (ss) | model estimate | met |
+| lock_filter / _fallback | µs | ≤ 20 | 11.21 / 11.21 | 13.72 / 11.21 | 11.21 / 11.21 | +31.4 % (ss) / +43.9 % (tt) | model | met |
 | **pn_gain** | dB | ≥ 3 | **-3.527** | **-2.774** | **-2.666** | -6.53 dB (tt) | model estimate | not met (pending: -3.53 dB at tt, -2.77 at ss, -2.67 at ff ...), stretch row, gates nothing |
-| ref_spur | dBc | ≤ -40 | -82.01 | -85.93 | -81.25 | +41.25 dB (ff) | schematic | met |
+| ref_spur | dBc | ≤ -40 | -82.64 | -87.56 | -81.2 | +41.20 dB (ff) | schematic | met |
 | quad_err | deg | ≤ 2.0 at ss |  | 1.479 |  | +26.1 % (ss) | schematic | met |
 | duty_min | % | ≥ 48 at ss |  | 48.75 |  | +1.6 % (ss) | schematic | met, within 5 % |
 | duty_max | % | ≤ 52 at ss |  | 49.12 |  | +5.5 % (ss) | schematic | met |
-| lock_tt_filter / _fallback | ps | ≤ 25 at tt | 19.63 / 18.28 |  |  | +21.5 % (tt) / +26.9 % (tt) | schematic | met |
+| lock_tt_filter / _fallback | ps | ≤ 25 at tt | 19.1 / 16.97 |  |  | +23.6 % (tt) / +32.1 % (tt) | schematic | met |
 | locked_filter / _fallback |  | ≥ 1 | 1 / 1 | 1 / 1 | 1 / 1 | +0 (tt) / +0 (tt) | schematic | met |
-| lock_err_filter / _fallback | ps | ≤ 25 | 19.63 / 18.28 | 18.67 / 24.43 | 16.83 / 15.4 | +21.5 % (tt) / +2.3 % (ss) | schematic | met / met, within 5 % |
-| step_err_filter / _fallback | % | ≤ 20 | 6.78 / 6.62 | 5.77 / 10.46 | 5.41 / 5.22 | +66.1 % (tt) / +47.7 % (ss) | schematic | met |
+| lock_err_filter / _fallback | ps | ≤ 25 | 19.1 / 16.97 | 17.77 / 19.89 | 17.89 / 15.39 | +23.6 % (tt) / +20.4 % (ss) | schematic | met |
+| step_err_filter / _fallback | % | ≤ 20 | 7.02 / 5.72 | 5.52 / 10.67 | 5.39 / 5.83 | +64.9 % (tt) / +46.6 % (ss) | schematic | met |
 | count_err_filter / _fallback |  | 0 | 0 / 0 | 0 / 0 | 0 / 0 | +0 (tt) / +0 (tt) | schematic | met |
-| correction_filter / _fallback | mV | ≥ 0.5 | 1.027 / 4.345 | 4.209 / 6.368 | 5.579 / 6.983 | +105 % (tt) / +769 % (tt) | schematic | met |
-| power_filter / _fallback | mW | ≤ 50 at tt | 21.01 / 21.11 |  |  | +58.0 % (tt) / +57.8 % (tt) | schematic | met |
+| correction_filter / _fallback | mV | ≥ 0.5 | 1.169 / 3.659 | 4.712 / 5.999 | 5.59 / 6.547 | +134 % (tt) / +632 % (tt) | schematic | met |
+| power_filter / _fallback | mW | ≤ 50 at tt | 22.32 / 22.44 |  |  | +55.4 % (tt) / +55.1 % (tt) | schematic | met |
 | logic_failures |  | ≤ 0 at tt | 0 |  |  | +0 (tt) | RTL in Icarus | met |
 | logic_calfail |  | ≥ 1 at tt | 1 |  |  | +0 (tt) | RTL in Icarus | met |
 | logic_reset_x |  | ≤ 0 at tt | 0 |  |  | +0 (tt) | RTL in Icarus | met |
 | flow_route |  | ≤ 0 at tt | 0 |  |  | +0 (tt) | routed pll_ctrl | met |
-| flow_setup_slow | ns | ≥ 0 at tt | 1.725 |  |  | +1.73 ns (tt) | routed pll_ctrl | met |
-| flow_hold_slow | ns | ≥ 0 at tt | 0.2093 |  |  | +0.209 ns (tt) | routed pll_ctrl | met |
-| flow_setup_fast | ns | ≥ 0 at tt | 3.001 |  |  | +3 ns (tt) | routed pll_ctrl | met |
-| flow_hold_fast | ns | ≥ 0 at tt | 0.0525 |  |  | +0.0525 ns (tt) | routed pll_ctrl | met |
+| flow_setup_slow | ns | ≥ 0 at tt | 1.448 |  |  | +1.45 ns (tt) | routed pll_ctrl | met |
+| flow_hold_slow | ns | ≥ 0 at tt | 0.2234 |  |  | +0.223 ns (tt) | routed pll_ctrl | met |
+| flow_setup_fast | ns | ≥ 0 at tt | 2.882 |  |  | +2.88 ns (tt) | routed pll_ctrl | met |
+| flow_hold_fast | ns | ≥ 0 at tt | 0.0656 |  |  | +0.0656 ns (tt) | routed pll_ctrl | met |
 | flow_pulse_width |  | ≤ 0 at tt | 0 |  |  | +0 (tt) | routed pll_ctrl | met |
 
 <!-- end generated part baztailpll -->
@@ -277,10 +277,10 @@ are marked within 5 % of their limit.
 quadgen is also signed off alone by `signoff/quadgen.toml`, with drc, lvs and the one row below, on its
 extracted layout without mismatch. Its table is written in the same way from that configuration's values file.
 
-<!-- begin generated part quadgen: written by `make datasheet` (doc/datasheet.py) from build/signoff/quadgen/spec/values.csv, run CI on a clean clone, 2026-12-23 14:06 UTC, commit e46e0a8; edit the generator, not this part -->
+<!-- begin generated part quadgen: written by `make datasheet` (doc/datasheet.py) from build/signoff/quadgen/spec/values.csv, run CI on a clean clone, 2026-12-24 01:14 UTC, commit e8ede25, which ended SIGNOFF PASS; edit the generator, not this part -->
 
 The table below gives the worst figure of every row of quadgen at each corner, from `signoff run` (CI on a clean
-clone, 2026-12-23 14:06 UTC, commit e46e0a8, which ended SIGNOFF PASS, values file
+clone, 2026-12-24 01:14 UTC, commit e8ede25, which ended SIGNOFF PASS, values file
 `build/signoff/quadgen/spec/values.csv`). Its one row is met. No line is within 5 % of its limit.
 
 | row | unit | limit | tt | ss | ff | margin at the worst corner | netlist | status |

@@ -51,5 +51,39 @@ The settling runs at ff_hot_low are plotted below.
 
 ## 4. Not run
 
-The loop bench at ss_bcs and ff_wcs was not run. At ss_cold no loop figure exists on this commit
-(`review-R26-crossing-loops` on the pending list).
+The loop bench at ss_bcs and ff_wcs was not run. At ss_cold no loop figure exists on this commit, nor on the
+later one of section 5 (`review-R26-crossing-loops` on the pending list).
+
+## 5. ss_cold with the bias block's nodeset
+
+The whole-chip point at ss_cold was tried again on commit e8ede25, which holds the 0.6 pF on the bias block's
+node vn (note bias-05), with the operating-point form of the open-loop deck:
+
+    CORNER=ss_cold python3 benches/top_op.py --op-only --band 1 --tail filter --n 31            # failed, node xtop.xbias.rl
+    CORNER=ss_cold python3 benches/top_op.py --op-only --band 1 --tail filter --n 31 --no-aid   # failed, node xtop.xbias.vn
+    CORNER=ss_cold python3 benches/top_op.py --op-only --band 3 --tail fallback --n 30          # failed, node xtop.xbias.rl
+
+Each failed after gmin and source stepping and the transient operating point. Every pll_top deck whose body
+sets no nodes now carries a `.nodeset` of the bias block's inner nodes, VBN_CML and VMID from the block's own
+operating point at the corner (`bias_nodeset` in `benches/spicerun.py`, commit 31819e9, note loop-14). With it
+the first and third commands converged in 51 s and 48 s (VBN_CML 0.768 V, supply 11.80 and 11.91 mA).
+
+The loop bench was then run in both modes at ss_cold on commit 31819e9 from 01:58 UTC on 2026-12-24, one
+ngspice each, beside the CI run of 01:14 UTC:
+
+    SIGNOFF_DIR=/tmp/runs/cross2/ss_cold_filter CORNER=ss_cold BENCH_WORKERS=1 python3 benches/loop.py --tail filter --n 31
+    SIGNOFF_DIR=/tmp/runs/cross2/ss_cold_fallback CORNER=ss_cold BENCH_WORKERS=1 python3 benches/loop.py --tail fallback --n 30
+
+Both passed the whole-chip point and the VTUNE-load deck (VCO's part 1.406 pF at VMID, R3 3824 ohm), and both
+exited 1 before any loop figure.
+
+| step | ss_cold, filter (N = 31) | ss_cold, fallback (N = 30) |
+|---|---|---|
+| band placed on the VCO alone | 1 (3.8785 GHz at VMID) | 3 (3.7693 GHz at VMID) |
+| band check on pll_top | band 1, 3.88483 GHz at VTUNE 0.5697 V | not reached |
+| staircase | 3 points, vtune_lock 0.5521 V, Kvco 542.1 MHz/V | stopped: timestep too small at node vtune, 50.8 ns |
+| divider on transistors | ratio 31 over 4 FB periods | not reached |
+| ten-cycle run | stopped: first compared FB edge 78.4 ps from REF, placed at 100 ps | not reached |
+
+Neither stop is traced yet (`review-R26-crossing-loops` on the pending list). The loop at ss_cold was not reached
+on this commit, so no lock plot exists there.
