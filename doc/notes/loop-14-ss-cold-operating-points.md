@@ -30,4 +30,5 @@ converged in band 1 filter (51 s) and band 3 fallback (48 s). The loop bench at 
 both modes and still gave no figure (`doc/runs/crossings_loop.md` section 5): fallback passed the whole-chip
 point and the VTUNE-load deck and stopped in its staircase transient ("timestep too small", node vtune, at
 50.8 ns); filter passed the staircase and the divider check (ratio 31) and stopped in its ten-cycle run, whose
-first compared FB edge lay 78.4 ps from REF where the run placed it 100 ps. Neither is traced yet.
+first compared FB edge came 78.4 ps late where the run placed it 100 ps late, 21.6 ps off against the bench's 20 ps
+(`START_TOL_S` in `benches/loop.py`). Neither is traced yet.

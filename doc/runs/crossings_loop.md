@@ -83,7 +83,7 @@ exited 1 before any loop figure.
 | band check on pll_top | band 1, 3.88483 GHz at VTUNE 0.5697 V | not reached |
 | staircase | 3 points, vtune_lock 0.5521 V, Kvco 542.1 MHz/V | stopped: timestep too small at node vtune, 50.8 ns |
 | divider on transistors | ratio 31 over 4 FB periods | not reached |
-| ten-cycle run | stopped: first compared FB edge 78.4 ps from REF, placed at 100 ps | not reached |
+| ten-cycle run | stopped: first compared FB edge 78.4 ps late, placed 100 ps late (21.6 ps off, the bench allows 20) | not reached |
 
 Neither stop is traced yet (`review-R26-crossing-loops` on the pending list). The loop at ss_cold was not reached
 on this commit, so no lock plot exists there.
