@@ -257,10 +257,10 @@ project's own key on ``signoff/pending`` that holds it is named.
        every row has 5 % of margin or a written reason.
      - The README's results table gives each row's margin at its worst corner (``doc/datasheet.py --readme``)
        and names every row under 5 % with its cause. W = 256 is built (``rtl/pll_ctrl_pkg.sv``), and in the CI
-       run of 2026-12-24 01:14 UTC (``doc/runs/ci_2026-12-24_0114.md``, SIGNOFF PASS) bw_filter at ff gave
+       run of 2026-12-24 02:24 UTC (``doc/runs/ci_2026-12-24_0224.md``, SIGNOFF PASS) bw_filter at ff gave
        1.876 MHz and bw_fallback at ss 1.071 MHz (6.2 and 7.1 % of margin, model) with the lock time at 11.2 to
        13.7 us. The pump's DNB trim (note cpfix-06, ``doc/runs/lock_err_ss_attempts.md``) gave
-       lock_err_fallback 19.89 ps at ss in that run (20.4 %). duty_min (1.6 %) cannot reach 5 % by the
+       lock_err_fallback 19.62 ps at ss in that run (21.5 %). duty_min (1.6 %) cannot reach 5 % by the
        README's measure inside its window, and vco_fmin and vco_fmax (4.0 to 4.7 %) are 149 MHz or more beyond
        their limits; the README says why (``review-R23-margins`` on the pending list).
    * - R24
@@ -316,10 +316,9 @@ project's own key on ``signoff/pending`` that holds it is named.
      - medium
      - The 480 ceiling stands and 240 is aimed at, with the loop benches' cuts of note loop-07 and the noise
        bench's one start-up a mode (R33).
-     - The README's bench table from the CI run on a clean clone of 2026-12-24 01:14 UTC
-       (``doc/runs/ci_2026-12-24_0114.md``): 427.0 core-minutes and 68 minutes on 8 cores with every bench built,
-       under the ceiling and over the aim; other runs shared the machine with it (the run of 2026-12-23 14:06 UTC
-       on the earlier design took 399.2 core-minutes and 66 minutes, ``doc/runs/ci_2026-12-23_1406.md``). The loop bench's transient decks use KLU since commit 4ca181a, which
+     - The README's bench table from the CI run on a clean clone of 2026-12-24 02:24 UTC
+       (``doc/runs/ci_2026-12-24_0224.md``): 421.6 core-minutes and 66 minutes on 8 cores with every bench built,
+       under the ceiling and over the aim. The loop bench's transient decks use KLU since commit 4ca181a, which
        cut the ss fallback run from 38.5 to 33.6 core-minutes (note loop-07), and a 2-core machine would still
        need at least 200 minutes.
    * - R29
@@ -370,7 +369,7 @@ project's own key on ``signoff/pending`` that holds it is named.
      - One start-up a mode carries every node's kicks, with the kick spacing and count of R10, and the loop
        benches cut.
      - The ISF code runs one start-up a mode for all three nodes' kicks (``isf/kicks.py``). In the CI run of
-       2026-12-24 01:14 UTC the noise bench printed 21.0 to 21.4 core-minutes a corner against 25 (README bench
+       2026-12-24 02:24 UTC the noise bench printed 18.1 to 19.4 core-minutes a corner against 25 (README bench
        table); stand-alone at ss it took 18.5, 7.2 of them for the VCO's kicks and .noise
        (``doc/runs/noise_ss.md``). The whole CI is over the landing limit on 2 cores as
        R28 says.

@@ -51,15 +51,14 @@ row, except where the row says extracted, and the records are in `doc/runs/`.
 
 ## 3. Results
 
-The rows below come from the CI run on a clean clone of 2026-12-24 01:14 UTC (`doc/runs/ci_2026-12-24_0114.md`,
-commit e8ede25), written by `doc/datasheet.py --readme` from that run's values files. quadgen is its extracted
+The rows below come from the CI run on a clean clone of 2026-12-24 02:24 UTC (`doc/runs/ci_2026-12-24_0224.md`,
+commit 48e4f34), written by `doc/datasheet.py --readme` from that run's values files. quadgen is its extracted
 layout in every bench, every other block is its schematic, bw, pm and the lock times are model figures, and rj and
-pn_gain are model estimates from simulated sensitivities and device noise. Each cell gives the worst figure at
-that corner, and the last column the margin at the worst corner, in per cent of the limit (in dB for dB rows and
-in the row's unit for counts, flags and limits of 0). That run ended SIGNOFF PASS for baztailpll, with 41 of 41
-items and every fault caught, and SIGNOFF PASS for quadgen alone (`signoff/quadgen.toml`). The stretch row
-pn_gain gates nothing and is missed, as the pending list says. The commits after e8ede25 give every pll_top deck
-the bias block's own operating point as a `.nodeset` (note loop-14); their CI run is recorded in the same file.
+pn_gain are model estimates from simulated sensitivities and device noise. Each cell gives the worst figure at that
+corner, and the last column the margin at the worst corner, in per cent of the limit (in dB for dB rows and in the
+row's unit for counts, flags and limits of 0). That run ended SIGNOFF PASS for baztailpll, with 41 of 41 items and
+every fault caught, and SIGNOFF PASS for quadgen alone (`signoff/quadgen.toml`). The stretch row pn_gain gates
+nothing and is missed, as the pending list says. The commits after it change the documents only.
 
 | row | limit | tt | ss | ff | margin at the worst corner |
 |---|---|---|---|---|---|
@@ -77,10 +76,10 @@ the bias block's own operating point as a `.nodeset` (note loop-14); their CI ru
 | duty_max (%) | ≤ 52 at ss |  | 49.12 |  | +5.5 % (ss) |
 | lock_tt_filter / _fallback (ps) | ≤ 25 at tt | 19.1 / 16.97 |  |  | +23.6 % (tt) / +32.1 % (tt) |
 | locked_filter / _fallback | ≥ 1 | 1 / 1 | 1 / 1 | 1 / 1 | +0 (tt) / +0 (tt) |
-| lock_err_filter / _fallback (ps) | ≤ 25 | 19.1 / 16.97 | 17.77 / 19.89 | 17.89 / 15.39 | +23.6 % (tt) / +20.4 % (ss) |
-| step_err_filter / _fallback (%) | ≤ 20 | 7.02 / 5.72 | 5.52 / 10.67 | 5.39 / 5.83 | +64.9 % (tt) / +46.6 % (ss) |
+| lock_err_filter / _fallback (ps) | ≤ 25 | 19.1 / 16.97 | 17.5 / 19.62 | 18.01 / 15.35 | +23.6 % (tt) / +21.5 % (ss) |
+| step_err_filter / _fallback (%) | ≤ 20 | 7.02 / 5.72 | 5.52 / 10.65 | 5.41 / 5.82 | +64.9 % (tt) / +46.8 % (ss) |
 | count_err_filter / _fallback | 0 | 0 / 0 | 0 / 0 | 0 / 0 | +0 (tt) / +0 (tt) |
-| correction_filter / _fallback (mV) | ≥ 0.5 | 1.169 / 3.659 | 4.712 / 5.999 | 5.59 / 6.547 | +134 % (tt) / +632 % (tt) |
+| correction_filter / _fallback (mV) | ≥ 0.5 | 1.169 / 3.659 | 4.712 / 5.999 | 5.568 / 6.528 | +134 % (tt) / +632 % (tt) |
 | power_filter / _fallback (mW) | ≤ 50 at tt | 22.32 / 22.44 |  |  | +55.4 % (tt) / +55.1 % (tt) |
 | logic_failures | ≤ 0 at tt | 0 |  |  | +0 (tt) |
 | logic_calfail | ≥ 1 at tt | 1 |  |  | +0 (tt) |
@@ -110,7 +109,7 @@ Three rows are met within 5 % of their limit at their worst corner, each for the
   not trimmed again on the extraction (`review-R23-margins` on the pending list).
 
 bw_filter (1.876 MHz at ff) and bw_fallback (1.071 MHz at ss) hold 6.2 % and 7.1 % with the lock detector's
-W = 256, and lock_err_fallback (19.89 ps at ss) 20.4 % with the pump's DNB trim of note cpfix-06.
+W = 256, and lock_err_fallback (19.62 ps at ss) 21.5 % with the pump's DNB trim of note cpfix-06.
 
 All four faults were caught in that run. The logic fault (a lock detector that ignores VWIN) fails
 logic_failures, the filter fault (R3 ten times too long) fails pm_filter, the pump fault (the code-1 sink leg ten
@@ -203,34 +202,33 @@ corner crossings), `logic`, `behav` (the behavioural loop, a design aid) and `si
 ## 6. Benches
 
 The benches of `signoff/baztailpll.toml` are listed below with the core-minutes that each printed in the CI run
-of 2026-12-24 01:14 UTC (`doc/runs/ci_2026-12-24_0114.md`, commit e8ede25), in which every bench and corner ran
+of 2026-12-24 02:24 UTC (`doc/runs/ci_2026-12-24_0224.md`, commit 48e4f34), in which every bench and corner ran
 side by side on 8 cores. Each bench runs one ngspice a run folder, one thread a run. The budgets are the
 architecture's, a corner.
 
 | bench | what it runs | core-min tt / ss / ff | budget (core-min a corner) |
 |---|---|---|---|
-| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 10.4 / 10.1 / 10.8 | 10 |
-| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 27.2 / 28.6 / 30.7 | 12 |
-| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 28.9 / 31.2 / 30.5 | 12 |
+| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 10.3 / 10.0 / 10.8 | 10 |
+| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 28.3 / 29.9 / 32.5 | 12 |
+| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 29.6 / 33.1 / 32.6 | 12 |
 | `quad` | cmlbuf a + quadgen from the tank's own drive, 20 mismatch samples at ss | about 43 in all (not printed) | 12 in all |
-| `model` | block figures, loop model, lock time with the RTL | 9.2 / 9.0 / 9.5 | 8 |
-| `noise` | ISF kicks and .noise of the VCO in both modes, .noise of the other blocks, the noise model | 21.4 / 21.0 / 21.2 | 25 |
-| `spur` | Kvco on the VCO alone, pump offset, pfd + cp + lf in lock with the VCO | 4.6 / 4.4 / 5.0 | 2 |
-| `flow` | the kit's OpenROAD flow on pll_ctrl, OpenSTA at slow and fast, once | 3.8 | 10 |
-| `logic` | cocotb bench of pll_ctrl on Icarus, once | 1.0 | 2 |
+| `model` | block figures, loop model, lock time with the RTL | 9.0 / 8.9 / 9.2 | 8 |
+| `noise` | ISF kicks and .noise of the VCO in both modes, .noise of the other blocks, the noise model | 19.4 / 19.2 / 18.1 | 25 |
+| `spur` | Kvco on the VCO alone, pump offset, pfd + cp + lf in lock with the VCO | 3.6 / 3.4 / 4.1 | 2 |
+| `flow` | the kit's OpenROAD flow on pll_ctrl, OpenSTA at slow and fast, once | 4.0 | 10 |
+| `logic` | cocotb bench of pll_ctrl on Icarus, once | 0.9 | 2 |
 
-That run took 68 minutes of wall time and 427.0 core-minutes, over the 240 aimed at and under the 480 ceiling.
-The same benches printed 8.6 to 9.3 (vco) and 17.0 to 17.8 (noise) core-minutes in the run of 2026-12-23 14:06
-UTC; other runs shared the machine with this one, and what part of the rise they caused was not measured. The benches above make 318.5 of
-them. The rest, 108.5, is the quad bench, the faults' runs (the model and spur benches at three corners each and
-the logic bench, 735 s of wall time), quadgen's configuration, make test and the layout, whose shares were not
-measured one by one. The quad bench took about 43 core-minutes in its own `signoff sim` run on the same extraction
-(`doc/runs/quad_extracted_ss.md`), against its budget of 12: the extraction writes every finger as an instance
-of its own, 392 in quadgen. The loop benches are the other excess, at about 2.5 times their budget, and
-`doc/notes/loop-07-ci-time.md` says what it would take to bring them within it. The noise bench is within its 25
-core-minutes a corner. The spur bench is over its 2 core-minutes because its lock run, 57 ns of the VCO, coil and
-buffers beside the pump and filter, takes about 110 core-seconds (`doc/runs/spur_tt.md`). On a 2-core machine
-the run would take over 200 minutes, over the landing's 120 (design review R28).
+That run took 66 minutes of wall time and 421.6 core-minutes, over the 240 aimed at and under the 480 ceiling. The
+benches above make 316.9 of them. The rest, 104.7, is the quad bench, the faults' runs (the model and spur benches
+at three corners each and the logic bench, 751 s of wall time), quadgen's configuration, make test and the layout,
+whose shares were not measured one by one. The quad bench took about 43 core-minutes in its own `signoff sim` run on
+the same extraction (`doc/runs/quad_extracted_ss.md`), against its budget of 12: the extraction writes every finger
+as an instance of its own, 392 in quadgen. The loop benches are the other excess, at about 2.5 times their budget,
+and `doc/notes/loop-07-ci-time.md` says what it would take to bring them within it. The noise bench is within its 25
+core-minutes a corner, and the vco bench, at 10.0 to 10.8, about at its 10. The spur bench is over its 2
+core-minutes because its lock run, 57 ns of the VCO, coil and buffers beside the pump and filter, takes about 110
+core-seconds (`doc/runs/spur_tt.md`). On a 2-core machine the run would take over 200 minutes, over the landing's
+120 (design review R28).
 
 ## 7. Folders
 

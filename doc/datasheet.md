@@ -234,10 +234,10 @@ are never marked. A met row within 5 % of its limit (0.21 dB for a dB row, 5 % i
 5 %" in the status column. A row that is not met is set in bold. A row with no figure in the run reads "not in
 this run", and a pending row carries the first words of its reason from `signoff/pending`.
 
-<!-- begin generated part baztailpll: written by `make datasheet` (doc/datasheet.py) from build/signoff/baztailpll/spec/values.csv, run CI on a clean clone, 2026-12-24 01:14 UTC, commit e8ede25, which ended SIGNOFF PASS; edit the generator, not this part -->
+<!-- begin generated part baztailpll: written by `make datasheet` (doc/datasheet.py) from build/signoff/baztailpll/spec/values.csv, run CI on a clean clone, 2026-12-24 02:24 UTC, commit 48e4f34, which ended SIGNOFF PASS; edit the generator, not this part -->
 
 The table below gives the worst figure of every row of baztailpll at each corner, from `signoff run` (CI on a clean
-clone, 2026-12-24 01:14 UTC, commit e8ede25, which ended SIGNOFF PASS, values file
+clone, 2026-12-24 02:24 UTC, commit 48e4f34, which ended SIGNOFF PASS, values file
 `build/signoff/baztailpll/spec/values.csv`). Of its 42 rows, 41 are met, 1 not met and 0 not in this run. 3 lines
 are marked within 5 % of their limit.
 
@@ -257,10 +257,10 @@ are marked within 5 % of their limit.
 | duty_max | % | ≤ 52 at ss |  | 49.12 |  | +5.5 % (ss) | schematic | met |
 | lock_tt_filter / _fallback | ps | ≤ 25 at tt | 19.1 / 16.97 |  |  | +23.6 % (tt) / +32.1 % (tt) | schematic | met |
 | locked_filter / _fallback |  | ≥ 1 | 1 / 1 | 1 / 1 | 1 / 1 | +0 (tt) / +0 (tt) | schematic | met |
-| lock_err_filter / _fallback | ps | ≤ 25 | 19.1 / 16.97 | 17.77 / 19.89 | 17.89 / 15.39 | +23.6 % (tt) / +20.4 % (ss) | schematic | met |
-| step_err_filter / _fallback | % | ≤ 20 | 7.02 / 5.72 | 5.52 / 10.67 | 5.39 / 5.83 | +64.9 % (tt) / +46.6 % (ss) | schematic | met |
+| lock_err_filter / _fallback | ps | ≤ 25 | 19.1 / 16.97 | 17.5 / 19.62 | 18.01 / 15.35 | +23.6 % (tt) / +21.5 % (ss) | schematic | met |
+| step_err_filter / _fallback | % | ≤ 20 | 7.02 / 5.72 | 5.52 / 10.65 | 5.41 / 5.82 | +64.9 % (tt) / +46.8 % (ss) | schematic | met |
 | count_err_filter / _fallback |  | 0 | 0 / 0 | 0 / 0 | 0 / 0 | +0 (tt) / +0 (tt) | schematic | met |
-| correction_filter / _fallback | mV | ≥ 0.5 | 1.169 / 3.659 | 4.712 / 5.999 | 5.59 / 6.547 | +134 % (tt) / +632 % (tt) | schematic | met |
+| correction_filter / _fallback | mV | ≥ 0.5 | 1.169 / 3.659 | 4.712 / 5.999 | 5.568 / 6.528 | +134 % (tt) / +632 % (tt) | schematic | met |
 | power_filter / _fallback | mW | ≤ 50 at tt | 22.32 / 22.44 |  |  | +55.4 % (tt) / +55.1 % (tt) | schematic | met |
 | logic_failures |  | ≤ 0 at tt | 0 |  |  | +0 (tt) | RTL in Icarus | met |
 | logic_calfail |  | ≥ 1 at tt | 1 |  |  | +0 (tt) | RTL in Icarus | met |
@@ -277,10 +277,10 @@ are marked within 5 % of their limit.
 quadgen is also signed off alone by `signoff/quadgen.toml`, with drc, lvs and the one row below, on its
 extracted layout without mismatch. Its table is written in the same way from that configuration's values file.
 
-<!-- begin generated part quadgen: written by `make datasheet` (doc/datasheet.py) from build/signoff/quadgen/spec/values.csv, run CI on a clean clone, 2026-12-24 01:14 UTC, commit e8ede25, which ended SIGNOFF PASS; edit the generator, not this part -->
+<!-- begin generated part quadgen: written by `make datasheet` (doc/datasheet.py) from build/signoff/quadgen/spec/values.csv, run CI on a clean clone, 2026-12-24 02:24 UTC, commit 48e4f34, which ended SIGNOFF PASS; edit the generator, not this part -->
 
 The table below gives the worst figure of every row of quadgen at each corner, from `signoff run` (CI on a clean
-clone, 2026-12-24 01:14 UTC, commit e8ede25, which ended SIGNOFF PASS, values file
+clone, 2026-12-24 02:24 UTC, commit 48e4f34, which ended SIGNOFF PASS, values file
 `build/signoff/quadgen/spec/values.csv`). Its one row is met. No line is within 5 % of its limit.
 
 | row | unit | limit | tt | ss | ff | margin at the worst corner | netlist | status |

@@ -71,3 +71,6 @@ These add up to 318.5 core-minutes. The remaining 108.5 are the quad bench's 20 
 runs, quadgen's configuration, make test and the layout, whose shares were not measured one by one. The same
 benches printed less in the run of 2026-12-23 14:06 UTC (vco 8.6 to 9.3, noise 17.0 to 17.8). This run shared
 the machine with the runs of section 1; what part of the rise they caused was not measured.
+
+The next run, at 02:24 UTC on commit 48e4f34 with the bias block's nodeset in the pll_top decks, is
+`doc/runs/ci_2026-12-24_0224.md`.
