@@ -262,7 +262,8 @@ project's own key on ``signoff/pending`` that holds it is named.
        13.7 us. The pump's DNB trim (note cpfix-06, ``doc/runs/lock_err_ss_attempts.md``) gave
        lock_err_fallback 19.62 ps at ss in that run (21.5 %). duty_min (1.6 %) cannot reach 5 % by the
        README's measure inside its window, and vco_fmin and vco_fmax (4.0 to 4.7 %) are 149 MHz or more beyond
-       their limits; the README says why (``review-R23-margins`` on the pending list).
+       their limits; the README says why. Every row now has 5 % of margin or its reason there, so R23 has
+       no pending row.
    * - R24
      - quad_err 2.63 deg worst of 20 at ss on the extraction, 1.32 deg of the spacing sigma in the converters'
        inverter stages.

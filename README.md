@@ -106,7 +106,7 @@ Three rows are met within 5 % of their limit at their worst corner, each for the
   5 % cannot be reached inside the row's 48 to 52 % window. Without mismatch the div2 bench gives 48.95 % at ss on
   quadgen's extraction against 49.50 % on its schematic (`doc/runs/quadgen_layout.md`), and the mismatch spread
   takes another 0.2 % (`doc/runs/quad_extracted_ss.md`). The inverters' P/N ratio was set on the schematic and
-  not trimmed again on the extraction (`review-R23-margins` on the pending list).
+  not trimmed again on the extraction.
 
 bw_filter (1.876 MHz at ff) and bw_fallback (1.071 MHz at ss) hold 6.2 % and 7.1 % with the lock detector's
 W = 256, and lock_err_fallback (19.62 ps at ss) 21.5 % with the pump's DNB trim of note cpfix-06.
