@@ -12,7 +12,7 @@ vdd, FO stage on a VBN tail, solver aid in every deck), with the commands of `do
   stepping in the whole-chip operating point. Its transient operating point ran for 30 minutes without ending
   and was stopped.
 
-**Cause.** Not traced. Both decks hold the solver aid (`spicerun.OP_AID`). On the same commit the pll_top
+**First look.** Both decks hold the solver aid (`spicerun.OP_AID`). On the same commit the pll_top
 open-loop deck in band 2 converged at ss_cold in 66 s, VBN_CML at 0.768 V
 (`CORNER=ss_cold python3 benches/top_op.py --op-only`, filter, N = 31, VCP at VMID), so the failing points depend
 on the band and on the held VCP.
@@ -20,8 +20,8 @@ on the band and on the held VCP.
 **Cause.** On commit e8ede25 (with the 0.6 pF on vn) `benches/top_op.py --op-only` at ss_cold failed in band 1
 filter (N = 31) with and without the solver aid, and in band 3 fallback (N = 30), each on a bias block node
 (xtop.xbias.rl or xtop.xbias.vn) after gmin and source stepping. The bias block alone at ss_cold solves at once.
-Copies of the failing deck with a `.nodeset` of the bias block's eleven inner nodes, VBN_CML and VMID, taken
-from that point, converged in 44 s.
+A copy of the band 1 filter deck, edited by hand and not kept, with a `.nodeset` of the bias block's eleven
+inner nodes, VBN_CML and VMID taken from that point, converged in 44 s.
 
 **Fix.** Every pll_top deck whose body sets no nodes of its own now carries that `.nodeset`, from one operating
 point of the bias block alone a process and corner (`bias_nodeset` in `benches/spicerun.py`, commit 31819e9);
