@@ -154,7 +154,8 @@ _bias_point = {}
 
 def bias_nodeset():
     """A .nodeset of the bias block inside pll_top (instance xtop.xbias) from the block's own operating point
-    at this corner, its current outputs held near their loads' levels. One run a process and corner."""
+    at this corner. Its current outputs are held by sources at fixed levels, which move only their own currents
+    (IREF_CP sits at 0.83 V in pll_top at ss_cold, against 0.46 V here). One run a process and corner."""
     key = (header_text(), corner()["vdd"])
     if key not in _bias_point:
         vdd = corner()["vdd"]
@@ -164,7 +165,7 @@ def bias_nodeset():
         body = "\n".join([f"Vdd vdd 0 {vdd}", "Xb vdd 0 icp ivco vbn vmid bias",
                           f"Vicp icp 0 {0.4 * vdd:.4f}", f"Vivco ivco 0 {0.5 * vdd:.4f}",
                           ".control", "op", *lets, "print " + " ".join(names), ".endc"])
-        text = "\n".join([f"* bias block alone for the pll_top nodeset", header_text(), netlist_text(["bias"]),
+        text = "\n".join(["* bias block alone for the pll_top nodeset", header_text(), netlist_text(["bias"]),
                           body, ".end"]) + "\n"
         vals = run(text, run_dir("bias_nodeset"), "bias", expect=names)
         _bias_point[key] = {n: vals[f"bias_{n}"] for n in BIAS_NODES + BIAS_PORTS}
