@@ -317,9 +317,10 @@ project's own key on ``signoff/pending`` that holds it is named.
      - medium
      - The 480 ceiling stands and 240 is aimed at, with the loop benches' cuts of note loop-07 and the noise
        bench's one start-up a mode (R33).
-     - The README's bench table from the CI run on a clean clone of 2026-12-24 02:24 UTC
-       (``doc/runs/ci_2026-12-24_0224.md``): 421.6 core-minutes and 66 minutes on 8 cores with every bench built,
-       under the ceiling and over the aim. The loop bench's transient decks use KLU since commit 4ca181a, which
+     - The README's bench table from the CI run on a clean clone of 2026-12-24 03:35 UTC
+       (``doc/runs/ci_2026-12-24_0335.md``): 475.9 core-minutes and 76 minutes on 8 cores with every bench built,
+       4.1 under the ceiling and far over the aim. The same design took 421.6 core-minutes at 02:24 UTC
+       (``doc/runs/ci_2026-12-24_0224.md``); the cause of the spread was not measured. The loop bench's transient decks use KLU since commit 4ca181a, which
        cut the ss fallback run from 38.5 to 33.6 core-minutes (note loop-07), and a 2-core machine would still
        need at least 200 minutes.
    * - R29

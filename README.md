@@ -58,7 +58,9 @@ pn_gain are model estimates from simulated sensitivities and device noise. Each 
 corner, and the last column the margin at the worst corner, in per cent of the limit (in dB for dB rows and in the
 row's unit for counts, flags and limits of 0). That run ended SIGNOFF PASS for baztailpll, with 41 of 41 items and
 every fault caught, and SIGNOFF PASS for quadgen alone (`signoff/quadgen.toml`). The stretch row pn_gain gates
-nothing and is missed, as the pending list says. The commits after it change the documents only.
+nothing and is missed, as the pending list says. The commits after it change documents, a docstring and a string
+constant; the run of 03:35 UTC at 579f2c0 (`doc/runs/ci_2026-12-24_0335.md`) gave the same values, figure for
+figure.
 
 | row | limit | tt | ss | ff | margin at the worst corner |
 |---|---|---|---|---|---|
@@ -202,31 +204,33 @@ corner crossings), `logic`, `behav` (the behavioural loop, a design aid) and `si
 ## 6. Benches
 
 The benches of `signoff/baztailpll.toml` are listed below with the core-minutes that each printed in the CI run
-of 2026-12-24 02:24 UTC (`doc/runs/ci_2026-12-24_0224.md`, commit 48e4f34), in which every bench and corner ran
+of 2026-12-24 03:35 UTC (`doc/runs/ci_2026-12-24_0335.md`, commit 579f2c0), in which every bench and corner ran
 side by side on 8 cores. Each bench runs one ngspice a run folder, one thread a run. The budgets are the
 architecture's, a corner.
 
 | bench | what it runs | core-min tt / ss / ff | budget (core-min a corner) |
 |---|---|---|---|
-| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 10.3 / 10.0 / 10.8 | 10 |
-| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 28.3 / 29.9 / 32.5 | 12 |
-| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 29.6 / 33.1 / 32.6 | 12 |
+| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 10.0 / 9.6 / 10.3 | 10 |
+| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 32.6 / 36.7 / 38.0 | 12 |
+| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 35.2 / 40.4 / 39.1 | 12 |
 | `quad` | cmlbuf a + quadgen from the tank's own drive, 20 mismatch samples at ss | about 43 in all (not printed) | 12 in all |
-| `model` | block figures, loop model, lock time with the RTL | 9.0 / 8.9 / 9.2 | 8 |
-| `noise` | ISF kicks and .noise of the VCO in both modes, .noise of the other blocks, the noise model | 19.4 / 19.2 / 18.1 | 25 |
-| `spur` | Kvco on the VCO alone, pump offset, pfd + cp + lf in lock with the VCO | 3.6 / 3.4 / 4.1 | 2 |
-| `flow` | the kit's OpenROAD flow on pll_ctrl, OpenSTA at slow and fast, once | 4.0 | 10 |
-| `logic` | cocotb bench of pll_ctrl on Icarus, once | 0.9 | 2 |
+| `model` | block figures, loop model, lock time with the RTL | 8.7 / 8.6 / 8.8 | 8 |
+| `noise` | ISF kicks and .noise of the VCO in both modes, .noise of the other blocks, the noise model | 19.7 / 19.5 / 20.4 | 25 |
+| `spur` | Kvco on the VCO alone, pump offset, pfd + cp + lf in lock with the VCO | 4.2 / 4.2 / 4.6 | 2 |
+| `flow` | the kit's OpenROAD flow on pll_ctrl, OpenSTA at slow and fast, once | 4.7 | 10 |
+| `logic` | cocotb bench of pll_ctrl on Icarus, once | 1.1 | 2 |
 
-That run took 66 minutes of wall time and 421.6 core-minutes, over the 240 aimed at and under the 480 ceiling. The
-benches above make 316.9 of them. The rest, 104.7, is the quad bench, the faults' runs (the model and spur benches
-at three corners each and the logic bench, 751 s of wall time), quadgen's configuration, make test and the layout,
-whose shares were not measured one by one. The quad bench took about 43 core-minutes in its own `signoff sim` run on
-the same extraction (`doc/runs/quad_extracted_ss.md`), against its budget of 12: the extraction writes every finger
-as an instance of its own, 392 in quadgen. The loop benches are the other excess, at about 2.5 times their budget,
-and `doc/notes/loop-07-ci-time.md` says what it would take to bring them within it. The noise bench is within its 25
-core-minutes a corner, and the vco bench, at 10.0 to 10.8, about at its 10. The spur bench is over its 2
-core-minutes because its lock run, 57 ns of the VCO, coil and buffers beside the pump and filter, takes about 110
+That run took 76 minutes of wall time and 475.9 core-minutes, 4.1 under the 480 ceiling and far over the 240 aimed
+at. The same design took 421.6 core-minutes and 66 minutes at 02:24 UTC (`doc/runs/ci_2026-12-24_0224.md`), with
+nothing beside either run; most of the difference is in the loop benches, and its cause was not measured. The
+benches above make 356.4 of the 475.9. The rest, 119.5, is the quad bench, the faults' runs (the model and spur
+benches at three corners each and the logic bench, 884 s of wall time), quadgen's configuration, make test and the
+layout, whose shares were not measured one by one. The quad bench took about 43 core-minutes in its own `signoff
+sim` run on the same extraction (`doc/runs/quad_extracted_ss.md`), against its budget of 12: the extraction writes
+every finger as an instance of its own, 392 in quadgen. The loop benches are the other excess, at 2.7 to 3.4 times
+their budget, and `doc/notes/loop-07-ci-time.md` says what it would take to bring them within it. The noise bench is
+within its 25 core-minutes a corner, and the vco bench, at 9.6 to 10.3, about at its 10. The spur bench is over its
+2 core-minutes because its lock run, 57 ns of the VCO, coil and buffers beside the pump and filter, takes about 110
 core-seconds (`doc/runs/spur_tt.md`). On a 2-core machine the run would take over 200 minutes, over the landing's
 120 (design review R28).
 

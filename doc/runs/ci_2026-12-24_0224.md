@@ -65,3 +65,6 @@ prints no cost of its own.
 
 These add up to 316.9 core-minutes. The remaining 104.7 are the quad bench's 20 samples at ss, the faults'
 runs, quadgen's configuration, make test and the layout, whose shares were not measured one by one.
+
+The next run, at 03:35 UTC on commit 579f2c0, gave the same values and took 475.9 core-minutes
+(`doc/runs/ci_2026-12-24_0335.md`).
