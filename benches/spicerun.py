@@ -5,8 +5,9 @@
 
 Every bench script writes plain ngspice decks and hands them to `run`. Under `signoff`, the corner's model
 header and the cells' netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; run stand-alone (make targets,
-designing), the same header is written here from the corner's name in $CORNER (tt, ss, ff: the three corners of
-signoff/baztailpll.limits.toml) and the netlist is spice/NAME.sp of the named cells.
+designing), the same header is written here from the corner or crossing named in $CORNER, at the vdd and
+temperature of $SIGNOFF_VDD and $SIGNOFF_TEMP where they are set, and the netlist is spice/NAME.sp of the named
+cells.
 
 One ngspice a run folder, one thread a run (`set num_threads=1`); parallel runs go through `run_many`, whose
 worker count comes from $BENCH_WORKERS (default: the machine's cores, 3 under signoff). Nothing is cached between runs.
@@ -56,17 +57,29 @@ class SimError(RuntimeError):
 
 
 def corner():
-    """Name, vdd and temperature of the corner this run is at."""
+    """The point this run is at: name, process, passives, vdd, temperature, and `point`, the name of the folder
+    and label that tell an `at` point from its corner. Under signoff the corner is $SIGNOFF_CORNER with
+    $SIGNOFF_PROCESS, _VDD and _TEMP. Stand-alone it is the corner or crossing named in $CORNER, whose vdd and
+    temperature $SIGNOFF_VDD and $SIGNOFF_TEMP may move, as signoff's `at` does."""
     name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "tt")
-    if "SIGNOFF_VDD" in os.environ:
-        return dict(name=name, vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]),
-                    process=os.environ.get("SIGNOFF_PROCESS", name))
     table = {**CORNERS, **CROSSINGS}
     if name not in table:
         raise SimError(f"unknown corner {name!r}: the project's corners are {sorted(CORNERS)}, "
                        f"its crossings {sorted(CROSSINGS)}")
-    c = table[name]
-    return dict(name=name, vdd=c["vdd"], temp=c["temp"], process=c["process"])
+    c = dict(table[name], name=name)
+    try:
+        if os.environ.get("SIGNOFF_VDD"):
+            c["vdd"] = float(os.environ["SIGNOFF_VDD"])
+        if os.environ.get("SIGNOFF_TEMP"):
+            c["temp"] = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError as e:
+        raise SimError(f"SIGNOFF_VDD or SIGNOFF_TEMP is not a number: {e}")
+    if os.environ.get("SIGNOFF_PROCESS"):
+        c["process"] = os.environ["SIGNOFF_PROCESS"]
+    base = table[name]
+    moved = abs(c["vdd"] - base["vdd"]) > 1e-9 or abs(c["temp"] - base["temp"]) > 1e-9
+    c["point"] = f"{name}_{c['temp']:g}C_{c['vdd']:g}V" if moved else name
+    return c
 
 
 def under_signoff():
@@ -77,11 +90,10 @@ def header_text():
     """Model libraries, temperature and vdd of the corner."""
     if under_signoff():
         return Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    name = corner()["name"]
-    c = {**CORNERS, **CROSSINGS}[name]
+    c = corner()
     p = c["process"]
     return "\n".join([
-        f"* {name} (stand-alone header, as signoff writes it)",
+        f"* {c['point']} (stand-alone header, as signoff writes it)",
         f".lib {MODELS}/cornerMOSlv.lib mos_{p}",
         f".lib {MODELS}/cornerMOShv.lib mos_{p}",
         f".lib {MODELS}/cornerRES.lib res_{c['res']}",
@@ -89,8 +101,8 @@ def header_text():
         f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
         f".lib {MODELS}/cornerDIO.lib dio_{p}",
         ".option seed=1",
-        f".temp {c['temp']}",
-        f".param vdd={c['vdd']}",
+        f".temp {c['temp']:g}",
+        f".param vdd={c['vdd']:g}",
         "",
     ])
 
@@ -117,7 +129,7 @@ def netlist_kind(cell):
 
 def run_dir(sub=""):
     """A folder for this bench's runs: $SIGNOFF_DIR under signoff, else build/bench/CORNER."""
-    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench" / corner()["name"])
+    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench" / corner()["point"])
     d = base / sub if sub else base
     d.mkdir(parents=True, exist_ok=True)
     return d
