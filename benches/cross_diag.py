@@ -36,7 +36,7 @@ def pfd_rc():
     c = sr.corner()
     v = sr.run(sr.deck(RC_BODY, "pfd delay R and C", []), sr.run_dir("diag_pfd_rc"), "rc",
                ["r_ohm", "rp_ohm", "c_ff"])
-    print(f"{c['name']}: rhigh 0.5/2.7 um = {v['r_ohm']:.0f} ohm, cap_cmim 2.5 x 2.5 um = {v['c_ff']:.2f} fF, "
+    print(f"{c['point']}: rhigh 0.5/2.7 um = {v['r_ohm']:.0f} ohm, cap_cmim 2.5 x 2.5 um = {v['c_ff']:.2f} fF, "
           f"R C = {v['r_ohm'] * v['c_ff'] * 1e-3:.1f} ps; rppd 0.5/14 um = {v['rp_ohm']:.0f} ohm, "
           f"rppd C = {v['rp_ohm'] * v['c_ff'] * 1e-3:.1f} ps")
 
@@ -62,7 +62,7 @@ print voff_mv {' '.join('i_' + k for k in O1_DEVICES.values())}
     v = sr.run(t, sr.run_dir("diag_vforce_op"), "op", ["voff_mv"] + [f"i_{k}" for k in O1_DEVICES.values()])
     cur = {dev: v[f"i_{k}"] for dev, k in O1_DEVICES.items()}
     idle = sum(cur[d] for d in ("XMBO1", "XMBO2", "XMBC3", "XMBC4"))
-    print(f"{c['name']}: VCP - VMID = {v['voff_mv']:.2f} mV; current out of o1 into each device (nA, < 0: into o1): "
+    print(f"{c['point']}: VCP - VMID = {v['voff_mv']:.2f} mV; current out of o1 into each device (nA, < 0: into o1): "
           + ", ".join(f"{d[2:]} {i:.1f}" for d, i in cur.items())
           + f"; idle follower devices net {idle:.1f} nA")
 
@@ -86,7 +86,7 @@ print vn vp iref_pin vmid_v ivs_ua
 .endc""", t, flags=re.S)
     v = sr.run(sr.deck(t, "cp offset deck, operating point", cp_offset.CELLS, op_aid=aid),
                sr.run_dir(f"diag_cp_offset_op_{vcp:.3f}{'_aid' if aid else ''}"), "op", ["vn", "vp"])
-    print(f"{c['name']}: VCP held at {vcp} V behind the filter, {'with' if aid else 'without'} OP_AID: bias vn = "
+    print(f"{c['point']}: VCP held at {vcp} V behind the filter, {'with' if aid else 'without'} OP_AID: bias vn = "
           f"{v['vn']:.4f} V, vp = {v['vp']:.4f} V, IREF_CP pin {v['iref_pin']:.4f} V, VMID {v['vmid_v']:.4f} V, "
           f"current into the holding source {v['ivs_ua']:.2f} uA")
 

@@ -146,7 +146,7 @@ def main():
         tag = f"pe{pe:+d}"
         res[pe] = analyse(sr.read_wrdata(base / tag / f"{tag}.dat", ["v(up)", "v(dn)", "v(xp.rstb)"]), vdd)
     r0 = res[0]
-    print(f"corner = {c['name']}  vdd = {vdd}  temp = {c['temp']}")
+    print(f"corner = {c['point']}  vdd = {vdd}  temp = {c['temp']}")
     print(f"reset_width_ps = {r0['overlap']*1e12:.1f}")
     print(f"and_delay_ps = {r0['and_delay']*1e12:.1f}")
     print(f"reset_delay_ps = {r0['reset_delay']*1e12:.1f}")

@@ -15,6 +15,7 @@ import spicerun as sr  # noqa: E402
 CELLS = ["bias", "cp", "lf"]
 WINDOW_EDGE = 0.25  # V from each rail
 STEP = 0.025        # V, about the sweep step over the window
+C_FREQ = 1e3        # Hz: R1 in series moves C1's reading by about 1e-5 here
 
 
 def levels(vdd, **bits):
@@ -74,17 +75,23 @@ print swept
     return sr.deck(body, title=f"pump sweep code {code}", cells=CELLS)
 
 
-def r1_deck():
+def r1_deck(vdd):
+    """R1 alone, and the whole filter's capacitance seen from VCP at C_FREQ with VCP at VMID."""
     body = f"""
 Va a 0 1
 XR1m a 0 0 {r1_line()}
+Vf f 0 dc {vdd / 2:.4f} ac 1
+Xf f ft 0 lf
 .control
 op
 let r1 = -1/i(va)
 print r1
+ac lin 1 {C_FREQ:g} {C_FREQ:g}
+let c_filter = imag(-i(vf))/(2*pi*{C_FREQ:g})
+print c_filter
 .endc
 """
-    return sr.deck(body, title="R1 at the corner", cells=CELLS)
+    return sr.deck(body, title="R1 and the filter's capacitance at the corner", cells=CELLS)
 
 
 def force_deck(vdd, folder):
@@ -374,8 +381,10 @@ def bias_report(res, base):
           f"{b['itail_05'] * 1e6:.1f} uA at Vds 0.5 V; VMID = {b['vmid_v']:.4f} V")
     print(f"replica: load {b['r_load']:.1f} ohm, drop {b['drop_replica'] * 1e3:.1f} mV, tail drain at "
           f"{b['v_drep']:.3f} V; unit tail at Vds 0.3 V x load = {b['itail_03'] * b['r_load'] * 1e3:.1f} mV")
+    print(f"iref_cp_ua = {b['iref_cp'] * 1e6:.2f}")
     print(f"iref_vco_ua = {b['iref_vco'] * 1e6:.2f}")
     print(f"itail_unit_ua = {b['itail_03'] * 1e6:.2f}")
+    print(f"vbn_cml_v = {b['vbn_cml']:.4f}")
     print(f"p_bias_mw = {res['power1']['pbias'] * 1e3:.4f}")
 
     s = res["step"]
@@ -398,6 +407,7 @@ def bias_report(res, base):
               f"VBN_CML {r['vbn_end']:.4f} V, unit tail {-r['itail_end'] * 1e6:.1f} uA; IREF_VCO at 90 % at "
               f"{r['t_ivco_90'] * 1e6:.3f} us, unit tail at {r['t_tail_90'] * 1e6:.3f} us: "
               f"{'started' if ok else 'NOT STARTED'}")
+    print(f"bias_started = {1 if started else 0}")
     return started
 
 
@@ -414,7 +424,7 @@ def main():
         for code in range(4):
             f = base / f"sweep{code}"
             jobs[f"sweep{code}"] = (sweep_deck(code, vdd, f), f, "sweep", ["swept"])
-        jobs["r1"] = (r1_deck(), base / "r1", "r1", ["r1"])
+        jobs["r1"] = (r1_deck(vdd), base / "r1", "r1", ["r1", "c_filter"])
         jobs["force"] = (force_deck(vdd, base / "force"), base / "force", "force", ["pbias", "pcp_force", "voff"])
         jobs["vwin"] = (vwin_deck(vdd, base / "vwin"), base / "vwin", "vwin", [])
         for name, en in (("tran", 1), ("tran_en0", 0)):
@@ -422,7 +432,7 @@ def main():
                           ["vcp_a", "vcp_b", "vbp_pp", "dmp_pp"])
     res = dict(zip(jobs, sr.run_many(list(jobs.values()))))
 
-    print(f"# pump bench, corner {cor['name']} (vdd {vdd} V, {cor['temp']} C)")
+    print(f"# pump bench, corner {cor['point']} (vdd {vdd} V, {cor['temp']} C)")
     if args.bias_only:
         print("\n## Power (mW); the bias's IREF_VCO output into a 6 kohm stand-in for the vco diode")
         for code in (1, 3):
@@ -461,6 +471,7 @@ def main():
     print(f"\n## Icp*R1 at VCP = vdd/2\nR1 (lf's XR1 at this corner) = {r1:.1f} ohm")
     for code in range(4):
         print(f"code {code}: Icp = {icp_mid[code] * 1e6:.2f} uA, Icp*R1 = {icp_mid[code] * r1:.4f} V")
+    print(f"icp1_ua = {icp_mid[1] * 1e6:.2f}")
     print(f"icp1_r1_v = {icp_mid[1] * r1:.4f}")
 
     fr = res["force"]
@@ -489,11 +500,12 @@ def main():
     started = bias_report(res, base)
 
     t = res["tran"]
-    c_tot = 115.9e-12 + 3.74e-12   # C1 + C2 of spice/lf.sp as sized in doc/runs/loop_plan.md (typ)
+    c_tot = res["r1"]["c_filter"]
     drift = (t["vcp_b"] - t["vcp_a"]) / 1e-6
     print("\n## Lock-like transient (UP = DN = 1 ns each 8 ns, code 1)")
-    print(f"VCP drift {drift * 1e-3:.3f} mV/us -> net current about {drift * c_tot * 1e9:.2f} nA "
-          f"(with C1 + C2 of spice/lf.sp, 119.6 pF at typ)")
+    print(f"filter_cap_pf = {c_tot * 1e12:.2f}   (seen from VCP at {C_FREQ:g} Hz, this corner)")
+    print(f"VCP drift {drift * 1e-3:.3f} mV/us -> net current about {drift * c_tot * 1e9:.2f} nA")
+    print(f"lock_net_current_na = {drift * c_tot * 1e9:.3f}")
     print(f"vbp peak-to-peak over 1.3-1.5 us = {t['vbp_pp'] * 1e3:.2f} mV; dmp - VCP peak-to-peak "
           f"= {t['dmp_pp'] * 1e3:.2f} mV")
     t0 = res["tran_en0"]

@@ -75,7 +75,7 @@ def main():
     body = op_body(body) if args.op_only else tran_body(body)
     name = f"top_op_{'op' if args.op_only else 'tran'}_{'aid' if aid else 'noaid'}_b{args.band}_{args.tail}"
     folder = sr.run_dir(name)
-    print(f"run: pll_top open-loop deck of benches/loop.py, corner {corner['name']} (vdd {vdd} V, "
+    print(f"run: pll_top open-loop deck of benches/loop.py, corner {corner['point']} (vdd {vdd} V, "
           f"{corner['temp']} C), band {args.band}, tail {args.tail}, N = {args.n}, VCP held at {vtune:.4f} V, "
           f"{'with' if aid else 'without'} '{sr.OP_AID}'; schematic")
 

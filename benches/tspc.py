@@ -13,7 +13,7 @@ import spicerun as sr  # noqa: E402
 EDGE = 40e-12
 SLOW_EDGE = 150e-12
 SOURCE_R = 300
-SETTLE_OUT = 3
+SETTLE_OUT = 5     # output periods ignored: from 0 V at ff_wcs the chain takes four to start (note cross-03)
 COUNT_OUT = 8
 
 
@@ -143,7 +143,8 @@ def main():
         out[(kind, f, code)] = analyse(d, f, code, vdd)
 
     failed = False
-    print(f"corner = {c['name']}  vdd = {vdd}  temp = {c['temp']}")
+    code_failures = 0
+    print(f"corner = {c['point']}  vdd = {vdd}  temp = {c['temp']}")
     fmax = 0.0
     contiguous = True
     for f in sweep:
@@ -162,10 +163,12 @@ def main():
             got = sorted(set(r.get("counts", [])))
             print(f"  fin {f/1e9:4.2f} GHz P[3:1]={code:03b}: expected {8+code}, counts {got} "
                   f"{'pass' if r['ok'] else 'FAIL ' + r['why']}")
-            failed |= not r["ok"]
+            code_failures += not r["ok"]
     r = out[("slow", 2.3e9, 7)]
     print(f"  fin 2.30 GHz P[3:1]=111 with {SLOW_EDGE*1e12:.0f} ps edges: {'pass' if r['ok'] else 'FAIL ' + r['why']}")
-    failed |= not r["ok"]
+    code_failures += not r["ok"]
+    print(f"code_failures = {code_failures}   (of 11 runs: every code at 2.3 GHz, two at 0.5 GHz, slow edges)")
+    failed |= code_failures > 0
     r = out[("power", 2.0e9, 7)]
     if not r["ok"]:
         print("power run FAIL", r["why"])

@@ -72,7 +72,7 @@ def main():
     names = [f"{p}{k}" for k in range(4) for p in ("vt", "vm", "vc")]
     jobs = [(deck(vdd, v0), base / f"start{i}", "vforce", names) for i, (_, v0) in enumerate(starts)]
     res = sr.run_many(jobs)
-    print(f"# vforce bench, corner {cor['name']} (vdd {vdd} V, {cor['temp']} C)")
+    print(f"# vforce bench, corner {cor['point']} (vdd {vdd} V, {cor['temp']} C)")
     print("| start (C1, C2, C3) | count | t (us) | VMID (V) | VCP - VMID (mV) | \\|VTUNE - VMID\\| (mV) |")
     print("|---|---|---|---|---|---|")
     worst = 0.0

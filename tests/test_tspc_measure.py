@@ -25,11 +25,12 @@ def test_ratio_and_figures(wave):
     assert r["d_fo2_r"] == pytest.approx((100 * PS, 110 * PS), abs=0.01 * PS)
     assert r["edges"]["v(fo2)"] == pytest.approx((24 * PS, 40 * PS), abs=0.01 * PS)    # 0.8 x 30, 50 ps
     assert r["edges"]["v(mod2)"] == pytest.approx((48 * PS, 16 * PS), abs=0.01 * PS)   # 0.8 x 60, 20 ps
-    # MODOUT2 edges 3..6 rise 190, 170, 180, 190 ps after a FIN edge and fall 2 periods + 120 ps after it
-    assert r["mod_width"] == pytest.approx(1000 * PS + 120 * PS - 182.5 * PS, abs=0.01 * PS)
+    # MODOUT2 edges 5..8 (the first after five output periods) rise 180, 190, 170, 180 ps after a FIN edge
+    # and fall 2 periods + 120 ps after it
+    assert r["mod_width"] == pytest.approx(1000 * PS + 120 * PS - 180 * PS, abs=0.01 * PS)
     assert r["p_vdd"] == pytest.approx(240e-6, rel=1e-9)
-    # 6 fC a FIN rising edge, 105 edges in the window from MODOUT2 edge 3 (190 ps) to edge 10 (170 ps)
-    span = 105 / mc.TSPC_F - 20 * PS
+    # 6 fC a FIN rising edge, 105 edges in the window from MODOUT2 edge 5 (180 ps) to edge 12 (190 ps)
+    span = 105 / mc.TSPC_F + 10 * PS
     assert r["c_fin"] == pytest.approx(105 * 6e-15 / (span * mc.TSPC_F) / VDD, rel=1e-6)
 
 
@@ -67,7 +68,7 @@ def test_width_when_modout2_starts_high(wave):
     d["v(mod2)"] = np.where((d["time"] >= 0.98e-9) & (d["time"] < 1.02e-9),
                             VDD * (1.02e-9 - d["time"]) / 0.04e-9, d["v(mod2)"])
     r = tspc.analyse(d, mc.TSPC_F, 7, VDD)
-    assert r["mod_width"] == pytest.approx(1000 * PS + 120 * PS - 182.5 * PS, abs=0.01 * PS)
+    assert r["mod_width"] == pytest.approx(1000 * PS + 120 * PS - 180 * PS, abs=0.01 * PS)
 
 
 def test_glitches_at_start_are_not_counted(wave):
@@ -83,4 +84,4 @@ def test_glitches_at_start_are_not_counted(wave):
     r = tspc.analyse(d, mc.TSPC_F, 7, VDD)
     assert r["ok"], r["why"]
     assert r["counts"] == [15] * 7
-    assert r["mod_width"] == pytest.approx(1000 * PS + 120 * PS - 182.5 * PS, abs=0.01 * PS)
+    assert r["mod_width"] == pytest.approx(1000 * PS + 120 * PS - 180 * PS, abs=0.01 * PS)
