@@ -12,7 +12,7 @@ N ?= $(N_$(TAIL))
 RUNS = build/bench
 
 .PHONY: loop test vco pump vforce divider quad pfd tspc behav signoff logic model vco-sweep vco-drift vco-checks cp_offset top_op div2-layout \
-        datasheet pnr isf noise spur
+        datasheet pnr isf noise spur crossings
 
 # every bench takes BENCH_WORKERS, the number of ngspice runs side by side (one thread each); default: all cores
 # the main job: the closed loop on transistors at one corner (tt, filter mode by default).
@@ -104,6 +104,14 @@ pnr:
 behav:
 	$(PYTHON) behav/loop.py --n 31
 	$(PYTHON) behav/loop.py --n 30
+
+# each block's shortest bench at the corner crossings, outside CI, and the record doc/runs/crossings.md;
+# ONLY="pfd tspc" runs some benches, POINTS="ss_cold ss_-40C_1.26V" other points (give such a run its own RECORD)
+ONLY ?=
+POINTS ?=
+RECORD ?= doc/runs/crossings.md
+crossings:
+	$(PYTHON) benches/crossings.py --record $(RECORD) $(if $(ONLY),--only $(ONLY)) $(if $(POINTS),--points $(POINTS))
 
 # the project's sign-off, whole (only SIGNOFF PASS is signed off)
 signoff:

@@ -58,3 +58,8 @@ typed in.
 `spur_lock.wrdata` is a lock run's saved waveforms as `benches/spur.py` writes them. VTUNE sits at 0.64 V with 1.0, 0.5 and 0.3 mV at 1, 2 and 3 fref, an 18 mV tone at 2 f0, a drift and a decaying start. VCP carries 2.0, 1.5 and 1.0 mV, the pump and VCO currents average 40 and -5 nA under tones at 2 f0, and the tank runs at 3.8746 GHz.
 
 `noise_cases.py` holds the known answers of `tests/test_noise_model.py` and `tests/test_noise_bench.py` in memory: flat and 1/f^2 profiles, the reference profile at six offsets, VCO results of -110 and -107 dBc/Hz at 1 MHz and garbled ones, a node spectrum of known area, and a clock with 100 ps rising and 50 ps falling edges.
+
+`crossings_bench.log` is a bench's standard output as `benches/crossings.py` reads it, written by hand for
+`tests/test_crossings.py`: the pfd bench's figure lines at ss_cold, a figure printed twice (`bw_filter_mhz`,
+1.005 and 1.524, as the model bench prints both ends of its window), a figure followed by a remark
+(`divider_ratio`), a comment, a label line without a number and a FAIL line.
