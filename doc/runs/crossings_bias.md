@@ -1,5 +1,7 @@
 # Bias block at the corners and crossings
 
+This record is history. The current record of the crossings is `doc/runs/crossings.md`, written by `make crossings`.
+
 ## 1. Design
 
 The bias block has no constant-gm core. IREF_CP and IREF_VCO both come from one V/R branch, in which an

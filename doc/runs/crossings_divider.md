@@ -1,5 +1,7 @@
 # Divider bench at the corner crossings
 
+This record is history. The current record of the crossings is `doc/runs/crossings.md`, written by `make crossings`.
+
 ## 1. Runs
 
 The divider bench drives cmlbuf d, div23_cml and the three div23_tspc cells from a sine on each side through the

@@ -1,5 +1,7 @@
 # Loop bench at the corner crossings
 
+This record is history. The current record of the crossings is `doc/runs/crossings.md`, written by `make crossings`.
+
 ## 1. Runs
 
 The loop bench (`benches/loop.py`) was run once in each tail mode at ss_cold and ff_hot_low, outside CI, on the

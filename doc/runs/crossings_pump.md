@@ -1,5 +1,7 @@
 # Pump benches at the corner crossings: pump, vforce and cp_offset
 
+This record is history. The current record of the crossings is `doc/runs/crossings.md`, written by `make crossings`.
+
 ## 1. Runs
 
 The three benches of the charge pump were run once at each of the four crossings, outside CI, one after another,

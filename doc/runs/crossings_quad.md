@@ -1,5 +1,7 @@
 # Quad bench at the corner crossings
 
+This record is history. The current record of the crossings is `doc/runs/crossings.md`, written by `make crossings`.
+
 ## 1. Runs
 
 The quad bench drives cmlbuf a, which clocks quadgen with 20 fF on each output, from a 3.875 GHz sine on each

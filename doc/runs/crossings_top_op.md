@@ -1,5 +1,7 @@
 # pll_top open-loop point at the corner crossings
 
+This record is history. The current record of the crossings is `doc/runs/crossings.md`, written by `make crossings`.
+
 ## 1. Runs
 
 The top_op bench was run once at each of the four crossings, outside CI. It runs the open-loop deck of

@@ -1,5 +1,7 @@
 # TSPC bench at the corner crossings
 
+This record is history. The current record of the crossings is `doc/runs/crossings.md`, written by `make crossings`.
+
 ## 1. Runs
 
 The tspc bench was run once at each of the four crossings, outside CI. It drives the three div23_tspc cells

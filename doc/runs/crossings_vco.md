@@ -1,5 +1,7 @@
 # VCO bench at the corner crossings
 
+This record is history. The current record of the crossings is `doc/runs/crossings.md`, written by `make crossings`.
+
 ## 1. Runs
 
 The vco bench was run once at each of the four crossings that the three sign-off corners leave out. These runs
