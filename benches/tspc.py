@@ -116,31 +116,38 @@ def analyse(d, freq, code, vdd):
     return res
 
 
-def main():
-    c = sr.corner()
-    vdd = c["vdd"]
-    base = sr.run_dir("tspc")
-    sweep = [f * 1e9 for f in np.arange(1.5, 5.01, 0.1)]
-    jobs, keys = [], []
-    for f in sweep:
-        keys.append(("sweep", f, 7))
-    for code in range(8):
-        keys.append(("codes", 2.3e9, code))
-    for code in (0, 7):
-        keys.append(("codes", 0.5e9, code))
-    keys.append(("power", 2.0e9, 7))
-    keys.append(("slow", 2.3e9, 7))
+def run_keys(keys, vdd, base, out):
+    """Run the (kind, fin, code) runs of keys side by side and analyse each into out."""
+    jobs = []
     for kind, f, code in keys:
         tag = f"{kind}_{f/1e9:.2f}_{code}"
         edge = SLOW_EDGE if kind == "slow" else EDGE
         text = sr.deck(body(f, code, vdd, tag, edge), title=f"tspc {tag}", cells=["div23_tspc"])
         jobs.append((text, base / tag, "run", ()))
     sr.run_many(jobs)
-    out = {}
-    for (kind, f, code) in keys:
+    for kind, f, code in keys:
         tag = f"{kind}_{f/1e9:.2f}_{code}"
         d = sr.read_wrdata(base / tag / f"{tag}.dat", ["v(fin)", "v(mod2)"])
         out[(kind, f, code)] = analyse(d, f, code, vdd)
+
+
+def main():
+    c = sr.corner()
+    vdd = c["vdd"]
+    base = sr.run_dir("tspc")
+    sweep = [f * 1e9 for f in np.arange(1.5, 5.01, 0.1)]
+    keys = [("codes", 2.3e9, code) for code in range(8)] + [("codes", 0.5e9, code) for code in (0, 7)]
+    keys += [("power", 2.0e9, 7), ("slow", 2.3e9, 7)]
+
+    # fmax sweep upwards, one batch of workers at a time: no point above the first failure moves fmax
+    out = {}
+    batch = sr.workers()
+    todo = list(sweep)
+    while todo:
+        run_keys(keys + [("sweep", f, 7) for f in todo[:batch]], vdd, base, out)
+        keys, todo = [], todo[batch:]
+        if not all(r["ok"] for (kind, _, _), r in out.items() if kind == "sweep"):
+            break
 
     failed = False
     code_failures = 0
@@ -148,7 +155,10 @@ def main():
     fmax = 0.0
     contiguous = True
     for f in sweep:
-        r = out[("sweep", f, 7)]
+        r = out.get(("sweep", f, 7))
+        if r is None:
+            print(f"  fin {f/1e9:5.2f} GHz and above: not run, above the first failure")
+            break
         print(f"  fin {f/1e9:5.2f} GHz P[3:1]=111: {'pass' if r['ok'] else 'FAIL ' + r['why']}")
         if r["ok"] and contiguous:
             fmax = f
