@@ -80,8 +80,8 @@ def main():
           f"{'with' if aid else 'without'} '{sr.OP_AID}'; schematic")
 
     started = time.time()
-    text = sr.deck(body, "pll_top open-loop point", sr.CELLS, pll_top=True, op_aid=aid)
     if args.op_only:
+        text = sr.deck(body, "pll_top open-loop point", sr.CELLS, pll_top=True, op_aid=aid)
         values = sr.run(text, folder, "open", expect=["iref_cp_pin", "vbn", "vmid", "supply"])
         wall = time.time() - started
         print(f"iref_cp_pin_v = {values['iref_cp_pin']:.4f}")
@@ -91,6 +91,11 @@ def main():
         print(f"op_seconds = {wall:.1f}")
         return 0
 
+    # The transient's own operating point fails at ss_cold on the bias block's node rl, with the tank held by
+    # its .ic, so it starts from the whole chip's point at VMID as the loop bench's runs do (note cross-13).
+    nodes = loop.operating_point(args.band, 1 if args.tail == "filter" else 0, args.n, folder / "op")
+    text = sr.deck(body.replace(".control", loop.nodeset_lines(nodes, skip=("outp", "outn")) + ".control", 1),
+                   "pll_top open-loop point", sr.CELLS, pll_top=True, op_aid=aid)
     sr.run(text, folder, "open")
     wall = time.time() - started
     w = sr.read_wrdata(folder / "open.dat", ["v(outp)", "v(outn)", "v(fb)", "i(vdd)"])
