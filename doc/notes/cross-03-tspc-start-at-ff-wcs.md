@@ -17,3 +17,7 @@ microsecond after reset, so the block works.
 at ff_wcs with that setting (05:45 UTC, exit status 0, the other figures unchanged).
 
     CORNER=ff_wcs BENCH_WORKERS=2 SIGNOFF_DIR=build/cross/tspc_settle5_ff_wcs python3 -c "import sys; sys.path.insert(0, 'benches'); import tspc; tspc.SETTLE_OUT = 5; tspc.main()"
+
+**Mend, made.** `SETTLE_OUT` is 5 in `benches/tspc.py` (commit d38b892). In the crossings run of commit f0aea22
+(`doc/runs/crossings.md`, section 4.3) the bench passed every check at all four crossings, ff_wcs included, and
+its figures at ss_cold, ff_hot_low and ff_wcs equal those of `doc/runs/crossings_tspc.md` to the printed digit.

@@ -23,3 +23,7 @@ at cold, or their bandwidth must rise there (amplifier A and the follower take t
 42.4 uA at ss_cold against 50 uA at tt). If the trim causes it, the trim must be made less dependent on
 threshold, for example as a fixed capacitor on the slow node in place of the long channel. After either change,
 cp_offset must be rerun at tt, ss, ff and the four crossings, and the loop benches at ss.
+
+**Since.** With the DNB copy's trim of note cpfix-06 the offset at ss_cold and VMID is +25.84 ps, and at VCP
+0.35 V it is -17.10 ps at ff_hot_low and -17.70 ps at ff_wcs (`doc/runs/crossings.md` section 4.6, commit
+f0aea22). The miss at ss_cold has grown by 4.3 ps, and the fix above is still to be made.
