@@ -15,6 +15,7 @@ SLOW_EDGE = 150e-12
 SOURCE_R = 300
 SETTLE_OUT = 5     # output periods ignored: from 0 V at ff_wcs the chain takes four to start (note cross-03)
 COUNT_OUT = 8
+SWEEP = [1.5e9 + 1e8 * k for k in range(36)]     # fmax sweep, 1.5 to 5.0 GHz, exact in binary
 
 
 def body(freq, code, vdd, tag, edge=None):
@@ -116,33 +117,49 @@ def analyse(d, freq, code, vdd):
     return res
 
 
+def deck_key(kind, freq, code):
+    """What sets a run's deck: two keys with the same deck share one run."""
+    return freq, code, SLOW_EDGE if kind == "slow" else EDGE
+
+
 def run_keys(keys, vdd, base, out):
-    """Run the (kind, fin, code) runs of keys side by side and analyse each into out."""
+    """Run the (kind, fin, code) runs of keys side by side and analyse each into out. A key whose deck has run
+    already, or is in the same batch under another key, takes that run's result."""
+    # The sweep's 2.0 and 2.3 GHz points are the power run and the code-7 run at 2.3 GHz, deck for deck.
+    results = {deck_key(*key): r for key, r in out.items()}
+    fresh = {}
+    for key in keys:
+        same = deck_key(*key)
+        if same not in results and same not in fresh:
+            fresh[same] = key
+
     jobs = []
-    for kind, f, code in keys:
+    for kind, f, code in fresh.values():
         tag = f"{kind}_{f/1e9:.2f}_{code}"
-        edge = SLOW_EDGE if kind == "slow" else EDGE
-        text = sr.deck(body(f, code, vdd, tag, edge), title=f"tspc {tag}", cells=["div23_tspc"])
+        text = sr.deck(body(f, code, vdd, tag, deck_key(kind, f, code)[2]), title=f"tspc {tag}",
+                       cells=["div23_tspc"])
         jobs.append((text, base / tag, "run", ()))
     sr.run_many(jobs)
-    for kind, f, code in keys:
+
+    for same, (kind, f, code) in fresh.items():
         tag = f"{kind}_{f/1e9:.2f}_{code}"
         d = sr.read_wrdata(base / tag / f"{tag}.dat", ["v(fin)", "v(mod2)"])
-        out[(kind, f, code)] = analyse(d, f, code, vdd)
+        results[same] = analyse(d, f, code, vdd)
+    for key in keys:
+        out[key] = results[deck_key(*key)]
 
 
 def main():
     c = sr.corner()
     vdd = c["vdd"]
     base = sr.run_dir("tspc")
-    sweep = [f * 1e9 for f in np.arange(1.5, 5.01, 0.1)]
     keys = [("codes", 2.3e9, code) for code in range(8)] + [("codes", 0.5e9, code) for code in (0, 7)]
     keys += [("power", 2.0e9, 7), ("slow", 2.3e9, 7)]
 
     # fmax sweep upwards, one batch of workers at a time: no point above the first failure moves fmax
     out = {}
     batch = sr.workers()
-    todo = list(sweep)
+    todo = list(SWEEP)
     while todo:
         run_keys(keys + [("sweep", f, 7) for f in todo[:batch]], vdd, base, out)
         keys, todo = [], todo[batch:]
@@ -154,7 +171,7 @@ def main():
     print(f"corner = {c['point']}  vdd = {vdd}  temp = {c['temp']}")
     fmax = 0.0
     contiguous = True
-    for f in sweep:
+    for f in SWEEP:
         r = out.get(("sweep", f, 7))
         if r is None:
             print(f"  fin {f/1e9:5.2f} GHz and above: not run, above the first failure")
@@ -165,7 +182,7 @@ def main():
         elif not r["ok"]:
             contiguous = False
     print(f"fmax_ghz = {fmax/1e9:.2f}")
-    if fmax == sweep[-1]:
+    if fmax == SWEEP[-1]:
         print(f"  (fmax is the top of the sweep: the divider works at least to {fmax/1e9:.2f} GHz)")
     for f, codes in ((0.5e9, (0, 7)), (2.3e9, range(8))):
         for code in codes:

@@ -85,3 +85,27 @@ def test_glitches_at_start_are_not_counted(wave):
     assert r["ok"], r["why"]
     assert r["counts"] == [15] * 7
     assert r["mod_width"] == pytest.approx(1000 * PS + 120 * PS - 180 * PS, abs=0.01 * PS)
+
+
+def test_a_deck_shared_by_two_keys_runs_once(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(sr, "run_many", lambda jobs: decks.extend(folder.name for _, folder, _, _ in jobs))
+    monkeypatch.setattr(sr, "read_wrdata", lambda path, cols: {"tag": path.parent.name})
+    monkeypatch.setattr(tspc, "analyse", lambda d, freq, code, vdd: {"ok": True, "tag": d["tag"]})
+    out = {}
+    tspc.run_keys([("codes", 2.3e9, 7), ("power", 2.0e9, 7), ("slow", 2.3e9, 7), ("sweep", 2.3e9, 7)],
+                  VDD, tmp_path, out)
+    assert decks == ["codes_2.30_7", "power_2.00_7", "slow_2.30_7"]
+    assert out[("sweep", 2.3e9, 7)]["tag"] == "codes_2.30_7"
+
+    # a later batch reuses the earlier runs and runs only its new deck
+    tspc.run_keys([("sweep", 2.0e9, 7), ("sweep", 2.1e9, 7)], VDD, tmp_path, out)
+    assert decks[3:] == ["sweep_2.10_7"]
+    assert out[("sweep", 2.0e9, 7)]["tag"] == "power_2.00_7"
+    assert out[("slow", 2.3e9, 7)]["tag"] == "slow_2.30_7"
+
+
+def test_the_sweep_holds_the_power_and_code_frequencies_exactly():
+    assert len(tspc.SWEEP) == 36 and tspc.SWEEP[0] == 1.5e9 and tspc.SWEEP[-1] == 5.0e9
+    assert 2.0e9 in tspc.SWEEP and 2.3e9 in tspc.SWEEP
+    assert all(b - a == 1e8 for a, b in zip(tspc.SWEEP, tspc.SWEEP[1:]))
