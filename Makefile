@@ -105,13 +105,20 @@ behav:
 	$(PYTHON) behav/loop.py --n 31
 	$(PYTHON) behav/loop.py --n 30
 
-# each block's shortest bench at the corner crossings, outside CI, and the record doc/runs/crossings.md;
+# each block's shortest bench at the four corner crossings, the divider and quad block runs and every sign-off bench
+# at one crossing or more, outside CI, with the record doc/runs/crossings.md. JOBS benches run side by side, longest
+# first, each with BENCH_WORKERS ngspice runs (default 1); JOBS defaults to nproc / BENCH_WORKERS. On 8 cores the
+# whole target takes about 728 core-minutes and 94 minutes of wall time, estimated from the recorded costs
+# (python3 benches/crossings.py --estimate). DRY=1 prints and checks the plan and runs nothing.
 # ONLY="pfd tspc" runs some benches, POINTS="ss_cold ss_-40C_1.26V" other points (give such a run its own RECORD)
 ONLY ?=
 POINTS ?=
 RECORD ?= doc/runs/crossings.md
+JOBS ?=
+DRY ?= 0
 crossings:
-	$(PYTHON) benches/crossings.py --record $(RECORD) $(if $(ONLY),--only $(ONLY)) $(if $(POINTS),--points $(POINTS))
+	$(PYTHON) benches/crossings.py --record $(RECORD) $(if $(ONLY),--only $(ONLY)) $(if $(POINTS),--points $(POINTS)) \
+	    $(if $(JOBS),--parallel $(JOBS)) $(if $(filter 1,$(DRY)),--dry-run)
 
 # the project's sign-off, whole (only SIGNOFF PASS is signed off)
 signoff:

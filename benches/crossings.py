@@ -25,7 +25,15 @@ BUILD = ROOT / "build" / "crossings"
 RECORD = ROOT / "doc" / "runs" / "crossings.md"
 CONFIG = ROOT / "signoff" / "baztailpll.toml"
 PENDING = ROOT / "signoff" / "pending"
-CROSSINGS = tuple(sr.CROSSINGS)
+# The four crossings of the block benches. spicerun knows more points (the model sweep's tt crossings), which
+# the block benches take only through --points.
+CROSSINGS = ("ss_cold", "ff_hot_low", "ss_bcs", "ff_wcs")
+
+# Recorded costs were taken on a machine shared with other work. With eight runs on the 8 cores a run takes about a
+# fifth more CPU time than with two to four (one extracted quad deck: 52 core-s against 43.5), so the estimates
+# scale the recorded costs by this.
+FULL_LOAD = 1.2
+FIRST_RUN = "doc/runs/crossings.md, commit f0aea22"
 
 
 class FigureError(RuntimeError):
@@ -56,9 +64,15 @@ class Bench:
     why: str = ""             # why these points, where they are not the four crossings
     bias: str = "own"         # own: the bias block's currents; bench: bench sources; none: no bias input
     kind: str = "schematic"
-    cost: float = 0.0         # core-minutes a run, as recorded
+    cost: object = 0.0        # core-minutes a run as recorded: a number, or {point: minutes}
     cost_source: str = ""
     signoff: str = ""         # the bench of signoff/baztailpll.toml that this run stands for
+
+    def cost_at(self, point):
+        """Recorded core-minutes of a run at `point`: its own, else the mean of the recorded points."""
+        if isinstance(self.cost, dict):
+            return self.cost.get(point, sum(self.cost.values()) / len(self.cost))
+        return self.cost
 
 
 BENCHES = (
@@ -71,7 +85,8 @@ BENCHES = (
         Figure("bias_started", "started from 1 us and 50 us supply ramps (1 = yes)", 1, digits=".0f"),
     ), "the bias block with the pump bench's loads: outputs, power, VBN_CML's loop step and start-up from two "
        "supply ramps without the solver aid",
-        cost=2.0, cost_source="measured at ss_cold"),
+        cost=dict(ss_cold=1.1, ff_hot_low=0.7, ss_bcs=1.0, ff_wcs=0.8),
+        cost_source=FIRST_RUN),
     Bench("pfd", "pfd", ("benches/pfd.py",), (
         Figure("reset_delay_ps", "reset delay, N1 to RESET_B (ps)", 150, 250, ".1f", pending="crossing-pfd"),
         Figure("and_delay_ps", "AND delay (ps)", digits=".1f"),
@@ -84,7 +99,8 @@ BENCHES = (
         Figure("dt_p0_ps", "dt at zero phase error (ps)", digits=".2f"),
         Figure("power_uw", "power (uW)", high=200, digits=".1f"),
     ), "the pfd alone from REF and FB pulse sources, 30 fF on each output, at seven phase errors",
-        bias="none", cost=5.9, cost_source="doc/runs/crossings_pfd.md"),
+        bias="none", cost=dict(ss_cold=7.8, ff_hot_low=7.4, ss_bcs=7.7, ff_wcs=7.6),
+        cost_source=FIRST_RUN),
     Bench("tspc", "div23_tspc", ("benches/tspc.py",), (
         Figure("fmax_ghz", "fmax, P[3:1] = 111 (GHz)", 2.3, digits=".2f"),
         Figure("code_failures", "failed code, low-frequency and slow-edge runs (of 11)", 0, 0, ".0f",
@@ -95,7 +111,9 @@ BENCHES = (
         Figure("d_fin_modout2_rise_ps", "FIN to MODOUT2 rising (ps)", digits=".1f", required=False),
         Figure("modout2_width_ps", "MODOUT2 high time (ps)", digits=".1f", required=False),
     ), "the three TSPC cells from a pulse with 40 ps edges through 300 ohm: fmax sweep, every code, slow edges",
-        bias="none", cost=16.8, cost_source="doc/runs/crossings_tspc.md, 14.5 with three periods ignored"),
+        bias="none", cost=dict(ss_cold=18.3, ff_hot_low=26.9, ss_bcs=16.4, ff_wcs=31.1),
+        cost_source=f"ss_cold with the tspc.py of 4e5972e, the rest {FIRST_RUN} less the sweep's runs above "
+                    "fmax and the two it shares"),
     Bench("pump", "cp", ("benches/pump.py",), (
         Figure("mismatch_max_pct", "largest up/down mismatch, codes 0 to 3 (%)", high=2, digits=".3f",
                pending="crossing-pump-mismatch"),
@@ -112,24 +130,28 @@ BENCHES = (
         Figure("en0_leak_na", "EN = 0 leakage into VCP (nA)", digits=".3f"),
         Figure("bias_started", "bias started from both ramps (1 = yes)", 1, digits=".0f"),
     ), "bias, cp and lf with UP and DN from bench levels: Icp sweeps, R1, VFORCE, VWIN, power, lock-like drive",
-        cost=12.8, cost_source="doc/runs/crossings_pump.md"),
+        cost=dict(ss_cold=27.6, ff_hot_low=25.5, ss_bcs=22.9, ff_wcs=22.8),
+        cost_source=FIRST_RUN),
     Bench("vforce", "cp", ("benches/vforce.py",), (
         Figure("vforce_worst_mv", "largest |VTUNE - VMID| at the count starts (mV)", high=10, digits=".3f",
                pending="crossing-vforce"),
     ), "bias, cp and lf with VFORCE = 1 through band search, the filter precharged to 0 V and to vdd",
-        cost=6.6, cost_source="doc/runs/crossings_pump.md"),
+        cost=dict(ss_cold=9.9, ff_hot_low=10.1, ss_bcs=9.0, ff_wcs=9.0),
+        cost_source=FIRST_RUN),
     Bench("cp_offset", "cp", ("benches/cp_offset.py",), (
         Figure("offset_0v35_ps", "static offset at VCP 0.35 V (ps)", -12, 12, ".2f", pending="crossing-cp-offset"),
         Figure("offset_mid_ps", "static offset at VMID (ps)", -12, 12, ".2f", pending="crossing-cp-offset"),
         Figure("offset_0v85_ps", "static offset at VCP 0.85 V (ps)", -12, 12, ".2f", pending="crossing-cp-offset"),
     ), "bias, pfd and cp at code 1 with VCP held behind the filter, three FB delays at each of three VCP points",
-        cost=27.0, cost_source="doc/runs/crossings_pump.md section 3.1"),
+        cost=dict(ss_cold=34.5, ff_hot_low=33.0, ss_bcs=30.5, ff_wcs=30.2),
+        cost_source=FIRST_RUN),
     Bench("top_op", "pll_top", ("benches/top_op.py",), (
         Figure("f_ghz", "VCO frequency, band 2, VCP at VMID (GHz)", digits=".6f"),
         Figure("divider_ratio", "divider ratio", 31, 31, ".0f"),
         Figure("power_mw", "supply power between FB edges (mW)", digits=".3f"),
     ), "pll_top's open-loop deck of the loop bench, pump off, VCP held at VMID, band 2, filter mode, N = 31",
-        cost=2.9, cost_source="doc/runs/crossings_top_op.md"),
+        cost=dict(ss_cold=5.3, ff_hot_low=5.5, ss_bcs=5.7, ff_wcs=6.0),
+        cost_source=FIRST_RUN + " with the whole chip's operating point added (note cross-13)"),
     Bench("divider", "div23_cml", ("benches/divider.py", "--bias", "--no-sweep"), (
         Figure("divides_3750mhz", "N = 30 and 31 right at 3.75 GHz (1 = yes)", 1, digits=".0f"),
         Figure("divides_3875mhz", "N = 30 and 31 right at 3.875 GHz (1 = yes)", 1, digits=".0f"),
@@ -402,11 +424,79 @@ def exit_status(runs):
 def plan(benches, points=None):
     """(bench, point) jobs, the costliest first so that the longest runs start first."""
     jobs = [(b, p) for b in benches for p in (points or b.points)]
-    return sorted(jobs, key=lambda job: -job[0].cost)
+    return sorted(jobs, key=lambda job: -job[0].cost_at(job[1]))
 
 
 def estimate(jobs):
-    return sum(b.cost for b, _ in jobs)
+    """Recorded core-minutes of the jobs."""
+    return sum(b.cost_at(p) for b, p in jobs)
+
+
+def pool_size(workers, cores=None):
+    """Benches side by side, so that about one ngspice run a core goes at once."""
+    cores = cores or len(os.sched_getaffinity(0))
+    return max(1, cores // max(1, workers))
+
+
+def schedule(jobs, parallel, workers=1, load=FULL_LOAD):
+    """Start and end minute of each job, run in the order given on `parallel` slots as the pool runs them, each
+    taking its recorded cost times `load` over its `workers` ngspice runs. Returns (starts, ends)."""
+    free = [0.0] * parallel
+    starts, ends = [], []
+    for bench, point in jobs:
+        k = free.index(min(free))
+        starts.append(free[k])
+        free[k] += bench.cost_at(point) * load / workers
+        ends.append(free[k])
+    return starts, ends
+
+
+OPTION = re.compile(r"^--[a-z][a-z0-9-]*$")
+
+
+def command_problems(bench, point):
+    """What is wrong with a bench's command line at a point: it must run a bench script of the project with that
+    script's own options, take the point from its environment alone and set no constant of the bench."""
+    problems = []
+    script = ROOT / bench.command[0]
+    if script.parent != ROOT / "benches" or script.suffix != ".py" or not script.exists():
+        problems.append(f"{bench.command[0]} is not a bench script")
+    source = script.read_text() if script.exists() else ""
+    for arg in bench.command[1:]:
+        if arg.startswith("-") and not OPTION.match(arg):
+            problems.append(f"{arg!r} is no option of a bench")
+        elif OPTION.match(arg) and f'"{arg}"' not in source:
+            problems.append(f"{bench.command[0]} has no option {arg}")
+        elif "=" in arg or "import" in arg or ";" in arg:
+            problems.append(f"{arg!r} sets something in the bench")
+    name, temp, vdd = parse_point(point)
+    env = child_env(point, 1, BUILD / bench.key / point)
+    if env["CORNER"] != name or (temp is None) == ("SIGNOFF_TEMP" in env) \
+            or (temp is not None and (float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])) != (temp, vdd)):
+        problems.append(f"the environment does not hold {point}")
+    return problems
+
+
+def dry_run(jobs, workers, parallel, say=print):
+    """Print the plan (order, bench, point, estimated start and wall, environment and command) and check every
+    command line. Returns the number of problems found."""
+    starts, ends = schedule(jobs, parallel, workers)
+    say(f"{len(jobs)} runs, {parallel} side by side with BENCH_WORKERS={workers}; minutes estimated from the "
+        f"recorded costs with the machine full")
+    say(f"{'#':>3}  {'bench':14s} {'point':14s} {'start':>6s} {'wall':>6s}  command")
+    count = 0
+    for k, ((bench, point), start, end) in enumerate(zip(jobs, starts, ends), start=1):
+        env = child_env(point, workers, BUILD / bench.key / point)
+        moved = [f"{v}={env[v]}" for v in ("SIGNOFF_TEMP", "SIGNOFF_VDD") if v in env]
+        command = " ".join(a.format(point=point) for a in bench.command)
+        say(f"{k:3d}  {bench.key:14s} {point:14s} {start:6.1f} {end - start:6.1f}  "
+            + " ".join([f"CORNER={env['CORNER']}", *moved, f"BENCH_WORKERS={workers}", "python3", command]))
+        for problem in command_problems(bench, point):
+            say(f"     PROBLEM: {problem}")
+            count += 1
+    say(f"about {estimate(jobs) * FULL_LOAD:.0f} core-minutes and {max(ends, default=0):.0f} minutes of wall time; "
+        f"{count} problem(s) in the command lines")
+    return count
 
 
 def run_all(jobs, workers, parallel, say=print):
@@ -462,14 +552,21 @@ def cell(run, figure):
     return f"**{text}**" if bad else text
 
 
+def words(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
 def table(header, rows):
+    def text(value):
+        return str(value).replace("|", "\\|")
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    return lines + ["| " + " | ".join(str(c) for c in row) + " |" for row in rows]
+    return lines + ["| " + " | ".join(text(c) for c in row) + " |" for row in rows]
 
 
 def record(runs, selected, meta, pending=None, no_corners=None):
     """The record's text. runs: every Run of this run; selected: the benches it was asked for; meta: commit,
-    started, ended, workers, parallel, cores, estimate_all."""
+    started, ended, workers, parallel, cores, estimate_all, estimate_wall."""
     pending = pending_keys() if pending is None else pending
     no_corners = no_corner_benches() if no_corners is None else no_corners
     by_job = {(r.bench.key, r.point): r for r in runs}
@@ -484,6 +581,12 @@ def record(runs, selected, meta, pending=None, no_corners=None):
              f"The run started on {meta['started']:%Y-%m-%d} at {meta['started']:%H:%M} UTC and ended at "
              f"{meta['ended']:%H:%M} UTC. It took {cpu:.1f} core-minutes and "
              f"{(meta['ended'] - meta['started']).total_seconds() / 60:.1f} minutes of wall time.", ""]
+    rest = [b for b in BENCHES if b.key not in {s.key for s in selected}]
+    held = f"This run holds {words([b.key for b in selected])} at {words(points)}."
+    if rest:
+        held += (f" Of `make crossings`, {words([b.key for b in rest])} {'is' if len(rest) == 1 else 'are'} "
+                 f"still to be run (section 5).")
+    lines += [held, ""]
 
     # runs
     lines += ["## 1. Runs", "",
@@ -527,7 +630,8 @@ def record(runs, selected, meta, pending=None, no_corners=None):
                      f"{sum(r.wall_s for r in mine) / 60:.1f}"])
     lines += table(["bench", *points, "misses", "core-minutes", "wall (min)"], rows) + [""]
     lines += [f"The whole run took {cpu:.1f} core-minutes. The whole `make crossings` is estimated at "
-              f"{meta['estimate_all']:.0f} core-minutes from the benches' recorded costs "
+              f"{meta['estimate_all']:.0f} core-minutes and {meta['estimate_wall']:.0f} minutes of wall time on 8 "
+              f"cores with BENCH_WORKERS=1, from the benches' recorded costs with the machine full "
               f"(`python3 benches/crossings.py --estimate`).", ""]
 
     # misses
@@ -580,12 +684,12 @@ def record(runs, selected, meta, pending=None, no_corners=None):
 
     # not run
     lines += ["## 5. Not run", ""]
-    rest = [b for b in BENCHES if b not in selected]
     if rest:
         lines += ["These benches were not part of this run. Their recorded cost is given for the points that "
                   "`make crossings` would run.", ""]
-        lines += table(["bench", "points", "estimated core-minutes"],
-                       [[b.key, ", ".join(b.points), f"{b.cost * len(b.points):.1f}"] for b in rest]) + [""]
+        lines += table(["bench", "points", "recorded core-minutes"],
+                       [[b.key, ", ".join(b.points), f"{estimate([(b, p) for p in b.points]):.1f}"]
+                        for b in rest]) + [""]
     lines += ["The sign-off configuration's benches without corners do not run at the crossings:", ""]
     lines += [f"- {name}: {reason}." for name, reason in sorted(no_corners.items())] + [""]
     return "\n".join(lines)
@@ -609,6 +713,7 @@ def main(argv=None):
     parser.add_argument("--record", default=str(RECORD), help="where to write the record")
     parser.add_argument("--parallel", type=int, help="benches side by side (default: cores / BENCH_WORKERS)")
     parser.add_argument("--estimate", action="store_true", help="print the recorded cost of the run and stop")
+    parser.add_argument("--dry-run", action="store_true", help="print and check the plan, run nothing")
     args = parser.parse_args(argv)
 
     selected = select(args.only)
@@ -618,17 +723,25 @@ def main(argv=None):
         except ValueError as e:
             raise SystemExit(str(e))
     jobs = plan(selected, args.points)
-    everything = estimate(plan(BENCHES))
+    workers = max(1, int(os.environ.get("BENCH_WORKERS", 1)))
+    cores = len(os.sched_getaffinity(0))
+    parallel = args.parallel or pool_size(workers, cores)
+    whole = plan(BENCHES)
+    everything = estimate(whole) * FULL_LOAD, max(schedule(whole, pool_size(1, 8))[1])
+    if args.dry_run:
+        return 1 if dry_run(jobs, workers, parallel) else 0
     if args.estimate:
         for b in selected:
             pts = args.points or b.points
-            print(f"{b.key:14s} {len(pts)} x {b.cost:5.1f} = {b.cost * len(pts):6.1f} core-minutes   ({b.cost_source})")
-        print(f"this run: {estimate(jobs):.0f} core-minutes; the whole make crossings: {everything:.0f}")
+            cost = estimate([(b, p) for p in pts])
+            print(f"{b.key:14s} {len(pts)} runs {cost:6.1f} core-minutes as recorded   ({b.cost_source})")
+        print(f"this run: {estimate(jobs):.0f} core-minutes as recorded, about {estimate(jobs) * FULL_LOAD:.0f} "
+              f"with the machine full and {max(schedule(jobs, parallel, workers)[1], default=0):.0f} minutes of "
+              f"wall time with {parallel} side by side")
+        print(f"the whole make crossings: about {everything[0]:.0f} core-minutes and {everything[1]:.0f} minutes "
+              f"of wall time on 8 cores with BENCH_WORKERS=1")
         return 0
 
-    workers = max(1, int(os.environ.get("BENCH_WORKERS", 2)))
-    cores = os.cpu_count() or 1
-    parallel = args.parallel or max(1, cores // workers)
     BUILD.mkdir(parents=True, exist_ok=True)
     print(f"{len(jobs)} runs, about {estimate(jobs):.0f} core-minutes as recorded; BENCH_WORKERS={workers}, "
           f"{parallel} side by side", flush=True)
@@ -637,7 +750,7 @@ def main(argv=None):
     runs = run_all(jobs, workers, parallel, say=lambda text: print(text, flush=True))
     ended = datetime.datetime.now(datetime.timezone.utc)
     meta = dict(commit=commit, started=started, ended=ended, workers=workers, parallel=parallel, cores=cores,
-                estimate_all=everything)
+                estimate_all=everything[0], estimate_wall=everything[1])
     text = record(runs, selected, meta)
     Path(args.record).parent.mkdir(parents=True, exist_ok=True)
     Path(args.record).write_text(text)

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 import crossings as cx
+import spicerun as sr
 
 CASE = Path(__file__).resolve().parent / "cases" / "crossings_bench.log"
 PFD = next(b for b in cx.BENCHES if b.key == "pfd")
@@ -145,6 +146,71 @@ def test_the_costliest_runs_start_first():
     assert [p for _, p in cx.plan([cheap], ["ss_-40C_1.26V"])] == ["ss_-40C_1.26V"]
 
 
+def test_a_recorded_cost_by_point_and_its_mean_elsewhere():
+    bench = cx.Bench("b", "b", ("x",), (), "", cost=dict(ss_cold=3.0, ff_wcs=1.0))
+    assert bench.cost_at("ss_cold") == 3.0 and bench.cost_at("ff_wcs") == 1.0
+    assert bench.cost_at("ss_-40C_1.26V") == 2.0
+    assert cx.estimate([(bench, "ss_cold"), (bench, "ff_wcs")]) == 4.0
+
+
+def test_the_pool_fills_the_cores():
+    assert cx.pool_size(1, 8) == 8
+    assert cx.pool_size(2, 8) == 4
+    assert cx.pool_size(3, 8) == 2
+    assert cx.pool_size(16, 8) == 1
+
+
+def test_the_schedule_of_a_known_plan():
+    jobs = [(cx.Bench(f"b{k}", "b", ("x",), (), "", cost=c), "ss_cold") for k, c in enumerate((9, 4, 3, 3, 1))]
+
+    # two slots: 9 on one, then 4, 3 and 3 on the other, and the last run after the 9
+    starts, ends = cx.schedule(jobs, 2, load=1.0)
+    assert starts == [0, 0, 4, 7, 9] and ends == [9, 4, 7, 10, 10]
+    starts, ends = cx.schedule(jobs, 2, workers=2, load=1.0)
+    assert ends == [4.5, 2.0, 3.5, 5.0, 5.0]
+    assert max(cx.schedule(jobs, 1, load=1.2)[1]) == pytest.approx(24.0)
+    assert cx.schedule(jobs, 5, load=1.0)[1] == [9, 4, 3, 3, 1]
+
+
+def test_the_block_crossings_are_four_points_that_spicerun_knows():
+    assert cx.CROSSINGS == ("ss_cold", "ff_hot_low", "ss_bcs", "ff_wcs")
+    assert set(cx.CROSSINGS) <= set(sr.CROSSINGS)
+
+
+# ---------------------------------------------------------------- plan check
+def test_every_command_takes_its_point_from_the_environment_and_sets_nothing():
+    for bench, point in cx.plan(cx.BENCHES) + cx.plan(cx.BENCHES, ["ss_-40C_1.26V"]):
+        assert cx.command_problems(bench, point) == [], (bench.key, point)
+
+
+@pytest.mark.parametrize("command, problem", [
+    (("-c", "import tspc; tspc.SETTLE_OUT = 5; tspc.main()"), "not a bench script"),
+    (("benches/tspc.py", "-c", "x"), "no option"),
+    (("benches/pump.py", "--no-such-option"), "has no option --no-such-option"),
+    (("benches/quad.py", "--samples", "20"), ""),
+    (("benches/tspc.py", "SETTLE_OUT=5"), "sets something"),
+    (("tests/test_crossings.py",), "not a bench script"),
+])
+def test_a_command_that_runs_something_else_or_sets_a_constant_is_caught(command, problem):
+    problems = cx.command_problems(cx.Bench("x", "x", command, (), ""), "ss_cold")
+    if problem:
+        assert any(problem in p for p in problems), problems
+    else:
+        assert problems == []
+
+
+def test_the_dry_run_prints_every_run_with_its_environment(capsys):
+    bench = next(b for b in cx.BENCHES if b.key == "bias")
+    jobs = cx.plan([bench], ["ss_cold", "ss_-40C_1.26V"])
+    assert cx.dry_run(jobs, 1, 8) == 0
+    text = capsys.readouterr().out
+    assert "CORNER=ss_cold BENCH_WORKERS=1 python3 benches/pump.py --bias-only" in text
+    assert "CORNER=ss SIGNOFF_TEMP=-40 SIGNOFF_VDD=1.26 BENCH_WORKERS=1 python3 benches/pump.py --bias-only" in text
+    bad = cx.Bench("bad", "x", ("benches/pump.py", "--nothing"), (), "")
+    assert cx.dry_run([(bad, "ss_cold")], 1, 8) == 1
+    assert "PROBLEM" in capsys.readouterr().out
+
+
 # ---------------------------------------------------------------- record
 def test_the_record_lists_every_miss_and_every_run_without_figures():
     delay = cx.Figure("reset_delay_ps", "reset delay (ps)", 150, 250, ".1f", pending="crossing-pfd")
@@ -156,7 +222,7 @@ def test_the_record_lists_every_miss_and_every_run_without_figures():
             cx.Run(bench, "ss_bcs", 2, 6.0, 3.0, {}, "no value printed for reset_delay_ps", ["simulation failed"])]
     started = datetime.datetime(2026, 1, 1, 10, 0, tzinfo=datetime.timezone.utc)
     meta = dict(commit="abc1234", started=started, ended=started + datetime.timedelta(minutes=30), workers=1,
-                parallel=2, cores=8, estimate_all=488)
+                parallel=2, cores=8, estimate_all=488, estimate_wall=85)
     text = cx.record(runs, [bench], meta, pending={"crossing-pfd"}, no_corners={"logic": "runs once"})
     assert "from commit abc1234" in text and "11.0 core-minutes" in text
     assert "| **330.8** |" in text and "| **210.0** |" in text and "| 200.0 |" in text
@@ -165,6 +231,12 @@ def test_the_record_lists_every_miss_and_every_run_without_figures():
     assert "| pfd | ss_bcs | 2 | no value printed for reset_delay_ps | simulation failed |" in text
     assert "| pfd | 1 | 0 | 2, no figure | 2 |" in text
     assert "- logic: runs once." in text
+    assert "This run holds pfd at ss_cold, ff_hot_low and ss_bcs." in text
+    assert "Of `make crossings`, bias, tspc, pump, vforce, cp_offset, top_op," in text
+    assert "spur are still to be run (section 5)." in text
+    assert "estimated at 488 core-minutes and 85 minutes of wall time on 8 cores" in text
+    assert "| \\|VTUNE - VMID\\| (mV) |" in cx.record(runs[:1], [cx.Bench(
+        "vforce", "cp", ("x",), (cx.Figure("reset_delay_ps", "|VTUNE - VMID| (mV)"),), "x")], meta, set(), {})
     assert cx.exit_status(runs) == 1
 
 
@@ -172,7 +244,8 @@ def test_the_bench_table_is_whole():
     keys = [b.key for b in cx.BENCHES]
     assert len(keys) == len(set(keys))
     for b in cx.BENCHES:
-        assert b.points and b.cost > 0 and b.figures
+        assert b.points and b.figures and all(b.cost_at(p) > 0 for p in b.points)
+        assert not isinstance(b.cost, dict) or set(b.cost) == set(b.points), b.key
         assert (cx.ROOT / b.command[0]).exists(), b.command[0]
         for p in b.points:
             cx.parse_point(p)
