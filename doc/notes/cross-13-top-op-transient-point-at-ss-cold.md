@@ -21,3 +21,9 @@ ratio 31, 23.3584 mW before and after), and the operating point added 84 s to th
 
     CORNER=ss_cold BENCH_WORKERS=1 python3 benches/top_op.py
     CORNER=ff_hot_low BENCH_WORKERS=1 python3 benches/top_op.py
+
+Run through the crossings generator at commit 874a2a8, with about eight ngspice runs on the 8 cores, the bench
+gave the same figures at ss_cold (3.824673 GHz, ratio 31, 15.3588 mW) in 5.3 core-minutes and 322 s of wall
+time, 43 s of them for the operating point.
+
+    make crossings ONLY=top_op POINTS=ss_cold JOBS=1 RECORD=build/cut/top_op_ss_cold.md
