@@ -1105,7 +1105,7 @@ def plot_full(res, band, tail, n, path):
     ax[1].set_ylim(min(-300.0, 1.1e12 * float(np.min(res["err"]))), 1100)
     for axis in ax:
         axis.axvline(res["t_en"] * 1e6, color="g", lw=0.6)
-    fig.suptitle(f"whole-transistor settling run, {sr.corner()['name']}, tail {tail}, N = {n}, band {band} "
+    fig.suptitle(f"whole-transistor settling run, {sr.corner()['point']}, tail {tail}, N = {n}, band {band} "
                  f"(benches/loop.py --full): lock_err {res['lock_err'] * 1e12:.1f} ps\ngreen: pump enabled",
                  fontsize=9)
     fig.tight_layout()
@@ -1295,7 +1295,7 @@ def plot_settling(res, band, tail, n, path):
     ax[1].set_ylabel("FB - REF edge (ps)")
     ax[1].set_xlabel("time (us)")
     ax[1].set_ylim(min(-300.0, 1.1e12 * float(np.min(res["err_all"]))), 1100)
-    fig.suptitle(f"settling run, {c['name']}, tail {tail}, N = {n}, band {band} (benches/loop.py, schematic): "
+    fig.suptitle(f"settling run, {c['point']}, tail {tail}, N = {n}, band {band} (benches/loop.py, schematic): "
                  f"lock_err {res['lock_err'] * 1e12:.1f} ps, locked {res['locked']}\n"
                  f"green: pump enabled by pll_ctrl, magenta: lock flag up", fontsize=9)
     fig.tight_layout()
@@ -1333,7 +1333,7 @@ def main():
     root = sr.run_dir()
     t_start = time.time()
     missing = []
-    say(f"run: loop bench, corner {c['name']}, tail {a.tail}, N = {a.n}; every block is its schematic but "
+    say(f"run: loop bench, corner {c['point']}, tail {a.tail}, N = {a.n}; every block is its schematic but "
         f"quadgen, which is its {sr.netlist_kind('quadgen')} netlist")
 
     # band placement
@@ -1388,7 +1388,7 @@ def main():
             say(f"run: the edge error did not hold within {LOCK_TOL * 1e12:.0f} ps for {T_HOLD * 1e6:g} us")
         if np.isfinite(res["t_settled"]):
             say(f"settle_us = {res['t_settled'] * 1e6:.3f}")
-        plot_full(res, band, a.tail, a.n, a.plot or root / "full" / f"lock_full_{c['name']}_{a.tail}.png")
+        plot_full(res, band, a.tail, a.n, a.plot or root / "full" / f"lock_full_{c['point']}_{a.tail}.png")
         say(f"full_run_minutes = {res['wall'] / 60:.1f}")
         for line in cost_lines(sr.ledger_by_kind()):
             say(line)
@@ -1444,8 +1444,8 @@ def main():
     pfd = pfd_timing(res["w"], vdd, res["t_ref_all"][-1] - 0.2e-6)
     source = (f"python3 benches/loop.py --tail {a.tail} --n {a.n}"
               + (f" --band-offset {a.band_offset}" if a.band_offset else "")
-              + f", corner {c['name']}; schematic figures measured in that run")
-    params = check_block_figures(block_figures(c["name"], source, vdd, float(nodes["xtop.vmid"]), a.tail, band, fit,
+              + f", corner {c['point']}; schematic figures measured in that run")
+    params = check_block_figures(block_figures(c["point"], source, vdd, float(nodes["xtop.vmid"]), a.tail, band, fit,
                                                load, a.n, n_meas, True, pump, pfd, lf))
     (root / f"blocks_{a.tail}.json").write_text(json.dumps(params, indent=1))
     if a.blocks:
