@@ -145,6 +145,19 @@ def vco_step(n):
     return 1.0 / (50 * n * FREF)
 
 
+def start_tran(s, t_stop, tran, vectors):
+    """Session.tran_until for a session's first transient, keeping only `vectors`. tran_until clears the last
+    stop with `delete all`, which also drops the deck's .save lines, so that the plot would hold every node at
+    every time point (note loop-12). The save is given again after it, before the plot is made."""
+    s.cmd("delete all")
+    s.cmd("save " + " ".join(vectors))
+    s.cmd(f"stop when time > {t_stop:.12g}")
+    out = s.cmd(tran, paused=True)
+    if "condition met" not in out or s.now() < t_stop - 1e-12:
+        raise sr.SimError(f"transient in {s.folder} did not reach {t_stop:.4g} s; see {s.log_path}")
+    s.sim_s = max(s.sim_s, t_stop)
+
+
 # ==================================================================================================================== #
 # Band placement on the VCO alone
 # ==================================================================================================================== #
@@ -438,7 +451,7 @@ def staircase(band, tail_en, n, nodes, load, step_hz, folder, offset=0):
     t_end = STAIR_START + STAIR_WIN
     text = sr.deck(body, "staircase", sr.CELLS, pll_top=True, op_aid=True)
     with sr.Session(text, folder, "stair", kind="staircase") as s:
-        s.tran_until(t_end, f"tran {step / 5:.4g} 1u 0 {step:.4g}")
+        start_tran(s, t_end, f"tran {step / 5:.4g} 1u 0 {step:.4g}", vectors)
         w = s.fetch(vectors)
         first = window_point(w, STAIR_START, t_end)
         checked = {band: first}
@@ -554,6 +567,10 @@ LOGIC_IN = ["ref_p", "rst_n", "fbc_p", "fb_p", "vwin", "we", "a2", "a1", "a0",
 LOGIC_OUT = ["p3", "p2", "p1", "p0", "b2", "b1", "b0", "i1", "i0", "tail", "cpen", "vforce", "locked", "lol",
              "calfail"]
 WRITE_PINS = ["we", "a2", "a1", "a0", "w7", "w6", "w5", "w4", "w3", "w2", "w1", "w0"]
+SETTLE_VECTORS = ["v(ref_p)", "v(fb_p)", "v(vtune)", "v(vcp)", "v(xlf.nz)", "v(up)", "v(dn)", "v(cpen)",
+                  "v(l_locked)"]
+SETTLE_SAVED = (SETTLE_VECTORS + ["v(fbc_p)", "v(vwin)"]
+                + [f"v(l_{x})" for x in LOGIC_OUT if x not in ("cpen", "locked")])
 AMP_WORD = 0b0100  # AMP: code 4, auto_amp 0
 
 
@@ -658,7 +675,7 @@ Cwf fb_p 0 30f
 xsc fbci fbc_p vdd 0 bench_shaper
 Cwc fbc_p 0 40f
 .ic v(x)=0 v(vcp)={vmid:.5f} v(xlf.nz)={vmid:.5f} v(vtune)={vmid:.5f}
-.save v(ref_p) v(fb_p) v(fbc_p) v(vtune) v(vcp) v(xlf.nz) v(up) v(dn) v(cpen) v(l_locked) v(vwin)
+.save {' '.join(SETTLE_SAVED)}
 .options method=trap
 """
 
@@ -796,8 +813,7 @@ def settling_attempt(fit, load, n_meas, fbc, tail_en, n, band, vmid, folder, cap
     vdd = sr.corner()["vdd"]
     f0 = float(accumulator_f(fit, vdd / 2))
     jump = -PHASE_STEP * FREF - (f0 / n_meas - FREF) * (TREF - 2.4e-9)
-    vectors = ["v(ref_p)", "v(fb_p)", "v(vtune)", "v(vcp)", "v(xlf.nz)", "v(up)", "v(dn)", "v(cpen)",
-               "v(l_locked)"]
+    vectors = SETTLE_VECTORS
     text = sr.deck(settling_deck(fit, load, n_meas, fbc, tail_en, n, band, jump, vmid, ramp), "settling run",
                    ["bias", "pfd", "cp", "lf"], op_aid=True)
     try:
@@ -806,7 +822,7 @@ def settling_attempt(fit, load, n_meas, fbc, tail_en, n, band, vmid, folder, cap
         raise sr.SimError(f"pll_ctrl for d_cosim could not be built: {e}")
     t, t_rel, capped = T_PHASE, None, False
     with sr.Session(text, folder, name, kind="settling run") as s:
-        s.tran_until(t, f"tran {SETTLE_STEP} {RELEASE_MAX + cap:.6g} 0 {SETTLE_MAX}")
+        start_tran(s, t, f"tran {SETTLE_STEP} {RELEASE_MAX + cap:.6g} 0 {SETTLE_MAX}", SETTLE_SAVED)
         w = s.fetch(vectors)
         s.cmd(f"alter vxc dc = {path_offset(w, vdd, 0.0) * FREF:.8g}")
         while True:
@@ -928,7 +944,7 @@ def preroll(s, n, phase_err, vectors):
     probe's delay."""
     vdd = sr.corner()["vdd"]
     step = vco_step(n)
-    s.tran_until(TEN_PREROLL, f"tran {step / 5:.4g} 20u 0 {step:.4g}")
+    start_tran(s, TEN_PREROLL, f"tran {step / 5:.4g} 20u 0 {step:.4g}", vectors)
     w = s.fetch(vectors)
     t = w["time"]
     tv = ms.crossings(t, w["v(outp)"] - w["v(outn)"], 0.0, "rise")

@@ -829,3 +829,35 @@ def test_stair_counts():
         loop.stair_counts(vco, fb[:3])                                 # one FB edge left
     with pytest.raises(ms.MeasureError):
         loop.stair_counts([], fb)
+
+
+class RecordingSession:
+    def __init__(self, stopped_at, met=True):
+        self.lines, self.stopped_at, self.met = [], stopped_at, met
+        self.folder, self.log_path, self.sim_s = "run", "run/run.log", 0.0
+
+    def cmd(self, line, paused=False):
+        self.lines.append(line)
+        return "5 : condition met: stop  when time > 1e-08\n" if line.startswith("tran") and self.met else ""
+
+    def now(self):
+        return self.stopped_at
+
+
+def test_start_tran_saves_after_the_delete():
+    s = RecordingSession(1.0001e-8)
+    loop.start_tran(s, 1e-8, "tran 1p 1u 0 5p", ["v(a)", "i(vdd)"])
+    assert s.lines == ["delete all", "save v(a) i(vdd)", "stop when time > 1e-08", "tran 1p 1u 0 5p"]
+    assert s.sim_s == 1e-8
+    with pytest.raises(loop.sr.SimError):
+        loop.start_tran(RecordingSession(0.5e-8), 1e-8, "tran 1p 1u 0 5p", ["v(a)"])           # stopped short
+    with pytest.raises(loop.sr.SimError):
+        loop.start_tran(RecordingSession(1.0001e-8, met=False), 1e-8, "tran 1p 1u", ["v(a)"])  # never stopped
+
+
+def test_settling_run_saves_what_it_reads():
+    read = set(loop.SETTLE_VECTORS)
+    read |= {f"v(l_{x})" for x in loop.LOGIC_OUT if x not in ("cpen", "vforce", "locked")}   # logic_levels
+    assert read <= set(loop.SETTLE_SAVED)
+    assert len(loop.SETTLE_SAVED) == len(set(loop.SETTLE_SAVED)) < 40
+
