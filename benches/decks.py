@@ -40,7 +40,7 @@ def lf_held():
     return ".subckt lf_held VCP VTUNE nz VSS\n" + "\n".join(lines) + "\n.ends lf_held\n"
 
 
-def offset_deck(vcp, d, vdd, waves, hold, code=1, cycles=OFFSET_CYCLES):
+def offset_deck(vcp, d, vdd, waves, hold, code=1, cycles=OFFSET_CYCLES, max_step="5p"):
     first, last = cycles
     t_end = T0 + last * TREF
     t_a = T0 + first * TREF - 1e-9
@@ -69,7 +69,7 @@ Cwf fb 0 20f
 Xp ref fb up upb dn dnb vdd 0 pfd
 Xc up upb dn dnb vcp iref icp0 icp1 en vfo vmid vw vdd 0 cp
 {hold_lines}
-.tran 2p {t_end:.6g} 0 5p
+.tran 2p {t_end:.6g} 0 {max_step}
 .control
 option method=trap
 run

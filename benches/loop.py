@@ -49,6 +49,7 @@ START_TOL_V   = 3e-3          # ten cycles: VTUNE at the first compared edge aga
 START_TOL_S   = 20e-12        # ten cycles: first compared edge error against PHASE_TEN
 REPEAT_TOL    = 2e-12         # whole-transistor run: its first FB edge against the placement run's
 CHARGE_CYCLES = (6, 10)       # pump charge: averaged from cycle 6 to cycle 10
+CHARGE_STEP   = "10p"         # pump charge: largest step
 MODES         = {1: "filter", 0: "fallback"}
 T_OPEN        = 44e-9         # open-loop run of benches/top_op.py
 BAND_CHECK    = 0.4           # staircase: the neighbour band is measured beyond this share of a band step
@@ -1198,8 +1199,11 @@ def pump_figures(vdd, folder):
     w = sr.read_wrdata(sweep / "sweep.dat", ["iup", "idn"])
     pts = [0.35, vdd / 2, 0.85]
     # Cycles 6 to 10 are averaged in place of 8 to 20 to halve the cost: the charge reads about 10 % low
-    # (1.07 against 1.17 fC at VMID, tt), which moves the model's static offset by under 1 ps.
-    decks = [KLU + offset_deck(v, 0.0, vdd, False, "filter", cycles=CHARGE_CYCLES) for v in pts]
+    # (1.07 against 1.17 fC at VMID, tt), which moves the model's static offset by under 1 ps. A largest step of
+    # 10 ps in place of the pump bench's 5 ps halves it again and moves the charge by 0.06 fC at most (note
+    # loop-15); at 40 ps the charge is wrong.
+    decks = [KLU + offset_deck(v, 0.0, vdd, False, "filter", cycles=CHARGE_CYCLES, max_step=CHARGE_STEP)
+             for v in pts]
     jobs = [(sr.deck(text, "pump charge at zero error", PUMP_CELLS, op_aid=True), folder / f"charge{i}", "off",
              ["iavg"]) for i, text in enumerate(decks)]
     with ThreadPoolExecutor(max_workers=max(1, min(sr.workers() - 2, 3))) as ex:

@@ -861,3 +861,10 @@ def test_settling_run_saves_what_it_reads():
     assert read <= set(loop.SETTLE_SAVED)
     assert len(loop.SETTLE_SAVED) == len(set(loop.SETTLE_SAVED)) < 40
 
+
+def test_charge_deck_step(monkeypatch):
+    monkeypatch.setenv("CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    from decks import offset_deck
+    assert ".tran 2p 8.2e-08 0 10p\n" in offset_deck(0.6, 0.0, 1.2, False, "direct", cycles=(6, 10), max_step="10p")
+    assert ".tran 2p 1.62e-07 0 5p\n" in offset_deck(0.6, 0.0, 1.2, False, "direct")
