@@ -284,7 +284,7 @@ def vtune_load(band, tail_en, n, nodes, folder):
     vdd = sr.corner()["vdd"]
     pts = vtune_load_points(vdd)
     w = 2 * np.pi * VTUNE_AC_F
-    lines = ["op"]
+    lines = []
     for i, v in enumerate(pts):
         lines += [f"alter vvcp dc = {v:.5f}", f"ac lin 1 {VTUNE_AC_F:g} {VTUNE_AC_F:g}",
                   f"let gt{i} = real(1/v(vtune))", f"let ct{i} = imag(1/v(vtune))/{w:.10g}",
