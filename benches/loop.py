@@ -49,6 +49,7 @@ START_TOL_V   = 3e-3          # ten cycles: VTUNE at the first compared edge aga
 START_TOL_S   = 20e-12        # ten cycles: first compared edge error against PHASE_TEN
 REPEAT_TOL    = 2e-12         # whole-transistor run: its first FB edge against the placement run's
 CHARGE_CYCLES = (6, 10)       # pump charge: averaged from cycle 6 to cycle 10
+CHARGE_STEP   = "10p"         # pump charge: largest step
 MODES         = {1: "filter", 0: "fallback"}
 T_OPEN        = 44e-9         # open-loop run of benches/top_op.py
 BAND_CHECK    = 0.4           # staircase: the neighbour band is measured beyond this share of a band step
@@ -143,6 +144,19 @@ def nodeset_lines(nodes, skip=()):
 def vco_step(n):
     """Largest time step of a whole-chip run: 50 steps a VCO cycle."""
     return 1.0 / (50 * n * FREF)
+
+
+def start_tran(s, t_stop, tran, vectors):
+    """Session.tran_until for a session's first transient, keeping only `vectors`. tran_until clears the last
+    stop with `delete all`, which also drops the deck's .save lines, so that the plot would hold every node at
+    every time point (note loop-12). The save is given again after it, before the plot is made."""
+    s.cmd("delete all")
+    s.cmd("save " + " ".join(vectors))
+    s.cmd(f"stop when time > {t_stop:.12g}")
+    out = s.cmd(tran, paused=True)
+    if "condition met" not in out or s.now() < t_stop - 1e-12:
+        raise sr.SimError(f"transient in {s.folder} did not reach {t_stop:.4g} s; see {s.log_path}")
+    s.sim_s = max(s.sim_s, t_stop)
 
 
 # ==================================================================================================================== #
@@ -270,7 +284,7 @@ def vtune_load(band, tail_en, n, nodes, folder):
     vdd = sr.corner()["vdd"]
     pts = vtune_load_points(vdd)
     w = 2 * np.pi * VTUNE_AC_F
-    lines = ["op"]
+    lines = []
     for i, v in enumerate(pts):
         lines += [f"alter vvcp dc = {v:.5f}", f"ac lin 1 {VTUNE_AC_F:g} {VTUNE_AC_F:g}",
                   f"let gt{i} = real(1/v(vtune))", f"let ct{i} = imag(1/v(vtune))/{w:.10g}",
@@ -438,7 +452,7 @@ def staircase(band, tail_en, n, nodes, load, step_hz, folder, offset=0):
     t_end = STAIR_START + STAIR_WIN
     text = sr.deck(body, "staircase", sr.CELLS, pll_top=True, op_aid=True)
     with sr.Session(text, folder, "stair", kind="staircase") as s:
-        s.tran_until(t_end, f"tran {step / 5:.4g} 1u 0 {step:.4g}")
+        start_tran(s, t_end, f"tran {step / 5:.4g} 1u 0 {step:.4g}", vectors)
         w = s.fetch(vectors)
         first = window_point(w, STAIR_START, t_end)
         checked = {band: first}
@@ -554,6 +568,10 @@ LOGIC_IN = ["ref_p", "rst_n", "fbc_p", "fb_p", "vwin", "we", "a2", "a1", "a0",
 LOGIC_OUT = ["p3", "p2", "p1", "p0", "b2", "b1", "b0", "i1", "i0", "tail", "cpen", "vforce", "locked", "lol",
              "calfail"]
 WRITE_PINS = ["we", "a2", "a1", "a0", "w7", "w6", "w5", "w4", "w3", "w2", "w1", "w0"]
+SETTLE_VECTORS = ["v(ref_p)", "v(fb_p)", "v(vtune)", "v(vcp)", "v(xlf.nz)", "v(up)", "v(dn)", "v(cpen)",
+                  "v(l_locked)"]
+SETTLE_SAVED = (SETTLE_VECTORS + ["v(fbc_p)", "v(vwin)"]
+                + [f"v(l_{x})" for x in LOGIC_OUT if x not in ("cpen", "locked")])
 AMP_WORD = 0b0100  # AMP: code 4, auto_amp 0
 
 
@@ -658,7 +676,7 @@ Cwf fb_p 0 30f
 xsc fbci fbc_p vdd 0 bench_shaper
 Cwc fbc_p 0 40f
 .ic v(x)=0 v(vcp)={vmid:.5f} v(xlf.nz)={vmid:.5f} v(vtune)={vmid:.5f}
-.save v(ref_p) v(fb_p) v(fbc_p) v(vtune) v(vcp) v(xlf.nz) v(up) v(dn) v(cpen) v(l_locked) v(vwin)
+.save {' '.join(SETTLE_SAVED)}
 .options method=trap
 """
 
@@ -796,8 +814,7 @@ def settling_attempt(fit, load, n_meas, fbc, tail_en, n, band, vmid, folder, cap
     vdd = sr.corner()["vdd"]
     f0 = float(accumulator_f(fit, vdd / 2))
     jump = -PHASE_STEP * FREF - (f0 / n_meas - FREF) * (TREF - 2.4e-9)
-    vectors = ["v(ref_p)", "v(fb_p)", "v(vtune)", "v(vcp)", "v(xlf.nz)", "v(up)", "v(dn)", "v(cpen)",
-               "v(l_locked)"]
+    vectors = SETTLE_VECTORS
     text = sr.deck(settling_deck(fit, load, n_meas, fbc, tail_en, n, band, jump, vmid, ramp), "settling run",
                    ["bias", "pfd", "cp", "lf"], op_aid=True)
     try:
@@ -806,7 +823,7 @@ def settling_attempt(fit, load, n_meas, fbc, tail_en, n, band, vmid, folder, cap
         raise sr.SimError(f"pll_ctrl for d_cosim could not be built: {e}")
     t, t_rel, capped = T_PHASE, None, False
     with sr.Session(text, folder, name, kind="settling run") as s:
-        s.tran_until(t, f"tran {SETTLE_STEP} {RELEASE_MAX + cap:.6g} 0 {SETTLE_MAX}")
+        start_tran(s, t, f"tran {SETTLE_STEP} {RELEASE_MAX + cap:.6g} 0 {SETTLE_MAX}", SETTLE_SAVED)
         w = s.fetch(vectors)
         s.cmd(f"alter vxc dc = {path_offset(w, vdd, 0.0) * FREF:.8g}")
         while True:
@@ -928,7 +945,7 @@ def preroll(s, n, phase_err, vectors):
     probe's delay."""
     vdd = sr.corner()["vdd"]
     step = vco_step(n)
-    s.tran_until(TEN_PREROLL, f"tran {step / 5:.4g} 20u 0 {step:.4g}")
+    start_tran(s, TEN_PREROLL, f"tran {step / 5:.4g} 20u 0 {step:.4g}", vectors)
     w = s.fetch(vectors)
     t = w["time"]
     tv = ms.crossings(t, w["v(outp)"] - w["v(outn)"], 0.0, "rise")
@@ -1105,7 +1122,7 @@ def plot_full(res, band, tail, n, path):
     ax[1].set_ylim(min(-300.0, 1.1e12 * float(np.min(res["err"]))), 1100)
     for axis in ax:
         axis.axvline(res["t_en"] * 1e6, color="g", lw=0.6)
-    fig.suptitle(f"whole-transistor settling run, {sr.corner()['name']}, tail {tail}, N = {n}, band {band} "
+    fig.suptitle(f"whole-transistor settling run, {sr.corner()['point']}, tail {tail}, N = {n}, band {band} "
                  f"(benches/loop.py --full): lock_err {res['lock_err'] * 1e12:.1f} ps\ngreen: pump enabled",
                  fontsize=9)
     fig.tight_layout()
@@ -1182,8 +1199,11 @@ def pump_figures(vdd, folder):
     w = sr.read_wrdata(sweep / "sweep.dat", ["iup", "idn"])
     pts = [0.35, vdd / 2, 0.85]
     # Cycles 6 to 10 are averaged in place of 8 to 20 to halve the cost: the charge reads about 10 % low
-    # (1.07 against 1.17 fC at VMID, tt), which moves the model's static offset by under 1 ps.
-    decks = [KLU + offset_deck(v, 0.0, vdd, False, "filter", cycles=CHARGE_CYCLES) for v in pts]
+    # (1.07 against 1.17 fC at VMID, tt), which moves the model's static offset by under 1 ps. A largest step of
+    # 10 ps in place of the pump bench's 5 ps halves it again and moves the charge by 0.06 fC at most (note
+    # loop-15); at 40 ps the charge is wrong.
+    decks = [KLU + offset_deck(v, 0.0, vdd, False, "filter", cycles=CHARGE_CYCLES, max_step=CHARGE_STEP)
+             for v in pts]
     jobs = [(sr.deck(text, "pump charge at zero error", PUMP_CELLS, op_aid=True), folder / f"charge{i}", "off",
              ["iavg"]) for i, text in enumerate(decks)]
     with ThreadPoolExecutor(max_workers=max(1, min(sr.workers() - 2, 3))) as ex:
@@ -1295,7 +1315,7 @@ def plot_settling(res, band, tail, n, path):
     ax[1].set_ylabel("FB - REF edge (ps)")
     ax[1].set_xlabel("time (us)")
     ax[1].set_ylim(min(-300.0, 1.1e12 * float(np.min(res["err_all"]))), 1100)
-    fig.suptitle(f"settling run, {c['name']}, tail {tail}, N = {n}, band {band} (benches/loop.py, schematic): "
+    fig.suptitle(f"settling run, {c['point']}, tail {tail}, N = {n}, band {band} (benches/loop.py, schematic): "
                  f"lock_err {res['lock_err'] * 1e12:.1f} ps, locked {res['locked']}\n"
                  f"green: pump enabled by pll_ctrl, magenta: lock flag up", fontsize=9)
     fig.tight_layout()
@@ -1333,7 +1353,7 @@ def main():
     root = sr.run_dir()
     t_start = time.time()
     missing = []
-    say(f"run: loop bench, corner {c['name']}, tail {a.tail}, N = {a.n}; every block is its schematic but "
+    say(f"run: loop bench, corner {c['point']}, tail {a.tail}, N = {a.n}; every block is its schematic but "
         f"quadgen, which is its {sr.netlist_kind('quadgen')} netlist")
 
     # band placement
@@ -1388,7 +1408,7 @@ def main():
             say(f"run: the edge error did not hold within {LOCK_TOL * 1e12:.0f} ps for {T_HOLD * 1e6:g} us")
         if np.isfinite(res["t_settled"]):
             say(f"settle_us = {res['t_settled'] * 1e6:.3f}")
-        plot_full(res, band, a.tail, a.n, a.plot or root / "full" / f"lock_full_{c['name']}_{a.tail}.png")
+        plot_full(res, band, a.tail, a.n, a.plot or root / "full" / f"lock_full_{c['point']}_{a.tail}.png")
         say(f"full_run_minutes = {res['wall'] / 60:.1f}")
         for line in cost_lines(sr.ledger_by_kind()):
             say(line)
@@ -1444,8 +1464,8 @@ def main():
     pfd = pfd_timing(res["w"], vdd, res["t_ref_all"][-1] - 0.2e-6)
     source = (f"python3 benches/loop.py --tail {a.tail} --n {a.n}"
               + (f" --band-offset {a.band_offset}" if a.band_offset else "")
-              + f", corner {c['name']}; schematic figures measured in that run")
-    params = check_block_figures(block_figures(c["name"], source, vdd, float(nodes["xtop.vmid"]), a.tail, band, fit,
+              + f", corner {c['point']}; schematic figures measured in that run")
+    params = check_block_figures(block_figures(c["point"], source, vdd, float(nodes["xtop.vmid"]), a.tail, band, fit,
                                                load, a.n, n_meas, True, pump, pfd, lf))
     (root / f"blocks_{a.tail}.json").write_text(json.dumps(params, indent=1))
     if a.blocks:
