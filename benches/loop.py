@@ -1200,8 +1200,8 @@ def pump_figures(vdd, folder):
     pts = [0.35, vdd / 2, 0.85]
     # Cycles 6 to 10 are averaged in place of 8 to 20 to halve the cost: the charge reads about 10 % low
     # (1.07 against 1.17 fC at VMID, tt), which moves the model's static offset by under 1 ps. A largest step of
-    # 10 ps in place of the pump bench's 5 ps halves it again and moves the charge by 0.06 fC at most (note
-    # loop-15); at 40 ps the charge is wrong.
+    # 10 ps in place of the pump bench's 5 ps halves it again and left the loop bench's figures at tt as they
+    # were, but for step_err (7.02 to 7.03 %, note loop-15).
     decks = [KLU + offset_deck(v, 0.0, vdd, False, "filter", cycles=CHARGE_CYCLES, max_step=CHARGE_STEP)
              for v in pts]
     jobs = [(sr.deck(text, "pump charge at zero error", PUMP_CELLS, op_aid=True), folder / f"charge{i}", "off",
