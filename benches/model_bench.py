@@ -27,17 +27,6 @@ Z_TOLERANCE_PCT = 3.0
 LOCK_SCRIPT     = ROOT / "model" / "lock.py"
 LOCK_FIGURES    = ("lock_filter_us", "lock_fallback_us")
 
-# Cross-pairings of process, supply, temperature and passives that the three corners leave out (make model SWEEP=1)
-CROSSINGS = {
-    "ss_cold":      dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
-    "ff_hot_low":   dict(process="ff", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs"),
-    "ss_bcs":       dict(process="ss", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="wcs"),
-    "ff_wcs":       dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="bcs"),
-    "tt_rwcs_cbcs": dict(process="tt", vdd=1.20, temp=25,  res="wcs", cap="bcs", hbt="typ"),
-    "tt_rbcs_cwcs": dict(process="tt", vdd=1.20, temp=25,  res="bcs", cap="wcs", hbt="typ"),
-}
-
-
 def say(*a):
     print(*a, flush=True)
 
@@ -78,7 +67,7 @@ def run_corner(args):
     c = sr.corner()
     folder = sr.run_dir("model")
     t0 = time.time()
-    say(f"run: model bench, corner {c['name']} (vdd {c['vdd']} V, {c['temp']} C); block figures from the "
+    say(f"run: model bench, corner {c['point']} (vdd {c['vdd']:g} V, {c['temp']:g} C); block figures from the "
         "schematic, loop figures from the model")
     blocks = bl.measure(folder, "python3 benches/model_bench.py")
     path = folder / "blocks.json"
@@ -106,9 +95,9 @@ def run_corner(args):
         say(f"bw_{mode}_mhz = {hi / 1e6:.4f}")
         say(f"pm_{mode}_deg = {pm:.3f}")
     if args.bode:
-        lp.bode(rows, args.bode, f"model, {c['name']}: open-loop gain, lowest and highest fc of each mode")
+        lp.bode(rows, args.bode, f"model, {c['point']}: open-loop gain, lowest and highest fc of each mode")
     if args.step_plot:
-        lp.step_plot(rows, args.step_plot, f"model, {c['name']}: linear loop after a 1 ns phase step")
+        lp.step_plot(rows, args.step_plot, f"model, {c['point']}: linear loop after a 1 ns phase step")
 
     blocks_used = resource.getrusage(resource.RUSAGE_CHILDREN)
     blocks_core_s = blocks_used.ru_utime + blocks_used.ru_stime
@@ -126,39 +115,28 @@ def run_corner(args):
     return 0
 
 
-def crossing_env(name, spec, base):
-    """Environment that makes benches/spicerun.py take a crossing's header and the spice/ netlist."""
-    folder = base / name
-    folder.mkdir(parents=True, exist_ok=True)
-    header = "\n".join([
-        f"* {name}: crossing of the model sweep",
-        f".lib {sr.MODELS}/cornerMOSlv.lib mos_{spec['process']}",
-        f".lib {sr.MODELS}/cornerMOShv.lib mos_{spec['process']}",
-        f".lib {sr.MODELS}/cornerRES.lib res_{spec['res']}",
-        f".lib {sr.MODELS}/cornerCAP.lib cap_{spec['cap']}",
-        f".lib {sr.MODELS}/cornerHBT.lib hbt_{spec['hbt']}",
-        f".lib {sr.MODELS}/cornerDIO.lib dio_{spec['process']}",
-        ".option seed=1",
-        f".temp {spec['temp']}",
-        f".param vdd={spec['vdd']}", ""])
-    (folder / "header.sp").write_text(header)
-    (folder / "netlist.sp").write_text(sr.netlist_text())
-    env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.sp"), SIGNOFF_NETLIST=str(folder / "netlist.sp"),
-               SIGNOFF_CORNER=name, SIGNOFF_VDD=str(spec["vdd"]), SIGNOFF_TEMP=str(spec["temp"]),
-               SIGNOFF_PROCESS=spec["process"], SIGNOFF_DIR=str(folder / "run"))
+def crossing_env(name):
+    """Environment of a stand-alone run at a crossing: CORNER names it, and benches/spicerun.py writes its header
+    and takes the spice/ netlist. Every SIGNOFF_ variable is left out, so the crossing keeps its own vdd and
+    temperature."""
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    env["CORNER"] = name
     return env
 
 
 def sweep(args):
-    """Every crossing in turn, each as its own model bench run; a crossing that fails is recorded, not hidden."""
-    base = ROOT / "build" / "bench" / "sweep"
+    """Every crossing of benches/spicerun.py in turn, each as its own model bench run; a crossing that fails is
+    recorded, not hidden."""
+    unknown = sorted(set(args.only or ()) - set(sr.CROSSINGS))
+    if unknown:
+        raise sr.SimError(f"unknown crossing(s) {unknown}: the crossings are {sorted(sr.CROSSINGS)}")
     failed = []
-    for name, spec in CROSSINGS.items():
+    for name, spec in sr.CROSSINGS.items():
         if args.only and name not in args.only:
             continue
         say(f"== {name}: {spec}")
         cmd = [sys.executable, str(Path(__file__).resolve())]
-        p = subprocess.run(cmd, cwd=ROOT, env=crossing_env(name, spec, base), stdout=subprocess.PIPE,
+        p = subprocess.run(cmd, cwd=ROOT, env=crossing_env(name), stdout=subprocess.PIPE,
                            stderr=subprocess.STDOUT, text=True)
         say(p.stdout.rstrip())
         say(f"exit status {p.returncode}")

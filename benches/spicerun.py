@@ -36,12 +36,15 @@ CORNERS = {
 }
 
 # Crossings of the specification's ranges that the three corners leave out: stand-alone runs outside CI only.
-# The bipolar models follow the MOS process; in the last two the passives go against the transistors.
+# The bipolar models follow the MOS process. In ss_bcs and ff_wcs the passives go against the transistors, and in
+# the two tt crossings the resistors go against the capacitors.
 CROSSINGS = {
-    "ss_cold":    dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
-    "ff_hot_low": dict(process="ff", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs"),
-    "ss_bcs":     dict(process="ss", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs"),
-    "ff_wcs":     dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+    "ss_cold":      dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+    "ff_hot_low":   dict(process="ff", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs"),
+    "ss_bcs":       dict(process="ss", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="wcs"),
+    "ff_wcs":       dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="bcs"),
+    "tt_rwcs_cbcs": dict(process="tt", vdd=1.20, temp=25,  res="wcs", cap="bcs", hbt="typ"),
+    "tt_rbcs_cwcs": dict(process="tt", vdd=1.20, temp=25,  res="bcs", cap="wcs", hbt="typ"),
 }
 
 # Solver aid for a deck holding the divider chain (pll_top). At ff (-40 C) the TSPC cells' dynamic nodes have
