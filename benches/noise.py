@@ -646,9 +646,9 @@ def run(args):
     vdd, vmid = c["vdd"], c["vdd"] / 2
     t0 = time.time()
     module = vco_interface()
-    folder = sr.run_dir("noise") if sr.under_signoff() else ROOT / "build" / "noise" / c["name"]
+    folder = sr.run_dir("noise") if sr.under_signoff() else ROOT / "build" / "noise" / c["point"]
     folder.mkdir(parents=True, exist_ok=True)
-    say(f"run: noise bench, corner {c['name']} (vdd {vdd} V, {c['temp']} C), N = {N}: VCO {F_VCO / 1e9:.4f} GHz, "
+    say(f"run: noise bench, corner {c['point']} (vdd {vdd:g} V, {c['temp']:g} C), N = {N}: VCO {F_VCO / 1e9:.4f} GHz, "
         f"outputs {F_OUT / 1e9:.4f} GHz, rj from {nz.F_LOW:.0e} to {nz.F_HIGH:.3e} Hz")
     say("run: every figure is an estimate from simulated sensitivities and device noise, because ngspice has no "
         "periodic noise analysis and its devices are silent in transient")
@@ -733,7 +733,7 @@ def run(args):
     say(f"pn_gain_db = {nz.pn_gain_db(vco['filter'], vco['fallback']):.3f}")
 
     if args.plot:
-        nz.plot(args.plot, f, modes, f"{c['name']}: estimate from simulated sensitivities and device noise, "
+        nz.plot(args.plot, f, modes, f"{c['point']}: estimate from simulated sensitivities and device noise, "
                 f"N = {N}, quadgen {sr.netlist_kind('quadgen')}")
         say(f"run: phase noise by source in {args.plot}")
 

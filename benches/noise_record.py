@@ -71,7 +71,7 @@ def limits():
 
 def record(text, date, commit, command):
     figs, runs = parse(text)
-    head = find(runs, r"corner (\S+) \(vdd ([\d.]+) V, (-?\d+) C\)")
+    head = find(runs, r"corner (\S+) \(vdd ([\d.]+) V, (-?[\d.]+) C\)")
     corner, vdd, temp = head.group(1), head.group(2), head.group(3)
     netlists = find(runs, r"^quadgen (\w+) netlist")
     lim = limits()

@@ -392,7 +392,7 @@ def main():
     c = sr.corner()
     vdd = c["vdd"]
     base = sr.run_dir("spur")
-    say(f"run: spur bench, corner {c['name']} (vdd {vdd} V, {c['temp']} C), N = {N_SPUR}, pump code {ICP_CODE}; "
+    say(f"run: spur bench, corner {c['point']} (vdd {vdd:g} V, {c['temp']:g} C), N = {N_SPUR}, pump code {ICP_CODE}; "
         + ", ".join(f"{cell} {sr.netlist_kind(cell)}" for cell in CELLS))
 
     # Kvco in both modes

@@ -564,7 +564,7 @@ def tuning_table(figs, vts):
 
 def table_markdown(c, vts, table, bands, amps):
     spread = len(vts) >= 7
-    md = [f"corner {c['name']} (vdd {c['vdd']} V, {c['temp']} C), VMID = {c['vdd'] / 2:.3f} V, "
+    md = [f"corner {c['point']} (vdd {c['vdd']:g} V, {c['temp']:g} C), VMID = {c['vdd'] / 2:.3f} V, "
           f"VTUNE behind the loop filter's R3-C3; f referred to the VTUNE points (V) "
           + ", ".join(f"{p:.3f}" for p in vts), ""]
     for te, mode in MODES:
@@ -747,7 +747,7 @@ def plot_tuning(path, c, vts, table):
         ax.axhline(fc, color="k", lw=0.6, ls=":")
     ax.set_xlabel("VTUNE (V)")
     ax.set_ylabel("f (GHz)")
-    ax.set_title(f"VCO tuning at {c['name']}, VTUNE behind R3-C3 (schematic)\n"
+    ax.set_title(f"VCO tuning at {c['point']}, VTUNE behind R3-C3 (schematic)\n"
                  "solid: tail filter in, dashed: fallback", fontsize=9)
     ax.legend(fontsize=7, ncol=2)
     ax.grid(alpha=0.3)
@@ -758,7 +758,7 @@ def plot_tuning(path, c, vts, table):
 
 def drift(args):
     c = sr.corner()
-    if sr.under_signoff() or c["name"] != "tt":
+    if sr.under_signoff() or c["point"] != "tt":
         raise sr.SimError("the drift run is a stand-alone run at CORNER=tt")
     vdd = c["vdd"]
     vts = plan_points([vdd / 2], window(vdd))
@@ -1104,13 +1104,13 @@ def ampcal(args):
         mode = dict(MODES)[te]
         if isinstance(result, Exception):
             fails.append(f"{mode} band {band}: {result}")
-            print(f"| {c['name']} | {args.iref_ua:.0f} | {mode} | {band} | failed | | | | | | | | | |")
+            print(f"| {c['point']} | {args.iref_ua:.0f} | {mode} | {band} | failed | | | | | | | | | |")
             continue
         code, trials, done = result
         r = done[code]
         ratio = r["amp"] / r["vthp"]
         rows.append(ratio)
-        print(f"| {c['name']} | {args.iref_ua:.0f} | {mode} | {band} | "
+        print(f"| {c['point']} | {args.iref_ua:.0f} | {mode} | {band} | "
               + ", ".join(f"{k}: {f}" for k, f in trials)
               + f" | {code} | {r['iref_out'] * 1e6:.1f} | {r['f'] / 1e9:.4f} | {r['amp']:.4f} | {r['vthp']:.4f} "
               f"| {ratio:.3f} | {r['ratio']:.2f} | {r['flag']} | {c['vdd'] * r['idda_run'] * 1e3:.3f} |")

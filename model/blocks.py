@@ -786,8 +786,8 @@ def measure(folder, command):
     vco, landing = vco_tables(got, plan, vdd)
 
     return {
-        "corner": c["name"],
-        "source": f"{command} at corner {c['name']} (vdd {vdd} V, {c['temp']} C); schematic figures",
+        "corner": c["point"],
+        "source": f"{command} at corner {c['point']} (vdd {vdd:g} V, {c['temp']:g} C); schematic figures",
         "fref_hz": FREF,
         "vdd_v": vdd,
         "vmid_v": vmid,
