@@ -13,20 +13,40 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "benches"))
+sys.path.insert(0, str(HERE.parent))
 import kicks as kk  # noqa: E402
+import measure as ms  # noqa: E402
 import spicerun as sr  # noqa: E402
 import vco_noise as vn  # noqa: E402
+from loop import place_band  # noqa: E402
+from model import blocks as bl  # noqa: E402
 
 MODES = ((1, "filter"), (0, "fallback"))
 
-# Band nearest 3.875 GHz at VMID, both modes (doc/runs/vco_sweep_tt.md, vco_sweep_ss.md, vco_sweep_ff.md)
-DEFAULT_BAND = {"tt": 2, "ss": 1, "ff": 2}
+CHANNEL_HZ = 3.875e9
 
 # Design review R9: the tail filter in the large-capacitor regime, the fallback in the small one
 ALPHA_FILTER_MAX   = 0.2
 ALPHA_FALLBACK_MIN = 0.9
 BUDGET_CORE_MIN    = 12.0
 OFFSET_HZ          = 1e6
+
+
+# ====================================================================================================================
+# Band of the channel
+# ====================================================================================================================
+def channel_band(folder):
+    """The band nearest 3.875 GHz at VMID at this point, walked as the band search walks it, on the model's short
+    VCO deck in fallback mode. Both modes are then kicked in that band, so that their ISFs compare."""
+    vdd = sr.corner()["vdd"]
+
+    def at_vmid(band):
+        run = Path(folder) / f"b{band}"
+        sr.run_timed(bl.vco_deck(band, 0, vdd / 2, vdd), run, "vco", kind="isf band", sim_s=bl.VCO_RUN[0][0])
+        w = sr.read_wrdata(run / "vco.txt", ["v(outp)", "v(outn)", "v(vtune)"])
+        return bl.vco_point(w, bl.VCO_RUN[0][1])[0]
+
+    return place_band(at_vmid, CHANNEL_HZ, bl.GUESS_BAND[31])
 
 
 # ====================================================================================================================
@@ -157,16 +177,18 @@ def plot(path, corner, results):
 def main():
     c = sr.corner()
     ap = argparse.ArgumentParser(description="ISFs of the VCO's tail, pair and tank from kicks and formulas")
-    ap.add_argument("--band", type=int, default=DEFAULT_BAND.get(c["name"]),
-                    help="band code (default: the band nearest 3.875 GHz at VMID at tt, ss, ff)")
+    ap.add_argument("--band", type=int, help="band code (default: the band nearest 3.875 GHz at VMID, measured)")
     ap.add_argument("--vtune", type=float, default=c["vdd"] / 2, help="VTUNE (V), default VMID")
-    ap.add_argument("--plot", default=str(HERE.parent / "doc" / "plots" / f"isf_{c['name']}.png"))
+    ap.add_argument("--plot", default=str(HERE.parent / "doc" / "plots" / f"isf_{c['point']}.png"))
     ap.add_argument("--workers", type=int, default=None)
     args = ap.parse_args()
-    if args.band is None:
-        raise sr.SimError(f"no default band at corner {c['name']}: give --band")
     t0 = time.time()
     base = sr.run_dir("isf")
+    if args.band is None:
+        args.band, fmid = channel_band(base / "band")
+        print("f(VMID) by band, fallback: " + ", ".join(f"{b}: {f / 1e9:.4f} GHz" for b, f in sorted(fmid.items())),
+              file=sys.stderr)
+    print(f"band = {args.band}")
 
     figures, fails = known_tank_check(base / "known_tank")
     results = {}
@@ -191,7 +213,7 @@ def main():
         print(f"{k} = {v:.6g}")
     if core / 60 > BUDGET_CORE_MIN:
         print(f"NOTE: {core / 60:.1f} core-minutes, over the {BUDGET_CORE_MIN:.0f} budgeted a corner", file=sys.stderr)
-    plot(args.plot, c["name"], results)
+    plot(args.plot, c["point"], results)
     (base / "isf.json").write_text(json.dumps(results, indent=1, default=lambda x: x.tolist()))
     print(f"netlist {results['filter']['netlist']}; plot {args.plot}; runs in {base}", file=sys.stderr)
     return fails
@@ -200,7 +222,7 @@ def main():
 if __name__ == "__main__":
     try:
         failures = main()
-    except sr.SimError as e:
+    except (sr.SimError, ms.MeasureError, bl.BlockError) as e:
         print(f"FAIL: {e}", file=sys.stderr)
         sys.exit(1)
     for m in failures:
