@@ -64,6 +64,7 @@ def grid(vdd):
 # VCO: frequency against VTUNE, VTUNE behind R3-C3
 # ------------------------------------------------------------------------------------------------------------------
 def vco_deck(band, tail_en, vcp, vdd):
+    # KLU takes the same time points and iterations as the default solver here, in about a third less time.
     tstop = VCO_RUN[tail_en][0]
     bits = [(band >> k) & 1 for k in range(3)]
     body = f"""
@@ -96,7 +97,7 @@ Cqn qn 0 15f
 Ikick outn outp pulse(0 {KICK_A} 50p 10p 10p 100p 1)
 
 .save v(outp) v(outn) v(vtune)
-.options method=trap
+.options method=trap klu
 .tran {VCO_STEP} {tstop} 0 {VCO_STEP}
 .control
 set wr_singlescale
@@ -435,17 +436,17 @@ def vforce_read(folder, results):
     return {"v_th_v": float(np.interp(0.0, il, w["vout"])), "r_th_ohm": float(rth)}
 
 
-# At ss and -40 C the chain takes about 40 ns to fall into step after its supply ramp, so each run lasts nine
-# FB periods and the last three are counted.
+# At ss and -40 C the chain takes about 40 ns to fall into step after its supply ramp, so a run may last nine FB
+# periods. It is checked at every FB period and stopped once its last three periods count N.
 DIVIDER_PERIODS = 9
 DIVIDER_COUNTED = 3
+DIVIDER_WAVE    = ["v(ckd_p)", "v(ckd_n)", "v(fb)"]
 
 
 def divider_deck(n, vdd):
     """cmlbuf and the divider chain at ratio N, clocked at N fref from a tank-like source."""
     f = n * FREF
     p = [((n - 16) >> k) & 1 for k in range(4)]
-    tstop = DIVIDER_PERIODS * n / f
     body = f"""
 Vdd vdd 0 {vdd}
 
@@ -482,20 +483,62 @@ Vp2 p2 0 pwl(0 0 200p {p[2] * vdd})
 Vp3 p3 0 pwl(0 0 200p {p[3] * vdd})
 
 .options method=trap gminsteps=0
-.tran {1 / (50 * f):.6g} {tstop:.6g} 0 {1 / (50 * f):.6g}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt v(ckd_p) v(ckd_n) v(fb)
-.endc
 """
     return sr.deck(body, title=f"model divider N = {n}", cells=["cmlbuf", "div23_cml", "div23_tspc"])
 
 
-def divider_jobs(folder):
+def first_tran(session, t_stop, tran, vectors):
+    """Session.tran_until for the first transient of a session, with `vectors` alone saved. tran_until clears the
+    last stop with `delete all`, which also drops the deck's .save lines, so the plot would hold every node."""
+    session.cmd("delete all")
+    session.cmd("save " + " ".join(vectors))
+    session.cmd(f"stop when time > {t_stop:.12g}")
+    out = session.cmd(tran, paused=True)
+    if "condition met" not in out or session.now() < t_stop - 1e-12:
+        raise sr.SimError(f"transient in {session.folder} did not reach {t_stop:.4g} s; see {session.log_path}")
+    session.sim_s = max(session.sim_s, t_stop)
+
+
+def run_in_step(text, folder, vectors, n, step, periods, counted, kind, out="wave.txt"):
+    """A deck of the divider chain run FB period by FB period, until its last `counted` periods each count n or
+    `periods` have passed. vectors must hold v(ckd_p), v(ckd_n) and v(fb). Their waveforms from the start go to
+    `out` in the folder and are returned."""
     vdd = sr.corner()["vdd"]
-    return [(divider_deck(n, vdd), Path(folder) / f"divider_{n}", "run", ()) for n in N_VALUES]
+    wave = None
+    with sr.Session(text, folder, "run", kind=kind) as session:
+        for k in range(1, periods + 1):
+            if k == 1:
+                first_tran(session, TREF, f"tran {step:.6g} {periods * TREF + 1e-9:.6g} 0 {step:.6g}", vectors)
+            else:
+                session.tran_until(k * TREF)
+            part = session.fetch(vectors)
+            wave = part if wave is None else {key: np.concatenate([wave[key], part[key][1:]]) for key in wave}
+            if k > counted and in_step(wave, vdd, n, counted):
+                break
+    columns = ["time"] + [v.lower() for v in vectors]
+    np.savetxt(Path(folder) / out, np.column_stack([wave[c] for c in columns]), fmt="%.12e",
+               header=" ".join(columns), comments="")
+    return wave
+
+
+def divider_run(n, folder):
+    """The divider deck at ratio N until it is in step; returns the simulated time."""
+    text = divider_deck(n, sr.corner()["vdd"])
+    wave = run_in_step(text, folder, DIVIDER_WAVE, n, 1 / (50 * n * FREF), DIVIDER_PERIODS, DIVIDER_COUNTED,
+                       "divider")
+    return float(wave["time"][-1])
+
+
+def in_step(wave, vdd, n, last=DIVIDER_COUNTED):
+    """True once the last `last` FB periods of the waveform each count n clock cycles."""
+    try:
+        return divider_counts(wave, vdd, last) == [n] * last
+    except ms.MeasureError:
+        return False
+
+
+def divider_jobs(folder):
+    return [lambda n=n: divider_run(n, Path(folder) / f"divider_{n}") for n in N_VALUES]
 
 
 def divider_counts(w, vdd, last=DIVIDER_COUNTED):
@@ -727,12 +770,21 @@ def z_read(folder, results):
 # ------------------------------------------------------------------------------------------------------------------
 # All blocks at the corner
 # ------------------------------------------------------------------------------------------------------------------
-def sim_seconds(got):
-    """Simulated time of the corner's transients: the VCO runs, the pump-charge runs and the divider runs."""
+def sim_seconds(got, divider):
+    """Simulated time of the corner's transients: the VCO runs, the pump-charge runs and the divider runs, whose
+    own lengths are given."""
     vco = sum(VCO_RUN[te][0] for _, te, _ in got)
     charge = len(CHARGE_POINTS) * (T_FIRST + CHARGE_CYCLES[1] * TREF)
-    divider = len(N_VALUES) * DIVIDER_PERIODS / FREF
-    return vco + charge + divider
+    return vco + charge + sum(divider)
+
+
+def run_queue(items):
+    """Runs a queue side by side on $BENCH_WORKERS: a tuple is a deck for spicerun.run, a callable a run of its
+    own. Returns their results in order."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=sr.workers()) as ex:
+        futures = [ex.submit(item) if callable(item) else ex.submit(sr.run, *item) for item in items]
+        return [f.result() for f in futures]
 
 
 def measure(folder, command):
@@ -749,12 +801,14 @@ def measure(folder, command):
     vjobs = vco_jobs(points, folder)
     small = {name: globals()[f"{name}_jobs"](folder) for name in SMALL}
     queue = vjobs + [j for name in SMALL for j in small[name]]
-    res = sr.run_many(queue)
+    res = run_queue(queue)
     got.update(vco_read(points, vjobs))
     figs, k = {}, len(vjobs)
     for name in SMALL:
         n = len(small[name])
         figs[name] = globals()[f"{name}_read"](folder, res[k:k + n])
+        if name == "divider":
+            divider_s = res[k:k + n]
         k += n
 
     # the nearest band of each N: fallback's band plan places filter mode's first runs, then each mode its own
@@ -805,7 +859,7 @@ def measure(folder, command):
         "z_vtune": figs["z"],
         "vco_runs": len(got),
         "vco_points": [[b, te, v, got[(b, te, v)][0], got[(b, te, v)][1]] for b, te, v in sorted(got)],
-        "sim_ns": round(sim_seconds(got) * 1e9, 1),
+        "sim_ns": round(sim_seconds(got, divider_s) * 1e9, 1),
         "measure_seconds": round(time.time() - t0, 1),
     }
 

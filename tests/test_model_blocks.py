@@ -276,12 +276,29 @@ def test_divider_with_too_few_edges_fails(wave):
         bl.divider_counts(short, VDD)
 
 
+def test_divider_in_step_only_where_its_last_periods_count_n(wave):
+    w = wave("div_n31", DIV_COLS)
+    assert not bl.in_step(w, VDD, 31)
+    keep = w["time"] < 45e-9
+    assert bl.divider_counts({k: v[keep] for k, v in w.items()}, VDD, last=2) == [31, 31]
+    assert bl.in_step({k: v[keep] for k, v in w.items()}, VDD, 31, last=2)
+    assert not bl.in_step({k: v[keep] for k, v in w.items()}, VDD, 30, last=2)
+    slip = wave("div_n31_slip", DIV_COLS)
+    assert bl.in_step(slip, VDD, 31, last=2) and not bl.in_step(slip, VDD, 31, last=3)
+
+
+def test_divider_with_no_edges_is_not_in_step(wave):
+    w = wave("div_n31", DIV_COLS)
+    keep = w["time"] < 5e-9
+    assert not bl.in_step({k: v[keep] for k, v in w.items()}, VDD, 31)
+
+
 def test_simulated_time_of_a_corner():
     got = {(2, 1, 0.6): (3.85e9, 0.6), (2, 0, 0.6): (3.86e9, 0.6), (4, 0, 0.25): (3.64e9, 0.25)}
     vco = 14e-9 + 2 * 10e-9
     charge = 3 * (2e-9 + 8 * TREF)
-    divider = 2 * 9 * TREF
-    assert bl.sim_seconds(got) == pytest.approx(vco + charge + divider)
+    divider = [4 * TREF, 5 * TREF]
+    assert bl.sim_seconds(got, divider) == pytest.approx(vco + charge + 9 * TREF)
 
 
 # ------------------------------------------------------------------------------------------------------------------
