@@ -274,11 +274,12 @@ Ikick outn outp pulse(0 {blocks.KICK_A} 50p 10p 10p 100p 1)
 * IREF_VCO into a copy of the VCO's tail diode, VTUNE left on the filter
 XMd iref_vco iref_vco 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 """)
+    # KLU takes the same time points as the default solver in these decks, in a fifth less time with the VCO
     save_from = window_start(LOCK_WINDOWS[0][0]) - 0.5e-9
     step = VCO_STEP if vco else OFFSET_STEP
     body.append(f"""
 .ic v(xlf.nz)={v_lock:.5f} v(vcp)={v_lock:.5f} v(cp_out)={v_lock:.5f} v(vtune)={v_lock:.5f}
-.options method=trap
+.options method=trap klu
 .tran 2p {t_stop:.6g} {save_from if vco else 0:.6g} {step:.6g}
 .control
 run
