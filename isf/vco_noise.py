@@ -103,25 +103,36 @@ def before(w, t):
 # ====================================================================================================================
 # Interface of the noise bench
 # ====================================================================================================================
-def vco_noise(tail_en: int, band: int, vtune: float, folder: Path, workers: int | None = None) -> dict:
+def ledger_kind(tail_en, folder):
+    """The ledger's kind under which vco_noise books the runs of one mode in `folder`."""
+    return f"isf {Path(folder).resolve()} t{tail_en}"
+
+
+def steady(tail_en, band, vtune, folder):
+    """steady_cycle() as vco_noise runs it in `folder`, for a caller that needs the steady cycle first."""
+    vdd = sr.corner()["vdd"]
+    return steady_cycle(band, tail_en, vtune, vdd, Path(folder) / "steady", ledger_kind(tail_en, folder))
+
+
+def vco_noise(tail_en: int, band: int, vtune: float, folder: Path, workers: int | None = None,
+              cycle: tuple | None = None) -> dict:
     """Phase-noise sources of the VCO at one band, VTUNE and tail mode, this corner.
 
     Runs the vco bench's preset start-up to find the steady cycle, then one start-up with every node's kicks and
     one zero-charge reference run, and .noise at N_POINTS bias points of the cycle. L feeds on the kicks' ISFs
-    one period after each kick; the formulas' figures are returned beside them. Raises spicerun.SimError on a
-    failed or unreadable run."""
+    one period after each kick; the formulas' figures are returned beside them. cycle: what steady() gave for
+    the same arguments, which is then not run again. Raises spicerun.SimError on a failed or unreadable run."""
     if tail_en not in (0, 1) or not 0 <= band <= 7:
         raise kk.IsfError(f"tail_en {tail_en} and band {band} out of range")
     folder = Path(folder)
     vdd = sr.corner()["vdd"]
     workers = workers or sr.workers()
-    kind = f"isf {folder.resolve()} t{tail_en}"
+    kind = ledger_kind(tail_en, folder)
 
     # steady cycle and the coil
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        steady = ex.submit(steady_cycle, band, tail_en, vtune, vdd, folder / "steady", kind)
+    with ThreadPoolExecutor(max_workers=1) as ex:
         coil = ex.submit(sr.run_timed, coil_deck(vdd), folder / "coil", "run", ["l_diff"], kind)
-        w_steady, figures, settle = steady.result()
+        w_steady, figures, settle = cycle or steady_cycle(band, tail_en, vtune, vdd, folder / "steady", kind)
         l_diff = coil.result()["l_diff"]
     if not 0.1e-9 < l_diff < 10e-9:
         raise kk.IsfError(f"coil inductance {l_diff} H out of range")
