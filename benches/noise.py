@@ -35,18 +35,20 @@ KVCO_GUESS   = bl.KVCO_GUESS
 BRACKET      = bl.BRACKET
 SWEEP        = (1e3, 1e12, 20)  # .noise start, stop (Hz), points a decade
 TRIP_STEPS   = 60              # coarse DC steps over the supply
-FINE_STEPS   = 400             # fine steps across two coarse ones about the crossing
+FINE_STEPS   = 80              # fine steps across two coarse ones about the crossing
 TRIP_TOL     = 0.02            # V, the read node's distance from its threshold after the search
 QUIET_TOL    = 0.10            # V, the same for the outputs that rest at their threshold on their own
 STEPS        = 200             # time steps a VCO cycle in the edge transients
 RISE_BAND    = 0.35            # a one-pole stage's bandwidth times its 10-90 % rise time
 VCO_SHIFT    = 0.03            # largest share by which the interface's f0 may miss N fref
 
-# divider transient: the chain needs about 40 ns to fall into step at ss, the last two FB periods are read
+# divider transient: stopped once the last two FB periods count N (seven at most), and those two are read
 DIV_PERIODS  = 7
 DIV_READ     = 2
-QUAD_STOP    = 12e-9
-QUAD_READ    = 6e-9
+
+# quadgen transient: its edges are steady from 3 ns at ss, and the last 3 ns are read
+QUAD_STOP    = 7e-9
+QUAD_READ    = 3e-9
 
 
 def say(*args):
@@ -260,30 +262,72 @@ def noise_lines(out, source, name):
             f"wrdata {name}.txt onoise_spectrum"]
 
 
-def segment_deck(seg, vdd, vcp):
-    """.noise of one segment at its switching point: forced segments sweep their first held node."""
-    make, cells, aid = FAMILIES[seg.family]
-    out = f"v({seg.read[0]},{seg.read[1]})" if seg.diff else f"v({seg.read[0]})"
-    expr, thr = level_expr(seg), threshold(seg, vdd)
+def swept(seg):
+    return bool(seg.force) and seg.family != "quadgen"
+
+
+def segment_circuit(seg, vdd, vcp):
+    """The segment's family with its held nodes."""
+    make, _, aid = FAMILIES[seg.family]
     lines = [make(vdd, vcp)]
     if aid:
         # The divider cell's TSPC flop is clocked by FO, so with FO held near mid-supply its dynamic nodes have
         # no DC path but leakage. A 1 Gohm shunt on every node (1 nA at 1 V, 1.6e-29 A^2/Hz) lets the operating
         # point converge there; the solver aid's 10 Gohm does not.
         lines.append(".options rshunt=1e9")
-    swept = seg.force and seg.family != "quadgen"
-    held = vdd / 2 if swept else vdd * 0.65
+    held = vdd / 2 if swept(seg) else vdd * 0.65
     for k, node in enumerate(seg.force):
         lines.append(f"Vforce{k} {node} 0 dc {held:.5f} ac {0 if k else 1}")
     for k, (node, share) in enumerate(seg.rest):
         lines.append(f"Vrest{k} {node} 0 dc {share * vdd}")
+    return lines
+
+
+def coarse_deck(seg, vdd, vcp):
+    """The coarse DC sweep of a forced segment's first held node, which writes every node of the sweep."""
+    step = vdd / TRIP_STEPS
+    ctl = [".control", f"dc vforce0 0 {vdd} {step:.6g}", "write coarse.raw",
+           f"let level = {level_expr(seg)}", f"meas dc xtrip when level={threshold(seg, vdd)}", ".endc"]
+    return sr.deck("\n".join(segment_circuit(seg, vdd, vcp) + ctl), title=f"noise segment {seg.name}, coarse sweep",
+                   cells=FAMILIES[seg.family][1])
+
+
+def coarse_point(path, xtrip):
+    """The nodes' voltages at the last coarse point below the crossing, from the coarse sweep's rawfile."""
+    w = sr.read_raw(path, [])
+    sweep = w["time"]
+    if not sweep[0] <= xtrip <= sweep[-1]:
+        raise sr.SimError(f"{path}: the crossing {xtrip:.4f} V lies outside the sweep")
+    k = max(int(np.searchsorted(sweep, xtrip)) - 1, 0)
+    nodes = {name: float(v[k]) for name, v in w.items() if name.startswith("v(") and "#" not in name
+             and name != "v(v-sweep)"}
+    if not nodes:
+        raise sr.SimError(f"{path} holds no node voltages")
+    return nodes
+
+
+def nodeset_lines(nodes):
+    sets = [f"{name}={value:.6g}" for name, value in sorted(nodes.items())]
+    return [".nodeset " + "\n+ ".join(" ".join(sets[k:k + 6]) for k in range(0, len(sets), 6))]
+
+
+def segment_deck(seg, vdd, vcp, start=None):
+    """.noise of one segment at its switching point. A forced segment sweeps its first held node finely about the
+    crossing that the coarse sweep found; start = (crossing, node voltages of the coarse point below it)."""
+    out = f"v({seg.read[0]},{seg.read[1]})" if seg.diff else f"v({seg.read[0]})"
+    expr, thr = level_expr(seg), threshold(seg, vdd)
+    lines = segment_circuit(seg, vdd, vcp)
     ctl = [".control", "set wr_singlescale", "set wr_vecnames"]
-    if swept:
+    if swept(seg):
+        if start is None:
+            raise sr.SimError(f"segment {seg.name}: the fine sweep needs the coarse sweep's crossing")
+        xtrip, nodes = start
+        # Every analysis here starts from the coarse point's nodes: from scratch, the operating point at the
+        # crossing falls back to source stepping or a transient in several segments, at up to 10 s each time.
+        lines += nodeset_lines(nodes)
         step = vdd / TRIP_STEPS
-        ctl += [f"dc vforce0 0 {vdd} {step:.6g}", f"let level = {expr}", f"meas dc xtrip when level={thr}"]
-        ctl += [f"let near_lo = xtrip - {step:.6g}", f"let near_hi = xtrip + {step:.6g}",
-                f"dc vforce0 $&near_lo $&near_hi {2 * step / FINE_STEPS:.6g}", f"let level = {expr}",
-                f"meas dc xtrip when level={thr}", "alter vforce0 dc = $&xtrip"]
+        ctl += [f"dc vforce0 {xtrip - step:.9g} {xtrip + step:.9g} {2 * step / FINE_STEPS:.6g}",
+                f"let level = {expr}", f"meas dc xtrip when level={thr}", "alter vforce0 dc = $&xtrip"]
     ctl += ["op", f"let level = {expr}", "print level"]
     source = "vforce0" if seg.force else "vtkp"
     if seg.family == "quadgen":
@@ -296,19 +340,29 @@ def segment_deck(seg, vdd, vcp):
         ctl += noise_lines(out, source, seg.name)
     ctl += [".endc"]
     body = "\n".join(lines + ctl)
-    return sr.deck(body, title=f"noise segment {seg.name}", cells=cells)
+    return sr.deck(body, title=f"noise segment {seg.name}", cells=FAMILIES[seg.family][1])
+
+
+def segment_run(seg, vdd, vcp, folder):
+    """A forced segment's coarse sweep, then its .noise deck from the point that the sweep found."""
+    values = sr.run(coarse_deck(seg, vdd, vcp), folder, "coarse", ["xtrip"])
+    start = (values["xtrip"], coarse_point(Path(folder) / "coarse.raw", values["xtrip"]))
+    return sr.run(segment_deck(seg, vdd, vcp, start), folder, "noise", ["level"])
 
 
 def segment_jobs(folder, vdd, vcp):
-    """One run a segment; the four quadgen outputs share one run."""
-    jobs, seen = [], set()
+    """{key: job} of one run a segment, two for a forced one; the four quadgen outputs share one run."""
+    jobs = {}
     for seg in SEGMENTS:
         key = "quadgen" if seg.family == "quadgen" else seg.name
-        if key in seen:
+        if key in jobs:
             continue
-        seen.add(key)
-        expect = [f"level_{name.split('_')[1]}" for name in QUAD_OUTPUTS] if key == "quadgen" else ["level"]
-        jobs.append((segment_deck(seg, vdd, vcp), Path(folder) / "edges" / key, "noise", expect))
+        where = Path(folder) / "edges" / key
+        if swept(seg):
+            jobs[key] = lambda seg=seg, where=where: segment_run(seg, vdd, vcp, where)
+        else:
+            expect = [f"level_{name.split('_')[1]}" for name in QUAD_OUTPUTS] if key == "quadgen" else ["level"]
+            jobs[key] = (segment_deck(seg, vdd, vcp), where, "noise", expect)
     return jobs
 
 
@@ -358,8 +412,31 @@ def pfd_wave_job(folder, vdd):
     return (text, Path(folder) / "wave_pfd", "charge", ())
 
 
-def tank_drive_lines(vdd):
-    return bl.bench("quad").tank_drive(vdd, F_VCO)
+def tank_drive_lines(vdd, amplitude):
+    """The tank as a sine a side at the channel, `amplitude` peak about the supply, through its own resistance."""
+    res = tank_resistance()
+    return [f"Vtp tp 0 sin({vdd} {amplitude:.5f} {F_VCO} 0 0 0)",
+            f"Vtn tn 0 sin({vdd} {amplitude:.5f} {F_VCO} 0 0 180)",
+            f"Rtp tp outp {res}",
+            f"Rtn tn outn {res}"]
+
+
+def side_amplitude(w, t_from, t_to):
+    """Peak of the fundamental of v(OUTP) and of v(OUTN), averaged, over the whole cycles of v(OUTP) - v(OUTN)
+    that lie between t_from and t_to."""
+    t = np.asarray(w["time"], dtype=float)
+    rise = ms.crossings(t, np.asarray(w["v(outp)"]) - np.asarray(w["v(outn)"]), 0.0, "rise")
+    rise = rise[(rise >= t_from) & (rise <= t_to)]
+    if len(rise) < 3:
+        raise ms.MeasureError(f"{max(len(rise) - 1, 0)} whole tank cycles between {t_from:.3g} and {t_to:.3g} s, "
+                              "two needed")
+    cycles = len(rise) - 1
+    f = cycles / (rise[-1] - rise[0])
+    grid = rise[0] + np.arange(64 * cycles) / (64 * f)
+    turn = np.exp(-2j * np.pi * f * (grid - rise[0]))
+    sides = [2 * abs(np.mean(np.interp(grid, t, np.asarray(w[name], dtype=float)) * turn))
+             for name in ("v(outp)", "v(outn)")]
+    return float(np.mean(sides))
 
 
 def control(tstop, wave):
@@ -377,21 +454,27 @@ wrdata edges.txt {nodes}
 """
 
 
-def div_wave_job(folder, vdd):
-    """Tank drive, cmlbuf d and the chain at N = 31. The TSPC cells have no unique DC state, so their supply
-    and codes ramp up after the operating point."""
+def div_wave_deck(vdd, amplitude):
+    """Tank drive, cmlbuf d and the chain at N = 31, for a session that runs the transient. The TSPC cells have
+    no unique DC state, so their supply and codes ramp up after the operating point."""
     p = p_levels(vdd)
-    body = (bias_lines(vdd) + "\n".join(tank_drive_lines(vdd)) + "\n"
+    body = (bias_lines(vdd) + "\n".join(tank_drive_lines(vdd, amplitude)) + "\n"
             + chain_lines([p[0], "pwl(0 0 200p {})".format(p[1]), "pwl(0 0 200p {})".format(p[2]),
                            "pwl(0 0 200p {})".format(p[3])], vddt="vddt")
-            + f"\nVddt vddt 0 pwl(0 0 200p {vdd})\n"
-            + control(DIV_PERIODS / FREF, "div"))
-    text = sr.deck(body, title="noise bench divider edges", cells=FAMILIES["div"][1], op_aid=True)
-    return (text, Path(folder) / "wave_div", "run", ())
+            + f"\nVddt vddt 0 pwl(0 0 200p {vdd})\n.options method=trap\n")
+    return sr.deck(body, title="noise bench divider edges", cells=FAMILIES["div"][1], op_aid=True)
 
 
-def quad_wave_job(folder, vdd):
-    body = (bias_lines(vdd) + "\n".join(tank_drive_lines(vdd)) + "\n" + quad_lines()
+def div_wave_run(folder, vdd, amplitude):
+    """The divider deck until its last DIV_READ periods count N; returns the time the run reached."""
+    vectors = [f"v({n})" for n in read_nodes("div")]
+    wave = bl.run_in_step(div_wave_deck(vdd, amplitude), folder, vectors, N, 1 / (F_VCO * STEPS), DIV_PERIODS,
+                          DIV_READ, "divider edges", out="edges.txt")
+    return float(wave["time"][-1])
+
+
+def quad_wave_job(folder, vdd, amplitude):
+    body = (bias_lines(vdd) + "\n".join(tank_drive_lines(vdd, amplitude)) + "\n" + quad_lines()
             + quadgen_lines().format(vdd=vdd) + control(QUAD_STOP, "quad"))
     text = sr.deck(body, title="noise bench quadgen edges", cells=FAMILIES["quad"][1])
     return (text, Path(folder) / "wave_quad", "run", ())
@@ -410,9 +493,10 @@ def edge_slope(t, v, level, edge, t_from):
     return float(np.mean(slopes))
 
 
-def wave_start(wave):
+def wave_start(wave, t_end=0.0):
+    """Where a transient's read window opens; the divider's closes on the last whole FB period before t_end."""
     return {"pfd": bl.T_FIRST + bl.CHARGE_CYCLES[0] * bl.TREF - 1e-9,
-            "div": (DIV_PERIODS - DIV_READ) / FREF,
+            "div": (np.floor(t_end * FREF + 1e-6) - DIV_READ) / FREF,
             "quad": QUAD_STOP - QUAD_READ}[wave]
 
 
@@ -421,19 +505,20 @@ def slopes(folder, vdd):
     the node's noise: 0.35 over the edge's 10-90 % time, taken as 0.8 of the node's swing over the crossing's
     slope. The crossing is the edge's steepest part, so that time is the shortest the edge allows and the band
     the widest."""
-    waves = {}
+    waves, start = {}, {}
     for wave in ("pfd", "div", "quad"):
         waves[wave] = sr.read_wrdata(Path(folder) / f"wave_{wave}" / "edges.txt",
                                      [f"v({n})" for n in read_nodes(wave)])
+        start[wave] = wave_start(wave, waves[wave]["time"][-1])
     out, band = {}, {}
     for seg in SEGMENTS:
         w = waves[seg.wave]
         v = w[f"v({seg.read[0]})"] - (w[f"v({seg.read[1]})"] if seg.diff else 0)
         try:
-            out[seg.name] = edge_slope(w["time"], v, threshold(seg, vdd), seg.edge, wave_start(seg.wave))
+            out[seg.name] = edge_slope(w["time"], v, threshold(seg, vdd), seg.edge, start[seg.wave])
         except ms.MeasureError as e:
             raise ms.MeasureError(f"segment {seg.name}: {e}")
-        swing = float(np.ptp(v[w["time"] >= wave_start(seg.wave)]))
+        swing = float(np.ptp(v[w["time"] >= start[seg.wave]]))
         if not swing > 0:
             raise ms.MeasureError(f"segment {seg.name}: the read node does not swing")
         band[seg.name] = RISE_BAND * out[seg.name] / (0.8 * swing)
@@ -509,6 +594,17 @@ def next_target(v, f):
     return float(v[i] + (F_VCO - f[i]) * (v[j] - v[i]) / (f[j] - f[i]))
 
 
+def bracket_points(target, measured, lo, hi, width=BRACKET):
+    """The pair of VCO points about a target VTUNE, less the one on the side where a measured point already lies
+    between it and the target, at least half the width from the target."""
+    out = []
+    for d in (-width, width):
+        x = round(float(np.clip(target + d, lo + 0.01, hi - 0.01)), 4)
+        if not any(width / 2 <= (m - target) * np.sign(d) <= width for m in measured):
+            out.append(x)
+    return out
+
+
 def land(folder, vdd, got):
     """Band and lock point of N = 31 in each mode, measuring VCO points until the lock point is bracketed."""
     vmid = vdd / 2
@@ -541,7 +637,7 @@ def land(folder, vdd, got):
             except lp.ModelError:
                 pass
             target = landing_estimate(fmid, band, vmid, lo, hi) if len(v) < 2 else next_target(v, f)
-            more |= {(band, te, round(float(np.clip(target + d, lo + 0.01, hi - 0.01)), 4)) for d in (-BRACKET, BRACKET)}
+            more |= {(band, te, x) for x in bracket_points(target, v, lo, hi)}
         more = sorted(more - set(got))
         if not more:
             break
@@ -566,9 +662,9 @@ def vco_interface():
                             "jitter figure can be formed")
 
 
-def vco_noise(module, land_point, folder):
+def vco_noise(module, land_point, folder, cycle=None):
     res = module.vco_noise(land_point["tail_en"], land_point["band"], land_point["vtune"], folder,
-                           workers=sr.workers())
+                           workers=sr.workers(), cycle=cycle)
     for key in ("f0_hz", "alpha", "sources", "core_s", "netlist"):
         if key not in res:
             raise nz.NoiseError(f"the VCO's phase-noise result lacks {key}")
@@ -655,43 +751,53 @@ def run(args):
     say(f"run: quadgen {sr.netlist_kind('quadgen')} netlist, every other block schematic; the loop and the sum "
         "are model figures")
 
-    # block measurements, edge transients and .noise of the edges
+    # block measurements, the PFD's edges and .noise of the edges
     got = {}
     points = [(b, te, vmid) for b in GUESS_BANDS for te in MODES.values()]
     vjobs = bl.vco_jobs(points, folder)
     small = {name: getattr(bl, f"{name}_jobs")(folder) for name in ("pump_sweep", "filter", "vtune_load")}
-    waves = [pfd_wave_job(folder, vdd), div_wave_job(folder, vdd), quad_wave_job(folder, vdd)]
     edges = segment_jobs(folder, vdd, vmid)
-    queue = vjobs + [j for jobs in small.values() for j in jobs] + waves + edges
-    results = sr.run_many(queue)
+    queue = vjobs + [j for jobs in small.values() for j in jobs] + [pfd_wave_job(folder, vdd)] + list(edges.values())
+    results = bl.run_queue(queue)
     got.update(bl.vco_read(points, vjobs))
     figs, k = {}, len(vjobs)
     for name, jobs in small.items():
         figs[name] = getattr(bl, f"{name}_read")(folder, results[k:k + len(jobs)])
         k += len(jobs)
-    k += len(waves)
-    by_key = {Path(j[1]).name: r for j, r in zip(edges, results[k:])}
+    k += 1
+    by_key = dict(zip(edges, results[k:]))
     for seg in SEGMENTS:
         trip_check(seg, by_key["quadgen" if seg.family == "quadgen" else seg.name], vdd)
 
+    # landing, the tank's amplitude there and the pump's noise
+    lands = land(folder, vdd, got)
+    filter_point = lands["filter"]
+    cycle_folder = folder / "vco_filter"
+    queue = [lambda: module.steady(1, filter_point["band"], filter_point["vtune"], cycle_folder)]
+    queue += pump_jobs(folder, vdd, {m: p["vtune"] for m, p in lands.items()})
+    cycle, *pump_results = bl.run_queue(queue)
+    for r in pump_results:
+        if not np.isfinite(r["level"]):
+            raise sr.SimError("the pump's operating point is not finite")
+    w_cycle, _, settle = cycle
+    amplitude = side_amplitude(w_cycle, settle, settle + 2 * module.vco.T_HALF)
+    say(f"run: tank drive {amplitude:.4f} V a side through {tank_resistance()} ohm, the fundamental of the "
+        f"filter mode's steady run at band {filter_point['band']}, VTUNE {filter_point['vtune']:.4f} V")
+
+    # edges of the divider and quadgen, driven like the tank
+    bl.run_queue([lambda: div_wave_run(folder / "wave_div", vdd, amplitude), quad_wave_job(folder, vdd, amplitude)])
     charge = sr.read_wrdata(folder / "wave_pfd" / "charge.txt", ["i(vmeter)", "v(ref)", "v(up)", "v(dn)"])
     overlap, pfd_delay = bl.pfd_delays(charge, vdd, wave_start("pfd"))
     slope, band = slopes(folder, vdd)
     up_edge = vdd / slope["up"]
-
-    lands = land(folder, vdd, got)
-    pump_results = sr.run_many(pump_jobs(folder, vdd, {m: p["vtune"] for m, p in lands.items()}))
-    for r in pump_results:
-        if not np.isfinite(r["level"]):
-            raise sr.SimError("the pump's operating point is not finite")
-    own_core = core_seconds()
+    own_core = core_seconds() - sr.ledger_by_kind().get(module.ledger_kind(1, cycle_folder), {}).get("cpu_s", 0.0)
     say(f"run: block measurements, {len(got)} VCO runs, edge and pump .noise took {own_core:.0f} core-s, "
         f"{time.time() - t0:.0f} s wall")
 
     # VCO phase noise from the ISF estimate
     vco = {}
     for mode, point in lands.items():
-        vco[mode] = vco_noise(module, point, folder / f"vco_{mode}")
+        vco[mode] = vco_noise(module, point, folder / f"vco_{mode}", cycle if mode == "filter" else None)
         say(f"run: VCO {mode}: {vco[mode]['netlist']} netlist, f0 {vco[mode]['f0_hz'] / 1e9:.4f} GHz, "
             f"alpha {vco[mode]['alpha']:.3f}, differential amplitude {vco[mode].get('amplitude_v', float('nan')):.3f} V, "
             f"{vco[mode]['core_s']:.0f} core-s")

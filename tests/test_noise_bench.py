@@ -34,6 +34,12 @@ def test_slope_counts_only_edges_after_the_start():
         nb.edge_slope(t, v, 0.6, "rise", 3 * 8e-9 + 1e-9)
 
 
+def test_divider_window_closes_on_the_last_whole_fb_period():
+    assert nb.wave_start("div", 3 / nb.FREF + 1.3e-12) == pytest.approx(1 / nb.FREF)
+    assert nb.wave_start("div", 7 / nb.FREF + 1.3e-12) == pytest.approx(5 / nb.FREF)
+    assert nb.wave_start("div", 4 / nb.FREF - 1e-10) == pytest.approx(1 / nb.FREF)
+
+
 @pytest.mark.parametrize("edge", ["both", "up", ""])
 def test_an_unknown_edge_fails(edge):
     t, v = nc.clock_wave()
@@ -102,7 +108,7 @@ class Interface:
     def __init__(self, result, scale=1.0):
         self.result, self.scale = result, scale
 
-    def vco_noise(self, tail_en, band, vtune, folder, workers=None):
+    def vco_noise(self, tail_en, band, vtune, folder, workers=None, cycle=None):
         return self.result
 
     def L(self, result, df):
@@ -143,3 +149,47 @@ def test_lock_point_is_bracketed_by_the_points_on_either_side():
     assert not nb.bracketed(v, 0.61)
     assert not nb.bracketed(v, 0.50)
     assert not nb.bracketed([0.40, 0.60], 0.50)
+
+
+def test_bracket_points_leave_out_a_side_already_measured():
+    assert nb.bracket_points(0.638, [], 0.25, 0.95) == [0.598, 0.678]
+    assert nb.bracket_points(0.638, [0.6], 0.25, 0.95) == [0.678]
+    assert nb.bracket_points(0.562, [0.6], 0.25, 0.95) == [0.522]
+    assert nb.bracket_points(0.638, [0.6, 0.67], 0.25, 0.95) == []
+
+
+def test_bracket_points_take_no_measured_point_too_near_or_too_far():
+    assert nb.bracket_points(0.638, [0.63], 0.25, 0.95) == [0.598, 0.678]
+    assert nb.bracket_points(0.638, [0.55], 0.25, 0.95) == [0.598, 0.678]
+
+
+def test_bracket_points_stay_inside_the_window():
+    assert nb.bracket_points(0.93, [], 0.25, 0.95) == [0.89, 0.94]
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# Tank drive
+# ------------------------------------------------------------------------------------------------------------------
+def tank_wave(amp_p, amp_n, f=3.875e9, cycles=12, vdd=1.2):
+    t = np.arange(int(cycles * 200)) / (200 * f)
+    third = 0.03 * np.sin(6 * np.pi * f * t)
+    return {"time": t, "v(outp)": vdd + amp_p * np.sin(2 * np.pi * f * t) + third,
+            "v(outn)": vdd - amp_n * np.sin(2 * np.pi * f * t) - third}
+
+
+def test_tank_amplitude_a_side_is_the_mean_of_both_fundamentals():
+    w = tank_wave(0.20, 0.18)
+    assert nb.side_amplitude(w, 1e-9, 3e-9) == pytest.approx(0.19, rel=2e-3)
+    swapped = {**w, "v(outp)": w["v(outn)"], "v(outn)": w["v(outp)"]}
+    assert nb.side_amplitude(swapped, 1e-9, 3e-9) == pytest.approx(0.19, rel=2e-3)
+
+
+def test_tank_amplitude_follows_the_drive():
+    assert nb.side_amplitude(tank_wave(0.4, 0.4), 1e-9, 3e-9) == pytest.approx(0.4, rel=2e-3)
+
+
+def test_tank_amplitude_needs_two_whole_cycles():
+    with pytest.raises(ms.MeasureError):
+        nb.side_amplitude(tank_wave(0.2, 0.2), 1.0e-9, 1.3e-9)
+    with pytest.raises(ms.MeasureError):
+        nb.side_amplitude(tank_wave(0.2, 0.2), 4e-9, 6e-9)
