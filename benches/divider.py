@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as ms  # noqa: E402
 import quad  # noqa: E402
 import spicerun as sr  # noqa: E402
+import tank  # noqa: E402
 
 ROOT = sr.ROOT
 SETTLE = 2
@@ -23,26 +24,6 @@ CODES = {30: 0b1110, 31: 0b1111}
 
 # Every deck holds the divider chain, whose TSPC nodes have no DC path at cold corners (doc/notes/loop-05)
 AID = True
-
-# Highest frequency of band 0 over the tuning window, either tail mode (vco bench records, fmax_*_ghz)
-FASTEST_BAND = {
-    "tt": 4.165e9,
-    "ss": 4.106e9,
-    "ff": 4.216e9,
-    "ss_cold": 4.063e9,
-    "ff_hot_low": 4.173e9,
-    "ss_bcs": 4.277e9,
-    "ff_wcs": 3.997e9,
-}
-
-# Tank drive at the crossings, where quad.TANK has none: amplitude a side (V), resistance a side (ohm), and the
-# filter-mode landing of 3.875 GHz (band, VTUNE) for the tank run (doc/runs/crossings_quad.md section 2)
-CROSSING_TANK = {
-    "ss_cold":    (0.1803, 90.9, 1, 0.557),
-    "ff_hot_low": (0.1930, 84.8, 3, 0.619),
-    "ss_bcs":     (0.1956, 88.9, 5, 0.596),
-    "ff_wcs":     (0.1882, 86.5, 0, 0.775),
-}
 
 # The bias block in place of the bench's VBN source, with its outputs loaded as in pll_top: the pump's
 # reference input on IREF_CP, and IREF_VCO through an ammeter into the VCO or a copy of its tail diode
@@ -60,15 +41,6 @@ VCO_DIODE = "XMvcod irefvcod irefvcod 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p
 
 def have(cell):
     return (ROOT / "spice" / f"{cell}.sp").exists() or sr.under_signoff()
-
-
-def tank(name):
-    """Amplitude a side and resistance a side of the corner's tank drive."""
-    if name in quad.TANK:
-        return quad.TANK[name]
-    if name in CROSSING_TANK:
-        return CROSSING_TANK[name][:2]
-    raise sr.SimError(f"no tank drive recorded for corner {name!r}")
 
 
 def drive(vdd, freq, amp, res):
@@ -197,18 +169,10 @@ def run_points(points, vdd, amp, res, bias=False):
     return {(f, n, q): check(folder, f, n, vdd, q) for f, n, q, folder in meta}
 
 
-def landing(name):
-    if name in quad.LANDING:
-        return quad.LANDING[name]
-    if name in CROSSING_TANK:
-        return CROSSING_TANK[name][2:]
-    raise sr.SimError(f"no landing recorded for corner {name!r}")
-
-
-def tank_body(vdd, band, vtune):
+def tank_body(vdd, band, vcp):
     """VCO and coil at the 3.875 GHz landing with IREF and VBN from the bias block, loaded as in quad.py's tank run."""
     bits = [(band >> k) & 1 for k in range(3)]
-    lines = [f"* tank run on the bias block, band {band}, VTUNE {vtune} V, filter mode",
+    lines = [f"* tank run on the bias block, band {band}, VCP {vcp:.4f} V, filter mode",
              f"Vdd vdd 0 {vdd}",
              f"Vddv vddv 0 {vdd}",
              f"Vddb vddb 0 {vdd}",
@@ -216,7 +180,8 @@ def tank_body(vdd, band, vtune):
              BIAS_LINES,
              "Vtail tail 0 0.3",
              "XMtail tail vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-             f"Vtune vtune 0 {vtune}",
+             f"Vvcp vcp 0 {vcp:.6f}",
+             "Xlf vcp vtune 0 lf",
              *[f"Vb{k} b{k} 0 {bits[k] * vdd}" for k in range(3)],
              f"Vten ten 0 {vdd}",
              quad.KICK,
@@ -235,19 +200,19 @@ def tank_body(vdd, band, vtune):
     return "\n".join(lines)
 
 
-def run_tank(vdd):
+def run_tank(vdd, landing):
     """Tank amplitude a side with the bias block's own currents, and the bias block's outputs at rest."""
-    band, vtune = landing(sr.corner()["name"])
-    text = sr.deck(tank_body(vdd, band, vtune), title="divider bench, tank run on the bias block",
-                   cells=["bias", "vco", "coil", "cmlbuf", "quadgen"])
+    band, vcp = landing["band"], landing["vcp"]
+    text = tank.without_mismatch(sr.deck(tank_body(vdd, band, vcp), title="divider bench, tank run on the bias block",
+                                         cells=["bias", "vco", "coil", "lf", "cmlbuf", "quadgen"]))
     folder = sr.run_dir("divider") / "tank"
     vals = sr.run(text, folder, "run", ["done_flag", "iref_vco_ua", "tail_ua", "vbn_v"])
     d = sr.read_wrdata(folder / "wave.txt", ["v(outp)", "v(outn)"])
-    figures = quad.tank_figures(d, quad.TANK_STOP)
+    figures = tank.tank_figures(d, quad.TANK_STOP, quad.TANK_WINDOW)
     if abs(figures["drift_pct"]) > quad.TANK_DRIFT_PCT:
         raise sr.SimError(f"tank amplitude still moves {figures['drift_pct']:.2f} % in its last "
                           f"{quad.TANK_WINDOW * 1e9:.0f} ns")
-    print(f"# tank run: band {band}, VTUNE {vtune} V, filter mode, IREF and VBN from the bias block")
+    print(f"# tank run: band {band}, VCP {vcp:.4f} V, filter mode, IREF and VBN from the bias block")
     print(f"bias_iref_vco_ua = {vals['iref_vco_ua']:.2f}")
     print(f"bias_unit_tail_ua = {vals['tail_ua']:.2f}")
     print(f"bias_vbn_v = {vals['vbn_v']:.4f}")
@@ -264,18 +229,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     c = sr.corner()
     vdd = c["vdd"]
-    for cell in ("cmlbuf", "div23_cml", "div23_tspc") + (("bias", "vco", "coil") if args.bias else ()):
+    for cell in ("cmlbuf", "div23_cml", "div23_tspc", "vco", "coil", "lf") + (("bias",) if args.bias else ()):
         if not have(cell):
             print(f"missing spice/{cell}.sp", file=sys.stderr)
             return 1
-    if c["name"] not in FASTEST_BAND:
-        raise sr.SimError(f"no fastest-band frequency recorded for corner {c['name']!r}")
-    fastest = FASTEST_BAND[c["name"]]
-    amp, res_ohm = tank(c["name"])
+    landing = tank.drive()
+    tank.print_drive(landing)
+    amp, res_ohm = landing["amp"], landing["res"]
     if args.bias:
-        amp = run_tank(vdd)
-    print(f"drive_amp_v = {amp:.4f}")
-    print(f"drive_r_ohm = {res_ohm}")
+        amp = run_tank(vdd, landing)
+        print(f"# drive amplitude from the tank run on the bias block: {amp:.4f} V")
+    fastest = tank.fastest_band()
 
     # ratio at the channels, the fastest band, its margin and the fmax bound
     margin = round(MARGIN * fastest, -6)

@@ -141,11 +141,8 @@ Rtn tkn outn {res} noisy=0
 
 
 def tank_resistance():
-    quad = bl.bench("quad")
-    name = sr.corner()["name"]
-    if name not in quad.TANK:
-        raise sr.SimError(f"no tank drive recorded for corner {name!r} in benches/quad.py")
-    return quad.TANK[name][1]
+    import tank
+    return tank.resistance()
 
 
 def bias_lines(vdd):

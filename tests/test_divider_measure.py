@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 
 import divider
-import quad
 import make_cases as mc
 import spicerun as sr
 from measure import MeasureError
@@ -125,14 +124,3 @@ def test_bias_deck_takes_vbn_from_the_bias_block(tmp_path, monkeypatch):
     assert "xbias vdd 0 irefcp irefvco vbn vmid bias" in text
     assert ".subckt bias " in text and "Ibn vdd nrep" not in text
     assert divider.VCO_DIODE in text
-
-
-def test_drive_tables():
-    assert divider.tank("ss") == quad.TANK["ss"]
-    assert divider.tank("ff_hot_low") == (0.1930, 84.8)
-    assert divider.landing("ff_hot_low") == (3, 0.619)
-    assert divider.landing("tt") == quad.LANDING["tt"]
-    with pytest.raises(sr.SimError):
-        divider.tank("nowhere")
-    with pytest.raises(sr.SimError):
-        divider.landing("nowhere")
