@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as ms  # noqa: E402
 import spicerun as sr  # noqa: E402
+import tank  # noqa: E402
 
 FIN = 3.875e9
 COUNT = 20
@@ -19,29 +20,7 @@ COUNT = 20
 SETTLE = 45
 STEPS = 200
 OUTS = ["ip", "qp", "in", "qn"]
-
-# ---------------------------------------------------------------------------------------------------------------
-# Tank drive
-# ---------------------------------------------------------------------------------------------------------------
-# A side of the tank at the 3.875 GHz channel, as a sine through the tank's own resistance at resonance.
-# Amplitude: the fundamental a side from `python3 benches/quad.py --tank` (doc/runs/quad_tank.md).
-# Resistance: half of rp_diff_ohm, the whole tank's loss at 3.8 GHz (doc/runs/vco_<corner>.md).
-TANK = {
-    #       amplitude V   resistance ohm
-    "tt": (0.1931,       87.6),
-    "ss": (0.1731,       87.7),
-    "ff": (0.2146,       87.5),
-    # ss_cold: the tank run and resistance in doc/runs/crossings_quad.md (rp_diff_ohm of doc/runs/crossings_vco.md)
-    "ss_cold": (0.1809,  90.9),
-}
-
-# Filter-mode landing of the 3.875 GHz channel in the vco bench records: band code, VTUNE
-LANDING = {
-    "tt": (2, 0.552),
-    "ss": (2, 0.624),
-    "ff": (3, 0.618),
-    "ss_cold": (1, 0.557),
-}
+VECTORS = "v(ip) v(qp) v(in) v(qn) v(ckq_p) v(ckq_n) i(vddq)"
 
 TANK_STOP = 60e-9
 TANK_WINDOW = 20e-9
@@ -147,17 +126,15 @@ def mismatch_header(seed, vth_only=False):
 # ---------------------------------------------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------------------------------------------
-def tank_drive(vdd, freq, scale=1.0, amplitude=None):
-    """Source lines for outp and outn at the corner's tank amplitude and resistance."""
-    name = sr.corner()["name"]
-    if name not in TANK:
-        raise sr.SimError(f"no tank drive recorded for corner {name!r} (known: {sorted(TANK)})")
-    amp, res = TANK[name]
-    amp = (amplitude if amplitude is not None else amp) * scale
-    return [f"Vtp tp 0 sin({vdd} {amp:.5f} {freq} 0 0 0)",
-            f"Vtn tn 0 sin({vdd} {amp:.5f} {freq} 0 0 180)",
-            f"Rtp tp outp {res}",
-            f"Rtn tn outn {res}"]
+def tank_drive(vdd, freq, amp, res, scale=1.0, phase=0.0):
+    """Source lines for outp and outn: the tank's fundamental a side through its resistance a side, starting
+    `phase` degrees into its period."""
+    amp *= scale
+    shift = [f"{x:.9f}" if phase else f"{x:g}" for x in (phase, 180 + phase)]
+    return [f"Vtp tp 0 sin({vdd} {amp:.5f} {freq} 0 0 {shift[0]})",
+            f"Vtn tn 0 sin({vdd} {amp:.5f} {freq} 0 0 {shift[1]})",
+            f"Rtp tp outp {res:.2f}",
+            f"Rtn tn outn {res:.2f}"]
 
 
 def quad_load(buffer_supply):
@@ -187,6 +164,87 @@ def control(tstop, freq, vectors, probe=False):
 
 
 # ---------------------------------------------------------------------------------------------------------------
+# Two-part run
+# ---------------------------------------------------------------------------------------------------------------
+# A coarse settling part ends LEAD output periods ahead of the window, and a second run at STEPS a cycle starts
+# from every circuit node's voltage there (note cml-12)
+SETTLE_STEPS = 50
+LEAD = 2
+
+
+def fine_step(freq):
+    """The window's time step as the decks print it."""
+    return float(f"{1.0 / (freq * STEPS):.4e}")
+
+
+def run_end(freq):
+    return float(f"{(SETTLE + COUNT + 1) * 2 / freq:.4e}")
+
+
+def restart_time(freq):
+    """Start of the second part: LEAD output periods ahead of the window, on the grid of the window's step."""
+    step = fine_step(freq)
+    return round((SETTLE - LEAD) * 2 / freq / step) * step
+
+
+def settle_control(freq, t_restart, probes):
+    step = 1.0 / (freq * SETTLE_STEPS)
+    return [".options method=trap",
+            f".tran {step:.4e} {t_restart:.10e} {t_restart - 2 * step:.10e} {step:.4e}",
+            ".control", "run", "write settle.raw", *probe_lines(probes), "echo done_flag = 1", ".endc"]
+
+
+def window_control(freq, t_restart, probes):
+    step = f"{1.0 / (freq * STEPS):.4e}"
+    return [".options method=trap",
+            f".tran {step} {run_end(freq) - t_restart:.10e} 0 {step}",
+            ".control", f"save {VECTORS}", "run", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata wave.txt {VECTORS}", *probe_lines(probes), "echo done_flag = 1", ".endc"]
+
+
+def restart_lines(raw):
+    """An .ic line of every circuit node at the settling part's last point. The devices' inner nodes are no
+    circuit nodes and start from their operating point with these."""
+    d = sr.read_raw(raw, [])
+    nodes = sorted(k for k in d if k.startswith("v(") and "#" not in k)
+    if not nodes:
+        raise sr.SimError(f"{raw} holds no node voltages")
+    values = [f"{k}={d[k][-1]:.12g}" for k in nodes]
+    return [".ic " + "\n+ ".join(" ".join(values[i:i + 6]) for i in range(0, len(values), 6))]
+
+
+def mismatch_probes(netlist):
+    """Threshold shifts that both parts print, to show that they drew the same mismatch: cmlbuf's pair and
+    the first and last transistors of quadgen."""
+    cell, found = None, {"cmlbuf": [], "quadgen": []}
+    for line in netlist.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            cell = words[1].lower()
+        elif head == ".ends":
+            cell = None
+        elif cell in found and head.startswith("x"):
+            kind = next((w.lower() for w in words if w.lower() in ("sg13_lv_nmos", "sg13_lv_pmos")), None)
+            if kind:
+                found[cell].append(f"@n.{'xbufq' if cell == 'cmlbuf' else 'xquad'}.{head}.n{kind}[delvto]")
+    if len(found["cmlbuf"]) < 2 or not found["quadgen"]:
+        raise sr.SimError("the netlist holds no transistors of cmlbuf or quadgen to compare the two parts by")
+    return found["cmlbuf"][:2] + [found["quadgen"][0], found["quadgen"][-1]]
+
+
+def probe_lines(probes):
+    return [*[f"let mm_{k} = {p}" for k, p in enumerate(probes)],
+            "print " + " ".join(f"mm_{k}" for k in range(len(probes)))]
+
+
+def same_mismatch(first, second, count):
+    """Whether the two parts printed the same threshold shifts."""
+    names = [f"mm_{k}" for k in range(count)]
+    return all(np.isclose(first[n], second[n], rtol=1e-9, atol=1e-15) for n in names)
+
+
+# ---------------------------------------------------------------------------------------------------------------
 # Probe of the master latch and its preamplifier (--probe)
 # ---------------------------------------------------------------------------------------------------------------
 PROBE_NODES = ["mp", "mn", "sp", "sn", "pmp", "pmn", "xi1", "slm", "hlm", "tlm", "tpm", "gckp", "gckn", "ckb"]
@@ -199,8 +257,8 @@ def probe_vectors():
             + [f"@n.xquad.{dev}.nsg13_lv_nmos[{q}]" for dev in PROBE_DEVICES.values() for q in PROBE_PARAMS])
 
 
-def run_probe(vdd, scale):
-    job, _ = sample_job(vdd, None, "both", scale, probe=True)
+def run_probe(vdd, drive, scale):
+    job, _ = sample_job(vdd, drive, None, "both", scale, probe=True)
     text, folder = job[0], job[1].parent / "probe"
     op = sr.run(text, folder, "run", ["done_flag", "op_mp", "op_cross_gm"])
     load = (vdd - op["op_mp"]) / (op["op_tail_ids"] / 2)
@@ -227,28 +285,31 @@ def run_probe(vdd, scale):
         print(f"# outputs: {e}")
 
 
-def body(vdd, freq=FIN, scale=1.0, amplitude=None, probe=False):
+def circuit(vdd, drive, freq, scale, phase=0.0):
+    return [f"* quad bench, fin = {freq / 1e9:.4f} GHz",
+            f"Vdd vdd 0 {vdd}",
+            f"Vddq vddq 0 {vdd}",
+            BIAS_LINES if BIAS_VBN else sr.VBN_REPLICA,
+            *tank_drive(vdd, freq, drive["amp"], drive["res"], scale, phase),
+            *quad_load("vdd")]
+
+
+def body(vdd, drive, freq=FIN, scale=1.0, probe=False):
     tstop = (SETTLE + COUNT + 1) * 2 / freq
-    lines = [f"* quad bench, fin = {freq / 1e9:.4f} GHz",
-             f"Vdd vdd 0 {vdd}",
-             f"Vddq vddq 0 {vdd}",
-             BIAS_LINES if BIAS_VBN else sr.VBN_REPLICA,
-             *tank_drive(vdd, freq, scale, amplitude),
-             *quad_load("vdd"),
-             *control(tstop, freq, "v(ip) v(qp) v(in) v(qn) v(ckq_p) v(ckq_n) i(vddq)", probe)]
-    return "\n".join(lines)
+    return "\n".join(circuit(vdd, drive, freq, scale) + control(tstop, freq, VECTORS, probe))
 
 
-def tank_body(vdd, band, vtune):
+def tank_body(vdd, band, vcp):
     bits = [(band >> k) & 1 for k in range(3)]
-    lines = [f"* tank run, band {band}, VTUNE {vtune} V, filter mode",
+    lines = [f"* tank run, band {band}, VCP {vcp:.4f} V, filter mode",
              f"Vdd vdd 0 {vdd}",
              f"Vddv vddv 0 {vdd}",
              f"Vddb vddb 0 {vdd}",
              f"Vddq vddq 0 {vdd}",
              "Iref vdd iref 100u",
              sr.VBN_REPLICA,
-             f"Vtune vtune 0 {vtune}",
+             f"Vvcp vcp 0 {vcp:.6f}",
+             "Xlf vcp vtune 0 lf",
              *[f"Vb{k} b{k} 0 {bits[k] * vdd}" for k in range(3)],
              f"Vten ten 0 {vdd}",
              KICK,
@@ -292,9 +353,12 @@ def crossings(t, v, level, rising=True):
     return ms.crossings(t, v, level, "rise" if rising else "fall")
 
 
-def measure(folder, vdd, fin=FIN, t0=None):
+def measure(folder, vdd, fin=FIN, t0=None, shift=0.0):
+    """Figures of a run's wave.txt; shift: the time at which a second part started."""
     names = [f"v({o})" for o in OUTS] + ["v(ckq_p)", "v(ckq_n)", "i(vddq)"]
-    return analyse(sr.read_wrdata(Path(folder) / "wave.txt", names), vdd, fin, t0)
+    d = sr.read_wrdata(Path(folder) / "wave.txt", names)
+    d["time"] = d["time"] + shift
+    return analyse(d, vdd, fin, t0)
 
 
 def analyse(d, vdd, fin=FIN, t0=None):
@@ -362,52 +426,48 @@ def summarize(results):
     return out
 
 
-def fundamental(t, v, freq, t_from, t_to, harmonics=3):
-    """Amplitudes of v at freq and its harmonics, over the whole periods of freq that fit in [t_from, t_to]."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ms.MeasureError("waveform not finite or of unequal length")
-    if not (freq > 0 and np.isfinite(freq)):
-        raise ms.MeasureError(f"frequency {freq} is not positive")
-    cycles = int(np.floor((t_to - t_from) * freq + 1e-9))
-    t_end = t_from + cycles / freq
-    if cycles < 2 or t_from < t[0] or t_end > t[-1] * (1 + 1e-12):
-        raise ms.MeasureError("fewer than two whole periods of the waveform in the window")
-    grid = np.linspace(t_from, t_end, 64 * harmonics * cycles + 1)
-    vg = np.interp(grid, t, v)
-    span = t_end - t_from
-    return [float(2.0 / span * abs(np.trapezoid(vg * np.exp(-2j * np.pi * k * freq * grid), grid)))
-            for k in range(1, harmonics + 1)]
-
-
-def tank_figures(d, t_to, window=TANK_WINDOW):
-    """Frequency, fundamental a side, harmonics, common mode and amplitude drift of the tank over a window."""
-    t = d["time"]
-    t_from = t_to - window
-    diff = d["v(outp)"] - d["v(outn)"]
-    freq = ms.frequency(t, diff, 0.0, t_from=t_from)
-    side = {s: fundamental(t, d[f"v(out{s})"], freq, t_from, t_to) for s in "pn"}
-    first = fundamental(t, diff, freq, t_from, t_from + window / 2, 1)[0]
-    second = fundamental(t, diff, freq, t_from + window / 2, t_to, 1)[0]
-    w = (t >= t_from) & (t <= t_to)
-    cm = float(np.trapezoid(((d["v(outp)"] + d["v(outn)"]) / 2)[w], t[w]) / (t[w][-1] - t[w][0]))
-    return dict(freq=freq, amp_p=side["p"][0], amp_n=side["n"][0], amp=(side["p"][0] + side["n"][0]) / 2,
-                h2_dbc=20 * np.log10(max(side[s][1] / side[s][0] for s in "pn")),
-                h3_dbc=20 * np.log10(max(side[s][2] / side[s][0] for s in "pn")),
-                cm=cm, drift_pct=100.0 * (second - first) / first)
-
-
 # ---------------------------------------------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------------------------------------------
-def sample_job(vdd, seed, group, scale, freq=FIN, amplitude=None, vth_only=False, probe=False):
-    """A deck for one run: the corner's header under signoff, a mismatch sample with a seed, else nominal."""
+def sample(seed, group, scale=1.0, vth_only=False, tag=None):
+    """Header, netlist and folder of one sample: the corner's header under signoff, a mismatch sample with a
+    seed, else nominal."""
     header = mismatch_header(seed, vth_only) if seed and not sr.under_signoff() else sr.header_text()
     netlist, kept, off = keep_mismatch(bench_netlist(), group)
-    tag = f"{group}{'_vth' if vth_only else ''}_x{scale:g}_s{seed}" if seed else "nominal"
-    text = assemble("quad bench", header, netlist, body(vdd, freq, scale, amplitude, probe))
-    return (text, sr.run_dir("quad") / tag, "run", ["done_flag"]), (kept, off)
+    tag = tag or (f"{group}{'_vth' if vth_only else ''}_x{scale:g}_s{seed}" if seed else "nominal")
+    return dict(header=header, netlist=netlist, folder=sr.run_dir("quad") / tag, kept=kept, off=off,
+                probes=mismatch_probes(netlist))
+
+
+def sample_job(vdd, drive, seed, group, scale, freq=FIN, probe=False):
+    """One run from the operating point to the window's end, for the probe."""
+    s = sample(seed, group, scale)
+    text = assemble("quad bench", s["header"], s["netlist"], body(vdd, drive, freq, scale, probe))
+    return (text, s["folder"], "run", ["done_flag"]), (s["kept"], s["off"])
+
+
+def settle_job(vdd, drive, s, scale, freq):
+    lines = circuit(vdd, drive, freq, scale) + settle_control(freq, restart_time(freq), s["probes"])
+    text = assemble("quad bench, settling part", s["header"], s["netlist"], "\n".join(lines))
+    return text, s["folder"] / "settle", "run", ["done_flag"] + [f"mm_{k}" for k in range(len(s["probes"]))]
+
+
+def window_job(vdd, drive, s, scale, freq):
+    t_restart = restart_time(freq)
+    lines = (circuit(vdd, drive, freq, scale, 360.0 * ((t_restart * freq) % 1.0))
+             + restart_lines(s["folder"] / "settle" / "settle.raw") + window_control(freq, t_restart, s["probes"]))
+    text = assemble("quad bench, window", s["header"], s["netlist"], "\n".join(lines))
+    return text, s["folder"] / "window", "run", ["done_flag"] + [f"mm_{k}" for k in range(len(s["probes"]))]
+
+
+def run_two_part(vdd, drive, samples, scale, freq=FIN):
+    """Both parts of every sample, the settling parts first; the figures of each window."""
+    first = sr.run_many([settle_job(vdd, drive, s, scale, freq) for s in samples])
+    second = sr.run_many([window_job(vdd, drive, s, scale, freq) for s in samples])
+    for s, a, b in zip(samples, first, second):
+        if not same_mismatch(a, b, len(s["probes"])):
+            raise sr.SimError(f"the two parts in {s['folder']} drew different mismatch")
+    return [measure(s["folder"] / "window", vdd, freq, shift=restart_time(freq)) for s in samples]
 
 
 def print_one(m):
@@ -425,14 +485,14 @@ def print_one(m):
     print(f"p_quadgen_mw = {m['p_mw']:.3f}")
 
 
-def run_samples(vdd, samples, group, scale, vth_only=False):
+def run_samples(vdd, drive, samples, group, scale, vth_only=False):
     seeds = [None] if sr.under_signoff() or samples == 0 else list(range(1, samples + 1))
-    jobs = [sample_job(vdd, seed, group, scale, vth_only=vth_only) for seed in seeds]
-    kept, off = jobs[0][1]
+    parts = [sample(seed, group, scale, vth_only) for seed in seeds]
     print(f"# mismatch: {'header' if sr.under_signoff() else ('off' if seeds == [None] else group)}, "
-          f"{kept} devices kept, {off} switched off")
-    sr.run_many([job for job, _ in jobs])
-    results = [measure(job[1], vdd) for job, _ in jobs]
+          f"{parts[0]['kept']} devices kept, {parts[0]['off']} switched off")
+    start = sr.children_cpu()
+    results = run_two_part(vdd, drive, parts, scale)
+    print(f"quad_core_s = {(sr.children_cpu() - start) / len(parts):.1f}")
     if len(results) == 1:
         print_one(results[0])
         return
@@ -455,38 +515,30 @@ def run_samples(vdd, samples, group, scale, vth_only=False):
     print(f"p_quadgen_mw = {np.mean([m['p_mw'] for m in results]):.3f}")
 
 
-def run_tank(vdd):
-    name = sr.corner()["name"]
-    if name not in LANDING:
-        raise sr.SimError(f"no landing recorded for corner {name!r}")
-    band, vtune = LANDING[name]
+def run_tank(vdd, drive):
     folder = sr.run_dir("quad") / "tank"
-    text = sr.deck(tank_body(vdd, band, vtune), title="quad bench, tank run",
-                   cells=["vco", "coil", "cmlbuf", "quadgen"])
+    text = tank.without_mismatch(sr.deck(tank_body(vdd, drive["band"], drive["vcp"]), title="quad bench, tank run",
+                                         cells=["vco", "coil", "lf", "cmlbuf", "quadgen"]))
     sr.run(text, folder, "run", ["done_flag"])
     names = ["v(outp)", "v(outn)"] + [f"v({o})" for o in OUTS] + ["v(ckq_p)", "v(ckq_n)", "i(vddq)"]
     d = sr.read_wrdata(folder / "wave.txt", names)
-    tank = tank_figures(d, TANK_STOP)
-    if abs(tank["drift_pct"]) > TANK_DRIFT_PCT:
-        raise sr.SimError(f"tank amplitude still moves {tank['drift_pct']:.2f} % between the last two "
+    real_tank = tank.tank_figures(d, TANK_STOP, TANK_WINDOW)
+    if abs(real_tank["drift_pct"]) > TANK_DRIFT_PCT:
+        raise sr.SimError(f"tank amplitude still moves {real_tank['drift_pct']:.2f} % between the last two "
                           f"{TANK_WINDOW / 2 * 1e9:.0f} ns windows")
-    real = analyse(d, vdd, tank["freq"], TANK_STOP - (COUNT + 1) * 2 / tank["freq"])
+    real = analyse(d, vdd, real_tank["freq"], TANK_STOP - (COUNT + 1) * 2 / real_tank["freq"])
 
-    job, _ = sample_job(vdd, None, "both", 1.0, tank["freq"], tank["amp"])
-    model_folder = sr.run_dir("quad") / "tank_model"
-    sr.run(job[0], model_folder, "run", ["done_flag"])
-    model = measure(model_folder, vdd, tank["freq"])
+    model = run_two_part(vdd, dict(drive, amp=real_tank["amp"]), [sample(None, "both", tag="tank_model")], 1.0,
+                         real_tank["freq"])[0]
 
-    print(f"# landing: band {band}, VTUNE {vtune} V, filter mode")
-    print(f"tank_freq_ghz = {tank['freq'] / 1e9:.5f}")
-    print(f"tank_amp_v = {tank['amp']:.4f}")
-    print(f"tank_amp_p_v = {tank['amp_p']:.4f}")
-    print(f"tank_amp_n_v = {tank['amp_n']:.4f}")
-    print(f"tank_h2_dbc = {tank['h2_dbc']:.1f}")
-    print(f"tank_h3_dbc = {tank['h3_dbc']:.1f}")
-    print(f"tank_cm_v = {tank['cm']:.4f}")
-    print(f"tank_drift_pct = {tank['drift_pct']:.3f}")
-    print(f"drive_r_ohm = {TANK[name][1]}")
+    print(f"tank_freq_ghz = {real_tank['freq'] / 1e9:.5f}")
+    print(f"tank_amp_v = {real_tank['amp']:.4f}")
+    print(f"tank_amp_p_v = {real_tank['amp_p']:.4f}")
+    print(f"tank_amp_n_v = {real_tank['amp_n']:.4f}")
+    print(f"tank_h2_dbc = {real_tank['h2_dbc']:.1f}")
+    print(f"tank_h3_dbc = {real_tank['h3_dbc']:.1f}")
+    print(f"tank_cm_v = {real_tank['cm']:.4f}")
+    print(f"tank_drift_pct = {real_tank['drift_pct']:.3f}")
     print("# figure                 tank      sine through R")
     rows = [("quad_err_deg", real["quad_err"], model["quad_err"]),
             ("duty_min_pct", min(real["duty"].values()), min(model["duty"].values())),
@@ -514,7 +566,7 @@ def main(argv=None):
     parser.add_argument("--probe", action="store_true",
                         help="nominal run with quadgen's latch and preamplifier levels printed (stand-alone)")
     parser.add_argument("--drive", nargs=2, type=float, metavar=("AMPLITUDE", "OHM"),
-                        help="tank drive a side for a corner without one in TANK (stand-alone, not --tank)")
+                        help="this drive a side in place of the measured one (stand-alone, not --tank)")
     args = parser.parse_args(argv)
     global QUADGEN, BIAS_VBN
     QUADGEN = None
@@ -523,11 +575,8 @@ def main(argv=None):
     if args.drive:
         if sr.under_signoff() or args.tank:
             raise sr.SimError("--drive is for stand-alone runs without --tank")
-        if sr.corner()["name"] in TANK:
-            raise sr.SimError(f"corner {sr.corner()['name']} has its drive in TANK already")
         if args.drive[0] <= 0 or args.drive[1] <= 0:
             raise sr.SimError("--drive takes a positive amplitude and resistance")
-        TANK[sr.corner()["name"]] = tuple(args.drive)
     if args.quadgen:
         if sr.under_signoff() or args.tank:
             raise sr.SimError("--quadgen is for stand-alone runs without --tank")
@@ -544,22 +593,26 @@ def main(argv=None):
         for cell in ("cmlbuf", "quadgen"):
             if not (sr.ROOT / "spice" / f"{cell}.sp").exists():
                 raise sr.SimError(f"missing spice/{cell}.sp")
+    start = sr.children_cpu()
+    if args.drive:
+        drive = tank.Drive(amp=args.drive[0], res=args.drive[1])
+        print("# drive given on the command line")
+    else:
+        drive = tank.drive()
+        tank.print_drive(drive)
+    print(f"drive_core_s = {sr.children_cpu() - start:.1f}")
     if args.tank:
-        run_tank(vdd)
+        run_tank(vdd, drive)
         return 0
 
-    name = sr.corner()["name"]
-    if name not in TANK:
-        raise sr.SimError(f"no tank drive recorded for corner {name!r}")
-    amp, res = TANK[name]
     print(f"# quadgen: {sr.netlist_kind('quadgen')} netlist{' from ' + QUADGEN if QUADGEN else ''}, cmlbuf: schematic")
     print(f"# VBN: {'the bias block' if BIAS_VBN else 'unit tail held at 100 uA'}")
-    print(f"drive_amp_v = {amp * args.scale:.4f}")
-    print(f"drive_r_ohm = {res}")
+    if args.scale != 1.0:
+        print(f"# drive amplitude times {args.scale:g}: {drive['amp'] * args.scale:.4f} V")
     if args.probe:
-        run_probe(vdd, args.scale)
+        run_probe(vdd, drive, args.scale)
         return 0
-    run_samples(vdd, args.samples, args.group, args.scale, args.vth_only)
+    run_samples(vdd, drive, args.samples, args.group, args.scale, args.vth_only)
     return 0
 
 

@@ -10,6 +10,7 @@ import spicerun as sr
 from measure import MeasureError
 
 VDD = 1.2
+DRIVE = {"amp": 0.1731, "res": 87.7}
 COLS = ["v(ip)", "v(qp)", "v(in)", "v(qn)", "v(ckq_p)", "v(ckq_n)", "i(vddq)"]
 
 
@@ -140,11 +141,11 @@ def test_the_bias_block_sets_vbn_by_default(monkeypatch):
     # the bias block's devices lose their mismatch in a quadgen study
     _, kept, off = quad.keep_mismatch(text, "both")
     assert (kept, off) == (71, off) and off > 0
-    body = quad.body(1.2)
+    body = quad.body(1.2, DRIVE)
     assert "Xbias vdd 0 irefc irefv vbn vmidb bias" in body and "Ibn vdd nrep" not in body
     monkeypatch.setattr(quad, "BIAS_VBN", False)
     assert ".subckt bias " not in quad.bench_netlist()
-    assert "Ibn vdd nrep dc 100u" in quad.body(1.2)
+    assert "Ibn vdd nrep dc 100u" in quad.body(1.2, DRIVE)
 
 
 def test_a_signoff_netlist_without_the_bias_cell_fails(monkeypatch, tmp_path):
@@ -178,82 +179,16 @@ def test_mismatch_header_takes_the_corner_and_seed(monkeypatch):
 
 
 # ---------------------------------------------------------------- tank drive
-def test_tank_drive_at_a_corner_and_without_one(monkeypatch):
-    monkeypatch.setenv("CORNER", "ss")
-    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    amp, res = quad.TANK["ss"]
-    lines = quad.tank_drive(1.14, 3.875e9, scale=2.0)
-    assert lines[0] == f"Vtp tp 0 sin(1.14 {2 * amp:.5f} 3875000000.0 0 0 0)"
-    assert lines[1].endswith(" 0 0 180)")
-    assert lines[2:] == [f"Rtp tp outp {res}", f"Rtn tn outn {res}"]
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
-    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
-    assert quad.tank_drive(1.14, 3.875e9)[2] == f"Rtp tp outp {quad.TANK['ss_cold'][1]}"
-    monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot_low")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
-    monkeypatch.setenv("SIGNOFF_TEMP", "105")
-    with pytest.raises(sr.SimError):
-        quad.tank_drive(1.14, 3.875e9)
+def test_tank_drive_lines():
+    lines = quad.tank_drive(1.14, 3.875e9, 0.1731, 87.7432, scale=2.0)
+    assert lines[0] == "Vtp tp 0 sin(1.14 0.34620 3875000000.0 0 0 0)"
+    assert lines[1] == "Vtn tn 0 sin(1.14 0.34620 3875000000.0 0 0 180)"
+    assert lines[2:] == ["Rtp tp outp 87.74", "Rtn tn outn 87.74"]
 
 
-def test_fundamental_of_known_sines(wave):
-    w = wave("sine", ["v(outp)", "v(outn)"])
-    t = w["time"]
-    f = mc.SINE_F
-    # whole periods of f between 2 and 22 ns; linear interpolation of 40 samples a cycle reads 0.2 % low
-    a = quad.fundamental(t, w["v(outp)"], f, 2 / f, 22 / f)
-    assert a == pytest.approx([mc.SINE_A, 0, 0], abs=3e-3 * mc.SINE_A)
-    b = quad.fundamental(t, w["v(outn)"], mc.SINE_F2, 2 / f, 22 / f)
-    assert b == pytest.approx([mc.SINE_A2, 0, 0], abs=3e-3 * mc.SINE_A)
-    # outp seen from half its frequency is all second harmonic
-    c = quad.fundamental(t, w["v(outp)"], mc.SINE_F2, 2 / f, 22 / f)
-    assert c == pytest.approx([0, mc.SINE_A, 0], abs=3e-3 * mc.SINE_A)
-
-
-def test_fundamental_needs_whole_periods_inside_the_waveform(wave):
-    w = wave("sine", ["v(outp)"])
-    t, f = w["time"], mc.SINE_F
-    with pytest.raises(MeasureError):
-        quad.fundamental(t, w["v(outp)"], f, 2 / f, 3.5 / f)
-    with pytest.raises(MeasureError):
-        quad.fundamental(t, w["v(outp)"], f, 10 / f, 40 / f)
-    with pytest.raises(MeasureError):
-        quad.fundamental(t, w["v(outp)"], 0.0, 2 / f, 22 / f)
-    bad = w["v(outp)"].copy()
-    bad[100] = np.nan
-    with pytest.raises(MeasureError):
-        quad.fundamental(t, bad, f, 2 / f, 22 / f)
-
-
-def test_tank_figures(wave):
-    d = wave("quad_tank", ["v(outp)", "v(outn)"])
-    f = mc.QUAD_TANK_F
-    r = quad.tank_figures(d, 29 / f, 20 / f)
-    g = 1 + mc.QUAD_TANK_GROWTH / 2                      # mean growth over the window
-    ap, an = mc.QUAD_TANK_AMP
-    assert r["freq"] == pytest.approx(f, rel=1e-5)
-    assert r["amp_p"] == pytest.approx(ap * g, rel=2e-3)
-    assert r["amp_n"] == pytest.approx(an * g, rel=2e-3)
-    assert r["amp"] == pytest.approx((ap + an) / 2 * g, rel=2e-3)
-    # the smaller side has the larger harmonics
-    assert r["h2_dbc"] == pytest.approx(20 * np.log10(mc.QUAD_TANK_H2 / (an * g)), abs=0.1)
-    assert r["h3_dbc"] == pytest.approx(20 * np.log10(mc.QUAD_TANK_H3 / an), abs=0.1)
-    assert r["cm"] == pytest.approx(mc.QUAD_TANK_CM, abs=2e-4)
-    assert r["drift_pct"] == pytest.approx(100 * mc.QUAD_TANK_GROWTH, abs=0.02)
-
-
-def test_tank_figures_of_a_short_or_garbled_run_fail(wave):
-    d = wave("quad_tank", ["v(outp)", "v(outn)"])
-    f = mc.QUAD_TANK_F
-    with pytest.raises(MeasureError):
-        quad.tank_figures(d, 40 / f, 20 / f)
-    bad = dict(d)
-    bad["v(outn)"] = d["v(outn)"].copy()
-    bad["v(outn)"][700] = np.inf
-    with pytest.raises(MeasureError):
-        quad.tank_figures(bad, 29 / f, 20 / f)
+def test_the_body_takes_the_drive_it_is_given():
+    text = quad.body(1.14, {"amp": 0.16, "res": 90.9})
+    assert "Vtp tp 0 sin(1.14 0.16000 3875000000.0 0 0 0)" in text and "Rtn tn outn 90.90" in text
 
 
 def test_probe_takes_the_operating_point_before_the_transient():
