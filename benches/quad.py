@@ -598,7 +598,8 @@ def main(argv=None):
         drive = tank.Drive(amp=args.drive[0], res=args.drive[1])
         print("# drive given on the command line")
     else:
-        drive = tank.drive()
+        drive, source = tank.shared_drive()
+        print(f"# drive: {source}")
         tank.print_drive(drive)
     print(f"drive_core_s = {sr.children_cpu() - start:.1f}")
     if args.tank:

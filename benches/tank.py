@@ -1,6 +1,10 @@
 # ======================================================================================================================
 # tank.py  The tank's drive and bands at the run's point
 # ======================================================================================================================
+import fcntl
+import hashlib
+import json
+import os
 import re
 import sys
 from pathlib import Path
@@ -235,6 +239,102 @@ def print_drive(d):
     print(f"tank_freq_ghz = {d['freq'] / 1e9:.5f}")
     print(f"drive_amp_v = {d['amp']:.4f}")
     print(f"drive_r_ohm = {d['res']:.2f}")
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Drive shared by the bench runs of one signoff run
+# ---------------------------------------------------------------------------------------------------------------
+# The drive is nominal, so the samples and bench runs at one point share it: the first run measures it under
+# a file lock and the others wait and read it. The file lies in the signoff run's own folder, which signoff
+# empties when a run starts, and its key holds the point and a hash of all the drive is made from.
+SHARED_FILE = "tank_drive.json"
+SHARED_CODE = ("tank.py", "vco.py", "spicerun.py")
+INTEGERS = ("band", "runs")
+FIGURES = ("vcp", "vtune", "freq", "amp", "amp_p", "amp_n", "res", "offset")
+
+
+def shared_folder():
+    """The signoff run's folder (build/signoff/NAME) holding $SIGNOFF_DIR, or None outside it."""
+    if not (sr.under_signoff() and os.environ.get("SIGNOFF_DIR")):
+        return None
+    base = (sr.ROOT / "build" / "signoff").resolve()
+    here = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    if base not in here.parents:
+        return None
+    return base / here.relative_to(base).parts[0]
+
+
+def cell_blocks(text, cells):
+    """The .subckt blocks of the named cells, in the order named."""
+    blocks = []
+    for c in cells:
+        m = re.search(rf"(?ims)^\.subckt\s+{c}\s.*?^\.ends\b", text)
+        if not m:
+            raise sr.SimError(f"the netlist holds no cell {c}")
+        blocks.append(m.group(0))
+    return blocks
+
+
+def drive_key():
+    """The point and a hash of the header (seed left out), the cells of the drive and the benches' code."""
+    header = re.sub(r"(?i)\bseed\s*=\s*\S+", "", sr.header_text())
+    digest = hashlib.sha256(header.encode())
+    for block in cell_blocks(sr.netlist_text(vco.CELLS), vco.CELLS):
+        digest.update(block.encode())
+    for name in SHARED_CODE:
+        digest.update((Path(__file__).resolve().parent / name).read_bytes())
+    return f"{sr.corner()['point']} {digest.hexdigest()[:20]}"
+
+
+def read_shared(path):
+    """{key: Drive} of the shared file; an unreadable or incomplete file is an error, never a fresh start."""
+    path = Path(path)
+    if not path.exists():
+        return {}
+    try:
+        table = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as e:
+        raise sr.SimError(f"shared drive file {path} does not parse: {e}")
+    if not isinstance(table, dict):
+        raise sr.SimError(f"shared drive file {path} holds no table of drives")
+    out = {}
+    for key, entry in table.items():
+        if not (isinstance(entry, dict) and set(entry) == set(INTEGERS + FIGURES)):
+            raise sr.SimError(f"shared drive file {path}: entry {key!r} lacks a field or has a stray one")
+        good = (all(type(entry[k]) is int for k in INTEGERS)
+                and all(isinstance(entry[k], (int, float)) and np.isfinite(entry[k]) for k in FIGURES)
+                and entry["amp"] > 0 and entry["res"] > 0 and entry["freq"] > 0)
+        if not good:
+            raise sr.SimError(f"shared drive file {path}: entry {key!r} holds a value out of range")
+        out[key] = Drive(entry)
+    return out
+
+
+def write_shared(path, table):
+    path = Path(path)
+    scratch = path.with_name(path.name + ".new")
+    scratch.write_text(json.dumps({k: {f: v for f, v in d.items()} for k, d in table.items()}, indent=1) + "\n")
+    os.replace(scratch, path)
+
+
+def shared_drive():
+    """The drive at this point and where it came from: measured here, or read from the signoff run's file."""
+    folder = shared_folder()
+    if folder is None:
+        return drive(), "measured at this point"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / SHARED_FILE
+    key = drive_key()
+    with open(folder / (SHARED_FILE + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        table = read_shared(path)
+        if key in table:
+            return table[key], f"read from {path} ({key})"
+        d = drive()
+        clean = Drive({k: int(d[k]) for k in INTEGERS}, **{k: float(d[k]) for k in FIGURES})
+        table[key] = clean
+        write_shared(path, table)
+        return clean, f"measured at this point, written to {path} ({key})"
 
 
 # ---------------------------------------------------------------------------------------------------------------

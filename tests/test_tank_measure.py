@@ -253,3 +253,92 @@ def test_tank_figures_of_a_short_or_garbled_run_fail(wave):
     bad["v(outn)"][700] = np.inf
     with pytest.raises(MeasureError):
         tank.tank_figures(bad, 29 / f, 20 / f)
+
+
+# ---------------------------------------------------------------- drive shared in a signoff run
+KNOWN = dict(band=2, runs=1, vcp=0.62, vtune=0.625, freq=3.876e9, amp=0.1731, amp_p=0.1720, amp_n=0.1742,
+             res=87.74, offset=4e6)
+
+
+@pytest.fixture
+def in_signoff_run(monkeypatch, tmp_path):
+    """A signoff run's folder under a made-up project root, with a sample's header and the drive's cells."""
+    cells = sr.netlist_text(["vco", "coil", "lf", "cmlbuf", "quadgen"])
+    monkeypatch.setattr(sr, "ROOT", tmp_path)
+    run = tmp_path / "build" / "signoff" / "baztailpll.sim.quad"
+    sample = run / "spec" / "quad" / "ss_s3"
+    sample.mkdir(parents=True)
+    header = tmp_path / "header.sp"
+    header.write_text(".lib models mos_ss_mismatch\n.option seed=3\n.temp 27\n")
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(cells)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(sample))
+    calls = []
+    monkeypatch.setattr(tank, "drive", lambda: calls.append(1) or tank.Drive(KNOWN))
+    return run, header, netlist, calls
+
+
+def test_shared_folder_is_the_signoff_runs_own(in_signoff_run, monkeypatch, tmp_path):
+    run = in_signoff_run[0]
+    assert tank.shared_folder() == run.resolve()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "elsewhere"))
+    assert tank.shared_folder() is None
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    monkeypatch.setenv("SIGNOFF_DIR", str(run / "spec"))
+    assert tank.shared_folder() is None
+
+
+def test_the_first_run_measures_and_the_next_reads(in_signoff_run, monkeypatch):
+    run, header, _, calls = in_signoff_run
+    d, source = tank.shared_drive()
+    assert d == KNOWN and len(calls) == 1 and source.startswith("measured")
+    # the next sample differs in its seed alone
+    header.write_text(".lib models mos_ss_mismatch\n.option seed=4\n.temp 27\n")
+    again, source = tank.shared_drive()
+    assert again == KNOWN and len(calls) == 1 and source.startswith("read from")
+    assert type(again["band"]) is int and again["amp"] == pytest.approx(0.1731, abs=0)
+    assert set(tank.read_shared(run / tank.SHARED_FILE)) == {tank.drive_key()}
+
+
+def test_another_point_or_netlist_measures_again(in_signoff_run, monkeypatch):
+    run, header, netlist, calls = in_signoff_run
+    first = tank.drive_key()
+    tank.shared_drive()
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert tank.drive_key() != first and tank.drive_key().startswith("ss_-40C_1.14V ")
+    tank.shared_drive()
+    assert len(calls) == 2
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    header.write_text(".lib models mos_ss_mismatch\n.option seed=3\n.temp 28\n")
+    assert tank.drive_key() != first
+    header.write_text(".lib models mos_ss_mismatch\n.option seed=3\n.temp 27\n")
+    assert tank.drive_key() == first
+    netlist.write_text(netlist.read_text().replace(".subckt lf ", ".subckt lf  ", 1))
+    assert tank.drive_key() != first
+    # quadgen is no part of the drive
+    netlist.write_text(netlist.read_text().replace(".subckt lf  ", ".subckt lf ", 1) + "* quadgen moved\n")
+    assert tank.drive_key() == first
+    assert len(tank.read_shared(run / tank.SHARED_FILE)) == 2
+
+
+@pytest.mark.parametrize("text", ["{not json", "[1, 2]", '{"k": {"band": 2}}',
+                                  '{"k": ' + str(dict(KNOWN, amp=float("nan"))).replace("'", '"') + "}",
+                                  '{"k": ' + str(dict(KNOWN, band=2.5)).replace("'", '"') + "}",
+                                  '{"k": ' + str(dict(KNOWN, res=-87.7)).replace("'", '"') + "}"])
+def test_a_garbled_shared_file_fails_and_is_not_used(in_signoff_run, text):
+    run, _, _, calls = in_signoff_run
+    (run / tank.SHARED_FILE).write_text(text)
+    with pytest.raises(sr.SimError, match="shared drive file"):
+        tank.shared_drive()
+    assert calls == []
+
+
+def test_stand_alone_measures_at_the_point(at_ss, monkeypatch):
+    monkeypatch.setattr(tank, "drive", lambda: tank.Drive(KNOWN))
+    d, source = tank.shared_drive()
+    assert d == KNOWN and source == "measured at this point"
