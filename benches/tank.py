@@ -276,8 +276,11 @@ def cell_blocks(text, cells):
 
 
 def drive_key():
-    """The point and a hash of the header (seed left out), the cells of the drive and the benches' code."""
-    header = re.sub(r"(?i)\bseed\s*=\s*\S+", "", sr.header_text())
+    """The point and a hash of the header, the cells of the drive and the benches' code. The header's comment
+    lines and seed are left out, because they name the mismatch sample, which the nominal drive does not see."""
+    lines = [" ".join(re.sub(r"(?i)\bseed\s*=\s*\S+", "", ln).split()) for ln in sr.header_text().splitlines()
+             if not ln.lstrip().startswith("*")]
+    header = "\n".join(lines)
     digest = hashlib.sha256(header.encode())
     for block in cell_blocks(sr.netlist_text(vco.CELLS), vco.CELLS):
         digest.update(block.encode())

@@ -297,8 +297,8 @@ def test_the_first_run_measures_and_the_next_reads(in_signoff_run, monkeypatch):
     run, header, _, calls = in_signoff_run
     d, source = tank.shared_drive()
     assert d == KNOWN and len(calls) == 1 and source.startswith("measured")
-    # the next sample differs in its seed alone
-    header.write_text(".lib models mos_ss_mismatch\n.option seed=4\n.temp 27\n")
+    # the next sample differs in its title and seed, as signoff writes them
+    header.write_text("* ss sample 4\n.lib models mos_ss_mismatch\n.option seed=4 \n.temp 27\n")
     again, source = tank.shared_drive()
     assert again == KNOWN and len(calls) == 1 and source.startswith("read from")
     assert type(again["band"]) is int and again["amp"] == pytest.approx(0.1731, abs=0)
