@@ -201,3 +201,87 @@ def test_probe_takes_the_operating_point_before_the_transient():
     assert "op" not in quad.control(30e-9, 3.875e9, "v(ip)")
     with pytest.raises(sr.SimError):
         quad.main(["--probe", "--samples", "2"])
+
+
+# ---------------------------------------------------------------- two-part run
+def write_raw(path, names, rows):
+    """A real binary rawfile of one transient, as ngspice writes it."""
+    kinds = ["time"] + ["current" if n.startswith("i(") else "voltage" for n in names]
+    variables = "".join(f"\t{i}\t{n}\t{k}\n" for i, (n, k) in enumerate(zip(["time"] + names, kinds)))
+    head = (f"Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: {len(names) + 1}\n"
+            f"No. Points: {len(rows)}\nVariables:\n{variables}Binary:\n")
+    path.write_bytes(head.encode() + np.asarray(rows, dtype="<f8").tobytes())
+
+
+def test_restart_lies_on_the_window_grid_ahead_of_the_window():
+    f = quad.FIN
+    step = quad.fine_step(f)
+    t = quad.restart_time(f)
+    assert step == pytest.approx(1 / (f * quad.STEPS), rel=1e-4)
+    assert t / step == pytest.approx(round(t / step), abs=1e-6)
+    assert t == pytest.approx((quad.SETTLE - quad.LEAD) * 2 / f, abs=step / 2)
+    assert quad.SETTLE * 2 / f - t == pytest.approx(quad.LEAD * 2 / f, abs=step)
+
+
+def test_restart_sets_every_circuit_node_at_the_last_point(tmp_path):
+    names = ["v(ip)", "v(xquad.mp)", "v(n.xquad.xm1.nsg13_lv_nmos#gp)", "i(vdd)"]
+    write_raw(tmp_path / "settle.raw", names, [[0.0, 0.1, 0.2, 0.3, 1e-3], [1e-12, 1.05, 0.61, 0.33, 2e-3]])
+    text = "\n".join(quad.restart_lines(tmp_path / "settle.raw"))
+    assert text == ".ic v(ip)=1.05 v(xquad.mp)=0.61"
+    write_raw(tmp_path / "currents.raw", ["i(vdd)"], [[0.0, 1e-3], [1e-12, 2e-3]])
+    with pytest.raises(sr.SimError, match="no node voltages"):
+        quad.restart_lines(tmp_path / "currents.raw")
+    with pytest.raises(sr.SimError):
+        quad.restart_lines(tmp_path / "nothing.raw")
+
+
+def test_window_starts_the_sines_where_the_settling_part_left_them(tmp_path):
+    f = quad.FIN
+    folder = tmp_path / "s1"
+    (folder / "settle").mkdir(parents=True)
+    write_raw(folder / "settle" / "settle.raw", ["v(outp)"], [[0.0, 1.1], [1e-12, 1.2]])
+    s = dict(header="* header", netlist="* cells", folder=folder, probes=["@n.xbufq.xm1.nsg13_lv_nmos[delvto]"])
+    text = quad.window_job(1.14, DRIVE, s, 1.0, f)[0]
+    lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.strip()}
+    t = quad.restart_time(f)
+    phase_p = float(lines["Vtp"].rstrip(")").split()[-1])
+    phase_n = float(lines["Vtn"].rstrip(")").split()[-1])
+    assert np.sin(np.radians(phase_p)) == pytest.approx(np.sin(2 * np.pi * f * t), abs=1e-7)
+    assert np.cos(np.radians(phase_p)) == pytest.approx(np.cos(2 * np.pi * f * t), abs=1e-7)
+    assert phase_n - phase_p == pytest.approx(180.0, abs=1e-9)
+    assert lines[".ic"] == ".ic v(outp)=1.2"
+    tran = lines[".tran"].split()
+    assert float(tran[2]) == pytest.approx(quad.run_end(f) - t, rel=1e-9) and tran[3] == "0"
+
+
+def test_measure_of_a_window_takes_its_start(tmp_path, case):
+    # the window of quad_b from 43 output periods on, its time counted from there
+    t_restart = (quad.SETTLE - quad.LEAD) * 2 / quad.FIN
+    lines = case("quad_b").read_text().splitlines()
+    kept = [" ".join([f"{float(ln.split()[0]) - t_restart:.15e}"] + ln.split()[1:])
+            for ln in lines[1:] if ln.strip() and float(ln.split()[0]) >= t_restart]
+    (tmp_path / "wave.txt").write_text("\n".join([lines[0]] + kept) + "\n")
+    whole = quad.analyse(sr.read_wrdata(case("quad_b"), COLS), VDD)
+    window = quad.measure(tmp_path, VDD, shift=t_restart)
+    assert window["quad_err"] == pytest.approx(whole["quad_err"], abs=1e-6)
+    assert window["duty"] == pytest.approx(whole["duty"], abs=1e-6)
+    with pytest.raises(sr.SimError):
+        quad.measure(tmp_path, VDD)                         # the window alone holds no edge after 45 periods
+
+
+def test_mismatch_probes_and_their_comparison():
+    netlist = "\n".join([".subckt cmlbuf a b", "XM1 d g s b sg13_lv_nmos w=1u l=1u", "XR1 a b rppd w=1u l=1u",
+                         "XM2 d g s b sg13_lv_nmos w=1u l=1u", ".ends",
+                         ".subckt quadgen a b", "XMA d g s b sg13_lv_pmos w=1u l=1u",
+                         "XMZ d g s b sg13_lv_nmos w=1u l=1u", ".ends"])
+    assert quad.mismatch_probes(netlist) == ["@n.xbufq.xm1.nsg13_lv_nmos[delvto]",
+                                             "@n.xbufq.xm2.nsg13_lv_nmos[delvto]",
+                                             "@n.xquad.xma.nsg13_lv_pmos[delvto]",
+                                             "@n.xquad.xmz.nsg13_lv_nmos[delvto]"]
+    with pytest.raises(sr.SimError):
+        quad.mismatch_probes(netlist.replace(".subckt quadgen", ".subckt other"))
+    a = {"mm_0": 2.27e-3, "mm_1": -6.9e-4}
+    assert quad.same_mismatch(a, dict(a), 2)
+    assert not quad.same_mismatch(a, dict(a, mm_1=-6.8e-4), 2)
+    with pytest.raises(KeyError):
+        quad.same_mismatch(a, {"mm_0": 2.27e-3}, 2)
