@@ -167,9 +167,10 @@ def control(tstop, freq, vectors, probe=False):
 # Two-part run
 # ---------------------------------------------------------------------------------------------------------------
 # A coarse settling part ends LEAD output periods ahead of the window, and a second run at STEPS a cycle starts
-# from every circuit node's voltage there (note cml-12)
+# from every circuit node's voltage there (note cml-12). The devices' inner nodes restart from their operating
+# point, so the window needs a lead: with 2 periods sample 15 at ss read 0.105 deg high, with 10 about 0.02.
 SETTLE_STEPS = 50
-LEAD = 2
+LEAD = 10
 
 
 def fine_step(freq):

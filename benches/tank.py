@@ -127,11 +127,22 @@ def ac_table(vdd):
 
 
 def band_fit(points, row):
-    """f(VTUNE) of one band: a cubic through its resonance points."""
-    coef, gain = ms.kvco_fit(points, row, deg=3)
-    if np.any(gain <= 0):
+    """f(VTUNE) of one band through its resonance points, which must rise. A cubic does not serve: at -40 C the
+    varactors turn over between two points and the band is flat above them, so a cubic falls at both ends.
+    The monotone cubic interpolant keeps the points' order."""
+    from scipy.interpolate import PchipInterpolator
+    if np.any(np.diff(np.asarray(row, dtype=float)) <= 0):
         raise ms.MeasureError("a band's resonance does not rise with VTUNE")
-    return coef
+    return PchipInterpolator(np.asarray(points, dtype=float), np.asarray(row, dtype=float))
+
+
+def vtune_at(fit, f_target, lo, hi):
+    """The VTUNE in [lo, hi] at which a band's f(VTUNE) equals f_target."""
+    from scipy.optimize import brentq
+    g = lambda x: float(fit(x)) - f_target
+    if g(lo) * g(hi) > 0:
+        raise ms.MeasureError(f"{f_target:.6e} Hz is outside the band's range over {lo}..{hi} V")
+    return float(brentq(g, lo, hi, xtol=1e-7))
 
 
 def place(points, table, offset, target=CHANNEL):
@@ -142,8 +153,8 @@ def place(points, table, offset, target=CHANNEL):
         raise ms.MeasureError(f"resonance table of shape {table.shape} against {len(points)} VTUNE points")
     vmid = (points[0] + points[-1]) / 2
     fits = [band_fit(points, row) for row in table]
-    band, _ = loop.place_band(lambda b: np.polyval(fits[b], vmid) + offset, target, 0)
-    return band, ms.invert(fits[band], target - offset, points[0], points[-1]), fits
+    band, _ = loop.place_band(lambda b: float(fits[b](vmid)) + offset, target, 0)
+    return band, vtune_at(fits[band], target - offset, points[0], points[-1]), fits
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -200,7 +211,7 @@ def drive():
         vcp = float(np.clip(vtune - slip, points[0], points[-1]))
         figures, w, t_end = preset_runs([(band, FILTER, vcp)], folder)[(band, FILTER, vcp)]
         runs.append((band, vcp, figures["f"]))
-        offset = figures["f"] - np.polyval(fits[band], figures["vtune"])
+        offset = figures["f"] - float(fits[band](figures["vtune"]))
         slip = figures["vtune"] - vcp
         again, _, _ = place(points, table, offset)
         if again == band and abs(figures["f"] - CHANNEL) <= LAND_TOL_HZ:

@@ -91,6 +91,25 @@ def test_place_refuses_a_garbled_or_unreachable_table(at_ss):
         tank.place(points, table + 1e9, 0.0)          # every band far above the channel
 
 
+def test_place_follows_a_band_that_turns_over(at_ss):
+    # the resonance table of ss at -40 C and 1.14 V, band 0: a step between the third and fourth points and
+    # flat above, where a cubic through the five points falls at both ends
+    points = np.linspace(0.25, 0.89, 5)
+    row = np.array([3.769858e9, 3.826561e9, 3.896128e9, 4.012564e9, 4.018923e9])
+    fit = tank.band_fit(points, row)
+    assert [float(fit(v)) for v in points] == pytest.approx(list(row), rel=1e-12)
+    grid = np.linspace(points[0], points[-1], 200)
+    assert np.all(np.diff(fit(grid)) > 0)
+    v = tank.vtune_at(fit, 3.875e9, points[0], points[-1])
+    assert points[1] < v < points[2] and float(fit(v)) == pytest.approx(3.875e9, abs=1.0)
+    with pytest.raises(MeasureError):
+        tank.vtune_at(fit, 4.1e9, points[0], points[-1])
+    flat = row.copy()
+    flat[-1] = flat[-2]
+    with pytest.raises(MeasureError):
+        tank.band_fit(points, flat)
+
+
 def test_drive_moves_the_run_by_the_measured_offset(at_ss, monkeypatch):
     tried = []
     monkeypatch.setattr(tank, "ac_table", lambda vdd: made_up_table(vdd)[:2])

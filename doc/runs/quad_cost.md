@@ -23,8 +23,9 @@ The following table compares the cost of the 20 samples.
 | CI 2026-12-24 03:35, one transient at 200 steps a cycle | 94 | 283 |
 | two-part run (section 1) | 56.2 | 154 to 179 |
 
-Sample 15 was also run alone at 3 runs at once with signoff's header and netlist of that sample (the decks of
-`quad.sample_job` and `quad.run_two_part` on `build/signoff/baztailpll.sim.quad/spec/quad/ss_sample_15`). The
+Sample 15 was also run alone at 3 runs at once, by calling `quad.sample_job` and `quad.run_two_part` from
+Python on signoff's header and netlist of that sample (`build/signoff/baztailpll.sim.quad/spec/quad/ss_sample_15`),
+not by a command of the project. The
 single transient took 275.5 core-s and the two-part run 152.6 core-s under the same load.
 
 ## 3. Figures
@@ -50,9 +51,9 @@ the former table), and the run is made in two parts. Sample 15 separates them as
 
 The two-part run with a lead of 2 output periods reads 0.105 deg (7 %) above the single transient, and a finer
 settling step does not remove this. The error therefore comes from the restart, which the window sees before
-it has decayed. With a lead of 10 periods the difference falls to 0.021 deg. The bench as committed keeps the
-lead of 2 periods, so its quadrature error reads high, and the lead must be raised and the 20 samples run again
-before the cut meets the rule that a row's figures do not move. The duty cycles of sample 15 move by less than
+it has decayed. With a lead of 10 periods the difference falls to 0.021 deg. The bench now restarts 10 output
+periods ahead of the window (benches/quad.py LEAD), and its 20 samples with that lead are in the CI record that
+the README names. The duty cycles of sample 15 move by less than
 0.01 % in every variant.
 
 ## 4. Points off the corners
@@ -70,6 +71,8 @@ The following table gives the results.
 | ss, -40 C, 1.14 V | none | none | none | 23 |
 
 At ff, 105 C and 1.14 V quadgen divides, and the drive was measured in 61 core-s. At ss, -40 C and 1.14 V the
-drive measurement stops with "a band's resonance does not rise with VTUNE" (exit status 2). The small-signal
-resonance does rise at every point, but it flattens at the top of the window (4.013 to 4.019 GHz in band 0),
-and the cubic through the five points then falls there.
+drive measurement stopped with "a band's resonance does not rise with VTUNE" (exit status 2). The small-signal
+resonance does rise at every point, but the varactors turn over between the third and fourth of the five points
+and the band is flat above them (4.013 to 4.019 GHz in band 0), so the cubic through the points fell at both
+ends. A band's f(VTUNE) is now the monotone cubic interpolant of its points (`tank.band_fit`), and the points of
+the pvt rows are in the CI record.
