@@ -75,6 +75,15 @@ class Bench:
         return self.cost
 
 
+LOOP_FIGURES = (
+    Figure("locked", "lock flag up to the end (1 = yes)", 1, digits=".0f"),
+    Figure("lock_err_ps", "lock_err (ps)", high=25, digits=".2f"),
+    Figure("step_err_pct", "step_err (%)", high=20, digits=".2f"),
+    Figure("count_err", "count_err", 0, 0, ".0f"),
+    Figure("correction_mv", "correction (mV)", 0.5, digits=".3f"),
+    Figure("power_mw", "power in lock (mW)", digits=".2f"),
+)
+
 BENCHES = (
     Bench("bias", "bias", ("benches/pump.py", "--bias-only"), (
         Figure("iref_cp_ua", "IREF_CP (uA)", digits=".2f"),
@@ -196,26 +205,12 @@ BENCHES = (
     ), "vco, coil, lf and two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest",
         bias="bench", cost=10.5, cost_source="doc/runs/crossings_vco.md", signoff="vco"),
     Bench("loop_filter", "pll_top", ("benches/loop.py", "--tail", "filter", "--n", "31",
-                                      "--plot", "doc/plots/lock_{point}_filter.png"), (
-        Figure("locked", "lock flag up to the end (1 = yes)", 1, digits=".0f"),
-        Figure("lock_err_ps", "lock_err (ps)", high=25, digits=".2f"),
-        Figure("step_err_pct", "step_err (%)", high=20, digits=".2f"),
-        Figure("count_err", "count_err", 0, 0, ".0f"),
-        Figure("correction_mv", "correction (mV)", 0.5, digits=".3f"),
-        Figure("power_mw", "power in lock (mW)", digits=".2f"),
-    ), "band on the VCO alone, staircase on pll_top, settling run with pll_ctrl, ten cycles on transistors; "
+                                      "--plot", "doc/plots/lock_{point}_filter.png"), LOOP_FIGURES, "band on the VCO alone, staircase on pll_top, settling run with pll_ctrl, ten cycles on transistors; "
        "N = 31, tail filter in", points=("ff_hot_low",),
         why="ff_hot_low, where both tail modes are known to lock (doc/runs/crossings_loop.md)",
         cost=27.7, cost_source="doc/runs/crossings_loop.md", signoff="loop_filter"),
     Bench("loop_fallback", "pll_top", ("benches/loop.py", "--tail", "fallback", "--n", "30",
-                                        "--plot", "doc/plots/lock_{point}_fallback.png"), (
-        Figure("locked", "lock flag up to the end (1 = yes)", 1, digits=".0f"),
-        Figure("lock_err_ps", "lock_err (ps)", high=25, digits=".2f"),
-        Figure("step_err_pct", "step_err (%)", high=20, digits=".2f"),
-        Figure("count_err", "count_err", 0, 0, ".0f"),
-        Figure("correction_mv", "correction (mV)", 0.5, digits=".3f"),
-        Figure("power_mw", "power in lock (mW)", digits=".2f"),
-    ), "as loop_filter with the tail capacitor switched out, N = 30", points=("ff_hot_low",),
+                                        "--plot", "doc/plots/lock_{point}_fallback.png"), LOOP_FIGURES, "as loop_filter with the tail capacitor switched out, N = 30", points=("ff_hot_low",),
         why="ff_hot_low, where both tail modes are known to lock (doc/runs/crossings_loop.md)",
         cost=27.9, cost_source="doc/runs/crossings_loop.md", signoff="loop_fallback"),
     Bench("quad_samples", "quadgen", ("benches/quad.py", "--samples", "20"), (

@@ -146,17 +146,7 @@ def vco_step(n):
     return 1.0 / (50 * n * FREF)
 
 
-def start_tran(s, t_stop, tran, vectors):
-    """Session.tran_until for a session's first transient, keeping only `vectors`. tran_until clears the last
-    stop with `delete all`, which also drops the deck's .save lines, so that the plot would hold every node at
-    every time point (note loop-12). The save is given again after it, before the plot is made."""
-    s.cmd("delete all")
-    s.cmd("save " + " ".join(vectors))
-    s.cmd(f"stop when time > {t_stop:.12g}")
-    out = s.cmd(tran, paused=True)
-    if "condition met" not in out or s.now() < t_stop - 1e-12:
-        raise sr.SimError(f"transient in {s.folder} did not reach {t_stop:.4g} s; see {s.log_path}")
-    s.sim_s = max(s.sim_s, t_stop)
+start_tran = sr.first_tran
 
 
 # ==================================================================================================================== #

@@ -66,18 +66,28 @@ BIAS_LINES = "\n".join([
     "Cwbn vbn 0 60f"])
 
 
-def keep_mismatch(netlist, group):
-    """The netlist with mm_ok=0 on every kit device outside the group; also the counts kept and switched off."""
-    selected = GROUPS[group]
-    cell, kept, off, out = None, 0, 0, []
+def netlist_lines(netlist):
+    """(subcircuit, first word in lower case, words, line) of every line; the subcircuit is None outside one
+    and on its .subckt and .ends lines."""
+    cell = None
     for line in netlist.splitlines():
         words = line.split()
         head = words[0].lower() if words else ""
         if head == ".subckt":
+            yield None, head, words, line
             cell = words[1].lower()
-        elif head == ".ends":
+            continue
+        if head == ".ends":
             cell = None
-        elif head.startswith("x") and KIT_DEVICES & {w.lower() for w in words}:
+        yield cell, head, words, line
+
+
+def keep_mismatch(netlist, group):
+    """The netlist with mm_ok=0 on every kit device outside the group; also the counts kept and switched off."""
+    selected = GROUPS[group]
+    kept, off, out = 0, 0, []
+    for cell, head, words, line in netlist_lines(netlist):
+        if head.startswith("x") and KIT_DEVICES & {w.lower() for w in words}:
             mine = any(cell == name and re.fullmatch(pattern, head) for name, pattern in selected)
             if mine:
                 kept += 1
@@ -217,15 +227,9 @@ def restart_lines(raw):
 def mismatch_probes(netlist):
     """Threshold shifts that both parts print, to show that they drew the same mismatch: cmlbuf's pair and
     the first and last transistors of quadgen."""
-    cell, found = None, {"cmlbuf": [], "quadgen": []}
-    for line in netlist.splitlines():
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt":
-            cell = words[1].lower()
-        elif head == ".ends":
-            cell = None
-        elif cell in found and head.startswith("x"):
+    found = {"cmlbuf": [], "quadgen": []}
+    for cell, head, words, _ in netlist_lines(netlist):
+        if cell in found and head.startswith("x"):
             kind = next((w.lower() for w in words if w.lower() in ("sg13_lv_nmos", "sg13_lv_pmos")), None)
             if kind:
                 found[cell].append(f"@n.{'xbufq' if cell == 'cmlbuf' else 'xquad'}.{head}.n{kind}[delvto]")

@@ -414,6 +414,19 @@ def without_stop_report(text):
 _PROMPT = re.compile(r"^\s*ngspice \d+ -> ")
 
 
+def first_tran(session, t_stop, tran, vectors):
+    """Session.tran_until for a session's first transient, keeping only `vectors`. tran_until clears the last
+    stop with `delete all`, which also drops the deck's .save lines, so that the plot would hold every node at
+    every time point (note loop-12). The save is given again after it, before the plot is made."""
+    session.cmd("delete all")
+    session.cmd("save " + " ".join(vectors))
+    session.cmd(f"stop when time > {t_stop:.12g}")
+    out = session.cmd(tran, paused=True)
+    if "condition met" not in out or session.now() < t_stop - 1e-12:
+        raise SimError(f"transient in {session.folder} did not reach {t_stop:.4g} s; see {session.log_path}")
+    session.sim_s = max(session.sim_s, t_stop)
+
+
 class Session:
     """One ngspice in pipe mode, in its own folder, taking commands one at a time.
 

@@ -487,16 +487,7 @@ Vp3 p3 0 pwl(0 0 200p {p[3] * vdd})
     return sr.deck(body, title=f"model divider N = {n}", cells=["cmlbuf", "div23_cml", "div23_tspc"])
 
 
-def first_tran(session, t_stop, tran, vectors):
-    """Session.tran_until for the first transient of a session, with `vectors` alone saved. tran_until clears the
-    last stop with `delete all`, which also drops the deck's .save lines, so the plot would hold every node."""
-    session.cmd("delete all")
-    session.cmd("save " + " ".join(vectors))
-    session.cmd(f"stop when time > {t_stop:.12g}")
-    out = session.cmd(tran, paused=True)
-    if "condition met" not in out or session.now() < t_stop - 1e-12:
-        raise sr.SimError(f"transient in {session.folder} did not reach {t_stop:.4g} s; see {session.log_path}")
-    session.sim_s = max(session.sim_s, t_stop)
+first_tran = sr.first_tran
 
 
 def run_in_step(text, folder, vectors, n, step, periods, counted, kind, out="wave.txt"):
