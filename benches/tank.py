@@ -332,22 +332,30 @@ def write_shared(path, table):
 
 
 def shared_drive():
-    """The drive at this point and where it came from: measured here, or read from the signoff run's file."""
+    """The drive at this point and where it came from: measured here, or read from the signoff run's file.
+    Each point has a lock of its own, so that the points measure their drives side by side, and the file has
+    one more, held only to read and write it."""
     folder = shared_folder()
     if folder is None:
         return drive(), "measured at this point"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / SHARED_FILE
     key = drive_key()
-    with open(folder / (SHARED_FILE + ".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        table = read_shared(path)
+    slug = hashlib.sha256(key.encode()).hexdigest()[:16]
+    with open(folder / f"{SHARED_FILE}.{slug}.lock", "w") as point_lock:
+        fcntl.flock(point_lock, fcntl.LOCK_EX)
+        with open(folder / (SHARED_FILE + ".lock"), "w") as file_lock:
+            fcntl.flock(file_lock, fcntl.LOCK_EX)
+            table = read_shared(path)
         if key in table:
             return table[key], f"read from {path} ({key})"
         d = drive()
         clean = Drive({k: int(d[k]) for k in INTEGERS}, **{k: float(d[k]) for k in FIGURES})
-        table[key] = clean
-        write_shared(path, table)
+        with open(folder / (SHARED_FILE + ".lock"), "w") as file_lock:
+            fcntl.flock(file_lock, fcntl.LOCK_EX)
+            table = read_shared(path)
+            table[key] = clean
+            write_shared(path, table)
         return clean, f"measured at this point, written to {path} ({key})"
 
 

@@ -345,6 +345,35 @@ def test_another_point_or_netlist_measures_again(in_signoff_run, monkeypatch):
     assert len(tank.read_shared(run / tank.SHARED_FILE)) == 2
 
 
+def test_a_point_measures_holding_its_own_lock_only(in_signoff_run, monkeypatch):
+    import fcntl
+    run = in_signoff_run[0]
+    seen = []
+
+    def free(path):
+        with open(path, "w") as f:
+            try:
+                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return False
+            fcntl.flock(f, fcntl.LOCK_UN)
+            return True
+
+    def measuring():
+        locks = sorted(run.glob(tank.SHARED_FILE + ".*.lock"))
+        seen.append((free(run / (tank.SHARED_FILE + ".lock")), [free(x) for x in locks]))
+        return tank.Drive(KNOWN)
+
+    monkeypatch.setattr(tank, "drive", measuring)
+    tank.shared_drive()
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    tank.shared_drive()
+    # the file's lock is free while a drive is measured, and so is the point lock of the point measured before
+    assert seen[0] == (True, [False])
+    assert seen[1][0] is True and sorted(seen[1][1]) == [False, True]
+    assert len(tank.read_shared(run / tank.SHARED_FILE)) == 2
+
+
 @pytest.mark.parametrize("text", ["{not json", "[1, 2]", '{"k": {"band": 2}}',
                                   '{"k": ' + str(dict(KNOWN, amp=float("nan"))).replace("'", '"') + "}",
                                   '{"k": ' + str(dict(KNOWN, band=2.5)).replace("'", '"') + "}",
