@@ -7,7 +7,8 @@ design_review.rst: review findings and what covers each
 
 The plan of baztailpll was reviewed before design (findings R1 to R10), and the first loop on transistors was
 reviewed as built (R11 to R22). R13 to R16 came from a second reading of the plan and were folded into the
-second review. The IP was reviewed a third time after three landings (R23 to R33). Each finding below gives its failing case, its severity, the fix carried into the design, and the
+second review. The IP was reviewed a third time after three landings (R23 to R33), and a fourth time after the
+corner crossings (R34 to R46). Each finding below gives its failing case, its severity, the fix carried into the design, and the
 test or run of this project that covers it. Where the part that a finding tests is not built yet, or its figure
 is not met, the row that holds it in ``signoff/pending`` is named. A run named here is recorded in
 ``doc/runs/`` with its command, corner and figures.
@@ -375,3 +376,111 @@ project's own key on ``signoff/pending`` that holds it is named.
        table); stand-alone at ss it took 18.5, 7.2 of them for the VCO's kicks and .noise
        (``doc/runs/noise_ss.md``). The whole CI is over the landing limit on 2 cores as
        R28 says.
+
+5. Fourth review (R34 to R46)
+=============================
+
+The fourth review read the crossing records and the whole-transistor run, ran the CI on a clean clone, and
+reviewed the calibration plan for quadgen's duty cycle and quadrature and the VCO's amplitude (R42 to R46). Where
+the fix of a finding is not made yet, the project's own key on ``signoff/pending`` that holds it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - test or run that covers it
+   * - R34
+     - quadgen gives no output edges at ff, 1.14 V, 105 C (ff_hot_low): the latches stay balanced and the off
+       clock device keeps 15 % of the tail. The three sign-off corners never reach that point.
+     - high
+     - A hold-phase loop gain of 1.6 or more and a fully steered clock pair there, then a redraw; the quad rows
+       held nominal at every combination of -40 and 105 C with 1.14 and 1.26 V at ss and ff.
+     - The locked rows quad_err_pvt, duty_min_pvt and duty_max_pvt run in CI on the extraction at their eight
+       points (quad bench, drive measured at each point). Run stand-alone on the extraction with the bench's
+       unit tail (``CORNER=ff SIGNOFF_TEMP=105 SIGNOFF_VDD=1.14 python3 benches/quad.py --bench-vbn --quadgen
+       build/extracted/quadgen.spice`` and its seven siblings), quadgen divided at all eight, with quad_err
+       0.025 to 0.055 deg and duty 48.89 to 49.43 %. The schematic with the bias block's VBN_CML still gives no
+       edges at ff_hot_low, and the redraw is not made (``crossing-quad-ff-hot-low``).
+   * - R35
+     - The whole-transistor run at tt settles to FB +44.9 ps late (lock_err 45.22 ps against 25), where the
+       settling run of the same netlists gives a few ps.
+     - high
+     - Read the whole run's pump current over its last microsecond, give the settling run's FB and REF the
+       chip's slopes and source impedances, and repeat the whole run once.
+     - Not made (``full-run-static-offset``).
+   * - R36
+     - The loop bench gives no figure at ss_cold in either mode.
+     - high
+     - Make the bench work there and record both modes at ss_cold and ff_hot_low.
+     - Not made (``review-R26-crossing-loops``); ff_hot_low locks in both modes (``doc/runs/crossings_loop.md``).
+   * - R37
+     - The noise estimate reads each sampled stage's flicker at the held stage's DC gain, which overstates the
+       PFD's share about 2.8 times.
+     - medium
+     - Refer each stage's flicker to its input and divide by the input edge's slope; print the PFD-and-pump
+       in-band figure of merit.
+     - Not made (``review-R37-noise-input-flicker``).
+   * - R38
+     - The tail's flicker reaches f0 through the ISF mean one period after a kick, not the DC sensitivity c0.
+     - medium
+     - c0 from two steady-state runs a mode; pn_gain's out-of-reach analysis stated with the tail shares.
+     - Not made (``stretch-pn_gain``).
+   * - R39
+     - CI took 475.9 core-minutes and 76 minutes in the project's record and 96 minutes in a clean-clone run
+       with other work on the machine, within 24 minutes of the landing's 120.
+     - high
+     - Cuts before rows, to 400 core-minutes and 70 minutes on 8 cores, 240 aimed at.
+     - The cuts of note ci-01, each measured under equal load: the loop bench 42.1 to 37.7 core-minutes at tt
+       (note loop-15), a quad sample 275.5 to 183.0 core-s (note cml-12), the noise bench 31.9 to 22.2 at tt
+       (note noise-04). The CI run of 2026-12-24 20:29 UTC (``doc/runs/ci_2026-12-24_2029.md``), with R34's rows,
+       took 729.4 core-minutes and 121 minutes on a machine that ran the same reference deck 1.3 times slower than in
+       the morning, over the ceiling (``ci-budget``). The README's bench table is from that run.
+   * - R40
+     - The quad bench refuses the crossings, and an ``at`` point would get the corner's drive.
+     - medium
+     - Every bench takes any corner, crossing or ``at`` point and measures its own drive and landing there.
+     - ``benches/spicerun.py`` gives every bench the point's process, vdd and temperature, from signoff's
+       ``at`` or stand-alone from CORNER, SIGNOFF_VDD and SIGNOFF_TEMP (``tests/test_spicerun.py``). The quad,
+       divider and noise benches measure the tank's landing, amplitude and resistance at the point
+       (``benches/tank.py``, ``tests/test_tank_measure.py``), and the quad bench's pvt rows of R34 run at eight
+       ``at`` points in CI. ``make crossings`` (``benches/crossings.py``) writes ``doc/runs/crossings.md``; its
+       run of commit f0aea22 holds the block benches, and the divider, quad, vco, loop, model, noise and spur
+       benches at the crossings are still to be run (``crossings-record``).
+   * - R41
+     - Smaller crossing misses: PFD reset delay, VFORCE hold, pump offset and mismatch, the TSPC bench's start
+       and the divider above the fastest band at ss_cold.
+     - medium
+     - Mend each or state its reason.
+     - ``doc/runs/crossings.md``; each miss is on the pending list (``crossing-pfd``, ``crossing-vforce``,
+       ``crossing-cp-offset``, ``crossing-pump-mismatch``, ``crossing-tspc-bench``, ``crossing-divider``).
+   * - R42
+     - A duty detector comparing LPF(IP) with LPF(IN) reads their difference, while the error is common to
+       the pair.
+     - high
+     - The sum of the pair's low-passes against a mid-supply tap of matched rppd; both converters trimmed.
+     - Not built (``review-R42-R46-calibration``).
+   * - R43
+     - One XOR/XNOR pair balances 2.6 deg off quadrature from its own arc asymmetry.
+     - high
+     - A ring of four identical XOR cells, each output driving one A and one B pin.
+     - Not built (``review-R42-R46-calibration``).
+   * - R44
+     - Calibrated rows in CI would cost about 690 core-minutes at ss.
+     - high
+     - Calibrated rows as recorded make targets; CI keeps the untrimmed rows with trims at mid-scale.
+     - Not built (``review-R42-R46-calibration``).
+   * - R45
+     - A 3-bit amplitude code at 1.12 a step leaves 5 % for the threshold, about one sigma of the replica's
+       mismatch.
+     - high
+     - A 4-bit code at about 1.06, replica and followers four times the area, aim at 0.9 Vth.
+     - Not built (``crossing-vco-amplitude``, ``review-R42-R46-calibration``).
+   * - R46
+     - Three 5-bit searches after lock add 7.68 us, 21.4 us at ss against 20.
+     - medium
+     - Duty searches of both pairs together, then quadrature, started beside acquisition; LOCKED waits.
+     - Not built (``review-R42-R46-calibration``).

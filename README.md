@@ -60,7 +60,14 @@ row's unit for counts, flags and limits of 0). That run ended SIGNOFF PASS for b
 every fault caught, and SIGNOFF PASS for quadgen alone (`signoff/quadgen.toml`). The stretch row pn_gain gates
 nothing and is missed, as the pending list says. The commits after it change documents, a docstring and a string
 constant; the run of 03:35 UTC at 579f2c0 (`doc/runs/ci_2026-12-24_0335.md`) gave the same values, figure for
-figure.
+figure. The run of 20:29 UTC at 8a5b9f0 (`doc/runs/ci_2026-12-24_2029.md`), with the tank's drive measured at
+each point and the cuts of note ci-01, moved rj, pn_gain, the quad rows and ref_spur in their last digits (its
+section 2) and met every row that gave a value. It ended without a verdict of PASS, because the locked rows
+quad_err_pvt, duty_min_pvt and duty_max_pvt gave no value at ff, 105 C and both supplies, where the quad bench ran
+past its time-out, and because the pump fault's spur run at ss ran past its own, so that the fault, caught at tt
+and ff, was not counted (both mended since, in commits b51200b and the one that raised the time-outs). At their
+six other points quadgen's extraction gives
+quad_err 0.025 to 0.055 deg and duty 48.89 to 49.37 %.
 
 | row | limit | tt | ss | ff | margin at the worst corner |
 |---|---|---|---|---|---|
@@ -147,9 +154,11 @@ its Bode plot `doc/plots/model_bode_tt.png` (`doc/runs/model_tt.md`), and the VC
 `doc/plots/vco_tuning.png` (`doc/runs/vco_sweep_tt.md`). `doc/design_review.rst` names the test or run that
 covers each review finding.
 
-Each block's shortest bench was also run once at the corner crossings (ss_cold, ff_hot_low, ss_bcs, ff_wcs),
-outside CI. The records are `doc/runs/crossings_<block>.md`, and every miss there is on `signoff/pending` with
-its note.
+Each block's shortest bench is run at the corner crossings (ss_cold, ff_hot_low, ss_bcs, ff_wcs) with the bias
+block's own currents by `make crossings`, outside CI. Its record, `doc/runs/crossings.md`, is the one to read
+first; it holds the block benches of the run of commit f0aea22, and the benches of the whole chip at the crossings
+are still to be run (`crossings-record` on the pending list). The older per-block records
+`doc/runs/crossings_<block>.md` are kept as history, and every miss is on `signoff/pending` with its note.
 
 ## 4. What the project needs
 
@@ -195,44 +204,44 @@ source to the quadrature outputs and plots the phase noise by source (`doc/plots
 (`doc/runs/flow.md`). `make datasheet VALUES=... RUN=...` writes the results tables of `doc/datasheet.md` from a
 sign-off run's values files.
 
-Other targets, each with `CORNER=tt|ss|ff`: `make vco`, `vco-sweep`, `vco-drift`, `vco-checks`, `pump`,
-`cp_offset`, `vforce`, `pfd`, `divider`, `tspc`, `quad`, `top_op`, `noise`, `spur`, `model` (`SWEEP=1` for the
-corner crossings), `logic`, `behav` (the behavioural loop, a design aid) and `signoff`. CI (`.ci/run`) installs what it uses, runs
-`make test` and `make div2-layout`, then `signoff run` on each configuration in `signoff/`, prints
-`signoff/pending`, and prints its wall time and core-minutes.
+Other targets, each with `CORNER=`: `make vco`, `vco-sweep`, `vco-drift`, `vco-checks`, `pump`, `cp_offset`,
+`vforce`, `pfd`, `divider`, `tspc`, `quad`, `top_op`, `noise`, `spur`, `model` (`SWEEP=1` for the corner
+crossings), `logic`, `behav` (the behavioural loop, a design aid) and `signoff`. CORNER takes tt, ss, ff or a
+crossing (ss_cold, ff_hot_low, ss_bcs, ff_wcs), and SIGNOFF_VDD and SIGNOFF_TEMP move its supply and temperature
+as signoff's `at` points do; each bench measures its own drive, landing and tank amplitude there.
+`make crossings` runs each block's shortest bench at the four crossings and writes `doc/runs/crossings.md`
+(`ONLY=`, `POINTS=`, `JOBS=` and `DRY=1`, which prints the plan and its estimated cost).
+
+CI (`.ci/run`) installs what it uses, runs `make test` and `make div2-layout`, then `signoff run` on
+`signoff/baztailpll.toml` and then on `signoff/quadgen.toml`, prints `signoff/pending`, and prints its wall
+time and core-minutes.
 
 ## 6. Benches
 
 The benches of `signoff/baztailpll.toml` are listed below with the core-minutes that each printed in the CI run
-of 2026-12-24 03:35 UTC (`doc/runs/ci_2026-12-24_0335.md`, commit 579f2c0), in which every bench and corner ran
+of 2026-12-24 20:29 UTC (`doc/runs/ci_2026-12-24_2029.md`, commit 8a5b9f0), in which every bench and corner ran
 side by side on 8 cores. Each bench runs one ngspice a run folder, one thread a run. The budgets are the
 architecture's, a corner.
 
 | bench | what it runs | core-min tt / ss / ff | budget (core-min a corner) |
 |---|---|---|---|
-| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 10.0 / 9.6 / 10.3 | 10 |
-| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 32.6 / 36.7 / 38.0 | 12 |
-| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 35.2 / 40.4 / 39.1 | 12 |
-| `quad` | cmlbuf a + quadgen from the tank's own drive, 20 mismatch samples at ss | about 43 in all (not printed) | 12 in all |
-| `model` | block figures, loop model, lock time with the RTL | 8.7 / 8.6 / 8.8 | 8 |
-| `noise` | ISF kicks and .noise of the VCO in both modes, .noise of the other blocks, the noise model | 19.7 / 19.5 / 20.4 | 25 |
-| `spur` | Kvco on the VCO alone, pump offset, pfd + cp + lf in lock with the VCO | 4.2 / 4.2 / 4.6 | 2 |
-| `flow` | the kit's OpenROAD flow on pll_ctrl, OpenSTA at slow and fast, once | 4.7 | 10 |
-| `logic` | cocotb bench of pll_ctrl on Icarus, once | 1.1 | 2 |
+| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 20.0 / 19.5 / 20.7 | 10 |
+| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 48.1 / 51.6 / 56.3 | 12 |
+| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 50.7 / 58.0 / 54.0 | 12 |
+| `quad` | cmlbuf a + quadgen from the tank's drive measured at the point: 20 mismatch samples at ss, and nominal runs at -40 and 105 C with 1.14 and 1.26 V at ss and ff | 66.0 for the samples, 28.5 for the eight points | 12 in all |
+| `model` | block figures, loop model, lock time with the RTL | 12.4 / 12.4 / 12.4 | 8 |
+| `noise` | ISF kicks and .noise of the VCO in both modes, .noise of the other blocks, the noise model | 30.9 / 31.3 / 30.2 | 25 |
+| `spur` | Kvco on the VCO alone, pump offset, pfd + cp + lf in lock with the VCO | 6.0 / 5.7 / 7.1 | 2 |
+| `flow` | the kit's OpenROAD flow on pll_ctrl, OpenSTA at slow and fast, once | 8.3 | 10 |
+| `logic` | cocotb bench of pll_ctrl on Icarus, once | not printed (1.1 at 03:35 UTC) | 2 |
 
-That run took 76 minutes of wall time and 475.9 core-minutes, 4.1 under the 480 ceiling and far over the 240 aimed
-at. The same design took 421.6 core-minutes and 66 minutes at 02:24 UTC (`doc/runs/ci_2026-12-24_0224.md`), with
-nothing beside either run; most of the difference is in the loop benches, and its cause was not measured. The
-benches above make 356.4 of the 475.9. The rest, 119.5, is the quad bench, the faults' runs (the model and spur
-benches at three corners each and the logic bench, 884 s of wall time), quadgen's configuration, make test and the
-layout, whose shares were not measured one by one. The quad bench took about 43 core-minutes in its own `signoff
-sim` run on the same extraction (`doc/runs/quad_extracted_ss.md`), against its budget of 12: the extraction writes
-every finger as an instance of its own, 392 in quadgen. The loop benches are the other excess, at 2.7 to 3.4 times
-their budget, and `doc/notes/loop-07-ci-time.md` says what it would take to bring them within it. The noise bench is
-within its 25 core-minutes a corner, and the vco bench, at 9.6 to 10.3, about at its 10. The spur bench is over its
-2 core-minutes because its lock run, 57 ns of the VCO, coil and buffers beside the pump and filter, takes about 110
-core-seconds (`doc/runs/spur_tt.md`). On a 2-core machine the run would take over 200 minutes, over the landing's
-120 (design review R28).
+That run took 121 minutes of wall time and 729.4 core-minutes, over the 400 and 70 minutes of the ceiling. The machine ran
+the same reference deck 1.3 times slower than in the morning (the record's section 3), and the vco bench, which
+no change touched, took twice its cost of the run of 03:35 UTC (`doc/runs/ci_2026-12-24_0335.md`), so the totals
+of the two runs do not compare. The cuts, each measured under equal load, are listed in
+`doc/notes/ci-01-cost-cuts.md`. The loop benches are most of the cost. Their settling runs and ten cycles are
+fixed by their rows, and they start last because signoff takes the rows in the locked file's order, so their
+settling runs set the wall time. On a 2-core machine the run would take far over the landing's 120 minutes.
 
 ## 7. Folders
 
