@@ -65,7 +65,7 @@ each point and the cuts of note ci-01, moved rj, pn_gain, the quad rows and ref_
 section 2) and met every row that gave a value. It ended without a verdict of PASS, because the locked rows
 quad_err_pvt, duty_min_pvt and duty_max_pvt gave no value at ff, 105 C and both supplies, where the quad bench ran
 past its time-out, and because the pump fault's spur run at ss ran past its own, so that the fault, caught at tt
-and ff, was not counted (both mended since, in commits b51200b and the one that raised the time-outs). At their
+and ff, was not counted (both mended since, in commits b51200b and f99bbe8, with no CI run after them). At their
 six other points quadgen's extraction gives
 quad_err 0.025 to 0.055 deg and duty 48.89 to 49.37 %.
 
@@ -213,7 +213,7 @@ as signoff's `at` points do; each bench measures its own drive, landing and tank
 (`ONLY=`, `POINTS=`, `JOBS=` and `DRY=1`, which prints the plan and its estimated cost).
 
 CI (`.ci/run`) installs what it uses, runs `make test` and `make div2-layout`, then `signoff run` on
-`signoff/baztailpll.toml` and then on `signoff/quadgen.toml`, prints `signoff/pending`, and prints its wall
+`signoff/baztailpll.toml` with `signoff/quadgen.toml` beside it, prints `signoff/pending`, and prints its wall
 time and core-minutes.
 
 ## 6. Benches

@@ -21,7 +21,7 @@ another (21:09 to 21:15 UTC), and the last two had too little of their 10 minute
 Since commit b51200b each point measures its drive under a lock of its own and the bench's time-out is 20
 minutes. quadgen's configuration, run beside the whole chip's, passed drc, lvs, pex and its layout fault, and
 its div2 bench ran past its time-out of 5 minutes at all three corners while every bench of the whole chip was
-starting; since commit 46996c4 it runs after the whole chip's again, as in the runs before.
+starting; its time-out is 20 minutes since.
 
 ## 2. Results
 
