@@ -20,8 +20,7 @@ No row, sample, corner or tolerance was dropped.
 The model bench's core count did not fall with its simulated time in that record, because its run after the cut
 shared the machine at a load of 12 to 16.
 
-quadgen's configuration runs beside the whole chip's, whose faults leave cores idle for about 26 minutes at the
-end; its div2 bench ran past its 5-minute time-out there at the start of the run, and has 20 minutes since
+quadgen's configuration runs beside the whole chip's, so that its 8 minutes or so no longer follow it; its div2 bench ran past its 5-minute time-out there at the start of the run, and has 20 minutes since
 (`doc/runs/ci_2026-12-24_2029.md`). No CI has run with that setting yet.
 
 **Tried and not carried.** `.options xtrtol=7` in the loop bench's settling run (note loop-15).
