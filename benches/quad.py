@@ -176,11 +176,11 @@ def control(tstop, freq, vectors, probe=False):
 # ---------------------------------------------------------------------------------------------------------------
 # Two-part run
 # ---------------------------------------------------------------------------------------------------------------
-# A coarse settling part ends LEAD output periods ahead of the window, and a second run at STEPS a cycle starts
+# A coarse settling part ends RUN_IN output periods ahead of the window, and a second run at STEPS a cycle starts
 # from every circuit node's voltage there (note cml-12). The devices' inner nodes restart from their operating
-# point, so the window needs a lead: with 2 periods sample 15 at ss read 0.105 deg high, with 10 about 0.02.
+# point, so the window needs a run-in: with 2 periods sample 15 at ss read 0.105 deg high, with 10 about 0.02.
 SETTLE_STEPS = 50
-LEAD = 10
+RUN_IN = 10
 
 
 def fine_step(freq):
@@ -193,9 +193,9 @@ def run_end(freq):
 
 
 def restart_time(freq):
-    """Start of the second part: LEAD output periods ahead of the window, on the grid of the window's step."""
+    """Start of the second part: RUN_IN output periods ahead of the window, on the grid of the window's step."""
     step = fine_step(freq)
-    return round((SETTLE - LEAD) * 2 / freq / step) * step
+    return round((SETTLE - RUN_IN) * 2 / freq / step) * step
 
 
 def settle_control(freq, t_restart, probes):

@@ -219,8 +219,8 @@ def test_restart_lies_on_the_window_grid_ahead_of_the_window():
     t = quad.restart_time(f)
     assert step == pytest.approx(1 / (f * quad.STEPS), rel=1e-4)
     assert t / step == pytest.approx(round(t / step), abs=1e-6)
-    assert t == pytest.approx((quad.SETTLE - quad.LEAD) * 2 / f, abs=step / 2)
-    assert quad.SETTLE * 2 / f - t == pytest.approx(quad.LEAD * 2 / f, abs=step)
+    assert t == pytest.approx((quad.SETTLE - quad.RUN_IN) * 2 / f, abs=step / 2)
+    assert quad.SETTLE * 2 / f - t == pytest.approx(quad.RUN_IN * 2 / f, abs=step)
 
 
 def test_restart_sets_every_circuit_node_at_the_last_point(tmp_path):
@@ -256,7 +256,7 @@ def test_window_starts_the_sines_where_the_settling_part_left_them(tmp_path):
 
 def test_measure_of_a_window_takes_its_start(tmp_path, case):
     # the window of quad_b from 43 output periods on, its time counted from there
-    t_restart = (quad.SETTLE - quad.LEAD) * 2 / quad.FIN
+    t_restart = (quad.SETTLE - quad.RUN_IN) * 2 / quad.FIN
     lines = case("quad_b").read_text().splitlines()
     kept = [" ".join([f"{float(ln.split()[0]) - t_restart:.15e}"] + ln.split()[1:])
             for ln in lines[1:] if ln.strip() and float(ln.split()[0]) >= t_restart]

@@ -44,15 +44,15 @@ the former table), and the run is made in two parts. Sample 15 separates them as
 | run of sample 15 | drive a side | quad_err (deg) | core-s |
 |---|---|---|---|
 | one transient at 200 steps a cycle | 0.1643 V, 87.74 ohm | 1.4552 | 275.5 |
-| two-part, 50 steps a cycle, lead 2 periods | 0.1643 V, 87.74 ohm | 1.5604 | 159.6 |
-| two-part, 50 steps a cycle, lead 2 periods | 0.1731 V, 87.7 ohm | 1.5865 | 152.6 |
-| two-part, 100 steps a cycle, lead 2 periods | 0.1643 V, 87.74 ohm | 1.5579 | 215.0 |
-| two-part, 50 steps a cycle, lead 10 periods | 0.1643 V, 87.74 ohm | 1.4761 | 183.0 |
+| two-part, 50 steps a cycle, run-in 2 periods | 0.1643 V, 87.74 ohm | 1.5604 | 159.6 |
+| two-part, 50 steps a cycle, run-in 2 periods | 0.1731 V, 87.7 ohm | 1.5865 | 152.6 |
+| two-part, 100 steps a cycle, run-in 2 periods | 0.1643 V, 87.74 ohm | 1.5579 | 215.0 |
+| two-part, 50 steps a cycle, run-in 10 periods | 0.1643 V, 87.74 ohm | 1.4761 | 183.0 |
 
-The two-part run with a lead of 2 output periods reads 0.105 deg (7 %) above the single transient, and a finer
+The two-part run with a run-in of 2 output periods reads 0.105 deg (7 %) above the single transient, and a finer
 settling step does not remove this. The error therefore comes from the restart, which the window sees before
-it has decayed. With a lead of 10 periods the difference falls to 0.021 deg. The bench now restarts 10 output
-periods ahead of the window (benches/quad.py LEAD), and its 20 samples with that lead are in the CI record that
+it has decayed. With a run-in of 10 periods the difference falls to 0.021 deg. The bench now restarts 10 output
+periods ahead of the window (benches/quad.py RUN_IN), and its 20 samples with that run-in are in the CI record that
 the README names. The duty cycles of sample 15 move by less than
 0.01 % in every variant.
 
