@@ -400,10 +400,10 @@ the fix of a finding is not made yet, the project's own key on ``signoff/pending
      - A hold-phase loop gain of 1.6 or more and a fully steered clock pair there, then a redraw; the quad rows
        held nominal at every combination of -40 and 105 C with 1.14 and 1.26 V at ss and ff.
      - The locked rows quad_err_pvt, duty_min_pvt and duty_max_pvt run in CI on the extraction at their eight
-       points (quad bench, drive measured at each point). Run stand-alone on the extraction with the bench's
-       unit tail (``CORNER=ff SIGNOFF_TEMP=105 SIGNOFF_VDD=1.14 python3 benches/quad.py --bench-vbn --quadgen
-       build/extracted/quadgen.spice`` and its seven siblings), quadgen divided at all eight, with quad_err
-       0.025 to 0.055 deg and duty 48.89 to 49.43 %. The schematic with the bias block's VBN_CML still gives no
+       points (quad bench, drive measured at each point). In the CI run of 2026-12-24 20:29 UTC
+       (``doc/runs/ci_2026-12-24_2029.md``) quadgen's extraction gave quad_err 0.025 to 0.055 deg and duty
+       48.89 to 49.37 % at six points; the two at ff and 105 C gave no value, because the bench ran past its
+       time-out (note ci-02), and no CI has run since the mend. The schematic with the bias block's VBN_CML still gives no
        edges at ff_hot_low, and the redraw is not made (``crossing-quad-ff-hot-low``).
    * - R35
      - The whole-transistor run at tt settles to FB +44.9 ps late (lock_err 45.22 ps against 25), where the

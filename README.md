@@ -64,7 +64,7 @@ figure. The run of 20:29 UTC at 8a5b9f0 (`doc/runs/ci_2026-12-24_2029.md`), with
 each point and the cuts of note ci-01, moved rj, pn_gain, the quad rows and ref_spur in their last digits (its
 section 2) and met every row that gave a value. It ended without a verdict of PASS, because the locked rows
 quad_err_pvt, duty_min_pvt and duty_max_pvt gave no value at ff, 105 C and both supplies, where the quad bench ran
-past its time-out, and because the pump fault's spur run at ss ran past its own, so that the fault, caught at tt
+past its time-out (note ci-02), and because the pump fault's spur run at ss ran past its own, so that the fault, caught at tt
 and ff, was not counted (both mended since, in commits b51200b and f99bbe8, with no CI run after them). At their
 six other points quadgen's extraction gives
 quad_err 0.025 to 0.055 deg and duty 48.89 to 49.37 %.
