@@ -27,6 +27,16 @@ DB_UNITS = ("db", "dbc")
 SHOWN_UNITS = {"us": "µs"}
 WIDTH = 116
 
+# rows that the sign-off run meets and a deck outside it does not: the project's pending key that holds the miss,
+# the corner of that deck, and what the sign-off run's deck has in its place; the status gives the first clause
+# of the key's reason (up to its first ';'), which starts "not met", while the key stands in the pending list
+MISSED_OUTSIDE = {
+    "quad_err":        ("quad-err-bias-vbn", "ss", "with a bench unit tail at 100 µA"),
+    "lock_tt_filter":  ("full-run-static-offset", "tt", "with the VCO and dividers as a phase accumulator"),
+    "lock_err_filter": ("full-run-static-offset", "tt", "with the VCO and dividers as a phase accumulator"),
+}
+OUTSIDE = "met in this run, not met outside it"
+
 # figure sources by bench (drawn cells are added from the configuration)
 SOURCES = {
     "vco":           "schematic",
@@ -151,6 +161,17 @@ def pending_reason(pending, name, row, stretch=False):
                 and fnmatch.fnmatchcase(row, parts[2]):
             return reason
     return ""
+
+
+def missed_outside(pending, row):
+    """(pending key, first clause of its reason, corner, the run's deck) for a row missed outside the run."""
+    if row not in MISSED_OUTSIDE or MISSED_OUTSIDE[row][0] not in pending:
+        return None
+    key, corner, deck = MISSED_OUTSIDE[row]
+    clause = pending[key].split(";", 1)[0].strip()
+    if not clause.startswith("not met"):
+        raise DatasheetError(f"pending {key}: the reason's first clause, {clause!r}, does not start with 'not met'")
+    return key, clause, corner, deck
 
 
 def first_words(reason, count=10):
@@ -342,6 +363,7 @@ class Result:
     status: str
     thin: bool
     counted: str
+    outside: str = ""
 
 
 @dataclass
@@ -389,7 +411,14 @@ class Line:
 
     @property
     def missed(self):
-        return any(result.missed_at for result in self.results)
+        return any(result.missed_at or result.outside for result in self.results)
+
+    @property
+    def outside(self):
+        """The misses outside the run, each named by its row where the line holds two."""
+        texts = [(f"{result.row.name} " if len(self.results) > 1 else "") + result.outside
+                 for result in self.results if result.outside]
+        return "; ".join(texts)
 
 
 def judge(setup, row, values, pending):
@@ -424,7 +453,14 @@ def judge(setup, row, values, pending):
     if row.stretch:
         status += ", stretch row, gates nothing"
     netlist = netlist_kind(setup, row, figures) if figures else ""
-    return Result(row, cells, missed_at, text, netlist, status, thin, counted)
+    outside = missed_outside(pending, row.name)
+    if outside is None or counted != "met" or outside[2] not in worsts:
+        return Result(row, cells, missed_at, text, netlist, status, thin, counted)
+    key, clause, at, deck = outside
+    told = f"{clause} (pending {key})"
+    status = (f"{told}; {number(worsts[at].value)}{' ' + shown_unit(row.unit) if row.unit else ''} at {at} {deck} "
+              f"in this run" + (", within 5 %" if thin else ""))
+    return Result(row, cells, missed_at, text, netlist, status, thin, OUTSIDE, told)
 
 
 def lines_of(setup, values, pending):
@@ -465,6 +501,8 @@ def readme_table(setup, lines):
                 text += " (pending)"
             cells.append(text)
         margin = line.margin + (" (within 5 %)" if line.thin else "")
+        if line.outside:
+            label, margin = f"**{label}**", f"{margin}; {line.outside}"
         out.append("| " + " | ".join([label, line.limit(setup.corners), *cells, margin]) + " |")
     return out
 
@@ -491,8 +529,13 @@ def generated_part(setup, values_path, run, report, lines):
     thin = sum(line.thin for line in lines)
     verdict = f", which ended SIGNOFF {report['verdict']}" if report.get("verdict") else ""
     total = sum(counts.values())
+    outside = counts.get(OUTSIDE, 0)
     if total == 1:
         tally = f"Its one row is {next(iter(counts))}."
+    elif outside:
+        tally = (f"Of its {total} rows, {counts.get('met', 0)} are met, {counts.get('not met', 0)} not met, "
+                 f"{outside} met in this run and not met in a deck outside it, as their status says, and "
+                 f"{counts.get('not in this run', 0)} not in this run.")
     else:
         tally = (f"Of its {total} rows, {counts.get('met', 0)} are met, {counts.get('not met', 0)} not met and "
                  f"{counts.get('not in this run', 0)} not in this run.")

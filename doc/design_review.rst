@@ -272,7 +272,9 @@ project's own key on ``signoff/pending`` that holds it is named.
      - quadgen up to 15 mW, each converter's delay set by a tail current and resistors (R30), sigma <= 0.6 deg
        on the schematic before drawing.
      - Bench ``quad`` at ss, 20 samples on the extraction: 1.48 deg worst and a spacing sigma of 0.55 deg
-       (``doc/runs/quad_extracted_ss.md``, and the CI run ``doc/runs/ci_2026-12-23_1406.md``). ``div2`` in
+       with a bench unit tail at 100 uA (``doc/runs/quad_extracted_ss.md``, and the CI run
+       ``doc/runs/ci_2026-12-23_1406.md``); with the bias block's VBN_CML 2.13 deg, not met
+       (``doc/runs/quad_extracted_ss_bias_vbn.md``, ``quad-err-bias-vbn`` on the pending list). ``div2`` in
        ``signoff/quadgen.toml`` gives quadgen 11.3 mW at tt extracted (``doc/runs/quadgen_layout.md``). On the
        schematic the design gives 0.92 to 1.19 deg of sigma, over the 0.6 deg aim, partly because the kit draws
        its length mismatch once a multi-finger instance (note cml-09). The 12 attempts and the group split are

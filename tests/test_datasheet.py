@@ -192,6 +192,71 @@ def test_ci_figures_mark_the_thin_rows(tmp_path):
 
 
 # ------------------------------------------------------------------------------------------------------------------
+# Rows met in the run and missed by a deck outside it
+# ------------------------------------------------------------------------------------------------------------------
+
+OUTSIDE_PENDING = ("quad-err-bias-vbn  not met with the bias block's VBN_CML: 2.13 deg at ss; the bench's tail gives 1.48\n"
+                   "full-run-static-offset  not met in the whole-transistor run at tt: 45.22 ps; its source is open\n")
+
+
+def outside_run(tmp_path, pending_text=OUTSIDE_PENDING):
+    values = tmp_path / "values.csv"
+    values.write_text(CI_VALUES.read_text().replace("quad_err,ss sample 1,2.63,", "quad_err,ss sample 1,1.4789,"))
+    pending = tmp_path / "pending"
+    pending.write_text(pending_text)
+    setup, lines = ds.build(values, ROOT / "signoff" / "baztailpll.toml", pending)
+    return setup, lines, {line.label: line for line in lines}
+
+
+def test_row_missed_outside_the_run_gives_that_miss_first(tmp_path):
+    _, _, by_label = outside_run(tmp_path)
+    line = by_label["quad_err"]
+    assert line.cell("ss") == "1.479"
+    assert line.margin == "+26.1 % (ss)"
+    assert line.status == ("not met with the bias block's VBN_CML: 2.13 deg at ss (pending quad-err-bias-vbn); "
+                           "1.479 deg at ss with a bench unit tail at 100 µA in this run")
+    assert line.missed
+
+
+def test_pair_line_names_the_row_missed_outside(tmp_path):
+    setup, lines, by_label = outside_run(tmp_path)
+    line = by_label["lock_err_filter / _fallback"]
+    assert line.status == ("not met in the whole-transistor run at tt: 45.22 ps (pending full-run-static-offset); "
+                           "18.82 ps at tt with the VCO and dividers as a phase accumulator in this run / met, within 5 %")
+    assert line.outside == ("lock_err_filter not met in the whole-transistor run at tt: 45.22 ps "
+                            "(pending full-run-static-offset)")
+    row = table_row(ds.readme_table(setup, lines), "**lock_err_filter / _fallback (ps)**")
+    assert row[-1] == "+24.7 % (tt) / +2.4 % (ss) (within 5 %); " + line.outside
+    assert table_row(ds.datasheet_table(setup, lines), "**lock_tt_filter / _fallback**")[-1].endswith(" / met")
+
+
+def test_rows_missed_outside_are_counted_apart(tmp_path):
+    setup, lines, _ = outside_run(tmp_path)
+    part = " ".join(" ".join(ds.generated_part(setup, CI_VALUES, "demo run", {}, lines)).split())
+    assert "3 met in this run and not met in a deck outside it, as their status says," in part
+
+
+def test_miss_outside_drops_with_its_pending_key(tmp_path):
+    _, _, by_label = outside_run(tmp_path, "crossing-demo  a key of the project's own\n")
+    assert by_label["quad_err"].status == "met"
+    assert not by_label["quad_err"].missed
+
+
+def test_reason_that_does_not_say_not_met_fails(tmp_path):
+    with pytest.raises(ds.DatasheetError):
+        outside_run(tmp_path, "quad-err-bias-vbn  2.13 deg with the bias block's VBN_CML\n")
+
+
+def test_row_missed_in_the_run_keeps_its_own_status(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("baztailpll:spec:quad_err  2.63 deg worst of 20 mismatch samples at ss\n" + OUTSIDE_PENDING)
+    _, lines = ds.build(CI_VALUES, ROOT / "signoff" / "baztailpll.toml", pending)
+    line = {line.label: line for line in lines}["quad_err"]
+    assert line.status == "not met (pending: 2.63 deg worst of 20 mismatch samples at ss)"
+    assert line.outside == ""
+
+
+# ------------------------------------------------------------------------------------------------------------------
 # Missing and garbled input
 # ------------------------------------------------------------------------------------------------------------------
 

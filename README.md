@@ -57,16 +57,22 @@ layout in every bench, every other block is its schematic, bw, pm and the lock t
 pn_gain are model estimates from simulated sensitivities and device noise. Each cell gives the worst figure at that
 corner, and the last column the margin at the worst corner, in per cent of the limit (in dB for dB rows and in the
 row's unit for counts, flags and limits of 0). That run ended SIGNOFF PASS for baztailpll, with 41 of 41 items and
-every fault caught, and SIGNOFF PASS for quadgen alone (`signoff/quadgen.toml`). The stretch row pn_gain gates
-nothing and is missed, as the pending list says. The commits after it change documents, a docstring and a string
-constant; the run of 03:35 UTC at 579f2c0 (`doc/runs/ci_2026-12-24_0335.md`) gave the same values, figure for
-figure. The run of 20:29 UTC at 8a5b9f0 (`doc/runs/ci_2026-12-24_2029.md`), with the tank's drive measured at
-each point and the cuts of note ci-01, moved rj, pn_gain, the quad rows and ref_spur in their last digits (its
-section 2) and met every row that gave a value. It ended without a verdict of PASS, because the locked rows
-quad_err_pvt, duty_min_pvt and duty_max_pvt gave no value at ff, 105 C and both supplies, where the quad bench ran
-past its time-out (note ci-02), and because the pump fault's spur run at ss ran past its own, so that the fault, caught at tt
-and ff, was not counted (both mended since, in commits b51200b and f99bbe8, with no CI run after them). At their
-six other points quadgen's extraction gives
+every fault caught, and SIGNOFF PASS for quadgen alone (`signoff/quadgen.toml`). Three rows that it meets are not
+met in a deck outside it that holds more of the chip as `pll_top` wires it; the table sets them in bold, with that
+miss in the last column. quad_err is 1.479 deg with VBN from the quad bench's unit tail at 100 µA and 2.1305 deg in
+sample 1 of 20 with the bias block's own VBN_CML (`doc/runs/quad_extracted_ss_bias_vbn.md`, pending
+quad-err-bias-vbn). lock_tt_filter and lock_err_filter are 19.1 ps at tt in the loop bench's settling run, whose VCO
+and dividers are a phase accumulator, and the whole-transistor settling run at tt of commit a49be4a fails them at
+45.22 ps (`doc/runs/loop_full_tt.md` section 3, pending full-run-static-offset), not made again since the bias
+block, the pump's DNB trim and div23_cml changed. The stretch row pn_gain gates nothing and is missed, as the
+pending list says. The commits after it change documents, a docstring and a string constant; the run of 03:35 UTC at
+579f2c0 (`doc/runs/ci_2026-12-24_0335.md`) gave the same values, figure for figure. The run of 20:29 UTC at 8a5b9f0
+(`doc/runs/ci_2026-12-24_2029.md`), with the tank's drive measured at each point and the cuts of note ci-01, moved
+rj, pn_gain, the quad rows and ref_spur in their last digits (its section 2) and met every row that gave a value. It
+ended without a verdict of PASS, because the locked rows quad_err_pvt, duty_min_pvt and duty_max_pvt gave no value
+at ff, 105 C and both supplies, where the quad bench ran past its time-out (note ci-02), and because the pump
+fault's spur run at ss ran past its own, so that the fault, caught at tt and ff, was not counted (both mended since,
+in commits b51200b and f99bbe8, with no CI run after them). At their six other points quadgen's extraction gives
 quad_err 0.025 to 0.055 deg and duty 48.89 to 49.37 %.
 
 | row | limit | tt | ss | ff | margin at the worst corner |
@@ -80,12 +86,12 @@ quad_err 0.025 to 0.055 deg and duty 48.89 to 49.37 %.
 | lock_filter / _fallback (µs) | ≤ 20 | 11.21 / 11.21 | 13.72 / 11.21 | 11.21 / 11.21 | +31.4 % (ss) / +43.9 % (tt) |
 | pn_gain (dB) | ≥ 3 | **-3.527** (pending) | **-2.774** (pending) | **-2.666** (pending) | -6.53 dB (tt) |
 | ref_spur (dBc) | ≤ -40 | -82.64 | -87.56 | -81.2 | +41.20 dB (ff) |
-| quad_err (deg) | ≤ 2.0 at ss |  | 1.479 |  | +26.1 % (ss) |
+| **quad_err (deg)** | ≤ 2.0 at ss |  | 1.479 |  | +26.1 % (ss); not met with the bias block's VBN_CML: 2.1305 deg at ss against 2 deg, in sample 1 of 20 (pending quad-err-bias-vbn) |
 | duty_min (%) | ≥ 48 at ss |  | 48.75 |  | +1.6 % (ss) (within 5 %) |
 | duty_max (%) | ≤ 52 at ss |  | 49.12 |  | +5.5 % (ss) |
-| lock_tt_filter / _fallback (ps) | ≤ 25 at tt | 19.1 / 16.97 |  |  | +23.6 % (tt) / +32.1 % (tt) |
+| **lock_tt_filter / _fallback (ps)** | ≤ 25 at tt | 19.1 / 16.97 |  |  | +23.6 % (tt) / +32.1 % (tt); lock_tt_filter not met in the whole-transistor settling run at tt of commit a49be4a, filter mode, N = 31: lock_err 45.22 ps against 25 ps (pending full-run-static-offset) |
 | locked_filter / _fallback | ≥ 1 | 1 / 1 | 1 / 1 | 1 / 1 | +0 (tt) / +0 (tt) |
-| lock_err_filter / _fallback (ps) | ≤ 25 | 19.1 / 16.97 | 17.5 / 19.62 | 18.01 / 15.35 | +23.6 % (tt) / +21.5 % (ss) |
+| **lock_err_filter / _fallback (ps)** | ≤ 25 | 19.1 / 16.97 | 17.5 / 19.62 | 18.01 / 15.35 | +23.6 % (tt) / +21.5 % (ss); lock_err_filter not met in the whole-transistor settling run at tt of commit a49be4a, filter mode, N = 31: lock_err 45.22 ps against 25 ps (pending full-run-static-offset) |
 | step_err_filter / _fallback (%) | ≤ 20 | 7.02 / 5.72 | 5.52 / 10.65 | 5.41 / 5.82 | +64.9 % (tt) / +46.8 % (ss) |
 | count_err_filter / _fallback | 0 | 0 / 0 | 0 / 0 | 0 / 0 | +0 (tt) / +0 (tt) |
 | correction_filter / _fallback (mV) | ≥ 0.5 | 1.169 / 3.659 | 4.712 / 5.999 | 5.568 / 6.528 | +134 % (tt) / +632 % (tt) |
@@ -117,8 +123,9 @@ Three rows are met within 5 % of their limit at their worst corner, each for the
   takes another 0.2 % (`doc/runs/quad_extracted_ss.md`). The inverters' P/N ratio was set on the schematic and
   not trimmed again on the extraction.
 
-bw_filter (1.876 MHz at ff) and bw_fallback (1.071 MHz at ss) hold 6.2 % and 7.1 % with the lock detector's
-W = 256, and lock_err_fallback (19.62 ps at ss) 21.5 % with the pump's DNB trim of note cpfix-06.
+bw_filter (1.876 MHz at ff) and bw_fallback (1.071 MHz at ss), the loop bandwidth as the open-loop unity-gain
+frequency, hold 6.2 % and 7.1 % with the lock detector's W = 256, and lock_err_fallback (19.62 ps at ss) 21.5 % with
+the pump's DNB trim of note cpfix-06.
 
 All four faults were caught in that run. The logic fault (a lock detector that ignores VWIN) fails
 logic_failures, the filter fault (R3 ten times too long) fails pm_filter, the pump fault (the code-1 sink leg ten
@@ -131,15 +138,18 @@ isf-04, noise-01 and vco-08 and in `doc/runs/pn_gain_attempts.md`. The phase noi
 `doc/plots/pn_sources_<corner>.png` (`doc/runs/noise_<corner>.md`) and the ISFs of the VCO are
 `doc/plots/isf_<corner>.png` (`doc/runs/isf_<corner>.md`).
 
-quadgen's quadrature error on the schematic and on the extraction is compared below (runs at ss of commit
-a49be4a's netlist and 0927fb9's layout; the schematic figures are from `doc/runs/quad_converter_ss.md` and
-`CORNER=ss python3 benches/div2.py`, the extracted ones from `doc/runs/quad_extracted_ss.md` and
-`doc/runs/quadgen_layout.md`). The schematic and the extraction draw different samples, and the kit draws its
-width and length mismatch once an instance, which the extraction's one-finger instances average (note cml-09).
+quadgen's quadrature error on the schematic and on the extraction is compared below (runs at ss of commit a49be4a's
+netlist and 0927fb9's layout; the schematic figures are from `doc/runs/quad_converter_ss.md` and `CORNER=ss python3
+benches/div2.py`, the extracted ones from `doc/runs/quad_extracted_ss.md`, `doc/runs/quad_extracted_ss_bias_vbn.md`
+and `doc/runs/quadgen_layout.md`). VBN comes from a bench unit tail at 100 µA, as in the sign-off configuration,
+except in the row that names the bias block. The schematic and the extraction draw different samples, and the kit
+draws its width and length mismatch once an instance, which the extraction's one-finger instances average (note
+cml-09).
 
 | figure at ss | schematic | extracted |
 |---|---|---|
 | quad_err, cmlbuf a + quadgen, worst of 20 samples (deg) | 2.09 | 1.48 |
+| quad_err as above with the bias block's VBN_CML and its mismatch (deg) | not run | 2.13, not met (pending quad-err-bias-vbn) |
 | spacing sigma over the 20 samples (deg) | 0.92 (1.19 with quadgen's mismatch alone) | 0.55 |
 | duty cycle over the 20 samples (%) | 49.34 to 49.68 | 48.75 to 49.12 |
 | quad_err of quadgen alone, no mismatch (deg) | 0.10 | 0.15 |

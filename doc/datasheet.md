@@ -30,7 +30,7 @@ The main parameters are listed below. They are the specification's, and section 
 | divide ratio N | 30 or 31 (DIV accepts 16 to 31) |
 | VCO | 3.75 or 3.875 GHz, tuning range 3.72 to 3.91 GHz or wider, 8 bands |
 | outputs | four quadrature clocks at 1.875 or 1.9375 GHz, CMOS levels, 20 fF load each |
-| loop bandwidth, phase margin | 1.0 to 2.0 MHz, 55° or more |
+| loop bandwidth (open-loop unity-gain frequency), phase margin | 1.0 to 2.0 MHz, 55° or more |
 | lock time | 20 µs or less from reset release, band search included |
 | power | 50 mW or less at the typical corner |
 
@@ -101,19 +101,21 @@ The ports of `pll_ctrl` are listed below. Every output to the analog part comes 
 | `fbc` | in | 1 | FBC from `pll_top`, clocks the frequency counter |
 | `fb` | in | 1 | not used, because FB is too narrow to clock logic at ss |
 | `vwin` | in | 1 | VWIN from `pll_top` |
+| `amp_hi` | in | 1 | high while the VCO's amplitude is above a replica of the pair's Vth; tied low, because `pll_top` has no amplitude detector |
 | `we`, `addr`, `wdata` | in | 1, 3, 8 | synchronous register write port |
 | `rdata` | out | 8 | read data of `addr`, combinational |
 | `p` | out | 4 | divider code to P3..P0 |
 | `band` | out | 3 | band code to B2..B0 |
 | `icp` | out | 2 | pump current code to ICP1..ICP0 (75, 150, 225, 300 µA) |
+| `amp` | out | 3 | VCO reference current trim, a higher code is more current; drives nothing in `pll_top` |
 | `tail_en` | out | 1 | to TAIL_EN |
 | `cp_en` | out | 1 | to CP_EN |
 | `vforce` | out | 1 | to VFORCE |
 | `locked`, `lol`, `cal_fail` | out | 1 each | copies of the STATUS flags |
 
-No netlist joins the two parts. In the loop benches ngspice's d_cosim runs `pll_ctrl` in Icarus beside
-`pll_top` (`tb/cosim/`), with the connections of the table above. The pins that face the PHY are REF, `rst_n`,
-the register port, the three flags, the four quadrature outputs and the supply.
+No netlist joins the two parts. In the loop benches ngspice's d_cosim runs `pll_ctrl` in Icarus beside `pll_top`
+(`tb/cosim/`), with the connections of the table above, `amp_hi` held low and `amp` left open. The pins that face
+the PHY are REF, `rst_n`, the register port, the three flags, the four quadrature outputs and the supply.
 
 ## 4. Registers
 
@@ -127,8 +129,9 @@ after reset release are lost, because the REF-side reset is still held there.
 | 2 | BAND | 2:0 | 0 | rw | a write sets the manual band and re-enters SEARCH, a read gives the band in use |
 | 3 | ICP | 1:0 | 1 | rw | pump current code |
 | 4 | STATUS | 0 locked, 1 lol, 2 cal_fail, 3 fb_alive, 4 err, 7:5 state | | r, w1c | writing 1 to bit 1 or 4 clears lol or err |
-| 5 | COUNT_LO | 7:0 | 0 | r | last FB count of the band search |
+| 5 | COUNT_LO | 7:0 | 0 | r | last FBC count of the band search, over 256 REF cycles, so 256 on target |
 | 6 | COUNT_HI | 0 | 0 | r | bit 8 of the count |
+| 7 | AMP | 2:0 code, 3 auto_amp | 0x0C | rw | a read gives the code in use, a written code is used at once when bit 3 is 0, and a write with bit 3 set re-enters SEARCH; `amp` drives nothing in `pll_top` |
 
 ## 5. Operation
 
@@ -142,11 +145,11 @@ later, and clearing enable returns to RESET from any state.
 |---|---|---|---|---|
 | RESET | 0 | 1 | 0 | to BIAS while enable = 1 |
 | BIAS | 1 | 1 | 0 | to SEARCH after 125 cycles |
-| SEARCH | 2 | 1 | 0 | to ACQUIRE with the chosen band, or to PARK with cal_fail if the best count is more than 3 from target |
+| SEARCH | 2 | 1 | 0 | to ACQUIRE with the chosen band and amplitude code, or to PARK with cal_fail if the best count is more than 3 from target |
 | ACQUIRE | 3 | 0 | 1 | to LOCKED once lock is qualified, to RETRY on the first VWIN high, or to PARK with cal_fail on a second VWIN high or after 1250 cycles (10 µs) |
 | LOCKED | 4 | 0 | 1 | on a slip or VWIN high, lol is set and the state goes to SEARCH if relock = 1, else to PARK |
 | RETRY | 5 | 1 | 0 | to ACQUIRE after 125 cycles, with the band stepped once |
-| PARK | 6 | 1 | 0 | to SEARCH on a write to DIV or BAND or a change of tail_en, to RESET when enable is cleared |
+| PARK | 6 | 1 | 0 | to SEARCH on a write to DIV or BAND, a change of tail_en or a write of AMP with auto_amp set, to RESET when enable is cleared |
 
 While vforce is high the pump amplifier holds the filter at VMID, so the band search counts the VCO at mid-range
 and the loop closes from there.
@@ -154,12 +157,19 @@ and the loop closes from there.
 ### 5.2 Band search
 
 The search is a 3-bit successive approximation on BAND that starts at code 100. Each trial settles for 32 REF
-cycles and then counts FBC edges over 128 REF cycles, so the target count is 128 and one count is about 30 MHz
-at the VCO. Code 000 is counted as a fourth trial when the three trials leave it uncounted. The band whose count
-is nearest 128 is chosen, the earlier trial winning a tie, and a best count more than 3 from 128 ends the search
-in cal_fail. If VWIN goes high during ACQUIRE, the band is stepped once and acquisition starts again after a
-125-cycle precharge. A second VWIN miss ends in cal_fail. With auto_band = 0 the written band is used without a
-search.
+cycles and then counts FBC edges over 256 REF cycles, so the target count is 256 and one count is N × 125 MHz /
+256, about 15 MHz at the VCO. A count above 256 keeps the trial bit (more capacitance), and any other count clears
+it. Code 000 is counted as a fourth trial when the three trials leave it uncounted. The band whose count is
+nearest 256 is chosen, the earlier trial winning a tie, and a best count more than 3 from 256 (about 45 MHz at the
+VCO) ends the search in cal_fail. Three trials take 864 cycles (6.9 µs) and four take 1152 (9.2 µs). COUNT_LO and
+COUNT_HI read back the last count, 256 on target. If VWIN goes high during ACQUIRE, the band is stepped once and
+acquisition starts again after a 125-cycle precharge. The step is toward lower frequency when the chosen band
+counted 256 or more and toward higher frequency otherwise, because VWIN does not tell which rail VCP reached. A
+second VWIN miss ends in cal_fail. With auto_band = 0 the written band is used without a search.
+
+Once the band is chosen, SEARCH with auto_amp = 1 (the reset value) runs a 3-bit search on `amp` against
+`amp_hi`, which adds 150 cycles (1.2 µs). With `amp_hi` tied low the search ends on code 7, and `amp` drives
+nothing in `pll_top`, whose VCO runs on the bias block's IREF_VCO.
 
 ### 5.3 Lock and loss of lock
 
@@ -180,10 +190,11 @@ two modes tune differently.
 
 ### 5.5 Register writes in operation
 
-A write to DIV with a value from 16 to 31, a write to BAND or a change of tail_en re-enters SEARCH and relocks
-with the new setting. Writes in RESET and BIAS restart nothing, since the search that follows uses the new value.
-A DIV value outside 16 to 31 is refused, sets err and leaves lock in place. ICP changes the pump current at the
-next REF edge without a search. The results in section 7 were measured at N = 30 and 31 with pump code 1 only.
+A write to DIV with a value from 16 to 31, a write to BAND, a change of tail_en or a write of AMP with auto_amp set
+re-enters SEARCH and relocks with the new setting. Writes in RESET and BIAS restart nothing, since the search that
+follows uses the new value. A DIV value outside 16 to 31 is refused, sets err and leaves lock in place. ICP changes
+the pump current at the next REF edge without a search. The results in section 7 were measured at N = 30 and 31 with
+pump code 1 only.
 
 ## 6. Operating conditions
 
@@ -218,28 +229,38 @@ in the terms below.
 | RTL in Icarus | the logic's self-checking bench and reset test |
 | routed pll_ctrl | the kit's OpenROAD flow on the logic |
 
-The loop benches run N = 31 in filter mode and N = 30 in fallback. Their locked, lock_err and step_err figures
-come from the settling run, in which the bias, PFD, pump and filter are transistors, `pll_ctrl` runs by d_cosim,
-and the VCO and dividers are a phase accumulator fitted on `pll_top` at that corner. count_err and correction
-come from ten reference cycles on transistors alone, and power from `pll_top` in lock. The model rows bw and pm
-are the worst of N = 30 and 31 and of both ends of the tuning range that the chosen band can settle at.
-quad_err, duty_min and duty_max are the worst of 20 fixed-seed mismatch samples at ss, with quadgen's cmlbuf
-driving the extracted quadgen. The logic runs once, with no process corner, and its rows are listed under tt.
+The loop benches run N = 31 in filter mode and N = 30 in fallback. Their locked, lock_err and step_err figures come
+from the settling run, in which the bias, PFD, pump and filter are transistors, `pll_ctrl` runs by d_cosim, and the
+VCO and dividers are a phase accumulator fitted on `pll_top` at that corner. The whole-transistor settling run at tt
+(filter mode, N = 31, commit a49be4a, `doc/runs/loop_full_tt.md` section 3) settles with FB 44.9 ps late and fails
+lock_err at 45.22 ps against 25 ps (pending full-run-static-offset), so lock_tt_filter and lock_err_filter are not
+met on the whole chip at tt. It has not been made again since the bias block, the pump's DNB trim and div23_cml
+changed, and fallback has not been run on whole transistors. count_err and correction come from ten reference cycles
+on transistors alone, and power from `pll_top` in lock. The model row bw is the loop bandwidth (open-loop unity-gain
+frequency), as `signoff/baztailpll.limits.toml` defines it, and not the closed-loop −3 dB bandwidth, which is
+higher. pm is the phase margin at that frequency. Both are the worst of N = 30 and 31 and of both ends of the tuning
+range that the chosen band can settle at. quad_err, duty_min and duty_max are the worst of 20 fixed-seed mismatch
+samples at ss, with quadgen's cmlbuf driving the extracted quadgen and VBN from a bench unit tail at 100 µA. With
+the bias block's own VBN_CML in the deck, as `pll_top` wires it, quad_err is 2.1305 deg in sample 1 of 20 and is not
+met (`doc/runs/quad_extracted_ss_bias_vbn.md`, pending quad-err-bias-vbn). The logic runs once, with no process
+corner, and its rows are listed under tt.
 
-The worst figure at a corner is the one with the least margin over every run and mismatch sample at that corner.
-The margin is its distance inside the limit in per cent of the limit, and for a window row in per cent of the
-nearer bound. It is negative outside the limit and is given for the corner where it is least. dB and dBc rows
-take their margin in dB. Limits of 0 and rows without a unit (counts and flags) take it in the row's unit and
-are never marked. A met row within 5 % of its limit (0.21 dB for a dB row, 5 % in power) is marked "within
-5 %" in the status column. A row that is not met is set in bold. A row with no figure in the run reads "not in
-this run", and a pending row carries the first words of its reason from `signoff/pending`.
+The worst figure at a corner is the one with the least margin over every run and mismatch sample at that corner. The
+margin is its distance inside the limit in per cent of the limit, and for a window row in per cent of the nearer
+bound. It is negative outside the limit and is given for the corner where it is least. dB and dBc rows take their
+margin in dB. Limits of 0 and rows without a unit (counts and flags) take it in the row's unit and are never marked.
+A met row within 5 % of its limit (0.21 dB for a dB row, 5 % in power) is marked "within 5 %" in the status column.
+A row that is not met is set in bold. A row that the run meets and a deck outside it does not is set in bold as
+well, and its status gives that deck's miss from `signoff/pending` first and the run's figure after it. A row with
+no figure in the run reads "not in this run", and a pending row carries the first words of its reason from
+`signoff/pending`.
 
 <!-- begin generated part baztailpll: written by `make datasheet` (doc/datasheet.py) from build/signoff/baztailpll/spec/values.csv, run CI on a clean clone, 2026-12-24 02:24 UTC, commit 48e4f34, which ended SIGNOFF PASS; edit the generator, not this part -->
 
 The table below gives the worst figure of every row of baztailpll at each corner, from `signoff run` (CI on a clean
 clone, 2026-12-24 02:24 UTC, commit 48e4f34, which ended SIGNOFF PASS, values file
-`build/signoff/baztailpll/spec/values.csv`). Of its 42 rows, 41 are met, 1 not met and 0 not in this run. 3 lines
-are marked within 5 % of their limit.
+`build/signoff/baztailpll/spec/values.csv`). Of its 42 rows, 38 are met, 1 not met, 3 met in this run and not met in
+a deck outside it, as their status says, and 0 not in this run. 3 lines are marked within 5 % of their limit.
 
 | row | unit | limit | tt | ss | ff | margin at the worst corner | netlist | status |
 |---|---|---|---|---|---|---|---|---|
@@ -252,12 +273,12 @@ are marked within 5 % of their limit.
 | lock_filter / _fallback | µs | ≤ 20 | 11.21 / 11.21 | 13.72 / 11.21 | 11.21 / 11.21 | +31.4 % (ss) / +43.9 % (tt) | model | met |
 | **pn_gain** | dB | ≥ 3 | **-3.527** | **-2.774** | **-2.666** | -6.53 dB (tt) | model estimate | not met (pending: -3.53 dB at tt, -2.77 at ss, -2.67 at ff ...), stretch row, gates nothing |
 | ref_spur | dBc | ≤ -40 | -82.64 | -87.56 | -81.2 | +41.20 dB (ff) | schematic | met |
-| quad_err | deg | ≤ 2.0 at ss |  | 1.479 |  | +26.1 % (ss) | schematic | met |
+| **quad_err** | deg | ≤ 2.0 at ss |  | 1.479 |  | +26.1 % (ss) | schematic | not met with the bias block's VBN_CML: 2.1305 deg at ss against 2 deg, in sample 1 of 20 (pending quad-err-bias-vbn); 1.479 deg at ss with a bench unit tail at 100 µA in this run |
 | duty_min | % | ≥ 48 at ss |  | 48.75 |  | +1.6 % (ss) | schematic | met, within 5 % |
 | duty_max | % | ≤ 52 at ss |  | 49.12 |  | +5.5 % (ss) | schematic | met |
-| lock_tt_filter / _fallback | ps | ≤ 25 at tt | 19.1 / 16.97 |  |  | +23.6 % (tt) / +32.1 % (tt) | schematic | met |
+| **lock_tt_filter / _fallback** | ps | ≤ 25 at tt | 19.1 / 16.97 |  |  | +23.6 % (tt) / +32.1 % (tt) | schematic | not met in the whole-transistor settling run at tt of commit a49be4a, filter mode, N = 31: lock_err 45.22 ps against 25 ps (pending full-run-static-offset); 19.1 ps at tt with the VCO and dividers as a phase accumulator in this run / met |
 | locked_filter / _fallback |  | ≥ 1 | 1 / 1 | 1 / 1 | 1 / 1 | +0 (tt) / +0 (tt) | schematic | met |
-| lock_err_filter / _fallback | ps | ≤ 25 | 19.1 / 16.97 | 17.5 / 19.62 | 18.01 / 15.35 | +23.6 % (tt) / +21.5 % (ss) | schematic | met |
+| **lock_err_filter / _fallback** | ps | ≤ 25 | 19.1 / 16.97 | 17.5 / 19.62 | 18.01 / 15.35 | +23.6 % (tt) / +21.5 % (ss) | schematic | not met in the whole-transistor settling run at tt of commit a49be4a, filter mode, N = 31: lock_err 45.22 ps against 25 ps (pending full-run-static-offset); 19.1 ps at tt with the VCO and dividers as a phase accumulator in this run / met |
 | step_err_filter / _fallback | % | ≤ 20 | 7.02 / 5.72 | 5.52 / 10.65 | 5.41 / 5.82 | +64.9 % (tt) / +46.8 % (ss) | schematic | met |
 | count_err_filter / _fallback |  | 0 | 0 / 0 | 0 / 0 | 0 / 0 | +0 (tt) / +0 (tt) | schematic | met |
 | correction_filter / _fallback | mV | ≥ 0.5 | 1.169 / 3.659 | 4.712 / 5.999 | 5.568 / 6.528 | +134 % (tt) / +632 % (tt) | schematic | met |

@@ -104,9 +104,9 @@ RETRY keeps the code, although the stepped band changes the tank's loss a little
 
 ## 7. Band retry
 
-When VWIN goes high in ACQUIRE, the band is stepped once and acquisition starts again after a 125-cycle
-precharge. VWIN does not tell which rail VCP reached, so the step is toward lower frequency (code + 1) when the
-chosen band counted 128 or more, and toward higher frequency otherwise. A second VWIN miss ends in cal_fail.
+When VWIN goes high in ACQUIRE, the band is stepped once and acquisition starts again after a 125-cycle precharge.
+VWIN does not tell which rail VCP reached, so the step is toward lower frequency (code + 1) when the chosen band
+counted COUNT_TARGET (256) or more, and toward higher frequency otherwise. A second VWIN miss ends in cal_fail.
 
 ## 8. Frequency count
 
