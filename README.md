@@ -72,8 +72,10 @@ rj, pn_gain, the quad rows and ref_spur in their last digits (its section 2) and
 ended without a verdict of PASS, because the locked rows quad_err_pvt, duty_min_pvt and duty_max_pvt gave no value
 at ff, 105 C and both supplies, where the quad bench ran past its time-out (note ci-02), and because the pump
 fault's spur run at ss ran past its own, so that the fault, caught at tt and ff, was not counted (both mended since,
-in commits b51200b and f99bbe8, with no CI run after them). At their six other points quadgen's extraction gives
-quad_err 0.025 to 0.055 deg and duty 48.89 to 49.37 %.
+in commits b51200b and f99bbe8). At their six other points quadgen's extraction gives quad_err 0.025 to 0.055 deg
+and duty 48.89 to 49.37 %. The run of 2026-12-25 08:38 UTC at f05d3ac (`doc/runs/ci_2026-12-25_0838.md`) ended
+SIGNOFF PASS for both configurations, with 44 of 44 items and every fault caught, every row met in the signoff
+configuration and the pvt rows given at all eight points.
 
 | row | limit | tt | ss | ff | margin at the worst corner |
 |---|---|---|---|---|---|
