@@ -307,13 +307,17 @@ def margin_of(row, value):
     if row.unit.lower() in DB_UNITS:
         return f"{distance:+.2f} dB", 0 <= distance < THIN_DB
     if not in_share(row, bar):
-        return f"{distance:+.3g}" + (f" {shown_unit(row.unit)}" if row.unit else ""), False
+        return with_unit(f"{distance:+.3g}", row.unit), False
     share = 100 * distance / abs(bar)
     return f"{share:+.{1 if abs(share) < 100 else 0}f} %", 0 <= share < THIN_PCT
 
 
 def shown_unit(unit):
     return SHOWN_UNITS.get(unit, unit)
+
+
+def with_unit(text, unit):
+    return f"{text} {shown_unit(unit)}" if unit else text
 
 
 def number(value):
@@ -458,8 +462,8 @@ def judge(setup, row, values, pending):
         return Result(row, cells, missed_at, text, netlist, status, thin, counted)
     key, clause, at, deck = outside
     told = f"{clause} (pending {key})"
-    status = (f"{told}; {number(worsts[at].value)}{' ' + shown_unit(row.unit) if row.unit else ''} at {at} {deck} "
-              f"in this run" + (", within 5 %" if thin else ""))
+    status = f"{told}; {with_unit(number(worsts[at].value), row.unit)} at {at} {deck} in this run"
+    status += ", within 5 %" if thin else ""
     return Result(row, cells, missed_at, text, netlist, status, thin, OUTSIDE, told)
 
 
@@ -529,16 +533,14 @@ def generated_part(setup, values_path, run, report, lines):
     thin = sum(line.thin for line in lines)
     verdict = f", which ended SIGNOFF {report['verdict']}" if report.get("verdict") else ""
     total = sum(counts.values())
-    outside = counts.get(OUTSIDE, 0)
     if total == 1:
         tally = f"Its one row is {next(iter(counts))}."
-    elif outside:
-        tally = (f"Of its {total} rows, {counts.get('met', 0)} are met, {counts.get('not met', 0)} not met, "
-                 f"{outside} met in this run and not met in a deck outside it, as their status says, and "
-                 f"{counts.get('not in this run', 0)} not in this run.")
     else:
-        tally = (f"Of its {total} rows, {counts.get('met', 0)} are met, {counts.get('not met', 0)} not met and "
-                 f"{counts.get('not in this run', 0)} not in this run.")
+        parts = [f"{counts.get('met', 0)} are met", f"{counts.get('not met', 0)} not met"]
+        if counts.get(OUTSIDE):
+            parts.append(f"{counts[OUTSIDE]} met in this run and not met in a deck outside it, as their status says")
+        parts.append(f"{counts.get('not in this run', 0)} not in this run")
+        tally = f"Of its {total} rows, {', '.join(parts[:-1])} and {parts[-1]}."
     marked = ("No line is within 5 % of its limit." if not thin else
               "One line is marked within 5 % of its limit." if thin == 1 else
               f"{thin} lines are marked within 5 % of their limit.")

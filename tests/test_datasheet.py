@@ -233,7 +233,7 @@ def test_pair_line_names_the_row_missed_outside(tmp_path):
 def test_rows_missed_outside_are_counted_apart(tmp_path):
     setup, lines, _ = outside_run(tmp_path)
     part = " ".join(" ".join(ds.generated_part(setup, CI_VALUES, "demo run", {}, lines)).split())
-    assert "3 met in this run and not met in a deck outside it, as their status says," in part
+    assert "3 met in this run and not met in a deck outside it, as their status says and" in part
 
 
 def test_miss_outside_drops_with_its_pending_key(tmp_path):
