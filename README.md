@@ -51,31 +51,22 @@ row, except where the row says extracted, and the records are in `doc/runs/`.
 
 ## 3. Results
 
-The rows below come from the CI run on a clean clone of 2026-12-24 02:24 UTC (`doc/runs/ci_2026-12-24_0224.md`,
-commit 48e4f34), written by `doc/datasheet.py --readme` from that run's values files. quadgen is its extracted
+The rows below come from the CI run on a clean clone of 2026-12-25 08:38 UTC (`doc/runs/ci_2026-12-25_0838.md`,
+commit f05d3ac), written by `doc/datasheet.py --readme` from that run's values files. quadgen is its extracted
 layout in every bench, every other block is its schematic, bw, pm and the lock times are model figures, and rj and
 pn_gain are model estimates from simulated sensitivities and device noise. Each cell gives the worst figure at that
 corner, and the last column the margin at the worst corner, in per cent of the limit (in dB for dB rows and in the
-row's unit for counts, flags and limits of 0). That run ended SIGNOFF PASS for baztailpll, with 41 of 41 items and
+row's unit for counts, flags and limits of 0). That run ended SIGNOFF PASS for baztailpll, with 44 of 44 items and
 every fault caught, and SIGNOFF PASS for quadgen alone (`signoff/quadgen.toml`). Three rows that it meets are not
 met in a deck outside it that holds more of the chip as `pll_top` wires it; the table sets them in bold, with that
-miss in the last column. quad_err is 1.479 deg with VBN from the quad bench's unit tail at 100 µA and 2.1305 deg in
+miss in the last column. quad_err is 1.47 deg with VBN from the quad bench's unit tail at 100 µA and 2.1305 deg in
 sample 1 of 20 with the bias block's own VBN_CML (`doc/runs/quad_extracted_ss_bias_vbn.md`, pending
 quad-err-bias-vbn). lock_tt_filter and lock_err_filter are 19.1 ps at tt in the loop bench's settling run, whose VCO
 and dividers are a phase accumulator, and the whole-transistor settling run at tt of commit a49be4a fails them at
 45.22 ps (`doc/runs/loop_full_tt.md` section 3, pending full-run-static-offset), not made again since the bias
-block, the pump's DNB trim and div23_cml changed. The stretch row pn_gain gates nothing and is missed, as the
-pending list says. The commits after it change documents, a docstring and a string constant; the run of 03:35 UTC at
-579f2c0 (`doc/runs/ci_2026-12-24_0335.md`) gave the same values, figure for figure. The run of 20:29 UTC at 8a5b9f0
-(`doc/runs/ci_2026-12-24_2029.md`), with the tank's drive measured at each point and the cuts of note ci-01, moved
-rj, pn_gain, the quad rows and ref_spur in their last digits (its section 2) and met every row that gave a value. It
-ended without a verdict of PASS, because the locked rows quad_err_pvt, duty_min_pvt and duty_max_pvt gave no value
-at ff, 105 C and both supplies, where the quad bench ran past its time-out (note ci-02), and because the pump
-fault's spur run at ss ran past its own, so that the fault, caught at tt and ff, was not counted (both mended since,
-in commits b51200b and f99bbe8). At their six other points quadgen's extraction gives quad_err 0.025 to 0.055 deg
-and duty 48.89 to 49.37 %. The run of 2026-12-25 08:38 UTC at f05d3ac (`doc/runs/ci_2026-12-25_0838.md`) ended
-SIGNOFF PASS for both configurations, with 44 of 44 items and every fault caught, every row met in the signoff
-configuration and the pvt rows given at all eight points.
+block, the pump's DNB trim and div23_cml changed. The quad_*_pvt rows are nominal runs of the quad bench, without
+mismatch, at -40 and 105 °C with 1.14 and 1.26 V at ss and ff. The stretch row pn_gain gates nothing and is missed,
+as the pending list says.
 
 | row | limit | tt | ss | ff | margin at the worst corner |
 |---|---|---|---|---|---|
@@ -84,17 +75,20 @@ configuration and the pvt rows given at all eight points.
 | vco_overlap_filter / _fallback (%) | ≥ 20 | 428 / 430.1 | 319.3 / 324.1 | 574.5 / 561.7 | +1497 % (ss) / +1520 % (ss) |
 | bw_filter / _fallback (MHz) | 1.0 to 2.0 | 1.712 / 1.123 | 1.083 / 1.071 | 1.876 / 1.749 | +6.2 % (ff) / +7.1 % (ss) |
 | pm_filter / _fallback (deg) | ≥ 55 | 61.66 / 62.28 | 62.11 / 62.8 | 60.95 / 60.82 | +10.8 % (ff) / +10.6 % (ff) |
-| rj_filter / _fallback (ps rms) | ≤ 1.5 / ≤ 2.0 | 0.5362 / 0.5172 | 0.7479 / 0.7333 | 0.3924 / 0.3807 | +50.1 % (ss) / +63.3 % (ss) |
+| rj_filter / _fallback (ps rms) | ≤ 1.5 / ≤ 2.0 | 0.5372 / 0.5182 | 0.7492 / 0.7345 | 0.3931 / 0.3821 | +50.1 % (ss) / +63.3 % (ss) |
 | lock_filter / _fallback (µs) | ≤ 20 | 11.21 / 11.21 | 13.72 / 11.21 | 11.21 / 11.21 | +31.4 % (ss) / +43.9 % (tt) |
-| pn_gain (dB) | ≥ 3 | **-3.527** (pending) | **-2.774** (pending) | **-2.666** (pending) | -6.53 dB (tt) |
-| ref_spur (dBc) | ≤ -40 | -82.64 | -87.56 | -81.2 | +41.20 dB (ff) |
-| **quad_err (deg)** | ≤ 2.0 at ss |  | 1.479 |  | +26.1 % (ss); not met with the bias block's VBN_CML: 2.1305 deg at ss against 2 deg, in sample 1 of 20 (pending quad-err-bias-vbn) |
-| duty_min (%) | ≥ 48 at ss |  | 48.75 |  | +1.6 % (ss) (within 5 %) |
+| pn_gain (dB) | ≥ 3 | **-3.536** (pending) | **-2.774** (pending) | **-2.468** (pending) | -6.54 dB (tt) |
+| ref_spur (dBc) | ≤ -40 | -82.65 | -87.56 | -81.2 | +41.20 dB (ff) |
+| **quad_err (deg)** | ≤ 2.0 at ss |  | 1.47 |  | +26.5 % (ss); not met with the bias block's VBN_CML: 2.1305 deg at ss against 2 deg, in sample 1 of 20 (pending quad-err-bias-vbn) |
+| duty_min (%) | ≥ 48 at ss |  | 48.74 |  | +1.5 % (ss) (within 5 %) |
 | duty_max (%) | ≤ 52 at ss |  | 49.12 |  | +5.5 % (ss) |
+| quad_err_pvt (deg) | ≤ 2.0 at ss, ff |  | 0.055 | 0.0377 | +97.2 % (ss) |
+| duty_min_pvt (%) | ≥ 48 at ss, ff |  | 48.89 | 49.14 | +1.9 % (ss) (within 5 %) |
+| duty_max_pvt (%) | ≤ 52 at ss, ff |  | 49.37 | 49.43 | +4.9 % (ff) (within 5 %) |
 | **lock_tt_filter / _fallback (ps)** | ≤ 25 at tt | 19.1 / 16.97 |  |  | +23.6 % (tt) / +32.1 % (tt); lock_tt_filter not met in the whole-transistor settling run at tt of commit a49be4a, filter mode, N = 31: lock_err 45.22 ps against 25 ps (pending full-run-static-offset) |
 | locked_filter / _fallback | ≥ 1 | 1 / 1 | 1 / 1 | 1 / 1 | +0 (tt) / +0 (tt) |
 | **lock_err_filter / _fallback (ps)** | ≤ 25 | 19.1 / 16.97 | 17.5 / 19.62 | 18.01 / 15.35 | +23.6 % (tt) / +21.5 % (ss); lock_err_filter not met in the whole-transistor settling run at tt of commit a49be4a, filter mode, N = 31: lock_err 45.22 ps against 25 ps (pending full-run-static-offset) |
-| step_err_filter / _fallback (%) | ≤ 20 | 7.02 / 5.72 | 5.52 / 10.65 | 5.41 / 5.82 | +64.9 % (tt) / +46.8 % (ss) |
+| step_err_filter / _fallback (%) | ≤ 20 | 7.03 / 5.71 | 5.52 / 10.64 | 5.42 / 5.83 | +64.8 % (tt) / +46.8 % (ss) |
 | count_err_filter / _fallback | 0 | 0 / 0 | 0 / 0 | 0 / 0 | +0 (tt) / +0 (tt) |
 | correction_filter / _fallback (mV) | ≥ 0.5 | 1.169 / 3.659 | 4.712 / 5.999 | 5.568 / 6.528 | +134 % (tt) / +632 % (tt) |
 | power_filter / _fallback (mW) | ≤ 50 at tt | 22.32 / 22.44 |  |  | +55.4 % (tt) / +55.1 % (tt) |
@@ -114,16 +108,18 @@ quadgen alone, extracted, without mismatch (`signoff/quadgen.toml`):
 |---|---|---|---|---|---|
 | div2_quad_err (deg) | ≤ 2 | 0.1284 | 0.1514 | 0.0919 | +92.4 % (ss) |
 
-Three rows are met within 5 % of their limit at their worst corner, each for the reason below.
+Five lines are met within 5 % of their limit at their worst corner, each for the reason below.
 
 - vco_fmin and vco_fmax: the margin is in per cent of 3.72 and 3.91 GHz, so the thinnest, 4.0 %, is still
   149 MHz of tuning beyond the limit (fallback at ff for fmin, ss for fmax). The row's limits are frequencies, and
   5 % of them is more than the whole 190 MHz span that the row asks for.
-- duty_min (48.75 % at ss): the margin is in per cent of 48 %, so a duty of exactly 50 % would give 4.2 %, and
+- duty_min (48.74 % at ss): the margin is in per cent of 48 %, so a duty of exactly 50 % would give 4.2 %, and
   5 % cannot be reached inside the row's 48 to 52 % window. Without mismatch the div2 bench gives 48.95 % at ss on
   quadgen's extraction against 49.50 % on its schematic (`doc/runs/quadgen_layout.md`), and the mismatch spread
   takes another 0.2 % (`doc/runs/quad_extracted_ss.md`). The inverters' P/N ratio was set on the schematic and
   not trimmed again on the extraction.
+- duty_min_pvt (48.89 % at ss) and duty_max_pvt (49.43 % at ff): as for duty_min, a duty of exactly 50 % would
+  give 4.2 % against 48 % and 3.8 % against 52 %, so 5 % cannot be reached inside the window.
 
 bw_filter (1.876 MHz at ff) and bw_fallback (1.071 MHz at ss), the loop bandwidth as the open-loop unity-gain
 frequency, hold 6.2 % and 7.1 % with the lock detector's W = 256, and lock_err_fallback (19.62 ps at ss) 21.5 % with
@@ -134,10 +130,10 @@ logic_failures, the filter fault (R3 ten times too long) fails pm_filter, the pu
 times too wide) fails ref_spur at every corner, and the layout fault of quadgen (its latch loads drawn 0.2 µm too
 far out) fails drc.
 
-The stretch row pn_gain is missed at every corner: in the ISF estimate the filter mode's VCO phase noise at 1 MHz
-is 2.7 to 3.5 dB higher than fallback's, not 3 dB lower. Its causes and three recorded attempts are in notes
-isf-04, noise-01 and vco-08 and in `doc/runs/pn_gain_attempts.md`. The phase noise at the outputs by source is
-`doc/plots/pn_sources_<corner>.png` (`doc/runs/noise_<corner>.md`) and the ISFs of the VCO are
+The stretch row pn_gain is missed at every corner: in the ISF estimate the filter mode's VCO phase noise at 1 MHz is
+2.5 to 3.5 dB higher than fallback's (pn_gain in the run above), not 3 dB lower. Its causes and three recorded
+attempts are in notes isf-04, noise-01 and vco-08 and in `doc/runs/pn_gain_attempts.md`. The phase noise at the
+outputs by source is `doc/plots/pn_sources_<corner>.png` (`doc/runs/noise_<corner>.md`) and the ISFs of the VCO are
 `doc/plots/isf_<corner>.png` (`doc/runs/isf_<corner>.md`).
 
 quadgen's quadrature error on the schematic and on the extraction is compared below (runs at ss of commit a49be4a's
@@ -231,29 +227,27 @@ time and core-minutes.
 ## 6. Benches
 
 The benches of `signoff/baztailpll.toml` are listed below with the core-minutes that each printed in the CI run
-of 2026-12-24 20:29 UTC (`doc/runs/ci_2026-12-24_2029.md`, commit 8a5b9f0), in which every bench and corner ran
+of 2026-12-25 08:38 UTC (`doc/runs/ci_2026-12-25_0838.md`, commit f05d3ac), in which every bench and corner ran
 side by side on 8 cores. Each bench runs one ngspice a run folder, one thread a run. The budgets are the
 architecture's, a corner.
 
 | bench | what it runs | core-min tt / ss / ff | budget (core-min a corner) |
 |---|---|---|---|
-| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 20.0 / 19.5 / 20.7 | 10 |
-| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 48.1 / 51.6 / 56.3 | 12 |
-| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 50.7 / 58.0 / 54.0 | 12 |
-| `quad` | cmlbuf a + quadgen from the tank's drive measured at the point: 20 mismatch samples at ss, and nominal runs at -40 and 105 C with 1.14 and 1.26 V at ss and ff | 66.0 for the samples, 28.5 for the eight points | 12 in all |
-| `model` | block figures, loop model, lock time with the RTL | 12.4 / 12.4 / 12.4 | 8 |
-| `noise` | ISF kicks and .noise of the VCO in both modes, .noise of the other blocks, the noise model | 30.9 / 31.3 / 30.2 | 25 |
-| `spur` | Kvco on the VCO alone, pump offset, pfd + cp + lf in lock with the VCO | 6.0 / 5.7 / 7.1 | 2 |
-| `flow` | the kit's OpenROAD flow on pll_ctrl, OpenSTA at slow and fast, once | 8.3 | 10 |
-| `logic` | cocotb bench of pll_ctrl on Icarus, once | not printed (1.1 at 03:35 UTC) | 2 |
+| `vco` | vco + coil + two cmlbuf loads, 48 runs from a preset amplitude and 4 from rest | 20.1 / 19.8 / 21.5 | 10 |
+| `loop_filter` | band check and staircase on pll_top, settling run with pll_ctrl, ten cycles; N = 31 | 48.2 / 52.5 / 56.4 | 12 |
+| `loop_fallback` | as loop_filter, tail capacitor out, N = 30 | 52.1 / 57.4 / 56.0 | 12 |
+| `quad` | cmlbuf a + quadgen from the tank's drive measured at the point: 20 mismatch samples at ss, and nominal runs at -40 and 105 C with 1.14 and 1.26 V at ss and ff | 64.3 for the samples, 29.6 for the eight points | 12 in all |
+| `model` | block figures, loop model, lock time with the RTL | 12.1 / 11.5 / 12.2 | 8 |
+| `noise` | ISF kicks and .noise of the VCO in both modes, .noise of the other blocks, the noise model | 31.4 / 31.0 / 30.5 | 25 |
+| `spur` | Kvco on the VCO alone, pump offset, pfd + cp + lf in lock with the VCO | 6.3 / 5.8 / 7.3 | 2 |
+| `flow` | the kit's OpenROAD flow on pll_ctrl, OpenSTA at slow and fast, once | 6.9 | 10 |
+| `logic` | cocotb bench of pll_ctrl on Icarus, once | not printed (1.1 in the run of 2026-12-24 03:35 UTC) | 2 |
 
-That run took 121 minutes of wall time and 729.4 core-minutes, over the 400 and 70 minutes of the ceiling. The machine ran
-the same reference deck 1.3 times slower than in the morning (the record's section 3), and the vco bench, which
-no change touched, took twice its cost of the run of 03:35 UTC (`doc/runs/ci_2026-12-24_0335.md`), so the totals
-of the two runs do not compare. The cuts, each measured under equal load, are listed in
-`doc/notes/ci-01-cost-cuts.md`. The loop benches are most of the cost. Their settling runs and ten cycles are
-fixed by their rows, and they start last because signoff takes the rows in the locked file's order, so their
-settling runs set the wall time. On a 2-core machine the run would take far over the landing's 120 minutes.
+That run took 110 minutes of wall time and 727.9 core-minutes, over the 400 core-minutes and 70 minutes of the
+ceiling (`ci-budget` on the pending list). The cuts, each measured under equal load, are listed in
+`doc/notes/ci-01-cost-cuts.md`. The loop benches are most of the cost. Their settling runs and ten cycles are fixed
+by their rows, and they start last because signoff takes the rows in the locked file's order, so their settling runs
+set the wall time. On a 2-core machine the run would take far over the landing's 120 minutes.
 
 ## 7. Folders
 

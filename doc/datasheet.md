@@ -255,12 +255,12 @@ well, and its status gives that deck's miss from `signoff/pending` first and the
 no figure in the run reads "not in this run", and a pending row carries the first words of its reason from
 `signoff/pending`.
 
-<!-- begin generated part baztailpll: written by `make datasheet` (doc/datasheet.py) from build/signoff/baztailpll/spec/values.csv, run CI on a clean clone, 2026-12-24 02:24 UTC, commit 48e4f34, which ended SIGNOFF PASS; edit the generator, not this part -->
+<!-- begin generated part baztailpll: written by `make datasheet` (doc/datasheet.py) from build/signoff/baztailpll/spec/values.csv, run CI on a clean clone, 2026-12-25 08:38 UTC, commit f05d3ac; edit the generator, not this part -->
 
 The table below gives the worst figure of every row of baztailpll at each corner, from `signoff run` (CI on a clean
-clone, 2026-12-24 02:24 UTC, commit 48e4f34, which ended SIGNOFF PASS, values file
-`build/signoff/baztailpll/spec/values.csv`). Of its 42 rows, 38 are met, 1 not met, 3 met in this run and not met in
-a deck outside it, as their status says, and 0 not in this run. 3 lines are marked within 5 % of their limit.
+clone, 2026-12-25 08:38 UTC, commit f05d3ac, which ended SIGNOFF PASS, values file
+`build/signoff/baztailpll/spec/values.csv`). Of its 45 rows, 41 are met, 1 not met, 3 met in this run and not met in
+a deck outside it, as their status says and 0 not in this run. 5 lines are marked within 5 % of their limit.
 
 | row | unit | limit | tt | ss | ff | margin at the worst corner | netlist | status |
 |---|---|---|---|---|---|---|---|---|
@@ -269,17 +269,20 @@ a deck outside it, as their status says, and 0 not in this run. 3 lines are mark
 | vco_overlap_filter / _fallback | % | ≥ 20 | 428 / 430.1 | 319.3 / 324.1 | 574.5 / 561.7 | +1497 % (ss) / +1520 % (ss) | schematic | met |
 | bw_filter / _fallback | MHz | 1.0 to 2.0 | 1.712 / 1.123 | 1.083 / 1.071 | 1.876 / 1.749 | +6.2 % (ff) / +7.1 % (ss) | model | met |
 | pm_filter / _fallback | deg | ≥ 55 | 61.66 / 62.28 | 62.11 / 62.8 | 60.95 / 60.82 | +10.8 % (ff) / +10.6 % (ff) | model | met |
-| rj_filter / _fallback | ps rms | ≤ 1.5 / ≤ 2.0 | 0.5362 / 0.5172 | 0.7479 / 0.7333 | 0.3924 / 0.3807 | +50.1 % (ss) / +63.3 % (ss) | model estimate | met |
+| rj_filter / _fallback | ps rms | ≤ 1.5 / ≤ 2.0 | 0.5372 / 0.5182 | 0.7492 / 0.7345 | 0.3931 / 0.3821 | +50.1 % (ss) / +63.3 % (ss) | model estimate | met |
 | lock_filter / _fallback | µs | ≤ 20 | 11.21 / 11.21 | 13.72 / 11.21 | 11.21 / 11.21 | +31.4 % (ss) / +43.9 % (tt) | model | met |
-| **pn_gain** | dB | ≥ 3 | **-3.527** | **-2.774** | **-2.666** | -6.53 dB (tt) | model estimate | not met (pending: -3.53 dB at tt, -2.77 at ss, -2.67 at ff ...), stretch row, gates nothing |
-| ref_spur | dBc | ≤ -40 | -82.64 | -87.56 | -81.2 | +41.20 dB (ff) | schematic | met |
-| **quad_err** | deg | ≤ 2.0 at ss |  | 1.479 |  | +26.1 % (ss) | schematic | not met with the bias block's VBN_CML: 2.1305 deg at ss against 2 deg, in sample 1 of 20 (pending quad-err-bias-vbn); 1.479 deg at ss with a bench unit tail at 100 µA in this run |
-| duty_min | % | ≥ 48 at ss |  | 48.75 |  | +1.6 % (ss) | schematic | met, within 5 % |
+| **pn_gain** | dB | ≥ 3 | **-3.536** | **-2.774** | **-2.468** | -6.54 dB (tt) | model estimate | not met (pending: -3.54 dB at tt, -2.77 at ss, -2.47 at ff ...), stretch row, gates nothing |
+| ref_spur | dBc | ≤ -40 | -82.65 | -87.56 | -81.2 | +41.20 dB (ff) | schematic | met |
+| **quad_err** | deg | ≤ 2.0 at ss |  | 1.47 |  | +26.5 % (ss) | schematic | not met with the bias block's VBN_CML: 2.1305 deg at ss against 2 deg, in sample 1 of 20 (pending quad-err-bias-vbn); 1.47 deg at ss with a bench unit tail at 100 µA in this run |
+| duty_min | % | ≥ 48 at ss |  | 48.74 |  | +1.5 % (ss) | schematic | met, within 5 % |
 | duty_max | % | ≤ 52 at ss |  | 49.12 |  | +5.5 % (ss) | schematic | met |
+| quad_err_pvt | deg | ≤ 2.0 at ss, ff |  | 0.055 | 0.0377 | +97.2 % (ss) | schematic | met |
+| duty_min_pvt | % | ≥ 48 at ss, ff |  | 48.89 | 49.14 | +1.9 % (ss) | schematic | met, within 5 % |
+| duty_max_pvt | % | ≤ 52 at ss, ff |  | 49.37 | 49.43 | +4.9 % (ff) | schematic | met, within 5 % |
 | **lock_tt_filter / _fallback** | ps | ≤ 25 at tt | 19.1 / 16.97 |  |  | +23.6 % (tt) / +32.1 % (tt) | schematic | not met in the whole-transistor settling run at tt of commit a49be4a, filter mode, N = 31: lock_err 45.22 ps against 25 ps (pending full-run-static-offset); 19.1 ps at tt with the VCO and dividers as a phase accumulator in this run / met |
 | locked_filter / _fallback |  | ≥ 1 | 1 / 1 | 1 / 1 | 1 / 1 | +0 (tt) / +0 (tt) | schematic | met |
 | **lock_err_filter / _fallback** | ps | ≤ 25 | 19.1 / 16.97 | 17.5 / 19.62 | 18.01 / 15.35 | +23.6 % (tt) / +21.5 % (ss) | schematic | not met in the whole-transistor settling run at tt of commit a49be4a, filter mode, N = 31: lock_err 45.22 ps against 25 ps (pending full-run-static-offset); 19.1 ps at tt with the VCO and dividers as a phase accumulator in this run / met |
-| step_err_filter / _fallback | % | ≤ 20 | 7.02 / 5.72 | 5.52 / 10.65 | 5.41 / 5.82 | +64.9 % (tt) / +46.8 % (ss) | schematic | met |
+| step_err_filter / _fallback | % | ≤ 20 | 7.03 / 5.71 | 5.52 / 10.64 | 5.42 / 5.83 | +64.8 % (tt) / +46.8 % (ss) | schematic | met |
 | count_err_filter / _fallback |  | 0 | 0 / 0 | 0 / 0 | 0 / 0 | +0 (tt) / +0 (tt) | schematic | met |
 | correction_filter / _fallback | mV | ≥ 0.5 | 1.169 / 3.659 | 4.712 / 5.999 | 5.568 / 6.528 | +134 % (tt) / +632 % (tt) | schematic | met |
 | power_filter / _fallback | mW | ≤ 50 at tt | 22.32 / 22.44 |  |  | +55.4 % (tt) / +55.1 % (tt) | schematic | met |
@@ -298,10 +301,10 @@ a deck outside it, as their status says, and 0 not in this run. 3 lines are mark
 quadgen is also signed off alone by `signoff/quadgen.toml`, with drc, lvs and the one row below, on its
 extracted layout without mismatch. Its table is written in the same way from that configuration's values file.
 
-<!-- begin generated part quadgen: written by `make datasheet` (doc/datasheet.py) from build/signoff/quadgen/spec/values.csv, run CI on a clean clone, 2026-12-24 02:24 UTC, commit 48e4f34, which ended SIGNOFF PASS; edit the generator, not this part -->
+<!-- begin generated part quadgen: written by `make datasheet` (doc/datasheet.py) from build/signoff/quadgen/spec/values.csv, run CI on a clean clone, 2026-12-25 08:38 UTC, commit f05d3ac; edit the generator, not this part -->
 
 The table below gives the worst figure of every row of quadgen at each corner, from `signoff run` (CI on a clean
-clone, 2026-12-24 02:24 UTC, commit 48e4f34, which ended SIGNOFF PASS, values file
+clone, 2026-12-25 08:38 UTC, commit f05d3ac, which ended SIGNOFF PASS, values file
 `build/signoff/quadgen/spec/values.csv`). Its one row is met. No line is within 5 % of its limit.
 
 | row | unit | limit | tt | ss | ff | margin at the worst corner | netlist | status |

@@ -25,9 +25,9 @@ caught.
 
 ## 2. Results
 
-Every row is met. The tables of the README's section 3 and of `doc/datasheet.md` section 7 stay those of the run
-of 2026-12-24 02:24 UTC. Against them only the figures below moved, and the pvt rows, which that run did not have,
-gave the figures below. The printed form is `python3 doc/datasheet.py --readme` on this run's values files.
+Every row is met. The tables of the README's section 3 and of `doc/datasheet.md` section 7 are written from this
+run's values files by `doc/datasheet.py`. Against the run of 2026-12-24 02:24 UTC (`doc/runs/ci_2026-12-24_0224.md`)
+only the figures below moved, and the pvt rows, which that run did not have, gave the figures below.
 
 | row | 02:24 UTC | this run | limit |
 |---|---|---|---|
